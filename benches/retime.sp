@@ -1,0 +1,56 @@
+select window margins on the ring with its own edge as reference
+.param band=8 vc=0.35 ndiv=16 tstop=20n
+.option method=trap
+vdd vdd 0 {vdd}
+vctl vctrl 0 {vc}
+ven en 0 {vdd}
+vinj injen 0 {vdd}
+vb0 b0 0 {vdd*(band-2*floor(band/2))}
+vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3 b3 0 {vdd*floor(band/8)}
+vp0 p0 0 {vdd*(ndiv-2*floor(ndiv/2))}
+vp1 p1 0 {vdd*(floor(ndiv/2)-2*floor(ndiv/4))}
+vp2 p2 0 {vdd*(floor(ndiv/4)-2*floor(ndiv/8))}
+vp3 p3 0 {vdd*(floor(ndiv/8)-2*floor(ndiv/16))}
+vp4 p4 0 {vdd*floor(ndiv/16)}
+vicp icp 0 0.35
+
+xbias vctrl en vbn vbp icp vdd 0 bias
+xring refg sel selb ph1 ph2 ph3 fbr vbn vbp b0 b1 b2 b3 vdd 0 ring
+xdiv ph2 p0 p1 p2 p3 p4 divout vdd 0 divider
+xretime divout injen ph2 fbr ref sel selb refg vdd 0 retime
+
+* reference taken from fb through two gates, so it lands just after fb
+xr1 ph3 r1 vdd 0 loadgate
+xr2 r1 ref vdd 0 loadgate
+
+* PFD, flop and output buffer gates on the ring phases
+xl1 ph1 l1 vdd 0 loadgate
+xl3a ph3 l3a vdd 0 loadgate
+xl3b ph3 l3b vdd 0 loadgate
+xlra refg lra vdd 0 loadgate
+xlrb refg lrb vdd 0 loadgate
+xlsa sel lsa vdd 0 loadgate
+xlsb sel lsb vdd 0 loadgate
+cw1 ph1 0 {1f*wire*cfactor}
+cw2 ph2 0 {1f*wire*cfactor}
+cw3 ph3 0 {1f*wire*cfactor}
+cwr fbr 0 {1f*wire*cfactor}
+cws sel 0 {1f*wire*cfactor}
+cwsb selb 0 {1f*wire*cfactor}
+cwg refg 0 {1f*wire*cfactor}
+cwd divout 0 {1f*wire*cfactor}
+.subckt loadgate a y vdd vss
+.param ja=7.29e-16 jp=5.4e-8
+Np y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+.ends
+
+.ic v(ph1)=0 v(ph2)={vdd} v(ph3)=0
+.tran 1p {tstop} uic
+.control
+run
+wrdata retime.txt v(ph3) v(sel) v(refg) v(ph1)
+.endc
+.end

@@ -1,0 +1,167 @@
+# ------------------------------------------------------------------
+# model.py  edge-by-edge model of the multiplying DLL
+# ------------------------------------------------------------------
+"""One step per reference cycle.
+
+The ring runs N periods of T(band, V). The edge that the reference replaces would have come at
+the end of those N periods, so the phase error of cycle k is
+
+    e[k] = N * T(band, V[k]) - T_ref          (positive: the ring is slow, the reference leads)
+
+and the phase is reset by the replacement, so errors do not accumulate. Inside the window the PFD
+turns the error into a pump pulse; outside it the edge is forced at the window edge and the pulse
+is bounded by the window. The pump charge moves V:
+
+    Q[k] = I_up * max(e, 0) - I_dn * max(-e, 0) + (I_up - I_dn) * t_on
+    V[k+1] = V[k] + Q[k] / C
+
+Near lock this is e[k+1] = (1 - G) e[k] with G = N * |dT/dV| * I_cp / C, and the bandwidth is
+f_ref * ln(1 / (1 - G)) / (2 pi).
+"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+CODES = 32
+MID_CODE = 16
+TRIM_LSB = 0.03
+
+
+@dataclass
+class Fit:
+    """Block figures at one corner, from the block benches."""
+    corner: str
+    window: tuple                     # control window (V low, V high)
+    bands: dict                       # band -> (volts list, period list in s)
+    icp_per_ua_ring: float = 0.0
+    icp: float = 20e-6                # down current at mid window (A)
+    icp_slope: float = 0.0            # dIcp/dV (A/V)
+    mismatch: float = 0.0             # (I_up - I_dn) / I_dn at code 16, mid window
+    lsb: float = TRIM_LSB             # up current step per code, share of I_dn
+    t_on: float = 20e-12              # PFD on-time for coincident edges
+    c_int: float = 400e-15            # integrating capacitor
+    saff_offset: float = 0.0          # flop flip point, fb minus refg (s)
+    mux_skew: float = 0.0             # replaced-edge error when refg and fb coincide (s)
+    extra: dict = field(default_factory=dict)
+
+    # ------------------------------------------------------------------
+    # Ring
+    # ------------------------------------------------------------------
+
+    def period(self, band, volts):
+        """Quadratic through the band's measured points, clamped to the window."""
+        xs, ys = self.bands[band]
+        coefficients = np.polyfit(xs, ys, min(2, len(xs) - 1))
+        volts = min(max(volts, self.window[0] - 0.05), self.window[1] + 0.05)
+        return float(np.polyval(coefficients, volts))
+
+    def slope(self, band, volts):
+        step = 1e-3
+        return (self.period(band, volts + step) - self.period(band, volts - step)) / (2 * step)
+
+    def frequency_span(self, band):
+        low, high = self.window
+        return 1 / self.period(band, low), 1 / self.period(band, high)
+
+    def volts_for(self, band, period):
+        """The control voltage that gives the period, by bisection; None outside the window."""
+        low, high = self.window
+        if not (self.period(band, high) <= period <= self.period(band, low)):
+            return None
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.period(band, middle) > period:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    # ------------------------------------------------------------------
+    # Pump
+    # ------------------------------------------------------------------
+
+    def currents(self, volts, code):
+        down = self.icp + self.icp_slope * (volts - sum(self.window) / 2)
+        up = down * (1 + self.mismatch + self.lsb * (code - MID_CODE))
+        return up, down
+
+    def static_offset(self, volts, code):
+        """Phase error that makes the net pump charge zero: I_up (e + t_on) = I_dn t_on."""
+        up, down = self.currents(volts, code)
+        return self.t_on * (down / up - 1)
+
+    def loop_gain(self, n, band, volts, code=MID_CODE):
+        up, down = self.currents(volts, code)
+        return n * abs(self.slope(band, volts)) * (up + down) / 2 / self.c_int
+
+
+def bandwidth(gain):
+    if not 0 < gain < 1:
+        return float("nan")
+    return F_REF * math.log(1 / (1 - gain)) / (2 * math.pi)
+
+
+# ------------------------------------------------------------------
+# Range
+# ------------------------------------------------------------------
+
+def range_figures(fit):
+    spans = [fit.frequency_span(band) for band in sorted(fit.bands)]
+    fmin = min(low for low, _ in spans)
+    fmax = max(high for _, high in spans)
+    overlaps = []
+    ordered = sorted(spans)
+    for (low_a, high_a), (low_b, high_b) in zip(ordered, ordered[1:]):
+        shared = high_a - low_b
+        narrower = min(high_a - low_a, high_b - low_b)
+        overlaps.append(100 * shared / narrower)
+    return fmin, fmax, overlaps
+
+
+# ------------------------------------------------------------------
+# Calibration and loop
+# ------------------------------------------------------------------
+
+def pick_band(fit, n):
+    """Band whose window centre lies nearest the target period, as the search ends."""
+    target = T_REF / n
+    centre = sum(fit.window) / 2
+    usable = [band for band in fit.bands if fit.volts_for(band, target) is not None]
+    if not usable:
+        raise ValueError(f"no band reaches {1 / target / 1e9:.3f} GHz at {fit.corner}")
+    return min(usable, key=lambda band: abs(fit.volts_for(band, target) - centre))
+
+
+def pick_trim(fit, volts):
+    """Code whose static offset, plus the flop's own error, lies nearest zero."""
+    return min(range(CODES), key=lambda code: abs(fit.static_offset(volts, code) + fit.mux_skew))
+
+
+def run_loop(fit, n, band, volts, code, cycles, phase=0.0):
+    """Errors e[k] and control voltages V[k], one per reference cycle.
+
+    phase adds a one-off error at the first edge; a control-voltage offset gives a repeating one.
+    """
+    period = T_REF / n
+    width = period / 2
+    errors, voltages = [], []
+    for cycle in range(cycles):
+        error = n * fit.period(band, volts) - T_REF + (phase if cycle == 0 else 0.0)
+        error = max(min(error, width), -width)
+        up, down = fit.currents(volts, code)
+        charge = up * max(error, 0) - down * max(-error, 0) + (up - down) * fit.t_on
+        errors.append(error)
+        voltages.append(volts)
+        volts += charge / fit.c_int
+    return np.array(errors), np.array(voltages)
+
+
+def offset_volts(fit, band, volts, error):
+    """Control voltage that puts a repeating error of the given size on each reference cycle."""
+    n_periods = T_REF / fit.period(band, volts)
+    slope = fit.slope(band, volts)
+    return volts + error / (n_periods * slope)

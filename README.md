@@ -1,0 +1,50 @@
+# olive-mdll
+
+olive-mdll is a multiplying delay-locked loop that clocks the sampling switches of a
+time-interleaved ADC. It multiplies a 250 MHz reference by N = 12 to 20 to give 3.0 to 5.0 GHz,
+rated at 4.0 GHz with N = 16, on the ASAP7 low-threshold FinFET models at 0.7 V. A ring of three
+current-starved stages runs at the output frequency, and once per reference cycle the reference
+edge replaces a ring edge in the first stage, which is an inverting multiplexer. The error of that
+replaced edge sets the deterministic jitter and the 250 MHz spur. A sense-amplifier flop gives the
+sign of the residual phase error so that a 5-bit imbalance trim in the charge pump can remove it.
+
+```
+ refin ─50Ω─▶ refrx ─refck─┬──────────────────────────────────────▶ logic (clock)
+                           ├─▶ retime: refg, sel ◀── divider ÷N ◀──┐
+                           │           ▼                           │
+                           │   ring: [mux]─▶[inv]─▶[inv]───────────┼─▶ outbuf ─▶ ckout (20 fF)
+                           │           ▲ band[3:0]   ▲ vbn, vbp    │
+                           │           └───── fb ────┼─────────────┤
+                           ├─▶ pfd (refg, fb, sel) ─▶ cp ─▶ VCTRL ─▶ bias ─▶ vbn, vbp, icp
+                           │                          ▲ trim[4:0]
+                           └─▶ saff (refg, fb, swap) ─▶ sign ─▶ logic ─▶ band, trim, swap, enables
+```
+
+## Results
+
+RESULTS
+
+## Set-up
+
+The project needs the machine's ngspice with the ASAP7 kit under `$PDK_ROOT`, Python 3 with numpy,
+and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on `signoff/pending`.
+
+The typical closed loop alone (about 35 minutes):
+
+    python3 -m pip install -r requirements.txt && make loop CORNER=tt
+
+The tests and the whole sign-off, as CI runs them:
+
+    python3 -m pip install -r requirements.txt && make test
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one block a file, and mdll.spice joining them |
+| benches/ | plain ngspice decks, one per block measurement, loop.sp and settle.sp |
+| mdll/ | model, edge measurements, deck runner and the command benches |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest, own inputs in tests/cases |
+| doc/ | design review, design failures |
