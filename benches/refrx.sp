@@ -50,6 +50,7 @@ Cw_refck refck 0 {1f*wire*cfactor}
 .meas tran ivdd avg i(vdut) from={(period+500)*1p} to={(2*period+500)*1p}
 .meas tran refrx_delay_rise_ps param='(tout_r-tin_r)*1e12'
 .meas tran refrx_delay_fall_ps param='(tout_f-tin_f)*1e12'
+.meas tran refrx_delay_ps param='(tout_r-tin_r+tout_f-tin_f)*0.5e12'
 .meas tran refrx_rise_ps param='(r80-r20)*1e12'
 .meas tran refrx_fall_ps param='(f20-f80)*1e12'
 .meas tran refrx_duty_pct param='100*(tout_f-tout_r)/(tout_r2-tout_r)'

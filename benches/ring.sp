@@ -14,13 +14,26 @@ vref refg 0 0
 xbias vctrl en vbn vbp icp vdd 0 bias
 vicp icp 0 0.35
 xring refg sel selb ph1 ph2 ph3 fbr vbn vbp b0 b1 b2 b3 vdd 0 ring
-* next-stage loads
+* next-stage loads, as 2-fin gates: outbuf on ph1; divider, retimer
+* flops and ph2 inverter on ph2; PFD and the flop's switched input
+* (about seven gates) on ph3; the retimer's NAND3 on fbr
 xl1 ph1 l1 vdd 0 loadinv
-xl2 ph2 l2 vdd 0 loadinv
+xl2a ph2 l2a vdd 0 loadinv
 xl2b ph2 l2b vdd 0 loadinv
-xl3 ph3 l3 vdd 0 loadinv
+xl2c ph2 l2c vdd 0 loadinv
+xl2d ph2 l2d vdd 0 loadinv
+xl2e ph2 l2e vdd 0 loadinv
+xl3a ph3 l3a vdd 0 loadinv
 xl3b ph3 l3b vdd 0 loadinv
 xl3c ph3 l3c vdd 0 loadinv
+xl3d ph3 l3d vdd 0 loadinv
+xl3e ph3 l3e vdd 0 loadinv
+xl3f ph3 l3f vdd 0 loadinv
+xl3g ph3 l3g vdd 0 loadinv
+xl3h ph3 l3h vdd 0 loadinv
+xlra fbr lra vdd 0 loadinv
+xlrb fbr lrb vdd 0 loadinv
+xlrc fbr lrc vdd 0 loadinv
 cw1 ph1 0 {1f*wire*cfactor}
 cw2 ph2 0 {1f*wire*cfactor}
 cw3 ph3 0 {1f*wire*cfactor}

@@ -5,8 +5,8 @@
 * modout) on their dynamic third stage. That stage droops on a clock
 * edge only when its output should stay high, which these two never do.
 * Both also float while clk is low, which in the last cells lasts
-* several ring periods. At 1.4 GHz a low level there leaks up by 0.2 V
-* at most.
+* several ring periods. With a 1.4 GHz clock a low modout in the last
+* cell leaks up by as much as 0.25 V (ff, 125 C, 0.665 V).
 
 .subckt div23 clk modin p modout out vdd vss
 .param ja=7.29e-16 jp=5.4e-8

@@ -102,16 +102,24 @@ def retime_margins(band, volts, n):
         inside = fb_rise[(fb_rise > start) & (fb_rise < (stop[0] if stop.size else start))]
         if not stop.size or not before.size or inside.size != 1:
             raise edges.MeasurementError(f"retime N={n}: window at {start * 1e9:.3f} ns does not hold one fb rise")
-        margins.append((start - before[-1], stop[0] - inside[0]))
+        margins.append((start - before[-1], inside[0] - start, stop[0] - inside[0]))
     if not margins:
         raise edges.MeasurementError(f"retime N={n}: no window")
-    open_margin = min(m[0] for m in margins) / ring_period
-    close_margin = min(m[1] for m in margins) / ring_period
-    return open_margin, close_margin, len(margins)
+    after_fall, lead, lag = (min(m[k] for m in margins) / ring_period for k in range(3))
+    return after_fall, lead, lag, len(margins)
+
+
+SIMPLE_BLOCKS = {
+    "saff": ["saff_offset_ps", "saff_halfdiff_ps", "saff_decisions_right", "saff_decisions",
+             "saff_delay_ps", "saff_power_uw"],
+    "refrx": ["refrx_delay_ps", "refrx_rise_ps", "refrx_duty_pct", "refrx_power_uw"],
+    "outbuf": ["outbuf_delay_ps", "outbuf_rise_ps", "outbuf_fall_ps", "outbuf_duty_pct", "outbuf_power_uw"],
+}
 
 
 def pump_figures():
-    return block("cp", ["cp_idn_ua", "cp_mismatch_pct", "cp_lsb_pct", "cp_power_uw"])
+    return block("cp", ["cp_idn_ua", "cp_iup_ua", "cp_mismatch_pct", "cp_mismatch_mid_pct", "cp_lsb_pct",
+                        "cp_window_low_v", "cp_window_high_v", "cp_power_uw"])
 
 
 def pfd_figures():
@@ -126,7 +134,7 @@ def make_fit(bands, pump, pfd):
     corner = spice.current_corner()
     cfactor = corner["params"]["cfactor"]
     return model.Fit(corner=corner["name"], window=WINDOW, bands=bands,
-                     icp=pump["cp_idn_ua"] * 1e-6, mismatch=pump["cp_mismatch_pct"] / 100,
+                     icp=pump["cp_idn_ua"] * 1e-6, mismatch=pump["cp_iup_ua"] / pump["cp_idn_ua"] - 1,
                      lsb=pump["cp_lsb_pct"] / 100,
                      t_on=(pfd["pfd_on_up_ps"] + pfd["pfd_on_dn_ps"]) / 2 * 1e-12,
                      c_int=400e-15 * cfactor)
@@ -136,11 +144,38 @@ def make_fit(bands, pump, pfd):
 # Benches
 # ------------------------------------------------------------------
 
+def divider_check(fclk, n):
+    wanted = ["div_period_ratio", "div_high_clk", "div_low_clk", "div_settle_clk", "div_power_uw"]
+    values = block("divider", wanted, {"fclk": f"{fclk:.5g}", "ndiv": n})
+    works = (abs(values["div_period_ratio"] - n) < 0.01 and values["div_high_clk"] >= 0.99
+             and values["div_low_clk"] >= 0.99 and values["div_settle_clk"] < 0.5)
+    return values, works
+
+
 def blocks():
     centre = sum(WINDOW) / 2
-    bands, power = ring_sweep(range(16), [WINDOW[0], centre, WINDOW[1]])
-    pump, pfd = pump_figures(), pfd_figures()
+    points = [(band, volts) for band in range(16) for volts in (WINDOW[0], centre, WINDOW[1])]
+    jobs = [("ring", point) for point in points] + [("cp", None), ("pfd", None)]
+    jobs += [(name, None) for name in SIMPLE_BLOCKS]
+
+    def one(job):
+        name, point = job
+        if name == "ring":
+            return ring_period(point)
+        if name == "cp":
+            return pump_figures()
+        if name == "pfd":
+            return pfd_figures()
+        return block(name, SIMPLE_BLOCKS[name])
+
+    results = dict(zip([job[0] if job[1] is None else job[1] for job in jobs], parallel(one, jobs)))
+    bands = {band: ([WINDOW[0], centre, WINDOW[1]], [results[(band, v)][0] for v in (WINDOW[0], centre, WINDOW[1])])
+             for band in range(16)}
+    pump, pfd = results["cp"], results["pfd"]
     fit = make_fit(bands, pump, pfd)
+    for name in ["cp", "pfd", *SIMPLE_BLOCKS]:
+        for key, value in results[name].items():
+            say(key, value)
 
     fmin, fmax, overlaps = model.range_figures(fit)
     for band in range(16):
@@ -160,8 +195,28 @@ def blocks():
     say("vctrl_4ghz_v", volts)
     say("loop_gain", gain)
     say("bw_mhz", model.bandwidth(gain) / 1e6)
-    for name, value in (pump | pfd).items():
-        say(name, value)
+
+    # window margins and divider speed at both ends of the ratio range
+    def second(job):
+        kind, n = job
+        if kind == "retime":
+            chosen = model.pick_band(fit, n)
+            return retime_margins(chosen, fit.volts_for(chosen, model.T_REF / n), n)
+        return divider_check(1.1 * fmax, n)
+
+    later = [("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20)]
+    for (kind, n), result in zip(later, parallel(second, later)):
+        if kind == "retime":
+            after_fall, lead, lag, windows = result
+            say(f"retime_open_after_fall_n{n}", after_fall)
+            say(f"retime_lead_n{n}", lead)
+            say(f"retime_lag_n{n}", lag)
+        else:
+            values, works = result
+            say(f"divider_ratio_n{n}", values["div_period_ratio"])
+            say(f"divider_settle_clk_n{n}", values["div_settle_clk"])
+            say(f"divider_works_n{n}", int(works))
+    say("divider_fclk_ghz", 1.1 * fmax / 1e9)
 
 
 def insitu_period(point):

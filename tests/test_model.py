@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------
+# test_model.py  model equations on cases with known answers
+# ------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from mdll import model
+
+
+def linear_fit(gain_ps_per_v=-200.0, centre_ps=250.0, icp=20e-6, c_int=200e-15):
+    volts = [0.2, 0.35, 0.5]
+    bands = {0: (volts, [(centre_ps + gain_ps_per_v * (v - 0.35)) * 1e-12 for v in volts])}
+    return model.Fit(corner="tt", window=(0.2, 0.5), bands=bands, icp=icp, c_int=c_int, t_on=20e-12)
+
+
+def test_bandwidth_formula():
+    assert model.bandwidth(0.2) == pytest.approx(250e6 * math.log(1 / 0.8) / (2 * math.pi))
+    assert 4e6 < model.bandwidth(0.096) < 4.1e6
+    assert 19.9e6 < model.bandwidth(0.395) < 20.1e6
+    assert math.isnan(model.bandwidth(1.2))
+
+
+def test_loop_gain_and_decay():
+    fit = linear_fit()
+    gain = fit.loop_gain(16, 0, 0.35)
+    assert gain == pytest.approx(16 * 200e-12 * 20e-6 / 200e-15, rel=1e-6)
+    locked = fit.volts_for(0, model.T_REF / 16)
+    start = model.offset_volts(fit, 0, locked, 20e-12)
+    errors, _ = model.run_loop(fit, 16, 0, start, model.MID_CODE, 6)
+    assert errors[0] == pytest.approx(20e-12, rel=1e-3)
+    assert errors[3] == pytest.approx(20e-12 * (1 - gain) ** 3, rel=1e-2)
+
+
+def test_slow_ring_is_pumped_faster():
+    fit = linear_fit()
+    locked = fit.volts_for(0, model.T_REF / 16)
+    errors, volts = model.run_loop(fit, 16, 0, locked - 0.01, model.MID_CODE, 3)
+    assert errors[0] > 0
+    assert volts[1] > volts[0]
+
+
+def test_static_offset_sign_and_trim():
+    fit = linear_fit()
+    fit.mismatch = 0.06
+    assert fit.static_offset(0.35, model.MID_CODE) < 0
+    assert model.pick_trim(fit, 0.35) == model.MID_CODE - 2
+
+
+def test_range_and_overlap_in_both_orders():
+    volts = [0.2, 0.35, 0.5]
+    slow = (volts, [p * 1e-12 for p in (330, 300, 270)])
+    fast = (volts, [p * 1e-12 for p in (280, 250, 220)])
+    for bands in ({0: fast, 1: slow}, {0: slow, 1: fast}):
+        fit = model.Fit(corner="tt", window=(0.2, 0.5), bands=bands)
+        fmin, fmax, overlaps = model.range_figures(fit)
+        assert fmin == pytest.approx(1 / 330e-12)
+        assert fmax == pytest.approx(1 / 220e-12)
+        shared = 1 / 270e-12 - 1 / 280e-12
+        narrower = min(1 / 270e-12 - 1 / 330e-12, 1 / 220e-12 - 1 / 280e-12)
+        assert overlaps == [pytest.approx(100 * shared / narrower)]
+
+
+def test_no_band_reaches_target():
+    fit = linear_fit(centre_ps=400.0)
+    with pytest.raises(ValueError):
+        model.pick_band(fit, 16)
