@@ -98,4 +98,5 @@ let div_settle_clk = div_settle_ps*1e-12*fclk
 let div_power_uw = -idiv*vsupply*1e6
 print div_period_ratio div_period_step div_high_clk div_low_clk
 print div_delay_ps div_fall_delay_ps div_settle_ps div_settle_clk div_power_uw
+quit
 .endc

@@ -1,12 +1,12 @@
 olive-mdll closed loop on transistors from preset codes
-.param band=8 code=16 ndiv=16 vc0=0.35 tstop=98n inj=1
+.param band=8 code=16 ndiv=16 vc0=0.35 tstop=98n inj=1 tref=2n
 .option method=trap
 vdd vdd 0 {vdd}
 
 * ------------------------------------------------------------------
 * Reference, 250 MHz through 50 ohm and a pad
 * ------------------------------------------------------------------
-vref src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+vref src 0 pulse(0 {vdd} {tref} 50p 50p 1.95n 4n)
 rsrc src refin 50
 cpad refin 0 {20f*cfactor}
 
@@ -49,6 +49,7 @@ Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3
 .meas tran loop_idd avg i(vdd) from={tstop-64n} to={tstop}
 .control
 run
-wrdata loop.txt v(xdut.refg) v(xdut.ph3) v(ckout) v(vctrl) v(xdut.sel) v(sign)
+wrdata loop.txt v(xdut.refg) v(xdut.ph3) v(ckout) v(vctrl) v(xdut.sel) v(sign) v(xdut.ph2) v(divout)
+quit
 .endc
 .end

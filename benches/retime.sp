@@ -52,5 +52,6 @@ Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3
 .control
 run
 wrdata retime.txt v(ph3) v(sel) v(refg) v(ph1)
+quit
 .endc
 .end

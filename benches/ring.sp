@@ -1,5 +1,5 @@
 ring tuning at one band and control voltage
-.param band=8 vc=0.35 tstop=12n
+.param band=8 vc=0.35 tstop=12n refv=0
 .option method=trap
 vdd vdd 0 {vdd}
 vctl vctrl 0 {vc}
@@ -10,7 +10,7 @@ vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vb3 b3 0 {vdd*floor(band/8)}
 vsel sel 0 0
 vselb selb 0 {vdd}
-vref refg 0 0
+vref refg 0 {refv}
 xbias vctrl en vbn vbp icp vdd 0 bias
 vicp icp 0 0.35
 xring refg sel selb ph1 ph2 ph3 fbr vbn vbp b0 b1 b2 b3 vdd 0 ring
@@ -45,9 +45,9 @@ Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3
 .ends
 .ic v(ph1)=0 v(ph2)={vdd} v(ph3)=0
 .tran 1p {tstop} uic
-.meas tran t1 when v(ph3)={vdd/2} rise=8
-.meas tran t2 when v(ph3)={vdd/2} rise=18
-.meas tran fosc_ghz param='10/(t2-t1)/1e9'
+.meas tran t1 when v(ph3)={vdd/2} rise=4
+.meas tran t2 when v(ph3)={vdd/2} rise=9
+.meas tran fosc_ghz param='5/(t2-t1)/1e9'
 .meas tran idd avg i(vdd) from={tstop/2} to={tstop}
 .meas tran ring_power_uw param='-idd*vdd*1e6'
 .meas tran vbn_v avg v(vbn) from={tstop/2} to={tstop}

@@ -1,5 +1,5 @@
 settling run, behavioural ring and divider fitted at the corner
-.param band=8 code=16 ndiv=16 vc0=0.35 tstop=194n inj=1
+.param band=8 code=16 ndiv=16 vc0=0.35 tstop=194n inj=1 tref=2n
 .param ta=250p tb=0 tc=0 kc=1 cst=50f
 .option method=trap
 vdd vdd 0 {vdd}
@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * ------------------------------------------------------------------
 * Reference, 250 MHz through 50 ohm and a pad
 * ------------------------------------------------------------------
-vref src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+vref src 0 pulse(0 {vdd} {tref} 50p 50p 1.95n 4n)
 rsrc src refin 50
 cpad refin 0 {20f*cfactor}
 
@@ -83,6 +83,7 @@ adac [divd] [divout] dacb
 .meas tran settle_idd avg i(vdd) from={tstop-64n} to={tstop}
 .control
 run
-wrdata settle.txt v(refg) v(ph3) v(ckout) v(vctrl) v(sel) v(sign)
+wrdata settle.txt v(refg) v(ph3) v(ckout) v(vctrl) v(sel) v(sign) v(ph2) v(divout)
+quit
 .endc
 .end

@@ -1,13 +1,13 @@
 * ------------------------------------------------------------------
 * retime.spice  select window and reference gate from ring edges
 * ------------------------------------------------------------------
-* en is one ring period wide, launched by ph2 about T/2 before the
-* window. sel opens when ph2 falls, about T/6 before fb would rise,
-* and closes when fbr, the replica stage's copy of fb, falls about T/6
-* after fb rises. Both edges come from the ring alone. The window must
-* not open earlier: a reference already high would then cut the ring's
-* wave in flight and stall it with sel held open. refg is the reference
-* gated by en, which brackets sel on both sides.
+* en is one ring period wide, launched by ph2 about T/3 before the
+* window. sel is en gated by fbr, the replica stage's copy of fb, so
+* it opens about T/6 after fb falls and closes about T/6 after fb
+* rises, on ring edges alone. refg is the reference gated by en and by
+* ph2 low, so an early reference reaches the mux only once ph2 has
+* fallen. Earlier, it would cut the ring's wave in flight and stall
+* the ring with sel held open.
 
 .subckt retime d injen ph2 fbr ref sel selb refg vdd vss
 .param ja=7.29e-16 jp=5.4e-8
@@ -57,26 +57,26 @@ Nc3 en q1b vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pde
 Nc4 en q2 vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 
 * ------------------------------------------------------------------
-* sel = en and fbr and not ph2
+* sel = en and fbr
 * ------------------------------------------------------------------
-Nh1 ph2n ph2 vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}     $ 2 fins: light load on the ring
-Nh2 ph2n ph2 vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 Nd1 selb en vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}    $ 4 fins: drives the mux's 20 fins of gate
 Nd2 selb fbr vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-Nd7 selb ph2n vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-Nd3 selb fbr d1x vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}   $ three high, twice the pmos for equal edges
-Nd4 d1x ph2n d2x vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
-Nd8 d2x en vss vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
+Nd3 selb fbr d1x vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ stacked, 1.5 times for equal edges
+Nd4 d1x en vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 Nd5 sel selb vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ mux, PFD and flop gates
 Nd6 sel selb vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 
 * ------------------------------------------------------------------
-* refg = ref and en
+* refg = ref and en and not ph2
 * ------------------------------------------------------------------
+Nh1 ph2n ph2 vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}     $ 2 fins: light load on the ring
+Nh2 ph2n ph2 vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 Ne1 rgb en vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 Ne2 rgb ref vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Ne3 rgb ref e1x vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}    $ ref on the output side, sets the edge
-Ne4 e1x en vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+Ne7 rgb ph2n vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Ne3 rgb ref e1x vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}    $ ref on the output side, sets the edge
+Ne4 e1x ph2n e2x vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ three high, three times the pmos
+Ne8 e2x en vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 Ne5 refg rgb vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ mux, PFD and flop gates
 Ne6 refg rgb vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 
@@ -101,8 +101,8 @@ Cw_q2 q2 vss {0.15f*wire*cfactor}
 Cw_c1x c1x vss {0.15f*wire*cfactor}
 Cw_en en vss {0.15f*wire*cfactor}
 Cw_d1x d1x vss {0.15f*wire*cfactor}
-Cw_d2x d2x vss {0.15f*wire*cfactor}
 Cw_ph2n ph2n vss {0.15f*wire*cfactor}
 Cw_rgb rgb vss {0.15f*wire*cfactor}
 Cw_e1x e1x vss {0.15f*wire*cfactor}
+Cw_e2x e2x vss {0.15f*wire*cfactor}
 .ends retime

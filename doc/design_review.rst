@@ -24,9 +24,12 @@ gives each failing case, its severity, the fix and the test or run that covers i
        after fb's next fall as it opened after the previous one, so each replaced edge stretches
        the next period, and an early open gives a false DN pulse.
      - blocks
-     - Window about half a period wide from two ring edges: it opens on the replica stage's
-       rise after fb falls and closes on its fall after fb rises.
-     - blocks bench, retime_open_n12/n20 and retime_close_n12/n20 (share of the period)
+     - Window from two ring edges that do not depend on the reference: sel opens on the replica
+       stage's rise about T/6 after fb falls and closes on its fall about T/6 after fb rises. The
+       reference reaches the mux only once ph2 has fallen, because an early reference otherwise
+       cut the ring's wave in flight and stalled it (design failures 1.5).
+     - blocks bench retime_lead_n12/n20, retime_lag_n12/n20 and retime_open_after_fall_n12/n20
+       (shares of the period)
    * - 2
      - A flop clocked by the gated reference and sampling raw fb decides 10 to 20 ps late, so
        the trim rails or parks the edge late.
@@ -41,7 +44,8 @@ gives each failing case, its severity, the fix and the test or run that covers i
      - row
      - refg is the reference gated by a window wider than sel, so the mux input is static
        outside it.
-     - spur from the closed-loop run; the ring bench with refg high and low is not yet run
+     - spur from the closed-loop run; blocks bench ring_refg_delta_ps (ring period with refg
+       high less that with refg low, sel low)
    * - 4
      - Equal load steps give 14.5% period steps at the fast end, so an MSB-first search can land
        a whole step away and the loop cannot lock.
@@ -97,8 +101,9 @@ gives each failing case, its severity, the fix and the test or run that covers i
      - A window closed by ph1's fall waits for the reference, because inside the window the
        reference causes that edge, so a slow ring stalls and pump pulses are unbounded.
      - blocks
-     - The window closes on the replica stage driven by fb, with the ring's bias and band load.
-     - retime bench close margin with the reference taken late; loop run
+     - The window closes on the replica stage driven by fb, with the ring's bias and band load,
+       so a late reference only lets the ring's own edge through at the window's close.
+     - blocks bench retime_lag_n12/n20; loop runs
    * - 14
      - A 20 ps phase step is removed by the first replaced edge, so the model comparison hardly
        sees the loop gain.

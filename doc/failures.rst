@@ -37,3 +37,45 @@ then tuned +-11% and band 15 +-14% at tt.
 With 0.6 fF unit loads band 15 ran at 2.9 GHz mid-window at tt, against about 2.2 GHz needed for
 3.0 GHz at ff. The unit went to 1 fF with a 1-fin switch each, which gave 1.8 to 2.5 GHz for
 band 15 at tt and 2.6 to 3.7 GHz at ff.
+
+1.5 Ring stalled inside the window
+----------------------------------
+
+The first closed-loop runs at tt (band 6, 0.36 V, 30 ns, schematic) held the pump up for nanoseconds
+and pushed VCTRL from 0.35 V to 0.49 V in one cycle. The window opened on the replica stage's rise,
+about T/6 after fb fell. A reference that was already high at that moment drove the mux input high
+while the ring's own wave was still rising through stage 1, so the wave died, fb never rose, the
+replica held sel open and ph2 stopped clocking the retimer. The ring waited for the reference to
+fall. A first fix opened the window on ph2's fall instead, but the inverter, NAND3 and driver
+between ph2 and sel took about 30 ps, so at 5.7 GHz (band 2, tt) sel opened 6 ps after fb rose.
+The window now opens on the replica's rise as before, and the reference is gated by ph2 low as
+well as by en, so an early reference reaches the mux only once stage 1 has finished its rise. The
+retime bench then gave a lead of 0.26 and 0.23 of a period before fb's rise and a lag of 0.20 and
+0.25 after it, at N = 12 and 20 (tt, schematic).
+
+1.6 Windows without a reference edge pulled the wrong way
+---------------------------------------------------------
+
+The first full runs at tt (band 5, 20 ps error, schematic) never locked: the divider started in an
+arbitrary state, so the first windows fell in the reference's low half, gave lone DN pulses and
+moved VCTRL 27 mV down before any reference edge arrived, and later windows walked through the
+reference's high half with bounded UP pulses only. The plan's pull-in needs a start aligned to the
+reference. The loop bench now runs the top level with injection off at the start voltage first,
+finds the ring edge that the first window will bracket and starts the reference so that its edge
+lands there. Pull-in from an arbitrary phase is left to the logic and the model (pending).
+
+1.7 Every deck ran twice
+------------------------
+
+ngspice in batch mode runs the deck's own .tran again after a .control block that has its own
+run. Every bench with a .control block now ends it with quit, which halved those benches' CPU
+time.
+
+1.8 Ring slower in the loop than on its bench
+---------------------------------------------
+
+In the closed loop at tt the ring at band 6 and 0.35 V ran about 6% slower than the ring bench
+predicted, because the bench loaded the phases with single gates while the sense flop's switched
+inputs alone present about 1.6 fF on fb. The ring bench now carries gate loads for every block on
+each phase, and the loop bench measures the ring in the top-level deck with injection off at three
+control voltages before it picks the start voltage.

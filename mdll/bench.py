@@ -39,13 +39,13 @@ def parallel(function, items):
 # Ring
 # ------------------------------------------------------------------
 
-def ring_period(point):
+def ring_period(point, refv=0):
     band, volts = point
     slowest = 0.65 * 7.1e9 / (1 + 0.16 * band)
     guess = 1 / slowest
     body = (BENCHES / "ring.sp").read_text()
-    values, text, _ = spice.run(f"ring_b{band}_v{volts:.3f}", body,
-                                {"band": band, "vc": volts, "tstop": f"{20 * guess + 1e-9:.4g}"})
+    values, text, _ = spice.run(f"ring_b{band}_v{volts:.3f}_r{refv:g}", body,
+                                {"band": band, "vc": volts, "refv": refv, "tstop": f"{10 * guess + 0.6e-9:.4g}"})
     frequency, power = spice.require(values, ["fosc_ghz", "ring_power_uw"], text, "ring")
     return 1 / (frequency * 1e9), power
 
@@ -68,7 +68,7 @@ def search_band(fit_bands, n):
         period, _ = ring_period((trial, centre))
         if period < target:
             band = trial
-    return [b for b in (band - 1, band, band + 1, band + 2) if 0 <= b <= 15]
+    return [b for b in (band, band + 1) if b <= 15]
 
 
 # ------------------------------------------------------------------
@@ -154,7 +154,7 @@ def divider_check(fclk, n):
 
 def blocks():
     centre = sum(WINDOW) / 2
-    points = [(band, volts) for band in range(16) for volts in (WINDOW[0], centre, WINDOW[1])]
+    points = [(band, volts) for band in range(16) for volts in WINDOW]
     jobs = [("ring", point) for point in points] + [("cp", None), ("pfd", None)]
     jobs += [(name, None) for name in SIMPLE_BLOCKS]
 
@@ -169,8 +169,7 @@ def blocks():
         return block(name, SIMPLE_BLOCKS[name])
 
     results = dict(zip([job[0] if job[1] is None else job[1] for job in jobs], parallel(one, jobs)))
-    bands = {band: ([WINDOW[0], centre, WINDOW[1]], [results[(band, v)][0] for v in (WINDOW[0], centre, WINDOW[1])])
-             for band in range(16)}
+    bands = {band: (list(WINDOW), [results[(band, v)][0] for v in WINDOW]) for band in range(16)}
     pump, pfd = results["cp"], results["pfd"]
     fit = make_fit(bands, pump, pfd)
     for name in ["cp", "pfd", *SIMPLE_BLOCKS]:
@@ -199,14 +198,19 @@ def blocks():
     # window margins and divider speed at both ends of the ratio range
     def second(job):
         kind, n = job
+        if kind == "delta":
+            vdd = spice.current_corner()["vdd"]
+            return ring_period((n, volts), vdd)[0] - ring_period((n, volts))[0]
         if kind == "retime":
             chosen = model.pick_band(fit, n)
             return retime_margins(chosen, fit.volts_for(chosen, model.T_REF / n), n)
         return divider_check(1.1 * fmax, n)
 
-    later = [("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20)]
+    later = [("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20), ("delta", band)]
     for (kind, n), result in zip(later, parallel(second, later)):
-        if kind == "retime":
+        if kind == "delta":
+            say("ring_refg_delta_ps", result * 1e12)
+        elif kind == "retime":
             after_fall, lead, lag, windows = result
             say(f"retime_open_after_fall_n{n}", after_fall)
             say(f"retime_lead_n{n}", lead)
@@ -219,33 +223,51 @@ def blocks():
     say("divider_fclk_ghz", 1.1 * fmax / 1e9)
 
 
-def insitu_period(point):
-    """Ring period with every block attached and injection off, from the top-level deck."""
+REF_DELAY = 60e-12
+
+
+def first_window(time, fb, ph2, divout):
+    """The fb rise that the first window brackets: the first ph2 rise that samples divout high
+    opens en, and sel then brackets the next fb rise."""
+    half = spice.current_corner()["vdd"] / 2
+    clocks = edges.crossings(time, ph2, half)
+    sampled = [t for t in clocks if np.interp(t, time, divout) > half]
+    rises = edges.crossings(time, fb, half)
+    later = rises[rises > sampled[0]] if sampled else []
+    if not len(later):
+        raise edges.MeasurementError("no divider pulse before the end of the run")
+    return float(later[0])
+
+
+def insitu_run(point, deck="loop.sp", extra=None):
+    """Ring with every block attached and injection off: mean period and the first window."""
     band, volts = point
-    body = (BENCHES / "loop.sp").read_text()
-    _, _, folder = spice.run(f"insitu_b{band}_v{volts:.3f}", body,
-                             {"band": band, "ndiv": N_RATED, "vc0": f"{volts:.5f}", "inj": 0, "tstop": "6n"})
-    time, (refg, fb, ckout, vctrl, sel, sign) = edges.read_wrdata(folder / "loop.txt")
+    name = deck.split(".")[0]
+    _, _, folder = spice.run(f"{name}_free_b{band}_v{volts:.4f}", (BENCHES / deck).read_text(),
+                             {"band": band, "ndiv": N_RATED, "vc0": f"{volts:.5f}", "inj": 0, "tstop": "8n"}
+                             | (extra or {}))
+    time, (refg, fb, ckout, vctrl, sel, sign, ph2, divout) = edges.read_wrdata(folder / f"{name}.txt")
     rises = edges.crossings(time, fb, spice.current_corner()["vdd"] / 2)
     if rises.size < 12:
-        raise edges.MeasurementError(f"in-situ ring at band {band}, {volts:.3f} V: {rises.size} edges in 6 ns")
-    return float(np.mean(np.diff(rises[-8:])))
+        raise edges.MeasurementError(f"{name} ring at band {band}, {volts:.3f} V: {rises.size} edges in 8 ns")
+    return float(np.mean(np.diff(rises[-8:]))), first_window(time, fb, ph2, divout)
 
 
-def behavioural_period(fit, band, kc, volts):
-    body = (BENCHES / "settle.sp").read_text()
+def reference_delay(window):
+    """Reference start that puts its edge on the first window's fb rise, after the receiver."""
+    return window - REF_DELAY
+
+
+def behavioural(fit, band, kc, volts):
     coefficients = np.polyfit(*fit.bands[band], 2)
-    _, _, folder = spice.run(f"settle_kc{kc:.4f}", body, {
-        "ndiv": N_RATED, "vc0": f"{volts:.5f}", "inj": 0, "tstop": "6n", "kc": f"{kc:.6f}",
-        "tc": f"{coefficients[0]:.6e}", "tb": f"{coefficients[1]:.6e}", "ta": f"{coefficients[2]:.6e}"})
-    time, (refg, fb, ckout, vctrl, sel, sign) = edges.read_wrdata(folder / "settle.txt")
-    rises = edges.crossings(time, fb, spice.current_corner()["vdd"] / 2)
-    return float(np.mean(np.diff(rises[-8:])))
+    extra = {"kc": f"{kc:.6f}", "tc": f"{coefficients[0]:.6e}", "tb": f"{coefficients[1]:.6e}",
+             "ta": f"{coefficients[2]:.6e}"}
+    return insitu_run((band, volts), "settle.sp", extra)
 
 
 def loop_figures(prefix, folder, name, cycles):
     vdd = spice.current_corner()["vdd"]
-    time, (refg, fb, ckout, vctrl, sel, sign) = edges.read_wrdata(folder / name)
+    time, (refg, fb, ckout, vctrl, sel, sign, ph2, divout) = edges.read_wrdata(folder / name)
     ref_edges = edges.crossings(time, refg, vdd / 2)
     fb_edges = edges.crossings(time, fb, vdd / 2)
     out_edges = edges.crossings(time, ckout, vdd / 2)
@@ -260,14 +282,14 @@ def loop_figures(prefix, folder, name, cycles):
 def loop():
     centre = sum(WINDOW) / 2
     chosen = search_band(None, N_RATED)
-    light, _ = ring_sweep(chosen, [WINDOW[0], centre, WINDOW[1]])
+    light, _ = ring_sweep(chosen, list(WINDOW))
     pump, pfd = pump_figures(), pfd_figures()
     band = model.pick_band(make_fit(light, pump, pfd), N_RATED)
     guess = make_fit(light, pump, pfd).volts_for(band, model.T_REF / N_RATED)
 
     # in-situ ring periods around the lock point
     points = [(band, guess - 0.04), (band, guess), (band, guess + 0.04)]
-    periods = parallel(insitu_period, points)
+    periods = [period for period, _ in parallel(insitu_run, points)]
     fit = make_fit({band: ([v for _, v in points], periods)}, pump, pfd)
     locked_volts = fit.volts_for(band, model.T_REF / N_RATED)
     if locked_volts is None:
@@ -281,18 +303,22 @@ def loop():
     say("vctrl_start_v", start)
     say("loop_gain", gain)
 
-    # behavioural ring scaled to the in-situ periods
+    # behavioural ring scaled to the in-situ periods; both runs' first windows
     kc = 1.0
     for _ in range(2):
-        kc *= behavioural_period(fit, band, kc, locked_volts) / (model.T_REF / N_RATED)
+        kc *= behavioural(fit, band, kc, locked_volts)[0] / (model.T_REF / N_RATED)
     say("settle_kc", kc)
+    (_, settle_window), (_, loop_window) = parallel(
+        lambda job: job[0](*job[1:]), [(behavioural, fit, band, kc, start), (insitu_run, (band, start))])
 
     coefficients = np.polyfit(*fit.bands[band], 2)
     settle = {"band": band, "code": code, "ndiv": N_RATED, "vc0": f"{start:.6f}", "kc": f"{kc:.6f}",
-              "tstop": f"{CYCLES * model.T_REF + 2e-9:.6g}",
+              "tref": f"{reference_delay(settle_window):.6g}",
+              "tstop": f"{reference_delay(settle_window) + CYCLES * model.T_REF + 1e-9:.6g}",
               "tc": f"{coefficients[0]:.6e}", "tb": f"{coefficients[1]:.6e}", "ta": f"{coefficients[2]:.6e}"}
     transistor = {"band": band, "code": code, "ndiv": N_RATED, "vc0": f"{start:.6f}", "inj": 1,
-                  "tstop": f"{TRANSISTOR_CYCLES * model.T_REF + 2e-9:.6g}"}
+                  "tref": f"{reference_delay(loop_window):.6g}",
+                  "tstop": f"{reference_delay(loop_window) + TRANSISTOR_CYCLES * model.T_REF + 1e-9:.6g}"}
     jobs = [("settle", "settle.sp", settle), ("loop", "loop.sp", transistor)]
     runs = parallel(lambda job: spice.run(job[0], (BENCHES / job[1]).read_text(), job[2]), jobs)
     (settle_values, settle_text, settle_folder), (loop_values, loop_text, loop_folder) = runs
@@ -319,6 +345,9 @@ def loop():
 
 def main():
     benches = {"blocks": blocks, "loop": loop}
+    if len(sys.argv) == 2 and sys.argv[1] in ("mismatch", "logic"):
+        print(f"Error: the {sys.argv[1]} bench is not built yet (signoff/pending)", file=sys.stderr)
+        return 1
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         print(f"usage: python3 -m mdll.bench {'|'.join(benches)}", file=sys.stderr)
         return 2
