@@ -39,8 +39,8 @@ vsense icp icpb 0
 * ------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------
-* The ring's four starve devices on each line (12 fins, 40 nm), each
-* with its source on the rail and its drain near it.
+* gates of the ring's four starve devices on each line (12 fins, 40 nm),
+* source and drain on the rail as the ring holds them between edges
 Nln1 0   vbn 0   0   nmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
 Nln2 0   vbn 0   0   nmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
 Nln3 0   vbn 0   0   nmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
@@ -50,8 +50,8 @@ Nlp2 vdd vbp vdd vdd pmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*j
 Nlp3 vdd vbp vdd vdd pmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
 Nlp4 vdd vbp vdd vdd pmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
 
-* pump with up and dn off at the balanced code; its reference diode
-* is the icp load and its integrating capacitor sits on vctrl
+* Pump with up and dn off at the balanced code. Its reference diode
+* loads icp and its integrating capacitor sits on vctrl.
 vt0 t0 0 {vdd*(code-2*floor(code/2))}
 vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -123,5 +123,6 @@ echo "bias_vbn_v = $&bias_vbn_v"
 echo "bias_vbp_v = $&bias_vbp_v"
 echo "bias_icp_ua = $&bias_icp_ua"
 echo "bias_power_uw = $&bias_power_uw"
+quit
 .endc
 .end

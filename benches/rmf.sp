@@ -51,8 +51,9 @@ xsaff   refg ph3 sel swap q qb vdd 0 saff
 * ------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------
-* PFD input gates on refg, fb and sel, each into the PFD's 8-fin
-* clock inverter; outbuf's input on ph1; logic inputs on q and divout
+* PFD input gates on refg, fb and sel, each driving the PFD's 8-fin
+* clock inverter. outbuf's input loads ph1, logic inputs load q and
+* divout.
 xpfu refg sel pfu vdd 0 gatenand
 xpfd ph3  sel pfd vdd 0 gatenand
 xpiu pfu  piu vdd 0 clockinv

@@ -36,8 +36,9 @@ gives each failing case, its severity, the fix and the test or run that covers i
      - blocks
      - Matched gates and shapers for refg and fb, a swap switch, trim twice and keep the
        midpoint.
-     - saff bench flip points straight and swapped; the code where the sign flips against the
-       code where the period error is zero is not yet run (needs the ring, mux and flop bench)
+     - saff bench flip points straight and swapped; blocks bench rmf_flip_ps, rmf_zero_ps and
+       rmf_gap_codes from the ring, mux and flop bench. At tt the gap is 11.4 ps, about 19 codes,
+       more than the trim reaches (open, design failures 1.9)
    * - 3
      - The reference level changes the mux stage's drive for the periods after each replaced
        edge, giving a half-cycle period difference that neither PFD nor flop sees.

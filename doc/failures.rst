@@ -79,3 +79,23 @@ predicted, because the bench loaded the phases with single gates while the sense
 inputs alone present about 1.6 fF on fb. The ring bench now carries gate loads for every block on
 each phase, and the loop bench measures the ring in the top-level deck with injection off at three
 control voltages before it picks the start voltage.
+
+1.9 Loop settles 17 ps off and rings every other cycle
+------------------------------------------------------
+
+The transistor run at tt (band 5, code 16, 24 reference cycles from a 20 ps error, schematic,
+``make loop``) held 16 ring periods per reference cycle from its eighth cycle on with VCTRL within
+0.2 mV of 0.3511 V, so it is locked in frequency. It is not locked by the specification's test.
+The reference edge at the mux settled 10 to 24 ps after fb's own rise, alternating from cycle to
+cycle, and the period that holds the replaced edge alternated between 255 and 266 ps against
+249.2 ps for the others (deterministic jitter 21.4 ps, spur -21.4 dBc). The settling run with the
+behavioural ring and divider settled at -16.5 ps too, without the alternation, so the static part
+comes from the transistor PFD, pump and gates, which balance their charge when refg lags fb by
+about 17 ps: fb reaches the PFD with the ring's slow edge and refg with a sharp one. The 5-bit trim
+moves the balance point by about 0.6 ps a code (3% of the pump current over a 20 ps on-time), so
+it cannot remove 17 ps. The alternation is not explained yet. Its size, about 0.4 mV a cycle on
+VCTRL, is close to what the pump gives for the observed error, while the plain periods moved by
+less than 0.1 ps, so the replaced edge's own timing depends on how late the reference arrives.
+Both stay open: the next steps are matched input slopes at the PFD and the flop (the reference
+through a stage like the ring's), a longer PFD on-time for more trim range, and a bench of the
+replaced period against reference delay (the ring, mux and flop bench).

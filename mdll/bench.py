@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mdll import edges, model, spice
+from mdll import edges, model, rmf, spice
 
 BENCHES = spice.ROOT / "benches"
 JOBS = int(os.environ.get("MDLL_JOBS", "2"))
@@ -198,6 +198,10 @@ def blocks():
     # window margins and divider speed at both ends of the ratio range
     def second(job):
         kind, n = job
+        if kind == "rmf":
+            return rmf.measure(n, volts, t_on=fit.t_on)
+        if kind == "bias":
+            return block("bias", ["bias_startup_ns", "bias_vbn_v", "bias_vbp_v", "bias_icp_ua", "bias_power_uw"])
         if kind == "delta":
             vdd = spice.current_corner()["vdd"]
             return ring_period((n, volts), vdd)[0] - ring_period((n, volts))[0]
@@ -206,9 +210,13 @@ def blocks():
             return retime_margins(chosen, fit.volts_for(chosen, model.T_REF / n), n)
         return divider_check(1.1 * fmax, n)
 
-    later = [("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20), ("delta", band)]
+    later = [("rmf", band), ("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20), ("delta", band),
+             ("bias", 0)]
     for (kind, n), result in zip(later, parallel(second, later)):
-        if kind == "delta":
+        if kind in ("rmf", "bias"):
+            for key, value in result.items():
+                say(key, value)
+        elif kind == "delta":
             say("ring_refg_delta_ps", result * 1e12)
         elif kind == "retime":
             after_fall, lead, lag, windows = result

@@ -28,7 +28,6 @@ import numpy as np
 from mdll import edges, spice
 
 DECK = spice.ROOT / "benches" / "rmf.sp"
-JOBS = min(2, int(os.environ.get("MDLL_JOBS", "2")))
 N = 16
 LSB = 0.03
 T_ON = 20e-12
@@ -99,19 +98,6 @@ def node_state(names, row, skip):
     if not state:
         raise edges.MeasurementError("saved state holds no node voltage")
     return state
-
-
-def swapped_state(state):
-    """The saved state as the flop holds it with swap high: each switched input on its other net.
-
-    Restarting with the switches flipped and the old levels left a charge-sharing kick of about
-    0.8 ps on fb, so the levels are exchanged here instead.
-    """
-    needed = ["xsaff.swapb", "xsaff.ina", "xsaff.inb", "refg", "ph3"]
-    missing = [name for name in needed if name not in state]
-    if missing:
-        raise edges.MeasurementError(f"saved state lacks {', '.join(missing)}")
-    return state | {"xsaff.swapb": 0.0, "xsaff.ina": state["ph3"], "xsaff.inb": state["refg"]}
 
 
 def passes(time, value, level, rising=True):
@@ -221,10 +207,9 @@ class Bench:
         at = self.at | {"band": self.band, "vc": f"{self.volts:.5f}", "ndiv": N} | params
         body = self.body
         if self.state is not None:
-            state = swapped_state(self.state) if params.get("swapv") else self.state
             lines = body.split("\n")
             index = next(i for i, line in enumerate(lines) if line.lower().startswith(".ic "))
-            ics = [f".ic v({name})={value:.10g}" for name, value in state.items()]
+            ics = [f".ic v({node})={value:.10g}" for node, value in self.state.items()]
             body = "\n".join(lines[:index] + ics + lines[index + 1:])
         _, _, folder = spice.run(f"{self.tag}_{name}", body, at)
         time, values = edges.read_wrdata(folder / "rmf.txt")
@@ -285,8 +270,9 @@ class Bench:
     def place(self, dt, points):
         """Source edge time for an offset dt, from the decks of the same kind run so far.
 
-        The offset does not follow the source one to one (about 0.94 ps a ps at typical), so the
-        two decks nearest in dt set a local line. Without decks the delay is a guess.
+        The offset does not follow the source edge one to one, because an early refg pulls fb
+        through the mux and the flop, so the two decks nearest in dt set a local line. Without
+        decks the delay is a guess.
         """
         if not points:
             return self.window + dt - self.delay
@@ -350,8 +336,8 @@ class Bench:
             raise edges.MeasurementError(f"{folder}: too few ph1 edges around the replaced one")
         if np.max(np.abs(ph1[:replaced] - self.free_ph1[:replaced])) > 0.05 * self.period and not swap:
             raise edges.MeasurementError(f"{folder}: ph1 edges ahead of the window differ from the free run")
-        # A swapped deck restarts with the flop's switches flipped, which moves the ring by a few
-        # ps against the free run, so only straight decks are compared with it.
+        # A swapped deck restarts with the flop's switches flipped against the saved state, which
+        # moves the ring by about a ps, so only straight decks are compared with the free run.
         free = self.free_ph1
         if not swap:
             first["period_error"] = (ph1[replaced] - ph1[replaced - 1]) - (free[replaced] - free[replaced - 1])
@@ -373,9 +359,9 @@ class Bench:
                 target = targets.pop(0)
             else:
                 decided = [(p["dt"], p["refg_first"]) for p in points]
-                if all(first for _, first in decided):
+                if all(early for _, early in decided):
                     target = max(dt for dt, _ in decided) + 2 * SPAN
-                elif not any(first for _, first in decided):
+                elif not any(early for _, early in decided):
                     target = max(min(dt for dt, _ in decided) - 2 * SPAN, earliest)
                 else:
                     low, high = bracket(decided)
@@ -413,18 +399,20 @@ class Bench:
 # Measure
 # ------------------------------------------------------------------
 
-def measure(band, volts, at=None, t_on=T_ON):
+def measure(band, volts, at=None, t_on=T_ON, decks=None):
     """Flip points, zero-error offsets and their gap at one band and control voltage.
 
-    Returns the figures and, for the record, every deck's first window.
+    Returns the figures by name. A list given as decks receives (swap, first window) for every
+    deck with a reference edge.
     """
     before = os.times()
     bench = Bench(band, volts, at)
     bench.warm()
     bench.free()
 
+    # Two decks at a time: the straight search beside the natural deck and the swapped search.
     # The natural deck runs on to a second window, one exact reference period later.
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(1) as pool:
         straight_job = pool.submit(bench.search, 0)
         natural = bench.replaced("natural", 0.0, 0, windows=2)
         swapped = bench.search(1)
@@ -468,8 +456,9 @@ def measure(band, volts, at=None, t_on=T_ON):
         "rmf_decks": 3 + len(straight) - 1 + len(swapped),
         "rmf_cpu_s": cpu,
     }
-    table = [(0, p) for p in straight] + [(1, p) for p in swapped]
-    return figures, table
+    if decks is not None:
+        decks.extend([(0, p) for p in straight] + [(1, p) for p in swapped])
+    return figures
 
 
 def main():
@@ -479,7 +468,8 @@ def main():
     volts = float(numbers[1]) if len(numbers) > 1 else 0.36
     at = {key: float(value) for key, value in (a.split("=") for a in arguments if "=" in a)}
     t_on = at.pop("t_on_ps", T_ON * 1e12) * 1e-12
-    figures, table = measure(band, volts, at or None, t_on)
+    table = []
+    figures = measure(band, volts, at or None, t_on, table)
     print("# swap     dt_ps  q  refg_first  proxy_mv  period_error_ps  shift_ps")
     for swap, p in sorted(table, key=lambda row: (row[0], row[1]["dt"])):
         errors = (f"  {p['period_error'] * 1e12:15.3f}  {p['shift'] * 1e12:8.3f}" if "shift" in p else "")

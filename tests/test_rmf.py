@@ -83,16 +83,6 @@ def test_driven_nodes_from_sources():
     assert rmf.driven_nodes(body) == {"vdd", "swap"}
 
 
-def test_swapped_state_exchanges_the_flop_inputs():
-    state = {"ph3": 0.6, "refg": 0.0, "xsaff.ina": 0.0, "xsaff.inb": 0.6, "xsaff.swapb": 0.7, "ph1": 0.1}
-    swapped = rmf.swapped_state(state)
-    assert swapped["xsaff.ina"] == 0.6 and swapped["xsaff.inb"] == 0.0 and swapped["xsaff.swapb"] == 0.0
-    assert swapped["ph1"] == 0.1
-    assert state["xsaff.ina"] == 0.0
-    with pytest.raises(MeasurementError):
-        rmf.swapped_state({"ph3": 0.6})
-
-
 # ------------------------------------------------------------------
 # Zero crossing
 # ------------------------------------------------------------------
