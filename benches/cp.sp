@@ -139,7 +139,7 @@ op
 let pwr = -1e6*v(vdd)*i(vdd)
 echo "cp_power_uw = $&pwr"
 
-* trim, up current at 0.375 V for codes 12, 15, 16, 17 and 20
+* trim, up current at 0.375 V for codes 12, 15, 16, 17, 20, 0 and 31
 * (the sources hold each bit inverted)
 alter vup_in dc=0
 alter vupb_in dc=$vsup
@@ -173,6 +173,22 @@ alter vt2_in dc=0
 op
 let icode = 1e6*i(vctrl)
 set i20 = "$&icode"
+alter vt0_in dc=$vsup
+alter vt1_in dc=$vsup
+alter vt2_in dc=$vsup
+alter vt3_in dc=$vsup
+alter vt4_in dc=$vsup
+op
+let icode = 1e6*i(vctrl)
+set i0 = "$&icode"
+alter vt0_in dc=0
+alter vt1_in dc=0
+alter vt2_in dc=0
+alter vt3_in dc=0
+alter vt4_in dc=0
+op
+let icode = 1e6*i(vctrl)
+set i31 = "$&icode"
 let lsb = 100*( $i20 - $i12 ) / 8 / $idn_ref
 let step16 = 100*( $i16 - $i15 ) / $idn_ref
 let step17 = 100*( $i17 - $i16 ) / $idn_ref
@@ -181,5 +197,9 @@ echo "cp_lsb_pct = $&lsb"
 echo "cp_lsb_ua = $&lsb_ua"
 echo "cp_step_15_16_pct = $&step16"
 echo "cp_step_16_17_pct = $&step17"
+let code0 = 100*( $i0 - $idn_ref ) / $idn_ref
+let code31 = 100*( $i31 - $idn_ref ) / $idn_ref
+echo "cp_code0_pct = $&code0"
+echo "cp_code31_pct = $&code31"
 .endc
 .end

@@ -10,7 +10,7 @@
 * switches sit below the sources, so the node that changes branch stays at
 * one voltage and each cascode drain stays on its own output. A switch after
 * the cascode would carry its node between the dummy level and vctrl every
-* cycle, about 0.4 fC at the window ends.
+* cycle, about 0.35 fC at the window ends.
 
 * ------------------------------------------------------------------
 * Reference and cascode bias
@@ -24,7 +24,7 @@ Nref_sw ref_c vss ref_s vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={
 Nref_cas icp cas_p ref_c vdd pmos_lvt nfin=20 l=40n asej={20*ja} adej={20*ja} psej={21*jp} pdej={21*jp}
 
 * pmos cascode gate from two stacked diodes at 1.2 uA; the density ratio to
-* the cascodes leaves the sources 75 to 130 mV of headroom over the corners
+* the cascodes leaves the sources 70 to 115 mV of headroom over the corners
 * 1 fin: diode stack
 Ncas_p1 cas_p_s cas_p vdd vdd pmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 * 1 fin: diode stack
@@ -113,18 +113,19 @@ Ncopy_cas copy_out cas_p copy_c vdd pmos_lvt nfin=40 l=40n asej={40*ja} adej={40
 Nshift copy_out copy_out mirror vss nmos_lvt nfin=16 l=40n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 40 fins: cascode density
 Nmir_cas mirror cas_n mir_c vss nmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
-* 4 fins: always-on copy of the down switch
-Nmir_sw mir_c vdd mir_s vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* 16 fins: always-on copy of the down switch
+Nmir_sw mir_c vdd mir_s vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 100 fins, twice minimum length: diode matched to the down source
 Nmir mir_s mirror vss vss nmos_lvt nfin=100 l=40n asej={100*ja} adej={100*ja} psej={101*jp} pdej={101*jp}
 
 * down source, steering switches and cascodes
 * 100 fins, twice minimum length: 20 uA, matching
 Ndn dn_src mirror vss vss nmos_lvt nfin=100 l=40n asej={100*ja} adej={100*ja} psej={101*jp} pdej={101*jp}
-* 4 fins: 20 mV drop at 20 uA, the nmos side has headroom
-Ndn_sw dn_v dn dn_src vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 4 fins: equal to the vctrl branch
-Ndn_dsw dn_d dnb dn_src vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* 16 fins: the gate load matches the up switch, so the PFD halves see one
+* load, and the nmos tail charge balances the pmos one
+Ndn_sw dn_v dn dn_src vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
+* 16 fins: equal to the vctrl branch
+Ndn_dsw dn_d dnb dn_src vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 40 fins, twice minimum length: cascode density at 20 uA
 Ndn_cas vctrl cas_n dn_v vss nmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
 * 40 fins: equal to the vctrl branch

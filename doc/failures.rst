@@ -99,3 +99,11 @@ less than 0.1 ps, so the replaced edge's own timing depends on how late the refe
 Both stay open: the next steps are matched input slopes at the PFD and the flop (the reference
 through a stage like the ring's), a longer PFD on-time for more trim range, and a bench of the
 replaced period against reference delay (the ring, mux and flop bench).
+
+1.10 Ring, mux and flop bench stops at ff
+-----------------------------------------
+
+In the sign-off run at ff (band 9, schematic) the ring, mux and flop bench stopped because in one
+deck neither or both of the latch's outputs fell within half a period of the window's close. The
+blocks bench now prints rmf_done = 0 with the message and goes on, and the case is on the pending
+list. It has not been looked into yet.

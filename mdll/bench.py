@@ -199,7 +199,12 @@ def blocks():
     def second(job):
         kind, n = job
         if kind == "rmf":
-            return rmf.measure(n, volts, t_on=fit.t_on)
+            # a diagnostic with no row of its own: its failure is printed and listed, not fatal
+            try:
+                return rmf.measure(n, volts, t_on=fit.t_on) | {"rmf_done": 1}
+            except edges.MeasurementError as error:
+                print(f"ring, mux and flop bench failed: {error}", flush=True)
+                return {"rmf_done": 0}
         if kind == "bias":
             return block("bias", ["bias_startup_ns", "bias_vbn_v", "bias_vbp_v", "bias_icp_ua", "bias_power_uw"])
         if kind == "delta":

@@ -22,7 +22,19 @@ sign of the residual phase error so that a 5-bit imbalance trim in the charge pu
 
 ## Results
 
-RESULTS
+The table gives the specification's rows with the figures of the last whole sign-off run
+(`signoff run signoff/mdll.toml`, every corner in its own folder), all from schematic benches
+unless marked model. The loop figures come from the transistor run of 24 reference cycles that
+starts with 20 ps of error on every cycle; the settling run with behavioural ring and divider
+prints its own figures with the prefix settle_. Rows not met are on `signoff/pending` with their
+reasons.
+
+RESULTS_TABLE
+
+The first closed loop holds 16 periods a cycle at every corner, but the replaced edge settles
+10 to 24 ps from where it leaves no period error, so lock by the specification's 3 ps test, the
+deterministic jitter and the spur are not met yet. The causes found so far are in
+`doc/failures.rst` (sections 1.9 and after) and on the pending list.
 
 ## Set-up
 
