@@ -66,7 +66,7 @@ Cw_pre   pre   0 {1f*wire*cfactor}
 Cw_vctrl vctrl 0 {1f*wire*cfactor}
 
 .option method=trap
-.tran 0.5p 21.5n
+.tran 0.5p 22.6n
 
 * ------------------------------------------------------------------
 * Measurements
@@ -129,8 +129,10 @@ Cw_vctrl vctrl 0 {1f*wire*cfactor}
 .meas tran t_edge_fb trig v(fb) val={0.2*vdd} rise=1 td=1n targ v(fb) val={0.8*vdd} rise=1 td=1n
 .meas tran pfd_edge_fb_ps param='t_edge_fb*1e12'
 
-* vctrl step over the coincident case, pump charge residue
-.meas tran pfd_vctrl_pre_v find v(vctrl) at=0.95n
-.meas tran vctrl_post find v(vctrl) at=4.9n
-.meas tran pfd_vctrl_step_uv param='1e6*(vctrl_post-pfd_vctrl_pre_v)'
+* vctrl step over the last case (coincident, after five cycles of activity),
+* the charge a locked loop must cancel; the step includes the pump tails
+.meas tran vctrl_before find v(vctrl) at=20.95n
+.meas tran vctrl_after find v(vctrl) at=22.55n
+.meas tran pfd_vctrl_v param='vctrl_before'
+.meas tran pfd_vctrl_step_uv param='1e6*(vctrl_after-vctrl_before)'
 .end

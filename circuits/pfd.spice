@@ -26,9 +26,9 @@ Nclk_up_n clk_up clkb_up vss vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} p
 * 1 fin: precharge has a whole reference period
 Narm_up_p arm_up clk_up vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 * The own set signal sits next to the arm node and the other side's at the
-* bottom, so the later side never shares charge from its arm node. 8 fins
+* bottom, so the later side never shares charge from its arm node. 7 fins
 * here against 16 below balances the early and late pulse widths.
-Nrst1_up arm_up set_up arm_up_s vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
+Nrst1_up arm_up set_up arm_up_s vss nmos_lvt nfin=7 l=20n asej={7*ja} adej={7*ja} psej={8*jp} pdej={8*jp}
 * 16 fins: discharge strength sets most of the gate part of the on-time
 Nrst2_up arm_up_s set_dn arm_up_r vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 1.8k: part of the reset delay is this resistor on gate capacitance, so
@@ -89,8 +89,8 @@ Nclk_dn_n clk_dn clkb_dn vss vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} p
 * arm node
 * 1 fin: as the up half
 Narm_dn_p arm_dn clk_dn vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-* 8 fins: own set signal next to the arm node, as the up half
-Nrst1_dn arm_dn set_dn arm_dn_s vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
+* 7 fins: own set signal next to the arm node, as the up half
+Nrst1_dn arm_dn set_dn arm_dn_s vss nmos_lvt nfin=7 l=20n asej={7*ja} adej={7*ja} psej={8*jp} pdej={8*jp}
 * 16 fins: as the up half
 Nrst2_dn arm_dn_s set_up arm_dn_r vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 1.8k: as the up half

@@ -29,11 +29,28 @@ starts with 20 ps of error on every cycle; the settling run with behavioural rin
 prints its own figures with the prefix settle_. Rows not met are on `signoff/pending` with their
 reasons.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Lowest frequency, fmin | at most 3.0 GHz | 1.74 | 1.23 | 2.43 | schematic, blocks bench (ring) |
+| Highest frequency, fmax | at least 5.0 GHz | 6.97 | 5.05 | 9.39 | schematic, blocks bench (ring) |
+| Least band overlap | at least 10% | 62.6 | 47.7 | 71.1 | schematic, blocks bench (ring) |
+| Loop bandwidth | 4 to 20 MHz | 8.3 | 5.3 | 11.5 | model on the blocks bench fit |
+| Locked closing cycles | at least 16 | 0 | 0 | 0 | schematic, loop bench transistor run (not met) |
+| Deterministic jitter | at most 6 ps | 18.6 | 3.9 | 9.3 | schematic, loop bench transistor run (not met at tt, ff) |
+| Reference spur | at most -32 dBc | -22.7 | -41.4 | -28.8 | schematic, loop bench transistor run (not met at tt, ff) |
+| Power with buffer | at most 8 mW (tt) | 0.33 | 0.27 | 0.43 | schematic, loop bench transistor run |
+| Model against transistors | at most 20% | 440 | 164 | 288 | model and transistor run (not met) |
+| Lock time, random jitter | 6 us, 4 ps | none | none | none | model not built yet |
 
-The first closed loop holds 16 periods a cycle at every corner, but the replaced edge settles
-10 to 24 ps from where it leaves no period error, so lock by the specification's 3 ps test, the
-deterministic jitter and the spur are not met yet. The causes found so far are in
+The figures are from the sign-off run of this revision on 8 cores (38 minutes in all), except the
+ff block figures after the ring, mux and flop bench was made non-fatal, which come from
+`make blocks CORNER=ff`. The loop run's final phase error, fb's rise less the reference edge at
+the mux, was -21.6, -21.1 and -52.7 ps at tt, ss and ff, with 16 ring periods in every closing
+cycle.
+
+The first closed loop holds 16 periods a cycle at every corner, but the reference edge settles
+about 21 ps (52 ps at ff) after fb's own rise, so lock by the specification's 3 ps test is not met,
+and the deterministic jitter and spur are met at ss only. The causes found so far are in
 `doc/failures.rst` (sections 1.9 and after) and on the pending list.
 
 ## Set-up
