@@ -7,7 +7,6 @@ Each bench runs its own simulations at the corner that signoff sets (tt by hand)
 figures as 'name = value'. Any failed or aborted simulation ends it with a non-zero exit.
 """
 
-import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -58,7 +57,7 @@ def ring_sweep(bands, volts_list):
     return table, power
 
 
-def search_band(fit_bands, n):
+def search_band(n):
     """MSB-first search at mid window, as the logic does, then the band and its neighbours."""
     centre = sum(WINDOW) / 2
     target = model.T_REF / n
@@ -153,7 +152,6 @@ def divider_check(fclk, n):
 
 
 def blocks():
-    centre = sum(WINDOW) / 2
     points = [(band, volts) for band in range(16) for volts in WINDOW]
     jobs = [("ring", point) for point in points] + [("cp", None), ("pfd", None)]
     jobs += [(name, None) for name in SIMPLE_BLOCKS]
@@ -293,8 +291,7 @@ def loop_figures(prefix, folder, name, cycles):
 
 
 def loop():
-    centre = sum(WINDOW) / 2
-    chosen = search_band(None, N_RATED)
+    chosen = search_band(N_RATED)
     light, _ = ring_sweep(chosen, list(WINDOW))
     pump, pfd = pump_figures(), pfd_figures()
     band = model.pick_band(make_fit(light, pump, pfd), N_RATED)
