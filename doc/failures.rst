@@ -96,7 +96,12 @@ moves the balance point by about 0.6 ps a code (3% of the pump current over a 20
 it cannot remove 17 ps. The alternation is not explained yet. Its size, about 0.4 mV a cycle on
 VCTRL, is close to what the pump gives for the observed error, while the plain periods moved by
 less than 0.1 ps, so the replaced edge's own timing depends on how late the reference arrives.
-Both stay open: the next steps are matched input slopes at the PFD and the flop (the reference
+In the sign-off run the alternation at tt spanned -4 to -24 ps, at ss -13 to -21 ps, and at ff
+it grew from cycle to cycle (4 ps to -55 ps) while the count slipped between 15 and 17, so the loop
+is unstable at ff. The ring, mux and flop bench later showed the cause of the memory: the replaced
+edge moves the following cycle by 1.96 (tt) to 2.22 (ss) times its own offset, so the error maps to
+about -1 to -1.2 times itself from one cycle to the next. Both stay open: the next steps are
+matched input slopes at the PFD and the flop (the reference
 through a stage like the ring's), a longer PFD on-time for more trim range, and a bench of the
 replaced period against reference delay (the ring, mux and flop bench).
 

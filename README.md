@@ -44,13 +44,14 @@ reasons.
 
 The figures are from the sign-off run of this revision on 8 cores (38 minutes in all), except the
 ff block figures after the ring, mux and flop bench was made non-fatal, which come from
-`make blocks CORNER=ff`. The loop run's final phase error, fb's rise less the reference edge at
-the mux, was -21.6, -21.1 and -52.7 ps at tt, ss and ff, with 16 ring periods in every closing
-cycle.
+`make blocks CORNER=ff`. The loop run's last phase errors, fb's rise less the reference edge at
+the mux, alternated between about -4 and -24 ps at tt and between -13 and -21 ps at ss, with 16
+ring periods in each of the last twelve cycles. At ff the alternation grew each cycle (from 4 to
+-55 ps) and the count slipped between 15 and 17, so the loop is not stable there.
 
-The first closed loop holds 16 periods a cycle at every corner, but the reference edge settles
-about 21 ps (52 ps at ff) after fb's own rise, so lock by the specification's 3 ps test is not met,
-and the deterministic jitter and spur are met at ss only. The causes found so far are in
+The first closed loop holds 16 periods a cycle at tt and ss, but the reference edge sits 4 to
+24 ps after fb's own rise and alternates each cycle, so lock by the specification's 3 ps test is
+not met at any corner, and the deterministic jitter and spur are met at ss only. The causes found so far are in
 `doc/failures.rst` (sections 1.9 and after) and on the pending list.
 
 ## Set-up
