@@ -112,3 +112,14 @@ In the sign-off run at ff (band 9, schematic) the ring, mux and flop bench stopp
 deck neither or both of the latch's outputs fell within half a period of the window's close. The
 blocks bench now prints rmf_done = 0 with the message and goes on, and the case is on the pending
 list. It has not been looked into yet.
+
+1.11 Pump match over the window at ss
+-------------------------------------
+
+The pump bench (code 16, schematic, by hand) held up and down within 3% from 0.1375 to 0.5375 V
+at tt and 0.1125 to 0.60 V at ff. At ss the window shrank to 0.175 to 0.45 V (6.85% at 0.50 V), at
+ss -40 C no part of 0.25 to 0.50 V met 3%, and at ff 125 C 0.665 V it met 3% only up to 0.40 V. At
+ss the stack of source and cascode runs out of headroom at the window's top. Plain 40 nm sources,
+a resistor cascode bias and switches after the cascode were tried first and were worse. The
+residual charge of PFD and pump together for coincident edges also changes with VCTRL, from about
++0.20 fC at 0.25 V to -0.26 fC at 0.50 V at ss. Both stay open on the pending list.
