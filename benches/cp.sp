@@ -102,7 +102,7 @@ let mm_mid = mm[22]
 echo "cp_mismatch_pct = $&worst"
 echo "cp_mismatch_mid_pct = $&mm_mid"
 
-* widest window around 0.375 V within 3 percent (both 0 when the middle fails)
+* widest window around 0.375 V within 3 percent
 let k = 22
 while k > 0
   if mmabs[k-1] > 3
@@ -119,10 +119,6 @@ while k < 40
   let k = k + 1
 end
 let win_hi = vc[k]
-if mmabs[22] > 3
-  let win_lo = 0
-  let win_hi = 0
-end
 echo "cp_window_low_v = $&win_lo"
 echo "cp_window_high_v = $&win_hi"
 

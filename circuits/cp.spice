@@ -44,9 +44,7 @@ Ncas_n2 cas_n_s cas_n vss vss nmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej
 * Up source: base 0.52 Icp and trim legs of 0.03 to 0.48 Icp
 * ------------------------------------------------------------------
 * One source fin is 0.01 Icp, so code 16 (base and t4 leg) is 100 fins and
-* 20 uA. The shared source node rises with the code as the switch drop and
-* the cascode gate-source voltage grow, so a step comes out near 2.6 percent
-* of Icp rather than 3.
+* 20 uA.
 
 * base, 4 x 13 fins, twice minimum length: 52 fins for matching
 Nbase1 up_src icp vdd vdd pmos_lvt nfin=13 l=40n asej={13*ja} adej={13*ja} psej={14*jp} pdej={14*jp}
@@ -110,9 +108,9 @@ Ncopy copy_s icp vdd vdd pmos_lvt nfin=100 l=40n asej={100*ja} adej={100*ja} pse
 Ncopy_sw copy_c vss copy_s vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 40 fins: cascode density
 Ncopy_cas copy_out cas_p copy_c vdd pmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
-* 24 fins: level shift that holds the copy cascode drain near the middle
+* 16 fins: level shift that holds the copy cascode drain near the middle
 * of the window, where the up cascode drain sits, for equal ratios there
-Nshift copy_out copy_out mirror vss nmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}
+Nshift copy_out copy_out mirror vss nmos_lvt nfin=16 l=40n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 40 fins: cascode density
 Nmir_cas mirror cas_n mir_c vss nmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
 * 16 fins: always-on copy of the down switch
