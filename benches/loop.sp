@@ -1,13 +1,26 @@
-olive-mdll closed loop on transistors from preset codes
-.param band=8 code=16 ndiv=16 vc0=0.35 tstop=98n inj=1 tref=2n
+olive-mdll closed loop on transistors from the phase release
+* ------------------------------------------------------------------
+* loop.sp  whole loop from hold and release to its closing cycles
+* ------------------------------------------------------------------
+* Injection starts at tinj, once the divider has run from its cold
+* start. hold is set from the start, so the ring runs to its first
+* window after tinj and waits there. The logic clears hold on refck's
+* fall and the next reference edge releases ring and divider together.
+* From tfine on, the corners of vtick hold the step to fine, so the run
+* that settles at tmax goes on at the finer step for its last cycles.
+* A restart from saved node voltages was tried for that and glitched:
+* under uic the devices' internal nodes start from zero.
+.param band=6 code=16 ndiv=16 vc0=0.35 inj=1 tref=0.5n tinj=2.5n trel=6.6n tstop=30n tmax=5p tfine=1 fine=1.25p
+.param release=1 tpower=0
 .option method=trap
+
 vdd vdd 0 {vdd}
 
 * ------------------------------------------------------------------
 * Reference, 250 MHz through 50 ohm and a pad
 * ------------------------------------------------------------------
 vref src 0 pulse(0 {vdd} {tref} 50p 50p 1.95n 4n)
-rsrc src refin 50
+rsrc src refin {50*rfactor}
 cpad refin 0 {20f*cfactor}
 
 * ------------------------------------------------------------------
@@ -28,14 +41,17 @@ vp2 p2 0 {vdd*(floor(ndiv/4)-2*floor(ndiv/8))}
 vp3 p3 0 {vdd*(floor(ndiv/8)-2*floor(ndiv/16))}
 vp4 p4 0 {vdd*floor(ndiv/16)}
 ven en 0 {vdd}
-vinj injen 0 {vdd*inj}
+vinj injen 0 pwl(0 {vdd*inj*(1-release)} {tinj} {vdd*inj*(1-release)} {tinj+20p} {vdd*inj})
+vhold hold 0 pwl(0 {vdd*release} {trel} {vdd*release} {trel+20p} 0)
 vpre pre 0 0
 vswap swap 0 0
+vtick tick 0 pulse(0 0.1 {tfine} {fine} {fine} 0 {2*fine})
+rtick tick 0 1k
 
 * ------------------------------------------------------------------
 * IP and its loads
 * ------------------------------------------------------------------
-xdut refin ckout p0 p1 p2 p3 p4 b0 b1 b2 b3 t0 t1 t2 t3 t4 en injen pre swap sign divout refck vctrl vdd 0 mdll
+xdut refin ckout p0 p1 p2 p3 p4 b0 b1 b2 b3 t0 t1 t2 t3 t4 en injen hold pre swap sign divout refck vctrl vdd 0 mdll
 csw ckout 0 {20f*cfactor}
 xsg sign sgo vdd 0 loadgate
 .subckt loadgate a y vdd vss
@@ -44,12 +60,16 @@ Np y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3
 Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 .ends
 
-.ic v(vctrl)={vc0} v(xdut.ph1)=0 v(xdut.ph2)={vdd} v(xdut.ph3)=0
-.tran 1p {tstop} 0 1.25p uic
-.meas tran loop_idd avg i(vdd) from={tstop-64n} to={tstop}
+* ------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------
+.ic v(vctrl)={vc0} v(xdut.ph1)=0 v(xdut.ph2)={vdd} v(xdut.ph3)=0 v(xdut.vbn)=0.4 v(xdut.vbp)=0.3
+.tran 1p {tstop} 0 {tmax} uic
+.meas tran loop_idd avg i(vdd) from={tpower} to={tstop}
+
 .control
 run
-wrdata loop.txt v(xdut.refg) v(xdut.ph3) v(ckout) v(vctrl) v(xdut.sel) v(sign) v(xdut.ph2) v(divout)
+wrdata loop.txt v(refck) v(xdut.refg) v(xdut.ph3) v(ckout) v(vctrl) v(xdut.sel) v(sign) v(xdut.ph2) v(divout) v(hold)
 quit
 .endc
 .end

@@ -5,6 +5,7 @@ vdd vdd 0 {vdd}
 vctl vctrl 0 {vc}
 ven en 0 {vdd}
 vinj injen 0 {vdd}
+vhold hold 0 0
 vb0 b0 0 {vdd*(band-2*floor(band/2))}
 vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
@@ -17,13 +18,13 @@ vp4 p4 0 {vdd*floor(ndiv/16)}
 vicp icp 0 0.35
 
 xbias vctrl en vbn vbp icp vdd 0 bias
-xring refg sel selb ph1 ph2 ph3 fbr vbn vbp b0 b1 b2 b3 vdd 0 ring
+xring rgb refg sel selb ph1 ph2 ph3 fbr fbr2 vbn vbp b0 b1 b2 b3 vdd 0 ring
 xdiv ph2 p0 p1 p2 p3 p4 divout vdd 0 divider
-xretime divout injen ph2 fbr ref sel selb refg vdd 0 retime
+xretime divout injen hold ph1 ph2 fbr fbr2 ref sel selb selp rgb vdd 0 retime
 
-* reference taken from fb through two gates, so it lands just after fb
-xr1 ph3 r1 vdd 0 loadgate
-xr2 r1 ref vdd 0 loadgate
+* reference taken from ph2's fall through one gate, so that after the
+* gate and the reference stage refg lands a few ps after fb
+xr1 ph2 ref vdd 0 loadgate
 
 * PFD, flop and output buffer gates on the ring phases
 xl1 ph1 l1 vdd 0 loadgate
@@ -31,12 +32,14 @@ xl3a ph3 l3a vdd 0 loadgate
 xl3b ph3 l3b vdd 0 loadgate
 xlra refg lra vdd 0 loadgate
 xlrb refg lrb vdd 0 loadgate
-xlsa sel lsa vdd 0 loadgate
-xlsb sel lsb vdd 0 loadgate
+xlsa selp lsa vdd 0 loadgate
+xlsb selp lsb vdd 0 loadgate
 cw1 ph1 0 {1f*wire*cfactor}
 cw2 ph2 0 {1f*wire*cfactor}
 cw3 ph3 0 {1f*wire*cfactor}
 cwr fbr 0 {1f*wire*cfactor}
+cwf fbr2 0 {1f*wire*cfactor}
+cwb rgb 0 {1f*wire*cfactor}
 cws sel 0 {1f*wire*cfactor}
 cwsb selb 0 {1f*wire*cfactor}
 cwg refg 0 {1f*wire*cfactor}

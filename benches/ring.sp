@@ -1,5 +1,5 @@
 ring tuning at one band and control voltage
-.param band=8 vc=0.35 tstop=12n refv=0
+.param band=8 vc=0.35 tstop=12n refv=0 tmax=2p
 .option method=trap
 vdd vdd 0 {vdd}
 vctl vctrl 0 {vc}
@@ -10,47 +10,41 @@ vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vb3 b3 0 {vdd*floor(band/8)}
 vsel sel 0 0
 vselb selb 0 {vdd}
-vref refg 0 {refv}
+vrgb rgb 0 {vdd-refv}
 xbias vctrl en vbn vbp icp vdd 0 bias
 vicp icp 0 0.35
-xring refg sel selb ph1 ph2 ph3 fbr vbn vbp b0 b1 b2 b3 vdd 0 ring
-* next-stage loads, as 2-fin gates: outbuf on ph1; divider, retimer
-* flops and ph2 inverter on ph2; PFD and the flop's switched input
-* (about seven gates) on ph3; the retimer's NAND3 on fbr
-xl1 ph1 l1 vdd 0 loadinv
-xl2a ph2 l2a vdd 0 loadinv
-xl2b ph2 l2b vdd 0 loadinv
-xl2c ph2 l2c vdd 0 loadinv
-xl2d ph2 l2d vdd 0 loadinv
-xl2e ph2 l2e vdd 0 loadinv
-xl3a ph3 l3a vdd 0 loadinv
-xl3b ph3 l3b vdd 0 loadinv
-xl3c ph3 l3c vdd 0 loadinv
-xl3d ph3 l3d vdd 0 loadinv
-xl3e ph3 l3e vdd 0 loadinv
-xl3f ph3 l3f vdd 0 loadinv
-xl3g ph3 l3g vdd 0 loadinv
-xl3h ph3 l3h vdd 0 loadinv
-xlra fbr lra vdd 0 loadinv
-xlrb fbr lrb vdd 0 loadinv
-xlrc fbr lrc vdd 0 loadinv
+xring rgb refg sel selb ph1 ph2 ph3 fbr fbr2 vbn vbp b0 b1 b2 b3 vdd 0 ring
+* next-stage loads, lumped as one inverter of the summed fins per node:
+* outbuf and the reference gate on ph1; divider, retimer flops and
+* window gates on ph2; PFD and the flop's switched input on ph3 and
+* refg, and the gate's latch on refg; the window gates on fbr and fbr2
+xl1 ph1  l1 vdd 0 loadinv fins=4
+xl2 ph2  l2 vdd 0 loadinv fins=14
+xl3 ph3  l3 vdd 0 loadinv fins=12
+xlg refg lg vdd 0 loadinv fins=16
+xlr fbr  lr vdd 0 loadinv fins=6
+xls fbr2 ls vdd 0 loadinv fins=2
 cw1 ph1 0 {1f*wire*cfactor}
 cw2 ph2 0 {1f*wire*cfactor}
 cw3 ph3 0 {1f*wire*cfactor}
 cwr fbr 0 {1f*wire*cfactor}
-.subckt loadinv a y vdd vss
+cws fbr2 0 {1f*wire*cfactor}
+cwg refg 0 {1f*wire*cfactor}
+cwb rgb 0 {1f*wire*cfactor}
+.subckt loadinv a y vdd vss fins=2
 .param ja=7.29e-16 jp=5.4e-8
-Np y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Np y a vdd vdd pmos_lvt nfin={fins} l=20n asej={fins*ja} adej={fins*ja} psej={(fins+1)*jp} pdej={(fins+1)*jp}
+Nn y a vss vss nmos_lvt nfin={fins} l=20n asej={fins*ja} adej={fins*ja} psej={(fins+1)*jp} pdej={(fins+1)*jp}
 .ends
-.ic v(ph1)=0 v(ph2)={vdd} v(ph3)=0
-.tran 1p {tstop} uic
-.meas tran t1 when v(ph3)={vdd/2} rise=4
-.meas tran t2 when v(ph3)={vdd/2} rise=9
+.ic v(ph1)=0 v(ph2)={vdd} v(ph3)=0 v(vbn)=0.4 v(vbp)=0.3
+.tran 1p {tstop} 0 {tmax} uic
+.meas tran t1 when v(ph3)={vdd/2} rise=5
+.meas tran t2 when v(ph3)={vdd/2} rise=10
 .meas tran fosc_ghz param='5/(t2-t1)/1e9'
 .meas tran idd avg i(vdd) from={tstop/2} to={tstop}
 .meas tran ring_power_uw param='-idd*vdd*1e6'
 .meas tran vbn_v avg v(vbn) from={tstop/2} to={tstop}
 .meas tran vbp_v avg v(vbp) from={tstop/2} to={tstop}
-.meas tran icp_ua avg i(vicp) from={tstop/2} to={tstop}
+.meas tran icp avg i(vicp) from={tstop/2} to={tstop}
+.meas tran icp_ua param='abs(icp)*1e6'
 .end

@@ -4,9 +4,9 @@ ring, mux and flop at one replaced edge
 * ------------------------------------------------------------------
 * By hand this is the cold start with the reference held low. It stops
 * when the first window opens and writes every node for the restarts.
-* sel glitches while the cold start settles, so the stop waits 2 ns,
+* sel glitches while the cold start and the bias settle, so the stop waits 4 ns,
 * and it waits for sel above the middle of the supply at every corner.
-.param band=6 vc=0.36 ndiv=16 inj=1 swapv=0 tref=1 refper=4n tstop=12n warm=1
+.param band=6 vc=0.36 ndiv=16 inj=1 swapv=0 tref=1 refper=4n tstop=12n warm=1 code=16
 .csparam warm={warm}
 .param ja=7.29e-16 jp=5.4e-8
 .option method=trap
@@ -18,12 +18,19 @@ vdd  vdd   0 {vdd}
 vctl vctrl 0 {vc}
 ven  en    0 {vdd}
 vinj injen 0 {vdd*inj}
-vicp icp   0 0.35
+vhold hold 0 0
+vcp  cpout 0 {vc}
+vpre pre   0 0
 vsw  swap  0 {vdd*swapv}
 vb0  b0    0 {vdd*(band-2*floor(band/2))}
 vb1  b1    0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2  b2    0 {vdd*(floor(band/4)-2*floor(band/8))}
 vb3  b3    0 {vdd*floor(band/8)}
+vt0  t0    0 {vdd*(code-2*floor(code/2))}
+vt1  t1    0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2  t2    0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3  t3    0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt4  t4    0 {vdd*floor(code/16)}
 vp0  p0    0 {vdd*(ndiv-2*floor(ndiv/2))}
 vp1  p1    0 {vdd*(floor(ndiv/2)-2*floor(ndiv/4))}
 vp2  p2    0 {vdd*(floor(ndiv/4)-2*floor(ndiv/8))}
@@ -43,21 +50,19 @@ xr2  refb   ref  vdd 0 loadgate
 * Blocks
 * ------------------------------------------------------------------
 xbias   vctrl en vbn vbp icp vdd 0 bias
-xring   refg sel selb ph1 ph2 ph3 fbr vbn vbp b0 b1 b2 b3 vdd 0 ring
+xring   rgb refg sel selb ph1 ph2 ph3 fbr fbr2 vbn vbp b0 b1 b2 b3 vdd 0 ring
 xdiv    ph2 p0 p1 p2 p3 p4 divout vdd 0 divider
-xretime divout injen ph2 fbr ref sel selb refg vdd 0 retime
-xsaff   refg ph3 sel swap q qb vdd 0 saff
+xretime divout injen hold ph1 ph2 fbr fbr2 ref sel selb selp rgb vdd 0 retime
+xsaff   refg ph3 selp swap q qb vdd 0 saff
 
 * ------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------
-* PFD input gates on refg, fb and sel, each driving the PFD's 8-fin
-* clock inverter. outbuf's input loads ph1, logic inputs load q and
-* divout.
-xpfu refg sel pfu vdd 0 gatenand
-xpfd ph3  sel pfd vdd 0 gatenand
-xpiu pfu  piu vdd 0 clockinv
-xpid pfd  pid vdd 0 clockinv
+* PFD and pump on the bias's pump reference. The pump's output is held
+* at vctrl by vcp, whose current gives the pump's charge in each window.
+* outbuf's input loads ph1, logic inputs load q and divout.
+xpfdb refg ph3 selp up upb dn dnb vdd 0 pfd
+xcp   up upb dn dnb t0 t1 t2 t3 t4 icp pre cpout vdd 0 cp
 xlo  ph1    lo  vdd 0 loadgate
 xlq  q      lq  vdd 0 loadgate
 xld  divout ld  vdd 0 loadgate
@@ -73,12 +78,16 @@ Cw_ph1    ph1    0 {1f*wire*cfactor}
 Cw_ph2    ph2    0 {1f*wire*cfactor}
 Cw_ph3    ph3    0 {1f*wire*cfactor}
 Cw_fbr    fbr    0 {1f*wire*cfactor}
+Cw_fbr2   fbr2   0 {1f*wire*cfactor}
+Cw_rgb    rgb    0 {1f*wire*cfactor}
 Cw_divout divout 0 {1f*wire*cfactor}
 Cw_q      q      0 {1f*wire*cfactor}
 Cw_qb     qb     0 {1f*wire*cfactor}
 Cw_swap   swap   0 {1f*wire*cfactor}
-Cw_pfu    pfu    0 {0.15f*wire*cfactor}
-Cw_pfd    pfd    0 {0.15f*wire*cfactor}
+Cw_up     up     0 {1f*wire*cfactor}
+Cw_upb    upb    0 {1f*wire*cfactor}
+Cw_dn     dn     0 {1f*wire*cfactor}
+Cw_dnb    dnb    0 {1f*wire*cfactor}
 
 .subckt loadgate a y vdd vss
 .param ja=7.29e-16 jp=5.4e-8
@@ -86,41 +95,27 @@ Np y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3
 Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 .ends
 
-.subckt gatenand a s y vdd vss
-.param ja=7.29e-16 jp=5.4e-8
-Npa y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nps y s vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nna y a m   vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nns m s vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Cw_m m vss {0.15f*wire*cfactor}
-.ends
-
-.subckt clockinv a y vdd vss
-.param ja=7.29e-16 jp=5.4e-8
-Np y a vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
-Nn y a vss vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
-.ends
 
 * ------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------
 * The divider and retimer hold dynamic nodes, so the run starts from
 * initial conditions. A restart replaces this .ic with every node.
-.ic v(ph1)=0 v(ph2)={vdd} v(ph3)=0
+.ic v(ph1)=0 v(ph2)={vdd} v(ph3)=0 v(vbn)=0.4 v(vbp)=0.3
 .tran 1p {tstop} 0 1p uic
 
 .control
 if warm > 0
-  stop when time > 2n when v(sel) > 0.5
+  stop when time > 4n when v(sel) > 0.5
 end
 run
-wrdata rmf.txt v(ph1) v(ph3) v(refg) v(sel) v(q) v(xsaff.outa) v(xsaff.outb) v(xsaff.rampa) v(xsaff.rampb) v(xsaff.clk) v(divout)
+wrdata rmf.txt v(ph1) v(ph3) v(refg) v(sel) v(q) v(xsaff.outa) v(xsaff.outb) v(xsaff.rampa) v(xsaff.rampb) v(xsaff.clk) v(divout) i(vcp)
 if warm > 0
   write rmf.raw
   let vhalf = v(vdd)[0]/2
   meas tran tfb10 when v(ph3)=$&vhalf rise=10
   meas tran tfb14 when v(ph3)=$&vhalf rise=14
-  meas tran tsel when v(sel)=$&vhalf rise=1 td=2n
+  meas tran tsel when v(sel)=$&vhalf rise=1 td=4n
   let rmf_free_period_ps = (tfb14 - tfb10)/4*1e12
   let rmf_first_window_ns = tsel*1e9
   echo "rmf_free_period_ps = $&rmf_free_period_ps"

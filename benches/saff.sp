@@ -197,6 +197,43 @@ echo "saff_decisions = $&runs"
 echo "saff_delay_ps = $&delay"
 
 * ------------------------------------------------------------------
+* Regeneration time constant and decision time
+* ------------------------------------------------------------------
+* q's rise after the later input edge grows as tau ln(1/dt) near the
+* flip. The logic captures sign on refck's fall, about 2 ns after the
+* window, so the smallest input resolved by then is also given, as the
+* log10 of ps because it is far below any offset in the loop.
+let tdec = vector(4)
+let din  = vector(4)
+let k = 0
+foreach d 2 0.2 0.02 0.002
+  let flipat = flip0
+  let dnow = flipat + $d
+  alterparam late = 0
+  alterparam swapv = 0
+  alterparam dt = $&dnow
+  alterparam qpre = 0
+  reset
+  tran 0.5p 2400p 0 1p
+  let half = 0.5*v(vdd)[0]
+  meas tran tr when v(refg)=$&half rise=1
+  meas tran tf when v(fb)=$&half rise=1
+  meas tran tqr when v(q)=$&half rise=1
+  let tdec[k] = (tqr - max(tr, tf))*1e12
+  let din[k] = $d
+  let k = k + 1
+  destroy all
+end
+let tau = (tdec[3] - tdec[0])/ln(1000)
+let decide = tdec[0]
+let slow = tdec[3]
+let resolve = log10(0.002) - (2000 - slow)/tau/ln(10)
+echo "saff_tau_ps = $&tau"
+echo "saff_decision_ps = $&decide"
+echo "saff_decision_slow_ps = $&slow"
+echo "saff_resolve_log10_ps = $&resolve"
+
+* ------------------------------------------------------------------
 * Shortest window close after the later edge
 * ------------------------------------------------------------------
 * selclose is bisected for dt = +-1 ps. The figure is the measured gap

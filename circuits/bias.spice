@@ -38,6 +38,12 @@ Npen enb en vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pd
 Npoff vbp en vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp} $ holds the ring off while disabled
 Nnoff vbn enb vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 
+* The reference stage switches on the ring's bias once a cycle. Without
+* these its kick slowed the next ring edges by about 1 ps. They go to
+* ground rather than to vdd because a capacitor on a supply node broke
+* the restarts from a saved state under uic.
+Cdn vbn vss {100f*cfactor}
+Cdp vbp vss {100f*cfactor}
 Cw_xf xf vss {0.15f*wire*cfactor}
 Cw_xv xv vss {0.15f*wire*cfactor}
 Cw_xe xe vss {0.15f*wire*cfactor}

@@ -2,19 +2,19 @@
 * mdll.spice  olive-mdll top level, blocks and their wire loads
 * ------------------------------------------------------------------
 
-.subckt mdll refin ckout p0 p1 p2 p3 p4 b0 b1 b2 b3 t0 t1 t2 t3 t4 en injen pre swap sign divout refck vctrl vdd vss
+.subckt mdll refin ckout p0 p1 p2 p3 p4 b0 b1 b2 b3 t0 t1 t2 t3 t4 en injen hold pre swap sign divout refck vctrl vdd vss
 
 * ------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------
 xrefrx  refin refck vdd vss refrx
 xbias   vctrl en vbn vbp icp vdd vss bias
-xring   refg sel selb ph1 ph2 ph3 fbr vbn vbp b0 b1 b2 b3 vdd vss ring
+xring   rgb refg sel selb ph1 ph2 ph3 fbr fbr2 vbn vbp b0 b1 b2 b3 vdd vss ring
 xdiv    ph2 p0 p1 p2 p3 p4 divout vdd vss divider
-xretime divout injen ph2 fbr refck sel selb refg vdd vss retime
-xpfd    refg ph3 sel up upb dn dnb vdd vss pfd
+xretime divout injen hold ph1 ph2 fbr fbr2 refck sel selb selp rgb vdd vss retime
+xpfd    refg ph3 selp up upb dn dnb vdd vss pfd
 xcp     up upb dn dnb t0 t1 t2 t3 t4 icp pre vctrl vdd vss cp
-xsaff   refg ph3 sel swap sign signb vdd vss saff
+xsaff   refg ph3 selp swap sign signb vdd vss saff
 xout    ph1 ckout vdd vss outbuf
 
 * ------------------------------------------------------------------
@@ -27,10 +27,13 @@ Cw_icp    icp    vss {1f*wire*cfactor}
 Cw_refg   refg   vss {1f*wire*cfactor}
 Cw_sel    sel    vss {1f*wire*cfactor}
 Cw_selb   selb   vss {1f*wire*cfactor}
+Cw_selp   selp   vss {1f*wire*cfactor}
 Cw_ph1    ph1    vss {1f*wire*cfactor}
 Cw_ph2    ph2    vss {1f*wire*cfactor}
 Cw_ph3    ph3    vss {1f*wire*cfactor}
 Cw_fbr    fbr    vss {1f*wire*cfactor}
+Cw_fbr2   fbr2   vss {1f*wire*cfactor}
+Cw_rgb    rgb    vss {1f*wire*cfactor}
 Cw_divout divout vss {1f*wire*cfactor}
 Cw_up     up     vss {1f*wire*cfactor}
 Cw_upb    upb    vss {1f*wire*cfactor}

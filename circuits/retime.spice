@@ -1,15 +1,21 @@
 * ------------------------------------------------------------------
-* retime.spice  select window and reference gate from ring edges
+* retime.spice  select window, reference gate and phase release
 * ------------------------------------------------------------------
 * en is one ring period wide, launched by ph2 about T/3 before the
-* window. sel is en gated by fbr, the replica stage's copy of fb, so
-* it opens about T/6 after fb falls and closes about T/6 after fb
-* rises, on ring edges alone. refg is the reference gated by en and by
-* ph2 low, so an early reference reaches the mux only once ph2 has
-* fallen. Earlier, it would cut the ring's wave in flight and stall
-* the ring with sel held open.
+* window. sel opens on fbr's rise and closes once the replaced edge has
+* left the mux (ph1), with fbr2 as the deadline when no reference comes.
+* refg is the reference gated by en alone, so the PFD sees an early
+* reference as early. The mux itself waits for the ring (ring.spice).
+*
+* hold is set and cleared by the logic on refck's fall. While it is set
+* the gate stops the reference and the deadline is off, so the ring
+* waits in its next window with ph2 low, which also stops the divider.
+* The first reference edge after hold clears releases both, and the
+* deadline returns once ph2 has answered that edge. selp, the window of
+* the PFD and the flop, stays low until then, so the pump sees neither
+* the wait nor the release.
 
-.subckt retime d injen ph2 fbr ref sel selb refg vdd vss
+.subckt retime d injen hold ph1 ph2 fbr fbr2 ref sel selb selp rgb vdd vss
 .param ja=7.29e-16 jp=5.4e-8
 
 * ------------------------------------------------------------------
@@ -57,28 +63,77 @@ Nc3 en q1b vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pde
 Nc4 en q2 vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 
 * ------------------------------------------------------------------
-* sel = en and fbr
+* Release latch, wait set by hold and cleared by ph2 once hold is low
 * ------------------------------------------------------------------
-Nd1 selb en vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}    $ 4 fins: drives the mux's 20 fins of gate
-Nd2 selb fbr vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-Nd3 selb fbr d1x vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ stacked, 1.5 times for equal edges
-Nd4 d1x en vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-Nd5 sel selb vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ mux, PFD and flop gates
-Nd6 sel selb vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+Nh1 holdb hold  vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: static
+Nh2 holdb hold  vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: static
+Nw1 waitb hold  w1x vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: latch, not timing critical
+Nw2 w1x   wait  vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nw3 waitb hold  vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nw4 waitb wait  vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nw5 wait  waitb w2x vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nw6 w2x   ph2   vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nw7 w2x   holdb vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nw8 wait  waitb vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nw9 wait  ph2   w3x vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nw10 w3x  holdb vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 
 * ------------------------------------------------------------------
-* refg = ref and en and not ph2
+* late = ph1 and not (fbr2 and not wait)
 * ------------------------------------------------------------------
-Nh1 ph2n ph2 vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}     $ 2 fins: light load on the ring
-Nh2 ph2n ph2 vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Ne1 rgb en vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Ne2 rgb ref vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Ne7 rgb ph2n vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Ne3 rgb ref e1x vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}    $ ref on the output side, sets the edge
-Ne4 e1x ph2n e2x vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ three high, three times the pmos
-Ne8 e2x en vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-Ne5 refg rgb vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ mux, PFD and flop gates
-Ne6 refg rgb vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+* late keeps the window open after fbr falls until the replaced edge
+* has left the mux, or until fbr2 rises when no reference has come.
+* Closing on ph2, stage 2's answer, took four gates more and let sel
+* fall after ph3 had begun to fall above 5 GHz, which delayed the next
+* rise of ph1. The mux closes cleanly on a falling ph1, so ph1 is used.
+Nk1 lx1  ph1n  vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: series pull-up
+Nk2 late fbr2  lx1 vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+Nk3 late waitb lx1 vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+Nk4 late ph1n  vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: ph1n closes the window
+Nk5 late fbr2  lx2 vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nk6 lx2  waitb vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+
+* ------------------------------------------------------------------
+* sel = en and (fbr or late), with selb
+* ------------------------------------------------------------------
+Nd1 sx   en   vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: into one inverter
+Nd2 sx   fbr  dx  vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}   $ 8 fins: series pair
+Nd3 dx   late vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
+Nd4 sx   fbr  ex  vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ 6 fins: stacked under en
+Nd5 sx   late ex  vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+Nd6 ex   en   vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+Nd7 win  sx   vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: drives the selb buffer
+Nd8 win  sx   vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* selb switches one inverter ahead of sel, so the mux paths overlap
+* briefly at both window edges instead of leaving mb undriven.
+Nd9 selb win  vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ 6 fins: mux gates and the sel inverter
+Nd10 selb win vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+Nd11 sel selb vdd vdd pmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11*jp} pdej={11*jp}   $ 10 fins: mux, PFD, flop and gate inputs
+Nd12 sel selb vss vss nmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11*jp} pdej={11*jp}
+
+* ------------------------------------------------------------------
+* selp = sel and not wait
+* ------------------------------------------------------------------
+Nf1 selpb win   vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: into one inverter
+Nf2 selpb waitb vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nf3 selpb win   fx  vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}   $ 3 fins: stacked
+Nf4 fx    waitb vss vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
+Nf5 selp  selpb vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ 6 fins: PFD and flop gates
+Nf6 selp  selpb vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+
+* ------------------------------------------------------------------
+* rgb = not (ref and en and not hold)
+* ------------------------------------------------------------------
+* ph1 reaches the window gate through one small inverter, so its load
+* does not depend on the window's state.
+Np1 ph1n ph1  vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: light load on the ring
+Nn1 ph1n ph1  vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Ne1 rgb  en    vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: releases only
+Ne2 rgb  ref   vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Ne3 rgb  holdb vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Ne6 rgb  ref   e1x vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ ref next to the output, it sets the edge
+Ne9 e1x  en    e3x vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ three high, three times the pmos
+Ne10 e3x holdb vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 
 * ------------------------------------------------------------------
 * Wire loads
@@ -98,11 +153,24 @@ Cw_b2 b2 vss {0.15f*wire*cfactor}
 Cw_b2x b2x vss {0.15f*wire*cfactor}
 Cw_b3x b3x vss {0.15f*wire*cfactor}
 Cw_q2 q2 vss {0.15f*wire*cfactor}
-Cw_c1x c1x vss {0.15f*wire*cfactor}
-Cw_en en vss {0.15f*wire*cfactor}
-Cw_d1x d1x vss {0.15f*wire*cfactor}
-Cw_ph2n ph2n vss {0.15f*wire*cfactor}
-Cw_rgb rgb vss {0.15f*wire*cfactor}
-Cw_e1x e1x vss {0.15f*wire*cfactor}
-Cw_e2x e2x vss {0.15f*wire*cfactor}
+Cw_c1x    c1x    vss {0.15f*wire*cfactor}
+Cw_en     en     vss {0.15f*wire*cfactor}
+Cw_holdb  holdb  vss {0.15f*wire*cfactor}
+Cw_waitb  waitb  vss {0.15f*wire*cfactor}
+Cw_wait   wait   vss {0.15f*wire*cfactor}
+Cw_w1x    w1x    vss {0.15f*wire*cfactor}
+Cw_w2x    w2x    vss {0.15f*wire*cfactor}
+Cw_w3x    w3x    vss {0.15f*wire*cfactor}
+Cw_lx1    lx1    vss {0.15f*wire*cfactor}
+Cw_lx2    lx2    vss {0.15f*wire*cfactor}
+Cw_late   late   vss {0.15f*wire*cfactor}
+Cw_sx     sx     vss {0.15f*wire*cfactor}
+Cw_dx     dx     vss {0.15f*wire*cfactor}
+Cw_ex     ex     vss {0.15f*wire*cfactor}
+Cw_win    win    vss {0.15f*wire*cfactor}
+Cw_ph1n   ph1n   vss {0.15f*wire*cfactor}
+Cw_e1x    e1x    vss {0.15f*wire*cfactor}
+Cw_e3x    e3x    vss {0.15f*wire*cfactor}
+Cw_selpb  selpb  vss {0.15f*wire*cfactor}
+Cw_fx     fx     vss {0.15f*wire*cfactor}
 .ends retime

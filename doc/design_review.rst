@@ -118,3 +118,81 @@ gives each failing case, its severity, the fix and the test or run that covers i
      - row
      - Loss of lock also when tracking reaches the end of the trim range.
      - not yet (logic bench case with the ring held 1% off)
+
+2. Review of the first loop
+===========================
+
+The first transistor loop held its count but did not lock. A second review gave ten cases (L1 to
+L10). The table gives each case, its fix and the test or run that covers it. Figures are schematic
+and come from the blocks and loop benches run by hand at the corner named, on the revision that
+introduced the fix, unless the run is named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 32 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - A replaced edge dt late moved the later ring edges by about 2 dt, so the error alternated
+       every cycle.
+     - Mux ahead of the starved first stage with the select devices next to its output, band
+       capacitors above a grounded switch, a starve bypass on every stage once its output has
+       crossed, 100 fF on each bias line, and the window closed on ph1's fall with fbr2 as the
+       deadline (design failures 1.12 to 1.15).
+     - blocks.beta (own row 0.8 to 1.3): 1.20 at tt, 1.16 at ss; blocks.one_cycle_map (own row
+       -0.7 to 0.7): -0.37 at tt, -0.26 at ss. The loop bench prints both at its own lock point
+       (1.28 and -0.49 at tt).
+   * - L2
+     - The flop's flip, the mux's zero and the pump's balance lay 6 to 17 ps apart.
+     - The reference's last stage is a copy of stage 3 on the ring's bias and band, so refg has
+       fb's slope at the mux, the PFD and the flop. The pump's remaining offset is measured in the
+       ring, mux and flop bench, which carries the PFD and pump, and taken out by the trim code the
+       model picks.
+     - blocks.rmf_gap_codes (own row within 1 code): -0.24 at tt, -0.34 at ss.
+       blocks.rmf_balance_ps and rmf_balance_gap_codes give the pump's balance against the flip.
+   * - L3
+     - DJ averaged each position's period over the cycles and hid a loop that rang.
+     - DJ is the worst cycle's peak-to-peak period; the largest subharmonic is printed beside the
+       250 MHz spur.
+     - tests/test_edges.py: an alternating train (DJ 6 ps, its line at f_ref/2) and a static one.
+   * - L4
+     - The loop bench placed the reference by hand.
+     - hold and a release latch in the window retimer: the ring waits in its window and the next
+       reference edge releases ring and divider together; the pump is kept off until then.
+     - blocks.release_bracketed (own row): the first window holds the next reference edge at tt
+       (lead 171 ps, lag 5 ps at the ring bench's voltage) and at ss (121 and 61 ps). The loop
+       bench starts from the release.
+   * - L5
+     - The transistor run overran 30 CPU-minutes and left too few cycles to settle.
+     - One run of 48 cycles, at 5 ps steps to cycle 32 and 1.25 ps for the closing cycles. A
+       restart from saved node voltages was tried and glitched (design failures 1.22).
+     - cpu_loop_s in the loop bench log.
+   * - L6
+     - The flop was judged undecided at ff.
+     - The saff bench measures the latch's time constant and decision time; the ring, mux and flop
+       bench waits for the decision.
+     - blocks.saff_tau_ps: 2.9 ps at tt and 4.1 ps at ss, decisions 63 and 89 ps after the later
+       edge for 2 ps inputs; blocks.rmf_done (own row).
+   * - L7
+     - The model had no beta and no offsets.
+     - The model's map carries beta, the replaced edge's zero and the pump's balance, all measured
+       at the corner by the loop bench, and the pump current follows the bias block's reference.
+     - loop.step_error_pct.
+   * - L8
+     - At ss the pump matched only over part of the control window.
+     - The band search aims at mid-window; the loop bench prints the margin to the matched window.
+     - loop.vctrl_window_margin_v (own row at least 0): 0.175 V at tt.
+   * - L9
+     - The fastest band reached 5.05 GHz at ss.
+     - 24-fin starve devices and 1.4 fF band units.
+     - blocks.fmax_ghz 5.46 GHz at ss; fmin_ghz 2.80 GHz at ff (ring bench by hand).
+   * - L10
+     - The early loop cycles judged refg edges made by the ring.
+     - Every loop figure is judged against refck plus the gate delay of the release edge; each
+       cycle's refg delay and interval are printed, and a first window more than 2 ps from its
+       intended error fails the run. An early reference now reaches the PFD as early (design
+       failures 1.17).
+     - loop bench cycle table.

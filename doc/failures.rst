@@ -100,10 +100,8 @@ In the sign-off run the alternation at tt spanned -4 to -24 ps, at ss -13 to -21
 it grew from cycle to cycle (4 ps to -55 ps) while the count slipped between 15 and 17, so the loop
 is unstable at ff. The ring, mux and flop bench later showed the cause of the memory: the replaced
 edge moves the following cycle by 1.96 (tt) to 2.22 (ss) times its own offset, so the error maps to
-about -1 to -1.2 times itself from one cycle to the next. Both stay open: the next steps are
-matched input slopes at the PFD and the flop (the reference
-through a stage like the ring's), a longer PFD on-time for more trim range, and a bench of the
-replaced period against reference delay (the ring, mux and flop bench).
+about -1 to -1.2 times itself from one cycle to the next. Both were taken up in the redesign of
+sections 1.12 to 1.19.
 
 1.10 Ring, mux and flop bench stops at ff
 -----------------------------------------
@@ -123,3 +121,123 @@ ss the stack of source and cascode runs out of headroom at the window's top. Pla
 a resistor cascode bias and switches after the cascode were tried first and were worse. The
 residual charge of PFD and pump together for coincident edges also changes with VCTRL, from about
 +0.20 fC at 0.25 V to -0.26 fC at 0.50 V at ss. Both stay open on the pending list.
+
+1.12 Replaced edge moved the ring by twice its delay
+---------------------------------------------------
+
+The ring, mux and flop deck restarted from one saved state (tt, band 6, 0.36 V, schematic, three
+to four decks a point, by hand) moved every later ring edge by beta = 2.57 ps for each ps of
+reference delay between -12 and +3 ps. The causes were taken out one at a time, each measured the
+same way:
+
+- The AOI22 mux held its shared pull-up node at the supply inside the window and emptied it into
+  ph1 when the window closed. Two clocked inverters on ph1 took beta to 1.95.
+- The band capacitors sat behind an nmos switch on the node side, which cannot pass the upper half
+  of the swing, so every edge had a slow tail. With ideal loads beta was 1.47. Each capacitor now
+  hangs from the node with its switch below it, source on ground.
+- The stages never settled. ph3 peaked at 0.61 to 0.66 V and every node was still moving when the
+  reference came. Each stage now shorts its own starve device once its output has crossed
+  mid-supply (ringbypass), which with 16-fin inner devices gave beta = 1.23.
+- With 32-fin mux devices on ph1, beta was 1.03 for a reference 30 ps late but 1.62 near zero
+  delay, where the loop locks: fb's rise coupled into ph1 through the ring side's gate overlap
+  whenever fb and the reference came together. The mux now drives a small node (mb) ahead of a
+  starved inverter, which gave 1.10, and 100 fF on each bias line took the reference stage's
+  kick off the ring (1.04).
+
+The final arrangement of section 1.17 gives 1.19 at 4.04 GHz (blocks bench at tt, schematic).
+
+1.13 Window closed after ph3 had begun to fall
+----------------------------------------------
+
+With the window closing on ph2's rise through four gates, sel fell only 10 ps before ph3 did at
+3.97 GHz (tt, by hand), and the first ring rise after the window came 4.5 ps late. The window now
+closes on ph1's fall through one inverter, since the mux closes cleanly on a falling ph1, with fbr2
+still as the deadline.
+
+1.14 Slow fall of refg stretched the next period
+------------------------------------------------
+
+refg's starved stage fell as slowly as it rose and ran into ph1's next rise, which then came 2.2
+ps late (tt, by hand). Only the rise needs fb's slope, so the stage's fall is not starved.
+
+1.15 The reference level moved the ring period
+----------------------------------------------
+
+With the mux's data devices next to mb, the unselected side showed mb the load of its internal
+node only while refg was high, and the ring ran 2% (5 ps a period) slower with refg high
+(ring_refg_delta_ps in the blocks bench at tt). With the select devices next to mb the difference
+is below 0.01 ps. An earlier version loaded ph1 with the reference gate directly, and ph1 ran
+0.4% slower while the reference was high. ph1 now reaches the gate through an inverter.
+
+1.16 Flop and mux disagreed by 3 ps
+-----------------------------------
+
+With the data devices next to mb the replaced period's zero sat 2.6 to 2.8 ps after the flop's
+flip (4.8 codes, blocks bench at tt). It came from the period after the replaced one, which the
+unselected side loaded differently from the free run. With the select devices next to mb the
+flip and the zero agree within 0.2 ps at tt.
+
+1.17 The loop locked to itself when the ring was slow
+-----------------------------------------------------
+
+refg's rise waited for ph1 to be high, so that an early reference could not turn ph1 back and stop
+the ring. A ring more than about 15 ps slow then made refg itself, about 1.5 ps before fb, the PFD
+saw almost no error and the control voltage moved 0.2 mV a cycle against a 30 to 50 ps error (first
+release runs, tt). The reference now reaches refg gated by en alone, so the PFD sees it as it is,
+and only the mux waits, through a series device on ph2 low in its reference side. The next run
+moved the control voltage 5 mV a cycle from the same start.
+
+1.18 First window after the release came two periods late
+---------------------------------------------------------
+
+The first loop runs held the ring from the cold start, so the divider had never run when it was
+released, and the first window came two ring periods after the reference edge. Injection now
+starts 2.5 ns after the cold start, so the divider has run before the ring waits in a window.
+
+1.19 A capacitor on a supply node broke the restarts
+----------------------------------------------------
+
+With the bias decoupling connected to vdd, decks restarted from a saved state under uic began from
+values other than the saved ones and the ring stopped for 700 ps. The decoupling goes to ground.
+
+1.20 Ring bench too slow for the blocks bench
+---------------------------------------------
+
+With 28 separate gate loads and 1 ps steps one ring run took 70 to 250 CPU-s at tt. The loads are
+lumped into one inverter a node and the step is a sixtieth of the expected period, which changed
+the frequency by 0.07% and took a run to about 4 CPU-s.
+
+1.21 Range after the redesign
+-----------------------------
+
+With 18-fin starve devices the fastest band reached 5.10 GHz at ss (ring bench, by hand), under the
+5.4 GHz asked for, and the larger mux stacks of section 1.15 cost another 7%. 24 fins and 1.4 fF
+band units give 5.47 GHz at ss and 2.80 GHz for the slowest band at ff (ring bench, by hand).
+
+1.22 Restart from a saved state glitched the loop
+-------------------------------------------------
+
+The loop run was first split into a settling part at 5 ps steps and a restart from every saved
+node voltage at 1.25 ps. At tt the restart began from values other than the saved ones, fb's phase
+jumped by 22 ps and the pump's down side did not recover, so the error then drifted by 4 ps a
+cycle. Under uic the devices' internal nodes start from zero and cannot be given initial values.
+The loop now runs once, and a pulse source whose corners fall every 1.25 ps from the start of the
+closing cycles holds the step there.
+
+1.23 PFD and pump balanced off the flop's flip
+----------------------------------------------
+
+At code 16 the loop settled with fb 5.3 ps ahead of the reference (tt, loop bench, earlier sizing).
+The pump bench's up and down currents match within 0.3%, so the offset is the PFD's and the pump's
+own charge with the ring's slow edges. A separate bench with ring-like drivers put it at -3.8 ps,
+3 ps from what the loop then did at code 10, so it was dropped. The ring, mux and flop bench now
+carries the PFD and the pump with the output held at vctrl, and the loop bench finds the balance
+from two of its decks (1.6 ps of reference delay at code 16 at tt). Those two decks run from the
+cold start, because a restart upset the pump's bias for nanoseconds (section 1.22).
+
+1.24 Model's loop gain used the bench's pump reference
+------------------------------------------------------
+
+The pump bench runs from an ideal 10 uA reference, while in the IP the pump's reference is the bias
+block's icp, 14 uA at tt and 11 uA at ss. The model's gain was low by that ratio. The fit now scales
+the pump current by icp as the ring bench measures it at each end of the control window.

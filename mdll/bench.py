@@ -22,7 +22,6 @@ WINDOW = (0.20, 0.50)
 N_RATED = 16
 STEP_ERROR = 20e-12
 CYCLES = 48
-TRANSISTOR_CYCLES = 24
 
 
 def say(name, value, digits=4):
@@ -44,17 +43,23 @@ def ring_period(point, refv=0):
     guess = 1 / slowest
     body = (BENCHES / "ring.sp").read_text()
     values, text, _ = spice.run(f"ring_b{band}_v{volts:.3f}_r{refv:g}", body,
-                                {"band": band, "vc": volts, "refv": refv, "tstop": f"{10 * guess + 0.6e-9:.4g}"})
-    frequency, power = spice.require(values, ["fosc_ghz", "ring_power_uw"], text, "ring")
-    return 1 / (frequency * 1e9), power
+                                {"band": band, "vc": volts, "refv": refv, "tstop": f"{11 * guess + 0.6e-9:.4g}",
+                                 "tmax": f"{min(guess / 60, 3e-12):.3g}"})
+    frequency, power, icp = spice.require(values, ["fosc_ghz", "ring_power_uw", "icp_ua"], text, "ring")
+    return 1 / (frequency * 1e9), power, abs(icp) * 1e-6
+
+
+def pump_reference(results, volts_list):
+    """The bias block's pump reference current against vctrl, from the ring runs of any band."""
+    return {volts: float(np.mean([result[2] for (band, v), result in results.items() if v == volts]))
+            for volts in volts_list}
 
 
 def ring_sweep(bands, volts_list):
     points = [(band, volts) for band in bands for volts in volts_list]
     results = dict(zip(points, parallel(ring_period, points)))
     table = {band: (list(volts_list), [results[(band, volts)][0] for volts in volts_list]) for band in bands}
-    power = {point: result[1] for point, result in results.items()}
-    return table, power
+    return table, pump_reference(results, volts_list)
 
 
 def search_band(n):
@@ -64,7 +69,7 @@ def search_band(n):
     band = 0
     for bit in (8, 4, 2, 1):
         trial = band | bit
-        period, _ = ring_period((trial, centre))
+        period = ring_period((trial, centre))[0]
         if period < target:
             band = trial
     return [b for b in (band, band + 1) if b <= 15]
@@ -74,9 +79,9 @@ def search_band(n):
 # Other blocks
 # ------------------------------------------------------------------
 
-def block(name, wanted, at=None):
+def block(name, wanted, at=None, tag=""):
     deck = BENCHES / f"{name}.sp"
-    values, text, _ = spice.run(name, deck.read_text(), at)
+    values, text, _ = spice.run(name + tag, deck.read_text(), at)
     return dict(zip(wanted, spice.require(values, wanted, text, name)))
 
 
@@ -95,7 +100,8 @@ def retime_margins(band, volts, n):
     fb_fall = edges.crossings(time, fb, half, rising=False)
     ring_period = float(np.median(np.diff(fb_rise)))
     margins = []
-    for start in opens[1:]:
+    # the cold start opens a window of its own before the divider runs
+    for start in opens[opens > 2e-9]:
         stop = closes[closes > start]
         before = fb_fall[fb_fall < start]
         inside = fb_rise[(fb_rise > start) & (fb_rise < (stop[0] if stop.size else start))]
@@ -110,7 +116,7 @@ def retime_margins(band, volts, n):
 
 SIMPLE_BLOCKS = {
     "saff": ["saff_offset_ps", "saff_halfdiff_ps", "saff_decisions_right", "saff_decisions",
-             "saff_delay_ps", "saff_power_uw"],
+             "saff_delay_ps", "saff_tau_ps", "saff_decision_ps", "saff_resolve_log10_ps", "saff_power_uw"],
     "refrx": ["refrx_delay_ps", "refrx_rise_ps", "refrx_duty_pct", "refrx_power_uw"],
     "outbuf": ["outbuf_delay_ps", "outbuf_rise_ps", "outbuf_fall_ps", "outbuf_duty_pct", "outbuf_power_uw"],
 }
@@ -129,11 +135,21 @@ def pfd_figures():
 # Fit
 # ------------------------------------------------------------------
 
-def make_fit(bands, pump, pfd):
+PUMP_BENCH_REFERENCE = 10e-6
+
+
+def make_fit(bands, pump, pfd, reference):
+    """Model parameters at the corner. The pump bench runs from an ideal 10 uA reference, and in
+    the IP the reference is the bias block's icp, which follows vctrl."""
     corner = spice.current_corner()
     cfactor = corner["params"]["cfactor"]
+    (low, i_low), (high, i_high) = sorted(reference.items())
+    scale = pump["cp_idn_ua"] * 1e-6 / PUMP_BENCH_REFERENCE
+    middle = sum(WINDOW) / 2
+    icp = scale * (i_low + (i_high - i_low) * (middle - low) / (high - low))
     return model.Fit(corner=corner["name"], window=WINDOW, bands=bands,
-                     icp=pump["cp_idn_ua"] * 1e-6, mismatch=pump["cp_iup_ua"] / pump["cp_idn_ua"] - 1,
+                     icp=icp, icp_slope=scale * (i_high - i_low) / (high - low),
+                     mismatch=pump["cp_iup_ua"] / pump["cp_idn_ua"] - 1,
                      lsb=pump["cp_lsb_pct"] / 100,
                      t_on=(pfd["pfd_on_up_ps"] + pfd["pfd_on_dn_ps"]) / 2 * 1e-12,
                      c_int=400e-15 * cfactor)
@@ -145,7 +161,7 @@ def make_fit(bands, pump, pfd):
 
 def divider_check(fclk, n):
     wanted = ["div_period_ratio", "div_high_clk", "div_low_clk", "div_settle_clk", "div_power_uw"]
-    values = block("divider", wanted, {"fclk": f"{fclk:.5g}", "ndiv": n})
+    values = block("divider", wanted, {"fclk": f"{fclk:.5g}", "ndiv": n}, tag=f"_n{n}")
     works = (abs(values["div_period_ratio"] - n) < 0.01 and values["div_high_clk"] >= 0.99
              and values["div_low_clk"] >= 0.99 and values["div_settle_clk"] < 0.5)
     return values, works
@@ -169,7 +185,7 @@ def blocks():
     results = dict(zip([job[0] if job[1] is None else job[1] for job in jobs], parallel(one, jobs)))
     bands = {band: (list(WINDOW), [results[(band, v)][0] for v in WINDOW]) for band in range(16)}
     pump, pfd = results["cp"], results["pfd"]
-    fit = make_fit(bands, pump, pfd)
+    fit = make_fit(bands, pump, pfd, pump_reference({p: results[p] for p in points}, WINDOW))
     for name in ["cp", "pfd", *SIMPLE_BLOCKS]:
         for key, value in results[name].items():
             say(key, value)
@@ -211,14 +227,19 @@ def blocks():
         if kind == "retime":
             chosen = model.pick_band(fit, n)
             return retime_margins(chosen, fit.volts_for(chosen, model.T_REF / n), n)
+        if kind == "release":
+            return release_check(n, volts)
         return divider_check(1.1 * fmax, n)
 
     later = [("rmf", band), ("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20), ("delta", band),
-             ("bias", 0)]
+             ("bias", 0), ("release", band)]
     for (kind, n), result in zip(later, parallel(second, later)):
-        if kind in ("rmf", "bias"):
+        if kind in ("rmf", "bias", "release"):
             for key, value in result.items():
                 say(key, value)
+            if kind == "rmf" and result.get("rmf_done"):
+                say("beta", result["rmf_sum_slope"])
+                say("one_cycle_map", 1 - result["rmf_sum_slope"] - gain)
         elif kind == "delta":
             say("ring_refg_delta_ps", result * 1e12)
         elif kind == "retime":
@@ -234,123 +255,179 @@ def blocks():
     say("divider_fclk_ghz", 1.1 * fmax / 1e9)
 
 
-REF_DELAY = 60e-12
+# ------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------
+# The run starts with hold set and the reference's first rise at REF_START. Injection starts at
+# INJECT, after the divider has left its cold state, so the ring waits in its next window.
+# hold clears on refck's fall at RELEASE, and the rise after it (cycle 0) releases ring and
+# divider. The run settles at 50 steps a ring period and runs its last CLOSING cycles, and the
+# edge before them, at 200 steps a ring period.
+REF_START = 0.5e-9
+INJECT = 2.5e-9
+RELEASE = 6.6e-9
+FIRST_EDGE = 8.5e-9
+CLOSING = 16
+COARSE = 5e-12
+FINE = 1.25e-12
+START_TOLERANCE = 2e-12
 
 
-def first_window(time, fb, ph2, divout):
-    """The fb rise that the first window brackets: the first ph2 rise that samples divout high
-    opens en, and sel then brackets the next fb rise."""
+def release_deck(band, volts, stop, code=model.MID_CODE, fine_from=1.0):
+    return {"band": band, "code": code, "ndiv": N_RATED, "vc0": f"{volts:.6f}", "tref": f"{REF_START:g}",
+            "tinj": f"{INJECT:g}", "trel": f"{RELEASE:g}", "tstop": f"{stop:.6g}", "tmax": f"{COARSE:g}",
+            "tfine": f"{fine_from:.6g}", "fine": f"{FINE:g}", "release": 1}
+
+
+def release_check(band, volts):
+    """Hold, then release on a reference edge: the first window must hold the next reference edge.
+
+    The reference edge is refck plus the gate's delay at the release, where the ring was waiting.
+    Returns its lead on sel's rise and its lag to sel's fall, and whether it lay inside.
+    """
+    _, _, folder = spice.run("release", (BENCHES / "loop.sp").read_text(),
+                             release_deck(band, volts, FIRST_EDGE + model.T_REF + 0.3e-9))
+    time, waves = edges.read_wrdata(folder / "loop.txt")
     half = spice.current_corner()["vdd"] / 2
-    clocks = edges.crossings(time, ph2, half)
-    sampled = [t for t in clocks if np.interp(t, time, divout) > half]
-    rises = edges.crossings(time, fb, half)
-    later = rises[rises > sampled[0]] if sampled else []
-    if not len(later):
-        raise edges.MeasurementError("no divider pulse before the end of the run")
-    return float(later[0])
+    refck = rmf.passes(time, waves[0], half)
+    refg = rmf.passes(time, waves[1], half)
+    opens = rmf.passes(time, waves[5], half)
+    closes = rmf.passes(time, waves[5], half, rising=False)
+    refck = refck[refck > FIRST_EDGE - 0.2e-9]
+    if refck.size < 2:
+        raise edges.MeasurementError(f"release: {refck.size} reference edges after the release, 2 needed")
+    gate = refg[(refg > refck[0]) & (refg < refck[0] + 0.5 * model.T_REF)]
+    if not gate.size:
+        raise edges.MeasurementError("release: the release edge did not pass the reference gate")
+    edge = refck[1] + gate[0] - refck[0]
+    before, after, shut = opens[opens < edge], closes[closes > edge], closes[closes < edge]
+    if not before.size or not after.size:
+        raise edges.MeasurementError(f"release: reference edge at {edge * 1e9:.3f} ns has no window around it")
+    inside = int(not shut.size or shut[-1] < before[-1])
+    return {"release_lead_ps": (edge - before[-1]) * 1e12, "release_lag_ps": (after[0] - edge) * 1e12,
+            "release_bracketed": inside}
 
 
-def insitu_run(point, deck="loop.sp", extra=None):
-    """Ring with every block attached and injection off: mean period and the first window."""
+def insitu_run(point):
+    """Ring with every block attached and injection off: mean period over the last edges."""
     band, volts = point
-    name = deck.split(".")[0]
-    _, _, folder = spice.run(f"{name}_free_b{band}_v{volts:.4f}", (BENCHES / deck).read_text(),
-                             {"band": band, "ndiv": N_RATED, "vc0": f"{volts:.5f}", "inj": 0, "tstop": "8n"}
-                             | (extra or {}))
-    time, (refg, fb, ckout, vctrl, sel, sign, ph2, divout) = edges.read_wrdata(folder / f"{name}.txt")
-    rises = edges.crossings(time, fb, spice.current_corner()["vdd"] / 2)
+    _, _, folder = spice.run(f"loop_free_b{band}_v{volts:.4f}", (BENCHES / "loop.sp").read_text(),
+                             {"band": band, "ndiv": N_RATED, "vc0": f"{volts:.5f}", "inj": 0, "tstop": "8n",
+                              "tmax": f"{COARSE:g}", "release": 0})
+    time, waves = edges.read_wrdata(folder / "loop.txt")
+    rises = edges.crossings(time, waves[2], spice.current_corner()["vdd"] / 2)
     if rises.size < 12:
-        raise edges.MeasurementError(f"{name} ring at band {band}, {volts:.3f} V: {rises.size} edges in 8 ns")
-    return float(np.mean(np.diff(rises[-8:]))), first_window(time, fb, ph2, divout)
+        raise edges.MeasurementError(f"loop ring at band {band}, {volts:.3f} V: {rises.size} edges in 8 ns")
+    return float(np.mean(np.diff(rises[-8:])))
 
 
-def reference_delay(window):
-    """Reference start that puts its edge on the first window's fb rise, after the receiver."""
-    return window - REF_DELAY
+def transistor_loop(band, code, start_volts):
+    """One run from the release to the last reference edge. Returns the waves and the power."""
+    closing = FIRST_EDGE + (CYCLES - CLOSING - 1) * model.T_REF - 0.5e-9
+    stop = FIRST_EDGE + CYCLES * model.T_REF + 0.3e-9
+    params = release_deck(band, start_volts, stop, code, closing) | {"tpower": f"{closing + 0.5e-9:.6g}"}
+    values, text, folder = spice.run("loop", (BENCHES / "loop.sp").read_text(), params)
+    (idd,) = spice.require(values, ["loop_idd"], text, "loop")
+    return edges.read_wrdata(folder / "loop.txt"), -idd
 
 
-def behavioural(fit, band, kc, volts):
-    coefficients = np.polyfit(*fit.bands[band], 2)
-    extra = {"kc": f"{kc:.6f}", "tc": f"{coefficients[0]:.6e}", "tb": f"{coefficients[1]:.6e}",
-             "ta": f"{coefficients[2]:.6e}"}
-    return insitu_run((band, volts), "settle.sp", extra)
+def loop_table(waves, vdd):
+    """Edges of refck, refg, fb and ckout."""
+    return {name: edges.crossings(waves[0], waves[1][index], vdd / 2)
+            for index, name in enumerate(["refck", "refg", "fb", "ckout"])}
 
 
-def loop_figures(prefix, folder, name, cycles):
-    vdd = spice.current_corner()["vdd"]
-    time, (refg, fb, ckout, vctrl, sel, sign, ph2, divout) = edges.read_wrdata(folder / name)
-    ref_edges = edges.crossings(time, refg, vdd / 2)
-    fb_edges = edges.crossings(time, fb, vdd / 2)
-    out_edges = edges.crossings(time, ckout, vdd / 2)
-    errors = edges.phase_error(ref_edges, fb_edges, N_RATED)
-    say(f"{prefix}locked_cycles", edges.locked_cycles(ref_edges, fb_edges, N_RATED))
-    say(f"{prefix}final_error_ps", errors[-1] * 1e12)
-    say(f"{prefix}dj_ps", edges.dj_pp(out_edges, N_RATED, cycles) * 1e12)
-    say(f"{prefix}spur_dbc", edges.spur_dbc(out_edges, N_RATED, cycles))
-    return time, vctrl, ref_edges, np.asarray(errors)
+def reference_cycles(table, count):
+    """Reference edges from the release on, the refg that each let through, and the gate delay.
+
+    The delay of the release edge, which met a ring already waiting, is the gate's own delay.
+    A later refg more than 1 ps off it was made by the ring, not by the reference.
+    """
+    refck = table["refck"][table["refck"] > FIRST_EDGE - 0.2e-9][:count + 1]
+    if refck.size < count + 1:
+        raise edges.MeasurementError(f"{refck.size} reference edges after the release, {count + 1} needed")
+    refg = []
+    for edge in refck:
+        after = table["refg"][(table["refg"] > edge) & (table["refg"] < edge + 0.5 * model.T_REF)]
+        refg.append(after[0] if after.size else np.nan)
+    refg = np.array(refg)
+    if np.isnan(refg[0]):
+        raise edges.MeasurementError("the release edge did not pass the reference gate")
+    return refck, refg, float(refg[0] - refck[0])
 
 
 def loop():
     chosen = search_band(N_RATED)
-    light, _ = ring_sweep(chosen, list(WINDOW))
+    light, reference = ring_sweep(chosen, list(WINDOW))
     pump, pfd = pump_figures(), pfd_figures()
-    band = model.pick_band(make_fit(light, pump, pfd), N_RATED)
-    guess = make_fit(light, pump, pfd).volts_for(band, model.T_REF / N_RATED)
+    band = model.pick_band(make_fit(light, pump, pfd, reference), N_RATED)
+    guess = make_fit(light, pump, pfd, reference).volts_for(band, model.T_REF / N_RATED)
 
     # in-situ ring periods around the lock point
     points = [(band, guess - 0.04), (band, guess), (band, guess + 0.04)]
-    periods = [period for period, _ in parallel(insitu_run, points)]
-    fit = make_fit({band: ([v for _, v in points], periods)}, pump, pfd)
+    periods = parallel(insitu_run, points)
+    fit = make_fit({band: ([v for _, v in points], periods)}, pump, pfd, reference)
     locked_volts = fit.volts_for(band, model.T_REF / N_RATED)
     if locked_volts is None:
         raise ValueError(f"band {band} does not reach 4 GHz in situ")
-    code = model.pick_trim(fit, locked_volts)
     start = model.offset_volts(fit, band, locked_volts, STEP_ERROR)
-    gain = fit.loop_gain(N_RATED, band, locked_volts, code)
+    gain = fit.loop_gain(N_RATED, band, locked_volts)
     say("band", band)
-    say("code", code)
     say("vctrl_lock_v", locked_volts)
+    say("vctrl_window_margin_v", min(locked_volts - pump["cp_window_low_v"], pump["cp_window_high_v"] - locked_volts))
     say("vctrl_start_v", start)
     say("loop_gain", gain)
 
-    # behavioural ring scaled to the in-situ periods; both runs' first windows
-    kc = 1.0
-    for _ in range(2):
-        kc *= behavioural(fit, band, kc, locked_volts)[0] / (model.T_REF / N_RATED)
-    say("settle_kc", kc)
-    (_, settle_window), (_, loop_window) = parallel(
-        lambda job: job[0](*job[1:]), [(behavioural, fit, band, kc, start), (insitu_run, (band, start))])
+    # realignment at the lock point and the pump's balance, for the model
+    align = rmf.realignment(band, locked_volts)
+    fit.beta, fit.zero = align["beta"], align["zero_ps"] * 1e-12
+    fit.pump_offset = -align["balance_ps"] * 1e-12 - fit.static_offset(locked_volts, model.MID_CODE)
+    code = model.pick_trim(fit, locked_volts)
+    say("beta", fit.beta)
+    say("zero_ps", align["zero_ps"])
+    say("period_zero_ps", align["period_zero_ps"])
+    say("pump_balance_ps", align["balance_ps"])
+    say("pump_offset_ps", fit.pump_offset * 1e12)
+    say("code", code)
+    say("one_cycle_map", model.one_cycle_map(fit, N_RATED, band, locked_volts, code))
 
-    coefficients = np.polyfit(*fit.bands[band], 2)
-    settle = {"band": band, "code": code, "ndiv": N_RATED, "vc0": f"{start:.6f}", "kc": f"{kc:.6f}",
-              "tref": f"{reference_delay(settle_window):.6g}",
-              "tstop": f"{reference_delay(settle_window) + CYCLES * model.T_REF + 1e-9:.6g}",
-              "tc": f"{coefficients[0]:.6e}", "tb": f"{coefficients[1]:.6e}", "ta": f"{coefficients[2]:.6e}"}
-    transistor = {"band": band, "code": code, "ndiv": N_RATED, "vc0": f"{start:.6f}", "inj": 1,
-                  "tref": f"{reference_delay(loop_window):.6g}",
-                  "tstop": f"{reference_delay(loop_window) + TRANSISTOR_CYCLES * model.T_REF + 1e-9:.6g}"}
-    jobs = [("settle", "settle.sp", settle), ("loop", "loop.sp", transistor)]
-    runs = parallel(lambda job: spice.run(job[0], (BENCHES / job[1]).read_text(), job[2]), jobs)
-    (settle_values, settle_text, settle_folder), (loop_values, loop_text, loop_folder) = runs
+    waves, current = transistor_loop(band, code, start)
+    vdd = spice.current_corner()["vdd"]
+    say("power_mw", current * vdd * 1e3)
+    table = loop_table(waves, vdd)
+    refck, refg, delay = reference_cycles(table, CYCLES)
+    say("gate_delay_ps", delay * 1e12)
 
-    # settling run: lock, and the response against the model
-    time, vctrl, ref_edges, errors = loop_figures("settle_", settle_folder, "settle.txt", 16)
-    volts_at = np.interp(ref_edges, time, vctrl)
-    predicted, _ = model.run_loop(fit, N_RATED, band, float(volts_at[1]), code, min(32, len(errors) - 1))
-    compare = errors[1:1 + len(predicted)]
-    gap = np.max(np.abs(predicted[:len(compare)] - compare))
-    say("settle_step_error_pct", 100 * gap / STEP_ERROR)
-
-    # transistor run from the same 20 ps error, shorter
-    (idd,) = spice.require(loop_values, ["loop_idd"], loop_text, "loop")
-    time, vctrl, ref_edges, errors = loop_figures("", loop_folder, "loop.txt", 16)
-    say("power_mw", -idd * spice.current_corner()["vdd"] * 1e3)
-    volts_at = np.interp(ref_edges, time, vctrl)
-    predicted, _ = model.run_loop(fit, N_RATED, band, float(volts_at[1]), code, len(errors) - 1)
-    gap = np.max(np.abs(predicted - errors[1:1 + len(predicted)]))
+    # every figure is judged against refck plus the gate's own delay, never against refg
+    reference = refck + delay
+    errors = edges.phase_error(reference[1:], table["fb"], N_RATED)
+    if errors.size != CYCLES:
+        raise edges.MeasurementError(f"{errors.size} phase errors for {CYCLES} cycles")
+    volts_at = np.interp(reference[1:], waves[0], waves[1][4])
+    settling = CYCLES - CLOSING
+    predicted, _ = model.run_loop(fit, N_RATED, band, float(volts_at[0]), code, settling)
+    say("start_error_ps", errors[0] * 1e12)
+    say("start_intended_ps", predicted[0] * 1e12)
+    say("locked_cycles", edges.locked_cycles(reference[1:], table["fb"], N_RATED))
+    say("final_error_ps", errors[-1] * 1e12)
+    out = table["ckout"][table["ckout"] < reference[-1] + 0.1 * model.T_REF / N_RATED]
+    say("dj_ps", edges.dj_pp(out, N_RATED, CLOSING) * 1e12)
+    say("spur_dbc", edges.spur_dbc(out, N_RATED, CLOSING))
+    level, line = edges.subharmonic_dbc(out, N_RATED, CLOSING)
+    say("subharmonic_dbc", level)
+    say("subharmonic_fref", line)
+    gap = np.max(np.abs(predicted - errors[:settling]))
     say("step_error_pct", 100 * gap / STEP_ERROR)
-    for index, (seen, expected) in enumerate(zip(errors[1:], predicted)):
-        print(f"  cycle {index + 1:2d}  transistors {seen * 1e12:8.3f} ps  model {expected * 1e12:8.3f} ps")
+
+    print("  cycle  refg-refck_ps  refg_interval_ps  error_ps  model_ps")
+    for index in range(1, CYCLES + 1):
+        interval = (refg[index] - refg[index - 1]) * 1e12
+        model_ps = f"{predicted[index - 1] * 1e12:8.3f}" if index <= settling else "       -"
+        print(f"  {index:5d}  {(refg[index] - refck[index]) * 1e12:13.3f}  {interval:16.3f}"
+              f"  {errors[index - 1] * 1e12:8.3f}  {model_ps}")
+    if abs(errors[0] - predicted[0]) > START_TOLERANCE:
+        raise edges.MeasurementError(f"first window {errors[0] * 1e12:.2f} ps off the reference, "
+                                     f"{predicted[0] * 1e12:.2f} ps intended")
 
 
 def main():

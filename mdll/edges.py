@@ -161,14 +161,16 @@ def _closing(edges, n, cycles):
 
 
 def dj_pp(edges, n, cycles=16):
-    """Deterministic jitter: peak-to-peak of the mean period at each position in the reference cycle.
+    """Deterministic jitter: the worst, over the closing cycles, of each cycle's peak-to-peak period.
 
-    The last cycles*n periods are grouped by position (the last period is position n-1), each
-    position is averaged over the cycles, and the result is the largest mean minus the smallest.
+    The last cycles*n periods are cut into reference cycles of n periods, counted back from the
+    last edge. In a noiseless run every period deviation is deterministic, so each cycle's largest
+    period less its smallest is taken as it is, with no averaging over cycles that would hide a
+    loop that rings from one cycle to the next.
     """
     window, n, cycles = _closing(edges, n, cycles)
-    means = np.diff(window).reshape(cycles, n).mean(axis=0)
-    return float(means.max() - means.min())
+    table = np.diff(window).reshape(cycles, n)
+    return float(np.max(table.max(axis=1) - table.min(axis=1)))
 
 
 def spur_all(edges, n, cycles=16):
@@ -201,6 +203,28 @@ def spur_all(edges, n, cycles=16):
 def spur_dbc(edges, n, cycles=16):
     """Reference spur in dBc: the fundamental of spur_all, at the reference frequency offset."""
     return spur_all(edges, n, cycles)[0]
+
+
+def subharmonic_dbc(edges, n, cycles=16):
+    """Largest spur below the reference frequency, in dBc, and its offset as a share of f_ref.
+
+    The closing cycles give lines at j * f_ref / cycles. A loop that alternates from cycle to cycle
+    puts its energy at f_ref / 2 (j = cycles / 2) and none at f_ref. Lines are scaled as in spur_all.
+    """
+    window, n, cycles = _closing(edges, n, cycles)
+    if cycles < 2:
+        raise MeasurementError(f"subharmonics need at least 2 cycles, got {cycles}")
+    count = cycles * n
+    period = (window[-1] - window[0]) / count
+    index = np.arange(count)
+    error = window[:count] - window[0] - period * index
+    best = (-math.inf, 0.0)
+    for line in range(1, cycles):
+        amplitude = 2.0 * abs(np.dot(error, np.exp(-2j * np.pi * line * index / count))) / count
+        level = 20 * math.log10(math.pi * amplitude / period) if amplitude > 0 else -math.inf
+        if level > best[0]:
+            best = (level, line / cycles)
+    return best
 
 
 # ------------------------------------------------------------------

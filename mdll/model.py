@@ -3,20 +3,26 @@
 # ------------------------------------------------------------------
 """One step per reference cycle.
 
-The ring runs N periods of T(band, V). The edge that the reference replaces would have come at
-the end of those N periods, so the phase error of cycle k is
+The ring runs N periods of T(band, V). Its phase error at reference edge k is e[k], fb's rise less
+the reference edge (positive: the ring is slow). A reference edge dt = -e after fb moves every later
+ring edge by beta * (dt - zero), where zero is the offset at which the replaced edge lands exactly
+where the ring's own edge would have, so
 
-    e[k] = N * T(band, V[k]) - T_ref          (positive: the ring is slow, the reference leads)
+    e[k+1] = (1 - beta) e[k] - beta zero + N T(band, V[k+1]) - T_ref
 
-and the phase is reset by the replacement, so errors do not accumulate. Inside the window the PFD
-turns the error into a pump pulse; outside it the edge is forced at the window edge and the pulse
-is bounded by the window. The pump charge moves V:
+With beta = 1 the phase is fully reset by the replacement and errors do not accumulate. Inside the
+window the PFD turns the error into a pump pulse; outside it the edge is forced at the window edge
+and the pulse is bounded by the window. The pump charge moves V:
 
-    Q[k] = I_up * max(e, 0) - I_dn * max(-e, 0) + (I_up - I_dn) * t_on
+    Q[k] = I_up * max(e', 0) - I_dn * max(-e', 0) + (I_up - I_dn) * t_on,   e' = e - offset
     V[k+1] = V[k] + Q[k] / C
 
-Near lock this is e[k+1] = (1 - G) e[k] with G = N * |dT/dV| * I_cp / C, and the bandwidth is
-f_ref * ln(1 / (1 - G)) / (2 pi).
+where offset is the balance of PFD and pump that the current mismatch does not explain.
+
+Near lock this is the map e[k+1] = (1 - beta - G) e[k] + e[k] - (1 - beta) e[k-1] with
+G = N * |dT/dV| * I_cp / C. Its two roots are 0 and 1 - G when beta = 1; the review's one-cycle map
+1 - beta - G is the root that rings when beta is large. The bandwidth is f_ref * ln(1 / (1 - G)) /
+(2 pi).
 """
 
 import math
@@ -44,8 +50,10 @@ class Fit:
     lsb: float = TRIM_LSB             # up current step per code, share of I_dn
     t_on: float = 20e-12              # PFD on-time for coincident edges
     c_int: float = 400e-15            # integrating capacitor
-    saff_offset: float = 0.0          # flop flip point, fb minus refg (s)
-    mux_skew: float = 0.0             # replaced-edge error when refg and fb coincide (s)
+    saff_offset: float = 0.0          # phase error at the flop's flip, fb minus refg (s)
+    pump_offset: float = 0.0          # balance of PFD and pump beyond the current mismatch (s)
+    beta: float = 1.0                 # later ring edges' shift per unit of reference delay
+    zero: float = 0.0                 # reference delay after fb that leaves the ring unmoved (s)
     extra: dict = field(default_factory=dict)
 
     # ------------------------------------------------------------------
@@ -94,6 +102,10 @@ class Fit:
         up, down = self.currents(volts, code)
         return self.t_on * (down / up - 1)
 
+    def balance(self, volts, code):
+        """Phase error at which PFD and pump deliver no net charge."""
+        return self.static_offset(volts, code) + self.pump_offset
+
     def loop_gain(self, n, band, volts, code=MID_CODE):
         up, down = self.currents(volts, code)
         return n * abs(self.slope(band, volts)) * (up + down) / 2 / self.c_int
@@ -137,27 +149,34 @@ def pick_band(fit, n):
 
 
 def pick_trim(fit, volts):
-    """Code whose static offset, plus the flop's own error, lies nearest zero."""
-    return min(range(CODES), key=lambda code: abs(fit.static_offset(volts, code) + fit.mux_skew))
+    """Code whose balance lies nearest the flop's flip, where the trim servo ends."""
+    return min(range(CODES), key=lambda code: abs(fit.balance(volts, code) - fit.saff_offset))
 
 
-def run_loop(fit, n, band, volts, code, cycles, phase=0.0):
-    """Errors e[k] and control voltages V[k], one per reference cycle.
+def run_loop(fit, n, band, volts, code, cycles):
+    """Errors e[k] and control voltages V[k], one per reference cycle, from the phase release.
 
-    phase adds a one-off error at the first edge; a control-voltage offset gives a repeating one.
+    The release edge meets a ring that waits in its window, so the first error is the frequency
+    error of N periods at the start voltage, less the replaced edge's zero.
     """
-    period = T_REF / n
-    width = period / 2
+    width = T_REF / n / 2
     errors, voltages = [], []
-    for cycle in range(cycles):
-        error = n * fit.period(band, volts) - T_REF + (phase if cycle == 0 else 0.0)
+    error = n * fit.period(band, volts) - T_REF - fit.zero
+    for _ in range(cycles):
         error = max(min(error, width), -width)
         up, down = fit.currents(volts, code)
-        charge = up * max(error, 0) - down * max(-error, 0) + (up - down) * fit.t_on
+        seen = error - fit.pump_offset
+        charge = up * max(seen, 0) - down * max(-seen, 0) + (up - down) * fit.t_on
         errors.append(error)
         voltages.append(volts)
         volts += charge / fit.c_int
+        error = (1 - fit.beta) * error - fit.beta * fit.zero + n * fit.period(band, volts) - T_REF
     return np.array(errors), np.array(voltages)
+
+
+def one_cycle_map(fit, n, band, volts, code=MID_CODE):
+    """The review's map 1 - beta - G at the lock point."""
+    return 1 - fit.beta - fit.loop_gain(n, band, volts, code)
 
 
 def offset_volts(fit, band, volts, error):

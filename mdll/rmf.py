@@ -5,7 +5,10 @@
 
 An offset dt is the refg rising edge minus the fb (ph3) rising edge at the mux and flop pins, in
 the window where the reference replaces a ring edge, so a positive dt is a late reference. The
-loop's static phase offset e (fb minus refg) is -dt.
+loop's static phase offset e (fb minus refg) is -dt. The PFD and pump hang on refg, fb and the
+window with their output held at vctrl, so each deck also gives the pump's net charge, and the
+pump's balance is the dt where that charge is zero. That is judged in decks that run from the
+cold start, since a restart upsets the pump's bias.
 
 Every deck after the cold start restarts from one saved state of it, taken a few ring periods
 before its first window, so the decks agree edge for edge until their reference edge arrives.
@@ -37,7 +40,7 @@ BRACKET = 0.25e-12
 STEP = 0.1e-12
 DECKS_PER_SIDE = 6
 AFTER = 2
-COLUMNS = ["ph1", "ph3", "refg", "sel", "q", "outa", "outb", "rampa", "rampb", "clk", "divout"]
+COLUMNS = ["ph1", "ph3", "refg", "sel", "q", "outa", "outb", "rampa", "rampb", "clk", "divout", "pump"]
 
 
 def say(name, value, digits=5):
@@ -203,10 +206,10 @@ class Bench:
         conditions = "".join(f"_{key}{value}" for key, value in sorted(self.at.items()))
         self.tag = f"rmf_b{band}_v{volts:.3f}{conditions}"
 
-    def run(self, name, **params):
+    def run(self, name, cold=False, **params):
         at = self.at | {"band": self.band, "vc": f"{self.volts:.5f}", "ndiv": N} | params
         body = self.body
-        if self.state is not None:
+        if self.state is not None and not cold:
             lines = body.split("\n")
             index = next(i for i, line in enumerate(lines) if line.lower().startswith(".ic "))
             ics = [f".ic v({node})={value:.10g}" for node, value in self.state.items()]
@@ -225,13 +228,13 @@ class Bench:
         """Cold start, stopped as the first window opens. Keeps the state ahead of that window."""
         folder, time, wave = self.run("warm", warm=1, tstop="25n")
         opens = passes(time, wave["sel"], self.half)
-        opens = opens[opens > 2e-9]
+        opens = opens[opens > 4e-9]
         if not opens.size:
             raise edges.MeasurementError(f"{folder}: no window opened in the cold start")
         fb = edges.crossings(time, wave["ph3"], self.half)
         fb = fb[fb < opens[0]]
         divout = edges.crossings(time, wave["divout"], self.half)
-        launch = divout[(divout > 2e-9) & (divout < opens[0])]
+        launch = divout[(divout > 3e-9) & (divout < opens[0])]
         if fb.size < 10 or not launch.size:
             raise edges.MeasurementError(f"{folder}: {fb.size} fb edges and no divider edge before the window")
         # The period comes from the cold start, whose fb edges run clean for many periods before
@@ -261,7 +264,8 @@ class Bench:
         if abs(nearest - self.window) > 0.3 * self.period:
             raise edges.MeasurementError(f"{folder}: no fb edge near the expected window")
         self.window = float(nearest)
-        self.delay = 0.18 * self.period
+        # source to refg: receiver, gate and the starved reference stage
+        self.delay = 0.32 * self.period
 
     # ------------------------------------------------------------------
     # One replaced edge
@@ -345,6 +349,33 @@ class Bench:
         first["delay"] = first["refg"] - tref
         return results
 
+    def charge(self, name, dt, points):
+        """The pump's net charge in the first window, from a cold start rather than a restart.
+
+        Under uic the devices' internal nodes start a restart from zero, which upsets the pump's
+        bias for nanoseconds, so the pump is judged in a deck that runs from the cold start.
+        Returns (dt, charge), up positive.
+        """
+        tref = self.start + self.place(dt, points)
+        tstop = self.start + self.window + 0.6 * self.period
+        _, time, wave = self.run(name, cold=True, warm=0, inj=1, swapv=0, tref=f"{tref:.9g}",
+                                 refper=f"{N * self.period:.9g}", tstop=f"{tstop:.9g}")
+        half = self.half
+        opens = passes(time, wave["sel"], half)
+        opens = opens[opens > 4e-9]
+        closes = passes(time, wave["sel"], half, rising=False)
+        if not opens.size or not (closes > opens[0]).any():
+            raise edges.MeasurementError(f"{name}: no whole window after the cold start")
+        start, stop = opens[0], closes[closes > opens[0]][0]
+        fb = passes(time, wave["ph3"], half)
+        refg = passes(time, wave["refg"], half)
+        fb, refg = fb[(fb > start) & (fb < stop)], refg[(refg > start) & (refg < stop)]
+        if fb.size != 1 or refg.size != 1:
+            raise edges.MeasurementError(f"{name}: window holds {fb.size} fb and {refg.size} refg edges")
+        span = (time > start - 20e-12) & (time < stop + 200e-12)
+        current, moments = wave["pump"][span], time[span]
+        return float(refg[0] - fb[0]), float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(moments)))
+
     def search(self, swap):
         """Decks at -SPAN and +SPAN, widened until the flop's sign flips, then closed in on the flip.
 
@@ -424,6 +455,7 @@ def measure(band, volts, at=None, t_on=T_ON, decks=None):
         flips[name] = ((low + high) / 2, high - low)
     offsets = [p["dt"] for p in straight]
     slope, zero, bracketed = zero_crossing(offsets, [p["period_error"] for p in straight])
+    balance = pump_balance(bench, straight)
     sum_slope, sum_zero, sum_bracketed = zero_crossing(offsets, [p["shift"] for p in straight])
     if not (bracketed and sum_bracketed):
         raise edges.MeasurementError("the decks do not straddle the zero of the period error and the shift")
@@ -453,12 +485,47 @@ def measure(band, volts, at=None, t_on=T_ON, decks=None):
         "rmf_gap_sum_ps": (sum_zero - flip) * 1e12,
         "rmf_code_ps": LSB * t_on * 1e12,
         "rmf_gap_codes": codes(gap, t_on),
+        "rmf_balance_ps": balance * 1e12,
+        "rmf_balance_gap_codes": codes(balance - flip, t_on),
         "rmf_decks": 3 + len(straight) - 1 + len(swapped),
         "rmf_cpu_s": cpu,
     }
     if decks is not None:
         decks.extend([(0, p) for p in straight] + [(1, p) for p in swapped])
     return figures
+
+
+def pump_balance(bench, points, spread=3e-12):
+    """dt at which the PFD and pump deliver no net charge, from two cold-start decks around zero."""
+    with ThreadPoolExecutor(2) as pool:
+        pairs = list(pool.map(lambda target: bench.charge(f"pump_{target * 1e12:+.0f}", target, points),
+                              [-spread, spread]))
+    _, zero, _ = zero_crossing([dt for dt, _ in pairs], [charge for _, charge in pairs])
+    return zero
+
+
+def realignment(band, volts, at=None, spread=3e-12):
+    """beta and the zeros of the replaced period and of the net shift, from three straight decks.
+
+    The first deck aims at refg on fb, the other two spread on either side of where it landed.
+    Returns the figures by name.
+    """
+    bench = Bench(band, volts, at)
+    bench.warm()
+    bench.free()
+    points = [bench.replaced("align_0", 0.0, 0)[0]]
+    centre = points[0]["dt"]
+    with ThreadPoolExecutor(2) as pool:
+        points += [p[0] for p in pool.map(lambda target: bench.replaced(f"align_{target * 1e12:+.0f}", target, 0,
+                                                                           points=points[:1]),
+                                          [centre - spread, centre + spread])]
+    offsets = [p["dt"] for p in points]
+    slope, zero, _ = zero_crossing(offsets, [p["period_error"] for p in points])
+    beta = float(np.polyfit(offsets, [p["shift"] for p in points], 1)[0])
+    _, zero_sum, _ = zero_crossing(offsets, [p["shift"] for p in points])
+    balance = pump_balance(bench, points)
+    return {"beta": beta, "zero_ps": zero_sum * 1e12, "period_zero_ps": zero * 1e12, "period_slope": slope,
+            "balance_ps": balance * 1e12, "period_ps": bench.period * 1e12}
 
 
 def main():

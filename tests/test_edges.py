@@ -117,12 +117,27 @@ def test_dj_uses_closing_cycles_only():
     assert measure.dj_pp(edges, N) == pytest.approx(4 * PS, abs=1e-16)
 
 
-def test_dj_averages_over_cycles():
-    long_cycle = train(one_long(4 * PS), cycles=1)
-    plain = train(np.zeros(N), cycles=1)
-    periods = np.concatenate([np.diff(long_cycle), np.diff(plain)] * 8)
+def alternating(delta, cycles=16):
+    """Replaced period delta long in even cycles and delta short in odd ones, the rest plain."""
+    periods = np.concatenate([T + one_long(delta if cycle % 2 == 0 else -delta) for cycle in range(cycles)])
+    return 1e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_dj_sees_a_loop_that_alternates():
+    assert measure.dj_pp(alternating(6 * PS), N) == pytest.approx(6 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("early, late", [(-3 * PS, 2 * PS), (2 * PS, -3 * PS)])
+def test_dj_takes_the_worst_cycle(early, late):
+    periods = np.tile(T + one_long(2 * PS), 16)
+    periods[5 * N + 7] += early
+    periods[11 * N + 3] += late
     edges = 1e-9 + np.concatenate([[0.0], np.cumsum(periods)])
-    assert measure.dj_pp(edges, N) == pytest.approx(2 * PS, abs=1e-16)
+    assert measure.dj_pp(edges, N) == pytest.approx(5 * PS, abs=1e-16)
+
+
+def test_dj_static_train():
+    assert measure.dj_pp(train(np.zeros(N)), N) == pytest.approx(0.0, abs=1e-16)
 
 
 def test_dj_needs_enough_periods():
@@ -167,6 +182,21 @@ def test_spur_harmonics_of_one_long_period():
     spurs = measure.spur_all(train(one_long(4 * PS)), N)
     assert spurs[0] > spurs[1] > spurs[2]
     assert spurs[0] - spurs[1] == pytest.approx(20 * math.log10(2), abs=0.3)
+
+
+def test_subharmonic_of_an_alternating_loop():
+    delta = 6 * PS
+    level, offset = measure.subharmonic_dbc(alternating(delta), N)
+    assert offset == pytest.approx(0.5)
+    # phase steps of +-delta each cycle: a square wave of TIE with peak delta / 2, whose
+    # fundamental is 4 / pi times that
+    assert level == pytest.approx(20 * math.log10(math.pi * (4 / math.pi) * (delta / 2) / T), abs=0.3)
+    assert measure.spur_dbc(alternating(delta), N) < level - 20
+
+
+def test_subharmonic_of_a_static_train_is_low():
+    level, _ = measure.subharmonic_dbc(train(one_long(4 * PS)), N)
+    assert level < measure.spur_dbc(train(one_long(4 * PS)), N) - 60
 
 
 # ------------------------------------------------------------------
