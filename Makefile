@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test pytest signoff pending blocks loop crossings study-wires plots clean
+.PHONY: test pytest signoff pending blocks loop fits clean
 
 test: pytest signoff pending
 
@@ -28,6 +28,14 @@ blocks:
 
 loop:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m mdll.bench loop
+
+# model fits for the logic bench, one blocks bench run a corner
+fits:
+	mkdir -p fits build
+	for corner in tt ss ff; do \
+	  MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner \
+	    $(PYTHON) -m mdll.bench blocks > build/fits-$$corner.log || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

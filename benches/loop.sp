@@ -13,6 +13,10 @@ olive-mdll closed loop on transistors from the phase release
 .param band=6 code=16 ndiv=16 vc0=0.35 inj=1 tref=0.5n tinj=2.5n trel=6.6n tstop=30n tmax=5p tfine=1 fine=1.25p
 .param release=1 tpower=0
 .option method=trap
+* At ff the pump's switch nodes float between windows, and the solver
+* stopped on them as a window opened. 1 GOhm on every node ends that; on
+* VCTRL it moves the balance by about 0.05 ps.
+.option rshunt=1e9
 
 vdd vdd 0 {vdd}
 

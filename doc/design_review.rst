@@ -142,17 +142,20 @@ introduced the fix, unless the run is named otherwise.
        capacitors above a grounded switch, a starve bypass on every stage once its output has
        crossed, 100 fF on each bias line, and the window closed on ph1's fall with fbr2 as the
        deadline (design failures 1.12 to 1.15).
-     - blocks.beta (own row 0.8 to 1.3): 1.20 at tt, 1.16 at ss; blocks.one_cycle_map (own row
-       -0.7 to 0.7): -0.37 at tt, -0.26 at ss. The loop bench prints both at its own lock point
-       (1.28 and -0.49 at tt).
+     - blocks.beta (own row 0.8 to 1.3): 1.20 at tt, 1.17 at ss, 1.15 at ff; blocks.one_cycle_map
+       (own row -0.7 to 0.7) with G from the blocks fit: -0.46 at tt, -0.26 at ss, -0.64 at ff. The
+       loop bench prints both at its own lock point. Its realignment decks landed 7 to 13 ps from
+       fb (beta 1.28 at tt); a sweep by hand from -10 to +6 ps at tt gave a smooth 1.26 to 1.14.
    * - L2
      - The flop's flip, the mux's zero and the pump's balance lay 6 to 17 ps apart.
      - The reference's last stage is a copy of stage 3 on the ring's bias and band, so refg has
        fb's slope at the mux, the PFD and the flop. The pump's remaining offset is measured in the
        ring, mux and flop bench, which carries the PFD and pump, and taken out by the trim code the
        model picks.
-     - blocks.rmf_gap_codes (own row within 1 code): -0.24 at tt, -0.34 at ss.
+     - blocks.rmf_gap_codes (own row within 1 code): -0.34 at tt, -0.34 at ss, 0.10 at ff.
        blocks.rmf_balance_ps and rmf_balance_gap_codes give the pump's balance against the flip.
+       The pump's balance itself moves 4 to 13 ps with the pump's tail and slow pulses, which the
+       trim covers at tt and ff and reaches only at its end at ss (design failures 1.25, 1.26).
    * - L3
      - DJ averaged each position's period over the cycles and hid a loop that rang.
      - DJ is the worst cycle's peak-to-peak period; the largest subharmonic is printed beside the
@@ -169,7 +172,8 @@ introduced the fix, unless the run is named otherwise.
      - The transistor run overran 30 CPU-minutes and left too few cycles to settle.
      - One run of 48 cycles, at 5 ps steps to cycle 32 and 1.25 ps for the closing cycles. A
        restart from saved node voltages was tried and glitched (design failures 1.22).
-     - cpu_loop_s in the loop bench log.
+     - cpu_* figures in the loop bench log: about 25 CPU-minutes a corner in all, 13 of them the
+       transistor run. At ff with code 12 the run aborted (design failures 1.28).
    * - L6
      - The flop was judged undecided at ff.
      - The saff bench measures the latch's time constant and decision time; the ring, mux and flop
@@ -180,11 +184,13 @@ introduced the fix, unless the run is named otherwise.
      - The model had no beta and no offsets.
      - The model's map carries beta, the replaced edge's zero and the pump's balance, all measured
        at the corner by the loop bench, and the pump current follows the bias block's reference.
-     - loop.step_error_pct.
+     - loop.step_error_pct: 15.8% at tt (loop bench by hand), 41.7% at ss, where the first window
+       after the release comes 8.3 ps later than the model puts it.
    * - L8
      - At ss the pump matched only over part of the control window.
      - The band search aims at mid-window; the loop bench prints the margin to the matched window.
-     - loop.vctrl_window_margin_v (own row at least 0): 0.175 V at tt.
+     - loop.vctrl_window_margin_v (own row at least 0): 0.175 V at tt, 0.059 V at ss, 0.239 V at
+       ff.
    * - L9
      - The fastest band reached 5.05 GHz at ss.
      - 24-fin starve devices and 1.4 fF band units.
@@ -193,6 +199,7 @@ introduced the fix, unless the run is named otherwise.
      - The early loop cycles judged refg edges made by the ring.
      - Every loop figure is judged against refck plus the gate delay of the release edge; each
        cycle's refg delay and interval are printed, and a first window more than 2 ps from its
-       intended error fails the run. An early reference now reaches the PFD as early (design
+       intended error fails its own row. An early reference now reaches the PFD as early (design
        failures 1.17).
-     - loop bench cycle table.
+     - loop bench cycle table; loop.start_offset_ps (own row at most 2 ps): 0.14 ps at tt, 8.3 ps
+       at ss.

@@ -241,3 +241,62 @@ cold start, because a restart upset the pump's bias for nanoseconds (section 1.2
 The pump bench runs from an ideal 10 uA reference, while in the IP the pump's reference is the bias
 block's icp, 14 uA at tt and 11 uA at ss. The model's gain was low by that ratio. The fit now scales
 the pump current by icp as the ring bench measures it at each end of the control window.
+
+1.25 Pump balance taken from the window alone
+---------------------------------------------
+
+The pump's balance was the charge inside the window of one cold-start deck. At ss the loop then
+settled 14.5 ps from where the model put it (loop bench by hand, code 24). A deck run 4 ns past the
+window showed why: after the window closes, the pump's cascode sources keep draining into VCTRL for
+about 2 ns, 217 aC at ss, about 11 ps of pump current. The sum now runs over a whole reference cycle.
+
+1.26 Pump too slow for the PFD's on-time
+----------------------------------------
+
+With the whole cycle summed, the loop still settled 2.5 to 3.5 ps from the model's balance at tt and
+ss (loop bench by hand, codes 13, 14 and 7). The pump's output current starts 40 to 60 ps after fb
+and peaks at about 6 uA of its 28 uA, because the PFD's 19 ps pulses end before the switch nodes of
+the pump have charged. The charge a pulse delivers then depends on the state the previous window
+left, so the first window after a cold start balanced 2 to 3 ps away from the second and later ones
+(three-window decks by hand at tt), and near lock the charge moves by 0.6 to 0.75 of the pump current
+per ps of error. The bench now takes the balance from the second window of two cold-start decks
+whose reference periods put it on either side of the balance, and the model's trim step is the
+charge of one code over that measured slope. The cause stays in the pump: a pump whose switch
+nodes are held at their operating level, or a PFD on-time of at least 60 ps, would make the pulse
+charge linear. A PFD reset resistor of 12 kOhm instead of 1.8 kOhm gave only 33 ps (pfd bench by hand
+at tt), so a longer on-time needs a delay stage in the reset path.
+
+1.27 Two-cycle limit cycle when fb is late
+------------------------------------------
+
+At tt the loop rests without ringing when it settles with fb early (-2.7 ps at code 13, -3.0 ps at
+code 14), but with fb late it alternates between two errors every cycle (0.9 and 2.9 ps at code 11,
+0.6 and 3.5 ps at code 10; loop bench by hand). No code puts it between -2.7 and +0.9 ps. The
+realignment is smooth across zero (beta 1.26 at -10 ps falling to 1.14 at +6 ps, ring, mux and
+flop decks by hand at tt), so the dead band lies in the PFD and pump, whose pulses depend on the
+state that the previous window left (section 1.26). The limit cycle gives the subharmonic at f_ref/2
+that the loop bench prints. It is taken up with the pump.
+
+1.28 Loop deck aborted at ff
+----------------------------
+
+At ff with code 12 the loop deck stopped with "timestep too small" 130 ps after a reference edge,
+as refg and fb rose together, while the step was at its 5 ps limit. More Newton iterations (itl4 =
+100), gmin = 1e-14 and rshunt = 1e12 stopped at the same instant; Gear integration and trap with
+xmu = 0.4 stopped at later reference edges, and a 4 ps limit on the step at 48.6 ns. With 1 GOhm from
+every node to ground (rshunt) the deck ran past all of these, so a node floats there: at -40 C the
+pump's switch nodes are held by nothing between windows. The loop deck now carries rshunt = 1e9
+so that the solver completes at every corner. It is not neutral: 1 nA at 1 V is more than what
+holds those nodes, and at tt it moved the loop's rest from -2.7 ps to an alternation between 2.4
+and 1.4 ps at code 13, and from 0.9 and 2.9 ps to 0.9 and 3.3 ps at code 11 (loop decks by hand).
+The loop figures therefore stand only until the pump's switch nodes are driven at all times.
+
+1.29 Loop gain spread over the corners
+--------------------------------------
+
+At 4.0 GHz the loop gain per reference cycle is 0.09 at ss (band 2), 0.26 at tt (band 6) and 0.49
+at ff (band 11), from the blocks bench fits, so the bandwidth runs from 3.9 to 27 MHz against 4 to
+20 MHz, and the one-cycle map reaches -0.64 at ff. The pump current is mirrored from the ring's
+bias, so it grows with the ring current that a heavily loaded band needs at ff, and the ring's
+gain at a fixed frequency grows with the bias device's transconductance. A bias whose
+transconductance is set by a resistor would hold the product near constant.

@@ -14,10 +14,12 @@ With beta = 1 the phase is fully reset by the replacement and errors do not accu
 window the PFD turns the error into a pump pulse; outside it the edge is forced at the window edge
 and the pulse is bounded by the window. The pump charge moves V:
 
-    Q[k] = I_up * max(e', 0) - I_dn * max(-e', 0) + (I_up - I_dn) * t_on,   e' = e - offset
+    Q[k] = I_up * max(e', 0) - I_dn * max(-e', 0),   e' = e - b(code)
     V[k+1] = V[k] + Q[k] / C
 
-where offset is the balance of PFD and pump that the current mismatch does not explain.
+where b is the balance of PFD and pump, the error at which they deliver no net charge. It is the
+static offset of the current mismatch, t_on (I_dn / I_up - 1), plus what the ring, mux and flop
+bench measures beyond it, and it moves with the trim code by the measured step.
 
 Near lock this is the map e[k+1] = (1 - beta - G) e[k] + e[k] - (1 - beta) e[k-1] with
 G = N * |dT/dV| * I_cp / C. Its two roots are 0 and 1 - G when beta = 1; the review's one-cycle map
@@ -25,8 +27,9 @@ G = N * |dT/dV| * I_cp / C. Its two roots are 0 and 1 - G when beta = 1; the rev
 (2 pi).
 """
 
+import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
@@ -52,6 +55,7 @@ class Fit:
     c_int: float = 400e-15            # integrating capacitor
     saff_offset: float = 0.0          # phase error at the flop's flip, fb minus refg (s)
     pump_offset: float = 0.0          # balance of PFD and pump beyond the current mismatch (s)
+    trim_step: float = 0.0            # measured move of the balance per trim code (s), 0 for none
     beta: float = 1.0                 # later ring edges' shift per unit of reference delay
     zero: float = 0.0                 # reference delay after fb that leaves the ring unmoved (s)
     extra: dict = field(default_factory=dict)
@@ -104,6 +108,8 @@ class Fit:
 
     def balance(self, volts, code):
         """Phase error at which PFD and pump deliver no net charge."""
+        if self.trim_step:
+            return self.static_offset(volts, MID_CODE) + self.pump_offset + self.trim_step * (code - MID_CODE)
         return self.static_offset(volts, code) + self.pump_offset
 
     def loop_gain(self, n, band, volts, code=MID_CODE):
@@ -165,8 +171,8 @@ def run_loop(fit, n, band, volts, code, cycles):
     for _ in range(cycles):
         error = max(min(error, width), -width)
         up, down = fit.currents(volts, code)
-        seen = error - fit.pump_offset
-        charge = up * max(seen, 0) - down * max(-seen, 0) + (up - down) * fit.t_on
+        seen = error - fit.balance(volts, code)
+        charge = up * max(seen, 0) - down * max(-seen, 0)
         errors.append(error)
         voltages.append(volts)
         volts += charge / fit.c_int
@@ -184,3 +190,32 @@ def offset_volts(fit, band, volts, error):
     n_periods = T_REF / fit.period(band, volts)
     slope = fit.slope(band, volts)
     return volts + error / (n_periods * slope)
+
+
+# ------------------------------------------------------------------
+# Fit files
+# ------------------------------------------------------------------
+
+def save_fit(fit, path, note):
+    """Write the fit as JSON. note says which run made it."""
+    data = asdict(fit)
+    data["bands"] = {str(band): [list(xs), list(ys)] for band, (xs, ys) in fit.bands.items()}
+    data["window"] = list(fit.window)
+    with open(path, "w") as handle:
+        json.dump({"note": note, "fit": data}, handle, indent=1, sort_keys=True)
+        handle.write("\n")
+
+
+def load_fit(path):
+    """Read a fit written by save_fit. A missing key or an unknown one is an error."""
+    with open(path) as handle:
+        data = json.load(handle)["fit"]
+    known = set(Fit.__dataclass_fields__)
+    if set(data) - known:
+        raise ValueError(f"{path}: unknown fit keys {sorted(set(data) - known)}")
+    if known - set(data):
+        raise ValueError(f"{path}: missing fit keys {sorted(known - set(data))}")
+    data["bands"] = {int(band): (list(xs), list(ys)) for band, (xs, ys) in data["bands"].items()}
+    data["window"] = tuple(data["window"])
+    return Fit(**data)
+

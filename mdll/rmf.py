@@ -7,8 +7,8 @@ An offset dt is the refg rising edge minus the fb (ph3) rising edge at the mux a
 the window where the reference replaces a ring edge, so a positive dt is a late reference. The
 loop's static phase offset e (fb minus refg) is -dt. The PFD and pump hang on refg, fb and the
 window with their output held at vctrl, so each deck also gives the pump's net charge, and the
-pump's balance is the dt where that charge is zero. That is judged in decks that run from the
-cold start, since a restart upsets the pump's bias.
+pump's balance is the dt where that charge, summed over a whole reference cycle, is zero. That
+is judged in decks that run from the cold start, since a restart upsets the pump's bias.
 
 Every deck after the cold start restarts from one saved state of it, taken a few ring periods
 before its first window, so the decks agree edge for edge until their reference edge arrives.
@@ -349,30 +349,39 @@ class Bench:
         first["delay"] = first["refg"] - tref
         return results
 
-    def charge(self, name, dt, points):
-        """The pump's net charge in the first window, from a cold start rather than a restart.
+    def charge(self, name, dt, points, shift):
+        """The pump's net charge over the second reference cycle after a cold start.
 
         Under uic the devices' internal nodes start a restart from zero, which upsets the pump's
-        bias for nanoseconds, so the pump is judged in a deck that runs from the cold start.
-        Returns (dt, charge), up positive.
+        bias for nanoseconds, so the pump is judged in a deck that runs from the cold start. The
+        first window is not used: its pump starts from rest, and at tt it balanced 2 to 3 ps
+        away from the second and later windows, which is where the loop runs. The reference
+        period is N ring periods plus shift, which sets where the second window lands. The sum
+        runs from just before the second window opens to just before the third, because after a
+        window closes the pump's cascode sources keep draining into VCTRL for nanoseconds.
+        Returns (dt, charge) of the second window, up positive.
         """
         tref = self.start + self.place(dt, points)
-        tstop = self.start + self.window + 0.6 * self.period
+        cycle = N * self.period + shift
+        tstop = self.start + self.window + 2 * cycle
         _, time, wave = self.run(name, cold=True, warm=0, inj=1, swapv=0, tref=f"{tref:.9g}",
-                                 refper=f"{N * self.period:.9g}", tstop=f"{tstop:.9g}")
+                                 refper=f"{cycle:.9g}", tstop=f"{tstop:.9g}")
         half = self.half
         opens = passes(time, wave["sel"], half)
         opens = opens[opens > 4e-9]
         closes = passes(time, wave["sel"], half, rising=False)
-        if not opens.size or not (closes > opens[0]).any():
-            raise edges.MeasurementError(f"{name}: no whole window after the cold start")
-        start, stop = opens[0], closes[closes > opens[0]][0]
+        if opens.size < 2 or not (closes > opens[1]).any():
+            raise edges.MeasurementError(f"{name}: {opens.size} windows after the cold start, 2 needed")
+        start, stop = opens[1], closes[closes > opens[1]][0]
         fb = passes(time, wave["ph3"], half)
         refg = passes(time, wave["refg"], half)
         fb, refg = fb[(fb > start) & (fb < stop)], refg[(refg > start) & (refg < stop)]
         if fb.size != 1 or refg.size != 1:
             raise edges.MeasurementError(f"{name}: window holds {fb.size} fb and {refg.size} refg edges")
-        span = (time > start - 20e-12) & (time < stop + 200e-12)
+        begin = start - 20e-12
+        if time[-1] < begin + cycle - 10e-12:
+            raise edges.MeasurementError(f"{name}: the deck stops before the third window")
+        span = (time > begin) & (time < begin + cycle - 10e-12)
         current, moments = wave["pump"][span], time[span]
         return float(refg[0] - fb[0]), float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(moments)))
 
@@ -455,7 +464,7 @@ def measure(band, volts, at=None, t_on=T_ON, decks=None):
         flips[name] = ((low + high) / 2, high - low)
     offsets = [p["dt"] for p in straight]
     slope, zero, bracketed = zero_crossing(offsets, [p["period_error"] for p in straight])
-    balance = pump_balance(bench, straight)
+    balance, charge_slope = pump_balance(bench, straight, zero)
     sum_slope, sum_zero, sum_bracketed = zero_crossing(offsets, [p["shift"] for p in straight])
     if not (bracketed and sum_bracketed):
         raise edges.MeasurementError("the decks do not straddle the zero of the period error and the shift")
@@ -486,6 +495,7 @@ def measure(band, volts, at=None, t_on=T_ON, decks=None):
         "rmf_code_ps": LSB * t_on * 1e12,
         "rmf_gap_codes": codes(gap, t_on),
         "rmf_balance_ps": balance * 1e12,
+        "rmf_charge_slope_ua": abs(charge_slope) * 1e6,
         "rmf_balance_gap_codes": codes(balance - flip, t_on),
         "rmf_decks": 3 + len(straight) - 1 + len(swapped),
         "rmf_cpu_s": cpu,
@@ -495,13 +505,18 @@ def measure(band, volts, at=None, t_on=T_ON, decks=None):
     return figures
 
 
-def pump_balance(bench, points, spread=3e-12):
-    """dt at which the PFD and pump deliver no net charge, from two cold-start decks around zero."""
+def pump_balance(bench, points, centre, shift=3e-12):
+    """dt at which the PFD and pump deliver no net charge, and the charge's slope against dt.
+
+    The first window lands 3 ps after centre. Two cold-start decks whose reference period is
+    N ring periods plus and minus shift put the second window on either side of the balance.
+    """
+    start = centre + 3e-12
     with ThreadPoolExecutor(2) as pool:
-        pairs = list(pool.map(lambda target: bench.charge(f"pump_{target * 1e12:+.0f}", target, points),
-                              [-spread, spread]))
-    _, zero, _ = zero_crossing([dt for dt, _ in pairs], [charge for _, charge in pairs])
-    return zero
+        pairs = list(pool.map(lambda step: bench.charge(f"pump_{step * 1e12:+.0f}", start, points, step),
+                              [-shift, shift]))
+    slope, zero, _ = zero_crossing([dt for dt, _ in pairs], [charge for _, charge in pairs])
+    return zero, slope
 
 
 def realignment(band, volts, at=None, spread=3e-12):
@@ -523,9 +538,9 @@ def realignment(band, volts, at=None, spread=3e-12):
     slope, zero, _ = zero_crossing(offsets, [p["period_error"] for p in points])
     beta = float(np.polyfit(offsets, [p["shift"] for p in points], 1)[0])
     _, zero_sum, _ = zero_crossing(offsets, [p["shift"] for p in points])
-    balance = pump_balance(bench, points)
+    balance, charge_slope = pump_balance(bench, points, centre)
     return {"beta": beta, "zero_ps": zero_sum * 1e12, "period_zero_ps": zero * 1e12, "period_slope": slope,
-            "balance_ps": balance * 1e12, "period_ps": bench.period * 1e12}
+            "balance_ps": balance * 1e12, "charge_slope": charge_slope, "period_ps": bench.period * 1e12}
 
 
 def main():

@@ -76,6 +76,19 @@ def test_static_offset_sign_and_trim():
     assert model.pick_trim(fit, 0.35) == model.MID_CODE - 2
 
 
+@pytest.mark.parametrize("step", [-0.5e-12, 0.5e-12])
+def test_measured_trim_step_sets_the_code_and_the_lock_point(step):
+    fit = linear_fit()
+    fit.pump_offset, fit.trim_step = 2e-12, step
+    code = model.pick_trim(fit, 0.35)
+    assert code == model.MID_CODE - round(2e-12 / step)
+    locked = fit.volts_for(0, model.T_REF / 16)
+    errors, _ = model.run_loop(fit, 16, 0, locked, code, 200)
+    assert errors[-1] == pytest.approx(0.0, abs=0.01e-12)
+    errors, _ = model.run_loop(fit, 16, 0, locked, model.MID_CODE, 200)
+    assert errors[-1] == pytest.approx(2e-12, rel=1e-3)
+
+
 def test_range_and_overlap_in_both_orders():
     volts = [0.2, 0.35, 0.5]
     slow = (volts, [p * 1e-12 for p in (330, 300, 270)])
@@ -94,3 +107,34 @@ def test_no_band_reaches_target():
     fit = linear_fit(centre_ps=400.0)
     with pytest.raises(ValueError):
         model.pick_band(fit, 16)
+
+
+def test_fit_file_round_trip(tmp_path):
+    fit = linear_fit()
+    fit.beta, fit.trim_step = 1.2, -0.4e-12
+    path = tmp_path / "tt.json"
+    model.save_fit(fit, path, "test")
+    again = model.load_fit(path)
+    assert again == fit
+    assert again.period(0, 0.3) == pytest.approx(fit.period(0, 0.3))
+
+
+def test_fit_file_with_an_unknown_key_fails(tmp_path):
+    path = tmp_path / "bad.json"
+    path.write_text('{"note": "x", "fit": {"corner": "tt", "window": [0.2, 0.5], "bands": {}, "gain": 1}}')
+    with pytest.raises(ValueError):
+        model.load_fit(path)
+
+
+def test_fit_file_with_a_missing_key_fails(tmp_path):
+    fit = linear_fit()
+    path = tmp_path / "tt.json"
+    model.save_fit(fit, path, "test")
+    text = path.read_text().replace('"beta"', '"beta_gone"')
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model.load_fit(path)
+    path.write_text(text.replace('"beta_gone": 1.0,', ""))
+    with pytest.raises(ValueError, match="missing"):
+        model.load_fit(path)
+

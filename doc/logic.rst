@@ -1,0 +1,439 @@
+========================
+olive-mdll control logic
+========================
+
+1. Design
+=========
+
+The control logic starts the loop from cold, finds the ring's band, releases the phase, trims the
+charge pump's offset and then tracks drift. It is plain synthesisable SystemVerilog in rtl/, one
+module a file, clocked by refck at 250 MHz with an active-low asynchronous reset that is released
+on refck. Every analog control leaves the logic from a flop on refck's falling edge, half a
+reference cycle away from the replaced edge, so no code changes while a select window is open.
+
+The modules are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Module
+     - Contents
+   * - mdll_logic
+     - top level, reset synchroniser, the falling-edge output flops and the sign flop
+   * - mdll_sequencer
+     - start-up sequence, band search, phase release, offset trim, tracking, lock and failure
+   * - mdll_counter
+     - reference-timed count window and the divout edge counter with its synchroniser
+   * - mdll_regs
+     - register block on the register port
+
+2. Ports
+========
+
+The ports of mdll_logic are given in the following table. The analog names are those of
+circuits/mdll.spice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - Port
+     - Width
+     - Direction
+     - Function
+   * - refck
+     - 1
+     - in
+     - reference clock, 250 MHz
+   * - rst_n
+     - 1
+     - in
+     - reset, active low, asserted asynchronously
+   * - divout
+     - 1
+     - in
+     - divider output, counted on its rising edge
+   * - sign
+     - 1
+     - in
+     - sense flop output, captured on refck's falling edge
+   * - addr, wdata, we
+     - 4, 8, 1
+     - in
+     - register port, written on refck's rising edge
+   * - rdata
+     - 8
+     - out
+     - register read data, one cycle after addr
+   * - en
+     - 1
+     - out
+     - bias enable
+   * - pre
+     - 1
+     - out
+     - VCTRL preset to mid window
+   * - injen
+     - 1
+     - out
+     - injection enable
+   * - hold
+     - 1
+     - out
+     - ring and divider hold, released on the first refck rise after it falls
+   * - swap
+     - 1
+     - out
+     - sense flop input swap
+   * - band
+     - 4
+     - out
+     - ring load band (b0 to b3), higher is slower
+   * - trim
+     - 5
+     - out
+     - pump imbalance code (t0 to t4), 16 is the middle
+   * - ndiv
+     - 5
+     - out
+     - divider ratio N (p0 to p4)
+
+3. Sequence
+===========
+
+A write of 1 to the enable bit starts the sequence, and a write of 0 returns the logic to idle
+from any state. The states and their controls are given below. The state number is readable in
+the STATE register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 8 8 8 8 46
+
+   * - State
+     - Name
+     - en
+     - pre
+     - injen
+     - hold
+     - Action
+   * - 0
+     - idle
+     - 0
+     - 1
+     - 0
+     - 1
+     - waits for enable
+   * - 1
+     - bias
+     - 1
+     - 1
+     - 0
+     - 1
+     - 25 cycles for the bias to start
+   * - 2
+     - search
+     - 1
+     - 1
+     - 0
+     - 1
+     - four trial bands, MSB first, counted over 32 cycles
+   * - 3
+     - pair
+     - 1
+     - 1
+     - 0
+     - 1
+     - the result and its neighbour counted over 128 cycles
+   * - 4
+     - release
+     - 1
+     - 1, then 0
+     - 0, then 1
+     - 1
+     - 4 cycles of preset, then 4 cycles with injection on while the ring waits
+   * - 5
+     - pull-in
+     - 1
+     - 0
+     - 1
+     - 0
+     - 32-cycle count windows until two in a row read 32
+   * - 6
+     - trim straight
+     - 1
+     - 0
+     - 1
+     - 0
+     - 5-bit approximation with swap low
+   * - 7
+     - trim swapped
+     - 1
+     - 0
+     - 1
+     - 0
+     - 5-bit approximation with swap high
+   * - 8
+     - track
+     - 1
+     - 0
+     - 1
+     - 0
+     - locked, one code step per 64-cycle vote
+   * - 9
+     - fail
+     - 1
+     - 1
+     - 0
+     - 1
+     - calibration failure, held until enable is cleared or N is written
+
+3.1 Band search
+---------------
+
+The divider output is counted by a counter in its own clock domain. The reference side opens a
+window of exactly 32 or 128 reference cycles, and the window reaches the counter through one
+two-flop synchroniser clocked by divout. The window opens and closes on refck's falling edge. Once
+injection is on, divout's edges sit within half a ring period of refck's rise, so a window edge
+on the rise would fall among them and the count would change with the sign of the phase error. The
+counter is cleared asynchronously while the window is shut, and its value is read 3.5 cycles after
+the window closes, when it no longer moves. It saturates at 255. Each measurement takes the window
+plus 10 cycles, which covers the band's settling (4 cycles), the drain (4 cycles) and the
+handshake.
+
+The search is MSB first from band 8. A count of at least 32 keeps the trial bit, because the ring
+is at or above the target frequency and a higher band is slower. The result and its slower
+neighbour (its faster one at band 15) are then counted over 128 cycles, and the band whose count
+lies nearer 128 is kept. A tie keeps the search result.
+
+3.2 Phase release and pull-in
+-----------------------------
+
+The release state first presets VCTRL with injection off and then turns injection on with hold
+still set, so the ring runs to its next window and waits there. Hold is cleared on refck's fall
+after 8 cycles, and the next reference edge releases ring and divider together. Pull-in is judged
+by 32-cycle count windows. Two windows in a row that read 32 end it. A fourth window without that
+gives up the attempt.
+
+3.3 Offset trim
+---------------
+
+The sign is captured once a cycle, on refck's falling edge, in a single flop. The swap in force
+for that cycle is removed by an XOR ahead of the flop, so the captured bit reads 1 when fb is late
+in both swap states. A late majority calls for a higher code, which raises the up current and
+moves the pump's balance earlier.
+
+Each of the five bits, MSB first, sets its trial code, waits 32 cycles for the loop to settle and
+then counts 16 signs. More than 8 late signs keep the bit. The approximation runs once with swap
+low and once with swap high, and the midpoint of the two codes, rounded up, is kept. This takes 240
+cycles for each pass.
+
+3.4 Lock, tracking and loss of lock
+-----------------------------------
+
+Lock is declared when the swapped pass ends with neither code nor their midpoint at 0 or 31. In
+tracking the count windows go on. Every 64 cycles the code moves one step up when more than 32 of
+the signs were late, one step down when fewer were, and stays when exactly 32 were, and swap is
+toggled. Loss of lock is
+flagged, and the search restarts, when a count window reads other than 32 or when a tracking step
+reaches code 0 or 31. The loss flag stays set until it is cleared through the STATUS register.
+
+3.5 Retry and calibration failure
+---------------------------------
+
+An attempt that ends in a pull-in time-out, a count other than 32 during the trim, or a trim at
+its range edge is retried once from the release with the other band of the final pair. If the
+retry also ends that way, calibration failure is flagged when the retry's trim ended at its range
+edge or when band 0 or band 15 of the pair counted outward of the target over 128 cycles (band 0
+below 128, band 15 above). Otherwise the search starts again. An end band that only counts outward
+at mid window but locks is not a failure. The failure state never asserts lock.
+
+4. Timing
+=========
+
+The steps of a cold start take the reference cycles given below, counted from the enable write.
+The testbench measured lock 1043 cycles (4.17 us) after enable in every case that locks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step
+     - Cycles
+     - Make-up
+   * - Bias
+     - 25
+     - fixed
+   * - Band search
+     - 168
+     - 4 windows of 32 plus 10
+   * - Neighbour count
+     - 276
+     - 2 windows of 128 plus 10
+   * - Release
+     - 8
+     - preset 4, wait 4
+   * - Pull-in and lock detection
+     - 84
+     - 2 windows of 32 plus 10, at least
+   * - Offset trim
+     - 480
+     - 2 passes of 5 bits of 48 cycles
+   * - Total to lock
+     - 1043
+     - from the bench, including the register write
+
+5. Register map
+===============
+
+The registers sit behind the synchronous register port. A write takes effect on the refck rise
+with we high, and rdata gives the addressed register one cycle later. Unused addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 22 12 10 30
+
+   * - Address
+     - Name
+     - Bits
+     - Access
+     - Reset
+     - Function
+   * - 0
+     - CONTROL
+     - 0 enable
+     - read, write
+     - 0x00
+     - starts the sequence, 0 returns to idle
+   * - 1
+     - RATIO
+     - 4:0 N
+     - read, write
+     - 0x10
+     - divider ratio, 12 to 20 rated. Values outside 8 to 31 are ignored. A write while enabled
+       restarts the search.
+   * - 2
+     - BAND_OVERRIDE
+     - 3:0 band, 7 enable
+     - read, write
+     - 0x00
+     - band driven in place of the sequencer's
+   * - 3
+     - TRIM_OVERRIDE
+     - 4:0 code, 7 enable
+     - read, write
+     - 0x10
+     - trim code driven in place of the sequencer's
+   * - 4
+     - SWAP_OVERRIDE
+     - 0 swap, 7 enable
+     - read, write
+     - 0x00
+     - swap driven in place of the sequencer's, and removed from the sign
+   * - 5
+     - STATUS
+     - 0 lock, 1 loss of lock, 2 calibration failure
+     - read, bit 1 write 1 to clear
+     - 0x00
+     - loss of lock is held until cleared
+   * - 6
+     - BAND
+     - 3:0
+     - read
+     - 0x00
+     - band on the band outputs
+   * - 7
+     - TRIM
+     - 4:0
+     - read
+     - 0x10
+     - code on the trim outputs
+   * - 8
+     - STATE
+     - 3:0
+     - read
+     - 0x00
+     - sequencer state, section 3
+   * - 9
+     - COUNT
+     - 7:0
+     - read
+     - 0x00
+     - last completed divout count
+
+6. Clocks and crossings
+=======================
+
+refck clocks everything except the edge counter, which divout clocks at the ring frequency over N.
+That is about 0.9 GHz at ff with N = 12, and more for the accepted ratios below 12. The two clocks are asynchronous. Three signals cross between
+them. The window enters the divout domain through the two-flop synchroniser. The counter's clear
+is an asynchronous reset from a refck flop and is released only while the window is shut. The
+count returns to refck when it is static. The outputs, the sign flop and the window flop are
+clocked on refck's fall, so paths between them and the rising-edge logic have half a cycle (2 ns).
+The sign needs an input delay against refck's fall.
+
+7. Testbench
+============
+
+The cocotb bench in tb/test_logic.py runs the RTL in Icarus against the reference-cycle model of
+mdll/cycle.py. At each refck fall it reads the controls, steps the model, and drives divout's
+edges at the model's times in the next cycle and the sign 200 ps after the reference edge. The
+model's fits are tests/cases/fit_tt.json, fit_ss.json and fit_ff.json. These are made up for the
+bench and are not from a simulation. Their pump balance is 4.0, 6.1 and 2.3 ps at code 16, and the
+trim moves it by -0.9 ps a code. The bench reads the status through the register port and a few
+sequencer and counter registers directly. The reset test, tb/reset_tb.sv, is a plain Icarus
+testbench that holds reset with every input unknown, runs the sequence, resets again mid-cycle and
+counts every output bit that is X or Z.
+
+The bench runs with::
+
+    python3 -m mdll.logic            # every case and the reset test
+    python3 -m mdll.logic cold_tt_n16 ring_stops
+
+Each case runs in its own simulator process, two at a time. The command prints each case, then
+failures, unknown_outputs and the CPU time, and exits non-zero when a simulation cannot run. The
+whole bench took 110 CPU-seconds in the last run here.
+
+The cases and their checks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Case
+     - Checks
+   * - cold_{tt,ss,ff}_n{12,16,20}
+     - lock within 1500 cycles, the band nearest the target, both trim codes and their midpoint
+       exactly as the fit gives them, then 768 cycles of tracking with lock held, the code within
+       two steps and the replaced edge within 1.5 ps
+   * - count_fast_5, count_slow_5, count_fast_20, count_slow_20
+     - band forced, ring set 5% or 20% off, every 32-cycle and 128-cycle count at the floor or
+       ceiling of its exact value, and the COUNT register
+   * - end_band_0, end_band_15
+     - as the cold cases, with the target in band 0 (N = 30) and band 15 (N = 8, ring 4% fast),
+       both counting outward at mid window
+   * - no_band_fast, no_band_slow
+     - target beyond band 0 (ss, N = 31) and beyond band 15 (ff, N = 8): failure flagged after a
+       retry with the other band, injection off, and lock never asserted
+   * - held_1pct_off
+     - after lock the ring is held 1% slow with VCTRL frozen: loss of lock flagged, lock again once
+       VCTRL is free, and the flag cleared by a write
+   * - ring_stops
+     - after lock divout stops: loss of lock from the count, then failure and no further lock
+   * - ratio_change
+     - out-of-range ratios ignored, then N = 16 to 20 restarts the search and locks again
+   * - sign_near_capture
+     - the sign is right only from 5 ps before to 5 ps after the capture edge and inverted
+       elsewhere, with the same lock and codes as cold_tt_n16
+   * - sign_noisy
+     - every fifth sign inverted, with the codes of the fit
+   * - flop_offset_plus, flop_offset_minus
+     - flop offsets of +2.5 ps (tt) and -2.3 ps (ss), so the straight and swapped codes differ and
+       the midpoint is checked
+   * - reset
+     - no unknown output bit in reset, after it and while running, and the reset values
+
+Every case passed in the last run here. The fits have no noise, so the majority votes are
+exercised only by the inverted signs of sign_noisy and sign_near_capture. In the model one divout
+edge comes every cycle while injection is on, so pull-in never times out there, and the count
+path to loss of lock and to the retry is exercised only by ring_stops.

@@ -1,0 +1,337 @@
+// ------------------------------------------------------------------
+// mdll_sequencer.sv  start-up, band search, offset trim and lock
+// ------------------------------------------------------------------
+module mdll_sequencer (
+    input  logic       refck,
+    input  logic       reset_n,
+    input  logic       enable,
+    input  logic       restart,
+    input  logic       late,
+    input  logic       count_done,
+    input  logic [7:0] count,
+    output logic       count_start,
+    output logic       count_long,
+    output logic       en,
+    output logic       pre,
+    output logic       injen,
+    output logic       hold,
+    output logic       swap,
+    output logic [3:0] band,
+    output logic [4:0] trim,
+    output logic       lock,
+    output logic       lost,
+    output logic       fail,
+    output logic [3:0] state
+);
+
+    localparam logic [3:0] IDLE          = 4'd0;
+    localparam logic [3:0] BIAS          = 4'd1;
+    localparam logic [3:0] SEARCH        = 4'd2;
+    localparam logic [3:0] PAIR          = 4'd3;
+    localparam logic [3:0] RELEASE       = 4'd4;
+    localparam logic [3:0] PULLIN        = 4'd5;
+    localparam logic [3:0] TRIM_STRAIGHT = 4'd6;
+    localparam logic [3:0] TRIM_SWAPPED  = 4'd7;
+    localparam logic [3:0] TRACK         = 4'd8;
+    localparam logic [3:0] FAIL          = 4'd9;
+
+    localparam logic [6:0] BIAS_LAST    = 7'd24;
+    localparam logic [6:0] PRESET_LAST  = 7'd3;
+    localparam logic [6:0] RELEASE_LAST = 7'd7;
+    localparam logic [6:0] SETTLE_LAST  = 7'd31;
+    localparam logic [6:0] VOTE_LAST    = 7'd47;
+    localparam logic [6:0] TRACK_LAST   = 7'd63;
+    localparam logic [6:0] VOTE_HALF    = 7'd8;
+    localparam logic [6:0] TRACK_HALF   = 7'd32;
+    localparam logic [7:0] SHORT_TARGET = 8'd32;
+    localparam logic [7:0] LONG_TARGET  = 8'd128;
+    localparam logic [4:0] MID_CODE     = 5'd16;
+    localparam logic [4:0] TOP_CODE     = 5'd31;
+    localparam logic [3:0] TOP_BAND     = 4'd15;
+
+    logic [3:0] state_q;
+    logic [6:0] timer;
+    logic [3:0] band_q;
+    logic [3:0] search_bit;
+    logic       pair_second;
+    logic [3:0] other_band;
+    logic [7:0] first_count;
+    logic       end_outward;
+    logic       retried;
+    logic [1:0] windows;
+    logic       last_right;
+    logic [4:0] trim_q;
+    logic [4:0] sar_code;
+    logic [4:0] sar_bit;
+    logic [4:0] code_straight;
+    logic [6:0] votes;
+    logic       swap_q;
+    logic       lock_q;
+    logic       fail_q;
+
+    function automatic logic [7:0] distance(input logic [7:0] value, input logic [7:0] target);
+        return value >= target ? value - target : target - value;
+    endfunction
+
+    function automatic logic outward(input logic [3:0] band_number, input logic [7:0] edges);
+        return (band_number == 4'd0 && edges < LONG_TARGET) || (band_number == TOP_BAND && edges > LONG_TARGET);
+    endfunction
+
+    function automatic logic at_edge(input logic [4:0] code);
+        return code == 5'd0 || code == TOP_CODE;
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Decisions
+    // ------------------------------------------------------------------
+    logic       window_right;
+    logic       trimming;
+    logic [6:0] votes_now;
+    logic       keep_bit;
+    logic [4:0] sar_next;
+    logic [4:0] code_middle;
+    logic       trim_edge;
+    logic       trim_finished;
+    logic       pullin_timeout;
+    logic       give_up;
+    logic       fail_now;
+    logic [4:0] track_next;
+    logic       track_step;
+    logic       lose_lock;
+    logic       begin_search;
+
+    always_comb begin
+        window_right   = count == SHORT_TARGET;
+        trimming       = state_q == TRIM_STRAIGHT || state_q == TRIM_SWAPPED;
+        votes_now      = votes + {6'd0, late};
+        keep_bit       = votes_now > VOTE_HALF;
+        sar_next       = keep_bit ? (sar_code | sar_bit) : sar_code;
+        code_middle    = 5'(({1'b0, code_straight} + {1'b0, sar_next} + 6'd1) >> 1);
+        trim_finished  = state_q == TRIM_SWAPPED && timer == VOTE_LAST && sar_bit == 5'd1;
+        trim_edge      = trim_finished && (at_edge(code_straight) || at_edge(sar_next) || at_edge(code_middle));
+        pullin_timeout = state_q == PULLIN && count_done && !(window_right && last_right) && windows == 2'd3;
+        give_up        = pullin_timeout || (trimming && count_done && !window_right) || trim_edge;
+        fail_now       = retried && (trim_edge || end_outward);
+
+        track_step = state_q == TRACK && timer == TRACK_LAST && votes_now != TRACK_HALF;
+        if (votes_now > TRACK_HALF)
+            track_next = trim_q + 5'd1;
+        else
+            track_next = trim_q - 5'd1;
+        lose_lock = (state_q == TRACK && count_done && !window_right) || (track_step && at_edge(track_next));
+
+        begin_search = (state_q == BIAS && timer == BIAS_LAST) || (give_up && retried && !fail_now) || lose_lock
+                       || (restart && state_q != IDLE);
+    end
+
+    // ------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------
+    always_ff @(posedge refck or negedge reset_n) begin
+        if (!reset_n) begin
+            state_q       <= IDLE;
+            timer         <= 7'd0;
+            band_q        <= 4'd0;
+            search_bit    <= 4'd0;
+            pair_second   <= 1'b0;
+            other_band    <= 4'd0;
+            first_count   <= 8'd0;
+            end_outward   <= 1'b0;
+            retried       <= 1'b0;
+            windows       <= 2'd0;
+            last_right    <= 1'b0;
+            trim_q        <= MID_CODE;
+            sar_code      <= 5'd0;
+            sar_bit       <= 5'd0;
+            code_straight <= 5'd0;
+            votes         <= 7'd0;
+            swap_q        <= 1'b0;
+            lock_q        <= 1'b0;
+            fail_q        <= 1'b0;
+            lost          <= 1'b0;
+            count_start   <= 1'b0;
+            count_long    <= 1'b0;
+        end else begin
+            count_start <= 1'b0;
+            lost        <= 1'b0;
+            timer       <= timer + 7'd1;
+
+            case (state_q)
+                IDLE: begin
+                    timer <= 7'd0;
+                    if (enable)
+                        state_q <= BIAS;
+                end
+
+                // MSB first, a count at or above the target keeps the trial bit
+                // because a higher band is slower
+                SEARCH:
+                    if (count_done) begin
+                        count_start <= 1'b1;
+                        if (search_bit == 4'd1) begin
+                            state_q     <= PAIR;
+                            pair_second <= 1'b0;
+                            count_long  <= 1'b1;
+                            if (count < SHORT_TARGET)
+                                band_q <= band_q & ~search_bit;
+                        end else begin
+                            search_bit <= search_bit >> 1;
+                            band_q     <= ((count >= SHORT_TARGET) ? band_q : band_q & ~search_bit) | (search_bit >> 1);
+                        end
+                    end
+
+                // the search result and its slower neighbour, or its faster one at band 15
+                PAIR:
+                    if (count_done) begin
+                        if (!pair_second) begin
+                            pair_second <= 1'b1;
+                            first_count <= count;
+                            other_band  <= band_q;
+                            band_q      <= band_q == TOP_BAND ? band_q - 4'd1 : band_q + 4'd1;
+                            count_start <= 1'b1;
+                        end else begin
+                            state_q     <= RELEASE;
+                            timer       <= 7'd0;
+                            retried     <= 1'b0;
+                            end_outward <= outward(band_q, count) || outward(other_band, first_count);
+                            if (distance(count, LONG_TARGET) >= distance(first_count, LONG_TARGET)) begin
+                                band_q     <= other_band;
+                                other_band <= band_q;
+                            end
+                        end
+                    end
+
+                RELEASE:
+                    if (timer == RELEASE_LAST) begin
+                        state_q     <= PULLIN;
+                        windows     <= 2'd0;
+                        last_right  <= 1'b0;
+                        count_long  <= 1'b0;
+                        count_start <= 1'b1;
+                    end
+
+                PULLIN:
+                    if (count_done) begin
+                        count_start <= 1'b1;
+                        windows     <= windows + 2'd1;
+                        last_right  <= window_right;
+                        if (window_right && last_right) begin
+                            state_q  <= TRIM_STRAIGHT;
+                            timer    <= 7'd0;
+                            sar_code <= 5'd0;
+                            sar_bit  <= MID_CODE;
+                            trim_q   <= MID_CODE;
+                            votes    <= 7'd0;
+                        end
+                    end
+
+                // each bit settles for 32 cycles, then 16 signs vote
+                TRIM_STRAIGHT, TRIM_SWAPPED: begin
+                    if (count_done)
+                        count_start <= 1'b1;
+                    if (timer > SETTLE_LAST)
+                        votes <= votes_now;
+                    if (timer == VOTE_LAST) begin
+                        timer    <= 7'd0;
+                        votes    <= 7'd0;
+                        sar_code <= sar_next;
+                        sar_bit  <= sar_bit >> 1;
+                        trim_q   <= sar_next | (sar_bit >> 1);
+                        if (sar_bit == 5'd1) begin
+                            sar_code <= 5'd0;
+                            sar_bit  <= MID_CODE;
+                            trim_q   <= MID_CODE;
+                            if (state_q == TRIM_STRAIGHT) begin
+                                state_q       <= TRIM_SWAPPED;
+                                code_straight <= sar_next;
+                                swap_q        <= 1'b1;
+                            end else begin
+                                state_q <= TRACK;
+                                trim_q  <= code_middle;
+                                swap_q  <= 1'b0;
+                                lock_q  <= 1'b1;
+                            end
+                        end
+                    end
+                end
+
+                // one code step a window, the flop swapped on alternate windows
+                TRACK: begin
+                    if (count_done)
+                        count_start <= 1'b1;
+                    votes <= votes_now;
+                    if (timer == TRACK_LAST) begin
+                        timer  <= 7'd0;
+                        votes  <= 7'd0;
+                        swap_q <= ~swap_q;
+                        if (track_step)
+                            trim_q <= track_next;
+                    end
+                end
+
+                default: begin
+                end
+            endcase
+
+            // ------------------------------------------------------------------
+            // Retry, failure and restart
+            // ------------------------------------------------------------------
+            if (give_up) begin
+                lock_q <= 1'b0;
+                swap_q <= 1'b0;
+                trim_q <= MID_CODE;
+                if (!retried) begin
+                    state_q    <= RELEASE;
+                    timer      <= 7'd0;
+                    retried    <= 1'b1;
+                    band_q     <= other_band;
+                    other_band <= band_q;
+                end else if (fail_now) begin
+                    state_q <= FAIL;
+                    fail_q  <= 1'b1;
+                end
+            end
+
+            if (lose_lock)
+                lost <= 1'b1;
+
+            if (begin_search) begin
+                state_q     <= SEARCH;
+                timer       <= 7'd0;
+                band_q      <= 4'b1000;
+                search_bit  <= 4'b1000;
+                count_long  <= 1'b0;
+                count_start <= 1'b1;
+                trim_q      <= MID_CODE;
+                swap_q      <= 1'b0;
+                lock_q      <= 1'b0;
+                fail_q      <= 1'b0;
+            end
+
+            if (!enable) begin
+                state_q <= IDLE;
+                lock_q  <= 1'b0;
+                fail_q  <= 1'b0;
+                trim_q  <= MID_CODE;
+                swap_q  <= 1'b0;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // Controls
+    // ------------------------------------------------------------------
+    always_comb begin
+        en    = state_q != IDLE;
+        pre   = !(state_q == PULLIN || trimming || state_q == TRACK || (state_q == RELEASE && timer > PRESET_LAST));
+        injen = state_q == PULLIN || trimming || state_q == TRACK || (state_q == RELEASE && timer > PRESET_LAST);
+        hold  = !(state_q == PULLIN || trimming || state_q == TRACK);
+        swap  = swap_q;
+        band  = band_q;
+        trim  = trim_q;
+        lock  = lock_q;
+        fail  = fail_q;
+        state = state_q;
+    end
+
+endmodule

@@ -1,0 +1,374 @@
+# ------------------------------------------------------------------
+# test_logic.py  cocotb cases closing the logic around the model
+# ------------------------------------------------------------------
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+from mdll import cycle, logic, model
+
+FITS = Path(__file__).resolve().parent.parent / "tests" / "cases"
+PERIOD_FS = 4_000_000
+HALF_FS = PERIOD_FS // 2
+SIGN_FS = 200_000
+NEAR_FS = 5_000
+FLIP_EVERY = 5
+PULSE_FS = 1_000_000
+PS = 1e-12
+
+CONTROL, RATIO, BAND_OVERRIDE, STATUS, COUNT = 0, 1, 2, 5, 9
+SEARCH = 2
+RELEASE = 4
+TRIM_SWAPPED = 7
+FAIL = 9
+VOTE_LAST = 47
+LOCK_LIMIT = 1500
+TRACK_RUN = 768
+ERROR_LIMIT = 1.5 * PS
+
+
+# ------------------------------------------------------------------
+# Expected answers
+# ------------------------------------------------------------------
+
+def expected_bands(fit, n, scale):
+    """The band nearest the target at mid window, and its neighbour when the two are within a count."""
+    middle = sum(fit.window) / 2
+    distance = {band: abs(model.T_REF / (n * scale * fit.period(band, middle)) - 1) for band in fit.bands}
+    best = min(distance, key=distance.get)
+    close = [band for band in (best - 1, best + 1) if band in distance and distance[band] - distance[best] < 2 / 128]
+    return [best] + close
+
+
+def approximation(late):
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if late(code | bit):
+            code |= bit
+    return code
+
+
+def expected_codes(fit, volts):
+    straight = approximation(lambda code: fit.balance(volts, code) - fit.saff_offset > 0)
+    swapped = approximation(lambda code: fit.balance(volts, code) + fit.saff_offset > 0)
+    return straight, swapped, (straight + swapped + 1) // 2
+
+
+# ------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.fit = model.load_fit(FITS / f"fit_{case.corner}.json")
+        if case.offset:
+            self.fit.saff_offset = case.offset
+        self.loop = cycle.Loop(self.fit, case.n)
+        self.loop.scale = case.scale
+        self.cycle = 0
+        self.enabled = 0
+        self.errors = {}
+        self.refusals = []
+        self.unknown = []
+        self.checks = []
+        self.figures = {}
+        self.status = 0
+        self.ever_locked = False
+        self.releases = 0
+        self.last_state = 0
+        self.swapped = None
+
+    def check(self, name, ok, detail=""):
+        self.checks.append({"name": name, "ok": bool(ok), "detail": detail})
+        return ok
+
+    def read_port(self, name):
+        value = getattr(self.dut, name).value
+        if not value.is_resolvable:
+            self.unknown.append(f"{name} {value} at cycle {self.cycle}")
+            return 0
+        return int(value)
+
+    def controls(self):
+        return {name: self.read_port(name) for name in ("band", "trim", "swap", "injen", "hold", "pre", "en")}
+
+    # ------------------------------------------------------------------
+    # Analog side, one call of the model a cycle
+    # ------------------------------------------------------------------
+
+    async def drive(self):
+        dut = self.dut
+        sign = 0
+        while True:
+            await FallingEdge(dut.refck)
+            await ReadOnly()
+            controls = self.controls()
+            self.loop.n = self.read_port("ndiv")
+            self.watch_trim()
+            reference = get_sim_time("fs") + HALF_FS
+            await Timer(1, "fs")
+            try:
+                edges, sign = self.loop.step(**controls)
+            except ValueError as error:
+                self.refusals.append(f"cycle {self.cycle}: {error}")
+                edges = []
+            if self.loop.mode == "injected" and edges:
+                self.errors[self.cycle] = edges[0]
+            # every fifth sign inverted: a vote of 16 still decides, a single sample does not
+            if self.case.sign == "noisy" and self.cycle % FLIP_EVERY == 0:
+                sign = 1 - sign
+            cocotb.start_soon(self.apply(reference, edges, sign))
+            self.cycle += 1
+
+    def watch_trim(self):
+        """The swapped code as the sequencer decides it on the coming edge."""
+        sequencer = self.dut.sequencer
+        if int(sequencer.state_q.value) == TRIM_SWAPPED and int(sequencer.timer.value) == VOTE_LAST \
+                and int(sequencer.sar_bit.value) == 1:
+            self.swapped = int(sequencer.sar_next.value)
+
+    async def apply(self, reference, edges, sign):
+        events = []
+        for edge in edges:
+            rise = reference + round(edge / 1e-15)
+            events += [(rise, "divout", 1), (rise + PULSE_FS, "divout", 0)]
+        if self.case.sign == "near":
+            # right only from 5 ps before the capture edge to 5 ps after it
+            events += [(reference + SIGN_FS, "sign", 1 - sign), (reference + HALF_FS - NEAR_FS, "sign", sign),
+                       (reference + HALF_FS + NEAR_FS, "sign", 1 - sign)]
+        else:
+            events.append((reference + SIGN_FS, "sign", sign))
+        for when, name, value in sorted(events):
+            wait = when - get_sim_time("fs")
+            if wait > 0:
+                await Timer(wait, "fs")
+            getattr(self.dut, name).value = value
+
+    # ------------------------------------------------------------------
+    # Register port
+    # ------------------------------------------------------------------
+
+    async def write(self, address, value):
+        dut = self.dut
+        await FallingEdge(dut.refck)
+        dut.addr.value = address
+        dut.wdata.value = value
+        dut.we.value = 1
+        await FallingEdge(dut.refck)
+        dut.we.value = 0
+        dut.addr.value = STATUS
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.refck)
+        dut.addr.value = address
+        await RisingEdge(dut.refck)
+        await ReadOnly()
+        value = int(dut.rdata.value)
+        await FallingEdge(dut.refck)
+        dut.addr.value = STATUS
+        return value
+
+    # ------------------------------------------------------------------
+    # Running
+    # ------------------------------------------------------------------
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.divout.value = 0
+        dut.sign.value = 0
+        dut.we.value = 0
+        dut.addr.value = STATUS
+        dut.wdata.value = 0
+        Clock(dut.refck, PERIOD_FS, unit="fs").start(start_high=False)
+        cocotb.start_soon(self.drive())
+        for _ in range(4):
+            await RisingEdge(dut.refck)
+        dut.rst_n.value = 1
+        for _ in range(3):
+            await RisingEdge(dut.refck)
+        await self.write(RATIO, self.case.n)
+        if self.case.band >= 0:
+            await self.write(BAND_OVERRIDE, 0x80 | self.case.band)
+        await self.write(CONTROL, 1)
+        self.enabled = self.cycle
+
+    async def run(self, cycles, until=None):
+        """Up to the given cycles, sampling the status register each cycle; the cycle that met until."""
+        dut = self.dut
+        for _ in range(cycles):
+            await RisingEdge(dut.refck)
+            await ReadOnly()
+            self.status = self.read_port("rdata")
+            self.ever_locked |= bool(self.status & 1)
+            state = self.state()
+            self.releases += state == RELEASE and self.last_state != RELEASE
+            self.last_state = state
+            if until and until(self):
+                return self.cycle
+        return None
+
+    def locked(self):
+        return self.status & 1
+
+    def lost(self):
+        return self.status & 2
+
+    def failed(self):
+        return self.status & 4
+
+    def state(self):
+        return int(self.dut.sequencer.state_q.value)
+
+    # ------------------------------------------------------------------
+    # Cases
+    # ------------------------------------------------------------------
+
+    async def lock(self):
+        at = await self.run(LOCK_LIMIT + 50, until=Bench.locked)
+        if not self.check("locks within 6 us", at is not None and at - self.enabled <= LOCK_LIMIT,
+                          f"lock at cycle {at and at - self.enabled}, state {self.state()}"):
+            return False
+        self.figures["lock_cycles"] = at - self.enabled
+        dut = self.dut
+        band, trim = int(dut.band.value), int(dut.trim.value)
+        straight = int(dut.sequencer.code_straight.value)
+        self.figures.update(band=band, trim=trim, straight=straight, swapped=self.swapped)
+        self.check("ratio on the divider", int(dut.ndiv.value) == self.loop.n, f"ndiv {int(dut.ndiv.value)}")
+        bands = expected_bands(self.fit, self.loop.n, self.case.scale)
+        self.check("band nearest the target", band in bands, f"band {band}, expected {bands}")
+        want_straight, want_swapped, want_middle = expected_codes(self.fit, self.loop.volts)
+        self.check("trim midpoint", trim == want_middle, f"trim {trim}, expected {want_middle}")
+        self.check("straight trim", straight == want_straight, f"straight {straight}, expected {want_straight}")
+        self.check("swapped trim", self.swapped == want_swapped, f"swapped {self.swapped}, expected {want_swapped}")
+        return True
+
+    async def hold_lock(self):
+        start = self.cycle
+        trims = []
+        for _ in range(TRACK_RUN):
+            await self.run(1)
+            trims.append(int(self.dut.trim.value))
+            if not self.locked():
+                break
+        self.check("stays locked while tracking", self.locked() and not self.lost() and not self.failed(),
+                   f"status {self.status:#04x} at cycle {self.cycle - self.enabled}")
+        self.check("tracking within two codes", max(trims) - min(trims) <= 2, f"trim {min(trims)} to {max(trims)}")
+        late = [error for index, error in self.errors.items() if index > self.cycle - 128]
+        worst = max(map(abs, late)) if late else math.inf
+        self.figures["error_ps"] = round(worst / PS, 2)
+        self.check("replaced edge within 1.5 ps", worst <= ERROR_LIMIT, f"worst {worst / PS:.2f} ps over "
+                   f"{len(late)} cycles from {start - self.enabled}")
+
+    async def case_lock(self):
+        if await self.lock():
+            await self.hold_lock()
+
+    async def case_count(self):
+        dut = self.dut
+        middle = sum(self.fit.window) / 2
+        self.loop.scale = model.T_REF / (self.case.ratio * self.case.n * self.fit.period(self.case.band, middle))
+        counts = []
+        while len(counts) < 6 and self.cycle - self.enabled < 1000:
+            await self.run(1)
+            if int(dut.counter.done.value):
+                long = int(dut.counter.open_last.value) == 127
+                counts.append((128 if long else 32, int(dut.counter.count.value)))
+        self.check("six windows", len(counts) == 6, f"{len(counts)} windows")
+        for length, value in counts:
+            target = length * self.case.ratio
+            self.check(f"count over {length}", math.floor(target) <= value <= math.ceil(target),
+                       f"{value} against {target:.1f}")
+        register = await self.read(COUNT)
+        self.check("count register", counts and register == counts[-1][1], f"register {register}")
+        self.figures["counts"] = [value for _, value in counts]
+
+    async def case_fail(self):
+        at = await self.run(4000, until=Bench.failed)
+        self.check("failure flagged", at is not None, f"state {self.state()}")
+        if at is not None:
+            self.figures["fail_cycles"] = at - self.enabled
+            end = 0 if self.case.n * self.fit.period(0, self.fit.window[1]) > model.T_REF else 15
+            retry = 1 if end == 0 else 14
+            band = int(self.dut.band.value)
+            self.check("failed after a retry with the other band", self.releases == 2 and band == retry,
+                       f"{self.releases} releases, band {band}, end band {end}")
+            await self.run(100)
+            self.check("failure held, injection off", self.failed() and not int(self.dut.injen.value)
+                       and self.state() == FAIL, f"status {self.status:#04x}, state {self.state()}")
+        self.check("never locked", not self.ever_locked)
+
+    async def case_loss(self):
+        if not await self.lock():
+            return
+        await self.run(200)
+        start = self.cycle
+        if self.case.disturb == "held":
+            self.loop.frozen = True
+            self.loop.scale *= 1.01
+            limit = 1200
+        else:
+            self.loop.stopped = True
+            limit = 100
+        at = await self.run(limit, until=Bench.lost)
+        if not self.check("loss of lock flagged", at is not None and not self.locked(),
+                          f"status {self.status:#04x}, state {self.state()}"):
+            return
+        self.figures["loss_cycles"] = at - start
+        if self.case.disturb == "held":
+            self.loop.frozen = False
+            self.ever_locked = False
+            again = await self.run(LOCK_LIMIT + 50, until=Bench.locked)
+            self.check("locks again once VCTRL is free", again is not None, f"state {self.state()}")
+            await self.write(STATUS, 0x02)
+            status = await self.read(STATUS)
+            self.check("loss flag clears on write", status & 0x03 == 0x01, f"status {status:#04x}")
+        else:
+            self.ever_locked = False
+            at = await self.run(3000, until=Bench.failed)
+            self.check("dead ring ends in failure", at is not None, f"state {self.state()}")
+            self.check("never locked again", not self.ever_locked)
+
+    async def case_ratio(self):
+        if not await self.lock():
+            return
+        await self.run(100)
+        for refused in (7, 32):
+            await self.write(RATIO, refused)
+        await self.run(3)
+        self.check("ratios outside 8 to 31 ignored", int(self.dut.ndiv.value) == self.case.n and self.locked(),
+                   f"ndiv {int(self.dut.ndiv.value)}, status {self.status:#04x}")
+        start = self.cycle
+        await self.write(RATIO, 20)
+        await self.run(3)
+        self.check("new ratio restarts the search", not self.locked() and self.state() == SEARCH,
+                   f"status {self.status:#04x}, state {self.state()}")
+        self.enabled = start
+        if await self.lock():
+            await self.hold_lock()
+        self.check("no loss of lock flagged", not self.lost(), f"status {self.status:#04x}")
+
+
+@cocotb.test()
+async def logic_case(dut):
+    case = logic.find(os.environ["MDLL_CASE"])
+    bench = Bench(dut, case)
+    await bench.start()
+    await getattr(bench, f"case_{case.kind}")()
+    bench.check("model accepted every cycle", not bench.refusals, "; ".join(bench.refusals[:3]))
+    bench.check("outputs known every cycle", not bench.unknown, "; ".join(bench.unknown[:3]))
+    passed = all(check["ok"] for check in bench.checks)
+    figures = bench.figures
+    summary = ", ".join(f"{name} {value}" for name, value in figures.items())
+    result = {"case": case.name, "passed": passed, "summary": summary, "checks": bench.checks, "figures": figures}
+    Path(os.environ["MDLL_RESULT"]).write_text(json.dumps(result, indent=1) + "\n")
+    assert passed, [check for check in bench.checks if not check["ok"]]

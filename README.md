@@ -22,45 +22,42 @@ sign of the residual phase error so that a 5-bit imbalance trim in the charge pu
 
 ## Results
 
-The table gives the specification's rows with the figures of the last whole sign-off run
-(`signoff run signoff/mdll.toml`, every corner in its own folder), all from schematic benches
-unless marked model. The loop figures come from the transistor run of 24 reference cycles that
-starts with 20 ps of error on every cycle; the settling run with behavioural ring and divider
-prints its own figures with the prefix settle_. Rows not met are on `signoff/pending` with their
-reasons.
+The table gives the specification's rows with their figures at each corner, all from schematic
+benches unless marked model. The loop figures come from the transistor run of 48 reference cycles
+that starts at the phase release with about 20 ps of error, with band, trim and VCTRL preset from
+the model's calibration and held for the whole run, since the logic does not yet act in it. Rows
+not met are on `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, fmin | at most 3.0 GHz | 1.74 | 1.23 | 2.43 | schematic, blocks bench (ring) |
-| Highest frequency, fmax | at least 5.0 GHz | 6.97 | 5.05 | 9.39 | schematic, blocks bench (ring) |
-| Least band overlap | at least 10% | 62.6 | 47.7 | 71.1 | schematic, blocks bench (ring) |
-| Loop bandwidth | 4 to 20 MHz | 8.3 | 5.3 | 11.5 | model on the blocks bench fit |
-| Locked closing cycles | at least 16 | 0 | 0 | 0 | schematic, loop bench transistor run (not met) |
-| Deterministic jitter | at most 6 ps | 18.6 | 3.9 | 9.3 | schematic, loop bench transistor run (not met at tt, ff) |
-| Reference spur | at most -32 dBc | -22.7 | -41.4 | -28.8 | schematic, loop bench transistor run (not met at tt, ff) |
-| Power with buffer | at most 8 mW (tt) | 0.33 | 0.27 | 0.43 | schematic, loop bench transistor run |
-| Model against transistors | at most 20% | 440 | 164 | 288 | model and transistor run (not met) |
+| Lowest frequency, fmin (GHz) | at most 3.0 | 2.00 | 1.46 | 2.80 | schematic, blocks bench (ring) |
+| Highest frequency, fmax (GHz) | at least 5.0 | 7.45 | 5.47 | 9.83 | schematic, blocks bench (ring) |
+| Least band overlap (%) | at least 10 | 50.8 | 28.4 | 63.9 | schematic, blocks bench (ring) |
+| Loop bandwidth (MHz) | 4 to 20 | 12.0 | 3.95 | 27.0 | model on the blocks bench fit (not met at ss, ff) |
+| Locked closing cycles | at least 16 | 0 | 0 | 13 | schematic, loop bench (not met) |
+| Deterministic jitter (ps) | at most 6 | 2.6 | 10.7 | 4.1 | schematic, loop bench (not met at ss) |
+| Reference spur (dBc) | at most -32 | -44.7 | -27.7 | -42.7 | schematic, loop bench (not met at ss) |
+| Power with buffer (mW) | at most 8 (tt) | 0.45 | 0.32 | 0.61 | schematic, loop bench |
+| Model against transistors (%) | at most 20 | 17.1 | 41.1 | 34.9 | model and loop bench (not met at ss, ff) |
 | Lock time, random jitter | 6 us, 4 ps | none | none | none | model not built yet |
+| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL in Icarus against the model, made-up fits |
 
-The figures are from the sign-off run of this revision on 8 cores (38 minutes in all), except the
-ff block figures after the ring, mux and flop bench was made non-fatal, which come from
-`make blocks CORNER=ff`. The loop run's last phase errors, fb's rise less the reference edge at
-the mux, alternated between about -4 and -24 ps at tt and between -13 and -21 ps at ss, with 16
-ring periods in each of the last twelve cycles. At ff the alternation grew each cycle (from 4 to
--55 ps) and the count slipped between 15 and 17, so the loop is not stable there.
-
-The first closed loop holds 16 periods a cycle at tt and ss, but the reference edge sits 4 to
-24 ps after fb's own rise and alternates each cycle, so lock by the specification's 3 ps test is
-not met at any corner, and the deterministic jitter and spur are met at ss only. The causes found so far are in
-`doc/failures.rst` (sections 1.9 and after) and on the pending list.
+The figures are from the benches run by hand on this revision, each bench at one corner, with the
+same decks and corners as the sign-off run. The blocks figures come from the blocks bench before
+its pump-current fix, and the bandwidth was worked out by hand from that run's ring and pump
+figures with the fixed formula. At tt the model picks trim code 11 and the loop then
+alternates between 0.9 and 3.3 ps every cycle, so lock by the specification's 3 ps test is not met
+at any corner. At ss the trim reaches its range end. The causes found so far are in
+`doc/failures.rst` (sections 1.25 to 1.29) and on the pending list. The first is the charge pump,
+whose switch nodes float between windows, so that each window's charge depends on the one before.
 
 ## Set-up
 
-The project needs the machine's ngspice with the ASAP7 kit under `$PDK_ROOT`, Python 3 with numpy,
-and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
+The project needs the machine's ngspice with the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog,
+Python 3 with numpy and cocotb, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
-The typical closed loop alone (about 35 minutes):
+The typical closed loop alone (about 25 CPU-minutes on two cores):
 
     python3 -m pip install -r requirements.txt && make loop CORNER=tt
 
@@ -73,8 +70,10 @@ The tests and the whole sign-off, as CI runs them:
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, and mdll.spice joining them |
-| benches/ | plain ngspice decks, one per block measurement, loop.sp and settle.sp |
+| benches/ | plain ngspice decks, one per block measurement, and loop.sp |
+| rtl/ | control logic, SystemVerilog |
+| tb/ | cocotb bench and Icarus reset test of the logic |
 | mdll/ | model, edge measurements, deck runner and the command benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, logic |
