@@ -250,21 +250,20 @@ settled 14.5 ps from where the model put it (loop bench by hand, code 24). A dec
 window showed why: after the window closes, the pump's cascode sources keep draining into VCTRL for
 about 2 ns, 217 aC at ss, about 11 ps of pump current. The sum now runs over a whole reference cycle.
 
-1.26 Pump too slow for the PFD's on-time
-----------------------------------------
+1.26 Pump balance of the first window after a cold start
+-------------------------------------------------------
 
 With the whole cycle summed, the loop still settled 2.5 to 3.5 ps from the model's balance at tt and
-ss (loop bench by hand, codes 13, 14 and 7). The pump's output current starts 40 to 60 ps after fb
-and peaks at about 6 uA of its 28 uA, because the PFD's 19 ps pulses end before the switch nodes of
-the pump have charged. The charge a pulse delivers then depends on the state the previous window
-left, so the first window after a cold start balanced 2 to 3 ps away from the second and later ones
-(three-window decks by hand at tt), and near lock the charge moves by 0.6 to 0.75 of the pump current
-per ps of error. The bench now takes the balance from the second window of two cold-start decks
-whose reference periods put it on either side of the balance, and the model's trim step is the
-charge of one code over that measured slope. The cause stays in the pump: a pump whose switch
-nodes are held at their operating level, or a PFD on-time of at least 60 ps, would make the pulse
-charge linear. A PFD reset resistor of 12 kOhm instead of 1.8 kOhm gave only 33 ps (pfd bench by hand
-at tt), so a longer on-time needs a delay stage in the reset path.
+ss (loop bench by hand, codes 13, 14 and 7). Three-window decks by hand at tt showed that the first
+window after a cold start balanced 2 to 3 ps away from the second and third, which is where the
+loop runs, and that near lock the charge moves by 0.6 to 0.75 of the pump current per ps of error.
+The bench now takes the balance from the second window of two cold-start decks whose reference
+periods put it on either side of the balance, and the model's trim step is the charge of one code
+over that measured slope. The pump alone and the PFD with the pump, driven by bench inverters with
+the same error in every cycle or alternating by 4 ps, delivered the same charge for the same error
+within 0.3 aC, so neither carries memory from one window to the next (pulse decks by hand at tt,
+13 aC per ps with the PFD). The pump's output current starts 40 to 60 ps after fb and peaks at about
+6 uA of its 28 uA inside the 19 ps on-time, which is why the slope is below the pump current.
 
 1.27 Two-cycle limit cycle when fb is late
 ------------------------------------------
@@ -273,9 +272,10 @@ At tt the loop rests without ringing when it settles with fb early (-2.7 ps at c
 code 14), but with fb late it alternates between two errors every cycle (0.9 and 2.9 ps at code 11,
 0.6 and 3.5 ps at code 10; loop bench by hand). No code puts it between -2.7 and +0.9 ps. The
 realignment is smooth across zero (beta 1.26 at -10 ps falling to 1.14 at +6 ps, ring, mux and
-flop decks by hand at tt), so the dead band lies in the PFD and pump, whose pulses depend on the
-state that the previous window left (section 1.26). The limit cycle gives the subharmonic at f_ref/2
-that the loop bench prints. It is taken up with the pump.
+flop decks by hand at tt), and the PFD with the pump is smooth and has no memory on its own (section
+1.26). Both of those benches hold VCTRL with a source, while in the loop the pump's pulses move
+VCTRL, the bias and the pump's own reference during the window, so the dead band is looked for there
+next. The limit cycle gives the subharmonic at f_ref/2 that the loop bench prints.
 
 1.28 Loop deck aborted at ff
 ----------------------------
@@ -284,12 +284,12 @@ At ff with code 12 the loop deck stopped with "timestep too small" 130 ps after 
 as refg and fb rose together, while the step was at its 5 ps limit. More Newton iterations (itl4 =
 100), gmin = 1e-14 and rshunt = 1e12 stopped at the same instant; Gear integration and trap with
 xmu = 0.4 stopped at later reference edges, and a 4 ps limit on the step at 48.6 ns. With 1 GOhm from
-every node to ground (rshunt) the deck ran past all of these, so a node floats there: at -40 C the
-pump's switch nodes are held by nothing between windows. The loop deck now carries rshunt = 1e9
-so that the solver completes at every corner. It is not neutral: 1 nA at 1 V is more than what
-holds those nodes, and at tt it moved the loop's rest from -2.7 ps to an alternation between 2.4
-and 1.4 ps at code 13, and from 0.9 and 2.9 ps to 0.9 and 3.3 ps at code 11 (loop decks by hand).
-The loop figures therefore stand only until the pump's switch nodes are driven at all times.
+every node to ground (rshunt) the deck ran past all of these, so some node floats there at -40 C,
+most likely a pump switch node between windows. The loop deck now carries rshunt = 1e9 so that the
+solver completes at every corner. It is not neutral: at tt it moved the loop's rest from -2.7 ps to
+an alternation between 2.4 and 1.4 ps at code 13, and from 0.9 and 2.9 ps to 0.9 and 3.3 ps at code
+11 (loop decks by hand), so small currents decide which side of the dead band of section 1.27 the
+loop takes. The floating node is to be found and driven.
 
 1.29 Loop gain spread over the corners
 --------------------------------------

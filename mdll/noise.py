@@ -1,0 +1,540 @@
+# ------------------------------------------------------------------
+# noise.py  random-jitter estimate from .noise and the ring's ISF
+# ------------------------------------------------------------------
+"""python3 -m mdll.noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter
+is estimated from simulated sensitivities and device noise, never measured on a run. The ring's
+impulse sensitivity comes from charge kicks in one transient, the current noise at each node from
+.noise with the node held at points of one cycle, and the bias and pump noise from .noise at the
+lock point. The per-period jitter is then carried through the model's loop, reference cycle by
+reference cycle, and integrated over the specification's band.
+
+Times are in seconds, charges in coulombs and spectra one-sided unless a name says otherwise.
+"""
+
+import math
+import sys
+
+import numpy as np
+
+from mdll import edges, model, spice
+
+BENCHES = spice.ROOT / "benches"
+N_RATED = 16
+NODES = 3
+KICKS = 16
+SETTLE = 2
+CHARGE = 0.5e-15
+WARM = 6e-9
+POINTS = 32
+BAND = (10e3, 100e6)
+FIT_TOP = 100e6
+GRID = 512
+REFERENCE_BUDGET = 0.5e-12
+OUTBUF_BUDGET = 0.3e-12
+BIAS_NAMES = ("vbn", "vbp", "sum", "scp")
+
+NOTE = ("rj_ps is a model estimate, not a simulated jitter: ring ISF from charge kicks in one "
+        "transient, device noise from .noise at the cycle's points and at the lock point "
+        "(BSIM-CMG default noise parameters), carried through the model's loop and integrated "
+        "from 10 kHz to 100 MHz; reference path and output buffer are budget shares")
+
+
+class NoiseTableError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------
+# Noise tables
+# ------------------------------------------------------------------
+
+def _rows(text, prefix, width):
+    """Fields of every line that starts with prefix, which must carry exactly width fields."""
+    rows = []
+    for number, line in enumerate(text.split("\n"), start=1):
+        fields = line.split()
+        if not fields or fields[0] != prefix:
+            continue
+        if len(fields) != width + 1:
+            raise NoiseTableError(f"line {number}: {prefix} has {len(fields) - 1} fields, {width} expected")
+        rows.append((number, fields[1:]))
+    return rows
+
+
+def _number(field, number):
+    try:
+        value = float(field)
+    except ValueError:
+        raise NoiseTableError(f"line {number}: not a number: {field!r}") from None
+    if not math.isfinite(value):
+        raise NoiseTableError(f"line {number}: {field} is not finite")
+    return value
+
+
+def _index(field, number, count):
+    value = _number(field, number)
+    if value != int(value) or not 0 <= value < count:
+        raise NoiseTableError(f"line {number}: index {field} outside 0 to {count - 1}")
+    return int(value)
+
+
+def _single(text, prefix, width):
+    rows = _rows(text, prefix, width)
+    if len(rows) != 1:
+        raise NoiseTableError(f"{len(rows)} {prefix} lines, 1 expected")
+    number, fields = rows[0]
+    return [_number(field, number) for field in fields]
+
+
+def _spectra(entries, what):
+    """One frequency list shared by every spectrum, strictly increasing, densities positive."""
+    reference = None
+    for key, pairs in entries.items():
+        if not pairs:
+            raise NoiseTableError(f"{what} {key}: no spectrum")
+        frequencies = np.array([f for f, _ in pairs])
+        density = np.array([d for _, d in pairs])
+        if frequencies.size < 3 or np.any(np.diff(frequencies) <= 0):
+            raise NoiseTableError(f"{what} {key}: frequencies not increasing or fewer than 3")
+        if np.any(density <= 0):
+            raise NoiseTableError(f"{what} {key}: density not positive")
+        if reference is None:
+            reference = frequencies
+        elif frequencies.shape != reference.shape or not np.allclose(frequencies, reference, rtol=1e-4):
+            raise NoiseTableError(f"{what} {key}: frequencies differ from the first spectrum")
+    return reference
+
+
+def read_stage_table(text, points):
+    """The noise deck's rows: period, mean bias, cycle points, stage spectra and bias slopes.
+
+    Returns a dict with period, bias (vbn, vbp), volts (points x 3), frequencies, density
+    (points x 3 x frequencies, A/sqrt(Hz)) and slopes (points x 3 x 2, A/V for vbn then vbp).
+    """
+    (period,) = _single(text, "noise_period", 1)
+    if not 0 < period < 1e-8:
+        raise NoiseTableError(f"ring period {period:g} s out of range")
+    bias = _single(text, "noise_bias_point", 2)
+
+    volts = np.full((points, NODES), np.nan)
+    for number, fields in _rows(text, "noise_point", 1 + NODES):
+        index = _index(fields[0], number, points)
+        if not np.all(np.isnan(volts[index])):
+            raise NoiseTableError(f"line {number}: point {index} given twice")
+        volts[index] = [_number(field, number) for field in fields[1:]]
+    if np.any(np.isnan(volts)):
+        raise NoiseTableError(f"cycle points missing: {sorted(set(np.flatnonzero(np.isnan(volts[:, 0]))))}")
+
+    entries = {(index, node): [] for index in range(points) for node in range(NODES)}
+    for number, fields in _rows(text, "noise_stage", 4):
+        index = _index(fields[0], number, points)
+        node = _index(fields[1], number, NODES + 1) - 1
+        if node < 0:
+            raise NoiseTableError(f"line {number}: node 0, nodes count from 1")
+        entries[(index, node)].append((_number(fields[2], number), _number(fields[3], number)))
+    frequencies = _spectra(entries, "stage point and node")
+    density = np.array([[[d for _, d in entries[(index, node)]] for node in range(NODES)]
+                        for index in range(points)])
+
+    slopes = np.full((points, NODES, 2), np.nan)
+    for number, fields in _rows(text, "noise_slope", 1 + 2 * NODES):
+        index = _index(fields[0], number, points)
+        values = [_number(field, number) for field in fields[1:]]
+        slopes[index, :, 0] = values[:NODES]
+        slopes[index, :, 1] = values[NODES:]
+    if np.any(np.isnan(slopes)):
+        raise NoiseTableError("bias slopes missing for some cycle points")
+    return {"period": period, "bias": bias, "volts": volts, "frequencies": frequencies,
+            "density": density, "slopes": slopes}
+
+
+def read_bias_table(text):
+    """The bias deck's rows: spectra of vbn, vbp, their sum and the pump current, and the bias gains."""
+    entries = {name: [] for name in BIAS_NAMES}
+    for number, fields in _rows(text, "noise_bias", 3):
+        if fields[0] not in entries:
+            raise NoiseTableError(f"line {number}: unknown output {fields[0]!r}")
+        entries[fields[0]].append((_number(fields[1], number), _number(fields[2], number)))
+    frequencies = _spectra(entries, "bias output")
+    density = {name: np.array([d for _, d in pairs]) for name, pairs in entries.items()}
+    gains = _single(text, "noise_bias_gain", 2)
+    return {"frequencies": frequencies, "density": density, "gains": gains}
+
+
+# ------------------------------------------------------------------
+# Spectra
+# ------------------------------------------------------------------
+
+def white_and_flicker(frequencies, density, top=FIT_TOP):
+    """White level W and flicker coefficient F of S = W + F/f fitted to density squared.
+
+    Every point up to top carries the same relative weight.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    use = frequencies <= top
+    if use.sum() < 3:
+        raise NoiseTableError(f"{use.sum()} spectrum points up to {top:g} Hz, 3 needed")
+    f, s = frequencies[use], power[use]
+    matrix = np.column_stack([1 / s, 1 / (f * s)])
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones(f.size), rcond=None)
+    if flicker < 0:
+        white, flicker = 1 / np.mean(1 / s), 0.0
+    if white < 0:
+        white, flicker = 0.0, 1 / np.mean(1 / (f * s))
+    return float(white), float(flicker)
+
+
+def power_at(frequencies, density, frequency):
+    """Power density at one frequency, interpolated in log-log between the table's points."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise NoiseTableError(f"{frequency:g} Hz outside the spectrum's {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    log_power = np.log(np.asarray(density, dtype=float) ** 2)
+    return float(np.exp(np.interp(math.log(frequency), np.log(frequencies), log_power)))
+
+
+def integrate(frequencies, psd, band=BAND):
+    """rms of a one-sided PSD over band, trapezoidal in log frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    low, high = band
+    if frequencies[0] > low * (1 + 1e-9) or frequencies[-1] < high * (1 - 1e-9):
+        raise ValueError(f"PSD covers {frequencies[0]:g} to {frequencies[-1]:g} Hz, band is {low:g} to {high:g}")
+    if np.any(psd < 0) or not np.all(np.isfinite(psd)):
+        raise ValueError("PSD negative or not finite")
+    use = (frequencies >= low * (1 - 1e-9)) & (frequencies <= high * (1 + 1e-9))
+    logf = np.log(frequencies[use])
+    values = psd[use] * frequencies[use]
+    return float(math.sqrt(np.sum((values[1:] + values[:-1]) / 2 * np.diff(logf))))
+
+
+# ------------------------------------------------------------------
+# Impulse sensitivity
+# ------------------------------------------------------------------
+
+def kicks_from_currents(time, currents):
+    """Centre time and charge of every kick, in time order, with the node each went into.
+
+    A kick is a run of samples above half the largest current. The deck's pulse corners are
+    breakpoints, so trapezoids over the samples integrate each pulse exactly.
+    """
+    found = []
+    for node, current in enumerate(currents):
+        current = np.asarray(current, dtype=float)
+        peak = current.max()
+        if peak <= 0:
+            raise edges.MeasurementError(f"node {node + 1}: no kick current")
+        above = np.flatnonzero(current > 0.5 * peak)
+        runs = np.split(above, np.flatnonzero(np.diff(above) > 1) + 1)
+        for run in runs:
+            start, stop = max(run[0] - 2, 0), min(run[-1] + 3, time.size)
+            t, i = time[start:stop], current[start:stop]
+            charge = float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
+            centre = float(np.sum((t[1:] * i[1:] + t[:-1] * i[:-1]) / 2 * np.diff(t)) / charge)
+            found.append((centre, charge, node))
+    found.sort()
+    return np.array([f[0] for f in found]), np.array([f[1] for f in found]), np.array([f[2] for f in found])
+
+
+def edge_shifts(rises, kicks, guard=0.5):
+    """Net shift of the edge train after each kick, from one least-squares fit of the whole train.
+
+    Each rise is t0 + i T + c i^2 plus the shifts of every kick before it. A rise less than guard
+    periods after a kick can still carry the kick's own disturbance, so it is left out. Returns
+    the shifts, the phase of each kick after the rise before it (share of T), T and the residual
+    rms.
+    """
+    rises = np.asarray(rises, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if rises.size < 4 or np.sum(rises < kicks[0]) < 2:
+        raise edges.MeasurementError("fewer than 2 rising edges before the first kick")
+    rough = float(np.median(np.diff(rises)))
+    index = np.arange(rises.size) - rises.size / 2
+    after = rises[:, None] > kicks[None, :]
+    counts = after.sum(axis=1)
+    last = np.where(counts > 0, kicks[np.maximum(counts - 1, 0)], -np.inf)
+    use = rises - last > guard * rough
+    missing = sorted(set(range(1, kicks.size + 1)) - set(counts[use].tolist()))
+    if missing:
+        raise edges.MeasurementError(f"no settled rise after kick {missing[0]}, so its shift is not measured")
+    matrix = np.column_stack([np.ones(rises.size), index, index ** 2, after.astype(float)])[use]
+    solution, *_ = np.linalg.lstsq(matrix, rises[use], rcond=None)
+    residual = rises[use] - matrix @ solution
+    period = solution[1]
+    before = np.searchsorted(rises, kicks) - 1
+    phases = (kicks - rises[before]) / period
+    return solution[3:], phases, float(period), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def full_swing_rises(time, value, vdd):
+    """Rises through mid-supply that follow a fall below a fifth of the supply.
+
+    A kick on fb near its crossing can take it back over mid-supply for a moment, and that
+    second crossing is no ring edge.
+    """
+    rises = edges.crossings(time, value, vdd / 2)
+    lows = edges.crossings(time, value, vdd / 5, rising=False)
+    kept = [rises[0]]
+    for rise in rises[1:]:
+        if np.any((lows > kept[-1]) & (lows < rise)):
+            kept.append(rise)
+    return np.array(kept)
+
+
+def periodic(phases, values, grid):
+    """Periodic linear interpolation over one cycle (phases in [0, 1))."""
+    phases = np.asarray(phases, dtype=float) % 1.0
+    order = np.argsort(phases)
+    p, v = phases[order], np.asarray(values, dtype=float)[order]
+    p = np.concatenate([[p[-1] - 1], p, [p[0] + 1]])
+    v = np.concatenate([[v[-1]], v, [v[0]]])
+    return np.interp(grid, p, v)
+
+
+def white_variance(period, sensitivity, white):
+    """Hajimiri's per-period jitter variance from white noise: half the integral of h^2 W over T.
+
+    sensitivity (s/C) and white (A^2/Hz) are sampled on a uniform grid over one period.
+    """
+    return 0.5 * period * float(np.mean(np.asarray(sensitivity) ** 2 * np.asarray(white)))
+
+
+def slow_sensitivity(period, sensitivity, gain):
+    """Period change per unit of a slow disturbance whose current at the node is gain (A per unit)."""
+    return period * float(np.mean(np.asarray(sensitivity) * np.asarray(gain)))
+
+
+# ------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------
+
+def _state(n, gain, beta):
+    """State (e_k, d_k-1) of the model's map, one step per reference cycle, and its edge outputs.
+
+    e is fb's error at the reference edge and d the period error that the pump has set. Edge k of
+    the cycle (the replaced edge is k = 0) sits at (1 - beta) e + k d_k plus the noise since.
+    """
+    a = np.array([[1 - beta - gain, n], [-gain / n, 1.0]])
+    if np.max(np.abs(np.linalg.eigvals(a))) >= 1:
+        raise ValueError(f"loop map unstable at G = {gain:.3g}, beta = {beta:.3g}")
+    k = np.arange(n)
+    c = np.column_stack([(1 - beta) - k * gain / n, k.astype(float)])
+    return a, c, k
+
+
+def edge_psd(frequencies, n, gain, beta, ring_variance=0.0, period_psd=None, pump_psd=None):
+    """Two-sided PSD (s^2/Hz) of the output edges' time error, averaged over the reference cycle.
+
+    ring_variance is the white per-period jitter variance of the ring, which the replaced edge
+    clears. period_psd and pump_psd are one-sided PSDs, at the given frequencies, of a slow
+    period error (s^2/Hz) and of the pump's noise charge over Icp (s^2/Hz as a per-cycle sequence
+    times T_ref, see pump_sequence). Returns a dict of arrays, one per source.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    a, c, k = _state(n, gain, beta)
+    period = model.T_REF / n
+    inputs = {}
+    ring_b = np.array([1.0, 0.0])
+    if period_psd is not None:
+        inputs["period"] = (np.array([n, 0.0]), k.astype(float), model.F_REF * np.asarray(period_psd) / 2)
+    if pump_psd is not None:
+        inputs["pump"] = (np.array([-gain, -gain / n]), -k * gain / n, model.F_REF * np.asarray(pump_psd) / 2)
+
+    result = {name: np.zeros(frequencies.size) for name in ["ring", *inputs]}
+    for index, f in enumerate(frequencies):
+        z = np.exp(2j * np.pi * f * model.T_REF)
+        u = np.exp(-2j * np.pi * f * period * k)
+        resolvent = np.linalg.inv(z * np.eye(2) - a)
+        if ring_variance:
+            common = u @ (c @ (resolvent @ ring_b))
+            tails = np.cumsum(u[::-1])[::-1]
+            # kick m (1..n-1) of the cycle reaches edges m..n-1 directly; kick n only the next cycles
+            gains = np.abs(common + np.r_[tails[1:], 0.0]) ** 2
+            result["ring"][index] = period / n * ring_variance * gains.sum()
+        for name, (b, d, sequence) in inputs.items():
+            transfer = u @ (c @ (resolvent @ b) + d)
+            result[name][index] = period / n * sequence[index] * abs(transfer) ** 2
+    return result
+
+
+def pump_sequence(frequencies, white, flicker, t_on, icp):
+    """One-sided PSD (s^2/Hz) of the pump's noise charge per cycle over Icp, as a slow process.
+
+    Both sources are on for t_on in each cycle. White current noise gives a charge variance of
+    W t_on / 2 a cycle, spread over 0 to f_ref/2; flicker is sampled as it stands, F t_on^2 / f.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    white_part = white * t_on / 2 / (model.F_REF / 2)
+    return (white_part + flicker * t_on ** 2 / frequencies) / icp ** 2
+
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
+
+def run_isf(band, volts, period):
+    """Shifts of fb's rise against kick phase on each ring node. Returns (phases, h) per node."""
+    body = (BENCHES / "isf.sp").read_text()
+    _, _, folder = spice.run("isf", body, {"band": band, "vc": f"{volts:.5f}", "per": f"{period:.6g}",
+                                           "kicks": KICKS, "settle": SETTLE, "charge": f"{CHARGE:g}",
+                                           "warm": f"{WARM:g}"})
+    time, (fb, *currents) = edges.read_wrdata(folder / "isf.txt")
+    kicks, charges, nodes = kicks_from_currents(time, currents)
+    if kicks.size != NODES * KICKS:
+        raise edges.MeasurementError(f"isf: {kicks.size} kicks found, {NODES * KICKS} expected")
+    if np.any(np.abs(charges / CHARGE - 1) > 0.02):
+        raise edges.MeasurementError(f"isf: kick charges {charges.min():.3g} to {charges.max():.3g} C, {CHARGE:g} set")
+    rises = full_swing_rises(time, fb, spice.current_corner()["vdd"])
+    rises = rises[rises > WARM - 4 * period]
+    shifts, phases, measured, residual = edge_shifts(rises, kicks)
+    sensitivity = shifts / charges
+    table = {node: (phases[nodes == node], sensitivity[nodes == node]) for node in range(NODES)}
+    return table, measured, residual
+
+
+def run_stage_noise(band, volts, period):
+    body = (BENCHES / "noise.sp").read_text()
+    _, text, _ = spice.run("noise", body, {"band": band, "vc": f"{volts:.5f}", "per": f"{period:.6g}",
+                                           "points": POINTS})
+    return read_stage_table(text, POINTS)
+
+
+def run_bias_noise(band, volts):
+    body = (BENCHES / "noise_bias.sp").read_text()
+    _, text, _ = spice.run("noise_bias", body, {"band": band, "vc": f"{volts:.5f}", "code": model.MID_CODE})
+    return read_bias_table(text)
+
+
+# ------------------------------------------------------------------
+# Estimate
+# ------------------------------------------------------------------
+
+def estimate(fit, band, volts, isf, stage, bias, n=N_RATED):
+    """Figures from the three decks' results. See random_jitter."""
+    table, isf_period, residual = isf
+    period = stage["period"]
+    grid = np.arange(GRID) / GRID
+    point_phases = np.arange(POINTS) / POINTS
+
+    # Stage noise at each cycle point. The white level is read at the ring frequency. A held
+    # node near mid-supply puts its bypass inverter at full DC gain, and that path's noise rolls
+    # off from a few hundred MHz, while the running ring passes the point in picoseconds.
+    white = np.zeros((POINTS, NODES))
+    flicker = np.zeros((POINTS, NODES))
+    for index in range(POINTS):
+        for node in range(NODES):
+            density = stage["density"][index, node]
+            white[index, node] = power_at(stage["frequencies"], density, 1 / period)
+            flicker[index, node] = white_and_flicker(stage["frequencies"], density)[1]
+
+    # The pull-down and pull-up stacks carry independent flicker, so each node's flicker is
+    # summed separately over the points where the node falls and where it rises.
+    slope = np.roll(stage["volts"], -1, axis=0) - np.roll(stage["volts"], 1, axis=0)
+    ring_variance = 0.0
+    flicker_squares = 0.0
+    bias_n = bias_p = 0.0
+    for node in range(NODES):
+        phases, values = table[node]
+        h = periodic(phases, values, grid)
+        ring_variance += white_variance(period, h, periodic(point_phases, white[:, node], grid))
+        root = periodic(point_phases, np.sqrt(flicker[:, node]), grid)
+        falling = periodic(point_phases, (slope[:, node] < 0).astype(float), grid) >= 0.5
+        for side in (falling, ~falling):
+            flicker_squares += slow_sensitivity(period, h, root * side) ** 2
+        bias_n += slow_sensitivity(period, h, periodic(point_phases, stage["slopes"][:, node, 0], grid))
+        bias_p += slow_sensitivity(period, h, periodic(point_phases, stage["slopes"][:, node, 1], grid))
+
+    # slow period noise: ring flicker and the shared bias
+    frequencies = np.geomspace(BAND[0], BAND[1], 2001)
+    f_bias = bias["frequencies"]
+    power = {name: bias["density"][name] ** 2 for name in BIAS_NAMES}
+    cross = (power["sum"] - power["vbn"] - power["vbp"]) / 2
+    bias_period = bias_n ** 2 * power["vbn"] + bias_p ** 2 * power["vbp"] + 2 * bias_n * bias_p * cross
+    if np.any(bias_period < 0):
+        raise NoiseTableError("bias noise: the vbn and vbp spectra and their sum are inconsistent")
+    bias_period = np.interp(np.log(frequencies), np.log(f_bias), bias_period)
+    flicker_period = flicker_squares / frequencies
+
+    # pump
+    pump_white, pump_flicker = white_and_flicker(f_bias, bias["density"]["scp"])
+    up, down = fit.currents(volts, model.MID_CODE)
+    icp = (up + down) / 2
+    pump = pump_sequence(frequencies, pump_white, pump_flicker, fit.t_on, icp)
+
+    gain = fit.loop_gain(n, band, volts)
+    beta = fit.beta
+    psd = edge_psd(frequencies, n, gain, beta, ring_variance, flicker_period + bias_period, pump)
+    ring_white = integrate(frequencies, 2 * psd["ring"])
+    slow = flicker_period + bias_period
+    share = np.divide(flicker_period, slow, out=np.zeros(slow.size), where=slow > 0)
+    ring_flicker = integrate(frequencies, 2 * psd["period"] * share)
+    bias_rms = integrate(frequencies, 2 * psd["period"] * (1 - share))
+    pump_rms = integrate(frequencies, 2 * psd["pump"])
+    total = math.sqrt(ring_white ** 2 + ring_flicker ** 2 + bias_rms ** 2 + pump_rms ** 2
+                      + REFERENCE_BUDGET ** 2 + OUTBUF_BUDGET ** 2)
+
+    gain_n, gain_p = bias["gains"]
+    peak = max(np.max(np.abs(values)) for _, values in table.values())
+    return {
+        "rj_ps": total * 1e12,
+        "rj_ring_white_ps": ring_white * 1e12,
+        "rj_ring_flicker_ps": ring_flicker * 1e12,
+        "rj_bias_ps": bias_rms * 1e12,
+        "rj_pump_ps": pump_rms * 1e12,
+        "rj_reference_budget_ps": REFERENCE_BUDGET * 1e12,
+        "rj_outbuf_budget_ps": OUTBUF_BUDGET * 1e12,
+        "rj_period_white_fs": math.sqrt(ring_variance) * 1e15,
+        "rj_cycle_white_ps": math.sqrt(n * ring_variance) * 1e12,
+        "rj_loop_gain": gain,
+        "rj_beta": beta,
+        "rj_isf_kicks": NODES * KICKS,
+        "rj_isf_peak_ps_per_fc": peak * 1e12 * 1e-15,
+        "rj_isf_fit_residual_fs": residual * 1e15,
+        "rj_isf_period_ps": isf_period * 1e12,
+        "rj_kt_isf_ps_per_v": (bias_n * gain_n + bias_p * gain_p) * 1e12,
+        "rj_kt_fit_ps_per_v": fit.slope(band, volts) * 1e12,
+    }
+
+
+def random_jitter(fit, band, volts, n=N_RATED):
+    """Random-jitter estimate at the lock point, rj_ps and its contributions, as figures.
+
+    The three decks run one after the other, since a deck's printed CPU time counts every
+    ngspice run that ends while it runs.
+    """
+    period = fit.period(band, volts)
+    isf = run_isf(band, volts, period)
+    stage = run_stage_noise(band, volts, period)
+    bias = run_bias_noise(band, volts)
+    return estimate(fit, band, volts, isf, stage, bias, n)
+
+
+# ------------------------------------------------------------------
+# By hand
+# ------------------------------------------------------------------
+
+def main():
+    from mdll import bench
+
+    try:
+        chosen = bench.search_band(N_RATED)
+        light, reference = bench.ring_sweep(chosen, list(bench.WINDOW))
+        fit = bench.make_fit(light, bench.pump_figures(), bench.pfd_figures(), reference)
+        band = model.pick_band(fit, N_RATED)
+        volts = fit.volts_for(band, model.T_REF / N_RATED)
+        figures = random_jitter(fit, band, volts)
+    except (spice.SimulationError, edges.MeasurementError, ValueError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    print(f"band = {band}")
+    print(f"vctrl_v = {volts:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(NOTE)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

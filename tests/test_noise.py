@@ -1,0 +1,364 @@
+# ------------------------------------------------------------------
+# test_noise.py  random-jitter arithmetic on cases with known answers
+# ------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from mdll import model, noise  # noqa: E402
+from mdll.edges import MeasurementError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+N = 16
+T = 250e-12
+F0 = 1 / T
+FS = 1e-15
+PS = 1e-12
+
+
+# ------------------------------------------------------------------
+# Band integration
+# ------------------------------------------------------------------
+
+def test_white_phase_noise_integrates_to_known_rms():
+    frequencies = np.geomspace(1e3, 1e9, 3001)
+    psd = np.full(frequencies.size, 4e-30)
+    expected = math.sqrt(4e-30 * (100e6 - 10e3))
+    assert noise.integrate(frequencies, psd) == pytest.approx(expected, rel=1e-6)
+    assert noise.integrate(frequencies, 4 * psd) == pytest.approx(2 * expected, rel=1e-6)
+
+
+def test_random_walk_phase_noise_integrates_to_known_rms():
+    frequencies = np.geomspace(10e3, 100e6, 4001)
+    level = 1e-18
+    expected = math.sqrt(level * (1 / 10e3 - 1 / 100e6))
+    assert noise.integrate(frequencies, level / frequencies ** 2) == pytest.approx(expected, rel=1e-4)
+
+
+def test_integration_refuses_short_or_bad_spectra():
+    with pytest.raises(ValueError, match="band"):
+        noise.integrate(np.geomspace(20e3, 1e9, 100), np.ones(100))
+    frequencies = np.geomspace(1e3, 1e9, 100)
+    with pytest.raises(ValueError, match="negative"):
+        noise.integrate(frequencies, np.r_[np.ones(99), -1.0])
+    with pytest.raises(ValueError, match="not finite"):
+        noise.integrate(frequencies, np.r_[np.ones(99), np.nan])
+
+
+# ------------------------------------------------------------------
+# Impulse sensitivity
+# ------------------------------------------------------------------
+
+GRID = np.arange(512) / 512
+
+
+def test_sinusoidal_isf_gives_known_white_variance():
+    mean, swing, white = 1e3, 5e3, 2e-23
+    h = mean + swing * np.sin(2 * np.pi * GRID)
+    expected = 0.5 * T * white * (mean ** 2 + swing ** 2 / 2)
+    assert noise.white_variance(T, h, np.full(GRID.size, white)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_sinusoidal_isf_gives_known_slow_sensitivity():
+    mean, swing, gain = 1e3, 5e3, -4e-4
+    h = mean + swing * np.sin(2 * np.pi * GRID)
+    assert noise.slow_sensitivity(T, h, np.full(GRID.size, gain)) == pytest.approx(T * mean * gain, rel=1e-9)
+    # a gain that moves with the ISF picks its swing, a quarter cycle off picks nothing
+    moving = gain * np.sin(2 * np.pi * GRID)
+    assert noise.slow_sensitivity(T, h, moving) == pytest.approx(T * swing * gain / 2, rel=1e-9)
+    shifted = gain * np.cos(2 * np.pi * GRID)
+    assert noise.slow_sensitivity(T, h - mean, shifted) == pytest.approx(0.0, abs=1e-12 * T * swing * abs(gain))
+
+
+def test_sampled_sinusoidal_isf_after_interpolation():
+    phases = (0.37 + np.arange(16) * 0.0641) % 1.0
+    swing = 6e3
+    values = swing * np.sin(2 * np.pi * phases)
+    h = noise.periodic(phases, values, GRID)
+    variance = noise.white_variance(T, h, np.full(GRID.size, 2e-23))
+    assert variance == pytest.approx(0.5 * T * 2e-23 * swing ** 2 / 2, rel=0.03)
+
+
+def kicked_train(shifts, phases, period=T, start=5e-9, disturb=3 * PS):
+    """Rises of a ring kicked every two periods at the given phases.
+
+    The rise right after a kick, if it comes within half a period, is disturbed on its own.
+    """
+    kicks = start + period * (2 * np.arange(len(shifts)) + np.asarray(phases))
+    rises = start + period * np.arange(-3, 2 * len(shifts) + 6)
+    for kick, shift in zip(kicks, shifts):
+        later = rises > kick
+        rises = rises + shift * later
+        first = np.flatnonzero(later)[0]
+        if rises[first] - kick < 0.5 * period:
+            rises[first] += disturb
+    return rises, kicks
+
+
+def test_edge_shifts_recover_known_kicks():
+    shifts = np.array([2.1, -3.4, 0.7, -0.2, 3.3, -1.5]) * PS
+    phases = np.array([0.05, 0.2, 0.45, 0.6, 0.8, 0.95])
+    rises, kicks = kicked_train(shifts, phases)
+    found, kick_phases, period, residual = noise.edge_shifts(rises, kicks)
+    np.testing.assert_allclose(found, shifts, rtol=0, atol=1e-4 * PS)
+    # each phase counts from the rise before the kick, which the earlier kicks have moved
+    moved = np.r_[0.0, np.cumsum(shifts)[:-1]]
+    np.testing.assert_allclose(kick_phases, phases - moved / T, rtol=0, atol=1e-6)
+    assert period == pytest.approx(T, rel=1e-6)
+    assert residual < 1e-3 * PS
+
+
+def test_edge_shifts_need_a_settled_rise_after_every_kick():
+    rises, kicks = kicked_train(np.array([1.0, 1.0]) * PS, [0.1, 0.3])
+    with pytest.raises(MeasurementError, match="kick 2"):
+        noise.edge_shifts(rises[rises < kicks[-1] + 0.3 * T], kicks)
+    with pytest.raises(MeasurementError, match="before the first kick"):
+        noise.edge_shifts(rises[rises > kicks[0]], kicks)
+
+
+def test_kicks_from_currents():
+    time = np.sort(np.r_[np.arange(0, 3e-9, 5e-12), [1e-9, 1.001e-9, 1.002e-9, 1.003e-9],
+                         [2e-9, 2.001e-9, 2.002e-9, 2.003e-9]])
+    first = np.interp(time, [1e-9, 1.001e-9, 1.002e-9, 1.003e-9], [0, 250e-6, 250e-6, 0])
+    second = np.interp(time, [2e-9, 2.001e-9, 2.002e-9, 2.003e-9], [0, 500e-6, 500e-6, 0])
+    centres, charges, nodes = noise.kicks_from_currents(time, [second, first])
+    np.testing.assert_allclose(centres, [1.0015e-9, 2.0015e-9], rtol=0, atol=1e-16)
+    np.testing.assert_allclose(charges, [0.5e-15, 1.0e-15], rtol=1e-9)
+    assert list(nodes) == [1, 0]
+
+
+def test_glitch_over_mid_supply_is_no_rise():
+    # rises at 0.1 and 0.35 ns; a kick takes the fall back over 0.35 V at 0.26 ns
+    time = np.array([0, 80, 120, 200, 240, 255, 260, 265, 280, 300, 330, 370, 450, 500]) * PS
+    value = np.array([0, 0, 0.7, 0.7, 0.38, 0.33, 0.4, 0.3, 0.05, 0.0, 0.0, 0.7, 0.7, 0.0])
+    rises = noise.full_swing_rises(time, value, 0.7)
+    np.testing.assert_allclose(rises, [100 * PS, 350 * PS], rtol=0, atol=1e-3 * PS)
+
+
+# ------------------------------------------------------------------
+# Noise tables
+# ------------------------------------------------------------------
+
+def stage_text():
+    return (CASES / "noise_stage_table.txt").read_text()
+
+
+def bias_text():
+    return (CASES / "noise_bias_table.txt").read_text()
+
+
+def test_stage_table_reads():
+    table = noise.read_stage_table(stage_text(), 2)
+    assert table["period"] == pytest.approx(250e-12)
+    assert table["bias"] == pytest.approx([0.4, 0.24])
+    np.testing.assert_allclose(table["volts"][1], [0.02, 0.69, 0.35])
+    np.testing.assert_allclose(table["frequencies"], [1e3, 1e6, 1e9])
+    assert table["density"].shape == (2, 3, 3)
+    assert table["density"][1, 2, 0] == pytest.approx(6.3e-10)
+    np.testing.assert_allclose(table["slopes"][0, :, 0], [-0.001, -2e-5, 0.0])
+    np.testing.assert_allclose(table["slopes"][0, :, 1], [0.0, -0.0005, -1e-6])
+
+
+def test_bias_table_reads():
+    table = noise.read_bias_table(bias_text())
+    assert table["gains"] == pytest.approx([0.171217, -0.265665])
+    assert table["density"]["scp"][2] == pytest.approx(5.5e-12)
+    assert sorted(table["density"]) == ["scp", "sum", "vbn", "vbp"]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("noise_point 1 0.02 0.69 0.35\n", "", "points missing"),
+    ("noise_point 1 0.02 0.69 0.35", "noise_point 1 0.02 O.69 0.35", "not a number"),
+    ("noise_point 1 0.02 0.69 0.35", "noise_point 1 0.02 0.69", "3 fields, 4 expected"),
+    ("noise_point 1 0.02 0.69 0.35", "noise_point 0 0.02 0.69 0.35", "given twice"),
+    ("noise_stage 1 3 1E+06", "noise_stage 1 4 1E+06", "index 4 outside"),
+    ("noise_stage 1 3 1E+06", "noise_stage 1 3 2E+06", "frequencies differ"),
+    ("noise_stage 1 3 1E+06 4.89737e-11", "noise_stage 1 3 1E+06 -4.89737e-11", "not positive"),
+    ("noise_stage 1 3 1E+06 4.89737e-11", "noise_stage 1 3 1E+06 nan", "not finite"),
+    ("noise_period 2.5E-10\n", "", "0 noise_period lines"),
+    ("noise_period 2.5E-10", "noise_period 2.5E-10\nnoise_period 2.5E-10", "2 noise_period lines"),
+    ("noise_slope 1 -0.001 -2e-05 0 0 -0.0005 -1E-06\n", "", "slopes missing"),
+])
+def test_garbled_stage_table_fails(old, new, words):
+    text = stage_text()
+    assert old in text
+    with pytest.raises(noise.NoiseTableError, match=words):
+        noise.read_stage_table(text.replace(old, new), 2)
+
+
+def test_stage_table_with_a_missing_spectrum_fails():
+    text = "\n".join(line for line in stage_text().split("\n") if not line.startswith("noise_stage 1 2 "))
+    with pytest.raises(noise.NoiseTableError, match=r"\(1, 1\): no spectrum"):
+        noise.read_stage_table(text, 2)
+
+
+def test_empty_or_truncated_tables_fail():
+    with pytest.raises(noise.NoiseTableError):
+        noise.read_stage_table("", 2)
+    with pytest.raises(noise.NoiseTableError):
+        noise.read_bias_table("")
+    half = stage_text()[:len(stage_text()) // 2]
+    with pytest.raises(noise.NoiseTableError):
+        noise.read_stage_table(half, 2)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("noise_bias scp 1E+09", "noise_bias pump 1E+09", "unknown output 'pump'"),
+    ("noise_bias_gain 0.171217 -0.265665", "", "0 noise_bias_gain lines"),
+    ("noise_bias sum 1E+06 1.66491e-08", "noise_bias sum 1E+06 1.66491e-08 3", "4 fields, 3 expected"),
+])
+def test_garbled_bias_table_fails(old, new, words):
+    text = bias_text()
+    assert old in text
+    with pytest.raises(noise.NoiseTableError, match=words):
+        noise.read_bias_table(text.replace(old, new))
+
+
+def test_bias_table_with_a_missing_output_fails():
+    text = "\n".join(line for line in bias_text().split("\n") if not line.startswith("noise_bias sum "))
+    with pytest.raises(noise.NoiseTableError, match="sum: no spectrum"):
+        noise.read_bias_table(text)
+
+
+# ------------------------------------------------------------------
+# Spectra
+# ------------------------------------------------------------------
+
+def test_white_and_flicker_fit():
+    frequencies = np.geomspace(1e3, 1e10, 29)
+    density = np.sqrt(2e-23 + 4e-17 / frequencies)
+    white, flicker = noise.white_and_flicker(frequencies, density)
+    assert white == pytest.approx(2e-23, rel=1e-6)
+    assert flicker == pytest.approx(4e-17, rel=1e-6)
+    white, flicker = noise.white_and_flicker(frequencies, np.full(29, math.sqrt(3e-23)))
+    assert white == pytest.approx(3e-23, rel=1e-9)
+    assert flicker == pytest.approx(0.0, abs=1e-12 * 3e-23 * 1e3)
+
+
+def test_power_at_interpolates_in_log_log():
+    frequencies = np.array([1e9, 1e10])
+    density = np.sqrt([1e-22, 1e-24])
+    assert noise.power_at(frequencies, density, math.sqrt(1e19)) == pytest.approx(1e-23, rel=1e-9)
+    with pytest.raises(noise.NoiseTableError, match="outside"):
+        noise.power_at(frequencies, density, 2e10)
+
+
+def test_pump_sequence_white_variance():
+    white, t_on, icp = 3e-23, 20e-12, 20e-6
+    psd = noise.pump_sequence(np.array([1e4, 1e7]), white, 0.0, t_on, icp)
+    # as a sequence at the reference rate, the per-cycle variance is W t_on / 2 over Icp^2
+    np.testing.assert_allclose(model.F_REF * psd / 2, white * t_on / 2 / icp ** 2, rtol=1e-12)
+
+
+# ------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------
+
+LINEAR = np.linspace(0, F0 / 2, 40001)
+
+
+def full_band_variance(psd):
+    """Mean square over every edge: twice the two-sided PSD integrated from 0 to half the edge rate."""
+    return 2 * np.trapezoid(psd, LINEAR)
+
+
+def test_ring_noise_without_loop_is_the_cleared_walk():
+    # each cycle's walk restarts at the replaced edge, so edge n carries n periods of it
+    sigma = 100 * FS
+    psd = noise.edge_psd(LINEAR, N, 1e-9, 1.0, ring_variance=sigma ** 2)["ring"]
+    assert full_band_variance(psd) == pytest.approx(sigma ** 2 * (N - 1) / 2, rel=1e-3)
+    # the walk's mean per cycle is white at the reference rate
+    low = noise.edge_psd(np.array([10e3]), N, 1e-9, 1.0, ring_variance=sigma ** 2)["ring"][0]
+    assert low == pytest.approx(T / N * sigma ** 2 * (N - 1) * N * (2 * N - 1) / 6, rel=1e-3)
+
+
+def simulate(cycles, gain, beta, ring=0.0, period=0.0, pump=0.0, seed=7):
+    """Mean square edge error of the model's map driven by white noise, edge by edge."""
+    generator = np.random.default_rng(seed)
+    e = d = 0.0
+    total, count = 0.0, 0
+    steps = np.arange(N)
+    for _ in range(cycles):
+        walk = ring * generator.standard_normal(N)
+        slow = period * generator.standard_normal()
+        charge = pump * generator.standard_normal()
+        d = d - gain / N * (e + charge)
+        x = (1 - beta) * e + steps * (d + slow) + np.r_[0.0, np.cumsum(walk[:-1])]
+        e = (1 - beta) * e + N * (d + slow) + walk.sum()
+        total += np.dot(x, x)
+        count += N
+    return total / count
+
+
+@pytest.mark.parametrize("gain, beta", [(0.3, 1.2), (0.15, 0.9)])
+def test_loop_psd_matches_an_edge_by_edge_run(gain, beta):
+    cycles = 60000
+    sigma = 100 * FS
+    flat = np.full(LINEAR.size, 2 * sigma ** 2 / model.F_REF)
+    psd = noise.edge_psd(LINEAR, N, gain, beta, ring_variance=sigma ** 2, period_psd=flat, pump_psd=flat)
+    ring = simulate(cycles, gain, beta, ring=sigma)
+    slow = simulate(cycles, gain, beta, period=sigma)
+    pump = simulate(cycles, gain, beta, pump=sigma)
+    assert full_band_variance(psd["ring"]) == pytest.approx(ring, rel=0.03)
+    assert full_band_variance(psd["period"]) == pytest.approx(slow, rel=0.03)
+    assert full_band_variance(psd["pump"]) == pytest.approx(pump, rel=0.03)
+
+
+def test_slow_period_noise_is_high_passed():
+    frequencies = np.array([10e3, 20e3])
+    psd = noise.edge_psd(frequencies, N, 0.26, 1.0, period_psd=np.ones(2))["period"]
+    assert psd[1] / psd[0] == pytest.approx(4.0, rel=0.01)
+
+
+def test_unstable_loop_refused():
+    with pytest.raises(ValueError, match="unstable"):
+        noise.edge_psd(np.array([1e6]), N, 0.3, 2.5, ring_variance=1e-26)
+    with pytest.raises(ValueError, match="unstable"):
+        noise.edge_psd(np.array([1e6]), N, 2.2, 1.0, ring_variance=1e-26)
+
+
+# ------------------------------------------------------------------
+# Whole estimate on synthetic decks
+# ------------------------------------------------------------------
+
+def synthetic(white=2e-23, swing=6e3):
+    volts = [0.2, 0.35, 0.5]
+    bands = {0: (volts, [(250 + 200 * (0.35 - v)) * 1e-12 for v in volts])}
+    fit = model.Fit(corner="tt", window=(0.2, 0.5), bands=bands, icp=20e-6, c_int=400e-15, t_on=20e-12)
+    points = noise.POINTS
+    phases = (np.arange(16) + 0.5) / 16
+    table = {node: (phases, swing * np.sin(2 * np.pi * (phases - node / 3))) for node in range(3)}
+    frequencies = np.geomspace(1e3, 1e10, 29)
+    density = np.full((points, 3, frequencies.size), math.sqrt(white))
+    ramp = np.sin(2 * np.pi * np.arange(points) / points)
+    stage = {"period": T, "bias": [0.4, 0.24], "volts": 0.35 + 0.3 * np.column_stack([ramp] * 3),
+             "frequencies": frequencies, "density": density, "slopes": np.zeros((points, 3, 2))}
+    spectra = {name: np.full(frequencies.size, level) for name, level in
+               [("vbn", 6e-9), ("vbp", 5e-9), ("sum", 4e-9), ("scp", 5e-12)]}
+    bias = {"frequencies": frequencies, "density": spectra, "gains": [0.17, -0.27]}
+    return fit, (table, T, 1e-15), stage, bias
+
+
+def test_estimate_on_synthetic_decks():
+    fit, isf, stage, bias = synthetic()
+    volts = fit.volts_for(0, T)
+    figures = noise.estimate(fit, 0, volts, isf, stage, bias)
+
+    # three nodes of a sampled sinusoidal ISF on flat white noise
+    expected = math.sqrt(3 * 0.5 * T * 2e-23 * 6e3 ** 2 / 2)
+    assert figures["rj_period_white_fs"] * FS == pytest.approx(expected, rel=0.03)
+    assert figures["rj_ring_flicker_ps"] == pytest.approx(0.0, abs=1e-9)
+    # no slope to the bias, so the bias adds nothing
+    assert figures["rj_bias_ps"] == pytest.approx(0.0, abs=1e-9)
+    parts = ["rj_ring_white_ps", "rj_ring_flicker_ps", "rj_bias_ps", "rj_pump_ps",
+             "rj_reference_budget_ps", "rj_outbuf_budget_ps"]
+    assert figures["rj_ps"] == pytest.approx(math.sqrt(sum(figures[name] ** 2 for name in parts)), rel=1e-9)
+    assert figures["rj_loop_gain"] == pytest.approx(16 * 200e-12 * 20e-6 / 400e-15, rel=1e-3)
+
+    # four times the white noise doubles the ring's share
+    louder = noise.estimate(fit, 0, volts, isf, dict(stage, density=2 * stage["density"]), bias)
+    assert louder["rj_ring_white_ps"] == pytest.approx(2 * figures["rj_ring_white_ps"], rel=1e-6)
