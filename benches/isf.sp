@@ -2,10 +2,6 @@ ring impulse sensitivity from charge kicks
 * ------------------------------------------------------------------
 * isf.sp  ring phase shift per kick charge, three nodes
 * ------------------------------------------------------------------
-* The ring runs free on its bench bias and loads. After warm, each ring
-* node in turn takes kicks triangles of charge, one every settle + 1/kicks
-* periods, so successive kicks step through the cycle. The shift of fb's
-* later rises against each kick's phase is the impulse sensitivity.
 .param band=6 vc=0.36 per=250p charge=0.5f kicks=16 settle=2 warm=6n
 .param spacing={1p*floor((settle+1/kicks)*per/1p+0.5)} peak={charge/2p}
 .option method=trap
@@ -48,10 +44,11 @@ Nn y a vss vss nmos_lvt nfin={fins} l=20n asej={fins*ja} adej={fins*ja} psej={(f
 * ------------------------------------------------------------------
 * Kicks
 * ------------------------------------------------------------------
-* A pulse width of 0 means the whole run in ngspice, so each kick is a
-* 1 ps rise, 1 ps top and 1 ps fall. The spacing is rounded to 1 ps:
-* unrounded, two breakpoints fell within 1e-24 s and the run stopped
-* with a time step too small.
+* Each node in turn takes a train of kicks, one every settle + 1/kicks
+* periods, so successive kicks step through the cycle. A pulse width of
+* 0 means the whole run in ngspice, so each kick has a 1 ps top. The
+* spacing is rounded to 1 ps because unrounded, two breakpoints fell
+* within 1e-24 s and the run stopped with a time step too small.
 ik1 0 ph1 pulse(0 {peak} {warm} 1p 1p 1p {spacing} {kicks})
 ik2 0 ph2 pulse(0 {peak} {warm+kicks*spacing} 1p 1p 1p {spacing} {kicks})
 ik3 0 ph3 pulse(0 {peak} {warm+2*kicks*spacing} 1p 1p 1p {spacing} {kicks})

@@ -2,11 +2,6 @@ ring stage noise at points of one cycle
 * ------------------------------------------------------------------
 * noise.sp  stage current noise over one ring cycle
 * ------------------------------------------------------------------
-* A free ring runs first and its nodes are sampled over one period from
-* a rise of fb. A second ring on an ideal bias is then held at each
-* sample, and the current noise into each holding source is what that
-* stage's switching current carries there. The ideal bias keeps the
-* shared bias noise, which noise_bias.sp takes, out of these spectra.
 .param band=6 vc=0.36 per=250p points=32 tsample=2.5n
 .csparam points={points}
 .csparam vsup={vdd}
@@ -59,6 +54,10 @@ cwb rgba 0 {1f*wire*cfactor}
 * ------------------------------------------------------------------
 * Held ring, unpowered during the run
 * ------------------------------------------------------------------
+* Each node is held at the free ring's value at one point of the cycle,
+* and the current noise into its holding source is what that stage's
+* switching current carries there. The ideal bias keeps the shared bias
+* noise out, since noise_bias.sp takes it with its correlation.
 vddh   vddh  0 0
 vselbh selbh 0 0
 vrgbh  rgbh  0 0

@@ -2,10 +2,6 @@ bias and pump noise at the lock point
 * ------------------------------------------------------------------
 * noise_bias.sp  shared bias noise and pump current noise
 * ------------------------------------------------------------------
-* The bias is loaded by the gates of a held ring, so vbn and vbp carry
-* their noise through the starve devices' own gate load. The pump has
-* up and down both on, as for coincident edges at lock, with its output
-* held at vctrl.
 .param band=6 vc=0.36 code=16
 
 * ------------------------------------------------------------------
@@ -51,6 +47,7 @@ Cw_vbp vbp 0 {1f*wire*cfactor}
 * ------------------------------------------------------------------
 * Pump on its own bias copy
 * ------------------------------------------------------------------
+* Up and down are both on, as for coincident edges at lock.
 xbiasp vctrl en vbnp vbpp icpp vdd 0 bias
 xcp up upb dn dnb t0 t1 t2 t3 t4 icpp pre cpout vdd 0 cp
 vcp cpout 0 {vc}

@@ -378,9 +378,8 @@ The sign needs an input delay against refck's fall.
 The cocotb bench in tb/test_logic.py runs the RTL in Icarus against the reference-cycle model of
 mdll/cycle.py. At each refck fall it reads the controls, steps the model, and drives divout's
 edges at the model's times in the next cycle and the sign 200 ps after the reference edge. The
-model's fits are tests/cases/fit_tt.json, fit_ss.json and fit_ff.json. These are made up for the
-bench and are not from a simulation. Their pump balance is 4.0, 6.1 and 2.3 ps at code 16, and the
-trim moves it by -0.9 ps a code. The bench reads the status through the register port and a few
+model's fits are fits/tt.json, ss.json and ff.json, which `make fits` writes from the blocks bench
+at each corner (schematic). The made-up fits in tests/cases serve the model's own tests. The bench reads the status through the register port and a few
 sequencer and counter registers directly. The reset test, tb/reset_tb.sv, is a plain Icarus
 testbench that holds reset with every input unknown, runs the sequence, resets again mid-cycle and
 counts every output bit that is X or Z.
@@ -433,7 +432,11 @@ The cases and their checks are listed below.
    * - reset
      - no unknown output bit in reset, after it and while running, and the reset values
 
-Every case passed in the last run here. The fits have no noise, so the majority votes are
+In the last run here, on the fits from the blocks bench, 22 of the 25 cases passed and the reset
+test found no unknown output. end_band_15 and flop_offset_minus did not lock within 6 us, and
+held_1pct_off did not flag loss of lock. Every case had passed on the made-up fits, so the misses
+come with the measured figures (trim codes 3 at ss and 11 to 12 at tt and ff, pump balance 3 to
+10.5 ps) and stay in as listed misses. The fits have no noise, so the majority votes are
 exercised only by the inverted signs of sign_noisy and sign_near_capture. In the model one divout
 edge comes every cycle while injection is on, so pull-in never times out there, and the count
 path to loss of lock and to the retry is exercised only by ring_stops.

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mdll import edges, model, rmf, spice
+from mdll import edges, model, noise, rmf, spice
 
 BENCHES = spice.ROOT / "benches"
 JOBS = int(os.environ.get("MDLL_JOBS", "2"))
@@ -254,6 +254,12 @@ def blocks():
             say(f"divider_settle_clk_n{n}", values["div_settle_clk"])
             say(f"divider_works_n{n}", int(works))
     say("divider_fclk_ghz", 1.1 * fmax / 1e9)
+
+    # random-jitter estimate, rated at tt alone; its decks run with nothing else beside them
+    if spice.current_corner()["name"] == "tt":
+        for key, value in noise.random_jitter(fit, band, volts, N_RATED).items():
+            say(key, value)
+        print(noise.NOTE, flush=True)
 
     # the fit file for the logic bench, when asked for
     target = os.environ.get("MDLL_FIT_OUT")

@@ -35,10 +35,11 @@ REFERENCE_BUDGET = 0.5e-12
 OUTBUF_BUDGET = 0.3e-12
 BIAS_NAMES = ("vbn", "vbp", "sum", "scp")
 
-NOTE = ("rj_ps is a model estimate, not a simulated jitter: ring ISF from charge kicks in one "
-        "transient, device noise from .noise at the cycle's points and at the lock point "
-        "(BSIM-CMG default noise parameters), carried through the model's loop and integrated "
-        "from 10 kHz to 100 MHz; reference path and output buffer are budget shares")
+NOTE = ("rj_ps is a model estimate, not a simulated jitter. It joins the ring's ISF from charge "
+        "kicks in one transient with device noise from .noise at points of the cycle and at the "
+        "lock point (BSIM-CMG default noise parameters), carries it through the model's loop and "
+        "integrates it from 10 kHz to 100 MHz. The reference path and the output buffer enter as "
+        "budget shares.")
 
 
 class NoiseTableError(ValueError):
@@ -217,8 +218,9 @@ def integrate(frequencies, psd, band=BAND):
 def kicks_from_currents(time, currents):
     """Centre time and charge of every kick, in time order, with the node each went into.
 
-    A kick is a run of samples above half the largest current. The deck's pulse corners are
-    breakpoints, so trapezoids over the samples integrate each pulse exactly.
+    A kick is a run of samples above half the largest current, taken out to the samples where
+    the current is back at zero. The deck's pulse corners are breakpoints, so trapezoids over the
+    samples give each pulse's charge exactly.
     """
     found = []
     for node, current in enumerate(currents):
@@ -227,10 +229,13 @@ def kicks_from_currents(time, currents):
         if peak <= 0:
             raise edges.MeasurementError(f"node {node + 1}: no kick current")
         above = np.flatnonzero(current > 0.5 * peak)
+        quiet = np.flatnonzero(current <= 1e-6 * peak)
         runs = np.split(above, np.flatnonzero(np.diff(above) > 1) + 1)
         for run in runs:
-            start, stop = max(run[0] - 2, 0), min(run[-1] + 3, time.size)
-            t, i = time[start:stop], current[start:stop]
+            before, after = quiet[quiet < run[0]], quiet[quiet > run[-1]]
+            if not before.size or not after.size:
+                raise edges.MeasurementError(f"node {node + 1}: kick at the edge of the run")
+            t, i = time[before[-1]:after[0] + 1], current[before[-1]:after[0] + 1]
             charge = float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
             centre = float(np.sum((t[1:] * i[1:] + t[:-1] * i[:-1]) / 2 * np.diff(t)) / charge)
             found.append((centre, charge, node))
@@ -328,9 +333,9 @@ def edge_psd(frequencies, n, gain, beta, ring_variance=0.0, period_psd=None, pum
     """Two-sided PSD (s^2/Hz) of the output edges' time error, averaged over the reference cycle.
 
     ring_variance is the white per-period jitter variance of the ring, which the replaced edge
-    clears. period_psd and pump_psd are one-sided PSDs, at the given frequencies, of a slow
-    period error (s^2/Hz) and of the pump's noise charge over Icp (s^2/Hz as a per-cycle sequence
-    times T_ref, see pump_sequence). Returns a dict of arrays, one per source.
+    clears. period_psd is the one-sided PSD (s^2/Hz) of a slow period error at the given
+    frequencies, and pump_psd that of the pump's noise charge over Icp, taken as a slow process
+    (pump_sequence). Returns a dict of arrays, one per source.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     a, c, k = _state(n, gain, beta)
@@ -342,20 +347,27 @@ def edge_psd(frequencies, n, gain, beta, ring_variance=0.0, period_psd=None, pum
     if pump_psd is not None:
         inputs["pump"] = (np.array([-gain, -gain / n]), -k * gain / n, model.F_REF * np.asarray(pump_psd) / 2)
 
-    result = {name: np.zeros(frequencies.size) for name in ["ring", *inputs]}
-    for index, f in enumerate(frequencies):
-        z = np.exp(2j * np.pi * f * model.T_REF)
-        u = np.exp(-2j * np.pi * f * period * k)
-        resolvent = np.linalg.inv(z * np.eye(2) - a)
-        if ring_variance:
-            common = u @ (c @ (resolvent @ ring_b))
-            tails = np.cumsum(u[::-1])[::-1]
-            # kick m (1..n-1) of the cycle reaches edges m..n-1 directly; kick n only the next cycles
-            gains = np.abs(common + np.r_[tails[1:], 0.0]) ** 2
-            result["ring"][index] = period / n * ring_variance * gains.sum()
-        for name, (b, d, sequence) in inputs.items():
-            transfer = u @ (c @ (resolvent @ b) + d)
-            result[name][index] = period / n * sequence[index] * abs(transfer) ** 2
+    z = np.exp(2j * np.pi * frequencies * model.T_REF)
+    u = np.exp(-2j * np.pi * np.outer(frequencies, k) * period)
+    determinant = (z - a[0, 0]) * (z - a[1, 1]) - a[0, 1] * a[1, 0]
+
+    def through_loop(b):
+        first = ((z - a[1, 1]) * b[0] + a[0, 1] * b[1]) / determinant
+        second = (a[1, 0] * b[0] + (z - a[0, 0]) * b[1]) / determinant
+        return np.outer(first, c[:, 0]) + np.outer(second, c[:, 1])
+
+    result = {}
+    if ring_variance:
+        common = np.sum(u * through_loop(ring_b), axis=1)
+        tails = np.cumsum(u[:, ::-1], axis=1)[:, ::-1]
+        # kick m (1..n-1) of the cycle reaches edges m..n-1 directly, kick n only the next cycles
+        direct = np.column_stack([tails[:, 1:], np.zeros(frequencies.size)])
+        result["ring"] = period / n * ring_variance * np.sum(np.abs(common[:, None] + direct) ** 2, axis=1)
+    else:
+        result["ring"] = np.zeros(frequencies.size)
+    for name, (b, d, sequence) in inputs.items():
+        transfer = np.sum(u * (through_loop(b) + d[None, :]), axis=1)
+        result[name] = period / n * sequence * np.abs(transfer) ** 2
     return result
 
 
@@ -375,7 +387,10 @@ def pump_sequence(frequencies, white, flicker, t_on, icp):
 # ------------------------------------------------------------------
 
 def run_isf(band, volts, period):
-    """Shifts of fb's rise against kick phase on each ring node. Returns (phases, h) per node."""
+    """ISF of each ring node from the kick deck.
+
+    Returns a dict of (phases, h in s/C) by node, the ring period and the fit's residual rms.
+    """
     body = (BENCHES / "isf.sp").read_text()
     _, _, folder = spice.run("isf", body, {"band": band, "vc": f"{volts:.5f}", "per": f"{period:.6g}",
                                            "kicks": KICKS, "settle": SETTLE, "charge": f"{CHARGE:g}",
@@ -416,14 +431,15 @@ def estimate(fit, band, volts, isf, stage, bias, n=N_RATED):
     table, isf_period, residual = isf
     period = stage["period"]
     grid = np.arange(GRID) / GRID
-    point_phases = np.arange(POINTS) / POINTS
+    points = stage["volts"].shape[0]
+    point_phases = np.arange(points) / points
 
     # Stage noise at each cycle point. The white level is read at the ring frequency. A held
     # node near mid-supply puts its bypass inverter at full DC gain, and that path's noise rolls
     # off from a few hundred MHz, while the running ring passes the point in picoseconds.
-    white = np.zeros((POINTS, NODES))
-    flicker = np.zeros((POINTS, NODES))
-    for index in range(POINTS):
+    white = np.zeros((points, NODES))
+    flicker = np.zeros((points, NODES))
+    for index in range(points):
         for node in range(NODES):
             density = stage["density"][index, node]
             white[index, node] = power_at(stage["frequencies"], density, 1 / period)
@@ -446,7 +462,7 @@ def estimate(fit, band, volts, isf, stage, bias, n=N_RATED):
         bias_n += slow_sensitivity(period, h, periodic(point_phases, stage["slopes"][:, node, 0], grid))
         bias_p += slow_sensitivity(period, h, periodic(point_phases, stage["slopes"][:, node, 1], grid))
 
-    # slow period noise: ring flicker and the shared bias
+    # slow period noise
     frequencies = np.geomspace(BAND[0], BAND[1], 2001)
     f_bias = bias["frequencies"]
     power = {name: bias["density"][name] ** 2 for name in BIAS_NAMES}
@@ -489,7 +505,7 @@ def estimate(fit, band, volts, isf, stage, bias, n=N_RATED):
         "rj_cycle_white_ps": math.sqrt(n * ring_variance) * 1e12,
         "rj_loop_gain": gain,
         "rj_beta": beta,
-        "rj_isf_kicks": NODES * KICKS,
+        "rj_isf_kicks": sum(len(values) for _, values in table.values()),
         "rj_isf_peak_ps_per_fc": peak * 1e12 * 1e-15,
         "rj_isf_fit_residual_fs": residual * 1e15,
         "rj_isf_period_ps": isf_period * 1e12,
@@ -516,6 +532,7 @@ def random_jitter(fit, band, volts, n=N_RATED):
 # ------------------------------------------------------------------
 
 def main():
+    # imported here because the blocks bench imports this module
     from mdll import bench
 
     try:

@@ -10,6 +10,7 @@ they are made here from the locked corner table and circuits/*.spice, in the sam
 import os
 import re
 import subprocess
+import threading
 import sys
 import tomllib
 from pathlib import Path
@@ -130,20 +131,27 @@ def run(name, body, at=None, timeout=3600):
     lines = body.split("\n")
     deck = lines[0] + "\n" + compose("\n".join(lines[1:]), at)
     (folder / "deck.sp").write_text(deck)
-    before = os.times()
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=_environment(folder),
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
+    # the CPU time is this ngspice's own: os.times() would also count decks that end meanwhile
+    log = folder / "run.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=_environment(folder),
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        killed = []
+        timer = threading.Timer(timeout, lambda: (killed.append(True), process.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if killed:
         raise SimulationError(f"{name}: ngspice ran past {timeout} s")
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    text = log.read_text()
+    cpu = usage.ru_utime + usage.ru_stime
     print(f"cpu_{re.sub(r'[^A-Za-z0-9_]', '_', name)}_s = {cpu:.1f}", flush=True)
     fatal = [line for line in text.split("\n") if FATAL.search(line) and not FAILED.match(line)]
-    if done.returncode != 0 or fatal:
-        raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {fatal[:2]} see {folder}/run.log")
+    if process.returncode != 0 or fatal:
+        raise SimulationError(f"{name}: ngspice failed ({process.returncode}): {fatal[:2]} see {folder}/run.log")
     return figures(text), text, folder
 
 

@@ -13,7 +13,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from mdll import cycle, logic, model
 
-FITS = Path(__file__).resolve().parent.parent / "tests" / "cases"
+FITS = Path(__file__).resolve().parent.parent / "fits"
 PERIOD_FS = 4_000_000
 HALF_FS = PERIOD_FS // 2
 SIGN_FS = 200_000
@@ -68,7 +68,7 @@ class Bench:
     def __init__(self, dut, case):
         self.dut = dut
         self.case = case
-        self.fit = model.load_fit(FITS / f"fit_{case.corner}.json")
+        self.fit = model.load_fit(FITS / f"{case.corner}.json")
         if case.offset:
             self.fit.saff_offset = case.offset
         self.loop = cycle.Loop(self.fit, case.n)

@@ -23,15 +23,15 @@ def table(delays, start=8.54e-9, cycles=4):
 
 def test_gate_delay_comes_from_the_release_edge():
     refck, refg, delay = bench.reference_cycles(table([42 * PS, 42 * PS, 52 * PS, 42 * PS, 42 * PS]), 4)
-    assert delay == pytest.approx(42 * PS)
+    assert delay == pytest.approx(42 * PS, rel=1e-6, abs=0)
     assert refck.size == 5
-    assert refg[2] - refck[2] == pytest.approx(52 * PS)
+    assert refg[2] - refck[2] == pytest.approx(52 * PS, rel=1e-6, abs=0)
 
 
 def test_edges_before_the_release_are_ignored():
     refck, _, delay = bench.reference_cycles(table([30 * PS, 42 * PS, 42 * PS, 42 * PS, 42 * PS]), 4)
     assert refck[0] == pytest.approx(8.54e-9)
-    assert delay == pytest.approx(30 * PS)
+    assert delay == pytest.approx(30 * PS, rel=1e-6, abs=0)
 
 
 def test_cycle_without_refg_is_marked():

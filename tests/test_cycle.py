@@ -112,7 +112,7 @@ def test_sign_in_both_swap_states(error_ps, straight, swapped):
     for swap, pin in ((0, straight), (1, swapped)):
         loop = released(fit, 16, error_ps * PS)
         edges, sign = loop.step(band=0, trim=16, swap=swap, injen=1, hold=0, pre=0)
-        assert edges[0] == pytest.approx(error_ps * PS)
+        assert edges[0] == pytest.approx(error_ps * PS, rel=1e-6, abs=0)
         assert sign == pin
 
 

@@ -40,7 +40,7 @@ def one_long(delta, position=0):
 
 def test_wrdata_columns_and_edges():
     time, (clock, slow) = measure.read_wrdata(CASES / "sine_wrdata.txt")
-    assert time.size == 301 and time[-1] == pytest.approx(1.2e-9)
+    assert time.size == 301 and time[-1] == pytest.approx(1.2e-9, rel=1e-6, abs=0)
 
     # level at 30 degrees of the 4 GHz sine, so rising and falling are not half a period apart
     level = 0.35 + 0.35 * 0.5

@@ -29,8 +29,8 @@ def test_loop_gain_and_decay():
     locked = fit.volts_for(0, model.T_REF / 16)
     start = model.offset_volts(fit, 0, locked, 20e-12)
     errors, _ = model.run_loop(fit, 16, 0, start, model.MID_CODE, 6)
-    assert errors[0] == pytest.approx(20e-12, rel=1e-3)
-    assert errors[3] == pytest.approx(20e-12 * (1 - gain) ** 3, rel=1e-2)
+    assert errors[0] == pytest.approx(20e-12, rel=1e-3, abs=0)
+    assert errors[3] == pytest.approx(20e-12 * (1 - gain) ** 3, rel=1e-2, abs=0)
 
 
 @pytest.mark.parametrize("beta", [0.9, 1.3])
@@ -42,7 +42,7 @@ def test_realignment_sets_the_second_error(beta):
     start = model.offset_volts(fit, 0, locked, 20e-12)
     errors, _ = model.run_loop(fit, 16, 0, start, model.MID_CODE, 3)
     # e1 = (1 - beta) e0 + (1 - G) e0 for a linear ring and a pump that acts on e0
-    assert errors[1] == pytest.approx(20e-12 * (2 - beta - gain), rel=2e-2)
+    assert errors[1] == pytest.approx(20e-12 * (2 - beta - gain), rel=2e-2, abs=0)
 
 
 def test_pump_balance_not_the_replaced_zero_sets_the_lock_point():
@@ -52,7 +52,7 @@ def test_pump_balance_not_the_replaced_zero_sets_the_lock_point():
     errors, volts = model.run_loop(fit, 16, 0, locked, model.MID_CODE, 200)
     assert errors[-1] == pytest.approx(0.0, abs=0.01e-12)
     # the ring then makes up the replaced edge's shift with its own N periods
-    assert 16 * fit.period(0, volts[-1]) - model.T_REF == pytest.approx(1.2 * 3e-12, rel=1e-2)
+    assert 16 * fit.period(0, volts[-1]) - model.T_REF == pytest.approx(1.2 * 3e-12, rel=1e-2, abs=0)
 
 
 def test_one_cycle_map():
@@ -86,7 +86,7 @@ def test_measured_trim_step_sets_the_code_and_the_lock_point(step):
     errors, _ = model.run_loop(fit, 16, 0, locked, code, 200)
     assert errors[-1] == pytest.approx(0.0, abs=0.01e-12)
     errors, _ = model.run_loop(fit, 16, 0, locked, model.MID_CODE, 200)
-    assert errors[-1] == pytest.approx(2e-12, rel=1e-3)
+    assert errors[-1] == pytest.approx(2e-12, rel=1e-3, abs=0)
 
 
 def test_range_and_overlap_in_both_orders():

@@ -20,6 +20,11 @@ FS = 1e-15
 PS = 1e-12
 
 
+def near(expected, rel=1e-6, abs=0.0):
+    """pytest.approx with no absolute floor, which at 1e-12 would pass any jitter in seconds."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 # ------------------------------------------------------------------
 # Band integration
 # ------------------------------------------------------------------
@@ -28,15 +33,15 @@ def test_white_phase_noise_integrates_to_known_rms():
     frequencies = np.geomspace(1e3, 1e9, 3001)
     psd = np.full(frequencies.size, 4e-30)
     expected = math.sqrt(4e-30 * (100e6 - 10e3))
-    assert noise.integrate(frequencies, psd) == pytest.approx(expected, rel=1e-6)
-    assert noise.integrate(frequencies, 4 * psd) == pytest.approx(2 * expected, rel=1e-6)
+    assert noise.integrate(frequencies, psd) == near(expected, rel=1e-6)
+    assert noise.integrate(frequencies, 4 * psd) == near(2 * expected, rel=1e-6)
 
 
 def test_random_walk_phase_noise_integrates_to_known_rms():
     frequencies = np.geomspace(10e3, 100e6, 4001)
     level = 1e-18
     expected = math.sqrt(level * (1 / 10e3 - 1 / 100e6))
-    assert noise.integrate(frequencies, level / frequencies ** 2) == pytest.approx(expected, rel=1e-4)
+    assert noise.integrate(frequencies, level / frequencies ** 2) == near(expected, rel=1e-4)
 
 
 def test_integration_refuses_short_or_bad_spectra():
@@ -60,18 +65,18 @@ def test_sinusoidal_isf_gives_known_white_variance():
     mean, swing, white = 1e3, 5e3, 2e-23
     h = mean + swing * np.sin(2 * np.pi * GRID)
     expected = 0.5 * T * white * (mean ** 2 + swing ** 2 / 2)
-    assert noise.white_variance(T, h, np.full(GRID.size, white)) == pytest.approx(expected, rel=1e-9)
+    assert noise.white_variance(T, h, np.full(GRID.size, white)) == near(expected, rel=1e-9)
 
 
 def test_sinusoidal_isf_gives_known_slow_sensitivity():
     mean, swing, gain = 1e3, 5e3, -4e-4
     h = mean + swing * np.sin(2 * np.pi * GRID)
-    assert noise.slow_sensitivity(T, h, np.full(GRID.size, gain)) == pytest.approx(T * mean * gain, rel=1e-9)
+    assert noise.slow_sensitivity(T, h, np.full(GRID.size, gain)) == near(T * mean * gain, rel=1e-9)
     # a gain that moves with the ISF picks its swing, a quarter cycle off picks nothing
     moving = gain * np.sin(2 * np.pi * GRID)
-    assert noise.slow_sensitivity(T, h, moving) == pytest.approx(T * swing * gain / 2, rel=1e-9)
+    assert noise.slow_sensitivity(T, h, moving) == near(T * swing * gain / 2, rel=1e-9)
     shifted = gain * np.cos(2 * np.pi * GRID)
-    assert noise.slow_sensitivity(T, h - mean, shifted) == pytest.approx(0.0, abs=1e-12 * T * swing * abs(gain))
+    assert noise.slow_sensitivity(T, h - mean, shifted) == near(0.0, abs=1e-12 * T * swing * abs(gain))
 
 
 def test_sampled_sinusoidal_isf_after_interpolation():
@@ -80,7 +85,7 @@ def test_sampled_sinusoidal_isf_after_interpolation():
     values = swing * np.sin(2 * np.pi * phases)
     h = noise.periodic(phases, values, GRID)
     variance = noise.white_variance(T, h, np.full(GRID.size, 2e-23))
-    assert variance == pytest.approx(0.5 * T * 2e-23 * swing ** 2 / 2, rel=0.03)
+    assert variance == near(0.5 * T * 2e-23 * swing ** 2 / 2, rel=0.03)
 
 
 def kicked_train(shifts, phases, period=T, start=5e-9, disturb=3 * PS):
@@ -108,7 +113,7 @@ def test_edge_shifts_recover_known_kicks():
     # each phase counts from the rise before the kick, which the earlier kicks have moved
     moved = np.r_[0.0, np.cumsum(shifts)[:-1]]
     np.testing.assert_allclose(kick_phases, phases - moved / T, rtol=0, atol=1e-6)
-    assert period == pytest.approx(T, rel=1e-6)
+    assert period == near(T, rel=1e-6)
     assert residual < 1e-3 * PS
 
 
@@ -153,20 +158,20 @@ def bias_text():
 
 def test_stage_table_reads():
     table = noise.read_stage_table(stage_text(), 2)
-    assert table["period"] == pytest.approx(250e-12)
-    assert table["bias"] == pytest.approx([0.4, 0.24])
+    assert table["period"] == near(250e-12)
+    assert table["bias"] == near([0.4, 0.24])
     np.testing.assert_allclose(table["volts"][1], [0.02, 0.69, 0.35])
     np.testing.assert_allclose(table["frequencies"], [1e3, 1e6, 1e9])
     assert table["density"].shape == (2, 3, 3)
-    assert table["density"][1, 2, 0] == pytest.approx(6.3e-10)
+    assert table["density"][1, 2, 0] == near(6.3e-10)
     np.testing.assert_allclose(table["slopes"][0, :, 0], [-0.001, -2e-5, 0.0])
     np.testing.assert_allclose(table["slopes"][0, :, 1], [0.0, -0.0005, -1e-6])
 
 
 def test_bias_table_reads():
     table = noise.read_bias_table(bias_text())
-    assert table["gains"] == pytest.approx([0.171217, -0.265665])
-    assert table["density"]["scp"][2] == pytest.approx(5.5e-12)
+    assert table["gains"] == near([0.171217, -0.265665])
+    assert table["density"]["scp"][2] == near(5.5e-12)
     assert sorted(table["density"]) == ["scp", "sum", "vbn", "vbp"]
 
 
@@ -232,17 +237,17 @@ def test_white_and_flicker_fit():
     frequencies = np.geomspace(1e3, 1e10, 29)
     density = np.sqrt(2e-23 + 4e-17 / frequencies)
     white, flicker = noise.white_and_flicker(frequencies, density)
-    assert white == pytest.approx(2e-23, rel=1e-6)
-    assert flicker == pytest.approx(4e-17, rel=1e-6)
+    assert white == near(2e-23, rel=1e-6)
+    assert flicker == near(4e-17, rel=1e-6)
     white, flicker = noise.white_and_flicker(frequencies, np.full(29, math.sqrt(3e-23)))
-    assert white == pytest.approx(3e-23, rel=1e-9)
-    assert flicker == pytest.approx(0.0, abs=1e-12 * 3e-23 * 1e3)
+    assert white == near(3e-23, rel=1e-9)
+    assert flicker == near(0.0, abs=1e-12 * 3e-23 * 1e3)
 
 
 def test_power_at_interpolates_in_log_log():
     frequencies = np.array([1e9, 1e10])
     density = np.sqrt([1e-22, 1e-24])
-    assert noise.power_at(frequencies, density, math.sqrt(1e19)) == pytest.approx(1e-23, rel=1e-9)
+    assert noise.power_at(frequencies, density, math.sqrt(1e19)) == near(1e-23, rel=1e-9)
     with pytest.raises(noise.NoiseTableError, match="outside"):
         noise.power_at(frequencies, density, 2e10)
 
@@ -270,48 +275,59 @@ def test_ring_noise_without_loop_is_the_cleared_walk():
     # each cycle's walk restarts at the replaced edge, so edge n carries n periods of it
     sigma = 100 * FS
     psd = noise.edge_psd(LINEAR, N, 1e-9, 1.0, ring_variance=sigma ** 2)["ring"]
-    assert full_band_variance(psd) == pytest.approx(sigma ** 2 * (N - 1) / 2, rel=1e-3)
+    assert full_band_variance(psd) == near(sigma ** 2 * (N - 1) / 2, rel=1e-3)
     # the walk's mean per cycle is white at the reference rate
     low = noise.edge_psd(np.array([10e3]), N, 1e-9, 1.0, ring_variance=sigma ** 2)["ring"][0]
-    assert low == pytest.approx(T / N * sigma ** 2 * (N - 1) * N * (2 * N - 1) / 6, rel=1e-3)
+    assert low == near(T / N * sigma ** 2 * (N - 1) * N * (2 * N - 1) / 6, rel=1e-3)
 
 
 def simulate(cycles, gain, beta, ring=0.0, period=0.0, pump=0.0, seed=7):
-    """Mean square edge error of the model's map driven by white noise, edge by edge."""
+    """Edge errors of the model's map driven by white noise, edge by edge, in time order."""
     generator = np.random.default_rng(seed)
+    walk = ring * generator.standard_normal((cycles, N))
+    slow = period * generator.standard_normal(cycles)
+    charge = pump * generator.standard_normal(cycles)
+    errors, settings = np.zeros(cycles), np.zeros(cycles)
     e = d = 0.0
-    total, count = 0.0, 0
+    for k in range(cycles):
+        d = d - gain / N * (e + charge[k])
+        errors[k], settings[k] = e, d
+        e = (1 - beta) * e + N * (d + slow[k]) + walk[k].sum()
     steps = np.arange(N)
-    for _ in range(cycles):
-        walk = ring * generator.standard_normal(N)
-        slow = period * generator.standard_normal()
-        charge = pump * generator.standard_normal()
-        d = d - gain / N * (e + charge)
-        x = (1 - beta) * e + steps * (d + slow) + np.r_[0.0, np.cumsum(walk[:-1])]
-        e = (1 - beta) * e + N * (d + slow) + walk.sum()
-        total += np.dot(x, x)
-        count += N
-    return total / count
+    cleared = np.column_stack([np.zeros(cycles), np.cumsum(walk[:, :-1], axis=1)])
+    return ((1 - beta) * errors[:, None] + steps * (settings + slow)[:, None] + cleared).ravel()
+
+
+def band_power(x, low, high):
+    """Mean square of an edge error sequence between low and high, from its periodogram."""
+    spectrum = np.fft.rfft(x)
+    frequencies = np.fft.rfftfreq(x.size, T)
+    psd = 2 * np.abs(spectrum) ** 2 * T / x.size
+    use = (frequencies >= low) & (frequencies <= high)
+    return psd[use].sum() * frequencies[1]
 
 
 @pytest.mark.parametrize("gain, beta", [(0.3, 1.2), (0.15, 0.9)])
-def test_loop_psd_matches_an_edge_by_edge_run(gain, beta):
-    cycles = 60000
+@pytest.mark.parametrize("source", ["ring", "period", "pump"])
+def test_loop_psd_matches_an_edge_by_edge_run(gain, beta, source):
     sigma = 100 * FS
-    flat = np.full(LINEAR.size, 2 * sigma ** 2 / model.F_REF)
-    psd = noise.edge_psd(LINEAR, N, gain, beta, ring_variance=sigma ** 2, period_psd=flat, pump_psd=flat)
-    ring = simulate(cycles, gain, beta, ring=sigma)
-    slow = simulate(cycles, gain, beta, period=sigma)
-    pump = simulate(cycles, gain, beta, pump=sigma)
-    assert full_band_variance(psd["ring"]) == pytest.approx(ring, rel=0.03)
-    assert full_band_variance(psd["period"]) == pytest.approx(slow, rel=0.03)
-    assert full_band_variance(psd["pump"]) == pytest.approx(pump, rel=0.03)
+    x = simulate(60000, gain, beta, **{source: sigma})
+    assert full_band_variance(noise.edge_psd(LINEAR, N, gain, beta, ring_variance=sigma ** 2,
+                                             period_psd=np.full(LINEAR.size, 2 * sigma ** 2 / model.F_REF),
+                                             pump_psd=np.full(LINEAR.size, 2 * sigma ** 2 / model.F_REF))[source]
+                              ) == near(np.mean(x ** 2), rel=0.03)
+    for low, high in [(1e6, 10e6), (20e6, 100e6), (200e6, 1e9)]:
+        frequencies = np.linspace(low, high, 2001)
+        flat = np.full(frequencies.size, 2 * sigma ** 2 / model.F_REF)
+        psd = noise.edge_psd(frequencies, N, gain, beta, ring_variance=sigma ** 2, period_psd=flat,
+                             pump_psd=flat)[source]
+        assert 2 * np.trapezoid(psd, frequencies) == near(band_power(x, low, high), rel=0.06)
 
 
 def test_slow_period_noise_is_high_passed():
     frequencies = np.array([10e3, 20e3])
     psd = noise.edge_psd(frequencies, N, 0.26, 1.0, period_psd=np.ones(2))["period"]
-    assert psd[1] / psd[0] == pytest.approx(4.0, rel=0.01)
+    assert psd[1] / psd[0] == near(4.0, rel=0.01)
 
 
 def test_unstable_loop_refused():
@@ -350,15 +366,15 @@ def test_estimate_on_synthetic_decks():
 
     # three nodes of a sampled sinusoidal ISF on flat white noise
     expected = math.sqrt(3 * 0.5 * T * 2e-23 * 6e3 ** 2 / 2)
-    assert figures["rj_period_white_fs"] * FS == pytest.approx(expected, rel=0.03)
-    assert figures["rj_ring_flicker_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["rj_period_white_fs"] * FS == near(expected, rel=0.03)
+    assert figures["rj_ring_flicker_ps"] == near(0.0, abs=1e-9)
     # no slope to the bias, so the bias adds nothing
-    assert figures["rj_bias_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["rj_bias_ps"] == near(0.0, abs=1e-9)
     parts = ["rj_ring_white_ps", "rj_ring_flicker_ps", "rj_bias_ps", "rj_pump_ps",
              "rj_reference_budget_ps", "rj_outbuf_budget_ps"]
-    assert figures["rj_ps"] == pytest.approx(math.sqrt(sum(figures[name] ** 2 for name in parts)), rel=1e-9)
-    assert figures["rj_loop_gain"] == pytest.approx(16 * 200e-12 * 20e-6 / 400e-15, rel=1e-3)
+    assert figures["rj_ps"] == near(math.sqrt(sum(figures[name] ** 2 for name in parts)), rel=1e-9)
+    assert figures["rj_loop_gain"] == near(16 * 200e-12 * 20e-6 / 400e-15, rel=1e-3)
 
     # four times the white noise doubles the ring's share
     louder = noise.estimate(fit, 0, volts, isf, dict(stage, density=2 * stage["density"]), bias)
-    assert louder["rj_ring_white_ps"] == pytest.approx(2 * figures["rj_ring_white_ps"], rel=1e-6)
+    assert louder["rj_ring_white_ps"] == near(2 * figures["rj_ring_white_ps"], rel=1e-6)

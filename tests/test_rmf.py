@@ -93,15 +93,15 @@ def test_zero_between_the_straddling_points():
     y = np.array([-30, -22, -10, -5, 2]) * PS
     slope, zero, bracketed = rmf.zero_crossing(x, y)
     assert bracketed
-    assert zero == pytest.approx(15 * PS)
+    assert zero == pytest.approx(15 * PS, rel=1e-6, abs=0)
     assert slope == pytest.approx(1.0)
 
 
 def test_zero_does_not_depend_on_order():
     x = np.array([17, -10, 10, 5, -5]) * PS
     y = np.array([2, -30, -5, -10, -22]) * PS
-    assert rmf.zero_crossing(x, y)[1] == pytest.approx(15 * PS)
-    assert rmf.zero_crossing(x[::-1], y[::-1])[1] == pytest.approx(15 * PS)
+    assert rmf.zero_crossing(x, y)[1] == pytest.approx(15 * PS, rel=1e-6, abs=0)
+    assert rmf.zero_crossing(x[::-1], y[::-1])[1] == pytest.approx(15 * PS, rel=1e-6, abs=0)
 
 
 def test_zero_falling_line():
@@ -135,8 +135,8 @@ def test_zero_bad_input_fails():
 
 def test_bracket_is_last_early_and_first_late():
     points = [(-5 * PS, True), (4.8 * PS, False), (4.6 * PS, True), (10 * PS, False)]
-    assert rmf.bracket(points) == (pytest.approx(4.6 * PS), pytest.approx(4.8 * PS))
-    assert rmf.bracket(points[::-1]) == (pytest.approx(4.6 * PS), pytest.approx(4.8 * PS))
+    assert rmf.bracket(points) == (pytest.approx(4.6 * PS, rel=1e-6, abs=0), pytest.approx(4.8 * PS, rel=1e-6, abs=0))
+    assert rmf.bracket(points[::-1]) == (pytest.approx(4.6 * PS, rel=1e-6, abs=0), pytest.approx(4.8 * PS, rel=1e-6, abs=0))
 
 
 def test_bracket_needs_both_decisions_in_order():
@@ -151,19 +151,19 @@ def test_bracket_needs_both_decisions_in_order():
 def test_next_target_follows_the_proxy():
     # proxy crosses zero at 3 ps on the line through the bracket ends
     points = [(-5 * PS, True, 0.08), (5 * PS, False, -0.02)]
-    assert rmf.next_target(points, 0.1 * PS) == pytest.approx(3 * PS)
+    assert rmf.next_target(points, 0.1 * PS) == pytest.approx(3 * PS, rel=1e-6, abs=0)
 
 
 def test_next_target_keeps_off_the_ends():
     points = [(0.0, True, 0.001), (5 * PS, False, -1.0)]
-    assert rmf.next_target(points, 0.1 * PS) == pytest.approx(0.1 * PS)
+    assert rmf.next_target(points, 0.1 * PS) == pytest.approx(0.1 * PS, rel=1e-6, abs=0)
     points = [(0.0, True, 1.0), (5 * PS, False, -0.001)]
-    assert rmf.next_target(points, 0.1 * PS) == pytest.approx(4.9 * PS)
+    assert rmf.next_target(points, 0.1 * PS) == pytest.approx(4.9 * PS, rel=1e-6, abs=0)
 
 
 def test_next_target_bisects_a_proxy_of_the_wrong_sign():
     points = [(0.0, True, -0.01), (2 * PS, False, 0.01)]
-    assert rmf.next_target(points, 0.1 * PS) == pytest.approx(1 * PS)
+    assert rmf.next_target(points, 0.1 * PS) == pytest.approx(1 * PS, rel=1e-6, abs=0)
 
 
 # ------------------------------------------------------------------

@@ -39,8 +39,9 @@ not met are on `signoff/pending` with their reasons.
 | Reference spur (dBc) | at most -32 | -44.7 | -27.7 | -42.7 | schematic, loop bench (not met at ss) |
 | Power with buffer (mW) | at most 8 (tt) | 0.45 | 0.32 | 0.61 | schematic, loop bench |
 | Model against transistors (%) | at most 20 | 17.1 | 41.1 | 34.9 | model and loop bench (not met at ss, ff) |
-| Lock time, random jitter | 6 us, 4 ps | none | none | none | model not built yet |
-| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL in Icarus against the model, made-up fits |
+| Random jitter, 10 kHz to 100 MHz (ps rms) | at most 4 (tt) | 1.0 | | | model estimate from the ring's impulse sensitivity and .noise |
+| Lock time | at most 6 us | none | none | none | model cold start not built yet |
+| Logic bench failures, unknown outputs | 0, 0 | 3, 0 | | | RTL in Icarus against the model on each corner's fit |
 
 The figures are from the sign-off run of this revision on a clean clone (`.ci/run`, 36 minutes on 8
 cores shared with other work), which gave the same values as the benches run by hand at each
@@ -74,6 +75,7 @@ The tests and the whole sign-off, as CI runs them:
 | rtl/ | control logic, SystemVerilog |
 | tb/ | cocotb bench and Icarus reset test of the logic |
 | mdll/ | model, edge measurements, deck runner and the command benches |
+| fits/ | model fits from the blocks bench at each corner, written by make fits |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases |
-| doc/ | design review, design failures, logic |
+| doc/ | design review, design failures, logic, noise estimate |
