@@ -172,8 +172,8 @@ introduced the fix, unless the run is named otherwise.
      - The transistor run overran 30 CPU-minutes and left too few cycles to settle.
      - One run of 48 cycles, at 5 ps steps to cycle 32 and 1.25 ps for the closing cycles. A
        restart from saved node voltages was tried and glitched (design failures 1.22).
-     - cpu_* figures in the loop bench log: about 25 CPU-minutes a corner in all, 13 of them the
-       transistor run. At ff with code 12 the run aborted (design failures 1.28).
+     - cpu_* figures in the loop bench log, each ngspice run's own time: about 25 CPU-minutes a
+       corner in all, 13 of them the transistor run. At ff with code 12 the run aborted (design failures 1.28).
    * - L6
      - The flop was judged undecided at ff.
      - The saff bench measures the latch's time constant and decision time; the ring, mux and flop
@@ -182,10 +182,13 @@ introduced the fix, unless the run is named otherwise.
        edge for 2 ps inputs; blocks.rmf_done (own row).
    * - L7
      - The model had no beta and no offsets.
-     - The model's map carries beta, the replaced edge's zero and the pump's balance, all measured
-       at the corner by the loop bench, and the pump current follows the bias block's reference.
-     - loop.step_error_pct: 15.8% at tt (loop bench by hand), 41.7% at ss, where the first window
-       after the release comes 8.3 ps later than the model puts it.
+     - The model's map carries beta, the replaced edge's zero, the pump's balance and its step per
+       trim code, all measured at the corner by the loop bench, and the pump current follows the
+       bias block's reference.
+     - loop.step_error_pct in the sign-off run: 17.1% at tt, 41.1% at ss, where the first window
+       after the release comes 8.2 ps later than the model puts it, and 34.9% at ff. At tt the loop
+       still rests 2.1 ps from the balance that the model takes from the ring, mux and flop bench
+       (design failures 1.27).
    * - L8
      - At ss the pump matched only over part of the control window.
      - The band search aims at mid-window; the loop bench prints the margin to the matched window.

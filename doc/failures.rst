@@ -274,8 +274,15 @@ code 14), but with fb late it alternates between two errors every cycle (0.9 and
 realignment is smooth across zero (beta 1.26 at -10 ps falling to 1.14 at +6 ps, ring, mux and
 flop decks by hand at tt), and the PFD with the pump is smooth and has no memory on its own (section
 1.26). Both of those benches hold VCTRL with a source, while in the loop the pump's pulses move
-VCTRL, the bias and the pump's own reference during the window, so the dead band is looked for there
-next. The limit cycle gives the subharmonic at f_ref/2 that the loop bench prints.
+VCTRL, the bias and the pump's own reference during the window. In the sign-off run at tt (code 11)
+the 16 periods after a window with 0.8 ps of error lengthened steadily from 250.08 to 250.38 ps,
+while after the next window (3.5 ps) they stayed at 250.05 ps, and VCTRL itself changed by only
+0.1 mV between the two. Something slower than the pump's pulse, with a memory of one cycle, thus
+moves the ring's periods. A lag of 0.5 to 2 ns between VCTRL and the ring's bias does not explain
+it: in the model's linear map with beta 1.17 and G 0.26 such a lag leaves every root inside 0.8.
+Two loop decks by hand with 10 kOhm and 100 fF added at the bias input diverged, but that new node
+started at 0 V under uic, so those runs say nothing. The limit cycle gives the subharmonic at
+f_ref/2 that the loop bench prints.
 
 1.28 Loop deck aborted at ff
 ----------------------------

@@ -132,10 +132,12 @@ def run(name, body, at=None, timeout=3600):
     deck = lines[0] + "\n" + compose("\n".join(lines[1:]), at)
     (folder / "deck.sp").write_text(deck)
     # the CPU time is this ngspice's own: os.times() would also count decks that end meanwhile
-    log = folder / "run.log"
-    with open(log, "w") as handle:
+    # stdout and stderr go to files of their own, since ngspice's notes on stderr would land
+    # in the middle of an echoed line
+    log, notes = folder / "run.log", folder / "notes.log"
+    with open(log, "w") as handle, open(notes, "w") as note_handle:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=_environment(folder),
-                                   stdout=handle, stderr=subprocess.STDOUT)
+                                   stdout=handle, stderr=note_handle)
         killed = []
         timer = threading.Timer(timeout, lambda: (killed.append(True), process.kill()))
         timer.start()
@@ -146,7 +148,9 @@ def run(name, body, at=None, timeout=3600):
     process.returncode = os.waitstatus_to_exitcode(status)
     if killed:
         raise SimulationError(f"{name}: ngspice ran past {timeout} s")
-    text = log.read_text()
+    text = log.read_text() + notes.read_text()
+    log.write_text(text)
+    notes.unlink()
     cpu = usage.ru_utime + usage.ru_stime
     print(f"cpu_{re.sub(r'[^A-Za-z0-9_]', '_', name)}_s = {cpu:.1f}", flush=True)
     fatal = [line for line in text.split("\n") if FATAL.search(line) and not FAILED.match(line)]
