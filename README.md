@@ -43,9 +43,10 @@ not met are on `signoff/pending` with their reasons.
 | Lock time | at most 6 us | none | none | none | model cold start not built yet |
 | Logic bench failures, unknown outputs | 0, 0 | 3, 0 | | | RTL in Icarus against the model on each corner's fit |
 
-The figures are from the sign-off run of this revision on a clean clone (`.ci/run`, 36 minutes on 8
+The figures are from the sign-off run on a clean clone (`.ci/run`, 36 minutes on 8
 cores shared with other work), which gave the same values as the benches run by hand at each
-corner. Its last line was SIGNOFF OPEN, with 19 of 33 items met. At tt the model picks trim code 11
+corner. Its last line was SIGNOFF OPEN, with 19 of 33 items met, and so was the last line of the
+run that added the random-jitter estimate (rj_ps 1.02 ps at tt) and the logic bench on the fits. At tt the model picks trim code 11
 and the loop then alternates between 0.9 and 3.3 ps every cycle, so lock by the specification's 3
 ps test is not met at any corner. At ss the trim reaches its range end. The causes found so far are
 in `doc/failures.rst` (sections 1.25 to 1.29) and on the pending list. The first is a dead band of
