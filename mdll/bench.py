@@ -273,9 +273,7 @@ def fit_from_rmf(fit, figures, volts):
     fit.beta = figures["rmf_sum_slope"]
     fit.zero = figures["rmf_zero_sum_ps"] * 1e-12
     fit.saff_offset = -figures["rmf_flip_ps"] * 1e-12
-    fit.pump_offset = -figures["rmf_balance_ps"] * 1e-12 - fit.static_offset(volts, model.MID_CODE)
-    _, down = fit.currents(volts, model.MID_CODE)
-    fit.trim_step = -down * fit.lsb * fit.t_on / (figures["rmf_charge_slope_ua"] * 1e-6)
+    fit.set_balance(figures["rmf_balance_ps"] * 1e-12, figures["rmf_charge_slope_ua"] * 1e-6, volts)
 
 
 # ------------------------------------------------------------------
@@ -403,12 +401,8 @@ def loop():
     # realignment at the lock point and the pump's balance, for the model
     align = rmf.realignment(band, locked_volts)
     fit.beta, fit.zero = align["beta"], align["zero_ps"] * 1e-12
-    fit.pump_offset = -align["balance_ps"] * 1e-12 - fit.static_offset(locked_volts, model.MID_CODE)
-    # a code adds its charge to every window, and near lock that charge moves the balance by
-    # the measured slope of the pump's charge, not by the full pump current
+    fit.set_balance(align["balance_ps"] * 1e-12, align["charge_slope"], locked_volts)
     up, down = fit.currents(locked_volts, model.MID_CODE)
-    code_charge = down * fit.lsb * fit.t_on
-    fit.trim_step = -code_charge / abs(align["charge_slope"])
     code = model.pick_trim(fit, locked_volts)
     say("beta", fit.beta)
     say("zero_ps", align["zero_ps"])

@@ -112,6 +112,14 @@ class Fit:
             return self.static_offset(volts, MID_CODE) + self.pump_offset + self.trim_step * (code - MID_CODE)
         return self.static_offset(volts, code) + self.pump_offset
 
+    def set_balance(self, balance, charge_slope, volts):
+        """Pump offset and trim step from a measured balance (reference delay, s) and the slope of
+        the pump's charge against it (A). A code adds its charge to every window, and near lock
+        that charge moves the balance by the measured slope, not by the full pump current."""
+        self.pump_offset = -balance - self.static_offset(volts, MID_CODE)
+        _, down = self.currents(volts, MID_CODE)
+        self.trim_step = -down * self.lsb * self.t_on / abs(charge_slope)
+
     def loop_gain(self, n, band, volts, code=MID_CODE):
         up, down = self.currents(volts, code)
         return n * abs(self.slope(band, volts)) * (up + down) / 2 / self.c_int
