@@ -284,6 +284,19 @@ Two loop decks by hand with 10 kOhm and 100 fF added at the bias input diverged,
 started at 0 V under uic, so those runs say nothing. The limit cycle gives the subharmonic at
 f_ref/2 that the loop bench prints.
 
+The cause was a floating node in the mux. Between windows ma2, the node between the reference
+side's select device Nma4 and its data device Nma3, has both devices off. Loop decks by hand at tt,
+code 11, that wrote every node of stage 1 showed it kicked to -147 mV as sel and refg fell, then
+creeping back to -41 mV over the cycle. Below ground it turns Nma4 partly on, which draws on mb
+for the whole cycle by an amount that follows when refg fell, that is, the replaced edge's timing.
+The ring, mux and flop decks missed it because they place one reference edge and compare with a
+free run that carries the same ma2. The loop's own slope, read from the two alternating cycles, was
+beta + G = 2: the 16 periods after the window with fb 0.9 ps late summed 1.6 ps longer than after
+the one with 2.9 ps, of which the realignment (beta 1.17) and the pump (0.14 ps) give 0.5 ps. A
+1-fin pmos keeper on sel now holds ma2 at vdd until the window opens. The same loop deck then
+settled to a static 2.63 ps with DJ 1.24 ps and a spur of -47.7 dBc (code 11, no rshunt,
+schematic), and the periods no longer lengthen through the cycle.
+
 1.28 Loop deck aborted at ff
 ----------------------------
 

@@ -267,6 +267,9 @@ def blocks():
         corner = spice.current_corner()["name"]
         model.save_fit(fit, target, f"written by 'make fits' from the blocks bench at {corner} (schematic)")
 
+    # cold start to lock, the logic against the model on this fit
+    lock_time(fit)
+
 
 def fit_from_rmf(fit, figures, volts):
     """The realignment, the flop's flip and the pump's balance from the ring, mux and flop bench."""
@@ -274,6 +277,27 @@ def fit_from_rmf(fit, figures, volts):
     fit.zero = figures["rmf_zero_sum_ps"] * 1e-12
     fit.saff_offset = -figures["rmf_flip_ps"] * 1e-12
     fit.set_balance(figures["rmf_balance_ps"] * 1e-12, figures["rmf_charge_slope_ua"] * 1e-6, volts)
+
+
+def lock_time(fit):
+    """Cold start to lock at N = 12, 16 and 20, the logic's RTL against the model on this fit.
+    A ratio that does not lock leaves lock_us out with an error; a simulation that fails ends
+    the bench."""
+    from mdll import logic
+
+    if not fit.trim_step:
+        print("Error: no lock time, the fit has no pump balance from the ring, mux and flop bench",
+              file=sys.stderr, flush=True)
+        return
+    try:
+        figures = logic.lock_figures(fit)
+    except logic.LockError as error:
+        print(f"Error: no lock time, {error}", file=sys.stderr, flush=True)
+        return
+    except logic.BenchError as error:
+        raise spice.SimulationError(f"lock time: {error}") from error
+    for name, value in figures.items():
+        say(name, value)
 
 
 # ------------------------------------------------------------------
@@ -453,9 +477,6 @@ def loop():
 
 def main():
     benches = {"blocks": blocks, "loop": loop}
-    if len(sys.argv) == 2 and sys.argv[1] == "mismatch":
-        print(f"Error: the {sys.argv[1]} bench is not built yet (signoff/pending)", file=sys.stderr)
-        return 1
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         print(f"usage: python3 -m mdll.bench {'|'.join(benches)}", file=sys.stderr)
         return 2

@@ -2,10 +2,14 @@
 # logic.py  logic bench, cocotb cases and the reset test
 # ------------------------------------------------------------------
 """python3 -m mdll.logic [case ...]
+python3 -m mdll.logic --lock-time FIT.json
 
 Builds rtl/ in Icarus, runs each cocotb case in its own simulator process (two at a time) and the
 reset test, and prints each case's result, then failures, unknown_outputs and the CPU time. A
 simulation that cannot run ends it with a non-zero exit.
+
+--lock-time runs the cold start at N = 12, 16 and 20 on the given fit in place of fits/ and
+prints the lock time at each ratio and the worst, as the blocks bench does with its own fit.
 """
 
 import json
@@ -22,12 +26,15 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from mdll import model
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 JOBS = 2
 # Cases end on cycle counts; this only stops a simulator that hangs.
 CASE_SECONDS = 600
 TOP = "mdll_logic"
+LOCK_RATIOS = (12, 16, 20)
 
 
 @dataclass
@@ -78,6 +85,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class LockError(RuntimeError):
+    pass
+
+
 def tools():
     missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
     if missing:
@@ -91,18 +102,27 @@ def tools():
 def build(folder):
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
-    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=folder, timescale=("1ps", "1fs"), always=True,
-                 log_file=folder / "build.log")
+    log = folder / "build.log"
+    try:
+        runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=folder, timescale=("1ps", "1fs"), always=True,
+                     log_file=log)
+    except (SystemExit, RuntimeError, subprocess.SubprocessError, OSError) as error:
+        text = log.read_text(errors="replace")[-3000:] if log.exists() else ""
+        raise BenchError(f"the logic does not build ({error})\n{text}") from error
 
 
-def run_case(case, folder):
-    """One case in its own simulator process; its result file, or an error if it did not run."""
+def run_case(case, folder, fit=None):
+    """One case in its own simulator process; its result file, or an error if it did not run.
+    fit is a fit file used in place of fits/."""
     result = folder / f"{case.name}.json"
     command = [sys.executable, "-m", "mdll.logic", "--one", case.name, str(folder)]
     log = folder / f"{case.name}.log"
+    environment = {name: value for name, value in os.environ.items() if name != "MDLL_FIT"}
+    if fit:
+        environment["MDLL_FIT"] = str(fit)
     with open(log, "w") as handle:
         process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
-                                   start_new_session=True)
+                                   start_new_session=True, env=environment)
         try:
             returncode = process.wait(timeout=CASE_SECONDS)
         except subprocess.TimeoutExpired as error:
@@ -123,8 +143,27 @@ def one(name, folder):
     runner = get_runner("icarus")
     # the runner hands its own sys.path to the simulator's Python
     sys.path[:0] = [str(ROOT / "tb"), str(ROOT)]
+    environment = {"MDLL_CASE": name, "MDLL_RESULT": str(folder / f"{name}.json")}
+    if "MDLL_FIT" in os.environ:
+        environment["MDLL_FIT"] = os.environ["MDLL_FIT"]
     runner.test(test_module="test_logic", hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=folder,
-                test_dir=folder / name, extra_env={"MDLL_CASE": name, "MDLL_RESULT": str(folder / f"{name}.json")})
+                test_dir=folder / name, extra_env=environment)
+
+
+def run_cases(cases, folder, fit=None):
+    """The cases two at a time in a built folder: each result, None where it did not run, and
+    the errors."""
+    errors = []
+
+    def attempt(case):
+        try:
+            return run_case(case, folder, fit)
+        except (BenchError, OSError, ValueError) as error:
+            errors.append(str(error))
+            return None
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        return list(pool.map(attempt, cases)), errors
 
 
 def reset_test(folder):
@@ -142,6 +181,82 @@ def reset_test(folder):
 
 
 # ------------------------------------------------------------------
+# Lock time
+# ------------------------------------------------------------------
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+
+
+def lock_cycles(result):
+    """Cycles from enable to lock in a cold case's result. LockError unless the case locked,
+    held lock while tracking and passed its other checks. Lock past 6 us is still counted,
+    because the lock-time row judges it."""
+    missed = [check for check in result["checks"] if not check["ok"] and check["name"] != "locks within 6 us"]
+    if "lock_cycles" not in result["figures"]:
+        detail = next((check["detail"] for check in result["checks"] if check["name"] == "locks within 6 us"),
+                      "no lock check")
+        raise LockError(f"{result['case']} did not lock ({detail})")
+    if missed:
+        raise LockError(f"{result['case']} missed " + "; ".join(f"{check['name']} ({check['detail']})"
+                                                              for check in missed))
+    return result["figures"]["lock_cycles"]
+
+
+def lock_summary(cycles):
+    """Lock time in us at each ratio, then the worst, from cycles by ratio."""
+    figures = {f"lock_us_n{n}": count * model.T_REF * 1e6 for n, count in sorted(cycles.items())}
+    if not figures:
+        raise LockError("no ratio ran")
+    figures["lock_us"] = max(figures.values())
+    return figures
+
+
+def lock_figures(fit, ratios=LOCK_RATIOS):
+    """Cold start at each ratio through the RTL against the model on the given fit: lock_us_nN,
+    lock_us and cpu_lock_s. LockError for a ratio that does not lock, BenchError for a simulation
+    that cannot run."""
+    started = cpu_seconds()
+    try:
+        cases = [find(f"cold_{fit.corner}_n{n}") for n in ratios]
+    except KeyError as error:
+        raise LockError(f"no cold-start case for the fit's corner: {error}") from error
+    tools()
+    with tempfile.TemporaryDirectory(prefix="mdll-lock-") as scratch:
+        folder = Path(scratch)
+        path = folder / f"fit_{fit.corner}.json"
+        model.save_fit(fit, path, f"lock time at {fit.corner}")
+        build(folder)
+        results, errors = run_cases(cases, folder, path)
+    if errors:
+        raise BenchError("\n".join(errors))
+    cycles, misses = {}, []
+    for n, result in zip(ratios, results):
+        try:
+            cycles[n] = lock_cycles(result)
+        except LockError as error:
+            misses.append(str(error))
+    if misses:
+        raise LockError("; ".join(misses))
+    figures = lock_summary(cycles)
+    figures["cpu_lock_s"] = cpu_seconds() - started
+    return figures
+
+
+def lock_time(path):
+    try:
+        figures = lock_figures(model.load_fit(path))
+    except (LockError, BenchError, OSError, ValueError, KeyError, TypeError) as error:
+        print(f"Error: no lock time from {path}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+# ------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------
 
@@ -149,6 +264,11 @@ def main(arguments):
     if arguments[:1] == ["--one"]:
         one(*arguments[1:3])
         return 0
+    if arguments[:1] == ["--lock-time"]:
+        if len(arguments) != 2:
+            print("usage: python3 -m mdll.logic --lock-time FIT.json", file=sys.stderr)
+            return 2
+        return lock_time(arguments[1])
     started = time.time()
     errors = []
     results = []
@@ -160,24 +280,14 @@ def main(arguments):
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
-    def attempt(case):
-        try:
-            return run_case(case, folder)
-        except (BenchError, OSError, ValueError) as error:
-            errors.append(str(error))
-            return None
-
     with tempfile.TemporaryDirectory(prefix="mdll-logic-") as scratch:
         folder = Path(scratch)
         try:
             build(folder)
-        except (SystemExit, RuntimeError, subprocess.SubprocessError, OSError) as error:
-            log = folder / "build.log"
-            text = log.read_text(errors="replace")[-3000:] if log.exists() else ""
-            print(f"Error: the logic does not build ({error})\n{text}", file=sys.stderr)
+        except BenchError as error:
+            print(f"Error: {error}", file=sys.stderr)
             return 1
-        with ThreadPoolExecutor(JOBS) as pool:
-            results = list(pool.map(attempt, cases))
+        results, errors = run_cases(cases, folder)
         try:
             reset, reset_log = reset_test(folder)
         except (BenchError, subprocess.SubprocessError, OSError) as error:
@@ -211,12 +321,9 @@ def main(arguments):
     if errors:
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
     print(f"failures = {failures}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
     return 0
 

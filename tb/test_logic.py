@@ -68,7 +68,8 @@ class Bench:
     def __init__(self, dut, case):
         self.dut = dut
         self.case = case
-        self.fit = model.load_fit(FITS / f"{case.corner}.json")
+        given = os.environ.get("MDLL_FIT")
+        self.fit = model.load_fit(Path(given) if given else FITS / f"{case.corner}.json")
         if case.offset:
             self.fit.saff_offset = case.offset
         self.loop = cycle.Loop(self.fit, case.n)
@@ -235,10 +236,11 @@ class Bench:
 
     async def lock(self):
         at = await self.run(LOCK_LIMIT + 50, until=Bench.locked)
+        if at is not None:
+            self.figures["lock_cycles"] = at - self.enabled
         if not self.check("locks within 6 us", at is not None and at - self.enabled <= LOCK_LIMIT,
                           f"lock at cycle {at and at - self.enabled}, state {self.state()}"):
             return False
-        self.figures["lock_cycles"] = at - self.enabled
         dut = self.dut
         band, trim = int(dut.band.value), int(dut.trim.value)
         straight = int(dut.sequencer.code_straight.value)
@@ -362,6 +364,7 @@ class Bench:
 async def logic_case(dut):
     case = logic.find(os.environ["MDLL_CASE"])
     bench = Bench(dut, case)
+    bench.check("fit at the case's corner", bench.fit.corner == case.corner, f"fit at {bench.fit.corner}")
     await bench.start()
     await getattr(bench, f"case_{case.kind}")()
     bench.check("model accepted every cycle", not bench.refusals, "; ".join(bench.refusals[:3]))

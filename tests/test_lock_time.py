@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------
+# test_lock_time.py  cold-start lock time through the logic
+# ------------------------------------------------------------------
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from mdll import bench, logic, model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# bias 25, search 4 x (32 + 10), pair 2 x (128 + 10), release 8, pull-in 2 x (32 + 10),
+# trim 2 x 5 x 48, and 2 cycles of register write and status read
+COLD_START = 25 + 4 * 42 + 2 * 138 + 8 + 2 * 42 + 2 * 5 * 48 + 2
+
+
+def result(checks, figures, name="cold_tt_n16"):
+    return {"case": name, "checks": [{"name": check, "ok": ok, "detail": "d"} for check, ok in checks],
+            "figures": figures}
+
+
+def figures_from(text):
+    pairs = [line.split(" = ") for line in text.splitlines() if " = " in line]
+    return {name: float(value) for name, value in pairs}
+
+
+# ------------------------------------------------------------------
+# Figures from case results
+# ------------------------------------------------------------------
+
+def test_one_cycle_is_4_ns():
+    assert logic.lock_summary({16: 1000}) == pytest.approx({"lock_us_n16": 4.0, "lock_us": 4.0}, rel=1e-12)
+
+
+@pytest.mark.parametrize("cycles", [{12: 1043, 16: 1400, 20: 1100}, {12: 1400, 16: 1100, 20: 1043},
+                                    {12: 1100, 16: 1043, 20: 1400}])
+def test_worst_ratio_sets_lock_us(cycles):
+    figures = logic.lock_summary(cycles)
+    assert figures["lock_us"] == pytest.approx(5.6, rel=1e-12)
+    for n, count in cycles.items():
+        assert figures[f"lock_us_n{n}"] == pytest.approx(count * 4e-3, rel=1e-12)
+
+
+def test_no_ratio_is_an_error():
+    with pytest.raises(logic.LockError):
+        logic.lock_summary({})
+
+
+def test_case_without_lock_is_refused():
+    with pytest.raises(logic.LockError, match="did not lock"):
+        logic.lock_cycles(result([("locks within 6 us", False)], {}))
+
+
+def test_lock_that_is_not_held_is_refused():
+    checks = [("locks within 6 us", True), ("stays locked while tracking", False)]
+    with pytest.raises(logic.LockError, match="stays locked"):
+        logic.lock_cycles(result(checks, {"lock_cycles": 1043}))
+
+
+def test_late_lock_is_counted():
+    checks = [("locks within 6 us", False), ("stays locked while tracking", True)]
+    assert logic.lock_cycles(result(checks, {"lock_cycles": 1520})) == 1520
+
+
+def test_fit_of_an_unknown_corner_is_refused():
+    fit = model.load_fit(CASES / "fit_tt.json")
+    fit.corner = "xx"
+    with pytest.raises(logic.LockError, match="cold_xx_n12"):
+        logic.lock_figures(fit)
+
+
+# ------------------------------------------------------------------
+# Through the logic
+# ------------------------------------------------------------------
+
+def test_cold_start_on_the_given_fit(capsys):
+    bench.lock_time(model.load_fit(CASES / "fit_tt.json"))
+    figures = figures_from(capsys.readouterr().out)
+    for n in (12, 16, 20):
+        assert figures[f"lock_us_n{n}"] == pytest.approx(COLD_START * 4e-3, abs=1e-3)
+    assert figures["lock_us"] == pytest.approx(4.172, abs=1e-3)
+    assert figures["cpu_lock_s"] > 0
+
+
+def test_trim_at_its_edge_gives_no_lock_time(capsys):
+    # a flop offset the trim cannot reach, so the swapped pass rails at code 0 and the retry too
+    fit = model.load_fit(CASES / "fit_ss.json")
+    fit.saff_offset = -20e-12
+    bench.lock_time(fit)
+    captured = capsys.readouterr()
+    assert "lock_us" not in captured.out
+    assert "Error: no lock time" in captured.err
+    assert all(f"cold_ss_n{n} did not lock" in captured.err for n in (12, 16, 20))
+
+
+def test_fit_without_balance_gives_no_lock_time(capsys):
+    fit = model.load_fit(CASES / "fit_tt.json")
+    fit.trim_step = 0.0
+    bench.lock_time(fit)
+    captured = capsys.readouterr()
+    assert "lock_us" not in captured.out
+    assert "ring, mux and flop" in captured.err
+
+
+def test_case_checks_the_fit_corner():
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(scratch)
+        logic.build(folder)
+        results, errors = logic.run_cases([logic.find("cold_tt_n16")], folder, CASES / "fit_ss.json")
+    assert not errors
+    (case,) = results
+    assert not case["passed"]
+    assert {"name": "fit at the case's corner", "ok": False, "detail": "fit at ss"} in case["checks"]
+
+
+@pytest.mark.parametrize("name", ["garbled_fit.json", "missing_fit.json"])
+def test_bad_fit_file_fails(name):
+    ran = subprocess.run([sys.executable, "-m", "mdll.logic", "--lock-time", str(CASES / name)], cwd=ROOT,
+                         capture_output=True, text=True, timeout=120)
+    assert ran.returncode == 1
+    assert "lock_us" not in ran.stdout
+    assert "Error: no lock time" in ran.stderr
