@@ -82,10 +82,10 @@ xsaff refg ph3 selp swap q qb vdd 0 saff
 * refg and fb into the mux and the PFD, fb into the replica stage,
 * q and qb into the logic
 xlrgm  refg lrgm  vdd mm_inv fn=10 fp=4
-xlrgp  refg lrgp  vdd mm_inv fn=2 fp=2
+xlrgp  refg lrgp  vdd mm_inv fn=8 fp=2
 xlfbm  ph3  lfbm  vdd mm_inv fn=10 fp=4
 xlfbr  ph3  lfbr  vdd mm_inv fn=16 fp=16
-xlfbp  ph3  lfbp  vdd mm_inv fn=2 fp=2
+xlfbp  ph3  lfbp  vdd mm_inv fn=8 fp=2
 xlq    q    lq    vdd mm_inv fn=3 fp=3
 xlqb   qb   lqb   vdd mm_inv fn=3 fp=3
 Cw_ph2  ph2  0 {1f*wire*cfactor}

@@ -84,9 +84,9 @@ xs2  ph1 ph2l vbn vbp b0 b1 b2 b3 vdd 0 mm_stage2
 xlph1a ph1  lph1a vdd mm_inv fn=2 fp=2
 xlph1b ph1  lph1b vdd mm_inv fn=2 fp=2
 xlfbr  ph3  lfbr  vdd mm_inv fn=16 fp=16
-xlfbp  ph3  lfbp  vdd mm_inv fn=2 fp=2
+xlfbp  ph3  lfbp  vdd mm_inv fn=8 fp=2
 xlfbf  ph3  lfbf  vdd mm_inv fn=6 fp=6
-xlrgp  refg lrgp  vdd mm_inv fn=2 fp=2
+xlrgp  refg lrgp  vdd mm_inv fn=8 fp=2
 xlrgf  refg lrgf  vdd mm_inv fn=6 fp=6
 Cw_ph1  ph1  0 {1f*wire*cfactor}
 Cw_ph2  ph2  0 {1f*wire*cfactor}

@@ -39,8 +39,8 @@ xbias vctrla ena vbn vbp icpa vdda 0 bias
 xring rgba refg sel selba ph1 ph2 ph3 fbr fbr2 vbn vbp b0 b1 b2 b3 vdda 0 ring
 xl1 ph1  l1 vdda 0 loadinv fins=4
 xl2 ph2  l2 vdda 0 loadinv fins=14
-xl3 ph3  l3 vdda 0 loadinv fins=12
-xlg refg lg vdda 0 loadinv fins=16
+xl3 ph3  l3 vdda 0 loadinv fins=15
+xlg refg lg vdda 0 loadinv fins=19
 xlr fbr  lr vdda 0 loadinv fins=6
 xls fbr2 ls vdda 0 loadinv fins=2
 cw1 ph1  0 {1f*wire*cfactor}

@@ -4,13 +4,14 @@
 .subckt cp up upb dn dnb t0 t1 t2 t3 t4 icp pre vctrl vdd vss
 .param ja=7.29e-16 jp=5.4e-8
 
-* Every source runs at 0.2 uA a fin and every cascode at 0.5 uA a fin, and
-* each branch has the same switch (or an always-on copy of it) between
-* source and cascode, so the mirror ratios are the fin ratios. The steering
-* switches sit below the sources, so the node that changes branch stays at
-* one voltage and each cascode drain stays on its own output. A switch after
-* the cascode would carry its node between the dummy level and vctrl every
-* cycle, about 0.35 fC at the window ends.
+* The pmos sources run at 0.2 uA a fin, the nmos mirror and down source at
+* 0.05 uA a fin and every cascode at 0.5 uA a fin. Each branch has the same
+* switch (or an always-on copy of it) between source and cascode, so the
+* mirror ratios are the fin ratios. The steering switches sit below the
+* sources, so the node that changes branch stays at one voltage and each
+* cascode drain stays on its own output. A switch after the cascode would
+* carry its node between the dummy level and vctrl every cycle, about
+* 0.35 fC at the window ends.
 
 * ------------------------------------------------------------------
 * Reference and cascode bias
@@ -23,14 +24,17 @@ Nref_sw ref_c vss ref_s vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={
 * 20 fins: cascode density
 Nref_cas icp cas_p ref_c vdd pmos_lvt nfin=20 l=40n asej={20*ja} adej={20*ja} psej={21*jp} pdej={21*jp}
 
-* pmos cascode gate from two stacked diodes at 1.2 uA; the density ratio to
-* the cascodes leaves the sources 70 to 115 mV of headroom over the corners
-* 1 fin: diode stack
-Ncas_p1 cas_p_s cas_p vdd vdd pmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-* 1 fin: diode stack
-Ncas_p2 cas_p cas_p cas_p_s vdd pmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-* 6 fins: 1.2 uA from the nmos mirror
-Ncas_p_sink cas_p mirror vss vss nmos_lvt nfin=6 l=40n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+* pmos cascode gate from two stacked diodes at 2.4 uA; the density ratio to
+* the cascodes leaves the sources 70 to 115 mV of headroom over the corners.
+* A shift of cas_p moves the pump's balance, so this bias is sized for
+* matching, not for its current.
+* 2 fins: diode stack
+Ncas_p1 cas_p_s cas_p vdd vdd pmos_lvt nfin=2 l=40n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 2 fins: diode stack
+Ncas_p2 cas_p cas_p cas_p_s vdd pmos_lvt nfin=2 l=40n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 48 fins: 2.4 uA from the nmos mirror, in weak inversion, where its
+* threshold moved the balance 1.6 ps a sigma at 6 fins
+Ncas_p_sink cas_p mirror vss vss nmos_lvt nfin=48 l=40n asej={48*ja} adej={48*ja} psej={49*jp} pdej={49*jp}
 
 * nmos cascode gate, the same way at 1.6 uA
 * 8 fins: 1.6 uA from the reference
@@ -115,12 +119,13 @@ Nshift copy_out copy_out mirror vss nmos_lvt nfin=16 l=40n asej={16*ja} adej={16
 Nmir_cas mirror cas_n mir_c vss nmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
 * 16 fins: always-on copy of the down switch
 Nmir_sw mir_c vdd mir_s vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
-* 100 fins, twice minimum length: diode matched to the down source
-Nmir mir_s mirror vss vss nmos_lvt nfin=100 l=40n asej={100*ja} adej={100*ja} psej={101*jp} pdej={101*jp}
+* 400 fins, twice minimum length: diode matched to the down source. Both
+* run in weak inversion, so their current mismatch falls only with fins.
+Nmir mir_s mirror vss vss nmos_lvt nfin=400 l=40n asej={400*ja} adej={400*ja} psej={401*jp} pdej={401*jp}
 
 * down source, steering switches and cascodes
-* 100 fins, twice minimum length: 20 uA, matching
-Ndn dn_src mirror vss vss nmos_lvt nfin=100 l=40n asej={100*ja} adej={100*ja} psej={101*jp} pdej={101*jp}
+* 400 fins, twice minimum length: 20 uA, matched to the diode
+Ndn dn_src mirror vss vss nmos_lvt nfin=400 l=40n asej={400*ja} adej={400*ja} psej={401*jp} pdej={401*jp}
 * 16 fins: the gate load matches the up switch, so the PFD halves see one
 * load, and the nmos tail charge balances the pmos one
 Ndn_sw dn_v dn dn_src vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}

@@ -24,11 +24,12 @@
 * mb, refg's level moved the ring period by 2% (5 ps).
 *
 * Between windows ma2 sits between two devices that are off. Left
-* floating, it sank to -150 mV as sel and refg fell, and Nma4 then
-* drew on mb for the rest of the cycle by an amount that followed the
-* replaced edge's timing. In the loop that doubled the replaced edge's
-* effect on the later edges and left a two-cycle limit cycle, so a
-* small keeper holds ma2 at vdd until the window opens.
+* floating, it sank to -150 mV as sel and refg fell, and the loop ran in
+* a two-cycle limit cycle near lock. Held at ground it did the same, and
+* held at vdd by Nmak the loop settles (loop decks by hand at tt). With
+* ma2 at vdd refg has one more node to discharge, which put the replaced
+* edge's zero 1.8 ps early, so Nmaj holds the ring side's ma1 at vdd in
+* the same way while ph3 is low and both sides discharge alike.
 *
 * The reference side also waits for ph2 to have fallen, so a reference
 * that comes before ph1 has risen cannot turn ph1 back and stop the
@@ -45,6 +46,7 @@ Nma4 mb   sel  ma2 vss nmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11
 Nma3 ma2  refg ma3 vss nmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11*jp} pdej={11*jp}   $ as Nma2, reference side
 Nma5 ma3  ph2b vss vss nmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11*jp} pdej={11*jp}   $ as Nma2, waits for ph2 low
 Nmak ma2  sel  vdd vdd pmos_lvt nfin=1  l=20n asej={1*ja}  adej={1*ja}  psej={2*jp}  pdej={2*jp}    $ 1 fin: holds ma2 between windows
+Nmaj ma1  ph3  vdd vdd pmos_lvt nfin=1  l=20n asej={1*ja}  adej={1*ja}  psej={2*jp}  pdej={2*jp}    $ 1 fin: ma1 precharged as ma2
 Nmp2 mb   sel  mp1 vdd pmos_lvt nfin=4  l=20n asej={4*ja}  adej={4*ja}  psej={5*jp}  pdej={5*jp}    $ 4 fins: rise comes from the ring alone
 Nmp1 mp1  ph3  vdd vdd pmos_lvt nfin=4  l=20n asej={4*ja}  adej={4*ja}  psej={5*jp}  pdej={5*jp}    $ as Nmp2
 Nmp4 mb   selb mp2 vdd pmos_lvt nfin=4  l=20n asej={4*ja}  adej={4*ja}  psej={5*jp}  pdej={5*jp}    $ as Nmp2, reference side

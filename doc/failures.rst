@@ -284,18 +284,29 @@ Two loop decks by hand with 10 kOhm and 100 fF added at the bias input diverged,
 started at 0 V under uic, so those runs say nothing. The limit cycle gives the subharmonic at
 f_ref/2 that the loop bench prints.
 
-The cause was a floating node in the mux. Between windows ma2, the node between the reference
-side's select device Nma4 and its data device Nma3, has both devices off. Loop decks by hand at tt,
-code 11, that wrote every node of stage 1 showed it kicked to -147 mV as sel and refg fell, then
-creeping back to -41 mV over the cycle. Below ground it turns Nma4 partly on, which draws on mb
-for the whole cycle by an amount that follows when refg fell, that is, the replaced edge's timing.
-The ring, mux and flop decks missed it because they place one reference edge and compare with a
-free run that carries the same ma2. The loop's own slope, read from the two alternating cycles, was
-beta + G = 2: the 16 periods after the window with fb 0.9 ps late summed 1.6 ps longer than after
-the one with 2.9 ps, of which the realignment (beta 1.17) and the pump (0.14 ps) give 0.5 ps. A
-1-fin pmos keeper on sel now holds ma2 at vdd until the window opens. The same loop deck then
-settled to a static 2.63 ps with DJ 1.24 ps and a spur of -47.7 dBc (code 11, no rshunt,
-schematic), and the periods no longer lengthen through the cycle.
+Loop decks by hand at tt, code 11, that wrote every node of stage 1 found a floating node in the
+mux. Between windows ma2, the node between the reference side's select device Nma4 and its data
+device Nma3, has both devices off. It was kicked to -147 mV as sel and refg fell and crept back to
+-41 mV over the cycle. The loop's own slope, read from the two alternating cycles, was beta + G = 2:
+the 16 periods after the window with fb 0.9 ps late summed 1.6 ps longer than after the one with
+2.9 ps, of which the realignment (beta 1.17) and the pump (0.14 ps) give 0.5 ps. The rest grew
+through the cycle, period by period. The ring, mux and flop decks, which place one reference edge
+and hold VCTRL with a source, showed nothing of it: from -3.2 to +5.8 ps the later edges moved by
+1.13 to 1.20 times the offset and stayed put from the fourth edge to the sixteenth.
+
+Three keepers were tried in the same loop deck. A pmos holding ma2 at vdd between windows gave a
+static 2.63 ps (DJ 1.24 ps, spur -47.7 dBc), but it moved the replaced edge's zero 1.8 ps early
+(flip-to-zero gap -3.4 codes in the blocks bench). An nmos holding ma2 at vdd less a threshold left
+a four-cycle pattern between -1.1 and 3.2 ps. An nmos holding ma2 at ground kept the old limit
+cycle (2.88 and 0.58 ps) and the old zero. The floating level is thus not the whole cause. What
+matters is the state that the mux's internal nodes start the window in. With the pmos keeper and a
+second one that holds the ring side's ma1 at vdd while ph3 is low, the two sides discharge alike
+and the gap is -0.57 codes (ring, mux and flop bench at tt). At code 11 that loop deck settled to a
+static 1.4 ps, 38 cycles locked, DJ 0.85 ps and a spur of -56.7 dBc. At code 14, with fb early,
+it still drifted to between -1 and -5 ps with periods that shrank period by period towards the end
+of the cycle, while stage 1's pmos starve node swung less each period. So the loop still has a
+region, now on the early side, where a disturbance grows through the cycle, and its mechanism is
+not found (schematic, loop decks by hand at tt, no rshunt).
 
 1.28 Loop deck aborted at ff
 ----------------------------
@@ -310,6 +321,11 @@ solver completes at every corner. It is not neutral: at tt it moved the loop's r
 an alternation between 2.4 and 1.4 ps at code 13, and from 0.9 and 2.9 ps to 0.9 and 3.3 ps at code
 11 (loop decks by hand), so small currents decide which side of the dead band of section 1.27 the
 loop takes. The floating node is to be found and driven.
+
+With the keepers of section 1.27 on the mux's internal nodes, three loop decks by hand at ff
+without rshunt ran to the end (schematic), so the floating node was most likely ma2 of the mux. One
+of them had the present mux and the earlier pump. The loop deck keeps rshunt until a run with the
+present pump confirms it.
 
 1.29 Loop gain spread over the corners
 --------------------------------------

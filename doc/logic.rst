@@ -432,11 +432,32 @@ The cases and their checks are listed below.
    * - reset
      - no unknown output bit in reset, after it and while running, and the reset values
 
-In the last run here, on the fits from the blocks bench, 22 of the 25 cases passed and the reset
-test found no unknown output. end_band_15 and flop_offset_minus did not lock within 6 us, and
-held_1pct_off did not flag loss of lock. Every case had passed on the made-up fits, so the misses
+In the last run here, on the committed fits (tt from the present circuits, ss and ff from the
+revision before the mux keepers and the matched PFD and pump), 23 of the 25 cases passed and the
+reset test found no unknown output. end_band_15 and flop_offset_minus did not lock within 6 us.
+held_1pct_off passes on the present tt fit, and on the earlier one it did not flag loss of lock. Every case had passed on the made-up fits, so the misses
 come with the measured figures (trim codes 3 at ss and 11 to 12 at tt and ff, pump balance 3 to
-10.5 ps) and stay in as listed misses. The fits have no noise, so the majority votes are
+10.5 ps) and stay in as listed misses. Each was traced by running it alone with a longer horizon.
+In end_band_15 the measured tt fit's band 15 is no slower than 2.08 GHz at the window's low end
+with the ring 4% fast, so N = 8 at 2.0 GHz is out of reach, and the logic retries with band 14 and
+flags a calibration failure at cycle 1615 without asserting lock. The case was sized on the
+made-up fit, and N = 8 lies outside the rated 12 to 20. In flop_offset_minus the ss fit puts the
+pump's balance at -10.5 ps at code 16 and moves it 0.83 ps a code, so the swapped pass needs a
+code below 0 and ends at the range edge, where lock is refused as the rules require. In
+held_1pct_off the error settles near 33 ps, inside the half window, so the count stays right and
+loss of lock waits for tracking to walk the trim from code 12 to 31 at one code each 64 cycles.
+That took 1209 cycles against the case's 1200. The rules give no detection time, and such a
+static error holds lock for about 5 us, which a faster detector in the logic would shorten. The fits have no noise, so the majority votes are
 exercised only by the inverted signs of sign_noisy and sign_near_capture. In the model one divout
 edge comes every cycle while injection is on, so pull-in never times out there, and the count
 path to loss of lock and to the retry is exercised only by ring_stops.
+
+8. Lock time
+============
+
+The blocks bench runs the cold-start cases at N = 12, 16 and 20 on the fit it has just made at its
+corner, through the same cocotb runner (``python3 -m mdll.logic --lock-time FIT.json`` does the
+same by hand), and prints each ratio's lock time and the worst as ``lock_us``. A ratio that does
+not lock, or that locks and then fails one of its case's checks, leaves ``lock_us`` out with an
+error. The start-up steps have fixed lengths, so the figure changes only when a step needs a
+retry. On each committed fit it was 4.17 us at all three ratios (model, RTL in Icarus).

@@ -27,7 +27,7 @@ order the cells come in. Note that in BSIM-CMG a positive ``delvtrand`` raised a
 check outside the bench, so the sign is the model's own. The draws are symmetric, so the sign does
 not matter here.
 
-The following table lists the shifted devices, 197 in all.
+The following table lists the shifted devices, 199 in all.
 
 .. list-table::
    :header-rows: 1
@@ -37,9 +37,9 @@ The following table lists the shifted devices, 197 in all.
      - Devices
      - Count
    * - ring
-     - stage 1 (Nph2p, Nph2n, Nma0 to Nma5, Nmp1 to Nmp4, Nmi1, Nmi2, Np1s, Np1, Nn1, Nn1s) and the
+     - stage 1 (Nph2p, Nph2n, Nma0 to Nma5, the keepers Nmak and Nmaj, Nmp1 to Nmp4, Nmi1, Nmi2, Np1s, Np1, Nn1, Nn1s) and the
        reference output stage (Nqps, Nqp, Nqn, Nqdp, Nqdn)
-     - 23
+     - 25
    * - retime
      - the gate that makes rgb (Ne1, Ne2, Ne3, Ne6, Ne9, Ne10)
      - 6
@@ -141,124 +141,126 @@ schematic decks, and the code, margin, error and DJ from the model.
      - Error (ps)
      - DJ (ps)
    * - nominal
-     - 0.50
-     - 0.47
-     - 0.58
-     - 3.49
-     - 0.71
-     - 12
-     - 11.79
-     - 0.06
-     - 0.08
-   * - 1
-     - 0.31
-     - 0.26
-     - 1.20
-     - −4.02
-     - 0.84
-     - 21
-     - 9.88
-     - −1.01
-     - 1.26
-   * - 2
-     - 0.64
-     - 0.49
-     - 2.34
-     - 2.04
-     - 0.68
-     - 14
-     - 13.82
-     - −1.65
-     - 2.00
-   * - 3
-     - 0.02
-     - 1.77
-     - 0.06
-     - 0.05
-     - 0.70
-     - 17
-     - 13.80
-     - 0.70
-     - 0.93
-   * - 4
-     - 0.51
-     - 0.83
-     - −0.66
-     - 0.35
-     - 0.72
-     - 16
-     - 14.55
-     - 1.00
-     - 1.23
-   * - 5
-     - −1.79
-     - 2.69
-     - 0.01
-     - 5.03
-     - 0.71
-     - 10
-     - 9.59
-     - 0.73
-     - 0.89
-   * - 6
-     - 0.97
-     - −0.27
-     - 1.36
-     - 11.26
-     - 0.57
-     - 0
-     - −3.22
-     - 0.82
-     - 1.00
-   * - 7
-     - 0.41
-     - 0.41
-     - 1.09
-     - 7.74
-     - 0.71
-     - 6
-     - 5.62
-     - −0.41
-     - 0.50
-   * - 8
-     - −5.30
-     - 6.26
+     - 0.29
      - 0.28
-     - −9.03
-     - 0.71
-     - 29
-     - 1.60
-     - −0.09
-     - 0.20
+     - 0.50
+     - 0.04
+     - 0.70
+     - 16
+     - 14.66
+     - −0.46
+     - 0.55
+   * - 1
+     - −0.17
+     - 1.22
+     - 1.30
+     - 4.04
+     - 0.83
+     - 12
+     - 11.77
+     - −0.59
+     - 0.69
+   * - 2
+     - 1.36
+     - −0.31
+     - 2.51
+     - −3.05
+     - 1.05
+     - 19
+     - 11.60
+     - −2.40
+     - 2.83
+   * - 3
+     - 0.28
+     - 0.10
+     - −0.07
+     - −0.74
+     - 0.80
+     - 17
+     - 13.83
+     - 0.12
+     - 0.15
+   * - 4
+     - −1.17
+     - 1.12
+     - −0.49
+     - 1.04
+     - 0.75
+     - 15
+     - 14.59
+     - 0.78
+     - 0.92
+   * - 5
+     - 0.79
+     - −0.38
+     - −0.33
+     - −5.87
+     - 0.70
+     - 25
+     - 6.33
+     - 0.77
+     - 0.94
+   * - 6
+     - −7.35
+     - 7.97
+     - 1.28
+     - 2.48
+     - 0.74
+     - 13
+     - 13.05
+     - −1.01
+     - 1.22
+   * - 7
+     - 4.79
+     - −4.04
+     - 1.24
+     - −2.91
+     - 0.84
+     - 20
+     - 11.11
+     - −0.77
+     - 0.93
+   * - 8
+     - −6.72
+     - 7.60
+     - 0.30
+     - −5.82
+     - 0.56
+     - 27
+     - 3.90
+     - 0.09
+     - 0.14
 
-The worst seed's DJ is 2.00 ps (seed 2), within the specification's 6 ps. The trim coverage row is
-missed: seed 6 needs code −3.2, so the servo ends at code 0 and the margin is −3.22 LSB against the
-row's 1. The spread comes from the balance of PFD and pump (a standard deviation of 6.5 ps over
-these seeds against a trim range of about ±11 ps). Runs outside the bench on seed 6, with the
-shifts of one cell at a time, put 5.1 ps of its 7.8 ps move on the pump alone and 2.9 ps on the PFD
-alone. The swap removes the flop's own offset well, since seed 8's flips lie 11.6 ps apart and
-their midpoint within 0.01 ps of the nominal one. The spread of the zero (−0.66 to 2.34 ps) sets
-the DJ, because the trim parks the replaced edge at the flop's flip and not at the zero.
+The worst seed's DJ is 2.83 ps (seed 2), within the specification's 6 ps. The trim coverage row
+holds with 3.90 LSB to spare at the worst seed (seed 8, code 27.1). The balance of PFD and pump
+spreads with a standard deviation of 3.7 ps over these seeds, against a trim range of about ±11 ps.
+With the earlier sizes of the PFD's input devices, the pump's nmos mirror and its cascode bias, and
+before the mux's keepers, the worst margin was 3.12 LSB at seed 6. The devices and their order
+changed with the keepers, so each seed now draws other shifts, and the two runs are not seed for
+seed alike. The PFD and pump balance at 0.04 ps at nominal, close to the flip (0.28 ps), where the
+earlier sizes balanced at 3.49 ps. The swap removes the flop's own offset well, since seed 8's
+flips lie 14.3 ps apart and their midpoint within 0.16 ps of the nominal one. The spread of the
+zero (−0.49 to 2.51 ps) sets the DJ, because the trim parks the replaced edge at the flop's flip and
+not at the zero.
 
-The run took 737 s of CPU time with two seeds at a time, 6.8 minutes of wall time on a shared
-machine. Each deck prints its own time (``cpu_<deck>_s``). The flop deck took 31 to 42 s a seed,
-the mux deck 5 to 9 s and the pump deck 25 to 35 s a run. Seeds 1, 6 and 8 needed a second pump
-run. Two earlier runs, before changes to comments and messages alone, gave the same figures to the
-last printed digit and took 806 s and 920 s of CPU time, as the load of the machine changed.
+The run took 882 s of CPU time with two seeds at a time, on a shared machine. Each deck prints its
+own time (``cpu_<deck>_s``). The flop deck took 31 to 43 s a seed, the mux deck 6 to 9 s and the
+pump deck 30 to 41 s a run. Seeds 2, 5, 7 and 8 needed a second pump run, since the first one is
+placed about the earlier nominal balance of 3.5 ps.
 
 6. Limits
 =========
 
 The decks stand in for the ring, mux and flop bench, and their nominal figures differ from its
-figures in the committed fit. The flip is 0.48 ps against −0.06 ps there, and the balance 3.49 ps
-against 3.06 ps. The zero here is that of the replaced ph1 fall (0.58 ps), where the fit holds the
-zero of the net shift of later edges (−0.48 ps). These gaps are common to all seeds, and at
-nominal they move the error by about 1 ps. β, the integrating capacitor, the trim LSB, the PFD's
-on-time and the pump current are the fit's and are not drawn per seed. The model is noiseless and
-static, so the DJ figure holds the trim residual, the mux zero and the control-voltage ripple, and
-not the settling residue or the half-cycle asymmetry of the reference level. The bench was run at
-tt alone, where the rows are set. At ss and ff it would start from the starting points of tt, and
-it has not been tried there.
+figures in the committed fit. The flip is 0.48 ps against −0.06 ps there, and the balance −0.34 ps
+against 3.06 ps, which the fit took with the earlier PFD and pump sizes. The zero here is that of
+the replaced ph1 fall (−1.14 ps), where the fit holds the zero of the net shift of later edges
+(−0.48 ps). These gaps are common to all seeds, and at nominal they move the error by about 1.5 ps.
+β, the integrating capacitor, the trim LSB, the PFD's on-time and the pump current are the fit's and
+are not drawn per seed. The model is noiseless and static, so the DJ figure holds the trim residual,
+the mux zero and the control-voltage ripple, and not the settling residue or the half-cycle
+asymmetry of the reference level. The bench was run at tt alone, where the rows are set. At ss and
+ff it would start from the starting points of tt, and it has not been tried there.
 
 The flop and mux decks run at a maximum time step of 1 ps and the pump deck at 2 ps. With 0.5 ps in
 the flop deck the nominal flip moved by less than 0.01 ps. With 1 ps in a variant of the pump deck

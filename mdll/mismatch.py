@@ -32,8 +32,8 @@ CYCLES = 400
 # ------------------------------------------------------------------
 # Shifted devices
 # ------------------------------------------------------------------
-STAGE_1 = ("Nph2p", "Nph2n", "Nma2", "Nma1", "Nma0", "Nma4", "Nma3", "Nma5", "Nmak", "Nmp2", "Nmp1",
-           "Nmp4", "Nmp3", "Nmi1", "Nmi2", "Np1s", "Np1", "Nn1", "Nn1s")
+STAGE_1 = ("Nph2p", "Nph2n", "Nma2", "Nma1", "Nma0", "Nma4", "Nma3", "Nma5", "Nmak", "Nmaj", "Nmp2",
+           "Nmp1", "Nmp4", "Nmp3", "Nmi1", "Nmi2", "Np1s", "Np1", "Nn1", "Nn1s")
 REFERENCE_STAGE = ("Nqps", "Nqp", "Nqn", "Nqdp", "Nqdn")
 REFERENCE_GATE = ("Ne1", "Ne2", "Ne3", "Ne6", "Ne9", "Ne10")
 EVERY = None
