@@ -146,6 +146,10 @@ introduced the fix, unless the run is named otherwise.
        (own row -0.7 to 0.7) with G from the blocks fit: -0.46 at tt, -0.26 at ss, -0.64 at ff. The
        loop bench prints both at its own lock point. Its realignment decks landed 7 to 13 ps from
        fb (beta 1.28 at tt); a sweep by hand from -10 to +6 ps at tt gave a smooth 1.26 to 1.14.
+       The closed loop still ran in a two-cycle limit cycle near lock, which the bench's beta, read
+       two periods after the replaced edge, did not show; keepers on the mux's internal nodes ended
+       it at tt (design failures 1.27). With them the blocks bench by hand at tt gave beta 1.17 and
+       a map of -0.43, and the loop bench by hand locked for 42 cycles at 1.03 ps.
    * - L2
      - The flop's flip, the mux's zero and the pump's balance lay 6 to 17 ps apart.
      - The reference's last stage is a copy of stage 3 on the ring's bias and band, so refg has
@@ -156,6 +160,8 @@ introduced the fix, unless the run is named otherwise.
        blocks.rmf_balance_ps and rmf_balance_gap_codes give the pump's balance against the flip.
        The pump's balance itself moves 4 to 13 ps with the pump's tail and slow pulses, which the
        trim covers at tt and ff and reaches only at its end at ss (design failures 1.25, 1.26).
+       With the mux keepers the gap at tt is -0.91 codes, and with the matched PFD and pump the
+       balance sits 0.5 ps from the flip (blocks bench by hand at tt).
    * - L3
      - DJ averaged each position's period over the cycles and hid a loop that rang.
      - DJ is the worst cycle's peak-to-peak period; the largest subharmonic is printed beside the

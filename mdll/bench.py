@@ -286,13 +286,13 @@ def lock_time(fit):
     from mdll import logic
 
     if not fit.trim_step:
-        print("Error: no lock time, the fit has no pump balance from the ring, mux and flop bench",
+        print("lock time not measured: the fit has no pump balance from the ring, mux and flop bench",
               file=sys.stderr, flush=True)
         return
     try:
         figures = logic.lock_figures(fit)
     except logic.LockError as error:
-        print(f"Error: no lock time, {error}", file=sys.stderr, flush=True)
+        print(f"lock time not measured: {error}", file=sys.stderr, flush=True)
         return
     except logic.BenchError as error:
         raise spice.SimulationError(f"lock time: {error}") from error

@@ -94,7 +94,7 @@ def test_trim_at_its_edge_gives_no_lock_time(capsys):
     bench.lock_time(fit)
     captured = capsys.readouterr()
     assert "lock_us" not in captured.out
-    assert "Error: no lock time" in captured.err
+    assert "lock time not measured" in captured.err
     assert all(f"cold_ss_n{n} did not lock" in captured.err for n in (12, 16, 20))
 
 

@@ -34,26 +34,25 @@ not met are on `signoff/pending` with their reasons.
 | Highest frequency, fmax (GHz) | at least 5.0 | 7.62 | 5.61 | 10.01 | schematic, blocks bench (ring) |
 | Least band overlap (%) | at least 10 | 51.9 | 30.0 | 64.9 | schematic, blocks bench (ring) |
 | Loop bandwidth (MHz) | 4 to 20 | 12.1 | 5.8 | 27.1 | model on the blocks bench fit (not met at ff) |
-| Locked closing cycles | at least 16 | 42 | | | schematic, loop bench |
-| Deterministic jitter (ps) | at most 6 | 2.0 | | | schematic, loop bench |
-| Reference spur (dBc) | at most -32 | -53.5 | | | schematic, loop bench |
-| Power with buffer (mW) | at most 8 (tt) | 0.45 | | | schematic, loop bench |
-| Model against transistors (%) | at most 20 | 11.0 | | | model and loop bench |
+| Locked closing cycles | at least 16 | 42 | 34 | 45 | schematic, loop bench |
+| Deterministic jitter (ps) | at most 6 | 2.0 | 1.2 | 2.2 | schematic, loop bench |
+| Reference spur (dBc) | at most -32 | -53.5 | -56.4 | -46.3 | schematic, loop bench |
+| Power with buffer (mW) | at most 8 (tt) | 0.45 | 0.35 | 0.61 | schematic, loop bench |
+| Model against transistors (%) | at most 20 | 11.0 | 7.1 | 48.8 | model and loop bench (not met at ff) |
 | Random jitter, 10 kHz to 100 MHz (ps rms) | at most 4 (tt) | 0.93 | | | model estimate from the ring's impulse sensitivity and .noise |
-| Lock time (us) | at most 6 | 4.17 | | | model, the logic's RTL against the blocks bench fit |
+| Lock time (us) | at most 6 | 4.17 | none | none | model, the logic's RTL against the blocks bench fit (not met at ss, ff) |
 | Trim margin, worst of 8 seeds (LSB) | at least 1 (tt) | 3.90 | | | schematic decks per seed, trim from the model, mismatch bench |
 | Deterministic jitter, worst seed (ps) | at most 6 (tt) | 2.83 | | | model on each seed's measured offsets, mismatch bench |
 
-These figures are from the benches run by hand on this revision, one corner at a time, each from a
-frozen copy of the tree (blocks at tt, ss and ff, loop and mismatch at tt). The blocks bench at ss
-stopped at its release check, whose window missed the reference edge, and so ss gives the ring
-figures and the bandwidth only; the bench now reports that case as a miss rather than stopping.
-The blocks bench at ff gave no pump balance, because one deck of the flop's search did not
-decide. The loop figures at ss and ff are those of the sign-off run, which this table does not
-repeat. The loop at tt picks trim code 16 and rests 1.03 ps late without ringing, after the mux's
-internal nodes were given keepers and the PFD and pump were matched (`doc/failures.rst`, section
-1.27, and `doc/mismatch.rst`). A region with fb early, where a disturbance grows through the
-cycle, remains, and its mechanism is not found. Rows not met are on `signoff/pending`.
+The figures are from the sign-off run on a clean clone (`.ci/run`, 34 minutes on 8 cores), which
+gave the same values at tt as the blocks, loop and mismatch benches run by hand. The loop locks at
+every corner: it rests 1.03 ps late at tt (code 16), 0.53 ps at ss (code 25) and 1.01 ps at ff
+(code 15), without ringing, after the mux's internal nodes were given keepers and the PFD and pump
+were matched (`doc/failures.rst`, section 1.27, and `doc/mismatch.rst`). A region with fb early,
+where a disturbance grows through the cycle, was seen in loop decks by hand and its mechanism is
+not found. At ss the pump's balance sits 16 codes from the flop's flip, so the model's cold start
+ends at the trim's range end and gives no lock time, and at ff the ring, mux and flop bench stopped
+on an undecided latch. Rows not met are on `signoff/pending`.
 
 ## Set-up
 
