@@ -349,10 +349,10 @@ def release_check(band, volts):
         raise edges.MeasurementError(f"release: no window opened before the reference edge at {edge * 1e9:.3f} ns")
     # a first window that shut before the edge is a miss, with its close as a negative lag
     inside = int(not shut.size or shut[-1] < before[-1])
-    close = after[0] if inside and after.size else shut[-1] if shut.size else None
-    if close is None:
+    if inside and not after.size:
         raise edges.MeasurementError(f"release: the window before the reference edge at {edge * 1e9:.3f} ns "
                                      "does not close")
+    close = after[0] if inside else shut[-1]
     return {"release_lead_ps": (edge - before[-1]) * 1e12, "release_lag_ps": (close - edge) * 1e12,
             "release_bracketed": inside}
 

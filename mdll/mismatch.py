@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from mdll import edges, model, spice
+from mdll.bench import say
 
 BENCHES = spice.ROOT / "benches"
 JOBS = int(os.environ.get("MDLL_JOBS", "2"))
@@ -61,10 +62,6 @@ COPIES = {
 
 class NetlistError(ValueError):
     pass
-
-
-def say(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}", flush=True)
 
 
 # ------------------------------------------------------------------
