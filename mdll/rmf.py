@@ -115,6 +115,20 @@ def passes(time, value, level, rising=True):
 # Fits
 # ------------------------------------------------------------------
 
+def outb_fell(outa, outb, half):
+    """True if the latch decided with outb low, False with outa low, None if it did not decide.
+
+    Both outputs fall together while the latch regenerates, and near the flip both can pass half
+    the supply before one recovers, so the decision is read where the two lie furthest apart and
+    counts only if they are then more than half the supply apart.
+    """
+    split = np.asarray(outa, float) - np.asarray(outb, float)
+    if not split.size or not np.all(np.isfinite(split)):
+        return None
+    widest = split[np.argmax(np.abs(split))]
+    return None if abs(widest) < half else bool(widest > 0)
+
+
 def zero_crossing(x, y):
     """Local slope and zero of y(x), from the neighbours that straddle the sign change.
 
@@ -319,9 +333,8 @@ class Bench:
 
             # q rises when outb falls; it must have followed within half a period of the close
             span = (time > start) & (time < stop + 0.5 * self.period)
-            fell_a = np.min(wave["outa"][span]) < half
-            fell_b = np.min(wave["outb"][span]) < half
-            if fell_a == fell_b:
+            fell_b = outb_fell(wave["outa"][span], wave["outb"][span], half)
+            if fell_b is None:
                 raise edges.MeasurementError(f"{folder}: window {index + 1}: latch did not decide one way")
             q = float(np.interp(stop + 0.5 * self.period, time, wave["q"])) > half
             if q != fell_b:

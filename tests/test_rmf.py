@@ -179,3 +179,29 @@ def test_codes_from_gap():
 def test_codes_bad_on_time_fails():
     with pytest.raises(ValueError):
         rmf.codes(1 * PS, t_on=0.0)
+
+
+# ------------------------------------------------------------------
+# Latch decision
+# ------------------------------------------------------------------
+# Levels read from the ff deck whose latch decided late: both outputs
+# fell to about 0.36 V before outb recovered.
+
+LATE = ([0.735, 0.745, 0.478, 0.364, 0.257, 0.235, 0.234, 0.233],
+        [0.735, 0.745, 0.478, 0.368, 0.551, 0.731, 0.733, 0.733])
+
+
+def test_latch_decision_read_after_both_outputs_dip():
+    outa, outb = LATE
+    assert rmf.outb_fell(outa, outb, 0.3675) is False
+    assert rmf.outb_fell(outb, outa, 0.3675) is True
+
+
+def test_latch_that_splits_by_less_than_half_did_not_decide():
+    assert rmf.outb_fell([0.7, 0.5, 0.45], [0.7, 0.45, 0.3], 0.35) is None
+    assert rmf.outb_fell([0.7, 0.7], [0.7, 0.7], 0.35) is None
+
+
+def test_latch_decision_with_no_samples_or_nan_fails():
+    assert rmf.outb_fell([], [], 0.35) is None
+    assert rmf.outb_fell([0.7, np.nan], [0.1, 0.1], 0.35) is None
