@@ -336,3 +336,24 @@ at ff (band 11), from the blocks bench fits, so the bandwidth runs from 3.9 to 2
 bias, so it grows with the ring current that a heavily loaded band needs at ff, and the ring's
 gain at a fixed frequency grows with the bias device's transconductance. A bias whose
 transconductance is set by a resistor would hold the product near constant.
+
+The pump reference now comes from a beta multiplier in the bias block (K = 8, 12 kOhm), 10.4 uA at
+tt, 12.3 uA at ss and 9.7 uA at ff, flat against VCTRL (bias deck by hand). In the earlier bias the
+loop gain was in effect the tuning device's transconductance, since the pump current was a fixed
+share of the ring's current. With the multiplier the ring's gm/I and the reference's kT/q cancel in
+part. The ring sweep, pump and PFD benches with the new bias give a loop gain of 0.145 at ss (band 3),
+0.178 at tt (band 6) and 0.225 at ff (band 11) at 4.0 GHz, so the bandwidth is 6.2, 7.8 and 10.1 MHz
+(model on those fits, scratch runs of the blocks bench's first part), and over N = 12 to 20 it lies
+between 4.3 MHz (ss, N = 20, band 0) and 10.8 MHz (ff, N = 16, band 12).
+
+1.30 Latch decision read from a dip at ff
+-----------------------------------------
+
+At ff the blocks bench stopped in the ring, mux and flop bench, since one swapped deck of the flop's
+search reported that the latch did not decide. Its waveforms showed a late but clean decision: both
+outputs fell together to about 0.36 V, just under half the supply, before outb recovered to 0.73 V
+and outa went to 0.23 V. The bench took any dip under half the supply as a fall, so it saw both
+outputs fall. It now reads the decision where the two outputs lie furthest apart, and counts it only
+if they are then more than half the supply apart. The ring, mux and flop bench then completed at ff
+(band 11, 0.357 V): beta 1.143, flip-to-zero gap -0.38 codes and pump balance -0.37 ps (schematic,
+bench by hand, 944 CPU-s).
