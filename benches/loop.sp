@@ -6,11 +6,11 @@ olive-mdll closed loop on transistors from the phase release
 * start. hold is set from the start, so the ring runs to its first
 * window after tinj and waits there. The logic clears hold on refck's
 * fall and the next reference edge releases ring and divider together.
-* From tfine on, the corners of vtick hold the step to fine, so the run
-* that settles at tmax goes on at the finer step for its last cycles.
-* A restart from saved node voltages was tried for that and glitched:
-* under uic the devices' internal nodes start from zero.
-.param band=6 code=16 ndiv=16 vc0=0.35 inj=1 tref=0.5n tinj=2.5n trel=6.6n tstop=30n tmax=5p tfine=1 fine=1.25p
+* The whole run keeps one step, tmax, and the in-situ ring runs that the
+* model is fitted on take the same step, since the period's error at a
+* given step is what the comparison must cancel. At 5 ps the periods came
+* out up to 1.4 ps off, unevenly, as the edges beat against the steps.
+.param band=6 code=16 ndiv=16 vc0=0.35 inj=1 tref=0.5n tinj=2.5n trel=6.6n tstop=30n tmax=2.5p
 .param release=1 tpower=0
 .option method=trap
 * At ff the pump's switch nodes float between windows, and the solver
@@ -49,8 +49,6 @@ vinj injen 0 pwl(0 {vdd*inj*(1-release)} {tinj} {vdd*inj*(1-release)} {tinj+20p}
 vhold hold 0 pwl(0 {vdd*release} {trel} {vdd*release} {trel+20p} 0)
 vpre pre 0 0
 vswap swap 0 0
-vtick tick 0 pulse(0 0.1 {tfine} {fine} {fine} 0 {2*fine})
-rtick tick 0 1k
 
 * ------------------------------------------------------------------
 * IP and its loads

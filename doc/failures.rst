@@ -357,3 +357,30 @@ outputs fall. It now reads the decision where the two outputs lie furthest apart
 if they are then more than half the supply apart. The ring, mux and flop bench then completed at ff
 (band 11, 0.357 V): beta 1.143, flip-to-zero gap -0.38 codes and pump balance -0.37 ps (schematic,
 bench by hand, 944 CPU-s).
+
+1.31 Pump balance that moved with VCTRL
+---------------------------------------
+
+The pump steered each source through a switch into one of two cascodes. Between pulses the off
+cascode's source drifted to VCTRL, and at the next pulse it was charged back to its on-level, 0.53
+to 0.60 V for up and 0.10 to 0.12 V for down, so the charge per cycle at zero error moved by about
+0.7 fC a volt. With the PFD in front and ideal edges, the balance ran from +5.8 to -9.3 ps over
+0.25 to 0.45 V at tt and from +8.6 to -21.7 ps at ss (PFD and pump deck by hand), and at ss the
+loop locked near 0.44 V, beyond the trim's reach. The DC bench showed a further -3 to -4% at ss,
+where the nmos mirror's cascode had 49 mV across it and left saturation.
+
+The cascode gates now switch instead. Each source feeds an always-connected pair of cascodes, one
+to VCTRL and one to the dummy node, and each pulse moves the gates between the bias and the rail.
+The source node keeps nearly one level, and cp_charge.sp gives a spread of the balance over 0.25 to
+0.45 V of 0.87 ps at tt, 1.15 ps at ss and 0.94 ps at ff, with 0.77 to 0.98 of Icp per ps of error
+(schematic, benches by hand). The DC window at ss holds 0.225 to 0.4875 V. The nmos mirror is a plain
+diode with an 80-fin diode stacked on it for the down cascodes' bias.
+
+Variants that failed, each in the same decks: an 8-fin single-device on path left a fixed offset of
++7.5 ps at ss and -4 to -5.7 ps at ff, because the on drive is vdd less cas_p on one side and cas_n
+on the other. Stronger on paths with 1-fin off devices halved the ss offset but let the balance move
+with VCTRL again. Strong pass gates that turned the new branch on before the old one was off made
+both cascodes share the current for most of the pulse, with a share that follows their drain
+voltages, and the balance moved 4.4 to 6 ps. A weak on path with a strong off path fixed it. A
+stacked diode at a quarter of the cascodes' density put 40 mV between the drains of mirror and
+source and gave +6.3% at ss. Longer or smaller down cascodes lost saturation at 0.25 V.

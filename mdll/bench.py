@@ -127,6 +127,11 @@ def pump_figures():
                         "cp_window_low_v", "cp_window_high_v", "cp_power_uw"])
 
 
+def pump_charge_figures():
+    return block("cp_charge", ["cp_charge_slope_ua", "cp_charge_slope_icp", "cp_balance_0v25_ps",
+                               "cp_balance_0v35_ps", "cp_balance_0v45_ps", "cp_balance_spread_ps"])
+
+
 def pfd_figures():
     return block("pfd", ["pfd_on_up_ps", "pfd_on_dn_ps"])
 
@@ -169,7 +174,7 @@ def divider_check(fclk, n):
 
 def blocks():
     points = [(band, volts) for band in range(16) for volts in WINDOW]
-    jobs = [("ring", point) for point in points] + [("cp", None), ("pfd", None)]
+    jobs = [("cp_charge", None)] + [("ring", point) for point in points] + [("cp", None), ("pfd", None)]
     jobs += [(name, None) for name in SIMPLE_BLOCKS]
 
     def one(job):
@@ -180,13 +185,15 @@ def blocks():
             return pump_figures()
         if name == "pfd":
             return pfd_figures()
+        if name == "cp_charge":
+            return pump_charge_figures()
         return block(name, SIMPLE_BLOCKS[name])
 
     results = dict(zip([job[0] if job[1] is None else job[1] for job in jobs], parallel(one, jobs)))
     bands = {band: (list(WINDOW), [results[(band, v)][0] for v in WINDOW]) for band in range(16)}
     pump, pfd = results["cp"], results["pfd"]
     fit = make_fit(bands, pump, pfd, pump_reference({p: results[p] for p in points}, WINDOW))
-    for name in ["cp", "pfd", *SIMPLE_BLOCKS]:
+    for name in ["cp", "cp_charge", "pfd", *SIMPLE_BLOCKS]:
         for key, value in results[name].items():
             say(key, value)
 
@@ -306,21 +313,20 @@ def lock_time(fit):
 # The run starts with hold set and the reference's first rise at REF_START. Injection starts at
 # INJECT, after the divider has left its cold state, so the ring waits in its next window.
 # hold clears on refck's fall at RELEASE, and the rise after it (cycle 0) releases ring and
-# divider. The run settles at 50 steps a ring period and runs its last CLOSING cycles, and the
-# edge before them, at 200 steps a ring period.
+# divider. The whole run, and the in-situ ring runs, take one step of STEP.
 REF_START = 0.5e-9
 INJECT = 2.5e-9
 RELEASE = 6.6e-9
 FIRST_EDGE = 8.5e-9
 CLOSING = 16
-COARSE = 5e-12
-FINE = 1.25e-12
+STEP = 2.5e-12
+INSITU_SPREAD = 0.015
 
 
-def release_deck(band, volts, stop, code=model.MID_CODE, fine_from=1.0):
+def release_deck(band, volts, stop, code=model.MID_CODE):
     return {"band": band, "code": code, "ndiv": N_RATED, "vc0": f"{volts:.6f}", "tref": f"{REF_START:g}",
-            "tinj": f"{INJECT:g}", "trel": f"{RELEASE:g}", "tstop": f"{stop:.6g}", "tmax": f"{COARSE:g}",
-            "tfine": f"{fine_from:.6g}", "fine": f"{FINE:g}", "release": 1}
+            "tinj": f"{INJECT:g}", "trel": f"{RELEASE:g}", "tstop": f"{stop:.6g}", "tmax": f"{STEP:g}",
+            "release": 1}
 
 
 def release_check(band, volts):
@@ -358,23 +364,31 @@ def release_check(band, volts):
 
 
 def insitu_run(point):
-    """Ring with every block attached and injection off: mean period over the last edges."""
+    """Ring with every block attached and injection off, at the loop run's step.
+
+    Returns the mean period over the last N periods, one whole divider cycle as in the loop's
+    first error, and the mean control voltage over them, which drifts from its start while the
+    pump settles.
+    """
     band, volts = point
-    _, _, folder = spice.run(f"loop_free_b{band}_v{volts:.4f}", (BENCHES / "loop.sp").read_text(),
-                             {"band": band, "ndiv": N_RATED, "vc0": f"{volts:.5f}", "inj": 0, "tstop": "8n",
-                              "tmax": f"{COARSE:g}", "release": 0})
+    params = release_deck(band, volts, 8e-9) | {"inj": 0, "release": 0}
+    _, _, folder = spice.run(f"loop_free_b{band}_v{volts:.4f}", (BENCHES / "loop.sp").read_text(), params)
     time, waves = edges.read_wrdata(folder / "loop.txt")
     rises = edges.crossings(time, waves[2], spice.current_corner()["vdd"] / 2)
-    if rises.size < 12:
-        raise edges.MeasurementError(f"loop ring at band {band}, {volts:.3f} V: {rises.size} edges in 8 ns")
-    return float(np.mean(np.diff(rises[-8:])))
+    if rises.size < N_RATED + 4:
+        raise edges.MeasurementError(f"loop ring at band {band}, {volts:.3f} V: {rises.size} edges in 8 ns, "
+                                     f"{N_RATED + 4} needed")
+    last = rises[-(N_RATED + 1):]
+    span = (time >= last[0]) & (time <= last[-1])
+    control = np.trapezoid(waves[4][span], time[span]) / (time[span][-1] - time[span][0])
+    return float((last[-1] - last[0]) / N_RATED), float(control)
 
 
 def transistor_loop(band, code, start_volts):
     """One run from the release to the last reference edge. Returns the waves and the power."""
-    closing = FIRST_EDGE + (CYCLES - CLOSING - 1) * model.T_REF - 0.5e-9
+    closing = FIRST_EDGE + (CYCLES - CLOSING - 1) * model.T_REF
     stop = FIRST_EDGE + CYCLES * model.T_REF + 0.3e-9
-    params = release_deck(band, start_volts, stop, code, closing) | {"tpower": f"{closing + 0.5e-9:.6g}"}
+    params = release_deck(band, start_volts, stop, code) | {"tpower": f"{closing:.6g}"}
     values, text, folder = spice.run("loop", (BENCHES / "loop.sp").read_text(), params)
     (idd,) = spice.require(values, ["loop_idd"], text, "loop")
     return edges.read_wrdata(folder / "loop.txt"), -idd
@@ -409,13 +423,18 @@ def loop():
     chosen = search_band(N_RATED)
     light, reference = ring_sweep(chosen, list(WINDOW))
     pump, pfd = pump_figures(), pfd_figures()
-    band = model.pick_band(make_fit(light, pump, pfd, reference), N_RATED)
-    guess = make_fit(light, pump, pfd, reference).volts_for(band, model.T_REF / N_RATED)
+    bare = make_fit(light, pump, pfd, reference)
+    band = model.pick_band(bare, N_RATED)
+    guess = bare.volts_for(band, model.T_REF / N_RATED)
 
-    # in-situ ring periods around the lock point
-    points = [(band, guess - 0.04), (band, guess), (band, guess + 0.04)]
-    periods = parallel(insitu_run, points)
-    fit = make_fit({band: ([v for _, v in points], periods)}, pump, pfd, reference)
+    # In-situ ring periods around the lock point. A quadratic through points 40 mV apart missed
+    # the period 4 mV from lock by 0.06 ps, 1 ps over N periods, so one run first moves the bare
+    # ring's guess onto the in-situ ring and the fit takes three points 15 mV apart around it.
+    period, _ = insitu_run((band, guess))
+    centre = guess + (model.T_REF / N_RATED - period) / bare.slope(band, guess)
+    points = [(band, centre + offset) for offset in (-INSITU_SPREAD, 0.0, INSITU_SPREAD)]
+    runs = parallel(insitu_run, points)
+    fit = make_fit({band: ([volts for _, volts in runs], [period for period, _ in runs])}, pump, pfd, reference)
     locked_volts = fit.volts_for(band, model.T_REF / N_RATED)
     if locked_volts is None:
         raise ValueError(f"band {band} does not reach 4 GHz in situ")
@@ -478,6 +497,13 @@ def loop():
         model_ps = f"{predicted[index - 1] * 1e12:8.3f}" if index <= settling else "       -"
         print(f"  {index:5d}  {(refg[index] - refck[index]) * 1e12:13.3f}  {interval:16.3f}"
               f"  {errors[index - 1] * 1e12:8.3f}  {model_ps}")
+
+    # the first cycle's ring periods against the in-situ fit at the same control voltage
+    rises = table["fb"][table["fb"] > refg[0]][:N_RATED]
+    print("  period  ring_ps  insitu_ps")
+    for index, (begin, end) in enumerate(zip(np.concatenate(([refg[0]], rises[:-1])), rises), start=1):
+        volts = float(np.interp(end, waves[0], waves[1][4]))
+        print(f"  {index:6d}  {(end - begin) * 1e12:7.3f}  {fit.period(band, volts) * 1e12:9.3f}")
 
 
 def main():
