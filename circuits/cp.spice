@@ -4,11 +4,14 @@
 .subckt cp up upb dn dnb t0 t1 t2 t3 t4 icp pre vctrl vdd vss
 .param ja=7.29e-16 jp=5.4e-8
 
-* Each source feeds two cascodes, one to vctrl and one to the dummy node,
-* and the pulses move the cascode gates between their bias and the rail.
-* The source node then keeps nearly one level in both states, so the
-* charge per cycle hardly moves with vctrl. Switches between source and
-* cascode let that node follow vctrl and cost about 0.7 fC per volt.
+* The pmos sources run at 0.2 uA a fin, the nmos mirror and down source at
+* 0.05 uA a fin and every cascode at 0.5 uA a fin. Each branch has the same
+* switch (or an always-on copy of it) between source and cascode, so the
+* mirror ratios are the fin ratios. The steering switches sit below the
+* sources, so the node that changes branch stays at one voltage and each
+* cascode drain stays on its own output. A switch after the cascode would
+* carry its node between the dummy level and vctrl every cycle, about
+* 0.35 fC at the window ends.
 
 * ------------------------------------------------------------------
 * Reference and cascode bias
@@ -16,25 +19,30 @@
 * the bias block sinks Iref from icp, the gate and drain of this cascoded diode
 * 50 fins, twice minimum length: 10 uA, matching
 Nref ref_s icp vdd vdd pmos_lvt nfin=50 l=40n asej={50*ja} adej={50*ja} psej={51*jp} pdej={51*jp}
+* 8 fins: always-on copy of the up switch at half the current
+Nref_sw ref_c vss ref_s vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 * 20 fins: cascode density
-Nref_cas icp cas_p ref_s vdd pmos_lvt nfin=20 l=40n asej={20*ja} adej={20*ja} psej={21*jp} pdej={21*jp}
+Nref_cas icp cas_p ref_c vdd pmos_lvt nfin=20 l=40n asej={20*ja} adej={20*ja} psej={21*jp} pdej={21*jp}
 
-* pmos cascode gate from two stacked diodes at 2.4 uA
-* 2 fins: upper diode
+* pmos cascode gate from two stacked diodes at 2.4 uA; the density ratio to
+* the cascodes leaves the sources 70 to 115 mV of headroom over the corners.
+* A shift of cas_p moves the pump's balance, so this bias is sized for
+* matching, not for its current.
+* 2 fins: diode stack
 Ncas_p1 cas_p_s cas_p vdd vdd pmos_lvt nfin=2 l=40n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-* 4 fins: lower diode, which lifts the up source node by about 20 mV at
-* ss so the up cascodes keep 115 mV at 0.45 V. With 2 fins the up charge
-* fell off at that end.
-Ncas_p2 cas_p cas_p cas_p_s vdd pmos_lvt nfin=4 l=40n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 48 fins: 2.4 uA from the nmos mirror, in weak inversion, sized for
-* matching because a shift of cas_p moves the balance
+* 2 fins: diode stack
+Ncas_p2 cas_p cas_p cas_p_s vdd pmos_lvt nfin=2 l=40n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 48 fins: 2.4 uA from the nmos mirror, in weak inversion, where its
+* threshold moved the balance 1.6 ps a sigma at 6 fins
 Ncas_p_sink cas_p mirror vss vss nmos_lvt nfin=48 l=40n asej={48*ja} adej={48*ja} psej={49*jp} pdej={49*jp}
 
-* The gate drivers pull the cascode gates to cas_p and cas_n, so these
-* nodes take the gate charge of every edge.
-* 200 fF: each edge moves the bias by a few mV
-Ccas_p cas_p vdd {200f*cfactor}
-Ccas_n cas_n vss {200f*cfactor}
+* nmos cascode gate, the same way at 1.6 uA
+* 8 fins: 1.6 uA from the reference
+Ncas_n_src cas_n icp vdd vdd pmos_lvt nfin=8 l=40n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
+* 1 fin: diode stack
+Ncas_n1 cas_n cas_n cas_n_s vss nmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+* 1 fin: diode stack
+Ncas_n2 cas_n_s cas_n vss vss nmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 
 * ------------------------------------------------------------------
 * Up source: base 0.52 Icp and trim legs of 0.03 to 0.48 Icp
@@ -84,70 +92,49 @@ Ntrim3_n trimb3 t3 vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2
 Ntrim4_p trimb4 t4 vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 Ntrim4_n trimb4 t4 vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 
-* steering cascodes
+* steering switches and cascodes
+* 16 fins: 10 mV drop at 20 uA; the drop moves with the code and costs
+* trim step, so it is kept small
+Nup_sw up_v upb up_src vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
+* 16 fins: equal to the vctrl branch
+Nup_dsw up_d up up_src vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 40 fins, twice minimum length: cascode density at 20 uA
-Nup_cas vctrl up_gate up_src vdd pmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
+Nup_cas vctrl cas_p up_v vdd pmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
 * 40 fins: equal to the vctrl branch
-Nup_dcas dummy up_dgate up_src vdd pmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
-
-* cascode gate drivers, off at vdd and on at cas_p
-* The on path is a small pass gate and the off path one strong device, so
-* the leaving branch turns off before the other turns on. Stronger on
-* paths let both cascodes share the current for longer, and that share
-* follows the drain voltages. With 8-fin on paths the balance moved 4 to
-* 6 ps across vctrl.
-* 3 fins: on path, nmos half, with only vdd less cas_p of drive
-Nup_on up_gate up cas_p vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
-* 2 fins: on path, pmos half, full drive down to cas_p
-Nup_onp up_gate upb cas_p vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-* 4 fins: turn-off at full drive
-Nup_off up_gate up vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 3 fins: equal to the vctrl branch
-Nup_don up_dgate upb cas_p vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
-* 2 fins: equal to the vctrl branch
-Nup_donp up_dgate up cas_p vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-* 4 fins: equal to the vctrl branch
-Nup_doff up_dgate upb vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+Nup_dcas dummy cas_p up_d vdd pmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
 
 * ------------------------------------------------------------------
 * Down source through an nmos mirror
 * ------------------------------------------------------------------
-* 100 fins, twice minimum length: 20 uA into the nmos diodes, matching
+* 100 fins, twice minimum length: 20 uA into the nmos diode, matching
 Ncopy copy_s icp vdd vdd pmos_lvt nfin=100 l=40n asej={100*ja} adej={100*ja} psej={101*jp} pdej={101*jp}
+* 16 fins: always-on copy of the up switch
+Ncopy_sw copy_c vss copy_s vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 40 fins: cascode density
-Ncopy_cas cas_n cas_p copy_s vdd pmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
-* 80 fins: diode stacked on the mirror diode at half the down cascodes'
-* density. The down source drain then sits about 20 mV below the mirror
-* diode's, which keeps the down cascode saturated at 0.25 V and costs
-* about 1% of up and down mismatch at ss.
-Ncas_n cas_n cas_n mirror vss nmos_lvt nfin=80 l=40n asej={80*ja} adej={80*ja} psej={81*jp} pdej={81*jp}
+Ncopy_cas copy_out cas_p copy_c vdd pmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
+* 16 fins: level shift that holds the copy cascode drain near the middle
+* of the window, where the up cascode drain sits, for equal ratios there
+Nshift copy_out copy_out mirror vss nmos_lvt nfin=16 l=40n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
+* 40 fins: cascode density
+Nmir_cas mirror cas_n mir_c vss nmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
+* 16 fins: always-on copy of the down switch
+Nmir_sw mir_c vdd mir_s vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 400 fins, twice minimum length: diode matched to the down source. Both
 * run in weak inversion, so their current mismatch falls only with fins.
-Nmir mirror mirror vss vss nmos_lvt nfin=400 l=40n asej={400*ja} adej={400*ja} psej={401*jp} pdej={401*jp}
+Nmir mir_s mirror vss vss nmos_lvt nfin=400 l=40n asej={400*ja} adej={400*ja} psej={401*jp} pdej={401*jp}
 
-* down source and steering cascodes
+* down source, steering switches and cascodes
 * 400 fins, twice minimum length: 20 uA, matched to the diode
 Ndn dn_src mirror vss vss nmos_lvt nfin=400 l=40n asej={400*ja} adej={400*ja} psej={401*jp} pdej={401*jp}
+* 16 fins: the gate load matches the up switch, so the PFD halves see one
+* load, and the nmos tail charge balances the pmos one
+Ndn_sw dn_v dn dn_src vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
+* 16 fins: equal to the vctrl branch
+Ndn_dsw dn_d dnb dn_src vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 40 fins, twice minimum length: cascode density at 20 uA
-Ndn_cas vctrl dn_gate dn_src vss nmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
+Ndn_cas vctrl cas_n dn_v vss nmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
 * 40 fins: equal to the vctrl branch
-Ndn_dcas dummy dn_dgate dn_src vss nmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
-
-* cascode gate drivers, off at vss and on at cas_n
-* 3 fins: on path, pmos half, with only cas_n of drive
-Ndn_on dn_gate dnb cas_n vdd pmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
-* 3 fins: on path, nmos half, full drive up to cas_n. One fin more than
-* the up side's pmos half brings the balance near zero at every corner,
-* where 2 fins left it at +3 ps.
-Ndn_onn dn_gate dn cas_n vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
-* 4 fins: turn-off at full drive
-Ndn_off dn_gate dnb vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 3 fins: equal to the vctrl branch
-Ndn_don dn_dgate dn cas_n vdd pmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
-* 3 fins: equal to the vctrl branch
-Ndn_donn dn_dgate dnb cas_n vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
-* 4 fins: equal to the vctrl branch
-Ndn_doff dn_dgate dn vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+Ndn_dcas dummy cas_n dn_d vss nmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
 
 * ------------------------------------------------------------------
 * Dummy node and preset
@@ -173,9 +160,11 @@ Cint vctrl vss {400f*cfactor}
 * Wire loads
 * ------------------------------------------------------------------
 Cw_ref_s     ref_s     vss {0.15f*wire*cfactor}
+Cw_ref_c     ref_c     vss {0.15f*wire*cfactor}
 Cw_cas_p     cas_p     vss {0.15f*wire*cfactor}
 Cw_cas_p_s   cas_p_s   vss {0.15f*wire*cfactor}
 Cw_cas_n     cas_n     vss {0.15f*wire*cfactor}
+Cw_cas_n_s   cas_n_s   vss {0.15f*wire*cfactor}
 Cw_up_src    up_src    vss {0.15f*wire*cfactor}
 Cw_leg0      leg0      vss {0.15f*wire*cfactor}
 Cw_leg1      leg1      vss {0.15f*wire*cfactor}
@@ -187,13 +176,17 @@ Cw_trimb1    trimb1    vss {0.15f*wire*cfactor}
 Cw_trimb2    trimb2    vss {0.15f*wire*cfactor}
 Cw_trimb3    trimb3    vss {0.15f*wire*cfactor}
 Cw_trimb4    trimb4    vss {0.15f*wire*cfactor}
-Cw_up_gate   up_gate   vss {0.15f*wire*cfactor}
-Cw_up_dgate  up_dgate  vss {0.15f*wire*cfactor}
+Cw_up_v      up_v      vss {0.15f*wire*cfactor}
+Cw_up_d      up_d      vss {0.15f*wire*cfactor}
 Cw_copy_s    copy_s    vss {0.15f*wire*cfactor}
+Cw_copy_c    copy_c    vss {0.15f*wire*cfactor}
+Cw_copy_out  copy_out  vss {0.15f*wire*cfactor}
 Cw_mirror    mirror    vss {0.15f*wire*cfactor}
+Cw_mir_c     mir_c     vss {0.15f*wire*cfactor}
+Cw_mir_s     mir_s     vss {0.15f*wire*cfactor}
 Cw_dn_src    dn_src    vss {0.15f*wire*cfactor}
-Cw_dn_gate   dn_gate   vss {0.15f*wire*cfactor}
-Cw_dn_dgate  dn_dgate  vss {0.15f*wire*cfactor}
+Cw_dn_v      dn_v      vss {0.15f*wire*cfactor}
+Cw_dn_d      dn_d      vss {0.15f*wire*cfactor}
 Cw_dummy     dummy     vss {0.15f*wire*cfactor}
 Cw_preb      preb      vss {0.15f*wire*cfactor}
 .ends

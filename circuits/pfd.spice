@@ -58,7 +58,7 @@ Ndrv_up_n drive_up set_up vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} 
 * 7 fins: the pmos switch it drives is on, so at its largest, while up
 * rises; the extra fin evens up against dn
 Nout_up_p up drive_up vdd vdd pmos_lvt nfin=7 l=20n asej={7*ja} adej={7*ja} psej={8*jp} pdej={8*jp}
-* 6 fins: the pump's cascode gate drivers (9 fins) and 1 fF wire
+* 6 fins: 16-fin pump switch gate and 1 fF wire in about 5 ps
 Nout_up_n up drive_up vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 * 2 fins: pass-gate delay equal to the pre-driver
 Npass_up_n pass_up vdd set_up vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
@@ -116,7 +116,7 @@ Nseti_dn_n set_dn setb_dn vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} 
 Ndrv_dn_p drive_dn set_dn vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
 * 4 fins: as the up half
 Ndrv_dn_n drive_dn set_dn vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 6 fins: the pump's cascode gate drivers (10 fins) and 1 fF wire
+* 6 fins: 16-fin pump switch gate and 1 fF wire, as up
 Nout_dn_p dn drive_dn vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 * 7 fins: mirror of the up pull-up, for the nmos switch that is on while
 * dn falls

@@ -361,26 +361,24 @@ bench by hand, 944 CPU-s).
 1.31 Pump balance that moved with VCTRL
 ---------------------------------------
 
-The pump steered each source through a switch into one of two cascodes. Between pulses the off
-cascode's source drifted to VCTRL, and at the next pulse it was charged back to its on-level, 0.53
-to 0.60 V for up and 0.10 to 0.12 V for down, so the charge per cycle at zero error moved by about
-0.7 fC a volt. With the PFD in front and ideal edges, the balance ran from +5.8 to -9.3 ps over
-0.25 to 0.45 V at tt and from +8.6 to -21.7 ps at ss (PFD and pump deck by hand), and at ss the
-loop locked near 0.44 V, beyond the trim's reach. The DC bench showed a further -3 to -4% at ss,
-where the nmos mirror's cascode had 49 mV across it and left saturation.
+The pump steers each source through a switch into one of two cascodes. Between pulses the off
+cascode's source drifts to VCTRL, and at the next pulse it is charged back to its on-level, 0.53 to
+0.60 V for up and 0.10 to 0.12 V for down, so the charge per cycle at zero error moves by about 0.7
+fC a volt. With the PFD in front and ideal edges (benches/cp_charge.sp and decks by hand), the
+balance runs from +5.8 to -9.3 ps over 0.25 to 0.45 V at tt and from +8.6 to -21.7 ps at ss. The DC
+bench shows a further -3 to -4% at ss, where the nmos mirror's cascode has 49 mV across it.
 
-The cascode gates now switch instead. Each source feeds an always-connected pair of cascodes, one
-to VCTRL and one to the dummy node, and each pulse moves the gates between the bias and the rail.
-The source node keeps nearly one level, and cp_charge.sp gives a spread of the balance over 0.25 to
-0.45 V of 0.87 ps at tt, 1.15 ps at ss and 0.94 ps at ff, with 0.77 to 0.98 of Icp per ps of error
-(schematic, benches by hand). The DC window at ss holds 0.225 to 0.4875 V. The nmos mirror is a plain
-diode with an 80-fin diode stacked on it for the down cascodes' bias.
-
-Variants that failed, each in the same decks: an 8-fin single-device on path left a fixed offset of
-+7.5 ps at ss and -4 to -5.7 ps at ff, because the on drive is vdd less cas_p on one side and cas_n
-on the other. Stronger on paths with 1-fin off devices halved the ss offset but let the balance move
-with VCTRL again. Strong pass gates that turned the new branch on before the old one was off made
-both cascodes share the current for most of the pulse, with a share that follows their drain
-voltages, and the balance moved 4.4 to 6 ps. A weak on path with a strong off path fixed it. A
-stacked diode at a quarter of the cascodes' density put 40 mV between the drains of mirror and
-source and gave +6.3% at ss. Longer or smaller down cascodes lost saturation at 0.25 V.
+A pump whose cascode gates switch, so that each source feeds an always-connected pair of cascodes
+and no node follows VCTRL, held the balance within 0.87 ps over 0.25 to 0.45 V at tt, 1.15 ps at ss
+and 0.94 ps at ff, and its DC window at ss reached 0.225 to 0.4875 V. It was not adopted, because
+the trim then hardly moved the balance: codes 12, 16 and 20 gave -0.54, 0.04 and 0.47 ps at tt, 0.11
+to 0.14 ps a code, where the steered pump gives -5.11, -0.76 and 3.40 ps, 1.04 to 1.09 ps a code, in
+the same deck. Its on path is kept weak so that the leaving branch turns off first, and within the
+PFD's 19 ps pulse the charge into VCTRL is then set by the gate's turn-on and the source node's
+level, not by the source current that the trim sets. A longer PFD pulse, in which the cascode
+carries the full source current for most of its width, is the next step. Variants that failed on
+the way: an 8-fin single-device on path left +7.5 ps at ss and -4 to -5.7 ps at ff, since its drive
+is vdd less cas_p on one side and cas_n on the other. Strong pass gates that turned the new branch
+on before the old one was off let both cascodes share the current by their drain voltages, and the
+balance moved 4.4 to 6 ps with VCTRL. A stacked diode at a quarter of the cascodes' density put 40
+mV between the drains of mirror and source and gave +6.3% at ss.

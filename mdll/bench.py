@@ -127,11 +127,6 @@ def pump_figures():
                         "cp_window_low_v", "cp_window_high_v", "cp_power_uw"])
 
 
-def pump_charge_figures():
-    return block("cp_charge", ["cp_charge_slope_ua", "cp_charge_slope_icp", "cp_balance_0v25_ps",
-                               "cp_balance_0v35_ps", "cp_balance_0v45_ps", "cp_balance_spread_ps"])
-
-
 def pfd_figures():
     return block("pfd", ["pfd_on_up_ps", "pfd_on_dn_ps"])
 
@@ -174,7 +169,7 @@ def divider_check(fclk, n):
 
 def blocks():
     points = [(band, volts) for band in range(16) for volts in WINDOW]
-    jobs = [("cp_charge", None)] + [("ring", point) for point in points] + [("cp", None), ("pfd", None)]
+    jobs = [("ring", point) for point in points] + [("cp", None), ("pfd", None)]
     jobs += [(name, None) for name in SIMPLE_BLOCKS]
 
     def one(job):
@@ -185,15 +180,13 @@ def blocks():
             return pump_figures()
         if name == "pfd":
             return pfd_figures()
-        if name == "cp_charge":
-            return pump_charge_figures()
         return block(name, SIMPLE_BLOCKS[name])
 
     results = dict(zip([job[0] if job[1] is None else job[1] for job in jobs], parallel(one, jobs)))
     bands = {band: (list(WINDOW), [results[(band, v)][0] for v in WINDOW]) for band in range(16)}
     pump, pfd = results["cp"], results["pfd"]
     fit = make_fit(bands, pump, pfd, pump_reference({p: results[p] for p in points}, WINDOW))
-    for name in ["cp", "cp_charge", "pfd", *SIMPLE_BLOCKS]:
+    for name in ["cp", "pfd", *SIMPLE_BLOCKS]:
         for key, value in results[name].items():
             say(key, value)
 

@@ -28,6 +28,7 @@ N = 16
 MODELS = ("nmos_lvt", "pmos_lvt")
 SPAN = 3.0
 REACH = 1.5
+ATTEMPTS = 4
 CYCLES = 400
 
 # ------------------------------------------------------------------
@@ -290,8 +291,8 @@ def run(name, deck, extra, at, wanted):
 
 
 def centred(name, deck, extra, at, centre, wanted, judge):
-    """Two points SPAN on either side of centre, and once more around the zero if it fell outside."""
-    for attempt in range(2):
+    """Two points SPAN on either side of centre, and again around the zero while it falls outside."""
+    for attempt in range(ATTEMPTS):
         points = {"dta": f"{centre - SPAN:.3f}", "dtb": f"{centre + SPAN:.3f}"}
         values, folder = run(name + ("_again" if attempt else ""), deck, extra, at | points, wanted)
         slope, zero = judge(values)
