@@ -4,8 +4,9 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+RUN    ?= build/signoff/mdll
 
-.PHONY: test pytest signoff pending blocks loop fits clean
+.PHONY: test pytest signoff pending blocks loop fits sheet clean
 
 test: pytest signoff pending
 
@@ -36,6 +37,11 @@ fits:
 	  MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner \
 	    $(PYTHON) -m mdll.bench blocks > build/fits-$$corner.log || exit 1; \
 	done
+
+# datasheet tables and plots from a sign-off run's folder
+sheet:
+	$(PYTHON) -m mdll.sheet $(RUN)
+	$(PYTHON) -m mdll.plots $(RUN)
 
 clean:
 	rm -rf build spec
