@@ -382,3 +382,27 @@ is vdd less cas_p on one side and cas_n on the other. Strong pass gates that tur
 on before the old one was off let both cascodes share the current by their drain voltages, and the
 balance moved 4.4 to 6 ps with VCTRL. A stacked diode at a quarter of the cascodes' density put 40
 mV between the drains of mirror and source and gave +6.3% at ss.
+
+1.32 Loop run's time step and its first cycle
+---------------------------------------------
+
+At ff the loop bench's first replaced edge came 9.75 ps from the model's. Loop decks by hand at ff
+from the same start traced most of it to the 5 ps step. At that step single ring periods came out
+up to 1.4 ps off, unevenly, as the edges beat against the steps (249.86 and 251.74 ps in turn where
+finer steps give 250.3 ps), and the in-situ runs that the model was fitted on read 0.76 to 1.03 ps
+long while the loop's first cycle read about 0.4 ps long. The first error then moved from 12.99 ps
+at 5 ps to 8.00, 5.72 and 5.09 ps at 2.5, 1.25 and 0.625 ps. The finer step for the closing cycles
+had never acted either: vtick was a pulse of zero width, which sets no breakpoint after its first
+corner, so the closing cycles also ran at 5 ps. The loop run and the in-situ runs now share one
+step of 2.5 ps, 100 steps a ring period, so that the period's error at that step cancels in the
+comparison, and the closing cycles are judged at that step, not at the 200 steps a period that
+jitter would want (a whole run at 1.25 ps costs about 47 CPU-minutes for the transistor deck alone).
+A quadratic through in-situ points 40 mV apart missed the period 4 mV from lock by 0.06 ps, 1 ps over
+N periods, so a first in-situ run now moves the bare ring's guess onto the in-situ ring and the fit
+takes three points 15 mV apart around it.
+
+What remains is the ring's bias. During the hold vbn and vbp sit at their running levels, and at
+the release they move by about 0.6 mV for 0.5 ns as the starve devices' drains return to their
+swing. With vbn and vbp held by ideal sources the first period came back to the free period, and
+the first cycle moved by 2.2 ps at ff and 1.9 ps at tt (decks by hand at a 1.25 ps step). The model
+has no term for that kick.
