@@ -406,3 +406,14 @@ the release they move by about 0.6 mV for 0.5 ns as the starve devices' drains r
 swing. With vbn and vbp held by ideal sources the first period came back to the free period, and
 the first cycle moved by 2.2 ps at ff and 1.9 ps at tt (decks by hand at a 1.25 ps step). The model
 has no term for that kick.
+
+1.33 Trim step taken from the pump's DC current
+-----------------------------------------------
+
+The model takes the balance's move per trim code as the DC step of the up current (2.55% of Icp)
+times the PFD's on-time over the measured charge slope, 0.76 ps a code at tt (loop bench). The PFD
+and pump deck with ideal edges at 0.35 V, run by hand at codes 12, 16 and 20 on the steered pump,
+gives -5.11, -0.76 and 3.40 ps, which is 1.04 to 1.09 ps a code, about 1.4 times the model's step.
+At ss the model therefore puts the balance (-11.3 ps) 15 codes from the flop's flip, beyond the
+trim's reach in the logic bench and the cold start, where the measured step would put it nearer
+11 codes. The step is to be measured per corner, from decks at two codes, and taken into the fit.
