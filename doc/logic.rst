@@ -432,22 +432,19 @@ The cases and their checks are listed below.
    * - reset
      - no unknown output bit in reset, after it and while running, and the reset values
 
-In the last run here, on the committed fits (tt from the present circuits, ss and ff from the
-revision before the mux keepers and the matched PFD and pump), 23 of the 25 cases passed and the
-reset test found no unknown output. end_band_15 and flop_offset_minus did not lock within 6 us.
-held_1pct_off passes on the present tt fit, and on the earlier one it did not flag loss of lock. Every case had passed on the made-up fits, so the misses
-come with the measured figures (trim codes 3 at ss and 11 to 12 at tt and ff, pump balance 3 to
-10.5 ps) and stay in as listed misses. Each was traced by running it alone with a longer horizon.
-In end_band_15 the measured tt fit's band 15 is no slower than 2.08 GHz at the window's low end
-with the ring 4% fast, so N = 8 at 2.0 GHz is out of reach, and the logic retries with band 14 and
-flags a calibration failure at cycle 1615 without asserting lock. The case was sized on the
-made-up fit, and N = 8 lies outside the rated 12 to 20. In flop_offset_minus the ss fit puts the
-pump's balance at -10.5 ps at code 16 and moves it 0.83 ps a code, so the swapped pass needs a
-code below 0 and ends at the range edge, where lock is refused as the rules require. In
-held_1pct_off the error settles near 33 ps, inside the half window, so the count stays right and
-loss of lock waits for tracking to walk the trim from code 12 to 31 at one code each 64 cycles.
-That took 1209 cycles against the case's 1200. The rules give no detection time, and such a
-static error holds lock for about 5 us, which a faster detector in the logic would shorten. The fits have no noise, so the majority votes are
+In the last run here (logic bench by hand, on the fits that the blocks bench wrote from the
+present circuits at each corner), 20 of the 25 cases passed and the reset test found no unknown
+output. The misses stay in as listed misses. cold_ss_n12, cold_ss_n16 and cold_ss_n20 lock at cycle
+1043, but the ss fit puts the pump's balance at -11.3 ps at code 16 with a step of 0.73 ps a code,
+so both trim passes end at code 30, and once tracking starts it walks to the range's end and drops
+lock at cycle 1107, as the rules require. flop_offset_minus adds -2.3 ps to the same fit and never
+locks. The model's trim step is the DC step of the up current, and the PFD and pump deck gives a
+larger one (design failures 1.33). In end_band_15 the tt fit's band 15 is no slower than about 2.08
+GHz at the window's low end with the ring 4% fast, so N = 8 at 2.0 GHz is out of reach, and the logic
+retries with band 14 and flags a calibration failure without asserting lock. The case was sized on
+a made-up fit, and N = 8 lies outside the rated 12 to 20. held_1pct_off flags loss of lock 825
+cycles after the ring is held, through tracking reaching the range's end. The rules give no
+detection time, and a faster detector in the logic would shorten it. The fits have no noise, so the majority votes are
 exercised only by the inverted signs of sign_noisy and sign_near_capture. In the model one divout
 edge comes every cycle while injection is on, so pull-in never times out there, and the count
 path to loss of lock and to the retry is exercised only by ring_stops.
