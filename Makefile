@@ -5,6 +5,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 RUN    ?= build/signoff/mdll
+LABEL  ?= the sign-off run in $(RUN)
 
 .PHONY: test pytest signoff pending blocks loop fits sheet clean
 
@@ -40,8 +41,8 @@ fits:
 
 # datasheet tables and plots from a sign-off run's folder
 sheet:
-	$(PYTHON) -m mdll.sheet $(RUN)
-	$(PYTHON) -m mdll.plots $(RUN)
+	$(PYTHON) -m mdll.sheet $(RUN) --label "$(LABEL)"
+	$(PYTHON) -m mdll.plots $(RUN) --label "$(LABEL)"
 
 clean:
 	rm -rf build spec

@@ -37,8 +37,8 @@ gives each failing case, its severity, the fix and the test or run that covers i
      - Matched gates and shapers for refg and fb, a swap switch, trim twice and keep the
        midpoint.
      - saff bench flip points straight and swapped; blocks bench rmf_flip_ps, rmf_zero_ps and
-       rmf_gap_codes from the ring, mux and flop bench. At tt the gap is 11.4 ps, about 19 codes,
-       more than the trim reaches (open, design failures 1.9)
+       rmf_gap_codes from the ring, mux and flop bench: -0.91 codes at tt, -1.09 at ss and -0.47 at
+       ff in the sign-off run of 4839abb (see L2)
    * - 3
      - The reference level changes the mux stage's drive for the periods after each replaced
        edge, giving a half-cycle period difference that neither PFD nor flop sees.
@@ -52,7 +52,8 @@ gives each failing case, its severity, the fix and the test or run that covers i
        a whole step away and the loop cannot lock.
      - blocks
      - Count the neighbouring band too and keep the nearer; every band tunes at least +-9%.
-     - blocks bench overlap of every adjacent pair; model cold start not yet built
+     - blocks bench overlap of every adjacent pair; the logic's cold start against each corner's
+       fit (blocks.lock_us and the logic bench's cold cases)
    * - 5
      - The range budget ignored that band and wire loads scale with cfactor.
      - row
@@ -63,7 +64,8 @@ gives each failing case, its severity, the fix and the test or run that covers i
      - Logic clocked by refck alone cannot count divout near its own rate.
      - blocks
      - A counter clocked by divout, gated by a refck window through one synchroniser.
-     - not yet (logic)
+     - logic bench count cases at 5% and 20% off; the logic flow times divout at 1 ns, beyond its
+       fastest rate (doc/flow.rst)
    * - 7
      - Pull-in sign depends on how sel gates the PFD.
      - blocks
@@ -75,17 +77,19 @@ gives each failing case, its severity, the fix and the test or run that covers i
      - row
      - Flag an end band only if it still counts outward; pull-in timeout and retry; lock needs a
        trim off its range edge.
-     - not yet (logic)
+     - logic bench cases no_band_fast, no_band_slow, end_band_0 and end_band_15
    * - 9
      - The trim cannot cover the pump imbalance.
      - blocks
      - Up and down within +-3% across the window, 32-fin long sources, trim LSB 3% of Icp.
-     - cp bench up and down currents across the window; mismatch bench not yet built
+     - cp bench up and down currents across the window; mismatch bench trim_margin_lsb (own
+       row trim_coverage)
    * - 10
      - Mux input mismatch was left out of the deterministic-jitter budget.
      - row
      - Budget mismatch at 1.78 sigma, 8-fin mux inputs, swap the flop.
-     - not yet (mismatch bench)
+     - mismatch bench dj_ps, worst of 8 seeds with the mux, the reference's path, the PFD, the
+       pump and the flop shifted
    * - 11
      - The loop bench reruns every block bench, so CI runs long.
      - minor
@@ -97,7 +101,7 @@ gives each failing case, its severity, the fix and the test or run that covers i
        clock edge.
      - minor
      - Capture sign once, on the falling edge of refck, with an input delay in the SDC.
-     - not yet (logic)
+     - logic bench case sign_near_capture; the flow's SDC times sign against refck's fall
    * - 13
      - A window closed by ph1's fall waits for the reference, because inside the window the
        reference causes that edge, so a slow ring stalls and pump pulses are unbounded.
@@ -117,7 +121,8 @@ gives each failing case, its severity, the fix and the test or run that covers i
        stays asserted with about 40 ps of deterministic jitter.
      - row
      - Loss of lock also when tracking reaches the end of the trim range.
-     - not yet (logic bench case with the ring held 1% off)
+     - logic bench case held_1pct_off: loss of lock flagged 825 cycles after the ring is held
+       (RTL against the tt fit, logic bench by hand)
 
 2. Review of the first loop
 ===========================
@@ -142,26 +147,22 @@ introduced the fix, unless the run is named otherwise.
        capacitors above a grounded switch, a starve bypass on every stage once its output has
        crossed, 100 fF on each bias line, and the window closed on ph1's fall with fbr2 as the
        deadline (design failures 1.12 to 1.15).
-     - blocks.beta (own row 0.8 to 1.3): 1.20 at tt, 1.17 at ss, 1.15 at ff; blocks.one_cycle_map
-       (own row -0.7 to 0.7) with G from the blocks fit: -0.46 at tt, -0.26 at ss, -0.64 at ff. The
-       loop bench prints both at its own lock point. Its realignment decks landed 7 to 13 ps from
-       fb (beta 1.28 at tt); a sweep by hand from -10 to +6 ps at tt gave a smooth 1.26 to 1.14.
-       The closed loop still ran in a two-cycle limit cycle near lock, which the bench's beta, read
-       two periods after the replaced edge, did not show; keepers on the mux's internal nodes ended
-       it at tt (design failures 1.27). With them the blocks bench by hand at tt gave beta 1.17 and
-       a map of -0.43, and the loop bench by hand locked for 42 cycles at 1.03 ps.
+     - blocks.beta (own row 0.8 to 1.3): 1.17 at tt, 1.17 at ss,
+       1.14 at ff; blocks.one_cycle_map (own row -0.7 to 0.7) with G from the blocks
+       fit: -0.35 at tt, -0.32 at ss, -0.37 at ff (sign-off run of 4839abb, schematic, G
+       model). The loop bench at its own lock point: beta 1.23, 1.19 and 1.25, map
+       -0.46, -0.38 and -0.56. Keepers on the mux's internal nodes ended the two-cycle
+       limit cycle that this beta did not show (design failures 1.27).
    * - L2
      - The flop's flip, the mux's zero and the pump's balance lay 6 to 17 ps apart.
      - The reference's last stage is a copy of stage 3 on the ring's bias and band, so refg has
        fb's slope at the mux, the PFD and the flop. The pump's remaining offset is measured in the
        ring, mux and flop bench, which carries the PFD and pump, and taken out by the trim code the
        model picks.
-     - blocks.rmf_gap_codes (own row within 1 code): -0.34 at tt, -0.34 at ss, 0.10 at ff.
-       blocks.rmf_balance_ps and rmf_balance_gap_codes give the pump's balance against the flip.
-       The pump's balance itself moves 4 to 13 ps with the pump's tail and slow pulses, which the
-       trim covers at tt and ff and reaches only at its end at ss (design failures 1.25, 1.26).
-       With the mux keepers the gap at tt is -0.91 codes, and with the matched PFD and pump the
-       balance sits 0.5 ps from the flip (blocks bench by hand at tt).
+     - blocks.rmf_gap_codes (own row within 1 code): -0.91 at tt, -1.09 at ss,
+       -0.47 at ff; pump balance -0.87, -11.30 and -0.81 ps (sign-off run of 4839abb,
+       schematic). The balance moves with VCTRL by about 0.7 fC a volt, which at ss puts it 15 model
+       codes from the flip (design failures 1.31, 1.33).
    * - L3
      - DJ averaged each position's period over the cycles and hid a loop that rang.
      - DJ is the worst cycle's peak-to-peak period; the largest subharmonic is printed beside the
@@ -171,44 +172,48 @@ introduced the fix, unless the run is named otherwise.
      - The loop bench placed the reference by hand.
      - hold and a release latch in the window retimer: the ring waits in its window and the next
        reference edge releases ring and divider together; the pump is kept off until then.
-     - blocks.release_bracketed (own row): the first window holds the next reference edge at tt
-       (lead 171 ps, lag 5 ps at the ring bench's voltage) and at ss (121 and 61 ps). The loop
-       bench starts from the release.
+     - blocks.release_bracketed (own row): 1 at tt (lead 154, lag 19 ps),
+       0 at ss (lag -21 ps), 1 at ff (lead 87, lag 81 ps),
+       sign-off run of 4839abb. The loop bench starts from the release.
    * - L5
      - The transistor run overran 30 CPU-minutes and left too few cycles to settle.
-     - One run of 48 cycles, at 5 ps steps to cycle 32 and 1.25 ps for the closing cycles. A
-       restart from saved node voltages was tried and glitched (design failures 1.22).
-     - cpu_* figures in the loop bench log, each ngspice run's own time: about 25 CPU-minutes a
-       corner in all, 13 of them the transistor run. At ff with code 12 the run aborted (design failures 1.28).
+     - One run of 48 cycles at one step. A restart from saved node voltages was tried and
+       glitched (design failures 1.22).
+     - One run of 48 cycles at one 2.5 ps step, the step of the in-situ ring runs too (design failures
+       1.32). CPU in the sign-off run of 4839abb: loop bench 42, 39 and 43 CPU-minutes at
+       tt, ss and ff, of which the transistor run 25, 23 and 25; over the 30
+       CPU-minutes that this case asks.
    * - L6
      - The flop was judged undecided at ff.
      - The saff bench measures the latch's time constant and decision time; the ring, mux and flop
        bench waits for the decision.
-     - blocks.saff_tau_ps: 2.9 ps at tt and 4.1 ps at ss, decisions 63 and 89 ps after the later
-       edge for 2 ps inputs; blocks.rmf_done (own row).
+     - blocks.saff_tau_ps: 2.93 ps at tt, 4.14 at ss, 2.25 at ff, decisions
+       63, 89 and 46 ps after the later edge; blocks.rmf_done (own row) 1 at every
+       corner once the bench read the decision where the outputs lie furthest apart (design
+       failures 1.30).
    * - L7
      - The model had no beta and no offsets.
      - The model's map carries beta, the replaced edge's zero, the pump's balance and its step per
        trim code, all measured at the corner by the loop bench, and the pump current follows the
        bias block's reference.
-     - loop.step_error_pct in the sign-off run: 17.1% at tt, 41.1% at ss, where the first window
-       after the release comes 8.2 ps later than the model puts it, and 34.9% at ff. At tt the loop
-       still rests 2.1 ps from the balance that the model takes from the ring, mux and flop bench
-       (design failures 1.27).
+     - loop.step_error_pct: 13.1% at tt, 14.7% at ss, 19.0% at ff (sign-off run of 4839abb,
+       model against schematic).
    * - L8
      - At ss the pump matched only over part of the control window.
      - The band search aims at mid-window; the loop bench prints the margin to the matched window.
-     - loop.vctrl_window_margin_v (own row at least 0): 0.175 V at tt, 0.059 V at ss, 0.239 V at
-       ff.
+     - loop.vctrl_window_margin_v (own row at least 0): 0.178 V at tt,
+       -0.0003 V at ss, 0.241 V at ff; at ss the steered pump matches within 3% only at
+       0.375 V (design failures 1.31).
    * - L9
      - The fastest band reached 5.05 GHz at ss.
      - 24-fin starve devices and 1.4 fF band units.
-     - blocks.fmax_ghz 5.46 GHz at ss; fmin_ghz 2.80 GHz at ff (ring bench by hand).
+     - blocks.fmax_ghz 5.61 GHz at ss; fmin_ghz 2.81 GHz at ff (sign-off run of 4839abb).
    * - L10
      - The early loop cycles judged refg edges made by the ring.
      - Every loop figure is judged against refck plus the gate delay of the release edge; each
        cycle's refg delay and interval are printed, and a first window more than 2 ps from its
        intended error fails its own row. An early reference now reaches the PFD as early (design
        failures 1.17).
-     - loop bench cycle table; loop.start_offset_ps (own row at most 2 ps): 0.14 ps at tt, 8.3 ps
-       at ss.
+     - loop bench cycle table; loop.start_offset_ps (own row at most 2 ps): 1.58 ps at
+       tt, 1.55 ps at ss, 2.32 ps at ff (sign-off run of 4839abb). The bias's kick at the release,
+       about 2 ps at a 1.25 ps step, is not in the model (design failures 1.32).

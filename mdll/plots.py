@@ -270,6 +270,7 @@ def main(argv=None):
     parser.add_argument("run", help="sign-off output folder, for example build/signoff/mdll")
     parser.add_argument("--output", default=str(OUTPUT))
     parser.add_argument("--fits", default=str(FITS))
+    parser.add_argument("--label", help="name of the run in the captions, by default its folder")
     args = parser.parse_args(argv)
     try:
         run = Run(args.run)
@@ -284,7 +285,7 @@ def main(argv=None):
     for name, function in PLOTS.items():
         path = output / name
         try:
-            function(run, args.run, args.fits, path)
+            function(run, args.label or args.run, args.fits, path)
             print(f"plots: wrote {path} ({path.stat().st_size // 1024} kB)")
         except (PlotError, SheetError, ValueError, OSError, edges.MeasurementError) as error:
             path.unlink(missing_ok=True)

@@ -33,31 +33,34 @@ not met are on `signoff/pending` with their reasons.
 | Lowest frequency, fmin (GHz) | at most 3.0 | 2.01 | 1.46 | 2.81 | schematic, blocks bench (ring) |
 | Highest frequency, fmax (GHz) | at least 5.0 | 7.62 | 5.61 | 10.01 | schematic, blocks bench (ring) |
 | Least band overlap (%) | at least 10 | 51.9 | 30.0 | 64.9 | schematic, blocks bench (ring) |
-| Loop bandwidth (MHz) | 4 to 20 | 12.1 | 5.8 | 27.1 | model on the blocks bench fit (not met at ff) |
-| Locked closing cycles | at least 16 | 42 | 34 | 45 | schematic, loop bench |
-| Deterministic jitter (ps) | at most 6 | 2.0 | 1.2 | 2.2 | schematic, loop bench |
-| Reference spur (dBc) | at most -32 | -53.5 | -56.4 | -46.3 | schematic, loop bench |
-| Power with buffer (mW) | at most 8 (tt) | 0.45 | 0.35 | 0.61 | schematic, loop bench |
-| Model against transistors (%) | at most 20 | 11.0 | 7.1 | 48.8 | model and loop bench (not met at ff) |
-| Random jitter, 10 kHz to 100 MHz (ps rms) | at most 4 (tt) | 0.93 | | | model estimate from the ring's impulse sensitivity and .noise |
-| Lock time (us) | at most 6 | 4.17 | none | none | model, the logic's RTL against the blocks bench fit (not met at ss, ff) |
-| Trim margin, worst of 8 seeds (LSB) | at least 1 (tt) | 3.90 | | | schematic decks per seed, trim from the model, mismatch bench |
-| Deterministic jitter, worst seed (ps) | at most 6 (tt) | 2.83 | | | model on each seed's measured offsets, mismatch bench |
+| Loop bandwidth (MHz) | 4 to 20 | 7.8 | 6.2 | 10.1 | model on the blocks bench fit |
+| Locked closing cycles | at least 16 | 31 | 35 | 29 | schematic, loop bench |
+| Deterministic jitter (ps) | at most 6 | 1.10 | 1.48 | 1.12 | schematic, loop bench |
+| Reference spur (dBc) | at most -32 | -60.2 | -64.0 | -56.3 | schematic, loop bench |
+| Power with buffer (mW) | at most 8 (tt) | 0.45 | 0.37 | 0.59 | schematic, loop bench |
+| Model against transistors (%) | at most 20 | 13.1 | 14.7 | 19.0 | model and loop bench |
+| Random jitter, 10 kHz to 100 MHz (ps rms) | at most 4 (tt) | 0.92 | | | model estimate from the ring's impulse sensitivity and .noise |
+| Lock time (us) | at most 6 | 4.17 | none | 4.17 | model, the logic's RTL against the blocks bench fit |
+| Trim margin, worst of 8 seeds (LSB) | at least 1 (tt) | 2.53 | | | schematic decks per seed, trim from the model, mismatch bench |
+| Deterministic jitter, worst seed (ps) | at most 6 (tt) | 2.90 | | | model on each seed's measured offsets, mismatch bench |
+| Logic setup and hold slack (ns) | at least 0 | 0.510, 0.023 | | | routed, stock OpenROAD flow, worst of its slow and fast corners |
 
-The figures are from the sign-off run on a clean clone (`.ci/run`, 34 minutes on 8 cores), which
-gave the same values at tt as the blocks, loop and mismatch benches run by hand. The loop locks at
-every corner: it rests 1.03 ps late at tt (code 16), 0.53 ps at ss (code 25) and 1.01 ps at ff
-(code 15), without ringing, after the mux's internal nodes were given keepers and the PFD and pump
-were matched (`doc/failures.rst`, section 1.27, and `doc/mismatch.rst`). A region with fb early,
-where a disturbance grows through the cycle, was seen in loop decks by hand and its mechanism is
-not found. At ss the pump's balance sits 16 codes from the flop's flip, so the model's cold start
-ends at the trim's range end and gives no lock time, and at ff the ring, mux and flop bench stopped
-on an undecided latch. Rows not met are on `signoff/pending`.
+The figures are from the sign-off run of 4839abb on a clean clone (`.ci/run` on 8 cores). The
+loop locks at every corner and rests 1.79 ps late at tt (code 16), 0.22 ps at ss (code 24) and 1.59
+ps at ff (code 16), without ringing. The pump's reference now comes from a beta multiplier, which
+holds the loop gain between 0.145 and 0.225 over the corners, and the loop run and the in-situ ring
+runs that the model is fitted on share one 2.5 ps step (`doc/failures.rst`, sections 1.29 and
+1.32). At ss the steered pump's balance lies 11.3 ps from the flop's flip and its up and down match
+within 3% only at 0.375 V, so the model's cold start at ss ends at the trim's range end and the
+first window after the release at ss misses the reference edge. A pump with switched cascode gates
+held its balance within 1.2 ps over VCTRL at every corner but left the trim almost no effect, and
+was not adopted (section 1.31). Rows not met are on `signoff/pending`.
 
 ## Set-up
 
 The project needs the machine's ngspice with the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog,
-Python 3 with numpy and cocotb, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
+Python 3 with numpy, matplotlib and cocotb, yosys and OpenROAD with the stock flow under
+`$FLOW_HOME`, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
 The typical closed loop alone (about 25 CPU-minutes on two cores):
@@ -76,8 +79,9 @@ The tests and the whole sign-off, as CI runs them:
 | benches/ | plain ngspice decks, one per block measurement, and loop.sp |
 | rtl/ | control logic, SystemVerilog |
 | tb/ | cocotb bench and Icarus reset test of the logic |
+| flow/ | the logic through the stock OpenROAD flow, its configuration and constraints |
 | mdll/ | model, edge measurements, deck runner and the command benches |
 | fits/ | model fits from the blocks bench at each corner, written by make fits |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest, own inputs in tests/cases |
-| doc/ | design review, design failures, logic, noise estimate |
+| tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
+| doc/ | datasheet, design review, design failures, logic, flow, mismatch, noise estimate |
