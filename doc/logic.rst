@@ -389,7 +389,7 @@ The bench runs with::
     python3 -m mdll.logic            # every case and the reset test
     python3 -m mdll.logic cold_tt_n16 ring_stops
 
-Each case runs in its own simulator process, two at a time. The command prints each case, then
+Each case runs in its own simulator process, two at a time unless MDLL_JOBS gives another number. The command prints each case, then
 failures, unknown_outputs and the CPU time, and exits non-zero when a simulation cannot run. The
 whole bench took 110 CPU-seconds in the last run here.
 
@@ -458,3 +458,29 @@ same by hand), and prints each ratio's lock time and the worst as ``lock_us``. A
 not lock, or that locks and then fails one of its case's checks, leaves ``lock_us`` out with an
 error. The start-up steps have fixed lengths, so the figure changes only when a step needs a
 retry. On each committed fit it was 4.17 us at all three ratios (model, RTL in Icarus).
+
+The loop bench takes its band and trim code from one such cold start on its corner's fit, through
+``logic.calibrate(fit, n)`` (``python3 -m mdll.logic --calibrate FIT.json N`` by hand). Its results
+are given in the following table. A calibration failure, a start that does not lock and a lock
+dropped while tracking raise LockError, and a simulation that cannot run raises BenchError.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Result
+     - Meaning
+   * - band
+     - band on the band outputs at lock
+   * - code
+     - trim code at lock, the midpoint of the two passes
+   * - code_straight, code_swapped
+     - the codes of the straight and swapped passes
+   * - code_tracked
+     - trim code after 768 cycles of tracking
+   * - lock_cycles, lock_us
+     - lock time from the enable write
+   * - misses
+     - the case's other failed checks (codes or band other than the model's, replaced edge), as text
+   * - cpu_s
+     - CPU time of the run

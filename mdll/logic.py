@@ -3,13 +3,16 @@
 # ------------------------------------------------------------------
 """python3 -m mdll.logic [case ...]
 python3 -m mdll.logic --lock-time FIT.json
+python3 -m mdll.logic --calibrate FIT.json [N]
 
-Builds rtl/ in Icarus, runs each cocotb case in its own simulator process (two at a time) and the
-reset test, and prints each case's result, then failures, unknown_outputs and the CPU time. A
-simulation that cannot run ends it with a non-zero exit.
+Builds rtl/ in Icarus, runs each cocotb case in its own simulator process (MDLL_JOBS at a time,
+2 by default) and the reset test, and prints each case's result, then failures, unknown_outputs
+and the CPU time. A simulation that cannot run ends it with a non-zero exit.
 
 --lock-time runs the cold start at N = 12, 16 and 20 on the given fit in place of fits/ and
 prints the lock time at each ratio and the worst, as the blocks bench does with its own fit.
+--calibrate runs one cold start on the given fit and prints the band and code that the logic
+locks with.
 """
 
 import json
@@ -30,11 +33,14 @@ from mdll import model
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-JOBS = 2
+JOBS = int(os.environ.get("MDLL_JOBS", "2"))
 # Cases end on cycle counts; this only stops a simulator that hangs.
 CASE_SECONDS = 600
 TOP = "mdll_logic"
 LOCK_RATIOS = (12, 16, 20)
+RATIO_LOW, RATIO_HIGH = 8, 31
+# checks that decide whether a cold start calibrated
+LOCK_CHECKS = ("locks within 6 us", "stays locked while tracking")
 
 
 @dataclass
@@ -74,6 +80,10 @@ def find(name):
     for case in CASES:
         if case.name == name:
             return case
+    # a cold start at any accepted ratio, for calibration
+    match = re.fullmatch(r"cold_(tt|ss|ff)_n(\d+)", name)
+    if match and RATIO_LOW <= int(match[2]) <= RATIO_HIGH:
+        return Case(name, match[1], int(match[2]))
     raise KeyError(f"no logic case '{name}'")
 
 
@@ -151,7 +161,7 @@ def one(name, folder):
 
 
 def run_cases(cases, folder, fit=None):
-    """The cases two at a time in a built folder: each result, None where it did not run, and
+    """The cases, JOBS at a time, in a built folder: each result, None where it did not run, and
     the errors."""
     errors = []
 
@@ -245,6 +255,74 @@ def lock_figures(fit, ratios=LOCK_RATIOS):
     return figures
 
 
+def calibrate(fit, n=16):
+    """Cold start at ratio n through the RTL against the model on the given fit.
+
+    Returns band and code (the trim code at lock, after both trim passes), code_straight,
+    code_swapped, code_tracked (the code after 768 cycles of tracking), lock_cycles, lock_us, misses
+    (the case's other failed checks, as text) and cpu_s. LockError when the logic flags a
+    calibration failure, does not lock, or drops lock while tracking; BenchError when the
+    simulation cannot run."""
+    started = cpu_seconds()
+    try:
+        case = find(f"cold_{fit.corner}_n{n}")
+    except KeyError as error:
+        raise LockError(f"no cold start at N = {n} for the fit's corner: {error}") from error
+    tools()
+    with tempfile.TemporaryDirectory(prefix="mdll-calibrate-") as scratch:
+        folder = Path(scratch)
+        path = folder / f"fit_{fit.corner}.json"
+        model.save_fit(fit, path, f"calibration at {fit.corner}, N = {n}")
+        build(folder)
+        results, errors = run_cases([case], folder, path)
+    if errors:
+        raise BenchError("\n".join(errors))
+    return calibration(results[0], cpu_seconds() - started)
+
+
+def calibration(result, cpu):
+    """calibrate's answer from one cold case's result."""
+    figures = result["figures"]
+    failed = {check["name"]: check["detail"] for check in result["checks"] if not check["ok"]}
+    if figures.get("failed"):
+        raise LockError(f"{result['case']} flagged a calibration failure ({failed.get('locks within 6 us', '')})")
+    if "lock_cycles" not in figures or "locks within 6 us" in failed:
+        raise LockError(f"{result['case']} did not lock ({failed.get('locks within 6 us', 'no lock check')})")
+    if "stays locked while tracking" in failed:
+        raise LockError(f"{result['case']} dropped lock while tracking ({failed['stays locked while tracking']})")
+    missing = [name for name in ("band", "trim", "straight", "swapped", "trim_tracked") if figures.get(name) is None]
+    if missing:
+        raise BenchError(f"{result['case']} left out {', '.join(missing)}")
+    return {
+        "band": int(figures["band"]),
+        "code": int(figures["trim"]),
+        "code_straight": int(figures["straight"]),
+        "code_swapped": int(figures["swapped"]),
+        "code_tracked": int(figures["trim_tracked"]),
+        "lock_cycles": int(figures["lock_cycles"]),
+        "lock_us": figures["lock_cycles"] * model.T_REF * 1e6,
+        "misses": [f"{name} ({detail})" for name, detail in failed.items() if name not in LOCK_CHECKS],
+        "cpu_s": cpu,
+    }
+
+
+def calibrate_command(arguments):
+    try:
+        fit = model.load_fit(arguments[0])
+        n = int(arguments[1]) if len(arguments) > 1 else 16
+        figures = calibrate(fit, n)
+    except (LockError, BenchError, OSError, ValueError, KeyError, TypeError) as error:
+        print(f"Error: no calibration from {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if name == "misses":
+            for miss in value:
+                print(f"missed: {miss}")
+        else:
+            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
 def lock_time(path):
     try:
         figures = lock_figures(model.load_fit(path))
@@ -269,6 +347,11 @@ def main(arguments):
             print("usage: python3 -m mdll.logic --lock-time FIT.json", file=sys.stderr)
             return 2
         return lock_time(arguments[1])
+    if arguments[:1] == ["--calibrate"]:
+        if len(arguments) not in (2, 3):
+            print("usage: python3 -m mdll.logic --calibrate FIT.json [N]", file=sys.stderr)
+            return 2
+        return calibrate_command(arguments[1:])
     started = time.time()
     errors = []
     results = []

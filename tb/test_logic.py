@@ -240,6 +240,7 @@ class Bench:
             self.figures["lock_cycles"] = at - self.enabled
         if not self.check("locks within 6 us", at is not None and at - self.enabled <= LOCK_LIMIT,
                           f"lock at cycle {at and at - self.enabled}, state {self.state()}"):
+            self.figures.update(state=self.state(), failed=bool(self.failed()))
             return False
         dut = self.dut
         band, trim = int(dut.band.value), int(dut.trim.value)
@@ -265,6 +266,7 @@ class Bench:
         self.check("stays locked while tracking", self.locked() and not self.lost() and not self.failed(),
                    f"status {self.status:#04x} at cycle {self.cycle - self.enabled}")
         self.check("tracking within two codes", max(trims) - min(trims) <= 2, f"trim {min(trims)} to {max(trims)}")
+        self.figures["trim_tracked"] = trims[-1]
         late = [error for index, error in self.errors.items() if index > self.cycle - 128]
         worst = max(map(abs, late)) if late else math.inf
         self.figures["error_ps"] = round(worst / PS, 2)

@@ -125,3 +125,65 @@ def test_bad_fit_file_fails(name):
     assert ran.returncode == 1
     assert "lock_us" not in ran.stdout
     assert "Error: no lock time" in ran.stderr
+
+
+# ------------------------------------------------------------------
+# Calibration
+# ------------------------------------------------------------------
+
+LOCKED = {"lock_cycles": 1043, "band": 5, "trim": 20, "straight": 19, "swapped": 21, "trim_tracked": 21}
+
+
+def test_calibration_gives_band_and_code():
+    checks = [("locks within 6 us", True), ("stays locked while tracking", True), ("trim midpoint", False)]
+    answer = logic.calibration(result(checks, LOCKED), 6.0)
+    assert (answer["band"], answer["code"], answer["code_straight"], answer["code_swapped"]) == (5, 20, 19, 21)
+    assert answer["code_tracked"] == 21
+    assert answer["lock_cycles"] == 1043
+    assert answer["lock_us"] == pytest.approx(4.172, rel=1e-9)
+    assert answer["misses"] == ["trim midpoint (d)"]
+
+
+def test_calibration_failure_flag_is_a_lock_error():
+    checks = [("locks within 6 us", False)]
+    with pytest.raises(logic.LockError, match="calibration failure"):
+        logic.calibration(result(checks, {"failed": True, "state": 9}), 6.0)
+
+
+def test_calibration_without_lock_is_a_lock_error():
+    with pytest.raises(logic.LockError, match="did not lock"):
+        logic.calibration(result([("locks within 6 us", False)], {"failed": False, "state": 2}), 6.0)
+
+
+def test_calibration_that_drops_lock_is_a_lock_error():
+    checks = [("locks within 6 us", True), ("stays locked while tracking", False)]
+    with pytest.raises(logic.LockError, match="dropped lock"):
+        logic.calibration(result(checks, LOCKED), 6.0)
+
+
+def test_calibration_without_its_code_is_a_bench_error():
+    checks = [("locks within 6 us", True), ("stays locked while tracking", True)]
+    with pytest.raises(logic.BenchError, match="trim"):
+        logic.calibration(result(checks, {name: value for name, value in LOCKED.items() if name != "trim"}), 6.0)
+
+
+@pytest.mark.parametrize("n", [7, 32])
+def test_calibration_outside_the_ratios_is_refused(n):
+    with pytest.raises(logic.LockError, match=f"N = {n}"):
+        logic.calibrate(model.load_fit(CASES / "fit_tt.json"), n)
+
+
+def test_calibration_through_the_logic():
+    fit = model.load_fit(CASES / "fit_tt.json")
+    answer = logic.calibrate(fit, 12)
+    # the balance crosses the flip between codes 20 and 21
+    assert (answer["band"], answer["code"]) == (model.pick_band(fit, 12), 20)
+    assert isinstance(answer["band"], int) and isinstance(answer["code"], int)
+    assert answer["lock_cycles"] == COLD_START
+
+
+def test_calibration_that_rails_is_a_lock_error():
+    fit = model.load_fit(CASES / "fit_ss.json")
+    fit.saff_offset = -20e-12
+    with pytest.raises(logic.LockError):
+        logic.calibrate(fit, 16)
