@@ -186,7 +186,16 @@ the STATE register.
      - 1
      - 0
      - 1
-     - calibration failure, held until enable is cleared or N is written
+     - calibration failure with an end band counting outward, held until enable is cleared or N
+       is written
+   * - 10
+     - held
+     - 1
+     - 0
+     - 1
+     - 0
+     - calibration failure of the trim, with band, code and clock held until enable is cleared or N
+       is written
 
 3.1 Band search
 ---------------
@@ -231,22 +240,48 @@ cycles for each pass.
 3.4 Lock, tracking and loss of lock
 -----------------------------------
 
-Lock is declared when the swapped pass ends with neither code nor their midpoint at 0 or 31. In
-tracking the count windows go on. Every 64 cycles the code moves one step up when more than 32 of
-the signs were late, one step down when fewer were, and stays when exactly 32 were, and swap is
-toggled. Loss of lock is
-flagged, and the search restarts, when a count window reads other than 32 or when a tracking step
-reaches code 0 or 31. The loss flag stays set until it is cleared through the STATUS register.
+Lock is declared when the swapped pass ends with neither pass's code at 0 or 31 and their
+midpoint within codes 2 to 29, so that tracking starts at least two codes inside the trim's range.
+In tracking the count windows go on. Every 64 cycles the code moves one step up when more than 32
+of the signs were late, one step down when fewer were, and stays when exactly 32 were, and swap is
+toggled.
+
+Loss of lock is flagged in two ways. A count window that reads other than 32 restarts the search.
+A tracking step onto code 0 or 31 ends the attempt instead (section 3.5) and never starts a new
+search, because the balance has left the trim's range and a new search would find the same band
+and code again. The loss flag stays set until it is cleared through the STATUS register.
 
 3.5 Retry and calibration failure
 ---------------------------------
 
-An attempt that ends in a pull-in time-out, a count other than 32 during the trim, or a trim at
-its range edge is retried once from the release with the other band of the final pair. If the
-retry also ends that way, calibration failure is flagged when the retry's trim ended at its range
-edge or when band 0 or band 15 of the pair counted outward of the target over 128 cycles (band 0
-below 128, band 15 above). Otherwise the search starts again. An end band that only counts outward
-at mid window but locks is not a failure. The failure state never asserts lock.
+An attempt ends without lock on a pull-in time-out, a count other than 32 during the trim, a trim
+that does not meet the lock rule of section 3.4, or a tracking step onto code 0 or 31. The first
+such attempt is retried once from the release with the other band of the final pair. The retry
+stays spent through a search restarted by loss of lock, and is given back only by the enable, a
+ratio write, or a search that follows a failed retry. A second attempt that ends is handled as
+given below, where an end band is band 0 counting below 128 or band 15 counting above 128 over the
+pair's 128 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - Second attempt
+     - Next state
+     - Outputs
+   * - either band of the pair an end band counting outward
+     - fail (9)
+     - injection off, ring and divider held
+   * - trim out of range at the end of the passes, or a tracking step onto code 0 or 31
+     - held (10)
+     - band and code held (the midpoint, or the code at the range end), injection on, so the clock
+       runs on at the target frequency
+   * - pull-in time-out or count other than 32
+     - search (2)
+     - the search starts again
+
+An end band that only counts outward at mid window but locks is not a failure. Neither failure
+state asserts lock, and both raise the calibration failure bit.
 
 4. Timing
 =========
@@ -376,7 +411,9 @@ The sign needs an input delay against refck's fall.
 ============
 
 The cocotb bench in tb/test_logic.py runs the RTL in Icarus against the reference-cycle model of
-mdll/cycle.py. At each refck fall it reads the controls, steps the model, and drives divout's
+mdll/cycle.py. The model's flop turns at the fit's flip plus the flop's own offset with swap low
+and at the flip less that offset with swap high, so the midpoint of the two passes lands on the
+flip. At each refck fall it reads the controls, steps the model, and drives divout's
 edges at the model's times in the next cycle and the sign 200 ps after the reference edge. The
 model's fits are fits/tt.json, ss.json and ff.json, which `make fits` writes from the blocks bench
 at each corner (schematic). The made-up fits in tests/cases serve the model's own tests. The bench reads the status through the register port and a few
@@ -403,8 +440,9 @@ The cases and their checks are listed below.
      - Checks
    * - cold_{tt,ss,ff}_n{12,16,20}
      - lock within 1500 cycles, the band nearest the target, both trim codes and their midpoint
-       exactly as the fit gives them, then 768 cycles of tracking with lock held, the code within
-       two steps and the replaced edge within 1.5 ps
+       exactly as the fit gives them, the midpoint's balance within one code of the flip, then 768
+       cycles of tracking with lock held, the code within two steps and the replaced edge within
+       1.5 ps of the flip
    * - count_fast_5, count_slow_5, count_fast_20, count_slow_20
      - band forced, ring set 5% or 20% off, every 32-cycle and 128-cycle count at the floor or
        ceiling of its exact value, and the COUNT register
@@ -427,8 +465,20 @@ The cases and their checks are listed below.
    * - sign_noisy
      - every fifth sign inverted, with the codes of the fit
    * - flop_offset_plus, flop_offset_minus
-     - flop offsets of +2.5 ps (tt) and -2.3 ps (ss), so the straight and swapped codes differ and
-       the midpoint is checked
+     - flop's own offsets of +2.5 ps (tt) and -2.3 ps (ss), so the straight and swapped codes differ
+       and the midpoint is checked
+   * - flip_offset_plus, flip_offset_minus
+     - as the cold case at tt and N = 16, with the flip at +3 ps and the flop's own offset at +2 ps
+       and -2 ps: lock on the flip, not on zero error
+   * - balance_off_15, balance_off_14
+     - balance at code 16 placed 15.5 and 14.5 codes above the flip at tt, so both passes end at
+       code 31 and at code 30: failure flagged after one retry with the other band, one search
+       only, lock never asserted, then 1000 cycles in the held state with band, code and
+       injection unchanged and a divout edge every cycle
+   * - drift_past_end
+     - 200 cycles after lock at tt the balance drifts one code every 256 cycles: loss of lock
+       flagged at the range end, one retry, failure flagged, then the held state as above with no
+       further search
    * - reset
      - no unknown output bit in reset, after it and while running, and the reset values
 

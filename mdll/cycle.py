@@ -9,8 +9,10 @@ edge every N periods, its phase carried from cycle to cycle. Once hold is releas
 as model.run_loop does, one step a cycle, and divout has one edge a cycle at the error e.
 
 The flop's pin is returned as the flop gives it. With swap low it is 1 when fb is late past the
-flop's flip, (e - saff_offset) > 0. With swap high its inputs change places, so its offset enters
-with the other sign and the pin reads 1 when (e + saff_offset) < 0. The logic undoes the swap.
+straight flip, saff_offset + flop_offset. With swap high its inputs change places, so the pin
+reads 1 when fb is early of the swapped flip, saff_offset - flop_offset. saff_offset is the
+midpoint of the two and stays where it is; only the flop's own offset changes sign. The logic
+undoes the swap.
 """
 
 from mdll.model import T_REF
@@ -111,5 +113,5 @@ class Loop:
 
     def flop(self, error, swap):
         if swap:
-            return int(error + self.fit.saff_offset < 0)
-        return int(error - self.fit.saff_offset > 0)
+            return int(error < self.fit.flip(1))
+        return int(error > self.fit.flip(0))

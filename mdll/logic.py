@@ -48,9 +48,12 @@ class Case:
     name: str
     corner: str
     n: int
-    kind: str = "lock"        # lock, count, fail, loss, ratio
+    kind: str = "lock"        # lock, count, fail, loss, ratio, rail, drift
     scale: float = 1.0        # ring period multiplier
-    offset: float = 0.0       # flop offset in place of the fit's (s)
+    offset: float = 0.0       # flop's own offset in place of the fit's (s)
+    flip: float = None        # flop's flip in place of the fit's (s)
+    balance: float = 0.0      # pump balance at the middle code this many codes from the flip
+    drift: float = 0.0        # balance drift after lock, codes a cycle
     band: int = -1            # band override for the count cases
     ratio: float = 1.0        # divout frequency over the reference's in the count cases
     disturb: str = ""         # held or stopped, after lock
@@ -73,6 +76,11 @@ CASES = [Case(f"cold_{corner}_n{n}", corner, n) for corner in ("tt", "ss", "ff")
     Case("sign_noisy", "ff", 16, sign="noisy"),
     Case("flop_offset_plus", "tt", 16, offset=2.5e-12),
     Case("flop_offset_minus", "ss", 16, offset=-2.3e-12),
+    Case("flip_offset_plus", "tt", 16, flip=3e-12, offset=2e-12),
+    Case("flip_offset_minus", "tt", 16, flip=3e-12, offset=-2e-12),
+    Case("balance_off_15", "tt", 16, kind="rail", balance=15.5),
+    Case("balance_off_14", "tt", 16, kind="rail", balance=14.5),
+    Case("drift_past_end", "tt", 16, kind="drift", drift=1 / 256),
 ]
 
 
@@ -285,7 +293,8 @@ def calibration(result, cpu):
     figures = result["figures"]
     failed = {check["name"]: check["detail"] for check in result["checks"] if not check["ok"]}
     if figures.get("failed"):
-        raise LockError(f"{result['case']} flagged a calibration failure ({failed.get('locks within 6 us', '')})")
+        raise LockError(f"{result['case']} flagged a calibration failure (state {figures.get('state')}, "
+                        f"trim {figures.get('held_trim')})")
     if "lock_cycles" not in figures or "locks within 6 us" in failed:
         raise LockError(f"{result['case']} did not lock ({failed.get('locks within 6 us', 'no lock check')})")
     if "stays locked while tracking" in failed:

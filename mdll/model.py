@@ -54,6 +54,7 @@ class Fit:
     t_on: float = 20e-12              # PFD on-time for coincident edges
     c_int: float = 400e-15            # integrating capacitor
     saff_offset: float = 0.0          # phase error at the flop's flip, fb minus refg (s)
+    flop_offset: float = 0.0          # straight flip less the flip, changes sign with swap (s)
     pump_offset: float = 0.0          # balance of PFD and pump beyond the current mismatch (s)
     trim_step: float = 0.0            # measured move of the balance per trim code (s), 0 for none
     beta: float = 1.0                 # later ring edges' shift per unit of reference delay
@@ -91,6 +92,11 @@ class Fit:
             else:
                 high = middle
         return (low + high) / 2
+
+    def flip(self, swap):
+        """Phase error at which the flop turns, with the swap undone. The flip is the midpoint of
+        the straight and swapped ones, and only the flop's own offset changes sign with swap."""
+        return self.saff_offset - self.flop_offset if swap else self.saff_offset + self.flop_offset
 
     # ------------------------------------------------------------------
     # Pump

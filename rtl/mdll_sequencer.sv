@@ -34,6 +34,7 @@ module mdll_sequencer (
     localparam logic [3:0] TRIM_SWAPPED  = 4'd7;
     localparam logic [3:0] TRACK         = 4'd8;
     localparam logic [3:0] FAIL          = 4'd9;
+    localparam logic [3:0] HELD          = 4'd10;
 
     localparam logic [6:0] BIAS_LAST    = 7'd24;
     localparam logic [6:0] PRESET_LAST  = 7'd3;
@@ -47,6 +48,8 @@ module mdll_sequencer (
     localparam logic [7:0] LONG_TARGET  = 8'd128;
     localparam logic [4:0] MID_CODE     = 5'd16;
     localparam logic [4:0] TOP_CODE     = 5'd31;
+    localparam logic [4:0] LOW_LOCK     = 5'd2;
+    localparam logic [4:0] HIGH_LOCK    = 5'd29;
     localparam logic [3:0] TOP_BAND     = 4'd15;
 
     logic [3:0] state_q;
@@ -81,6 +84,10 @@ module mdll_sequencer (
         return code == 5'd0 || code == TOP_CODE;
     endfunction
 
+    function automatic logic in_range(input logic [4:0] code);
+        return code >= LOW_LOCK && code <= HIGH_LOCK;
+    endfunction
+
     // ------------------------------------------------------------------
     // Decisions
     // ------------------------------------------------------------------
@@ -94,9 +101,11 @@ module mdll_sequencer (
     logic       trim_finished;
     logic       pullin_timeout;
     logic       give_up;
-    logic       fail_now;
+    logic       fail_band;
+    logic       fail_trim;
     logic [4:0] track_next;
     logic       track_step;
+    logic       track_end;
     logic       lose_lock;
     logic       begin_search;
 
@@ -108,20 +117,24 @@ module mdll_sequencer (
         sar_next       = keep_bit ? (sar_code | sar_bit) : sar_code;
         code_middle    = 5'(({1'b0, code_straight} + {1'b0, sar_next} + 6'd1) >> 1);
         trim_finished  = state_q == TRIM_SWAPPED && timer == VOTE_LAST && sar_bit == 5'd1;
-        trim_edge      = trim_finished && (at_edge(code_straight) || at_edge(sar_next) || at_edge(code_middle));
+        trim_edge      = trim_finished && (at_edge(code_straight) || at_edge(sar_next) || !in_range(code_middle));
         pullin_timeout = state_q == PULLIN && count_done && !(window_right && last_right) && windows == 2'd3;
-        give_up        = pullin_timeout || (trimming && count_done && !window_right) || trim_edge;
-        fail_now       = retried && (trim_edge || end_outward);
 
         track_step = state_q == TRACK && timer == TRACK_LAST && votes_now != TRACK_HALF;
         if (votes_now > TRACK_HALF)
             track_next = trim_q + 5'd1;
         else
             track_next = trim_q - 5'd1;
-        lose_lock = (state_q == TRACK && count_done && !window_right) || (track_step && at_edge(track_next));
+        track_end = track_step && at_edge(track_next);
+        lose_lock = state_q == TRACK && count_done && !window_right && !track_end;
 
-        begin_search = (state_q == BIAS && timer == BIAS_LAST) || (give_up && retried && !fail_now) || lose_lock
-                       || (restart && state_q != IDLE);
+        // a trim out of range after the retry keeps the clock, an end band that counted outward stops it
+        give_up   = pullin_timeout || (trimming && count_done && !window_right) || trim_edge || track_end;
+        fail_band = retried && give_up && end_outward;
+        fail_trim = retried && (trim_edge || track_end) && !end_outward;
+
+        begin_search = (state_q == BIAS && timer == BIAS_LAST) || (give_up && retried && !fail_band && !fail_trim)
+                       || lose_lock || (restart && state_q != IDLE);
     end
 
     // ------------------------------------------------------------------
@@ -192,7 +205,6 @@ module mdll_sequencer (
                         end else begin
                             state_q     <= RELEASE;
                             timer       <= 7'd0;
-                            retried     <= 1'b0;
                             end_outward <= outward(band_q, count) || outward(other_band, first_count);
                             if (distance(count, LONG_TARGET) >= distance(first_count, LONG_TARGET)) begin
                                 band_q     <= other_band;
@@ -286,13 +298,17 @@ module mdll_sequencer (
                     retried    <= 1'b1;
                     band_q     <= other_band;
                     other_band <= band_q;
-                end else if (fail_now) begin
+                end else if (fail_band) begin
                     state_q <= FAIL;
                     fail_q  <= 1'b1;
+                end else if (fail_trim) begin
+                    state_q <= HELD;
+                    fail_q  <= 1'b1;
+                    trim_q  <= track_end ? track_next : code_middle;
                 end
             end
 
-            if (lose_lock)
+            if (lose_lock || track_end)
                 lost <= 1'b1;
 
             if (begin_search) begin
@@ -306,6 +322,10 @@ module mdll_sequencer (
                 swap_q      <= 1'b0;
                 lock_q      <= 1'b0;
                 fail_q      <= 1'b0;
+
+                // a loss of lock keeps the retry spent, so a trim out of range cannot restart forever
+                if (!lose_lock || restart)
+                    retried <= 1'b0;
             end
 
             if (!enable) begin
@@ -321,11 +341,14 @@ module mdll_sequencer (
     // ------------------------------------------------------------------
     // Controls
     // ------------------------------------------------------------------
+    logic running;
+
     always_comb begin
+        running = state_q == PULLIN || trimming || state_q == TRACK || state_q == HELD;
         en    = state_q != IDLE;
-        pre   = !(state_q == PULLIN || trimming || state_q == TRACK || (state_q == RELEASE && timer > PRESET_LAST));
-        injen = state_q == PULLIN || trimming || state_q == TRACK || (state_q == RELEASE && timer > PRESET_LAST);
-        hold  = !(state_q == PULLIN || trimming || state_q == TRACK);
+        pre   = !(running || (state_q == RELEASE && timer > PRESET_LAST));
+        injen = running || (state_q == RELEASE && timer > PRESET_LAST);
+        hold  = !running;
         swap  = swap_q;
         band  = band_q;
         trim  = trim_q;

@@ -27,9 +27,13 @@ SEARCH = 2
 RELEASE = 4
 TRIM_SWAPPED = 7
 FAIL = 9
+HELD = 10
 VOTE_LAST = 47
 LOCK_LIMIT = 1500
 TRACK_RUN = 768
+HELD_RUN = 1000
+FAIL_WAIT = 700
+DRIFT_LIMIT = 8000
 ERROR_LIMIT = 1.5 * PS
 
 
@@ -55,8 +59,10 @@ def approximation(late):
 
 
 def expected_codes(fit, volts):
-    straight = approximation(lambda code: fit.balance(volts, code) - fit.saff_offset > 0)
-    swapped = approximation(lambda code: fit.balance(volts, code) + fit.saff_offset > 0)
+    """Codes of the two passes and their midpoint. Each pass ends where the balance crosses its own
+    flip, and the two flips lie either side of the fit's flip by the flop's own offset."""
+    straight = approximation(lambda code: fit.balance(volts, code) > fit.flip(0))
+    swapped = approximation(lambda code: fit.balance(volts, code) > fit.flip(1))
     return straight, swapped, (straight + swapped + 1) // 2
 
 
@@ -70,8 +76,16 @@ class Bench:
         self.case = case
         given = os.environ.get("MDLL_FIT")
         self.fit = model.load_fit(Path(given) if given else FITS / f"{case.corner}.json")
+        if case.flip is not None:
+            self.fit.saff_offset = case.flip
         if case.offset:
-            self.fit.saff_offset = case.offset
+            self.fit.flop_offset = case.offset
+        if case.balance:
+            # the balance at the middle code placed that many codes above the flip
+            middle = sum(self.fit.window) / 2
+            self.fit.pump_offset += (self.fit.saff_offset - case.balance * self.fit.trim_step
+                                     - self.fit.balance(middle, model.MID_CODE))
+        self.drifting = False
         self.loop = cycle.Loop(self.fit, case.n)
         self.loop.scale = case.scale
         self.cycle = 0
@@ -84,6 +98,8 @@ class Bench:
         self.status = 0
         self.ever_locked = False
         self.releases = 0
+        self.searches = 0
+        self.release_bands = []
         self.last_state = 0
         self.swapped = None
 
@@ -112,6 +128,8 @@ class Bench:
             await FallingEdge(dut.refck)
             await ReadOnly()
             controls = self.controls()
+            if self.drifting:
+                self.fit.pump_offset -= self.case.drift * self.fit.trim_step
             self.loop.n = self.read_port("ndiv")
             self.watch_trim()
             reference = get_sim_time("fs") + HALF_FS
@@ -212,7 +230,10 @@ class Bench:
             self.status = self.read_port("rdata")
             self.ever_locked |= bool(self.status & 1)
             state = self.state()
-            self.releases += state == RELEASE and self.last_state != RELEASE
+            if state == RELEASE and self.last_state != RELEASE:
+                self.releases += 1
+                self.release_bands.append(int(self.dut.sequencer.band_q.value))
+            self.searches += state == SEARCH and self.last_state != SEARCH
             self.last_state = state
             if until and until(self):
                 return self.cycle
@@ -240,7 +261,9 @@ class Bench:
             self.figures["lock_cycles"] = at - self.enabled
         if not self.check("locks within 6 us", at is not None and at - self.enabled <= LOCK_LIMIT,
                           f"lock at cycle {at and at - self.enabled}, state {self.state()}"):
-            self.figures.update(state=self.state(), failed=bool(self.failed()))
+            # run on to see whether the sequence ends in its failure
+            await self.run(FAIL_WAIT, until=Bench.failed)
+            self.figures.update(state=self.state(), failed=bool(self.failed()), held_trim=int(self.dut.trim.value))
             return False
         dut = self.dut
         band, trim = int(dut.band.value), int(dut.trim.value)
@@ -253,6 +276,8 @@ class Bench:
         self.check("trim midpoint", trim == want_middle, f"trim {trim}, expected {want_middle}")
         self.check("straight trim", straight == want_straight, f"straight {straight}, expected {want_straight}")
         self.check("swapped trim", self.swapped == want_swapped, f"swapped {self.swapped}, expected {want_swapped}")
+        miss = (self.fit.balance(self.loop.volts, trim) - self.fit.saff_offset) / abs(self.fit.trim_step)
+        self.check("balance within a code of the flip", abs(miss) <= 1, f"{miss:+.2f} codes")
         return True
 
     async def hold_lock(self):
@@ -267,11 +292,12 @@ class Bench:
                    f"status {self.status:#04x} at cycle {self.cycle - self.enabled}")
         self.check("tracking within two codes", max(trims) - min(trims) <= 2, f"trim {min(trims)} to {max(trims)}")
         self.figures["trim_tracked"] = trims[-1]
-        late = [error for index, error in self.errors.items() if index > self.cycle - 128]
+        # the loop settles on the flop's flip, not on e = 0
+        late = [error - self.fit.saff_offset for index, error in self.errors.items() if index > self.cycle - 128]
         worst = max(map(abs, late)) if late else math.inf
         self.figures["error_ps"] = round(worst / PS, 2)
-        self.check("replaced edge within 1.5 ps", worst <= ERROR_LIMIT, f"worst {worst / PS:.2f} ps over "
-                   f"{len(late)} cycles from {start - self.enabled}")
+        self.check("replaced edge within 1.5 ps of the flip", worst <= ERROR_LIMIT,
+                   f"worst {worst / PS:.2f} ps over {len(late)} cycles from {start - self.enabled}")
 
     async def case_lock(self):
         if await self.lock():
@@ -341,6 +367,54 @@ class Bench:
             at = await self.run(3000, until=Bench.failed)
             self.check("dead ring ends in failure", at is not None, f"state {self.state()}")
             self.check("never locked again", not self.ever_locked)
+
+    async def held(self, searches):
+        """The failure with code and clock held: no new search, injection on, one divout edge a
+        cycle, band and code unchanged."""
+        band, trim = int(self.dut.band.value), int(self.dut.trim.value)
+        self.figures.update(held_band=band, held_trim=trim)
+        self.check("code held at its range end", not 2 <= trim <= 29, f"trim {trim}")
+        first = self.cycle
+        moved = []
+        for _ in range(HELD_RUN):
+            await self.run(1)
+            now = (self.state(), int(self.dut.band.value), int(self.dut.trim.value), int(self.dut.injen.value),
+                   int(self.dut.hold.value))
+            if now != (HELD, band, trim, 1, 0) or not self.failed() or self.locked():
+                moved.append(f"cycle {self.cycle - self.enabled}: state {now[0]}, band {now[1]}, trim {now[2]}, "
+                             f"injen {now[3]}, hold {now[4]}, status {self.status:#04x}")
+        self.check("failure holds code and clock", not moved, "; ".join(moved[:2]))
+        edges = sum(first < index <= self.cycle for index in self.errors)
+        self.check("clock runs while held", edges >= HELD_RUN - 2, f"{edges} divout edges in {HELD_RUN} cycles")
+        self.check("no new search", self.searches == searches, f"{self.searches - searches} further searches")
+
+    async def case_rail(self):
+        at = await self.run(4000, until=Bench.failed)
+        if not self.check("failure flagged", at is not None, f"state {self.state()}"):
+            return
+        self.figures["fail_cycles"] = at - self.enabled
+        band = int(self.dut.band.value)
+        self.check("failed after one retry with the other band",
+                   self.releases == 2 and self.release_bands[0] != band == self.release_bands[1],
+                   f"{self.releases} releases, bands {self.release_bands}")
+        self.check("one search", self.searches == 1, f"{self.searches} searches")
+        self.check("never locked", not self.ever_locked)
+        await self.held(self.searches)
+
+    async def case_drift(self):
+        if not await self.lock():
+            return
+        await self.run(200)
+        searches, releases = self.searches, self.releases
+        start = self.cycle
+        self.drifting = True
+        at = await self.run(DRIFT_LIMIT, until=Bench.failed)
+        if not self.check("failure flagged", at is not None, f"state {self.state()}, trim {int(self.dut.trim.value)}"):
+            return
+        self.figures["fail_cycles"] = at - start
+        self.check("loss of lock flagged at the range end", self.lost(), f"status {self.status:#04x}")
+        self.check("one retry", self.releases == releases + 1, f"{self.releases - releases} releases")
+        await self.held(searches)
 
     async def case_ratio(self):
         if not await self.lock():

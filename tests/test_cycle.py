@@ -106,14 +106,28 @@ def test_injection_without_release_is_refused():
 # Flop
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("error_ps, straight, swapped", [(3, 1, 0), (1, 0, 0), (-1, 0, 0), (-3, 0, 1)])
-def test_sign_in_both_swap_states(error_ps, straight, swapped):
-    fit = flat_fit(T_REF / 16, offset=2 * PS)
+@pytest.mark.parametrize("flip_ps, flop_ps, error_ps, straight, swapped", [
+    (0, 2, 3, 1, 0), (0, 2, 1, 0, 0), (0, 2, -1, 0, 0), (0, 2, -3, 0, 1),
+    (2, 0, 3, 1, 0), (2, 0, 1, 0, 1),
+    (2, 1, 3.5, 1, 0), (2, 1, 2, 0, 0), (2, 1, 0.5, 0, 1),
+    (2, -1, 2, 1, 1), (-3, -1, -3.5, 1, 1), (-3, 1, -3.5, 0, 0)])
+def test_sign_in_both_swap_states(flip_ps, flop_ps, error_ps, straight, swapped):
+    fit = flat_fit(T_REF / 16, offset=flip_ps * PS)
+    fit.flop_offset = flop_ps * PS
     for swap, pin in ((0, straight), (1, swapped)):
         loop = released(fit, 16, error_ps * PS)
         edges, sign = loop.step(band=0, trim=16, swap=swap, injen=1, hold=0, pre=0)
         assert edges[0] == pytest.approx(error_ps * PS, rel=1e-6, abs=0)
         assert sign == pin
+
+
+@pytest.mark.parametrize("flop_ps", [-2.5, 0.0, 2.5])
+def test_flip_stays_when_swap_changes(flop_ps):
+    fit = flat_fit(T_REF / 16, offset=3 * PS)
+    fit.flop_offset = flop_ps * PS
+    assert fit.flip(0) == pytest.approx((3 + flop_ps) * PS, abs=1e-18)
+    assert fit.flip(1) == pytest.approx((3 - flop_ps) * PS, abs=1e-18)
+    assert (fit.flip(0) + fit.flip(1)) / 2 == pytest.approx(3 * PS, abs=1e-18)
 
 
 # ------------------------------------------------------------------

@@ -187,3 +187,13 @@ def test_calibration_that_rails_is_a_lock_error():
     fit.saff_offset = -20e-12
     with pytest.raises(logic.LockError):
         logic.calibrate(fit, 16)
+
+
+def test_trim_near_its_range_end_fails_with_the_code_held():
+    # balance 14.5 codes above the flip: both passes end at code 30, outside the lock range of
+    # 2 to 29, so the retry fails too and the code is held
+    fit = model.load_fit(CASES / "fit_tt.json")
+    middle = sum(fit.window) / 2
+    fit.pump_offset += fit.saff_offset - 14.5 * fit.trim_step - fit.balance(middle, model.MID_CODE)
+    with pytest.raises(logic.LockError, match=r"calibration failure \(state 10, trim 30\)"):
+        logic.calibrate(fit, 16)
