@@ -318,6 +318,9 @@ The testbench measured lock 1043 cycles (4.17 us) after enable in every case tha
      - 1043
      - from the bench, including the register write
 
+The retry repeats the release, pull-in and trim (572 cycles), so a calibration that fails at the
+trim after its retry flags the failure 1615 cycles after enable.
+
 5. Register map
 ===============
 
@@ -482,22 +485,33 @@ The cases and their checks are listed below.
    * - reset
      - no unknown output bit in reset, after it and while running, and the reset values
 
-In the last run here (logic bench by hand, on the fits that the blocks bench wrote from the
-present circuits at each corner), 20 of the 25 cases passed and the reset test found no unknown
-output. The misses stay in as listed misses. cold_ss_n12, cold_ss_n16 and cold_ss_n20 lock at cycle
-1043, but the ss fit puts the pump's balance at -11.3 ps at code 16 with a step of 0.73 ps a code,
-so both trim passes end at code 30, and once tracking starts it walks to the range's end and drops
-lock at cycle 1107, as the rules require. flop_offset_minus adds -2.3 ps to the same fit and never
-locks. The model's trim step is the DC step of the up current, and the PFD and pump deck gives a
-larger one (design failures 1.33). In end_band_15 the tt fit's band 15 is no slower than about 2.08
-GHz at the window's low end with the ring 4% fast, so N = 8 at 2.0 GHz is out of reach, and the logic
-retries with band 14 and flags a calibration failure without asserting lock. The case was sized on
-a made-up fit, and N = 8 lies outside the rated 12 to 20. held_1pct_off flags loss of lock 825
-cycles after the ring is held, through tracking reaching the range's end. The rules give no
-detection time, and a faster detector in the logic would shorten it. The fits have no noise, so the majority votes are
-exercised only by the inverted signs of sign_noisy and sign_near_capture. In the model one divout
-edge comes every cycle while injection is on, so pull-in never times out there, and the count
-path to loss of lock and to the retry is exercised only by ring_stops.
+In the last run here (logic bench by hand with MDLL_JOBS=1, model, RTL in Icarus, on the fits
+that the blocks bench wrote from the present circuits at each corner), 24 of the 29 cases passed,
+the reset test found no unknown output, and the whole bench took 169 CPU-seconds. The misses stay
+in as listed misses.
+
+The ss fit puts the pump's balance 11.3 ps late of the flip at code 16, with a step of 0.78 ps a
+code, so the balance crosses the flip at code 30.4. In cold_ss_n12, cold_ss_n16 and cold_ss_n20
+both trim passes end at code 30, outside the lock range of 2 to 29, the retry with the other band
+ends there too, and the logic flags the calibration failure at cycle 1615 and holds code 30 with
+the clock running (state 10), without asserting lock. flop_offset_minus adds a flop offset of -2.3
+ps to the same fit, the straight pass ends at code 31, and the case ends held at code 29. The
+model's trim step is the DC step of the up current, and the PFD and pump deck gives a larger one
+(design failures 1.33). In end_band_15 the tt fit's band 15 is no slower than about 2.08 GHz at the
+window's low end with the ring 4% fast, so N = 8 at 2.0 GHz is out of reach, and the logic retries
+with band 14 and flags the calibration failure in state 9 without asserting lock. The case was
+sized on a made-up fit, and N = 8 lies outside the rated 12 to 20.
+
+The cases that pass include the new ones of the range end. balance_off_15 and balance_off_14 flag
+the failure at cycle 1615 after one search and one retry and hold codes 31 and 30, and
+drift_past_end flags loss of lock at the range end, retries once and flags the failure 3958 cycles
+after its drift starts, holding code 31 on band 7. held_1pct_off flags loss of lock 825 cycles
+after the ring is held, when tracking steps onto code 31, and the retry with the other band locks
+once VCTRL is free. The rules give no detection time, and a faster detector in the logic would
+shorten it. The fits have no noise, so the majority votes are exercised only by the inverted
+signs of sign_noisy and sign_near_capture. In the model one divout edge comes every cycle while
+injection is on, so pull-in never times out there, and the count path to loss of lock and to the
+retry is exercised only by ring_stops.
 
 8. Lock time
 ============
@@ -507,7 +521,8 @@ corner, through the same cocotb runner (``python3 -m mdll.logic --lock-time FIT.
 same by hand), and prints each ratio's lock time and the worst as ``lock_us``. A ratio that does
 not lock, or that locks and then fails one of its case's checks, leaves ``lock_us`` out with an
 error. The start-up steps have fixed lengths, so the figure changes only when a step needs a
-retry. On each committed fit it was 4.17 us at all three ratios (model, RTL in Icarus).
+retry. On the tt and ff fits it was 4.17 us at all three ratios (model, RTL in Icarus). On the ss
+fit the cold start ends in the calibration failure of section 7, so no lock time is printed there.
 
 The loop bench takes its band and trim code from one such cold start on its corner's fit, through
 ``logic.calibrate(fit, n)`` (``python3 -m mdll.logic --calibrate FIT.json N`` by hand). Its results
