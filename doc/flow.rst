@@ -132,10 +132,10 @@ repair adds about 110 delay buffers on those paths.
 4. Results
 ==========
 
-The figures below come from one standalone run of flow/run.sh on a copy of this revision, with
-two threads, HOME unset and the default work folder. The run took 7 minutes 49 seconds and 699 CPU
-seconds, of which the detailed router took 392. An earlier run of the same flow files gave the same
-slack, area and cell count in 802 CPU seconds.
+The figures below come from one run of flow/run.sh on this revision, with one thread
+(NUM_CORES=1) and the default work folder. The run took 14 minutes and 726 CPU seconds, of which
+the detailed router took 420. The sequencer's held failure state added no flip-flop, and the
+revision before it gave setup slack of 0.510 and 0.751 ns with the same hold slack.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +145,8 @@ slack, area and cell count in 802 CPU seconds.
      - slow
      - fast
    * - Worst setup slack
-     - 0.510 ns
-     - 0.751 ns
+     - 0.559 ns
+     - 0.777 ns
    * - Worst hold slack
      - 0.045 ns
      - 0.023 ns
@@ -166,15 +166,15 @@ below.
    * - Cell area, less fill and tap cells
      - 162.65 um2
    * - Cells, less fill and tap cells
-     - 1351
+     - 1360
    * - Flip-flops
      - 155
    * - Core area
-     - 459.6 um2
+     - 460.7 um2
    * - Die area
-     - 655.3 um2
+     - 659.2 um2
    * - CPU time
-     - 699 s
+     - 726 s
 
 5. Planted fault
 ================
