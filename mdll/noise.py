@@ -7,14 +7,16 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 is estimated from simulated sensitivities and device noise, never measured on a run. The ring's
 impulse sensitivity comes from charge kicks in one transient, the current noise at each node from
 .noise with the node held at points of one cycle, and the bias and pump noise from .noise at the
-lock point. The per-period jitter is then carried through the model's loop, reference cycle by
-reference cycle, and integrated over the specification's band.
+lock point. The reference receiver and the output buffer get .noise at their trip points and the
+slopes of their own bench edges. The per-period jitter is then carried through the model's loop,
+reference cycle by reference cycle, and integrated over the specification's band.
 
 Times are in seconds, charges in coulombs and spectra one-sided unless a name says otherwise.
 """
 
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -31,15 +33,25 @@ POINTS = 32
 BAND = (10e3, 100e6)
 FIT_TOP = 100e6
 GRID = 512
-REFERENCE_BUDGET = 0.5e-12
-OUTBUF_BUDGET = 0.3e-12
 BIAS_NAMES = ("vbn", "vbp", "sum", "scp")
+
+# Chains of inverters, each from its own bench: the nodes from the driven input to the output,
+# and whether the input node's own noise (the source's) counts. The ring node ahead of the
+# buffer is the ring's, which the ring's share already holds.
+CHAINS = {
+    "refrx":  {"nodes": ("in", "xrx.mid", "refck"), "source": "vsrc", "with_input": True},
+    "outbuf": {"nodes": ("ring", "xbuf.n1", "xbuf.n2", "xbuf.n3", "ckout"), "source": "vsrc",
+               "with_input": False},
+}
+TRIP_TOLERANCE = 5e-3
+SERVO_GAIN = 1.0
 
 NOTE = ("rj_ps is a model estimate, not a simulated jitter. It joins the ring's ISF from charge "
         "kicks in one transient with device noise from .noise at points of the cycle and at the "
         "lock point (BSIM-CMG default noise parameters), carries it through the model's loop and "
-        "integrates it from 10 kHz to 100 MHz. The reference path and the output buffer enter as "
-        "budget shares.")
+        "integrates it from 10 kHz to 100 MHz. The reference receiver and the output buffer come from "
+        ".noise at their trip points over their bench edges' slopes; the reference gate and the mux's "
+        "reference branch are not in it.")
 
 
 class NoiseTableError(ValueError):
@@ -161,6 +173,43 @@ def read_bias_table(text):
     density = {name: np.array([d for _, d in pairs]) for name, pairs in entries.items()}
     gains = _single(text, "noise_bias_gain", 2)
     return {"frequencies": frequencies, "density": density, "gains": gains}
+
+
+def read_chain_log(text, nodes):
+    """The chain deck's trip point (V at the source), its output's offset from mid-supply (V) and
+    the held level of every node ahead of the output."""
+    trip, offset = _single(text, "chain_trip", 2)
+    if abs(offset) > TRIP_TOLERANCE:
+        raise NoiseTableError(f"the output sits {offset * 1e3:.1f} mV from mid-supply at the trip point")
+    bias = {}
+    for number, fields in _rows(text, "chain_bias", 2):
+        if fields[0] not in nodes[:-1]:
+            raise NoiseTableError(f"line {number}: unknown node {fields[0]!r}")
+        if fields[0] in bias:
+            raise NoiseTableError(f"line {number}: node {fields[0]} given twice")
+        bias[fields[0]] = _number(fields[1], number)
+    if set(bias) != set(nodes[:-1]):
+        raise NoiseTableError(f"bias missing for {sorted(set(nodes[:-1]) - set(bias))}")
+    return {"trip": trip, "offset": offset, "bias": bias}
+
+
+def read_chain_spectra(folder, stages):
+    """Each stage's own input-referred noise (V/sqrt(Hz)) from chain_stage1.txt onwards.
+
+    Returns the frequencies and an array of stages x frequencies.
+    """
+    entries = {}
+    for stage in range(1, stages + 1):
+        try:
+            frequencies, (density,) = edges.read_wrdata(Path(folder) / f"chain_stage{stage}.txt")
+        except (edges.MeasurementError, ValueError) as error:
+            raise NoiseTableError(f"stage {stage}: {error}") from None
+        entries[stage] = list(zip(frequencies, density))
+    frequencies = _spectra(entries, "chain stage")
+    for stage, pairs in entries.items():
+        if not all(math.isfinite(d) for _, d in pairs):
+            raise NoiseTableError(f"chain stage {stage}: density not finite")
+    return frequencies, np.array([[d for _, d in entries[stage]] for stage in sorted(entries)])
 
 
 # ------------------------------------------------------------------
@@ -312,6 +361,176 @@ def slow_sensitivity(period, sensitivity, gain):
 
 
 # ------------------------------------------------------------------
+# Inverter chains
+# ------------------------------------------------------------------
+
+def chain_deck(bench, source, nodes, with_input):
+    """The block's own bench with .noise of every stage at the trip point, after the bench's
+    transient.
+
+    The source gets a DC value and an ac input beside its pulse, and a servo in series that
+    holds the output at mid-supply in the operating point. A bisection alone on a five-inverter
+    chain failed to converge near the trip, so it only brings the servo within a microvolt.
+    The servo's path runs through an inductor of 1 TH, which leaves under 1e-8 of loop gain at
+    1 kHz, and it is off for the transient.
+
+    Each stage's own noise, referred to its input, comes from .noise with that input held at
+    its trip-point level. Referred back to the chain's input, a later stage's noise sits 1e-12
+    under the first stage's, below the precision of the output. The first stage of a chain with
+    its own input (the pad) is not held, so the source's noise stays in.
+    """
+    lines = bench.rstrip().split("\n")
+    if any(line.strip().lower().startswith(".control") for line in lines):
+        raise ValueError("the bench already has a control block")
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [source]]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} lines define {source}, 1 expected")
+    fields = lines[found[0]].split()
+    positive = fields[1]
+    lines[found[0]] = " ".join([fields[0], f"{positive}_drive", fields[2], "dc 0 ac 1"] + fields[3:])
+    if lines[-1].strip().lower() != ".end":
+        raise ValueError("the bench does not end with .end")
+    output = nodes[-1]
+    holders = "\n".join(f"vhold{index} hold{index} 0 dc 0 ac 1\nrhold{index} {node} hold{index} 1e12 noisy=0"
+                         for index, node in enumerate(nodes[:-1]))
+    biases = "\n".join(f"alter vhold{index} dc = v({node})\nlet level = v({node})\n"
+                        f"echo \"chain_bias {node} $&level\"" for index, node in enumerate(nodes[:-1]))
+    spectra = []
+    for stage in range(1, len(nodes)):
+        held = not (stage == 1 and with_input)
+        reference = f"vhold{stage - 1}" if held else source
+        block = [f"noise v({nodes[stage]}) {reference} dec 5 1e3 1e11", "setplot previous",
+                 f"wrdata chain_stage{stage}.txt inoise_spectrum", "destroy all"]
+        if held:
+            block = [f"alter rhold{stage - 1} = 1e-3"] + block + [f"alter rhold{stage - 1} = 1e12"]
+        spectra += block
+    spectra = "\n".join(spectra)
+    probe = f"""
+* ------------------------------------------------------------------
+* Trip-point servo, stage holders and spectra (probes)
+* ------------------------------------------------------------------
+eservo     {positive} {positive}_drive servo_out 0 1
+eservo_mid servo_mid 0 vdd 0 0.5
+eservo_amp servo_amp 0 {output} servo_mid 0
+lservo     servo_amp servo_out 1e12
+rservo     servo_out 0 1 noisy=0
+{holders}
+
+* KLU breaks .noise, so this deck takes the default sparse solver.
+.option sparse
+.control
+run
+wrdata chain.txt {" ".join(f"v({node})" for node in nodes)}
+destroy all
+
+* coarse trip by bisection, then the servo for the last microvolt
+alter {source} dc = 0
+op
+let gap = v({output}) - 0.5 * v(vdd)
+let supply = v(vdd)
+set low_gap = "$&gap"
+set supply = "$&supply"
+destroy all
+let lo = 0
+let hi = $supply
+let rising = 1
+if $low_gap > 0
+  let rising = -1
+end
+repeat 20
+  let mid = (lo + hi) / 2
+  alter {source} dc = mid
+  op
+  let gap = v({output}) - 0.5 * v(vdd)
+  set gap = "$&gap"
+  destroy all
+  if rising * $gap > 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+end
+let mid = (lo + hi) / 2
+alter {source} dc = mid
+let servo = -{SERVO_GAIN:g} * rising
+alter @eservo_amp[gain] = servo
+op
+let gap = v({output}) - 0.5 * v(vdd)
+let trip = v({positive})
+echo "chain_trip $&trip $&gap"
+{biases}
+destroy all
+
+* stage spectra
+{spectra}
+quit
+.endc"""
+    return "\n".join(lines[:-1]) + "\n" + probe + "\n.end\n"
+
+
+def chain_edges(time, waves, vdd):
+    """Crossing time and slope (V/s) of every node on the edge that makes the output's last rise.
+
+    Each node's crossing is the last one before the next node's, and the directions alternate.
+    """
+    half = vdd / 2
+    output = edges.crossings(time, waves[-1], half, rising=True)
+    times, slopes = [float(output[-1])], []
+    rising = True
+    for index in range(len(waves) - 1, -1, -1):
+        value = np.asarray(waves[index])
+        if index < len(waves) - 1:
+            rising = not rising
+            found = edges.crossings(time, value, half, rising=rising)
+            found = found[found < times[0]]
+            if not found.size:
+                raise edges.MeasurementError(f"chain node {index}: no {'rise' if rising else 'fall'} "
+                                             "before the next node's crossing")
+            times.insert(0, float(found[-1]))
+        at = int(np.clip(np.searchsorted(time, times[0]) - 1, 0, time.size - 2))
+        slope = (value[at + 1] - value[at]) / (time[at + 1] - time[at])
+        if (slope > 0) != rising or slope == 0:
+            raise edges.MeasurementError(f"chain node {index}: slope {slope:.3g} V/s against its edge")
+        slopes.insert(0, abs(float(slope)))
+    return np.array(times), np.array(slopes)
+
+
+def chain_jitter(frequencies, inoise, times, slopes):
+    """White variance per edge (s^2) and flicker coefficient (s^2, PSD = F/f) of a chain's output edge.
+
+    inoise holds each stage's own noise referred to its input (stages x frequencies, V/sqrt(Hz)),
+    and times and slopes the crossing and slope of every node from the input on. A slow noise
+    voltage at a stage's input moves its threshold, so it shifts the edge by v / slope. White
+    noise is averaged over the stage's delay, which its output's crossing integrates, so its
+    variance per edge is W / (2 delay slope^2).
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    inoise = np.asarray(inoise, dtype=float)
+    if inoise.shape[0] != len(times) - 1:
+        raise NoiseTableError(f"{inoise.shape[0]} stage spectra for {len(times)} edge nodes")
+    use = frequencies <= FIT_TOP
+    white = flicker = 0.0
+    stages = []
+    for stage in range(1, len(times)):
+        delay = times[stage] - times[stage - 1]
+        if delay <= 0:
+            raise edges.MeasurementError(f"stage {stage}: delay {delay:.3g} s")
+        level, coefficient = white_and_flicker(frequencies[use], inoise[stage - 1][use])
+        slope = slopes[stage - 1]
+        white += level / (2 * delay * slope ** 2)
+        flicker += coefficient / slope ** 2
+        stages.append((level, coefficient, delay, slope))
+    return {"white": white, "flicker": flicker, "stages": stages}
+
+
+def sequence_psd(frequencies, chain, rate):
+    """One-sided PSD (s^2/Hz) of a chain's edge times sampled at rate: the flicker as it stands,
+    the white variance spread evenly up to half the rate."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    return chain["flicker"] / frequencies + 2 * chain["white"] / rate
+
+
+# ------------------------------------------------------------------
 # Loop
 # ------------------------------------------------------------------
 
@@ -329,13 +548,16 @@ def _state(n, gain, beta):
     return a, c, k
 
 
-def edge_psd(frequencies, n, gain, beta, ring_variance=0.0, period_psd=None, pump_psd=None):
+def edge_psd(frequencies, n, gain, beta, ring_variance=0.0, period_psd=None, pump_psd=None,
+             reference_psd=None):
     """Two-sided PSD (s^2/Hz) of the output edges' time error, averaged over the reference cycle.
 
     ring_variance is the white per-period jitter variance of the ring, which the replaced edge
     clears. period_psd is the one-sided PSD (s^2/Hz) of a slow period error at the given
     frequencies, and pump_psd that of the pump's noise charge over Icp, taken as a slow process
-    (pump_sequence). Returns a dict of arrays, one per source.
+    (pump_sequence). reference_psd is the one-sided PSD of the reference edges' own time error
+    r[k]. Every edge of cycle k sits r[k] later, and fb's error at the next reference edge
+    gains r[k] - r[k+1]. Returns a dict of arrays, one per source.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     a, c, k = _state(n, gain, beta)
@@ -348,6 +570,9 @@ def edge_psd(frequencies, n, gain, beta, ring_variance=0.0, period_psd=None, pum
         inputs["pump"] = (np.array([-gain, -gain / n]), -k * gain / n, model.F_REF * np.asarray(pump_psd) / 2)
 
     z = np.exp(2j * np.pi * frequencies * model.T_REF)
+    if reference_psd is not None:
+        inputs["reference"] = ((1 - z, np.zeros(frequencies.size)), np.ones(n),
+                               model.F_REF * np.asarray(reference_psd) / 2)
     u = np.exp(-2j * np.pi * np.outer(frequencies, k) * period)
     determinant = (z - a[0, 0]) * (z - a[1, 1]) - a[0, 1] * a[1, 0]
 
@@ -426,8 +651,8 @@ def run_bias_noise(band, volts):
 # Estimate
 # ------------------------------------------------------------------
 
-def estimate(fit, band, volts, isf, stage, bias, n=N_RATED):
-    """Figures from the three decks' results. See random_jitter."""
+def estimate(fit, band, volts, isf, stage, bias, chains, n=N_RATED):
+    """Figures from the decks' results, chains by name as chain_jitter gives them. See random_jitter."""
     table, isf_period, residual = isf
     period = stage["period"]
     grid = np.arange(GRID) / GRID
@@ -479,17 +704,23 @@ def estimate(fit, band, volts, isf, stage, bias, n=N_RATED):
     icp = (up + down) / 2
     pump = pump_sequence(frequencies, pump_white, pump_flicker, fit.t_on, icp)
 
+    # reference edges through the loop, buffer edges straight to the output
+    reference = sequence_psd(frequencies, chains["refrx"], model.F_REF)
+    outbuf = sequence_psd(frequencies, chains["outbuf"], n * model.F_REF)
+
     gain = fit.loop_gain(n, band, volts)
     beta = fit.beta
-    psd = edge_psd(frequencies, n, gain, beta, ring_variance, flicker_period + bias_period, pump)
+    psd = edge_psd(frequencies, n, gain, beta, ring_variance, flicker_period + bias_period, pump, reference)
     ring_white = integrate(frequencies, 2 * psd["ring"])
     slow = flicker_period + bias_period
     share = np.divide(flicker_period, slow, out=np.zeros(slow.size), where=slow > 0)
     ring_flicker = integrate(frequencies, 2 * psd["period"] * share)
     bias_rms = integrate(frequencies, 2 * psd["period"] * (1 - share))
     pump_rms = integrate(frequencies, 2 * psd["pump"])
+    reference_rms = integrate(frequencies, 2 * psd["reference"])
+    outbuf_rms = integrate(frequencies, outbuf)
     total = math.sqrt(ring_white ** 2 + ring_flicker ** 2 + bias_rms ** 2 + pump_rms ** 2
-                      + REFERENCE_BUDGET ** 2 + OUTBUF_BUDGET ** 2)
+                      + reference_rms ** 2 + outbuf_rms ** 2)
 
     gain_n, gain_p = bias["gains"]
     peak = max(np.max(np.abs(values)) for _, values in table.values())
@@ -499,8 +730,10 @@ def estimate(fit, band, volts, isf, stage, bias, n=N_RATED):
         "rj_ring_flicker_ps": ring_flicker * 1e12,
         "rj_bias_ps": bias_rms * 1e12,
         "rj_pump_ps": pump_rms * 1e12,
-        "rj_reference_budget_ps": REFERENCE_BUDGET * 1e12,
-        "rj_outbuf_budget_ps": OUTBUF_BUDGET * 1e12,
+        "rj_reference_ps": reference_rms * 1e12,
+        "rj_outbuf_ps": outbuf_rms * 1e12,
+        "rj_reference_edge_white_fs": math.sqrt(chains["refrx"]["white"]) * 1e15,
+        "rj_outbuf_edge_white_fs": math.sqrt(chains["outbuf"]["white"]) * 1e15,
         "rj_period_white_fs": math.sqrt(ring_variance) * 1e15,
         "rj_cycle_white_ps": math.sqrt(n * ring_variance) * 1e12,
         "rj_loop_gain": gain,
@@ -514,17 +747,37 @@ def estimate(fit, band, volts, isf, stage, bias, n=N_RATED):
     }
 
 
+def chain_from_run(name, text, folder, vdd):
+    """chain_jitter of one chain deck's log, spectra and waves."""
+    nodes = CHAINS[name]["nodes"]
+    read_chain_log(text, nodes)
+    frequencies, inoise = read_chain_spectra(folder, len(nodes) - 1)
+    time, waves = edges.read_wrdata(Path(folder) / "chain.txt")
+    if len(waves) != len(nodes):
+        raise edges.MeasurementError(f"{name}: {len(waves)} waves for {len(nodes)} nodes")
+    times, slopes = chain_edges(time, waves, vdd)
+    return chain_jitter(frequencies, inoise, times, slopes)
+
+
+def run_chain(name):
+    setup = CHAINS[name]
+    deck = chain_deck((BENCHES / f"{name}.sp").read_text(), setup["source"], setup["nodes"], setup["with_input"])
+    _, text, folder = spice.run(f"{name}_noise", deck)
+    return chain_from_run(name, text, folder, spice.current_corner()["vdd"])
+
+
 def random_jitter(fit, band, volts, n=N_RATED):
     """Random-jitter estimate at the lock point, rj_ps and its contributions, as figures.
 
-    The three decks run one after the other, since a deck's printed CPU time counts every
-    ngspice run that ends while it runs.
+    The decks run one after the other, since a deck's printed CPU time counts every ngspice run
+    that ends while it runs.
     """
     period = fit.period(band, volts)
     isf = run_isf(band, volts, period)
     stage = run_stage_noise(band, volts, period)
     bias = run_bias_noise(band, volts)
-    return estimate(fit, band, volts, isf, stage, bias, n)
+    chains = {name: run_chain(name) for name in CHAINS}
+    return estimate(fit, band, volts, isf, stage, bias, chains, n)
 
 
 # ------------------------------------------------------------------

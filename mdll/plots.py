@@ -10,7 +10,8 @@ from pathlib import Path
 import matplotlib.pyplot as plt
 import numpy as np
 
-from mdll import edges, model, noise
+from mdll import bench, edges, model, noise
+from mdll import tuning as tuning_data
 from mdll.sheet import Run, SheetError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,7 +24,8 @@ PULLIN_CYCLES = 64
 LOCK_ERROR_PS = 3.0
 TABLE_HEADER = ["cycle", "refg-refck_ps", "refg_interval_ps", "error_ps", "model_ps"]
 SOURCES = {"rj_ring_white_ps": "ring, white", "rj_ring_flicker_ps": "ring, flicker",
-           "rj_bias_ps": "bias", "rj_pump_ps": "charge pump"}
+           "rj_bias_ps": "bias", "rj_pump_ps": "charge pump", "rj_reference_ps": "reference receiver",
+           "rj_outbuf_ps": "output buffer"}
 DPI = 100
 
 
@@ -58,25 +60,46 @@ def band_ends(run, corner):
 
 
 def tuning(run, run_folder, fits, path):
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(10, 3.6), sharey=True)
-    for axis, corner in zip(axes, CORNERS):
-        fit = model.load_fit(Path(fits) / f"{corner}.json")
-        volts = np.linspace(*fit.window, 31)
+    figure, axes = plt.subplots(2, len(CORNERS), figsize=(10, 6.4), sharex=True, sharey="row")
+    for column, corner in enumerate(CORNERS):
+        axis, lower = axes[0, column], axes[1, column]
         ends = band_ends(run, corner)
+        sweep_path = Path(fits) / f"tuning_{corner}.csv"
         axis.axhspan(3.0, 5.0, color="0.92", zorder=0)
-        for band in sorted(fit.bands):
-            ghz = [1e-9 / fit.period(band, v) for v in volts]
-            axis.plot(volts, ghz, lw=0.9, color=plt.cm.viridis(band / 15))
-            if band in ends:
-                axis.plot(fit.window, ends[band], "k.", ms=3)
+        if sweep_path.exists():
+            sweep = tuning_data.read_points(sweep_path)
+            for band, (volts, ghz) in sorted(sweep.items()):
+                colour = plt.cm.viridis(band / 15)
+                grid = np.linspace(volts[0], volts[-1], 61)
+                axis.plot(grid, tuning_data.curve(volts, ghz, grid), lw=0.8, color=colour)
+                axis.plot(volts, ghz, ".", ms=3, color=colour)
+                middle, kvco = tuning_data.gains(volts, ghz)
+                lower.plot(middle, kvco, ".-", ms=3, lw=0.8, color=colour)
+            source = f"{sweep_path.name}, {len(sweep[0][0])} points a band"
+        else:
+            fit = model.load_fit(Path(fits) / f"{corner}.json")
+            volts = np.linspace(*fit.window, 31)
+            for band in sorted(fit.bands):
+                ghz = [1e-9 / fit.period(band, v) for v in volts]
+                axis.plot(volts, ghz, lw=0.9, ls="--", color=plt.cm.viridis(band / 15))
+            lower.text(0.5, 0.5, "no sweep at this corner", ha="center", va="center", transform=lower.transAxes)
+            source = f"no sweep, lines of fits/{corner}.json"
+        for band, (low, high) in ends.items():
+            axis.plot(bench.WINDOW, (low, high), "kx", ms=4)
+        lock = run.figure("loop", "vctrl_lock_v", corner)
+        if lock is not None:
+            axis.plot([lock], [model.F_REF * N_RATED / 1e9], "r*", ms=7)
         missing = "" if ends else ", no band ends in the run"
-        axis.set_title(f"{corner}, fits/{corner}.json{missing}", fontsize=9)
-        axis.set_xlabel("VCTRL (V)")
+        axis.set_title(f"{corner}: {source}{missing}", fontsize=8)
+        lower.set_xlabel("VCTRL (V)")
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("output frequency (GHz)")
-    figure.suptitle("Tuning curves of bands 0 (top) to 15, model fit to schematic ring benches; "
-                    "dots: the run's band ends; grey: 3.0 to 5.0 GHz", fontsize=9)
-    caption(figure, run_folder, "model fit, schematic")
+        lower.grid(alpha=0.3)
+    axes[0, 0].set_ylabel("output frequency (GHz)")
+    axes[1, 0].set_ylabel("Kvco between points (GHz/V)")
+    figure.suptitle("Tuning of bands 0 (top) to 15 from the ring bench sweep (schematic): dots measured, "
+                    "curves through them;\nx: the run's band ends; star: the loop's in-situ lock point; "
+                    "grey: 3.0 to 5.0 GHz", fontsize=9)
+    caption(figure, run_folder, "schematic ring bench")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, path)
 
@@ -196,6 +219,10 @@ def noise_spectra(run, fits):
     table = {node: (phases[nodes == node], sensitivity[nodes == node]) for node in range(noise.NODES)}
     stage = noise.read_stage_table((folder / "noise" / "run.log").read_text(), noise.POINTS)
     bias = noise.read_bias_table((folder / "noise_bias" / "run.log").read_text())
+    chains = {}
+    for name in noise.CHAINS:
+        deck = folder / f"{name}_noise"
+        chains[name] = noise.chain_from_run(name, (deck / "run.log").read_text(), deck, vdd)
 
     caught = []
     integrate = noise.integrate
@@ -206,7 +233,7 @@ def noise_spectra(run, fits):
 
     noise.integrate = catching
     try:
-        figures = noise.estimate(fit, band, volts, (table, measured, residual), stage, bias, N_RATED)
+        figures = noise.estimate(fit, band, volts, (table, measured, residual), stage, bias, chains, N_RATED)
     finally:
         noise.integrate = integrate
 
@@ -243,16 +270,15 @@ def phase_noise(run, run_folder, fits, path):
         total = level if total is None else total + level
         axis.semilogx(frequencies, 10 * np.log10(np.maximum(level, 1e-30)), lw=1,
                       label=f"{SOURCES[name]}, {figures[name]:.3g} ps rms")
-    axis.semilogx(frequencies, 10 * np.log10(total), "k-", lw=1.5, label="sum of the four")
+    axis.semilogx(frequencies, 10 * np.log10(total), "k-", lw=1.5, label=f"sum of the {len(spectra)}")
     axis.set_xlabel("offset from 4.0 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_ylim(bottom=max(np.min(10 * np.log10(total)) - 40, -200))
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="lower left")
-    axis.set_title("Phase noise by source at tt, N = 16: an ESTIMATE from .noise and the ring's ISF,\n"
-                   f"not a periodic noise analysis. Total {figures['rj_ps']:.3g} ps rms from 10 kHz to 100 MHz,\n"
-                   f"with budgets of {figures['rj_reference_budget_ps']:.2g} ps for the reference and "
-                   f"{figures['rj_outbuf_budget_ps']:.2g} ps for the output buffer", fontsize=8)
+    axis.set_title("Phase noise by source at tt, N = 16: an ESTIMATE from .noise, the ring's ISF and the\n"
+                   "receiver's and buffer's trip points, not a periodic noise analysis (BSIM-CMG default noise).\n"
+                   f"Total {figures['rj_ps']:.3g} ps rms from 10 kHz to 100 MHz", fontsize=8)
     caption(figure, run_folder, "estimate, schematic decks")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, path)

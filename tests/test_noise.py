@@ -229,6 +229,148 @@ def test_bias_table_with_a_missing_output_fails():
         noise.read_bias_table(text)
 
 
+def chain_log():
+    return (CASES / "noise_chain_log.txt").read_text()
+
+
+CHAIN = ("in", "xrx.mid", "refck")
+
+
+def test_chain_log_reads():
+    log = noise.read_chain_log(chain_log(), CHAIN)
+    assert log["trip"] == near(0.337398)
+    assert log["offset"] == near(-2.72326e-07)
+    assert log["bias"] == {"in": near(0.337398), "xrx.mid": near(0.336913)}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("chain_trip 0.337398 -2.72326E-07", "chain_trip 0.337398 -0.0072", "7.2 mV from mid-supply"),
+    ("chain_trip 0.337398 -2.72326E-07\n", "", "0 chain_trip lines"),
+    ("chain_trip 0.337398 -2.72326E-07", "chain_trip 0.337398", "1 fields, 2 expected"),
+    ("chain_bias xrx.mid 0.336913\n", "", "bias missing"),
+    ("chain_bias xrx.mid 0.336913", "chain_bias refck 0.336913", "unknown node 'refck'"),
+    ("chain_bias xrx.mid 0.336913", "chain_bias in 0.336913", "given twice"),
+    ("chain_bias xrx.mid 0.336913", "chain_bias xrx.mid O.336913", "not a number"),
+])
+def test_garbled_chain_log_fails(old, new, words):
+    text = chain_log()
+    assert old in text
+    with pytest.raises(noise.NoiseTableError, match=words):
+        noise.read_chain_log(text.replace(old, new), CHAIN)
+
+
+def test_chain_spectra_read():
+    frequencies, inoise = noise.read_chain_spectra(CASES / "noise_chain", 2)
+    assert frequencies.size == 9 and frequencies[0] == near(1e3) and frequencies[-1] == near(1e11)
+    assert inoise.shape == (2, 9)
+    assert inoise[1, 0] ** 2 == near(3.6e-18 + 4e-12 / 1e3, rel=1e-9)
+
+
+def copied_spectra(tmp_path, stage=None, text=None):
+    for index in (1, 2):
+        source = (CASES / "noise_chain" / f"chain_stage{index}.txt").read_text()
+        (tmp_path / f"chain_stage{index}.txt").write_text(text if index == stage else source)
+    return tmp_path
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: "", "stage 2: .*no data"),
+    (lambda text: text.replace("e-09", "e-O9", 1), "stage 2: .*not numeric"),
+    (lambda text: text.replace("1.0000000000e+03", "2.0000000000e+03", 1), "frequencies differ"),
+    (lambda text: text.replace("  6.6030296077e-09", "  -6.6030296077e-09", 1), "not positive"),
+])
+def test_garbled_chain_spectra_fail(tmp_path, change, words):
+    second = (CASES / "noise_chain" / "chain_stage2.txt").read_text()
+    changed = change(second)
+    assert changed != second
+    with pytest.raises(noise.NoiseTableError, match=words):
+        noise.read_chain_spectra(copied_spectra(tmp_path, 2, changed), 2)
+
+
+def test_missing_stage_spectrum_fails(tmp_path):
+    with pytest.raises(noise.NoiseTableError, match="stage 3"):
+        noise.read_chain_spectra(CASES / "noise_chain", 3)
+
+
+def test_chain_deck_holds_each_stage_input():
+    bench = "title\nvsrc src 0 pulse(0 1 1p 1p 1p 1n 2n)\nR1 src in 50\n.tran 1p 1n\n.end\n"
+    deck = noise.chain_deck(bench, "vsrc", ("in", "x.mid", "out"), True)
+    assert "vsrc src_drive 0 dc 0 ac 1 pulse(0 1 1p 1p 1p 1n 2n)" in deck
+    assert "eservo     src src_drive servo_out 0 1" in deck
+    assert "wrdata chain.txt v(in) v(x.mid) v(out)" in deck
+    assert "let gap = v(out) - 0.5 * v(vdd)" in deck
+    assert "rhold1 x.mid hold1 1e12 noisy=0" in deck and "rhold2" not in deck
+    # the first stage keeps the source's noise, the second has its input held
+    assert "noise v(x.mid) vsrc dec 5 1e3 1e11" in deck
+    assert "alter rhold1 = 1e-3\nnoise v(out) vhold1 dec 5 1e3 1e11" in deck
+    assert "wrdata chain_stage2.txt inoise_spectrum" in deck
+    held = noise.chain_deck(bench, "vsrc", ("in", "x.mid", "out"), False)
+    assert "alter rhold0 = 1e-3\nnoise v(x.mid) vhold0 dec 5 1e3 1e11" in held
+    assert ".option sparse" in deck
+    assert deck.rstrip().endswith(".end") and deck.count(".end\n") == 1
+    with pytest.raises(ValueError, match="2 lines define vsrc"):
+        noise.chain_deck(bench.replace("R1 src in 50", "vsrc a 0 1"), "vsrc", ("in", "out"), True)
+    with pytest.raises(ValueError, match="does not end"):
+        noise.chain_deck(bench.replace(".end", ""), "vsrc", ("in", "out"), True)
+
+
+def ramp_chain(times, slopes, vdd=0.7):
+    """Waves that cross mid-supply at the given times with the given slopes, alternating in
+    direction and ending on a rise, each after two earlier edges 100 ps apart."""
+    time = np.arange(0, times[-1] + 20e-12, 0.25e-12)
+    waves = []
+    for index, (when, slope) in enumerate(zip(times, slopes)):
+        rising = (len(times) - 1 - index) % 2 == 0
+        value = np.zeros(time.size)
+        for count, edge in enumerate((when - 200e-12, when - 100e-12, when)):
+            step = np.clip(0.5 + (time - edge) * slope / vdd, 0, 1)
+            value = value + (step if count != 1 else -step)
+        waves.append(vdd * (value if rising else 1 - value))
+    return time, waves
+
+
+def test_chain_edges_known_times_and_slopes():
+    times = np.array([300e-12, 312e-12, 316e-12])
+    slopes = np.array([14e9, 60e9, 90e9])
+    time, waves = ramp_chain(times, slopes)
+    found, measured = noise.chain_edges(time, waves, 0.7)
+    np.testing.assert_allclose(found, times, rtol=0, atol=1e-15)
+    np.testing.assert_allclose(measured, slopes, rtol=1e-6)
+    # two nodes that rise together are no chain of inverters
+    with pytest.raises(MeasurementError):
+        noise.chain_edges(time, [waves[0], waves[0], waves[2]], 0.7)
+
+
+def test_chain_jitter_known_answer():
+    frequencies = np.geomspace(1e3, 1e11, 41)
+    inoise = np.sqrt([4e-17 + 2e-11 / frequencies, np.full(41, 9e-17)])
+    times = np.array([0.0, 10e-12, 14e-12])
+    slopes = np.array([14e9, 60e9, 90e9])
+    result = noise.chain_jitter(frequencies, inoise, times, slopes)
+    expected = 4e-17 / (2 * 10e-12 * 14e9 ** 2) + 9e-17 / (2 * 4e-12 * 60e9 ** 2)
+    assert result["white"] == near(expected, rel=1e-6)
+    assert result["flicker"] == near(2e-11 / 14e9 ** 2, rel=1e-6)
+    # twice the noise power, twice the variance; twice the slope, a quarter
+    louder = noise.chain_jitter(frequencies, np.sqrt(2) * inoise, times, slopes)
+    assert louder["white"] == near(2 * expected, rel=1e-6)
+    steeper = noise.chain_jitter(frequencies, inoise, times, 2 * slopes)
+    assert steeper["white"] == near(expected / 4, rel=1e-6)
+    with pytest.raises(MeasurementError, match="stage 2: delay"):
+        noise.chain_jitter(frequencies, inoise, np.array([0.0, 10e-12, 9e-12]), slopes)
+    with pytest.raises(noise.NoiseTableError, match="1 stage spectra"):
+        noise.chain_jitter(frequencies, inoise[:1], times, slopes)
+
+
+def test_sequence_psd_spreads_the_white_variance():
+    chain = {"white": (300 * FS) ** 2, "flicker": 0.0}
+    frequencies = np.geomspace(1e3, 2e9, 4001)
+    psd = noise.sequence_psd(frequencies, chain, 4e9)
+    assert noise.integrate(frequencies, psd, (1e3, 2e9)) == near(300 * FS, rel=1e-3)
+    assert noise.integrate(frequencies, psd) == near(300 * FS * math.sqrt(2 * (100e6 - 10e3) / 4e9), rel=1e-3)
+    flicker = noise.sequence_psd(np.array([1e4, 1e6]), {"white": 0.0, "flicker": 1e-20}, 4e9)
+    np.testing.assert_allclose(flicker, [1e-24, 1e-26], rtol=1e-12)
+
+
 # ------------------------------------------------------------------
 # Spectra
 # ------------------------------------------------------------------
@@ -281,21 +423,26 @@ def test_ring_noise_without_loop_is_the_cleared_walk():
     assert low == near(T / N * sigma ** 2 * (N - 1) * N * (2 * N - 1) / 6, rel=1e-3)
 
 
-def simulate(cycles, gain, beta, ring=0.0, period=0.0, pump=0.0, seed=7):
-    """Edge errors of the model's map driven by white noise, edge by edge, in time order."""
+def simulate(cycles, gain, beta, ring=0.0, period=0.0, pump=0.0, reference=0.0, seed=7):
+    """Edge errors of the model's map driven by white noise, edge by edge, in time order.
+
+    e is fb's error against the reference edge, which is itself ref[k] late.
+    """
     generator = np.random.default_rng(seed)
     walk = ring * generator.standard_normal((cycles, N))
     slow = period * generator.standard_normal(cycles)
     charge = pump * generator.standard_normal(cycles)
+    ref = reference * generator.standard_normal(cycles + 1)
     errors, settings = np.zeros(cycles), np.zeros(cycles)
     e = d = 0.0
     for k in range(cycles):
         d = d - gain / N * (e + charge[k])
         errors[k], settings[k] = e, d
-        e = (1 - beta) * e + N * (d + slow[k]) + walk[k].sum()
+        e = (1 - beta) * e + N * (d + slow[k]) + walk[k].sum() + ref[k] - ref[k + 1]
     steps = np.arange(N)
     cleared = np.column_stack([np.zeros(cycles), np.cumsum(walk[:, :-1], axis=1)])
-    return ((1 - beta) * errors[:, None] + steps * (settings + slow)[:, None] + cleared).ravel()
+    return (ref[:-1, None] + (1 - beta) * errors[:, None] + steps * (settings + slow)[:, None]
+            + cleared).ravel()
 
 
 def band_power(x, low, high):
@@ -308,20 +455,30 @@ def band_power(x, low, high):
 
 
 @pytest.mark.parametrize("gain, beta", [(0.3, 1.2), (0.15, 0.9)])
-@pytest.mark.parametrize("source", ["ring", "period", "pump"])
+@pytest.mark.parametrize("source", ["ring", "period", "pump", "reference"])
 def test_loop_psd_matches_an_edge_by_edge_run(gain, beta, source):
     sigma = 100 * FS
     x = simulate(60000, gain, beta, **{source: sigma})
-    assert full_band_variance(noise.edge_psd(LINEAR, N, gain, beta, ring_variance=sigma ** 2,
-                                             period_psd=np.full(LINEAR.size, 2 * sigma ** 2 / model.F_REF),
-                                             pump_psd=np.full(LINEAR.size, 2 * sigma ** 2 / model.F_REF))[source]
+    flat = np.full(LINEAR.size, 2 * sigma ** 2 / model.F_REF)
+    assert full_band_variance(noise.edge_psd(LINEAR, N, gain, beta, ring_variance=sigma ** 2, period_psd=flat,
+                                             pump_psd=flat, reference_psd=flat)[source]
                               ) == near(np.mean(x ** 2), rel=0.03)
     for low, high in [(1e6, 10e6), (20e6, 100e6), (200e6, 1e9)]:
         frequencies = np.linspace(low, high, 2001)
         flat = np.full(frequencies.size, 2 * sigma ** 2 / model.F_REF)
         psd = noise.edge_psd(frequencies, N, gain, beta, ring_variance=sigma ** 2, period_psd=flat,
-                             pump_psd=flat)[source]
+                             pump_psd=flat, reference_psd=flat)[source]
         assert 2 * np.trapezoid(psd, frequencies) == near(band_power(x, low, high), rel=0.06)
+
+
+def test_clean_replacement_passes_the_reference_whole():
+    # beta = 1 with no loop gain puts every edge of cycle k exactly r[k] late
+    sigma = 200 * FS
+    flat = np.full(LINEAR.size, 2 * sigma ** 2 / model.F_REF)
+    psd = noise.edge_psd(LINEAR, N, 1e-9, 1.0, reference_psd=flat)["reference"]
+    assert full_band_variance(psd) == near(sigma ** 2, rel=1e-3)
+    low = noise.edge_psd(np.array([10e3]), N, 1e-9, 1.0, reference_psd=flat[:1])["reference"][0]
+    assert 2 * low == near(2 * sigma ** 2 / model.F_REF, rel=1e-3)
 
 
 def test_slow_period_noise_is_high_passed():
@@ -356,13 +513,15 @@ def synthetic(white=2e-23, swing=6e3):
     spectra = {name: np.full(frequencies.size, level) for name, level in
                [("vbn", 6e-9), ("vbp", 5e-9), ("sum", 4e-9), ("scp", 5e-12)]}
     bias = {"frequencies": frequencies, "density": spectra, "gains": [0.17, -0.27]}
-    return fit, (table, T, 1e-15), stage, bias
+    chains = {"refrx": {"white": (40 * FS) ** 2, "flicker": 1e-30},
+              "outbuf": {"white": (120 * FS) ** 2, "flicker": 0.0}}
+    return fit, (table, T, 1e-15), stage, bias, chains
 
 
 def test_estimate_on_synthetic_decks():
-    fit, isf, stage, bias = synthetic()
+    fit, isf, stage, bias, chains = synthetic()
     volts = fit.volts_for(0, T)
-    figures = noise.estimate(fit, 0, volts, isf, stage, bias)
+    figures = noise.estimate(fit, 0, volts, isf, stage, bias, chains)
 
     # three nodes of a sampled sinusoidal ISF on flat white noise
     expected = math.sqrt(3 * 0.5 * T * 2e-23 * 6e3 ** 2 / 2)
@@ -371,10 +530,15 @@ def test_estimate_on_synthetic_decks():
     # no slope to the bias, so the bias adds nothing
     assert figures["rj_bias_ps"] == near(0.0, abs=1e-9)
     parts = ["rj_ring_white_ps", "rj_ring_flicker_ps", "rj_bias_ps", "rj_pump_ps",
-             "rj_reference_budget_ps", "rj_outbuf_budget_ps"]
+             "rj_reference_ps", "rj_outbuf_ps"]
     assert figures["rj_ps"] == near(math.sqrt(sum(figures[name] ** 2 for name in parts)), rel=1e-9)
     assert figures["rj_loop_gain"] == near(16 * 200e-12 * 20e-6 / 400e-15, rel=1e-3)
+    # buffer edges go straight to the output, white over half the output's edge rate
+    assert figures["rj_outbuf_ps"] * PS == near(120 * FS * math.sqrt(2 * (100e6 - 10e3) / (N * model.F_REF)),
+                                                rel=1e-3)
+    assert figures["rj_outbuf_edge_white_fs"] == near(120, rel=1e-9)
+    assert 0 < figures["rj_reference_ps"] < 40e-3
 
     # four times the white noise doubles the ring's share
-    louder = noise.estimate(fit, 0, volts, isf, dict(stage, density=2 * stage["density"]), bias)
+    louder = noise.estimate(fit, 0, volts, isf, dict(stage, density=2 * stage["density"]), bias, chains)
     assert louder["rj_ring_white_ps"] == near(2 * figures["rj_ring_white_ps"], rel=1e-6)
