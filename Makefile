@@ -5,9 +5,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 RUN    ?= build/signoff/mdll
+TUNING_CORNERS ?= tt ss ff
 LABEL  ?= the sign-off run in $(RUN)
 
-.PHONY: test pytest signoff pending blocks loop fits sheet clean
+.PHONY: test pytest signoff pending blocks loop fits tuning sheet clean
 
 test: pytest signoff pending
 
@@ -37,6 +38,14 @@ fits:
 	for corner in tt ss ff; do \
 	  MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner \
 	    $(PYTHON) -m mdll.bench blocks > build/fits-$$corner.log || exit 1; \
+	done
+
+# ring sweep for the datasheet's tuning curves, 7 control voltages in each of 16 bands
+tuning:
+	mkdir -p fits build
+	for corner in $(TUNING_CORNERS); do \
+	  MDLL_CORNER=$$corner SIGNOFF_DIR=build/tuning/$$corner \
+	    $(PYTHON) -m mdll.tuning fits/tuning_$$corner.csv > build/tuning-$$corner.log || exit 1; \
 	done
 
 # datasheet tables and plots from a sign-off run's folder

@@ -174,6 +174,27 @@ def test_plots_on_a_small_run(tmp_path):
 
     # the small run has no noise decks, so that plot fails and its older file goes
     assert plots.main([str(run), "--output", str(output), "--fits", str(fits)]) == 1
-    for name in ("tuning.png", "lock.png"):
-        assert 10_000 < (output / name).stat().st_size < 150_000
+    # the tuning plot has a second row for the gain
+    for name, largest in (("tuning.png", 250_000), ("lock.png", 150_000)):
+        assert 10_000 < (output / name).stat().st_size < largest
     assert not (output / "phase_noise.png").exists()
+
+
+def test_tuning_plot_draws_the_sweep(tmp_path):
+    from mdll import tuning
+
+    run = make_run(tmp_path / "run")
+    fits = tmp_path / "fits"
+    fits.mkdir()
+    for corner in ("tt", "ss", "ff"):
+        shutil.copy(CASES / f"fit_{corner}.json", fits / f"{corner}.json")
+    points = {(band, volts): 2 + 0.1 * band + 3 * (volts - 0.2) for band in range(16) for volts in tuning.VOLTS}
+    tuning.write_points(fits / "tuning_tt.csv", "tt", points, 1.0)
+    path = tmp_path / "tuning.png"
+    plots.tuning(sheet.Run(run), "a small run", fits, path)
+    assert 10_000 < path.stat().st_size < 250_000
+
+    # a garbled sweep file stops the plot
+    (fits / "tuning_tt.csv").write_text("band,vctrl_v,frequency_ghz\n0,0.2,x\n")
+    with pytest.raises(tuning.TuningError):
+        plots.tuning(sheet.Run(run), "a small run", fits, path)
