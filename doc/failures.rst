@@ -417,3 +417,18 @@ gives -5.11, -0.76 and 3.40 ps, which is 1.04 to 1.09 ps a code, about 1.4 times
 At ss the model therefore puts the balance (-11.3 ps) 15 codes from the flop's flip, beyond the
 trim's reach in the logic bench and the cold start, where the measured step would put it nearer
 11 codes. The step is to be measured per corner, from decks at two codes, and taken into the fit.
+
+1.50 Buffer noise referred to the chain's input
+-----------------------------------------------
+
+The first chain deck for the output buffer found the trip point by bisection on the source's DC
+value and took each stage's own noise from the output noise of successive nodes, referred to the
+source. Two variants failed at tt (schematic). The bisection stopped 6.4 mV from mid-supply,
+because the operating point of the driver and four inverters (about 27 each) failed to converge
+within microvolts of the trip, and a failed point left the previous gap in place. The stage
+spectra came out as zero or negative below 100 MHz for stages 2 to 4: the driver's flicker,
+amplified to 0.19 V/rtHz at n3 at 1 kHz, sits about 1e-12 over the last stage's own noise, below
+the 11 digits of the output. The deck now uses a servo in series with the source for the
+operating point (after a coarse bisection of 20 steps) and holds each stage's input at its
+trip-point level for its own .noise run. The receiver's second stage gave 1.9 nV/rtHz both ways,
+the one stage where the subtraction still had the precision.

@@ -10,13 +10,15 @@ is an estimate built from simulated sensitivities and device noise, because ngsp
 periodic noise analysis and its devices are silent in transient. The jitter of a noiseless
 transient run is deterministic and is never reported as random jitter.
 
-Three decks give the simulated parts. ``benches/isf.sp`` kicks the free-running ring with small
+Five decks give the simulated parts. ``benches/isf.sp`` kicks the free-running ring with small
 charges and gives its impulse sensitivity function (ISF) on each ring node. ``benches/noise.sp``
 holds a copy of the ring at points of one cycle and gives the current noise into each node there.
 ``benches/noise_bias.sp`` gives the noise of the shared bias lines and of the charge pump at the
-lock point. ``mdll/noise.py`` turns these into a per-period jitter, carries it through the
-model's loop and integrates the output's time-error spectrum over the band. The reference path
-and the output buffer are not simulated and enter as budget shares.
+lock point. The reference receiver and the output buffer each run their own bench
+(``benches/refrx.sp``, ``benches/outbuf.sp``) with .noise of every stage at the trip point added
+after the transient. ``mdll/noise.py`` turns these into a per-period jitter and a per-edge jitter,
+carries them through the model's loop and integrates the output's time-error spectrum over the
+band.
 
 The following table lists the sources and how each is obtained.
 
@@ -39,17 +41,17 @@ The following table lists the sources and how each is obtained.
    * - Charge pump
      - .noise of the pump current with up and down on, over the PFD's on-time
      - rj_pump_ps
-   * - Reference path
-     - budget share of 0.5 ps rms, not simulated
-     - rj_reference_budget_ps
+   * - Reference receiver
+     - .noise of each stage at the trip point, over the slope of the bench's edge, carried
+       through the loop as the reference edge
+     - rj_reference_ps
    * - Output buffer
-     - budget share of 0.3 ps rms, not simulated
-     - rj_outbuf_budget_ps
+     - .noise of each stage at the trip point, over the slope of the bench's edge, added to
+       every output edge
+     - rj_outbuf_ps
 
-The budget shares are the plan's (olive-mdll architecture, sections 2 and 4). They are added in
-quadrature as they stand, without the loop's shaping. The reference path covers the receiver,
-the reference gate, the reference stage and the mux path of the replaced edge. The PFD's own
-timing noise is not simulated either and is taken as part of that share.
+The reference gate, the mux's reference branch that carries the replaced edge, and the PFD's own
+timing noise are not simulated and are not in the estimate.
 
 2. Impulse sensitivity
 ======================
@@ -110,6 +112,89 @@ cycle. This counts the full current on both sides for the whole on-time. In fact
 current builds up during the pulse, and its cascode nodes drain into vctrl for about 2 ns after it
 (design failures, sections 1.25 and 1.26), so the pump's share is a rough figure.
 
+3.4 Reference receiver and output buffer
+----------------------------------------
+
+Both blocks are chains of inverters, and each deck is the block's own bench with its loads and
+source impedance (the 50 ohm source and pad for the receiver, the weak ring-like driver for the
+buffer). The bench's transient runs first and gives the crossing time and the slope of every
+node on the edge that makes the output's rising edge. A servo in series with the source then
+holds the output at mid-supply in the operating point. A bisection on the source's DC value did
+not serve alone, because operating points within microvolts of the trip of the buffer's five
+inverters failed to converge, so it only brings the servo close. The servo reaches the source
+through an inductor of 1 TH, which leaves a loop gain under 1e-8 at 1 kHz, the lowest frequency
+of the noise runs.
+
+Each stage's own noise is then referred to its input with .noise, with that input held at its
+trip-point level through 1 mohm. Referring a later stage back to the chain's input instead would
+put it about 1e-12 under the first stage's noise, below the precision of the output. The
+receiver's first stage is not held, so the 50 ohm source's and the pad's noise stay in its share.
+The buffer's input node belongs to the ring, whose noise is already counted, so its first stage
+is held.
+
+A slow noise voltage at a stage's input moves its threshold, and the edge moves by that voltage
+over the slope at the input. White noise is averaged over the stage's delay (input crossing to
+output crossing), which the output's crossing integrates. With W and F the white level and 1/f
+coefficient of a stage's input-referred noise (fitted from 1 kHz to 100 MHz), s the slope at
+its input and t_d its delay, the output edge carries
+
+.. code-block:: text
+
+   sigma_edge^2 = sum over stages of W / (2 t_d s^2)          white, per edge
+   S_edge(f)    = sum over stages of F / (f s^2)              flicker, one-sided
+
+The white part is independent from edge to edge, so in a sequence of edges at rate f_e it has a
+flat one-sided density of 2 sigma_edge^2 / f_e up to f_e / 2. The reference's edges come at
+250 MHz and the buffer's rising edges at 4.0 GHz for N = 16.
+
+The following table lists the stage figures at tt from the run of ``python3 -m mdll.noise``
+given in section 7 (schematic, BSIM-CMG default noise parameters). Both densities are
+referred to the stage's input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 16 14 14
+
+   * - Stage
+     - White (nV/rtHz)
+     - Flicker at 10 kHz (nV/rtHz)
+     - Delay (ps)
+     - Slope (mV/ps)
+   * - Receiver 1 (pad to mid), with the source
+     - 3.44
+     - 35
+     - 10.3
+     - 14.0
+   * - Receiver 2 (mid to refck)
+     - 1.92
+     - 20
+     - 6.4
+     - 44.5
+   * - Buffer 1 (ring to n1)
+     - 6.63
+     - 69
+     - 12.7
+     - 11.5
+   * - Buffer 2 (n1 to n2)
+     - 3.83
+     - 40
+     - 8.4
+     - 35.3
+   * - Buffer 3 (n2 to n3)
+     - 2.21
+     - 23
+     - 6.5
+     - 55.9
+   * - Buffer 4 (n3 to ckout)
+     - 1.50
+     - 14
+     - 7.8
+     - 76.3
+
+This gives 55.5 fs of white jitter per reference edge (rj_reference_edge_white_fs) and 118 fs per
+output edge (rj_outbuf_edge_white_fs). The first stage of each chain dominates, since it sees the
+slowest edge. The decks took 1.7 and 2.5 CPU-s.
+
 4. Per-period jitter
 ====================
 
@@ -148,18 +233,20 @@ reference edge and d the period error that the pump has set,
 .. code-block:: text
 
    d[k]   = d[k-1] - (G / N) (e[k] + p[k])
-   x[k,n] = (1 - beta) e[k] + n (d[k] + s[k]) + c[k,n]            n = 0 .. N-1
-   e[k+1] = (1 - beta) e[k] + N (d[k] + s[k]) + c[k,N]
+   x[k,n] = r[k] + (1 - beta) e[k] + n (d[k] + s[k]) + c[k,n]     n = 0 .. N-1
+   e[k+1] = (1 - beta) e[k] + N (d[k] + s[k]) + c[k,N] + r[k] - r[k+1]
 
 where x[k,n] is the time error of edge n of the cycle (n = 0 is the replaced edge), c[k,n] the
 ring's white walk since the replaced edge, which the replacement clears, s[k] the slow period
-noise of flicker and bias, and p[k] the pump's noise charge over Icp. G is the model's loop gain
-per reference cycle (Fit.loop_gain) and beta the realignment factor of the fit.
+noise of flicker and bias, p[k] the pump's noise charge over Icp and r[k] the reference edge's
+own time error from the receiver. G is the model's loop gain per reference cycle
+(Fit.loop_gain) and beta the realignment factor of the fit. With beta = 1 the replaced edge
+passes the reference's error to every edge of the cycle, at all offsets. The buffer's per-edge
+error is added to x[k,n] outside the map.
 
 The map is linear with a period of N edges, so the spectrum of the output edges' time error,
 averaged over the reference cycle, follows from its transfer functions in closed form. It is
-integrated from 10 kHz to 100 MHz, and the simulated contributions and the budget shares add in
-quadrature to rj_ps.
+integrated from 10 kHz to 100 MHz, and the contributions add in quadrature to rj_ps.
 
 6. Assumptions
 ==============
@@ -187,20 +274,27 @@ The estimate rests on the following assumptions. Each is a place where the figur
        approximation keeps the per-cycle variance.
    * - Pump noise over the whole on-time at full current
      - Rough, since the pump's current is neither full nor confined to the on-time (section 3.3).
-   * - Reference path and output buffer at their budget shares
-     - Not simulated. They are 0.58 ps of the total at tt.
+   * - Receiver and buffer noise at the DC trip point
+     - Quasi-static. During a real edge the stage's gain and noise change as it swings, and a
+       stage whose input edge is fast switches partly outside its high-gain region.
+   * - White noise averaged over the stage's delay
+     - A first-order picture of the integrating output. Twice the window would take the white
+       shares down by the square root of 2.
+   * - Reference gate, the mux's reference branch and the PFD left out
+     - Not simulated. Each is one or two gates on an edge as sharp as the receiver's output,
+       where the receiver's second stage gives 12 fs per edge.
    * - BSIM-CMG default noise parameters
      - The kit gives none. Flicker in particular may be far from silicon.
 
 7. Result at tt
 ===============
 
-The figures below come from ``python3 -m mdll.noise`` at tt, which builds the fit from the ring
-runs of the band search and the bands beside it, the pump and the PFD. It picks band 6 at
-0.3787 V, where the ISF deck's ring ran at 248.5 ps (the fit's two-point line gives 250 ps there).
-The fit carries no realignment factor, so beta is 1 in this run. With the blocks bench's value at
-tt, beta = 1.19 (design failures, section 1.12), the same deck results give rj_ps = 1.02 ps,
-worked by hand.
+The figures below come from the blocks bench at tt, run by hand with one ngspice process at a
+time (``MDLL_JOBS=1 python3 -m mdll.bench blocks``). It picks band 6 at 0.3682 V, where the ISF
+deck's ring ran at 249.1 ps, and takes beta = 1.171 from the ring, mux and flop bench. A run of
+``python3 -m mdll.noise`` on the same circuits, whose fit carries no realignment factor
+(beta = 1), gave rj_ps = 0.80 ps, with 0.049 ps from the reference receiver and 0.026 ps from the
+output buffer.
 
 .. list-table::
    :header-rows: 1
@@ -210,72 +304,80 @@ worked by hand.
      - Value
      - Source
    * - rj_ps
-     - 1.10 ps
+     - 0.714 ps
      - model estimate
    * - rj_ring_white_ps
-     - 0.79 ps
+     - 0.537 ps
      - simulated
    * - rj_ring_flicker_ps
-     - 0.077 ps
+     - 0.031 ps
      - simulated
    * - rj_bias_ps
-     - 0.48 ps
+     - 0.459 ps
      - simulated
    * - rj_pump_ps
-     - 0.095 ps
+     - 0.079 ps
      - simulated
-   * - rj_reference_budget_ps
-     - 0.5 ps
-     - budget
-   * - rj_outbuf_budget_ps
-     - 0.3 ps
-     - budget
+   * - rj_reference_ps
+     - 0.054 ps
+     - simulated
+   * - rj_outbuf_ps
+     - 0.026 ps
+     - simulated
+   * - rj_reference_edge_white_fs (per reference edge)
+     - 55.5 fs
+     - simulated
+   * - rj_outbuf_edge_white_fs (per output edge)
+     - 118 fs
+     - simulated
    * - rj_period_white_fs (ring, per period)
-     - 408 fs
+     - 308 fs
      - simulated
    * - rj_cycle_white_ps (ring, over 16 periods)
-     - 1.63 ps
+     - 1.23 ps
      - simulated
    * - rj_loop_gain
-     - 0.260
+     - 0.178
      - model
    * - rj_isf_peak_ps_per_fc
-     - 6.7 ps/fC
+     - 8.5 ps/fC
      - simulated
    * - rj_kt_isf_ps_per_v
-     - -261 ps/V
+     - -276 ps/V
      - simulated
    * - rj_kt_fit_ps_per_v
-     - -215 ps/V
+     - -218 ps/V
      - model
 
-The period slope from the ISF, -261 ps/V, lies within 5% of the ring bench's slope between 0.36 V
-and 0.40 V at band 6 (-274 ps/V, two runs by hand). The fit's slope, -215 ps/V, is the line
-through the ends of the control window and is lower at the lock point. The estimate is 1.1 ps
-against the specification's 4 ps, and under the 3 ps stretch row.
+The reference receiver and the output buffer, which the plan's budget put at 0.5 and 0.3 ps,
+give 0.054 and 0.026 ps. The receiver's share is white over the band, since the replaced edge
+passes the reference's error to every edge of the cycle, and with beta above 1 it passes it
+slightly enlarged. The ring's white noise and the shared bias now make 98% of the variance. The
+period slope from the ISF, -276 ps/V, lies above the fit's two-point line (-218 ps/V) because
+the ring's gain peaks in mid-window (the ring sweep of ``make tuning`` at tt gives 4.56 GHz/V at
+band 6 between 0.35 and 0.40 V against 3.44 GHz/V for the line through the window's ends). The
+estimate is 0.71 ps against the specification's 4 ps, and under the 3 ps stretch row.
 
-The decks took the following CPU times in that run. An earlier run of the same decks, on a
-machine busy with other runs, took about twice as long.
+The noise decks took the following CPU times in that run, of 2204 CPU-s for the whole bench.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 50 20
 
    * - Deck
      - CPU (s)
-     - Busy machine (s)
    * - isf (cpu_isf_s)
-     - 53.1
-     - 107.9
+     - 105.6
    * - noise (cpu_noise_s)
-     - 53.6
-     - 95.9
+     - 88.8
    * - noise_bias (cpu_noise_bias_s)
-     - 2.6
-     - 3.7
+     - 6.9
+   * - refrx_noise (cpu_refrx_noise_s)
+     - 2.3
+   * - outbuf_noise (cpu_outbuf_noise_s)
+     - 3.4
 
-The three decks run one after the other. The runner's CPU figure counts every ngspice run that
-ends while a deck runs, so decks run side by side would each show the other's time.
+Each figure is the CPU time of that deck's own ngspice process.
 
 The estimate has been run at tt only. It has not been run at ss or ff, and no transistor run
 checks it, since none can.
@@ -287,4 +389,9 @@ checks it, since none can.
 error spectra against their integrals, a sinusoidal ISF against its known white variance and slow
 sensitivity, the kick fit against a synthetic edge train with known shifts, and the loop's
 spectrum against an edge-by-edge run of the same map driven by seeded noise, over the whole band
-and over three sub-bands. Missing, duplicated, garbled and truncated noise tables must fail.
+and over three sub-bands, for the reference's error as for the ring, period and pump. A clean
+replacement with no loop gain must pass the reference's variance whole. The chain arithmetic is
+checked on synthetic waves with known crossings and slopes and on stage spectra with a known per-edge
+variance, where twice the noise power must give twice the variance and twice the slope a quarter.
+The chain deck's text is checked for the servo, the holders and the spectra. Missing, duplicated,
+garbled and truncated noise tables, chain logs and stage spectra must fail.

@@ -768,10 +768,7 @@ def run_chain(name):
 
 def random_jitter(fit, band, volts, n=N_RATED):
     """Random-jitter estimate at the lock point, rj_ps and its contributions, as figures.
-
-    The decks run one after the other, since a deck's printed CPU time counts every ngspice run
-    that ends while it runs.
-    """
+    The decks run one after the other."""
     period = fit.period(band, volts)
     isf = run_isf(band, volts, period)
     stage = run_stage_noise(band, volts, period)

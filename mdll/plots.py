@@ -83,13 +83,13 @@ def tuning(run, run_folder, fits, path):
                 ghz = [1e-9 / fit.period(band, v) for v in volts]
                 axis.plot(volts, ghz, lw=0.9, ls="--", color=plt.cm.viridis(band / 15))
             lower.text(0.5, 0.5, "no sweep at this corner", ha="center", va="center", transform=lower.transAxes)
-            source = f"no sweep, lines of fits/{corner}.json"
+            source = f"no sweep, {corner}.json's lines"
         for band, (low, high) in ends.items():
             axis.plot(bench.WINDOW, (low, high), "kx", ms=4)
         lock = run.figure("loop", "vctrl_lock_v", corner)
         if lock is not None:
             axis.plot([lock], [model.F_REF * N_RATED / 1e9], "r*", ms=7)
-        missing = "" if ends else ", no band ends in the run"
+        missing = "" if ends else ", no band ends"
         axis.set_title(f"{corner}: {source}{missing}", fontsize=8)
         lower.set_xlabel("VCTRL (V)")
         axis.grid(alpha=0.3)
