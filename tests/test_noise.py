@@ -361,6 +361,23 @@ def test_chain_jitter_known_answer():
         noise.chain_jitter(frequencies, inoise[:1], times, slopes)
 
 
+def test_chain_from_a_run_folder(tmp_path):
+    folder = copied_spectra(tmp_path)
+    times = np.array([300e-12, 310e-12, 316e-12])
+    slopes = np.array([14e9, 45e9, 90e9])
+    time, waves = ramp_chain(times, slopes)
+    lines = [" ".join(f"{t:.6e} {v[i]:.9e}" for v in waves for t in [time[i]]) for i in range(time.size)]
+    (folder / "chain.txt").write_text("\n".join(lines) + "\n")
+    result = noise.chain_from_run("refrx", chain_log(), folder, 0.7)
+    frequencies, inoise = noise.read_chain_spectra(CASES / "noise_chain", 2)
+    assert result["white"] == near(noise.chain_jitter(frequencies, inoise, times, slopes)["white"], rel=1e-4)
+    assert result["white"] == near(1.2e-17 / (2 * 10e-12 * 14e9 ** 2) + 3.6e-18 / (2 * 6e-12 * 45e9 ** 2),
+                                   rel=1e-3)
+    # the receiver's log and waves do not fit the buffer's five nodes
+    with pytest.raises(noise.NoiseTableError):
+        noise.chain_from_run("outbuf", chain_log(), folder, 0.7)
+
+
 def test_sequence_psd_spreads_the_white_variance():
     chain = {"white": (300 * FS) ** 2, "flicker": 0.0}
     frequencies = np.geomspace(1e3, 2e9, 4001)
