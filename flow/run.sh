@@ -32,6 +32,10 @@ if [ -z "${HOME:-}" ] || [ ! -w "${HOME:-/nonexistent}" ]; then
     mkdir -p "$HOME"
 fi
 
+# revision of the run, for the layout plot's caption
+git -C "$root" describe --always --dirty --abbrev=12 > "$work/revision.txt" 2>/dev/null \
+    || rm -f "$work/revision.txt"
+
 cores=${NUM_CORES:-2}
 design=$orfs/logs/asap7/mdll_logic/base
 reports=$orfs/reports/asap7/mdll_logic/base
