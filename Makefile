@@ -7,8 +7,10 @@ CORNER ?= tt
 RUN    ?= build/signoff/mdll
 TUNING_CORNERS ?= tt ss ff
 LABEL  ?= the sign-off run in $(RUN)
+FLOW_RUN  ?= build/flow
+FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: test pytest signoff pending blocks loop fits tuning sheet clean
+.PHONY: test pytest signoff pending blocks loop fits tuning sheet layout-plot clean
 
 test: pytest signoff pending
 
@@ -52,6 +54,14 @@ tuning:
 sheet:
 	$(PYTHON) -m mdll.sheet $(RUN) --label "$(LABEL)"
 	$(PYTHON) -m mdll.plots $(RUN) --label "$(LABEL)"
+
+# routed layout for the datasheet from a flow/run.sh folder, with the LEF files the flow read
+layout-plot:
+	lefs=$$(cd $(FLOW_RUN) && MAKEFLAGS= make -s --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_RUN))/orfs \
+	    print-TECH_LEF print-SC_LEF print-ADDITIONAL_LEFS) || exit 1; \
+	$(PYTHON) flow/layout_plot.py $(FLOW_RUN) \
+	    $$(echo "$$lefs" | sed 's/^[A-Z_]*://' | xargs -n 1 printf -- '--lef %s ')
 
 clean:
 	rm -rf build spec
