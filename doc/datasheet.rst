@@ -90,3 +90,8 @@ carries the script and the run in its title or footer.
    Phase noise by source at tt and N = 16. It is an estimate from .noise at the cycle's bias
    points and the ring's impulse sensitivity, carried through the model's loop, and not a
    periodic noise analysis. The reference path and the output buffer enter as budget shares.
+
+.. figure:: plots/layout.png
+
+   Routed layout of the control logic, drawn by flow/layout_plot.py from the final DEF of the run
+   of flow/run.sh at revision fec59e706f3b rather than from the sign-off run.

@@ -76,6 +76,15 @@ step fails or a report is missing or cannot be read.
 flow/figures.py reads the reports. tests/test_flow.py checks it on the reports in tests/cases/flow_*
 and needs no flow run.
 
+The script also writes the revision it ran on to revision.txt in the work folder. ``make
+layout-plot`` then draws doc/plots/layout.png with flow/layout_plot.py from that folder's final DEF
+(FLOW_RUN, build/flow by default) and the LEF files that the flow read. The plot shows the cells,
+the power grid, the routed wires of each metal layer and the die and core boxes, and its footer
+names the run and its revision. The DEF holds no core box, so the core is drawn as the extent of
+the placement rows. The plot is kept out of the flow bench, because a sign-off run must not rewrite
+a committed file. tests/test_layout_plot.py checks the DEF reader on tests/cases/layout_* and needs
+no flow run.
+
 3. Constraints
 ==============
 

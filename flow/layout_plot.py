@@ -242,6 +242,7 @@ def read_def(path, library):
     layout = Layout()
     rows = []
     vias = dict(library.vias)
+    rules = {}
     while True:
         word = tokens.next()
         where = tokens.where()
@@ -269,7 +270,7 @@ def read_def(path, library):
         elif word == "ROW":
             rows.append(read_row(tokens.statement(), where, library, layout.units))
         elif word in SECTIONS:
-            read_section(tokens, word, layout, library, vias)
+            read_section(tokens, word, layout, library, vias, rules)
         else:
             tokens.statement()
 
@@ -321,7 +322,7 @@ def read_row(words, where, library, units):
     return (x, y, x + (across - 1) * step_x + width, y + (up - 1) * step_y + height)
 
 
-def read_section(tokens, section, layout, library, vias):
+def read_section(tokens, section, layout, library, vias, rules):
     if section != "PROPERTYDEFINITIONS":
         tokens.statement()
     while True:
@@ -334,11 +335,13 @@ def read_section(tokens, section, layout, library, vias):
         if section == "COMPONENTS":
             layout.cells.append(read_component(words, where, library, layout.units))
         elif section == "NETS":
-            read_net(Words(words, where), layout, library, vias, special=False)
+            read_net(Words(words, where), layout, library, vias, rules, special=False)
         elif section == "SPECIALNETS":
-            read_net(Words(words, where), layout, library, vias, special=True)
+            read_net(Words(words, where), layout, library, vias, rules, special=True)
         elif section == "VIAS":
             read_via(words, vias)
+        elif section == "NONDEFAULTRULES":
+            read_rule(words, where, rules)
 
 
 def read_via(words, vias):
@@ -349,6 +352,15 @@ def read_via(words, vias):
         elif word in ("RECT", "POLYGON") and index > 0 and words[index - 1] == "+":
             layers.add(words[index + 1])
     vias[words[1]] = layers
+
+
+def read_rule(words, where, rules):
+    """Wire widths in database units of a non-default rule, by layer."""
+    widths = {}
+    for index, word in enumerate(words[:-3]):
+        if word == "+" and words[index + 1] == "LAYER" and words[index + 3] == "WIDTH":
+            widths[words[index + 2]] = number(words[index + 4], where)
+    rules[words[1]] = widths
 
 
 def read_component(words, where, library, units):
@@ -375,12 +387,19 @@ def read_component(words, where, library, units):
     raise LayoutError(f"{where}: component {name} is not placed")
 
 
-def read_net(statement, layout, library, vias, special):
+def read_net(statement, layout, library, vias, rules, special):
     """Wire boxes of one net's routing, in database units until read_def scales them."""
     if statement.next() != "-":
         raise LayoutError(f"{statement.where}: unread net")
     statement.next()
     target = layout.power if special else layout.wires
+    rule = {}
+    words = statement.words
+    for index, word in enumerate(words[:-2]):
+        if word == "+" and words[index + 1] == "NONDEFAULTRULE":
+            if words[index + 2] not in rules:
+                raise LayoutError(f"{statement.where}: non-default rule {words[index + 2]} is not defined")
+            rule = rules[words[index + 2]]
     while statement.peek() is not None:
         word = statement.next()
         if word != "+" or statement.peek() not in ("ROUTED", "FIXED", "COVER", "NOSHIELD"):
@@ -394,13 +413,13 @@ def read_net(statement, layout, library, vias, special):
             continue
         statement.next()
         while True:
-            read_path(statement, layout, library, vias, special, target)
+            read_path(statement, layout, library, vias, rule, special, target)
             if statement.peek() != "NEW":
                 break
             statement.next()
 
 
-def read_path(statement, layout, library, vias, special, target):
+def read_path(statement, layout, library, vias, rule, special, target):
     layer = statement.next()
     if special:
         width = number(statement.next(), statement.where)
@@ -409,15 +428,22 @@ def read_path(statement, layout, library, vias, special, target):
             statement.next()
             statement.next()
     else:
+        # TAPER returns the path to the default widths
         while statement.peek() in ("TAPER", "TAPERRULE", "STYLE"):
-            if statement.next() != "TAPER":
+            if statement.next() == "TAPER":
+                rule = {}
+            else:
                 statement.next()
     if layer not in library.layers:
         raise LayoutError(f"{statement.where}: routing layer {layer} is in no LEF")
     if not layout.units:
         raise LayoutError(f"{statement.where}: NETS before UNITS")
+
+    def regular_width(layer):
+        return rule.get(layer, library.layers[layer] * layout.units)
+
     if not special:
-        width = library.layers[layer] * layout.units
+        width = regular_width(layer)
 
     previous = None
     while (word := statement.peek()) not in (None, "NEW", "+"):
@@ -459,7 +485,7 @@ def read_path(statement, layout, library, vias, special, target):
                                       f"whose layers are unknown")
                 layer = others.pop()
                 if not special:
-                    width = library.layers[layer] * layout.units
+                    width = regular_width(layer)
             previous = (previous[0], previous[1], None)
 
 
@@ -499,30 +525,35 @@ def draw(layout, library, label, path):
     def polygons(boxes):
         return [((x0, y0), (x1, y0), (x1, y1), (x0, y1)) for x0, y0, x1, y1 in boxes]
 
-    figure, axis = plt.subplots(figsize=(7.2, 6.4))
+    # Antialiasing is off to keep the PNG small, and every wire gets an edge so that wires
+    # narrower than a pixel still show.
+    figure = plt.figure(figsize=(8.0, 6.4))
+    axis = figure.add_axes((0.08, 0.09, 0.64, 0.84))
     logic = [cell.box for cell in layout.cells if not cell.physical]
     physical = [cell.box for cell in layout.cells if cell.physical]
-    axis.add_collection(PolyCollection(polygons(physical), facecolor="0.97", edgecolor="0.82", linewidth=0.2))
-    axis.add_collection(PolyCollection(polygons(logic), facecolor="0.88", edgecolor="0.45", linewidth=0.3))
+    axis.add_collection(PolyCollection(polygons(physical), facecolor="0.97", edgecolor="0.85",
+                                       linewidth=0.3, antialiased=False))
+    axis.add_collection(PolyCollection(polygons(logic), facecolor="0.86", edgecolor="0.6",
+                                       linewidth=0.3, antialiased=False))
     for layer, boxes in layout.power.items():
-        axis.add_collection(PolyCollection(polygons(boxes), facecolor="0.55", edgecolor="none", alpha=0.35))
+        axis.add_collection(PolyCollection(polygons(boxes), facecolor="0.6", edgecolor="none",
+                                           alpha=0.25, antialiased=False))
 
-    handles = [Patch(facecolor="0.88", edgecolor="0.45", label=f"cells ({len(logic)})"),
-               Patch(facecolor="0.97", edgecolor="0.82", label=f"fill and tap cells ({len(physical)})"),
-               Patch(facecolor="0.55", alpha=0.35, label="power and ground")]
+    handles = [Patch(facecolor="0.86", edgecolor="0.6", label=f"cells ({len(logic)})"),
+               Patch(facecolor="0.97", edgecolor="0.85", label=f"fill and tap cells ({len(physical)})"),
+               Patch(facecolor="0.6", alpha=0.25, label="power and ground")]
     for index, layer in enumerate(library.layers):
         if layer not in layout.wires:
             continue
         colour = LAYER_COLOURS[index % len(LAYER_COLOURS)]
-        axis.add_collection(PolyCollection(polygons(layout.wires[layer]), facecolor=colour,
-                                           edgecolor="none", alpha=0.7))
-        handles.append(Patch(facecolor=colour, alpha=0.7,
-                             label=f"{layer} wires, {layout.lengths.get(layer, 0.0):.0f} um"))
+        axis.add_collection(PolyCollection(polygons(layout.wires[layer]), facecolor=colour, edgecolor=colour,
+                                           linewidth=0.3, antialiased=False))
+        handles.append(Patch(facecolor=colour, label=f"{layer} wires, {layout.lengths.get(layer, 0.0):.0f} um"))
 
-    for box, colour, name in ((layout.die, "k", "die"), (layout.core, "C3", "core")):
+    for box, colour, style, name in ((layout.die, "k", "-", "die"), (layout.core, "C3", "--", "core")):
         axis.add_patch(Rectangle(box[:2], box[2] - box[0], box[3] - box[1], fill=False,
-                                 edgecolor=colour, linewidth=1.0, linestyle="-" if name == "die" else "--"))
-        handles.append(Patch(fill=False, edgecolor=colour, linestyle="-" if name == "die" else "--",
+                                 edgecolor=colour, linewidth=1.0, linestyle=style))
+        handles.append(Patch(fill=False, edgecolor=colour, linestyle=style,
                              label=f"{name} {box[2] - box[0]:.2f} x {box[3] - box[1]:.2f} um"))
 
     margin = 0.02 * (layout.die[2] - layout.die[0])
@@ -531,10 +562,9 @@ def draw(layout, library, label, path):
     axis.set_aspect("equal")
     axis.set_xlabel("x (um)")
     axis.set_ylabel("y (um)")
-    axis.legend(handles=handles, fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    axis.legend(handles=handles, fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     axis.set_title(f"{layout.design} routed on asap7, from the flow's {DEF_NAME}", fontsize=9)
     figure.text(0.01, 0.01, f"flow/layout_plot.py from {label} (routed layout)", fontsize=7, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
 

@@ -75,6 +75,23 @@ def test_def_path_goes_on_after_via_on_the_other_layer(tmp_path):
     assert layout.lengths["M1"] == pytest.approx(0.5)
 
 
+def test_def_wide_rule_taper_and_power_stripe(tmp_path):
+    text = DEF.read_text()
+    text = text.replace("COMPONENTS 1 ;", "NONDEFAULTRULES 1 ;\n    - WIDE\n      + LAYER M2 WIDTH 48 SPACING 48\n"
+                        "    ;\nEND NONDEFAULTRULES\nCOMPONENTS 1 ;")
+    text = text.replace("+ USE SIGNAL\n      + ROUTED M2 ( 1000 2000 ) ( 5000 * ) VIA12 ;",
+                        "+ USE SIGNAL + NONDEFAULTRULE WIDE\n      + ROUTED M2 ( 1000 2000 ) ( 5000 * ) VIA12\n"
+                        "      NEW M2 TAPER ( 1000 2500 ) ( 2000 * ) ;")
+    text = text.replace("NETS 1 ;", "SPECIALNETS 1 ;\n    - VDD ( * VDD ) + USE POWER\n"
+                        "      + ROUTED M2 100 + SHAPE STRIPE ( 500 300 ) ( 6500 300 ) ;\nEND SPECIALNETS\nNETS 1 ;")
+    path = tmp_path / "rules.def"
+    path.write_text(text)
+    layout = layout_plot.read_def(path, library())
+    assert flat(layout.wires["M2"]) == pytest.approx([0.976, 1.976, 5.024, 2.024, 0.988, 2.488, 2.012, 2.512])
+    assert flat(layout.power["M2"]) == pytest.approx([0.5, 0.25, 6.5, 0.35])
+    assert layout.lengths["M2"] == pytest.approx(5.0)
+
+
 def test_def_garbled_coordinate_fails():
     with pytest.raises(layout_plot.LayoutError, match="1O80"):
         layout_plot.read_def(CASES / "layout_garbled.def", library())
