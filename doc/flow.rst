@@ -81,9 +81,11 @@ layout-plot`` then draws doc/plots/layout.png with flow/layout_plot.py from that
 (FLOW_RUN, build/flow by default) and the LEF files that the flow read. The plot shows the cells,
 the power grid, the routed wires of each metal layer and the die and core boxes, and its footer
 names the run and its revision. The DEF holds no core box, so the core is drawn as the extent of
-the placement rows. The plot is kept out of the flow bench, because a sign-off run must not rewrite
-a committed file. tests/test_layout_plot.py checks the DEF reader on tests/cases/layout_* and needs
-no flow run.
+the placement rows. The script fails and removes the old plot when the DEF or a LEF file cannot be
+read, when the drawn wire length differs from the router's by more than 1 um plus 0.1%, or when the
+die area, core area or cell count differs from the final report's. The plot is kept out of the flow
+bench, because a sign-off run must not rewrite a committed file. tests/test_layout_plot.py checks
+the DEF reader on tests/cases/layout_* and needs no flow run.
 
 3. Constraints
 ==============

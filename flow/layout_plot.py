@@ -8,9 +8,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import figures
+
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "doc" / "plots" / "layout.png"
 RESULTS = Path("orfs") / "results" / "asap7" / "mdll_logic" / "base"
+LOGS = Path("orfs") / "logs" / "asap7" / "mdll_logic" / "base"
 DEF_NAME = "6_final.def"
 DPI = 100
 
@@ -513,6 +516,39 @@ def segment(start, end, width, special, where):
 
 
 # ------------------------------------------------------------------
+# Agreement with the flow's reports
+# ------------------------------------------------------------------
+def check_reports(layout, run):
+    """The drawing must match the router's wire length and the final report's areas and cells."""
+    try:
+        route = figures.read_json(run / LOGS / "5_2_route.json")
+        report = figures.read_json(run / LOGS / "6_report.json")
+        cells = figures.read_design(run / LOGS / "6_report.json")[1]
+    except figures.ReportError as error:
+        raise LayoutError(str(error)) from None
+
+    # the router reports whole um
+    reported = route.get("detailedroute__route__wirelength")
+    drawn = sum(layout.lengths.values())
+    if not isinstance(reported, (int, float)):
+        raise LayoutError("the router reported no wire length")
+    if abs(drawn - reported) > 1 + 1e-3 * reported:
+        raise LayoutError(f"{drawn:.1f} um of wire drawn, the router reported {reported} um")
+
+    for name, box in (("die", layout.die), ("core", layout.core)):
+        reported = report.get(f"finish__design__{name}__area")
+        drawn = (box[2] - box[0]) * (box[3] - box[1])
+        if not isinstance(reported, (int, float)):
+            raise LayoutError(f"the final report gives no {name} area")
+        if abs(drawn - reported) > 1e-3 * reported:
+            raise LayoutError(f"{name} box of {drawn:.3f} um2, the final report gives {reported} um2")
+
+    drawn = sum(not cell.physical for cell in layout.cells)
+    if drawn != cells:
+        raise LayoutError(f"{drawn} cells drawn, the final report counts {cells}")
+
+
+# ------------------------------------------------------------------
 # Plot
 # ------------------------------------------------------------------
 def draw(layout, library, label, path):
@@ -602,6 +638,7 @@ def main(argv=None):
             raise LayoutError(f"{run / RESULTS / DEF_NAME}: no components")
         if not layout.wires:
             raise LayoutError(f"{run / RESULTS / DEF_NAME}: no routed nets")
+        check_reports(layout, run)
         output.parent.mkdir(parents=True, exist_ok=True)
         draw(layout, library, label, output)
     except LayoutError as error:

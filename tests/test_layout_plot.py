@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_layout_plot.py  layout plot reader on a hand-written DEF
 # ------------------------------------------------------------------
+import json
 import sys
 from pathlib import Path
 
@@ -23,10 +24,18 @@ def flat(boxes):
     return [value for box in boxes for value in box]
 
 
-def make_run(folder, def_text=None, revision="0123abcd4567"):
+def make_run(folder, def_text=None, revision="0123abcd4567", wirelength=4):
     results = folder / layout_plot.RESULTS
     results.mkdir(parents=True)
     (results / layout_plot.DEF_NAME).write_text(def_text if def_text is not None else DEF.read_text())
+    logs = folder / layout_plot.LOGS
+    logs.mkdir(parents=True)
+    (logs / "5_2_route.json").write_text(json.dumps({"detailedroute__route__wirelength": wirelength}))
+    (logs / "6_report.json").write_text(json.dumps({
+        "finish__design__die__area": 21.0,
+        "finish__design__core__area": 2.916,
+        "finish__design__instance__count__class:inverter": 1,
+        "finish__design__instance__area__class:inverter": 0.04374}))
     if revision is not None:
         (folder / "revision.txt").write_text(revision + "\n")
     return folder
@@ -120,6 +129,14 @@ def test_plot_written_from_a_run(tmp_path, capsys):
     assert layout_plot.main([str(run), "--lef", str(LEF), "--output", str(output)]) == 0
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert "1 cells" in capsys.readouterr().out
+
+
+def test_plot_differing_from_the_router_fails(tmp_path, capsys):
+    run = make_run(tmp_path / "run", wirelength=8)
+    output = tmp_path / "layout.png"
+    assert layout_plot.main([str(run), "--lef", str(LEF), "--output", str(output)]) == 1
+    assert "4.0 um of wire drawn, the router reported 8 um" in capsys.readouterr().err
+    assert not output.exists()
 
 
 def test_missing_database_fails_and_leaves_no_plot(tmp_path, capsys):
