@@ -71,12 +71,10 @@ def read_lef(path, library=None):
         if block is None:
             if words[0] in ("UNITS", "PROPERTYDEFINITIONS", "SPACING"):
                 block = (words[0], words[0])
-                nested = []
-                record = {"layers": set()}
             elif words[0] in ("LAYER", "MACRO", "SITE", "VIA", "VIARULE", "NONDEFAULTRULE") and len(words) >= 2:
                 block = (words[0], words[1])
-                nested = []
-                record = {"layers": set()}
+            nested = []
+            record = {"layers": set()}
             continue
         kind, name = block
         if words == ["END", name] and not nested:
