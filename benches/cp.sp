@@ -4,6 +4,7 @@ cp testbench
 * ------------------------------------------------------------------
 vdd vdd 0 {vdd}
 vdd_drv vdd_drv 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
 
 * ------------------------------------------------------------------
 * Static drivers
@@ -40,11 +41,14 @@ xpre_drv pre_in pre vdd_drv 0 bench_inverter
 * ------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------
-* Iref is an ideal 10 uA bench source into the reference diode. vctrl is
-* pinned by a swept source, and the current into it is the pump output.
+* The bias block, on the swept vctrl, sinks the pump's reference as in the
+* IP, through vref, which reads it. It has a supply of its own, so the
+* power is the pump's alone. The current into vctrl is the pump's
+* output.
 xcp up upb dn dnb t0 t1 t2 t3 t4 icp pre vctrl vdd 0 cp
-iref icp 0 10u
-vctrl vctrl 0 0.375
+xbias vctrl vdd_bias vbn vbp icp_bias vdd_bias 0 bias
+vref icp icp_bias 0
+vctrl vctrl 0 0.35
 
 Cw_up    up    0 {1f*wire*cfactor}
 Cw_upb   upb   0 {1f*wire*cfactor}
@@ -52,10 +56,16 @@ Cw_dn    dn    0 {1f*wire*cfactor}
 Cw_dnb   dnb   0 {1f*wire*cfactor}
 Cw_icp   icp   0 {1f*wire*cfactor}
 Cw_pre   pre   0 {1f*wire*cfactor}
+Cw_vbn   vbn   0 {1f*wire*cfactor}
+Cw_vbp   vbp   0 {1f*wire*cfactor}
 
 * ------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------
+* The servo's operating point did not converge at ff after a trim change
+* without a 1 Tohm shunt on every node, 0.7 pA at most.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 
@@ -78,68 +88,39 @@ dc vctrl 0.1 0.6 0.0125
 let idn = -i(vctrl)
 let iup = {$plot_up}.iup
 let vc = v(vctrl)
-let mm = 100*(iup-idn)/idn
-let mmabs = abs(mm)
 
-* window ends and middle (sweep indices 12, 22 and 32)
-let iup_lo = 1e6*iup[12]
-let iup_mid = 1e6*iup[22]
-let iup_hi = 1e6*iup[32]
-let idn_lo = 1e6*idn[12]
-let idn_mid = 1e6*idn[22]
-let idn_hi = 1e6*idn[32]
-set idn_ref = "$&idn_mid"
-echo "cp_iup_low_ua = $&iup_lo"
-echo "cp_iup_ua = $&iup_mid"
-echo "cp_iup_high_ua = $&iup_hi"
-echo "cp_idn_low_ua = $&idn_lo"
-echo "cp_idn_ua = $&idn_mid"
-echo "cp_idn_high_ua = $&idn_hi"
-
-* worst mismatch over 0.25 to 0.50 V, and at the middle
-let worst = vecmax(mmabs[12,32])
-let mm_mid = mm[22]
-echo "cp_mismatch_pct = $&worst"
-echo "cp_mismatch_mid_pct = $&mm_mid"
-
-* widest window around 0.375 V within 3 percent
-let k = 22
-while k > 0
-  if mmabs[k-1] > 3
-    break
-  end
-  let k = k - 1
-end
-let win_lo = vc[k]
-let k = 22
-while k < 40
-  if mmabs[k+1] > 3
-    break
-  end
+* every point of the sweep, for the window search in mdll/pump.py
+let k = 0
+while k < length(vc)
+  let point_v = vc[k]
+  let point_up = 1e6*iup[k]
+  let point_dn = 1e6*idn[k]
+  echo "cp_sweep_v_$&k = $&point_v"
+  echo "cp_sweep_up_ua_$&k = $&point_up"
+  echo "cp_sweep_dn_ua_$&k = $&point_dn"
   let k = k + 1
 end
-let win_hi = vc[k]
-echo "cp_window_low_v = $&win_lo"
-echo "cp_window_high_v = $&win_hi"
 
 * idle, both steered to the dummy node: the current into vctrl is leakage
 alter vup_in dc=$vsup
 alter vupb_in dc=0
 alter vdn_in dc=$vsup
 alter vdnb_in dc=0
-dc vctrl 0.25 0.5 0.125
+dc vctrl 0.25 0.45 0.1
 let leak = 1e9*i(vctrl)
 let leak_lo = leak[0]
 let leak_hi = leak[2]
 echo "cp_idle_low_na = $&leak_lo"
 echo "cp_idle_high_na = $&leak_hi"
 
-* power, pump idle at the middle of the window
+* power and reference, pump idle at the middle of the window
 op
+let iref = 1e6*i(vref)
+echo "cp_iref_ua = $&iref"
 let pwr = -1e6*v(vdd)*i(vdd)
 echo "cp_power_uw = $&pwr"
 
-* trim, up current at 0.375 V for codes 12, 15, 16, 17, 20, 0 and 31
+* trim, up current at 0.35 V for codes 12, 15, 16, 17, 20, 0 and 31
 * (the sources hold each bit inverted)
 alter vup_in dc=0
 alter vupb_in dc=$vsup
@@ -189,17 +170,12 @@ alter vt4_in dc=0
 op
 let icode = 1e6*i(vctrl)
 set i31 = "$&icode"
-let lsb = 100*( $i20 - $i12 ) / 8 / $idn_ref
-let step16 = 100*( $i16 - $i15 ) / $idn_ref
-let step17 = 100*( $i17 - $i16 ) / $idn_ref
-let lsb_ua = ( $i20 - $i12 ) / 8
-echo "cp_lsb_pct = $&lsb"
-echo "cp_lsb_ua = $&lsb_ua"
-echo "cp_step_15_16_pct = $&step16"
-echo "cp_step_16_17_pct = $&step17"
-let code0 = 100*( $i0 - $idn_ref ) / $idn_ref
-let code31 = 100*( $i31 - $idn_ref ) / $idn_ref
-echo "cp_code0_pct = $&code0"
-echo "cp_code31_pct = $&code31"
+echo "cp_trim12_ua = $i12"
+echo "cp_trim15_ua = $i15"
+echo "cp_trim16_ua = $i16"
+echo "cp_trim17_ua = $i17"
+echo "cp_trim20_ua = $i20"
+echo "cp_trim0_ua = $i0"
+echo "cp_trim31_ua = $i31"
 .endc
 .end

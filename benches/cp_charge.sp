@@ -1,18 +1,28 @@
-PFD and pump: net charge per cycle at a held vctrl
+PFD and pump: balance against vctrl and trim code
 * ------------------------------------------------------------------
-* cp_charge.sp  PFD and pump charge per cycle against vctrl
+* cp_charge.sp  PFD and pump balance, trim step and current rise
 * ------------------------------------------------------------------
-.param dt=0 vc=0.35
+.param vc=0.35 code=16 lone=0 dt=4p
 .param ja=7.29e-16 jp=5.4e-8
+.csparam dt={dt}
 .option method=trap
+
+* The servo's operating point did not converge at ff after a trim change
+* without a 1 Tohm shunt on every node, 0.7 pA at most.
+.option rshunt=1e12
 
 vdd vdd 0 {vdd}
 
 * ------------------------------------------------------------------
 * Edges
 * ------------------------------------------------------------------
-* refg and fb rise together, dt apart, inside a 105 ps window. Each comes
-* from an ideal 20 ps edge through two kit inverters.
+* Each run starts from the operating point and holds three windows 2 ns
+* apart, 125 ps wide, with fb rising 50 ps after each opening and high
+* for 125 ps as ph3 is at 4 GHz. refg rises with fb in the first two and
+* dt after it in the third; the first only settles the pump. The lone
+* run keeps refg alone in the first window and fb alone in the second,
+* each 500 ps wide. Each input comes from an ideal 20 ps edge through two
+* kit inverters; the pulses of one input add in series.
 .subckt bench_driver in out vdd vss fins=1
 .param ja=7.29e-16 jp=5.4e-8
 Nfirst_p mid in vdd vdd pmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
@@ -21,12 +31,26 @@ Nlast_p out mid vdd vdd pmos_lvt nfin={fins} l=20n asej={fins*ja} adej={fins*ja}
 Nlast_n out mid vss vss nmos_lvt nfin={fins} l=20n asej={fins*ja} adej={fins*ja} psej={(fins+1)*jp} pdej={(fins+1)*jp}
 .ends
 
-vsel  sel_src  0 pulse(0 {vdd} 1n         20p 20p 105p 4n)
-vrefg refg_src 0 pulse(0 {vdd} {1.02n+dt} 20p 20p 500p 4n)
-vfb   fb_src   0 pulse(0 {vdd} 1.02n      20p 20p 105p 4n)
+vsel  sel_src  0   pulse(0 {vdd} 0.3n 20p 20p {105p+375p*lone} 2n)
+vref0 refg_src ref1 pulse(0 {vdd} 0.35n 20p 20p 480p 10n)
+vref1 ref1     ref2 pulse(0 {vdd*(1-lone)} 2.35n 20p 20p 480p 10n)
+vref2 ref2     0   pulse(0 {vdd*(1-lone)} {4.35n+dt} 20p 20p {480p-dt} 10n)
+vfb0  fb_src   fb1 pulse(0 {vdd*(1-lone)} 0.35n 20p 20p 105p 10n)
+vfb1  fb1      fb2 pulse(0 {vdd} 2.35n 20p 20p 105p 10n)
+vfb2  fb2      0   pulse(0 {vdd*(1-lone)} 4.35n 20p 20p 105p 10n)
 xsel_drv  sel_src  sel  vdd 0 bench_driver fins=3
 xrefg_drv refg_src refg vdd 0 bench_driver fins=1
 xfb_drv   fb_src   fb   vdd 0 bench_driver fins=1
+
+* ------------------------------------------------------------------
+* Control voltage and trim code
+* ------------------------------------------------------------------
+vout vctrl 0 {vc}
+vt0 t0 0 {vdd*(code-2*floor(code/2))}
+vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt4 t4 0 {vdd*floor(code/16)}
 
 Cw_refg refg 0 {1f*wire*cfactor}
 Cw_fb   fb   0 {1f*wire*cfactor}
@@ -36,69 +60,81 @@ Cw_upb  upb  0 {1f*wire*cfactor}
 Cw_dn   dn   0 {1f*wire*cfactor}
 Cw_dnb  dnb  0 {1f*wire*cfactor}
 Cw_icp  icp  0 {1f*wire*cfactor}
+Cw_vbn  vbn  0 {1f*wire*cfactor}
+Cw_vbp  vbp  0 {1f*wire*cfactor}
 
 * ------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------
-* Trim code 16, preset off, Iref an ideal 10 uA. The source vout holds
-* vctrl, and the current into it is the pump's output.
-xpfd refg fb sel up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb 0 0 0 0 vdd icp 0 vctrl vdd 0 cp
-iref icp 0 10u
-vout vctrl 0 {vc}
+* The bias block, on the held vctrl, sinks the pump's reference as in
+* the IP. vout holds vctrl, and the current into it is the pump's output.
+xpfd  refg fb sel up upb dn dnb vdd 0 pfd
+xcp   up upb dn dnb t0 t1 t2 t3 t4 icp 0 vctrl vdd 0 cp
+xbias vctrl vdd vbn vbp icp vdd 0 bias
 
 * ------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------
-* The charge is summed over the second cycle, from 4.9 to 8.9 ns, since
-* the first one starts from the operating point. It counts positive out
-* of vctrl, so a later refg (positive dt) raises it. Its slope against dt
-* is taken at 0.35 V from a second run 3 ps late, and each balance is the
-* dt that brings its charge to zero on that slope.
+* Charge counts positive out of vctrl, so a later refg raises it. Each
+* measured window is summed from 0.1 ns before it opens for 1.6 ns, which
+* takes in the pump's tail. Runs 0 to 4 hold code 16 at 0.25 to 0.45 V,
+* runs 5 and 6 codes 12 and 20 at 0.35 V; each gives cp_charge_ac_k for
+* k = 2 run (refg with fb) and 2 run + 1 (refg dt late). The on-times
+* come from the second window of run 2, and cp_charge.txt keeps the lone
+* run for the current's rise.
 .control
 set num_threads=1
-
-foreach tag 25 35 45
-  alterparam vc = $tag/100
-  alterparam dt = 0
+let run = 0
+foreach volts 0.25 0.30 0.35 0.40 0.45
+  alterparam vc = $volts
   reset
-  tran 0.5p 9n
-  let q = integ(-i(vout))
-  meas tran q_first find q at=4.9n
-  meas tran q_second find q at=8.9n
-  let charge = 1e15*(q_second - q_first)
-  set charge_{$tag} = "$&charge"
-  echo "cp_charge_0v{$tag}_fc = $&charge"
+  tran 0.5p 6.2n 0 2p
+  meas tran q_together integ i(vout) from=2.2n to=3.8n
+  meas tran q_late integ i(vout) from=4.2n to=5.8n
+  let k = 2*run
+  let q_ac = -1e18*q_together
+  echo "cp_charge_ac_$&k = $&q_ac"
+  let k = 2*run + 1
+  let q_ac = -1e18*q_late
+  echo "cp_charge_ac_$&k = $&q_ac"
+  if run eq 2
+    let half = 0.5*v(vdd)[0]
+    meas tran t_on_up trig v(up) val=$&half rise=1 td=2.2n targ v(up) val=$&half fall=1 td=2.2n
+    meas tran t_on_dn trig v(dn) val=$&half rise=1 td=2.2n targ v(dn) val=$&half fall=1 td=2.2n
+    let on_up = 1e12*t_on_up
+    let on_dn = 1e12*t_on_dn
+    echo "pfd_on_up_ps = $&on_up"
+    echo "pfd_on_dn_ps = $&on_dn"
+    let vdd_v = v(vdd)[0]
+    echo "cp_charge_vdd_v = $&vdd_v"
+  end
+  let run = run + 1
   destroy all
 end
-
-* slope at 0.35 V
 alterparam vc = 0.35
-alterparam dt = 3p
-reset
-tran 0.5p 9n
-let q = integ(-i(vout))
-meas tran q_first find q at=4.9n
-meas tran q_second find q at=8.9n
-let late = 1e15*(q_second - q_first)
-let slope = 1e3*(late - ($charge_35))/3
-echo "cp_charge_slope_ua = $&slope"
-* against the nominal 20 uA
-let slope_icp = slope/20
-echo "cp_charge_slope_icp = $&slope_icp"
+foreach trim 12 20
+  alterparam code = $trim
+  reset
+  tran 0.5p 6.2n 0 2p
+  meas tran q_together integ i(vout) from=2.2n to=3.8n
+  meas tran q_late integ i(vout) from=4.2n to=5.8n
+  let k = 2*run
+  let q_ac = -1e18*q_together
+  echo "cp_charge_ac_$&k = $&q_ac"
+  let k = 2*run + 1
+  let q_ac = -1e18*q_late
+  echo "cp_charge_ac_$&k = $&q_ac"
+  let run = run + 1
+  destroy all
+end
+let dt_ps = 1e12*dt
+echo "cp_charge_dt_ps = $&dt_ps"
 
-* balance at each voltage and its spread
-let balance_25 = -1e3*($charge_25)/slope
-let balance_35 = -1e3*($charge_35)/slope
-let balance_45 = -1e3*($charge_45)/slope
-echo "cp_balance_0v25_ps = $&balance_25"
-echo "cp_balance_0v35_ps = $&balance_35"
-echo "cp_balance_0v45_ps = $&balance_45"
-let balances = vector(3)
-let balances[0] = balance_25
-let balances[1] = balance_35
-let balances[2] = balance_45
-let spread = vecmax(balances) - vecmin(balances)
-echo "cp_balance_spread_ps = $&spread"
+alterparam code = 16
+alterparam lone = 1
+reset
+tran 0.5p 3.4n 0 2p
+let iout = -i(vout)
+wrdata cp_charge.txt iout v(up) v(dn)
 .endc
 .end

@@ -24,31 +24,38 @@ Nclk_up_p clk_up clkb_up vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} p
 Nclk_up_n clk_up clkb_up vss vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 
 * arm node, precharged while the gated clock is low
-* 1 fin: precharge has a whole reference period
+* 1 fin: precharge has the rest of the reference period
 Narm_up_p arm_up clk_up vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-* The own set signal sits next to the arm node and the other side's at the
-* bottom, so the later side never shares charge from its arm node. 7 fins
-* here against 16 below balances the early and late pulse widths.
-Nrst1_up arm_up set_up arm_up_s vss nmos_lvt nfin=7 l=20n asej={7*ja} adej={7*ja} psej={8*jp} pdej={8*jp}
-* 16 fins: discharge strength sets most of the gate part of the on-time
-Nrst2_up arm_up_s set_dn arm_up_r vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
-* 1.8k: part of the reset delay is this resistor on gate capacitance, so
-* the on-time spreads less over the corners than a gate delay does
-Rrst_up arm_up_r vss {1.8k*rfactor}
+* 4 fins: the reset empties the arm node, so a gated clock still high
+* after the reset cannot set the state again
+Narm_up_n arm_up rst vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
 
-* state: setb = nand(clk, arm)
-* 8 fins: fast state reset once the arm node falls
-Nset1_up_p setb_up arm_up vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
-* 2 fins: clears a lone pulse when the window closes
+* set: setb = nand(clk, arm)
+* 4 fins: setb rises once the arm node falls
+Nset1_up_p setb_up arm_up vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* 2 fins: setb high while the gated clock is low
 Nset2_up_p setb_up clk_up vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 * 6 fins: set delay, stacked
 Nset1_up_n setb_up clk_up setb_up_s vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 * 6 fins: matches the clock device
 Nset2_up_n setb_up_s arm_up vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-* 10 fins: fast rise into the reset stacks and both output paths
-Nseti_up_p set_up setb_up vdd vdd pmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11*jp} pdej={11*jp}
-* 6 fins: fall matched to the rise
-Nseti_up_n set_up setb_up vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+
+* state: set_up = nand(setb, stateb), stateb = nand(rstb, set_up). The
+* state holds through the window's close and only the reset clears it.
+* 6 fins: fast rise into the reset gate and both output paths
+Nst1_up_p set_up setb_up vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+* 2 fins: keeper
+Nst2_up_p set_up stateb_up vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 4 fins: stacked fall after the reset
+Nst1_up_n set_up setb_up set_up_s vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* 4 fins: same
+Nst2_up_n set_up_s stateb_up vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* 1 fin: static feedback side
+Nstb1_up_p stateb_up rstb vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nstb2_up_p stateb_up set_up vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+* 2 fins: stacked
+Nstb1_up_n stateb_up rstb stateb_up_s vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nstb2_up_n stateb_up_s set_up vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 
 * outputs, one inverter pair against a pass gate and inverter
 * 4 fins: pre-driver, sized with the pass gate for equal crossing times
@@ -58,7 +65,7 @@ Ndrv_up_n drive_up set_up vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} 
 * 7 fins: the pmos switch it drives is on, so at its largest, while up
 * rises; the extra fin evens up against dn
 Nout_up_p up drive_up vdd vdd pmos_lvt nfin=7 l=20n asej={7*ja} adej={7*ja} psej={8*jp} pdej={8*jp}
-* 6 fins: 16-fin pump switch gate and 1 fF wire in about 5 ps
+* 6 fins: pump switch gate and 1 fF wire in about 5 ps
 Nout_up_n up drive_up vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 * 2 fins: pass-gate delay equal to the pre-driver
 Npass_up_n pass_up vdd set_up vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
@@ -87,36 +94,44 @@ Nclk_dn_p clk_dn clkb_dn vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} p
 * 8 fins: as the up half
 Nclk_dn_n clk_dn clkb_dn vss vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 
-* arm node
+* arm node, precharged while the gated clock is low
 * 1 fin: as the up half
 Narm_dn_p arm_dn clk_dn vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-* 7 fins: own set signal next to the arm node, as the up half
-Nrst1_dn arm_dn set_dn arm_dn_s vss nmos_lvt nfin=7 l=20n asej={7*ja} adej={7*ja} psej={8*jp} pdej={8*jp}
-* 16 fins: as the up half
-Nrst2_dn arm_dn_s set_up arm_dn_r vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
-* 1.8k: as the up half
-Rrst_dn arm_dn_r vss {1.8k*rfactor}
+* 4 fins: as the up half
+Narm_dn_n arm_dn rst vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
 
-* state
-* 8 fins: as the up half
-Nset1_dn_p setb_dn arm_dn vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
+* set: setb = nand(clk, arm)
+* 4 fins: as the up half
+Nset1_dn_p setb_dn arm_dn vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
 * 2 fins: as the up half
 Nset2_dn_p setb_dn clk_dn vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 * 6 fins: as the up half
 Nset1_dn_n setb_dn clk_dn setb_dn_s vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 * 6 fins: as the up half
 Nset2_dn_n setb_dn_s arm_dn vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-* 10 fins: as the up half
-Nseti_dn_p set_dn setb_dn vdd vdd pmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11*jp} pdej={11*jp}
+
+* state, as the up half
 * 6 fins: as the up half
-Nseti_dn_n set_dn setb_dn vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+Nst1_dn_p set_dn setb_dn vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+* 2 fins: as the up half
+Nst2_dn_p set_dn stateb_dn vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 4 fins: as the up half
+Nst1_dn_n set_dn setb_dn set_dn_s vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* 4 fins: as the up half
+Nst2_dn_n set_dn_s stateb_dn vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* 1 fin: as the up half
+Nstb1_dn_p stateb_dn rstb vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nstb2_dn_p stateb_dn set_dn vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+* 2 fins: as the up half
+Nstb1_dn_n stateb_dn rstb stateb_dn_s vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nstb2_dn_n stateb_dn_s set_dn vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 
 * outputs
 * 4 fins: as the up half
 Ndrv_dn_p drive_dn set_dn vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
 * 4 fins: as the up half
 Ndrv_dn_n drive_dn set_dn vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 6 fins: 16-fin pump switch gate and 1 fF wire, as up
+* 6 fins: pump switch gate and 1 fF wire, as up
 Nout_dn_p dn drive_dn vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 * 7 fins: mirror of the up pull-up, for the nmos switch that is on while
 * dn falls
@@ -131,28 +146,72 @@ Noutb_dn_p dnb pass_dn vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} pse
 Noutb_dn_n dnb pass_dn vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 
 * ------------------------------------------------------------------
+* Reset
+* ------------------------------------------------------------------
+* The reset follows both states, or either state once the window has
+* closed, so a lone edge ends one reset delay after the close and a pair
+* of edges is never cut short by it. rstpb = not maj(set_up, set_dn, selb).
+* 1 fin: static window level
+Nselb_p selb sel vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nselb_n selb sel vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+* 2 fins: majority gate, both states
+Nmaj1_p rstpb set_up maj_p1 vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nmaj2_p maj_p1 set_dn vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nmaj1_n rstpb set_up maj_n1 vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nmaj2_n maj_n1 set_dn vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 2 fins: majority gate, window closed and either state
+Nmaj3_p rstpb selb maj_p2 vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nmaj4_p maj_p2 set_up vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nmaj5_p maj_p2 set_dn vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nmaj3_n rstpb selb maj_n2 vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nmaj4_n maj_n2 set_up vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nmaj5_n maj_n2 set_dn vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+
+* reset delay, an RC well above the gate's drive resistance so that the
+* minimum on-time follows rfactor and cfactor more than the devices
+Rdly rstpb rstd {5k*rfactor}
+Cdly rstd vss {2f*cfactor}
+* 2 fins: sharp reset from the slow RC edge
+Nrst_p rst rstd vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nrst_n rst rstd vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 2 fins: active-low copy for the state latches
+Nrstb_p rstb rst vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nrstb_n rstb rst vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+
+* ------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------
-Cw_clkb_up     clkb_up     vss {0.15f*wire*cfactor}
-Cw_clkb_up_s   clkb_up_s   vss {0.15f*wire*cfactor}
-Cw_clk_up      clk_up      vss {0.15f*wire*cfactor}
-Cw_arm_up      arm_up      vss {0.15f*wire*cfactor}
-Cw_arm_up_s    arm_up_s    vss {0.15f*wire*cfactor}
-Cw_arm_up_r    arm_up_r    vss {0.15f*wire*cfactor}
-Cw_setb_up     setb_up     vss {0.15f*wire*cfactor}
-Cw_setb_up_s   setb_up_s   vss {0.15f*wire*cfactor}
-Cw_set_up      set_up      vss {0.15f*wire*cfactor}
-Cw_drive_up    drive_up    vss {0.15f*wire*cfactor}
-Cw_pass_up     pass_up     vss {0.15f*wire*cfactor}
-Cw_clkb_dn     clkb_dn     vss {0.15f*wire*cfactor}
-Cw_clkb_dn_s   clkb_dn_s   vss {0.15f*wire*cfactor}
-Cw_clk_dn      clk_dn      vss {0.15f*wire*cfactor}
-Cw_arm_dn      arm_dn      vss {0.15f*wire*cfactor}
-Cw_arm_dn_s    arm_dn_s    vss {0.15f*wire*cfactor}
-Cw_arm_dn_r    arm_dn_r    vss {0.15f*wire*cfactor}
-Cw_setb_dn     setb_dn     vss {0.15f*wire*cfactor}
-Cw_setb_dn_s   setb_dn_s   vss {0.15f*wire*cfactor}
-Cw_set_dn      set_dn      vss {0.15f*wire*cfactor}
-Cw_drive_dn    drive_dn    vss {0.15f*wire*cfactor}
-Cw_pass_dn     pass_dn     vss {0.15f*wire*cfactor}
+Cw_clkb_up      clkb_up       vss {0.15f*wire*cfactor}
+Cw_clkb_up_s    clkb_up_s     vss {0.15f*wire*cfactor}
+Cw_clk_up       clk_up        vss {0.15f*wire*cfactor}
+Cw_arm_up       arm_up        vss {0.15f*wire*cfactor}
+Cw_setb_up      setb_up       vss {0.15f*wire*cfactor}
+Cw_setb_up_s    setb_up_s     vss {0.15f*wire*cfactor}
+Cw_set_up       set_up        vss {0.15f*wire*cfactor}
+Cw_set_up_s     set_up_s      vss {0.15f*wire*cfactor}
+Cw_stateb_up    stateb_up     vss {0.15f*wire*cfactor}
+Cw_stateb_up_s  stateb_up_s   vss {0.15f*wire*cfactor}
+Cw_drive_up     drive_up      vss {0.15f*wire*cfactor}
+Cw_pass_up      pass_up       vss {0.15f*wire*cfactor}
+Cw_clkb_dn      clkb_dn       vss {0.15f*wire*cfactor}
+Cw_clkb_dn_s    clkb_dn_s     vss {0.15f*wire*cfactor}
+Cw_clk_dn       clk_dn        vss {0.15f*wire*cfactor}
+Cw_arm_dn       arm_dn        vss {0.15f*wire*cfactor}
+Cw_setb_dn      setb_dn       vss {0.15f*wire*cfactor}
+Cw_setb_dn_s    setb_dn_s     vss {0.15f*wire*cfactor}
+Cw_set_dn       set_dn        vss {0.15f*wire*cfactor}
+Cw_set_dn_s     set_dn_s      vss {0.15f*wire*cfactor}
+Cw_stateb_dn    stateb_dn     vss {0.15f*wire*cfactor}
+Cw_stateb_dn_s  stateb_dn_s   vss {0.15f*wire*cfactor}
+Cw_drive_dn     drive_dn      vss {0.15f*wire*cfactor}
+Cw_pass_dn      pass_dn       vss {0.15f*wire*cfactor}
+Cw_selb         selb          vss {0.15f*wire*cfactor}
+Cw_maj_p1       maj_p1        vss {0.15f*wire*cfactor}
+Cw_maj_n1       maj_n1        vss {0.15f*wire*cfactor}
+Cw_maj_p2       maj_p2        vss {0.15f*wire*cfactor}
+Cw_maj_n2       maj_n2        vss {0.15f*wire*cfactor}
+Cw_rstpb        rstpb         vss {0.15f*wire*cfactor}
+Cw_rstd         rstd          vss {0.15f*wire*cfactor}
+Cw_rst          rst           vss {0.15f*wire*cfactor}
+Cw_rstb         rstb          vss {0.15f*wire*cfactor}
 .ends

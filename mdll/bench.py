@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from mdll import edges, model, noise, rmf, spice
+from mdll import pump as pump_decks
 
 BENCHES = spice.ROOT / "benches"
 JOBS = int(os.environ.get("MDLL_JOBS", "2"))
@@ -123,28 +124,25 @@ SIMPLE_BLOCKS = {
 
 
 def pump_figures():
-    return block("cp", ["cp_idn_ua", "cp_iup_ua", "cp_mismatch_pct", "cp_mismatch_mid_pct", "cp_lsb_pct",
-                        "cp_window_low_v", "cp_window_high_v", "cp_power_uw"])
+    return pump_decks.dc_figures()
 
 
 def pfd_figures():
-    return block("pfd", ["pfd_on_up_ps", "pfd_on_dn_ps"])
+    return pump_decks.charge_figures()
 
 
 # ------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------
 
-PUMP_BENCH_REFERENCE = 10e-6
-
-
 def make_fit(bands, pump, pfd, reference):
-    """Model parameters at the corner. The pump bench runs from an ideal 10 uA reference, and in
-    the IP the reference is the bias block's icp, which follows vctrl."""
+    """Model parameters at the corner. The pump bench runs from the bias block's own reference,
+    which follows vctrl, and reads it, so the pump's current per unit of reference scales the
+    reference that the ring runs measure."""
     corner = spice.current_corner()
     cfactor = corner["params"]["cfactor"]
     (low, i_low), (high, i_high) = sorted(reference.items())
-    scale = pump["cp_idn_ua"] * 1e-6 / PUMP_BENCH_REFERENCE
+    scale = pump["cp_idn_ua"] / pump["cp_iref_ua"]
     middle = sum(WINDOW) / 2
     icp = scale * (i_low + (i_high - i_low) * (middle - low) / (high - low))
     return model.Fit(corner=corner["name"], window=WINDOW, bands=bands,
