@@ -2,10 +2,13 @@ PFD and pump: balance against vctrl and trim code
 * ------------------------------------------------------------------
 * cp_charge.sp  PFD and pump balance, trim step and current rise
 * ------------------------------------------------------------------
-.param vc=0.35 code=16 lone=0 dt=4p
+.param vc=0.35 code=16 lone=0 dt=10p
 .param ja=7.29e-16 jp=5.4e-8
 .csparam dt={dt}
-.option method=trap
+* Gear, not trap: under trap the current into vout alternated by 4 uA from
+* step to step for 70 ps after each switch edge, and window charges 4 ps
+* apart gave slopes from 14 to 27 uA at one corner.
+.option method=gear
 
 * The servo's operating point did not converge at ff after a trim change
 * without a 1 Tohm shunt on every node, 0.7 pA at most.
@@ -81,7 +84,7 @@ xbias vctrl vdd vbn vbp icp vdd 0 bias
 * runs 5 and 6 codes 12 and 20 at 0.35 V; each gives cp_charge_ac_k for
 * k = 2 run (refg with fb) and 2 run + 1 (refg dt late). The on-times
 * come from the second window of run 2, and cp_charge.txt keeps the lone
-* run for the current's rise.
+* run for the current's rise, positive into vctrl.
 .control
 set num_threads=1
 let run = 0
@@ -134,7 +137,6 @@ alterparam code = 16
 alterparam lone = 1
 reset
 tran 0.5p 3.4n 0 2p
-let iout = -i(vout)
-wrdata cp_charge.txt iout v(up) v(dn)
+wrdata cp_charge.txt i(vout) v(up) v(dn)
 .endc
 .end

@@ -25,6 +25,10 @@ PFD and pump: net charge of one window
 .csparam stepmax={stepmax}
 .option method=trap
 
+* The pump servo's operating point needs a 1 Tohm shunt on every node to
+* converge at ff, 0.7 pA at most.
+.option rshunt=1e12
+
 * ------------------------------------------------------------------
 * Supplies and static controls
 * ------------------------------------------------------------------

@@ -46,11 +46,13 @@ xfb_drv   fb_src   fb   vdd 0 bench_driver fins=1
 * ------------------------------------------------------------------
 * Device under test, pump as its load
 * ------------------------------------------------------------------
-* Iref is an ideal 10 uA bench source. pre is held high for the first
-* 0.8 ns so vctrl starts at the dummy level.
+* The bias block sinks the pump's reference as in the IP. pre is held
+* high for the first 0.8 ns so vctrl starts at the preset level.
 xpfd refg fb sel up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb 0 0 0 0 vdd icp pre vctrl vdd 0 cp
-iref icp 0 10u
+xbias vctrl vdd vbn vbp icp vdd 0 bias
+Cw_vbn vbn 0 {1f*wire*cfactor}
+Cw_vbp vbp 0 {1f*wire*cfactor}
 vpre pre 0 pwl(0 {vdd} 0.8n {vdd} 0.82n 0)
 
 * 1 fF between blocks
@@ -66,6 +68,10 @@ Cw_pre   pre   0 {1f*wire*cfactor}
 Cw_vctrl vctrl 0 {1f*wire*cfactor}
 
 .option method=trap
+
+* The pump servo's operating point needs a 1 Tohm shunt on every node to
+* converge at ff, 0.7 pA at most.
+.option rshunt=1e12
 .tran 0.5p 22.6n
 
 * ------------------------------------------------------------------
@@ -94,7 +100,7 @@ Cw_vctrl vctrl 0 {1f*wire*cfactor}
 .meas tran t_pin_late trig v(fb) val={vdd/2} rise=1 td=9n targ v(refg) val={vdd/2} rise=1 td=9n
 .meas tran pfd_pin_late_ps param='t_pin_late*1e12'
 
-* lone fb pulse; it ends one gate latency after sel falls
+* lone fb pulse; it ends one reset delay after sel falls
 .meas tran t_lone_dn trig v(dn) val={vdd/2} rise=1 td=13n targ v(dn) val={vdd/2} fall=1 td=13n
 .meas tran pfd_lone_dn_ps param='t_lone_dn*1e12'
 .meas tran t_lone_end trig v(sel) val={vdd/2} fall=1 td=13n targ v(dn) val={vdd/2} fall=1 td=13n

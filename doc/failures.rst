@@ -417,3 +417,182 @@ gives -5.11, -0.76 and 3.40 ps, which is 1.04 to 1.09 ps a code, about 1.4 times
 At ss the model therefore puts the balance (-11.3 ps) 15 codes from the flop's flip, beyond the
 trim's reach in the logic bench and the cold start, where the measured step would put it nearer
 11 codes. The step is to be measured per corner, from decks at two codes, and taken into the fit.
+
+1.34 PFD pulse shorter than the pump's turn-on
+----------------------------------------------
+
+The PFD's state was the gated clock and the arm node together, so the window's close cleared it,
+and its 19 ps on-time ended before the pump's current had started (design failures 1.26). Each side
+now holds its state in a latch set by the gated clock's rise. The reset follows both states, or
+either state once the window has closed, through an RC delay and two inverters, and it empties the
+arm nodes so that a clock still high cannot set the state again. A pair of edges therefore gives a
+pulse of the minimum on-time whatever the window does, and a lone edge ends one reset delay after
+the window closes.
+
+The reset resistor set the on-time as follows (coincident edges into the pump, 2 fF delay
+capacitor, decks by hand).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - ss (ps)
+     - tt (ps)
+     - ff (ps)
+   * - 24 kohm
+     - 152
+     - not run
+     - not run
+   * - 9 kohm
+     - 116
+     - 90
+     - 68
+   * - 5 kohm (kept)
+     - 107
+     - 84
+     - 62
+
+Most of the spread over the corners comes from the gates in the reset loop, not from the RC. With
+24 kohm the pulse outlasted ph3's high time (about 125 ps at 4 GHz), so it was dropped. At 5 GHz
+ph3 is high for about 100 ps, and the ss on-time of 107 ps then ends just after ph3 falls. That
+case was not run.
+
+1.35 Pump switches moved to the branch outputs
+----------------------------------------------
+
+The steering switches sat between each source and its cascodes, so the off cascode's source
+drifted to VCTRL between windows and each pulse first had to charge it back. The switches now sit
+at the output end of each branch, and the idle branch goes to the dummy node, which a follower holds
+at VCTRL. The switched node then stays at one voltage. At ss a lone up pulse reached 25 of its
+25.3 uA within 20 ps of up's rise (deck by hand, 9 kohm reset resistor), where the old pump's current
+started 40 to 60 ps after fb.
+
+A five-device follower (nmos input, 6 uA) sat 1.5 mV below VCTRL at tt and 4 mV at ss at code 16.
+At code 12 it had to source the 1.5 uA by which the idle down current exceeds the idle up current,
+and it sat 12.5 mV low at ss. The switched nodes carried that step into VCTRL at every pulse, so
+the charge from code 16 to 12 grew by 317 aC where the DC current change times the on-time gives
+167 aC, and the trim step came out about twice the model's. Four times the follower's current left
+3.6 mV and 20% excess. A second stage with an nmos output sat 15 mV low at every code, because the
+first stage's loads then ran at different drain voltages. The kept follower has a pmos output stage
+at the loads' current density and a Miller capacitor. It sits within 0.1 mV of VCTRL at code 16
+and moves 0.3 mV at code 12, and the charge from code 16 to 12 is then 164 aC against 167 aC from
+the DC current at ss and 103.5 aC against 104 aC at tt (decks by hand, 0.35 V).
+
+1.36 Up current servoed to the down current
+-------------------------------------------
+
+With the bias block's own reference (12.4 uA at ss, 10.4 uA at tt) the cascoded up source matched
+the down source within 3% only from 0.15 to 0.35 V at ss, and reached -6.1% at 0.45 V (pump DC
+bench, code 16). At the top of the window at ss the up source, its cascode and the switch share
+0.215 V. In the charge bench the balance then followed that mismatch times the 98 ps on-time, from
+-5.1 ps at 0.25 V to -14.8 ps at 0.45 V at ss.
+
+The up cascode is gone. A replica of the code-16 up source feeds a replica of the down branch, and
+an amplifier moves the up sources' common gate until the replica node sits at VCTRL, so up and down
+match at the voltage that the output switches see. The trim legs share that gate but not the
+replica, so the trim still sets the imbalance. In the pump DC bench up and down now match within
+0.16% from 0.10 to 0.56 V at ss and from 0.10 to 0.60 V (the sweep's ends) at tt and ff.
+
+The first servo (1 uA amplifier tail, 1 pF on the gate) rang for about 10 ns after a 50 mV step of
+VCTRL, with the replica node 15 mV past its final value, since the loop crossed near the replica
+node's own pole. A charge bench that stepped VCTRL inside one transient then gave slopes of 8 to
+27 uA and a trim step five times the model's. The amplifier's tail is now 0.25 uA and the gate
+capacitor 2 pF. In the IP VCTRL moves by a few mV a cycle and the trim code changes every 32 cycles
+or more. A trim change does not disturb the servo, since the legs are not in the replica. The
+operating point of the pump's benches did not converge at ff after a trim change until a 1 Tohm
+shunt was put on every node (``.option rshunt``). The loop, ring, mux and flop and release decks
+were not rerun with the new pump.
+
+1.37 On-time, trim LSB and source sizing
+----------------------------------------
+
+A longer on-time turns the same current mismatch into a larger offset and grows the trim step in
+the same proportion, so the trim's coverage in codes depends on the LSB and the mismatch in
+percent, and the half step in ps on the LSB times the on-time. The sources run in weak inversion,
+where a threshold shift costs the most current. Single devices at 0.2 V drain bias gave gm/I of
+33 to 38 per volt at tt at 0.05 to 0.2 uA a fin and 24 per volt at 1 uA a fin (deck by hand). With
+sigma 25 mV over the square root of the fins, a source taken to 1 uA a fin is 2.9 times worse than
+at 0.05 uA a fin, so the sources stay wide. One pmos fin is now 0.5% of Icp (200 fins at code 16,
+0.1 uA a fin) and the down source keeps 400 fins at 0.05 uA a fin. The servo adds the replica's
+mismatch to that of the sources, so the up to down ratio has a sigma of about 10% (estimate from the
+gm/I above, four devices).
+
+The LSB is 1.5% of Icp (legs of 3 to 48 fins), so the range is 24% either side of code 16, about
+2.3 sigma of that mismatch. The measured step is 0.94, 1.21 and 1.63 ps a code at ff, tt and ss,
+and half a step is 0.47 to 0.81 ps, above the 0.3 ps share of the DJ budget. A 0.3 ps half step
+needs the LSB times the on-time at 0.6 ps, an LSB of 0.56% at the ss on-time, whose 9% range covers
+less than one sigma of the mismatch. The 5-bit trim reaches 0.3 ps only with a mismatch sigma
+near 3.5%, about nine times the fins in every source and replica, or with a shorter on-time. The
+pump's current now reaches 95% of its DC value 4 to 14 ps after its switch edge, so the on-time is
+set by the PFD's reset loop, whose gates alone take about 60 ps at ss.
+
+Icp is unchanged within 3% (20.98 uA at tt, 25.99 uA at ss and 19.50 uA at ff at 0.35 V against
+20.44, 25.88 and 18.91 uA in the fits), so the loop gain stays as fitted. The trim's current spread
+is now 0.76 to 1.23 of Icp at codes 0 and 31, narrower than the 0.52 to 1.45 before. The pump
+draws 88 to 95 uW (pump DC bench, idle), against the 0.10 mW share.
+
+1.38 Charge bench form
+----------------------
+
+The charge bench first ran all seven conditions in one 60 ns transient, two settling windows and
+two measured windows for each, at 157 CPU-s at ss. Its VCTRL steps disturbed the servo (design
+failures 1.36), and under trapezoidal integration the current into the held VCTRL alternated by
+about 4 uA from step to step for 70 ps after each switch edge, so windows 4 ps apart gave slopes
+from 14 to 27 uA at tt. Each condition now runs from its own operating point with three windows
+(the first only settles the pump), under Gear integration with refg 10 ps late in the third. The
+slopes then agree with the DC down current within 6% at tt and ff, and the deck takes 120 to 124
+CPU-s a corner.
+
+1.39 PFD and pump at the three corners
+--------------------------------------
+
+The following table gives the PFD and pump figures from the charge bench (Gear, runs from the
+operating point, codes 12, 16 and 20) and the pump DC bench, schematic, decks by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - tt
+     - ff
+   * - Minimum on-time (ps)
+     - 106.2
+     - 83.2
+     - 61.8
+   * - Current at the on-time, up and down (% of plateau)
+     - 100, 99.7
+     - 100, 98.6
+     - 100, 97.9
+   * - Rise to 95%, up and down (ps)
+     - 8.3, 5.4
+     - 6.9, 4.4
+     - 6.0, 13.8
+   * - Balance at 0.25, 0.30, 0.35, 0.40, 0.45 V (ps)
+     - -3.90, -3.37, -2.90, -2.44, -1.95
+     - -2.61, -2.09, -1.60, -1.58, -1.42
+     - -1.75, -1.96, -1.65, -0.52, -0.26
+   * - Largest move from 0.35 V (ps)
+     - -1.00
+     - -1.01
+     - +1.39
+   * - Trim step measured, model (ps a code)
+     - 1.63, 1.58
+     - 1.21, 1.20
+     - 0.94, 0.95
+   * - Matched window within 3% (V)
+     - 0.10 to 0.56
+     - 0.10 to 0.60
+     - 0.10 to 0.60
+   * - Up less down at 0.35 V (%)
+     - +0.08
+     - -0.09
+     - -0.09
+   * - Pump power, idle (uW)
+     - 93.3
+     - 88.4
+     - 94.5
+
+What is not done: the mismatch bench's seeds with the new cells, the loop bench and the ring, mux
+and flop bench with the new pump, the fits, and a check that the pulse fits inside ph3's high time
+at 5 GHz.

@@ -27,7 +27,7 @@ order the cells come in. Note that in BSIM-CMG a positive ``delvtrand`` raised a
 check outside the bench, so the sign is the model's own. The draws are symmetric, so the sign does
 not matter here.
 
-The following table lists the shifted devices, 199 in all.
+The following table lists the shifted devices, 241 in all.
 
 .. list-table::
    :header-rows: 1
@@ -45,10 +45,10 @@ The following table lists the shifted devices, 199 in all.
      - 6
    * - pfd
      - every transistor
-     - 46
+     - 72
    * - cp
      - every transistor
-     - 57
+     - 73
    * - saff
      - every transistor
      - 65
@@ -91,7 +91,7 @@ The following table lists the decks and what each gives.
    * - mm_pump.sp
      - PFD and pump, output held at the control voltage, trim code 16
      - balance, the dt at which the net charge over one reference cycle is zero, and the charge's
-       slope, from two runs plus and minus 3 ps about 3.5 ps
+       slope, from two runs plus and minus 3 ps about −2 ps
 
 The flop is read 150 ps after fb, and a run whose q is within 30% of mid-supply stops the bench.
 A mux or pump zero more than 1.5 ps outside its two points is measured once more around itself, and
@@ -104,7 +104,9 @@ of the deck whose ph2 runs throughout, outside the bench).
 ==================
 
 The model's fit is the one in ``fits/tt.json``, and each seed replaces the flop's flip, the zero
-and the pump's balance in it. The flip is the midpoint of the straight and swapped flips.
+and the pump's balance in it. The fit file may predate the cells, so the pump's LSB, its up to down
+match and the PFD's minimum on-time come from the pump DC and charge benches, run once at the start
+on the unshifted cells. The flip is the midpoint of the straight and swapped flips.
 ``Fit.set_balance`` turns the balance and the charge's slope into the pump offset and the trim
 step. The servo ends at the code whose balance lies nearest the flip (``model.pick_trim``). The
 exact code c is where the balance equals the flip, and the margin is the smaller of c and 31 − c

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mdll import edges, model, spice
+from mdll import edges, model, pump, spice
 from mdll.bench import say
 
 BENCHES = spice.ROOT / "benches"
@@ -402,8 +402,15 @@ def setup():
     volts = fit.volts_for(band, model.T_REF / N)
     if volts is None:
         raise ValueError(f"band {band} of {path} does not reach {1 / model.T_REF * N / 1e9:.1f} GHz")
+    # The fit file may predate the cells, so the pump's LSB, match and on-time come from the
+    # pump's own decks at this corner.
+    dc = pump.dc_figures()
+    charge = pump.charge_figures(dc)
+    fit.lsb = dc["cp_lsb_pct"] / 100
+    fit.mismatch = dc["cp_iup_ua"] / dc["cp_idn_ua"] - 1
+    fit.t_on = charge["pfd_on_min_ps"] * 1e-12
     # nominal figures at tt; a zero that lies outside its two points is measured again around itself
-    centres = {"zero": 0.6, "balance": 3.5}
+    centres = {"zero": 0.6, "balance": -2.0}
     return fit, band, volts, centres, path
 
 
@@ -414,6 +421,8 @@ def bench():
     say("vctrl_v", volts)
     say("beta", fit.beta)
     say("sigma_one_fin_mv", SIGMA_ONE_FIN * 1e3)
+    say("pump_lsb_pct", fit.lsb * 100)
+    say("pfd_on_ps", fit.t_on * 1e12)
     print("# block figures from schematic decks, trim and jitter from the model", flush=True)
     print(f"# model fit from {path.relative_to(spice.ROOT) if path.is_relative_to(spice.ROOT) else path}",
           flush=True)

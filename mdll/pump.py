@@ -101,9 +101,12 @@ def dc_from_values(values):
             "cp_power_uw": _number(values, "cp_power_uw")}
 
 
-def dc_figures():
-    """Pump currents across the sweep at the bias block's own reference, at the current corner."""
-    values, text, _ = spice.run("cp", (BENCHES / "cp.sp").read_text())
+def dc_figures(name="cp"):
+    """Pump currents across the sweep at the bias block's own reference, at the current corner.
+
+    name is the run's folder, so that two callers at once do not share one.
+    """
+    values, text, _ = spice.run(name, (BENCHES / "cp.sp").read_text())
     bad = spice.failed_measures(text)
     if bad:
         raise edges.MeasurementError(f"cp: failed measures {', '.join(bad)}")
@@ -220,4 +223,4 @@ def charge_figures(dc=None):
     time, waves = edges.read_wrdata(folder / "cp_charge.txt")
     if len(waves) != 3:
         raise edges.MeasurementError(f"cp_charge: {len(waves)} waves, 3 expected")
-    return charge_from_values(values, time, waves, dc or dc_figures())
+    return charge_from_values(values, time, waves, dc or dc_figures("cp_for_charge"))
