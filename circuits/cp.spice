@@ -89,7 +89,7 @@ Ntrim4_p trimb4 t4 vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2
 Ntrim4_n trimb4 t4 vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 
 * steering switches
-* 16 fins: 10 mV drop at 20 uA
+* 16 fins: 40 mV drop at 26 uA at ss, the same in either branch
 Nup_sw vctrl upb up_src vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 16 fins: equal to the vctrl switch
 Nup_dsw dummy up up_src vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
@@ -102,7 +102,7 @@ Ncopy copy_s icp vdd vdd pmos_lvt nfin=100 l=40n asej={100*ja} adej={100*ja} pse
 * 40 fins: cascode density
 Ncopy_cas copy_out cas_p copy_s vdd pmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}
 * 16 fins: level shift that holds the copy cascode drain near the middle
-* of the window, where the up cascode drain sits, for equal ratios there
+* of the window, as the down cascode's drain sits
 Nshift copy_out copy_out mirror vss nmos_lvt nfin=16 l=40n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 40 fins: cascode density
 Nmir_cas mirror cas_n mir_s vss nmos_lvt nfin=40 l=40n asej={40*ja} adej={40*ja} psej={41*jp} pdej={41*jp}

@@ -167,8 +167,8 @@ Nmaj3_n rstpb selb maj_n2 vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej
 Nmaj4_n maj_n2 set_up vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 Nmaj5_n maj_n2 set_dn vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 
-* reset delay, an RC well above the gate's drive resistance so that the
-* minimum on-time follows rfactor and cfactor more than the devices
+* reset delay: the loop's gates set most of the minimum on-time (84 ps at
+* tt) and this RC trims it, so that at ss it still ends before ph3 falls
 Rdly rstpb rstd {5k*rfactor}
 Cdly rstd vss {2f*cfactor}
 * 2 fins: sharp reset from the slow RC edge

@@ -520,13 +520,14 @@ gm/I above, four devices).
 The LSB is 1.5% of Icp (legs of 3 to 48 fins), so the range is 24% either side of code 16, about
 2.3 sigma of that mismatch. The measured step is 0.94, 1.21 and 1.63 ps a code at ff, tt and ss,
 and half a step is 0.47 to 0.81 ps, above the 0.3 ps share of the DJ budget. A 0.3 ps half step
-needs the LSB times the on-time at 0.6 ps, an LSB of 0.56% at the ss on-time, whose 9% range covers
-less than one sigma of the mismatch. The 5-bit trim reaches 0.3 ps only with a mismatch sigma
-near 3.5%, about nine times the fins in every source and replica, or with a shorter on-time. The
-pump's current now reaches 95% of its DC value 4 to 14 ps after its switch edge, so the on-time is
-set by the PFD's reset loop, whose gates alone take about 60 ps at ss.
+needs the LSB times the on-time at 0.6 ps, an LSB of 0.56% at the ss on-time. Its range of 8.4% on
+either side holds 1.78 sigma only for a sigma of 4.7% or less, which needs about five times the
+fins in every source and replica. A shorter on-time shrinks the step in ps at the same coverage. The pump's current passes 95% of its DC value 4 to
+14 ps after its switch edge and stays within 5% of it from 13 to 44 ps on (lone pulses, up
+overshooting by up to 30%), so the on-time is set by the PFD's reset loop, whose gates alone take
+about 60 ps at ss.
 
-Icp is unchanged within 3% (20.98 uA at tt, 25.99 uA at ss and 19.50 uA at ff at 0.35 V against
+Icp is unchanged within 4% (20.98 uA at tt, 25.99 uA at ss and 19.50 uA at ff at 0.35 V against
 20.44, 25.88 and 18.91 uA in the fits), so the loop gain stays as fitted. The trim's current spread
 is now 0.76 to 1.23 of Icp at codes 0 and 31, narrower than the 0.52 to 1.45 before. The pump
 draws 88 to 95 uW (pump DC bench, idle), against the 0.10 mW share.
@@ -547,7 +548,9 @@ CPU-s a corner.
 --------------------------------------
 
 The following table gives the PFD and pump figures from the charge bench (Gear, runs from the
-operating point, codes 12, 16 and 20) and the pump DC bench, schematic, decks by hand.
+operating point, codes 12, 16 and 20) and the pump DC bench, schematic, decks by hand. The current's
+share and settling come from lone pulses in 500 ps windows, the plateau taken 250 to 350 ps after
+the switch edge.
 
 .. list-table::
    :header-rows: 1
@@ -564,10 +567,10 @@ operating point, codes 12, 16 and 20) and the pump DC bench, schematic, decks by
      - 100, 99.7
      - 100, 98.6
      - 100, 97.9
-   * - Rise to 95%, up and down (ps)
-     - 8.3, 5.4
-     - 6.9, 4.4
-     - 6.0, 13.8
+   * - Settled within 5% of the plateau, up and down (ps)
+     - 43.5, 19.3
+     - 35.9, 12.5
+     - 29.1, 13.8
    * - Balance at 0.25, 0.30, 0.35, 0.40, 0.45 V (ps)
      - -3.90, -3.37, -2.90, -2.44, -1.95
      - -2.61, -2.09, -1.60, -1.58, -1.42

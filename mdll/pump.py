@@ -151,7 +151,8 @@ def first_rise(time, wave, level, after, within):
 
 
 def rise(time, current, start, on_time):
-    """Share of the plateau reached on_time after start, and the time to reach SETTLED of it for good."""
+    """Share of the plateau reached on_time after start, and the time after which the current
+    stays within 1 - SETTLED of the plateau."""
     time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
     span = (time >= start + PLATEAU[0]) & (time <= start + PLATEAU[1])
     if span.sum() < 5:
@@ -160,15 +161,16 @@ def rise(time, current, start, on_time):
     if abs(plateau) < 1e-6:
         raise edges.MeasurementError(f"plateau of {plateau * 1e6:.3f} uA after {start * 1e9:.3f} ns, no pulse")
     share = float(np.interp(start + on_time, time, current)) / plateau
-    early = (time >= start) & (time <= start + PLATEAU[1])
-    low = np.nonzero(current[early] / plateau < SETTLED)[0]
-    if not low.size:
+    early = np.nonzero((time >= start) & (time <= start + PLATEAU[1]))[0]
+    outside = np.nonzero(np.abs(current[early] / plateau - 1) > 1 - SETTLED)[0]
+    if not outside.size:
         raise edges.MeasurementError(f"current already settled at the pulse's start ({start * 1e9:.3f} ns)")
-    last = np.nonzero(early)[0][low[-1]]
-    if last + 1 >= time.size:
+    last = early[outside[-1]]
+    if last + 1 >= time.size or last == early[-1]:
         raise edges.MeasurementError("current never settles")
-    # interpolate the final crossing of the settled level
-    fraction = (SETTLED * plateau - current[last]) / (current[last + 1] - current[last])
+    # interpolate the final entry into the band, from above or below
+    level = plateau * (2 - SETTLED if current[last] > plateau else SETTLED)
+    fraction = (level - current[last]) / (current[last + 1] - current[last])
     settled = time[last] + fraction * (time[last + 1] - time[last])
     return share, settled - start, plateau
 
@@ -206,7 +208,7 @@ def charge_from_values(values, time, waves, dc):
             raise edges.MeasurementError(f"no lone {name} pulse after {opens * 1e9:.2f} ns")
         share, settle, plateau = rise(time, sign * waves[0], start, min(on_up, on_dn) * 1e-12)
         figures[f"cp_{name}_share_at_on_pct"] = 100 * share
-        figures[f"cp_{name}_rise95_ps"] = settle * 1e12
+        figures[f"cp_{name}_settle_ps"] = settle * 1e12
         figures[f"cp_{name}_lone_ua"] = plateau * 1e6
     return figures
 

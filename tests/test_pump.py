@@ -142,9 +142,20 @@ def test_charge_figures_known_answer():
     assert figures["cp_trim_step_error_pct"] == pytest.approx(100.0)
     # 80 ps is eight time constants; 95% is reached after 3 of them
     assert figures["cp_up_share_at_on_pct"] == pytest.approx(100 * (1 - np.exp(-8)), abs=0.05)
-    assert figures["cp_up_rise95_ps"] == pytest.approx(10 * np.log(20), abs=0.6)
-    assert figures["cp_dn_rise95_ps"] == pytest.approx(10 * np.log(20), abs=0.6)
+    assert figures["cp_up_settle_ps"] == pytest.approx(10 * np.log(20), abs=0.6)
+    assert figures["cp_dn_settle_ps"] == pytest.approx(10 * np.log(20), abs=0.6)
     assert figures["pfd_on_min_ps"] == pytest.approx(80.0)
+
+
+def test_overshoot_counts_until_it_falls_back():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    start = 0.1e-9
+    current = np.where(time >= start, 20e-6 * (1 + 0.5 * np.exp(-(time - start) / 10e-12)), 0.0)
+    share, settle, plateau = pump.rise(time, current, start, 80e-12)
+    # 50% overshoot decays into the 5% band after ln(10) time constants
+    assert settle == pytest.approx(10e-12 * np.log(10), abs=0.6e-12)
+    assert plateau == pytest.approx(20e-6, rel=1e-6)
+    assert share == pytest.approx(1 + 0.5 * np.exp(-8), rel=1e-4)
 
 
 def test_trim_acting_backwards_fails():
