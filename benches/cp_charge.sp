@@ -13,6 +13,9 @@ PFD and pump: balance against vctrl and trim code
 * The servo's operating point did not converge at ff after a trim change
 * without a 1 Tohm shunt on every node, 0.7 pA at most.
 .option rshunt=1e12
+* The PFD's states start cleared: without the hint the operating point at
+* ff, code 12, did not converge.
+.nodeset v(xpfd.set_up)=0 v(xpfd.set_dn)=0 v(xpfd.rst)=0 v(xpfd.stateb_up)={vdd} v(xpfd.stateb_dn)={vdd}
 
 vdd vdd 0 {vdd}
 
@@ -83,7 +86,9 @@ xbias vctrl vdd vbn vbp icp vdd 0 bias
 * takes in the pump's tail. Runs 0 to 4 hold code 16 at 0.25 to 0.45 V,
 * runs 5 and 6 codes 12 and 20 at 0.35 V; each gives cp_charge_ac_k for
 * k = 2 run (refg with fb) and 2 run + 1 (refg dt late). The on-times
-* come from the second window of run 2, and cp_charge.txt keeps the lone
+* come from the second window of run 2, as does the time from fb's rise
+* to the pulse's end, which must come before ph3 (fb) falls about 125 ps
+* after its rise at 4 GHz. cp_charge.txt keeps the lone
 * run for the current's rise, positive into vctrl.
 .control
 set num_threads=1
@@ -104,10 +109,13 @@ foreach volts 0.25 0.30 0.35 0.40 0.45
     let half = 0.5*v(vdd)[0]
     meas tran t_on_up trig v(up) val=$&half rise=1 td=2.2n targ v(up) val=$&half fall=1 td=2.2n
     meas tran t_on_dn trig v(dn) val=$&half rise=1 td=2.2n targ v(dn) val=$&half fall=1 td=2.2n
+    meas tran t_end trig v(fb) val=$&half rise=1 td=2.2n targ v(dn) val=$&half fall=1 td=2.2n
     let on_up = 1e12*t_on_up
     let on_dn = 1e12*t_on_dn
+    let end_ps = 1e12*t_end
     echo "pfd_on_up_ps = $&on_up"
     echo "pfd_on_dn_ps = $&on_dn"
+    echo "pfd_end_after_fb_ps = $&end_ps"
     let vdd_v = v(vdd)[0]
     echo "cp_charge_vdd_v = $&vdd_v"
   end

@@ -28,6 +28,9 @@ PFD and pump: net charge of one window
 * The pump servo's operating point needs a 1 Tohm shunt on every node to
 * converge at ff, 0.7 pA at most.
 .option rshunt=1e12
+* The PFD's states start cleared: without the hint the operating point at
+* ff, code 12, did not converge.
+.nodeset v(xpfd.set_up)=0 v(xpfd.set_dn)=0 v(xpfd.rst)=0 v(xpfd.stateb_up)={vdd} v(xpfd.stateb_dn)={vdd}
 
 * ------------------------------------------------------------------
 * Supplies and static controls

@@ -40,39 +40,39 @@ Ncas_n1 cas_n cas_n cas_n_s vss nmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} ps
 Ncas_n2 cas_n_s cas_n vss vss nmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 
 * ------------------------------------------------------------------
-* Up source: base 0.76 Icp and trim legs of 0.015 to 0.24 Icp
+* Up source: base 0.68 Icp and trim legs of 0.02 to 0.32 Icp
 * ------------------------------------------------------------------
 * One source fin is 0.005 Icp, so code 16 (base and t4 leg) is 200 fins and
 * 20 uA. The gates sit on vgp from the servo below, which sets the up
 * current equal to the down current at vctrl.
 
-* base, 4 x 38 fins, twice minimum length: 152 fins for matching
-Nbase1 up_src vgp vdd vdd pmos_lvt nfin=38 l=40n asej={38*ja} adej={38*ja} psej={39*jp} pdej={39*jp}
-Nbase2 up_src vgp vdd vdd pmos_lvt nfin=38 l=40n asej={38*ja} adej={38*ja} psej={39*jp} pdej={39*jp}
-Nbase3 up_src vgp vdd vdd pmos_lvt nfin=38 l=40n asej={38*ja} adej={38*ja} psej={39*jp} pdej={39*jp}
-Nbase4 up_src vgp vdd vdd pmos_lvt nfin=38 l=40n asej={38*ja} adej={38*ja} psej={39*jp} pdej={39*jp}
+* base, 4 x 34 fins, twice minimum length: 136 fins for matching
+Nbase1 up_src vgp vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nbase2 up_src vgp vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nbase3 up_src vgp vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nbase4 up_src vgp vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
 
-* legs: 3, 6, 12, 2 x 12 and 4 x 12 fins for 0.015 to 0.24 Icp
-Nleg0 leg0 vgp vdd vdd pmos_lvt nfin=3 l=40n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
-Nleg1 leg1 vgp vdd vdd pmos_lvt nfin=6 l=40n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-Nleg2 leg2 vgp vdd vdd pmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
-Nleg3a leg3 vgp vdd vdd pmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
-Nleg3b leg3 vgp vdd vdd pmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
-Nleg4a leg4 vgp vdd vdd pmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
-Nleg4b leg4 vgp vdd vdd pmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
-Nleg4c leg4 vgp vdd vdd pmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
-Nleg4d leg4 vgp vdd vdd pmos_lvt nfin=12 l=40n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
+* legs: 4, 8, 16, 2 x 16 and 4 x 16 fins for 0.02 to 0.32 Icp
+Nleg0 leg0 vgp vdd vdd pmos_lvt nfin=4 l=40n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+Nleg1 leg1 vgp vdd vdd pmos_lvt nfin=8 l=40n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
+Nleg2 leg2 vgp vdd vdd pmos_lvt nfin=16 l=40n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
+Nleg3a leg3 vgp vdd vdd pmos_lvt nfin=16 l=40n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
+Nleg3b leg3 vgp vdd vdd pmos_lvt nfin=16 l=40n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
+Nleg4a leg4 vgp vdd vdd pmos_lvt nfin=16 l=40n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
+Nleg4b leg4 vgp vdd vdd pmos_lvt nfin=16 l=40n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
+Nleg4c leg4 vgp vdd vdd pmos_lvt nfin=16 l=40n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
+Nleg4d leg4 vgp vdd vdd pmos_lvt nfin=16 l=40n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 
 * leg switches, about 10 mV drop at the leg current
-* 1 fin: 0.3 uA
+* 1 fin: 0.4 uA
 Nleg0_sw up_src trimb0 leg0 vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-* 1 fin: 0.6 uA
+* 1 fin: 0.8 uA
 Nleg1_sw up_src trimb1 leg1 vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-* 2 fins: 1.2 uA
+* 2 fins: 1.6 uA
 Nleg2_sw up_src trimb2 leg2 vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-* 4 fins: 2.4 uA
+* 4 fins: 3.2 uA
 Nleg3_sw up_src trimb3 leg3 vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 8 fins: 4.8 uA
+* 8 fins: 6.4 uA
 Nleg4_sw up_src trimb4 leg4 vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 
 * trim inverters
@@ -166,25 +166,27 @@ Csv vgp vss {2p*cfactor}
 * ------------------------------------------------------------------
 * Two stages, so that the dummy node stays within a fraction of a mV of
 * vctrl while it takes the idle currents, which differ by the trim's
-* imbalance, up to 6 uA. A five-device follower left 12 mV at code 12 at
+* imbalance, up to 6.4 uA. A five-device follower left 12 mV at code 12 at
 * ss, and the switched nodes carried that step into vctrl at every pulse.
 * The input pair is nmos, so its range reaches 0.25 V at ss.
-* 16 fins, four times minimum length: 0.5 uA a side, gain
-Nfol_a fol_m dummy fol_t vss nmos_lvt nfin=16 l=80n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
-* 16 fins: same
-Nfol_b fol_o vctrl fol_t vss nmos_lvt nfin=16 l=80n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
-* 20 fins: 1 uA from the down mirror
-Nfol_t fol_t mirror vss vss nmos_lvt nfin=20 l=40n asej={20*ja} adej={20*ja} psej={21*jp} pdej={21*jp}
-* 4 fins: mirror load
-Nfol_pa fol_m fol_m vdd vdd pmos_lvt nfin=4 l=80n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 4 fins: same
-Nfol_pb fol_o fol_m vdd vdd pmos_lvt nfin=4 l=80n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 80 fins, four times minimum length: output stage at the loads' current
+* 128 fins, four times minimum length: 4 uA a side; the pair's and the
+* loads' thresholds set the follower's offset, and each mV of it moves the
+* balance by about 0.6 ps at tt
+Nfol_a fol_m dummy fol_t vss nmos_lvt nfin=128 l=80n asej={128*ja} adej={128*ja} psej={129*jp} pdej={129*jp}
+* 128 fins: same
+Nfol_b fol_o vctrl fol_t vss nmos_lvt nfin=128 l=80n asej={128*ja} adej={128*ja} psej={129*jp} pdej={129*jp}
+* 160 fins: 8 uA from the down mirror
+Nfol_t fol_t mirror vss vss nmos_lvt nfin=160 l=40n asej={160*ja} adej={160*ja} psej={161*jp} pdej={161*jp}
+* 128 fins, four times minimum length: mirror load, wide for its offset
+Nfol_pa fol_m fol_m vdd vdd pmos_lvt nfin=128 l=80n asej={128*ja} adej={128*ja} psej={129*jp} pdej={129*jp}
+* 128 fins: same
+Nfol_pb fol_o fol_m vdd vdd pmos_lvt nfin=128 l=80n asej={128*ja} adej={128*ja} psej={129*jp} pdej={129*jp}
+* 256 fins, four times minimum length: output stage at the loads' current
 * density, so fol_o rests where fol_m does and the first stage has no
 * offset of its own; an nmos output stage left 15 mV at ss
-Nfol_p dummy fol_o vdd vdd pmos_lvt nfin=80 l=80n asej={80*ja} adej={80*ja} psej={81*jp} pdej={81*jp}
-* 200 fins: 10 uA from the down mirror
-Nfol_n dummy mirror vss vss nmos_lvt nfin=200 l=40n asej={200*ja} adej={200*ja} psej={201*jp} pdej={201*jp}
+Nfol_p dummy fol_o vdd vdd pmos_lvt nfin=256 l=80n asej={256*ja} adej={256*ja} psej={257*jp} pdej={257*jp}
+* 160 fins: 8 uA from the down mirror, above the largest idle imbalance
+Nfol_n dummy mirror vss vss nmos_lvt nfin=160 l=40n asej={160*ja} adej={160*ja} psej={161*jp} pdej={161*jp}
 * Miller capacitor
 Cfol dummy fol_o {50f*cfactor}
 

@@ -40,22 +40,23 @@ Nset1_up_n setb_up clk_up setb_up_s vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={
 * 6 fins: matches the clock device
 Nset2_up_n setb_up_s arm_up vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 
-* state: set_up = nand(setb, stateb), stateb = nand(rstb, set_up). The
-* state holds through the window's close and only the reset clears it.
-* 6 fins: fast rise into the reset gate and both output paths
-Nst1_up_p set_up setb_up vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+* state: set_up = nor(rst, and(setb, stateb)), stateb = not set_up. The
+* state holds through the window's close, and the reset ends it in one
+* gate, so the reset loop is three gates and the RC.
+* 12 fins: fast rise into the reset gate and both output paths
+Nst1_up_p set_up_p setb_up vdd vdd pmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
 * 2 fins: keeper
-Nst2_up_p set_up stateb_up vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-* 4 fins: stacked fall after the reset
-Nst1_up_n set_up setb_up set_up_s vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 4 fins: same
-Nst2_up_n set_up_s stateb_up vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 1 fin: static feedback side
-Nstb1_up_p stateb_up rstb vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-Nstb2_up_p stateb_up set_up vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-* 2 fins: stacked
-Nstb1_up_n stateb_up rstb stateb_up_s vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nstb2_up_n stateb_up_s set_up vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nst2_up_p set_up_p stateb_up vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 16 fins: in series with both, so the reset wins
+Nst3_up_p set_up rst set_up_p vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
+* 4 fins: the reset's own pull-down
+Nst3_up_n set_up rst vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* 2 fins: stacked keeper pull-down
+Nst1_up_n set_up setb_up set_up_s vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nst2_up_n set_up_s stateb_up vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 1 fin: feedback inverter
+Nstb_up_p stateb_up set_up vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nstb_up_n stateb_up set_up vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 
 * outputs, one inverter pair against a pass gate and inverter
 * 4 fins: pre-driver, sized with the pass gate for equal crossing times
@@ -111,20 +112,20 @@ Nset1_dn_n setb_dn clk_dn setb_dn_s vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={
 Nset2_dn_n setb_dn_s arm_dn vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 
 * state, as the up half
-* 6 fins: as the up half
-Nst1_dn_p set_dn setb_dn vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+* 12 fins: as the up half
+Nst1_dn_p set_dn_p setb_dn vdd vdd pmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
 * 2 fins: as the up half
-Nst2_dn_p set_dn stateb_dn vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nst2_dn_p set_dn_p stateb_dn vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 16 fins: as the up half
+Nst3_dn_p set_dn rst set_dn_p vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}
 * 4 fins: as the up half
-Nst1_dn_n set_dn setb_dn set_dn_s vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 4 fins: as the up half
-Nst2_dn_n set_dn_s stateb_dn vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+Nst3_dn_n set_dn rst vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* 2 fins: as the up half
+Nst1_dn_n set_dn setb_dn set_dn_s vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nst2_dn_n set_dn_s stateb_dn vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 * 1 fin: as the up half
-Nstb1_dn_p stateb_dn rstb vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-Nstb2_dn_p stateb_dn set_dn vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-* 2 fins: as the up half
-Nstb1_dn_n stateb_dn rstb stateb_dn_s vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nstb2_dn_n stateb_dn_s set_dn vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nstb_dn_p stateb_dn set_dn vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nstb_dn_n stateb_dn set_dn vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 
 * outputs
 * 4 fins: as the up half
@@ -167,16 +168,13 @@ Nmaj3_n rstpb selb maj_n2 vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej
 Nmaj4_n maj_n2 set_up vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 Nmaj5_n maj_n2 set_dn vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 
-* reset delay: the loop's gates set most of the minimum on-time (84 ps at
-* tt) and this RC trims it, so that at ss it still ends before ph3 falls
-Rdly rstpb rstd {5k*rfactor}
-Cdly rstd vss {2f*cfactor}
-* 2 fins: sharp reset from the slow RC edge
-Nrst_p rst rstd vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nrst_n rst rstd vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-* 2 fins: active-low copy for the state latches
-Nrstb_p rstb rst vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nrstb_n rstb rst vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* reset delay trim: the loop's gates set the minimum on-time, and a larger
+* RC ran the pulse past ph3's fall at ss
+Rdly rstpb rstd {1k*rfactor}
+Cdly rstd vss {1f*cfactor}
+* 8 fins: both state gates and both arm nodes
+Nrst_p rst rstd vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
+Nrst_n rst rstd vss vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 
 * ------------------------------------------------------------------
 * Wire loads
@@ -188,9 +186,9 @@ Cw_arm_up       arm_up        vss {0.15f*wire*cfactor}
 Cw_setb_up      setb_up       vss {0.15f*wire*cfactor}
 Cw_setb_up_s    setb_up_s     vss {0.15f*wire*cfactor}
 Cw_set_up       set_up        vss {0.15f*wire*cfactor}
+Cw_set_up_p     set_up_p      vss {0.15f*wire*cfactor}
 Cw_set_up_s     set_up_s      vss {0.15f*wire*cfactor}
 Cw_stateb_up    stateb_up     vss {0.15f*wire*cfactor}
-Cw_stateb_up_s  stateb_up_s   vss {0.15f*wire*cfactor}
 Cw_drive_up     drive_up      vss {0.15f*wire*cfactor}
 Cw_pass_up      pass_up       vss {0.15f*wire*cfactor}
 Cw_clkb_dn      clkb_dn       vss {0.15f*wire*cfactor}
@@ -200,9 +198,9 @@ Cw_arm_dn       arm_dn        vss {0.15f*wire*cfactor}
 Cw_setb_dn      setb_dn       vss {0.15f*wire*cfactor}
 Cw_setb_dn_s    setb_dn_s     vss {0.15f*wire*cfactor}
 Cw_set_dn       set_dn        vss {0.15f*wire*cfactor}
+Cw_set_dn_p     set_dn_p      vss {0.15f*wire*cfactor}
 Cw_set_dn_s     set_dn_s      vss {0.15f*wire*cfactor}
 Cw_stateb_dn    stateb_dn     vss {0.15f*wire*cfactor}
-Cw_stateb_dn_s  stateb_dn_s   vss {0.15f*wire*cfactor}
 Cw_drive_dn     drive_dn      vss {0.15f*wire*cfactor}
 Cw_pass_dn      pass_dn       vss {0.15f*wire*cfactor}
 Cw_selb         selb          vss {0.15f*wire*cfactor}
@@ -213,5 +211,4 @@ Cw_maj_n2       maj_n2        vss {0.15f*wire*cfactor}
 Cw_rstpb        rstpb         vss {0.15f*wire*cfactor}
 Cw_rstd         rstd          vss {0.15f*wire*cfactor}
 Cw_rst          rst           vss {0.15f*wire*cfactor}
-Cw_rstb         rstb          vss {0.15f*wire*cfactor}
 .ends

@@ -186,7 +186,8 @@ def charge_from_values(values, time, waves, dc):
     if not (on_up > 0 and on_dn > 0):
         raise edges.MeasurementError(f"on-times {on_up:g} and {on_dn:g} ps")
     balance, slopes = balances(charges, dt_ps)
-    figures = {"pfd_on_up_ps": on_up, "pfd_on_dn_ps": on_dn, "pfd_on_min_ps": min(on_up, on_dn)}
+    figures = {"pfd_on_up_ps": on_up, "pfd_on_dn_ps": on_dn, "pfd_on_min_ps": min(on_up, on_dn),
+               "pfd_end_after_fb_ps": _number(values, "pfd_end_after_fb_ps")}
     for volts, value in zip(BALANCE_VOLTS, balance):
         figures[f"cp_balance_0v{round(volts * 100):02d}_ps"] = float(value)
     middle = BALANCE_VOLTS.index(MIDDLE)

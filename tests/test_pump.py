@@ -119,7 +119,8 @@ def lone_waves(time, on_time, tau):
 
 
 def charge_values(balances, slope=20.0, dt=4.0, on_time=80.0):
-    values = {"cp_charge_dt_ps": dt, "cp_charge_vdd_v": 0.7, "pfd_on_up_ps": on_time, "pfd_on_dn_ps": on_time}
+    values = {"cp_charge_dt_ps": dt, "cp_charge_vdd_v": 0.7, "pfd_on_up_ps": on_time, "pfd_on_dn_ps": on_time,
+              "pfd_end_after_fb_ps": on_time + 40}
     for run, balance in enumerate(balances):
         charge = -balance * slope
         values[f"cp_charge_ac_{2 * run}"] = charge
