@@ -418,44 +418,49 @@ At ss the model therefore puts the balance (-11.3 ps) 15 codes from the flop's f
 trim's reach in the logic bench and the cold start, where the measured step would put it nearer
 11 codes. The step is to be measured per corner, from decks at two codes, and taken into the fit.
 
+
 1.34 PFD pulse shorter than the pump's turn-on
 ----------------------------------------------
 
 The PFD's state was the gated clock and the arm node together, so the window's close cleared it,
 and its 19 ps on-time ended before the pump's current had started (design failures 1.26). Each side
 now holds its state in a latch set by the gated clock's rise. The reset follows both states, or
-either state once the window has closed, through an RC delay and two inverters, and it empties the
-arm nodes so that a clock still high cannot set the state again. A pair of edges therefore gives a
-pulse of the minimum on-time whatever the window does, and a lone edge ends one reset delay after
-the window closes.
+either state once the window has closed (a majority gate on the two states and the closed window),
+and it empties the arm nodes so that a clock still high cannot set the state again. A pair of edges
+therefore gives a pulse of the minimum on-time whatever the window does, and a lone edge ends one
+reset delay after the window closes.
 
-The reset resistor set the on-time as follows (coincident edges into the pump, 2 fF delay
-capacitor, decks by hand).
+The pulse must also end before ph3, the PFD's fb, falls about 125 ps after its rise at 4 GHz. The
+following table gives the variants run (charge bench or decks by hand, coincident edges). The end
+is counted from fb's rise to dn's fall.
 
 .. list-table::
    :header-rows: 1
 
-   * - Resistor
-     - ss (ps)
-     - tt (ps)
-     - ff (ps)
-   * - 24 kohm
-     - 152
-     - not run
-     - not run
-   * - 9 kohm
-     - 116
-     - 90
-     - 68
-   * - 5 kohm (kept)
-     - 107
-     - 84
-     - 62
+   * - Reset loop
+     - On-time ss, tt, ff (ps)
+     - End after fb at ss (ps)
+   * - SR latch of two NAND gates, cleared through the arm node, 24 kohm and 2 fF
+     - 152, not run, not run
+     - not measured
+   * - the same, 9 kohm
+     - 116, 90, 68
+     - not measured
+   * - the same, 5 kohm
+     - 106, 83, 62
+     - not measured
+   * - state gate with the reset in series and in parallel, 5 kohm
+     - 78, 67, 52
+     - 143
+   * - the same with the set pull-up and reset driver doubled, 1 kohm and 1 fF (kept)
+     - 65, 54, 41
+     - 123
 
-Most of the spread over the corners comes from the gates in the reset loop, not from the RC. With
-24 kohm the pulse outlasted ph3's high time (about 125 ps at 4 GHz), so it was dropped. At 5 GHz
-ph3 is high for about 100 ps, and the ss on-time of 107 ps then ends just after ph3 falls. That
-case was not run.
+The kept loop is three gates, the majority gate, the reset inverter and the state gate, which the
+reset pulls down directly. Its gates set the on-time, and the RC is left as a trim point. At ss the
+pulse ends 2 ps before ph3's nominal fall at 4 GHz, which is the least margin of the three corners
+(97 ps at tt and 73 ps at ff). At 5 GHz ph3 is high for about 100 ps, so there the ss pulse ends
+after ph3 falls. That case was not run in the ring.
 
 1.35 Pump switches moved to the branch outputs
 ----------------------------------------------
@@ -463,20 +468,29 @@ case was not run.
 The steering switches sat between each source and its cascodes, so the off cascode's source
 drifted to VCTRL between windows and each pulse first had to charge it back. The switches now sit
 at the output end of each branch, and the idle branch goes to the dummy node, which a follower holds
-at VCTRL. The switched node then stays at one voltage. At ss a lone up pulse reached 25 of its
-25.3 uA within 20 ps of up's rise (deck by hand, 9 kohm reset resistor), where the old pump's current
-started 40 to 60 ps after fb.
+at VCTRL, so the switched node stays at one voltage. At ss a lone up pulse reached 25 of its 25.3
+uA within 20 ps of up's rise (deck by hand), where the old pump's current started 40 to 60 ps after
+fb.
 
-A five-device follower (nmos input, 6 uA) sat 1.5 mV below VCTRL at tt and 4 mV at ss at code 16.
-At code 12 it had to source the 1.5 uA by which the idle down current exceeds the idle up current,
-and it sat 12.5 mV low at ss. The switched nodes carried that step into VCTRL at every pulse, so
-the charge from code 16 to 12 grew by 317 aC where the DC current change times the on-time gives
-167 aC, and the trim step came out about twice the model's. Four times the follower's current left
-3.6 mV and 20% excess. A second stage with an nmos output sat 15 mV low at every code, because the
-first stage's loads then ran at different drain voltages. The kept follower has a pmos output stage
-at the loads' current density and a Miller capacitor. It sits within 0.1 mV of VCTRL at code 16
-and moves 0.3 mV at code 12, and the charge from code 16 to 12 is then 164 aC against 167 aC from
-the DC current at ss and 103.5 aC against 104 aC at tt (decks by hand, 0.35 V).
+The dummy's error reaches VCTRL at every pulse, about 0.6 ps of balance a mV at tt, since the
+switched nodes carry about 12 fF. The follower went through these variants (decks by hand at
+0.35 V unless named).
+
+- Five devices, nmos input, 6 uA. It sat 1.5 mV low at tt and 4 mV low at ss at code 16. At code
+  12 it had to source the 1.5 uA by which the idle down current then exceeds the idle up current,
+  and it sat 12.5 mV low at ss. The charge from code 16 to 12 grew by 317 aC where the DC current
+  change times the on-time gives 167 aC, so the trim step came out about twice the model's.
+- The same at four times the current left 3.6 mV and 20% excess.
+- Two stages with an nmos output sat 15 mV low at every code, because the first stage's loads then
+  ran at different drain voltages.
+- Two stages with a pmos output at the loads' current density and a Miller capacitor, 16-fin input
+  pair and 4-fin loads. It sat within 0.1 mV of VCTRL at code 16 and moved 0.3 mV at code 12, and
+  the charge from code 16 to 12 came to 164 aC against 167 aC from the DC current at ss. The
+  mismatch bench at tt (schematic, 1.5% LSB) then failed at seeds 3 and 5, whose balances were
+  -22.1 and -21.3 ps against a trim range of about 20 ps either side. Seed 3 had the input pair at
+  +10.6 and -13.1 mV, about 24 mV of offset, and seed 5 a load 24 mV off.
+- The kept follower has 128-fin pair and loads at four times minimum length and 4 uA a side, so its
+  offset sigma is about a quarter of the 16-fin one's, and a 256-fin output stage.
 
 1.36 Up current servoed to the down current
 -------------------------------------------
@@ -484,73 +498,78 @@ the DC current at ss and 103.5 aC against 104 aC at tt (decks by hand, 0.35 V).
 With the bias block's own reference (12.4 uA at ss, 10.4 uA at tt) the cascoded up source matched
 the down source within 3% only from 0.15 to 0.35 V at ss, and reached -6.1% at 0.45 V (pump DC
 bench, code 16). At the top of the window at ss the up source, its cascode and the switch share
-0.215 V. In the charge bench the balance then followed that mismatch times the 98 ps on-time, from
--5.1 ps at 0.25 V to -14.8 ps at 0.45 V at ss.
+0.215 V. In a charge deck the balance then followed that mismatch times the 98 ps on-time then in
+use, from -5.1 ps at 0.25 V to -14.8 ps at 0.45 V at ss.
 
 The up cascode is gone. A replica of the code-16 up source feeds a replica of the down branch, and
 an amplifier moves the up sources' common gate until the replica node sits at VCTRL, so up and down
 match at the voltage that the output switches see. The trim legs share that gate but not the
-replica, so the trim still sets the imbalance. In the pump DC bench up and down now match within
-0.16% from 0.10 to 0.56 V at ss and from 0.10 to 0.60 V (the sweep's ends) at tt and ff.
+replica, so the trim still sets the imbalance, and a trim change does not disturb the servo. In the
+pump DC bench up and down now match within 0.27% from 0.10 to 0.56 V at ss and from 0.10 to 0.60 V
+(the sweep's ends) at tt and ff.
 
 The first servo (1 uA amplifier tail, 1 pF on the gate) rang for about 10 ns after a 50 mV step of
 VCTRL, with the replica node 15 mV past its final value, since the loop crossed near the replica
-node's own pole. A charge bench that stepped VCTRL inside one transient then gave slopes of 8 to
-27 uA and a trim step five times the model's. The amplifier's tail is now 0.25 uA and the gate
-capacitor 2 pF. In the IP VCTRL moves by a few mV a cycle and the trim code changes every 32 cycles
-or more. A trim change does not disturb the servo, since the legs are not in the replica. The
-operating point of the pump's benches did not converge at ff after a trim change until a 1 Tohm
-shunt was put on every node (``.option rshunt``). The loop, ring, mux and flop and release decks
-were not rerun with the new pump.
+node's own pole. The amplifier's tail is now 0.25 uA and the gate capacitor 2 pF. In the IP VCTRL
+moves by a few mV a cycle. The operating point of the pump's benches at ff did not converge after a
+trim change without a 1 Tohm shunt on every node (``.option rshunt``), and with the kept PFD it
+also needed the PFD's states set to cleared as a starting guess (``.nodeset``). The loop, ring, mux
+and flop and release decks were not rerun with the new PFD and pump, and carry neither.
 
 1.37 On-time, trim LSB and source sizing
 ----------------------------------------
 
 A longer on-time turns the same current mismatch into a larger offset and grows the trim step in
-the same proportion, so the trim's coverage in codes depends on the LSB and the mismatch in
-percent, and the half step in ps on the LSB times the on-time. The sources run in weak inversion,
-where a threshold shift costs the most current. Single devices at 0.2 V drain bias gave gm/I of
-33 to 38 per volt at tt at 0.05 to 0.2 uA a fin and 24 per volt at 1 uA a fin (deck by hand). With
-sigma 25 mV over the square root of the fins, a source taken to 1 uA a fin is 2.9 times worse than
-at 0.05 uA a fin, so the sources stay wide. One pmos fin is now 0.5% of Icp (200 fins at code 16,
-0.1 uA a fin) and the down source keeps 400 fins at 0.05 uA a fin. The servo adds the replica's
-mismatch to that of the sources, so the up to down ratio has a sigma of about 10% (estimate from the
-gm/I above, four devices).
+the same proportion, so the trim's coverage of current mismatch in codes depends on the LSB alone,
+and the half step in ps on the LSB times the on-time. An offset fixed in ps, such as the follower's
+or the PFD's, costs more codes the shorter the on-time. The sources run in weak inversion, where a
+threshold shift costs the most current. Single devices at 0.2 V drain bias gave gm/I of 33 to 38
+per volt at tt at 0.05 to 0.2 uA a fin and 24 per volt at 1 uA a fin (deck by hand). With sigma 25
+mV over the square root of the fins, a source taken to 1 uA a fin is 2.9 times worse than at 0.05 uA
+a fin, so the sources stay wide. One pmos fin is 0.5% of Icp (200 fins at code 16, 0.1 uA a fin)
+and the down source keeps 400 fins at 0.05 uA a fin. The servo adds the replica's mismatch to the
+sources', about 10% sigma for the up to down ratio (estimate from the gm/I above, four devices).
 
-The LSB is 1.5% of Icp (legs of 3 to 48 fins), so the range is 24% either side of code 16, about
-2.3 sigma of that mismatch. The measured step is 0.94, 1.21 and 1.63 ps a code at ff, tt and ss,
-and half a step is 0.47 to 0.81 ps, above the 0.3 ps share of the DJ budget. A 0.3 ps half step
-needs the LSB times the on-time at 0.6 ps, an LSB of 0.56% at the ss on-time. Its range of 8.4% on
-either side holds 1.78 sigma only for a sigma of 4.7% or less, which needs about five times the
-fins in every source and replica. A shorter on-time shrinks the step in ps at the same coverage. The pump's current passes 95% of its DC value 4 to
-14 ps after its switch edge and stays within 5% of it from 13 to 44 ps on (lone pulses, up
-overshooting by up to 30%), so the on-time is set by the PFD's reset loop, whose gates alone take
-about 60 ps at ss.
+The LSB was 1.5% first (legs of 3 to 48 fins, range 24% either side), which failed the mismatch
+bench at two seeds (design failures 1.35). It is now 2% (legs of 4 to 64 fins, range 32% either
+side). The measured step is 0.68, 0.94 and 1.21 ps a code at ff, tt and ss, and half a step is 0.34
+to 0.60 ps, above the 0.3 ps share of the DJ budget. A 0.3 ps half step at ss needs an LSB of 0.93%
+at the ss on-time, whose range of 14.9% holds 1.78 sigma of current mismatch only for a sigma of 8%
+or less with no other offset, about 1.6 times the fins in every source and replica now, and more
+once the PFD's and follower's offsets are counted. The pump's current stays within 5% of its DC
+value from 12 to 37 ps after its switch edge (lone pulses, up overshooting by up to 30%), so the
+on-time is set by the PFD's reset loop and by ph3's fall.
 
-Icp is unchanged within 4% (20.98 uA at tt, 25.99 uA at ss and 19.50 uA at ff at 0.35 V against
+The mismatch bench at tt with the kept cells (8 seeds, schematic decks, trim and DJ from the model)
+gave a worst trim margin of 9.12 LSB (seed 8) and a worst DJ of 2.15 ps (seed 2), with the balances
+at code 16 between −0.51 and 7.09 ps and the flips between 0.04 and 0.61 ps. The largest gap of 6.9
+ps would still leave a code to spare at a step of 0.49 ps at tt, an LSB of about 1.05%, whose half
+step is 0.25 ps at tt and about 0.32 ps at ss. That LSB was not tried, and 8 seeds give a thin base
+for a one-code margin.
+
+Icp is unchanged within 4% (20.98 uA at tt, 25.98 uA at ss and 19.50 uA at ff at 0.35 V against
 20.44, 25.88 and 18.91 uA in the fits), so the loop gain stays as fitted. The trim's current spread
-is now 0.76 to 1.23 of Icp at codes 0 and 31, narrower than the 0.52 to 1.45 before. The pump
-draws 88 to 95 uW (pump DC bench, idle), against the 0.10 mW share.
+is now 0.68 to 1.30 of Icp at codes 0 and 31, narrower than the 0.52 to 1.45 before. The pump
+draws 92 to 98 uW (pump DC bench, idle), against the 0.10 mW share.
 
 1.38 Charge bench form
 ----------------------
 
 The charge bench first ran all seven conditions in one 60 ns transient, two settling windows and
-two measured windows for each, at 157 CPU-s at ss. Its VCTRL steps disturbed the servo (design
-failures 1.36), and under trapezoidal integration the current into the held VCTRL alternated by
-about 4 uA from step to step for 70 ps after each switch edge, so windows 4 ps apart gave slopes
-from 14 to 27 uA at tt. Each condition now runs from its own operating point with three windows
-(the first only settles the pump), under Gear integration with refg 10 ps late in the third. The
-slopes then agree with the DC down current within 6% at tt and ff, and the deck takes 120 to 124
+two measured windows for each, at 157 CPU-s at ss. Its VCTRL steps disturbed the servo, and the
+code-12 and code-20 points gave slopes of 8 to 27 uA and a step five times the model's. Under
+trapezoidal integration the current into the held VCTRL also alternated by about 4 uA from step to
+step for 70 ps after each switch edge, so windows 4 ps apart gave slopes from 14 to 27 uA at tt.
+Each condition now runs from its own operating point with three windows (the first only settles
+the pump), under Gear integration, with refg 10 ps late in the third. The deck takes 104 to 122
 CPU-s a corner.
 
 1.39 PFD and pump at the three corners
 --------------------------------------
 
-The following table gives the PFD and pump figures from the charge bench (Gear, runs from the
-operating point, codes 12, 16 and 20) and the pump DC bench, schematic, decks by hand. The current's
-share and settling come from lone pulses in 500 ps windows, the plateau taken 250 to 350 ps after
-the switch edge.
+The following table gives the PFD and pump figures from the charge bench (codes 12, 16 and 20) and
+the pump DC bench, schematic, run through ``mdll.pump`` by hand. The current's share and settling
+come from lone pulses in 500 ps windows, the plateau taken 250 to 350 ps after the switch edge.
 
 .. list-table::
    :header-rows: 1
@@ -560,42 +579,52 @@ the switch edge.
      - tt
      - ff
    * - Minimum on-time (ps)
-     - 106.2
-     - 83.2
-     - 61.8
+     - 64.8
+     - 54.4
+     - 41.0
+   * - Pulse's end after fb's rise (ps)
+     - 123.3
+     - 97.3
+     - 73.2
    * - Current at the on-time, up and down (% of plateau)
-     - 100, 99.7
-     - 100, 98.6
-     - 100, 97.9
+     - 99.1, 98.5
+     - 98.5, 100.2
+     - 98.4, 97.0
    * - Settled within 5% of the plateau, up and down (ps)
-     - 43.5, 19.3
-     - 35.9, 12.5
-     - 29.1, 13.8
+     - 37.0, 20.8
+     - 30.1, 14.6
+     - 24.0, 12.2
    * - Balance at 0.25, 0.30, 0.35, 0.40, 0.45 V (ps)
-     - -3.90, -3.37, -2.90, -2.44, -1.95
-     - -2.61, -2.09, -1.60, -1.58, -1.42
-     - -1.75, -1.96, -1.65, -0.52, -0.26
+     - -2.13, -1.83, -1.85, -1.80, -1.55
+     - -1.35, -1.13, -1.08, -1.25, -1.24
+     - 0.22, 0.48, 0.55, 0.04, -0.32
    * - Largest move from 0.35 V (ps)
-     - -1.00
-     - -1.01
-     - +1.39
+     - +0.29
+     - -0.27
+     - -0.88
    * - Trim step measured, model (ps a code)
-     - 1.63, 1.58
-     - 1.21, 1.20
-     - 0.94, 0.95
+     - 1.208, 1.215
+     - 0.937, 0.961
+     - 0.684, 0.691
+   * - Charge slope at 0.35 V, code 16 (uA)
+     - 27.1
+     - 23.4
+     - 22.9
    * - Matched window within 3% (V)
      - 0.10 to 0.56
      - 0.10 to 0.60
      - 0.10 to 0.60
    * - Up less down at 0.35 V (%)
-     - +0.08
-     - -0.09
-     - -0.09
+     - +0.01
+     - -0.16
+     - -0.16
+   * - DC LSB (% of Icp)
+     - 1.96
+     - 1.97
+     - 1.97
    * - Pump power, idle (uW)
-     - 93.3
-     - 88.4
-     - 94.5
+     - 97.7
+     - 92.2
+     - 98.2
 
-What is not done: the mismatch bench's seeds with the new cells, the loop bench and the ring, mux
-and flop bench with the new pump, the fits, and a check that the pulse fits inside ph3's high time
-at 5 GHz.
+The charge slope runs 4 to 17% above the DC down current, which the model's step takes in.

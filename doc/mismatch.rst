@@ -126,7 +126,8 @@ ripple of the control voltage. It came to 0.1 ps or less at every seed.
 ================
 
 The following table gives each seed's figures from the run of this revision. The offsets come from
-schematic decks, and the code, margin, error and DJ from the model.
+schematic decks, and the code, margin, error and DJ from the model. The pump's LSB (1.97%) and the
+PFD's minimum on-time (54.4 ps) came from the pump's decks in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -144,124 +145,117 @@ schematic decks, and the code, margin, error and DJ from the model.
      - DJ (ps)
    * - nominal
      - 0.29
-     - 0.28
+     - 0.47
      - 0.50
-     - 0.04
-     - 0.70
-     - 16
-     - 14.66
-     - −0.46
-     - 0.55
-   * - 1
-     - −0.17
-     - 1.22
-     - 1.30
-     - 4.04
-     - 0.83
-     - 12
-     - 11.77
-     - −0.59
-     - 0.69
-   * - 2
-     - 1.36
-     - −0.31
-     - 2.51
-     - −3.05
-     - 1.05
-     - 19
-     - 11.60
-     - −2.40
-     - 2.83
-   * - 3
-     - 0.28
-     - 0.10
-     - −0.07
-     - −0.74
-     - 0.80
+     - −0.53
+     - 1.06
      - 17
-     - 13.83
-     - 0.12
-     - 0.15
+     - 14.14
+     - 0.02
+     - 0.03
+   * - 1
+     - −1.53
+     - 1.83
+     - 1.30
+     - 7.09
+     - 1.09
+     - 10
+     - 9.63
+     - −0.74
+     - 0.88
+   * - 2
+     - 1.52
+     - −0.84
+     - 2.51
+     - 5.23
+     - 1.14
+     - 12
+     - 11.71
+     - −1.83
+     - 2.15
+   * - 3
+     - 0.87
+     - 0.34
+     - −0.07
+     - 0.90
+     - 1.10
+     - 16
+     - 15.27
+     - 0.96
+     - 1.13
    * - 4
-     - −1.17
-     - 1.12
+     - 1.99
+     - −1.28
      - −0.49
-     - 1.04
-     - 0.75
-     - 15
-     - 14.59
-     - 0.78
-     - 0.92
-   * - 5
+     - 0.18
+     - 0.91
+     - 16
+     - 14.81
+     - 0.67
      - 0.79
-     - −0.38
+   * - 5
+     - −1.36
+     - 2.16
      - −0.33
-     - −5.87
-     - 0.70
-     - 25
-     - 6.33
-     - 0.77
-     - 0.94
+     - 1.04
+     - 1.02
+     - 15
+     - 15.37
+     - 0.35
+     - 0.42
    * - 6
-     - −7.35
-     - 7.97
+     - −2.80
+     - 3.49
      - 1.28
-     - 2.48
-     - 0.74
-     - 13
-     - 13.05
-     - −1.01
-     - 1.22
+     - −0.51
+     - 1.02
+     - 17
+     - 14.16
+     - −0.78
+     - 0.91
    * - 7
-     - 4.79
-     - −4.04
+     - 1.35
+     - −1.06
      - 1.24
-     - −2.91
-     - 0.84
-     - 20
-     - 11.11
-     - −0.77
-     - 0.93
+     - −0.47
+     - 0.97
+     - 17
+     - 14.37
+     - −0.74
+     - 0.87
    * - 8
-     - −6.72
-     - 7.60
+     - −1.75
+     - 1.84
      - 0.30
-     - −5.82
-     - 0.56
-     - 27
-     - 3.90
-     - 0.09
-     - 0.14
+     - 5.92
+     - 0.85
+     - 9
+     - 9.12
+     - −0.36
+     - 0.43
 
-The worst seed's DJ is 2.83 ps (seed 2), within the specification's 6 ps. The trim coverage row
-holds with 3.90 LSB to spare at the worst seed (seed 8, code 27.1). The balance of PFD and pump
-spreads with a standard deviation of 3.7 ps over these seeds, against a trim range of about ±11 ps.
-With the earlier sizes of the PFD's input devices, the pump's nmos mirror and its cascode bias, and
-before the mux's keepers, the worst margin was 3.12 LSB at seed 6. The devices and their order
-changed with the keepers, so each seed now draws other shifts, and the two runs are not seed for
-seed alike. The PFD and pump balance at 0.04 ps at nominal, close to the flip (0.28 ps), where the
-earlier sizes balanced at 3.49 ps. The swap removes the flop's own offset well, since seed 8's
-flips lie 14.3 ps apart and their midpoint within 0.16 ps of the nominal one. The spread of the
-zero (−0.49 to 2.51 ps) sets the DJ, because the trim parks the replaced edge at the flop's flip and
-not at the zero.
+The worst trim margin is 9.12 LSB (seed 8) and the worst DJ 2.15 ps (seed 2). The balances at code
+16 lie between −0.51 and 7.09 ps, and the model's trim step is 0.85 to 1.14 ps a code, so no seed
+needs more than 7 codes. The spread of the zero (−0.49 to 2.51 ps) sets the DJ, because the trim
+parks the replaced edge at the flop's flip and not at the zero. With the earlier dummy follower,
+whose 16-fin input pair and 4-fin loads left up to 24 mV of offset, two seeds balanced at −22 ps
+and fell outside the trim (design failures 1.35).
 
-The run took 882 s of CPU time with two seeds at a time, on a shared machine. Each deck prints its
-own time (``cpu_<deck>_s``). The flop deck took 31 to 43 s a seed, the mux deck 6 to 9 s and the
-pump deck 30 to 41 s a run. Seeds 2, 5, 7 and 8 needed a second pump run, since the first one is
-placed about the earlier nominal balance of 3.5 ps.
+The run took 1379 s of CPU time with three seeds at a time, on a shared machine, besides the pump
+decks at the start. Each deck prints its own time (``cpu_<deck>_s``). Seeds 1, 2 and 8 needed a
+second pump run, since the first one is placed about a balance of −2 ps.
 
 6. Limits
 =========
 
 The decks stand in for the ring, mux and flop bench, and their nominal figures differ from its
-figures in the committed fit. The flip is 0.48 ps against −0.06 ps there, and the balance −0.34 ps
-against 3.06 ps, which the fit took with the earlier PFD and pump sizes. The zero here is that of
-the replaced ph1 fall (−1.14 ps), where the fit holds the zero of the net shift of later edges
-(−0.48 ps). These gaps are common to all seeds, and at nominal they move the error by about 1.5 ps.
-β, the integrating capacitor, the trim LSB, the PFD's on-time and the pump current are the fit's and
-are not drawn per seed. The model is noiseless and static, so the DJ figure holds the trim residual,
-the mux zero and the control-voltage ripple, and not the settling residue or the half-cycle
-asymmetry of the reference level. The bench was run at tt alone, where the rows are set. At ss and
+figures in the committed fit, which predates the present PFD and pump. The nominal flip is 0.38 ps
+and the balance −0.53 ps here. The zero here is that of the replaced ph1 fall (0.50 ps at nominal),
+where the fit holds the zero of the net shift of later edges (−0.48 ps). These gaps are common to
+all seeds. β, the integrating capacitor and the pump current are the fit's, the trim LSB and the
+PFD's on-time those of the unshifted pump decks, and none is drawn per seed. The model is noiseless
+and static, so the DJ figure holds the trim residual, the mux zero and the control-voltage ripple,
+and not the settling residue or the half-cycle asymmetry of the reference level. The bench was run at tt alone, where the rows are set. At ss and
 ff it would start from the starting points of tt, and it has not been tried there.
 
 The flop and mux decks run at a maximum time step of 1 ps and the pump deck at 2 ps. With 0.5 ps in
