@@ -544,8 +544,10 @@ The mismatch bench at tt with the kept cells (8 seeds, schematic decks, trim and
 gave a worst trim margin of 9.12 LSB (seed 8) and a worst DJ of 2.15 ps (seed 2), with the balances
 at code 16 between −0.51 and 7.09 ps and the flips between 0.04 and 0.61 ps. The largest gap of 6.9
 ps would still leave a code to spare at a step of 0.49 ps at tt, an LSB of about 1.05%, whose half
-step is 0.25 ps at tt and about 0.32 ps at ss. That LSB was not tried, and 8 seeds give a thin base
-for a one-code margin.
+step is 0.25 ps at tt and about 0.32 ps at ss. The same bench run by hand at ss (same seeds and
+sigma, fit of ss) gave a worst margin of 10.57 LSB (seed 8) and a worst DJ of 3.06 ps (seed 2), with
+a largest gap of 6.5 ps, which that LSB would cover there with about five codes to spare. That LSB
+was not tried, and 8 seeds give a thin base for a one-code margin.
 
 Icp is unchanged within 4% (20.98 uA at tt, 25.98 uA at ss and 19.50 uA at ff at 0.35 V against
 20.44, 25.88 and 18.91 uA in the fits), so the loop gain stays as fitted. The trim's current spread

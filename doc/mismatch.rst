@@ -255,8 +255,11 @@ where the fit holds the zero of the net shift of later edges (−0.48 ps). These
 all seeds. β, the integrating capacitor and the pump current are the fit's, the trim LSB and the
 PFD's on-time those of the unshifted pump decks, and none is drawn per seed. The model is noiseless
 and static, so the DJ figure holds the trim residual, the mux zero and the control-voltage ripple,
-and not the settling residue or the half-cycle asymmetry of the reference level. The bench was run at tt alone, where the rows are set. At ss and
-ff it would start from the starting points of tt, and it has not been tried there.
+and not the settling residue or the half-cycle asymmetry of the reference level. The rows are set
+at tt. At ss the bench runs with ``MDLL_CORNER=ss`` from ``fits/ss.json`` and the same seeds and
+sigma. A run by hand there (band 3 at 0.435 V, LSB 1.96%, on-time 64.8 ps) gave a worst trim margin
+of 10.57 LSB (seed 8) and a worst DJ of 3.06 ps (seed 2), with the balances at code 16 between
+−0.80 and 6.88 ps, in 1150 s of CPU time. It has not been tried at ff.
 
 The flop and mux decks run at a maximum time step of 1 ps and the pump deck at 2 ps. With 0.5 ps in
 the flop deck the nominal flip moved by less than 0.01 ps. With 1 ps in a variant of the pump deck
