@@ -458,9 +458,9 @@ is counted from fb's rise to dn's fall.
 
 The kept loop is three gates, the majority gate, the reset inverter and the state gate, which the
 reset pulls down directly. Its gates set the on-time, and the RC is left as a trim point. At ss the
-pulse ends 2 ps before ph3's nominal fall at 4 GHz, which is the least margin of the three corners
-(97 ps at tt and 73 ps at ff). At 5 GHz ph3 is high for about 100 ps, so there the ss pulse ends
-after ph3 falls. That case was not run in the ring.
+pulse ends 2 ps before ph3's nominal fall at 4 GHz. At tt and ff it ends 97 and 73 ps after fb's
+rise. At 5 GHz ph3 is high for about 100 ps, so there the ss pulse ends after ph3 falls. That case
+was not run in the ring.
 
 1.35 Pump switches moved to the branch outputs
 ----------------------------------------------
