@@ -462,6 +462,14 @@ pulse ends 2 ps before ph3's nominal fall at 4 GHz. At tt and ff it ends 97 and 
 rise. At 5 GHz ph3 is high for about 100 ps, so there the ss pulse ends after ph3 falls. That case
 was not run in the ring.
 
+The window's close still shortens the pulse when it comes soon after the edges, though it never
+ends it. The closed-window term of the majority gate adds pull-down to the reset while both states
+are set, so a close near the set speeds the reset. In the PFD bench (schematic, decks by hand) the
+on-time at ss was 76 ps with the window closing about 100 ps after coincident edges and 59 ps with
+it closing about 40 ps after them, against 65 ps in the charge bench (close 75 ps after fb), and
+55 and 52 ps at tt. The on-time in the loop therefore follows the retimer's lag. Gating that term
+with exactly one state set would remove it and was not done.
+
 1.35 Pump switches moved to the branch outputs
 ----------------------------------------------
 
@@ -510,8 +518,9 @@ pump DC bench up and down now match within 0.27% from 0.10 to 0.56 V at ss and f
 
 The first servo (1 uA amplifier tail, 1 pF on the gate) rang for about 10 ns after a 50 mV step of
 VCTRL, with the replica node 15 mV past its final value, since the loop crossed near the replica
-node's own pole. The amplifier's tail is now 0.25 uA and the gate capacitor 2 pF. In the IP VCTRL
-moves by a few mV a cycle. The operating point of the pump's benches at ff did not converge after a
+node's own pole. The amplifier's tail is now 0.25 uA and the gate capacitor 2 pF. The replica node
+then follows a 50 mV step without overshoot, to within 0.2 mV in 10 ns at tt and 8 mV at ss (deck
+by hand), and in the IP VCTRL moves by a few mV a cycle. The operating point of the pump's benches at ff did not converge after a
 trim change without a 1 Tohm shunt on every node (``.option rshunt``), and with the kept PFD it
 also needed the PFD's states set to cleared as a starting guess (``.nodeset``). The loop, ring, mux
 and flop and release decks were not rerun with the new PFD and pump, and carry neither.
