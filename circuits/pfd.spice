@@ -160,13 +160,15 @@ Nmaj1_p rstpb set_up maj_p1 vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} ps
 Nmaj2_p maj_p1 set_dn vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 Nmaj1_n rstpb set_up maj_n1 vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 Nmaj2_n maj_n1 set_dn vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-* 2 fins: majority gate, window closed and either state
-Nmaj3_p rstpb selb maj_p2 vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nmaj4_p maj_p2 set_up vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nmaj5_p maj_p2 set_dn vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nmaj3_n rstpb selb maj_n2 vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nmaj4_n maj_n2 set_up vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nmaj5_n maj_n2 set_dn vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 1 fin, twice minimum length: majority gate, window closed and either
+* state, weak so that a close while both states are set hardly speeds the
+* reset
+Nmaj3_p rstpb selb maj_p2 vdd pmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nmaj4_p maj_p2 set_up vdd vdd pmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nmaj5_p maj_p2 set_dn vdd vdd pmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nmaj3_n rstpb selb maj_n2 vss nmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nmaj4_n maj_n2 set_up vss vss nmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nmaj5_n maj_n2 set_dn vss vss nmos_lvt nfin=1 l=40n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 
 * reset delay trim: the loop's gates set the minimum on-time, and a larger
 * RC ran the pulse past ph3's fall at ss
