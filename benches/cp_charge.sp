@@ -84,12 +84,12 @@ xbias vctrl vdd vbn vbp icp vdd 0 bias
 * Charge counts positive out of vctrl, so a later refg raises it. Each
 * measured window is summed from 0.1 ns before it opens for 1.6 ns, which
 * takes in the pump's tail. Runs 0 to 4 hold code 16 at 0.25 to 0.45 V,
-* runs 5 and 6 codes 12 and 20 at 0.35 V; each gives cp_charge_ac_k for
-* k = 2 run (refg with fb) and 2 run + 1 (refg dt late). The on-times
-* come from the second window of run 2, as does the time from fb's rise
-* to the pulse's end, which must come before ph3 (fb) falls about 125 ps
-* after its rise at 4 GHz. cp_charge.txt keeps the lone
-* run for the current's rise, positive into vctrl.
+* runs 5 and 6 codes 12 and 20 at 0.35 V. Run r gives cp_charge_ac_k for
+* k = 2r (refg with fb) and 2r + 1 (refg dt late). The on-times and the
+* time from fb's rise to the pulse's end, which must come before ph3 (fb)
+* falls about 125 ps after its rise at 4 GHz, come from the second window
+* of run 2. cp_charge.txt keeps the lone run for the current's rise,
+* positive into vctrl.
 .control
 set num_threads=1
 let run = 0

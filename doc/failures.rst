@@ -452,23 +452,28 @@ is counted from fb's rise to dn's fall.
    * - state gate with the reset in series and in parallel, 5 kohm
      - 78, 67, 52
      - 143
-   * - the same with the set pull-up and reset driver doubled, 1 kohm and 1 fF (kept)
+   * - the same with the set pull-up and reset driver doubled, 1 kohm and 1 fF
      - 65, 54, 41
      - 123
+   * - the same with the majority gate's closed-window branch weakened (kept)
+     - 66, 52, 39
+     - 125
 
 The kept loop is three gates, the majority gate, the reset inverter and the state gate, which the
 reset pulls down directly. Its gates set the on-time, and the RC is left as a trim point. At ss the
-pulse ends 2 ps before ph3's nominal fall at 4 GHz. At tt and ff it ends 97 and 73 ps after fb's
-rise. At 5 GHz ph3 is high for about 100 ps, so there the ss pulse ends after ph3 falls. That case
-was not run in the ring.
+pulse ends at ph3's nominal fall at 4 GHz, 124.7 ps after fb's rise, with no margin. At tt and ff it
+ends 95 and 72 ps after fb's rise. At 5 GHz ph3 is high for about 100 ps, so there the ss pulse ends
+after ph3 falls. That case was not run in the ring.
 
 The window's close still shortens the pulse when it comes soon after the edges, though it never
 ends it. The closed-window term of the majority gate adds pull-down to the reset while both states
 are set, so a close near the set speeds the reset. In the PFD bench (schematic, decks by hand) the
 on-time at ss was 76 ps with the window closing about 100 ps after coincident edges and 59 ps with
-it closing about 40 ps after them, against 65 ps in the charge bench (close 75 ps after fb), and
-55 and 52 ps at tt. The on-time in the loop therefore follows the retimer's lag. Gating that term
-with exactly one state set would remove it and was not done.
+it closing about 40 ps after them, against 65 ps in the charge bench (close 75 ps after fb). With
+that branch at one fin of twice minimum length the same cases gave 72, 62 and 66 ps, and a lone
+edge now ends 156 ps after the close at ss (97 ps before). The on-time in the loop still follows
+the retimer's lag by up to 10 ps at ss. Gating the branch with exactly one state set would remove
+the rest and was not done.
 
 1.35 Pump switches moved to the branch outputs
 ----------------------------------------------
@@ -519,11 +524,12 @@ pump DC bench up and down now match within 0.27% from 0.10 to 0.56 V at ss and f
 The first servo (1 uA amplifier tail, 1 pF on the gate) rang for about 10 ns after a 50 mV step of
 VCTRL, with the replica node 15 mV past its final value, since the loop crossed near the replica
 node's own pole. The amplifier's tail is now 0.25 uA and the gate capacitor 2 pF. The replica node
-then follows a 50 mV step without overshoot, to within 0.2 mV in 10 ns at tt and 8 mV at ss (deck
-by hand), and in the IP VCTRL moves by a few mV a cycle. The operating point of the pump's benches at ff did not converge after a
-trim change without a 1 Tohm shunt on every node (``.option rshunt``), and with the kept PFD it
-also needed the PFD's states set to cleared as a starting guess (``.nodeset``). The loop, ring, mux
-and flop and release decks were not rerun with the new PFD and pump, and carry neither.
+then follows a 50 mV step without overshoot, to within 0.2 mV in 10 ns at tt and 8 mV at ss (deck by
+hand), and in the IP VCTRL moves by a few mV a cycle. The operating point of the pump's benches at
+ff did not converge after a trim change without a 1 Tohm shunt on every node (``.option rshunt``),
+and with the kept PFD it also needed the PFD's states set to cleared as a starting guess
+(``.nodeset``). The loop, ring, mux and flop and release decks were not rerun with the new PFD and
+pump, and carry neither.
 
 1.37 On-time, trim LSB and source sizing
 ----------------------------------------
@@ -541,22 +547,23 @@ sources', about 10% sigma for the up to down ratio (estimate from the gm/I above
 
 The LSB was 1.5% first (legs of 3 to 48 fins, range 24% either side), which failed the mismatch
 bench at two seeds (design failures 1.35). It is now 2% (legs of 4 to 64 fins, range 32% either
-side). The measured step is 0.68, 0.94 and 1.21 ps a code at ff, tt and ss, and half a step is 0.34
-to 0.60 ps, above the 0.3 ps share of the DJ budget. A 0.3 ps half step at ss needs an LSB of 0.93%
-at the ss on-time, whose range of 14.9% holds 1.78 sigma of current mismatch only for a sigma of 8%
-or less with no other offset, about 1.6 times the fins in every source and replica now, and more
+side). The measured step is 0.68, 0.87 and 1.24 ps a code at ff, tt and ss, and half a step is 0.34
+to 0.62 ps, above the 0.3 ps share of the DJ budget. A 0.3 ps half step at ss needs an LSB of 0.90%
+at the ss on-time, whose range of 14.5% holds 1.78 sigma of current mismatch only for a sigma of 8%
+or less with no other offset, about 1.5 times the fins in every source and replica now, and more
 once the PFD's and follower's offsets are counted. The pump's current stays within 5% of its DC
 value from 12 to 37 ps after its switch edge (lone pulses, up overshooting by up to 30%), so the
 on-time is set by the PFD's reset loop and by ph3's fall.
 
 The mismatch bench at tt with the kept cells (8 seeds, schematic decks, trim and DJ from the model)
-gave a worst trim margin of 9.12 LSB (seed 8) and a worst DJ of 2.15 ps (seed 2), with the balances
-at code 16 between −0.51 and 7.09 ps and the flips between 0.04 and 0.61 ps. The largest gap of 6.9
-ps would still leave a code to spare at a step of 0.49 ps at tt, an LSB of about 1.05%, whose half
-step is 0.25 ps at tt and about 0.32 ps at ss. The same bench run by hand at ss (same seeds and
-sigma, fit of ss) gave a worst margin of 10.57 LSB (seed 8) and a worst DJ of 3.06 ps (seed 2), with
-a largest gap of 6.5 ps, which that LSB would cover there with about five codes to spare. That LSB
-was not tried, and 8 seeds give a thin base for a one-code margin.
+gave a worst trim margin of 8.13 LSB (seed 8) and a worst DJ of 2.62 ps (seed 2), with the balances
+at code 16 between −0.54 and 7.05 ps and the flips between 0.04 and 0.61 ps. The largest gap of 6.9
+ps would still leave a code to spare at a step of 0.49 ps at tt, an LSB of about 1.1%, whose half
+step is 0.25 ps at tt and about 0.36 ps at ss. The same bench run by hand at ss (same seeds and
+sigma, fit of ss, with the PFD before its majority gate's closed-window branch was weakened) gave a
+worst margin of 10.57 LSB (seed 8) and a worst DJ of 3.06 ps (seed 2), with a largest gap of 6.5 ps,
+which that LSB would cover there with about five codes to spare. That LSB was not tried, and 8 seeds
+give a thin base for a one-code margin.
 
 Icp is unchanged within 4% (20.98 uA at tt, 25.98 uA at ss and 19.50 uA at ff at 0.35 V against
 20.44, 25.88 and 18.91 uA in the fits), so the loop gain stays as fitted. The trim's current spread
@@ -572,8 +579,8 @@ code-12 and code-20 points gave slopes of 8 to 27 uA and a step five times the m
 trapezoidal integration the current into the held VCTRL also alternated by about 4 uA from step to
 step for 70 ps after each switch edge, so windows 4 ps apart gave slopes from 14 to 27 uA at tt.
 Each condition now runs from its own operating point with three windows (the first only settles
-the pump), under Gear integration, with refg 10 ps late in the third. The deck takes 104 to 122
-CPU-s a corner.
+the pump), under Gear integration, with refg 10 ps late in the third. The deck takes 99 to 112
+CPU-s a corner, and the DC deck it runs for the LSB 5 to 12 CPU-s.
 
 1.39 PFD and pump at the three corners
 --------------------------------------
@@ -590,37 +597,37 @@ come from lone pulses in 500 ps windows, the plateau taken 250 to 350 ps after t
      - tt
      - ff
    * - Minimum on-time (ps)
-     - 64.8
-     - 54.4
-     - 41.0
+     - 66.4
+     - 52.2
+     - 39.5
    * - Pulse's end after fb's rise (ps)
-     - 123.3
-     - 97.3
-     - 73.2
+     - 124.7
+     - 95.0
+     - 71.5
    * - Current at the on-time, up and down (% of plateau)
-     - 99.1, 98.5
-     - 98.5, 100.2
-     - 98.4, 97.0
+     - 98.9, 98.4
+     - 98.7, 100.6
+     - 98.7, 97.3
    * - Settled within 5% of the plateau, up and down (ps)
-     - 37.0, 20.8
-     - 30.1, 14.6
-     - 24.0, 12.2
+     - 37.0, 20.6
+     - 30.1, 14.9
+     - 24.0, 11.8
    * - Balance at 0.25, 0.30, 0.35, 0.40, 0.45 V (ps)
-     - -2.13, -1.83, -1.85, -1.80, -1.55
-     - -1.35, -1.13, -1.08, -1.25, -1.24
-     - 0.22, 0.48, 0.55, 0.04, -0.32
+     - -2.28, -1.91, -1.78, -1.68, -1.49
+     - -1.03, -0.80, -0.80, -0.90, -0.90
+     - 0.52, 0.50, 0.86, 0.44, 0.12
    * - Largest move from 0.35 V (ps)
-     - +0.29
-     - -0.27
-     - -0.88
+     - -0.50
+     - -0.22
+     - -0.74
    * - Trim step measured, model (ps a code)
-     - 1.208, 1.215
-     - 0.937, 0.961
-     - 0.684, 0.691
+     - 1.241, 1.258
+     - 0.870, 0.898
+     - 0.675, 0.683
    * - Charge slope at 0.35 V, code 16 (uA)
-     - 27.1
-     - 23.4
-     - 22.9
+     - 26.8
+     - 24.1
+     - 22.3
    * - Matched window within 3% (V)
      - 0.10 to 0.56
      - 0.10 to 0.60
@@ -638,4 +645,4 @@ come from lone pulses in 500 ps windows, the plateau taken 250 to 350 ps after t
      - 92.2
      - 98.2
 
-The charge slope runs 4 to 17% above the DC down current, which the model's step takes in.
+The charge slope runs 3 to 15% above the DC down current, which the model's step takes in.

@@ -127,7 +127,7 @@ ripple of the control voltage. It came to 0.1 ps or less at every seed.
 
 The following table gives each seed's figures from the run of this revision. The offsets come from
 schematic decks, and the code, margin, error and DJ from the model. The pump's LSB (1.97%) and the
-PFD's minimum on-time (54.4 ps) came from the pump's decks in the same run.
+PFD's minimum on-time (52.2 ps) came from the pump's decks in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -147,101 +147,102 @@ PFD's minimum on-time (54.4 ps) came from the pump's decks in the same run.
      - 0.29
      - 0.47
      - 0.50
-     - −0.53
-     - 1.06
+     - −0.81
+     - 0.88
      - 17
-     - 14.14
-     - 0.02
-     - 0.03
+     - 13.65
+     - −0.43
+     - 0.51
    * - 1
      - −1.53
      - 1.83
      - 1.30
-     - 7.09
-     - 1.09
+     - 7.05
+     - 1.10
      - 10
-     - 9.63
-     - −0.74
-     - 0.88
+     - 9.73
+     - −0.85
+     - 1.00
    * - 2
      - 1.52
      - −0.84
      - 2.51
-     - 5.23
-     - 1.14
+     - 4.65
+     - 1.09
      - 12
-     - 11.71
-     - −1.83
-     - 2.15
+     - 12.06
+     - −2.23
+     - 2.62
    * - 3
      - 0.87
      - 0.34
      - −0.07
-     - 0.90
-     - 1.10
+     - 0.26
+     - 0.94
      - 16
-     - 15.27
-     - 0.96
-     - 1.13
+     - 14.63
+     - 0.33
+     - 0.39
    * - 4
      - 1.99
      - −1.28
      - −0.49
-     - 0.18
-     - 0.91
-     - 16
-     - 14.81
-     - 0.67
-     - 0.79
+     - −0.20
+     - 0.81
+     - 17
+     - 14.32
+     - 1.11
+     - 1.30
    * - 5
      - −1.36
      - 2.16
      - −0.33
-     - 1.04
-     - 1.02
+     - 1.76
+     - 1.07
      - 15
-     - 15.37
-     - 0.35
-     - 0.42
+     - 14.74
+     - 1.02
+     - 1.19
    * - 6
      - −2.80
      - 3.49
      - 1.28
-     - −0.51
-     - 1.02
-     - 17
-     - 14.16
-     - −0.78
-     - 0.91
+     - 0.24
+     - 1.04
+     - 16
+     - 14.90
+     - −1.04
+     - 1.22
    * - 7
      - 1.35
      - −1.06
      - 1.24
-     - −0.47
-     - 0.97
+     - −0.54
+     - 0.92
      - 17
-     - 14.37
-     - −0.74
-     - 0.87
+     - 14.26
+     - −0.86
+     - 1.01
    * - 8
      - −1.75
      - 1.84
      - 0.30
-     - 5.92
-     - 0.85
-     - 9
-     - 9.12
-     - −0.36
-     - 0.43
+     - 6.19
+     - 0.78
+     - 8
+     - 8.13
+     - −0.35
+     - 0.42
 
-The worst trim margin is 9.12 LSB (seed 8) and the worst DJ 2.15 ps (seed 2). The balances at code
-16 lie between −0.51 and 7.09 ps, and the model's trim step is 0.85 to 1.14 ps a code, so no seed
-needs more than 7 codes. The spread of the zero (−0.49 to 2.51 ps) sets the DJ, because the trim
+
+The worst trim margin is 8.13 LSB (seed 8) and the worst DJ 2.62 ps (seed 2). The balances at code
+16 lie between −0.54 and 7.05 ps, and the model's trim step is 0.78 to 1.10 ps a code, so no seed
+needs more than 8 codes. The spread of the zero (−0.49 to 2.51 ps) sets the DJ, because the trim
 parks the replaced edge at the flop's flip and not at the zero. With the earlier dummy follower,
 whose 16-fin input pair and 4-fin loads left up to 24 mV of offset, two seeds balanced at −22 ps
 and fell outside the trim (design failures 1.35).
 
-The run took 1379 s of CPU time with three seeds at a time, on a shared machine, besides the pump
+The run took 1347 s of CPU time with three seeds at a time, on a shared machine, besides the pump
 decks at the start. Each deck prints its own time (``cpu_<deck>_s``). Seeds 1, 2 and 8 needed a
 second pump run, since the first one is placed about a balance of −2 ps.
 
@@ -250,16 +251,17 @@ second pump run, since the first one is placed about a balance of −2 ps.
 
 The decks stand in for the ring, mux and flop bench, and their nominal figures differ from its
 figures in the committed fit, which predates the present PFD and pump. The nominal flip is 0.38 ps
-and the balance −0.53 ps here. The zero here is that of the replaced ph1 fall (0.50 ps at nominal),
+and the balance −0.81 ps here. The zero here is that of the replaced ph1 fall (0.50 ps at nominal),
 where the fit holds the zero of the net shift of later edges (−0.48 ps). These gaps are common to
 all seeds. β, the integrating capacitor and the pump current are the fit's, the trim LSB and the
 PFD's on-time those of the unshifted pump decks, and none is drawn per seed. The model is noiseless
 and static, so the DJ figure holds the trim residual, the mux zero and the control-voltage ripple,
-and not the settling residue or the half-cycle asymmetry of the reference level. The rows are set
-at tt. At ss the bench runs with ``MDLL_CORNER=ss`` from ``fits/ss.json`` and the same seeds and
-sigma. A run by hand there (band 3 at 0.435 V, LSB 1.96%, on-time 64.8 ps) gave a worst trim margin
-of 10.57 LSB (seed 8) and a worst DJ of 3.06 ps (seed 2), with the balances at code 16 between
-−0.80 and 6.88 ps, in 1150 s of CPU time. It has not been tried at ff.
+and not the settling residue or the half-cycle asymmetry of the reference level. The rows are set at
+tt. At ss the bench runs with ``MDLL_CORNER=ss`` from ``fits/ss.json`` and the same seeds and sigma.
+A run by hand there (band 3 at 0.435 V, LSB 1.96%, on-time 64.8 ps, with the PFD before its majority
+gate's closed-window branch was weakened) gave a worst trim margin of 10.57 LSB (seed 8) and a worst
+DJ of 3.06 ps (seed 2), with the balances at code 16 between −0.80 and 6.88 ps, in 1150 s of CPU
+time. It has not been tried at ff.
 
 The flop and mux decks run at a maximum time step of 1 ps and the pump deck at 2 ps. With 0.5 ps in
 the flop deck the nominal flip moved by less than 0.01 ps. With 1 ps in a variant of the pump deck
