@@ -467,3 +467,231 @@ the 11 digits of the output. The deck now uses a servo in series with the source
 operating point (after a coarse bisection of 20 steps) and holds each stage's input at its
 trip-point level for its own .noise run. The receiver's second stage gave 1.9 nV/rtHz both ways,
 the one stage where the subtraction still had the precision.
+
+1.34 PFD pulse shorter than the pump's turn-on
+----------------------------------------------
+
+The PFD's state was the gated clock and the arm node together, so the window's close cleared it,
+and its 19 ps on-time ended before the pump's current had started (design failures 1.26). Each side
+now holds its state in a latch set by the gated clock's rise. The reset follows both states, or
+either state once the window has closed (a majority gate on the two states and the closed window),
+and it empties the arm nodes so that a clock still high cannot set the state again. A pair of edges
+therefore gives a pulse of the minimum on-time whatever the window does, and a lone edge ends one
+reset delay after the window closes.
+
+The pulse must also end before ph3, the PFD's fb, falls about 125 ps after its rise at 4 GHz. The
+following table gives the variants run (charge bench or decks by hand, coincident edges). The end
+is counted from fb's rise to dn's fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset loop
+     - On-time ss, tt, ff (ps)
+     - End after fb at ss (ps)
+   * - SR latch of two NAND gates, cleared through the arm node, 24 kohm and 2 fF
+     - 152, not run, not run
+     - not measured
+   * - the same, 9 kohm
+     - 116, 90, 68
+     - not measured
+   * - the same, 5 kohm
+     - 106, 83, 62
+     - not measured
+   * - state gate with the reset in series and in parallel, 5 kohm
+     - 78, 67, 52
+     - 143
+   * - the same with the set pull-up and reset driver doubled, 1 kohm and 1 fF
+     - 65, 54, 41
+     - 123
+   * - the same with the majority gate's closed-window branch weakened (kept)
+     - 66, 52, 39
+     - 125
+
+The kept loop is three gates, the majority gate, the reset inverter and the state gate, which the
+reset pulls down directly. Its gates set the on-time, and the RC is left as a trim point. At ss the
+pulse ends at ph3's nominal fall at 4 GHz, 124.7 ps after fb's rise, with no margin. At tt and ff it
+ends 95 and 72 ps after fb's rise. At 5 GHz ph3 is high for about 100 ps, so there the ss pulse ends
+after ph3 falls. That case was not run in the ring.
+
+The window's close still shortens the pulse when it comes soon after the edges, though it never
+ends it. The closed-window term of the majority gate adds pull-down to the reset while both states
+are set, so a close near the set speeds the reset. In the PFD bench (schematic, decks by hand) the
+on-time at ss was 76 ps with the window closing about 100 ps after coincident edges and 59 ps with
+it closing about 40 ps after them, against 65 ps in the charge bench (close 75 ps after fb). With
+that branch at one fin of twice minimum length the same cases gave 72, 62 and 66 ps, and a lone
+edge now ends 156 ps after the close at ss (97 ps before). The on-time in the loop still follows
+the retimer's lag by up to 10 ps at ss. Gating the branch with exactly one state set would remove
+the rest and was not done.
+
+1.35 Pump switches moved to the branch outputs
+----------------------------------------------
+
+The steering switches sat between each source and its cascodes, so the off cascode's source
+drifted to VCTRL between windows and each pulse first had to charge it back. The switches now sit
+at the output end of each branch, and the idle branch goes to the dummy node, which a follower holds
+at VCTRL, so the switched node stays at one voltage. At ss a lone up pulse reached 25 of its 25.3
+uA within 20 ps of up's rise (deck by hand), where the old pump's current started 40 to 60 ps after
+fb.
+
+The dummy's error reaches VCTRL at every pulse, about 0.6 ps of balance a mV at tt, since the
+switched nodes carry about 12 fF. The follower went through these variants (decks by hand at
+0.35 V unless named).
+
+- Five devices, nmos input, 6 uA. It sat 1.5 mV low at tt and 4 mV low at ss at code 16. At code
+  12 it had to source the 1.5 uA by which the idle down current then exceeds the idle up current,
+  and it sat 12.5 mV low at ss. The charge from code 16 to 12 grew by 317 aC where the DC current
+  change times the on-time gives 167 aC, so the trim step came out about twice the model's.
+- The same at four times the current left 3.6 mV and 20% excess.
+- Two stages with an nmos output sat 15 mV low at every code, because the first stage's loads then
+  ran at different drain voltages.
+- Two stages with a pmos output at the loads' current density and a Miller capacitor, 16-fin input
+  pair and 4-fin loads. It sat within 0.1 mV of VCTRL at code 16 and moved 0.3 mV at code 12, and
+  the charge from code 16 to 12 came to 164 aC against 167 aC from the DC current at ss. The
+  mismatch bench at tt (schematic, 1.5% LSB) then failed at seeds 3 and 5, whose balances were
+  -22.1 and -21.3 ps against a trim range of about 20 ps either side. Seed 3 had the input pair at
+  +10.6 and -13.1 mV, about 24 mV of offset, and seed 5 a load 24 mV off.
+- The kept follower has 128-fin pair and loads at four times minimum length and 4 uA a side, so its
+  offset sigma is about a quarter of the 16-fin one's, and a 256-fin output stage.
+
+1.36 Up current servoed to the down current
+-------------------------------------------
+
+With the bias block's own reference (12.4 uA at ss, 10.4 uA at tt) the cascoded up source matched
+the down source within 3% only from 0.15 to 0.35 V at ss, and reached -6.1% at 0.45 V (pump DC
+bench, code 16). At the top of the window at ss the up source, its cascode and the switch share
+0.215 V. In a charge deck the balance then followed that mismatch times the 98 ps on-time then in
+use, from -5.1 ps at 0.25 V to -14.8 ps at 0.45 V at ss.
+
+The up cascode is gone. A replica of the code-16 up source feeds a replica of the down branch, and
+an amplifier moves the up sources' common gate until the replica node sits at VCTRL, so up and down
+match at the voltage that the output switches see. The trim legs share that gate but not the
+replica, so the trim still sets the imbalance, and a trim change does not disturb the servo. In the
+pump DC bench up and down now match within 0.27% from 0.10 to 0.56 V at ss and from 0.10 to 0.60 V
+(the sweep's ends) at tt and ff.
+
+The first servo (1 uA amplifier tail, 1 pF on the gate) rang for about 10 ns after a 50 mV step of
+VCTRL, with the replica node 15 mV past its final value, since the loop crossed near the replica
+node's own pole. The amplifier's tail is now 0.25 uA and the gate capacitor 2 pF. The replica node
+then follows a 50 mV step without overshoot, to within 0.2 mV in 10 ns at tt and 8 mV at ss (deck by
+hand), and in the IP VCTRL moves by a few mV a cycle. The operating point of the pump's benches at
+ff did not converge after a trim change without a 1 Tohm shunt on every node (``.option rshunt``),
+and with the kept PFD it also needed the PFD's states set to cleared as a starting guess
+(``.nodeset``). The loop, ring, mux and flop and release decks were not rerun with the new PFD and
+pump, and carry neither.
+
+1.37 On-time, trim LSB and source sizing
+----------------------------------------
+
+A longer on-time turns the same current mismatch into a larger offset and grows the trim step in
+the same proportion, so the trim's coverage of current mismatch in codes depends on the LSB alone,
+and the half step in ps on the LSB times the on-time. An offset fixed in ps, such as the follower's
+or the PFD's, costs more codes the shorter the on-time. The sources run in weak inversion, where a
+threshold shift costs the most current. Single devices at 0.2 V drain bias gave gm/I of 33 to 38
+per volt at tt at 0.05 to 0.2 uA a fin and 24 per volt at 1 uA a fin (deck by hand). With sigma 25
+mV over the square root of the fins, a source taken to 1 uA a fin is 2.9 times worse than at 0.05 uA
+a fin, so the sources stay wide. One pmos fin is 0.5% of Icp (200 fins at code 16, 0.1 uA a fin)
+and the down source keeps 400 fins at 0.05 uA a fin. The servo adds the replica's mismatch to the
+sources', about 10% sigma for the up to down ratio (estimate from the gm/I above, four devices).
+
+The LSB was 1.5% first (legs of 3 to 48 fins, range 24% either side), which failed the mismatch
+bench at two seeds (design failures 1.35). It is now 2% (legs of 4 to 64 fins, range 32% either
+side). The measured step is 0.68, 0.87 and 1.24 ps a code at ff, tt and ss, and half a step is 0.34
+to 0.62 ps, above the 0.3 ps share of the DJ budget. A 0.3 ps half step at ss needs an LSB of 0.90%
+at the ss on-time, whose range of 14.5% holds 1.78 sigma of current mismatch only for a sigma of 8%
+or less with no other offset, about 1.5 times the fins in every source and replica now, and more
+once the PFD's and follower's offsets are counted. The pump's current stays within 5% of its DC
+value from 12 to 37 ps after its switch edge (lone pulses, up overshooting by up to 30%), so the
+on-time is set by the PFD's reset loop and by ph3's fall.
+
+The mismatch bench at tt with the kept cells (8 seeds, schematic decks, trim and DJ from the model)
+gave a worst trim margin of 8.13 LSB (seed 8) and a worst DJ of 2.62 ps (seed 2), with the balances
+at code 16 between −0.54 and 7.05 ps and the flips between 0.04 and 0.61 ps. The largest gap of 6.9
+ps would still leave a code to spare at a step of 0.49 ps at tt, an LSB of about 1.1%, whose half
+step is 0.25 ps at tt and about 0.36 ps at ss. The same bench run by hand at ss (same seeds and
+sigma, fit of ss, with the PFD before its majority gate's closed-window branch was weakened) gave a
+worst margin of 10.57 LSB (seed 8) and a worst DJ of 3.06 ps (seed 2), with a largest gap of 6.5 ps,
+which that LSB would cover there with about five codes to spare. That LSB was not tried, and 8 seeds
+give a thin base for a one-code margin.
+
+Icp is unchanged within 4% (20.98 uA at tt, 25.98 uA at ss and 19.50 uA at ff at 0.35 V against
+20.44, 25.88 and 18.91 uA in the fits), so the loop gain stays as fitted. The trim's current spread
+is now 0.68 to 1.30 of Icp at codes 0 and 31, narrower than the 0.52 to 1.45 before. The pump
+draws 92 to 98 uW (pump DC bench, idle), against the 0.10 mW share.
+
+1.38 Charge bench form
+----------------------
+
+The charge bench first ran all seven conditions in one 60 ns transient, two settling windows and
+two measured windows for each, at 157 CPU-s at ss. Its VCTRL steps disturbed the servo, and the
+code-12 and code-20 points gave slopes of 8 to 27 uA and a step five times the model's. Under
+trapezoidal integration the current into the held VCTRL also alternated by about 4 uA from step to
+step for 70 ps after each switch edge, so windows 4 ps apart gave slopes from 14 to 27 uA at tt.
+Each condition now runs from its own operating point with three windows (the first only settles
+the pump), under Gear integration, with refg 10 ps late in the third. The deck takes 99 to 112
+CPU-s a corner, and the DC deck it runs for the LSB 5 to 12 CPU-s.
+
+1.39 PFD and pump at the three corners
+--------------------------------------
+
+The following table gives the PFD and pump figures from the charge bench (codes 12, 16 and 20) and
+the pump DC bench, schematic, run through ``mdll.pump`` by hand. The current's share and settling
+come from lone pulses in 500 ps windows, the plateau taken 250 to 350 ps after the switch edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - tt
+     - ff
+   * - Minimum on-time (ps)
+     - 66.4
+     - 52.2
+     - 39.5
+   * - Pulse's end after fb's rise (ps)
+     - 124.7
+     - 95.0
+     - 71.5
+   * - Current at the on-time, up and down (% of plateau)
+     - 98.9, 98.4
+     - 98.7, 100.6
+     - 98.7, 97.3
+   * - Settled within 5% of the plateau, up and down (ps)
+     - 37.0, 20.6
+     - 30.1, 14.9
+     - 24.0, 11.8
+   * - Balance at 0.25, 0.30, 0.35, 0.40, 0.45 V (ps)
+     - -2.28, -1.91, -1.78, -1.68, -1.49
+     - -1.03, -0.80, -0.80, -0.90, -0.90
+     - 0.52, 0.50, 0.86, 0.44, 0.12
+   * - Largest move from 0.35 V (ps)
+     - -0.50
+     - -0.22
+     - -0.74
+   * - Trim step measured, model (ps a code)
+     - 1.241, 1.258
+     - 0.870, 0.898
+     - 0.675, 0.683
+   * - Charge slope at 0.35 V, code 16 (uA)
+     - 26.8
+     - 24.1
+     - 22.3
+   * - Matched window within 3% (V)
+     - 0.10 to 0.56
+     - 0.10 to 0.60
+     - 0.10 to 0.60
+   * - Up less down at 0.35 V (%)
+     - +0.01
+     - -0.16
+     - -0.16
+   * - DC LSB (% of Icp)
+     - 1.96
+     - 1.97
+     - 1.97
+   * - Pump power, idle (uW)
+     - 97.7
+     - 92.2
+     - 98.2
+
+The charge slope runs 3 to 15% above the DC down current, which the model's step takes in.
