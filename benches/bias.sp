@@ -39,20 +39,20 @@ vsense icp icpb 0
 * ------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------
-* gates of the ring's starve devices, five nmos and six pmos of 24 fins
+* gates of the ring's starve devices, five nmos and six pmos of 34 fins
 * and 40 nm, source and drain on the rail as the ring holds them
 * between edges
-Nln1 0   vbn 0   0   nmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}
-Nln2 0   vbn 0   0   nmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}
-Nln3 0   vbn 0   0   nmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}
-Nln4 0   vbn 0   0   nmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}
-Nln5 0   vbn 0   0   nmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}
-Nlp1 vdd vbp vdd vdd pmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}
-Nlp2 vdd vbp vdd vdd pmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}
-Nlp3 vdd vbp vdd vdd pmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}
-Nlp4 vdd vbp vdd vdd pmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}
-Nlp5 vdd vbp vdd vdd pmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}
-Nlp6 vdd vbp vdd vdd pmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}
+Nln1 0   vbn 0   0   nmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nln2 0   vbn 0   0   nmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nln3 0   vbn 0   0   nmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nln4 0   vbn 0   0   nmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nln5 0   vbn 0   0   nmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nlp1 vdd vbp vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nlp2 vdd vbp vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nlp3 vdd vbp vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nlp4 vdd vbp vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nlp5 vdd vbp vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
+Nlp6 vdd vbp vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}
 
 * Pump with up and dn off at the balanced code. Its reference diode
 * loads icp and its integrating capacitor sits on vctrl.

@@ -2,8 +2,8 @@
 * bias.spice  control voltage to ring and pump currents
 * ------------------------------------------------------------------
 * The ring current is a fixed part set by rf plus a part set by
-* vctrl through a degenerated nmos, so vctrl tunes about +-10% and the
-* bands do the rest.
+* vctrl through a degenerated nmos. Over 0.25 to 0.45 V vctrl tunes
+* band 0 by about +-7% at ss and +-14% at ff, and the bands do the rest.
 
 .subckt bias vctrl en vbn vbp icp vdd vss
 .param ja=7.29e-16 jp=5.4e-8 rref=12k
@@ -11,18 +11,18 @@
 * ------------------------------------------------------------------
 * Current sum into the pmos diode
 * ------------------------------------------------------------------
-Npd vbp vbp vdd vdd pmos_lvt nfin=8 l=40n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}    $ diode, same size as a ring starve device
-Rf vbp xf {4k*rfactor}                                                                       $ fixed part of the ring current
+Npd vbp vbp vdd vdd pmos_lvt nfin=8 l=40n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}    $ diode, length of a ring starve device
+Rf vbp xf {7k*rfactor}                                                                       $ fixed part, small so that vctrl tunes ss enough
 Nfe xf en vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}      $ enable, small drop
-Nv vbp vctrl xv vss nmos_lvt nfin=8 l=40n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}    $ tuning part, long for a smooth slope
-Rv xv xe {1k*rfactor}                                                                        $ degeneration, linear tuning
+Nv vbp vctrl xv vss nmos_lvt nfin=16 l=40n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}  $ tuning part, long for a smooth slope
+Rv xv xe {500*rfactor}                                                                       $ degeneration, linear tuning
 Nve xe en vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
 
 * ------------------------------------------------------------------
 * Mirror to the nmos side
 * ------------------------------------------------------------------
 Npm vbn vbp vdd vdd pmos_lvt nfin=8 l=40n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}    $ copies the diode current one to one
-Nnd vbn vbn vss vss nmos_lvt nfin=8 l=40n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}    $ diode, same size as a ring starve device
+Nnd vbn vbn vss vss nmos_lvt nfin=8 l=40n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}    $ diode, length of a ring starve device
 
 * ------------------------------------------------------------------
 * Pump reference

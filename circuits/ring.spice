@@ -9,7 +9,7 @@
 * later edge by about twice its delay.
 
 .subckt ring rgb refg sel selb ph1 ph2 ph3 fbr fbr2 vbn vbp b0 b1 b2 b3 vdd vss
-.param ja=7.29e-16 jp=5.4e-8 cu=1.4f
+.param ja=7.29e-16 jp=5.4e-8 cu=1.6f
 
 * ------------------------------------------------------------------
 * Stage 1, mux of ph3 (sel low) and refg (sel high), then starved
@@ -54,38 +54,38 @@ Nmp3 mp2  refg vdd vdd pmos_lvt nfin=4  l=20n asej={4*ja}  adej={4*ja}  psej={5*
 Nmi1 m    mb   vdd vdd pmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}   $ 12 fins: sharp edge into the starved stage
 Nmi2 m    mb   vss vss nmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}   $ as Nmi1
 
-Np1s vp1  vbp  vdd vdd pmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}   $ starve, twice minimum length for flicker
+Np1s vp1  vbp  vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}   $ starve, 34 fins for band 0's top at ss with doubled wires
 Np1  ph1  m    vp1 vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ 16 fins: short finish once bypassed
 Nn1  ph1  m    vn1 vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ as Np1
-Nn1s vn1  vbn  vss vss nmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}   $ starve, twice minimum length for flicker
+Nn1s vn1  vbn  vss vss nmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}   $ starve, twice minimum length for flicker
 
 * ------------------------------------------------------------------
 * Stages 2 and 3
 * ------------------------------------------------------------------
-Np2s vp2  vbp  vdd vdd pmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}   $ starve
+Np2s vp2  vbp  vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}   $ starve
 Np2  ph2  ph1  vp2 vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ 16 fins: short finish once bypassed
 Nn2  ph2  ph1  vn2 vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ as Np2
-Nn2s vn2  vbn  vss vss nmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}   $ starve
+Nn2s vn2  vbn  vss vss nmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}   $ starve
 
-Np3s vp3  vbp  vdd vdd pmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}   $ starve
+Np3s vp3  vbp  vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}   $ starve
 Np3  ph3  ph2  vp3 vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ as Np2
 Nn3  ph3  ph2  vn3 vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ as Np2
-Nn3s vn3  vbn  vss vss nmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}   $ starve
+Nn3s vn3  vbn  vss vss nmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}   $ starve
 
 * ------------------------------------------------------------------
 * Replica stages for the window
 * ------------------------------------------------------------------
 * fbr follows fb one stage later and opens the window, fbr2 one stage
 * after that and is the window's deadline when no reference comes.
-Nprs vpr  vbp  vdd vdd pmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}   $ starve, as the ring
+Nprs vpr  vbp  vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}   $ starve, as the ring
 Npr  fbr  ph3  vpr vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ as Np2
 Nnr  fbr  ph3  vnr vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ as Np2
-Nnrs vnr  vbn  vss vss nmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}   $ starve, as the ring
+Nnrs vnr  vbn  vss vss nmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}   $ starve, as the ring
 
-Nps2 vps  vbp  vdd vdd pmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}   $ starve, as the ring
+Nps2 vps  vbp  vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}   $ starve, as the ring
 Nps  fbr2 fbr  vps vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ as Np2
 Nns  fbr2 fbr  vns vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ as Np2
-Nns2 vns  vbn  vss vss nmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}   $ starve, as the ring
+Nns2 vns  vbn  vss vss nmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}   $ starve, as the ring
 
 * ------------------------------------------------------------------
 * Reference output stage
@@ -94,7 +94,7 @@ Nns2 vns  vbn  vss vss nmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25
 * mux, the PFD and the flop with fb's slope. Only the rise matters, so
 * the fall is not starved and ends before ph3 falls. A slow fall ran
 * into ph1's next rise and stretched that period by 2 ps.
-Nqps vq   vbp  vdd vdd pmos_lvt nfin=24 l=40n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}   $ starve, as stage 3
+Nqps vq   vbp  vdd vdd pmos_lvt nfin=34 l=40n asej={34*ja} adej={34*ja} psej={35*jp} pdej={35*jp}   $ starve, as stage 3
 Nqp  refg rgb  vq  vdd pmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ as Np3
 Nqn  refg rgb  vss vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ as Np3, fall not starved
 Nqdp qd   refg vdd vdd pmos_lvt nfin=6  l=20n asej={6*ja}  adej={6*ja}  psej={7*jp}  pdej={7*jp}    $ 6 fins: zero of the replaced edge near the flop's flip
@@ -169,7 +169,7 @@ Cw_sense sense vss {0.15f*wire*cfactor}
 * between the node and the capacitor could not pass the upper half of
 * the swing and left a slow tail on every edge.
 .subckt ringbank node b0 b1 b2 b3 vss
-.param ja=7.29e-16 jp=5.4e-8 cu=1.4f
+.param ja=7.29e-16 jp=5.4e-8 cu=1.6f
 C0 node c0 {cu*cfactor}
 C1 node c1 {2*cu*cfactor}
 C2 node c2 {4*cu*cfactor}

@@ -417,3 +417,60 @@ gives -5.11, -0.76 and 3.40 ps, which is 1.04 to 1.09 ps a code, about 1.4 times
 At ss the model therefore puts the balance (-11.3 ps) 15 codes from the flop's flip, beyond the
 trim's reach in the logic bench and the cold start, where the measured step would put it nearer
 11 codes. The step is to be measured per corner, from decks at two codes, and taken into the fit.
+
+1.40 Band 0 under the range row with doubled wires
+--------------------------------------------------
+
+With 24-fin starve devices, 1.4 fF band units and the first bias (4 kOhm fixed part, 8-fin tuning
+device on 1 kOhm), band 0 reached 4.81 GHz at 0.45 V at ss with wire = 2, under the 5.3 GHz that
+the doubled-wire study asks for. Over the pump's matched window of 0.25 to 0.45 V the ss corner
+also tuned too little: band 0 moved only +-5.3%, and bands 0 and 1 overlapped by 8.6% of the
+narrower, under the 10% row. Band 15 at ff ran at 2.85 GHz at 0.25 V. The variants below were
+run on the ring bench by hand (schematic), at ss with wire = 2 for band 0 and at ff for band 15.
+
+The following table lists the variants. The overlap is that of bands 0 and 1 at ss over 0.25 to
+0.45 V.
+
+======================================================  ==============  ==============  =======
+Variant                                                 Band 0, ss,     Band 15, ff,    Overlap
+                                                        wire 2 (GHz)    0.25 V (GHz)    (%)
+======================================================  ==============  ==============  =======
+First cut                                               4.81            2.85            8.6
+24-fin inner devices                                    4.49            2.75            32.9
+32-fin starve devices                                   5.45            3.61            2.7
+Bias: 16-fin tuning device on 500 Ohm, 6 kOhm fixed     4.90            2.43            42.2
+Bias as above with a 24-fin tuning device on 333 Ohm    5.00            2.47            43.5
+6 kOhm bias, 28-fin starve devices                      5.24            2.77            40.9
+6 kOhm bias, 32-fin starve devices, 1.5 fF unit         5.52            2.97            38.0
+6 kOhm bias, 32-fin starve devices, 1.6 fF unit         5.52            2.85            37.5
+7 kOhm bias, 32-fin starve devices, 1.5 fF unit         5.49            2.77            44.3
+7 kOhm bias, 34-fin starve devices, 1.6 fF unit         5.61            2.79            43.0
+======================================================  ==============  ==============  =======
+
+Larger inner devices slowed band 0, since their gates load the phases more than they add drive
+where the starve devices set the current. Wider starve devices alone raised band 15 more than
+band 0, because band 0 is partly limited by its inner devices, and they narrowed the tuning. A
+smaller fixed part and a stronger tuning device widened the tuning at every corner and slowed
+band 15 at 0.25 V, which left room for wider starve devices and a larger unit. The last variant
+was kept: 34-fin starve devices in every stage, the replica stages and the reference output
+stage, a 1.6 fF unit, and the bias with a 7 kOhm fixed part and a 16-fin tuning device on
+500 Ohm.
+
+The following table gives the kept design against the first cut, from ring bench sweeps of all
+16 bands at 0.20, 0.25, 0.45 and 0.50 V at each corner (by hand, schematic, wire = 1).
+
+======  ==========================  ==========================  ===========================
+Corner  fmin, 0.25-0.45 V (GHz)     fmax, 0.25-0.45 V (GHz)     least overlap, 0.25-0.45 V
+======  ==========================  ==========================  ===========================
+tt      2.05 before, 2.09 after     7.43 before, 8.72 after     38.0% before, 64.2% after
+ss      1.50 before, 1.61 after     5.53 before, 6.41 after     8.6% before, 42.5% after
+ff      2.85 before, 2.79 after     9.66 before, 11.44 after    55.0% before, 74.9% after
+======  ==========================  ==========================  ===========================
+
+Band 0 at ss with wire = 2 now reaches 5.61 GHz at 0.45 V (5.62 GHz from the ring_top deck under
+signoff). Band 0 tunes +-7.2% at ss, +-11.1% at tt and +-14.4% at ff over the window, so the
+ring's gain per volt near 4.0 GHz at tt is about 1.8 times the first cut's (band 7 at 0.33 V
+against band 6 at 0.37 V), and the pump current that holds the loop gain drops by that factor.
+The ring bench's supply power at tt near 4.0 GHz rose from about 0.29 to 0.31 mW. The top of the
+range at ff over 0.20 to 0.50 V is 11.86 GHz, and the divider bench counts N = 12 and 20 at
+13.1 GHz at ff, 1.1 times that.
