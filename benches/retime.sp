@@ -20,7 +20,7 @@ vicp icp 0 0.35
 xbias vctrl en vbn vbp icp vdd 0 bias
 xring rgb refg sel selb ph1 ph2 ph3 fbr fbr2 vbn vbp b0 b1 b2 b3 vdd 0 ring
 xdiv ph2 p0 p1 p2 p3 p4 divout vdd 0 divider
-xretime divout injen hold ph1 ph2 fbr fbr2 ref sel selb selp rgb vdd 0 retime
+xretime divout injen hold ph1 ph2 fbr fbr2 ref sel selb selp rgb vbn vbp vdd 0 retime
 
 * reference taken from ph2's fall through one gate, so that after the
 * gate and the reference stage refg lands a few ps after fb

@@ -52,7 +52,7 @@ xr2  refb   ref  vdd 0 loadgate
 xbias   vctrl en vbn vbp icp vdd 0 bias
 xring   rgb refg sel selb ph1 ph2 ph3 fbr fbr2 vbn vbp b0 b1 b2 b3 vdd 0 ring
 xdiv    ph2 p0 p1 p2 p3 p4 divout vdd 0 divider
-xretime divout injen hold ph1 ph2 fbr fbr2 ref sel selb selp rgb vdd 0 retime
+xretime divout injen hold ph1 ph2 fbr fbr2 ref sel selb selp rgb vbn vbp vdd 0 retime
 xsaff   refg ph3 selp swap q qb vdd 0 saff
 
 * ------------------------------------------------------------------

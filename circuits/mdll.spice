@@ -11,7 +11,7 @@ xrefrx  refin refck vdd vss refrx
 xbias   vctrl en vbn vbp icp vdd vss bias
 xring   rgb refg sel selb ph1 ph2 ph3 fbr fbr2 vbn vbp b0 b1 b2 b3 vdd vss ring
 xdiv    ph2 p0 p1 p2 p3 p4 divout vdd vss divider
-xretime divout injen hold ph1 ph2 fbr fbr2 refck sel selb selp rgb vdd vss retime
+xretime divout injen hold ph1 ph2 fbr fbr2 refck sel selb selp rgb vbn vbp vdd vss retime
 xpfd    refg ph3 selp up upb dn dnb vdd vss pfd
 xcp     up upb dn dnb t0 t1 t2 t3 t4 icp pre vctrl vdd vss cp
 xsaff   refg ph3 selp swap sign signb vdd vss saff

@@ -15,7 +15,7 @@
 * the PFD and the flop, stays low until then, so the pump sees neither
 * the wait nor the release.
 
-.subckt retime d injen hold ph1 ph2 fbr fbr2 ref sel selb selp rgb vdd vss
+.subckt retime d injen hold ph1 ph2 fbr fbr2 ref sel selb selp rgb vbn vbp vdd vss
 .param ja=7.29e-16 jp=5.4e-8
 
 * ------------------------------------------------------------------
@@ -136,8 +136,24 @@ Ne9 e1x  en    e3x vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp}
 Ne10 e3x holdb vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 
 * ------------------------------------------------------------------
+* Bias dummy
+* ------------------------------------------------------------------
+* While the ring waits, its starve devices sit at zero drain voltage
+* and carry no current. Once released they take gate charge from vbn
+* and vbp, which shortened the first cycle by about 1.8 ps at tt. These
+* devices conduct while the ring waits and stop as ph2 answers the
+* release, so the bias lines keep their charge. 14 fins balance the
+* ring's draw at tt.
+Nxn dxn  vbn   vss vss nmos_lvt nfin=14 l=40n asej={14*ja} adej={14*ja} psej={15*jp} pdej={15*jp}   $ 14 fins: nmos dummy, l as the starve devices
+Nxs dxn  waitb vdd vdd pmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}   $ 12 fins: holds dxn near vdd at the dummy's current
+Nxp dxp  vbp   vdd vdd pmos_lvt nfin=14 l=40n asej={14*ja} adej={14*ja} psej={15*jp} pdej={15*jp}   $ as Nxn, pmos
+Nxt dxp  wait  vss vss nmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}   $ as Nxs, holds dxp near ground
+
+* ------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------
+Cw_dxn dxn vss {0.15f*wire*cfactor}
+Cw_dxp dxp vss {0.15f*wire*cfactor}
 Cw_dgb dgb vss {0.15f*wire*cfactor}
 Cw_g1x g1x vss {0.15f*wire*cfactor}
 Cw_dg dg vss {0.15f*wire*cfactor}

@@ -474,3 +474,55 @@ against band 6 at 0.37 V), and the pump current that holds the loop gain drops b
 The ring bench's supply power at tt near 4.0 GHz rose from about 0.29 to 0.31 mW. The top of the
 range at ff over 0.20 to 0.50 V is 11.86 GHz, and the divider bench counts N = 12 and 20 at
 13.1 GHz at ff, 1.1 times that.
+
+1.41 Release kick from the ring's bias lines
+--------------------------------------------
+
+While the ring waits for the release, every starve device sits at zero drain voltage and carries
+no current. Once released, the devices return to their swing and take gate charge from vbn and
+vbp, and the bias block restores the lines over about 0.5 ns. The ring runs fast meanwhile, so
+the first cycle after the release is shorter than a later one, which the model does not carry.
+It was measured with the release deck (the loop deck with hold and release, at a 1.25 ps step,
+by hand, schematic) at the lock point's band and a fixed start voltage, against the same deck
+with vbn and vbp held by ideal sources at their free-running levels. The kick is the first
+cycle's length (from the release edge through 16 fb rises) less 16 free periods, less the same
+figure of the held deck.
+
+A dummy pair was placed in the retimer, on the ring's bias lines. An nmos and a pmos of the
+starve devices' length conduct while the ring waits, with their drains held near the far rail,
+and stop as ph2 answers the release, when the wait latch clears. Their gate charge then rises by
+about what the ring's starve devices give up. The following table gives the runs. The bias
+figures are the mean moves of vbn and vbp over the first ring period after the release.
+
+=============================  ======  ==========  ==========  ===============  ==========
+Circuit                        Corner  vbn (mV)    vbp (mV)    First period     Kick (ps)
+                                                               less held (ps)
+=============================  ======  ==========  ==========  ===============  ==========
+First ring, band 6, 0.375 V    tt      (peak 1.9)  (peak 2.0)  -0.82            -1.48
+Present ring, no dummy         tt      +1.00       -0.79       -0.89            -1.76
+Present ring, no dummy         ff      +1.29       -0.76       -1.47            -2.65
+8-fin dummy, 2-fin switches    tt      +0.77       -0.52       -0.63            -0.98
+16-fin dummy, 2-fin switches   tt      +0.80       -0.52       -0.64            -0.98
+8-fin dummy, 8-fin switches    tt      +0.74       -0.50       -0.57            -0.74
+16-fin dummy, 12-fin switches  tt      +0.51       -0.23       -0.27            +0.29
+14-fin dummy, 12-fin switches  tt      +0.57       -0.30       -0.37            +0.05
+14-fin dummy, 12-fin switches  ff      +0.69       -0.25       -0.59            -0.25
+=============================  ======  ==========  ==========  ===============  ==========
+
+The present ring ran at band 8, 0.385 V at tt and band 13, 0.365 V at ff. With 2-fin switches
+the dummy's drain stayed within 85 mV of its source, so the dummy never left the linear region,
+and its size made no difference. The 14-fin dummy with 12-fin switches was kept. It takes the
+kick over the first cycle from -1.76 to +0.05 ps at tt and from -2.65 to -0.25 ps at ff. The
+dummy stops about 110 ps after the release edge, while the ring draws at once, so the first period
+still runs 0.4 to 0.6 ps short and the next ones slightly long. The held decks themselves ran
+2.9 to 4.1 ps long over their first cycle, from the replaced edge alone.
+
+1.42 Dummy stopped on the release edge
+--------------------------------------
+
+A variant stopped the pmos dummy through a second series switch on rgb, which falls with the
+release edge itself, and the nmos dummy's switch from the pmos dummy's drain. With 14 fins it
+brought the first period to within 0.02 ps of the held deck's at tt, but left the next three
+periods 0.3 ps short in sum (kick -0.13 ps). It was dropped, because its 12-fin switch loads
+rgb, whose edge sets refg and so the replaced edge and the flop, and the ring, mux and flop bench
+was not rerun on it.
