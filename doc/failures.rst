@@ -501,11 +501,11 @@ Circuit                        Corner  vbn (mV)    vbp (mV)    First period     
 First ring, band 6, 0.375 V    tt      (peak 1.9)  (peak 2.0)  -0.82            -1.48
 Present ring, no dummy         tt      +1.00       -0.79       -0.89            -1.76
 Present ring, no dummy         ff      +1.29       -0.76       -1.47            -2.65
-8-fin dummy, 2-fin switches    tt      +0.77       -0.52       -0.63            -0.98
-16-fin dummy, 2-fin switches   tt      +0.80       -0.52       -0.64            -0.98
-8-fin dummy, 8-fin switches    tt      +0.74       -0.50       -0.57            -0.74
-16-fin dummy, 12-fin switches  tt      +0.51       -0.23       -0.27            +0.29
-14-fin dummy, 12-fin switches  tt      +0.57       -0.30       -0.37            +0.05
+8-fin dummy, 2-fin switches    tt      +0.77       -0.52       -0.67            -0.99
+16-fin dummy, 2-fin switches   tt      +0.80       -0.52       -0.67            -1.00
+8-fin dummy, 8-fin switches    tt      +0.74       -0.50       -0.60            -0.74
+16-fin dummy, 12-fin switches  tt      +0.51       -0.23       -0.31            +0.29
+14-fin dummy, 12-fin switches  tt      +0.57       -0.30       -0.38            +0.05
 14-fin dummy, 12-fin switches  ff      +0.69       -0.25       -0.59            -0.25
 =============================  ======  ==========  ==========  ===============  ==========
 
@@ -515,7 +515,7 @@ and its size made no difference. The 14-fin dummy with 12-fin switches was kept.
 kick over the first cycle from -1.76 to +0.05 ps at tt and from -2.65 to -0.25 ps at ff. The
 dummy stops about 110 ps after the release edge, while the ring draws at once, so the first period
 still runs 0.4 to 0.6 ps short and the next ones slightly long. The held decks themselves ran
-2.9 to 4.1 ps long over their first cycle, from the replaced edge alone.
+2.4 to 4.1 ps long over their first cycle, from the replaced edge alone.
 
 1.42 Dummy stopped on the release edge
 --------------------------------------
