@@ -498,7 +498,7 @@ figures are the mean moves of vbn and vbp over the first ring period after the r
 Circuit                        Corner  vbn (mV)    vbp (mV)    First period     Kick (ps)
                                                                less held (ps)
 =============================  ======  ==========  ==========  ===============  ==========
-First ring, band 6, 0.375 V    tt      (peak 1.9)  (peak 2.0)  -0.82            -1.48
+First ring, band 6, 0.375 V    tt      +0.79       -0.57       -0.83            -1.48
 Present ring, no dummy         tt      +1.00       -0.79       -0.89            -1.76
 Present ring, no dummy         ff      +1.29       -0.76       -1.47            -2.65
 8-fin dummy, 2-fin switches    tt      +0.77       -0.52       -0.67            -0.99
