@@ -526,3 +526,30 @@ brought the first period to within 0.02 ps of the held deck's at tt, but left th
 periods 0.3 ps short in sum (kick -0.13 ps). It was dropped, because its 12-fin switch loads
 rgb, whose edge sets refg and so the replaced edge and the flop, and the ring, mux and flop bench
 was not rerun on it.
+
+1.43 Lock-point figures after the range and bias changes
+--------------------------------------------------------
+
+The ring, mux and flop bench was rerun at tt on the present circuits, at band 8 and 0.35 V, where
+its ring ran at 251.31 ps (by hand, schematic, 13 decks, 1999 CPU-s in all). It gave beta 1.219
+(1.17 on the first ring), a replaced-cycle zero of -1.34 ps (-1.72 ps before), a flip of 0.01 ps, a
+flip-to-zero gap of -0.78 codes and a pump balance of -1.23 ps. Beta stays inside its row, closer
+to the 1.3 limit, and with the ring's larger gain per volt the loop gain must be held low enough
+that 1 - beta - G stays inside +-0.7.
+
+The following table gives the other block checks that the changes touch, run with the blocks
+bench's functions by hand (schematic). The window margins are shares of the ring period, and the
+release figures are the reference edge's lead on the first window's opening and its lag to the
+window's close.
+
+======  ==============================  ==============================  ========================
+Corner  Window lead and lag, N = 12     Window lead and lag, N = 20     Release lead and lag
+======  ==============================  ==============================  ========================
+tt      0.257, 0.395 (band 11)          0.222, 0.498 (band 4)           37.8, 102.8 ps (band 8)
+ss      0.237, 0.465 (band 7)           0.184, 0.558 (band 2)           not run
+ff      0.280, 0.337 (band 15)          0.247, 0.443 (band 8)           71.7, 85.1 ps (band 13)
+======  ==============================  ==============================  ========================
+
+The bias bench settles in 1.83 ns at tt. The release at ff was run at 0.348 V: at 0.34 V its ring
+ran 2% slow and the first window shut 13 ps before the next reference edge, which is the off-lock
+miss of the design review's finding on lock-point figures, not a fault of the release.
