@@ -469,9 +469,10 @@ ff      2.85 before, 2.79 after     9.66 before, 11.44 after    55.0% before, 74
 
 Band 0 at ss with wire = 2 now reaches 5.61 GHz at 0.45 V (5.62 GHz from the ring_top deck under
 signoff). Band 0 tunes +-7.2% at ss, +-11.1% at tt and +-14.4% at ff over the window, so the
-ring's gain per volt near 4.0 GHz at tt is about 1.8 times the first cut's (band 7 at 0.33 V
-against band 6 at 0.37 V), and the pump current that holds the loop gain drops by that factor.
-The ring bench's supply power at tt near 4.0 GHz rose from about 0.29 to 0.31 mW. The top of the
+ring's gain per volt at 4.0 GHz at tt is about 1.6 times the first cut's (6.6 against 4.0 GHz/V
+over 0.25 to 0.45 V, band 8 against band 6), and the pump current that holds the loop gain drops
+by that factor. The ring bench's supply power at tt at 4.0 GHz, bias block included, rose from
+0.29 mW (band 6, 0.368 V) to 0.33 mW (band 8, 0.372 V). The top of the
 range at ff over 0.20 to 0.50 V is 11.86 GHz, and the divider bench counts N = 12 and 20 at
 13.1 GHz at ff, 1.1 times that.
 
