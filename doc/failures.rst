@@ -547,10 +547,12 @@ window's close.
 Corner  Window lead and lag, N = 12     Window lead and lag, N = 20     Release lead and lag
 ======  ==============================  ==============================  ========================
 tt      0.257, 0.395 (band 11)          0.222, 0.498 (band 4)           37.8, 102.8 ps (band 8)
-ss      0.237, 0.465 (band 7)           0.184, 0.558 (band 2)           not run
+ss      0.237, 0.465 (band 7)           0.184, 0.558 (band 2)           78.0, 103.6 ps (band 4)
 ff      0.280, 0.337 (band 15)          0.247, 0.443 (band 8)           71.7, 85.1 ps (band 13)
 ======  ==============================  ==============================  ========================
 
-The bias bench settles in 1.83 ns at tt. The release at ff was run at 0.348 V: at 0.34 V its ring
-ran 2% slow and the first window shut 13 ps before the next reference edge, which is the off-lock
-miss of the design review's finding on lock-point figures, not a fault of the release.
+The bias bench settles in 1.83 ns at tt. The releases ran at 0.35 V at tt, 0.317 V at ss and
+0.348 V at ff, near 4.0 GHz in situ. At ff and 0.34 V the ring ran 2% slow and the first window
+shut 13 ps before the next reference edge, and at ss and 0.342 V it ran fast and the window shut
+15 ps before the edge. These are off-lock misses, not faults of the release, since the figure
+belongs to the lock point.
