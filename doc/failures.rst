@@ -532,7 +532,7 @@ was not rerun on it.
 --------------------------------------------------------
 
 The ring, mux and flop bench was rerun at tt on the present circuits, at band 8 and 0.35 V, where
-its ring ran at 251.31 ps (by hand, schematic, 13 decks, 1999 CPU-s in all). It gave beta 1.219
+its ring ran at 251.31 ps (by hand, schematic, 15 decks, 1000 CPU-s in all). It gave beta 1.219
 (1.17 on the first ring), a replaced-cycle zero of -1.34 ps (-1.72 ps before), a flip of 0.01 ps, a
 flip-to-zero gap of -0.78 codes and a pump balance of -1.23 ps. Beta stays inside its row, closer
 to the 1.3 limit, and with the ring's larger gain per volt the loop gain must be held low enough
