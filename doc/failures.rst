@@ -695,3 +695,141 @@ come from lone pulses in 500 ps windows, the plateau taken 250 to 350 ps after t
      - 98.2
 
 The charge slope runs 3 to 15% above the DC down current, which the model's step takes in.
+1.40 Band 0 under the range row with doubled wires
+--------------------------------------------------
+
+With 24-fin starve devices, 1.4 fF band units and the first bias (4 kOhm fixed part, 8-fin tuning
+device on 1 kOhm), band 0 reached 4.81 GHz at 0.45 V at ss with wire = 2, under the 5.3 GHz that
+the doubled-wire study asks for. Over the pump's matched window of 0.25 to 0.45 V the ss corner
+also tuned too little: band 0 moved only +-5.3%, and bands 0 and 1 overlapped by 8.6% of the
+narrower, under the 10% row. Band 15 at ff ran at 2.85 GHz at 0.25 V. The variants below were
+run on the ring bench by hand (schematic), at ss with wire = 2 for band 0 and at ff for band 15.
+
+The following table lists the variants. The overlap is that of bands 0 and 1 at ss over 0.25 to
+0.45 V.
+
+======================================================  ==============  ==============  =======
+Variant                                                 Band 0, ss,     Band 15, ff,    Overlap
+                                                        wire 2 (GHz)    0.25 V (GHz)    (%)
+======================================================  ==============  ==============  =======
+First cut                                               4.81            2.85            8.6
+24-fin inner devices                                    4.49            2.75            32.9
+32-fin starve devices                                   5.45            3.61            2.7
+Bias: 16-fin tuning device on 500 Ohm, 6 kOhm fixed     4.90            2.43            42.2
+Bias as above with a 24-fin tuning device on 333 Ohm    5.00            2.47            43.5
+6 kOhm bias, 28-fin starve devices                      5.24            2.77            40.9
+6 kOhm bias, 32-fin starve devices, 1.5 fF unit         5.52            2.97            38.0
+6 kOhm bias, 32-fin starve devices, 1.6 fF unit         5.52            2.85            37.5
+7 kOhm bias, 32-fin starve devices, 1.5 fF unit         5.49            2.77            44.3
+7 kOhm bias, 34-fin starve devices, 1.6 fF unit         5.61            2.79            43.0
+======================================================  ==============  ==============  =======
+
+Larger inner devices slowed band 0, since their gates load the phases more than they add drive
+where the starve devices set the current. Wider starve devices alone raised band 15 more than
+band 0, because band 0 is partly limited by its inner devices, and they narrowed the tuning. A
+smaller fixed part and a stronger tuning device widened the tuning at every corner and slowed
+band 15 at 0.25 V, which left room for wider starve devices and a larger unit. The last variant
+was kept: 34-fin starve devices in every stage, the replica stages and the reference output
+stage, a 1.6 fF unit, and the bias with a 7 kOhm fixed part and a 16-fin tuning device on
+500 Ohm.
+
+The following table gives the kept design against the first cut, from ring bench sweeps of all
+16 bands at 0.20, 0.25, 0.45 and 0.50 V at each corner (by hand, schematic, wire = 1).
+
+======  ==========================  ==========================  ===========================
+Corner  fmin, 0.25-0.45 V (GHz)     fmax, 0.25-0.45 V (GHz)     least overlap, 0.25-0.45 V
+======  ==========================  ==========================  ===========================
+tt      2.05 before, 2.09 after     7.43 before, 8.72 after     38.0% before, 64.2% after
+ss      1.50 before, 1.61 after     5.53 before, 6.41 after     8.6% before, 42.5% after
+ff      2.85 before, 2.79 after     9.66 before, 11.44 after    55.0% before, 74.9% after
+======  ==========================  ==========================  ===========================
+
+Band 0 at ss with wire = 2 now reaches 5.61 GHz at 0.45 V (5.62 GHz from the ring_top deck under
+signoff). Band 0 tunes +-7.2% at ss, +-11.1% at tt and +-14.4% at ff over the window, so the
+ring's gain per volt at 4.0 GHz at tt is about 1.6 times the first cut's (6.6 against 4.0 GHz/V
+over 0.25 to 0.45 V, band 8 against band 6), and the pump current that holds the loop gain drops
+by that factor. The ring bench's supply power at tt at 4.0 GHz, bias block included, rose from
+0.29 mW (band 6, 0.368 V) to 0.33 mW (band 8, 0.372 V). The top of the
+range at ff over 0.20 to 0.50 V is 11.86 GHz, and the divider bench counts N = 12 and 20 at
+13.1 GHz at ff, 1.1 times that.
+
+1.41 Release kick from the ring's bias lines
+--------------------------------------------
+
+While the ring waits for the release, every starve device sits at zero drain voltage and carries
+no current. Once released, the devices return to their swing and take gate charge from vbn and
+vbp, and the bias block restores the lines over about 0.5 ns. The ring runs fast meanwhile, so
+the first cycle after the release is shorter than a later one, which the model does not carry.
+It was measured with the release deck (the loop deck with hold and release, at a 1.25 ps step,
+by hand, schematic) at the lock point's band and a fixed start voltage, against the same deck
+with vbn and vbp held by ideal sources at their free-running levels. The kick is the first
+cycle's length (from the release edge through 16 fb rises) less 16 free periods, less the same
+figure of the held deck.
+
+A dummy pair was placed in the retimer, on the ring's bias lines. An nmos and a pmos of the
+starve devices' length conduct while the ring waits, with their drains held near the far rail,
+and stop as ph2 answers the release, when the wait latch clears. Their gate charge then rises by
+about what the ring's starve devices give up. The following table gives the runs. The bias
+figures are the mean moves of vbn and vbp over the first ring period after the release.
+
+=============================  ======  ==========  ==========  ===============  ==========
+Circuit                        Corner  vbn (mV)    vbp (mV)    First period     Kick (ps)
+                                                               less held (ps)
+=============================  ======  ==========  ==========  ===============  ==========
+First ring, band 6, 0.375 V    tt      +0.79       -0.57       -0.83            -1.48
+Present ring, no dummy         tt      +1.00       -0.79       -0.89            -1.76
+Present ring, no dummy         ff      +1.29       -0.76       -1.47            -2.65
+8-fin dummy, 2-fin switches    tt      +0.77       -0.52       -0.67            -0.99
+16-fin dummy, 2-fin switches   tt      +0.80       -0.52       -0.67            -1.00
+8-fin dummy, 8-fin switches    tt      +0.74       -0.50       -0.60            -0.74
+16-fin dummy, 12-fin switches  tt      +0.51       -0.23       -0.31            +0.29
+14-fin dummy, 12-fin switches  tt      +0.57       -0.30       -0.38            +0.05
+14-fin dummy, 12-fin switches  ff      +0.69       -0.25       -0.59            -0.25
+=============================  ======  ==========  ==========  ===============  ==========
+
+The present ring ran at band 8, 0.385 V at tt and band 13, 0.365 V at ff. With 2-fin switches
+the dummy's drain stayed within 85 mV of its source, so the dummy never left the linear region,
+and its size made no difference. The 14-fin dummy with 12-fin switches was kept. It takes the
+kick over the first cycle from -1.76 to +0.05 ps at tt and from -2.65 to -0.25 ps at ff. The
+dummy stops about 110 ps after the release edge, while the ring draws at once, so the first period
+still runs 0.4 to 0.6 ps short and the next ones slightly long. The held decks themselves ran
+2.4 to 4.1 ps long over their first cycle, from the replaced edge alone.
+
+1.42 Dummy stopped on the release edge
+--------------------------------------
+
+A variant stopped the pmos dummy through a second series switch on rgb, which falls with the
+release edge itself, and the nmos dummy's switch from the pmos dummy's drain. With 14 fins it
+brought the first period to within 0.02 ps of the held deck's at tt, but left the next three
+periods 0.3 ps short in sum (kick -0.13 ps). It was dropped, because its 12-fin switch loads
+rgb, whose edge sets refg and so the replaced edge and the flop, and the ring, mux and flop bench
+was not rerun on it.
+
+1.43 Lock-point figures after the range and bias changes
+--------------------------------------------------------
+
+The ring, mux and flop bench was rerun at tt on the present circuits, at band 8 and 0.35 V, where
+its ring ran at 251.31 ps (by hand, schematic, 15 decks, 1000 CPU-s in all). It gave beta 1.219
+(1.17 on the first ring), a replaced-cycle zero of -1.34 ps (-1.72 ps before), a flip of 0.01 ps, a
+flip-to-zero gap of -0.78 codes and a pump balance of -1.23 ps. Beta stays inside its row, closer
+to the 1.3 limit, and with the ring's larger gain per volt the loop gain must be held low enough
+that 1 - beta - G stays inside +-0.7.
+
+The following table gives the other block checks that the changes touch, run with the blocks
+bench's functions by hand (schematic). The window margins are shares of the ring period, and the
+release figures are the reference edge's lead on the first window's opening and its lag to the
+window's close.
+
+======  ==============================  ==============================  ========================
+Corner  Window lead and lag, N = 12     Window lead and lag, N = 20     Release lead and lag
+======  ==============================  ==============================  ========================
+tt      0.257, 0.395 (band 11)          0.222, 0.498 (band 4)           37.8, 102.8 ps (band 8)
+ss      0.237, 0.465 (band 7)           0.184, 0.558 (band 2)           78.0, 103.6 ps (band 4)
+ff      0.280, 0.337 (band 15)          0.247, 0.443 (band 8)           71.7, 85.1 ps (band 13)
+======  ==============================  ==============================  ========================
+
+The bias bench settles in 1.83 ns at tt. The releases ran at 0.35 V at tt, 0.317 V at ss and
+0.348 V at ff, near 4.0 GHz in situ. At ff and 0.34 V the ring ran 2% slow and the first window
+shut 13 ps before the next reference edge, and at ss and 0.342 V it ran fast and the window shut
+15 ps before the edge. These are off-lock misses, not faults of the release, since the figure
+belongs to the lock point.
