@@ -11,7 +11,7 @@ olive-mdll closed loop on transistors from the phase release
 * given step is what the comparison must cancel. At 5 ps the periods came
 * out up to 1.4 ps off, unevenly, as the edges beat against the steps.
 .param band=6 code=16 ndiv=16 vc0=0.35 inj=1 tref=0.5n tinj=2.5n trel=6.6n tstop=30n tmax=2.5p
-.param release=1 tpower=0
+.param release=1 tpower=0 clamp=0
 .option method=trap
 * At ff the pump's switch nodes float between windows, and the solver
 * stopped on them as a window opened. 1 GOhm on every node ends that; on
@@ -49,6 +49,14 @@ vinj injen 0 pwl(0 {vdd*inj*(1-release)} {tinj} {vdd*inj*(1-release)} {tinj+20p}
 vhold hold 0 pwl(0 {vdd*release} {trel} {vdd*release} {trel+20p} 0)
 vpre pre 0 0
 vswap swap 0 0
+
+* ------------------------------------------------------------------
+* Control voltage clamp for the free ring's step floor
+* ------------------------------------------------------------------
+* With clamp set, 1 ohm holds vctrl at vc0 so that the ring's periods
+* move only with the step. Otherwise 1 TOhm leaves it free.
+vclamp vclamp 0 {vc0}
+rclamp vctrl vclamp {1/(clamp+1e-12)}
 
 * ------------------------------------------------------------------
 * IP and its loads

@@ -7,21 +7,25 @@ Each bench runs its own simulations at the corner that signoff sets (tt by hand)
 figures as 'name = value'. Any failed or aborted simulation ends it with a non-zero exit.
 """
 
+import copy
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from mdll import edges, model, noise, rmf, spice
+from mdll import edges, fit, model, noise, rmf, spice
 
 BENCHES = spice.ROOT / "benches"
-JOBS = int(os.environ.get("MDLL_JOBS", "2"))
-WINDOW = (0.20, 0.50)
-N_RATED = 16
+JOBS = fit.JOBS
+N_RATED = fit.N_RATED
+FIRST_EDGE = fit.FIRST_EDGE
 STEP_ERROR = 20e-12
 CYCLES = 48
+CLOSING = 16
+FLOOR_CYCLES = 4
+FLOOR_START = 4e-9
 
 
 def say(name, value, digits=4):
@@ -34,56 +38,8 @@ def parallel(function, items):
 
 
 # ------------------------------------------------------------------
-# Ring
+# Blocks
 # ------------------------------------------------------------------
-
-def ring_period(point, refv=0):
-    band, volts = point
-    slowest = 0.65 * 7.1e9 / (1 + 0.16 * band)
-    guess = 1 / slowest
-    body = (BENCHES / "ring.sp").read_text()
-    values, text, _ = spice.run(f"ring_b{band}_v{volts:.3f}_r{refv:g}", body,
-                                {"band": band, "vc": volts, "refv": refv, "tstop": f"{11 * guess + 0.6e-9:.4g}",
-                                 "tmax": f"{min(guess / 60, 3e-12):.3g}"})
-    frequency, power, icp = spice.require(values, ["fosc_ghz", "ring_power_uw", "icp_ua"], text, "ring")
-    return 1 / (frequency * 1e9), power, abs(icp) * 1e-6
-
-
-def pump_reference(results, volts_list):
-    """The bias block's pump reference current against vctrl, from the ring runs of any band."""
-    return {volts: float(np.mean([result[2] for (band, v), result in results.items() if v == volts]))
-            for volts in volts_list}
-
-
-def ring_sweep(bands, volts_list):
-    points = [(band, volts) for band in bands for volts in volts_list]
-    results = dict(zip(points, parallel(ring_period, points)))
-    table = {band: (list(volts_list), [results[(band, volts)][0] for volts in volts_list]) for band in bands}
-    return table, pump_reference(results, volts_list)
-
-
-def search_band(n):
-    """MSB-first search at mid window, as the logic does, then the band and its neighbours."""
-    centre = sum(WINDOW) / 2
-    target = model.T_REF / n
-    band = 0
-    for bit in (8, 4, 2, 1):
-        trial = band | bit
-        period = ring_period((trial, centre))[0]
-        if period < target:
-            band = trial
-    return [b for b in (band, band + 1) if b <= 15]
-
-
-# ------------------------------------------------------------------
-# Other blocks
-# ------------------------------------------------------------------
-
-def block(name, wanted, at=None, tag=""):
-    deck = BENCHES / f"{name}.sp"
-    values, text, _ = spice.run(name + tag, deck.read_text(), at)
-    return dict(zip(wanted, spice.require(values, wanted, text, name)))
-
 
 def retime_margins(band, volts, n):
     """Open and close margins of sel from the fb edges around it, as shares of the ring period."""
@@ -119,45 +75,9 @@ SIMPLE_BLOCKS = {
              "saff_delay_ps", "saff_tau_ps", "saff_decision_ps", "saff_resolve_log10_ps", "saff_power_uw"],
     "refrx": ["refrx_delay_ps", "refrx_rise_ps", "refrx_duty_pct", "refrx_power_uw"],
     "outbuf": ["outbuf_delay_ps", "outbuf_rise_ps", "outbuf_fall_ps", "outbuf_duty_pct", "outbuf_power_uw"],
+    "bias": ["bias_startup_ns", "bias_vbn_v", "bias_vbp_v", "bias_icp_ua", "bias_power_uw"],
 }
 
-
-def pump_figures():
-    return block("cp", ["cp_idn_ua", "cp_iup_ua", "cp_mismatch_pct", "cp_mismatch_mid_pct", "cp_lsb_pct",
-                        "cp_window_low_v", "cp_window_high_v", "cp_power_uw"])
-
-
-def pfd_figures():
-    return block("pfd", ["pfd_on_up_ps", "pfd_on_dn_ps"])
-
-
-# ------------------------------------------------------------------
-# Fit
-# ------------------------------------------------------------------
-
-PUMP_BENCH_REFERENCE = 10e-6
-
-
-def make_fit(bands, pump, pfd, reference):
-    """Model parameters at the corner. The pump bench runs from an ideal 10 uA reference, and in
-    the IP the reference is the bias block's icp, which follows vctrl."""
-    corner = spice.current_corner()
-    cfactor = corner["params"]["cfactor"]
-    (low, i_low), (high, i_high) = sorted(reference.items())
-    scale = pump["cp_idn_ua"] * 1e-6 / PUMP_BENCH_REFERENCE
-    middle = sum(WINDOW) / 2
-    icp = scale * (i_low + (i_high - i_low) * (middle - low) / (high - low))
-    return model.Fit(corner=corner["name"], window=WINDOW, bands=bands,
-                     icp=icp, icp_slope=scale * (i_high - i_low) / (high - low),
-                     mismatch=pump["cp_iup_ua"] / pump["cp_idn_ua"] - 1,
-                     lsb=pump["cp_lsb_pct"] / 100,
-                     t_on=(pfd["pfd_on_up_ps"] + pfd["pfd_on_dn_ps"]) / 2 * 1e-12,
-                     c_int=400e-15 * cfactor)
-
-
-# ------------------------------------------------------------------
-# Benches
-# ------------------------------------------------------------------
 
 def divider_check(fclk, n):
     wanted = ["div_period_ratio", "div_high_clk", "div_low_clk", "div_settle_clk", "div_power_uw"]
@@ -168,31 +88,26 @@ def divider_check(fclk, n):
 
 
 def blocks():
-    points = [(band, volts) for band in range(16) for volts in WINDOW]
-    jobs = [("ring", point) for point in points] + [("cp", None), ("pfd", None)]
-    jobs += [(name, None) for name in SIMPLE_BLOCKS]
+    started, before = time.time(), os.times()
+    jobs = ["cp", "pfd", *SIMPLE_BLOCKS]
 
-    def one(job):
-        name, point = job
-        if name == "ring":
-            return ring_period(point)
+    def one(name):
         if name == "cp":
-            return pump_figures()
+            return fit.pump_figures()
         if name == "pfd":
-            return pfd_figures()
-        return block(name, SIMPLE_BLOCKS[name])
+            return fit.pfd_figures()
+        return fit.block(name, SIMPLE_BLOCKS[name])
 
-    results = dict(zip([job[0] if job[1] is None else job[1] for job in jobs], parallel(one, jobs)))
-    bands = {band: (list(WINDOW), [results[(band, v)][0] for v in WINDOW]) for band in range(16)}
-    pump, pfd = results["cp"], results["pfd"]
-    fit = make_fit(bands, pump, pfd, pump_reference({p: results[p] for p in points}, WINDOW))
-    for name in ["cp", "pfd", *SIMPLE_BLOCKS]:
+    results = dict(zip(jobs, parallel(one, jobs)))
+    for name in jobs:
         for key, value in results[name].items():
             say(key, value)
 
-    fmin, fmax, overlaps = model.range_figures(fit)
+    # range over the pump's matched window, on the bare ring
+    bare = fit.bare_fit(results["cp"], results["pfd"])
+    fmin, fmax, overlaps = model.range_figures(bare)
     for band in range(16):
-        low, high = fit.frequency_span(band)
+        low, high = bare.frequency_span(band)
         say(f"band{band}_fmin_ghz", low / 1e9)
         say(f"band{band}_fmax_ghz", high / 1e9)
     for index, overlap in enumerate(overlaps):
@@ -201,46 +116,39 @@ def blocks():
     say("fmax_ghz", fmax / 1e9)
     say("overlap_pct", min(overlaps))
 
-    band = model.pick_band(fit, N_RATED)
-    volts = fit.volts_for(band, model.T_REF / N_RATED)
-    gain = fit.loop_gain(N_RATED, band, volts)
+    # lock point on the top-level deck, and the ring, mux and flop bench there
+    band = model.pick_band(bare, N_RATED)
+    corner_fit = copy.deepcopy(bare)
+    volts, figures = lock_figures(corner_fit, bare, band)
+    gain = corner_fit.loop_gain(N_RATED, band, volts)
     say("band_4ghz", band)
     say("vctrl_4ghz_v", volts)
     say("loop_gain", gain)
     say("bw_mhz", model.bandwidth(gain) / 1e6)
+    for key, value in figures.items():
+        say(key, value)
+    if figures["rmf_done"]:
+        say("beta", corner_fit.beta)
+        say("one_cycle_map", 1 - corner_fit.beta - gain)
 
-    # window margins and divider speed at both ends of the ratio range
+    # window margins and divider speed at both ends of the ratio range, release at the lock point
     def second(job):
         kind, n = job
-        if kind == "rmf":
-            # a diagnostic with no row of its own: its failure is printed and listed, not fatal
-            try:
-                return rmf.measure(n, volts, t_on=fit.t_on) | {"rmf_done": 1}
-            except edges.MeasurementError as error:
-                print(f"ring, mux and flop bench failed: {error}", flush=True)
-                return {"rmf_done": 0}
-        if kind == "bias":
-            return block("bias", ["bias_startup_ns", "bias_vbn_v", "bias_vbp_v", "bias_icp_ua", "bias_power_uw"])
         if kind == "delta":
             vdd = spice.current_corner()["vdd"]
-            return ring_period((n, volts), vdd)[0] - ring_period((n, volts))[0]
+            return fit.ring_period((n, volts), vdd)[0] - fit.ring_period((n, volts))[0]
         if kind == "retime":
-            chosen = model.pick_band(fit, n)
-            return retime_margins(chosen, fit.volts_for(chosen, model.T_REF / n), n)
+            chosen = model.pick_band(corner_fit, n)
+            return retime_margins(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
         if kind == "release":
             return release_check(n, volts)
         return divider_check(1.1 * fmax, n)
 
-    later = [("rmf", band), ("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20), ("delta", band),
-             ("bias", 0), ("release", band)]
+    later = [("release", band), ("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20), ("delta", band)]
     for (kind, n), result in zip(later, parallel(second, later)):
-        if kind in ("rmf", "bias", "release"):
+        if kind == "release":
             for key, value in result.items():
                 say(key, value)
-            if kind == "rmf" and result.get("rmf_done"):
-                say("beta", result["rmf_sum_slope"])
-                say("one_cycle_map", 1 - result["rmf_sum_slope"] - gain)
-                fit_from_rmf(fit, result, volts)
         elif kind == "delta":
             say("ring_refg_delta_ps", result * 1e12)
         elif kind == "retime":
@@ -257,7 +165,7 @@ def blocks():
 
     # random-jitter estimate, rated at tt alone; its decks run with nothing else beside them
     if spice.current_corner()["name"] == "tt":
-        for key, value in noise.random_jitter(fit, band, volts, N_RATED).items():
+        for key, value in noise.random_jitter(corner_fit, band, volts, N_RATED).items():
             say(key, value)
         print(noise.NOTE, flush=True)
 
@@ -265,18 +173,37 @@ def blocks():
     target = os.environ.get("MDLL_FIT_OUT")
     if target:
         corner = spice.current_corner()["name"]
-        model.save_fit(fit, target, f"written by 'make fits' from the blocks bench at {corner} (schematic)")
+        model.save_fit(corner_fit, target, f"written by 'make fits' from the blocks bench at {corner} (schematic)")
 
     # cold start to lock, the logic against the model on this fit
-    lock_time(fit)
+    lock_time(corner_fit)
+    spent(started, before)
 
 
-def fit_from_rmf(fit, figures, volts):
-    """The realignment, the flop's flip and the pump's balance from the ring, mux and flop bench."""
-    fit.beta = figures["rmf_sum_slope"]
-    fit.zero = figures["rmf_zero_sum_ps"] * 1e-12
-    fit.saff_offset = -figures["rmf_flip_ps"] * 1e-12
-    fit.set_balance(figures["rmf_balance_ps"] * 1e-12, figures["rmf_charge_slope_ua"] * 1e-6, volts)
+def lock_figures(corner_fit, bare, band):
+    """In-situ lock point of the band and the ring, mux and flop bench there, taken into the fit.
+
+    The fit keeps the bare ring's trim figures when the ring, mux and flop bench fails; its
+    failure is printed and rmf_done reads 0. Returns the lock's control voltage and the figures.
+    """
+    runs = fit.lock_point(bare, band, N_RATED)
+    volts = fit.take_insitu(corner_fit, band, runs, N_RATED)
+    print("  insitu_vctrl_v  insitu_period_ps")
+    for run_volts, period in sorted(runs):
+        print(f"  {run_volts:14.5f}  {period * 1e12:16.3f}")
+    say("vctrl_bare_v", bare.volts_for(band, model.T_REF / N_RATED))
+    try:
+        figures = fit.measure_lock(corner_fit, band, volts, N_RATED) | {"rmf_done": 1}
+    except edges.MeasurementError as error:
+        print(f"ring, mux and flop bench failed: {error}", flush=True)
+        figures = {"rmf_done": 0}
+    return volts, figures
+
+
+def spent(started, before):
+    after = os.times()
+    say("bench_wall_s", time.time() - started)
+    say("bench_cpu_s", (after.children_user - before.children_user) + (after.children_system - before.children_system))
 
 
 def lock_time(fit):
@@ -303,24 +230,6 @@ def lock_time(fit):
 # ------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------
-# The run starts with hold set and the reference's first rise at REF_START. Injection starts at
-# INJECT, after the divider has left its cold state, so the ring waits in its next window.
-# hold clears on refck's fall at RELEASE, and the rise after it (cycle 0) releases ring and
-# divider. The whole run, and the in-situ ring runs, take one step of STEP.
-REF_START = 0.5e-9
-INJECT = 2.5e-9
-RELEASE = 6.6e-9
-FIRST_EDGE = 8.5e-9
-CLOSING = 16
-STEP = 2.5e-12
-INSITU_SPREAD = 0.015
-
-
-def release_deck(band, volts, stop, code=model.MID_CODE):
-    return {"band": band, "code": code, "ndiv": N_RATED, "vc0": f"{volts:.6f}", "tref": f"{REF_START:g}",
-            "tinj": f"{INJECT:g}", "trel": f"{RELEASE:g}", "tstop": f"{stop:.6g}", "tmax": f"{STEP:g}",
-            "release": 1}
-
 
 def release_check(band, volts):
     """Hold, then release on a reference edge: the first window must hold the next reference edge.
@@ -329,9 +238,13 @@ def release_check(band, volts):
     Returns its lead on sel's rise and its lag to sel's fall, and whether it lay inside.
     """
     _, _, folder = spice.run("release", (BENCHES / "loop.sp").read_text(),
-                             release_deck(band, volts, FIRST_EDGE + model.T_REF + 0.3e-9))
+                             fit.release_deck(band, volts, FIRST_EDGE + model.T_REF + 0.3e-9))
     time, waves = edges.read_wrdata(folder / "loop.txt")
-    half = spice.current_corner()["vdd"] / 2
+    return release_window(time, waves, spice.current_corner()["vdd"] / 2)
+
+
+def release_window(time, waves, half):
+    """The first window after the release against the reference edge it must hold."""
     refck = rmf.passes(time, waves[0], half)
     refg = rmf.passes(time, waves[1], half)
     opens = rmf.passes(time, waves[5], half)
@@ -356,35 +269,28 @@ def release_check(band, volts):
             "release_bracketed": inside}
 
 
-def insitu_run(point):
-    """Ring with every block attached and injection off, at the loop run's step.
-
-    Returns the mean period over the last N periods, one whole divider cycle as in the loop's
-    first error, and the mean control voltage over them, which drifts from its start while the
-    pump settles.
-    """
-    band, volts = point
-    params = release_deck(band, volts, 8e-9) | {"inj": 0, "release": 0}
-    _, _, folder = spice.run(f"loop_free_b{band}_v{volts:.4f}", (BENCHES / "loop.sp").read_text(), params)
-    time, waves = edges.read_wrdata(folder / "loop.txt")
-    rises = edges.crossings(time, waves[2], spice.current_corner()["vdd"] / 2)
-    if rises.size < N_RATED + 4:
-        raise edges.MeasurementError(f"loop ring at band {band}, {volts:.3f} V: {rises.size} edges in 8 ns, "
-                                     f"{N_RATED + 4} needed")
-    last = rises[-(N_RATED + 1):]
-    span = (time >= last[0]) & (time <= last[-1])
-    control = np.trapezoid(waves[4][span], time[span]) / (time[span][-1] - time[span][0])
-    return float((last[-1] - last[0]) / N_RATED), float(control)
-
-
 def transistor_loop(band, code, start_volts):
     """One run from the release to the last reference edge. Returns the waves and the power."""
     closing = FIRST_EDGE + (CYCLES - CLOSING - 1) * model.T_REF
     stop = FIRST_EDGE + CYCLES * model.T_REF + 0.3e-9
-    params = release_deck(band, start_volts, stop, code) | {"tpower": f"{closing:.6g}"}
+    params = fit.release_deck(band, start_volts, stop, code) | {"tpower": f"{closing:.6g}"}
     values, text, folder = spice.run("loop", (BENCHES / "loop.sp").read_text(), params)
     (idd,) = spice.require(values, ["loop_idd"], text, "loop")
     return edges.read_wrdata(folder / "loop.txt"), -idd
+
+
+def step_floor(band, volts):
+    """DJ of the free ring at the loop run's step, with injection off and vctrl clamped.
+
+    Nothing moves the ring then but the step, so the figure is the part of the loop's DJ that
+    the step alone makes. Returns the figure in s.
+    """
+    stop = FLOOR_START + FLOOR_CYCLES * model.T_REF
+    params = fit.release_deck(band, volts, stop) | {"inj": 0, "release": 0, "clamp": 1}
+    _, _, folder = spice.run(f"step_floor_b{band}", (BENCHES / "loop.sp").read_text(), params)
+    time, waves = edges.read_wrdata(folder / "loop.txt")
+    out = edges.crossings(time, waves[3], spice.current_corner()["vdd"] / 2)
+    return edges.dj_pp(out, N_RATED, FLOOR_CYCLES)
 
 
 def loop_table(waves, vdd):
@@ -412,50 +318,97 @@ def reference_cycles(table, count):
     return refck, refg, float(refg[0] - refck[0])
 
 
-def loop():
-    chosen = search_band(N_RATED)
-    light, reference = ring_sweep(chosen, list(WINDOW))
-    pump, pfd = pump_figures(), pfd_figures()
-    bare = make_fit(light, pump, pfd, reference)
-    band = model.pick_band(bare, N_RATED)
-    guess = bare.volts_for(band, model.T_REF / N_RATED)
+def flop_signs(time, sign, refck, half, count):
+    """The flop's pin where the logic takes it, on refck's fall after each of the first count
+    reference edges from the release on."""
+    rises = rmf.passes(time, refck, half)
+    rises = rises[rises > FIRST_EDGE - 0.2e-9][:count]
+    if rises.size < count:
+        raise edges.MeasurementError(f"{rises.size} reference edges after the release, {count} needed")
+    falls = rmf.passes(time, refck, half, rising=False)
+    taken = []
+    for edge in rises:
+        after = falls[(falls > edge) & (falls < edge + model.T_REF)]
+        if not after.size:
+            raise edges.MeasurementError(f"no refck fall after the reference edge at {edge * 1e9:.3f} ns")
+        taken.append(int(np.interp(after[0], time, sign) > half))
+    return np.array(taken)
 
-    # In-situ ring periods around the lock point. A quadratic through points 40 mV apart missed
-    # the period 4 mV from lock by 0.06 ps, 1 ps over N periods, so one run first moves the bare
-    # ring's guess onto the in-situ ring and the fit takes three points 15 mV apart around it.
-    period, _ = insitu_run((band, guess))
-    centre = guess + (model.T_REF / N_RATED - period) / bare.slope(band, guess)
-    points = [(band, centre + offset) for offset in (-INSITU_SPREAD, 0.0, INSITU_SPREAD)]
-    runs = parallel(insitu_run, points)
-    fit = make_fit({band: ([volts for _, volts in runs], [period for period, _ in runs])}, pump, pfd, reference)
-    locked_volts = fit.volts_for(band, model.T_REF / N_RATED)
-    if locked_volts is None:
-        raise ValueError(f"band {band} does not reach 4 GHz in situ")
-    start = model.offset_volts(fit, band, locked_volts, STEP_ERROR)
-    gain = fit.loop_gain(N_RATED, band, locked_volts)
+
+def model_signs(fit, errors):
+    """The model flop's pin for each error with swap low: 1 when fb is late past the flip."""
+    return (np.asarray(errors) - fit.saff_offset > 0).astype(int)
+
+
+def calibrate(corner_fit):
+    """Band and code that the logic's calibration reaches on the fit. A calibration that fails
+    ends the bench, and so does a logic simulation that cannot run."""
+    from mdll import logic
+
+    try:
+        reached = logic.calibrate(corner_fit, n=N_RATED)
+    except logic.LockError as error:
+        raise edges.MeasurementError(f"calibration on the {corner_fit.corner} fit fails: {error}") from error
+    except logic.BenchError as error:
+        raise spice.SimulationError(f"calibration: {error}") from error
+    for key in ("code_straight", "code_swapped", "code_tracked", "lock_us"):
+        if key in reached:
+            say(f"calibration_{key}", reached[key])
+    for miss in reached.get("misses", []):
+        print(f"calibration case missed: {miss}", flush=True)
+    return int(reached["band"]), int(reached["code"])
+
+
+def loop():
+    started, before = time.time(), os.times()
+    pump, pfd = parallel(lambda measure: measure(), [fit.pump_figures, fit.pfd_figures])
+    bare = fit.bare_fit(pump, pfd)
+
+    # lock point and calibration on the fit measured there; a band that the logic ends on
+    # elsewhere gets its own lock point, and must then hold
+    corner_fit = copy.deepcopy(bare)
+    band = model.pick_band(bare, N_RATED)
+    locked_volts, figures = lock_figures(corner_fit, bare, band)
+    if not figures["rmf_done"]:
+        raise edges.MeasurementError("no lock-point figures for the loop's model")
+    for key, value in figures.items():
+        say(key, value)
+    calibrated, code = calibrate(corner_fit)
+    if calibrated != band:
+        print(f"calibration ends on band {calibrated}, the lock point was found on band {band}", flush=True)
+        band = calibrated
+        locked_volts, figures = lock_figures(corner_fit, bare, band)
+        if not figures["rmf_done"]:
+            raise edges.MeasurementError("no lock-point figures for the loop's model")
+        calibrated, code = calibrate(corner_fit)
+        if calibrated != band:
+            raise edges.MeasurementError(f"calibration moves between bands {band} and {calibrated}")
+    fit_volts = figures["rmf_vctrl_v"]
+    start = model.offset_volts(corner_fit, band, locked_volts, STEP_ERROR)
+    gain = corner_fit.loop_gain(N_RATED, band, locked_volts)
+    up, down = corner_fit.currents(fit_volts, model.MID_CODE)
     say("band", band)
     say("vctrl_lock_v", locked_volts)
     say("vctrl_window_margin_v", min(locked_volts - pump["cp_window_low_v"], pump["cp_window_high_v"] - locked_volts))
     say("vctrl_start_v", start)
     say("loop_gain", gain)
-
-    # realignment at the lock point and the pump's balance, for the model
-    align = rmf.realignment(band, locked_volts)
-    fit.beta, fit.zero = align["beta"], align["zero_ps"] * 1e-12
-    fit.set_balance(align["balance_ps"] * 1e-12, align["charge_slope"], locked_volts)
-    up, down = fit.currents(locked_volts, model.MID_CODE)
-    code = model.pick_trim(fit, locked_volts)
-    say("beta", fit.beta)
-    say("zero_ps", align["zero_ps"])
-    say("period_zero_ps", align["period_zero_ps"])
-    say("pump_balance_ps", align["balance_ps"])
-    say("pump_offset_ps", fit.pump_offset * 1e12)
-    say("pump_slope_share", abs(align["charge_slope"]) / ((up + down) / 2))
-    say("trim_step_ps", fit.trim_step * 1e12)
+    say("beta", corner_fit.beta)
+    say("zero_ps", corner_fit.zero * 1e12)
+    say("flip_ps", -corner_fit.saff_offset * 1e12)
+    say("pump_balance_ps", figures["rmf_balance_ps"])
+    say("pump_offset_ps", corner_fit.pump_offset * 1e12)
+    say("pump_slope_share", figures["rmf_charge_slope_ua"] * 1e-6 / ((up + down) / 2))
+    say("trim_step_ps", corner_fit.trim_step * 1e12)
+    say("code_calibrated", code)
+    say("code_model", model.pick_trim(corner_fit, locked_volts))
     say("code", code)
-    say("one_cycle_map", model.one_cycle_map(fit, N_RATED, band, locked_volts, code))
+    say("one_cycle_map", model.one_cycle_map(corner_fit, N_RATED, band, locked_volts, code))
 
-    waves, current = transistor_loop(band, code, start)
+    # the loop run, with the free ring's step floor beside it
+    def run(kind):
+        return transistor_loop(band, code, start) if kind == "loop" else step_floor(band, locked_volts)
+
+    (waves, current), floor = parallel(run, ["loop", "floor"])
     vdd = spice.current_corner()["vdd"]
     say("power_mw", current * vdd * 1e3)
     table = loop_table(waves, vdd)
@@ -469,7 +422,7 @@ def loop():
         raise edges.MeasurementError(f"{errors.size} phase errors for {CYCLES} cycles")
     volts_at = np.interp(reference[1:], waves[0], waves[1][4])
     settling = CYCLES - CLOSING
-    predicted, _ = model.run_loop(fit, N_RATED, band, float(volts_at[0]), code, settling)
+    predicted, _ = model.run_loop(corner_fit, N_RATED, band, float(volts_at[0]), code, settling)
     say("start_error_ps", errors[0] * 1e12)
     say("start_intended_ps", predicted[0] * 1e12)
     say("start_offset_ps", abs(errors[0] - predicted[0]) * 1e12)
@@ -477,6 +430,7 @@ def loop():
     say("final_error_ps", errors[-1] * 1e12)
     out = table["ckout"][table["ckout"] < reference[-1] + 0.1 * model.T_REF / N_RATED]
     say("dj_ps", edges.dj_pp(out, N_RATED, CLOSING) * 1e12)
+    say("dj_floor_ps", floor * 1e12)
     say("spur_dbc", edges.spur_dbc(out, N_RATED, CLOSING))
     level, line = edges.subharmonic_dbc(out, N_RATED, CLOSING)
     say("subharmonic_dbc", level)
@@ -491,12 +445,27 @@ def loop():
         print(f"  {index:5d}  {(refg[index] - refck[index]) * 1e12:13.3f}  {interval:16.3f}"
               f"  {errors[index - 1] * 1e12:8.3f}  {model_ps}")
 
+    # the flop's pin in the closing cycles against the model's flop at the same error; the run
+    # stops before the last cycle's pin is taken
+    signs = flop_signs(waves[0], waves[1][6], waves[1][0], vdd / 2, CYCLES)[1:]
+    expected = model_signs(corner_fit, errors)
+    print("  cycle  error_ps  sign  model_sign")
+    differ = []
+    for index in range(settling + 1, CYCLES):
+        mark = "  differs" if signs[index - 1] != expected[index - 1] else ""
+        if mark:
+            differ.append(index)
+        print(f"  {index:5d}  {errors[index - 1] * 1e12:8.3f}  {signs[index - 1]:4d}  {expected[index - 1]:10d}{mark}")
+    say("sign_differs", len(differ))
+    print(f"sign differs from the model's in closing cycles: {', '.join(map(str, differ)) or 'none'}")
+
     # the first cycle's ring periods against the in-situ fit at the same control voltage
     rises = table["fb"][table["fb"] > refg[0]][:N_RATED]
     print("  period  ring_ps  insitu_ps")
     for index, (begin, end) in enumerate(zip(np.concatenate(([refg[0]], rises[:-1])), rises), start=1):
         volts = float(np.interp(end, waves[0], waves[1][4]))
-        print(f"  {index:6d}  {(end - begin) * 1e12:7.3f}  {fit.period(band, volts) * 1e12:9.3f}")
+        print(f"  {index:6d}  {(end - begin) * 1e12:7.3f}  {corner_fit.period(band, volts) * 1e12:9.3f}")
+    spent(started, before)
 
 
 def main():

@@ -65,10 +65,13 @@ class Fit:
     # ------------------------------------------------------------------
 
     def period(self, band, volts):
-        """Quadratic through the band's measured points, clamped to the window."""
+        """Through the band's measured points, clamped to the window: a quadratic through three
+        or fewer, a monotone cubic through more (the in-situ points near lock and the ends)."""
         xs, ys = self.bands[band]
-        coefficients = np.polyfit(xs, ys, min(2, len(xs) - 1))
         volts = min(max(volts, self.window[0] - 0.05), self.window[1] + 0.05)
+        if len(xs) > 3:
+            return monotone_cubic(xs, ys, volts)
+        coefficients = np.polyfit(xs, ys, min(2, len(xs) - 1))
         return float(np.polyval(coefficients, volts))
 
     def slope(self, band, volts):
@@ -123,6 +126,45 @@ class Fit:
     def loop_gain(self, n, band, volts, code=MID_CODE):
         up, down = self.currents(volts, code)
         return n * abs(self.slope(band, volts)) * (up + down) / 2 / self.c_int
+
+
+def monotone_cubic(xs, ys, x):
+    """Hermite cubic through the points, straight beyond the outer ones.
+
+    Each point's slope is that of the parabola through it and its neighbours, so a quadratic comes
+    back exactly however unevenly the points lie, as the in-situ points near lock and the window's
+    ends do. Slopes are then limited to three times the neighbouring secants (Fritsch and
+    Carlson), which keeps monotone points monotone between them.
+    """
+    order = np.argsort(xs)
+    xs, ys = np.asarray(xs, float)[order], np.asarray(ys, float)[order]
+    steps = np.diff(xs)
+    if xs.size < 3 or np.any(steps <= 0):
+        raise ValueError("the cubic needs three distinct points or more")
+    secants = np.diff(ys) / steps
+
+    # parabolic slopes
+    slopes = np.empty_like(xs)
+    slopes[1:-1] = (steps[1:] * secants[:-1] + steps[:-1] * secants[1:]) / (steps[:-1] + steps[1:])
+    slopes[0] = ((2 * steps[0] + steps[1]) * secants[0] - steps[0] * secants[1]) / (steps[0] + steps[1])
+    slopes[-1] = ((2 * steps[-1] + steps[-2]) * secants[-1] - steps[-1] * secants[-2]) / (steps[-1] + steps[-2])
+
+    # monotone limit
+    left = np.concatenate(([secants[0]], secants))
+    right = np.concatenate((secants, [secants[-1]]))
+    bound = 3 * np.minimum(np.abs(left), np.abs(right))
+    same = (left * right > 0) & (slopes * left > 0)
+    slopes = np.where(same, np.sign(slopes) * np.minimum(np.abs(slopes), bound), 0.0)
+
+    if x <= xs[0]:
+        return float(ys[0] + slopes[0] * (x - xs[0]))
+    if x >= xs[-1]:
+        return float(ys[-1] + slopes[-1] * (x - xs[-1]))
+    index = int(np.searchsorted(xs, x) - 1)
+    h = steps[index]
+    t = (x - xs[index]) / h
+    return float((2 * t**3 - 3 * t**2 + 1) * ys[index] + (t**3 - 2 * t**2 + t) * h * slopes[index]
+                 + (-2 * t**3 + 3 * t**2) * ys[index + 1] + (t**3 - t**2) * h * slopes[index + 1])
 
 
 def bandwidth(gain):

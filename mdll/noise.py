@@ -532,8 +532,8 @@ def random_jitter(fit, band, volts, n=N_RATED):
 # ------------------------------------------------------------------
 
 def main():
-    # imported here because the blocks bench imports this module
-    from mdll import bench
+    # the fit's own module, which imports no bench
+    from mdll import fit as bench
 
     try:
         chosen = bench.search_band(N_RATED)

@@ -40,6 +40,7 @@ BRACKET = 0.25e-12
 STEP = 0.1e-12
 DECKS_PER_SIDE = 6
 AFTER = 2
+PERIOD_TOLERANCE = 0.002
 COLUMNS = ["ph1", "ph3", "refg", "sel", "q", "outa", "outb", "rampa", "rampb", "clk", "divout", "pump"]
 
 
@@ -218,7 +219,7 @@ class Bench:
         self.body = DECK.read_text()
         self.state = None
         conditions = "".join(f"_{key}{value}" for key, value in sorted(self.at.items()))
-        self.tag = f"rmf_b{band}_v{volts:.3f}{conditions}"
+        self.tag = f"rmf_b{band}_v{volts:.4f}{conditions}"
 
     def run(self, name, cold=False, **params):
         at = self.at | {"band": self.band, "vc": f"{self.volts:.5f}", "ndiv": N} | params
@@ -452,15 +453,15 @@ class Bench:
 # Measure
 # ------------------------------------------------------------------
 
-def measure(band, volts, at=None, t_on=T_ON, decks=None):
+def measure(band, volts, at=None, t_on=T_ON, decks=None, period=None, slope=None):
     """Flip points, zero-error offsets and their gap at one band and control voltage.
 
     Returns the figures by name. A list given as decks receives (swap, first window) for every
-    deck with a reference edge.
+    deck with a reference edge. Given a period and the ring's slope against vctrl (s/V), the
+    control voltage is moved until the cold start's period lies within PERIOD_TOLERANCE of it.
     """
     before = os.times()
-    bench = Bench(band, volts, at)
-    bench.warm()
+    bench = settle(band, volts, at, period, slope)
     bench.free()
 
     # Two decks at a time: the straight search beside the natural deck and the swapped search.
@@ -488,6 +489,7 @@ def measure(band, volts, at=None, t_on=T_ON, decks=None):
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
     figures = {
+        "rmf_vctrl_v": bench.volts,
         "rmf_period_ps": bench.period * 1e12,
         "rmf_freq_ghz": 1 / bench.period / 1e9,
         "rmf_window_lead_ps": bench.lead * 1e12,
@@ -518,6 +520,28 @@ def measure(band, volts, at=None, t_on=T_ON, decks=None):
     return figures
 
 
+def settle(band, volts, at=None, period=None, slope=None, tries=3):
+    """A warmed bench, moved along vctrl by the slope until its period is within tolerance.
+
+    The bench's loads differ a little from the IP's, so a control voltage found on the top-level
+    deck can leave this ring a few tenths of a percent off. A bench still off after the tries is
+    returned as it is, for its period figure to show.
+    """
+    bench = Bench(band, volts, at)
+    bench.warm()
+    if period is None:
+        return bench
+    if not (slope and slope < 0 and period > 0):
+        raise ValueError(f"period {period!r} and a falling slope {slope!r} are needed to settle")
+    for _ in range(tries):
+        if abs(bench.period / period - 1) <= PERIOD_TOLERANCE:
+            break
+        moved = bench.volts + (period - bench.period) / slope
+        bench = Bench(band, moved, at)
+        bench.warm()
+    return bench
+
+
 def pump_balance(bench, points, centre, shift=3e-12):
     """dt at which the PFD and pump deliver no net charge, and the charge's slope against dt.
 
@@ -530,30 +554,6 @@ def pump_balance(bench, points, centre, shift=3e-12):
                               [-shift, shift]))
     slope, zero, _ = zero_crossing([dt for dt, _ in pairs], [charge for _, charge in pairs])
     return zero, slope
-
-
-def realignment(band, volts, at=None, spread=3e-12):
-    """beta and the zeros of the replaced period and of the net shift, from three straight decks.
-
-    The first deck aims at refg on fb, the other two spread on either side of where it landed.
-    Returns the figures by name.
-    """
-    bench = Bench(band, volts, at)
-    bench.warm()
-    bench.free()
-    points = [bench.replaced("align_0", 0.0, 0)[0]]
-    centre = points[0]["dt"]
-    with ThreadPoolExecutor(2) as pool:
-        points += [p[0] for p in pool.map(lambda target: bench.replaced(f"align_{target * 1e12:+.0f}", target, 0,
-                                                                           points=points[:1]),
-                                          [centre - spread, centre + spread])]
-    offsets = [p["dt"] for p in points]
-    slope, zero, _ = zero_crossing(offsets, [p["period_error"] for p in points])
-    beta = float(np.polyfit(offsets, [p["shift"] for p in points], 1)[0])
-    _, zero_sum, _ = zero_crossing(offsets, [p["shift"] for p in points])
-    balance, charge_slope = pump_balance(bench, points, centre)
-    return {"beta": beta, "zero_ps": zero_sum * 1e12, "period_zero_ps": zero * 1e12, "period_slope": slope,
-            "balance_ps": balance * 1e12, "charge_slope": charge_slope, "period_ps": bench.period * 1e12}
 
 
 def main():

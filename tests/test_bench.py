@@ -48,3 +48,80 @@ def test_release_edge_must_pass_the_gate():
 def test_too_few_reference_edges():
     with pytest.raises(MeasurementError, match="reference edges"):
         bench.reference_cycles(table([42 * PS] * 5), 6)
+
+
+# ------------------------------------------------------------------
+# Flop signs in the closing cycles
+# ------------------------------------------------------------------
+
+def sign_waves(pins, stop=None):
+    """refck rising every 4 ns from 0.54 ns, and a sign pin that takes pins[k] 1 ns after the
+    reference edge k after the release and holds it to the next."""
+    time = np.arange(0, stop or (8.54e-9 + (len(pins) - 0.4) * T_REF), 1 * PS)
+    refck = np.where(((time - 0.54e-9) % T_REF) < T_REF / 2, 0.7, 0.0)
+    sign = np.zeros_like(time)
+    for index, pin in enumerate(pins):
+        sign[time > 8.54e-9 + index * T_REF + 1e-9] = 0.7 * pin
+    return time, sign, refck
+
+
+def test_flop_sign_taken_on_the_fall_after_each_reference_edge():
+    pins = [1, 0, 0, 1, 1, 0]
+    time, sign, refck = sign_waves(pins)
+    assert list(bench.flop_signs(time, sign, refck, 0.35, 6)) == pins
+    assert list(bench.flop_signs(time, sign, refck, 0.35, 4)) == pins[:4]
+
+
+def test_flop_sign_without_a_fall_fails():
+    time, sign, refck = sign_waves([1, 0, 1], stop=8.54e-9 + 2 * T_REF + 1e-9)
+    with pytest.raises(MeasurementError, match="refck fall"):
+        bench.flop_signs(time, sign, refck, 0.35, 3)
+
+
+def test_flop_sign_with_too_few_reference_edges_fails():
+    time, sign, refck = sign_waves([1, 0, 1])
+    with pytest.raises(MeasurementError, match="reference edges"):
+        bench.flop_signs(time, sign, refck, 0.35, 5)
+
+
+def test_model_sign_is_high_when_fb_is_late_past_the_flip():
+    fit = type("Fit", (), {"saff_offset": 1 * PS})()
+    assert list(bench.model_signs(fit, [2 * PS, -1 * PS, 0.5 * PS, 1.2 * PS])) == [1, 0, 0, 1]
+    fit.saff_offset = -1 * PS
+    assert list(bench.model_signs(fit, [2 * PS, -1.5 * PS, -0.5 * PS])) == [1, 0, 1]
+
+
+# ------------------------------------------------------------------
+# Calibration through the logic
+# ------------------------------------------------------------------
+
+def test_calibration_gives_band_and_code(monkeypatch, capsys):
+    from mdll import logic
+    monkeypatch.setattr(logic, "calibrate", lambda fit, n: {"band": 3, "code": 21, "code_straight": 19,
+                                                             "code_swapped": 23, "code_tracked": 22,
+                                                             "lock_us": 4.2, "misses": []}, raising=False)
+    fit = type("Fit", (), {"corner": "ss"})()
+    assert bench.calibrate(fit) == (3, 21)
+    assert "calibration_code_tracked = 22" in capsys.readouterr().out
+
+
+def test_calibration_failure_ends_the_bench(monkeypatch):
+    from mdll import logic
+
+    def refuse(fit, n):
+        raise logic.LockError("cold_ss_n16 flagged a calibration failure")
+
+    monkeypatch.setattr(logic, "calibrate", refuse, raising=False)
+    with pytest.raises(MeasurementError, match="calibration"):
+        bench.calibrate(type("Fit", (), {"corner": "ss"})())
+
+
+def test_calibration_that_cannot_run_is_a_simulation_error(monkeypatch):
+    from mdll import logic, spice
+
+    def broken(fit, n):
+        raise logic.BenchError("missing iverilog")
+
+    monkeypatch.setattr(logic, "calibrate", broken, raising=False)
+    with pytest.raises(spice.SimulationError, match="iverilog"):
+        bench.calibrate(type("Fit", (), {"corner": "ss"})())

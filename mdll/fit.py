@@ -1,0 +1,245 @@
+# ------------------------------------------------------------------
+# fit.py  model fit from block runs at the lock point
+# ------------------------------------------------------------------
+"""The model's fit at the corner, from its own simulations.
+
+The pump bench sets the control window. The bare ring runs at its ends for every band. The lock
+point is then found on the top-level deck with injection off, and the ring, mux and flop bench
+runs there for beta, the replaced edge's zero, the flop's flip and the pump's balance. The command
+benches build on these functions and share no results.
+"""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from mdll import edges, model, rmf, spice
+
+BENCHES = spice.ROOT / "benches"
+JOBS = int(os.environ.get("MDLL_JOBS", "2"))
+WINDOW = (0.20, 0.50)
+N_RATED = 16
+PUMP_BENCH_REFERENCE = 10e-6
+INSITU_SPREAD = 0.015
+
+
+def parallel(function, items):
+    with ThreadPoolExecutor(JOBS) as pool:
+        return list(pool.map(function, items))
+
+
+# ------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------
+
+def block(name, wanted, at=None, tag=""):
+    deck = BENCHES / f"{name}.sp"
+    values, text, _ = spice.run(name + tag, deck.read_text(), at)
+    return dict(zip(wanted, spice.require(values, wanted, text, name)))
+
+
+def pump_figures():
+    return block("cp", ["cp_idn_ua", "cp_iup_ua", "cp_mismatch_pct", "cp_mismatch_mid_pct", "cp_lsb_pct",
+                        "cp_window_low_v", "cp_window_high_v", "cp_power_uw"])
+
+
+def pfd_figures():
+    return block("pfd", ["pfd_on_up_ps", "pfd_on_dn_ps"])
+
+
+def matched_window(pump):
+    """The control window where the pump's up and down currents match, from the pump bench."""
+    low, high = pump["cp_window_low_v"], pump["cp_window_high_v"]
+    if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high < spice.current_corner()["vdd"]):
+        raise edges.MeasurementError(f"pump window {low!r} to {high!r} V is no window")
+    return float(low), float(high)
+
+
+# ------------------------------------------------------------------
+# Bare ring
+# ------------------------------------------------------------------
+
+def ring_period(point, refv=0):
+    band, volts = point
+    slowest = 0.65 * 7.1e9 / (1 + 0.16 * band)
+    guess = 1 / slowest
+    body = (BENCHES / "ring.sp").read_text()
+    values, text, _ = spice.run(f"ring_b{band}_v{volts:.3f}_r{refv:g}", body,
+                                {"band": band, "vc": volts, "refv": refv, "tstop": f"{11 * guess + 0.6e-9:.4g}",
+                                 "tmax": f"{min(guess / 60, 3e-12):.3g}"})
+    frequency, power, icp = spice.require(values, ["fosc_ghz", "ring_power_uw", "icp_ua"], text, "ring")
+    return 1 / (frequency * 1e9), power, abs(icp) * 1e-6
+
+
+def pump_reference(results, volts_list):
+    """The bias block's pump reference current against vctrl, from the ring runs of any band."""
+    return {volts: float(np.mean([result[2] for (band, v), result in results.items() if v == volts]))
+            for volts in volts_list}
+
+
+def ring_sweep(bands, volts_list):
+    points = [(band, volts) for band in bands for volts in volts_list]
+    results = dict(zip(points, parallel(ring_period, points)))
+    table = {band: (list(volts_list), [results[(band, volts)][0] for volts in volts_list]) for band in bands}
+    return table, pump_reference(results, volts_list)
+
+
+def search_band(n, window=WINDOW):
+    """MSB-first search at mid window, as the logic does, then the band and its neighbours."""
+    centre = sum(window) / 2
+    target = model.T_REF / n
+    band = 0
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        period = ring_period((trial, centre))[0]
+        if period < target:
+            band = trial
+    return [b for b in (band, band + 1) if b <= 15]
+
+
+def make_fit(bands, pump, pfd, reference, window=WINDOW):
+    """Model parameters at the corner. The pump bench runs from an ideal 10 uA reference, and in
+    the IP the reference is the bias block's icp, which follows vctrl."""
+    corner = spice.current_corner()
+    cfactor = corner["params"]["cfactor"]
+    (low, i_low), (high, i_high) = sorted(reference.items())
+    scale = pump["cp_idn_ua"] * 1e-6 / PUMP_BENCH_REFERENCE
+    middle = sum(window) / 2
+    icp = scale * (i_low + (i_high - i_low) * (middle - low) / (high - low))
+    return model.Fit(corner=corner["name"], window=tuple(window), bands=bands,
+                     icp=icp, icp_slope=scale * (i_high - i_low) / (high - low),
+                     mismatch=pump["cp_iup_ua"] / pump["cp_idn_ua"] - 1,
+                     lsb=pump["cp_lsb_pct"] / 100,
+                     t_on=(pfd["pfd_on_up_ps"] + pfd["pfd_on_dn_ps"]) / 2 * 1e-12,
+                     c_int=400e-15 * cfactor)
+
+
+def bare_fit(pump, pfd, bands=range(16)):
+    """Every band at the ends of the pump's matched window."""
+    window = matched_window(pump)
+    table, reference = ring_sweep(list(bands), list(window))
+    return make_fit(table, pump, pfd, reference, window)
+
+
+# ------------------------------------------------------------------
+# Top-level deck
+# ------------------------------------------------------------------
+# The run starts with hold set and the reference's first rise at REF_START. Injection starts at
+# INJECT, after the divider has left its cold state, so the ring waits in its next window.
+# hold clears on refck's fall at RELEASE, and the rise after it (cycle 0) releases ring and
+# divider. The loop run and the in-situ ring runs take one step of STEP.
+REF_START = 0.5e-9
+INJECT = 2.5e-9
+RELEASE = 6.6e-9
+FIRST_EDGE = 8.5e-9
+STEP = 2.5e-12
+
+
+def release_deck(band, volts, stop, code=model.MID_CODE, n=N_RATED):
+    return {"band": band, "code": code, "ndiv": n, "vc0": f"{volts:.6f}", "tref": f"{REF_START:g}",
+            "tinj": f"{INJECT:g}", "trel": f"{RELEASE:g}", "tstop": f"{stop:.6g}", "tmax": f"{STEP:g}",
+            "release": 1}
+
+
+def insitu_run(point, n=N_RATED):
+    """Ring with every block attached and injection off, at the loop run's step.
+
+    Returns the mean period over the last N periods, one whole divider cycle as in the loop's
+    first error, and the mean control voltage over them, which drifts from its start while the
+    pump settles.
+    """
+    band, volts = point
+    params = release_deck(band, volts, 8e-9, n=n) | {"inj": 0, "release": 0}
+    _, _, folder = spice.run(f"loop_free_b{band}_v{volts:.4f}", (BENCHES / "loop.sp").read_text(), params)
+    time, waves = edges.read_wrdata(folder / "loop.txt")
+    return insitu_period(time, waves[2], waves[4], n, f"loop ring at band {band}, {volts:.3f} V")
+
+
+def insitu_period(time, fb, control, n, name):
+    """Mean period of the last n fb periods and the mean control voltage over them."""
+    rises = edges.crossings(time, fb, spice.current_corner()["vdd"] / 2)
+    if rises.size < n + 4:
+        raise edges.MeasurementError(f"{name}: {rises.size} edges, {n + 4} needed")
+    last = rises[-(n + 1):]
+    span = (time >= last[0]) & (time <= last[-1])
+    if np.count_nonzero(span) < 2:
+        raise edges.MeasurementError(f"{name}: no samples over the last {n} periods")
+    mean = np.trapezoid(control[span], time[span]) / (time[span][-1] - time[span][0])
+    return float((last[-1] - last[0]) / n), float(mean)
+
+
+# ------------------------------------------------------------------
+# Lock point
+# ------------------------------------------------------------------
+
+def lock_point(bare, band, n=N_RATED):
+    """In-situ ring periods around the control voltage where N periods make one reference period.
+
+    A quadratic through points 40 mV apart missed the period 4 mV from lock by 0.06 ps, 1 ps over
+    N periods, so one run first moves the bare ring's guess onto the in-situ ring and three more
+    runs sit 15 mV apart around it. Returns the (volts, period) pairs.
+    """
+    target = model.T_REF / n
+    guess = bare.volts_for(band, target)
+    if guess is None:
+        raise ValueError(f"band {band} does not reach {1 / target / 1e9:.3f} GHz in the bare ring")
+    period, _ = insitu_run((band, guess), n)
+    centre = guess + (target - period) / bare.slope(band, guess)
+    points = [(band, centre + offset) for offset in (-INSITU_SPREAD, 0.0, INSITU_SPREAD)]
+    return [(volts, period) for period, volts in parallel(lambda point: insitu_run(point, n), points)]
+
+
+def take_insitu(fit, band, runs, n=N_RATED):
+    """The band's periods near lock from the in-situ runs, and the window's ends from the bare ring
+    scaled onto the in-situ ring at lock. Returns the lock's control voltage."""
+    volts, periods = zip(*sorted(runs))
+    local = model.Fit(corner=fit.corner, window=fit.window, bands={band: (list(volts), list(periods))})
+    locked = local.volts_for(band, model.T_REF / n)
+    if locked is None:
+        raise ValueError(f"band {band} does not reach {n * model.F_REF / 1e9:.3f} GHz in situ")
+    scale = local.period(band, locked) / fit.period(band, locked)
+    ends = [(end, scale * fit.period(band, end)) for end in fit.window if min(volts) - end > 0.02
+            or end - max(volts) > 0.02]
+    points = sorted(ends + list(zip(volts, periods)))
+    fit.bands[band] = ([v for v, _ in points], [p for _, p in points])
+    locked = fit.volts_for(band, model.T_REF / n)
+    fit.extra["lock_band"] = band
+    fit.extra["lock_vctrl_v"] = locked
+    return locked
+
+
+def measure_lock(fit, band, volts, n=N_RATED):
+    """The ring, mux and flop bench at the lock point, taken into the fit. Runs two decks at once."""
+    figures = rmf.measure(band, volts, t_on=fit.t_on, period=model.T_REF / n, slope=fit.slope(band, volts))
+    fit_from_rmf(fit, figures)
+    return figures
+
+
+def fit_from_rmf(fit, figures):
+    """The realignment, the flop's flip and the pump's balance from the ring, mux and flop bench."""
+    fit.beta = figures["rmf_sum_slope"]
+    fit.zero = figures["rmf_zero_sum_ps"] * 1e-12
+    fit.saff_offset = -figures["rmf_flip_ps"] * 1e-12
+    fit.set_balance(figures["rmf_balance_ps"] * 1e-12, figures["rmf_charge_slope_ua"] * 1e-6,
+                    figures["rmf_vctrl_v"])
+    for name in ("rmf_flip_straight_ps", "rmf_flip_swapped_ps", "rmf_period_ps", "rmf_vctrl_v"):
+        fit.extra[name] = figures[name]
+
+
+# ------------------------------------------------------------------
+# Trim step
+# ------------------------------------------------------------------
+# set_balance derives the step from the pump's LSB and the charge slope at the lock point. Once
+# the pump's charge bench runs in the same bench, its step replaces that one here.
+
+def take_trim_step(fit, charge):
+    """The balance's move per trim code from the charge bench, measured from codes 12 and 20.
+
+    cp_trim_step_ps counts the move as the model's balance does, in error terms (fb minus refg),
+    so a higher code that raises the up current gives a negative step.
+    """
+    step = charge["cp_trim_step_ps"] * 1e-12
+    if not np.isfinite(step) or step == 0 or abs(step) > 20e-12:
+        raise edges.MeasurementError(f"trim step {charge['cp_trim_step_ps']!r} ps a code")
+    fit.trim_step = float(step)

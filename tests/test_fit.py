@@ -1,0 +1,212 @@
+# ------------------------------------------------------------------
+# test_fit.py  lock point, window and fit figures on known inputs
+# ------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from mdll import fit, model, rmf  # noqa: E402
+from mdll.edges import MeasurementError  # noqa: E402
+
+PS = 1e-12
+
+
+def line_fit(low=0.25, high=0.45, at_low=270 * PS, at_high=230 * PS):
+    """A bare fit whose band 3 runs on a line from at_low to at_high over the window."""
+    bands = {band: ([low, high], [at_low * (1 + 0.1 * (3 - band)), at_high * (1 + 0.1 * (3 - band))])
+             for band in range(16)}
+    return model.Fit(corner="ss", window=(low, high), bands=bands, icp=20e-6, c_int=400e-15, t_on=24e-12)
+
+
+# ------------------------------------------------------------------
+# Monotone cubic
+# ------------------------------------------------------------------
+
+def test_cubic_is_exact_on_a_line():
+    xs = [0.2, 0.33, 0.35, 0.37, 0.5]
+    ys = [300 - 200 * x for x in xs]
+    for x in (0.21, 0.34, 0.36, 0.45, 0.55, 0.15):
+        assert model.monotone_cubic(xs, ys, x) == pytest.approx(300 - 200 * x, rel=1e-12)
+
+
+def test_cubic_passes_through_its_points_in_any_order():
+    xs = [0.5, 0.2, 0.35, 0.33, 0.37]
+    ys = [np.exp(-3 * x) for x in xs]
+    for x, y in zip(xs, ys):
+        assert model.monotone_cubic(xs, ys, x) == pytest.approx(y, rel=1e-12)
+
+
+def test_cubic_between_close_points_follows_a_curve():
+    xs = [0.2, 0.335, 0.35, 0.365, 0.5]
+    ys = [250 * (1 + (x - 0.35) ** 2 * 4 - (x - 0.35)) for x in xs]
+    expected = 250 * (1 + 0.0075 ** 2 * 4 - 0.0075)
+    assert model.monotone_cubic(xs, ys, 0.3575) == pytest.approx(expected, abs=0.005)
+
+
+def test_cubic_keeps_monotone_data_monotone():
+    xs = [0.2, 0.3, 0.31, 0.32, 0.5]
+    ys = [10.0, 5.0, 4.99, 4.98, 0.0]
+    values = [model.monotone_cubic(xs, ys, x) for x in np.linspace(0.2, 0.5, 301)]
+    assert np.all(np.diff(values) <= 1e-15)
+
+
+def test_cubic_with_a_repeated_point_fails():
+    with pytest.raises(ValueError):
+        model.monotone_cubic([0.2, 0.3, 0.3, 0.5], [4, 3, 3, 1], 0.4)
+
+
+def test_period_uses_the_cubic_past_three_points():
+    bare = line_fit()
+    bare.bands[3] = ([0.25, 0.34, 0.35, 0.36, 0.45], [270 * PS, 252 * PS, 250 * PS, 248 * PS, 230 * PS])
+    assert bare.period(3, 0.35) == pytest.approx(250 * PS, rel=1e-12)
+    assert bare.period(3, 0.355) == pytest.approx(249 * PS, rel=1e-6)
+
+
+# ------------------------------------------------------------------
+# Matched window
+# ------------------------------------------------------------------
+
+def test_window_from_the_pump_bench():
+    assert fit.matched_window({"cp_window_low_v": 0.22, "cp_window_high_v": 0.47}) == (0.22, 0.47)
+
+
+@pytest.mark.parametrize("low, high", [(0.375, 0.375), (0.45, 0.25), (math.nan, 0.4), (0.2, 5.0), (-0.1, 0.3)])
+def test_window_of_one_point_or_garbled_fails(low, high):
+    with pytest.raises(MeasurementError):
+        fit.matched_window({"cp_window_low_v": low, "cp_window_high_v": high})
+
+
+def test_window_missing_from_the_pump_figures_fails():
+    with pytest.raises(KeyError):
+        fit.matched_window({"cp_window_low_v": 0.2})
+
+
+# ------------------------------------------------------------------
+# In-situ periods and the lock point
+# ------------------------------------------------------------------
+
+def square(period, count, step=1 * PS, delay=7 * PS):
+    time = np.arange(0, count * period, step)
+    return time, np.where(((time - delay) % period) < period / 2, 0.7, 0.0)
+
+
+def test_insitu_period_and_control_over_the_last_periods():
+    time, fb = square(250 * PS, 24)
+    control = np.where(time < 1e-9, 0.30, 0.36)
+    period, volts = fit.insitu_period(time, fb, control, 16, "test")
+    assert period == pytest.approx(250 * PS, rel=1e-4)
+    assert volts == pytest.approx(0.36, abs=1e-9)
+
+
+def test_insitu_period_with_too_few_edges_fails():
+    time, fb = square(250 * PS, 12)
+    with pytest.raises(MeasurementError, match="edges"):
+        fit.insitu_period(time, fb, np.full(time.size, 0.35), 16, "test")
+
+
+def test_insitu_points_set_the_lock_and_scale_the_ends():
+    bare = line_fit()
+    corner_fit = line_fit()
+    # the loaded ring runs 2% slower than the bare one
+    runs = [(v, 1.02 * bare.period(3, v)) for v in (0.34, 0.355, 0.37)]
+    locked = fit.take_insitu(corner_fit, 3, runs)
+    expected = 0.25 + (270 - 250 / 1.02) / 200
+    assert locked == pytest.approx(expected, abs=1e-5)
+    assert corner_fit.period(3, locked) == pytest.approx(250 * PS, rel=1e-9)
+    volts, periods = corner_fit.bands[3]
+    assert volts[0] == 0.25 and volts[-1] == 0.45
+    assert periods[0] == pytest.approx(1.02 * 270 * PS, rel=1e-6)
+    assert corner_fit.bands[4] == bare.bands[4]
+    assert corner_fit.extra["lock_vctrl_v"] == pytest.approx(expected, abs=1e-5)
+
+
+def test_insitu_points_that_miss_the_target_fail():
+    corner_fit = line_fit()
+    runs = [(v, 300 * PS) for v in (0.34, 0.355, 0.37)]
+    with pytest.raises(ValueError, match="in situ"):
+        fit.take_insitu(corner_fit, 3, runs)
+
+
+# ------------------------------------------------------------------
+# Ring, mux and flop figures and the trim step
+# ------------------------------------------------------------------
+
+RMF = {"rmf_sum_slope": 1.17, "rmf_zero_sum_ps": -0.21, "rmf_flip_ps": 1.5, "rmf_balance_ps": -5.8,
+       "rmf_charge_slope_ua": 12.0, "rmf_vctrl_v": 0.3753, "rmf_flip_straight_ps": 3.0,
+       "rmf_flip_swapped_ps": 0.0, "rmf_period_ps": 250.1}
+
+
+def test_rmf_figures_enter_the_fit_with_the_model_signs():
+    corner_fit = line_fit()
+    fit.fit_from_rmf(corner_fit, RMF)
+    assert corner_fit.beta == 1.17
+    assert corner_fit.zero == pytest.approx(-0.21 * PS)
+    assert corner_fit.saff_offset == pytest.approx(-1.5 * PS)
+    # the balance in error terms is minus the measured reference delay
+    assert corner_fit.balance(0.3753, model.MID_CODE) == pytest.approx(5.8 * PS, rel=1e-9)
+    assert corner_fit.trim_step < 0
+    assert corner_fit.extra["rmf_vctrl_v"] == 0.3753
+
+
+def test_rmf_figures_missing_one_fail():
+    figures = dict(RMF)
+    del figures["rmf_vctrl_v"]
+    with pytest.raises(KeyError):
+        fit.fit_from_rmf(line_fit(), figures)
+
+
+def test_trim_step_from_the_charge_bench():
+    corner_fit = line_fit()
+    fit.take_trim_step(corner_fit, {"cp_trim_step_ps": -1.06})
+    assert corner_fit.trim_step == pytest.approx(-1.06 * PS)
+    assert corner_fit.balance(0.35, 20) - corner_fit.balance(0.35, 12) == pytest.approx(-8 * 1.06 * PS)
+
+
+@pytest.mark.parametrize("step", [0.0, math.nan, 1e3])
+def test_trim_step_garbled_fails(step):
+    with pytest.raises(MeasurementError):
+        fit.take_trim_step(line_fit(), {"cp_trim_step_ps": step})
+
+
+# ------------------------------------------------------------------
+# Ring, mux and flop bench moved onto the period
+# ------------------------------------------------------------------
+
+class FakeBench:
+    """A warmed bench whose period falls by 200 ps a volt from 270 ps at 0.25 V."""
+    runs = []
+
+    def __init__(self, band, volts, at=None):
+        self.volts = volts
+
+    def warm(self):
+        FakeBench.runs.append(self.volts)
+        self.period = 270 * PS - 200 * PS * (self.volts - 0.25) / 1.0 * 1.0
+
+
+def test_settle_moves_vctrl_onto_the_period(monkeypatch):
+    monkeypatch.setattr(rmf, "Bench", FakeBench)
+    FakeBench.runs = []
+    bench = rmf.settle(3, 0.30, period=250 * PS, slope=-150 * PS)
+    assert abs(bench.period / (250 * PS) - 1) <= rmf.PERIOD_TOLERANCE
+    assert bench.volts == pytest.approx(0.35, abs=0.002)
+    assert 2 <= len(FakeBench.runs) <= 4
+
+
+def test_settle_within_tolerance_runs_once(monkeypatch):
+    monkeypatch.setattr(rmf, "Bench", FakeBench)
+    FakeBench.runs = []
+    bench = rmf.settle(3, 0.3502, period=250 * PS, slope=-200 * PS)
+    assert FakeBench.runs == [0.3502]
+    assert bench.volts == 0.3502
+
+
+@pytest.mark.parametrize("slope", [200 * PS, 0.0, None])
+def test_settle_without_a_falling_slope_fails(monkeypatch, slope):
+    monkeypatch.setattr(rmf, "Bench", FakeBench)
+    with pytest.raises(ValueError):
+        rmf.settle(3, 0.30, period=250 * PS, slope=slope)
