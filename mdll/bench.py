@@ -81,7 +81,7 @@ SIMPLE_BLOCKS = {
 
 def divider_check(fclk, n):
     wanted = ["div_period_ratio", "div_high_clk", "div_low_clk", "div_settle_clk", "div_power_uw"]
-    values = block("divider", wanted, {"fclk": f"{fclk:.5g}", "ndiv": n}, tag=f"_n{n}")
+    values = fit.block("divider", wanted, {"fclk": f"{fclk:.5g}", "ndiv": n}, tag=f"_n{n}")
     works = (abs(values["div_period_ratio"] - n) < 0.01 and values["div_high_clk"] >= 0.99
              and values["div_low_clk"] >= 0.99 and values["div_settle_clk"] < 0.5)
     return values, works

@@ -125,3 +125,19 @@ def test_calibration_that_cannot_run_is_a_simulation_error(monkeypatch):
     monkeypatch.setattr(logic, "calibrate", broken, raising=False)
     with pytest.raises(spice.SimulationError, match="iverilog"):
         bench.calibrate(type("Fit", (), {"corner": "ss"})())
+
+
+# ------------------------------------------------------------------
+# Divider at the top frequency
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio, high, settle, works", [(16.0, 1.0, 0.2, 1), (16.02, 1.0, 0.2, 0), (16.0, 0.5, 0.2, 0),
+                                                        (16.0, 1.0, 0.7, 0)])
+def test_divider_works_only_when_it_counts_exactly(monkeypatch, ratio, high, settle, works):
+    from mdll import fit
+    figures = {"div_period_ratio": ratio, "div_high_clk": high, "div_low_clk": 1.0, "div_settle_clk": settle,
+               "div_power_uw": 3.0}
+    monkeypatch.setattr(fit, "block", lambda name, wanted, at=None, tag="": {key: figures[key] for key in wanted})
+    values, result = bench.divider_check(6e9, 16)
+    assert values["div_period_ratio"] == ratio
+    assert int(result) == works
