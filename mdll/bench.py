@@ -89,22 +89,19 @@ def divider_check(fclk, n):
 
 def blocks():
     started, before = time.time(), os.times()
-    jobs = ["cp", "pfd", *SIMPLE_BLOCKS]
 
-    def one(name):
-        if name == "cp":
-            return fit.pump_figures()
-        if name == "pfd":
-            return fit.pfd_figures()
-        return fit.block(name, SIMPLE_BLOCKS[name])
-
-    results = dict(zip(jobs, parallel(one, jobs)))
-    for name in jobs:
+    # the pump first, since its matched window sets where the rings run; the longest runs lead
+    pump = fit.pump_figures()
+    names = ["saff", "pfd", *[name for name in SIMPLE_BLOCKS if name != "saff"]]
+    rings = fit.ring_points(pump)
+    results = dict(zip(names + rings, parallel(one_block, names + rings)))
+    results["cp"] = pump
+    for name in ["cp", *names]:
         for key, value in results[name].items():
             say(key, value)
 
     # range over the pump's matched window, on the bare ring
-    bare = fit.bare_fit(results["cp"], results["pfd"])
+    bare = fit.bare_fit(pump, results["pfd"], {point: results[point] for point in rings})
     fmin, fmax, overlaps = model.range_figures(bare)
     for band in range(16):
         low, high = bare.frequency_span(band)
@@ -178,6 +175,15 @@ def blocks():
     # cold start to lock, the logic against the model on this fit
     lock_time(corner_fit)
     spent(started, before)
+
+
+def one_block(job):
+    """A ring point, the PFD or one of the simple blocks."""
+    if isinstance(job, tuple):
+        return fit.ring_period(job)
+    if job == "pfd":
+        return fit.pfd_figures()
+    return fit.block(job, SIMPLE_BLOCKS[job])
 
 
 def lock_figures(corner_fit, bare, band):
@@ -361,8 +367,10 @@ def calibrate(corner_fit):
 
 def loop():
     started, before = time.time(), os.times()
-    pump, pfd = parallel(lambda measure: measure(), [fit.pump_figures, fit.pfd_figures])
-    bare = fit.bare_fit(pump, pfd)
+    pump = fit.pump_figures()
+    rings = fit.ring_points(pump)
+    results = dict(zip(["pfd"] + rings, parallel(one_block, ["pfd"] + rings)))
+    bare = fit.bare_fit(pump, results["pfd"], {point: results[point] for point in rings})
 
     # lock point and calibration on the fit measured there; a band that the logic ends on
     # elsewhere gets its own lock point, and must then hold

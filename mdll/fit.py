@@ -115,11 +115,17 @@ def make_fit(bands, pump, pfd, reference, window=WINDOW):
                      c_int=400e-15 * cfactor)
 
 
-def bare_fit(pump, pfd, bands=range(16)):
-    """Every band at the ends of the pump's matched window."""
+def ring_points(pump, bands=range(16)):
+    """Every band at both ends of the pump's matched window."""
+    return [(band, volts) for band in bands for volts in matched_window(pump)]
+
+
+def bare_fit(pump, pfd, rings):
+    """The fit on the bare ring, from the runs at ring_points (point -> ring_period's result)."""
     window = matched_window(pump)
-    table, reference = ring_sweep(list(bands), list(window))
-    return make_fit(table, pump, pfd, reference, window)
+    bands = sorted({band for band, _ in rings})
+    table = {band: (list(window), [rings[(band, volts)][0] for volts in window]) for band in bands}
+    return make_fit(table, pump, pfd, pump_reference(rings, window), window)
 
 
 # ------------------------------------------------------------------

@@ -85,6 +85,39 @@ def test_window_missing_from_the_pump_figures_fails():
         fit.matched_window({"cp_window_low_v": 0.2})
 
 
+PUMP = {"cp_idn_ua": 20.0, "cp_iup_ua": 19.0, "cp_lsb_pct": 2.5, "cp_window_low_v": 0.25, "cp_window_high_v": 0.45}
+PFD = {"pfd_on_up_ps": 20.0, "pfd_on_dn_ps": 22.0}
+
+
+def test_rings_run_at_the_ends_of_the_matched_window():
+    points = fit.ring_points(PUMP)
+    assert len(points) == 32
+    assert {volts for _, volts in points} == {0.25, 0.45}
+    with pytest.raises(MeasurementError):
+        fit.ring_points(PUMP | {"cp_window_high_v": 0.25})
+
+
+def test_bare_fit_over_the_matched_window():
+    rings = {(band, volts): ((300 - 100 * volts - 10 * band) * PS, 5.0, (8e-6 if volts == 0.25 else 12e-6))
+             for band, volts in fit.ring_points(PUMP)}
+    bare = fit.bare_fit(PUMP, PFD, rings)
+    assert bare.window == (0.25, 0.45)
+    assert bare.bands[2] == ([0.25, 0.45], [pytest.approx(255 * PS), pytest.approx(235 * PS)])
+    assert bare.frequency_span(0) == (pytest.approx(1 / (275 * PS)), pytest.approx(1 / (255 * PS)))
+    # the bench's 10 uA reference gives 20 uA, so the bias block's 10 uA at mid window gives 20 uA
+    assert bare.icp == pytest.approx(20e-6)
+    assert bare.icp_slope == pytest.approx(2 * 4e-6 / 0.2)
+    assert bare.mismatch == pytest.approx(-0.05)
+    assert bare.t_on == pytest.approx(21 * PS)
+
+
+def test_bare_fit_missing_a_ring_point_fails():
+    rings = {point: (250 * PS, 5.0, 10e-6) for point in fit.ring_points(PUMP)}
+    del rings[(5, 0.45)]
+    with pytest.raises(KeyError):
+        fit.bare_fit(PUMP, PFD, rings)
+
+
 # ------------------------------------------------------------------
 # In-situ periods and the lock point
 # ------------------------------------------------------------------
