@@ -243,3 +243,15 @@ def test_settle_without_a_falling_slope_fails(monkeypatch, slope):
     monkeypatch.setattr(rmf, "Bench", FakeBench)
     with pytest.raises(ValueError):
         rmf.settle(3, 0.30, period=250 * PS, slope=slope)
+
+
+def test_fit_with_insitu_points_survives_its_file(tmp_path):
+    corner_fit = line_fit()
+    bare = line_fit()
+    locked = fit.take_insitu(corner_fit, 3, [(v, 1.02 * bare.period(3, v)) for v in (0.34, 0.355, 0.37)])
+    fit.fit_from_rmf(corner_fit, {key: np.float64(value) for key, value in RMF.items()})
+    model.save_fit(corner_fit, tmp_path / "ss.json", "test")
+    again = model.load_fit(tmp_path / "ss.json")
+    assert again.period(3, locked) == pytest.approx(250 * PS, rel=1e-12)
+    assert again.saff_offset == corner_fit.saff_offset
+    assert again.extra["lock_band"] == 3
