@@ -549,9 +549,10 @@ def pump_balance(bench, points, centre, shift=3e-12):
     N ring periods plus and minus shift put the second window on either side of the balance.
     """
     start = centre + 3e-12
+    # named apart in words, since a deck's CPU figure drops the sign
+    names = {-shift: "pump_short", shift: "pump_long"}
     with ThreadPoolExecutor(2) as pool:
-        pairs = list(pool.map(lambda step: bench.charge(f"pump_{step * 1e12:+.0f}", start, points, step),
-                              [-shift, shift]))
+        pairs = list(pool.map(lambda step: bench.charge(names[step], start, points, step), [-shift, shift]))
     slope, zero, _ = zero_crossing([dt for dt, _ in pairs], [charge for _, charge in pairs])
     return zero, slope
 
