@@ -782,13 +782,14 @@ def random_jitter(fit, band, volts, n=N_RATED):
 # ------------------------------------------------------------------
 
 def main():
-    # imported here because the blocks bench imports this module
-    from mdll import bench
+    # the fit's own module, which imports no bench
+    from mdll import fit as bench
 
     try:
         chosen = bench.search_band(N_RATED)
         light, reference = bench.ring_sweep(chosen, list(bench.WINDOW))
-        fit = bench.make_fit(light, bench.pump_figures(), bench.pfd_figures(), reference)
+        pump = bench.pump_figures()
+        fit = bench.make_fit(light, pump, bench.pfd_figures(pump), reference)
         band = model.pick_band(fit, N_RATED)
         volts = fit.volts_for(band, model.T_REF / N_RATED)
         figures = random_jitter(fit, band, volts)

@@ -174,6 +174,7 @@ def test_codes_from_gap():
     assert rmf.codes(0.6 * PS) == pytest.approx(1.0)
     assert rmf.codes(-1.5 * PS, t_on=25 * PS) == pytest.approx(-2.0)
     assert rmf.codes(3 * PS, t_on=20 * PS, lsb=0.05) == pytest.approx(3.0)
+    assert rmf.codes(-2.6 * PS, step=1.3 * PS) == pytest.approx(-2.0)
 
 
 def test_codes_bad_on_time_fails():
