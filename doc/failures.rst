@@ -418,56 +418,6 @@ At ss the model therefore puts the balance (-11.3 ps) 15 codes from the flop's f
 trim's reach in the logic bench and the cold start, where the measured step would put it nearer
 11 codes. The step is to be measured per corner, from decks at two codes, and taken into the fit.
 
-1.45 Search restarted forever at the trim's range end
------------------------------------------------------
-
-On the ss fit the pump's balance crosses the flop's flip at code 30.4 (11.30 ps at code 16, 0.78 ps
-a code). Both trim passes ended at code 30, lock was declared at cycle 1043, and the first tracking
-step onto code 31 at cycle 1107 flagged loss of lock and started the search again. The pair's end
-cleared the retry each time, so the failure rule (retry spent and trim at its edge) was never met
-and the IP searched again about every 4 us, with the ring free-running at each trial band in
-between (logic bench, model, RTL in Icarus).
-
-The retry now stays spent through a search restarted by loss of lock. A tracking step onto code 0
-or 31 ends the attempt like a trim at its edge: the first time it brings the retry with the other
-band, after the retry it flags the calibration failure in a new held state that keeps band, code
-and injection, so the clock runs on. Lock also needs the midpoint within codes 2 to 29. On the ss
-fit the cold starts now end at cycle 1615 in the held state at code 30, after one retry. The case
-balance_off_14 (tt fit, balance 14.5 codes above the flip) was run against both sequencers: the
-earlier one searched 4 times in 4000 cycles, locking at code 30 and dropping it at code 31 each
-time, with no failure flagged, and the present one flags the failure at cycle 1615 after one
-search and one retry and never asserts lock.
-
-1.46 Flop's flip swapped along with its own offset
---------------------------------------------------
-
-The reference-cycle model turned the flop at the fit's flip with swap low and at its negative with
-swap high, so the midpoint of the two trim passes always fell on zero error. The ring, mux and flop
-bench gives the flip as the midpoint of the straight and swapped flips (rmf_flip_ps), which does
-not move with swap, and the flop's own offset (rmf_flop_offset_ps) as the part that does. The
-logic bench's expected codes followed the same rule, so no case caught it, and on the committed
-fits, whose flips lie within 0.05 ps of zero, it made no difference. On the tt fit with the flip
-at +3 ps and a flop offset of +2 ps the earlier rule gives passes at codes 9 and 24 and a midpoint
-of 17, near zero error, where the flop's midpoint lies at code 12.8. The model now turns at the
-flip plus the flop's own offset with swap low and at the flip less it with swap high, and the fit
-carries that offset as flop_offset. With it, flip_offset_plus and flip_offset_minus lock at code
-12 with passes at 9 and 15 (logic bench, model, RTL in Icarus). The blocks bench's fit still takes
-the flip alone, so the committed fits hold a flop offset of 0.
-1.50 Buffer noise referred to the chain's input
------------------------------------------------
-
-The first chain deck for the output buffer found the trip point by bisection on the source's DC
-value and took each stage's own noise from the output noise of successive nodes, referred to the
-source. Two variants failed at tt (schematic). The bisection stopped 6.4 mV from mid-supply,
-because the operating point of the driver and four inverters (about 27 each) failed to converge
-within microvolts of the trip, and a failed point left the previous gap in place. The stage
-spectra came out as zero or negative below 100 MHz for stages 2 to 4: the driver's flicker,
-amplified to 0.19 V/rtHz at n3 at 1 kHz, sits about 1e-12 over the last stage's own noise, below
-the 11 digits of the output. The deck now uses a servo in series with the source for the
-operating point (after a coarse bisection of 20 steps) and holds each stage's input at its
-trip-point level for its own .noise run. The receiver's second stage gave 1.9 nV/rtHz both ways,
-the one stage where the subtraction still had the precision.
-
 1.34 PFD pulse shorter than the pump's turn-on
 ----------------------------------------------
 
@@ -695,6 +645,7 @@ come from lone pulses in 500 ps windows, the plateau taken 250 to 350 ps after t
      - 98.2
 
 The charge slope runs 3 to 15% above the DC down current, which the model's step takes in.
+
 1.40 Band 0 under the range row with doubled wires
 --------------------------------------------------
 
@@ -833,3 +784,54 @@ The bias bench settles in 1.83 ns at tt. The releases ran at 0.35 V at tt, 0.317
 shut 13 ps before the next reference edge, and at ss and 0.342 V it ran fast and the window shut
 15 ps before the edge. These are off-lock misses, not faults of the release, since the figure
 belongs to the lock point.
+
+1.44 Search restarted forever at the trim's range end
+-----------------------------------------------------
+
+On the ss fit the pump's balance crosses the flop's flip at code 30.4 (11.30 ps at code 16, 0.78 ps
+a code). Both trim passes ended at code 30, lock was declared at cycle 1043, and the first tracking
+step onto code 31 at cycle 1107 flagged loss of lock and started the search again. The pair's end
+cleared the retry each time, so the failure rule (retry spent and trim at its edge) was never met
+and the IP searched again about every 4 us, with the ring free-running at each trial band in
+between (logic bench, model, RTL in Icarus).
+
+The retry now stays spent through a search restarted by loss of lock. A tracking step onto code 0
+or 31 ends the attempt like a trim at its edge: the first time it brings the retry with the other
+band, after the retry it flags the calibration failure in a new held state that keeps band, code
+and injection, so the clock runs on. Lock also needs the midpoint within codes 2 to 29. On the ss
+fit the cold starts now end at cycle 1615 in the held state at code 30, after one retry. The case
+balance_off_14 (tt fit, balance 14.5 codes above the flip) was run against both sequencers: the
+earlier one searched 4 times in 4000 cycles, locking at code 30 and dropping it at code 31 each
+time, with no failure flagged, and the present one flags the failure at cycle 1615 after one
+search and one retry and never asserts lock.
+
+1.45 Flop's flip swapped along with its own offset
+--------------------------------------------------
+
+The reference-cycle model turned the flop at the fit's flip with swap low and at its negative with
+swap high, so the midpoint of the two trim passes always fell on zero error. The ring, mux and flop
+bench gives the flip as the midpoint of the straight and swapped flips (rmf_flip_ps), which does
+not move with swap, and the flop's own offset (rmf_flop_offset_ps) as the part that does. The
+logic bench's expected codes followed the same rule, so no case caught it, and on the committed
+fits, whose flips lie within 0.05 ps of zero, it made no difference. On the tt fit with the flip
+at +3 ps and a flop offset of +2 ps the earlier rule gives passes at codes 9 and 24 and a midpoint
+of 17, near zero error, where the flop's midpoint lies at code 12.8. The model now turns at the
+flip plus the flop's own offset with swap low and at the flip less it with swap high, and the fit
+carries that offset as flop_offset. With it, flip_offset_plus and flip_offset_minus lock at code
+12 with passes at 9 and 15 (logic bench, model, RTL in Icarus). The blocks bench's fit still takes
+the flip alone, so the committed fits hold a flop offset of 0.
+
+1.46 Buffer noise referred to the chain's input
+-----------------------------------------------
+
+The first chain deck for the output buffer found the trip point by bisection on the source's DC
+value and took each stage's own noise from the output noise of successive nodes, referred to the
+source. Two variants failed at tt (schematic). The bisection stopped 6.4 mV from mid-supply,
+because the operating point of the driver and four inverters (about 27 each) failed to converge
+within microvolts of the trip, and a failed point left the previous gap in place. The stage
+spectra came out as zero or negative below 100 MHz for stages 2 to 4: the driver's flicker,
+amplified to 0.19 V/rtHz at n3 at 1 kHz, sits about 1e-12 over the last stage's own noise, below
+the 11 digits of the output. The deck now uses a servo in series with the source for the
+operating point (after a coarse bisection of 20 steps) and holds each stage's input at its
+trip-point level for its own .noise run. The receiver's second stage gave 1.9 nV/rtHz both ways,
+the one stage where the subtraction still had the precision.
