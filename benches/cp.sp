@@ -69,13 +69,16 @@ Cw_vbp   vbp   0 {1f*wire*cfactor}
 .control
 set num_threads=1
 
-* code 16, up on and down steered to the dummy node
+* code 16, up on and down steered to the dummy node. Both sweeps run
+* down from 0.6 V: at ff the servo's operating point did not converge
+* from scratch at 0.1 V, where its input pair is off, and each later
+* point starts from the one before.
 op
 let vdd_v = v(vdd)
 set vsup = "$&vdd_v"
 let vicp = v(icp)
 echo "cp_vicp_v = $&vicp"
-dc vctrl 0.1 0.6 0.0125
+dc vctrl 0.6 0.1 -0.0125
 let iup = i(vctrl)
 set plot_up = "$curplot"
 
@@ -84,7 +87,7 @@ alter vup_in dc=$vsup
 alter vupb_in dc=0
 alter vdn_in dc=0
 alter vdnb_in dc=$vsup
-dc vctrl 0.1 0.6 0.0125
+dc vctrl 0.6 0.1 -0.0125
 let idn = -i(vctrl)
 let iup = {$plot_up}.iup
 let vc = v(vctrl)
