@@ -73,8 +73,16 @@ Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3
 * ------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------
-.ic v(vctrl)={vc0} v(xdut.ph1)=0 v(xdut.ph2)={vdd} v(xdut.ph3)=0 v(xdut.vbn)=0.4 v(xdut.vbp)=0.3
-.tran 1p {tstop} 0 {tmax} uic
+* The run starts from an operating point with the ring's phases and
+* vctrl held, so the bias lines, the pump's up servo and its dummy
+* follower start settled, as they are after the band search. From uic
+* the servo's 2 pF gate took about 10 ns and moved vctrl by 5 mV at the
+* start. The PFD's states are guessed cleared, which the operating point
+* at ff needed in the pump's benches.
+.ic v(vctrl)={vc0} v(xdut.ph1)=0 v(xdut.ph2)={vdd} v(xdut.ph3)=0
+.nodeset v(xdut.xpfd.set_up)=0 v(xdut.xpfd.set_dn)=0 v(xdut.xpfd.rst)=0
++ v(xdut.xpfd.stateb_up)={vdd} v(xdut.xpfd.stateb_dn)={vdd}
+.tran 1p {tstop} 0 {tmax}
 .meas tran loop_idd avg i(vdd) from={tpower} to={tstop}
 
 .control

@@ -197,7 +197,7 @@ Cfol dummy fol_o {50f*cfactor}
 Rpreset_top preset vdd {9.33k*rfactor}
 Rpreset_bot preset vss {10.77k*rfactor}
 
-* 2 fins: settles 400 fF to the preset level within a few ns
+* 2 fins: settles 640 fF to the preset level within about 10 ns
 Npre_n vctrl pre preset vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 * 2 fins: same
 Npre_p vctrl preb preset vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
@@ -205,8 +205,10 @@ Npre_p vctrl preb preset vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej=
 Npreb_p preb pre vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 Npreb_n preb pre vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 
-* integrating capacitor, 400 fF until the loop is tuned
-Cint vctrl vss {400f*cfactor}
+* integrating capacitor, 640 fF: the ring's gain per volt rose 1.6 times
+* with the range margin, and 400 fF then put the loop gain at 0.42 at tt,
+* a bandwidth of 22 MHz
+Cint vctrl vss {640f*cfactor}
 
 * ------------------------------------------------------------------
 * Wire loads

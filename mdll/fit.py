@@ -122,7 +122,7 @@ def make_fit(bands, pump, pfd, reference, window=WINDOW):
                      mismatch=pump["cp_iup_ua"] / pump["cp_idn_ua"] - 1,
                      lsb=pump["cp_lsb_pct"] / 100,
                      t_on=(pfd["pfd_on_up_ps"] + pfd["pfd_on_dn_ps"]) / 2 * 1e-12,
-                     c_int=400e-15 * cfactor)
+                     c_int=640e-15 * cfactor)
 
 
 def ring_points(pump, bands=range(16)):
@@ -226,18 +226,41 @@ def take_insitu(fit, band, runs, n=N_RATED):
 
 
 def measure_lock(fit, band, volts, charge, n=N_RATED):
-    """The ring, mux and flop bench at the lock point, taken into the fit with the trim step that
-    the charge bench measured. Runs two decks at once."""
+    """The ring, mux and flop bench at the lock point, taken into the fit with the pump's balance
+    and trim step from the charge bench. Runs two decks at once."""
     step = abs(charge["cp_trim_step_ps"]) * 1e-12
     figures = rmf.measure(band, volts, t_on=fit.t_on, period=model.T_REF / n, slope=fit.slope(band, volts),
                           step=step)
+    balance = balance_at(charge, figures["rmf_vctrl_v"])
+    figures |= {"rmf_balance_ps": balance * 1e12, "rmf_charge_slope_ua": charge["cp_charge_slope_ua"],
+                "rmf_balance_gap_codes": rmf.codes(balance - figures["rmf_flip_ps"] * 1e-12, step=step)}
     fit_from_rmf(fit, figures)
     take_trim_step(fit, charge)
     return figures
 
 
+def balance_at(charge, volts):
+    """The PFD and pump's balance (reference delay, s) at a control voltage, from the charge
+    bench's points over the lock window.
+
+    The ring, mux and flop decks start from a cold state, in which the pump's up servo and dummy
+    follower have not settled (the servo's gate takes about 10 ns), so their pump charge gave
+    balances of 56 and 106 ps at tt and ss. The charge bench starts each point from its operating
+    point, and the balance moves by less than a ps over the window.
+    """
+    points = sorted((float(name[len("cp_balance_0v"):-len("_ps")]) / 100, value)
+                    for name, value in charge.items()
+                    if name.startswith("cp_balance_0v") and name.endswith("_ps"))
+    if len(points) < 2:
+        raise edges.MeasurementError(f"{len(points)} balance points from the charge bench, 2 or more needed")
+    grid, values = zip(*points)
+    if not (np.all(np.isfinite(values)) and grid[0] - 0.02 <= volts <= grid[-1] + 0.02):
+        raise edges.MeasurementError(f"balance at {volts:.3f} V from points over {grid[0]:.2f} to {grid[-1]:.2f} V")
+    return float(np.interp(volts, grid, values)) * 1e-12
+
+
 def fit_from_rmf(fit, figures):
-    """The realignment, the flop's flip and the pump's balance from the ring, mux and flop bench."""
+    """The realignment, the flop's flip and the pump's balance at the lock point."""
     fit.beta = figures["rmf_sum_slope"]
     fit.zero = figures["rmf_zero_sum_ps"] * 1e-12
     fit.saff_offset = -figures["rmf_flip_ps"] * 1e-12

@@ -52,7 +52,7 @@ class Fit:
     mismatch: float = 0.0             # (I_up - I_dn) / I_dn at code 16, mid window
     lsb: float = TRIM_LSB             # up current step per code, share of I_dn
     t_on: float = 20e-12              # PFD on-time for coincident edges
-    c_int: float = 400e-15            # integrating capacitor
+    c_int: float = 640e-15            # integrating capacitor
     saff_offset: float = 0.0          # phase error at the flop's flip, fb minus refg (s)
     flop_offset: float = 0.0          # straight flip less the flip, changes sign with swap (s)
     pump_offset: float = 0.0          # balance of PFD and pump beyond the current mismatch (s)

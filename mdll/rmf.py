@@ -484,7 +484,6 @@ def measure(band, volts, at=None, t_on=T_ON, decks=None, period=None, slope=None
         flips[name] = ((low + high) / 2, high - low)
     offsets = [p["dt"] for p in straight]
     slope, zero, bracketed = zero_crossing(offsets, [p["period_error"] for p in straight])
-    balance, charge_slope = pump_balance(bench, straight, zero)
     sum_slope, sum_zero, sum_bracketed = zero_crossing(offsets, [p["shift"] for p in straight])
     if not (bracketed and sum_bracketed):
         raise edges.MeasurementError("the decks do not straddle the zero of the period error and the shift")
@@ -515,9 +514,6 @@ def measure(band, volts, at=None, t_on=T_ON, decks=None, period=None, slope=None
         "rmf_gap_sum_ps": (sum_zero - flip) * 1e12,
         "rmf_code_ps": (step or LSB * t_on) * 1e12,
         "rmf_gap_codes": codes(gap, t_on, step=step),
-        "rmf_balance_ps": balance * 1e12,
-        "rmf_charge_slope_ua": abs(charge_slope) * 1e6,
-        "rmf_balance_gap_codes": codes(balance - flip, t_on, step=step),
         "rmf_decks": 3 + len(straight) - 1 + len(swapped),
         "rmf_cpu_s": cpu,
     }

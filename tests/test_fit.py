@@ -194,6 +194,19 @@ def test_rmf_figures_enter_the_fit_with_the_model_signs():
     assert corner_fit.extra["rmf_vctrl_v"] == 0.3753
 
 
+def test_balance_at_the_lock_point_from_the_charge_points():
+    charge = {"cp_balance_0v25_ps": -2.0, "cp_balance_0v35_ps": -1.0, "cp_balance_0v45_ps": 1.0,
+              "cp_trim_step_ps": 1.2}
+    assert fit.balance_at(charge, 0.30) == pytest.approx(-1.5 * PS)
+    assert fit.balance_at(charge, 0.40) == pytest.approx(0.0)
+    with pytest.raises(MeasurementError):
+        fit.balance_at(charge, 0.60)
+    with pytest.raises(MeasurementError):
+        fit.balance_at({"cp_balance_0v35_ps": -1.0}, 0.35)
+    with pytest.raises(MeasurementError):
+        fit.balance_at(charge | {"cp_balance_0v45_ps": math.nan}, 0.35)
+
+
 def test_rmf_figures_missing_one_fail():
     figures = dict(RMF)
     del figures["rmf_vctrl_v"]
