@@ -217,3 +217,101 @@ introduced the fix, unless the run is named otherwise.
      - loop bench cycle table; loop.start_offset_ps (own row at most 2 ps): 1.58 ps at
        tt, 1.55 ps at ss, 2.32 ps at ff (sign-off run of 4839abb). The bias's kick at the release,
        about 2 ps at a 1.25 ps step, is not in the model (design failures 1.32).
+
+3. Review of the locked loop
+============================
+
+The transistor loop locked at every corner from the codes it was given, but the IP did not yet
+calibrate itself at ss. A third review gave eleven cases (C1 to C11). The table gives each case,
+its fix and the test or run that covers it. Figures are schematic unless marked model. "Decks by
+hand" are runs of the benches named at one corner on the revision that introduced the fix; the
+sign-off run is the one named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 32 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - The loop run used a trim code that the logic never reaches (code 24 at ss against 30), and
+       the reference-cycle model swapped the whole flip with swap.
+     - The loop bench takes band and code from the logic's calibration (logic.calibrate, the RTL
+       in Icarus against the model) on the fit it measures at the lock point, and fails when
+       calibration fails. The model keeps the flip fixed and swaps only the flop's own offset
+       (design failures 1.45).
+     - loop.code_calibrated and loop.code, the flop's pin beside the model's in each closing
+       cycle (loop.sign_differs); logic bench cases flip_offset_plus and flip_offset_minus.
+       Figures: code_calibrated 17, 17 and 14 at tt, ss and ff, the run at the same code, the model's own pick 17, 17 and 15, and the flop's pin as the model's in every closing cycle (sign-off run of f104512).
+   * - C2
+     - The PFD's 19 ps pulse ended before the pump's current had started, so the balance moved
+       with VCTRL (+8.6 to -21.7 ps over 0.25 to 0.45 V at ss) and the trim step was 1.4 times
+       the model's.
+     - A PFD whose state only its reset path ends, with a minimum on-time of 52 ps at tt, 66 ps at
+       ss and 40 ps at ff; pump switches at the branch outputs with a two-stage follower holding
+       the dummy at VCTRL; the up current servoed to the down current; trim LSB 2% (design
+       failures 1.34 to 1.37).
+     - Charge bench at codes 12, 16 and 20 and 0.25 to 0.45 V (blocks bench): balance move
+       -0.22, -0.50 and -0.74 ps at tt, ss and ff (own row within 2 ps); trim step 0.87, 1.24 and
+       0.68 ps a code, model within 3.2%, 1.3% and 1.1% (own row within 20%); the current at the
+       end of the minimum pulse 98.7%, 98.9% and 98.7% of DC for up (decks by hand, design failures
+       1.39). Half a step is 0.34 to 0.62 ps, above the 0.3 ps share of the DJ budget, and listed.
+   * - C3
+     - The pump bench reported a matched window of one point at ss from an untested start, with
+       an ideal 10 uA reference.
+     - The pump DC bench runs at the bias block's own reference, tests every point of a 0.10 to
+       0.60 V sweep and fails when none matches. Range rows are computed over the matched window
+       inside the 0.20 to 0.50 V control range.
+     - blocks.cp_window_low_v and cp_window_high_v (own rows at most 0.25 V and at least 0.45 V):
+       0.10 to 0.60 V at tt and ff and 0.10 to 0.5625 V at ss (pump DC bench by hand).
+   * - C4
+     - The ring, mux and flop bench and the release check ran off the lock point (244.0, 240.7
+       and 248.6 ps periods), so the ss fit's balance and the release at ss were wrong.
+     - The lock point is found once on the top-level deck with injection off, and the ring, mux
+       and flop bench and the release check run there (mdll/fit.py). The balance at the lock point
+       comes from the charge bench at that control voltage (design failures 1.47).
+     - blocks.rmf_period_ps (own row within 0.5% of 250 ps) and blocks.release_bracketed at every
+       corner. Figures: the period 250.0 ps at every corner; beta 1.202, 1.262 and 1.164; flip-to-zero gap -0.52, -0.55 and +0.08 codes; balance -0.80, -1.88 and +0.70 ps at the lock's 0.313, 0.312 and 0.328 V; release lead and lag 59/98, 51/114 and 64/87 ps at tt, ss and ff; lock_us 4.17 at every corner (model on that fit; sign-off run of f104512). The committed fits for the logic bench are older and not yet rewritten.
+   * - C5
+     - The sequencer restarted its search forever when tracking reached a trim range end.
+     - The retry survives a loss-of-lock restart; a range end after the retry holds code and clock
+       and raises the failure; lock needs the trim two codes inside its range (design failures
+       1.44).
+     - Logic bench cases balance_off_15, balance_off_14 and drift_past_end (model, RTL in Icarus).
+   * - C6
+     - The reference path and the output buffer were fixed figures in the random-jitter estimate.
+     - Both come from .noise at their trip points over the edge's slope, the reference carried
+       through the loop's map and the buffer straight to the output (design failures 1.46).
+     - blocks.rj_reference_ps and blocks.rj_outbuf_ps; the phase-noise plot draws both. Figures:
+       rj_ps 0.71 ps at tt, of which the reference 0.057 ps and the buffer 0.026 ps (model estimate, sign-off run of f104512).
+   * - C7
+     - The release's first cycle carried a kick of about 2 ps that the model lacked.
+     - A dummy in the retimer keeps the ring's bias lines conducting while the ring waits (design
+       failures 1.41). The kick over the first cycle fell from -1.76 to +0.05 ps at tt and from
+       -2.65 to -0.25 ps at ff (release decks by hand at a 1.25 ps step).
+     - loop.start_offset_ps (own row at most 2 ps). Figures: 1.71 ps at tt and 0.47 ps at ff, but 4.85 ps at ss, where the first period after the release came out 4.2 ps long once the loop deck started from an operating point (design failures 1.48; sign-off run of f104512).
+   * - C8
+     - DJ and spur are judged at 100 steps a ring period.
+     - The 2.5 ps step stays for CI. A whole loop bench at tt with a 1.25 ps step, run at the review
+       on the circuits before this one, gave DJ 0.984 ps and spur -61.2 dBc against 1.102 ps and
+       -60.2 dBc at 2.5 ps. The loop bench prints the free ring's DJ at its own step.
+     - loop.dj_floor_ps (own row at most 0.3 ps). Figures: 0.024, 0.058 and 0.123 ps at tt, ss and ff beside DJ of 1.50, 0.75 and 0.44 ps (sign-off run of f104512).
+   * - C9
+     - Whole CI ran close to or over its 60 minutes.
+     - The lock-point runs replace the off-lock ones; the ring, mux and flop bench dropped its two
+       pump decks (about 500 CPU-s a corner); .ci/run prints its wall time.
+     - ci_wall_min in the CI log: 65.9 minutes on 8 cores in the sign-off run of f104512 (spec 53, faults 12), over the 60-minute aim and listed.
+   * - C10
+     - The tuning curves were lines through two points a band.
+     - make tuning sweeps 7 control voltages a band at each corner into fits/tuning_<corner>.csv,
+       and the plot draws the points.
+     - The tuning plot's dots. The sweep at tt ran on the ring before the range change and must be
+       rerun; ss and ff have not been run.
+   * - C11
+     - With doubled wire loads band 0 reached only 4.81 GHz at ss.
+     - 34-fin starve devices, a 1.6 fF band unit and a bias with a smaller fixed part and a
+       stronger tuning device (design failures 1.40).
+     - ring_top.band0_top_ghz at ss with wire = 2 (own row at least 5.3 GHz): 5.62 GHz (signoff
+       sim by hand); fmin 2.79 GHz at ff over 0.25 to 0.45 V (ring bench by hand).

@@ -835,3 +835,40 @@ the 11 digits of the output. The deck now uses a servo in series with the source
 operating point (after a coarse bisection of 20 steps) and holds each stage's input at its
 trip-point level for its own .noise run. The receiver's second stage gave 1.9 nV/rtHz both ways,
 the one stage where the subtraction still had the precision.
+
+1.47 PFD and pump joined to the new ring and bias
+-------------------------------------------------
+
+The PFD and pump were designed on the bias block and ring before the range change of section
+1.40, and the ring's gain per volt had grown 1.6 times there. Joined, the blocks bench (schematic,
+run by hand at the three corners) showed four faults.
+
+- The pump DC bench's first sweep did not converge at ff from 0.1 V, where the servo's input pair
+  is off, and returned no up currents. Both sweeps now run down from 0.6 V, each point starting
+  from the one before, and the bench gives 0.10 to 0.60 V within 3% at ff.
+- The loop gain at the in-situ lock point came to 0.42 at tt (22 MHz, over the specification's 20
+  MHz) and 0.30 at ss. The integrating capacitor went from 400 fF to 640 fF.
+- The ring, mux and flop bench's pump decks gave a balance of 56 ps at tt and 106 ps at ss, with a
+  charge slope of 157 to 365 uA. Those decks start under uic, and the up servo's 2 pF gate and
+  the dummy follower take about 10 ns to settle, so the charge came from the servo's settling.
+  The lock point's balance now comes from the charge bench, whose points start from their
+  operating points, interpolated at the lock's control voltage. The balance moves by 0.2 to 0.7
+  ps over 0.25 to 0.45 V there, so the interpolation costs little, but the edges in the charge
+  bench come from kit inverters, not from the ring and its reference stage.
+- Under uic the loop deck's control voltage also stepped by 5 mV in its first 0.5 ns at tt, as the
+  servo settled. The loop deck now starts from an operating point with the ring's phases and the
+  control voltage held, and the in-situ run at band 7 and 0.31 V then held its control voltage
+  within 0.02 mV over 8 ns at tt, ss and ff (decks run at each corner).
+
+1.48 Long first period after the release at ss
+----------------------------------------------
+
+In the sign-off run of f104512 the loop bench at ss put its first replaced edge 25.3 ps late, where
+the model, from the same control voltage and the in-situ fit, gives 20.5 ps (loop_start 4.85 ps,
+model gap 24.2%). The first ring period after the release came out 255.5 ps and the next ones
+251.3 to 251.5 ps, against 251.3 ps in situ. At tt and ff the same run gave loop_start 1.71 and
+0.47 ps and gaps of 8.5% and 9.95%. That run was the first in which the loop deck starts from an
+operating point rather than from uic (section 1.47), and the release kick of section 1.41 was
+measured with decks that started from uic. Whether the retimer's bias dummy is on at the operating
+point that ngspice finds with the ring held, or the long first period at ss has another cause, was
+not run.

@@ -232,6 +232,21 @@ def lock_summary(cycles):
     return figures
 
 
+def run_on_fit(fit, cases, note):
+    """The cases through the RTL against the model on the given fit, in a scratch folder.
+    BenchError when a simulation cannot run."""
+    tools()
+    with tempfile.TemporaryDirectory(prefix="mdll-fit-") as scratch:
+        folder = Path(scratch)
+        path = folder / f"fit_{fit.corner}.json"
+        model.save_fit(fit, path, note)
+        build(folder)
+        results, errors = run_cases(cases, folder, path)
+    if errors:
+        raise BenchError("\n".join(errors))
+    return results
+
+
 def lock_figures(fit, ratios=LOCK_RATIOS):
     """Cold start at each ratio through the RTL against the model on the given fit: lock_us_nN,
     lock_us and cpu_lock_s. LockError for a ratio that does not lock, BenchError for a simulation
@@ -241,15 +256,7 @@ def lock_figures(fit, ratios=LOCK_RATIOS):
         cases = [find(f"cold_{fit.corner}_n{n}") for n in ratios]
     except KeyError as error:
         raise LockError(f"no cold-start case for the fit's corner: {error}") from error
-    tools()
-    with tempfile.TemporaryDirectory(prefix="mdll-lock-") as scratch:
-        folder = Path(scratch)
-        path = folder / f"fit_{fit.corner}.json"
-        model.save_fit(fit, path, f"lock time at {fit.corner}")
-        build(folder)
-        results, errors = run_cases(cases, folder, path)
-    if errors:
-        raise BenchError("\n".join(errors))
+    results = run_on_fit(fit, cases, f"lock time at {fit.corner}")
     cycles, misses = {}, []
     for n, result in zip(ratios, results):
         try:
@@ -276,15 +283,7 @@ def calibrate(fit, n=16):
         case = find(f"cold_{fit.corner}_n{n}")
     except KeyError as error:
         raise LockError(f"no cold start at N = {n} for the fit's corner: {error}") from error
-    tools()
-    with tempfile.TemporaryDirectory(prefix="mdll-calibrate-") as scratch:
-        folder = Path(scratch)
-        path = folder / f"fit_{fit.corner}.json"
-        model.save_fit(fit, path, f"calibration at {fit.corner}, N = {n}")
-        build(folder)
-        results, errors = run_cases([case], folder, path)
-    if errors:
-        raise BenchError("\n".join(errors))
+    results = run_on_fit(fit, [case], f"calibration at {fit.corner}, N = {n}")
     return calibration(results[0], cpu_seconds() - started)
 
 

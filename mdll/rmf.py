@@ -6,9 +6,9 @@
 An offset dt is the refg rising edge minus the fb (ph3) rising edge at the mux and flop pins, in
 the window where the reference replaces a ring edge, so a positive dt is a late reference. The
 loop's static phase offset e (fb minus refg) is -dt. The PFD and pump hang on refg, fb and the
-window with their output held at vctrl, so each deck also gives the pump's net charge, and the
-pump's balance is the dt where that charge, summed over a whole reference cycle, is zero. That
-is judged in decks that run from the cold start, since a restart upsets the pump's bias.
+window with their output held at vctrl as loads. measure() takes no pump balance from them: these
+decks start cold, before the pump's up servo has settled, so the blocks and loop benches take the
+balance from the PFD-and-pump charge bench at the same control voltage.
 
 Every deck after the cold start restarts from one saved state of it, taken a few ring periods
 before its first window, so the decks agree edge for edge until their reference edge arrives.

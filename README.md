@@ -24,37 +24,42 @@ sign of the residual phase error so that a 5-bit imbalance trim in the charge pu
 
 The table gives the specification's rows with their figures at each corner, all from schematic
 benches unless marked model. The loop figures come from the transistor run of 48 reference cycles
-that starts at the phase release with about 20 ps of error, with band, trim and VCTRL preset from
-the model's calibration and held for the whole run, since the logic does not yet act in it. Rows
-not met are on `signoff/pending` with their reasons.
+that starts at the phase release with about 20 ps of error, at the band and trim code that the
+logic's calibration (the RTL against the model) reaches on the fit that the loop bench measures
+at the in-situ lock point, held for the whole run. Rows not met are on `signoff/pending` with their
+reasons.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, fmin (GHz) | at most 3.0 | 2.01 | 1.46 | 2.81 | schematic, blocks bench (ring) |
-| Highest frequency, fmax (GHz) | at least 5.0 | 7.62 | 5.61 | 10.01 | schematic, blocks bench (ring) |
-| Least band overlap (%) | at least 10 | 51.9 | 30.0 | 64.9 | schematic, blocks bench (ring) |
-| Loop bandwidth (MHz) | 4 to 20 | 7.8 | 6.2 | 10.1 | model on the blocks bench fit |
-| Locked closing cycles | at least 16 | 31 | 35 | 29 | schematic, loop bench |
-| Deterministic jitter (ps) | at most 6 | 1.10 | 1.48 | 1.12 | schematic, loop bench |
-| Reference spur (dBc) | at most -32 | -60.2 | -64.0 | -56.3 | schematic, loop bench |
-| Power with buffer (mW) | at most 8 (tt) | 0.45 | 0.37 | 0.59 | schematic, loop bench |
-| Model against transistors (%) | at most 20 | 13.1 | 14.7 | 19.0 | model and loop bench |
-| Random jitter, 10 kHz to 100 MHz (ps rms) | at most 4 (tt) | 0.92 | | | model estimate from the ring's impulse sensitivity and .noise |
-| Lock time (us) | at most 6 | 4.17 | none | 4.17 | model, the logic's RTL against the blocks bench fit |
-| Trim margin, worst of 8 seeds (LSB) | at least 1 (tt) | 2.53 | | | schematic decks per seed, trim from the model, mismatch bench |
-| Deterministic jitter, worst seed (ps) | at most 6 (tt) | 2.90 | | | model on each seed's measured offsets, mismatch bench |
-| Logic setup and hold slack (ns) | at least 0 | 0.510, 0.023 | | | routed, stock OpenROAD flow, worst of its slow and fast corners |
+| Lowest frequency, fmin (GHz) | at most 3.0 | 1.98 | 1.52 | 2.68 | schematic, blocks bench (ring) |
+| Highest frequency, fmax (GHz) | at least 5.0 | 8.93 | 6.50 | 11.86 | schematic, blocks bench (ring) |
+| Least band overlap (%) | at least 10 | 71.5 | 56.4 | 79.8 | schematic, blocks bench (ring) |
+| Loop bandwidth (MHz) | 4 to 20 | 12.4 | 8.3 | 17.9 | model on the blocks bench fit |
+| Locked closing cycles | at least 16 | 38 | 34 | 35 | schematic, loop bench |
+| Deterministic jitter (ps) | at most 6 | 1.50 | 0.75 | 0.44 | schematic, loop bench, 2.5 ps step |
+| Reference spur (dBc) | at most -32 | -50.9 | -45.7 | -56.5 | schematic, loop bench |
+| Power with buffer (mW) | at most 8 (tt) | 0.49 | 0.41 | 0.63 | schematic, loop bench |
+| Model against transistors (%) | at most 20 | 8.5 | 24.2 | 9.95 | model and loop bench |
+| Random jitter, 10 kHz to 100 MHz (ps rms) | at most 4 (tt) | 0.71 | | | model estimate from the ring's impulse sensitivity and .noise |
+| Lock time (us) | at most 6 | 4.17 | 4.17 | 4.17 | model, the logic's RTL against the blocks bench fit |
+| Trim margin, worst of 8 seeds (LSB) | at least 1 (tt) | 8.82 | 11.32 | | schematic decks per seed, trim from the model, mismatch bench |
+| Deterministic jitter, worst seed (ps) | at most 6 (tt) | 2.25 | 2.81 | | model on each seed's measured offsets, mismatch bench |
+| Logic setup and hold slack (ns) | at least 0 | 0.559, 0.023 | | | routed, stock OpenROAD flow, worst of its slow and fast corners |
 
-The figures are from the sign-off run of 4839abb on a clean clone (`.ci/run` on 8 cores). The
-loop locks at every corner and rests 1.79 ps late at tt (code 16), 0.22 ps at ss (code 24) and 1.59
-ps at ff (code 16), without ringing. The pump's reference now comes from a beta multiplier, which
-holds the loop gain between 0.145 and 0.225 over the corners, and the loop run and the in-situ ring
-runs that the model is fitted on share one 2.5 ps step (`doc/failures.rst`, sections 1.29 and
-1.32). At ss the steered pump's balance lies 11.3 ps from the flop's flip and its up and down match
-within 3% only at 0.375 V, so the model's cold start at ss ends at the trim's range end and the
-first window after the release at ss misses the reference edge. A pump with switched cascode gates
-held its balance within 1.2 ps over VCTRL at every corner but left the trim almost no effect, and
-was not adopted (section 1.31). Rows not met are on `signoff/pending`.
+The figures are from the sign-off run of f104512 on a clean clone (`.ci/run` on 8 cores). The DJ
+figures are read at a 2.5 ps step, 100 steps a ring period. The free ring's DJ at that step with no
+injection (dj_floor_ps) is 0.02, 0.06 and 0.12 ps at tt, ss and ff, and a whole loop bench at tt at
+1.25 ps, run on the circuits before this revision, read DJ 0.12 ps lower than at 2.5 ps. The PFD's
+state is now ended by its reset path alone, with a minimum on-time of 52 ps at tt, and the pump's
+current reaches its DC value within 5% inside it at every corner; the pump's switches sit at the
+branch outputs with the dummy held at VCTRL, and the up current is servoed to the down current, so
+the balance moves by less than 0.8 ps over 0.25 to 0.45 V and the trim step is within 3.2% of the
+model's (`doc/failures.rst`, sections 1.34 to 1.39). The ring's starve devices and bias were
+strengthened for the doubled-wire margin (5.62 GHz on band 0 at ss with wire = 2, section 1.40),
+and the integrating capacitor went to 640 fF to hold the loop gain (section 1.47). At ss the first
+period after the release is 4.2 ps long, which leaves the loop's start and the model's step
+response out of their rows there (section 1.48). The logic and mismatch benches read fits written
+before these changes.
 
 ## Set-up
 
@@ -63,9 +68,14 @@ Python 3 with numpy, matplotlib and cocotb, yosys and OpenROAD with the stock fl
 `$FLOW_HOME`, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
-The typical closed loop alone (about 25 CPU-minutes on two cores):
+The typical closed loop alone (about 55 CPU-minutes on two cores):
 
     python3 -m pip install -r requirements.txt && make loop CORNER=tt
+
+Longer runs outside CI are make targets: `make fits` (the blocks bench at each corner, writing the
+model fits that the logic and mismatch benches read), `make tuning` (7 control voltages a band at
+each corner for the tuning plot), `make sheet RUN=folder` (datasheet tables and plots from a
+sign-off run) and `make layout-plot` (the logic's routed layout from a flow run).
 
 The tests and the whole sign-off, as CI runs them:
 
@@ -81,7 +91,7 @@ The tests and the whole sign-off, as CI runs them:
 | tb/ | cocotb bench and Icarus reset test of the logic |
 | flow/ | the logic through the stock OpenROAD flow, its configuration and constraints |
 | mdll/ | model, edge measurements, deck runner and the command benches |
-| fits/ | model fits from the blocks bench at each corner, written by make fits |
+| fits/ | model fits from the blocks bench at each corner (make fits) and tuning sweeps (make tuning) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review, design failures, logic, flow, mismatch, noise estimate |
