@@ -122,14 +122,14 @@ def main(argv=None):
         print("usage: python3 -m mdll.tuning OUTPUT", file=sys.stderr)
         return 2
     # imported here so that the plots can read the file without the benches' setup
-    from mdll import bench, edges, spice
+    from mdll import edges, fit, spice
 
     corner = spice.current_corner()["name"]
     points = [(band, volts) for band in range(BANDS) for volts in VOLTS]
     start = time.process_time()
     before = os.times()
     try:
-        periods = bench.parallel(bench.ring_period, points)
+        periods = fit.parallel(fit.ring_period, points)
     except (spice.SimulationError, edges.MeasurementError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -94,3 +94,15 @@ def test_short_or_incomplete_sweep_fails(tmp_path):
     empty.write_text("# nothing\n")
     with pytest.raises(tuning.TuningError, match="no header"):
         tuning.read_points(empty)
+
+
+def test_sweep_runs_the_fit_modules_ring(tmp_path, monkeypatch):
+    from mdll import fit
+
+    points = linear_points()
+    monkeypatch.setattr(fit, "ring_period", lambda point: (1e-9 / points[point], 1.0, 10e-6))
+    path = tmp_path / "tuning_tt.csv"
+    assert tuning.main([str(path)]) == 0
+    band, volts, frequency = path.read_text().splitlines()[3].split(",")
+    assert (int(band), float(volts)) == (0, 0.2)
+    assert float(frequency) == pytest.approx(2.0, rel=1e-3)
