@@ -11,14 +11,12 @@ import copy
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from mdll import edges, fit, model, noise, rmf, spice
 
 BENCHES = spice.ROOT / "benches"
-JOBS = fit.JOBS
 N_RATED = fit.N_RATED
 FIRST_EDGE = fit.FIRST_EDGE
 STEP_ERROR = 20e-12
@@ -30,11 +28,6 @@ FLOOR_START = 4e-9
 
 def say(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
-
-
-def parallel(function, items):
-    with ThreadPoolExecutor(JOBS) as pool:
-        return list(pool.map(function, items))
 
 
 # ------------------------------------------------------------------
@@ -94,7 +87,7 @@ def blocks():
     pump = fit.pump_figures()
     names = ["saff", "pfd", *[name for name in SIMPLE_BLOCKS if name != "saff"]]
     rings = fit.ring_points(pump)
-    results = dict(zip(names + rings, parallel(lambda job: one_block(job, pump), names + rings)))
+    results = dict(zip(names + rings, fit.parallel(lambda job: one_block(job, pump), names + rings)))
     results["cp"] = pump
     for name in ["cp", *names]:
         for key, value in results[name].items():
@@ -142,7 +135,7 @@ def blocks():
         return divider_check(1.1 * fmax, n)
 
     later = [("release", band), ("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20), ("delta", band)]
-    for (kind, n), result in zip(later, parallel(second, later)):
+    for (kind, n), result in zip(later, fit.parallel(second, later)):
         if kind == "release":
             for key, value in result.items():
                 say(key, value)
@@ -369,7 +362,7 @@ def loop():
     started, before = time.time(), os.times()
     pump = fit.pump_figures()
     rings = fit.ring_points(pump)
-    results = dict(zip(["pfd"] + rings, parallel(lambda job: one_block(job, pump), ["pfd"] + rings)))
+    results = dict(zip(["pfd"] + rings, fit.parallel(lambda job: one_block(job, pump), ["pfd"] + rings)))
     bare = fit.bare_fit(pump, results["pfd"], {point: results[point] for point in rings})
 
     # lock point and calibration on the fit measured there; a band that the logic ends on
@@ -417,7 +410,7 @@ def loop():
     def run(kind):
         return transistor_loop(band, code, start) if kind == "loop" else step_floor(band, locked_volts)
 
-    (waves, current), floor = parallel(run, ["loop", "floor"])
+    (waves, current), floor = fit.parallel(run, ["loop", "floor"])
     vdd = spice.current_corner()["vdd"]
     say("power_mw", current * vdd * 1e3)
     table = loop_table(waves, vdd)

@@ -5,8 +5,8 @@
 
 The pump bench sets the control window. The bare ring runs at its ends for every band. The lock
 point is then found on the top-level deck with injection off, and the ring, mux and flop bench
-runs there for beta, the replaced edge's zero, the flop's flip and the pump's balance. The command
-benches build on these functions and share no results.
+runs there for beta, the replaced edge's zero and the flop's flip; the pump's balance there comes
+from the charge bench. The command benches build on these functions and share no results.
 """
 
 import os

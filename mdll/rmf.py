@@ -368,42 +368,6 @@ class Bench:
         first["delay"] = first["refg"] - tref
         return results
 
-    def charge(self, name, dt, points, shift):
-        """The pump's net charge over the second reference cycle after a cold start.
-
-        Under uic the devices' internal nodes start a restart from zero, which upsets the pump's
-        bias for nanoseconds, so the pump is judged in a deck that runs from the cold start. The
-        first window is not used: its pump starts from rest, and at tt it balanced 2 to 3 ps
-        away from the second and later windows, which is where the loop runs. The reference
-        period is N ring periods plus shift, which sets where the second window lands. The sum
-        runs from just before the second window opens to just before the third, because after a
-        window closes the pump's cascode sources keep draining into VCTRL for nanoseconds.
-        Returns (dt, charge) of the second window, up positive.
-        """
-        tref = self.start + self.place(dt, points)
-        cycle = N * self.period + shift
-        tstop = self.start + self.window + 2 * cycle
-        _, time, wave = self.run(name, cold=True, warm=0, inj=1, swapv=0, tref=f"{tref:.9g}",
-                                 refper=f"{cycle:.9g}", tstop=f"{tstop:.9g}")
-        half = self.half
-        opens = passes(time, wave["sel"], half)
-        opens = opens[opens > 4e-9]
-        closes = passes(time, wave["sel"], half, rising=False)
-        if opens.size < 2 or not (closes > opens[1]).any():
-            raise edges.MeasurementError(f"{name}: {opens.size} windows after the cold start, 2 needed")
-        start, stop = opens[1], closes[closes > opens[1]][0]
-        fb = passes(time, wave["ph3"], half)
-        refg = passes(time, wave["refg"], half)
-        fb, refg = fb[(fb > start) & (fb < stop)], refg[(refg > start) & (refg < stop)]
-        if fb.size != 1 or refg.size != 1:
-            raise edges.MeasurementError(f"{name}: window holds {fb.size} fb and {refg.size} refg edges")
-        begin = start - 20e-12
-        if time[-1] < begin + cycle - 10e-12:
-            raise edges.MeasurementError(f"{name}: the deck stops before the third window")
-        span = (time > begin) & (time < begin + cycle - 10e-12)
-        current, moments = wave["pump"][span], time[span]
-        return float(refg[0] - fb[0]), float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(moments)))
-
     def search(self, swap):
         """Decks at -SPAN and +SPAN, widened until the flop's sign flips, then closed in on the flip.
 
@@ -542,21 +506,6 @@ def settle(band, volts, at=None, period=None, slope=None, tries=3):
         bench = Bench(band, moved, at)
         bench.warm()
     return bench
-
-
-def pump_balance(bench, points, centre, shift=3e-12):
-    """dt at which the PFD and pump deliver no net charge, and the charge's slope against dt.
-
-    The first window lands 3 ps after centre. Two cold-start decks whose reference period is
-    N ring periods plus and minus shift put the second window on either side of the balance.
-    """
-    start = centre + 3e-12
-    # named apart in words, since a deck's CPU figure drops the sign
-    names = {-shift: "pump_short", shift: "pump_long"}
-    with ThreadPoolExecutor(2) as pool:
-        pairs = list(pool.map(lambda step: bench.charge(names[step], start, points, step), [-shift, shift]))
-    slope, zero, _ = zero_crossing([dt for dt, _ in pairs], [charge for _, charge in pairs])
-    return zero, slope
 
 
 def main():
