@@ -335,8 +335,9 @@ def flop_signs(time, sign, refck, half, count):
 
 
 def model_signs(fit, errors):
-    """The model flop's pin for each error with swap low: 1 when fb is late past the flip."""
-    return (np.asarray(errors) - fit.saff_offset > 0).astype(int)
+    """The model flop's pin for each error with swap low, as the loop run holds it: 1 when fb is
+    late past the straight flip."""
+    return (np.asarray(errors) - fit.flip(0) > 0).astype(int)
 
 
 def calibrate(corner_fit):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from mdll import bench  # noqa: E402
+from mdll import bench, model  # noqa: E402
 from mdll.edges import MeasurementError  # noqa: E402
 
 PS = 1e-12
@@ -85,10 +85,13 @@ def test_flop_sign_with_too_few_reference_edges_fails():
 
 
 def test_model_sign_is_high_when_fb_is_late_past_the_flip():
-    fit = type("Fit", (), {"saff_offset": 1 * PS})()
+    fit = model.Fit(corner="tt", window=(0.2, 0.5), bands={}, saff_offset=1 * PS)
     assert list(bench.model_signs(fit, [2 * PS, -1 * PS, 0.5 * PS, 1.2 * PS])) == [1, 0, 0, 1]
     fit.saff_offset = -1 * PS
     assert list(bench.model_signs(fit, [2 * PS, -1.5 * PS, -0.5 * PS])) == [1, 0, 1]
+    # the loop runs with swap low, so the flop's own offset adds to the flip
+    fit.flop_offset = 1 * PS
+    assert list(bench.model_signs(fit, [-0.5 * PS, 0.5 * PS])) == [0, 1]
 
 
 # ------------------------------------------------------------------
