@@ -403,12 +403,13 @@ def setup():
     if volts is None:
         raise ValueError(f"band {band} of {path} does not reach {1 / model.T_REF * N / 1e9:.1f} GHz")
     # The fit file may predate the cells, so the pump's LSB, match and on-time come from the
-    # pump's own decks at this corner.
-    dc = pump.dc_figures()
-    charge = pump.charge_figures(dc)
-    fit.lsb = dc["cp_lsb_pct"] / 100
+    # pump's own decks at this corner. The LSB is the step away from the middle code, where the
+    # servo starts, and no matched window is asked for: a trim that cannot balance the pump must
+    # show as a short margin, not stop the bench.
+    dc = pump.currents()
+    fit.lsb = dc["cp_lsb_mid_pct"] / 100
     fit.mismatch = dc["cp_iup_ua"] / dc["cp_idn_ua"] - 1
-    fit.t_on = charge["pfd_on_min_ps"] * 1e-12
+    fit.t_on = pump.on_time_ps() * 1e-12
     # nominal figures at tt; a zero that lies outside its two points is measured again around itself
     centres = {"zero": 0.6, "balance": -2.0}
     return fit, band, volts, centres, path

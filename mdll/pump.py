@@ -73,8 +73,12 @@ def window(volts, mismatch_pct, limit=MATCH_PCT):
     return float(volts[best[0]]), float(volts[best[1]])
 
 
-def dc_from_values(values):
-    """Pump DC figures from the sweep and the trim points that benches/cp.sp prints."""
+def currents_from_values(values):
+    """Pump currents at the middle of the lock window, with no window search.
+
+    cp_lsb_pct spans codes 12 to 20, across the top leg's switch-over; cp_lsb_mid_pct spans
+    codes 16 to 20, the step the trim takes away from the middle code.
+    """
     volts = _indexed(values, "cp_sweep_v")
     up = _indexed(values, "cp_sweep_up_ua")
     down = _indexed(values, "cp_sweep_dn_ua")
@@ -82,23 +86,49 @@ def dc_from_values(values):
         raise edges.MeasurementError(f"sweep of {volts.size} points with {up.size} up and {down.size} down currents")
     if np.any(down <= 0) or np.any(up <= 0):
         raise edges.MeasurementError("a pump current in the sweep is not positive")
-    mismatch = 100 * (up - down) / down
-    low, high = window(volts, mismatch)
-    inside = (volts >= LOCK_WINDOW[0] - 1e-9) & (volts <= LOCK_WINDOW[1] + 1e-9)
-    if not inside.any():
-        raise edges.MeasurementError(f"sweep misses the lock window {LOCK_WINDOW}")
     if not volts.min() <= MIDDLE <= volts.max():
         raise edges.MeasurementError(f"sweep misses {MIDDLE} V")
     order = np.argsort(volts)
     idn = float(np.interp(MIDDLE, volts[order], down[order]))
     iup = float(np.interp(MIDDLE, volts[order], up[order]))
-    i12, i20, iref = (_number(values, name) for name in ("cp_trim12_ua", "cp_trim20_ua", "cp_iref_ua"))
+    i12, i16, i20, iref = (_number(values, name) for name in ("cp_trim12_ua", "cp_trim16_ua", "cp_trim20_ua",
+                                                              "cp_iref_ua"))
     if iref <= 0:
         raise edges.MeasurementError(f"reference current {iref:g} uA is not positive")
-    return {"cp_window_low_v": low, "cp_window_high_v": high, "cp_idn_ua": idn, "cp_iup_ua": iup,
-            "cp_iref_ua": iref, "cp_mismatch_pct": float(np.max(np.abs(mismatch[inside]))),
+    return {"cp_idn_ua": idn, "cp_iup_ua": iup, "cp_iref_ua": iref,
             "cp_mismatch_mid_pct": 100 * (iup - idn) / idn, "cp_lsb_pct": 100 * (i20 - i12) / 8 / idn,
-            "cp_power_uw": _number(values, "cp_power_uw")}
+            "cp_lsb_mid_pct": 100 * (i20 - i16) / 4 / idn}
+
+
+def dc_from_values(values):
+    """Pump DC figures from the sweep and the trim points that benches/cp.sp prints."""
+    figures = currents_from_values(values)
+    volts = _indexed(values, "cp_sweep_v")
+    up = _indexed(values, "cp_sweep_up_ua")
+    down = _indexed(values, "cp_sweep_dn_ua")
+    mismatch = 100 * (up - down) / down
+    low, high = window(volts, mismatch)
+    inside = (volts >= LOCK_WINDOW[0] - 1e-9) & (volts <= LOCK_WINDOW[1] + 1e-9)
+    if not inside.any():
+        raise edges.MeasurementError(f"sweep misses the lock window {LOCK_WINDOW}")
+    return figures | {"cp_window_low_v": low, "cp_window_high_v": high,
+                      "cp_mismatch_pct": float(np.max(np.abs(mismatch[inside]))),
+                      "cp_power_uw": _number(values, "cp_power_uw")}
+
+
+def _dc_values(name):
+    values, text, _ = spice.run(name, (BENCHES / "cp.sp").read_text())
+    bad = spice.failed_measures(text)
+    if bad:
+        raise edges.MeasurementError(f"cp: failed measures {', '.join(bad)}")
+    return values
+
+
+def currents(name="cp_currents"):
+    """Pump currents and trim step at the middle code, at the current corner, from the DC deck,
+    without the matched window: a bench that judges the trim reads these even where up and
+    down never match."""
+    return currents_from_values(_dc_values(name))
 
 
 def dc_figures(name="cp"):
@@ -106,11 +136,7 @@ def dc_figures(name="cp"):
 
     name is the run's folder, so that two callers at once do not share one.
     """
-    values, text, _ = spice.run(name, (BENCHES / "cp.sp").read_text())
-    bad = spice.failed_measures(text)
-    if bad:
-        raise edges.MeasurementError(f"cp: failed measures {', '.join(bad)}")
-    return dc_from_values(values)
+    return dc_from_values(_dc_values(name))
 
 
 # ------------------------------------------------------------------
@@ -227,3 +253,15 @@ def charge_figures(dc=None):
     if len(waves) != 3:
         raise edges.MeasurementError(f"cp_charge: {len(waves)} waves, 3 expected")
     return charge_from_values(values, time, waves, dc or dc_figures("cp_for_charge"))
+
+
+def on_time_ps(name="cp_on_time"):
+    """The PFD's minimum on-time (ps) from the charge deck, with no check on the trim's direction."""
+    values, text, _ = spice.run(name, (BENCHES / "cp_charge.sp").read_text())
+    bad = [measure for measure in spice.failed_measures(text) if measure.startswith("pfd_on")]
+    if bad:
+        raise edges.MeasurementError(f"cp_charge: failed measures {', '.join(bad)}")
+    on_up, on_dn = _number(values, "pfd_on_up_ps"), _number(values, "pfd_on_dn_ps")
+    if not (on_up > 0 and on_dn > 0):
+        raise edges.MeasurementError(f"on-times {on_up:g} and {on_dn:g} ps")
+    return min(on_up, on_dn)

@@ -27,7 +27,7 @@ GATE_LENGTH_NM = 20
 SITE_UM2 = FIN_PITCH_NM * GATE_PITCH_NM * 1e-6
 
 MODEL_FIGURES = {"blocks.bw_mhz", "blocks.lock_us", "blocks.rj_ps"}
-KIND_BY_BENCH = {"blocks": "schematic", "loop": "schematic", "mismatch": "model", "logic": "RTL",
+KIND_BY_BENCH = {"blocks": "schematic", "loop": "schematic", "ring_top": "schematic", "mismatch": "model", "logic": "RTL",
                  "flow": "routed"}
 
 # The counter's start and done each pass one register between sequencer and counter, which
@@ -56,6 +56,14 @@ class Row:
     high: float | None
     corners: tuple
     stretch: bool
+    at: tuple = ()
+
+    def where(self, corner):
+        """The corner as the sign-off names it, with the row's own parameters after it."""
+        return " ".join([corner, *(f"{key}={value}" for key, value in self.at)])
+
+    def folder(self, corner):
+        return "_".join([corner, *(f"{key}_{value}" for key, value in self.at)])
 
     @property
     def bench(self):
@@ -116,7 +124,7 @@ def read_rows(config=CONFIG):
                 raise SheetError(f"row {spec['name']}: unknown corners {sorted(unknown)}")
             rows.append(Row(spec["name"], spec["figure"], spec.get("unit", ""), spec["about"],
                             spec.get("min"), spec.get("max"), tuple(spec.get("corners", corners)),
-                            bool(spec.get("stretch", False))))
+                            bool(spec.get("stretch", False)), tuple(sorted(spec.get("at", {}).items()))))
     names = [row.name for row in rows]
     if len(set(names)) != len(names):
         raise SheetError(f"{config}: a row name appears twice")
@@ -220,7 +228,8 @@ class Run:
         self.logs = {}
 
     def log(self, bench, corner):
-        """The bench's log at the corner, or None. A bench without corners logs under tt."""
+        """The bench's log at the corner, or None. A bench without corners logs under tt. A
+        corner with parameters is named as its folder (ss_wire_2)."""
         key = (bench, corner)
         if key not in self.logs:
             candidates = [self.folder / "spec" / bench / corner / "command.log"]
@@ -237,9 +246,10 @@ class Run:
     def row_figure(self, row, corner):
         """(value, source, netlist) of a row at a corner, or None. values.csv comes first and the
         bench log fills in where the sign-off kept no value for the row."""
-        from_log = self.figure(row.bench, row.figure.split(".", 1)[1], corner)
-        if (row.name, corner) in self.values:
-            value, unit, netlist = self.values[(row.name, corner)]
+        from_log = self.figure(row.bench, row.figure.split(".", 1)[1], row.folder(corner))
+        where = row.where(corner)
+        if (row.name, where) in self.values:
+            value, unit, netlist = self.values[(row.name, where)]
             if unit != row.unit:
                 raise SheetError(f"values.csv: {row.name} in {unit!r}, the row is in {row.unit!r}")
             if from_log is not None and not math.isclose(value, from_log, rel_tol=1e-3, abs_tol=1e-9):
@@ -402,7 +412,8 @@ def rows_section(run, corners, rows):
     unknown = sorted({name for name, _ in run.values} - {row.name for row in rows})
     if unknown:
         raise SheetError(f"values.csv has rows the configuration lacks: {', '.join(unknown)}")
-    strange = sorted({corner for _, corner in run.values} - set(corners))
+    wheres = {row.where(corner) for row in rows for corner in row.corners}
+    strange = sorted({where for _, where in run.values} - wheres - set(corners))
     if strange:
         raise SheetError(f"values.csv has corners the configuration lacks: {', '.join(strange)}")
     header = ["Row", "Unit", "Limit", *corners, "Least margin", "Kind", "Description"]
@@ -420,7 +431,8 @@ def rows_section(run, corners, rows):
                 cells.append("no figure")
                 continue
             value, source, netlist = found
-            cells.append(number(value) + (" (log)" if source == "log" else ""))
+            cells.append(" ".join([number(value), *(f"({key}={setting})" for key, setting in row.at),
+                                   *(["(log)"] if source == "log" else [])]))
             from_log |= source == "log"
             margins.append((row.margin(value), corner))
             kinds.add("extracted" if row.kind == "schematic" and netlist == "extracted" else row.kind)

@@ -56,7 +56,7 @@ def sweep_text(up, down, volts=VOLTS, extra=None):
     lines = []
     for index, (v, u, d) in enumerate(zip(volts, up, down)):
         lines += [f"cp_sweep_v_{index} = {v}", f"cp_sweep_up_ua_{index} = {u}", f"cp_sweep_dn_ua_{index} = {d}"]
-    figures = {"cp_trim12_ua": 18.2, "cp_trim20_ua": 21.8, "cp_iref_ua": 10.0, "cp_power_uw": 80.0} | (extra or {})
+    figures = {"cp_trim12_ua": 18.2, "cp_trim16_ua": 20.0, "cp_trim20_ua": 21.8, "cp_iref_ua": 10.0, "cp_power_uw": 80.0} | (extra or {})
     lines += [f"{name} = {value}" for name, value in figures.items()]
     return "\n".join(lines)
 
@@ -70,7 +70,20 @@ def test_dc_figures_from_a_printed_sweep():
     assert figures["cp_mismatch_mid_pct"] == pytest.approx(-1.0, abs=1e-9)
     assert figures["cp_mismatch_pct"] == pytest.approx(3.5, abs=1e-9)
     assert figures["cp_lsb_pct"] == pytest.approx(100 * 3.6 / 8 / 20)
+    assert figures["cp_lsb_mid_pct"] == pytest.approx(100 * 1.8 / 4 / 20)
     assert figures["cp_idn_ua"] == pytest.approx(20.0)
+
+
+def test_currents_without_a_matched_window():
+    # up and down 32% apart everywhere: the window search fails, the currents and local step stand
+    down = np.full(VOLTS.size, 20.0)
+    text = sweep_text(down * 0.68, down, extra={"cp_trim16_ua": 13.6, "cp_trim20_ua": 15.2, "cp_trim12_ua": 24.8})
+    with pytest.raises(MeasurementError, match="never within"):
+        pump.dc_from_values(spice.figures(text))
+    figures = pump.currents_from_values(spice.figures(text))
+    assert figures["cp_mismatch_mid_pct"] == pytest.approx(-32.0)
+    assert figures["cp_lsb_mid_pct"] == pytest.approx(2.0)
+    assert figures["cp_lsb_pct"] < 0
 
 
 def test_dc_figures_fail_on_a_gap_or_a_missing_line():

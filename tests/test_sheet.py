@@ -93,6 +93,9 @@ def test_rows_table(tmp_path):
     names = [line.split("  ", 1)[0] for line in text.split("\n")]
     assert names.index("spur_stretch (stretch)") == names.index("spur") + 1
 
+    wires = table_line(text, "range_high_wires")
+    assert "5.62 (wire=2)" in wires and "+0.32 at ss" in wires and wires.count("not rated") == 2
+
 
 def test_power_and_timing(tmp_path):
     text = make_tables(make_run(tmp_path / "run"))
