@@ -165,8 +165,8 @@ def blocks():
         corner = spice.current_corner()["name"]
         model.save_fit(corner_fit, target, f"written by 'make fits' from the blocks bench at {corner} (schematic)")
 
-    # cold start to lock, the logic against the model on this fit
-    lock_time(corner_fit)
+    # cold start, bandwidth and jitter at every ratio, the logic against the model on this fit
+    every_ratio(corner_fit)
     spent(started, before)
 
 
@@ -205,25 +205,57 @@ def spent(started, before):
     say("bench_cpu_s", (after.children_user - before.children_user) + (after.children_system - before.children_system))
 
 
-def lock_time(fit):
-    """Cold start to lock at N = 12, 16 and 20, the logic's RTL against the model on this fit.
-    A ratio that does not lock leaves lock_us out with an error; a simulation that fails ends
-    the bench."""
+def every_ratio(fit, ratios=model.RATIOS):
+    """Cold start through the logic at every ratio, 12 to 20 by default, then the model's lock
+    point, bandwidth and DJ at the band and code that the logic ends on. A ratio that does not
+    lock takes the model's own band and code. Each worst figure is left out when a ratio has none.
+    A simulation that fails ends the bench."""
     from mdll import logic
 
     if not fit.trim_step:
-        print("lock time not measured: the fit has no pump balance from the ring, mux and flop bench",
-              file=sys.stderr, flush=True)
+        print("lock time and ratio figures not measured: the fit has no pump balance from the ring, mux and "
+              "flop bench", file=sys.stderr, flush=True)
         return
     try:
-        figures = logic.lock_figures(fit)
+        locked, misses, cpu = logic.cold_starts(fit, ratios)
     except logic.LockError as error:
         print(f"lock time not measured: {error}", file=sys.stderr, flush=True)
-        return
+        locked, misses, cpu = {}, {}, 0.0
     except logic.BenchError as error:
         raise spice.SimulationError(f"lock time: {error}") from error
-    for name, value in figures.items():
+    for reason in misses.values():
+        print(f"lock time not measured: {reason}", file=sys.stderr, flush=True)
+    for name, value in logic.ratio_lock_figures({n: cycles for n, (cycles, _, _) in locked.items()}, ratios).items():
         say(name, value)
+    say("cpu_lock_s", cpu)
+
+    # model at each ratio
+    points = {}
+    for n in ratios:
+        band, code = locked[n][1:] if n in locked else (None, None)
+        try:
+            points[n] = model.ratio_point(fit, n, band, code)
+        except ValueError as error:
+            print(f"no model figures at N = {n}: {error}", file=sys.stderr, flush=True)
+            continue
+        point = points[n]
+        say(f"band_n{n}", point["band"])
+        say(f"code_n{n}", point["code"])
+        say(f"vctrl_n{n}_v", point["vctrl_v"])
+        say(f"loop_gain_n{n}", point["loop_gain"])
+        say(f"bw_mhz_n{n}", point["bw_mhz"])
+        say(f"dj_ps_n{n}", point["dj_ps"])
+
+    print("  n  band  code  search  vctrl_v  loop_gain  bw_mhz  residual_ps  dj_ps  lock_us", flush=True)
+    for n, point in points.items():
+        lock = f"{locked[n][0] * model.T_REF * 1e6:7.3f}" if n in locked else "      -"
+        print(f"  {n:2d}  {point['band']:4d}  {point['code']:4d}  {'logic' if n in locked else 'model':>6}"
+              f"  {point['vctrl_v']:7.4f}  {point['loop_gain']:9.4f}  {point['bw_mhz']:6.2f}"
+              f"  {point['residual_ps']:11.3f}  {point['dj_ps']:5.2f}  {lock}", flush=True)
+    if len(points) == len(ratios):
+        for name, (value, n) in model.ratio_worst(points).items():
+            say(name, value)
+            say(f"{name}_n", n)
 
 
 # ------------------------------------------------------------------

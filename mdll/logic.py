@@ -270,6 +270,47 @@ def lock_figures(fit, ratios=LOCK_RATIOS):
     return figures
 
 
+def cold_starts(fit, ratios=model.RATIOS):
+    """Cold start at each ratio through the RTL against the model on the given fit.
+
+    Returns {N: (lock cycles, band, code)} for the ratios that locked and held lock, {N: reason}
+    for the others, and the CPU time. LockError when the fit's corner has no cold case,
+    BenchError when a simulation cannot run."""
+    started = cpu_seconds()
+    try:
+        cases = [find(f"cold_{fit.corner}_n{n}") for n in ratios]
+    except KeyError as error:
+        raise LockError(f"no cold-start case for the fit's corner: {error}") from error
+    results = run_on_fit(fit, cases, f"lock time at {fit.corner}, every ratio")
+    locked, misses = {}, {}
+    for n, result in zip(ratios, results):
+        try:
+            cycles = lock_cycles(result)
+            locked[n] = (cycles, int(result["figures"]["band"]), int(result["figures"]["trim"]))
+        except LockError as error:
+            misses[n] = str(error)
+        except (KeyError, TypeError, ValueError) as error:
+            raise BenchError(f"{result.get('case', n)} left no band or trim ({error})") from error
+    return locked, misses, cpu_seconds() - started
+
+
+def ratio_lock_figures(cycles, ratios=model.RATIOS, rated=LOCK_RATIOS):
+    """lock_us_nN at each ratio that locked, from cycles by ratio. lock_us, the worst of the rated
+    ratios, and lock_us_ratio_max, the worst of every ratio, are left out unless every ratio they
+    cover locked."""
+    unknown = sorted(set(cycles) - set(ratios))
+    if unknown:
+        raise ValueError(f"lock cycles for ratios {unknown} outside {list(ratios)}")
+    if any(not isinstance(count, int) or count <= 0 for count in cycles.values()):
+        raise ValueError(f"lock cycles {cycles} are not whole positive counts")
+    figures = {f"lock_us_n{n}": cycles[n] * model.T_REF * 1e6 for n in ratios if n in cycles}
+    if all(n in cycles for n in rated):
+        figures["lock_us"] = max(figures[f"lock_us_n{n}"] for n in rated)
+    if all(n in cycles for n in ratios):
+        figures["lock_us_ratio_max"] = max(figures[f"lock_us_n{n}"] for n in ratios)
+    return figures
+
+
 def calibrate(fit, n=16):
     """Cold start at ratio n through the RTL against the model on the given fit.
 

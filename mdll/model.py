@@ -241,6 +241,59 @@ def one_cycle_map(fit, n, band, volts, code=MID_CODE):
     return 1 - fit.beta - fit.loop_gain(n, band, volts, code)
 
 
+# ------------------------------------------------------------------
+# Every ratio
+# ------------------------------------------------------------------
+
+RATIOS = tuple(range(12, 21))
+SETTLE_CYCLES = 400
+SETTLED = 0.01e-12
+
+
+def ratio_point(fit, n, band=None, code=None, cycles=SETTLE_CYCLES):
+    """Lock point, loop gain, bandwidth and deterministic jitter at ratio n.
+
+    band and code default to pick_band and pick_trim. The loop runs from the lock voltage at that
+    code until it settles, and the replaced edge's error is the settled error less the zero. The
+    DJ is beta times its size, as in the mismatch bench without the control voltage's ripple.
+    ValueError for a band that does not reach the ratio, a code out of range, a gain outside 0 to
+    1 or a loop that does not settle.
+    """
+    band = pick_band(fit, n) if band is None else band
+    if band not in fit.bands:
+        raise ValueError(f"no band {band} in the fit at {fit.corner}")
+    start = fit.volts_for(band, T_REF / n)
+    if start is None:
+        raise ValueError(f"band {band} does not reach {n * F_REF / 1e9:.3f} GHz at {fit.corner}")
+    code = pick_trim(fit, start) if code is None else code
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} outside 0 to {CODES - 1}")
+
+    errors, voltages = run_loop(fit, n, band, start, code, cycles)
+    if not (np.all(np.isfinite(errors)) and abs(errors[-1] - errors[-2]) <= SETTLED):
+        raise ValueError(f"the model has not settled after {cycles} cycles at N = {n}, {fit.corner}")
+    volts = float(voltages[-1])
+    gain = fit.loop_gain(n, band, volts, code)
+    if not 0 < gain < 1:
+        raise ValueError(f"loop gain {gain:.3f} at N = {n}, {fit.corner}, has no bandwidth")
+    residual = -errors[-1] - fit.zero
+    return {"band": band, "vctrl_v": volts, "code": code, "loop_gain": gain, "bw_mhz": bandwidth(gain) / 1e6,
+            "one_cycle_map": 1 - fit.beta - gain, "residual_ps": float(residual) * 1e12,
+            "dj_ps": fit.beta * abs(float(residual)) * 1e12}
+
+
+def ratio_worst(points):
+    """Least and greatest bandwidth and the largest DJ over the ratios, each as (value, N)."""
+    if not points:
+        raise ValueError("no ratio to pick from")
+    for n, point in points.items():
+        if not all(math.isfinite(point[key]) for key in ("bw_mhz", "dj_ps")):
+            raise ValueError(f"N = {n}: bandwidth or DJ is not a number")
+    bandwidths = [(point["bw_mhz"], n) for n, point in points.items()]
+    return {"bw_ratio_min_mhz": min(bandwidths), "bw_ratio_max_mhz": max(bandwidths),
+            "dj_ratio_max_ps": max((point["dj_ps"], n) for n, point in points.items())}
+
+
 def offset_volts(fit, band, volts, error):
     """Control voltage that puts a repeating error of the given size on each reference cycle."""
     n_periods = T_REF / fit.period(band, volts)

@@ -17,7 +17,7 @@ CONFIG = ROOT / "signoff" / "mdll.toml"
 OUTPUT = ROOT / "doc" / "datasheet_tables.rst"
 
 F_REF_MHZ = 250
-RATIOS = (12, 16, 20)
+RATIOS = tuple(range(12, 21))
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # ASAP7 fin pitch and contacted gate pitch, the same pitches the netlists' junction areas use
@@ -26,7 +26,8 @@ GATE_PITCH_NM = 54
 GATE_LENGTH_NM = 20
 SITE_UM2 = FIN_PITCH_NM * GATE_PITCH_NM * 1e-6
 
-MODEL_FIGURES = {"blocks.bw_mhz", "blocks.lock_us", "blocks.rj_ps"}
+MODEL_FIGURES = {"blocks.bw_mhz", "blocks.lock_us", "blocks.rj_ps", "blocks.bw_ratio_min_mhz",
+                 "blocks.bw_ratio_max_mhz", "blocks.dj_ratio_max_ps", "blocks.lock_us_ratio_max"}
 KIND_BY_BENCH = {"blocks": "schematic", "loop": "schematic", "ring_top": "schematic", "mismatch": "model", "logic": "RTL",
                  "flow": "routed"}
 
@@ -455,6 +456,25 @@ def rows_section(run, corners, rows):
         lines += paragraph(
             "A figure marked (log) was printed by its bench but is not in the sign-off's values.csv,",
             "so it is read from the bench's command.log.")
+    return lines + simple_table(header, table) + [""] + ratio_table(run, corners)
+
+
+def ratio_table(run, corners):
+    """Bandwidth and DJ by ratio, from the blocks bench at each corner."""
+    def cell(name, corner):
+        value = run.figure("blocks", name, corner)
+        return number(value) if value is not None else "no figure"
+
+    table = [[n, *[cell(f"bw_mhz_n{n}", corner) for corner in corners],
+              *[cell(f"dj_ps_n{n}", corner) for corner in corners]] for n in RATIOS]
+    lines = paragraph(
+        "The rows at every ratio take the worst of the figures below, which the blocks bench gives",
+        "for every integer N from 12 to 20 at each corner (model). Each ratio uses the band and trim",
+        "code that the logic's cold start ended on. The DJ is the realignment factor times the",
+        "replaced edge's settled error after trim. It leaves out the control voltage's ripple and",
+        "any move of the realignment, the zero, the flip and the pump's balance away from the N = 16",
+        "lock point, where they are measured.")
+    header = ["N", *[f"BW {corner} (MHz)" for corner in corners], *[f"DJ {corner} (ps)" for corner in corners]]
     return lines + simple_table(header, table) + [""]
 
 
@@ -516,8 +536,8 @@ def timing_section(run, corners, rtl_folder):
     lines = section("7. Start-up timing")
     lines += paragraph(
         "The lock time is the cold start from the enable write to lock, simulated by running the",
-        "logic's RTL against the model fitted at each corner (model). A ratio or corner without a",
-        "figure was not measured or did not lock in the run.")
+        "logic's RTL against the model fitted at each corner (model). The table gives it in us at",
+        "each ratio N. A ratio or corner without a figure was not measured or did not lock in the run.")
     table = []
     for corner in corners:
         cells = []
@@ -525,7 +545,7 @@ def timing_section(run, corners, rtl_folder):
             value = run.figure("blocks", f"lock_us_n{n}", corner)
             cells.append(number(value) if value is not None else "no figure")
         table.append([corner, *cells])
-    lines += simple_table(["Corner", *[f"N = {n} (us)" for n in RATIOS]], table) + [""]
+    lines += simple_table(["Corner", *[str(n) for n in RATIOS]], table) + [""]
 
     total = sum(cycles for _, cycles, _ in steps)
     lines += paragraph(

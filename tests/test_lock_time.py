@@ -74,16 +74,103 @@ def test_fit_of_an_unknown_corner_is_refused():
         logic.lock_figures(fit)
 
 
+def test_every_ratio_and_its_worst():
+    cycles = {n: 1043 for n in model.RATIOS} | {13: 1400, 20: 1100}
+    figures = logic.ratio_lock_figures(cycles)
+    assert figures["lock_us_n13"] == pytest.approx(5.6, rel=1e-12)
+    assert figures["lock_us_n12"] == pytest.approx(4.172, rel=1e-12)
+    # lock_us keeps to the rated ratios 12, 16 and 20
+    assert figures["lock_us"] == pytest.approx(4.4, rel=1e-12)
+    assert figures["lock_us_ratio_max"] == pytest.approx(5.6, rel=1e-12)
+
+
+def test_ratio_that_did_not_lock_leaves_out_its_worst():
+    cycles = {n: 1043 for n in model.RATIOS if n != 15}
+    figures = logic.ratio_lock_figures(cycles)
+    assert "lock_us_n15" not in figures and "lock_us_ratio_max" not in figures
+    assert figures["lock_us"] == pytest.approx(4.172, rel=1e-12)
+    del cycles[16]
+    assert "lock_us" not in logic.ratio_lock_figures(cycles)
+
+
+@pytest.mark.parametrize("cycles", [{11: 1043}, {12: -5}, {12: 10.5}, {12: "1043"}])
+def test_garbled_lock_cycles_fail(cycles):
+    with pytest.raises(ValueError):
+        logic.ratio_lock_figures(cycles)
+
+
+def every_ratio_output(monkeypatch, capsys, locked, misses):
+    fit = model.load_fit(CASES / "fit_tt.json")
+    monkeypatch.setattr(logic, "cold_starts", lambda fit, ratios: (locked, misses, 12.5))
+    bench.every_ratio(fit)
+    captured = capsys.readouterr()
+    return fit, figures_from(captured.out), captured.err
+
+
+def test_every_ratio_takes_the_logic_band_and_code(monkeypatch, capsys):
+    fit = model.load_fit(CASES / "fit_tt.json")
+    locked = {n: (1043, model.pick_band(fit, n), 20) for n in model.RATIOS}
+    locked[16] = (1200, locked[16][1], 24)
+    fit, figures, _ = every_ratio_output(monkeypatch, capsys, locked, {})
+    assert figures["code_n16"] == 24 and figures["code_n12"] == 20
+    assert figures["lock_us_n16"] == pytest.approx(4.8, rel=1e-3)
+    assert figures["lock_us_ratio_max"] == pytest.approx(4.8, rel=1e-3)
+    point = model.ratio_point(fit, 16, code=24)
+    assert figures["dj_ps_n16"] == pytest.approx(point["dj_ps"], rel=1e-3)
+    assert figures["dj_ratio_max_ps"] == pytest.approx(max(figures[f"dj_ps_n{n}"] for n in model.RATIOS))
+    bandwidths = [figures[f"bw_mhz_n{n}"] for n in model.RATIOS]
+    assert figures["bw_ratio_min_mhz"] == pytest.approx(min(bandwidths), rel=1e-3)
+    assert figures["bw_ratio_max_mhz"] == pytest.approx(max(bandwidths), rel=1e-3)
+
+
+def test_every_ratio_without_lock_takes_the_model_band(monkeypatch, capsys):
+    fit, figures, errors = every_ratio_output(monkeypatch, capsys, {}, {14: "cold_tt_n14 did not lock (d)"})
+    assert "cold_tt_n14 did not lock" in errors
+    assert not any(name.startswith("lock_us") for name in figures)
+    assert figures["band_n14"] == model.pick_band(fit, 14)
+    assert "dj_ratio_max_ps" in figures
+
+
+def test_every_ratio_with_an_unreachable_band_leaves_out_the_worst(monkeypatch, capsys):
+    locked = {20: (1043, 0, 16)}
+    _, figures, errors = every_ratio_output(monkeypatch, capsys, locked, {})
+    assert "no model figures at N = 20" in errors
+    assert "bw_mhz_n20" not in figures and "bw_mhz_n12" in figures
+    assert not {"bw_ratio_min_mhz", "bw_ratio_max_mhz", "dj_ratio_max_ps"} & set(figures)
+
+
+def test_every_ratio_that_cannot_run_ends_the_bench(monkeypatch):
+    from mdll import spice
+
+    def broken(fit, ratios):
+        raise logic.BenchError("missing iverilog")
+
+    monkeypatch.setattr(logic, "cold_starts", broken)
+    with pytest.raises(spice.SimulationError, match="iverilog"):
+        bench.every_ratio(model.load_fit(CASES / "fit_tt.json"))
+
+
 # ------------------------------------------------------------------
 # Through the logic
 # ------------------------------------------------------------------
 
+def test_cold_starts_between_the_rated_ratios():
+    fit = model.load_fit(CASES / "fit_tt.json")
+    locked, misses, cpu = logic.cold_starts(fit, (13,))
+    assert not misses and cpu > 0
+    assert locked == {13: (COLD_START, model.pick_band(fit, 13), locked[13][2])}
+    assert 0 <= locked[13][2] < model.CODES
+
+
 def test_cold_start_on_the_given_fit(capsys):
-    bench.lock_time(model.load_fit(CASES / "fit_tt.json"))
+    fit = model.load_fit(CASES / "fit_tt.json")
+    bench.every_ratio(fit, (12, 16, 20))
     figures = figures_from(capsys.readouterr().out)
     for n in (12, 16, 20):
         assert figures[f"lock_us_n{n}"] == pytest.approx(COLD_START * 4e-3, abs=1e-3)
+        assert figures[f"band_n{n}"] == model.pick_band(fit, n)
     assert figures["lock_us"] == pytest.approx(4.172, abs=1e-3)
+    assert figures["lock_us_ratio_max"] == pytest.approx(4.172, abs=1e-3)
     assert figures["cpu_lock_s"] > 0
 
 
@@ -91,9 +178,12 @@ def test_trim_at_its_edge_gives_no_lock_time(capsys):
     # a flop offset the trim cannot reach, so the swapped pass rails at code 0 and the retry too
     fit = model.load_fit(CASES / "fit_ss.json")
     fit.saff_offset = -20e-12
-    bench.lock_time(fit)
+    bench.every_ratio(fit, (12, 16, 20))
     captured = capsys.readouterr()
-    assert "lock_us" not in captured.out
+    figures = figures_from(captured.out)
+    assert not any(name.startswith("lock_us") for name in figures)
+    # the model's own trim then rails too, and its DJ is printed as the miss that it is
+    assert figures["code_n16"] == model.CODES - 1 and figures["dj_ratio_max_ps"] > 6
     assert "lock time not measured" in captured.err
     assert all(f"cold_ss_n{n} did not lock" in captured.err for n in (12, 16, 20))
 
@@ -101,9 +191,9 @@ def test_trim_at_its_edge_gives_no_lock_time(capsys):
 def test_fit_without_balance_gives_no_lock_time(capsys):
     fit = model.load_fit(CASES / "fit_tt.json")
     fit.trim_step = 0.0
-    bench.lock_time(fit)
+    bench.every_ratio(fit)
     captured = capsys.readouterr()
-    assert "lock_us" not in captured.out
+    assert not figures_from(captured.out)
     assert "ring, mux and flop" in captured.err
 
 

@@ -138,3 +138,73 @@ def test_fit_file_with_a_missing_key_fails(tmp_path):
     with pytest.raises(ValueError, match="missing"):
         model.load_fit(path)
 
+
+
+# ------------------------------------------------------------------
+# Every ratio
+# ------------------------------------------------------------------
+
+def wide_fit():
+    """One band from 400 ps at 0.2 V to 100 ps at 0.5 V, so that N = 12 to 20 lock at
+    0.267 to 0.4 V and the loop gain is N / 50."""
+    fit = linear_fit(gain_ps_per_v=-1000.0, c_int=1000e-15)
+    fit.beta, fit.trim_step, fit.pump_offset = 1.2, -1e-12, 0.4e-12
+    return fit
+
+
+@pytest.mark.parametrize("n, volts", [(12, 0.35 - 1 / 12), (16, 0.35), (20, 0.4)])
+def test_ratio_point_gain_and_bandwidth(n, volts):
+    point = model.ratio_point(wide_fit(), n)
+    assert point["band"] == 0 and point["code"] == model.MID_CODE
+    # N periods settle 1.2 x 0.4 ps (beta times the balance) long, at a lower control voltage
+    assert point["vctrl_v"] == pytest.approx(volts - 0.48e-12 / n / 1e-9, abs=1e-6)
+    assert point["loop_gain"] == pytest.approx(n / 50, rel=1e-3)
+    assert point["bw_mhz"] == pytest.approx(250 * math.log(1 / (1 - n / 50)) / (2 * math.pi), rel=1e-3)
+
+
+@pytest.mark.parametrize("zero, residual", [(1e-12, -1.4), (-1e-12, 0.6)])
+def test_ratio_point_jitter_takes_the_balance_less_the_zero(zero, residual):
+    fit = wide_fit()
+    fit.zero = zero
+    for n in (12, 20):
+        point = model.ratio_point(fit, n)
+        assert point["residual_ps"] == pytest.approx(residual, abs=1e-3)
+        assert point["dj_ps"] == pytest.approx(1.2 * abs(residual), abs=1e-3)
+
+
+def test_ratio_point_takes_the_given_code():
+    point = model.ratio_point(wide_fit(), 16, band=0, code=17)
+    # code 17 puts the balance at 0.4 - 1 = -0.6 ps
+    assert point["code"] == 17
+    assert point["residual_ps"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_ratio_point_refuses_what_it_cannot_reach():
+    fit = wide_fit()
+    with pytest.raises(ValueError, match="no band 3"):
+        model.ratio_point(fit, 16, band=3)
+    with pytest.raises(ValueError, match="no band reaches 3.000 GHz"):
+        model.ratio_point(linear_fit(), 12)
+    with pytest.raises(ValueError, match="band 0 does not reach 3.000 GHz"):
+        model.ratio_point(linear_fit(), 12, band=0)
+    with pytest.raises(ValueError, match="trim code"):
+        model.ratio_point(fit, 16, code=32)
+    fit.c_int = 100e-15
+    with pytest.raises(ValueError):
+        model.ratio_point(fit, 16)
+
+
+@pytest.mark.parametrize("order", [(12, 16, 20), (20, 16, 12), (16, 20, 12)])
+def test_worst_ratio_in_every_order(order):
+    figures = {12: {"bw_mhz": 3.5, "dj_ps": 2.0}, 16: {"bw_mhz": 8.0, "dj_ps": 6.5}, 20: {"bw_mhz": 21.0, "dj_ps": 1.0}}
+    worst = model.ratio_worst({n: figures[n] for n in order})
+    assert worst == {"bw_ratio_min_mhz": (3.5, 12), "bw_ratio_max_mhz": (21.0, 20), "dj_ratio_max_ps": (6.5, 16)}
+
+
+def test_worst_ratio_needs_numbers():
+    with pytest.raises(ValueError):
+        model.ratio_worst({})
+    with pytest.raises(ValueError, match="N = 13"):
+        model.ratio_worst({12: {"bw_mhz": 8.0, "dj_ps": 1.0}, 13: {"bw_mhz": float("nan"), "dj_ps": 1.0}})
+    with pytest.raises(KeyError):
+        model.ratio_worst({12: {"bw_mhz": 8.0}})

@@ -74,6 +74,12 @@ def test_margin_sign():
     assert between.margin(3.0) == pytest.approx(-1.0)
 
 
+@pytest.mark.parametrize("figure, kind", [("blocks.bw_ratio_min_mhz", "model"), ("blocks.dj_ratio_max_ps", "model"),
+                                          ("blocks.bw_mhz", "model"), ("blocks.fmax_ghz", "schematic")])
+def test_model_figures_of_the_blocks_bench(figure, kind):
+    assert sheet.Row("a", figure, "", "", None, 6.0, ("tt",), False).kind == kind
+
+
 def test_rows_table(tmp_path):
     run = make_run(tmp_path / "run")
     text = make_tables(run)
@@ -101,9 +107,19 @@ def test_power_and_timing(tmp_path):
     text = make_tables(make_run(tmp_path / "run"))
     assert "80" in table_line(text, "bias") and "450" in table_line(text, "whole IP, locked")
     assert "no power of its own for pair and leaf" in text
-    assert table_line(text, "tt").split()[1:] == ["4.172", "4.172", "4.2"]
-    assert table_line(text, "ss").count("no figure") == 3
+    assert table_line(text, "tt").split()[1:] == ["4.172", "4.18", "4.172", "4.172", "4.172", "4.172", "4.3",
+                                                  "4.172", "4.2"]
+    assert table_line(text, "ss").count("no figure") == 9
     assert "not in this run" in text
+
+
+def test_bandwidth_and_jitter_by_ratio(tmp_path):
+    text = make_tables(make_run(tmp_path / "run"))
+    # N, then bandwidth at tt, ss and ff, then DJ at tt, ss and ff
+    assert table_line(text, "12").split()[1:] == ["9.5", "3.5", "no", "figure", "1.8", "0.9", "no", "figure"]
+    assert table_line(text, "19").split()[1:] == ["7.75", "no", "figure", "no", "figure", "2.4", "no", "figure",
+                                                  "no", "figure"]
+    assert "BW tt (MHz)" in text and "DJ ff (ps)" in text
 
 
 def test_sequence_steps():
