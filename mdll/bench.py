@@ -2,9 +2,11 @@
 # bench.py  command benches blocks and loop
 # ------------------------------------------------------------------
 """python3 -m mdll.bench blocks|loop
+python3 -m mdll.bench ratios FIT.json
 
 Each bench runs its own simulations at the corner that signoff sets (tt by hand) and prints its
-figures as 'name = value'. Any failed or aborted simulation ends it with a non-zero exit.
+figures as 'name = value'. Any failed or aborted simulation ends it with a non-zero exit. ratios
+runs the blocks bench's cold starts and model figures at every ratio on a fit file.
 """
 
 import copy
@@ -166,7 +168,11 @@ def blocks():
         model.save_fit(corner_fit, target, f"written by 'make fits' from the blocks bench at {corner} (schematic)")
 
     # cold start, bandwidth and jitter at every ratio, the logic against the model on this fit
-    every_ratio(corner_fit)
+    # with the bare ring's curve inside the window
+    if corner_fit.trim_step:
+        every_ratio(fit.ratio_fit(corner_fit, bare, band))
+    else:
+        every_ratio(corner_fit)
     spent(started, before)
 
 
@@ -228,6 +234,8 @@ def every_ratio(fit, ratios=model.RATIOS):
     for name, value in logic.ratio_lock_figures({n: cycles for n, (cycles, _, _) in locked.items()}, ratios).items():
         say(name, value)
     say("cpu_lock_s", cpu)
+    if "insitu_scale" in fit.extra:
+        say("ratio_insitu_scale", fit.extra["insitu_scale"])
 
     # model at each ratio
     points = {}
@@ -503,14 +511,25 @@ def loop():
     spent(started, before)
 
 
+def ratios(path):
+    """every_ratio on a fit file, as the blocks bench runs it on its own fit."""
+    started, before = time.time(), os.times()
+    print(f"# model from {path}", flush=True)
+    every_ratio(model.load_fit(path))
+    spent(started, before)
+
+
 def main():
     benches = {"blocks": blocks, "loop": loop}
-    if len(sys.argv) != 2 or sys.argv[1] not in benches:
-        print(f"usage: python3 -m mdll.bench {'|'.join(benches)}", file=sys.stderr)
+    if sys.argv[1:2] == ["ratios"] and len(sys.argv) == 3:
+        benches["ratios"] = lambda: ratios(sys.argv[2])
+    elif len(sys.argv) != 2 or sys.argv[1] not in benches:
+        print(f"usage: python3 -m mdll.bench {'|'.join(benches)}\n       python3 -m mdll.bench ratios FIT.json",
+              file=sys.stderr)
         return 2
     try:
         benches[sys.argv[1]]()
-    except (spice.SimulationError, edges.MeasurementError, ValueError) as error:
+    except (spice.SimulationError, edges.MeasurementError, ValueError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -272,6 +272,38 @@ def fit_from_rmf(fit, figures):
 
 
 # ------------------------------------------------------------------
+# Every ratio
+# ------------------------------------------------------------------
+# The bare ring's period falls three times faster near 0.2 V than near
+# 0.5 V, so the window's two ends give a poor slope between them.
+
+INTERIOR = (0.275, 0.35, 0.425)
+REACH_MARGIN = 0.1
+
+
+def ratio_fit(corner_fit, bare, lock_band):
+    """The corner's fit for the figures at every ratio: each band that may reach a ratio from 12
+    to 20 gets the bare ring at INTERIOR as well as at the window's ends, scaled onto the in-situ
+    ring at the lock band (model.insitu_bands). Every other band keeps its ends, scaled alike."""
+    targets = [model.T_REF / n for n in model.RATIOS]
+    low, high = 1 - REACH_MARGIN, 1 + REACH_MARGIN
+
+    def reaches(band):
+        fast, slow = bare.period(band, bare.window[1]), bare.period(band, bare.window[0])
+        return any(low * fast <= target <= high * slow for target in targets)
+
+    bands = sorted({band for band in bare.bands if reaches(band)} | {lock_band})
+    points = [(band, volts) for band in bands for volts in INTERIOR]
+    periods = dict(zip(points, (result[0] for result in parallel(ring_period, points))))
+    table = {}
+    for band, (xs, ys) in bare.bands.items():
+        pairs = sorted(list(zip(xs, ys)) + [(volts, periods[(band, volts)]) for volts in INTERIOR
+                                            if (band, volts) in periods])
+        table[band] = ([volts for volts, _ in pairs], [period for _, period in pairs])
+    return model.insitu_bands(corner_fit, lock_band, table)
+
+
+# ------------------------------------------------------------------
 # Trim step
 # ------------------------------------------------------------------
 # set_balance derives the step from the pump's LSB, on-time and charge slope at the lock point;

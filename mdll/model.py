@@ -29,7 +29,7 @@ G = N * |dT/dV| * I_cp / C. Its two roots are 0 and 1 - G when beta = 1; the rev
 
 import json
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 
 import numpy as np
 
@@ -280,6 +280,42 @@ def ratio_point(fit, n, band=None, code=None, cycles=SETTLE_CYCLES):
     return {"band": band, "vctrl_v": volts, "code": code, "loop_gain": gain, "bw_mhz": bandwidth(gain) / 1e6,
             "one_cycle_map": 1 - fit.beta - gain, "residual_ps": float(residual) * 1e12,
             "dj_ps": fit.beta * abs(float(residual)) * 1e12}
+
+
+def insitu_bands(fit, lock_band, bare):
+    """A copy of the fit whose bands follow the bare ring's points, scaled onto the in-situ ring.
+
+    bare maps each band to the bare ring's (volts, periods), the lock band's included. The scale is
+    the in-situ period over the bare one at the lock band's lock voltage. The lock band keeps its
+    in-situ points and takes the scaled bare points more than 20 mV from them in place of the
+    window's ends, which the fit scaled by the straight line between them.
+    """
+    if lock_band not in fit.bands or lock_band not in bare:
+        raise ValueError(f"lock band {lock_band} missing from the fit or the bare ring's points")
+    for band, (xs, ys) in bare.items():
+        if band not in fit.bands or len(xs) != len(ys) or len(xs) < 2:
+            raise ValueError(f"band {band}: {len(xs)} voltages and {len(ys)} periods from the bare ring")
+        if not np.all(np.isfinite(ys)) or min(ys) <= 0:
+            raise ValueError(f"band {band}: a bare period is not a positive number")
+    volts = fit.extra.get("lock_vctrl_v")
+    if volts is None:
+        raise ValueError("the fit holds no lock voltage")
+    lone = Fit(corner=fit.corner, window=fit.window, bands={lock_band: bare[lock_band]})
+    scale = fit.period(lock_band, volts) / lone.period(lock_band, volts)
+    merged = replace(fit, bands=dict(fit.bands), extra=dict(fit.extra, insitu_scale=scale))
+    for band, (xs, ys) in bare.items():
+        if band != lock_band:
+            merged.bands[band] = (list(xs), [scale * y for y in ys])
+
+    # lock band
+    inside = [(x, y) for x, y in zip(*fit.bands[lock_band]) if x not in fit.window]
+    if not inside:
+        raise ValueError(f"lock band {lock_band} holds no in-situ point")
+    outside = [(x, scale * y) for x, y in zip(*bare[lock_band])
+               if min(abs(x - v) for v, _ in inside) > 0.02]
+    points = sorted(inside + outside)
+    merged.bands[lock_band] = ([x for x, _ in points], [y for _, y in points])
+    return merged
 
 
 def ratio_worst(points):

@@ -165,6 +165,40 @@ def test_insitu_points_set_the_lock_and_scale_the_ends():
     assert corner_fit.extra["lock_vctrl_v"] == pytest.approx(expected, abs=1e-5)
 
 
+def test_ratio_fit_runs_the_bands_that_reach_a_ratio(monkeypatch):
+    bare = line_fit(0.2, 0.5)
+    # bands past 12 run at no period or below it
+    for band in (13, 14, 15):
+        del bare.bands[band]
+    corner_fit = line_fit(0.2, 0.5)
+    corner_fit.bands = dict(bare.bands)
+    runs = [(v, 1.02 * bare.period(3, v)) for v in (0.34, 0.355, 0.37)]
+    fit.take_insitu(corner_fit, 3, runs)
+    ran = []
+
+    def ring(point):
+        ran.append(point)
+        band, volts = point
+        return bare.period(band, volts) + 3 * PS, 5.0, 10e-6
+
+    monkeypatch.setattr(fit, "ring_period", ring)
+    merged = fit.ratio_fit(corner_fit, bare, 3)
+    # bands 0 to 6 come within 10% of the ratios' 200 to 333 ps, band 7 runs at 161 to 189 ps
+    assert sorted({band for band, _ in ran}) == list(range(7))
+    assert {volts for _, volts in ran} == set(fit.INTERIOR)
+    scale = merged.extra["insitu_scale"]
+    assert scale == pytest.approx(1.02 * bare.period(3, 0.355) / (bare.period(3, 0.355) + 3 * PS), rel=1e-3)
+    assert merged.bands[5][0] == [0.2, 0.275, 0.35, 0.425, 0.5]
+    assert merged.period(5, 0.35) == pytest.approx(scale * (bare.period(5, 0.35) + 3 * PS), rel=1e-9)
+    assert merged.bands[12] == ([0.2, 0.5], [scale * period for period in bare.bands[12][1]])
+    # the lock band's in-situ points stay, with the scaled bare points away from them
+    volts, periods = merged.bands[3]
+    assert volts == [0.2, 0.275, 0.34, 0.355, 0.37, 0.425, 0.5]
+    assert periods[2:5] == corner_fit.bands[3][1][1:4]
+    assert periods[0] == pytest.approx(scale * bare.period(3, 0.2), rel=1e-9)
+    assert periods[1] == pytest.approx(scale * (bare.period(3, 0.275) + 3 * PS), rel=1e-9)
+
+
 def test_insitu_points_that_miss_the_target_fail():
     corner_fit = line_fit()
     runs = [(v, 300 * PS) for v in (0.34, 0.355, 0.37)]

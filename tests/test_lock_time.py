@@ -217,6 +217,15 @@ def test_bad_fit_file_fails(name):
     assert "Error: no lock time" in ran.stderr
 
 
+@pytest.mark.parametrize("name", ["garbled_fit.json", "missing_fit.json"])
+def test_bad_fit_file_gives_no_ratio_figures(name):
+    ran = subprocess.run([sys.executable, "-m", "mdll.bench", "ratios", str(CASES / name)], cwd=ROOT,
+                         capture_output=True, text=True, timeout=120)
+    assert ran.returncode == 1
+    assert not figures_from(ran.stdout)
+    assert "Error:" in ran.stderr
+
+
 # ------------------------------------------------------------------
 # Calibration
 # ------------------------------------------------------------------

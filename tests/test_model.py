@@ -208,3 +208,42 @@ def test_worst_ratio_needs_numbers():
         model.ratio_worst({12: {"bw_mhz": 8.0, "dj_ps": 1.0}, 13: {"bw_mhz": float("nan"), "dj_ps": 1.0}})
     with pytest.raises(KeyError):
         model.ratio_worst({12: {"bw_mhz": 8.0}})
+
+
+def two_band_fit():
+    """Band 0 in situ at 0.33 to 0.37 V, 5% faster than its bare points; band 1 bare at the ends."""
+    fit = linear_fit()
+    fit.bands[0] = ([0.2, 0.33, 0.35, 0.37, 0.5], [p * 1e-12 for p in (280, 254, 250, 246, 220)])
+    fit.bands[1] = ([0.2, 0.5], [330e-12, 270e-12])
+    fit.extra["lock_vctrl_v"] = 0.35
+    bare = {0: ([0.2, 0.275, 0.35, 0.425, 0.5], [p / 0.95 * 1e-12 for p in (300, 270, 250, 238, 232)]),
+            1: ([0.2, 0.275, 0.35, 0.425, 0.5], [p * 1e-12 for p in (330, 305, 290, 278, 270)])}
+    return fit, bare
+
+
+def test_insitu_bands_scale_the_bare_curve():
+    fit, bare = two_band_fit()
+    merged = model.insitu_bands(fit, 0, bare)
+    assert merged.extra["insitu_scale"] == pytest.approx(0.95, rel=1e-9)
+    assert merged.period(1, 0.275) == pytest.approx(0.95 * 305e-12, rel=1e-9)
+    # steeper near 0.2 V than the straight line between the ends
+    assert merged.slope(1, 0.25) < 1.2 * 0.95 * (270e-12 - 330e-12) / 0.3
+    # the lock band keeps its in-situ points and takes the bare ones away from them, 0.35 V aside
+    volts, periods = merged.bands[0]
+    assert volts == [0.2, 0.275, 0.33, 0.35, 0.37, 0.425, 0.5]
+    assert [p * 1e12 for p in periods] == pytest.approx([300, 270, 254, 250, 246, 238, 232])
+    # the fit it came from is left alone
+    assert fit.bands[1] == ([0.2, 0.5], [330e-12, 270e-12]) and "insitu_scale" not in fit.extra
+
+
+def test_insitu_bands_refuse_garbled_points():
+    fit, bare = two_band_fit()
+    with pytest.raises(ValueError, match="lock band 2"):
+        model.insitu_bands(fit, 2, bare)
+    with pytest.raises(ValueError, match="band 1"):
+        model.insitu_bands(fit, 0, bare | {1: ([0.2, 0.5], [330e-12])})
+    with pytest.raises(ValueError, match="band 1"):
+        model.insitu_bands(fit, 0, bare | {1: ([0.2, 0.5], [330e-12, float("nan")])})
+    del fit.extra["lock_vctrl_v"]
+    with pytest.raises(ValueError, match="lock voltage"):
+        model.insitu_bands(fit, 0, bare)
