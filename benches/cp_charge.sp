@@ -2,7 +2,7 @@ PFD and pump: balance against vctrl and trim code
 * ------------------------------------------------------------------
 * cp_charge.sp  PFD and pump balance, trim step and current rise
 * ------------------------------------------------------------------
-.param vc=0.35 code=16 lone=0 dt=10p
+.param vc=0.35 code=16 lone=0 dt=10p tring=250p
 .param ja=7.29e-16 jp=5.4e-8
 .csparam dt={dt}
 * Gear, not trap: under trap the current into vout alternated by 4 uA from
@@ -23,8 +23,9 @@ vdd vdd 0 {vdd}
 * Edges
 * ------------------------------------------------------------------
 * Each run starts from the operating point and holds three windows 2 ns
-* apart, 125 ps wide, with fb rising 50 ps after each opening and high
-* for 125 ps as ph3 is at 4 GHz. refg rises with fb in the first two and
+* apart, half a ring period wide (tring), with fb rising a fifth of a
+* period after each opening and high for half a period, as ph3 is
+* (125 ps and 50 ps at 4 GHz). refg rises with fb in the first two and
 * dt after it in the third; the first only settles the pump. The lone
 * run keeps refg alone in the first window and fb alone in the second,
 * each 500 ps wide. Each input comes from an ideal 20 ps edge through two
@@ -37,13 +38,13 @@ Nlast_p out mid vdd vdd pmos_lvt nfin={fins} l=20n asej={fins*ja} adej={fins*ja}
 Nlast_n out mid vss vss nmos_lvt nfin={fins} l=20n asej={fins*ja} adej={fins*ja} psej={(fins+1)*jp} pdej={(fins+1)*jp}
 .ends
 
-vsel  sel_src  0   pulse(0 {vdd} 0.3n 20p 20p {105p+375p*lone} 2n)
+vsel  sel_src  0   pulse(0 {vdd} {0.35n-tring/5} 20p 20p {tring/2-20p+375p*lone} 2n)
 vref0 refg_src ref1 pulse(0 {vdd} 0.35n 20p 20p 480p 10n)
 vref1 ref1     ref2 pulse(0 {vdd*(1-lone)} 2.35n 20p 20p 480p 10n)
 vref2 ref2     0   pulse(0 {vdd*(1-lone)} {4.35n+dt} 20p 20p {480p-dt} 10n)
-vfb0  fb_src   fb1 pulse(0 {vdd*(1-lone)} 0.35n 20p 20p 105p 10n)
-vfb1  fb1      fb2 pulse(0 {vdd} 2.35n 20p 20p 105p 10n)
-vfb2  fb2      0   pulse(0 {vdd*(1-lone)} 4.35n 20p 20p 105p 10n)
+vfb0  fb_src   fb1 pulse(0 {vdd*(1-lone)} 0.35n 20p 20p {tring/2-20p} 10n)
+vfb1  fb1      fb2 pulse(0 {vdd} 2.35n 20p 20p {tring/2-20p} 10n)
+vfb2  fb2      0   pulse(0 {vdd*(1-lone)} 4.35n 20p 20p {tring/2-20p} 10n)
 xsel_drv  sel_src  sel  vdd 0 bench_driver fins=3
 xrefg_drv refg_src refg vdd 0 bench_driver fins=1
 xfb_drv   fb_src   fb   vdd 0 bench_driver fins=1

@@ -872,3 +872,16 @@ operating point rather than from uic (section 1.47), and the release kick of sec
 measured with decks that started from uic. Whether the retimer's bias dummy is on at the operating
 point that ngspice finds with the ring held, or the long first period at ss has another cause, was
 not run.
+
+1.74 PFD and pump at 5.0 GHz
+----------------------------
+
+At ss the PFD's pulse ended 124.7 ps after fb's rise in the charge bench at 4.0 GHz, close to ph3's
+fall, and at 5.0 GHz ph3 is high for about 100 ps, so the pulse might have been cut. The charge
+bench now takes the ring period (tring), which sets fb's high time and the window's width, and the
+blocks bench runs it at 250 ps and at 200 ps. Run at ss by hand on e7e4739 with the same circuits,
+the 200 ps case gave an on-time of 61.2 ps (66.4 ps at 250 ps), up and down currents at 99.3% and
+98.6% of their plateau at the end of that on-time, a pulse end 119.7 ps after fb's rise, a balance
+of -2.21 ps at 0.35 V (-1.78 ps at 250 ps) moving by -0.82 ps over 0.25 to 0.45 V (-0.50 ps), and
+a trim step of 1.12 ps a code (1.24 ps) within 1.3% of the model's. The pulse ends on the PFD's own
+reset at 5.0 GHz too, and the case is kept as the own row pump_balance_move_5ghz at every corner.

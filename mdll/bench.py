@@ -85,13 +85,13 @@ def blocks():
 
     # the pump first, since its matched window sets where the rings run; the longest runs lead
     pump = fit.pump_figures()
-    names = ["saff", "pfd", *[name for name in SIMPLE_BLOCKS if name != "saff"]]
+    names = ["saff", "pfd", "pfd_5ghz", *[name for name in SIMPLE_BLOCKS if name != "saff"]]
     rings = fit.ring_points(pump)
     results = dict(zip(names + rings, fit.parallel(lambda job: one_block(job, pump), names + rings)))
     results["cp"] = pump
     for name in ["cp", *names]:
         for key, value in results[name].items():
-            say(key, value)
+            say(at_5ghz(key) if name == "pfd_5ghz" else key, value)
 
     # range over the pump's matched window, on the bare ring
     bare = fit.bare_fit(pump, results["pfd"], {point: results[point] for point in rings})
@@ -176,7 +176,15 @@ def one_block(job, pump):
         return fit.ring_period(job)
     if job == "pfd":
         return fit.pfd_figures(pump)
+    if job == "pfd_5ghz":
+        return fit.pfd_figures(pump, ring_period=200e-12)
     return fit.block(job, SIMPLE_BLOCKS[job])
+
+
+def at_5ghz(name):
+    """cp_balance_move_ps -> cp_balance_move_5ghz_ps: a charge-bench figure with fb and the window at 5.0 GHz."""
+    head, unit = name.rsplit("_", 1)
+    return f"{head}_5ghz_{unit}"
 
 
 def lock_figures(corner_fit, bare, band, charge):

@@ -45,9 +45,9 @@ def pump_figures():
     return pump_decks.dc_figures()
 
 
-def pfd_figures(dc=None):
+def pfd_figures(dc=None, ring_period=None):
     """The PFD-and-pump charge figures: on-time, balance over vctrl, trim step and settling."""
-    return pump_decks.charge_figures(dc)
+    return pump_decks.charge_figures(dc, ring_period)
 
 
 def matched_window(pump):

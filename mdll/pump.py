@@ -240,12 +240,15 @@ def charge_from_values(values, time, waves, dc):
     return figures
 
 
-def charge_figures(dc=None):
+def charge_figures(dc=None, ring_period=None):
     """PFD and pump on real edges at the current corner: balance, trim step, on-time and rise.
 
     The model's trim step takes the DC LSB and down current, from dc or from a run of the DC deck.
+    ring_period sets fb's high time and the window's width, 250 ps (4.0 GHz) by default.
     """
-    values, text, folder = spice.run("cp_charge", (BENCHES / "cp_charge.sp").read_text())
+    name = "cp_charge" if ring_period is None else f"cp_charge_{ring_period * 1e12:.0f}ps"
+    params = None if ring_period is None else {"tring": f"{ring_period:.6g}"}
+    values, text, folder = spice.run(name, (BENCHES / "cp_charge.sp").read_text(), params)
     bad = spice.failed_measures(text)
     if bad:
         raise edges.MeasurementError(f"cp_charge: failed measures {', '.join(bad)}")

@@ -144,3 +144,9 @@ def test_divider_works_only_when_it_counts_exactly(monkeypatch, ratio, high, set
     values, result = bench.divider_check(6e9, 16)
     assert values["div_period_ratio"] == ratio
     assert int(result) == works
+
+
+def test_five_gigahertz_names():
+    assert bench.at_5ghz("cp_balance_move_ps") == "cp_balance_move_5ghz_ps"
+    assert bench.at_5ghz("pfd_on_min_ps") == "pfd_on_min_5ghz_ps"
+    assert bench.at_5ghz("cp_trim_step_error_pct") == "cp_trim_step_error_5ghz_pct"
