@@ -24,6 +24,7 @@ CYCLES = 48
 CLOSING = 16
 FLOOR_CYCLES = 4
 FLOOR_START = 4e-9
+NICE_BESIDE_LOOP = 5
 
 
 def say(name, value, digits=4):
@@ -82,6 +83,9 @@ def divider_check(fclk, n):
 
 def blocks():
     started, before = time.time(), os.times()
+    # The loop bench's one long transient sets the sign-off's wall time, so this bench and its
+    # decks give way to it on a loaded machine.
+    os.nice(NICE_BESIDE_LOOP)
 
     # the pump first, since its matched window sets where the rings run; the longest runs lead
     pump = fit.pump_figures()

@@ -18,10 +18,11 @@ from pathlib import Path
 import numpy as np
 
 from mdll import edges, model, pump, spice
-from mdll.bench import say
+from mdll.bench import NICE_BESIDE_LOOP, say
 
 BENCHES = spice.ROOT / "benches"
-JOBS = int(os.environ.get("MDLL_JOBS", "2"))
+# The seeds are independent decks, so this bench takes twice the other benches' workers.
+JOBS = int(os.environ.get("MDLL_JOBS", "2")) * 2
 SIGMA_ONE_FIN = 0.025
 SEEDS = tuple(range(1, 9))
 N = 16
@@ -402,28 +403,33 @@ def setup():
     volts = fit.volts_for(band, model.T_REF / N)
     if volts is None:
         raise ValueError(f"band {band} of {path} does not reach {1 / model.T_REF * N / 1e9:.1f} GHz")
-    # The fit file may predate the cells, so the pump's LSB, match and on-time come from the
-    # pump's own decks at this corner. The LSB is the step away from the middle code, where the
-    # servo starts, and no matched window is asked for: a trim that cannot balance the pump must
-    # show as a short margin, not stop the bench.
-    dc = pump.currents()
-    fit.lsb = dc["cp_lsb_mid_pct"] / 100
-    fit.mismatch = dc["cp_iup_ua"] / dc["cp_idn_ua"] - 1
-    fit.t_on = pump.on_time_ps() * 1e-12
     # nominal figures at tt; a zero that lies outside its two points is measured again around itself
     centres = {"zero": 0.6, "balance": -2.0}
     return fit, band, volts, centres, path
 
 
+def pump_for_trim(netlist):
+    """The fit file may predate the cells, so the pump's LSB, match and on-time come from the
+    pump's own decks at this corner. The LSB is the step away from the middle code, where the
+    servo starts, and no matched window is asked for: a trim that cannot balance the pump must
+    show as a short margin, not stop the bench.
+
+    netlist is the bench's own SIGNOFF_NETLIST, or None, since a pool worker may have run a seed."""
+    if netlist is None:
+        os.environ.pop("SIGNOFF_NETLIST", None)
+    else:
+        os.environ["SIGNOFF_NETLIST"] = netlist
+    return pump.currents(), pump.on_time_ps()
+
+
 def bench():
+    os.nice(NICE_BESIDE_LOOP)
     fit, band, volts, centres, path = setup()
     base = base_netlist()
     say("band", band)
     say("vctrl_v", volts)
     say("beta", fit.beta)
     say("sigma_one_fin_mv", SIGMA_ONE_FIN * 1e3)
-    say("pump_lsb_pct", fit.lsb * 100)
-    say("pfd_on_ps", fit.t_on * 1e12)
     print("# block figures from schematic decks, trim and jitter from the model", flush=True)
     print(f"# model fit from {path.relative_to(spice.ROOT) if path.is_relative_to(spice.ROOT) else path}",
           flush=True)
@@ -431,10 +437,17 @@ def bench():
     seeds = [None, *SEEDS]
     pool = ProcessPoolExecutor(JOBS, mp_context=get_context("fork"))
     try:
+        pump_job = pool.submit(pump_for_trim, os.environ.get("SIGNOFF_NETLIST"))
         jobs = [pool.submit(measure_seed, seed, base, band, volts, centres) for seed in seeds]
+        dc, on_time = pump_job.result()
         blocks = [job.result() for job in jobs]
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
+    fit.lsb = dc["cp_lsb_mid_pct"] / 100
+    fit.mismatch = dc["cp_iup_ua"] / dc["cp_idn_ua"] - 1
+    fit.t_on = on_time * 1e-12
+    say("pump_lsb_pct", fit.lsb * 100)
+    say("pfd_on_ps", fit.t_on * 1e12)
 
     rows = {}
     for seed, block in zip(seeds, blocks):
