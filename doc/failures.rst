@@ -872,3 +872,55 @@ operating point rather than from uic (section 1.47), and the release kick of sec
 measured with decks that started from uic. Whether the retimer's bias dummy is on at the operating
 point that ngspice finds with the ring held, or the long first period at ss has another cause, was
 not run.
+
+1.49 Long first period from a ring that waited at its rails
+-----------------------------------------------------------
+
+The long first period of section 1.48 comes from the ring itself, not from the bias dummy. It was
+measured with the release deck (the loop deck with hold and release, 2.5 ps step, schematic, run
+by hand to 12.8 or 17 ns) at the sign-off run's bands and codes, at the lock's control voltage and
+at the loop run's start voltage. The first period runs from refg's release edge to the first fb
+rise and is compared with the in-situ period at the same control voltage (250.0 ps at lock, the
+sign-off run's in-situ fit at the start voltage, and an in-situ deck at 0.3083 V at ss, which gave
+251.25 ps). The following table gives the runs.
+
+======  ====  ========  ================================  ======================  ==============
+Corner  Band  vctrl     Periods 1 to 4 (ps)               Less in situ (ps)       Cycle excess
+                                                                                  (ps)
+======  ====  ========  ================================  ======================  ==============
+tt      7     0.3106 V  254.08, 251.43, 251.35, 251.29    +2.81, +0.16, +0.08     3.11
+tt      7     0.3130 V  252.78, 250.16, 250.04, 250.00    +2.78, +0.16, +0.04     2.74
+ss      4     0.3083 V  255.49, 251.45, 251.34, 251.32    +4.24, +0.20, +0.09     5.18
+ss      4     0.3121 V  254.36, 250.19, 250.09, 250.07    +4.36, +0.19, +0.09     5.31
+ff      12    0.3279 V  251.83, 250.24, 250.08, 250.05    +1.83, +0.24, +0.08     2.40
+======  ====  ========  ================================  ======================  ==============
+
+The cycle excess is the first error after the release (16 periods from the release edge, less the
+reference period) less 16 in-situ periods. The bias lines do not explain it. Over the first period
+at ss vbn sat 0.5 mV above and vbp 0.4 mV below their running levels, which speeds the ring. With
+the dummy taken out the first period at ss and 0.3083 V was still 3.83 ps long, and periods 2 to 4
+ran 0.59, 0.35 and 0.19 ps short, so the 14-fin dummy still balances the bias lines on the 34-fin
+ring to within 0.2 ps a period. The band banks' floating plates held within 2 mV of their running
+levels on ph1 and never fell below -20 mV after the release, and at ss band 15 (every bank
+capacitor switched in) at 0.40 V the first period ran 1.7% long as at band 4 (513.40 against
+504.67 ps).
+
+The excess lies in two stages. At ss and lock, against the replaced cycle two reference periods
+later (refg 1.1 ps after fb), the release cycle's ph2 rise took 1.31 ps longer and its ph3 fall
+2.57 ps longer. A waiting ring has every node at its rail, and ph3 is pushed 5 mV above vdd as ph2
+starts to rise. In a running ring ph3 is still finishing its rise when ph2 starts, 70 ps after the
+reference edge, and sits 41 mV lower at ss, 30 mV at tt and 23 mV at ff, so its fall starts closer
+to mid-supply. This is the same memory of the last swing that puts beta above 1, and a replaced
+edge in a running ring carries it, so the model's zero does too. A release edge meets a ring
+without it.
+
+The release's kick is now carried in the model. The fit's kick is the first error after the
+release less the model's first error without it (N in-situ periods at the release's control
+voltage, less the reference period and the zero). The blocks bench takes it from its release run
+at the lock point (release_kick_ps) and writes it into the fit, and the loop bench makes the same
+run beside the loop run (kick_ps). model.run_loop and the logic bench's cycle model add it to the
+first error. Removing it in the circuit needs ring nodes that reach their rails within a stage
+delay, so a stronger bypass or lighter nodes, which moves every band's period and beta. That was
+not run. From the table, the kick at lock less the cycle excess at the start voltage leaves the
+loop's first edge about 0.37 ps off the model at tt and 0.13 ps at ss (release decks, not a loop
+bench run). The committed fits carry a kick of 0 until they are rewritten.

@@ -131,7 +131,7 @@ def blocks():
             chosen = model.pick_band(corner_fit, n)
             return retime_margins(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
         if kind == "release":
-            return release_check(n, volts)
+            return release_check(corner_fit, n, volts)
         return divider_check(1.1 * fmax, n)
 
     later = [("release", band), ("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20), ("delta", band)]
@@ -139,6 +139,7 @@ def blocks():
         if kind == "release":
             for key, value in result.items():
                 say(key, value)
+            corner_fit.kick = result["release_kick_ps"] * 1e-12
         elif kind == "delta":
             say("ring_refg_delta_ps", result * 1e12)
         elif kind == "retime":
@@ -230,16 +231,44 @@ def lock_time(fit):
 # Closed loop
 # ------------------------------------------------------------------
 
-def release_check(band, volts):
+def release_check(corner_fit, band, volts):
     """Hold, then release on a reference edge: the first window must hold the next reference edge.
 
     The reference edge is refck plus the gate's delay at the release, where the ring was waiting.
-    Returns its lead on sel's rise and its lag to sel's fall, and whether it lay inside.
+    Returns its lead on sel's rise and its lag to sel's fall, whether it lay inside, and the
+    release's kick against the fit.
     """
     _, _, folder = spice.run("release", (BENCHES / "loop.sp").read_text(),
                              fit.release_deck(band, volts, FIRST_EDGE + model.T_REF + 0.3e-9))
     time, waves = edges.read_wrdata(folder / "loop.txt")
-    return release_window(time, waves, spice.current_corner()["vdd"] / 2)
+    half = spice.current_corner()["vdd"] / 2
+    kick = release_kick(time, waves, half, corner_fit.period(band, volts), corner_fit.zero)
+    return release_window(time, waves, half) | {"release_kick_ps": kick * 1e12}
+
+
+def release_kick(time, waves, half, period, zero, n=N_RATED):
+    """First error after the release less the model's without a kick, N periods less the zero.
+
+    The error is taken as the loop bench takes it, from fb's edge nearest the second reference
+    edge, and that edge must be the ring's Nth rise after the release edge.
+    """
+    refck = rmf.passes(time, waves[0], half)
+    refck = refck[refck > FIRST_EDGE - 0.2e-9]
+    if refck.size < 2:
+        raise edges.MeasurementError(f"release kick: {refck.size} reference edges after the release, 2 needed")
+    refg = rmf.passes(time, waves[1], half)
+    gate = refg[(refg > refck[0]) & (refg < refck[0] + 0.5 * model.T_REF)]
+    if not gate.size:
+        raise edges.MeasurementError("release kick: the release edge did not pass the reference gate")
+    reference = refck[1] + gate[0] - refck[0]
+    rises = rmf.passes(time, waves[2], half)
+    rises = rises[rises > gate[0]]
+    if rises.size < n:
+        raise edges.MeasurementError(f"release kick: {rises.size} fb rises after the release, {n} needed")
+    nearest = rises[np.argmin(np.abs(rises - reference))]
+    if nearest != rises[n - 1]:
+        raise edges.MeasurementError(f"release kick: fb's edge nearest the reference is not its rise {n}")
+    return float(nearest - reference - (n * period - model.T_REF - zero))
 
 
 def release_window(time, waves, half):
@@ -407,11 +436,17 @@ def loop():
     say("code", code)
     say("one_cycle_map", model.one_cycle_map(corner_fit, N_RATED, band, locked_volts, code))
 
-    # the loop run, with the free ring's step floor beside it
+    # the loop run, with the free ring's step floor and the release's kick at lock beside it
     def run(kind):
-        return transistor_loop(band, code, start) if kind == "loop" else step_floor(band, locked_volts)
+        if kind == "loop":
+            return transistor_loop(band, code, start)
+        if kind == "release":
+            return release_check(corner_fit, band, locked_volts)
+        return step_floor(band, locked_volts)
 
-    (waves, current), floor = fit.parallel(run, ["loop", "floor"])
+    (waves, current), floor, release = fit.parallel(run, ["loop", "floor", "release"])
+    corner_fit.kick = release["release_kick_ps"] * 1e-12
+    say("kick_ps", release["release_kick_ps"])
     vdd = spice.current_corner()["vdd"]
     say("power_mw", current * vdd * 1e3)
     table = loop_table(waves, vdd)

@@ -89,7 +89,7 @@ class Loop:
             return []
         # released on this edge: the ring's first N periods start from it
         self.mode = "injected"
-        self.error = self.n * self.period(band) - T_REF - self.fit.zero
+        self.error = self.n * self.period(band) - T_REF - self.fit.zero + self.fit.kick
         self.next_edge = self.n * self.period(band)
         return [0.0]
 

@@ -59,6 +59,7 @@ class Fit:
     trim_step: float = 0.0            # measured move of the balance per trim code (s), 0 for none
     beta: float = 1.0                 # later ring edges' shift per unit of reference delay
     zero: float = 0.0                 # reference delay after fb that leaves the ring unmoved (s)
+    kick: float = 0.0                 # release cycle's excess over N periods less the zero (s)
     extra: dict = field(default_factory=dict)
 
     # ------------------------------------------------------------------
@@ -219,11 +220,13 @@ def run_loop(fit, n, band, volts, code, cycles):
     """Errors e[k] and control voltages V[k], one per reference cycle, from the phase release.
 
     The release edge meets a ring that waits in its window, so the first error is the frequency
-    error of N periods at the start voltage, less the replaced edge's zero.
+    error of N periods at the start voltage, less the replaced edge's zero, plus the release's
+    kick. The kick is there because the waiting ring's nodes sit at their rails, where a running
+    ring's are still finishing their last swing.
     """
     width = T_REF / n / 2
     errors, voltages = [], []
-    error = n * fit.period(band, volts) - T_REF - fit.zero
+    error = n * fit.period(band, volts) - T_REF - fit.zero + fit.kick
     for _ in range(cycles):
         error = max(min(error, width), -width)
         up, down = fit.currents(volts, code)

@@ -144,3 +144,44 @@ def test_divider_works_only_when_it_counts_exactly(monkeypatch, ratio, high, set
     values, result = bench.divider_check(6e9, 16)
     assert values["div_period_ratio"] == ratio
     assert int(result) == works
+
+
+# ------------------------------------------------------------------
+# Release kick
+# ------------------------------------------------------------------
+
+def release_waves(first, period=250 * PS, gate=47 * PS, count=20):
+    """refck rising every 4 ns from 0.5443 ns, refg passing the release edge after the gate's delay,
+    and fb rising first after refg and then every period."""
+    time = np.arange(0, 12.9e-9, 0.1 * PS)
+    refck = np.where(((time - 0.5443e-9) % T_REF) < T_REF / 2, 0.7, 0.0)
+    release = 8.5443e-9 + gate
+    refg = np.where((time > release) & (time < release + 100 * PS), 0.7, 0.0)
+    rises = release + first + period * np.arange(count)
+    fb = np.zeros_like(time)
+    for rise in rises:
+        fb[(time > rise) & (time < rise + period / 2)] = 0.7
+    return time, [refck, refg, fb]
+
+
+def test_release_kick_of_a_long_first_period():
+    time, waves = release_waves(254.3 * PS)
+    # 16 periods of 250 ps make T_REF, so the error is the first period's 4.3 ps, less the
+    # model's first error of -zero
+    kick = bench.release_kick(time, waves, 0.35, 250 * PS, -1.2 * PS)
+    assert kick == pytest.approx(4.3 * PS - 1.2 * PS, abs=0.1 * PS)
+
+
+def test_release_kick_against_a_slow_ring():
+    time, waves = release_waves(250 * PS, period=250.5 * PS)
+    assert bench.release_kick(time, waves, 0.35, 250.5 * PS, 0.0) == pytest.approx(-0.5 * PS, abs=0.1 * PS)
+    assert bench.release_kick(time, waves, 0.35, 250.0 * PS, 0.0) == pytest.approx(7.5 * PS, abs=0.1 * PS)
+
+
+def test_release_kick_needs_the_release_edge_and_n_rises():
+    time, waves = release_waves(254.3 * PS)
+    with pytest.raises(MeasurementError, match="release edge"):
+        bench.release_kick(time, [waves[0], np.zeros_like(time), waves[2]], 0.35, 250 * PS, 0.0)
+    time, waves = release_waves(254.3 * PS, count=12)
+    with pytest.raises(MeasurementError, match="fb rises"):
+        bench.release_kick(time, waves, 0.35, 250 * PS, 0.0)

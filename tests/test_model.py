@@ -45,6 +45,17 @@ def test_realignment_sets_the_second_error(beta):
     assert errors[1] == pytest.approx(20e-12 * (2 - beta - gain), rel=2e-2, abs=0)
 
 
+def test_release_kick_moves_the_first_error_alone():
+    fit = linear_fit()
+    fit.zero = -1.5e-12
+    locked = fit.volts_for(0, model.T_REF / 16)
+    plain, _ = model.run_loop(fit, 16, 0, locked, model.MID_CODE, 1)
+    fit.kick = 5.3e-12
+    kicked, _ = model.run_loop(fit, 16, 0, locked, model.MID_CODE, 1)
+    assert plain[0] == pytest.approx(1.5e-12, rel=1e-6, abs=0)
+    assert kicked[0] == pytest.approx(6.8e-12, rel=1e-6, abs=0)
+
+
 def test_pump_balance_not_the_replaced_zero_sets_the_lock_point():
     fit = linear_fit()
     fit.beta, fit.zero = 1.2, 3e-12
