@@ -238,12 +238,17 @@ def release_check(corner_fit, band, volts):
     Returns its lead on sel's rise and its lag to sel's fall, whether it lay inside, and the
     release's kick against the fit.
     """
-    _, _, folder = spice.run("release", (BENCHES / "loop.sp").read_text(),
-                             fit.release_deck(band, volts, FIRST_EDGE + model.T_REF + 0.3e-9))
-    time, waves = edges.read_wrdata(folder / "loop.txt")
+    time, waves = release_run(band, volts)
     half = spice.current_corner()["vdd"] / 2
     kick = release_kick(time, waves, half, corner_fit.period(band, volts), corner_fit.zero)
     return release_window(time, waves, half) | {"release_kick_ps": kick * 1e12}
+
+
+def release_run(band, volts):
+    """The loop deck from hold through the release's first reference cycle."""
+    _, _, folder = spice.run("release", (BENCHES / "loop.sp").read_text(),
+                             fit.release_deck(band, volts, FIRST_EDGE + model.T_REF + 0.3e-9))
+    return edges.read_wrdata(folder / "loop.txt")
 
 
 def release_kick(time, waves, half, period, zero, n=N_RATED):
@@ -441,13 +446,13 @@ def loop():
         if kind == "loop":
             return transistor_loop(band, code, start)
         if kind == "release":
-            return release_check(corner_fit, band, locked_volts)
+            return release_run(band, locked_volts)
         return step_floor(band, locked_volts)
 
     (waves, current), floor, release = fit.parallel(run, ["loop", "floor", "release"])
-    corner_fit.kick = release["release_kick_ps"] * 1e-12
-    say("kick_ps", release["release_kick_ps"])
     vdd = spice.current_corner()["vdd"]
+    corner_fit.kick = release_kick(*release, vdd / 2, corner_fit.period(band, locked_volts), corner_fit.zero)
+    say("kick_ps", corner_fit.kick * 1e12)
     say("power_mw", current * vdd * 1e3)
     table = loop_table(waves, vdd)
     refck, refg, delay = reference_cycles(table, CYCLES)
