@@ -290,7 +290,10 @@ sign-off run is the one named in the README.
      - The release's first cycle carried a kick of about 2 ps that the model lacked.
      - A dummy in the retimer keeps the ring's bias lines conducting while the ring waits (design
        failures 1.41). The kick over the first cycle fell from -1.76 to +0.05 ps at tt and from
-       -2.65 to -0.25 ps at ff (release decks by hand at a 1.25 ps step).
+       -2.65 to -0.25 ps at ff (release decks by hand at a 1.25 ps step). The first period's
+       remaining excess comes from the ring waiting with its nodes at their rails, and the model
+       adds it to the first error as the release's kick, measured at the lock point (design
+       failures 1.49).
      - loop.start_offset_ps (own row at most 2 ps). Figures: 1.71 ps at tt and 0.47 ps at ff, but 4.85 ps at ss, where the first period after the release came out 4.2 ps long once the loop deck started from an operating point (design failures 1.48; sign-off run of f104512).
    * - C8
      - DJ and spur are judged at 100 steps a ring period.

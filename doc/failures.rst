@@ -878,20 +878,21 @@ not run.
 
 The long first period of section 1.48 comes from the ring itself, not from the bias dummy. It was
 measured with the release deck (the loop deck with hold and release, 2.5 ps step, schematic, run
-by hand to 12.8 or 17 ns) at the sign-off run's bands and codes, at the lock's control voltage and
-at the loop run's start voltage. The first period runs from refg's release edge to the first fb
-rise and is compared with the in-situ period at the same control voltage (250.0 ps at lock, the
-sign-off run's in-situ fit at the start voltage, and an in-situ deck at 0.3083 V at ss, which gave
-251.25 ps). The following table gives the runs.
+by hand to 12.8 or 17 ns) at the sign-off run's bands and codes (17 at tt and ss, 14 at ff), at
+the lock's control voltage and at the loop run's start voltage. The first period runs from refg's
+release edge to the first fb rise and is compared with the in-situ period at the same control
+voltage (250.0 ps at lock, and 251.27 ps at the start voltage from the sign-off run's in-situ fit,
+where an in-situ deck at ss and 0.3083 V gave 251.25 ps). The following table gives the runs.
 
 ======  ====  ========  ================================  ======================  ==============
-Corner  Band  vctrl     Periods 1 to 4 (ps)               Less in situ (ps)       Cycle excess
-                                                                                  (ps)
+Corner  Band  vctrl     Periods 1 to 4 (ps)               1 to 3 less in situ     Cycle excess
+                                                          (ps)                    (ps)
 ======  ====  ========  ================================  ======================  ==============
 tt      7     0.3106 V  254.08, 251.43, 251.35, 251.29    +2.81, +0.16, +0.08     3.11
 tt      7     0.3130 V  252.78, 250.16, 250.04, 250.00    +2.78, +0.16, +0.04     2.74
 ss      4     0.3083 V  255.49, 251.45, 251.34, 251.32    +4.24, +0.20, +0.09     5.18
 ss      4     0.3121 V  254.36, 250.19, 250.09, 250.07    +4.36, +0.19, +0.09     5.31
+ff      12    0.3260 V  253.04, 251.60, 251.32, 251.37    +1.77, +0.33, +0.05     2.59
 ff      12    0.3279 V  251.83, 250.24, 250.08, 250.05    +1.83, +0.24, +0.08     2.40
 ======  ====  ========  ================================  ======================  ==============
 
@@ -920,7 +921,17 @@ voltage, less the reference period and the zero). The blocks bench takes it from
 at the lock point (release_kick_ps) and writes it into the fit, and the loop bench makes the same
 run beside the loop run (kick_ps). model.run_loop and the logic bench's cycle model add it to the
 first error. Removing it in the circuit needs ring nodes that reach their rails within a stage
-delay, so a stronger bypass or lighter nodes, which moves every band's period and beta. That was
-not run. From the table, the kick at lock less the cycle excess at the start voltage leaves the
-loop's first edge about 0.37 ps off the model at tt and 0.13 ps at ss (release decks, not a loop
-bench run). The committed fits carry a kick of 0 until they are rewritten.
+delay, which moves every band's period and beta. A doubled bypass (section 1.50) left the first
+period as long, and lighter ring nodes were not run. From the table, the kick at lock less the cycle excess at the start voltage leaves the
+loop's first edge about 0.37 ps off the model at tt, 0.13 ps at ss and 0.19 ps at ff (release
+decks, not a loop bench run). The committed fits carry a kick of 0 until they are rewritten.
+
+1.50 Stronger starve bypass
+---------------------------
+
+A variant doubled every stage's bypass pair (Nbp and Nbn, 8 to 16 fins), so that a running ring's
+nodes would reach their rails sooner and carry less of the last swing into the next edge, as the
+waiting ring does. In the release deck at ss, band 4 and 0.3121 V (schematic, by hand) the ring
+ran at 250.21 ps, and the first period after the release came out 254.49 ps, 4.28 ps over the
+later periods against 4.33 ps with 8 fins. The tail of ph3's rise is not set by the bypass, and
+the variant was dropped.
