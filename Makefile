@@ -10,7 +10,7 @@ LABEL  ?= the sign-off run in $(RUN)
 FLOW_RUN  ?= build/flow
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: test pytest signoff pending blocks loop fits tuning sheet layout-plot clean
+.PHONY: test pytest signoff pending blocks loop fits tuning sheet budget layout-plot clean
 
 test: pytest signoff pending
 
@@ -54,6 +54,10 @@ tuning:
 sheet:
 	$(PYTHON) -m mdll.sheet $(RUN) --label "$(LABEL)"
 	$(PYTHON) -m mdll.plots $(RUN) --label "$(LABEL)"
+
+# jitter budget tables from a sign-off run's folder and the noise decks' log at ss
+budget:
+	$(PYTHON) -m mdll.budget tables $(RUN) --noise ss=doc/budget_noise_ss.log --label "$(LABEL)"
 
 # routed layout for the datasheet from a flow/run.sh folder, with the LEF files the flow read
 layout-plot:

@@ -872,3 +872,25 @@ operating point rather than from uic (section 1.47), and the release kick of sec
 measured with decks that started from uic. Whether the retimer's bias dummy is on at the operating
 point that ngspice finds with the ring held, or the long first period at ss has another cause, was
 not run.
+
+1.71 Output buffer's noise deck at ff
+-------------------------------------
+
+The random-jitter decks had run in sign-off at tt alone. For the jitter budget they were run at ss
+and ff by ``python3 -m mdll.budget noise`` on the sign-off run of f104512's lock points. At ss the
+estimate completed (rj_ps 0.838 ps, model). At ff the ISF, stage, bias and reference receiver decks
+completed, and then the output buffer's chain deck stopped in its trip-point bisection with "DC
+solution failed" and NaN on every node of the chain, after several of the bisection's operating
+points had converged. The estimate at ff therefore has no figure. A convergence aid for that
+bisection, or a start from the previous point's solution, was not tried.
+
+1.72 Deterministic-jitter shares at ss over the architecture's budget
+---------------------------------------------------------------------
+
+The jitter budget's linear sum at ss is 5.09 ps against the architecture's 4.3 ps (schematic block
+figures and the mismatch bench's model, sign-off run of f104512). The worst seed's mux zero is 2.36
+ps against a share of 1.3 ps, the flop's flip after swapping 0.94 ps against 0.3 ps and half a trim
+step 0.62 ps against 0.3 ps. The closed loop also holds a short period into the last output edge
+before the reference edge, 0.52, 0.40 and 0.32 ps at tt, ss and ff, which no share of the budget
+covers and the model does not carry. The sum stays inside the specification's 6 ps. No circuit was
+changed for it.

@@ -75,7 +75,8 @@ The typical closed loop alone (about 55 CPU-minutes on two cores):
 Longer runs outside CI are make targets: `make fits` (the blocks bench at each corner, writing the
 model fits that the logic and mismatch benches read), `make tuning` (7 control voltages a band at
 each corner for the tuning plot), `make sheet RUN=folder` (datasheet tables and plots from a
-sign-off run) and `make layout-plot` (the logic's routed layout from a flow run).
+sign-off run), `make budget RUN=folder` (the jitter budget's tables from a sign-off run) and
+`make layout-plot` (the logic's routed layout from a flow run).
 
 The tests and the whole sign-off, as CI runs them:
 
@@ -94,4 +95,4 @@ The tests and the whole sign-off, as CI runs them:
 | fits/ | model fits from the blocks bench at each corner (make fits) and tuning sweeps (make tuning) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, design failures, logic, flow, mismatch, noise estimate |
+| doc/ | datasheet, design review, design failures, logic, flow, mismatch, noise estimate, jitter budget |
