@@ -55,9 +55,9 @@ sheet:
 	$(PYTHON) -m mdll.sheet $(RUN) --label "$(LABEL)"
 	$(PYTHON) -m mdll.plots $(RUN) --label "$(LABEL)"
 
-# jitter budget tables from a sign-off run's folder and the noise decks' log at ss
+# jitter budget tables from a sign-off run's folder and the noise decks' logs at ss and ff
 budget:
-	$(PYTHON) -m mdll.budget tables $(RUN) --noise ss=doc/budget_noise_ss.log --label "$(LABEL)"
+	$(PYTHON) -m mdll.budget tables $(RUN) --noise ss=doc/budget_noise_ss.log --noise ff=doc/budget_noise_ff.log --label "$(LABEL)"
 
 # routed layout for the datasheet from a flow/run.sh folder, with the LEF files the flow read
 layout-plot:

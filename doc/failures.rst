@@ -877,12 +877,13 @@ not run.
 -------------------------------------
 
 The random-jitter decks had run in sign-off at tt alone. For the jitter budget they were run at ss
-and ff by ``python3 -m mdll.budget noise`` on the sign-off run of f104512's lock points. At ss the
-estimate completed (rj_ps 0.838 ps, model). At ff the ISF, stage, bias and reference receiver decks
-completed, and then the output buffer's chain deck stopped in its trip-point bisection with "DC
-solution failed" and NaN on every node of the chain, after several of the bisection's operating
-points had converged. The estimate at ff therefore has no figure. A convergence aid for that
-bisection, or a start from the previous point's solution, was not tried.
+and ff by ``python3 -m mdll.budget noise`` at the lock points of the sign-off run of f104512. At ss
+the estimate completed (rj_ps 0.838 ps, model). At ff the ISF, stage, bias and reference receiver
+decks completed, and then the output buffer's chain deck stopped in its trip-point bisection with
+"DC solution failed" and NaN on every node of the chain, after several of the bisection's operating
+points had converged. The estimate at ff therefore has its other five shares (0.841 ps as a
+root-sum-square) and no buffer share or total. A convergence aid for that bisection, or a start
+from the previous point's solution, was not tried.
 
 1.72 Deterministic-jitter shares at ss over the architecture's budget
 ---------------------------------------------------------------------

@@ -47,6 +47,9 @@ RJ_SHARES = (("rj_ring_white_ps", "Ring, white noise through its ISF", "ring"),
              ("rj_reference_ps", "Reference receiver", "reference"),
              ("rj_outbuf_ps", "Output buffer", None))
 
+CHAIN_FIGURES = {"refrx": ("rj_reference_ps", "rj_reference_edge_white_fs"),
+                 "outbuf": ("rj_outbuf_ps", "rj_outbuf_edge_white_fs")}
+
 
 class BudgetError(ValueError):
     pass
@@ -256,8 +259,28 @@ def gather(run, noise_logs=None):
     for corner, path in (noise_logs or {}).items():
         if corner in result["rj"]:
             raise BudgetError(f"random jitter at {corner} given twice")
-        result["rj"][corner] = read_log(log_text(path), RJ_NAMES + ("band", "vctrl_v"), str(path))
+        result["rj"][corner] = read_noise_log(log_text(path), str(path))
     return result
+
+
+def read_noise_log(text, name="log"):
+    """The figures of a 'noise' run. A chain deck that failed is named on a failed_chain line, and
+    its share and the total must then be absent; every other share must be there."""
+    failed = []
+    for number, line in enumerate(text.split("\n"), start=1):
+        fields = line.split()
+        if fields[:1] != ["failed_chain"]:
+            continue
+        if len(fields) != 2 or fields[1] not in CHAIN_FIGURES or fields[1] in failed:
+            raise BudgetError(f"{name}:{number}: garbled failed_chain line {line.strip()!r}")
+        failed.append(fields[1])
+    absent = {key for chain in failed for key in CHAIN_FIGURES[chain]} | ({"rj_ps"} if failed else set())
+    wanted = [key for key in RJ_NAMES + ("band", "vctrl_v") if key not in absent]
+    figures = read_log(text, wanted, name)
+    there = [key for key in absent if any(line.startswith(f"{key} = ") for line in text.split("\n"))]
+    if there:
+        raise BudgetError(f"{name}: {', '.join(sorted(there))} given beside a failed chain deck")
+    return figures | {"failed": failed}
 
 
 # ------------------------------------------------------------------
@@ -325,12 +348,15 @@ def rj_rows(rj):
     for key, label, share in RJ_SHARES:
         budgeted = "none" if not share else "with the row above" if share in seen else ps(BUDGET_RJ[share], 1)
         seen.add(share)
-        rows.append([label, *[ps(rj[c][key], 3) for c in corners], budgeted])
-    sums = [rss(rj[c][key] for key, _, _ in RJ_SHARES) for c in corners]
-    rows.append(["Root-sum-square of the shares", *[ps(value, 3) for value in sums], ps(BUDGET_RJ_TOTAL, 1)])
-    rows.append(["Estimate's total, rj_ps", *[ps(rj[c]["rj_ps"], 3) for c in corners], ""])
+        rows.append([label, *[ps(rj[c][key], 3) if key in rj[c] else "no figure" for c in corners], budgeted])
+    sums = [rss(rj[c][key] for key, _, _ in RJ_SHARES if key in rj[c]) for c in corners]
+    rows.append(["Root-sum-square of the shares", *[ps(value, 3) + (" without " + ", ".join(rj[c]["failed"])
+                                                                   if rj[c].get("failed") else "")
+                                                    for c, value in zip(corners, sums)], ps(BUDGET_RJ_TOTAL, 1)])
+    rows.append(["Estimate's total, rj_ps", *[ps(rj[c]["rj_ps"], 3) if "rj_ps" in rj[c] else "no figure"
+                                              for c in corners], ""])
     for corner, value in zip(corners, sums):
-        if abs(value - rj[corner]["rj_ps"]) > 0.002 + 0.002 * value:
+        if "rj_ps" in rj[corner] and abs(value - rj[corner]["rj_ps"]) > 0.002 + 0.002 * value:
             raise BudgetError(f"{corner}: the shares' root-sum-square {value:.4f} ps is not rj_ps "
                               f"{rj[corner]['rj_ps']:.4f} ps")
     return corners, rows
@@ -398,10 +424,30 @@ def noise_run(run):
     print(f"band = {band}")
     print(f"vctrl_v = {volts:.4g}")
     print(f"t_on_ps = {corner_fit.t_on * 1e12:.4g}")
-    for key, value in noise.random_jitter(corner_fit, band, volts, N).items():
-        print(f"{key} = {value:.4g}", flush=True)
-    print(noise.NOTE)
 
+    # the decks of noise.random_jitter; a chain deck that fails leaves its share and the total out
+    period = corner_fit.period(band, volts)
+    isf = noise.run_isf(band, volts, period)
+    stage = noise.run_stage_noise(band, volts, period)
+    bias = noise.run_bias_noise(band, volts)
+    chains, failed = {}, []
+    for name in noise.CHAINS:
+        try:
+            chains[name] = noise.run_chain(name)
+        except (spice.SimulationError, edges.MeasurementError, noise.NoiseTableError) as error:
+            print(f"{name} chain deck failed: {error}", file=sys.stderr, flush=True)
+            chains[name] = {"white": 0.0, "flicker": 0.0}
+            failed.append(name)
+    figures = noise.estimate(corner_fit, band, volts, isf, stage, bias, chains, N)
+    left_out = {name for chain in failed for name in CHAIN_FIGURES[chain]}
+    for key, value in figures.items():
+        if key not in left_out and not (failed and key == "rj_ps"):
+            print(f"{key} = {value:.4g}", flush=True)
+    for chain in failed:
+        print(f"failed_chain {chain}", flush=True)
+    print(noise.NOTE)
+    if failed:
+        raise BudgetError(f"no rj_ps: the {', '.join(failed)} chain deck failed")
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m mdll.budget")

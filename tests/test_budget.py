@@ -195,3 +195,36 @@ def test_rj_shares_that_do_not_make_the_total_fail():
 def test_run_without_logs_fails(tmp_path):
     with pytest.raises(budget.BudgetError, match="no such file"):
         budget.gather(tmp_path)
+
+
+NOISE_LOG = """\
+band = 12
+vctrl_v = 0.3279
+rj_ring_white_ps = 0.4
+rj_ring_flicker_ps = 0.03
+rj_bias_ps = 0.3
+rj_pump_ps = 0.12
+rj_reference_ps = 0.05
+failed_chain outbuf
+"""
+
+
+def test_noise_log_with_a_failed_chain_leaves_its_share_and_the_total_out():
+    figures = budget.read_noise_log(NOISE_LOG)
+    assert figures["failed"] == ["outbuf"]
+    corners, rows = budget.rj_rows({"ff": figures})
+    cells = {row[0]: row[1] for row in rows}
+    assert cells["Output buffer"] == "no figure"
+    assert cells["Estimate's total, rj_ps"] == "no figure"
+    assert cells["Root-sum-square of the shares"] == "0.517 without outbuf"
+
+
+def test_noise_log_that_is_not_consistent_fails():
+    with pytest.raises(budget.BudgetError, match="beside a failed chain"):
+        budget.read_noise_log(NOISE_LOG + "rj_ps = 0.51\n")
+    with pytest.raises(budget.BudgetError, match="garbled failed_chain"):
+        budget.read_noise_log(NOISE_LOG.replace("failed_chain outbuf", "failed_chain buffer"))
+    with pytest.raises(budget.BudgetError, match="no figure for rj_ps, rj_outbuf_ps"):
+        budget.read_noise_log(NOISE_LOG.replace("failed_chain outbuf\n", ""))
+    with pytest.raises(budget.BudgetError, match="no figure for rj_pump_ps"):
+        budget.read_noise_log(NOISE_LOG.replace("rj_pump_ps = 0.12\n", ""))
