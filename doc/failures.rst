@@ -873,20 +873,6 @@ measured with decks that started from uic. Whether the retimer's bias dummy is o
 point that ngspice finds with the ring held, or the long first period at ss has another cause, was
 not run.
 
-<<<<<<< HEAD
-1.74 PFD and pump at 5.0 GHz
-----------------------------
-
-At ss the PFD's pulse ended 124.7 ps after fb's rise in the charge bench at 4.0 GHz, close to ph3's
-fall, and at 5.0 GHz ph3 is high for about 100 ps, so the pulse might have been cut. The charge
-bench now takes the ring period (tring), which sets fb's high time and the window's width, and the
-blocks bench runs it at 250 ps and at 200 ps. Run at ss by hand on e7e4739 with the same circuits,
-the 200 ps case gave an on-time of 61.2 ps (66.4 ps at 250 ps), up and down currents at 99.3% and
-98.6% of their plateau at the end of that on-time, a pulse end 119.7 ps after fb's rise, a balance
-of -2.21 ps at 0.35 V (-1.78 ps at 250 ps) moving by -0.82 ps over 0.25 to 0.45 V (-0.50 ps), and
-a trim step of 1.12 ps a code (1.24 ps) within 1.3% of the model's. The pulse ends on the PFD's own
-reset at 5.0 GHz too, and the case is kept as the own row pump_balance_move_5ghz at every corner.
-=======
 1.49 Long first period from a ring that waited at its rails
 -----------------------------------------------------------
 
@@ -949,4 +935,37 @@ waiting ring does. In the release deck at ss, band 4 and 0.3121 V (schematic, by
 ran at 250.21 ps, and the first period after the release came out 254.49 ps, 4.28 ps over the
 later periods against 4.33 ps with 8 fins. The tail of ph3's rise is not set by the bypass, and
 the variant was dropped.
->>>>>>> kick
+1.71 Output buffer's noise deck at ff
+-------------------------------------
+
+The random-jitter decks had run in sign-off at tt alone. For the jitter budget they were run at ss
+and ff by ``python3 -m mdll.budget noise`` at the lock points of the sign-off run of f104512. At ss
+the estimate completed (rj_ps 0.838 ps, model). At ff the ISF, stage, bias and reference receiver
+decks completed, and then the output buffer's chain deck stopped in its trip-point bisection with
+"DC solution failed" and NaN on every node of the chain, after several of the bisection's operating
+points had converged. The estimate at ff therefore has its other five shares (0.841 ps as a
+root-sum-square) and no buffer share or total. A convergence aid for that bisection, or a start
+from the previous point's solution, was not tried.
+
+1.72 Deterministic-jitter shares at ss over the architecture's budget
+---------------------------------------------------------------------
+
+The jitter budget's linear sum at ss is 5.09 ps against the architecture's 4.3 ps (schematic block
+figures and the mismatch bench's model, sign-off run of f104512). The worst seed's mux zero is 2.36
+ps against a share of 1.3 ps, the flop's flip after swapping 0.94 ps against 0.3 ps and half a trim
+step 0.62 ps against 0.3 ps. The closed loop also holds a short period into the last output edge
+before the reference edge, 0.52, 0.40 and 0.32 ps at tt, ss and ff, which no share of the budget
+covers and the model does not carry. The sum stays inside the specification's 6 ps. No circuit was
+changed for it.
+1.74 PFD and pump at 5.0 GHz
+----------------------------
+
+At ss the PFD's pulse ended 124.7 ps after fb's rise in the charge bench at 4.0 GHz, close to ph3's
+fall, and at 5.0 GHz ph3 is high for about 100 ps, so the pulse might have been cut. The charge
+bench now takes the ring period (tring), which sets fb's high time and the window's width, and the
+blocks bench runs it at 250 ps and at 200 ps. Run at ss by hand on e7e4739 with the same circuits,
+the 200 ps case gave an on-time of 61.2 ps (66.4 ps at 250 ps), up and down currents at 99.3% and
+98.6% of their plateau at the end of that on-time, a pulse end 119.7 ps after fb's rise, a balance
+of -2.21 ps at 0.35 V (-1.78 ps at 250 ps) moving by -0.82 ps over 0.25 to 0.45 V (-0.50 ps), and
+a trim step of 1.12 ps a code (1.24 ps) within 1.3% of the model's. The pulse ends on the PFD's own
+reset at 5.0 GHz too, and the case is kept as the own row pump_balance_move_5ghz at every corner.
