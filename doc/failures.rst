@@ -935,6 +935,7 @@ waiting ring does. In the release deck at ss, band 4 and 0.3121 V (schematic, by
 ran at 250.21 ps, and the first period after the release came out 254.49 ps, 4.28 ps over the
 later periods against 4.33 ps with 8 fins. The tail of ph3's rise is not set by the bypass, and
 the variant was dropped.
+
 1.71 Output buffer's noise deck at ff
 -------------------------------------
 
@@ -957,6 +958,7 @@ step 0.62 ps against 0.3 ps. The closed loop also holds a short period into the 
 before the reference edge, 0.52, 0.40 and 0.32 ps at tt, ss and ff, which no share of the budget
 covers and the model does not carry. The sum stays inside the specification's 6 ps. No circuit was
 changed for it.
+
 1.74 PFD and pump at 5.0 GHz
 ----------------------------
 
