@@ -25,6 +25,7 @@ CLOSING = 16
 FLOOR_CYCLES = 4
 FLOOR_START = 4e-9
 NICE_BESIDE_LOOP = 5
+LOOP_JOBS = 2 * fit.JOBS
 
 
 def say(name, value, digits=4):
@@ -407,6 +408,9 @@ def calibrate(corner_fit):
 
 def loop():
     started, before = time.time(), os.times()
+    # This bench's decks lead the sign-off's wall time, so it takes twice the other benches'
+    # workers, and they give way to it.
+    fit.JOBS = LOOP_JOBS
     pump = fit.pump_figures()
     rings = fit.ring_points(pump)
     results = dict(zip(["pfd"] + rings, fit.parallel(lambda job: one_block(job, pump), ["pfd"] + rings)))
