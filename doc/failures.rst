@@ -936,6 +936,33 @@ ran at 250.21 ps, and the first period after the release came out 254.49 ps, 4.2
 later periods against 4.33 ps with 8 fins. The tail of ph3's rise is not set by the bypass, and
 the variant was dropped.
 
+1.68 Figures at every ratio from the window's ends
+--------------------------------------------------
+
+The first version of the figures at every ratio ran the model on the fit that the blocks bench
+saves, where every band but the N = 16 lock band carries the bare ring's periods at 0.2 and 0.5 V
+alone. The bare ring run at 0.2, 0.275, 0.35, 0.425 and 0.5 V at each corner (schematic, by hand on
+the committed fits' circuits) does not follow a line: at ss band 4 its period fell 331 ps/V between
+0.275 and 0.35 V and 93 ps/V between 0.425 and 0.5 V, against 240 ps/V between the ends. On the
+straight lines the cold starts ended on other bands at 19 of the 27 corner and ratio points than on
+the bare ring's curve, the lock voltage on the same band lay up to 78 mV off (ss, N = 15, 0.415
+against 0.336 V), and the bandwidth away from the lock band came out 0.6 to 8.6 MHz lower (model,
+Loop at every ratio, section 3). Each band in reach now gets the bare ring at 0.275, 0.35 and 0.425
+V as well, scaled onto the in-situ ring at the lock band, for the figures at every ratio alone.
+
+1.69 Band at N = 16 on the bare ring's curve
+--------------------------------------------
+
+The blocks bench picks the N = 16 lock band on the straight lines of section 1.68, as the band whose
+lock voltage lies nearest the middle of the window, and the loop bench's calibration runs the logic
+on the fit with those lines. On the bare ring's curve, scaled onto the in-situ ring, the logic's
+cold start at N = 16 ends on band 8 at tt and band 13 at ff, where the benches lock on bands 7
+(0.313 V) and 12 (0.328 V), and on band 4 at ss as the benches do (model on the committed fits, Loop
+at every ratio, section 3). The search counts the ring at the middle of the window, 0.35 V, where
+band 8 at tt runs at 272.2 ps on its straight line and 250.2 ps on its curve, and band 7 at about
+232 ps on both. The in-situ ring on the transistors was not run at band 8 at tt or band 13 at ff,
+and neither bench was changed.
+
 1.71 Output buffer's noise deck at ff
 -------------------------------------
 

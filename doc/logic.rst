@@ -521,13 +521,12 @@ its corner, through the same cocotb runner (``logic.cold_starts``), and prints e
 time as ``lock_us_nN``. ``lock_us`` is the worst of N = 12, 16 and 20, the ratios the
 specification's row was first judged at, and ``lock_us_ratio_max`` the worst of all nine. A ratio
 that does not lock, or that locks and then fails one of its case's checks, is printed as an error
-and leaves out each worst figure that covers it. The band and trim code that each cold start ends
-on also set the model's lock point, bandwidth and DJ at that ratio (Loop at every ratio). The
-start-up steps have fixed lengths, so the figure changes only when a step needs a retry.
-``python3 -m mdll.logic --lock-time FIT.json`` runs N = 12, 16 and 20 by hand. On the tt and ff
-fits of the circuits before this revision it was 4.17 us at those three ratios (model, RTL in
-Icarus). On the ss fit of those circuits the cold start ends in the calibration failure of
-section 7, so no lock time is printed there.
+and leaves out each worst figure that covers it. The band and trim code that each cold start ends on
+also set the model's lock point, bandwidth and DJ at that ratio (Loop at every ratio, section 1).
+The start-up steps have fixed lengths, so the figure changes only when a step needs a retry.
+``python3 -m mdll.logic --lock-time FIT.json`` runs N = 12, 16 and 20 by hand. On the committed fits
+of the present circuits, with the bare ring's curve of Loop at every ratio (section 2), it was 4.17
+us at every ratio from 12 to 20 at tt, ss and ff (model, RTL in Icarus).
 
 The loop bench takes its band and trim code from one such cold start on its corner's fit, through
 ``logic.calibrate(fit, n)`` (``python3 -m mdll.logic --calibrate FIT.json N`` by hand). Its results

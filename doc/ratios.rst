@@ -38,9 +38,9 @@ the same steps on a fit file.
 
 The model's loop runs 400 reference cycles from the lock voltage at the ratio's band and code, and
 must settle to within 0.01 ps a cycle. It settles where the pump balances, so the replaced edge's
-error e is the settled error less the replaced edge's zero, and the DJ is β |e|. This is the mismatch
-bench's figure without its ripple term (Mismatch, section 4). It holds the trim's residual (the
-code's balance less the flop's flip), the flip itself and the zero.
+error e is the settled error less the replaced edge's zero, and the DJ is β |e|. This is the
+mismatch bench's figure without its ripple term (Mismatch, section 4). It holds the trim's residual
+(the code's balance less the flop's flip), the flip itself and the zero.
 
 It leaves out the following:
 
@@ -49,28 +49,102 @@ It leaves out the following:
   band and voltage, and no pump charge waveform is in the fit to scale.
 - Any move of β, the zero, the flip and the pump's balance with N. All four are measured at the
   N = 16 lock point, and the model's balance does not depend on the control voltage, so the DJ is
-  the same at every ratio that ends on the same code.
+  the same at every ratio that ends on the same code. The charge bench at a 200 ps ring period
+  moved the balance by 0.43 ps at ss (Design failures, section 1.74), which the DJ at N = 20 does
+  not carry.
 - Noise, the settling residue and the half-cycle asymmetry of the reference level.
-- The PFD's pulse against ph3's fall at 5.0 GHz, which was not run in the ring.
 
 The fit that the blocks bench saves holds in-situ periods for the N = 16 lock band alone, and every
 other band carries the bare ring's periods at the two ends of the control window. The bare ring's
-period falls about three times faster near 0.2 V than near 0.5 V, so a straight line between the
-ends misplaces the lock voltage by up to 50 mV and gives a slope up to twice too large near the top
-of the window (section 3). For the figures at every ratio the bench therefore runs the bare ring
-at 0.275, 0.35 and 0.425 V on every band whose periods at the window's ends come within 10% of
-200 to 333 ps (``fit.ratio_fit``). Each such band then follows a monotone cubic through five bare
-points, and every band other than the lock band is scaled by the in-situ period over the bare one
-at the N = 16 lock point (``ratio_insitu_scale``), the only band where both are known. That scale
-is assumed to hold for every band. These points are used for the figures at every ratio alone, and
-the fit file and the N = 16 figures keep the window's ends.
+period falls up to three times faster in the lower half of the window than near 0.5 V, so a straight
+line between the ends misplaces the lock voltage by up to 78 mV and its slope lies between 0.7 and
+2.6 times the curve's (Design failures, section 1.68). For the figures at every ratio the bench
+therefore runs the bare ring at 0.275, 0.35 and 0.425 V on every band whose periods at the window's
+ends come within 10% of 200 to 333 ps (``fit.ratio_fit``). Each such band then follows a monotone
+cubic through five bare points, and every band other than the lock band is scaled by the in-situ
+period over the bare one at the N = 16 lock point (``ratio_insitu_scale``), the only band where both
+are known. That scale is assumed to hold for every band. The lock band keeps its in-situ points and
+takes the scaled bare points more than 20 mV from them. These points are used for the figures at
+every ratio alone, and the fit file and the N = 16 figures keep the window's ends.
 
 3. Results
 ==========
 
-RESULTS
+The figures below come from the committed fits/tt.json, ss.json and ff.json, which the blocks
+bench wrote on the present circuits (schematic). The bare ring was run by hand at each corner at
+the window's ends on the lock band and at 0.275, 0.35 and 0.425 V on every band in reach, as the
+blocks bench runs it (``fit.ratio_fit``). The cold starts and the model then ran as
+``bench.every_ratio`` runs them. The lock band's in-situ period came out 2.35%, 2.62% and 2.07%
+shorter than the bare ring's at tt, ss and ff (scales 0.9765, 0.9738 and 0.9793). The figures are
+model figures on those block figures, and no blocks bench ran on this revision.
+
+Every ratio locked at every corner, 1043 reference cycles (4.17 us) from the enable write, and
+every figure lies inside its row. The least bandwidth is 5.98 MHz (ss, N = 19), the greatest 18.89
+MHz (ff, N = 14) and the largest DJ 1.85 ps (tt). The following table gives the figures at tt.
+
+==  ====  ====  =========  =====  ========  =======  =========
+N   Band  Code  VCTRL (V)  G      BW (MHz)  DJ (ps)  Lock (us)
+==  ====  ====  =========  =====  ========  =======  =========
+12  13    17    0.3633     0.239  10.85     1.85     4.17
+13  11    17    0.3453     0.261  12.02     1.85     4.17
+14  10    17    0.3518     0.244  11.11     1.85     4.17
+15  9     17    0.3532     0.241  10.95     1.85     4.17
+16  8     17    0.3506     0.240  10.92     1.85     4.17
+17  7     17    0.3416     0.267  12.34     1.85     4.17
+18  6     17    0.3303     0.274  12.74     1.85     4.17
+19  6     17    0.3582     0.227  10.25     1.85     4.17
+20  5     17    0.3389     0.255  11.74     1.85     4.17
+==  ====  ====  =========  =====  ========  =======  =========
+
+The following table gives the figures at ss.
+
+==  ====  ====  =========  =====  ========  =======  =========
+N   Band  Code  VCTRL (V)  G      BW (MHz)  DJ (ps)  Lock (us)
+==  ====  ====  =========  =====  ========  =======  =========
+12  8     17    0.3671     0.160  6.92      0.57     4.17
+13  7     17    0.3647     0.160  6.94      0.57     4.17
+14  6     17    0.3557     0.165  7.19      0.57     4.17
+15  5     17    0.3364     0.187  8.22      0.57     4.17
+16  4     17    0.3120     0.190  8.39      0.57     4.17
+17  4     17    0.3611     0.156  6.76      0.57     4.17
+18  3     17    0.3203     0.183  8.06      0.57     4.17
+19  3     17    0.3688     0.140  5.98      0.57     4.17
+20  2     17    0.3215     0.169  7.35      0.57     4.17
+==  ====  ====  =========  =====  ========  =======  =========
+
+The following table gives the figures at ff.
+
+==  ====  ====  =========  =====  ========  =======  =========
+N   Band  Code  VCTRL (V)  G      BW (MHz)  DJ (ps)  Lock (us)
+==  ====  ====  =========  =====  ========  =======  =========
+12  15    14    0.2758     0.243  11.08     0.90     4.17
+13  15    14    0.3083     0.371  18.45     0.90     4.17
+14  15    14    0.3332     0.378  18.89     0.90     4.17
+15  15    14    0.3590     0.318  15.21     0.90     4.17
+16  13    14    0.3463     0.337  16.37     0.90     4.17
+17  12    14    0.3507     0.330  15.93     0.90     4.17
+18  11    14    0.3502     0.318  15.23     0.90     4.17
+19  10    14    0.3489     0.320  15.31     0.90     4.17
+20  9     14    0.3448     0.334  16.16     0.90     4.17
+==  ====  ====  =========  =====  ========  =======  =========
+
+The DJ is the same at every ratio of a corner, because every cold start ended on the same code
+(section 2). The bandwidth follows the ring's slope at the band and voltage where each ratio locks.
+At ff N = 13 and 14 lock on band 15 at 0.31 and 0.33 V, where its period falls fastest, and come
+within 1.2 MHz of the row's 20 MHz.
+
+On the fit's straight lines between the window's ends alone, the same cold starts ended on other
+bands at 19 of the 27 points, the lock voltage on the same band moved by up to 78 mV (ss, N = 15)
+and the bandwidth came out 0.6 to 8.6 MHz lower away from the lock band (Design failures, section
+1.68). At N = 16 the cold start on the bare ring's curve ends on band 8 at tt and band 13 at ff,
+where the blocks and loop benches lock on bands 7 and 12 (Design failures, section 1.69).
 
 4. Cost
 =======
 
-COST
+The cold starts at nine ratios took 47 to 50 CPU-s a corner (``cpu_lock_s``, two at a time, on a
+machine shared with other runs), where the three ratios before took about 15 CPU-s. The bare ring
+ran 33 decks at ss and ff and 42 at tt for ``fit.ratio_fit``, 7 to 12 CPU-s each on that machine,
+250 to 400 CPU-s a corner, or 2 to 4 minutes on two workers. Together they add about 5 to 7
+CPU-minutes to the blocks bench at each corner, against about 32 CPU-minutes before. The model's
+runs take under a second.

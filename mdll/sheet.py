@@ -470,7 +470,8 @@ def ratio_table(run, corners):
     lines = paragraph(
         "The rows at every ratio take the worst of the figures below, which the blocks bench gives",
         "for every integer N from 12 to 20 at each corner (model). Each ratio uses the band and trim",
-        "code that the logic's cold start ended on. The DJ is the realignment factor times the",
+        "code that the logic's cold start ended on, with the bare ring's curve inside the control",
+        "window scaled onto the in-situ ring. The DJ is the realignment factor times the",
         "replaced edge's settled error after trim. It leaves out the control voltage's ripple and",
         "any move of the realignment, the zero, the flip and the pump's balance away from the N = 16",
         "lock point, where they are measured.")

@@ -95,4 +95,4 @@ The tests and the whole sign-off, as CI runs them:
 | fits/ | model fits from the blocks bench at each corner (make fits) and tuning sweeps (make tuning) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, design failures, logic, flow, mismatch, noise estimate, jitter budget |
+| doc/ | datasheet, design review, design failures, logic, flow, mismatch, noise estimate, jitter budget, loop at every ratio |
