@@ -70,11 +70,12 @@ every ratio alone, and the fit file and the N = 16 figures keep the window's end
 3. Results
 ==========
 
-The figures below come from the committed fits/tt.json, ss.json and ff.json, which the blocks
-bench wrote on the present circuits (schematic). The bare ring was run by hand at each corner at
-the window's ends on the lock band and at 0.275, 0.35 and 0.425 V on every band in reach, as the
-blocks bench runs it (``fit.ratio_fit``). The cold starts and the model then ran as
-``bench.every_ratio`` runs them. The lock band's in-situ period came out 2.35%, 2.62% and 2.07%
+The figures below come from the committed fits/tt.json, ss.json and ff.json, which the blocks bench
+wrote on the present circuits (schematic). The bare ring was run by hand at each corner at the
+window's ends on the lock band and at 0.275, 0.35 and 0.425 V on every band in reach, as the blocks
+bench runs it (``fit.ratio_fit``). The cold starts and the model then ran as ``bench.every_ratio``
+runs them. The bare periods at 0.35 V agree within 0.01 ps with the tuning sweeps at the same
+corners (make tuning, schematic). The lock band's in-situ period came out 2.35%, 2.62% and 2.07%
 shorter than the bare ring's at tt, ss and ff (scales 0.9765, 0.9738 and 0.9793). The figures are
 model figures on those block figures, and no blocks bench ran on this revision.
 
