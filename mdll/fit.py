@@ -9,6 +9,7 @@ runs there for beta, the replaced edge's zero and the flop's flip; the pump's ba
 from the charge bench. The command benches build on these functions and share no results.
 """
 
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 
@@ -125,16 +126,25 @@ def make_fit(bands, pump, pfd, reference, window=WINDOW):
                      c_int=640e-15 * cfactor)
 
 
+def fit_volts(pump):
+    """Both ends of the pump's matched window and its middle. The logic's band search holds the
+    control voltage at the middle, and a line through the ends alone put its period up to 2%
+    off there, enough to pick another band than the search on the ring does."""
+    low, high = matched_window(pump)
+    return low, (low + high) / 2, high
+
+
 def ring_points(pump, bands=range(16)):
-    """Every band at both ends of the pump's matched window."""
-    return [(band, volts) for band in bands for volts in matched_window(pump)]
+    """Every band at fit_volts."""
+    return [(band, volts) for band in bands for volts in fit_volts(pump)]
 
 
 def bare_fit(pump, pfd, rings):
     """The fit on the bare ring, from the runs at ring_points (point -> ring_period's result)."""
     window = matched_window(pump)
+    volts_list = fit_volts(pump)
     bands = sorted({band for band, _ in rings})
-    table = {band: (list(window), [rings[(band, volts)][0] for volts in window]) for band in bands}
+    table = {band: (list(volts_list), [rings[(band, volts)][0] for volts in volts_list]) for band in bands}
     return make_fit(table, pump, pfd, pump_reference(rings, window), window)
 
 
@@ -293,7 +303,8 @@ def ratio_fit(corner_fit, bare, lock_band):
         return any(low * fast <= target <= high * slow for target in targets)
 
     bands = sorted({band for band in bare.bands if reaches(band)} | {lock_band})
-    points = [(band, volts) for band in bands for volts in INTERIOR]
+    points = [(band, volts) for band in bands for volts in INTERIOR
+              if not any(math.isclose(volts, known, abs_tol=1e-6) for known in bare.bands[band][0])]
     periods = dict(zip(points, (result[0] for result in parallel(ring_period, points))))
     table = {}
     for band, (xs, ys) in bare.bands.items():

@@ -97,20 +97,24 @@ PUMP = {"cp_idn_ua": 20.0, "cp_iup_ua": 19.0, "cp_iref_ua": 10.0, "cp_lsb_pct": 
 PFD = {"pfd_on_up_ps": 20.0, "pfd_on_dn_ps": 22.0}
 
 
-def test_rings_run_at_the_ends_of_the_matched_window():
+def test_rings_run_at_the_ends_and_middle_of_the_matched_window():
     points = fit.ring_points(PUMP)
-    assert len(points) == 32
-    assert {volts for _, volts in points} == {0.25, 0.45}
+    assert len(points) == 48
+    assert {round(volts, 9) for _, volts in points} == {0.25, 0.35, 0.45}
     with pytest.raises(MeasurementError):
         fit.ring_points(PUMP | {"cp_window_high_v": 0.25})
 
 
 def test_bare_fit_over_the_matched_window():
-    rings = {(band, volts): ((300 - 100 * volts - 10 * band) * PS, 5.0, (8e-6 if volts == 0.25 else 12e-6))
+    # a bowed curve: 2 ps above the line through the ends at the middle
+    rings = {(band, volts): ((300 - 100 * volts - 10 * band + (2 if abs(volts - 0.35) < 1e-9 else 0)) * PS, 5.0,
+                             (8e-6 if volts == 0.25 else 12e-6 if volts == 0.45 else 10e-6))
              for band, volts in fit.ring_points(PUMP)}
     bare = fit.bare_fit(PUMP, PFD, rings)
     assert bare.window == (0.25, 0.45)
-    assert bare.bands[2] == ([0.25, 0.45], [pytest.approx(255 * PS), pytest.approx(235 * PS)])
+    assert bare.bands[2] == ([0.25, pytest.approx(0.35), 0.45],
+                             [pytest.approx(255 * PS), pytest.approx(247 * PS), pytest.approx(235 * PS)])
+    assert bare.period(2, 0.35) == pytest.approx(247 * PS)
     assert bare.frequency_span(0) == (pytest.approx(1 / (275 * PS)), pytest.approx(1 / (255 * PS)))
     # the bench's 10 uA reference gives 20 uA, so the bias block's 10 uA at mid window gives 20 uA
     assert bare.icp == pytest.approx(20e-6)
