@@ -971,3 +971,101 @@ the 200 ps case gave an on-time of 61.2 ps (66.4 ps at 250 ps), up and down curr
 of -2.21 ps at 0.35 V (-1.78 ps at 250 ps) moving by -0.82 ps over 0.25 to 0.45 V (-0.50 ps), and
 a trim step of 1.12 ps a code (1.24 ps) within 1.3% of the model's. The pulse ends on the PFD's own
 reset at 5.0 GHz too, and the case is kept as the own row pump_balance_move_5ghz at every corner.
+
+1.75 Early reference held back by the mux's wait for ph2
+--------------------------------------------------------
+
+In the sign-off run of f104512 the loop bench at ss gave a second error of 14.50 ps, where the model
+with the release's kick gave 8.94 ps from the same start (27.8% of the 20 ps step, over the 20% of
+model_agreement), although the first error agreed within 0.3 ps. The release deck was run with
+probes through three reference cycles at ss (band 4, 0.3083 V, code 17) and tt (band 7, 0.3106 V,
+code 17), with zero-volt sources on the drains of the pump's output switches in a copy of the pump
+for the run (by hand, schematic, 205 and 200 CPU-s). The following table gives the windows. The
+charge is that of both switches over the window, the pump's slope is that charge over the error
+less the fit's balance, and the shift is that of fb's 16th rise after the replaced edge against 16
+in-situ periods at the measured VCTRL, beside beta (dt - zero) with dt = refg - fb.
+
+======  =====  ==========  =========  =================  ======  =======  =================
+Corner  Cycle  Error (ps)  fb - refg  Up less down       Charge  Slope    Shift, loop and
+                           (ps)       on-time (ps)       (fC)    (uA)     line (ps)
+======  =====  ==========  =========  =================  ======  =======  =================
+ss      1      25.36       25.08      25.97              0.609   24.6     -26.56, -31.41
+ss      2      14.57       14.21      15.56              0.346   24.9     -16.39, -17.70
+ss      3      11.40       11.08      12.46              0.271   25.2
+tt      1      23.85       23.45      24.26              0.466   19.5     -28.25, -26.43
+tt      2      10.19       9.93       11.08              0.198   19.3     -10.42, -10.17
+tt      3      11.85       11.60      12.62              0.239   20.1
+======  =====  ==========  =========  =================  ======  =======  =================
+
+The PFD and pump behave as the model assumes. The charge over VCTRL's step came to 705 fF at ss
+against the 704 fF capacitor, so little else loads VCTRL, and the pump's slope lies within 2.5% of
+the fit's 25.23 uA at ss and 4.5% of its 20.40 uA at tt. The PFD saw 0.28 to 0.40 ps less than the
+bench's error, because refg's first edge after the release came that much later behind refck than
+the release edge. The release's kick is a true phase error, since the up pulse ran 26 ps longer than
+the down pulse in the first window. The difference lies in the ring. At ss the first replaced edge
+moved the ring by 4.9 ps less than beta's line, and at tt by 1.8 ps more, while the later edges
+kept to their line within 1.3 ps at ss and 0.3 ps at tt. At ss about 0.8 ps of that is steady,
+since the ring in the loop ran 0.03 to 0.09 ps a period slower than the in-situ fit there.
+
+The mux's reference side waits for ph2 to have fallen (the device on ph2b), so that a reference
+that comes before ph1 has risen cannot stop the ring. A reference 25 ps ahead of fb comes soon after
+ph2's fall. At ss it came 13.3 ps after, with ph2b at 0.30 V, and mb fell 26.1 ps after refg against
+23.1 and 22.7 ps in cycles 2 and 3, 24.1 and 27.2 ps after ph2's fall. At tt it came 17.1 ps after,
+with ph2b at 0.45 V, and mb fell 1.5 ps late, but the stages after it ran short. ph3 had been
+rising for only 60 ps when ph2 turned it, against 74 ps in cycle 2, and stood at 0.61 V against
+0.64 V, further from its rail (the memory that puts beta above 1).
+
+The ring, mux and flop bench shows the same from a running ring with VCTRL held, so the release
+plays no part. Straight decks at early offsets were run by hand at the fit's lock points (shift
+two periods after the replaced edge, which held within 0.35 ps over the next 12 periods). The
+following table gives them against beta's line.
+
+======  ========  ===============  ================
+Corner  dt (ps)   Shift (ps)       Line (ps)
+======  ========  ===============  ================
+ss      -2.15     -2.48            -2.48
+ss      -14.04    -17.19           -17.48
+ss      -25.27    -28.21           -31.65
+ss      -31.94    -32.63           -40.07
+tt      -14.00    -15.77           -15.06
+tt      -25.13    -30.37           -28.44
+tt      -32.24    -38.02           -36.98
+======  ========  ===============  ================
+
+The model now carries the realignment far from lock. The ring, mux and flop bench runs two more
+straight decks with the reference 12.5 and 25 ps ahead of fb (rmf_far1 and rmf_far2, 26 to 34 CPU-s
+each, two at a time), and the fit keeps them as far_shifts. Fit.realign gives beta (dt - zero) for
+dt from -5 ps on, where the near decks lie, and below that the line through the far points joined
+to the near line at -5 ps, carried past the last point on its last segment. run_loop and the
+logic bench's cycle model take the next error as e + realign(e) + N T - T_ref, which is the earlier
+map when there are no far points. The committed fits got their far points from
+``python3 -m mdll.fit far`` at their lock points: -12.50 and -25.30 ps gave -15.38 and -28.23 ps at
+ss, -12.50 and -25.13 ps gave -13.79 and -30.37 ps at tt, and -12.51 and -25.02 ps gave -13.29 and
+-29.63 ps at ff. Past -25 ps the shift at ss bends further (-32.63 ps at -31.94 ps, where the last
+segment gives -34.9 ps), so the far points hold for start errors up to about 25 ps, the loop
+bench's step with the largest kick.
+
+The following table gives the model on the new fits from the start voltages of the sign-off run of
+f104512 against that run's transistor errors, cycles 1 to 5 (model side only recomputed, no loop
+bench run). The agreement is the largest gap over the 32 settling cycles as a share of 20 ps.
+
+======  ====================================  ====================================  =====  ======
+Corner  Transistors (ps)                      Model (ps)                            Start  Agree
+                                                                                    (ps)   (%)
+======  ====================================  ====================================  =====  ======
+tt      23.58, 10.08, 11.66, 8.29, 7.15       23.65, 9.09, 11.00, 7.45, 6.36        0.07   5.4
+ss      25.31, 14.50, 11.34, 9.86, 8.48       25.60, 12.50, 10.26, 8.94, 7.65       0.29   10.0
+ff      22.38, 11.22, 11.09, 8.00, 6.40       23.66, 8.22, 9.91, 6.31, 5.11         1.29   15.0
+======  ====================================  ====================================  =====  ======
+
+Before the change the same recomputation gave 6.0%, 27.7% and 10.1%. At ff the model's second error
+now falls 3.0 ps short. The model's first error there is 1.29 ps over the transistors', and its
+pump moved VCTRL by 0.72 mV in the first window where the transistors moved it by 0.59 mV. At the
+transistors' own first error the model's VCTRL still ends 0.08 mV higher, 1.0 ps more correction
+over the second cycle. At ss about 0.8 ps of the remaining 2.0 ps is the ring's steady excess over
+the in-situ fit.
+
+The circuit keeps its mux. A stronger ph2 inverter (2 fins now) would let a reference come closer
+behind ph2's fall before it is held back, but it loads ph2 and moves beta and the zero, and it was
+not run. The effect touches only references more than about 15 ps ahead of fb, which the loop meets
+in its first cycle after a release and not near lock.

@@ -107,7 +107,7 @@ class Loop:
         if not self.frozen:
             self.volts += charge / fit.c_int
         self.sign = self.flop(error, swap)
-        self.error = (1 - fit.beta) * error - fit.beta * fit.zero + self.n * self.period(band) - T_REF
+        self.error = error + fit.realign(error) + self.n * self.period(band) - T_REF
         self.next_edge = error + self.n * self.period(band)
         return error
 

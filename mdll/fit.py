@@ -265,10 +265,71 @@ def fit_from_rmf(fit, figures):
     fit.zero = figures["rmf_zero_sum_ps"] * 1e-12
     fit.saff_offset = -figures["rmf_flip_ps"] * 1e-12
     fit.flop_offset = -figures["rmf_flop_offset_ps"] * 1e-12
+    fit.far_shifts = far_shifts(figures)
     fit.set_balance(figures["rmf_balance_ps"] * 1e-12, figures["rmf_charge_slope_ua"] * 1e-6,
                     figures["rmf_vctrl_v"])
     for name in ("rmf_flip_straight_ps", "rmf_flip_swapped_ps", "rmf_period_ps", "rmf_vctrl_v"):
         fit.extra[name] = figures[name]
+
+
+def far_shifts(figures):
+    """The far decks' (reference delay, shift) pairs in s, which must all be there and be early."""
+    pairs = []
+    for index in range(1, len(rmf.FAR) + 1):
+        try:
+            pair = (figures[f"rmf_far{index}_dt_ps"] * 1e-12, figures[f"rmf_far{index}_shift_ps"] * 1e-12)
+        except KeyError as missing:
+            raise edges.MeasurementError(f"no far deck figure {missing}") from None
+        if not (np.all(np.isfinite(pair)) and pair[0] < -model.NEAR_REACH):
+            raise edges.MeasurementError(f"far deck {index}: {pair[0] * 1e12:.3g} ps, {pair[1] * 1e12:.3g} ps")
+        pairs.append([float(pair[0]), float(pair[1])])
+    return pairs
+
+
+def far_at_lock(corner_fit, n=N_RATED):
+    """The far decks alone at the fit's lock point, for a fit written before they were run.
+
+    One replaced deck near zero places them, as the straight decks do in the full bench.
+    Returns the far figures by name.
+    """
+    band, volts = corner_fit.extra["lock_band"], corner_fit.extra["rmf_vctrl_v"]
+    bench = rmf.settle(band, volts, period=model.T_REF / n, slope=corner_fit.slope(band, volts))
+    bench.free()
+    near = bench.replaced("near", 0.0, 0)[0]
+    figures = {}
+    for index, point in enumerate(bench.far([near]), start=1):
+        figures[f"rmf_far{index}_dt_ps"] = point["dt"] * 1e12
+        figures[f"rmf_far{index}_shift_ps"] = point["shift"] * 1e12
+    return figures
+
+
+def main():
+    """python3 -m mdll.fit far FIT.json: far decks at the fit's lock point, written into the fit."""
+    import json
+    import sys
+
+    if len(sys.argv) != 3 or sys.argv[1] != "far":
+        print("usage: python3 -m mdll.fit far FIT.json", file=sys.stderr)
+        return 2
+    path = sys.argv[2]
+    corner_fit = model.load_fit(path)
+    if corner_fit.corner != spice.current_corner()["name"]:
+        print(f"{path} is a {corner_fit.corner} fit, the corner is {spice.current_corner()['name']}", file=sys.stderr)
+        return 2
+    try:
+        figures = far_at_lock(corner_fit)
+        corner_fit.far_shifts = far_shifts(figures)
+    except (spice.SimulationError, edges.MeasurementError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+    with open(path) as handle:
+        note = json.load(handle)["note"]
+    shown = ", ".join(f"{dt * 1e12:.2f} ps to {shift * 1e12:.2f} ps" for dt, shift in corner_fit.far_shifts)
+    model.save_fit(corner_fit, path, f"{note} The far decks ({shown}) were then added by "
+                                     f"'python3 -m mdll.fit far' at the fit's lock point (schematic).")
+    return 0
 
 
 # ------------------------------------------------------------------
@@ -288,3 +349,7 @@ def take_trim_step(fit, charge):
     if not np.isfinite(step) or step <= 0 or step > 20e-12:
         raise edges.MeasurementError(f"trim step {charge['cp_trim_step_ps']!r} ps a code")
     fit.trim_step = -float(step)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -10,7 +10,8 @@ where the ring's own edge would have, so
 
     e[k+1] = (1 - beta) e[k] - beta zero + N T(band, V[k+1]) - T_ref
 
-With beta = 1 the phase is fully reset by the replacement and errors do not accumulate. Inside the
+With beta = 1 the phase is fully reset by the replacement and errors do not accumulate. Far from lock
+an early reference moves the ring by the measured far shifts instead (Fit.realign). Inside the
 window the PFD turns the error into a pump pulse; outside it the edge is forced at the window edge
 and the pulse is bounded by the window. The pump charge moves V:
 
@@ -38,6 +39,7 @@ T_REF = 1 / F_REF
 CODES = 32
 MID_CODE = 16
 TRIM_LSB = 0.03
+NEAR_REACH = 5e-12
 
 
 @dataclass
@@ -60,6 +62,7 @@ class Fit:
     beta: float = 1.0                 # later ring edges' shift per unit of reference delay
     zero: float = 0.0                 # reference delay after fb that leaves the ring unmoved (s)
     kick: float = 0.0                 # release cycle's excess over N periods less the zero (s)
+    far_shifts: list = field(default_factory=list)   # (reference delay, shift) of early references (s)
     extra: dict = field(default_factory=dict)
 
     # ------------------------------------------------------------------
@@ -96,6 +99,29 @@ class Fit:
             else:
                 high = middle
         return (low + high) / 2
+
+    def realign(self, error):
+        """Shift of every later ring edge when the reference replaces fb's edge at this error.
+
+        Near lock it is beta (dt - zero), with dt = -error the reference's delay after fb. Beyond
+        the near decks, an early reference that comes soon after ph2's fall finds the mux's
+        reference side still waiting for ph2, so there the shift follows the far decks' points,
+        joined to the near line at -NEAR_REACH and carried past the last point on its last segment.
+        """
+        delay = -error
+        near = self.beta * (delay - self.zero)
+        if not self.far_shifts or delay >= -NEAR_REACH:
+            return near
+        points = sorted((float(x), float(y)) for x, y in self.far_shifts)
+        if not all(math.isfinite(x) and math.isfinite(y) and x < -NEAR_REACH for x, y in points):
+            raise ValueError(f"far shifts {self.far_shifts!r} must be finite and earlier than the near decks")
+        xs = [x for x, _ in points] + [-NEAR_REACH]
+        ys = [y for _, y in points] + [self.beta * (-NEAR_REACH - self.zero)]
+        if len(set(xs)) < len(xs):
+            raise ValueError(f"far shifts {self.far_shifts!r} repeat a reference delay")
+        if delay < xs[0]:
+            return ys[0] + (ys[1] - ys[0]) / (xs[1] - xs[0]) * (delay - xs[0])
+        return float(np.interp(delay, xs, ys))
 
     def flip(self, swap):
         """Phase error at which the flop turns, with the swap undone. The flip is the midpoint of
@@ -235,7 +261,7 @@ def run_loop(fit, n, band, volts, code, cycles):
         errors.append(error)
         voltages.append(volts)
         volts += charge / fit.c_int
-        error = (1 - fit.beta) * error - fit.beta * fit.zero + n * fit.period(band, volts) - T_REF
+        error = error + fit.realign(error) + n * fit.period(band, volts) - T_REF
     return np.array(errors), np.array(voltages)
 
 

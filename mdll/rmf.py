@@ -36,6 +36,7 @@ LSB = 0.03
 T_ON = 20e-12
 SPAN = 5e-12
 REACH = 25e-12
+FAR = (-12.5e-12, -25e-12)
 BRACKET = 0.25e-12
 STEP = 0.1e-12
 DECKS_PER_SIDE = 6
@@ -368,6 +369,23 @@ class Bench:
         first["delay"] = first["refg"] - tref
         return results
 
+    def far(self, points):
+        """Straight decks with the reference FAR ahead of fb, two at a time, as the loop's first
+        errors after the release put it. Each must land more than a ps beyond -SPAN."""
+        earliest = -(self.lead - 3e-12)
+        targets = [dt for dt in FAR if dt >= earliest]
+        if len(targets) < len(FAR):
+            raise edges.MeasurementError(f"far decks: the window opens {self.lead * 1e12:.1f} ps ahead of fb")
+        with ThreadPoolExecutor(1) as pool:
+            jobs = [pool.submit(self.replaced, f"far_{index}", dt, 0, points=points)
+                    for index, dt in enumerate(targets[1:], start=1)]
+            results = [self.replaced("far_0", targets[0], 0, points=points)[0]]
+            results += [job.result()[0] for job in jobs]
+        for result in results:
+            if not result["dt"] < -SPAN - 1e-12:
+                raise edges.MeasurementError(f"far deck at {result['dt'] * 1e12:.2f} ps lies inside the near decks")
+        return results
+
     def search(self, swap):
         """Decks at -SPAN and +SPAN, widened until the flop's sign flips, then closed in on the flip.
 
@@ -442,6 +460,9 @@ def measure(band, volts, at=None, t_on=T_ON, decks=None, period=None, slope=None
         swapped = bench.search(1)
         straight = straight_job.result() + [natural[0]]
 
+    # early references far from lock, placed from the straight decks
+    far = bench.far(straight)
+
     flips = {}
     for name, points in (("straight", straight), ("swapped", swapped)):
         low, high = bracket([(p["dt"], p["refg_first"]) for p in points])
@@ -478,9 +499,12 @@ def measure(band, volts, at=None, t_on=T_ON, decks=None, period=None, slope=None
         "rmf_gap_sum_ps": (sum_zero - flip) * 1e12,
         "rmf_code_ps": (step or LSB * t_on) * 1e12,
         "rmf_gap_codes": codes(gap, t_on, step=step),
-        "rmf_decks": 3 + len(straight) - 1 + len(swapped),
+        "rmf_decks": 3 + len(straight) - 1 + len(swapped) + len(far),
         "rmf_cpu_s": cpu,
     }
+    for index, point in enumerate(far, start=1):
+        figures[f"rmf_far{index}_dt_ps"] = point["dt"] * 1e12
+        figures[f"rmf_far{index}_shift_ps"] = point["shift"] * 1e12
     if decks is not None:
         decks.extend([(0, p) for p in straight] + [(1, p) for p in swapped])
     return figures

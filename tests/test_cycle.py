@@ -145,6 +145,24 @@ def test_injected_steps_follow_run_loop(name, band):
     assert abs(errors[-1]) < 0.1 * abs(errors[0])
 
 
+def test_cycle_model_takes_the_far_shift_as_run_loop_does():
+    n = 16
+    fit = flat_fit(T_REF / n, volts_gain=0.8)
+    fit.far_shifts = [[-25 * PS, -27 * PS], [-12.5 * PS, -15 * PS]]
+    loop = released(fit, n, 25 * PS)
+    first = loop.step(band=0, trim=16, swap=0, injen=1, hold=0, pre=0)[0][0]
+    ring = n * loop.period(0) - T_REF
+    second = loop.step(band=0, trim=16, swap=0, injen=1, hold=0, pre=0)[0][0]
+    assert first == pytest.approx(25 * PS, rel=1e-9)
+    assert second == pytest.approx(25 * PS - 27 * PS + ring, rel=1e-9)
+    # beta's line alone would have taken 3 ps more
+    fit.far_shifts = []
+    loop = released(fit, n, 25 * PS)
+    loop.step(band=0, trim=16, swap=0, injen=1, hold=0, pre=0)
+    line = loop.step(band=0, trim=16, swap=0, injen=1, hold=0, pre=0)[0][0]
+    assert second - line == pytest.approx(3 * PS, rel=1e-6)
+
+
 def test_window_clamps_the_error():
     fit = model.load_fit(CASES / "fit_tt.json")
     loop = released(fit, 16, 400 * PS)

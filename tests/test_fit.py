@@ -178,7 +178,8 @@ def test_insitu_points_that_miss_the_target_fail():
 
 RMF = {"rmf_sum_slope": 1.17, "rmf_zero_sum_ps": -0.21, "rmf_flip_ps": 1.5, "rmf_balance_ps": -5.8,
        "rmf_charge_slope_ua": 12.0, "rmf_vctrl_v": 0.3753, "rmf_flip_straight_ps": 3.0,
-       "rmf_flip_swapped_ps": 0.0, "rmf_flop_offset_ps": 1.5, "rmf_period_ps": 250.1}
+       "rmf_flip_swapped_ps": 0.0, "rmf_flop_offset_ps": 1.5, "rmf_period_ps": 250.1,
+       "rmf_far1_dt_ps": -12.4, "rmf_far1_shift_ps": -14.6, "rmf_far2_dt_ps": -24.9, "rmf_far2_shift_ps": -26.5}
 
 
 def test_rmf_figures_enter_the_fit_with_the_model_signs():
@@ -192,6 +193,28 @@ def test_rmf_figures_enter_the_fit_with_the_model_signs():
     assert corner_fit.balance(0.3753, model.MID_CODE) == pytest.approx(5.8 * PS, rel=1e-9)
     assert corner_fit.trim_step < 0
     assert corner_fit.extra["rmf_vctrl_v"] == 0.3753
+
+
+def test_far_decks_enter_the_fit_in_seconds():
+    corner_fit = line_fit()
+    fit.fit_from_rmf(corner_fit, RMF)
+    assert corner_fit.far_shifts == [[pytest.approx(-12.4 * PS), pytest.approx(-14.6 * PS)],
+                                     [pytest.approx(-24.9 * PS), pytest.approx(-26.5 * PS)]]
+    assert corner_fit.realign(24.9 * PS) == pytest.approx(-26.5 * PS, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"rmf_far2_shift_ps": math.nan}, {"rmf_far1_dt_ps": -3.0},
+                                    {"rmf_far1_dt_ps": 12.4}])
+def test_far_decks_garbled_fail(change):
+    with pytest.raises(MeasurementError):
+        fit.fit_from_rmf(line_fit(), RMF | change)
+
+
+def test_far_decks_missing_one_fail():
+    figures = dict(RMF)
+    del figures["rmf_far2_dt_ps"]
+    with pytest.raises(MeasurementError, match="far"):
+        fit.fit_from_rmf(line_fit(), figures)
 
 
 def test_balance_at_the_lock_point_from_the_charge_points():
@@ -265,6 +288,31 @@ def test_settle_without_a_falling_slope_fails(monkeypatch, slope):
     monkeypatch.setattr(rmf, "Bench", FakeBench)
     with pytest.raises(ValueError):
         rmf.settle(3, 0.30, period=250 * PS, slope=slope)
+
+
+class FarBench(rmf.Bench):
+    """A bench whose decks land where asked, less a fixed miss, without a simulation."""
+
+    def __init__(self, lead, miss=0.0):
+        self.lead, self.miss, self.asked = lead, miss, []
+
+    def replaced(self, name, dt, swap, windows=1, points=()):
+        self.asked.append(dt)
+        return [{"dt": dt + self.miss, "shift": 1.2 * (dt + self.miss), "refg": 0.0}]
+
+
+def test_far_decks_land_early_of_the_near_decks():
+    bench = FarBench(lead=56 * PS)
+    results = bench.far([{"dt": -5 * PS, "tref": 0.0}])
+    assert sorted(bench.asked) == sorted(rmf.FAR)
+    assert [r["dt"] for r in results] == list(rmf.FAR)
+
+
+def test_far_decks_outside_the_window_or_inside_the_near_decks_fail():
+    with pytest.raises(MeasurementError, match="window"):
+        FarBench(lead=20 * PS).far([])
+    with pytest.raises(MeasurementError, match="near"):
+        FarBench(lead=56 * PS, miss=8.5 * PS).far([])
 
 
 def test_fit_with_insitu_points_survives_its_file(tmp_path):

@@ -149,3 +149,61 @@ def test_fit_file_with_a_missing_key_fails(tmp_path):
     with pytest.raises(ValueError, match="missing"):
         model.load_fit(path)
 
+
+
+# ------------------------------------------------------------------
+# Realignment far from lock
+# ------------------------------------------------------------------
+
+def far_fit():
+    fit = linear_fit()
+    fit.beta, fit.zero = 1.25, -0.2e-12
+    fit.far_shifts = [[-25e-12, -27e-12], [-12.5e-12, -15e-12]]
+    return fit
+
+
+def test_realign_near_lock_is_the_line():
+    fit = far_fit()
+    for error in (-8e-12, 0.0, 3e-12, 5e-12):
+        assert fit.realign(error) == pytest.approx(1.25 * (-error + 0.2e-12), rel=1e-12)
+    fit.far_shifts = []
+    assert fit.realign(25e-12) == pytest.approx(1.25 * (-25e-12 + 0.2e-12), rel=1e-12)
+
+
+def test_realign_far_from_lock_follows_the_far_points():
+    fit = far_fit()
+    assert fit.realign(25e-12) == pytest.approx(-27e-12, rel=1e-12)
+    assert fit.realign(12.5e-12) == pytest.approx(-15e-12, rel=1e-12)
+    # halfway to the near line's end at 5 ps, where the line gives -6.0 ps
+    assert fit.realign(8.75e-12) == pytest.approx(-10.5e-12, rel=1e-9)
+    # past the last point on the last segment, 12 ps over 12.5 ps
+    assert fit.realign(30e-12) == pytest.approx(-27e-12 - 12 / 12.5 * 5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [[[-25e-12, math.nan]], [[-3e-12, -4e-12]], [[-25e-12, -27e-12], [-25e-12, -26e-12]]])
+def test_realign_with_garbled_far_points_fails(points):
+    fit = far_fit()
+    fit.far_shifts = points
+    with pytest.raises(ValueError):
+        fit.realign(20e-12)
+
+
+def test_far_shift_sets_the_second_error():
+    fit = far_fit()
+    locked = fit.volts_for(0, model.T_REF / 16)
+    start = model.offset_volts(fit, 0, locked, 25e-12)
+    errors, volts = model.run_loop(fit, 16, 0, start, model.MID_CODE, 2)
+    assert errors[0] == pytest.approx(25e-12 + 0.2e-12, rel=1e-3)
+    expected = errors[0] + fit.realign(errors[0]) + 16 * fit.period(0, volts[1]) - model.T_REF
+    assert errors[1] == pytest.approx(expected, rel=1e-9)
+    # the line alone would take about 4 ps more off the second error
+    fit.far_shifts = []
+    line, _ = model.run_loop(fit, 16, 0, start, model.MID_CODE, 2)
+    assert errors[1] - line[1] == pytest.approx(-27e-12 - 1.25 * (-25.2e-12 + 0.2e-12) + 0.25 * 0.2e-12, abs=0.3e-12)
+
+
+def test_near_reach_is_the_near_decks_span():
+    from mdll import rmf
+
+    assert model.NEAR_REACH == rmf.SPAN
+    assert all(dt < -rmf.SPAN for dt in rmf.FAR)
