@@ -1069,3 +1069,30 @@ The circuit keeps its mux. A stronger ph2 inverter (2 fins now) would let a refe
 behind ph2's fall before it is held back, but it loads ph2 and moves beta and the zero, and it was
 not run. The effect touches only references more than about 15 ps ahead of fb, which the loop meets
 in its first cycle after a release and not near lock.
+
+1.76 Pump in the loop's first windows
+-------------------------------------
+
+The probe decks of section 1.75 were also run at ff (band 12, 0.3260 V, code 14, 187 CPU-s). The
+following table gives the pump in the first three windows after the release at each corner: the
+mean up and down currents over their pulses, the net charge's slope against fb - refg from the
+first two windows and the error at which that line gives no charge, beside the fit's up current
+at the code and its balance.
+
+======  ================  ================  ==========  ============  ==============
+Corner  Up, down in the   Fit's up, down    Slope (uA)  Zero charge   Fit's balance
+        pulses (uA)       (uA)                          (ps)          (ps)
+======  ================  ================  ==========  ============  ==============
+tt      20.49, 21.04      20.77, 20.40      19.85       -0.02         -0.07
+ss      25.53, 26.28      25.72, 25.23      24.18       -0.10         0.64
+ff      17.98, 19.24      18.12, 18.90      17.25       1.38          0.65
+======  ================  ================  ==========  ============  ==============
+
+The slope runs 3 to 6% under the fit's up current, and the zero lies 0.7 ps off the fit's balance
+at ss and ff, in opposite directions. In the first window at ff that leaves the model about 0.08 mV
+above the transistors' VCTRL, 1.0 ps over the second cycle, which with the first error's 1.29 ps
+excess (the fit's kick at lock against the loop's start voltage) makes most of the remaining 3.0 ps
+gap there. The model was not changed for it, since two windows of one run do not separate the
+pump's large-error slope from its balance, and the charge bench measures its slope on the down
+side with refg 10 ps late. A charge-bench point with refg 25 ps early would give the up side's
+slope at the loop's first errors. It was not run.
