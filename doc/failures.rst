@@ -1090,9 +1090,8 @@ ff      17.98, 19.24      18.12, 18.90      17.25       1.38          0.65
 
 The slope runs 3 to 6% under the fit's up current, and the zero lies 0.7 ps off the fit's balance
 at ss and ff, in opposite directions. In the first window at ff that leaves the model about 0.08 mV
-above the transistors' VCTRL, 1.0 ps over the second cycle, which with the first error's 1.29 ps
-excess (the fit's kick at lock against the loop's start voltage) makes most of the remaining 3.0 ps
-gap there. The model was not changed for it, since two windows of one run do not separate the
+above the transistors' VCTRL, 1.0 ps over the second cycle, which with the model's first error
+1.29 ps over the transistors' makes most of the remaining 3.0 ps gap there. The model was not changed for it, since two windows of one run do not separate the
 pump's large-error slope from its balance, and the charge bench measures its slope on the down
 side with refg 10 ps late. A charge-bench point with refg 25 ps early would give the up side's
 slope at the loop's first errors. It was not run.
