@@ -10,7 +10,7 @@ LABEL  ?= the sign-off run in $(RUN)
 FLOW_RUN  ?= build/flow
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: test pytest signoff pending blocks loop fits tuning sheet layout-plot clean
+.PHONY: test pytest signoff pending blocks loop fits tuning crossings sheet layout-plot clean
 
 test: pytest signoff pending
 
@@ -49,6 +49,24 @@ tuning:
 	  MDLL_CORNER=$$corner SIGNOFF_DIR=build/tuning/$$corner \
 	    $(PYTHON) -m mdll.tuning fits/tuning_$$corner.csv > build/tuning-$$corner.log || exit 1; \
 	done
+
+# every block's shortest bench at the crossings of the specification's ranges, with ring_top
+# through signoff at the same conditions; make -k runs them all when one fails
+CROSSINGS ?= slow_cold fast_hot_low ss_low_passives ff_high_passives
+CROSSING_slow_cold        = ss  temp=-40  vdd=0.665
+CROSSING_fast_hot_low     = ff  temp=125  vdd=0.665
+CROSSING_ss_low_passives  = ss  rfactor=0.85  cfactor=0.90
+CROSSING_ff_high_passives = ff  rfactor=1.15  cfactor=1.10
+
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%:
+	mkdir -p build/crossings/$*
+	signoff sim signoff/mdll.toml ring_top --corner $(firstword $(CROSSING_$*)) \
+	    $(addprefix --at ,$(wordlist 2,9,$(CROSSING_$*))) --out build/crossings/$*/signoff -j 1 \
+	    > build/crossings/$*-ring_top.log
+	MDLL_CORNER=$(firstword $(CROSSING_$*)) MDLL_AT="$(wordlist 2,9,$(CROSSING_$*))" \
+	    SIGNOFF_DIR=build/crossings/$* $(PYTHON) -m mdll.crossings > build/crossings/$*.log
 
 # datasheet tables and plots from a sign-off run's folder
 sheet:

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mdll.limits.toml"
 CELLS = ["refrx", "ring", "bias", "div23", "retime", "pfd", "cp", "saff", "outbuf"]
 LEVELS = ["divider", "mdll"]
+CONDITIONS = {"temp", "vdd", "rfactor", "cfactor", "wire"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
@@ -41,7 +42,10 @@ def corner_table():
 
 
 def current_corner():
-    """The corner that signoff set in the environment, else $MDLL_CORNER, else tt."""
+    """The corner that signoff set in the environment, else $MDLL_CORNER, else tt.
+
+    By hand, $MDLL_AT moves the corner's conditions as signoff's --at does ("temp=-40 vdd=0.665").
+    """
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("MDLL_CORNER", "tt")
     row = dict(corner_table()[name])
     if "SIGNOFF_VDD" in os.environ:
@@ -50,6 +54,32 @@ def current_corner():
         row["process"] = os.environ["SIGNOFF_PROCESS"]
         row["params"] = {key: float(os.environ.get(f"SIGNOFF_{key.upper()}", value))
                          for key, value in row["params"].items()}
+    elif os.environ.get("MDLL_AT"):
+        row = moved(row, parse_at(os.environ["MDLL_AT"]))
+    return row
+
+
+def parse_at(text):
+    """Conditions from 'name=value' words, with spaces or commas between them."""
+    moves = {}
+    for word in re.split(r"[\s,]+", text.strip()):
+        key, _, value = word.partition("=")
+        if key not in CONDITIONS or not re.fullmatch(NUMBER, value):
+            raise ValueError(f"condition {word!r} is not one of {sorted(CONDITIONS)} set to a number")
+        if key in moves:
+            raise ValueError(f"condition {key} set twice in {text!r}")
+        moves[key] = float(value)
+    return moves
+
+
+def moved(corner, moves):
+    """The corner with some of its conditions moved."""
+    row = dict(corner) | {"params": dict(corner["params"])}
+    for key, value in moves.items():
+        if key in ("temp", "vdd"):
+            row[key] = value
+        else:
+            row["params"][key] = value
     return row
 
 
@@ -97,8 +127,6 @@ def _environment(folder):
     environment["OMP_NUM_THREADS"] = "1"
     return environment
 
-
-CONDITIONS = {"temp", "vdd", "rfactor", "cfactor", "wire"}
 
 
 def compose(body, at=None):
