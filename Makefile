@@ -57,14 +57,20 @@ CROSSING_slow_cold        = ss  temp=-40  vdd=0.665
 CROSSING_fast_hot_low     = ff  temp=125  vdd=0.665
 CROSSING_ss_low_passives  = ss  rfactor=0.85  cfactor=0.90
 CROSSING_ff_high_passives = ff  rfactor=1.15  cfactor=1.10
+# the corners themselves, for the margins that the crossings move
+CROSSING_tt = tt
+CROSSING_ss = ss
+CROSSING_ff = ff
 
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
+# signoff will not set rfactor for ring_top, whose deck never names it, so the passives
+# crossings leave that run out
 crossing-%:
 	mkdir -p build/crossings/$*
-	signoff sim signoff/mdll.toml ring_top --corner $(firstword $(CROSSING_$*)) \
-	    $(addprefix --at ,$(wordlist 2,9,$(CROSSING_$*))) --out build/crossings/$*/signoff -j 1 \
-	    > build/crossings/$*-ring_top.log
+	$(if $(filter rfactor=%,$(CROSSING_$*)),true,signoff sim signoff/mdll.toml ring_top \
+	    --corner $(firstword $(CROSSING_$*)) $(addprefix --at ,$(wordlist 2,9,$(CROSSING_$*))) \
+	    --out build/crossings/$*/signoff -j 1 > build/crossings/$*-ring_top.log)
 	MDLL_CORNER=$(firstword $(CROSSING_$*)) MDLL_AT="$(wordlist 2,9,$(CROSSING_$*))" \
 	    SIGNOFF_DIR=build/crossings/$* $(PYTHON) -m mdll.crossings > build/crossings/$*.log
 

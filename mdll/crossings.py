@@ -8,6 +8,7 @@ figures, whether each block works, and the rows of the sign-off configuration th
 meet. Exits non-zero when a block fails to work or a row is missed.
 """
 
+import re
 import sys
 import tomllib
 
@@ -133,8 +134,39 @@ def ring_figures(periods, window):
     fmin, fmax, overlaps = model.range_figures(bare)
     for index, overlap in enumerate(overlaps):
         figures[f"overlap_{index}_{index + 1}_pct"] = overlap
-    figures |= {"fmin_ghz": fmin / 1e9, "fmax_ghz": fmax / 1e9, "overlap_pct": min(overlaps)}
+    figures |= {"fmin_ghz": fmin / 1e9, "fmax_ghz": fmax / 1e9, "overlap_pct": min(overlaps),
+                "ring_window_low_v": window[0], "ring_window_high_v": window[1]}
     return bare, figures
+
+
+def loop_estimate(figures, cfactor, n=16):
+    """Band, control voltage, loop gain and bandwidth at 4.0 GHz from the bare ring's band ends
+    and the pump's down current at 0.35 V (model). The blocks bench takes the ring's slope at
+    the in-situ lock point instead, so this is an estimate of its figure."""
+    try:
+        window = (figures["ring_window_low_v"], figures["ring_window_high_v"])
+        bands = {band: (list(window), [1e-9 / figures[f"band{band}_fmin_ghz"], 1e-9 / figures[f"band{band}_fmax_ghz"]])
+                 for band in range(16)}
+        icp = figures["cp_idn_ua"] * 1e-6
+    except KeyError as error:
+        raise edges.MeasurementError(f"no figure {error} for the loop estimate") from None
+    if not icp > 0:
+        raise edges.MeasurementError(f"pump current {icp:g} A")
+    fit_bare = model.Fit(corner="", window=window, bands=bands, icp=icp, c_int=640e-15 * cfactor)
+    band = model.pick_band(fit_bare, n)
+    volts = fit_bare.volts_for(band, model.T_REF / n)
+    gain = fit_bare.loop_gain(n, band, volts)
+    return {"estimate_band": band, "estimate_vctrl_v": volts, "estimate_loop_gain": gain,
+            "estimate_bw_mhz": model.bandwidth(gain) / 1e6}
+
+
+def ring_window(text):
+    """The ring runs' control voltages from the CPU lines of a log that did not print them."""
+    volts = sorted({int(whole) + int(part) / 1000 for whole, part in
+                    re.findall(r"^cpu_ring_b\d+_v(\d+)_(\d+)_r0_s = ", text, re.MULTILINE)})
+    if len(volts) != 2:
+        raise edges.MeasurementError(f"ring runs at {volts} V, two control voltages needed")
+    return {"ring_window_low_v": volts[0], "ring_window_high_v": volts[1]}
 
 
 def later(job, bare, fmax):
@@ -222,6 +254,8 @@ def crossing():
                 if kind == "divider" and not result[f"divider_works_n{n}"]:
                     failed.setdefault("divider", f"does not count N = {n} at {TOP_MARGIN:g} times the top")
         figures["divider_fclk_ghz"] = TOP_MARGIN * figures["fmax_ghz"]
+        if "cp_idn_ua" in figures:
+            figures |= loop_estimate(figures, corner["params"]["cfactor"])
     else:
         for block in ("divider", "retime"):
             failed.setdefault(block, "not run, for want of the ring's range")
@@ -243,6 +277,15 @@ def crossing():
 
 def main():
     try:
+        if sys.argv[1:2] == ["--estimate"]:
+            # the estimate from a finished run's log, at that run's cfactor
+            text = open(sys.argv[2]).read()
+            figures = spice.figures(text)
+            if "ring_window_low_v" not in figures:
+                figures |= ring_window(text)
+            for key, value in loop_estimate(figures, float(sys.argv[3])).items():
+                say(key, value)
+            return 0
         return crossing()
     except (spice.SimulationError, edges.MeasurementError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)

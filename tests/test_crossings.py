@@ -95,3 +95,40 @@ def test_flop_with_a_wrong_decision_does_not_work():
 def test_unsettled_bias_does_not_work():
     assert crossings.simple_works("bias", {"bias_settled": 0}, 0.7)
     assert not crossings.simple_works("bias", {"bias_settled": 1, "bias_startup_ns": 2.0}, 0.7)
+
+
+# ------------------------------------------------------------------
+# Loop estimate
+# ------------------------------------------------------------------
+
+def _bands(slope_ps_per_v):
+    """Band b runs 4.0 GHz at 0.35 V less 0.1 GHz a band, straight in period with vctrl."""
+    figures = {"ring_window_low_v": 0.2, "ring_window_high_v": 0.5, "cp_idn_ua": 20.0}
+    for band in range(16):
+        period = 250e-12 + 8e-12 * (band - 4)
+        figures[f"band{band}_fmin_ghz"] = 1e-9 / (period + 0.15 * slope_ps_per_v * 1e-12)
+        figures[f"band{band}_fmax_ghz"] = 1e-9 / (period - 0.15 * slope_ps_per_v * 1e-12)
+    return figures
+
+
+def test_loop_gain_from_slope_and_current():
+    estimate = crossings.loop_estimate(_bands(200), 1.0)
+    assert estimate["estimate_band"] == 4
+    assert estimate["estimate_vctrl_v"] == pytest.approx(0.35, abs=1e-6)
+    # 16 * 200 ps/V * 20 uA / 640 fF
+    assert estimate["estimate_loop_gain"] == pytest.approx(0.1, rel=1e-3)
+    assert crossings.loop_estimate(_bands(200), 2.0)["estimate_loop_gain"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_loop_estimate_needs_every_band():
+    figures = _bands(200)
+    del figures["band7_fmax_ghz"]
+    with pytest.raises(MeasurementError):
+        crossings.loop_estimate(figures, 1.0)
+
+
+def test_ring_window_from_the_run_names():
+    text = "cpu_ring_b0_v0_200_r0_s = 5.2\ncpu_ring_b0_v0_500_r0_s = 5.6\ncpu_ring_b1_v0_200_r0_s = 5.7\n"
+    assert crossings.ring_window(text) == {"ring_window_low_v": 0.2, "ring_window_high_v": 0.5}
+    with pytest.raises(MeasurementError):
+        crossings.ring_window("cpu_ring_b0_v0_200_r0_s = 5.2\n")
