@@ -119,6 +119,13 @@ def simple(block):
     return dict(zip(wanted, spice.require(values, wanted, text, block)))
 
 
+def renamed(block, values):
+    """The PFD bench's on-times apart from the charge bench's, which print the same names."""
+    if block != "pfd":
+        return values
+    return {name.replace("pfd_on_", "pfd_bench_on_", 1): value for name, value in values.items()}
+
+
 def ring_figures(periods, window):
     """Band spans, range and overlap from the bare ring at the window's ends."""
     bands = {band: (list(window), [periods[(band, volts)] for volts in window]) for band in range(16)}
@@ -230,7 +237,7 @@ def crossing():
     vdd = corner["vdd"]
     for block in SIMPLE:
         if results[block] is not None:
-            figures |= results[block]
+            figures |= renamed(block, results[block])
             for reason in simple_works(block, results[block], vdd):
                 failed.setdefault(block, reason)
                 print(f"{block} does not work: {reason}", flush=True)

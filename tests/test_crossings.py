@@ -132,3 +132,10 @@ def test_ring_window_from_the_run_names():
     assert crossings.ring_window(text) == {"ring_window_low_v": 0.2, "ring_window_high_v": 0.5}
     with pytest.raises(MeasurementError):
         crossings.ring_window("cpu_ring_b0_v0_200_r0_s = 5.2\n")
+
+
+def test_pfd_bench_on_times_keep_their_own_names():
+    values = {"pfd_on_up_ps": 73.1, "pfd_on_dn_ps": 72.0, "pfd_lone_end_ps": 155.7}
+    assert crossings.renamed("pfd", values) == {"pfd_bench_on_up_ps": 73.1, "pfd_bench_on_dn_ps": 72.0,
+                                                "pfd_lone_end_ps": 155.7}
+    assert crossings.renamed("saff", {"saff_delay_ps": 1.0}) == {"saff_delay_ps": 1.0}
