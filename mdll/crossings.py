@@ -163,7 +163,8 @@ def loop_estimate(figures, cfactor, n=16):
     band = model.pick_band(fit_bare, n)
     volts = fit_bare.volts_for(band, model.T_REF / n)
     gain = fit_bare.loop_gain(n, band, volts)
-    return {"estimate_band": band, "estimate_vctrl_v": volts, "estimate_loop_gain": gain,
+    return {"estimate_band": band, "estimate_vctrl_v": volts,
+            "estimate_slope_ps_per_v": abs(fit_bare.slope(band, volts)) * 1e12, "estimate_loop_gain": gain,
             "estimate_bw_mhz": model.bandwidth(gain) / 1e6}
 
 

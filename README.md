@@ -74,8 +74,9 @@ The typical closed loop alone (about 55 CPU-minutes on two cores):
 
 Longer runs outside CI are make targets: `make fits` (the blocks bench at each corner, writing the
 model fits that the logic and mismatch benches read), `make tuning` (7 control voltages a band at
-each corner for the tuning plot), `make sheet RUN=folder` (datasheet tables and plots from a
-sign-off run) and `make layout-plot` (the logic's routed layout from a flow run).
+each corner for the tuning plot), `make crossings` (each block's own bench at the crossings of
+the specification's ranges, doc/crossings.rst), `make sheet RUN=folder` (datasheet tables and
+plots from a sign-off run) and `make layout-plot` (the logic's routed layout from a flow run).
 
 The tests and the whole sign-off, as CI runs them:
 
