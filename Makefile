@@ -6,11 +6,12 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN    ?= build/signoff/mdll
 TUNING_CORNERS ?= tt ss ff
+PULLIN_CORNERS ?= tt ss ff
 LABEL  ?= the sign-off run in $(RUN)
 FLOW_RUN  ?= build/flow
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: test pytest signoff pending blocks loop fits tuning sheet layout-plot clean
+.PHONY: test pytest signoff pending blocks loop fits tuning pullin sheet layout-plot clean
 
 test: pytest signoff pending
 
@@ -49,6 +50,14 @@ tuning:
 	  MDLL_CORNER=$$corner SIGNOFF_DIR=build/tuning/$$corner \
 	    $(PYTHON) -m mdll.tuning fits/tuning_$$corner.csv > build/tuning-$$corner.log || exit 1; \
 	done
+
+# pull-in from 5% slow and 5% fast on transistors against the model, over 30 CPU-minutes a corner
+pullin:
+	mkdir -p build
+	status=0; for corner in $(PULLIN_CORNERS); do \
+	  MDLL_CORNER=$$corner SIGNOFF_DIR=build/pullin/$$corner \
+	    $(PYTHON) -m mdll.pullin fits/$$corner.json > build/pullin-$$corner.log || status=1; \
+	done; exit $$status
 
 # datasheet tables and plots from a sign-off run's folder
 sheet:

@@ -1,0 +1,326 @@
+# ------------------------------------------------------------------
+# pullin.py  pull-in from a frequency offset, transistors and model
+# ------------------------------------------------------------------
+"""python3 -m mdll.pullin FIT.json [--offset PCT ...] [--cycles K]
+
+A failed simulation or measurement, or a start that does not pull in, ends it with a non-zero exit.
+"""
+
+import argparse
+import math
+import sys
+import time
+
+import numpy as np
+
+from mdll import bench, edges, fit, model, spice
+from mdll.edges import MeasurementError
+
+N_RATED = fit.N_RATED
+CYCLES = 10
+OFFSETS = (-0.05, 0.05)
+COUNT_TOLERANCE = 1
+LOCK_BAND = 3e-12
+OWN_EDGE = 1e-12
+
+# loop.sp's wrdata columns, with the PFD's window and outputs added after them
+COLUMNS = {"refck": 0, "refg": 1, "fb": 2, "vctrl": 4, "sel": 5, "selp": 10, "up": 11, "dn": 12}
+WRDATA_END = "v(divout) v(hold)\n"
+WRDATA_MORE = " v(xdut.selp) v(xdut.up) v(xdut.dn)"
+
+
+def say(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+# ------------------------------------------------------------------
+# Start and model
+# ------------------------------------------------------------------
+
+def frequency_error(corner_fit, band, volts, n=N_RATED):
+    """N ring periods less the reference period at the control voltage (positive: ring slow)."""
+    return n * corner_fit.period(band, volts) - model.T_REF
+
+
+def start_volts(corner_fit, band, offset, n=N_RATED):
+    """Control voltage where the ring runs offset (a share, negative: slow) off n times f_ref."""
+    if not (isinstance(offset, (int, float)) and math.isfinite(offset) and -0.5 < offset < 0.5 and offset):
+        raise ValueError(f"frequency offset {offset!r} is no share between -0.5 and 0.5")
+    period = model.T_REF / n / (1 + offset)
+    volts = corner_fit.volts_for(band, period)
+    if volts is None:
+        raise MeasurementError(f"band {band} does not reach {1e-9 / period:.3f} GHz inside the window "
+                               f"{corner_fit.window[0]:.3f} to {corner_fit.window[1]:.3f} V")
+    return volts
+
+
+def model_pullin(corner_fit, n, band, volts, code, cycles):
+    """The model's error at each reference edge before and after its clip, and the control
+    voltage before that edge's pump charge. The error before the clip is the one that run_loop
+    carries from cycle to cycle:
+
+        e[k+1] = (1 - beta) clip(e[k]) - beta zero + N T(V[k+1]) - T_ref
+    """
+    clipped, voltages = model.run_loop(corner_fit, n, band, volts, code, cycles)
+    raw = [n * corner_fit.period(band, voltages[0]) - model.T_REF - corner_fit.zero]
+    for index in range(1, cycles):
+        raw.append((1 - corner_fit.beta) * clipped[index - 1] - corner_fit.beta * corner_fit.zero
+                   + n * corner_fit.period(band, voltages[index]) - model.T_REF)
+
+    # the control voltage after the last cycle's charge
+    up, down = corner_fit.currents(voltages[-1], code)
+    seen = clipped[-1] - corner_fit.balance(voltages[-1], code)
+    after = voltages[-1] + (up * max(seen, 0) - down * max(-seen, 0)) / corner_fit.c_int
+    return np.array(raw), np.asarray(clipped), np.append(voltages, after)
+
+
+def model_inside(raw, n=N_RATED):
+    """Cycles whose error lies inside the model's window, half a ring period either side."""
+    return np.abs(np.asarray(raw, float)) <= model.T_REF / n / 2
+
+
+# ------------------------------------------------------------------
+# Judgement
+# ------------------------------------------------------------------
+
+def window_count(inside):
+    """First cycle (from 1) from which every later cycle lies inside the window; None if the
+    last one does not."""
+    inside = np.asarray(inside)
+    if inside.ndim != 1 or not inside.size or inside.dtype != bool:
+        raise MeasurementError(f"window flags must be a non-empty row of booleans, got {inside!r}")
+    if not inside[-1]:
+        return None
+    outside = np.flatnonzero(~inside)
+    return int(outside[-1] + 2) if outside.size else 1
+
+
+def right_way(frequency_errors, band=LOCK_BAND):
+    """For each cycle, whether its pump charge moved the ring's frequency error toward zero.
+
+    frequency_errors holds the error before each cycle's charge and the one after the last. A
+    cycle that starts within band of zero is frequency-locked and its charge tracks phase, so it
+    passes when it stays within band.
+    """
+    errors = np.asarray(frequency_errors, float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasurementError(f"frequency errors must be a finite row of two or more, got {frequency_errors!r}")
+    before, after = errors[:-1], errors[1:]
+    toward = np.sign(after - before) == -np.sign(before)
+    return np.where(np.abs(before) <= band, np.abs(after) <= band, toward)
+
+
+def verdict(moves, count_transistor, count_model, tolerance=COUNT_TOLERANCE):
+    """Pass when every cycle moved the right way and both counts exist within tolerance."""
+    if count_transistor is None or count_model is None:
+        return False
+    return bool(np.all(moves)) and abs(count_transistor - count_model) <= tolerance
+
+
+# ------------------------------------------------------------------
+# Transistor run
+# ------------------------------------------------------------------
+
+def deck_text(body=None):
+    body = (bench.BENCHES / "loop.sp").read_text() if body is None else body
+    if body.count(WRDATA_END) != 1:
+        raise MeasurementError("loop.sp's wrdata line does not end with v(divout) v(hold)")
+    return body.replace(WRDATA_END, WRDATA_END[:-1] + WRDATA_MORE + "\n")
+
+
+def transistor_run(band, code, volts, cycles, name):
+    """The loop deck from the release for the given cycles and half a cycle more, so that the
+    last charge has reached vctrl."""
+    stop = fit.FIRST_EDGE + (cycles + 0.6) * model.T_REF
+    _, _, folder = spice.run(name, deck_text(), fit.release_deck(band, volts, stop, code))
+    return edges.read_wrdata(folder / "loop.txt")
+
+
+def high_time(time, value, level, start, stop):
+    """Time the wave spends above level between start and stop."""
+    span = (time >= start) & (time <= stop)
+    if np.count_nonzero(span) < 2:
+        raise MeasurementError(f"no samples from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    high = (value[span] > level).astype(float)
+    return float(np.trapezoid(high, time[span]))
+
+
+def transistor_cycles(time, waves, vdd, cycles):
+    """One row a reference cycle from the release on.
+
+    Each cycle's fb is the first ring rise after its window opens, the divided edge. The window
+    (sel) opens on fb's previous fall, half a ring period early. The reference edge is refck plus
+    the gate's delay at the release; a refg within 1 ps of that is the reference's own, and it is
+    inside when it comes while sel is high. The control voltage is read half a reference period
+    ahead of the edge, between windows.
+    """
+    if len(waves) <= max(COLUMNS.values()):
+        raise MeasurementError(f"{len(waves)} waves, the pull-in run writes {max(COLUMNS.values()) + 1}")
+    half = vdd / 2
+    wave = {name: waves[column] for name, column in COLUMNS.items()}
+    table = {name: edges.crossings(time, wave[name], half) for name in ("refck", "refg")}
+    refck, refg, delay = bench.reference_cycles(table, cycles)
+    reference = refck + delay
+    if reference[-1] + model.T_REF / 2 > time[-1]:
+        raise MeasurementError(f"the run ends at {time[-1] * 1e9:.3f} ns, before the last cycle's charge")
+    opens = edges.crossings(time, wave["sel"], half)
+    closes = edges.crossings(time, wave["sel"], half, rising=False)
+    fb = edges.crossings(time, wave["fb"], half)
+
+    rows = []
+    for index in range(1, cycles + 1):
+        edge = reference[index]
+        near = opens[np.abs(opens - edge) < model.T_REF / 2]
+        if near.size != 1:
+            raise MeasurementError(f"cycle {index}: {near.size} windows within half a reference period of its edge")
+        shut = closes[closes > near[0]]
+        rise = fb[fb > near[0]]
+        if not shut.size or not rise.size:
+            raise MeasurementError(f"cycle {index}: the window at {near[0] * 1e9:.3f} ns has no close or no fb after it")
+        gated = refg[index]
+        own = bool(np.isfinite(gated) and abs(gated - refck[index] - delay) < OWN_EDGE)
+        start, stop = edge - model.T_REF / 2, edge + model.T_REF / 2
+        rows.append({
+            "cycle": index,
+            "error": rise[0] - edge,
+            "volts": float(np.interp(start, time, wave["vctrl"])),
+            "open": near[0] - rise[0],
+            "close": shut[0] - rise[0],
+            "refg": gated - rise[0] if np.isfinite(gated) else math.nan,
+            "own": own,
+            "inside": own and near[0] < gated < shut[0],
+            "up": high_time(time, wave["up"], half, start, stop),
+            "down": high_time(time, wave["dn"], half, start, stop),
+        })
+    after = float(np.interp(reference[-1] + model.T_REF / 2, time, wave["vctrl"]))
+    return rows, after, delay
+
+
+# ------------------------------------------------------------------
+# One start
+# ------------------------------------------------------------------
+
+def pull_in(corner_fit, band, code, offset, cycles=CYCLES, n=N_RATED):
+    """The transistor run and the model from the same start. Returns its figures."""
+    volts = start_volts(corner_fit, band, offset, n)
+    sign = "slow" if offset < 0 else "fast"
+    name = f"pullin_{sign}_{abs(offset) * 100:g}pct"
+    started = time.time()
+    waves_time, waves = transistor_run(band, code, volts, cycles, name)
+    rows, after, delay = transistor_cycles(waves_time, waves, spice.current_corner()["vdd"], cycles)
+    raw, clipped, predicted = model_pullin(corner_fit, n, band, volts, code, cycles)
+
+    volts_run = np.array([row["volts"] for row in rows] + [after])
+    moves = right_way([frequency_error(corner_fit, band, v, n) for v in volts_run])
+    moves_model = right_way([frequency_error(corner_fit, band, v, n) for v in predicted])
+    count = window_count(np.array([row["inside"] for row in rows]))
+    count_model = window_count(model_inside(raw, n))
+    net_model = [error - corner_fit.balance(v, code) for error, v in zip(clipped, predicted)]
+    return {"sign": sign, "offset": offset, "volts": volts, "rows": rows, "after": after, "delay": delay,
+            "raw": raw, "clipped": clipped, "predicted": predicted, "moves": moves,
+            "moves_model": moves_model, "net_model": net_model, "count": count, "count_model": count_model,
+            "pass": verdict(moves, count, count_model), "wall": time.time() - started}
+
+
+def report(result, corner_fit, band, n=N_RATED):
+    tag = result["sign"]
+    rows = result["rows"]
+    say(f"{tag}_offset_pct", 100 * result["offset"])
+    say(f"{tag}_vctrl_start_v", result["volts"], 5)
+    say(f"{tag}_frequency_error_ps", frequency_error(corner_fit, band, result["volts"], n) * 1e12)
+    say(f"{tag}_gate_delay_ps", result["delay"] * 1e12)
+    say(f"{tag}_first_error_ps", rows[0]["error"] * 1e12)
+    say(f"{tag}_first_error_model_ps", result["raw"][0] * 1e12)
+    print(f"  {tag}: cycle  error_ps  model_ps  clip_ps  vctrl_mv  model_mv  open_ps  close_ps"
+          "  refg_ps  own  inside  up_ps  dn_ps  model_net_ps  right  model_right")
+    for index, row in enumerate(rows):
+        seen = result["net_model"][index]
+        refg = f"{row['refg'] * 1e12:7.1f}" if np.isfinite(row["refg"]) else "      -"
+        print(f"  {tag}: {row['cycle']:5d}  {row['error'] * 1e12:8.1f}  {result['raw'][index] * 1e12:8.1f}"
+              f"  {result['clipped'][index] * 1e12:7.1f}  {row['volts'] * 1e3:8.2f}"
+              f"  {result['predicted'][index] * 1e3:8.2f}  {row['open'] * 1e12:7.1f}  {row['close'] * 1e12:8.1f}"
+              f"  {refg}  {int(row['own']):3d}  {int(row['inside']):6d}  {row['up'] * 1e12:5.1f}"
+              f"  {row['down'] * 1e12:5.1f}  {seen * 1e12:12.1f}  {int(result['moves'][index]):5d}"
+              f"  {int(result['moves_model'][index]):11d}")
+    print(f"  {tag}: after  {'':8s}  {'':8s}  {'':7s}  {result['after'] * 1e3:8.2f}"
+          f"  {result['predicted'][-1] * 1e3:8.2f}")
+    say(f"{tag}_vctrl_end_v", result["after"], 5)
+    say(f"{tag}_vctrl_end_model_v", result["predicted"][-1], 5)
+    say(f"{tag}_wrong_way_cycles", int(np.count_nonzero(~result["moves"])))
+    say(f"{tag}_wrong_way_cycles_model", int(np.count_nonzero(~result["moves_model"])))
+    say(f"{tag}_window_cycle", math.nan if result["count"] is None else result["count"])
+    say(f"{tag}_window_cycle_model", math.nan if result["count_model"] is None else result["count_model"])
+    say(f"{tag}_pullin_pass", int(result["pass"]))
+    say(f"{tag}_wall_s", result["wall"])
+
+
+# ------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------
+
+def load(path):
+    """The fit and its lock point. A fit without one, or of another corner, fails."""
+    try:
+        corner_fit = model.load_fit(path)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"fit {path}: {error}") from error
+    corner = spice.current_corner()["name"]
+    if corner_fit.corner != corner:
+        raise MeasurementError(f"fit {path} is for {corner_fit.corner}, the run is at {corner}")
+    band, volts = corner_fit.extra.get("lock_band"), corner_fit.extra.get("lock_vctrl_v")
+    if not isinstance(band, int) or band not in corner_fit.bands or not isinstance(volts, float):
+        raise MeasurementError(f"fit {path} holds no in-situ lock point (lock_band {band!r}, lock_vctrl_v {volts!r})")
+    return corner_fit, band, volts
+
+
+def trim_code(corner_fit, band, volts):
+    """The code that the logic's calibration reaches on the fit. When the calibration fails, the
+    model's code at the lock point stands in and code_from_logic reads 0, since a saturated
+    pull-in hardly depends on the code."""
+    try:
+        calibrated, code = bench.calibrate(corner_fit)
+    except MeasurementError as error:
+        print(f"calibration: {error}", flush=True)
+        code = model.pick_trim(corner_fit, volts)
+        say("code_from_logic", 0)
+        return code
+    if calibrated != band:
+        raise MeasurementError(f"calibration ends on band {calibrated}, the fit's lock point is on band {band}")
+    say("code_from_logic", 1)
+    return code
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mdll.pullin")
+    parser.add_argument("fit")
+    parser.add_argument("--offset", type=float, action="append", help="frequency offset in %%, negative: slow")
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    options = parser.parse_args(arguments)
+    offsets = [value / 100 for value in options.offset] if options.offset else list(OFFSETS)
+    try:
+        if options.cycles < 2:
+            raise MeasurementError(f"{options.cycles} cycles, 2 or more needed")
+        corner_fit, band, volts = load(options.fit)
+        say("band", band)
+        say("vctrl_lock_v", volts, 5)
+        say("loop_gain", corner_fit.loop_gain(N_RATED, band, volts))
+        say("beta", corner_fit.beta)
+        centre = sum(corner_fit.window) / 2
+        say("preset_frequency_offset_pct", 100 * (model.T_REF / N_RATED / corner_fit.period(band, centre) - 1))
+        code = trim_code(corner_fit, band, volts)
+        say("code", code)
+        for offset in offsets:
+            start_volts(corner_fit, band, offset)
+        results = fit.parallel(lambda offset: pull_in(corner_fit, band, code, offset, options.cycles), offsets)
+    except (spice.SimulationError, MeasurementError, ValueError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for result in results:
+        report(result, corner_fit, band)
+    passed = all(result["pass"] for result in results)
+    say("pullin_pass", int(passed))
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
