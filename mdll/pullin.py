@@ -21,7 +21,10 @@ CYCLES = 10
 OFFSETS = (-0.05, 0.05)
 COUNT_TOLERANCE = 1
 LOCK_BAND = 3e-12
-OWN_EDGE = 1e-12
+
+# The gate's output stage runs on the ring's bias, so its delay moves with vctrl (41.1 ps at 338 mV
+# and 44.6 ps at 289 mV, tt) and the release's delay is only good to a few ps later on.
+OWN_EDGE = 5e-12
 
 # loop.sp's wrdata columns, with the PFD's window and outputs added after them
 COLUMNS = {"refck": 0, "refg": 1, "fb": 2, "vctrl": 4, "sel": 5, "selp": 10, "up": 11, "dn": 12}
@@ -148,11 +151,11 @@ def high_time(time, value, level, start, stop):
 def transistor_cycles(time, waves, vdd, cycles):
     """One row a reference cycle from the release on.
 
-    Each cycle's fb is the first ring rise after its window opens, the divided edge. The window
-    (sel) opens on fb's previous fall, half a ring period early. The reference edge is refck plus
-    the gate's delay at the release; a refg within 1 ps of that is the reference's own, and it is
-    inside when it comes while sel is high. The control voltage is read half a reference period
-    ahead of the edge, between windows.
+    Each cycle's fb is the first ring rise after its window (sel) opens, the divided edge. The
+    reference edge is refck plus the gate's delay at the release. A refg within 5 ps of it is the
+    reference's own; one made later by the gate's enable opening on a reference already high is
+    not. The cycle is inside when the reference edge comes while sel is high and its refg is its
+    own. The control voltage is read half a reference period ahead of the edge, between windows.
     """
     if len(waves) <= max(COLUMNS.values()):
         raise MeasurementError(f"{len(waves)} waves, the pull-in run writes {max(COLUMNS.values()) + 1}")
@@ -188,7 +191,7 @@ def transistor_cycles(time, waves, vdd, cycles):
             "close": shut[0] - rise[0],
             "refg": gated - rise[0] if np.isfinite(gated) else math.nan,
             "own": own,
-            "inside": own and near[0] < gated < shut[0],
+            "inside": own and near[0] < edge < shut[0],
             "up": high_time(time, wave["up"], half, start, stop),
             "down": high_time(time, wave["dn"], half, start, stop),
         })

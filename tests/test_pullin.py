@@ -122,7 +122,8 @@ def square(time, rises, width):
 
 def waves(errors, gated, volts, up, cycles=4, drop_window=None):
     """Release at refck's rise after 8.5 ns; fb at the reference edge plus errors[k], sel from
-    125 ps before fb to 60 ps after it, refg 42 ps after refck when gated[k], vctrl stepping to
+    125 ps before fb to 60 ps after it, refg 42 ps after refck and gated[k] later (none when
+    gated[k] is None), vctrl stepping to
     volts[k + 1] 100 ps after the edge, up high for up[k] after the window opens."""
     step = 0.5 * PS
     time = np.arange(0, fit.FIRST_EDGE + (cycles + 0.6) * T_REF, step)
@@ -130,7 +131,8 @@ def waves(errors, gated, volts, up, cycles=4, drop_window=None):
     refck = square(time, refck_rises, T_REF / 2)
     release = refck_rises[2]
     edges = release + 42 * PS + np.arange(cycles + 1) * T_REF
-    refg = square(time, [release + 42 * PS] + [edges[k + 1] for k in range(cycles) if gated[k]], 1e-9)
+    late = [edges[k + 1] + gated[k] for k in range(cycles) if gated[k] is not None]
+    refg = square(time, [release + 42 * PS] + late, 1e-9)
     fb_rises = [edges[0]] + [edges[k + 1] + errors[k] for k in range(cycles)]
     ring = [rise + offset * 250 * PS for rise in fb_rises for offset in (-2, -1, 1, 2)]
     fb = square(time, sorted(fb_rises + ring), 125 * PS)
@@ -151,7 +153,7 @@ def waves(errors, gated, volts, up, cycles=4, drop_window=None):
 def test_cycles_read_errors_volts_and_windows():
     errors = [200 * PS, 150 * PS, -30 * PS, 10 * PS]
     volts = [0.30, 0.304, 0.307, 0.308, 0.3081]
-    time, columns = waves(errors, [False, True, True, True], volts, [125 * PS, 120 * PS, 20 * PS, 40 * PS])
+    time, columns = waves(errors, [None, 0, 0, 0], volts, [125 * PS, 120 * PS, 20 * PS, 40 * PS])
     rows, after, delay = pullin.transistor_cycles(time, columns, VDD, 4)
     assert delay == pytest.approx(42 * PS, abs=1 * PS)
     assert [row["error"] / PS for row in rows] == pytest.approx([200, 150, -30, 10], abs=1.1)
@@ -165,14 +167,22 @@ def test_cycles_read_errors_volts_and_windows():
     assert [row["up"] / PS for row in rows] == pytest.approx([125, 120, 20, 40], abs=1.1)
 
 
+def test_refg_made_by_the_gate_is_not_the_reference():
+    time, columns = waves([0, 0, 0, 0], [0, 20 * PS, 0, 0], [0.3] * 5, [20 * PS] * 4)
+    rows, _, _ = pullin.transistor_cycles(time, columns, VDD, 4)
+    assert [row["own"] for row in rows] == [True, False, True, True]
+    assert [row["inside"] for row in rows] == [True, False, True, True]
+    assert rows[1]["refg"] == pytest.approx(20 * PS, abs=1.1 * PS)
+
+
 def test_missing_window_fails():
-    time, columns = waves([0, 0, 0, 0], [True] * 4, [0.3] * 5, [20 * PS] * 4, drop_window=2)
+    time, columns = waves([0, 0, 0, 0], [0] * 4, [0.3] * 5, [20 * PS] * 4, drop_window=2)
     with pytest.raises(MeasurementError, match="cycle 3: 0 windows"):
         pullin.transistor_cycles(time, columns, VDD, 4)
 
 
 def test_short_run_and_missing_columns_fail():
-    time, columns = waves([0, 0, 0, 0], [True] * 4, [0.3] * 5, [20 * PS] * 4)
+    time, columns = waves([0, 0, 0, 0], [0] * 4, [0.3] * 5, [20 * PS] * 4)
     with pytest.raises(MeasurementError, match="waves"):
         pullin.transistor_cycles(time, columns[:10], VDD, 4)
     with pytest.raises(MeasurementError):
