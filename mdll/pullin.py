@@ -77,6 +77,21 @@ def model_pullin(corner_fit, n, band, volts, code, cycles):
     return np.array(raw), np.asarray(clipped), np.append(voltages, after)
 
 
+def window_shift(errors, frequency_errors):
+    """Phase that the window added to the ring in each cycle but the last:
+
+        s[k] = e[k+1] - e[k] - (N T(V[k+1]) - T_ref)
+
+    A replacement that resets the error to zero gives -e[k]; a ring that the window leaves alone
+    gives 0. frequency_errors holds N T(V) - T_ref before each cycle's charge and after the last.
+    """
+    errors = np.asarray(errors, float)
+    frequency_errors = np.asarray(frequency_errors, float)
+    if errors.ndim != 1 or errors.size < 2 or frequency_errors.shape != (errors.size + 1,):
+        raise MeasurementError(f"{errors.size} errors need {errors.size + 1} frequency errors, got {frequency_errors.size}")
+    return errors[1:] - errors[:-1] - frequency_errors[1:-1]
+
+
 def model_inside(raw, n=N_RATED):
     """Cycles whose error lies inside the model's window, half a ring period either side."""
     return np.abs(np.asarray(raw, float)) <= model.T_REF / n / 2
@@ -214,14 +229,19 @@ def pull_in(corner_fit, band, code, offset, cycles=CYCLES, n=N_RATED):
     raw, clipped, predicted = model_pullin(corner_fit, n, band, volts, code, cycles)
 
     volts_run = np.array([row["volts"] for row in rows] + [after])
-    moves = right_way([frequency_error(corner_fit, band, v, n) for v in volts_run])
-    moves_model = right_way([frequency_error(corner_fit, band, v, n) for v in predicted])
+    slip = [frequency_error(corner_fit, band, v, n) for v in volts_run]
+    slip_model = [frequency_error(corner_fit, band, v, n) for v in predicted]
+    moves = right_way(slip)
+    moves_model = right_way(slip_model)
+    shift = window_shift([row["error"] for row in rows], slip)
+    shift_model = window_shift(raw, slip_model)
     count = window_count(np.array([row["inside"] for row in rows]))
     count_model = window_count(model_inside(raw, n))
     net_model = [error - corner_fit.balance(v, code) for error, v in zip(clipped, predicted)]
     return {"sign": sign, "offset": offset, "volts": volts, "rows": rows, "after": after, "delay": delay,
             "raw": raw, "clipped": clipped, "predicted": predicted, "moves": moves,
-            "moves_model": moves_model, "net_model": net_model, "count": count, "count_model": count_model,
+            "moves_model": moves_model, "net_model": net_model, "slip": slip, "shift": shift,
+            "shift_model": shift_model, "count": count, "count_model": count_model,
             "pass": verdict(moves, count, count_model), "wall": time.time() - started}
 
 
@@ -234,17 +254,21 @@ def report(result, corner_fit, band, n=N_RATED):
     say(f"{tag}_gate_delay_ps", result["delay"] * 1e12)
     say(f"{tag}_first_error_ps", rows[0]["error"] * 1e12)
     say(f"{tag}_first_error_model_ps", result["raw"][0] * 1e12)
-    print(f"  {tag}: cycle  error_ps  model_ps  clip_ps  vctrl_mv  model_mv  open_ps  close_ps"
-          "  refg_ps  own  inside  up_ps  dn_ps  model_net_ps  right  model_right")
+    print(f"  {tag}: cycle  error_ps  model_ps  clip_ps  vctrl_mv  model_mv  slip_ps  open_ps  close_ps"
+          "  refg_ps  own  inside  up_ps  dn_ps  model_net_ps  shift_ps  model_shift_ps  right  model_right")
     for index, row in enumerate(rows):
         seen = result["net_model"][index]
         refg = f"{row['refg'] * 1e12:7.1f}" if np.isfinite(row["refg"]) else "      -"
+        last = index == len(rows) - 1
+        shift = "       -" if last else f"{result['shift'][index] * 1e12:8.1f}"
+        shift_model = "             -" if last else f"{result['shift_model'][index] * 1e12:14.1f}"
         print(f"  {tag}: {row['cycle']:5d}  {row['error'] * 1e12:8.1f}  {result['raw'][index] * 1e12:8.1f}"
               f"  {result['clipped'][index] * 1e12:7.1f}  {row['volts'] * 1e3:8.2f}"
-              f"  {result['predicted'][index] * 1e3:8.2f}  {row['open'] * 1e12:7.1f}  {row['close'] * 1e12:8.1f}"
+              f"  {result['predicted'][index] * 1e3:8.2f}  {result['slip'][index] * 1e12:7.1f}"
+              f"  {row['open'] * 1e12:7.1f}  {row['close'] * 1e12:8.1f}"
               f"  {refg}  {int(row['own']):3d}  {int(row['inside']):6d}  {row['up'] * 1e12:5.1f}"
-              f"  {row['down'] * 1e12:5.1f}  {seen * 1e12:12.1f}  {int(result['moves'][index]):5d}"
-              f"  {int(result['moves_model'][index]):11d}")
+              f"  {row['down'] * 1e12:5.1f}  {seen * 1e12:12.1f}  {shift}  {shift_model}"
+              f"  {int(result['moves'][index]):5d}  {int(result['moves_model'][index]):11d}")
     print(f"  {tag}: after  {'':8s}  {'':8s}  {'':7s}  {result['after'] * 1e3:8.2f}"
           f"  {result['predicted'][-1] * 1e3:8.2f}")
     say(f"{tag}_vctrl_end_v", result["after"], 5)
@@ -276,21 +300,27 @@ def load(path):
     return corner_fit, band, volts
 
 
-def trim_code(corner_fit, band, volts):
-    """The code that the logic's calibration reaches on the fit. When the calibration fails, the
-    model's code at the lock point stands in and code_from_logic reads 0, since a saturated
-    pull-in hardly depends on the code."""
+def calibration(corner_fit, band, volts):
+    """Band, lock voltage and code that the logic's calibration reaches on the fit.
+
+    A band other than the fit's gets its own in-situ lock point, as the loop bench does. When the
+    calibration fails, the model's code at the fit's lock point stands in and code_from_logic
+    reads 0, since a saturated pull-in hardly depends on the code.
+    """
     try:
         calibrated, code = bench.calibrate(corner_fit)
     except MeasurementError as error:
         print(f"calibration: {error}", flush=True)
-        code = model.pick_trim(corner_fit, volts)
         say("code_from_logic", 0)
-        return code
-    if calibrated != band:
-        raise MeasurementError(f"calibration ends on band {calibrated}, the fit's lock point is on band {band}")
+        return band, volts, model.pick_trim(corner_fit, volts)
     say("code_from_logic", 1)
-    return code
+    if calibrated != band:
+        print(f"calibration ends on band {calibrated}, the fit's lock point is on band {band}", flush=True)
+        runs = fit.lock_point(corner_fit, calibrated, N_RATED)
+        volts = fit.take_insitu(corner_fit, calibrated, runs, N_RATED)
+        for run_volts, period in sorted(runs):
+            print(f"  insitu {run_volts:.5f} V  {period * 1e12:.3f} ps")
+    return calibrated, volts, code
 
 
 def main(arguments=None):
@@ -304,14 +334,16 @@ def main(arguments=None):
         if options.cycles < 2:
             raise MeasurementError(f"{options.cycles} cycles, 2 or more needed")
         corner_fit, band, volts = load(options.fit)
+        say("fit_band", band)
+        say("fit_vctrl_lock_v", volts, 5)
+        band, volts, code = calibration(corner_fit, band, volts)
         say("band", band)
         say("vctrl_lock_v", volts, 5)
-        say("loop_gain", corner_fit.loop_gain(N_RATED, band, volts))
+        say("code", code)
+        say("loop_gain", corner_fit.loop_gain(N_RATED, band, volts, code))
         say("beta", corner_fit.beta)
         centre = sum(corner_fit.window) / 2
         say("preset_frequency_offset_pct", 100 * (model.T_REF / N_RATED / corner_fit.period(band, centre) - 1))
-        code = trim_code(corner_fit, band, volts)
-        say("code", code)
         for offset in offsets:
             start_volts(corner_fit, band, offset)
         results = fit.parallel(lambda offset: pull_in(corner_fit, band, code, offset, options.cycles), offsets)

@@ -63,6 +63,22 @@ def test_model_clips_and_pumps_the_right_amount():
     assert volts.size == 4
 
 
+def test_window_shift():
+    # a clean reset, then a ring left alone
+    shift = pullin.window_shift(np.array([100, 40, 70]) * PS, np.array([50, 40, 30, 20]) * PS)
+    assert shift / PS == pytest.approx([-100, 0], abs=1e-9)
+    with pytest.raises(MeasurementError):
+        pullin.window_shift(np.array([100, 40]) * PS, np.array([50, 40]) * PS)
+
+
+def test_model_shift_of_a_clean_replacement_resets_the_error():
+    corner_fit = line_fit()
+    start = pullin.start_volts(corner_fit, 0, 0.02)
+    raw, clipped, volts = pullin.model_pullin(corner_fit, 16, 0, start, 16, 3)
+    slip = [pullin.frequency_error(corner_fit, 0, v) for v in volts]
+    assert pullin.window_shift(raw, slip) == pytest.approx(-raw[:-1], abs=1e-15)
+
+
 def test_model_window_is_half_a_ring_period():
     inside = pullin.model_inside(np.array([130, 125, -124, -126]) * PS, 16)
     assert list(inside) == [False, True, True, False]
