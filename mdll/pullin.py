@@ -57,6 +57,16 @@ def start_volts(corner_fit, band, offset, n=N_RATED):
     return volts
 
 
+def preset_offset(corner_fit, n):
+    """Band and frequency offset at the release of a cold start: the band whose ring at the
+    preset, mid window, runs nearest n times f_ref, as the search's pair step keeps it."""
+    centre = sum(corner_fit.window) / 2
+    target = model.T_REF / n
+    offsets = {band: target / corner_fit.period(band, centre) - 1 for band in corner_fit.bands}
+    band = min(offsets, key=lambda band: abs(offsets[band]))
+    return band, offsets[band]
+
+
 def model_pullin(corner_fit, n, band, volts, code, cycles):
     """The model's error at each reference edge before and after its clip, and the control
     voltage before that edge's pump charge. The error before the clip is the one that run_loop
@@ -344,6 +354,10 @@ def main(arguments=None):
         say("beta", corner_fit.beta)
         centre = sum(corner_fit.window) / 2
         say("preset_frequency_offset_pct", 100 * (model.T_REF / N_RATED / corner_fit.period(band, centre) - 1))
+        print("  cold start at the preset:  n  band  offset_pct")
+        for ratio in range(12, 21):
+            chosen, offset = preset_offset(corner_fit, ratio)
+            print(f"  cold start at the preset: {ratio:2d}  {chosen:4d}  {100 * offset:10.2f}")
         for offset in offsets:
             start_volts(corner_fit, band, offset)
         results = fit.parallel(lambda offset: pull_in(corner_fit, band, code, offset, options.cycles), offsets)

@@ -50,6 +50,20 @@ def test_offset_must_be_a_share(offset):
         pullin.start_volts(line_fit(), 0, offset)
 
 
+def test_preset_offset_picks_the_nearest_band():
+    corner_fit = line_fit()
+    # a second band 10% slower everywhere
+    volts, periods = corner_fit.bands[0]
+    corner_fit.bands[1] = (volts, [1.1 * period for period in periods])
+    # mid window band 0 runs at 237.5 ps and band 1 at 261.25 ps
+    band, offset = pullin.preset_offset(corner_fit, 16)
+    assert band == 1
+    assert offset == pytest.approx(250 / 261.25 - 1, rel=1e-6)
+    band, offset = pullin.preset_offset(corner_fit, 17)
+    assert band == 0
+    assert offset == pytest.approx(4000 / 17 / 237.5 - 1, rel=1e-6)
+
+
 def test_model_clips_and_pumps_the_right_amount():
     corner_fit = line_fit()
     start = pullin.start_volts(corner_fit, 0, -0.05)
