@@ -124,7 +124,7 @@ def window_count(inside):
 
 
 def right_way(frequency_errors, band=LOCK_BAND):
-    """For each cycle, whether its pump charge moved the ring's frequency error toward zero.
+    """For each cycle, whether its pump charge shrank the ring's frequency error.
 
     frequency_errors holds the error before each cycle's charge and the one after the last. A
     cycle that starts within band of zero is frequency-locked and its charge tracks phase, so it
@@ -133,9 +133,8 @@ def right_way(frequency_errors, band=LOCK_BAND):
     errors = np.asarray(frequency_errors, float)
     if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
         raise MeasurementError(f"frequency errors must be a finite row of two or more, got {frequency_errors!r}")
-    before, after = errors[:-1], errors[1:]
-    toward = np.sign(after - before) == -np.sign(before)
-    return np.where(np.abs(before) <= band, np.abs(after) <= band, toward)
+    before, after = np.abs(errors[:-1]), np.abs(errors[1:])
+    return np.where(before <= band, after <= band, after < before)
 
 
 def verdict(moves, count_transistor, count_model, tolerance=COUNT_TOLERANCE):

@@ -122,6 +122,8 @@ def test_right_way_toward_zero():
 def test_wrong_way_is_caught():
     assert list(pullin.right_way(np.array([200, 230]) * PS)) == [False]
     assert list(pullin.right_way(np.array([-200, -230]) * PS)) == [False]
+    # past zero and further out
+    assert list(pullin.right_way(np.array([100, -150]) * PS)) == [False]
 
 
 def test_right_way_refuses_garbled_input():
