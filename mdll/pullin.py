@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # pullin.py  pull-in from a frequency offset, transistors and model
 # ------------------------------------------------------------------
-"""python3 -m mdll.pullin FIT.json [--offset PCT ...] [--cycles K]
+"""python3 -m mdll.pullin FIT.json [--offset PCT ...] [--cycles K] [--waves RUN_FOLDER]
 
 A failed simulation or measurement, or a start that does not pull in, ends it with a non-zero exit.
 """
@@ -10,6 +10,7 @@ import argparse
 import math
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -155,11 +156,24 @@ def deck_text(body=None):
     return body.replace(WRDATA_END, WRDATA_END[:-1] + WRDATA_MORE + "\n")
 
 
-def transistor_run(band, code, volts, cycles, name):
+def transistor_run(band, code, volts, cycles, name, waves_from=None):
     """The loop deck from the release for the given cycles and half a cycle more, so that the
-    last charge has reached vctrl."""
+    last charge has reached vctrl. With waves_from, the waves of an earlier run in that folder
+    are read instead, and its deck must be exactly the one that this run would write."""
     stop = fit.FIRST_EDGE + (cycles + 0.6) * model.T_REF
-    _, _, folder = spice.run(name, deck_text(), fit.release_deck(band, volts, stop, code))
+    params = fit.release_deck(band, volts, stop, code)
+    if waves_from is None:
+        _, _, folder = spice.run(name, deck_text(), params)
+        return edges.read_wrdata(folder / "loop.txt")
+    folder = Path(waves_from) / name
+    lines = deck_text().split("\n")
+    wanted = lines[0] + "\n" + spice.compose("\n".join(lines[1:]), params)
+    try:
+        written = (folder / "deck.sp").read_text()
+    except OSError as error:
+        raise MeasurementError(f"no earlier run in {folder}: {error}") from error
+    if written != wanted:
+        raise MeasurementError(f"the deck in {folder} is not the one this run would write")
     return edges.read_wrdata(folder / "loop.txt")
 
 
@@ -227,13 +241,13 @@ def transistor_cycles(time, waves, vdd, cycles):
 # One start
 # ------------------------------------------------------------------
 
-def pull_in(corner_fit, band, code, offset, cycles=CYCLES, n=N_RATED):
+def pull_in(corner_fit, band, code, offset, cycles=CYCLES, n=N_RATED, waves_from=None):
     """The transistor run and the model from the same start. Returns its figures."""
     volts = start_volts(corner_fit, band, offset, n)
     sign = "slow" if offset < 0 else "fast"
     name = f"pullin_{sign}_{abs(offset) * 100:g}pct"
     started = time.time()
-    waves_time, waves = transistor_run(band, code, volts, cycles, name)
+    waves_time, waves = transistor_run(band, code, volts, cycles, name, waves_from)
     rows, after, delay = transistor_cycles(waves_time, waves, spice.current_corner()["vdd"], cycles)
     raw, clipped, predicted = model_pullin(corner_fit, n, band, volts, code, cycles)
 
@@ -337,6 +351,7 @@ def main(arguments=None):
     parser.add_argument("fit")
     parser.add_argument("--offset", type=float, action="append", help="frequency offset in %%, negative: slow")
     parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--waves", help="judge the waves of an earlier run in this folder instead of running")
     options = parser.parse_args(arguments)
     offsets = [value / 100 for value in options.offset] if options.offset else list(OFFSETS)
     try:
@@ -359,7 +374,8 @@ def main(arguments=None):
             print(f"  cold start at the preset: {ratio:2d}  {chosen:4d}  {100 * offset:10.2f}")
         for offset in offsets:
             start_volts(corner_fit, band, offset)
-        results = fit.parallel(lambda offset: pull_in(corner_fit, band, code, offset, options.cycles), offsets)
+        results = fit.parallel(lambda offset: pull_in(corner_fit, band, code, offset, options.cycles,
+                                                      waves_from=options.waves), offsets)
     except (spice.SimulationError, MeasurementError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

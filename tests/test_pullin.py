@@ -267,3 +267,17 @@ def test_command_fails_on_a_bad_fit(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert pullin.main([str(tmp_path / "none.json")]) == 1
     assert "Error" in capsys.readouterr().err
+
+
+def test_earlier_waves_need_the_same_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("MDLL_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasurementError, match="no earlier run"):
+        pullin.transistor_run(7, 17, 0.3, 10, "pullin_slow_5pct", tmp_path)
+    folder = tmp_path / "pullin_slow_5pct"
+    folder.mkdir()
+    (folder / "deck.sp").write_text("olive-mdll closed loop\n.param band=7\n")
+    with pytest.raises(MeasurementError, match="not the one"):
+        pullin.transistor_run(7, 17, 0.3, 10, "pullin_slow_5pct", tmp_path)
