@@ -11,7 +11,7 @@ LABEL  ?= the sign-off run in $(RUN)
 FLOW_RUN  ?= build/flow
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: test pytest signoff pending blocks loop fits tuning pullin sheet layout-plot clean
+.PHONY: test pytest signoff pending blocks loop fits tuning pullin sheet budget layout-plot clean
 
 test: pytest signoff pending
 
@@ -63,6 +63,10 @@ pullin:
 sheet:
 	$(PYTHON) -m mdll.sheet $(RUN) --label "$(LABEL)"
 	$(PYTHON) -m mdll.plots $(RUN) --label "$(LABEL)"
+
+# jitter budget tables from a sign-off run's folder and the noise decks' logs at ss and ff
+budget:
+	$(PYTHON) -m mdll.budget tables $(RUN) --noise ss=doc/budget_noise_ss.log --noise ff=doc/budget_noise_ff.log --label "$(LABEL)"
 
 # routed layout for the datasheet from a flow/run.sh folder, with the LEF files the flow read
 layout-plot:

@@ -24,6 +24,8 @@ CYCLES = 48
 CLOSING = 16
 FLOOR_CYCLES = 4
 FLOOR_START = 4e-9
+NICE_BESIDE_LOOP = 5
+LOOP_JOBS = 2 * fit.JOBS
 
 
 def say(name, value, digits=4):
@@ -82,16 +84,19 @@ def divider_check(fclk, n):
 
 def blocks():
     started, before = time.time(), os.times()
+    # The loop bench's one long transient sets the sign-off's wall time, so this bench and its
+    # decks give way to it on a loaded machine.
+    os.nice(NICE_BESIDE_LOOP)
 
     # the pump first, since its matched window sets where the rings run; the longest runs lead
     pump = fit.pump_figures()
-    names = ["saff", "pfd", *[name for name in SIMPLE_BLOCKS if name != "saff"]]
+    names = ["saff", "pfd", "pfd_5ghz", *[name for name in SIMPLE_BLOCKS if name != "saff"]]
     rings = fit.ring_points(pump)
     results = dict(zip(names + rings, fit.parallel(lambda job: one_block(job, pump), names + rings)))
     results["cp"] = pump
     for name in ["cp", *names]:
         for key, value in results[name].items():
-            say(key, value)
+            say(at_5ghz(key) if name == "pfd_5ghz" else key, value)
 
     # range over the pump's matched window, on the bare ring
     bare = fit.bare_fit(pump, results["pfd"], {point: results[point] for point in rings})
@@ -131,7 +136,7 @@ def blocks():
             chosen = model.pick_band(corner_fit, n)
             return retime_margins(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
         if kind == "release":
-            return release_check(n, volts)
+            return release_check(corner_fit, n, volts)
         return divider_check(1.1 * fmax, n)
 
     later = [("release", band), ("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20), ("delta", band)]
@@ -139,6 +144,7 @@ def blocks():
         if kind == "release":
             for key, value in result.items():
                 say(key, value)
+            corner_fit.kick = result["release_kick_ps"] * 1e-12
         elif kind == "delta":
             say("ring_refg_delta_ps", result * 1e12)
         elif kind == "retime":
@@ -176,7 +182,15 @@ def one_block(job, pump):
         return fit.ring_period(job)
     if job == "pfd":
         return fit.pfd_figures(pump)
+    if job == "pfd_5ghz":
+        return fit.pfd_figures(pump, ring_period=200e-12)
     return fit.block(job, SIMPLE_BLOCKS[job])
+
+
+def at_5ghz(name):
+    """cp_balance_move_ps -> cp_balance_move_5ghz_ps: a charge-bench figure with fb and the window at 5.0 GHz."""
+    head, unit = name.rsplit("_", 1)
+    return f"{head}_5ghz_{unit}"
 
 
 def lock_figures(corner_fit, bare, band, charge):
@@ -230,16 +244,49 @@ def lock_time(fit):
 # Closed loop
 # ------------------------------------------------------------------
 
-def release_check(band, volts):
+def release_check(corner_fit, band, volts):
     """Hold, then release on a reference edge: the first window must hold the next reference edge.
 
     The reference edge is refck plus the gate's delay at the release, where the ring was waiting.
-    Returns its lead on sel's rise and its lag to sel's fall, and whether it lay inside.
+    Returns its lead on sel's rise and its lag to sel's fall, whether it lay inside, and the
+    release's kick against the fit.
     """
+    time, waves = release_run(band, volts)
+    half = spice.current_corner()["vdd"] / 2
+    kick = release_kick(time, waves, half, corner_fit.period(band, volts), corner_fit.zero)
+    return release_window(time, waves, half) | {"release_kick_ps": kick * 1e12}
+
+
+def release_run(band, volts):
+    """The loop deck from hold through the release's first reference cycle."""
     _, _, folder = spice.run("release", (BENCHES / "loop.sp").read_text(),
                              fit.release_deck(band, volts, FIRST_EDGE + model.T_REF + 0.3e-9))
-    time, waves = edges.read_wrdata(folder / "loop.txt")
-    return release_window(time, waves, spice.current_corner()["vdd"] / 2)
+    return edges.read_wrdata(folder / "loop.txt")
+
+
+def release_kick(time, waves, half, period, zero, n=N_RATED):
+    """First error after the release less the model's without a kick, N periods less the zero.
+
+    The error is taken as the loop bench takes it, from fb's edge nearest the second reference
+    edge, and that edge must be the ring's Nth rise after the release edge.
+    """
+    refck = rmf.passes(time, waves[0], half)
+    refck = refck[refck > FIRST_EDGE - 0.2e-9]
+    if refck.size < 2:
+        raise edges.MeasurementError(f"release kick: {refck.size} reference edges after the release, 2 needed")
+    refg = rmf.passes(time, waves[1], half)
+    gate = refg[(refg > refck[0]) & (refg < refck[0] + 0.5 * model.T_REF)]
+    if not gate.size:
+        raise edges.MeasurementError("release kick: the release edge did not pass the reference gate")
+    reference = refck[1] + gate[0] - refck[0]
+    rises = rmf.passes(time, waves[2], half)
+    rises = rises[rises > gate[0]]
+    if rises.size < n:
+        raise edges.MeasurementError(f"release kick: {rises.size} fb rises after the release, {n} needed")
+    nearest = rises[np.argmin(np.abs(rises - reference))]
+    if nearest != rises[n - 1]:
+        raise edges.MeasurementError(f"release kick: fb's edge nearest the reference is not its rise {n}")
+    return float(nearest - reference - (n * period - model.T_REF - zero))
 
 
 def release_window(time, waves, half):
@@ -361,6 +408,9 @@ def calibrate(corner_fit):
 
 def loop():
     started, before = time.time(), os.times()
+    # This bench's decks lead the sign-off's wall time, so it takes twice the other benches'
+    # workers, and they give way to it.
+    fit.JOBS = LOOP_JOBS
     pump = fit.pump_figures()
     rings = fit.ring_points(pump)
     results = dict(zip(["pfd"] + rings, fit.parallel(lambda job: one_block(job, pump), ["pfd"] + rings)))
@@ -407,12 +457,18 @@ def loop():
     say("code", code)
     say("one_cycle_map", model.one_cycle_map(corner_fit, N_RATED, band, locked_volts, code))
 
-    # the loop run, with the free ring's step floor beside it
+    # the loop run, with the free ring's step floor and the release's kick at lock beside it
     def run(kind):
-        return transistor_loop(band, code, start) if kind == "loop" else step_floor(band, locked_volts)
+        if kind == "loop":
+            return transistor_loop(band, code, start)
+        if kind == "release":
+            return release_run(band, locked_volts)
+        return step_floor(band, locked_volts)
 
-    (waves, current), floor = fit.parallel(run, ["loop", "floor"])
+    (waves, current), floor, release = fit.parallel(run, ["loop", "floor", "release"])
     vdd = spice.current_corner()["vdd"]
+    corner_fit.kick = release_kick(*release, vdd / 2, corner_fit.period(band, locked_volts), corner_fit.zero)
+    say("kick_ps", corner_fit.kick * 1e12)
     say("power_mw", current * vdd * 1e3)
     table = loop_table(waves, vdd)
     refck, refg, delay = reference_cycles(table, CYCLES)
