@@ -14,19 +14,21 @@ PFD at their limits rather than by the error.
 
 The window (sel) opens on fbr's rise and closes once the replaced edge has left the mux, or at the
 deadline fbr2 when no reference edge comes. The reference reaches the mux, the PFD and the flop
-as refg, which the gate's enable (en) lets through from about 140 ps ahead of fb's rise. The
-following table gives the window's edges against fb's rise (the divided ring edge), read from the
-pull-in runs of section 4 (schematic).
+as refg, which the gate's enable (en) lets through from 134 to 150 ps ahead of fb's rise. The
+following table gives the window's edges and the PFD's on-times against fb's rise (the divided ring
+edge), read from the ten-cycle runs of section 4 (schematic). The on-times are read on the run's
+2.5 ps step.
 
-==========================================  ==========  ==========  ==========
-Edge, from fb's rise (ps)                   tt          ss          ff
-==========================================  ==========  ==========  ==========
-sel opens                                   -66 to -58  -61 to -53  FF_OPEN
-sel closes, reference replaced the edge     71 to 91    90 to 116   FF_CLOSE_REF
-sel closes, deadline (no reference edge)    113 to 117  124 to 128  FF_CLOSE_DEAD
-PFD's on-time at saturation, UP net         62.5        55          FF_UP
-PFD's on-time at saturation, DN             180         222 to 228  FF_DN
-==========================================  ==========  ==========  ==========
+=========================================  ==============  ==============  ==============
+Edge or on-time, from fb's rise (ps)       tt              ss              ff
+=========================================  ==============  ==============  ==============
+sel opens                                  -66.6 to -58.4  -61.1 to -53.2  -71.6 to -63.1
+sel closes, refg made by en                71.0 to 72.0    90.0 to 90.5    60.6 to 62.6
+sel closes, reference edge inside          78.1 to 116.7   114.1 to 128.2  61.0 to 107.2
+sel closes at the deadline                 112.7 to 115.4  124.3 to 126.8  105.3 to 108.4
+UP less DN, slow start outside the window  62.5 to 65.0    55.0 to 57.5    67.5 to 70.0
+DN, fast start outside the window          180.0           222.5 to 227.5  150.0 to 155.0
+=========================================  ==============  ==============  ==============
 
 Outside the window the two sides behave differently, and neither brings the ring edge to the
 reference.
@@ -34,13 +36,14 @@ reference.
 - Ring slow (reference early). The reference has risen before en opens, so refg rises with en, on
   the ring's own timing. refg is already high when sel opens, so the mux takes it as soon as ph2
   has fallen and the PFD sets UP at the window's opening. The replaced edge moves by a fixed 29 to
-  53 ps whatever the error, and the pump gets a fixed UP on-time equal to the window's lead on fb.
+  53 ps whatever the error, and the pump gets a fixed net UP on-time equal to the window's lead on
+  fb.
   The phase error therefore keeps growing by the ring's frequency error less that fixed shift,
   cycle after cycle, until the frequency error has been pumped out.
 - Ring fast (reference late). The reference comes after sel has closed, or after en has closed, so
-  no refg edge arrives in the window. The ring waits for the deadline, which holds its edge for
-  about 96 to 111 ps, and the PFD's DN runs from fb until the window closes and the reset has
-  passed. The error again keeps most of its size from cycle to cycle.
+  no refg edge arrives in the window. The ring waits for the deadline, which holds its edge for 93
+  to 111 ps, and the PFD's DN runs from fb until the window closes and the reset has passed. The
+  error again keeps most of its size from cycle to cycle.
 
 The model (``model.run_loop``) clips the error to half a ring period (125 ps) and moves the ring
 as though the reference had come at the clip, e[k+1] = (1 - beta) clip(e[k]) - beta zero + N T(V)
@@ -104,23 +107,29 @@ pump a 20% error in charge moves the crossing of a 15 to 30 mV pull-in by about 
 -----------
 
 The following table gives each start's figures from the runs of ``make pullin`` on the fits that
-``make fits`` wrote on the present circuits (schematic runs, model alongside). Slow is the start
-5% under 4.0 GHz.
+``make fits`` wrote on the present circuits (schematic, with the model alongside). Slow is the
+start 5% under 4.0 GHz. The runs printed their judgement with a right-way rule that looked at the
+direction of the move alone. The figures here are those of ``python3 -m mdll.pullin --waves`` on
+the same runs, which checks that each run's deck is the one it would write and judges the waves
+with the rule of section 3. The two differ at ff only, in cycle 10 of the slow start and cycle 4
+of the fast start.
 
-=======  =====  =====  ========  ==========  ==========  ==========  ==========  ========
-Corner   Start  Code   Start     Frequency   Window      Window      Wrong-way   Verdict
-                       VCTRL     error       cycle       cycle       cycles
-                       (mV)      (ps/cycle)  (schematic) (model)     (schematic)
-=======  =====  =====  ========  ==========  ==========  ==========  ==========  ========
-tt       slow   17     288.82    210.5       none        3           0           miss
-tt       fast   17     336.81    -190.5      5           3           1           miss
-ss       slow   17     271.62    210.5       none        4           0           miss
-ss       fast   17     350.89    -190.5      5           3           0           miss
-ff       slow   FFC    FF_SV     210.5       FF_SW       FF_SWM      FF_SX       FF_SVD
-ff       fast   FFC    FF_FV     -190.5      FF_FW       FF_FWM      FF_FX       FF_FVD
-=======  =====  =====  ========  ==========  ==========  ==========  ==========  ========
+======  =====  ====  ===========  ===============  ============  ============  ================  =======
+Corner  Start  Code  Start VCTRL  Frequency error  Window cycle  Window cycle  Wrong-way cycles  Verdict
+                     (mV)         (ps a cycle)     (schematic)   (model)       (schematic)
+======  =====  ====  ===========  ===============  ============  ============  ================  =======
+tt      slow   17    288.82       210.5            none          3             0                 miss
+tt      fast   17    336.81       -190.5           5             3             1                 miss
+ss      slow   17    271.62       210.5            none          4             0                 miss
+ss      fast   17    350.89       -190.5           5             3             0                 miss
+ff      slow   14    309.48       210.5            none          3             1                 miss
+ff      fast   14    345.84       -190.5           5             3             2                 miss
+======  =====  ====  ===========  ===============  ============  ============  ================  =======
 
-The model moves VCTRL the right way in every cycle of every start.
+The model moves VCTRL the right way in every cycle of every start. The first error after the
+release agrees with the model's, which carries the fit's release kick, to within 2.7 ps at tt and
+ff. At ss the transistors start 13.1 ps later than the model from the slow start and 5.8 ps from
+the fast one (229.0 against 215.9 ps and -179.3 against -185.1 ps).
 
 4.2 tt
 ------
@@ -128,13 +137,43 @@ The model moves VCTRL the right way in every cycle of every start.
 The logic's calibration on the tt fit ends on band 7 at code 17 (straight 16, swapped 17), and the
 fit's lock point is 312.97 mV. The following table gives the slow start, from 288.82 mV.
 
-TT_SLOW
+=====  =====  =====  ======  ======  =====  ====  =========  ======  =========
+Cycle  Error  Model  VCTRL   Model   UP     DN    Model net  Inside  Right way
+       (ps)   (ps)   (mV)    (mV)    (ps)   (ps)  (ps)
+=====  =====  =====  ======  ======  =====  ====  =========  ======  =========
+1      212.1  213.8  288.80  288.82  112.5  50.0  125.1      no      yes
+2      352.9  150.8  290.73  292.88  115.0  50.0  125.1      no      yes
+3      477.1  114.6  292.67  296.94  112.5  50.0  114.6      no      yes
+4      584.4  84.3   294.62  300.66  112.5  50.0  84.4       no      yes
+5      675.1  66.6   296.55  303.40  112.5  50.0  66.7       no      yes
+6      749.2  51.5   298.47  305.56  112.5  50.0  51.5       no      yes
+7      807.0  40.1   300.38  307.24  112.5  50.0  40.2       no      yes
+8      848.6  31.2   302.28  308.54  112.5  50.0  31.3       no      yes
+9      874.2  24.3   304.16  309.56  112.5  50.0  24.4       no      yes
+10     883.7  19.0   306.04  310.35  112.5  50.0  19.0       no      yes
+after                307.90  310.97
+=====  =====  =====  ======  ======  =====  ====  =========  ======  =========
 
 The following table gives the fast start, from 336.81 mV. VCTRL passes the lock point in cycle 5
 with the phase error still at -87 ps, and the DN charge of that cycle carries it 2.5 mV past, where
 the ring runs 22.7 ps a cycle slow. This is the wrong-way cycle of the summary.
 
-TT_FAST
+=====  ======  ======  ======  ======  ====  =====  =========  ======  =========
+Cycle  Error   Model   VCTRL   Model   UP    DN     Model net  Inside  Right way
+       (ps)    (ps)    (mV)    (mV)    (ps)  (ps)   (ps)
+=====  ======  ======  ======  ======  ====  =====  =========  ======  =========
+1      -188.8  -187.2  336.78  336.81  0.0   180.0  -124.9     no      yes
+2      -237.3  -132.8  330.81  332.82  0.0   180.0  -124.9     no      yes
+3      -237.4  -101.8  324.84  328.84  0.0   180.0  -101.7     no      yes
+4      -187.6  -80.8   318.84  325.60  0.0   180.0  -80.7      no      yes
+5      -87.0   -64.4   312.80  323.02  40.0  130.0  -64.4      yes     no
+6      27.4    -51.2   310.28  320.97  75.0  50.0   -51.1      yes     yes
+7      13.2    -40.6   311.03  319.34  60.0  50.0   -40.5      yes     yes
+8      14.7    -32.2   311.37  318.05  62.5  47.5   -32.1      yes     yes
+9      11.0    -25.4   311.76  317.03  57.5  50.0   -25.4      yes     yes
+10     9.7     -20.1   312.04  316.22  57.5  50.0   -20.1      yes     yes
+after                  312.27  315.58
+=====  ======  ======  ======  ======  ====  =====  =========  ======  =========
 
 4.3 ss
 ------
@@ -142,40 +181,112 @@ TT_FAST
 The logic's calibration on the ss fit ends on band 4 at code 17, and the fit's lock point is
 312.10 mV. The following table gives the slow start, from 271.62 mV.
 
-SS_SLOW
+=====  ======  =====  ======  ======  =====  ====  =========  ======  =========
+Cycle  Error   Model  VCTRL   Model   UP     DN    Model net  Inside  Right way
+       (ps)    (ps)   (mV)    (mV)    (ps)   (ps)  (ps)
+=====  ======  =====  ======  ======  =====  ====  =========  ======  =========
+1      229.0   215.9  271.60  271.62  122.5  67.5  124.4      no      yes
+2      402.0   157.5  273.46  276.16  125.0  67.5  124.4      no      yes
+3      564.5   135.9  275.36  280.71  122.5  67.5  124.4      no      yes
+4      716.6   113.3  277.25  285.25  125.0  67.5  112.7      no      yes
+5      858.2   95.0   279.13  289.37  125.0  67.5  94.3       no      yes
+6      989.5   80.8   281.01  292.82  122.5  67.5  80.2       no      yes
+7      1110.4  68.0   282.88  295.75  122.5  67.5  67.4       no      yes
+8      1221.0  57.4   284.74  298.21  122.5  65.0  56.8       no      yes
+9      1321.5  48.6   286.58  300.28  122.5  67.5  47.9       no      yes
+10     1411.9  41.2   288.42  302.03  122.5  67.5  40.6       no      yes
+after                 290.26  303.52
+=====  ======  =====  ======  ======  =====  ====  =========  ======  =========
 
 The following table gives the fast start, from 350.89 mV.
 
-SS_FAST
+=====  ======  ======  ======  ======  ====  =====  =========  ======  =========
+Cycle  Error   Model   VCTRL   Model   UP    DN     Model net  Inside  Right way
+       (ps)    (ps)    (mV)    (mV)    (ps)  (ps)   (ps)
+=====  ======  ======  ======  ======  ====  =====  =========  ======  =========
+1      -179.3  -185.1  350.86  350.89  0.0   222.5  -125.6     no      yes
+2      -219.6  -136.8  342.39  346.39  0.0   225.0  -125.6     no      yes
+3      -220.0  -115.7  333.90  341.88  0.0   225.0  -116.3     no      yes
+4      -178.6  -98.2   325.39  337.72  0.0   227.5  -98.9      no      yes
+5      -93.5   -85.7   316.84  334.17  57.5  152.5  -86.3      yes     yes
+6      -2.0    -73.8   313.71  331.08  72.5  75.0   -74.5      yes     yes
+7      -4.2    -63.8   313.54  328.41  72.5  77.5   -64.4      yes     yes
+8      -2.3    -54.9   313.28  326.10  72.5  75.0   -55.5      yes     yes
+9      -1.7    -47.2   313.09  324.11  72.5  75.0   -47.9      yes     yes
+10     -0.9    -40.6   312.93  322.40  72.5  72.5   -41.2      yes     yes
+after                  312.79  320.92
+=====  ======  ======  ======  ======  ====  =====  =========  ======  =========
 
 4.4 ff
 ------
 
-FF_TEXT
+The logic's calibration on the ff fit ends on band 12 at code 14, and the fit's lock point is
+327.85 mV. The following table gives the slow start, from 309.48 mV. In cycle 10 VCTRL passes the
+lock point while the reference still leads the window, and the UP charge carries it on, so the
+ring ends the cycle running fast by more than it ran slow. This is the start's wrong-way cycle.
+
+=====  =====  =====  ======  ======  =====  ====  =========  ======  =========
+Cycle  Error  Model  VCTRL   Model   UP     DN    Model net  Inside  Right way
+       (ps)   (ps)   (mV)    (mV)    (ps)   (ps)  (ps)
+=====  =====  =====  ======  ======  =====  ====  =========  ======  =========
+1      211.0  213.7  309.45  309.48  107.5  37.5  124.4      no      yes
+2      346.3  145.3  311.48  313.39  107.5  37.5  124.4      no      yes
+3      458.1  100.1  313.49  317.31  107.5  37.5  99.5       no      yes
+4      547.0  68.6   315.51  320.44  107.5  37.5  67.9       no      yes
+5      613.9  49.5   317.50  322.57  107.5  37.5  48.9       no      yes
+6      657.9  35.3   319.48  324.11  107.5  40.0  34.7       no      yes
+7      679.7  25.4   321.45  325.20  105.0  37.5  24.8       no      yes
+8      679.9  18.3   323.38  325.98  105.0  37.5  17.7       no      yes
+9      659.0  13.3   325.32  326.54  105.0  37.5  12.6       no      yes
+10     616.6  9.7    327.24  326.93  105.0  37.5  9.0        no      no
+after                329.15  327.22
+=====  =====  =====  ======  ======  =====  ====  =========  ======  =========
+
+The following table gives the fast start, from 345.84 mV. VCTRL passes the lock point in cycle 4
+with the phase error at -153 ps, and the DN charge carries it 5.3 mV past, so cycles 4 and 5 leave
+the ring running slow by more than it ran fast.
+
+=====  ======  ======  ======  ======  ====  =====  =========  ======  =========
+Cycle  Error   Model   VCTRL   Model   UP    DN     Model net  Inside  Right way
+       (ps)    (ps)    (mV)    (mV)    (ps)  (ps)   (ps)
+=====  ======  ======  ======  ======  ====  =====  =========  ======  =========
+1      -187.8  -187.3  345.81  345.84  0.0   150.0  -125.6     no      yes
+2      -232.2  -126.1  340.72  341.72  0.0   152.5  -125.6     no      yes
+3      -221.1  -83.0   335.53  337.59  0.0   155.0  -83.6      no      yes
+4      -152.8  -60.7   330.32  334.85  0.0   152.5  -61.4      no      no
+5      -25.1   -42.8   325.06  332.84  37.5  65.0   -43.4      yes     no
+6      48.4    -30.3   324.02  331.41  82.5  37.5   -31.0      yes     yes
+7      29.4    -21.3   325.33  330.40  65.0  37.5   -22.0      yes     yes
+8      17.8    -14.9   326.07  329.68  52.5  37.5   -15.6      yes     yes
+9      16.5    -10.4   326.48  329.17  50.0  35.0   -11.0      yes     yes
+10     12.7    -7.1    326.85  328.81  47.5  37.5   -7.8       yes     yes
+after                  327.12  328.55
+=====  ======  ======  ======  ======  ====  =====  =========  ======  =========
 
 5. The model's window
 =====================
 
 The window adds a phase shift to the ring in each cycle, s[k] = e[k+1] - e[k] - (N T(V[k+1]) -
 T_ref), which is -e[k] for a replacement that brings the edge onto the reference and 0 for a ring
-left alone. The following table compares it and the saturated charge with the model over the
-cycles outside the window (``make pullin`` runs, schematic, and model).
+left alone. The following table compares it and the saturated on-times with the model, over the
+transistor cycles outside the window and the model's cycles at its clip (``make pullin`` runs,
+schematic, and the model from the same starts).
 
-========================================  ===========  ===========  ===========  =============
-Saturated figure                          tt           ss           ff           Model
-========================================  ===========  ===========  ===========  =============
-Shift a cycle, slow (ps)                  -53 to -50   -39 to -29   FF_SHS       -243 to -174
-Shift a cycle, fast (ps)                  +96 to +99   +110 to +111 FF_SHF       +160 to +223
-Net UP on-time, slow (ps)                 62.5         55           FF_NU        125
-Net DN on-time, fast (ps)                 180          222 to 228   FF_ND        125
-========================================  ===========  ===========  ===========  =============
+==============================  ==============  ==============  ==============  ================
+Saturated figure                tt              ss              ff              Model
+==============================  ==============  ==============  ==============  ================
+Shift a cycle, slow start (ps)  -52.8 to -49.5  -39.1 to -29.3  -51.5 to -49.2  -248.3 to -164.1
+Shift a cycle, fast start (ps)  95.8 to 99.2    109.6 to 110.7  93.4 to 96.6    148.2 to 218.1
+UP less DN, slow start (ps)     62.5 to 65.0    55.0 to 57.5    67.5 to 70.0    124.4 to 125.1
+DN less UP, fast start (ps)     180.0           222.5 to 227.5  150.0 to 155.0  124.9 to 125.6
+==============================  ==============  ==============  ==============  ================
 
 The model's clip is wrong in both respects. The window is placed on fb, not on the reference, so
 outside it the ring is shifted by a fixed amount and carries the rest of its error into the next
 cycle, where the model resets it to the clip. On the slow side the error grows, by 141 ps in the
-first tt cycle against the model's fall of 61 ps. The saturated charge is not half a ring period
-either: the UP side gives only the window's lead on fb, half the model's, and the DN side gives the
-window's close plus the PFD's reset, 1.4 to 1.8 times the model's. A model that carries the
+first tt cycle against the model's fall of 63 ps. The saturated charge is not half a ring period
+either. The UP side gives only the window's lead on fb, about half the model's, and the DN side
+gives the window's close plus the PFD's reset, 1.2 to 1.8 times the model's. A model that carries the
 window on fb needs, for each corner, the two fixed shifts and the two saturated on-times of the
 table above, and the reference's walk against its own high half (section 6).
 

@@ -76,7 +76,7 @@ def model_pullin(corner_fit, n, band, volts, code, cycles):
         e[k+1] = (1 - beta) clip(e[k]) - beta zero + N T(V[k+1]) - T_ref
     """
     clipped, voltages = model.run_loop(corner_fit, n, band, volts, code, cycles)
-    raw = [n * corner_fit.period(band, voltages[0]) - model.T_REF - corner_fit.zero]
+    raw = [n * corner_fit.period(band, voltages[0]) - model.T_REF - corner_fit.zero + corner_fit.kick]
     for index in range(1, cycles):
         raw.append((1 - corner_fit.beta) * clipped[index - 1] - corner_fit.beta * corner_fit.zero
                    + n * corner_fit.period(band, voltages[index]) - model.T_REF)

@@ -93,6 +93,15 @@ def test_model_shift_of_a_clean_replacement_resets_the_error():
     assert pullin.window_shift(raw, slip) == pytest.approx(-raw[:-1], abs=1e-15)
 
 
+def test_model_first_error_carries_the_kick():
+    corner_fit = line_fit()
+    corner_fit.kick = 2 * PS
+    start = pullin.start_volts(corner_fit, 0, 0.02)
+    raw, clipped, _ = pullin.model_pullin(corner_fit, 16, 0, start, 16, 2)
+    assert raw[0] == pytest.approx(16 * 250 * PS / 1.02 - T_REF + 2 * PS, abs=0.01 * PS)
+    assert clipped[0] == pytest.approx(raw[0], abs=1e-18)
+
+
 def test_model_window_is_half_a_ring_period():
     inside = pullin.model_inside(np.array([130, 125, -124, -126]) * PS, 16)
     assert list(inside) == [False, True, True, False]
