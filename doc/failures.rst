@@ -936,6 +936,31 @@ ran at 250.21 ps, and the first period after the release came out 254.49 ps, 4.2
 later periods against 4.33 ps with 8 fins. The tail of ph3's rise is not set by the bypass, and
 the variant was dropped.
 
+1.59 Pull-in from 5% off on transistors
+----------------------------------------
+
+``make pullin`` ran the whole loop deck (schematic, 2.5 ps step) for ten reference cycles from the
+phase release at the control voltage where each fit's ring runs 5% slow and 5% fast, at the fit's
+lock band and the logic's calibrated code, beside the model from the same start. No start met
+both tests (VCTRL the right way in every cycle, window entered within a cycle of the model).
+
+- 5% slow. The reference leads the window, so the gate's enable opens on a reference already
+  high and refg rises on the ring's own timing. The mux takes that edge once ph2 has fallen, which
+  moves the ring by a fixed 29 to 53 ps a cycle, and the PFD gives a fixed net UP of 55 to 70 ps.
+  VCTRL moved the right way in every cycle at tt and ss (ff wrong in cycle 10), but the phase
+  error grew to 884, 1412 and 617 ps by cycle 10 at tt, ss and ff and the window was never
+  entered, where the model entered it at cycle 3 or 4. A 30-cycle run at tt entered it at cycle
+  22, after VCTRL had run 13 mV past the lock point.
+- 5% fast. The reference comes after the window, the ring waits for the deadline (93 to 111 ps a
+  cycle) and DN runs 150 to 228 ps a cycle. The window was entered at cycle 5 at every corner,
+  where the model entered it at cycle 3, and VCTRL overshot the lock point in the cycle that took
+  it in at tt and ff.
+
+The model's clip at half a ring period is wrong on both counts. The window sits on fb, so outside
+it the ring carries its error on rather than being reset to the clip, and the saturated on-times
+are the window's lead on fb and its close plus the PFD's reset rather than 125 ps. The figures are
+in the pull-in document. Nothing was changed in the circuits or the model.
+
 1.71 Output buffer's noise deck at ff
 -------------------------------------
 

@@ -290,7 +290,128 @@ gives the window's close plus the PFD's reset, 1.2 to 1.8 times the model's. A m
 window on fb needs, for each corner, the two fixed shifts and the two saturated on-times of the
 table above, and the reference's walk against its own high half (section 6).
 
-6. Misses
+6. Sign of a cold start's offset
+================================
+
+A cold start releases the ring at the preset, mid window, on the band that the search keeps, so
+its start is that band's frequency error at 350 mV. At N = 16 the logic's calibration ends on the
+fit's lock band at every corner, and the following table gives that band's offset at the preset
+on its in-situ points (model on each fit, printed by the ``make pullin`` runs).
+
+======  ====  ===========  =============================
+Corner  Band  Lock VCTRL   Frequency offset at the preset
+              (mV)         (%)
+======  ====  ===========  =============================
+tt      7     312.97       +7.76
+ss      4     312.10       +4.89
+ff      12    327.85       +6.17
+======  ====  ===========  =============================
+
+At N = 16 a cold start therefore meets a fast ring at every corner, because the kept band locks
+below the preset, and at tt and ff by more than the 5% of the runs above. Over N = 12 to 20 the
+sign splits about evenly. The following table gives, for each ratio, the band that runs nearest the
+target at the preset and its offset (model, same runs). Bands other than the lock band carry only
+the bare ring's points at the window's ends, which run a few per cent fast of the in-situ ring, so
+these are estimates, and at ff, N = 16 the estimate keeps band 11 where the logic keeps band 12.
+
+=====  =========  ==========  =========  ==========  =========  ==========
+N      tt band    tt offset   ss band    ss offset   ff band    ff offset
+                  (%)                    (%)                    (%)
+=====  =========  ==========  =========  ==========  =========  ==========
+12     11         +0.40       7          -2.01       15         +13.70
+13     10         -1.42       6          -1.48       15         +4.95
+14     9          -2.13       5          +0.46       14         +2.12
+15     8          -2.03       5          -6.23       13         +0.21
+16     7          +7.76       4          +4.89       11         +4.67
+17     7          +1.42       4          -1.28       12         -0.08
+18     6          -4.20       3          -3.96       10         -1.42
+19     5          -0.87       2          +1.17       9          -0.63
+20     4          +3.25       2          -3.88       8          +0.66
+=====  =========  ==========  =========  ==========  =========  ==========
+
+The lower-frequency start is not the one a cold start meets more often. It comes in 14 of these
+27 points and the fast start in 13, and at the rated N = 16 the start is fast at every corner.
+Both starts are run because each fails in its own way. The slow start is the harder one for this
+window, since the reference then leads the window and its refg is made by en on the ring's timing,
+and it is also the one that lies more than 5% off at ss, N = 15. At ff, N = 12 the slowest band
+leaves an estimated 13.7% fast, which no run here covered.
+
+7. Longer runs
+==============
+
+7.1 Slow start at tt over 30 cycles
+-----------------------------------
+
+A 30-cycle run by hand at tt (schematic, the pull-in deck through ``pullin.transistor_run`` from
+288.6 mV at code 16, read with ``pullin.transistor_cycles``) shows how the slow start ends. It
+follows the ten-cycle run of section 4.2 to within 15 ps. The following table gives every third
+cycle and the cycles around the window's entry, with the frequency error on the tt fit.
+
+=====  ======  ======  ===============  ======  =========
+Cycle  Error   VCTRL   Frequency error  Inside  Right way
+       (ps)    (mV)    (ps a cycle)
+=====  ======  ======  ===============  ======  =========
+1      214.1   288.58  212.7            no      yes
+4      595.2   294.22  162.3            no      yes
+7      831.6   299.78  113.4            no      yes
+10     926.6   305.24  66.0             no      yes
+11     927.4   307.05  50.3             no      yes
+13     883.7   310.62  19.8             no      yes
+14     839.7   312.39  4.9              no      no
+17     619.7   317.64  -38.8            no      no
+20     272.5   322.81  -80.8            no      no
+21     129.1   324.51  -94.5            no      no
+22     -27.4   326.21  -108.0           yes     yes
+23     -100.4  325.40  -101.6           yes     yes
+26     -27.3   316.59  -30.1            yes     yes
+30     -8.7    314.20  -10.3            yes     yes
+=====  ======  ======  ===============  ======  =========
+
+The phase error grows to 927 ps at cycle 11. The reference stays inside its own high half, so the
+PFD keeps pumping UP, and VCTRL runs 13 mV past the lock point (cycles 14 to 21 the wrong way)
+until the reference walks back into the window at cycle 22. From there the loop settles as a
+locked loop does, with the error at -8.7 ps by cycle 30.
+
+7.2 Slow start at ss over 40 cycles
+-----------------------------------
+
+SS_LONG
+
+7.3 Fast start at tt from the preset
+------------------------------------
+
+TT_PRESET
+
+8. Misses
 =========
 
-MISSES
+Every start misses, and the misses stay listed until a change to the window or to the model
+removes them. The following table lists them (``make pullin`` runs, schematic, against the model).
+
+======  =====  ==========================================================================
+Corner  Start  Miss
+======  =====  ==========================================================================
+tt      slow   never inside in ten cycles (error 884 ps at cycle 10), model inside at 3
+tt      fast   inside at cycle 5, model at 3; cycle 5 the wrong way (2.5 mV past lock)
+ss      slow   never inside in ten cycles (error 1412 ps at cycle 10), model inside at 4
+ss      fast   inside at cycle 5, model at 3
+ff      slow   never inside in ten cycles (error 617 ps at cycle 10), model inside at 3;
+               cycle 10 the wrong way (VCTRL past lock with the reference still ahead)
+ff      fast   inside at cycle 5, model at 3; cycles 4 and 5 the wrong way (5.3 mV past lock)
+======  =====  ==========================================================================
+
+The causes found are those of sections 1 and 5. The window is placed on fb, so a reference outside
+it neither resets the ring's phase nor sets the charge by its distance. The slow start's phase
+error grows by the ring's frequency error less a fixed 29 to 53 ps a cycle, and it only comes back
+once VCTRL has passed the lock point, which is why the slow start overshoots (section 7.1). The
+fast start is held by the deadline and pumped with a DN on-time 1.2 to 1.8 times the model's, so it
+reaches lock frequency sooner than the model but with more phase left, and overshoots in the cycle
+that takes it into the window. The model's clip at half a ring period gives neither the growing
+error nor the fixed on-times, so it enters its window two cycles early at every corner and start.
+
+Design failures 1.59 records these runs. The review's finding on pull-in asks the model to carry the
+window's boundary; with the window placed on fb that is the two fixed shifts and the two saturated
+on-times of section 5, and the reference's walk against its own high half. A reference that
+walks past its high half (about 2 ns) while the ring is still slow would see en open on a low
+reference, no refg and a lone DN, the wrong sign; section 7.2 gives the slow start at ss, whose
+walk is the longest.
