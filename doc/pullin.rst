@@ -154,9 +154,10 @@ Cycle  Error  Model  VCTRL   Model   UP     DN    Model net  Inside  Right way
 after                307.90  310.97
 =====  =====  =====  ======  ======  =====  ====  =========  ======  =========
 
-The following table gives the fast start, from 336.81 mV. VCTRL passes the lock point in cycle 5
-with the phase error still at -87 ps, and the DN charge of that cycle carries it 2.5 mV past, where
-the ring runs 22.7 ps a cycle slow. This is the wrong-way cycle of the summary.
+The following table gives the fast start, from 336.81 mV. VCTRL reaches the lock point at the
+start of cycle 5 (the ring 1.4 ps a cycle slow) with the phase error still at -87 ps, and the DN
+charge of that cycle carries it 2.5 mV further, where the ring runs 22.7 ps a cycle slow. This is
+the wrong-way cycle of the summary.
 
 =====  ======  ======  ======  ======  ====  =====  =========  ======  =========
 Cycle  Error   Model   VCTRL   Model   UP    DN     Model net  Inside  Right way
@@ -242,9 +243,10 @@ Cycle  Error  Model  VCTRL   Model   UP     DN    Model net  Inside  Right way
 after                329.15  327.22
 =====  =====  =====  ======  ======  =====  ====  =========  ======  =========
 
-The following table gives the fast start, from 345.84 mV. VCTRL passes the lock point in cycle 4
-with the phase error at -153 ps, and the DN charge carries it 5.3 mV past, so cycles 4 and 5 leave
-the ring running slow by more than it ran fast.
+The following table gives the fast start, from 345.84 mV. With the phase error at -153 ps the DN
+charge of cycle 4 carries VCTRL from 2.5 mV above the lock point to 2.8 mV below it, and cycle 5
+takes it 1.0 mV further, so both cycles leave the ring running slow by more than it ran fast
+before.
 
 =====  ======  ======  ======  ======  ====  =====  =========  ======  =========
 Cycle  Error   Model   VCTRL   Model   UP    DN     Model net  Inside  Right way
@@ -392,12 +394,12 @@ removes them. The following table lists them (``make pullin`` runs, schematic, a
 Corner  Start  Miss
 ======  =====  ==========================================================================
 tt      slow   never inside in ten cycles (error 884 ps at cycle 10), model inside at 3
-tt      fast   inside at cycle 5, model at 3; cycle 5 the wrong way (2.5 mV past lock)
+tt      fast   inside at cycle 5, model at 3; cycle 5 the wrong way (2.7 mV past lock)
 ss      slow   never inside in ten cycles (error 1412 ps at cycle 10), model inside at 4
 ss      fast   inside at cycle 5, model at 3
 ff      slow   never inside in ten cycles (error 617 ps at cycle 10), model inside at 3;
                cycle 10 the wrong way (VCTRL past lock with the reference still ahead)
-ff      fast   inside at cycle 5, model at 3; cycles 4 and 5 the wrong way (5.3 mV past lock)
+ff      fast   inside at cycle 5, model at 3; cycles 4 and 5 the wrong way (3.8 mV past lock)
 ======  =====  ==========================================================================
 
 The causes found are those of sections 1 and 5. The window is placed on fb, so a reference outside
@@ -409,7 +411,7 @@ reaches lock frequency sooner than the model but with more phase left, and overs
 that takes it into the window. The model's clip at half a ring period gives neither the growing
 error nor the fixed on-times, so it enters its window two cycles early at every corner and start.
 
-Design failures 1.59 records these runs. The review's finding on pull-in asks the model to carry the
+Section 1.59 of the design failures records these runs. The review's finding on pull-in asks the model to carry the
 window's boundary; with the window placed on fb that is the two fixed shifts and the two saturated
 on-times of section 5, and the reference's walk against its own high half. A reference that
 walks past its high half (about 2 ns) while the ring is still slow would see en open on a low
