@@ -106,13 +106,14 @@ pump a 20% error in charge moves the crossing of a 15 to 30 mV pull-in by about 
 4.1 Summary
 -----------
 
-The following table gives each start's figures from the runs of ``make pullin`` on the fits that
-``make fits`` wrote on the present circuits (schematic, with the model alongside). Slow is the
-start 5% under 4.0 GHz. The runs printed their judgement with a right-way rule that looked at the
-direction of the move alone. The figures here are those of ``python3 -m mdll.pullin --waves`` on
-the same runs, which checks that each run's deck is the one it would write and judges the waves
-with the rule of section 3. The two differ at ff only, in cycle 10 of the slow start and cycle 4
-of the fast start.
+The following table gives each start's figures (schematic, with the model alongside). Slow is the
+start 5% under 4.0 GHz. The decks were run by ``make pullin``'s command at each corner, on the fits
+that ``make fits`` wrote on the present circuits before their release kick was added, and the
+figures are those of ``python3 -m mdll.pullin fits/CORNER.json --waves build/pullin/CORNER`` on
+the same runs. That checks that each run's deck is exactly the one the committed fits give, reads
+its waves, runs the model with the kick and judges with the rule of section 3. The runs' own
+judgement used a right-way rule that looked at the direction of the move alone, and it differs
+at ff only, in cycle 10 of the slow start and cycle 4 of the fast start.
 
 ======  =====  ====  ===========  ===============  ============  ============  ================  =======
 Corner  Start  Code  Start VCTRL  Frequency error  Window cycle  Window cycle  Wrong-way cycles  Verdict
