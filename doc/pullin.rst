@@ -1,6 +1,6 @@
-=======================
+==================
 olive-mdll pull-in
-=======================
+==================
 
 1. Design
 =========
@@ -37,8 +37,7 @@ reference.
   the ring's own timing. refg is already high when sel opens, so the mux takes it as soon as ph2
   has fallen and the PFD sets UP at the window's opening. The replaced edge moves by a fixed 29 to
   53 ps whatever the error, and the pump gets a fixed net UP on-time equal to the window's lead on
-  fb.
-  The phase error therefore keeps growing by the ring's frequency error less that fixed shift,
+  fb. The phase error therefore keeps growing by the ring's frequency error less that fixed shift,
   cycle after cycle, until the frequency error has been pumped out.
 - Ring fast (reference late). The reference comes after sel has closed, or after en has closed, so
   no refg edge arrives in the window. The ring waits for the deadline, which holds its edge for 93
@@ -46,9 +45,12 @@ reference.
   error again keeps most of its size from cycle to cycle.
 
 The model (``model.run_loop``) clips the error to half a ring period (125 ps) and moves the ring
-as though the reference had come at the clip, e[k+1] = (1 - beta) clip(e[k]) - beta zero + N T(V)
-- T_ref, with a pump charge of the clipped error times the pump current. Section 5 compares both
-with the transistors.
+as though the reference had come at the clip, with a pump charge of the clipped error times the
+pump current:
+
+    e[k+1] = (1 - beta) clip(e[k]) - beta zero + N T(V[k+1]) - T_ref
+
+Section 5 compares both with the transistors.
 
 2. Run
 ======
@@ -61,7 +63,8 @@ and VCTRL for 4.0 GHz at N = 16) and the trim code that the logic's calibration 
 control voltage where the fit's ring runs 5% slow, and again where it runs 5% fast, and runs ten
 reference cycles and half of an eleventh, so that the last cycle's charge has reached VCTRL. The
 model runs from the same start voltage and code. The two starts run at once, one ngspice each, and
-take 465 to 483 CPU-s each at tt and ss, so a corner costs about 16 CPU-minutes.
+took 465 to 483 CPU-s each at tt and ss and 549 to 553 CPU-s at ff, so a corner costs 16 to 19
+CPU-minutes.
 
 The deck also writes the PFD's window (selp) and its outputs (up, dn). Each cycle gives the
 figures below.
