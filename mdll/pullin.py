@@ -23,8 +23,8 @@ OFFSETS = (-0.05, 0.05)
 COUNT_TOLERANCE = 1
 LOCK_BAND = 3e-12
 
-# The gate's output stage runs on the ring's bias, so its delay moves with vctrl (41.1 ps at 338 mV
-# and 44.6 ps at 289 mV, tt) and the release's delay is only good to a few ps later on.
+# The gate's output stage runs on the ring's bias, so its delay moves with vctrl (41.2 ps at 337 mV
+# and 44.5 ps at 289 mV, tt) and the release's delay is only good to a few ps later on.
 OWN_EDGE = 5e-12
 
 # loop.sp's wrdata columns, with the PFD's window and outputs added after them
@@ -324,19 +324,10 @@ def load(path):
 
 
 def calibration(corner_fit, band, volts):
-    """Band, lock voltage and code that the logic's calibration reaches on the fit.
-
-    A band other than the fit's gets its own in-situ lock point, as the loop bench does. When the
-    calibration fails, the model's code at the fit's lock point stands in and code_from_logic
-    reads 0, since a saturated pull-in hardly depends on the code.
-    """
-    try:
-        calibrated, code = bench.calibrate(corner_fit)
-    except MeasurementError as error:
-        print(f"calibration: {error}", flush=True)
-        say("code_from_logic", 0)
-        return band, volts, model.pick_trim(corner_fit, volts)
-    say("code_from_logic", 1)
+    """Band, lock voltage and code that the logic's calibration reaches on the fit. A band other
+    than the fit's gets its own in-situ lock point, as the loop bench does. A calibration that
+    fails ends the run."""
+    calibrated, code = bench.calibrate(corner_fit)
     if calibrated != band:
         print(f"calibration ends on band {calibrated}, the fit's lock point is on band {band}", flush=True)
         runs = fit.lock_point(corner_fit, calibrated, N_RATED)
