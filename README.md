@@ -75,8 +75,9 @@ The typical closed loop alone (about 55 CPU-minutes on two cores):
 Longer runs outside CI are make targets: `make fits` (the blocks bench at each corner, writing the
 model fits that the logic and mismatch benches read), `make tuning` (7 control voltages a band at
 each corner for the tuning plot), `make sheet RUN=folder` (datasheet tables and plots from a
-sign-off run), `make budget RUN=folder` (the jitter budget's tables from a sign-off run) and
-`make layout-plot` (the logic's routed layout from a flow run).
+sign-off run), `make budget RUN=folder` (the jitter budget's tables from a sign-off run), `make
+pullin` (ten cycles from 5% slow and 5% fast on transistors against the model at each corner,
+`doc/pullin.rst`) and `make layout-plot` (the logic's routed layout from a flow run).
 
 The tests and the whole sign-off, as CI runs them:
 
