@@ -955,6 +955,10 @@ both tests (VCTRL the right way in every cycle, window entered within a cycle of
   cycle) and DN runs 150 to 228 ps a cycle. The window was entered at cycle 5 at every corner,
   where the model entered it at cycle 3, and VCTRL overshot the lock point in the cycle that took
   it in at tt and ff.
+- 7.76% fast at tt, where a cold start at N = 16 releases (the preset on band 7). The frequency
+  error (288 ps a cycle) exceeds the deadline's hold, so the phase error grew to -613 ps, VCTRL
+  ran 17 mV below the lock point and the reference slipped through the window between cycles 9
+  and 10 without being caught. The model entered its window at cycle 6.
 
 The model's clip at half a ring period is wrong on both counts. The window sits on fb, so outside
 it the ring carries its error on rather than being reset to the clip, and the saturated on-times

@@ -42,7 +42,8 @@ reference.
 - Ring fast (reference late). The reference comes after sel has closed, or after en has closed, so
   no refg edge arrives in the window. The ring waits for the deadline, which holds its edge for 93
   to 111 ps, and the PFD's DN runs from fb until the window closes and the reset has passed. The
-  error again keeps most of its size from cycle to cycle.
+  error keeps most of its size from cycle to cycle, and it grows while the ring's frequency error
+  exceeds that hold.
 
 The model (``model.run_loop``) clips the error to half a ring period (125 ps) and moves the ring
 as though the reference had come at the clip, with a pump charge of the clipped error times the
@@ -386,25 +387,54 @@ SS_LONG
 7.3 Fast start at tt from the preset
 ------------------------------------
 
-TT_PRESET
+The cold start at tt, N = 16 releases at the preset, 7.76% fast (section 6). The following table
+gives that start, run with the same command and ``--offset 7.76`` (schematic, 484.5 CPU-s), from
+349.99 mV at code 17.
+
+=====  ======  ======  ======  ======  =====  =====  =========  ======  =========
+Cycle  Error   Model   VCTRL   Model   UP     DN     Model net  Inside  Right way
+       (ps)    (ps)    (mV)    (mV)    (ps)   (ps)   (ps)
+=====  ======  ======  ======  ======  =====  =====  =========  ======  =========
+1      -285.9  -286.6  349.96  349.99  0.0    177.5  -124.9     no      yes
+2      -436.5  -232.1  344.08  346.01  0.0    177.5  -124.9     no      yes
+3      -542.3  -202.7  338.19  342.02  0.0    177.5  -124.9     no      yes
+4      -601.6  -172.8  332.25  338.04  0.0    180.0  -124.9     no      yes
+5      -613.0  -142.4  326.28  334.06  0.0    180.0  -124.9     no      yes
+6      -574.7  -111.5  320.28  330.08  0.0    180.0  -111.4     no      yes
+7      -485.5  -86.2   314.26  326.53  0.0    182.5  -86.1      no      no
+8      -344.2  -69.4   308.19  323.78  0.0    182.5  -69.3      no      no
+9      -149.9  -55.0   302.08  321.57  0.0    182.5  -54.9      no      no
+10     98.3    -43.7   295.93  319.82  112.5  50.0   -43.6      no      yes
+after                  297.90  318.43
+=====  ======  ======  ======  ======  =====  =====  =========  ======  =========
+
+Here the ring's frequency error (288 ps a cycle) is larger than the deadline's hold, so the phase
+error grows to -613 ps by cycle 5. VCTRL passes the lock point in cycle 7 with the reference still
+late, the DN charge carries it 17 mV below, and the reference slips through the window between
+cycles 9 and 10 without being caught. At cycle 10 the ring runs 147 ps a cycle slow with the
+reference ahead of the window, the slow start's state. The model enters its window at cycle 6 and
+moves the right way throughout.
 
 8. Misses
 =========
 
 Every start misses, and the misses stay listed until a change to the window or to the model
-removes them. The following table lists them (``make pullin`` runs, schematic, against the model).
+removes them. The following table lists them (``make pullin`` runs and the run of section 7.3, schematic,
+against the model).
 
-======  =====  ==========================================================================
-Corner  Start  Miss
-======  =====  ==========================================================================
-tt      slow   never inside in ten cycles (error 884 ps at cycle 10), model inside at 3
-tt      fast   inside at cycle 5, model at 3; cycle 5 the wrong way (2.7 mV past lock)
-ss      slow   never inside in ten cycles (error 1412 ps at cycle 10), model inside at 4
-ss      fast   inside at cycle 5, model at 3
-ff      slow   never inside in ten cycles (error 617 ps at cycle 10), model inside at 3;
-               cycle 10 the wrong way (VCTRL past lock with the reference still ahead)
-ff      fast   inside at cycle 5, model at 3; cycles 4 and 5 the wrong way (3.8 mV past lock)
-======  =====  ==========================================================================
+======  ======  ==========================================================================
+Corner  Start   Miss
+======  ======  ==========================================================================
+tt      slow    never inside in ten cycles (error 884 ps at cycle 10), model inside at 3
+tt      fast    inside at cycle 5, model at 3; cycle 5 the wrong way (2.7 mV past lock)
+ss      slow    never inside in ten cycles (error 1412 ps at cycle 10), model inside at 4
+ss      fast    inside at cycle 5, model at 3
+ff      slow    never inside in ten cycles (error 617 ps at cycle 10), model inside at 3;
+                cycle 10 the wrong way (VCTRL past lock with the reference still ahead)
+ff      fast    inside at cycle 5, model at 3; cycles 4 and 5 the wrong way (3.8 mV past lock)
+tt      +7.76%  never inside in ten cycles, model inside at 6; cycles 7 to 9 the wrong way, and
+                the reference slips through the window (section 7.3)
+======  ======  ==========================================================================
 
 The causes found are those of sections 1 and 5. The window is placed on fb, so a reference outside
 it neither resets the ring's phase nor sets the charge by its distance. The slow start's phase
