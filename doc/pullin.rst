@@ -388,14 +388,14 @@ SS_LONG
 ------------------------------------
 
 The cold start at tt, N = 16 releases at the preset, 7.76% fast (section 6). The following table
-gives that start, run with the same command and ``--offset 7.76`` (schematic, 484.5 CPU-s), from
-349.99 mV at code 17.
+gives that start, run with the same command and ``--offset 7.76`` (schematic, 484.5 CPU-s) and
+judged with ``--waves`` on the committed fit as in section 4, from 349.99 mV at code 17.
 
 =====  ======  ======  ======  ======  =====  =====  =========  ======  =========
 Cycle  Error   Model   VCTRL   Model   UP     DN     Model net  Inside  Right way
        (ps)    (ps)    (mV)    (mV)    (ps)   (ps)   (ps)
 =====  ======  ======  ======  ======  =====  =====  =========  ======  =========
-1      -285.9  -286.6  349.96  349.99  0.0    177.5  -124.9     no      yes
+1      -285.9  -284.8  349.96  349.99  0.0    177.5  -124.9     no      yes
 2      -436.5  -232.1  344.08  346.01  0.0    177.5  -124.9     no      yes
 3      -542.3  -202.7  338.19  342.02  0.0    177.5  -124.9     no      yes
 4      -601.6  -172.8  332.25  338.04  0.0    180.0  -124.9     no      yes
