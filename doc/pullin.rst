@@ -101,7 +101,7 @@ A start passes when both of the following hold.
   125 ps.
 
 The tolerance of one cycle is the count's own resolution. The model matched the locked transistor
-loop to 9 to 24% (the loop bench's step response), and at the 4 to 5 mV a cycle of a saturated
+loop to 9 to 24% (the loop bench's step response in the sign-off run of f104512), and at the 4 to 5 mV a cycle of a saturated
 pump a 20% error in charge moves the crossing of a 15 to 30 mV pull-in by about one cycle.
 
 4. Results
@@ -293,9 +293,9 @@ outside it the ring is shifted by a fixed amount and carries the rest of its err
 cycle, where the model resets it to the clip. On the slow side the error grows, by 141 ps in the
 first tt cycle against the model's fall of 63 ps. The saturated charge is not half a ring period
 either. The UP side gives only the window's lead on fb, about half the model's, and the DN side
-gives the window's close plus the PFD's reset, 1.2 to 1.8 times the model's. A model that carries the
-window on fb needs, for each corner, the two fixed shifts and the two saturated on-times of the
-table above, and the reference's walk against its own high half (section 6).
+gives the window's close plus the PFD's reset, 1.2 to 1.8 times the model's. A model that carries
+the window on fb needs, for each corner, the two fixed shifts and the two saturated on-times of the
+table above, and the reference's walk against its own high half (sections 7 and 8).
 
 6. Sign of a cold start's offset
 ================================
