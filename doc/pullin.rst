@@ -101,8 +101,9 @@ A start passes when both of the following hold.
   125 ps.
 
 The tolerance of one cycle is the count's own resolution. The model matched the locked transistor
-loop to 9 to 24% (the loop bench's step response in the sign-off run of f104512), and at the 4 to 5 mV a cycle of a saturated
-pump a 20% error in charge moves the crossing of a 15 to 30 mV pull-in by about one cycle.
+loop to 9 to 24% (the loop bench's step response in the sign-off run of f104512), and at the 4 to
+5 mV a cycle of a saturated pump a 20% error in charge moves the crossing of a 15 to 30 mV
+pull-in by about one cycle.
 
 4. Results
 ==========
