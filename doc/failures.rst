@@ -958,7 +958,11 @@ both tests (VCTRL the right way in every cycle, window entered within a cycle of
 - 7.76% fast at tt, where a cold start at N = 16 releases (the preset on band 7). The frequency
   error (288 ps a cycle) exceeds the deadline's hold, so the phase error grew to -613 ps, VCTRL
   ran 17 mV below the lock point and the reference slipped through the window between cycles 9
-  and 10 without being caught. The model entered its window at cycle 6.
+  and 10 without being caught. The model entered its window at cycle 6. Over 30 cycles the window
+  was entered at cycle 22 and the loop then settled.
+- Over 40 cycles the 5% slow start at ss walked to 1781 ps, within about 0.2 ns of the end of the
+  reference's high half, ran VCTRL 27 mV past the lock point and left the window again at cycle 40
+  about 3.4% fast, without having pulled in.
 
 The model's clip at half a ring period is wrong on both counts. The window sits on fb, so outside
 it the ring carries its error on rather than being reset to the clip, and the saturated on-times

@@ -383,7 +383,35 @@ locked loop does, with the error at -8.7 ps by cycle 30.
 7.2 Slow start at ss over 40 cycles
 -----------------------------------
 
-SS_LONG
+The slow start at ss has the longest walk of the ten-cycle runs. The following table gives it over
+40 cycles, run with the same command and ``--cycles 40`` (schematic, 1424 CPU-s) and judged with
+``--waves`` on the committed fit, from 271.62 mV at code 17.
+
+=====  ======  ======  ===============  ======  =========
+Cycle  Error   VCTRL   Frequency error  Inside  Right way
+       (ps)    (mV)    (ps a cycle)
+=====  ======  ======  ===============  ======  =========
+1      229.0   271.60  210.6            no      yes
+5      858.2   279.13  175.9            no      yes
+10     1411.9  288.42  129.4            no      yes
+15     1714.1  297.54  78.8             no      yes
+19     1780.9  304.73  39.1             no      yes
+22     1732.4  310.08  10.6             no      yes
+23     1697.9  311.85  1.3              no      no
+25     1602.1  315.38  -17.1            no      no
+30     1209.7  324.11  -61.8            no      no
+35     608.4   332.69  -104.4           no      no
+38     152.3   337.75  -128.9           no      no
+39     -15.1   339.43  -137.0           yes     yes
+40     -130.9  338.94  -134.6           no      yes
+=====  ======  ======  ===============  ======  =========
+
+The phase error peaks at 1781 ps at cycle 19, within about 0.2 ns of the end of the reference's
+high half (1.95 ns), so the PFD never turned to DN. VCTRL passes the lock point at cycle 23 and runs
+on to 339.4 mV, 27 mV past it, before the reference comes back into the window at cycle 39. The
+ring then runs 137 ps a cycle fast, and in cycle 40 the reference is late of the window again, the
+fast start's state at about 3.4%. The start has not pulled in after 40 cycles (160 ns), and 16 of
+its cycles move VCTRL the wrong way.
 
 7.3 Fast start at tt from the preset
 ------------------------------------
@@ -415,6 +443,33 @@ late, the DN charge carries it 17 mV below, and the reference slips through the 
 cycles 9 and 10 without being caught. At cycle 10 the ring runs 147 ps a cycle slow with the
 reference ahead of the window, the slow start's state. The model enters its window at cycle 6 and
 moves the right way throughout.
+
+The same start over 30 cycles (``--cycles 30``, schematic, 1047 CPU-s, judged the same way) shows
+how it ends. The following table gives selected cycles.
+
+=====  ======  ======  ===============  ======  =========
+Cycle  Error   VCTRL   Frequency error  Inside  Right way
+       (ps)    (mV)    (ps a cycle)
+=====  ======  ======  ===============  ======  =========
+1      -285.9  349.96  -287.8           no      yes
+5      -613.0  326.28  -108.6           no      yes
+7      -485.5  314.26  -10.8            no      no
+9      -149.9  302.08  93.4             no      no
+10     98.3    295.93  147.0            no      yes
+15     330.2   305.48  63.9             no      yes
+18     278.3   311.04  16.2             no      yes
+19     230.0   312.87  0.8              no      no
+21     88.4    316.50  -29.4            no      no
+22     -4.8    318.30  -44.2            yes     yes
+23     -37.0   318.04  -42.1            yes     yes
+26     -12.9   315.32  -19.6            yes     yes
+30     -1.7    313.82  -7.1             yes     yes
+=====  ======  ======  ===============  ======  =========
+
+After the slip of cycle 10 the slow-side walk takes over, VCTRL passes the lock point again at
+cycle 19, and the reference comes into the window at cycle 22 with VCTRL 5.3 mV past it. From there
+the loop settles, with the error at -1.7 ps by cycle 30. The window is entered at cycle 22 against
+the model's 6, and 6 cycles move VCTRL the wrong way.
 
 8. Misses
 =========
@@ -450,5 +505,7 @@ Section 1.59 of the design failures records these runs. The review's finding on 
 window's boundary; with the window placed on fb that is the two fixed shifts and the two saturated
 on-times of section 5, and the reference's walk against its own high half. A reference that
 walks past its high half (about 2 ns) while the ring is still slow would see en open on a low
-reference, no refg and a lone DN, the wrong sign; section 7.2 gives the slow start at ss, whose
-walk is the longest.
+reference, no refg and a lone DN, the wrong sign. The slow start at ss came within about 0.2 ns of
+that over 40 cycles (section 7.2), and it had not pulled in by then. The cold start at tt, N = 16
+pulled in only at cycle 22, after a slip through the window and two passes of VCTRL over the lock
+point (section 7.3).
