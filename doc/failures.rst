@@ -967,7 +967,7 @@ both tests (VCTRL the right way in every cycle, window entered within a cycle of
 The model's clip at half a ring period is wrong on both counts. The window sits on fb, so outside
 it the ring carries its error on rather than being reset to the clip, and the saturated on-times
 are the window's lead on fb and its close plus the PFD's reset rather than 125 ps. The figures are
-in olive-mdll pull-in, sections 4 and 5. Nothing was changed in the circuits or the model.
+in olive-mdll pull-in, sections 4, 5 and 7. Nothing was changed in the circuits or the model.
 
 1.71 Output buffer's noise deck at ff
 -------------------------------------
