@@ -10,7 +10,8 @@ where the ring's own edge would have, so
 
     e[k+1] = (1 - beta) e[k] - beta zero + N T(band, V[k+1]) - T_ref
 
-With beta = 1 the phase is fully reset by the replacement and errors do not accumulate. Inside the
+With beta = 1 the phase is fully reset by the replacement and errors do not accumulate. Far from lock
+an early reference moves the ring by the measured far shifts instead (Fit.realign). Inside the
 window the PFD turns the error into a pump pulse; outside it the edge is forced at the window edge
 and the pulse is bounded by the window. The pump charge moves V:
 
@@ -29,7 +30,7 @@ G = N * |dT/dV| * I_cp / C. Its two roots are 0 and 1 - G when beta = 1; the rev
 
 import json
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 
 import numpy as np
 
@@ -38,6 +39,7 @@ T_REF = 1 / F_REF
 CODES = 32
 MID_CODE = 16
 TRIM_LSB = 0.03
+NEAR_REACH = 5e-12
 
 
 @dataclass
@@ -60,6 +62,7 @@ class Fit:
     beta: float = 1.0                 # later ring edges' shift per unit of reference delay
     zero: float = 0.0                 # reference delay after fb that leaves the ring unmoved (s)
     kick: float = 0.0                 # release cycle's excess over N periods less the zero (s)
+    far_shifts: list = field(default_factory=list)   # (reference delay, shift) of early references (s)
     extra: dict = field(default_factory=dict)
 
     # ------------------------------------------------------------------
@@ -96,6 +99,29 @@ class Fit:
             else:
                 high = middle
         return (low + high) / 2
+
+    def realign(self, error):
+        """Shift of every later ring edge when the reference replaces fb's edge at this error.
+
+        Near lock it is beta (dt - zero), with dt = -error the reference's delay after fb. Beyond
+        the near decks, an early reference that comes soon after ph2's fall finds the mux's
+        reference side still waiting for ph2, so there the shift follows the far decks' points,
+        joined to the near line at -NEAR_REACH and carried past the last point on its last segment.
+        """
+        delay = -error
+        near = self.beta * (delay - self.zero)
+        if not self.far_shifts or delay >= -NEAR_REACH:
+            return near
+        points = sorted((float(x), float(y)) for x, y in self.far_shifts)
+        if not all(math.isfinite(x) and math.isfinite(y) and x < -NEAR_REACH for x, y in points):
+            raise ValueError(f"far shifts {self.far_shifts!r} must be finite and earlier than the near decks")
+        xs = [x for x, _ in points] + [-NEAR_REACH]
+        ys = [y for _, y in points] + [self.beta * (-NEAR_REACH - self.zero)]
+        if len(set(xs)) < len(xs):
+            raise ValueError(f"far shifts {self.far_shifts!r} repeat a reference delay")
+        if delay < xs[0]:
+            return ys[0] + (ys[1] - ys[0]) / (xs[1] - xs[0]) * (delay - xs[0])
+        return float(np.interp(delay, xs, ys))
 
     def flip(self, swap):
         """Phase error at which the flop turns, with the swap undone. The flip is the midpoint of
@@ -235,13 +261,102 @@ def run_loop(fit, n, band, volts, code, cycles):
         errors.append(error)
         voltages.append(volts)
         volts += charge / fit.c_int
-        error = (1 - fit.beta) * error - fit.beta * fit.zero + n * fit.period(band, volts) - T_REF
+        error = error + fit.realign(error) + n * fit.period(band, volts) - T_REF
     return np.array(errors), np.array(voltages)
 
 
 def one_cycle_map(fit, n, band, volts, code=MID_CODE):
     """The review's map 1 - beta - G at the lock point."""
     return 1 - fit.beta - fit.loop_gain(n, band, volts, code)
+
+
+# ------------------------------------------------------------------
+# Every ratio
+# ------------------------------------------------------------------
+
+RATIOS = tuple(range(12, 21))
+SETTLE_CYCLES = 400
+SETTLED = 0.01e-12
+
+
+def ratio_point(fit, n, band=None, code=None, cycles=SETTLE_CYCLES):
+    """Lock point, loop gain, bandwidth and deterministic jitter at ratio n.
+
+    band and code default to pick_band and pick_trim. The loop runs from the lock voltage at that
+    code until it settles, and the replaced edge's error is the settled error less the zero. The
+    DJ is beta times its size, as in the mismatch bench without the control voltage's ripple.
+    ValueError for a band that does not reach the ratio, a code out of range, a gain outside 0 to
+    1 or a loop that does not settle.
+    """
+    band = pick_band(fit, n) if band is None else band
+    if band not in fit.bands:
+        raise ValueError(f"no band {band} in the fit at {fit.corner}")
+    start = fit.volts_for(band, T_REF / n)
+    if start is None:
+        raise ValueError(f"band {band} does not reach {n * F_REF / 1e9:.3f} GHz at {fit.corner}")
+    code = pick_trim(fit, start) if code is None else code
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} outside 0 to {CODES - 1}")
+
+    errors, voltages = run_loop(fit, n, band, start, code, cycles)
+    if not (np.all(np.isfinite(errors)) and abs(errors[-1] - errors[-2]) <= SETTLED):
+        raise ValueError(f"the model has not settled after {cycles} cycles at N = {n}, {fit.corner}")
+    volts = float(voltages[-1])
+    gain = fit.loop_gain(n, band, volts, code)
+    if not 0 < gain < 1:
+        raise ValueError(f"loop gain {gain:.3f} at N = {n}, {fit.corner}, has no bandwidth")
+    residual = -errors[-1] - fit.zero
+    return {"band": band, "vctrl_v": volts, "code": code, "loop_gain": gain, "bw_mhz": bandwidth(gain) / 1e6,
+            "one_cycle_map": 1 - fit.beta - gain, "residual_ps": float(residual) * 1e12,
+            "dj_ps": fit.beta * abs(float(residual)) * 1e12}
+
+
+def insitu_bands(fit, lock_band, bare):
+    """A copy of the fit whose bands follow the bare ring's points, scaled onto the in-situ ring.
+
+    bare maps each band to the bare ring's (volts, periods), the lock band's included. The scale is
+    the in-situ period over the bare one at the lock band's lock voltage. The lock band keeps its
+    in-situ points and takes the scaled bare points more than 20 mV from them in place of the
+    window's ends, which the fit scaled by the straight line between them.
+    """
+    if lock_band not in fit.bands or lock_band not in bare:
+        raise ValueError(f"lock band {lock_band} missing from the fit or the bare ring's points")
+    for band, (xs, ys) in bare.items():
+        if band not in fit.bands or len(xs) != len(ys) or len(xs) < 2:
+            raise ValueError(f"band {band}: {len(xs)} voltages and {len(ys)} periods from the bare ring")
+        if not np.all(np.isfinite(ys)) or min(ys) <= 0:
+            raise ValueError(f"band {band}: a bare period is not a positive number")
+    volts = fit.extra.get("lock_vctrl_v")
+    if volts is None:
+        raise ValueError("the fit holds no lock voltage")
+    lone = Fit(corner=fit.corner, window=fit.window, bands={lock_band: bare[lock_band]})
+    scale = fit.period(lock_band, volts) / lone.period(lock_band, volts)
+    merged = replace(fit, bands=dict(fit.bands), extra=dict(fit.extra, insitu_scale=scale))
+    for band, (xs, ys) in bare.items():
+        if band != lock_band:
+            merged.bands[band] = (list(xs), [scale * y for y in ys])
+
+    # lock band
+    inside = [(x, y) for x, y in zip(*fit.bands[lock_band]) if x not in fit.window]
+    if not inside:
+        raise ValueError(f"lock band {lock_band} holds no in-situ point")
+    outside = [(x, scale * y) for x, y in zip(*bare[lock_band])
+               if min(abs(x - v) for v, _ in inside) > 0.02]
+    points = sorted(inside + outside)
+    merged.bands[lock_band] = ([x for x, _ in points], [y for _, y in points])
+    return merged
+
+
+def ratio_worst(points):
+    """Least and greatest bandwidth and the largest DJ over the ratios, each as (value, N)."""
+    if not points:
+        raise ValueError("no ratio to pick from")
+    for n, point in points.items():
+        if not all(math.isfinite(point[key]) for key in ("bw_mhz", "dj_ps")):
+            raise ValueError(f"N = {n}: bandwidth or DJ is not a number")
+    bandwidths = [(point["bw_mhz"], n) for n, point in points.items()]
+    return {"bw_ratio_min_mhz": min(bandwidths), "bw_ratio_max_mhz": max(bandwidths),
+            "dj_ratio_max_ps": max((point["dj_ps"], n) for n, point in points.items())}
 
 
 def offset_volts(fit, band, volts, error):

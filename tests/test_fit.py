@@ -97,20 +97,24 @@ PUMP = {"cp_idn_ua": 20.0, "cp_iup_ua": 19.0, "cp_iref_ua": 10.0, "cp_lsb_pct": 
 PFD = {"pfd_on_up_ps": 20.0, "pfd_on_dn_ps": 22.0}
 
 
-def test_rings_run_at_the_ends_of_the_matched_window():
+def test_rings_run_at_the_ends_and_middle_of_the_matched_window():
     points = fit.ring_points(PUMP)
-    assert len(points) == 32
-    assert {volts for _, volts in points} == {0.25, 0.45}
+    assert len(points) == 48
+    assert {round(volts, 9) for _, volts in points} == {0.25, 0.35, 0.45}
     with pytest.raises(MeasurementError):
         fit.ring_points(PUMP | {"cp_window_high_v": 0.25})
 
 
 def test_bare_fit_over_the_matched_window():
-    rings = {(band, volts): ((300 - 100 * volts - 10 * band) * PS, 5.0, (8e-6 if volts == 0.25 else 12e-6))
+    # a bowed curve: 2 ps above the line through the ends at the middle
+    rings = {(band, volts): ((300 - 100 * volts - 10 * band + (2 if abs(volts - 0.35) < 1e-9 else 0)) * PS, 5.0,
+                             (8e-6 if volts == 0.25 else 12e-6 if volts == 0.45 else 10e-6))
              for band, volts in fit.ring_points(PUMP)}
     bare = fit.bare_fit(PUMP, PFD, rings)
     assert bare.window == (0.25, 0.45)
-    assert bare.bands[2] == ([0.25, 0.45], [pytest.approx(255 * PS), pytest.approx(235 * PS)])
+    assert bare.bands[2] == ([0.25, pytest.approx(0.35), 0.45],
+                             [pytest.approx(255 * PS), pytest.approx(247 * PS), pytest.approx(235 * PS)])
+    assert bare.period(2, 0.35) == pytest.approx(247 * PS)
     assert bare.frequency_span(0) == (pytest.approx(1 / (275 * PS)), pytest.approx(1 / (255 * PS)))
     # the bench's 10 uA reference gives 20 uA, so the bias block's 10 uA at mid window gives 20 uA
     assert bare.icp == pytest.approx(20e-6)
@@ -165,6 +169,40 @@ def test_insitu_points_set_the_lock_and_scale_the_ends():
     assert corner_fit.extra["lock_vctrl_v"] == pytest.approx(expected, abs=1e-5)
 
 
+def test_ratio_fit_runs_the_bands_that_reach_a_ratio(monkeypatch):
+    bare = line_fit(0.2, 0.5)
+    # bands past 12 run at no period or below it
+    for band in (13, 14, 15):
+        del bare.bands[band]
+    corner_fit = line_fit(0.2, 0.5)
+    corner_fit.bands = dict(bare.bands)
+    runs = [(v, 1.02 * bare.period(3, v)) for v in (0.34, 0.355, 0.37)]
+    fit.take_insitu(corner_fit, 3, runs)
+    ran = []
+
+    def ring(point):
+        ran.append(point)
+        band, volts = point
+        return bare.period(band, volts) + 3 * PS, 5.0, 10e-6
+
+    monkeypatch.setattr(fit, "ring_period", ring)
+    merged = fit.ratio_fit(corner_fit, bare, 3)
+    # bands 0 to 6 come within 10% of the ratios' 200 to 333 ps, band 7 runs at 161 to 189 ps
+    assert sorted({band for band, _ in ran}) == list(range(7))
+    assert {volts for _, volts in ran} == set(fit.INTERIOR)
+    scale = merged.extra["insitu_scale"]
+    assert scale == pytest.approx(1.02 * bare.period(3, 0.355) / (bare.period(3, 0.355) + 3 * PS), rel=1e-3)
+    assert merged.bands[5][0] == [0.2, 0.275, 0.35, 0.425, 0.5]
+    assert merged.period(5, 0.35) == pytest.approx(scale * (bare.period(5, 0.35) + 3 * PS), rel=1e-9)
+    assert merged.bands[12] == ([0.2, 0.5], [scale * period for period in bare.bands[12][1]])
+    # the lock band's in-situ points stay, with the scaled bare points away from them
+    volts, periods = merged.bands[3]
+    assert volts == [0.2, 0.275, 0.34, 0.355, 0.37, 0.425, 0.5]
+    assert periods[2:5] == corner_fit.bands[3][1][1:4]
+    assert periods[0] == pytest.approx(scale * bare.period(3, 0.2), rel=1e-9)
+    assert periods[1] == pytest.approx(scale * (bare.period(3, 0.275) + 3 * PS), rel=1e-9)
+
+
 def test_insitu_points_that_miss_the_target_fail():
     corner_fit = line_fit()
     runs = [(v, 300 * PS) for v in (0.34, 0.355, 0.37)]
@@ -178,7 +216,8 @@ def test_insitu_points_that_miss_the_target_fail():
 
 RMF = {"rmf_sum_slope": 1.17, "rmf_zero_sum_ps": -0.21, "rmf_flip_ps": 1.5, "rmf_balance_ps": -5.8,
        "rmf_charge_slope_ua": 12.0, "rmf_vctrl_v": 0.3753, "rmf_flip_straight_ps": 3.0,
-       "rmf_flip_swapped_ps": 0.0, "rmf_flop_offset_ps": 1.5, "rmf_period_ps": 250.1}
+       "rmf_flip_swapped_ps": 0.0, "rmf_flop_offset_ps": 1.5, "rmf_period_ps": 250.1,
+       "rmf_far1_dt_ps": -12.4, "rmf_far1_shift_ps": -14.6, "rmf_far2_dt_ps": -24.9, "rmf_far2_shift_ps": -26.5}
 
 
 def test_rmf_figures_enter_the_fit_with_the_model_signs():
@@ -192,6 +231,28 @@ def test_rmf_figures_enter_the_fit_with_the_model_signs():
     assert corner_fit.balance(0.3753, model.MID_CODE) == pytest.approx(5.8 * PS, rel=1e-9)
     assert corner_fit.trim_step < 0
     assert corner_fit.extra["rmf_vctrl_v"] == 0.3753
+
+
+def test_far_decks_enter_the_fit_in_seconds():
+    corner_fit = line_fit()
+    fit.fit_from_rmf(corner_fit, RMF)
+    assert corner_fit.far_shifts == [[pytest.approx(-12.4 * PS), pytest.approx(-14.6 * PS)],
+                                     [pytest.approx(-24.9 * PS), pytest.approx(-26.5 * PS)]]
+    assert corner_fit.realign(24.9 * PS) == pytest.approx(-26.5 * PS, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"rmf_far2_shift_ps": math.nan}, {"rmf_far1_dt_ps": -3.0},
+                                    {"rmf_far1_dt_ps": 12.4}])
+def test_far_decks_garbled_fail(change):
+    with pytest.raises(MeasurementError):
+        fit.fit_from_rmf(line_fit(), RMF | change)
+
+
+def test_far_decks_missing_one_fail():
+    figures = dict(RMF)
+    del figures["rmf_far2_dt_ps"]
+    with pytest.raises(MeasurementError, match="far"):
+        fit.fit_from_rmf(line_fit(), figures)
 
 
 def test_balance_at_the_lock_point_from_the_charge_points():
@@ -265,6 +326,31 @@ def test_settle_without_a_falling_slope_fails(monkeypatch, slope):
     monkeypatch.setattr(rmf, "Bench", FakeBench)
     with pytest.raises(ValueError):
         rmf.settle(3, 0.30, period=250 * PS, slope=slope)
+
+
+class FarBench(rmf.Bench):
+    """A bench whose decks land where asked, less a fixed miss, without a simulation."""
+
+    def __init__(self, lead, miss=0.0):
+        self.lead, self.miss, self.asked = lead, miss, []
+
+    def replaced(self, name, dt, swap, windows=1, points=()):
+        self.asked.append(dt)
+        return [{"dt": dt + self.miss, "shift": 1.2 * (dt + self.miss), "refg": 0.0}]
+
+
+def test_far_decks_land_early_of_the_near_decks():
+    bench = FarBench(lead=56 * PS)
+    results = bench.far([{"dt": -5 * PS, "tref": 0.0}])
+    assert sorted(bench.asked) == sorted(rmf.FAR)
+    assert [r["dt"] for r in results] == list(rmf.FAR)
+
+
+def test_far_decks_outside_the_window_or_inside_the_near_decks_fail():
+    with pytest.raises(MeasurementError, match="window"):
+        FarBench(lead=20 * PS).far([])
+    with pytest.raises(MeasurementError, match="near"):
+        FarBench(lead=56 * PS, miss=8.5 * PS).far([])
 
 
 def test_fit_with_insitu_points_survives_its_file(tmp_path):

@@ -149,3 +149,169 @@ def test_fit_file_with_a_missing_key_fails(tmp_path):
     with pytest.raises(ValueError, match="missing"):
         model.load_fit(path)
 
+
+# ------------------------------------------------------------------
+# Every ratio
+# ------------------------------------------------------------------
+
+def wide_fit():
+    """One band from 400 ps at 0.2 V to 100 ps at 0.5 V, so that N = 12 to 20 lock at
+    0.267 to 0.4 V and the loop gain is N / 50."""
+    fit = linear_fit(gain_ps_per_v=-1000.0, c_int=1000e-15)
+    fit.beta, fit.trim_step, fit.pump_offset = 1.2, -1e-12, 0.4e-12
+    return fit
+
+
+@pytest.mark.parametrize("n, volts", [(12, 0.35 - 1 / 12), (16, 0.35), (20, 0.4)])
+def test_ratio_point_gain_and_bandwidth(n, volts):
+    point = model.ratio_point(wide_fit(), n)
+    assert point["band"] == 0 and point["code"] == model.MID_CODE
+    # N periods settle 1.2 x 0.4 ps (beta times the balance) long, at a lower control voltage
+    assert point["vctrl_v"] == pytest.approx(volts - 0.48e-12 / n / 1e-9, abs=1e-6)
+    assert point["loop_gain"] == pytest.approx(n / 50, rel=1e-3)
+    assert point["bw_mhz"] == pytest.approx(250 * math.log(1 / (1 - n / 50)) / (2 * math.pi), rel=1e-3)
+
+
+@pytest.mark.parametrize("zero, residual", [(1e-12, -1.4), (-1e-12, 0.6)])
+def test_ratio_point_jitter_takes_the_balance_less_the_zero(zero, residual):
+    fit = wide_fit()
+    fit.zero = zero
+    for n in (12, 20):
+        point = model.ratio_point(fit, n)
+        assert point["residual_ps"] == pytest.approx(residual, abs=1e-3)
+        assert point["dj_ps"] == pytest.approx(1.2 * abs(residual), abs=1e-3)
+
+
+def test_ratio_point_takes_the_given_code():
+    point = model.ratio_point(wide_fit(), 16, band=0, code=17)
+    # code 17 puts the balance at 0.4 - 1 = -0.6 ps
+    assert point["code"] == 17
+    assert point["residual_ps"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_ratio_point_refuses_what_it_cannot_reach():
+    fit = wide_fit()
+    with pytest.raises(ValueError, match="no band 3"):
+        model.ratio_point(fit, 16, band=3)
+    with pytest.raises(ValueError, match="no band reaches 3.000 GHz"):
+        model.ratio_point(linear_fit(), 12)
+    with pytest.raises(ValueError, match="band 0 does not reach 3.000 GHz"):
+        model.ratio_point(linear_fit(), 12, band=0)
+    with pytest.raises(ValueError, match="trim code"):
+        model.ratio_point(fit, 16, code=32)
+    fit.c_int = 100e-15
+    with pytest.raises(ValueError):
+        model.ratio_point(fit, 16)
+
+
+@pytest.mark.parametrize("order", [(12, 16, 20), (20, 16, 12), (16, 20, 12)])
+def test_worst_ratio_in_every_order(order):
+    figures = {12: {"bw_mhz": 3.5, "dj_ps": 2.0}, 16: {"bw_mhz": 8.0, "dj_ps": 6.5}, 20: {"bw_mhz": 21.0, "dj_ps": 1.0}}
+    worst = model.ratio_worst({n: figures[n] for n in order})
+    assert worst == {"bw_ratio_min_mhz": (3.5, 12), "bw_ratio_max_mhz": (21.0, 20), "dj_ratio_max_ps": (6.5, 16)}
+
+
+def test_worst_ratio_needs_numbers():
+    with pytest.raises(ValueError):
+        model.ratio_worst({})
+    with pytest.raises(ValueError, match="N = 13"):
+        model.ratio_worst({12: {"bw_mhz": 8.0, "dj_ps": 1.0}, 13: {"bw_mhz": float("nan"), "dj_ps": 1.0}})
+    with pytest.raises(KeyError):
+        model.ratio_worst({12: {"bw_mhz": 8.0}})
+
+
+def two_band_fit():
+    """Band 0 in situ at 0.33 to 0.37 V, 5% faster than its bare points; band 1 bare at the ends."""
+    fit = linear_fit()
+    fit.bands[0] = ([0.2, 0.33, 0.35, 0.37, 0.5], [p * 1e-12 for p in (280, 254, 250, 246, 220)])
+    fit.bands[1] = ([0.2, 0.5], [330e-12, 270e-12])
+    fit.extra["lock_vctrl_v"] = 0.35
+    bare = {0: ([0.2, 0.275, 0.35, 0.425, 0.5], [p / 0.95 * 1e-12 for p in (300, 270, 250, 238, 232)]),
+            1: ([0.2, 0.275, 0.35, 0.425, 0.5], [p * 1e-12 for p in (330, 305, 290, 278, 270)])}
+    return fit, bare
+
+
+def test_insitu_bands_scale_the_bare_curve():
+    fit, bare = two_band_fit()
+    merged = model.insitu_bands(fit, 0, bare)
+    assert merged.extra["insitu_scale"] == pytest.approx(0.95, rel=1e-9)
+    assert merged.period(1, 0.275) == pytest.approx(0.95 * 305e-12, rel=1e-9)
+    # steeper near 0.2 V than the straight line between the ends
+    assert merged.slope(1, 0.25) < 1.2 * 0.95 * (270e-12 - 330e-12) / 0.3
+    # the lock band keeps its in-situ points and takes the bare ones away from them, 0.35 V aside
+    volts, periods = merged.bands[0]
+    assert volts == [0.2, 0.275, 0.33, 0.35, 0.37, 0.425, 0.5]
+    assert [p * 1e12 for p in periods] == pytest.approx([300, 270, 254, 250, 246, 238, 232])
+    # the fit it came from is left alone
+    assert fit.bands[1] == ([0.2, 0.5], [330e-12, 270e-12]) and "insitu_scale" not in fit.extra
+
+
+def test_insitu_bands_refuse_garbled_points():
+    fit, bare = two_band_fit()
+    with pytest.raises(ValueError, match="lock band 2"):
+        model.insitu_bands(fit, 2, bare)
+    with pytest.raises(ValueError, match="band 1"):
+        model.insitu_bands(fit, 0, bare | {1: ([0.2, 0.5], [330e-12])})
+    with pytest.raises(ValueError, match="band 1"):
+        model.insitu_bands(fit, 0, bare | {1: ([0.2, 0.5], [330e-12, float("nan")])})
+    del fit.extra["lock_vctrl_v"]
+    with pytest.raises(ValueError, match="lock voltage"):
+        model.insitu_bands(fit, 0, bare)
+
+
+# ------------------------------------------------------------------
+# Realignment far from lock
+# ------------------------------------------------------------------
+
+def far_fit():
+    fit = linear_fit()
+    fit.beta, fit.zero = 1.25, -0.2e-12
+    fit.far_shifts = [[-25e-12, -27e-12], [-12.5e-12, -15e-12]]
+    return fit
+
+
+def test_realign_near_lock_is_the_line():
+    fit = far_fit()
+    for error in (-8e-12, 0.0, 3e-12, 5e-12):
+        assert fit.realign(error) == pytest.approx(1.25 * (-error + 0.2e-12), rel=1e-12)
+    fit.far_shifts = []
+    assert fit.realign(25e-12) == pytest.approx(1.25 * (-25e-12 + 0.2e-12), rel=1e-12)
+
+
+def test_realign_far_from_lock_follows_the_far_points():
+    fit = far_fit()
+    assert fit.realign(25e-12) == pytest.approx(-27e-12, rel=1e-12)
+    assert fit.realign(12.5e-12) == pytest.approx(-15e-12, rel=1e-12)
+    # halfway to the near line's end at 5 ps, where the line gives -6.0 ps
+    assert fit.realign(8.75e-12) == pytest.approx(-10.5e-12, rel=1e-9)
+    # past the last point on the last segment, 12 ps over 12.5 ps
+    assert fit.realign(30e-12) == pytest.approx(-27e-12 - 12 / 12.5 * 5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [[[-25e-12, math.nan]], [[-3e-12, -4e-12]], [[-25e-12, -27e-12], [-25e-12, -26e-12]]])
+def test_realign_with_garbled_far_points_fails(points):
+    fit = far_fit()
+    fit.far_shifts = points
+    with pytest.raises(ValueError):
+        fit.realign(20e-12)
+
+
+def test_far_shift_sets_the_second_error():
+    fit = far_fit()
+    locked = fit.volts_for(0, model.T_REF / 16)
+    start = model.offset_volts(fit, 0, locked, 25e-12)
+    errors, volts = model.run_loop(fit, 16, 0, start, model.MID_CODE, 2)
+    assert errors[0] == pytest.approx(25e-12 + 0.2e-12, rel=1e-3)
+    expected = errors[0] + fit.realign(errors[0]) + 16 * fit.period(0, volts[1]) - model.T_REF
+    assert errors[1] == pytest.approx(expected, rel=1e-9)
+    # the line alone would take about 4 ps more off the second error
+    fit.far_shifts = []
+    line, _ = model.run_loop(fit, 16, 0, start, model.MID_CODE, 2)
+    assert errors[1] - line[1] == pytest.approx(-27e-12 - 1.25 * (-25.2e-12 + 0.2e-12) + 0.25 * 0.2e-12, abs=0.3e-12)
+
+
+def test_near_reach_is_the_near_decks_span():
+    from mdll import rmf
+
+    assert model.NEAR_REACH == rmf.SPAN
+    assert all(dt < -rmf.SPAN for dt in rmf.FAR)
