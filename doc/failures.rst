@@ -949,7 +949,7 @@ both tests (VCTRL the right way in every cycle, window entered within a cycle of
   moves the ring by a fixed 29 to 53 ps a cycle, and the PFD gives a fixed net UP of 55 to 70 ps.
   VCTRL moved the right way in every cycle at tt and ss (ff wrong in cycle 10), but the phase
   error grew to 884, 1412 and 617 ps by cycle 10 at tt, ss and ff and the window was never
-  entered, where the model entered it at cycle 3 or 4. A 30-cycle run at tt entered it at cycle
+  entered, where the model entered it at cycle 3 to 5. A 30-cycle run at tt entered it at cycle
   22, after VCTRL had run 13 mV past the lock point.
 - 5% fast. The reference comes after the window, the ring waits for the deadline (93 to 111 ps a
   cycle) and DN runs 150 to 228 ps a cycle. The window was entered at cycle 5 at every corner,

@@ -47,9 +47,11 @@ reference.
 
 The model (``model.run_loop``) clips the error to half a ring period (125 ps) and moves the ring
 as though the reference had come at the clip, with a pump charge of the clipped error times the
-pump current:
+pump current. The ring's shift (``Fit.realign``) is beta (dt - zero) near lock and follows the far
+decks' points for a reference more than 5 ps early, carried past the last point (25 ps) on its
+last segment:
 
-    e[k+1] = (1 - beta) clip(e[k]) - beta zero + N T(V[k+1]) - T_ref
+    e[k+1] = clip(e[k]) + realign(clip(e[k])) + N T(V[k+1]) - T_ref
 
 Section 5 compares both with the transistors.
 
@@ -126,7 +128,7 @@ Corner  Start  Code  Start VCTRL  Frequency error  Window cycle  Window cycle  W
 ======  =====  ====  ===========  ===============  ============  ============  ================  =======
 tt      slow   17    288.82       210.5            none          3             0                 miss
 tt      fast   17    336.81       -190.5           5             3             1                 miss
-ss      slow   17    271.62       210.5            none          4             0                 miss
+ss      slow   17    271.62       210.5            none          5             0                 miss
 ss      fast   17    350.89       -190.5           5             3             0                 miss
 ff      slow   14    309.48       210.5            none          3             1                 miss
 ff      fast   14    345.84       -190.5           5             3             2                 miss
@@ -148,16 +150,16 @@ Cycle  Error  Model  VCTRL   Model   UP     DN    Model net  Inside  Right way
        (ps)   (ps)   (mV)    (mV)    (ps)   (ps)  (ps)
 =====  =====  =====  ======  ======  =====  ====  =========  ======  =========
 1      212.1  213.8  288.80  288.82  112.5  50.0  125.1      no      yes
-2      352.9  150.8  290.73  292.88  115.0  50.0  125.1      no      yes
-3      477.1  114.6  292.67  296.94  112.5  50.0  114.6      no      yes
-4      584.4  84.3   294.62  300.66  112.5  50.0  84.4       no      yes
-5      675.1  66.6   296.55  303.40  112.5  50.0  66.7       no      yes
-6      749.2  51.5   298.47  305.56  112.5  50.0  51.5       no      yes
-7      807.0  40.1   300.38  307.24  112.5  50.0  40.2       no      yes
-8      848.6  31.2   302.28  308.54  112.5  50.0  31.3       no      yes
-9      874.2  24.3   304.16  309.56  112.5  50.0  24.4       no      yes
-10     883.7  19.0   306.04  310.35  112.5  50.0  19.0       no      yes
-after                307.90  310.97
+2      352.9  137.8  290.73  292.88  115.0  50.0  125.1      no      yes
+3      477.1  101.6  292.67  296.94  112.5  50.0  101.7      no      yes
+4      584.4  80.2   294.62  300.24  112.5  50.0  80.3       no      yes
+5      675.1  64.3   296.55  302.85  112.5  50.0  64.3       no      yes
+6      749.2  51.1   298.47  304.93  112.5  50.0  51.2       no      yes
+7      807.0  40.9   300.38  306.60  112.5  50.0  41.0       no      yes
+8      848.6  32.7   302.28  307.93  112.5  50.0  32.7       no      yes
+9      874.2  26.1   304.16  308.99  112.5  50.0  26.2       no      yes
+10     883.7  20.9   306.04  309.84  112.5  50.0  21.0       no      yes
+after                307.90  310.52
 =====  =====  =====  ======  ======  =====  ====  =========  ======  =========
 
 The following table gives the fast start, from 336.81 mV. VCTRL reaches the lock point at the
@@ -193,16 +195,16 @@ Cycle  Error   Model  VCTRL   Model   UP     DN    Model net  Inside  Right way
        (ps)    (ps)   (mV)    (mV)    (ps)   (ps)  (ps)
 =====  ======  =====  ======  ======  =====  ====  =========  ======  =========
 1      229.0   215.9  271.60  271.62  122.5  67.5  124.4      no      yes
-2      402.0   157.5  273.46  276.16  125.0  67.5  124.4      no      yes
-3      564.5   135.9  275.36  280.71  122.5  67.5  124.4      no      yes
-4      716.6   113.3  277.25  285.25  125.0  67.5  112.7      no      yes
-5      858.2   95.0   279.13  289.37  125.0  67.5  94.3       no      yes
-6      989.5   80.8   281.01  292.82  122.5  67.5  80.2       no      yes
-7      1110.4  68.0   282.88  295.75  122.5  67.5  67.4       no      yes
-8      1221.0  57.4   284.74  298.21  122.5  65.0  56.8       no      yes
-9      1321.5  48.6   286.58  300.28  122.5  67.5  47.9       no      yes
-10     1411.9  41.2   288.42  302.03  122.5  67.5  40.6       no      yes
-after                 290.26  303.52
+2      402.0   186.6  273.46  276.16  125.0  67.5  124.4      no      yes
+3      564.5   165.0  275.36  280.71  122.5  67.5  124.4      no      yes
+4      716.6   142.4  277.25  285.25  125.0  67.5  124.4      no      yes
+5      858.2   118.7  279.13  289.79  125.0  67.5  118.1      no      yes
+6      989.5   94.8   281.01  294.11  122.5  67.5  94.2       no      yes
+7      1110.4  75.5   282.88  297.55  122.5  67.5  74.8       no      yes
+8      1221.0  60.2   284.74  300.28  122.5  65.0  59.5       no      yes
+9      1321.5  48.3   286.58  302.46  122.5  67.5  47.7       no      yes
+10     1411.9  39.0   288.42  304.20  122.5  67.5  38.3       no      yes
+after                 290.26  305.60
 =====  ======  =====  ======  ======  =====  ====  =========  ======  =========
 
 The following table gives the fast start, from 350.89 mV.
@@ -237,16 +239,16 @@ Cycle  Error  Model  VCTRL   Model   UP     DN    Model net  Inside  Right way
        (ps)   (ps)   (mV)    (mV)    (ps)   (ps)  (ps)
 =====  =====  =====  ======  ======  =====  ====  =========  ======  =========
 1      211.0  213.7  309.45  309.48  107.5  37.5  124.4      no      yes
-2      346.3  145.3  311.48  313.39  107.5  37.5  124.4      no      yes
-3      458.1  100.1  313.49  317.31  107.5  37.5  99.5       no      yes
-4      547.0  68.6   315.51  320.44  107.5  37.5  67.9       no      yes
-5      613.9  49.5   317.50  322.57  107.5  37.5  48.9       no      yes
-6      657.9  35.3   319.48  324.11  107.5  40.0  34.7       no      yes
-7      679.7  25.4   321.45  325.20  105.0  37.5  24.8       no      yes
-8      679.9  18.3   323.38  325.98  105.0  37.5  17.7       no      yes
-9      659.0  13.3   325.32  326.54  105.0  37.5  12.6       no      yes
-10     616.6  9.7    327.24  326.93  105.0  37.5  9.0        no      no
-after                329.15  327.22
+2      346.3  128.9  311.48  313.39  107.5  37.5  124.4      no      yes
+3      458.1  83.8   313.49  317.31  107.5  37.5  83.1       no      yes
+4      547.0  66.6   315.51  319.92  107.5  37.5  65.9       no      yes
+5      613.9  48.3   317.50  321.99  107.5  37.5  47.7       no      yes
+6      657.9  37.0   319.48  323.49  107.5  40.0  36.3       no      yes
+7      679.7  27.6   321.45  324.64  105.0  37.5  26.9       no      yes
+8      679.9  21.0   323.38  325.48  105.0  37.5  20.3       no      yes
+9      659.0  15.9   325.32  326.12  105.0  37.5  15.2       no      yes
+10     616.6  12.1   327.24  326.60  105.0  37.5  11.4       no      no
+after                329.15  326.96
 =====  =====  =====  ======  ======  =====  ====  =========  ======  =========
 
 The following table gives the fast start, from 345.84 mV. With the phase error at -153 ps the DN
@@ -283,7 +285,7 @@ schematic, and the model from the same starts).
 ==============================  ==============  ==============  ==============  ================
 Saturated figure                tt              ss              ff              Model
 ==============================  ==============  ==============  ==============  ================
-Shift a cycle, slow start (ps)  -52.8 to -49.5  -39.1 to -29.3  -51.5 to -49.2  -248.3 to -164.1
+Shift a cycle, slow start (ps)  -52.8 to -49.5  -39.1 to -29.3  -51.5 to -49.2  -250.2 to -145.8
 Shift a cycle, fast start (ps)  95.8 to 99.2    109.6 to 110.7  93.4 to 96.6    148.2 to 218.1
 UP less DN, slow start (ps)     62.5 to 65.0    55.0 to 57.5    67.5 to 70.0    124.4 to 125.1
 DN less UP, fast start (ps)     180.0           222.5 to 227.5  150.0 to 155.0  124.9 to 125.6
@@ -291,8 +293,9 @@ DN less UP, fast start (ps)     180.0           222.5 to 227.5  150.0 to 155.0  
 
 The model's clip is wrong in both respects. The window is placed on fb, not on the reference, so
 outside it the ring is shifted by a fixed amount and carries the rest of its error into the next
-cycle, where the model resets it to the clip. On the slow side the error grows, by 141 ps in the
-first tt cycle against the model's fall of 63 ps. The saturated charge is not half a ring period
+cycle, where the model resets it to the clip. The far decks reach only 25 ps early, and their last
+segment carried out to the clip gives about five times the transistors' fixed shift. On the slow side the error grows, by 141 ps in the
+first tt cycle against the model's fall of 76 ps. The saturated charge is not half a ring period
 either. The UP side gives only the window's lead on fb, about half the model's, and the DN side
 gives the window's close plus the PFD's reset, 1.2 to 1.8 times the model's. A model that carries
 the window on fb needs, for each corner, the two fixed shifts and the two saturated on-times of the
@@ -483,7 +486,7 @@ Corner  Start   Miss
 ======  ======  ==========================================================================
 tt      slow    never inside in ten cycles (error 884 ps at cycle 10), model inside at 3
 tt      fast    inside at cycle 5, model at 3; cycle 5 the wrong way (2.7 mV past lock)
-ss      slow    never inside in ten cycles (error 1412 ps at cycle 10), model inside at 4
+ss      slow    never inside in ten cycles (error 1412 ps at cycle 10), model inside at 5
 ss      fast    inside at cycle 5, model at 3
 ff      slow    never inside in ten cycles (error 617 ps at cycle 10), model inside at 3;
                 cycle 10 the wrong way (VCTRL past lock with the reference still ahead)

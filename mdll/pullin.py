@@ -73,12 +73,12 @@ def model_pullin(corner_fit, n, band, volts, code, cycles):
     voltage before that edge's pump charge. The error before the clip is the one that run_loop
     carries from cycle to cycle:
 
-        e[k+1] = (1 - beta) clip(e[k]) - beta zero + N T(V[k+1]) - T_ref
+        e[k+1] = clip(e[k]) + realign(clip(e[k])) + N T(V[k+1]) - T_ref
     """
     clipped, voltages = model.run_loop(corner_fit, n, band, volts, code, cycles)
     raw = [n * corner_fit.period(band, voltages[0]) - model.T_REF - corner_fit.zero + corner_fit.kick]
     for index in range(1, cycles):
-        raw.append((1 - corner_fit.beta) * clipped[index - 1] - corner_fit.beta * corner_fit.zero
+        raw.append(clipped[index - 1] + corner_fit.realign(clipped[index - 1])
                    + n * corner_fit.period(band, voltages[index]) - model.T_REF)
 
     # the control voltage after the last cycle's charge

@@ -102,6 +102,16 @@ def test_model_first_error_carries_the_kick():
     assert clipped[0] == pytest.approx(raw[0], abs=1e-18)
 
 
+def test_model_follows_the_far_shifts():
+    corner_fit = line_fit()
+    corner_fit.far_shifts = [(-25 * PS, -20 * PS), (-12.5 * PS, -10 * PS)]
+    start = pullin.start_volts(corner_fit, 0, -0.05)
+    raw, clipped, volts = pullin.model_pullin(corner_fit, 16, 0, start, 16, 2)
+    # a reference 125 ps early, carried on the far decks' last segment: -20 - 10/12.5 * 100 ps
+    slip = pullin.frequency_error(corner_fit, 0, volts[1])
+    assert raw[1] == pytest.approx(125 * PS - 100 * PS + slip, abs=0.01 * PS)
+
+
 def test_model_window_is_half_a_ring_period():
     inside = pullin.model_inside(np.array([130, 125, -124, -126]) * PS, 16)
     assert list(inside) == [False, True, True, False]
