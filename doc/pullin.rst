@@ -293,8 +293,8 @@ DN less UP, fast start (ps)     180.0           222.5 to 227.5  150.0 to 155.0  
 
 The model's clip is wrong in both respects. The window is placed on fb, not on the reference, so
 outside it the ring is shifted by a fixed amount and carries the rest of its error into the next
-cycle, where the model resets it to the clip. The far decks reach only 25 ps early, and their last
-segment carried out to the clip gives about five times the transistors' fixed shift. On the slow side the error grows, by 141 ps in the
+cycle, where the model resets it to the clip. The far decks reach only 25 ps early, and with their last
+segment carried out to the clip the model's shift comes to three to six times the transistors'. On the slow side the error grows, by 141 ps in the
 first tt cycle against the model's fall of 76 ps. The saturated charge is not half a ring period
 either. The UP side gives only the window's lead on fb, about half the model's, and the DN side
 gives the window's close plus the PFD's reset, 1.2 to 1.8 times the model's. A model that carries
