@@ -115,10 +115,11 @@ pull-in by about one cycle.
 
 The following table gives each start's figures (schematic, with the model alongside). Slow is the
 start 5% under 4.0 GHz. The decks were run by ``make pullin``'s command at each corner, on the fits
-that ``make fits`` wrote on the present circuits before their release kick was added, and the
-figures are those of ``python3 -m mdll.pullin fits/CORNER.json --waves build/pullin/CORNER`` on
-the same runs. That checks that each run's deck is exactly the one the committed fits give, reads
-its waves, runs the model with the kick and judges with the rule of section 3. The runs' own
+that ``make fits`` wrote on the present circuits before their release kick and far shifts were
+added, and the figures are those of ``python3 -m mdll.pullin fits/CORNER.json --waves
+build/pullin/CORNER`` on the same runs. That checks that each run's deck is exactly the one the
+committed fits give, reads its waves, runs the model with the kick and the far shifts and judges
+with the rule of section 3. The runs' own
 judgement used a right-way rule that looked at the direction of the move alone, and it differs
 at ff only, in cycle 10 of the slow start and cycle 4 of the fast start.
 
