@@ -6,15 +6,12 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN    ?= build/signoff/mdll
 TUNING_CORNERS ?= tt ss ff
+PULLIN_CORNERS ?= tt ss ff
 LABEL  ?= the sign-off run in $(RUN)
 FLOW_RUN  ?= build/flow
 FLOW_HOME ?= /opt/orfs/flow
 
-<<<<<<< HEAD
-.PHONY: test pytest signoff pending blocks loop fits tuning sheet budget layout-plot clean
-=======
-.PHONY: test pytest signoff pending blocks loop fits tuning crossings sheet layout-plot clean
->>>>>>> crossings
+.PHONY: test pytest signoff pending blocks loop fits tuning crossings pullin sheet budget layout-plot clean
 
 test: pytest signoff pending
 
@@ -77,6 +74,14 @@ crossing-%:
 	    --out build/crossings/$*/signoff -j 1 > build/crossings/$*-ring_top.log)
 	MDLL_CORNER=$(firstword $(CROSSING_$*)) MDLL_AT="$(wordlist 2,9,$(CROSSING_$*))" \
 	    SIGNOFF_DIR=build/crossings/$* $(PYTHON) -m mdll.crossings > build/crossings/$*.log
+
+# pull-in from 5% slow and 5% fast on transistors against the model, over 30 CPU-minutes a corner
+pullin:
+	mkdir -p build
+	status=0; for corner in $(PULLIN_CORNERS); do \
+	  MDLL_CORNER=$$corner SIGNOFF_DIR=build/pullin/$$corner \
+	    $(PYTHON) -m mdll.pullin fits/$$corner.json > build/pullin-$$corner.log || status=1; \
+	done; exit $$status
 
 # datasheet tables and plots from a sign-off run's folder
 sheet:

@@ -936,6 +936,39 @@ ran at 250.21 ps, and the first period after the release came out 254.49 ps, 4.2
 later periods against 4.33 ps with 8 fins. The tail of ph3's rise is not set by the bypass, and
 the variant was dropped.
 
+1.59 Pull-in from 5% off on transistors
+----------------------------------------
+
+``make pullin`` ran the whole loop deck (schematic, 2.5 ps step) for ten reference cycles from the
+phase release at the control voltage where each fit's ring runs 5% slow and 5% fast, at the fit's
+lock band and the logic's calibrated code, beside the model from the same start. No start met
+both tests (VCTRL the right way in every cycle, window entered within a cycle of the model).
+
+- 5% slow. The reference leads the window, so the gate's enable opens on a reference already
+  high and refg rises on the ring's own timing. The mux takes that edge once ph2 has fallen, which
+  moves the ring by a fixed 29 to 53 ps a cycle, and the PFD gives a fixed net UP of 55 to 70 ps.
+  VCTRL moved the right way in every cycle at tt and ss (ff wrong in cycle 10), but the phase
+  error grew to 884, 1412 and 617 ps by cycle 10 at tt, ss and ff and the window was never
+  entered, where the model entered it at cycle 3 to 5. A 30-cycle run at tt entered it at cycle
+  22, after VCTRL had run 13 mV past the lock point.
+- 5% fast. The reference comes after the window, the ring waits for the deadline (93 to 111 ps a
+  cycle) and DN runs 150 to 228 ps a cycle. The window was entered at cycle 5 at every corner,
+  where the model entered it at cycle 3, and VCTRL overshot the lock point in the cycle that took
+  it in at tt and ff.
+- 7.76% fast at tt, where a cold start at N = 16 releases (the preset on band 7). The frequency
+  error (288 ps a cycle) exceeds the deadline's hold, so the phase error grew to -613 ps, VCTRL
+  ran 17 mV below the lock point and the reference slipped through the window between cycles 9
+  and 10 without being caught. The model entered its window at cycle 6. Over 30 cycles the window
+  was entered at cycle 22 and the loop then settled.
+- Over 40 cycles the 5% slow start at ss walked to 1781 ps, within about 0.2 ns of the end of the
+  reference's high half, ran VCTRL 27 mV past the lock point and left the window again at cycle 40
+  about 3.4% fast, without having pulled in.
+
+The model's clip at half a ring period is wrong on both counts. The window sits on fb, so outside
+it the ring carries its error on rather than being reset to the clip, and the saturated on-times
+are the window's lead on fb and its close plus the PFD's reset rather than 125 ps. The figures are
+in olive-mdll pull-in, sections 4, 5 and 7. Nothing was changed in the circuits or the model.
+
 1.68 Figures at every ratio from the window's ends
 --------------------------------------------------
 
