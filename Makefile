@@ -10,7 +10,7 @@ LABEL  ?= the sign-off run in $(RUN)
 FLOW_RUN  ?= build/flow
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: test pytest signoff pending blocks loop fits tuning sheet layout-plot clean
+.PHONY: test pytest signoff pending blocks loop fits tuning sheet layout-plot wires wires-table clean
 
 test: pytest signoff pending
 
@@ -62,6 +62,34 @@ layout-plot:
 	    print-TECH_LEF print-SC_LEF print-ADDITIONAL_LEFS) || exit 1; \
 	$(PYTHON) flow/layout_plot.py $(FLOW_RUN) \
 	    $$(echo "$$lefs" | sed 's/^[A-Z_]*://' | xargs -n 1 printf -- '--lef %s ')
+
+# ------------------------------------------------------------------
+# Wire-load study
+# ------------------------------------------------------------------
+# Blocks and loop benches at each corner with every wire load doubled. A bench that fails
+# leaves its log and the others still run; the target then fails.
+
+WIRES_CORNERS ?= tt ss ff
+WIRES_JOBS    ?= 1
+WIRES_BASE    ?= $(RUN)
+WIRES_BASE_LABEL  ?= the sign-off run in $(WIRES_BASE)
+WIRES_STUDY_LABEL ?= the wire-study run in build/wires
+
+wires:
+	mkdir -p build/wires
+	status=0; \
+	for bench in loop blocks; do \
+	  for corner in $(WIRES_CORNERS); do \
+	    MDLL_JOBS=$(WIRES_JOBS) signoff sim signoff/mdll.toml $$bench --corner $$corner --at wire=2 -j 1 \
+	      --out build/wires/$${bench}_$$corner > build/wires/$${bench}_$$corner.out 2>&1 || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
+# margin tables of doc/wires.rst from the base run and the study's folders
+wires-table:
+	$(PYTHON) -m mdll.wires --base $(WIRES_BASE) --study $(dir $(wildcard build/wires/blocks_*/spec build/wires/loop_*/spec)) \
+	    --base-label "$(WIRES_BASE_LABEL)" --study-label "$(WIRES_STUDY_LABEL)" --first-section 3
 
 clean:
 	rm -rf build spec

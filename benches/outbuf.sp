@@ -38,13 +38,17 @@ Cload    ckout 0 {20f*cfactor}
 .meas tran tout_r  when v(ckout)={0.5*vdd} rise=5
 .meas tran tout_f  when v(ckout)={0.5*vdd} fall=6
 .meas tran in20 when v(ring)={0.2*vdd} rise=5
-.meas tran in80 when v(ring)={0.8*vdd} rise=5
+.meas tran in_high max v(ring) from={(4*period+100)*1p} to={(cycles*period+100)*1p}
+.meas tran in_low  min v(ring) from={(4*period+100)*1p} to={(cycles*period+100)*1p}
 .meas tran r20 when v(ckout)={0.2*vdd} rise=5
 .meas tran r80 when v(ckout)={0.8*vdd} rise=5
 .meas tran f80 when v(ckout)={0.8*vdd} fall=5
 .meas tran f20 when v(ckout)={0.2*vdd} fall=5
 .meas tran ivdd avg i(vdut) from={(4*period+100)*1p} to={(cycles*period+100)*1p}
-.meas tran outbuf_in_rise_ps param='(in80-in20)*1e12'
+* The stand-in's edge is read from 20 to 50% with its swing beside it, because
+* at ss with the wire loads doubled it tops out near 78% of the supply.
+.meas tran outbuf_in_rise_ps param='(tin_r-in20)*1e12'
+.meas tran outbuf_in_swing_pct param='100*(in_high-in_low)/vdd'
 .meas tran outbuf_delay_ps param='(tout_r-tin_r+tout_f-tin_f)*0.5e12'
 .meas tran outbuf_rise_ps param='(r80-r20)*1e12'
 .meas tran outbuf_fall_ps param='(f20-f80)*1e12'
