@@ -872,3 +872,16 @@ operating point rather than from uic (section 1.47), and the release kick of sec
 measured with decks that started from uic. Whether the retimer's bias dummy is on at the operating
 point that ngspice finds with the ring held, or the long first period at ss has another cause, was
 not run.
+
+1.54 Output buffer bench's stand-in drive at ss with the wire loads doubled
+----------------------------------------------------------------------------
+
+The first blocks bench of the wire-load study at ss with wire = 2 stopped at the output buffer
+bench, whose deck failed on the measure of the input's 80% crossing. The bench drives the buffer
+from a one-fin, 40 nm inverter standing in for a ring stage, and at ss the doubled 1 fF wire on
+that node held the stand-in's swing to 75% of the supply over the later cycles (94.7% at wire =
+1). The buffer itself switched fully, with a delay of 58.4 ps against 49.9 ps at wire = 1 (decks
+run at ss). The bench's input edge is now read from 20 to 50%, with the stand-in's swing printed
+beside it. Neither figure is a row or feeds the model, and the buffer's delay, edges, duty and
+power read as before (35.27 ps delay at tt, wire = 1, as in the sign-off run of f104512). No
+circuit was changed.

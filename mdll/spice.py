@@ -41,16 +41,35 @@ def corner_table():
 
 
 def current_corner():
-    """The corner that signoff set in the environment, else $MDLL_CORNER, else tt."""
+    """The corner that signoff set in the environment, else $MDLL_CORNER, else tt.
+
+    By hand, $MDLL_AT moves corner parameters, as signoff's --at does (wire=2).
+    """
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("MDLL_CORNER", "tt")
     row = dict(corner_table()[name])
+    row["params"] = dict(row["params"])
+    if "SIGNOFF_VDD" in os.environ and os.environ.get("MDLL_AT"):
+        raise ValueError("MDLL_AT is for runs by hand; under signoff use its --at")
     if "SIGNOFF_VDD" in os.environ:
         row["vdd"] = float(os.environ["SIGNOFF_VDD"])
         row["temp"] = float(os.environ["SIGNOFF_TEMP"])
         row["process"] = os.environ["SIGNOFF_PROCESS"]
         row["params"] = {key: float(os.environ.get(f"SIGNOFF_{key.upper()}", value))
                          for key, value in row["params"].items()}
+    elif os.environ.get("MDLL_AT"):
+        row["params"] |= parse_at(os.environ["MDLL_AT"], row["params"])
     return row
+
+
+def parse_at(text, params):
+    """'name=value' items with commas between them, each a known corner parameter."""
+    moved = {}
+    for item in text.split(","):
+        key, equals, value = item.strip().partition("=")
+        if not equals or key not in params:
+            raise ValueError(f"MDLL_AT item {item!r} is no corner parameter ({', '.join(params)})")
+        moved[key] = float(value)
+    return moved
 
 
 def own_header(corner, at=None):

@@ -41,10 +41,11 @@ CORNER_FOLDER = re.compile(r"^(tt|ss|ff)(?:_.*)?$")
 # ------------------------------------------------------------------
 
 class Side:
-    """The bench logs of one side of the comparison, from one or more signoff output folders.
+    """The bench logs of one side of the comparison, from one or more run folders.
 
-    A folder holds spec/<bench>/<corner>[_<parameter>_<value>]/command.log with the header
-    beside it. Every log must have run to its end, and the side must hold one wire setting.
+    A folder holds spec/<bench>/<corner>[_<parameter>_<value>]/command.log, as signoff writes it,
+    with signoff's header or the decks of a run by hand beside it. Every log must have run to its
+    end, and the side must hold one wire setting.
     """
 
     def __init__(self, folders, label):
@@ -63,19 +64,28 @@ class Side:
                 if key in self.logs:
                     raise SheetError(f"{label}: two logs for {bench} at {match[1]}: {self.logs[key].path} and {log}")
                 self.logs[key] = sheet.Log(log)
-                self.wires[key] = self.read_wire(log.parent / "header.spice")
+                self.wires[key] = self.read_wire(log.parent)
 
     @staticmethod
-    def read_wire(header):
-        if not header.is_file():
-            raise SheetError(f"{header}: no such file, so the run's wire setting is unknown")
-        found = WIRE_LINE.findall(header.read_text(errors="replace"))
-        if len(found) != 1:
-            raise SheetError(f"{header}: {len(found)} wire lines, one expected")
-        try:
-            return float(found[0])
-        except ValueError:
-            raise SheetError(f"{header}: wire = {found[0]} is not a number") from None
+    def read_wire(folder):
+        """The wire setting of signoff's header, or of every deck of a run by hand, which carries
+        its header inline."""
+        header = folder / "header.spice"
+        files = [header] if header.is_file() else sorted(folder.glob("*/deck.sp"))
+        if not files:
+            raise SheetError(f"{folder}: no header.spice and no decks, so the run's wire setting is unknown")
+        values = set()
+        for path in files:
+            found = WIRE_LINE.findall(path.read_text(errors="replace"))
+            if len(found) != 1:
+                raise SheetError(f"{path}: {len(found)} wire lines, one expected")
+            try:
+                values.add(float(found[0]))
+            except ValueError:
+                raise SheetError(f"{path}: wire = {found[0]} is not a number") from None
+        if len(values) != 1:
+            raise SheetError(f"{folder}: decks at wire settings {sorted(values)}")
+        return values.pop()
 
     def log(self, bench, corner):
         key = (bench, corner)

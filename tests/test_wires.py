@@ -118,7 +118,25 @@ def test_header_without_wire_fails(tmp_path):
     folder = make_run(tmp_path / "study", "study", 2)
     header = folder / "spec" / "loop" / "tt" / "header.spice"
     header.write_text(header.read_text().replace(".param wire=2\n", ""))
-    with pytest.raises(sheet.SheetError, match="0 wire lines"):
+    with pytest.raises(sheet.SheetError, match="0 wire lines, one expected"):
+        wires.Side([folder], "study run")
+
+
+def test_wire_from_decks_of_a_run_by_hand(tmp_path):
+    folder = make_run(tmp_path / "study", "study", 2, benches=("blocks",))
+    corner = folder / "spec" / "blocks" / "tt"
+    (corner / "header.spice").unlink()
+    for name in ("ring_b0", "cp"):
+        (corner / name).mkdir()
+        shutil.copy(CASES / "wires_header_2.spice", corner / name / "deck.sp")
+    assert wires.Side([folder], "study run").wires[("blocks", "tt")] == 2.0
+
+    shutil.copy(CASES / "wires_header_1.spice", corner / "cp" / "deck.sp")
+    with pytest.raises(sheet.SheetError, match="decks at wire settings"):
+        wires.Side([folder], "study run")
+    for name in ("ring_b0", "cp"):
+        shutil.rmtree(corner / name)
+    with pytest.raises(sheet.SheetError, match="no header.spice and no decks"):
         wires.Side([folder], "study run")
 
 
