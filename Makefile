@@ -66,9 +66,10 @@ layout-plot:
 # ------------------------------------------------------------------
 # Wire-load study
 # ------------------------------------------------------------------
-# Blocks and loop benches at each corner with every wire load doubled. The loop benches run by
-# hand with MDLL_AT, because one worker a bench brings them close to signoff's 60-minute
-# time-out. A bench that fails leaves its log and the others still run; the target then fails.
+# Blocks and loop benches at each corner with every wire load doubled, by hand with MDLL_AT,
+# because with one worker a bench the loop bench runs close to signoff's 60-minute time-out and
+# the blocks bench to its 40. Each run keeps signoff's folder layout. A bench that fails leaves
+# its log and the others still run; the target then fails.
 
 WIRES_CORNERS ?= tt ss ff
 WIRES_JOBS    ?= 1
@@ -77,15 +78,14 @@ WIRES_BASE_LABEL  ?= the sign-off run in $(WIRES_BASE)
 WIRES_STUDY_LABEL ?= the wire-study run in build/wires
 
 wires:
-	mkdir -p build/wires
 	status=0; \
-	for corner in $(WIRES_CORNERS); do \
-	  folder=build/wires/loop_$$corner/spec/loop/$${corner}_wire_2.0; \
-	  rm -rf build/wires/loop_$$corner && mkdir -p $$folder; \
-	  MDLL_CORNER=$$corner MDLL_AT=wire=2 MDLL_JOBS=$(WIRES_JOBS) SIGNOFF_DIR=$$folder \
-	    $(PYTHON) -m mdll.bench loop > $$folder/command.log 2>&1 || status=1; \
-	  MDLL_JOBS=$(WIRES_JOBS) signoff sim signoff/mdll.toml blocks --corner $$corner --at wire=2 -j 1 \
-	    --out build/wires/blocks_$$corner > build/wires/blocks_$$corner.out 2>&1 || status=1; \
+	for bench in loop blocks; do \
+	  for corner in $(WIRES_CORNERS); do \
+	    folder=build/wires/$${bench}_$$corner/spec/$$bench/$${corner}_wire_2.0; \
+	    rm -rf build/wires/$${bench}_$$corner && mkdir -p $$folder; \
+	    MDLL_CORNER=$$corner MDLL_AT=wire=2 MDLL_JOBS=$(WIRES_JOBS) SIGNOFF_DIR=$$folder \
+	      $(PYTHON) -m mdll.bench $$bench > $$folder/command.log 2>&1 || status=1; \
+	  done; \
 	done; \
 	exit $$status
 
