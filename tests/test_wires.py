@@ -83,8 +83,25 @@ def test_missing_log_named_as_no_run(tmp_path):
     base = wires.Side([make_run(tmp_path / "base", "base", 1)], "base run")
     study = wires.Side([make_run(tmp_path / "study", "study", 2, benches=("blocks",))], "study run")
     lines = by_name(wires.compare(base, study, rows(), "tt", wires.BENCHES, {("loop", "tt", "study")}))
-    assert lines["spur"].study is None and lines["spur"].move() is None
+    assert lines["spur"].study == wires.NO_RUN and lines["spur"].move() is None
     assert lines["range_low"].move() == pytest.approx(-0.5)
+
+
+def test_partial_run_named_as_such(tmp_path):
+    base, study = sides(tmp_path)
+    log = tmp_path / "study" / "spec" / "blocks" / "tt_wire_2.0" / "command.log"
+    log.write_text(log.read_text().split("lock time")[0])
+    study = wires.Side([tmp_path / "study"], "study run", {("blocks", "tt")})
+    lines = by_name(wires.compare(base, study, rows(), "tt", wires.BENCHES))
+    assert lines["range_low"].move() == pytest.approx(-0.5)
+    assert lines["lock_time"].study == wires.NOT_REACHED and lines["lock_time"].move() is None
+    text = wires.tables(base, study, rows(), ["tt"], wires.BENCHES, 1)
+    assert "blocks at tt of study run" in " ".join(text.split())
+
+    finished = make_run(tmp_path / "finished", "study", 2)
+    study = wires.Side([finished], "study run", {("loop", "tt")})
+    with pytest.raises(sheet.SheetError, match="no partial run"):
+        wires.compare(base, study, rows(), "tt", wires.BENCHES)
 
 
 def test_garbled_figure_fails(tmp_path):
