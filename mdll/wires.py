@@ -19,7 +19,8 @@ CORNERS = ("tt", "ss", "ff")
 LEADING = ["blocks.fmin_ghz", "blocks.fmax_ghz", "blocks.overlap_pct", "blocks.beta", "blocks.one_cycle_map",
            "blocks.rmf_gap_codes", "loop.dj_ps", "loop.spur_dbc", "loop.subharmonic_dbc", "loop.subharmonic_fref",
            "blocks.bw_mhz", "blocks.lock_us", "loop.power_mw", "blocks.band_4ghz", "blocks.vctrl_4ghz_v",
-           "loop.band", "loop.vctrl_lock_v", "blocks.rmf_period_ps"]
+           "loop.band", "loop.vctrl_lock_v", "blocks.rmf_period_ps", "loop.rmf_period_ps", "loop.beta",
+           "loop.one_cycle_map", "loop.rmf_gap_codes"]
 
 # figures without a row, shown for the lock point and the spectrum
 PLAIN = {
@@ -29,6 +30,10 @@ PLAIN = {
     "blocks.vctrl_4ghz_v": ("V", "control voltage at lock, blocks bench"),
     "loop.band": ("", "lock band, loop bench"),
     "loop.vctrl_lock_v": ("V", "control voltage at lock, loop bench"),
+    "loop.rmf_period_ps": ("ps", "ring period of the ring, mux and flop bench, loop bench's own run"),
+    "loop.beta": ("", "realignment factor, loop bench's own run"),
+    "loop.one_cycle_map": ("", "one-cycle map, loop bench's own run"),
+    "loop.rmf_gap_codes": ("", "flop's flip less the replaced period's zero in trim codes, loop bench's own run"),
 }
 
 END_LINE = "bench_wall_s"
