@@ -885,3 +885,17 @@ run at ss). The bench's input edge is now read from 20 to 50%, with the stand-in
 beside it. Neither figure is a row or feeds the model, and the buffer's delay, edges, duty and
 power read as before (35.27 ps delay at tt, wire = 1, as in the sign-off run of f104512). No
 circuit was changed.
+
+1.55 PFD and pump balance over the control window with the wire loads doubled
+------------------------------------------------------------------------------
+
+With every wire load doubled (wire = 2), the blocks bench's charge decks gave a balance move of
+-3.95 ps at ff against the specification's limit of 2 ps (pump_balance_move, code 16, 0.25 to 0.45
+V), where the sign-off run of f104512 gave -0.74 ps. The same decks gave -1.10 ps at tt (-0.22 ps
+at wire = 1) and -1.60 ps at ss (-0.50 ps). The balance at ff ran from -5.09 ps at 0.25 V through
+-1.14 ps at 0.35 V to +0.82 ps at 0.45 V, against 0.52, 0.86 and 0.12 ps at wire = 1, so the move
+comes mostly from the low end of the window. The up switch took 29.8 ps to settle against 24.0
+ps, inside an on-time of 42.8 ps, and the charge slope fell from 22.3 to 18.8 uA, so the charge
+per window follows the pump's switch nodes more than at wire = 1. The runs are the wire-study runs
+of the wire-load study, section 2 (blocks bench by hand with MDLL_AT=wire=2, schematic). No
+circuit was changed and no fix was tried.

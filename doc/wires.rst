@@ -35,40 +35,75 @@ mdll (top)      0                  23
 =======
 
 The base figures come from the sign-off run of f104512 (wire = 1, schematic). The study's figures
-come from the wire-study run of 24719b2 at wire = 2 (schematic), whose circuits and bench decks are
+come from the wire-study run of 24719b2 at wire = 2 (schematic). Its circuits and bench decks are
 those of f104512 except for the output buffer bench's input-edge lines (design failures, section
-1.54), which feed no row and no model parameter. Its blocks and loop code differs from f104512's
-only in the loop bench's model flop sign, which is no row, and in decks that were no longer read.
-The loop benches at ss and ff started from 38ec37f, which differs from 24719b2 only in the Makefile.
+1.54), which feed no row and no model parameter, and its blocks and loop code differs from
+f104512's only in the loop bench's model flop sign, which is no row, and in decks that were no
+longer read. Some of its benches started from the earlier commits named below, whose blocks and
+loop code is the same.
 
 A short deck was run first to check that the parameter reaches the decks. The ring_top deck at ss
-with ``signoff sim signoff/mdll.toml ring_top --corner ss --at wire=2`` gave band 0 at 5.619 GHz
-at 0.45 V, the figure of the range_high_wires row in the sign-off run of f104512, and every header
+(``signoff sim signoff/mdll.toml ring_top --corner ss --at wire=2``) gave band 0 at 5.619 GHz at
+0.45 V, the figure of the range_high_wires row in the sign-off run of f104512, and every header
 and deck of the study carries ``.param wire=2``.
 
-Each bench of the study ran once for each corner with one worker (MDLL_JOBS=1), with at most two
-ngspice processes of the study at a time until 03:00 UTC and four after. The runs that were made
-are listed below, including those that failed.
+Each bench ran with one worker (MDLL_JOBS=1), with at most two ngspice processes of the study at a
+time until 03:00 UTC and four after. A signoff run is ``signoff sim signoff/mdll.toml BENCH
+--corner C --at wire=2 -j 1``, and a run by hand is ``MDLL_CORNER=C MDLL_AT=wire=2 MDLL_JOBS=1
+SIGNOFF_DIR=... python3 -m mdll.bench BENCH`` (``make wires``), which builds the same header inline
+in each deck and keeps signoff's folder layout, with no time-out. Every run that was made is listed
+below, including those that failed or were stopped.
 
-============  ======  ============================================  =======  ====================================================================
-Bench         Corner  Command                                       Commit   Result
-============  ======  ============================================  =======  ====================================================================
-blocks        ss      ``signoff sim ... blocks --at wire=2``        e7e4739  failed in the output buffer bench (design failures, section 1.54)
-blocks        ss      ``signoff sim ... blocks --at wire=2``        cc17ec8  stopped by signoff's 40-minute time-out in the divider decks
-loop          tt      ``signoff sim ... loop --at wire=2``          e7e4739  stopped by signoff's 60-minute time-out in the loop transient
-loop          ss, ff  ``MDLL_AT=wire=2 python3 -m mdll.bench loop`` 38ec37f  LOOP_SS_FF
-loop          tt      ``MDLL_AT=wire=2 python3 -m mdll.bench loop`` 24719b2  LOOP_TT
-blocks        ss      ``MDLL_AT=wire=2 python3 -m mdll.bench blocks`` 24719b2  BLOCKS_SS
-blocks        tt, ff  ``MDLL_AT=wire=2 python3 -m mdll.bench blocks`` 24719b2  BLOCKS_TT_FF
-============  ======  ============================================  =======  ====================================================================
+======  ======  ============  =======  =======================================================================
+Bench   Corner  Started with  Commit   Result
+======  ======  ============  =======  =======================================================================
+blocks  ss      signoff sim   e7e4739  failed in the output buffer bench (design failures, section 1.54)
+blocks  ss      signoff sim   cc17ec8  stopped by signoff's 40-minute time-out in the retime and divider decks
+loop    tt      signoff sim   e7e4739  stopped by signoff's 60-minute time-out in the loop transient
+loop    ss, ff  by hand       38ec37f  LOOP_SS_FF
+loop    tt      by hand       24719b2  stopped by hand in its ring decks, since it could not end in time
+blocks  ss      by hand       24719b2  stopped by hand in its flop deck, since the run before had the figures
+blocks  tt, ff  by hand       24719b2  BLOCKS_TT_FF
+======  ======  ============  =======  =======================================================================
 
-The two time-outs come from run time, not from the circuits. With one worker a bench, the loop
-transient at tt took more than 32 CPU-minutes at wire = 2 against 28.4 at wire = 1, and the bench's
-decks before it run one after another, so the bench passed its 60 minutes. The study's runs by hand
-(``make wires``) set the corner parameter with MDLL_AT, build the same header inline in each deck,
-and keep signoff's folder layout, with no time-out. The mismatch, ring_top (beyond the check above),
-logic and flow benches were not run at wire = 2.
+The two time-outs come from run time, not from the circuits. With one worker, the loop transient at
+tt took more than 32 CPU-minutes at wire = 2 against 28.4 at wire = 1, and the bench's decks run one
+after another, so the bench passed its 60 minutes. The machine then carried a load of 13 to 19 on
+8 cores, which slowed every run by hand about twofold. The mismatch, ring_top (beyond the check
+above), logic and flow benches were not run at wire = 2.
+
+The tables below were made with ``python3 -m mdll.wires`` from the sign-off run of f104512 and the
+study's six folders (the signoff runs of blocks at ss and loop at tt, and the runs by hand of the
+rest), naming each run that stopped before its end with ``--partial``.
 
 .. include:: wires_tables.rst
 
-CLOSING
+7. Closing note
+===============
+
+The margin that moved most is the PFD and pump balance over the control window (pump_balance_move),
+which fails at ff with wire = 2 (-3.95 ps against the limit of 2 ps, -0.74 ps at wire = 1) and
+loses most of its margin at ss (-1.60 ps) and half of it at tt (-1.10 ps). The balance moves
+mostly at the low end of the window, and the charge slope falls, as the pump's switch nodes settle
+later inside the PFD's on-time (design failures, section 1.55). The row's failure at ff is the one
+row of the study that the doubled wire loads break.
+
+The ring slows by 9 to 12.5% at the top of band 0 and by 4 to 5% at the bottom of band 15. The
+highest frequency falls from 6.50 to 5.69 GHz at ss, so range_high keeps 0.69 of its 1.50 GHz
+margin there, and the lowest frequency also falls, so range_low gains margin (2.68 to 2.58 GHz at
+ff). The least band overlap grows by 0.9 to 2.4 points.
+The lock point moves one band faster at tt (band 7 to 6) and at ss (band 4 to 3) at much the same
+control voltage. At ff the lock point on the fit lies on band 11, but the logic's cold start on
+that fit ends its band search on band 12, and its case reports a missed check (band 12 where it
+expects band 10 or 11). The loop bench then locks on band 12 at 0.347 V, against band 12 at 0.328 V
+at wire = 1.
+
+On band 3 at ss the realignment factor falls from 1.26 to 0.97, so the one-cycle map moves from
+-0.45 to -0.14 and both gain margin, while the flip-to-zero gap grows from -0.55 to -0.70 codes
+and keeps 0.30 of its 0.45 codes of margin. At tt and ff these three move by 0.05 or less. The
+loop bandwidth falls by 0.4 to 0.7 MHz (model), and the ring, mux and flop bench holds its period
+within 0.1 ps of 250 ps. The trim step grows from 0.87 to 1.02 ps a code at tt and from 0.68 to
+0.86 ps at ff, so half a step (0.51 ps at tt) lies further above the 0.3 ps that the plan's DJ
+budget gives the trim.
+
+LOOP_NOTE
