@@ -39,6 +39,7 @@ PLAIN = {
 END_LINE = "bench_wall_s"
 NO_RUN = "no run"
 NOT_REACHED = "not reached"
+NO_FIGURE = "no figure"
 WIRE_LINE = re.compile(r"^\s*\.param\s+wire\s*=\s*(\S+)\s*$", re.I | re.M)
 CORNER_FOLDER = re.compile(r"^(tt|ss|ff)(?:_.*)?$")
 
@@ -55,9 +56,10 @@ class Side:
     end, and the side must hold one wire setting.
     """
 
-    def __init__(self, folders, label, partial=()):
+    def __init__(self, folders, label, partial=(), unprinted=()):
         self.label = label
         self.partial = set(partial)
+        self.unprinted = set(unprinted)
         self.logs = {}
         self.wires = {}
         for folder in map(Path, folders):
@@ -113,6 +115,8 @@ class Side:
         if value is None:
             if (bench, corner) in self.partial:
                 return NOT_REACHED
+            if (bench, corner, name) in self.unprinted:
+                return NO_FIGURE
             raise SheetError(f"{self.log(bench, corner).path}: no figure {name}")
         return value
 
@@ -264,14 +268,31 @@ def parse_runs(items, option):
     return runs
 
 
+def parse_figures(items):
+    """side:bench/corner/figure items as ((bench, corner, figure), side)."""
+    figures = set()
+    for item in items:
+        match = re.fullmatch(r"(base|study):(\w+)/(\w+)/(\w+)", item)
+        if not match or match[2] not in BENCHES or match[3] not in CORNERS:
+            raise SheetError(f"--no-figure {item!r}: give side:bench/corner/figure, for example study:blocks/ff/lock_us")
+        figures.add(((match[2], match[3], match[4]), match[1]))
+    return figures
+
+
 def partial_note(base, study):
     """A sentence naming the runs that stopped before their end, if any."""
+    lines = []
     named = [f"{bench} at {corner} of {side.label}" for side in (base, study) for bench, corner in sorted(side.partial)]
-    if not named:
-        return []
-    return sheet.paragraph(
-        f"These runs stopped before their end, and their figures are those printed before the stop: {', '.join(named)}.",
-        "A figure that such a run never reached reads not reached.")
+    if named:
+        lines += sheet.paragraph(
+            f"These runs stopped before their end, and their figures are those printed before the stop: {', '.join(named)}.",
+            "A figure that such a run never reached reads not reached.")
+    unprinted = [f"{name} of {bench} at {corner} of {side.label}" for side in (base, study)
+                 for bench, corner, name in sorted(side.unprinted)]
+    if unprinted:
+        lines += sheet.paragraph(f"These figures were not printed by runs that ended: {', '.join(unprinted)}.",
+                                 "They read no figure.")
+    return lines
 
 
 def main(argv=None):
@@ -286,6 +307,8 @@ def main(argv=None):
                         help="a bench that was not run or failed; its figures read no run")
     parser.add_argument("--partial", action="append", default=[], metavar="SIDE:BENCH/CORNER",
                         help="a bench that stopped before its end; figures it never printed read not reached")
+    parser.add_argument("--no-figure", action="append", default=[], metavar="SIDE:BENCH/CORNER/FIGURE",
+                        help="a figure that a finished bench did not print; it reads no figure")
     parser.add_argument("--first-section", type=int, default=1)
     parser.add_argument("--config", default=str(sheet.CONFIG))
     parser.add_argument("--output", default=str(OUTPUT))
@@ -298,7 +321,9 @@ def main(argv=None):
             raise SheetError(f"unknown corners or benches: {', '.join(unknown)}")
         _, rows = sheet.read_rows(args.config)
         partial = parse_runs(args.partial, "--partial")
-        sides = [Side(folders, label, {(bench, corner) for bench, corner, side in partial if side == name})
+        unprinted = parse_figures(args.no_figure)
+        sides = [Side(folders, label, {(bench, corner) for bench, corner, side in partial if side == name},
+                      {key for key, side in unprinted if side == name})
                  for folders, label, name in ((args.base, args.base_label, "base"),
                                               (args.study, args.study_label, "study"))]
         text = tables(*sides, select_rows(rows, benches), corners, benches, args.first_section,

@@ -104,6 +104,19 @@ def test_partial_run_named_as_such(tmp_path):
         wires.compare(base, study, rows(), "tt", wires.BENCHES)
 
 
+def test_unprinted_figure_named_as_such(tmp_path):
+    base, study = sides(tmp_path)
+    log = tmp_path / "study" / "spec" / "blocks" / "tt_wire_2.0" / "command.log"
+    log.write_text(log.read_text().replace("lock_us = 4.5\n", ""))
+    with pytest.raises(sheet.SheetError, match="no figure lock_us"):
+        wires.compare(base, wires.Side([tmp_path / "study"], "study run"), rows(), "tt", wires.BENCHES)
+    study = wires.Side([tmp_path / "study"], "study run", unprinted={("blocks", "tt", "lock_us")})
+    lines = by_name(wires.compare(base, study, rows(), "tt", wires.BENCHES))
+    assert lines["lock_time"].study == wires.NO_FIGURE and lines["lock_time"].move() is None
+    assert "lock_us of blocks at tt of study run" in " ".join(wires.tables(base, study, rows(), ["tt"],
+                                                                            wires.BENCHES, 1).split())
+
+
 def test_garbled_figure_fails(tmp_path):
     base, study = sides(tmp_path)
     log = tmp_path / "study" / "spec" / "blocks" / "tt_wire_2.0" / "command.log"
