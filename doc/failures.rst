@@ -899,3 +899,14 @@ ps, inside an on-time of 42.8 ps, and the charge slope fell from 22.3 to 18.8 uA
 per window follows the pump's switch nodes more than at wire = 1. The runs are the wire-study runs
 of the wire-load study, section 2 (blocks bench by hand with MDLL_AT=wire=2, schematic). No
 circuit was changed and no fix was tried.
+
+1.56 No lock time at ff with the wire loads doubled
+---------------------------------------------------
+
+With wire = 2, the blocks bench at ff printed no lock_us. The logic's cold start at N = 16 on the
+ff fit locked, but ended its band search on band 12 where its case expects the band nearest the
+target at mid window or its neighbour (band 10 or 11), so the case failed and the lock time was
+left out. The bare ring's lock point on that fit lies on band 11 at 0.326 V, and the loop bench,
+whose calibration also ended on band 12, found band 12's own lock point at 0.347 V. At tt and ss
+the same bench gave 4.17 us, as at wire = 1. The runs are the wire-study runs of the wire-load
+study, section 2 (schematic and model). Nothing was changed.
