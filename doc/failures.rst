@@ -907,6 +907,7 @@ With wire = 2, the blocks bench at ff printed no lock_us. The logic's cold start
 ff fit locked, but ended its band search on band 12 where its case expects the band nearest the
 target at mid window or its neighbour (band 10 or 11), so the case failed and the lock time was
 left out. The bare ring's lock point on that fit lies on band 11 at 0.326 V, and the loop bench,
-whose calibration also ended on band 12, found band 12's own lock point at 0.347 V. At tt and ss
-the same bench gave 4.17 us, as at wire = 1. The runs are the wire-study runs of the wire-load
+whose calibration also ended on band 12, found band 12's own lock point at 0.347 V. At tt the
+same bench gave 4.17 us, as at wire = 1, and at ss the loop bench's calibration at N = 16 gave 4.17
+us (the blocks bench there stopped before its lock time). The runs are the wire-study runs of the wire-load
 study, section 2 (schematic and model). Nothing was changed.
