@@ -62,8 +62,8 @@ blocks  ss      signoff sim   cc17ec8  stopped by signoff's 40-minute time-out i
 loop    tt      signoff sim   e7e4739  stopped by signoff's 60-minute time-out in the loop transient
 loop    ss, ff  by hand       38ec37f  LOOP_SS_FF
 loop    tt      by hand       24719b2  stopped by hand in its ring decks, since it could not end in time
-blocks  ss      by hand       24719b2  stopped by hand in its flop deck, since the run before had the figures
-blocks  tt, ff  by hand       24719b2  BLOCKS_TT_FF
+blocks  ss      by hand       24719b2  stopped by hand in its early decks, since the run before had its figures
+blocks  tt, ff  by hand       24719b2  ended, at ff with no lock time (design failures, section 1.56)
 ======  ======  ============  =======  =======================================================================
 
 The two time-outs come from run time, not from the circuits. With one worker, the loop transient at
@@ -105,5 +105,11 @@ loop bandwidth falls by 0.4 to 0.7 MHz (model), and the ring, mux and flop bench
 within 0.1 ps of 250 ps. The trim step grows from 0.87 to 1.02 ps a code at tt and from 0.68 to
 0.86 ps at ff, so half a step (0.51 ps at tt) lies further above the 0.3 ps that the plan's DJ
 budget gives the trim.
+
+The lock time (model) stays 4.17 us at tt, and the loop bench's calibration gives the same at ss.
+At ff the blocks bench gives no lock time, because the logic's cold start ends on band 12 and
+misses its case's check of the band nearest the target (design failures, section 1.56), so the
+lock_time row would read not measured there. The random-jitter estimate at tt moves from 0.71 to
+0.67 ps (model).
 
 LOOP_NOTE
