@@ -75,7 +75,8 @@ above), logic and flow benches were not run at wire = 2.
 
 The tables below were made with ``python3 -m mdll.wires`` from the sign-off run of f104512 and the
 study's six folders (the signoff runs of blocks at ss and loop at tt, and the runs by hand of the
-rest), naming each run that stopped before its end with ``--partial``.
+rest), naming each run that stopped before its end with ``--partial`` and the lock time that the
+blocks bench at ff did not print with ``--no-figure``.
 
 .. include:: wires_tables.rst
 
