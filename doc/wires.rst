@@ -61,7 +61,7 @@ blocks  ss      signoff sim   e7e4739  failed in the output buffer bench (design
 blocks  ss      signoff sim   cc17ec8  stopped by signoff's 40-minute time-out in the retime and divider decks
 loop    tt      signoff sim   e7e4739  stopped by signoff's 60-minute time-out in the loop transient
 loop    ss      by hand       38ec37f  ended
-loop    ff      by hand       38ec37f  stopped by hand in its loop transient at the deadline
+loop    ff      by hand       38ec37f  ended
 loop    tt      by hand       24719b2  stopped by hand in its ring decks, since it could not end in time
 blocks  ss      by hand       24719b2  stopped by hand in its early decks, since the run before had its figures
 blocks  tt, ff  by hand       24719b2  ended, at ff with no lock time (design failures, section 1.56)
@@ -114,19 +114,23 @@ misses its case's check of the band nearest the target (design failures, section
 lock_time row would read not measured there. The random-jitter estimate at tt moves from 0.71 to
 0.67 ps (model).
 
-The loop bench ran to its end at ss only. There the deterministic jitter grows from 0.75 to 2.39 ps
-and keeps 3.61 of its 5.25 ps of margin, the 250 MHz spur moves from -45.7 to -44.9 dBc and the
-largest subharmonic (at a sixteenth of the reference) from -71.4 to -75.8 dBc. The loop locks for
-37 closing cycles (34 at wire = 1) and draws 0.42 mW (0.41 mW). The two rows that already failed
-at ss move further out: the first ring period after the release is 261.6 ps against 251.3 ps in
-situ (255.5 ps at wire = 1), so loop_start goes from 4.85 to 7.99 ps and model_agreement from 24.2
-to 40.0%. The loop's jitter, spur and power at tt and ff and the power row at tt have no wire = 2
-figure (section 2).
+The loop bench ran to its end at ss and ff. At ss the deterministic jitter grows from 0.75 to 2.39
+ps and keeps 3.61 of its 5.25 ps of margin, the 250 MHz spur moves from -45.7 to -44.9 dBc and the
+largest subharmonic (at a sixteenth of the reference) from -71.4 to -75.8 dBc. At ff the jitter
+grows from 0.44 to 1.63 ps, the spur from -56.5 to -46.2 dBc (10.3 dB of its 24.5 dB of margin
+lost) and the largest subharmonic from -126.9 to -107.9 dBc, now at half the reference. The loop
+locks for 37 and 41 closing cycles (34 and 35 at wire = 1) and draws 0.42 and 0.66 mW (0.41 and
+0.63 mW). At ff model_agreement improves from 9.95 to 4.34%. The two rows that already failed at
+ss move further out: the first ring period after the release is 261.6 ps against 251.3 ps in situ
+(255.5 ps at wire = 1), so loop_start goes from 4.85 to 7.99 ps and model_agreement from 24.2 to
+40.0%. The loop at tt has no wire = 2 figure for jitter, spur or power, so the power row (rated at
+tt alone) was not judged at wire = 2 (section 2).
 
 The select window's lead on fb at N = 20 loses 40% of its margin at tt (0.222 to 0.200 of the ring
 period against 0.167) and 18% at ff, and was not reached at ss, where it is least at wire = 1
 (0.184).
 
 In order, the margins that moved most are pump_balance_move (fails at ff), loop_start and
-model_agreement at ss (already failing, each about 3 ps or 16 points worse), range_high at ss,
-the deterministic jitter at ss, the N = 20 window lead and the flip-to-zero gap at ss.
+model_agreement at ss (already failing, 3.1 ps and 15.7 points worse), range_high at ss, the
+reference spur at ff, the N = 20 window lead at tt, the flip-to-zero gap at ss and the
+deterministic jitter at ss and ff.
