@@ -87,13 +87,14 @@ The margin that moved most is the PFD and pump balance over the control window (
 which fails at ff with wire = 2 (-3.95 ps against the limit of 2 ps, -0.74 ps at wire = 1) and
 loses most of its margin at ss (-1.60 ps) and half of it at tt (-1.10 ps). The balance moves
 mostly at the low end of the window, and the charge slope falls, as the pump's switch nodes settle
-later inside the PFD's on-time (design failures, section 1.55). The row's failure at ff is the one
-row of the study that the doubled wire loads break.
+later inside the PFD's on-time (design failures, section 1.55). It is the one row whose figure the
+doubled wire loads take past its limit, and the lock time at ff is left without a figure (below).
 
 The ring slows by 9 to 12.5% at the top of band 0 and by 4 to 5% at the bottom of band 15. The
 highest frequency falls from 6.50 to 5.69 GHz at ss, so range_high keeps 0.69 of its 1.50 GHz
 margin there, and the lowest frequency also falls, so range_low gains margin (2.68 to 2.58 GHz at
 ff). The least band overlap grows by 0.9 to 2.4 points.
+
 The lock point moves one band faster at tt (band 7 to 6) and at ss (band 4 to 3) at much the same
 control voltage. At ff the lock point on the fit lies on band 11, but the logic's cold start on
 that fit ends its band search on band 12, and its case reports a missed check (band 12 where it
