@@ -11,7 +11,7 @@ LABEL  ?= the sign-off run in $(RUN)
 FLOW_RUN  ?= build/flow
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: test pytest signoff pending blocks loop fits tuning crossings pullin sheet budget layout-plot clean
+.PHONY: test pytest signoff pending blocks loop fits tuning crossings pullin sheet budget layout-plot wires wires-table clean
 
 test: pytest signoff pending
 
@@ -99,6 +99,37 @@ layout-plot:
 	    print-TECH_LEF print-SC_LEF print-ADDITIONAL_LEFS) || exit 1; \
 	$(PYTHON) flow/layout_plot.py $(FLOW_RUN) \
 	    $$(echo "$$lefs" | sed 's/^[A-Z_]*://' | xargs -n 1 printf -- '--lef %s ')
+
+# ------------------------------------------------------------------
+# Wire-load study
+# ------------------------------------------------------------------
+# Blocks and loop benches at each corner with every wire load doubled, by hand with MDLL_AT,
+# because with one worker a bench the loop bench runs close to signoff's 60-minute time-out and
+# the blocks bench to its 40. Each run keeps signoff's folder layout. A bench that fails leaves
+# its log and the others still run; the target then fails.
+
+WIRES_CORNERS ?= tt ss ff
+WIRES_JOBS    ?= 1
+WIRES_BASE    ?= $(RUN)
+WIRES_BASE_LABEL  ?= the sign-off run in $(WIRES_BASE)
+WIRES_STUDY_LABEL ?= the wire-study run in build/wires
+
+wires:
+	status=0; \
+	for bench in loop blocks; do \
+	  for corner in $(WIRES_CORNERS); do \
+	    folder=build/wires/$${bench}_$$corner/spec/$$bench/$${corner}_wire_2.0; \
+	    rm -rf build/wires/$${bench}_$$corner && mkdir -p $$folder; \
+	    MDLL_CORNER=$$corner MDLL_AT=wire=2 MDLL_JOBS=$(WIRES_JOBS) SIGNOFF_DIR=$$folder \
+	      $(PYTHON) -m mdll.bench $$bench > $$folder/command.log 2>&1 || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
+# margin tables of doc/wires.rst from the base run and the study's folders
+wires-table:
+	$(PYTHON) -m mdll.wires --base $(WIRES_BASE) --study $(dir $(wildcard build/wires/blocks_*/spec build/wires/loop_*/spec)) \
+	    --base-label "$(WIRES_BASE_LABEL)" --study-label "$(WIRES_STUDY_LABEL)" --first-section 3
 
 clean:
 	rm -rf build spec

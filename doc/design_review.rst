@@ -71,7 +71,11 @@ gives each failing case, its severity, the fix and the test or run that covers i
      - blocks
      - Level gating for PFD and mux, PFD reset at window close; the model carries the window
        boundary.
-     - pfd bench lone-pulse width; transistor run from a 5% frequency offset not yet run
+     - pfd bench lone-pulse width; make pullin, ten cycles from 5% slow and 5% fast at tt, ss
+       and ff on the fits of 8ef024a (schematic against the model, pull-in section 8): every
+       start misses. From 5% slow the reference meets the gate's enable on the ring's timing, so
+       the error grows for ten cycles where the model enters its window at cycle 3 to 5, and from
+       5% fast the window is entered at cycle 5 against the model's 3. Open, on the pending list
    * - 8
      - The calibration-failure rule fires at valid range ends and misses a stuck loop.
      - row

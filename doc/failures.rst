@@ -936,6 +936,45 @@ ran at 250.21 ps, and the first period after the release came out 254.49 ps, 4.2
 later periods against 4.33 ps with 8 fins. The tail of ph3's rise is not set by the bypass, and
 the variant was dropped.
 
+1.54 Output buffer bench's stand-in drive at ss with the wire loads doubled
+----------------------------------------------------------------------------
+
+The first blocks bench of the wire-load study at ss with wire = 2 stopped at the output buffer
+bench, whose deck failed on the measure of the input's 80% crossing. The bench drives the buffer
+from a one-fin, 40 nm inverter standing in for a ring stage, and at ss the doubled 1 fF wire on
+that node held the stand-in's swing to 75% of the supply over the later cycles (94.7% at wire =
+1). The buffer itself switched fully, with a delay of 58.4 ps against 49.9 ps at wire = 1 (decks
+run at ss). The bench's input edge is now read from 20 to 50%, with the stand-in's swing printed
+beside it. Neither figure is a row or feeds the model, and the buffer's delay, edges, duty and
+power read as before (35.27 ps delay at tt, wire = 1, as in the sign-off run of f104512). No
+circuit was changed.
+
+1.55 PFD and pump balance over the control window with the wire loads doubled
+------------------------------------------------------------------------------
+
+With every wire load doubled (wire = 2), the blocks bench's charge decks gave a balance move of
+-3.95 ps at ff against the specification's limit of 2 ps (pump_balance_move, code 16, 0.25 to 0.45
+V), where the sign-off run of f104512 gave -0.74 ps. The same decks gave -1.10 ps at tt (-0.22 ps
+at wire = 1) and -1.60 ps at ss (-0.50 ps). The balance at ff ran from -5.09 ps at 0.25 V through
+-1.14 ps at 0.35 V to +0.82 ps at 0.45 V, against 0.52, 0.86 and 0.12 ps at wire = 1, so the move
+comes mostly from the low end of the window. The up switch took 29.8 ps to settle against 24.0
+ps, inside an on-time of 42.8 ps, and the charge slope fell from 22.3 to 18.8 uA, so the charge
+per window follows the pump's switch nodes more than at wire = 1. The runs are the wire-study runs
+of the wire-load study, section 2 (blocks bench by hand with MDLL_AT=wire=2, schematic). No
+circuit was changed and no fix was tried.
+
+1.56 No lock time at ff with the wire loads doubled
+---------------------------------------------------
+
+With wire = 2, the blocks bench at ff printed no lock_us. The logic's cold start at N = 16 on the
+ff fit locked, but ended its band search on band 12 where its case expects the band nearest the
+target at mid window or its neighbour (band 10 or 11), so the case failed and the lock time was
+left out. The bare ring's lock point on that fit lies on band 11 at 0.326 V, and the loop bench,
+whose calibration also ended on band 12, found band 12's own lock point at 0.347 V. At tt the
+same bench gave 4.17 us, as at wire = 1, and at ss the loop bench's calibration at N = 16 gave 4.17
+us (the blocks bench there stopped before its lock time). The runs are the wire-study runs of the wire-load
+study, section 2 (schematic and model). Nothing was changed.
+
 1.59 Pull-in from 5% off on transistors
 ----------------------------------------
 
@@ -1155,3 +1194,4 @@ above the transistors' VCTRL, 1.0 ps over the second cycle, which with the model
 pump's large-error slope from its balance, and the charge bench measures its slope on the down
 side with refg 10 ps late. A charge-bench point with refg 25 ps early would give the up side's
 slope at the loop's first errors. It was not run.
+

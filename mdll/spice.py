@@ -48,6 +48,9 @@ def current_corner():
     """
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("MDLL_CORNER", "tt")
     row = dict(corner_table()[name])
+    row["params"] = dict(row["params"])
+    if "SIGNOFF_VDD" in os.environ and os.environ.get("MDLL_AT"):
+        raise ValueError("MDLL_AT is for runs by hand; under signoff use its --at")
     if "SIGNOFF_VDD" in os.environ:
         row["vdd"] = float(os.environ["SIGNOFF_VDD"])
         row["temp"] = float(os.environ["SIGNOFF_TEMP"])
