@@ -80,8 +80,8 @@ blocks bench at ff did not print with ``--no-figure``.
 
 .. include:: wires_tables.rst
 
-7. Closing note
-===============
+7. Summary
+==========
 
 The margin that moved most is the PFD and pump balance over the control window (pump_balance_move),
 which fails at ff with wire = 2 (-3.95 ps against the limit of 2 ps, -0.74 ps at wire = 1) and
@@ -124,7 +124,7 @@ locks for 37 and 41 closing cycles (34 and 35 at wire = 1) and draws 0.42 and 0.
 0.63 mW). At ff model_agreement improves from 9.95 to 4.34%. The two rows that already failed at
 ss move further out: the first ring period after the release is 261.6 ps against 251.3 ps in situ
 (255.5 ps at wire = 1), so loop_start goes from 4.85 to 7.99 ps and model_agreement from 24.2 to
-40.0%. The loop at tt has no wire = 2 figure for jitter, spur or power, so the power row (rated at
+40.0%. Those two figures are against the model of that run, which had neither the release's kick nor the realignment far from lock that the model carries since (design failures, sections 1.49 and 1.75). The loop at tt has no wire = 2 figure for jitter, spur or power, so the power row (rated at
 tt alone) was not judged at wire = 2 (section 2).
 
 The select window's lead on fb at N = 20 loses 40% of its margin at tt (0.222 to 0.200 of the ring
