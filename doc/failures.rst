@@ -1033,7 +1033,13 @@ cold start at N = 16 ends on band 8 at tt and band 13 at ff, where the benches l
 at every ratio, section 3). The search counts the ring at the middle of the window, 0.35 V, where
 band 8 at tt runs at 272.2 ps on its straight line and 250.2 ps on its curve, and band 7 at about
 232 ps on both. The in-situ ring on the transistors was not run at band 8 at tt or band 13 at ff,
-and neither bench was changed.
+and neither bench was changed at first.
+
+The bare-ring fit now runs every band at the middle of the matched window as well as at its ends,
+so the curve is exact where the search counts (mdll/fit.py, fit_volts). The blocks bench on
+6603df4 at each corner (schematic, the fits now committed) then locks on band 8 at 0.353 V at tt,
+band 4 at 0.312 V at ss and band 13 at 0.347 V at ff, the bands that the logic's cold start ends
+on, with the ring, mux and flop bench at 249.9 to 250.0 ps there. It costs 16 ring decks a bench.
 
 1.71 Output buffer's noise deck at ff
 -------------------------------------
