@@ -10,7 +10,7 @@ from pathlib import Path
 import matplotlib.pyplot as plt
 import numpy as np
 
-from mdll import bench, edges, model, noise
+from mdll import bench, edges, fit, model, noise
 from mdll import tuning as tuning_data
 from mdll.sheet import Run, SheetError
 
@@ -77,15 +77,15 @@ def tuning(run, run_folder, fits, path):
                 lower.plot(middle, kvco, ".-", ms=3, lw=0.8, color=colour)
             source = f"{sweep_path.name}, {len(sweep[0][0])} points a band"
         else:
-            fit = model.load_fit(Path(fits) / f"{corner}.json")
-            volts = np.linspace(*fit.window, 31)
-            for band in sorted(fit.bands):
-                ghz = [1e-9 / fit.period(band, v) for v in volts]
+            corner_fit = model.load_fit(Path(fits) / f"{corner}.json")
+            volts = np.linspace(*corner_fit.window, 31)
+            for band in sorted(corner_fit.bands):
+                ghz = [1e-9 / corner_fit.period(band, v) for v in volts]
                 axis.plot(volts, ghz, lw=0.9, ls="--", color=plt.cm.viridis(band / 15))
             lower.text(0.5, 0.5, "no sweep at this corner", ha="center", va="center", transform=lower.transAxes)
             source = f"no sweep, {corner}.json's lines"
         for band, (low, high) in ends.items():
-            axis.plot(bench.WINDOW, (low, high), "kx", ms=4)
+            axis.plot(fit.WINDOW, (low, high), "kx", ms=4)
         lock = run.figure("loop", "vctrl_lock_v", corner)
         if lock is not None:
             axis.plot([lock], [model.F_REF * N_RATED / 1e9], "r*", ms=7)
