@@ -1201,3 +1201,16 @@ pump's large-error slope from its balance, and the charge bench measures its slo
 side with refg 10 ps late. A charge-bench point with refg 25 ps early would give the up side's
 slope at the loop's first errors. It was not run.
 
+
+1.77 Far realignment left behind by a seed's zero
+-------------------------------------------------
+
+In the sign-off run of 42e305e every row passed, but the planted fault that weakens the mux's
+reference side was not caught: the mismatch bench stopped because the model had not settled after
+400 cycles at code 18, so deterministic_jitter_mismatch gave no value. The mismatch bench gives
+each seed its own zero, and the far decks' points of section 1.75 were measured on the nominal
+cells against the near line through the nominal zero. With the fault the zero moves by about 20 ps,
+the near line and the far points then met with a step of about 30 ps at the join, and run_loop
+(fits/tt.json, zero -20 ps, by hand) swung between -18.5 and +18.0 ps for good. Without the far
+points, or with them carried along in reference delay by the change of zero, the same case settles
+at -0.06 ps. Fit.move_zero now carries them, and the mismatch bench sets a seed's zero through it.

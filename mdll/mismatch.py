@@ -373,7 +373,7 @@ def trim_and_jitter(fit, band, volts, block):
     """
     fit = duplicate.deepcopy(fit)
     fit.saff_offset = -block["flip_ps"] * 1e-12
-    fit.zero = block["zero_ps"] * 1e-12
+    fit.move_zero(block["zero_ps"] * 1e-12)
     fit.set_balance(block["balance_ps"] * 1e-12, block["charge_slope_a"], volts)
     if not fit.trim_step:
         raise edges.MeasurementError("the pump's balance does not move with the trim code")

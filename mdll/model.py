@@ -123,6 +123,15 @@ class Fit:
             return ys[0] + (ys[1] - ys[0]) / (xs[1] - xs[0]) * (delay - xs[0])
         return float(np.interp(delay, xs, ys))
 
+    def move_zero(self, zero):
+        """Take another replaced edge's zero, carrying the far decks' points along in reference
+        delay, so that they keep their place against the near line. Those points were measured
+        on the cells whose zero the fit holds, and left in place a zero some 20 ps away put a
+        step of 30 ps into realign at its join and a limit cycle into run_loop."""
+        shift = zero - self.zero
+        self.far_shifts = [[x + shift, y] for x, y in self.far_shifts]
+        self.zero = zero
+
     def flip(self, swap):
         """Phase error at which the flop turns, with the swap undone. The flip is the midpoint of
         the straight and swapped ones, and only the flop's own offset changes sign with swap."""

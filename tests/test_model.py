@@ -315,3 +315,14 @@ def test_near_reach_is_the_near_decks_span():
 
     assert model.NEAR_REACH == rmf.SPAN
     assert all(dt < -rmf.SPAN for dt in rmf.FAR)
+
+
+def test_moved_zero_carries_the_far_points():
+    fit = far_fit()
+    before = [fit.realign(-delay) - fit.beta * (delay - fit.zero) for delay in (-30e-12, -20e-12, -12.5e-12)]
+    fit.move_zero(-20.2e-12)
+    assert fit.zero == pytest.approx(-20.2e-12)
+    assert [x for x, _ in fit.far_shifts] == [pytest.approx(-45e-12), pytest.approx(-32.5e-12)]
+    # the far points keep their distance from the near line, 20 ps further along
+    after = [fit.realign(-delay) - fit.beta * (delay - fit.zero) for delay in (-50e-12, -40e-12, -32.5e-12)]
+    assert after == [pytest.approx(value) for value in before]

@@ -34,32 +34,33 @@ reasons.
 | Lowest frequency, fmin (GHz) | at most 3.0 | 1.98 | 1.52 | 2.68 | schematic, blocks bench (ring) |
 | Highest frequency, fmax (GHz) | at least 5.0 | 8.93 | 6.50 | 11.86 | schematic, blocks bench (ring) |
 | Least band overlap (%) | at least 10 | 71.5 | 56.4 | 79.8 | schematic, blocks bench (ring) |
-| Loop bandwidth (MHz) | 4 to 20 | 12.4 | 8.3 | 17.9 | model on the blocks bench fit |
-| Locked closing cycles | at least 16 | 38 | 34 | 35 | schematic, loop bench |
-| Deterministic jitter (ps) | at most 6 | 1.50 | 0.75 | 0.44 | schematic, loop bench, 2.5 ps step |
-| Reference spur (dBc) | at most -32 | -50.9 | -45.7 | -56.5 | schematic, loop bench |
-| Power with buffer (mW) | at most 8 (tt) | 0.49 | 0.41 | 0.63 | schematic, loop bench |
-| Model against transistors (%) | at most 20 | 8.5 | 24.2 | 9.95 | model and loop bench |
-| Random jitter, 10 kHz to 100 MHz (ps rms) | at most 4 (tt) | 0.71 | | | model estimate from the ring's impulse sensitivity and .noise |
+| Loop bandwidth (MHz) | 4 to 20 | 11.1 | 8.3 | 17.0 | model on the blocks bench fit |
+| Locked closing cycles | at least 16 | 38 | 34 | 36 | schematic, loop bench |
+| Deterministic jitter (ps) | at most 6 | 1.33 | 0.75 | 0.61 | schematic, loop bench, 2.5 ps step |
+| Reference spur (dBc) | at most -32 | -50.6 | -45.7 | -50.8 | schematic, loop bench |
+| Power with buffer (mW) | at most 8 (tt) | 0.51 | 0.41 | 0.66 | schematic, loop bench |
+| Model against transistors (%) | at most 20 | 4.6 | 11.4 | 12.1 | model and loop bench |
+| Random jitter, 10 kHz to 100 MHz (ps rms) | at most 4 (tt) | 0.69 | | | model estimate from the ring's impulse sensitivity and .noise |
 | Lock time (us) | at most 6 | 4.17 | 4.17 | 4.17 | model, the logic's RTL against the blocks bench fit |
-| Trim margin, worst of 8 seeds (LSB) | at least 1 (tt) | 8.82 | 11.32 | | schematic decks per seed, trim from the model, mismatch bench |
-| Deterministic jitter, worst seed (ps) | at most 6 (tt) | 2.25 | 2.81 | | model on each seed's measured offsets, mismatch bench |
+| Trim margin, worst of 8 seeds (LSB) | at least 1 (tt) | 8.97 | 11.53 | | schematic decks per seed, trim from the model, mismatch bench |
+| Deterministic jitter, worst seed (ps) | at most 6 (tt) | 2.19 | 3.67 | | model on each seed's measured offsets, mismatch bench |
 | Logic setup and hold slack (ns) | at least 0 | 0.559, 0.023 | | | routed, stock OpenROAD flow, worst of its slow and fast corners |
 
-The figures are from the sign-off run of f104512 on a clean clone (`.ci/run` on 8 cores). The DJ
-figures are read at a 2.5 ps step, 100 steps a ring period. The free ring's DJ at that step with no
-injection (dj_floor_ps) is 0.02, 0.06 and 0.12 ps at tt, ss and ff, and a whole loop bench at tt at
-1.25 ps, run on the circuits before this revision, read DJ 0.12 ps lower than at 2.5 ps. The PFD's
-state is now ended by its reset path alone, with a minimum on-time of 52 ps at tt, and the pump's
-current reaches its DC value within 5% inside it at every corner; the pump's switches sit at the
-branch outputs with the dummy held at VCTRL, and the up current is servoed to the down current, so
-the balance moves by less than 0.8 ps over 0.25 to 0.45 V and the trim step is within 3.2% of the
-model's (`doc/failures.rst`, sections 1.34 to 1.39). The ring's starve devices and bias were
-strengthened for the doubled-wire margin (5.62 GHz on band 0 at ss with wire = 2, section 1.40),
-and the integrating capacitor went to 640 fF to hold the loop gain (section 1.47). At ss the first
-period after the release is 4.2 ps long, which leaves the loop's start and the model's step
-response out of their rows there (section 1.48). The logic and mismatch benches read fits written
-before these changes.
+The figures are from the sign-off run of 42e305e on a clean clone (`.ci/run` on 8 cores, 42.8
+minutes), in which every row of the specification and every own row passed. Its verdict was SIGNOFF
+FAIL on one planted fault: under the weak mux reference the mismatch bench's model did not settle,
+because the far realignment's points, measured on the nominal cells, were left in place while a
+seed's zero moved 20 ps (`doc/failures.rst`, section 1.77). The model now carries them along with
+the zero, and the mismatch bench under that fault ran by hand afterwards; the whole CI was not run
+again. The loop benches lock where the logic's own calibration ends: band 8 at 0.353 V at tt,
+band 4 at 0.312 V at ss and band 13 at 0.347 V at ff, each with the code the logic reaches (17, 17
+and 14). The model carries the release's kick and the realignment of an early reference, each
+measured at the lock point, so the first edge after the release lies within 0.11, 1.28 and 0.89 ps
+of the model's. The DJ figures are read at a 2.5 ps step, 100 steps a ring period. Beyond the
+specification, the loop bandwidth lies within 6.0 to 18.8 MHz and the model's DJ under 1.7 ps at
+every ratio from 12 to 20 at every corner (model). The pull-in runs from a 5% frequency offset
+(`doc/pullin.rst`) miss the model at every corner and stand on `signoff/pending`, as do the
+doubled-wire study's misses (`doc/wires.rst`).
 
 ## Set-up
 
