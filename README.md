@@ -69,7 +69,7 @@ Python 3 with numpy, matplotlib and cocotb, yosys and OpenROAD with the stock fl
 `$FLOW_HOME`, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
-The typical closed loop alone (about 55 CPU-minutes on two cores):
+The typical closed loop alone (about 50 CPU-minutes, on four workers):
 
     python3 -m pip install -r requirements.txt && make loop CORNER=tt
 
@@ -77,7 +77,8 @@ Longer runs outside CI are make targets: `make fits` (the blocks bench at each c
 model fits that the logic and mismatch benches read), `make tuning` (7 control voltages a band at
 each corner for the tuning plot), `make crossings` (each block's own bench at the crossings of
 the specification's ranges, doc/crossings.rst), `make pullin` (ten cycles from 5% slow and 5% fast
-on transistors against the model at each corner, doc/pullin.rst), `make sheet RUN=folder`
+on transistors against the model at each corner, doc/pullin.rst), `make wires` (the blocks and
+loop benches at each corner with the wire loads doubled, doc/wires.rst), `make sheet RUN=folder`
 (datasheet tables and plots from a sign-off run), `make budget RUN=folder` (the jitter budget's
 tables from a sign-off run) and `make layout-plot` (the logic's routed layout from a flow run).
 
@@ -98,4 +99,4 @@ The tests and the whole sign-off, as CI runs them:
 | fits/ | model fits from the blocks bench at each corner (make fits) and tuning sweeps (make tuning) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, design failures, logic, flow, mismatch, noise estimate, jitter budget, loop at every ratio |
+| doc/ | datasheet, design review, design failures, logic, flow, mismatch, noise estimate, jitter budget, loop at every ratio, wire study, crossings, pull-in |
