@@ -304,23 +304,29 @@ def release_run(band, volts):
     return edges.read_wrdata(folder / "loop.txt")
 
 
+def release_edges(time, waves, half, what):
+    """The release edge as it passed the reference gate, and the next reference edge plus the
+    gate's delay at the release, where the ring was waiting. what names the check in errors."""
+    refck = rmf.passes(time, waves[0], half)
+    refck = refck[refck > FIRST_EDGE - 0.2e-9]
+    if refck.size < 2:
+        raise edges.MeasurementError(f"{what}: {refck.size} reference edges after the release, 2 needed")
+    refg = rmf.passes(time, waves[1], half)
+    gate = refg[(refg > refck[0]) & (refg < refck[0] + 0.5 * model.T_REF)]
+    if not gate.size:
+        raise edges.MeasurementError(f"{what}: the release edge did not pass the reference gate")
+    return gate[0], refck[1] + gate[0] - refck[0]
+
+
 def release_kick(time, waves, half, period, zero, n=N_RATED):
     """First error after the release less the model's without a kick, N periods less the zero.
 
     The error is taken as the loop bench takes it, from fb's edge nearest the second reference
     edge, and that edge must be the ring's Nth rise after the release edge.
     """
-    refck = rmf.passes(time, waves[0], half)
-    refck = refck[refck > FIRST_EDGE - 0.2e-9]
-    if refck.size < 2:
-        raise edges.MeasurementError(f"release kick: {refck.size} reference edges after the release, 2 needed")
-    refg = rmf.passes(time, waves[1], half)
-    gate = refg[(refg > refck[0]) & (refg < refck[0] + 0.5 * model.T_REF)]
-    if not gate.size:
-        raise edges.MeasurementError("release kick: the release edge did not pass the reference gate")
-    reference = refck[1] + gate[0] - refck[0]
+    gate, reference = release_edges(time, waves, half, "release kick")
     rises = rmf.passes(time, waves[2], half)
-    rises = rises[rises > gate[0]]
+    rises = rises[rises > gate]
     if rises.size < n:
         raise edges.MeasurementError(f"release kick: {rises.size} fb rises after the release, {n} needed")
     nearest = rises[np.argmin(np.abs(rises - reference))]
@@ -331,17 +337,9 @@ def release_kick(time, waves, half, period, zero, n=N_RATED):
 
 def release_window(time, waves, half):
     """The first window after the release against the reference edge it must hold."""
-    refck = rmf.passes(time, waves[0], half)
-    refg = rmf.passes(time, waves[1], half)
+    _, edge = release_edges(time, waves, half, "release")
     opens = rmf.passes(time, waves[5], half)
     closes = rmf.passes(time, waves[5], half, rising=False)
-    refck = refck[refck > FIRST_EDGE - 0.2e-9]
-    if refck.size < 2:
-        raise edges.MeasurementError(f"release: {refck.size} reference edges after the release, 2 needed")
-    gate = refg[(refg > refck[0]) & (refg < refck[0] + 0.5 * model.T_REF)]
-    if not gate.size:
-        raise edges.MeasurementError("release: the release edge did not pass the reference gate")
-    edge = refck[1] + gate[0] - refck[0]
     before, after, shut = opens[opens < edge], closes[closes > edge], closes[closes < edge]
     if not before.size:
         raise edges.MeasurementError(f"release: no window opened before the reference edge at {edge * 1e9:.3f} ns")
