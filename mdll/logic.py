@@ -251,22 +251,11 @@ def lock_figures(fit, ratios=LOCK_RATIOS):
     """Cold start at each ratio through the RTL against the model on the given fit: lock_us_nN,
     lock_us and cpu_lock_s. LockError for a ratio that does not lock, BenchError for a simulation
     that cannot run."""
-    started = cpu_seconds()
-    try:
-        cases = [find(f"cold_{fit.corner}_n{n}") for n in ratios]
-    except KeyError as error:
-        raise LockError(f"no cold-start case for the fit's corner: {error}") from error
-    results = run_on_fit(fit, cases, f"lock time at {fit.corner}")
-    cycles, misses = {}, []
-    for n, result in zip(ratios, results):
-        try:
-            cycles[n] = lock_cycles(result)
-        except LockError as error:
-            misses.append(str(error))
+    locked, misses, cpu = cold_starts(fit, ratios)
     if misses:
-        raise LockError("; ".join(misses))
-    figures = lock_summary(cycles)
-    figures["cpu_lock_s"] = cpu_seconds() - started
+        raise LockError("; ".join(misses.values()))
+    figures = lock_summary({n: cycles for n, (cycles, _, _) in locked.items()})
+    figures["cpu_lock_s"] = cpu
     return figures
 
 

@@ -30,7 +30,6 @@ MODELS = ("nmos_lvt", "pmos_lvt")
 SPAN = 3.0
 REACH = 1.5
 ATTEMPTS = 4
-CYCLES = 400
 
 # ------------------------------------------------------------------
 # Shifted devices
@@ -379,9 +378,9 @@ def trim_and_jitter(fit, band, volts, block):
         raise edges.MeasurementError("the pump's balance does not move with the trim code")
     exact = model.MID_CODE + (fit.saff_offset - fit.balance(volts, model.MID_CODE)) / fit.trim_step
     code = model.pick_trim(fit, volts)
-    errors, _ = model.run_loop(fit, N, band, volts, code, CYCLES)
-    if abs(errors[-1] - errors[-2]) > 0.01e-12:
-        raise edges.MeasurementError(f"the model has not settled after {CYCLES} cycles at code {code}")
+    errors, _ = model.run_loop(fit, N, band, volts, code, model.SETTLE_CYCLES)
+    if abs(errors[-1] - errors[-2]) > model.SETTLED:
+        raise edges.MeasurementError(f"the model has not settled after {model.SETTLE_CYCLES} cycles at code {code}")
     error = -errors[-1] - fit.zero
     period = model.T_REF / N
     spread = ripple(block["times"], block["charges"], block["weight"], period, block["start"], fit.c_int,
