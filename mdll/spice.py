@@ -48,7 +48,6 @@ def current_corner():
     """
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("MDLL_CORNER", "tt")
     row = dict(corner_table()[name])
-    row["params"] = dict(row["params"])
     if "SIGNOFF_VDD" in os.environ and os.environ.get("MDLL_AT"):
         raise ValueError("MDLL_AT is for runs by hand; under signoff use its --at")
     if "SIGNOFF_VDD" in os.environ:
@@ -129,7 +128,6 @@ def _environment(folder):
         environment["SPICE_USERINIT_DIR"] = str(folder)
     environment["OMP_NUM_THREADS"] = "1"
     return environment
-
 
 
 def compose(body, at=None):
