@@ -113,6 +113,7 @@ WIRES_JOBS    ?= 1
 WIRES_BASE    ?= $(RUN)
 WIRES_BASE_LABEL  ?= the sign-off run in $(WIRES_BASE)
 WIRES_STUDY_LABEL ?= the wire-study run in build/wires
+WIRES_OPTIONS ?=
 
 wires:
 	status=0; \
@@ -126,10 +127,11 @@ wires:
 	done; \
 	exit $$status
 
-# margin tables of doc/wires.rst from the base run and the study's folders
+# margin tables of doc/wires.rst from the base run and the study's folders; WIRES_OPTIONS names
+# the runs that were not made or stopped early (--no-run, --partial, --no-figure)
 wires-table:
 	$(PYTHON) -m mdll.wires --base $(WIRES_BASE) --study $(dir $(wildcard build/wires/blocks_*/spec build/wires/loop_*/spec)) \
-	    --base-label "$(WIRES_BASE_LABEL)" --study-label "$(WIRES_STUDY_LABEL)" --first-section 3
+	    --base-label "$(WIRES_BASE_LABEL)" --study-label "$(WIRES_STUDY_LABEL)" --first-section 3 $(WIRES_OPTIONS)
 
 clean:
 	rm -rf build spec

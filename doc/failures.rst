@@ -1214,3 +1214,22 @@ the near line and the far points then met with a step of about 30 ps at the join
 (fits/tt.json, zero -20 ps, by hand) swung between -18.5 and +18.0 ps for good. Without the far
 points, or with them carried along in reference delay by the change of zero, the same case settles
 at -0.06 ps. Fit.move_zero now carries them, and the mismatch bench sets a seed's zero through it.
+
+1.91 Select window's lead at N = 20 at ss with the wire loads doubled
+---------------------------------------------------------------------
+
+With wire = 2 the blocks bench at ss (run by hand on c42fa40, schematic) gave window_lead_n20 =
+0.150 of the ring period against the specification's 0.167, where the sign-off run of 42e305e gave
+0.191. The retime deck at N = 20 opens the window 0.388 of the ring period after its clock's fall
+against 0.347 at wire = 1, and the lag grows from 0.549 to 0.587, so the doubled local loads of the
+retime cell delay the opening rather than the ring's fb. At N = 12 the lead falls from 0.242 to
+0.221 and holds. No circuit was changed and no fix was tried.
+
+1.92 PFD and pump balance at 5.0 GHz at ff with the wire loads doubled
+----------------------------------------------------------------------
+
+With wire = 2 the blocks bench at ff (run by hand on c42fa40, schematic) gave
+pump_balance_move_5ghz = +2.31 ps against the limit of 2 ps (-0.56 ps in the sign-off run of
+42e305e). The balance at 5.0 GHz runs from -3.04 ps at 0.25 V through -1.53 ps at 0.35 V to +0.79
+ps at 0.45 V, against -0.10, +0.40 and -0.16 ps at wire = 1, so the move comes
+from the low end of the control window as at 4.0 GHz (section 1.55). No circuit was changed.

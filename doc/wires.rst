@@ -34,104 +34,70 @@ mdll (top)      0                  23
 2. Runs
 =======
 
-The base figures come from the sign-off run of f104512 (wire = 1, schematic). The study's figures
-come from the wire-study run of 24719b2 at wire = 2 (schematic). Its circuits and bench decks are
-those of f104512 except for the output buffer bench's input-edge lines (design failures, section
-1.54), which feed no row and no model parameter, and its blocks and loop code differs from
-f104512's only in the loop bench's model flop sign, which is no row, and in decks that were no
-longer read. Some of its benches started from the earlier commits named below, whose blocks and
-loop code is the same.
+The base figures come from the sign-off run of 42e305e (wire = 1, schematic, model where marked).
+The study's figures come from runs by hand on c42fa40 at wire = 2, whose circuits are those of
+42e305e and whose model carries the release's kick, the realignment far from lock and the
+three-point band fit. Each run is ``MDLL_CORNER=C MDLL_AT=wire=2 MDLL_JOBS=1 SIGNOFF_DIR=...
+python3 -m mdll.bench BENCH``, with ``MDLL_FIT_OUT`` on the blocks bench, and keeps signoff's folder
+layout with no time-out. The runs are listed below.
 
-A short deck was run first to check that the parameter reaches the decks. The ring_top deck at ss
-(``signoff sim signoff/mdll.toml ring_top --corner ss --at wire=2``) gave band 0 at 5.619 GHz at
-0.45 V, the figure of the range_high_wires row in the sign-off run of f104512, and every header
-and deck of the study carries ``.param wire=2``.
+======  ======  ==========  ==========  =============================================================
+Bench   Corner  CPU (s)     Wall (s)    Result
+======  ======  ==========  ==========  =============================================================
+loop    tt      3064        2404        ended, alone on two workers
+blocks  ss      2416        2324        ended, beside the blocks bench at ff
+blocks  ff      2671        2544        ended, beside the blocks bench at ss
+======  ======  ==========  ==========  =============================================================
 
-Each bench ran with one worker (MDLL_JOBS=1), with at most two ngspice processes of the study at a
-time until 03:00 UTC and four after. A signoff run is ``signoff sim signoff/mdll.toml BENCH
---corner C --at wire=2 -j 1``, and a run by hand is ``MDLL_CORNER=C MDLL_AT=wire=2 MDLL_JOBS=1
-SIGNOFF_DIR=... python3 -m mdll.bench BENCH`` (``make wires``), which builds the same header inline
-in each deck and keeps signoff's folder layout, with no time-out. Every run that was made is listed
-below, including those that failed or were stopped.
+The blocks bench at tt, the loop bench at ss and ff, and the mismatch, logic and flow benches were
+not run at wire = 2 on c42fa40. The flow does not depend on the analog wire loads, since the logic
+is synthesized and routed from rtl/ alone and no capacitor of circuits/ reaches it, so it needs no
+run. The logic's cold starts at wire = 2 are those that the blocks bench runs on its own fit at
+every ratio from 12 to 20 (ss and ff), and the loop bench's calibration at N = 16 (tt).
 
-======  ======  ============  =======  =======================================================================
-Bench   Corner  Started with  Commit   Result
-======  ======  ============  =======  =======================================================================
-blocks  ss      signoff sim   e7e4739  failed in the output buffer bench (design failures, section 1.54)
-blocks  ss      signoff sim   cc17ec8  stopped by signoff's 40-minute time-out in the retime and divider decks
-loop    tt      signoff sim   e7e4739  stopped by signoff's 60-minute time-out in the loop transient
-loop    ss      by hand       38ec37f  ended
-loop    ff      by hand       38ec37f  ended
-loop    tt      by hand       24719b2  stopped by hand in its ring decks, since it could not end in time
-blocks  ss      by hand       24719b2  stopped by hand in its early decks, since the run before had its figures
-blocks  tt, ff  by hand       24719b2  ended, at ff with no lock time (design failures, section 1.56)
-======  ======  ============  =======  =======================================================================
-
-The two time-outs come from run time, not from the circuits. With one worker, the loop transient at
-tt took more than 32 CPU-minutes at wire = 2 against 28.4 at wire = 1, and the bench's decks run one
-after another, so the bench passed its 60 minutes. The machine then carried a load of 13 to 19 on
-8 cores, which slowed every run by hand about twofold. The mismatch, ring_top (beyond the check
-above), logic and flow benches were not run at wire = 2.
-
-The tables below were made with ``python3 -m mdll.wires`` from the sign-off run of f104512 and the
-study's six folders (the signoff runs of blocks at ss and loop at tt, and the runs by hand of the
-rest), naming each run that stopped before its end with ``--partial`` and the lock time that the
-blocks bench at ff did not print with ``--no-figure``.
+The tables below were made with ``make wires-table`` from the sign-off run of 42e305e and the
+three folders above, naming the runs that were not made with ``--no-run``, so that their figures
+read no run.
 
 .. include:: wires_tables.rst
 
 7. Summary
 ==========
 
-The margin that moved most is the PFD and pump balance over the control window (pump_balance_move),
-which fails at ff with wire = 2 (-3.95 ps against the limit of 2 ps, -0.74 ps at wire = 1) and
-loses most of its margin at ss (-1.60 ps) and half of it at tt (-1.10 ps). The balance moves
-mostly at the low end of the window, and the charge slope falls, as the pump's switch nodes settle
-later inside the PFD's on-time (design failures, section 1.55). It is the one row whose figure the
-doubled wire loads take past its limit, and the lock time at ff is left without a figure (below).
+At ff the PFD and pump balance over the control window (pump_balance_move) fails with wire = 2,
+at -3.95 ps against the limit of 2 ps (-0.74 ps at wire = 1), and at ss it gives -1.60 ps (-0.50
+ps). The earlier study gave the same figures, so the balance at the low end of the window is
+unchanged (design failures, section 1.55). The same charge decks with fb and the window at 5.0 GHz
+now fail at ff as well, at +2.31 ps (-0.56 ps at wire = 1, design failures, section 1.92). The
+select window's lead on fb at N = 20 fails at ss, at 0.150 of the ring period against 0.167
+(0.191 at wire = 1, design failures, section 1.91), and loses 0.014 at ff (0.250 to 0.235).
 
-The ring slows by 9 to 12.5% at the top of band 0 and by 4 to 5% at the bottom of band 15. The
-highest frequency falls from 6.50 to 5.69 GHz at ss, so range_high keeps 0.69 of its 1.50 GHz
-margin there, and the lowest frequency also falls, so range_low gains margin (2.68 to 2.58 GHz at
-ff). The least band overlap grows by 0.9 to 2.4 points.
+The ring slows at the top of band 0, so the highest frequency falls from 6.50 to 5.69 GHz at ss
+and from 11.86 to 10.76 GHz at ff, and the lowest falls from 1.52 to 1.44 GHz at ss and from 2.68
+to 2.58 GHz at ff. The least band overlap grows by 0.9 to 2.4 points.
 
-The lock point moves one band faster at tt (band 7 to 6) and at ss (band 4 to 3) at much the same
-control voltage. At ff the lock point on the fit lies on band 11, but the logic's cold start on
-that fit ends its band search on band 12, and its case reports a missed check (band 12 where it
-expects band 10 or 11). The loop bench then locks on band 12 at 0.347 V, against band 12 at 0.328 V
-at wire = 1.
+The lock point moves one band at ss (band 4 to 3, 0.326 V) and at ff (band 13 to 12, 0.347 V),
+and one band at tt in the loop bench (band 8 to 7, 0.353 V). At ff the logic's cold start now
+ends on band 12 at N = 16, which is the lock point of that fit, and every ratio from 12 to 20
+locks in 4.17 us, as at ss and as the loop bench's calibration at tt (model). The lock time at ff
+with wire = 2, missing in the earlier study (design failures, section 1.56), is therefore 4.17 us.
 
-On band 3 at ss the realignment factor falls from 1.26 to 0.97, so the one-cycle map moves from
--0.45 to -0.14 and both gain margin, while the flip-to-zero gap grows from -0.55 to -0.70 codes
-and keeps 0.30 of its 0.45 codes of margin. At tt and ff these three move by 0.05 or less. The
-loop bandwidth falls by 0.4 to 0.7 MHz (model), and the ring, mux and flop bench holds its period
-within 0.1 ps of 250 ps. The trim step grows from 0.87 to 1.02 ps a code at tt and from 0.68 to
-0.86 ps at ff, so half a step (0.51 ps at tt) lies further above the 0.3 ps that the plan's DJ
-budget gives the trim.
+On band 3 at ss the realignment factor falls from 1.26 to 0.97 and the one-cycle map moves from
+-0.45 to -0.14, so both gain margin, while the flip-to-zero gap grows from -0.55 to -0.70 codes.
+At ff these three move by 0.07 or less. The loop bandwidth falls by 1.0 MHz at ss and 0.4 MHz at ff,
+while the greatest over N = 12 to 20 at ff rises from 18.78 to 19.90 MHz, 0.1 MHz inside its 20
+MHz limit (model).
 
-The lock time (model) stays 4.17 us at tt, and the loop bench's calibration gives the same at ss.
-At ff the blocks bench gives no lock time, because the logic's cold start ends on band 12 and
-misses its case's check of the band nearest the target (design failures, section 1.56), so the
-lock_time row would read not measured there. The random-jitter estimate at tt moves from 0.71 to
-0.67 ps (model).
+The loop bench at tt ran to its end. The deterministic jitter is 0.44 ps (1.33 ps at wire = 1),
+the 250 MHz spur -50.7 dBc (-50.6 dBc), the power 0.520 mW (0.513 mW), and the loop locks for 36
+closing cycles (38). The first replaced edge after the release lies 0.33 ps from the model's
+(loop_start, 0.11 ps at wire = 1), and model_agreement is 3.7% (4.6%), both on the present model.
 
-The loop bench ran to its end at ss and ff. At ss the deterministic jitter grows from 0.75 to 2.39
-ps and keeps 3.61 of its 5.25 ps of margin, the 250 MHz spur moves from -45.7 to -44.9 dBc and the
-largest subharmonic (at a sixteenth of the reference) from -71.4 to -75.8 dBc. At ff the jitter
-grows from 0.44 to 1.63 ps, the spur from -56.5 to -46.2 dBc (10.3 dB of its 24.5 dB of margin
-lost) and the largest subharmonic from -126.9 to -107.9 dBc, now at half the reference. The loop
-locks for 37 and 41 closing cycles (34 and 35 at wire = 1) and draws 0.42 and 0.66 mW (0.41 and
-0.63 mW). At ff model_agreement improves from 9.95 to 4.34%. The two rows that already failed at
-ss move further out: the first ring period after the release is 261.6 ps against 251.3 ps in situ
-(255.5 ps at wire = 1), so loop_start goes from 4.85 to 7.99 ps and model_agreement from 24.2 to
-40.0%. Those two figures are against the model of that run, which had neither the release's kick nor the realignment far from lock that the model carries since (design failures, sections 1.49 and 1.75). The loop at tt has no wire = 2 figure for jitter, spur or power, so the power row (rated at
-tt alone) was not judged at wire = 2 (section 2).
+The loop bench at ss and ff was last run at wire = 2 on 38ec37f, before the release's kick and
+the far realignment (schematic, against the sign-off run of f104512). At ss it gave loop_start 7.99
+ps and model_agreement 40.0%, and at ff deterministic jitter 1.63 ps and a spur of -46.2 dBc.
+Those figures were not rerun on the present model, so they stand as figures of that earlier model.
 
-The select window's lead on fb at N = 20 loses 40% of its margin at tt (0.222 to 0.200 of the ring
-period against 0.167) and 18% at ff, and was not reached at ss, where it is least at wire = 1
-(0.184).
-
-In order, the margins that moved most are pump_balance_move (fails at ff), loop_start and
-model_agreement at ss (already failing, 3.1 ps and 15.7 points worse), range_high at ss, the
-reference spur at ff, the N = 20 window lead at tt, the flip-to-zero gap at ss and the
-deterministic jitter at ss and ff.
+In order, the margins that moved most are pump_balance_move at ff (fails), the window lead at N =
+20 at ss (fails), pump_balance_move_5ghz at ff (fails), the bandwidth at every ratio at ff, the
+balance move at ss and range_high at ss.
