@@ -48,8 +48,8 @@ class Case:
     name: str
     corner: str
     n: int
-    kind: str = "lock"        # lock, count, fail, loss, ratio, rail, drift
-    scale: float = 1.0        # ring period multiplier
+    kind: str = "lock"        # lock, far, count, fail, loss, ratio, rail, drift
+    scale: float = 1.0        # ring period multiplier, from the release on in the far cases
     offset: float = 0.0       # flop's own offset in place of the fit's (s)
     flip: float = None        # flop's flip in place of the fit's (s)
     balance: float = 0.0      # pump balance at the middle code this many codes from the flip
@@ -81,6 +81,8 @@ CASES = [Case(f"cold_{corner}_n{n}", corner, n) for corner in ("tt", "ss", "ff")
     Case("balance_off_15", "tt", 16, kind="rail", balance=15.5),
     Case("balance_off_14", "tt", 16, kind="rail", balance=14.5),
     Case("drift_past_end", "tt", 16, kind="drift", drift=1 / 256),
+    Case("far_slow_ss", "ss", 12, kind="far", scale=1.08),
+    Case("far_fast_ff", "ff", 12, kind="far", scale=1 / 1.08),
 ]
 
 

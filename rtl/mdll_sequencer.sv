@@ -35,6 +35,7 @@ module mdll_sequencer (
     localparam logic [3:0] TRACK         = 4'd8;
     localparam logic [3:0] FAIL          = 4'd9;
     localparam logic [3:0] HELD          = 4'd10;
+    localparam logic [3:0] ACQUIRE       = 4'd11;
 
     localparam logic [6:0] BIAS_LAST    = 7'd24;
     localparam logic [6:0] PRESET_LAST  = 7'd3;
@@ -44,6 +45,8 @@ module mdll_sequencer (
     localparam logic [6:0] TRACK_LAST   = 7'd63;
     localparam logic [6:0] VOTE_HALF    = 7'd8;
     localparam logic [6:0] TRACK_HALF   = 7'd32;
+    localparam logic [6:0] ACQUIRE_HOLD = 7'd4;
+    localparam logic [4:0] REPEAT_LAST  = 5'd19;
     localparam logic [7:0] SHORT_TARGET = 8'd32;
     localparam logic [7:0] LONG_TARGET  = 8'd128;
     localparam logic [4:0] MID_CODE     = 5'd16;
@@ -71,6 +74,7 @@ module mdll_sequencer (
     logic       swap_q;
     logic       lock_q;
     logic       fail_q;
+    logic [4:0] releases;
 
     function automatic logic [7:0] distance(input logic [7:0] value, input logic [7:0] target);
         return value >= target ? value - target : target - value;
@@ -161,6 +165,7 @@ module mdll_sequencer (
             swap_q        <= 1'b0;
             lock_q        <= 1'b0;
             fail_q        <= 1'b0;
+            releases      <= 5'd0;
             lost          <= 1'b0;
             count_start   <= 1'b0;
             count_long    <= 1'b0;
@@ -215,11 +220,26 @@ module mdll_sequencer (
 
                 RELEASE:
                     if (timer == RELEASE_LAST) begin
-                        state_q     <= PULLIN;
-                        windows     <= 2'd0;
-                        last_right  <= 1'b0;
-                        count_long  <= 1'b0;
-                        count_start <= 1'b1;
+                        state_q  <= ACQUIRE;
+                        timer    <= 7'd0;
+                        releases <= 5'd0;
+                    end
+
+                // Hold is set for one cycle in five, so the ring stops in its next window
+                // and the following edge releases it again. The phase error then never
+                // grows for more than three pumped cycles, far less than the reference's
+                // high half, and the window's saturated charge keeps its right sign.
+                ACQUIRE:
+                    if (timer == ACQUIRE_HOLD) begin
+                        timer    <= 7'd0;
+                        releases <= releases + 5'd1;
+                        if (releases == REPEAT_LAST) begin
+                            state_q     <= PULLIN;
+                            windows     <= 2'd0;
+                            last_right  <= 1'b0;
+                            count_long  <= 1'b0;
+                            count_start <= 1'b1;
+                        end
                     end
 
                 PULLIN:
@@ -342,13 +362,17 @@ module mdll_sequencer (
     // Controls
     // ------------------------------------------------------------------
     logic running;
+    logic acquiring;
+    logic waiting;
 
     always_comb begin
-        running = state_q == PULLIN || trimming || state_q == TRACK || state_q == HELD;
+        running   = state_q == PULLIN || trimming || state_q == TRACK || state_q == HELD;
+        acquiring = state_q == ACQUIRE && timer != ACQUIRE_HOLD;
+        waiting   = (state_q == RELEASE && timer > PRESET_LAST) || state_q == ACQUIRE;
         en    = state_q != IDLE;
-        pre   = !(running || (state_q == RELEASE && timer > PRESET_LAST));
-        injen = running || (state_q == RELEASE && timer > PRESET_LAST);
-        hold  = !running;
+        pre   = !(running || waiting);
+        injen = running || waiting;
+        hold  = !(running || acquiring);
         swap  = swap_q;
         band  = band_q;
         trim  = trim_q;

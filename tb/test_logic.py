@@ -28,6 +28,10 @@ RELEASE = 4
 TRIM_SWAPPED = 7
 FAIL = 9
 HELD = 10
+ACQUIRE = 11
+ACQUIRE_PERIOD = 5
+ACQUIRE_RELEASES = 20
+PUMPED = 3
 VOTE_LAST = 47
 LOCK_LIMIT = 1500
 TRACK_RUN = 768
@@ -87,7 +91,9 @@ class Bench:
                                      - self.fit.balance(middle, model.MID_CODE))
         self.drifting = False
         self.loop = cycle.Loop(self.fit, case.n)
-        self.loop.scale = case.scale
+        # a far start runs the search on the fit's ring and is moved off frequency at the release
+        self.search_scale = 1.0 if case.kind == "far" else case.scale
+        self.loop.scale = self.search_scale
         self.cycle = 0
         self.enabled = 0
         self.errors = {}
@@ -102,6 +108,12 @@ class Bench:
         self.release_bands = []
         self.last_state = 0
         self.swapped = None
+        self.acquisitions = []
+        self.acquiring = False
+        self.since_release = None
+        self.slip = 0.0
+        self.acquire_worst = 0.0
+        self.acquire_over = []
 
     def check(self, name, ok, detail=""):
         self.checks.append({"name": name, "ok": bool(ok), "detail": detail})
@@ -132,8 +144,10 @@ class Bench:
                 self.fit.pump_offset -= self.case.drift * self.fit.trim_step
             self.loop.n = self.read_port("ndiv")
             self.watch_trim()
+            self.watch_acquire(controls["hold"])
             reference = get_sim_time("fs") + HALF_FS
             await Timer(1, "fs")
+            waiting = self.loop.mode == "waiting"
             try:
                 edges, sign = self.loop.step(**controls)
             except ValueError as error:
@@ -141,11 +155,40 @@ class Bench:
                 edges = []
             if self.loop.mode == "injected" and edges:
                 self.errors[self.cycle] = edges[0]
+                self.bound_error(waiting, controls["band"], edges[0])
             # every fifth sign inverted: a vote of 16 still decides, a single sample does not
             if self.case.sign == "noisy" and self.cycle % FLIP_EVERY == 0:
                 sign = 1 - sign
             cocotb.start_soon(self.apply(reference, edges, sign))
             self.cycle += 1
+
+    def watch_acquire(self, hold):
+        """Hold on each cycle of an acquisition, one list an acquisition."""
+        acquiring = int(self.dut.sequencer.state_q.value) == ACQUIRE
+        if acquiring and not self.acquiring:
+            self.acquisitions.append([])
+        if acquiring:
+            self.acquisitions[-1].append(hold)
+        self.acquiring = acquiring
+
+    def bound_error(self, released, band, error):
+        """During an acquisition the error on the k-th cycle after a release stays within k times
+        the ring's frequency error at the release, plus the release's kick and the zero."""
+        if released:
+            self.since_release = 0
+            self.slip = abs(self.loop.n * self.loop.period(band) - model.T_REF)
+            return
+        if self.since_release is None:
+            return
+        self.since_release += 1
+        if not self.acquiring:
+            self.since_release = None
+            return
+        bound = self.since_release * self.slip + abs(self.fit.kick) + abs(self.fit.zero) + 1 * PS
+        self.acquire_worst = max(self.acquire_worst, abs(error) / bound)
+        if abs(error) > bound:
+            self.acquire_over.append(f"cycle {self.cycle - self.enabled}: {error / PS:.1f} ps, "
+                                     f"bound {bound / PS:.1f} ps")
 
     def watch_trim(self):
         """The swapped code as the sequencer decides it on the coming edge."""
@@ -233,6 +276,8 @@ class Bench:
             if state == RELEASE and self.last_state != RELEASE:
                 self.releases += 1
                 self.release_bands.append(int(self.dut.sequencer.band_q.value))
+                if self.case.kind == "far":
+                    self.loop.scale = self.case.scale
             self.searches += state == SEARCH and self.last_state != SEARCH
             self.last_state = state
             if until and until(self):
@@ -270,7 +315,7 @@ class Bench:
         straight = int(dut.sequencer.code_straight.value)
         self.figures.update(band=band, trim=trim, straight=straight, swapped=self.swapped)
         self.check("ratio on the divider", int(dut.ndiv.value) == self.loop.n, f"ndiv {int(dut.ndiv.value)}")
-        bands = expected_bands(self.fit, self.loop.n, self.case.scale)
+        bands = expected_bands(self.fit, self.loop.n, self.search_scale)
         self.check("band nearest the target", band in bands, f"band {band}, expected {bands}")
         want_straight, want_swapped, want_middle = expected_codes(self.fit, self.loop.volts)
         self.check("trim midpoint", trim == want_middle, f"trim {trim}, expected {want_middle}")
@@ -302,6 +347,25 @@ class Bench:
     async def case_lock(self):
         if await self.lock():
             await self.hold_lock()
+
+    async def case_far(self):
+        await self.case_lock()
+
+    def check_acquisitions(self):
+        """Hold for exactly one cycle in five through every acquisition, and the phase error
+        bounded after each of its releases."""
+        if not self.acquisitions:
+            return
+        schedule = ([0] * (ACQUIRE_PERIOD - 1) + [1]) * ACQUIRE_RELEASES
+        wrong = [index for index, holds in enumerate(self.acquisitions) if holds != schedule]
+        self.check("hold one cycle in five while acquiring", not wrong,
+                   f"acquisitions {wrong} of {len(self.acquisitions)}: "
+                   + "; ".join(f"{sum(self.acquisitions[index])} holds in {len(self.acquisitions[index])} cycles"
+                               for index in wrong[:2]))
+        self.check("an acquisition after every release", len(self.acquisitions) == self.releases,
+                   f"{len(self.acquisitions)} acquisitions, {self.releases} releases")
+        self.figures["acquire_error_share"] = round(self.acquire_worst, 3)
+        self.check("error within its bound while acquiring", not self.acquire_over, "; ".join(self.acquire_over[:3]))
 
     async def case_count(self):
         dut = self.dut
@@ -443,6 +507,7 @@ async def logic_case(dut):
     bench.check("fit at the case's corner", bench.fit.corner == case.corner, f"fit at {bench.fit.corner}")
     await bench.start()
     await getattr(bench, f"case_{case.kind}")()
+    bench.check_acquisitions()
     bench.check("model accepted every cycle", not bench.refusals, "; ".join(bench.refusals[:3]))
     bench.check("outputs known every cycle", not bench.unknown, "; ".join(bench.unknown[:3]))
     passed = all(check["ok"] for check in bench.checks)
