@@ -1214,3 +1214,28 @@ the near line and the far points then met with a step of about 30 ps at the join
 (fits/tt.json, zero -20 ps, by hand) swung between -18.5 and +18.0 ps for good. Without the far
 points, or with them carried along in reference delay by the change of zero, the same case settles
 at -0.06 ps. Fit.move_zero now carries them, and the mismatch bench sets a seed's zero through it.
+
+
+1.83 Pull-in from a release off frequency
+-----------------------------------------
+
+The cold start releases the ring at the preset, a few per cent off frequency (7.76% fast at tt,
+N = 16, and an estimated 13.7% at ff, N = 12). On transistors the pull-in runs of the pull-in
+document (sections 4, 7 and 8, schematic) are set by the window's limits. Outside the window the
+phase error is not reset and grows by the ring's frequency error every cycle, to 1.78 ns at ss
+after 19 cycles from a 5% slow start. VCTRL overshoots the lock point by 13 to 27 mV, the
+reference slipped through the window in the 7.76% fast start at tt, and a reference that walks past
+its own high half (about 2 ns) would give a lone DN, the wrong sign.
+
+The sequencer now bounds the phase error with the release it already has. A new state, acquire,
+follows the release. The ring runs injected with the pump on, and every 5 cycles hold is set for
+one cycle, so the ring waits in its next window and the next edge releases it again. Each release
+is followed by 3 pumped cycles, in which the error grows by at most three cycles of frequency error,
+well short of the reference's high half, so the window's saturated charge has the right sign. The
+held cycle gives no charge, because the PFD's window stays shut. After 20 re-releases (100 cycles,
+0.4 us) pull-in starts as before. The cold start takes 100 cycles longer, 1143 cycles (4.57 us).
+
+With the logic bench (model, RTL in Icarus, committed fits), every case passed, including two new
+starts moved 8% off frequency at the release (ss slow and ff fast, N = 12) that lock at cycle 1143.
+The model clips the error at half a ring period, so these cases check the schedule and its bound
+but not the transistors' pull-in. A transistor run of the same schedule was not part of these runs.

@@ -14,9 +14,9 @@ from mdll import bench, logic, model  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-# bias 25, search 4 x (32 + 10), pair 2 x (128 + 10), release 8, pull-in 2 x (32 + 10),
+# bias 25, search 4 x (32 + 10), pair 2 x (128 + 10), release 8, acquisition 5 x 20, pull-in 2 x (32 + 10),
 # trim 2 x 5 x 48, and 2 cycles of register write and status read
-COLD_START = 25 + 4 * 42 + 2 * 138 + 8 + 2 * 42 + 2 * 5 * 48 + 2
+COLD_START = 25 + 4 * 42 + 2 * 138 + 8 + 5 * 20 + 2 * 42 + 2 * 5 * 48 + 2
 
 
 def result(checks, figures, name="cold_tt_n16"):
@@ -169,8 +169,8 @@ def test_cold_start_on_the_given_fit(capsys):
     for n in (12, 16, 20):
         assert figures[f"lock_us_n{n}"] == pytest.approx(COLD_START * 4e-3, abs=1e-3)
         assert figures[f"band_n{n}"] == model.pick_band(fit, n)
-    assert figures["lock_us"] == pytest.approx(4.172, abs=1e-3)
-    assert figures["lock_us_ratio_max"] == pytest.approx(4.172, abs=1e-3)
+    assert figures["lock_us"] == pytest.approx(4.572, abs=1e-3)
+    assert figures["lock_us_ratio_max"] == pytest.approx(4.572, abs=1e-3)
     assert figures["cpu_lock_s"] > 0
 
 
