@@ -258,9 +258,8 @@ window started exactly as the release state did before, so the last re-release i
 release. The acquire state is numbered 11, after the states that were already readable in the
 STATE register.
 
-Pull-in is judged
-by 32-cycle count windows. Two windows in a row that read 32 end it. A fourth window without that
-gives up the attempt.
+Pull-in is judged by 32-cycle count windows. Two windows in a row that read 32 end it. A fourth
+window without that gives up the attempt.
 
 3.3 Offset trim
 ---------------
