@@ -26,7 +26,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # ------------------------------------------------------------------
 # Port environment
 # ------------------------------------------------------------------
-set control_outputs [get_ports {en pre injen hold swap band[*] trim[*] ndiv[*]}]
+set control_outputs [get_ports {en pre injen hold acq swap band[*] trim[*] ndiv[*]}]
 set bus_inputs      [get_ports {addr[*] wdata[*] we}]
 
 set_input_transition 20 [all_inputs]
@@ -35,10 +35,11 @@ set_load             2  [all_outputs]
 # ------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------
-# The sense flop's decision arrives up to 500 ps after refck's rise and
-# holds until the next rise, which is 2500 ps and 2000 ps after the fall.
-set_input_delay -clock refck -clock_fall -max 2500 [get_ports sign]
-set_input_delay -clock refck -clock_fall -min 2000 [get_ports sign]
+# The sense flop's decision and the window flag arrive up to 500 ps after
+# refck's rise and hold until the next rise, which is 2500 ps and 2000 ps
+# after the fall.
+set_input_delay -clock refck -clock_fall -max 2500 [get_ports {sign oow}]
+set_input_delay -clock refck -clock_fall -min 2000 [get_ports {sign oow}]
 
 set_input_delay -clock refck -max 1600 $bus_inputs
 set_input_delay -clock refck -min 0    $bus_inputs

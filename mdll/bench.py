@@ -67,6 +67,22 @@ def retime_margins(band, volts, n):
     return after_fall, lead, lag, len(margins)
 
 
+def take_margins(corner_fit, n, lead, lag):
+    """The window's lead and lag at ratio n, shares of the lock period, into the fit's extra in s."""
+    corner_fit.extra[f"window_lead_n{n}_s"] = lead * model.T_REF / n
+    corner_fit.extra[f"window_lag_n{n}_s"] = lag * model.T_REF / n
+
+
+def window_margins(corner_fit):
+    """Retime margins at both ends of the ratio range into the fit, for the logic's model."""
+    def one(n):
+        chosen = model.pick_band(corner_fit, n)
+        return retime_margins(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
+
+    for n, (_, lead, lag, _) in zip(model.MARGIN_RATIOS, fit.parallel(one, model.MARGIN_RATIOS)):
+        take_margins(corner_fit, n, lead, lag)
+
+
 SIMPLE_BLOCKS = {
     "saff": ["saff_offset_ps", "saff_halfdiff_ps", "saff_decisions_right", "saff_decisions",
              "saff_delay_ps", "saff_tau_ps", "saff_decision_ps", "saff_resolve_log10_ps", "saff_power_uw"],
@@ -154,6 +170,7 @@ def blocks():
             say(f"retime_open_after_fall_n{n}", after_fall)
             say(f"retime_lead_n{n}", lead)
             say(f"retime_lag_n{n}", lag)
+            take_margins(corner_fit, n, lead, lag)
         else:
             values, works = result
             say(f"divider_ratio_n{n}", values["div_period_ratio"])
@@ -248,6 +265,19 @@ def every_ratio(fit, ratios=model.RATIOS):
     for name, value in logic.ratio_lock_figures({n: cycles for n, (cycles, _, _) in locked.items()}, ratios).items():
         say(name, value)
     say("cpu_lock_s", cpu)
+
+    # the search's residual at the preset, on the band that each cold start ends on
+    residuals = {}
+    for n in ratios:
+        band = locked[n][1] if n in locked else model.preset_band(fit, n)
+        residuals[n] = (model.preset_residual(fit, n, band), band)
+    print("  n  band  residual_pct", flush=True)
+    for n, (residual, band) in residuals.items():
+        print(f"  {n:2d}  {band:4d}  {100 * residual:+12.3f}", flush=True)
+    residual, n, band = model.residual_worst(residuals)
+    say("residual_worst_pct", 100 * residual)
+    say("residual_worst_n", n)
+    say("residual_worst_band", band)
     if "insitu_scale" in fit.extra:
         say("ratio_insitu_scale", fit.extra["insitu_scale"])
 
@@ -463,6 +493,7 @@ def loop():
         raise edges.MeasurementError("no lock-point figures for the loop's model")
     for key, value in figures.items():
         say(key, value)
+    window_margins(corner_fit)
     calibrated, code = calibrate(corner_fit)
     if calibrated != band:
         print(f"calibration ends on band {calibrated}, the lock point was found on band {band}", flush=True)

@@ -9,7 +9,7 @@ Builds rtl/ in Icarus, runs each cocotb case in its own simulator process (MDLL_
 2 by default) and the reset test, and prints each case's result, then failures, unknown_outputs
 and the CPU time. A simulation that cannot run ends it with a non-zero exit.
 
---lock-time runs the cold start at N = 12, 16 and 20 on the given fit in place of fits/ and
+--lock-time runs the cold start at every N from 12 to 20 on the given fit in place of fits/ and
 prints the lock time at each ratio and the worst, as the blocks bench does with its own fit.
 --calibrate runs one cold start on the given fit and prints the band and code that the logic
 locks with.
@@ -37,7 +37,7 @@ JOBS = int(os.environ.get("MDLL_JOBS", "2"))
 # Cases end on cycle counts; this only stops a simulator that hangs.
 CASE_SECONDS = 600
 TOP = "mdll_logic"
-LOCK_RATIOS = (12, 16, 20)
+LOCK_RATIOS = model.RATIOS
 RATIO_LOW, RATIO_HIGH = 8, 31
 # checks that decide whether a cold start calibrated
 LOCK_CHECKS = ("locks within 6 us", "stays locked while tracking")
@@ -48,7 +48,7 @@ class Case:
     name: str
     corner: str
     n: int
-    kind: str = "lock"        # lock, far, count, fail, loss, ratio, rail, drift
+    kind: str = "lock"        # lock, far, count, fail, loss, ratio, rail, drift, cut, upset
     scale: float = 1.0        # ring period multiplier, from the release on in the far cases
     offset: float = 0.0       # flop's own offset in place of the fit's (s)
     flip: float = None        # flop's flip in place of the fit's (s)
@@ -56,8 +56,9 @@ class Case:
     drift: float = 0.0        # balance drift after lock, codes a cycle
     band: int = -1            # band override for the count cases
     ratio: float = 1.0        # divout frequency over the reference's in the count cases
-    disturb: str = ""         # held or stopped, after lock
+    disturb: str = ""         # held, stopped, step or stop, after lock
     sign: str = "settled"     # settled, near the capture edge, or noisy
+    ring_band: int = -1       # band whose ring runs from the release on in the far cases
 
 
 CASES = [Case(f"cold_{corner}_n{n}", corner, n) for corner in ("tt", "ss", "ff") for n in (12, 16, 20)] + [
@@ -83,6 +84,18 @@ CASES = [Case(f"cold_{corner}_n{n}", corner, n) for corner in ("tt", "ss", "ff")
     Case("drift_past_end", "tt", 16, kind="drift", drift=1 / 256),
     Case("far_slow_ss", "ss", 12, kind="far", scale=1.08),
     Case("far_fast_ff", "ff", 12, kind="far", scale=1 / 1.08),
+    # the fits' own worst residuals of each sign beyond the rated ratios' cold starts
+    Case("cold_tt_n18", "tt", 18),
+    Case("cold_tt_n19", "tt", 19),
+    Case("cold_ss_n19", "ss", 19),
+    Case("cold_ff_n13", "ff", 13),
+    Case("cold_ff_n18", "ff", 18),
+    # the ff search ends on band 15 at N = 12 and 13; the ring runs as band 14 from the release
+    Case("band_14_ff_n12", "ff", 12, kind="far", ring_band=14),
+    Case("band_14_ff_n13", "ff", 13, kind="far", ring_band=14),
+    Case("acquire_cut_short", "ff", 12, kind="cut"),
+    Case("reference_step", "tt", 16, kind="upset", disturb="step"),
+    Case("reference_stop", "tt", 16, kind="upset", disturb="stop"),
 ]
 
 
@@ -194,7 +207,7 @@ def reset_test(folder):
         raise BenchError(f"reset test does not compile:\n{compiled.stderr}")
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=CASE_SECONDS)
     figures = dict(re.findall(r"^(\w+) = (\d+)$", ran.stdout, re.M))
-    wanted = ("reset_samples", "reset_value_errors", "unknown_outputs")
+    wanted = ("reset_samples", "reset_value_errors", "unknown_outputs", "illegal_state_errors")
     if ran.returncode or any(name not in figures for name in wanted):
         raise BenchError(f"reset test did not finish (exit {ran.returncode}):\n{ran.stdout[-2000:]}{ran.stderr}")
     return {name: int(figures[name]) for name in wanted}, ran.stdout
@@ -285,10 +298,10 @@ def cold_starts(fit, ratios=model.RATIOS):
     return locked, misses, cpu_seconds() - started
 
 
-def ratio_lock_figures(cycles, ratios=model.RATIOS, rated=LOCK_RATIOS):
+def ratio_lock_figures(cycles, ratios=model.RATIOS, rated=model.RATIOS):
     """lock_us_nN at each ratio that locked, from cycles by ratio. lock_us, the worst of the rated
-    ratios, and lock_us_ratio_max, the worst of every ratio, are left out unless every ratio they
-    cover locked."""
+    ratios (every ratio by default), and lock_us_ratio_max, the worst of every ratio, are left out
+    unless every ratio they cover locked."""
     unknown = sorted(set(cycles) - set(ratios))
     if unknown:
         raise ValueError(f"lock cycles for ratios {unknown} outside {list(ratios)}")
@@ -433,11 +446,14 @@ def main(arguments):
         print(f"{'reset':<20} did not run")
     else:
         reset_passed = reset["unknown_outputs"] == 0 and reset["reset_value_errors"] == 0
-        failures += not reset_passed
+        illegal_passed = reset["illegal_state_errors"] == 0
+        failures += (not reset_passed) + (not illegal_passed)
         print(f"{'reset':<20} {'pass' if reset_passed else 'FAIL'}  {reset['reset_samples']} samples, "
               f"{reset['reset_value_errors']} wrong reset values")
+        print(f"{'illegal_state':<20} {'pass' if illegal_passed else 'FAIL'}  states 12 to 15 with lock set, "
+              f"{reset['illegal_state_errors']} errors")
         for line in reset_log.splitlines():
-            if line.startswith(("unknown output", "reset values")):
+            if line.startswith(("unknown output", "reset values", "illegal state")):
                 print(f"    {line}")
     for error in errors:
         print(f"Error: {error}", file=sys.stderr)

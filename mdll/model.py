@@ -22,6 +22,13 @@ where b is the balance of PFD and pump, the error at which they deliver no net c
 static offset of the current mismatch, t_on (I_dn / I_up - 1), plus what the ring, mux and flop
 bench measures beyond it, and it moves with the trim code by the measured step.
 
+The window around fb bounds what the reference can do. Its lead and lag on fb's rise come from the
+retime bench at N = 12 and 20 (window_margins). A reference before the window opens finds its gate
+already high, so the window acts as if the reference came at its opening; a reference after the
+window closes is never seen, so the ring's edge waits for the deadline and the PFD's DN runs to
+the close. In both cases the error itself carries on into the next cycle, and the cycle is flagged
+(window_cycle).
+
 Near lock this is the map e[k+1] = (1 - beta - G) e[k] + e[k] - (1 - beta) e[k-1] with
 G = N * |dT/dV| * I_cp / C. Its two roots are 0 and 1 - G when beta = 1; the review's one-cycle map
 1 - beta - G is the root that rings when beta is large. The bandwidth is f_ref * ln(1 / (1 - G)) /
@@ -40,6 +47,9 @@ CODES = 32
 MID_CODE = 16
 TRIM_LSB = 0.03
 NEAR_REACH = 5e-12
+MARGIN_RATIOS = (12, 20)
+# the specification's own window rows, as a share of the ring period
+ROW_MARGIN = 1 / 6
 
 
 @dataclass
@@ -165,6 +175,58 @@ class Fit:
         _, down = self.currents(volts, MID_CODE)
         self.trim_step = -down * self.lsb * self.t_on / abs(charge_slope)
 
+    def charge(self, error, volts, code):
+        """Net pump charge of a window whose reference comes at this error (C)."""
+        up, down = self.currents(volts, code)
+        seen = error - self.balance(volts, code)
+        return up * max(seen, 0) - down * max(-seen, 0)
+
+    def acquire_charge(self, error, volts, code):
+        """Net pump charge of an acquisition cycle with the reference this error ahead of fb (C).
+
+        From the charge bench's points with acq high (extra["acq_points"], error and charge pairs),
+        straight between them and along the end segments beyond; without them, the DC currents and
+        the PFD's on-time of the balance equation, as in a window.
+        """
+        points = self.extra.get("acq_points")
+        if points is None:
+            return self.charge(error, volts, code)
+        pairs = sorted((float(x), float(y)) for x, y in points)
+        xs = [x for x, _ in pairs]
+        ys = [y for _, y in pairs]
+        if len(pairs) < 2 or len(set(xs)) < len(xs) or not all(map(math.isfinite, xs + ys)):
+            raise ValueError(f"acquisition charge points {points!r} need two distinct finite errors or more")
+        if error < xs[0]:
+            return ys[0] + (ys[1] - ys[0]) / (xs[1] - xs[0]) * (error - xs[0])
+        if error > xs[-1]:
+            return ys[-1] + (ys[-1] - ys[-2]) / (xs[-1] - xs[-2]) * (error - xs[-1])
+        return float(np.interp(error, xs, ys))
+
+    # ------------------------------------------------------------------
+    # Window
+    # ------------------------------------------------------------------
+
+    def window_margins(self, n, period):
+        """Lead and lag of the window on fb's rise (s) for ring period and ratio n, or None when
+        the fit holds no retime margins.
+
+        The retime bench gives them at the lock point of N = 12 and 20. They are taken as shares of
+        that lock period, straight between the two ratios and held beyond them, times the period.
+        """
+        names = [f"window_{side}_n{ratio}_s" for side in ("lead", "lag") for ratio in MARGIN_RATIOS]
+        if not all(name in self.extra for name in names):
+            return None
+        values = [float(self.extra[name]) for name in names]
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise ValueError(f"window margins {dict(zip(names, values))} must be positive numbers")
+        low, high = MARGIN_RATIOS
+        position = min(max((n - low) / (high - low), 0.0), 1.0)
+        shares = []
+        for first, last in (values[:2], values[2:]):
+            first, last = first * low * F_REF, last * high * F_REF
+            shares.append(first + (last - first) * position)
+        return shares[0] * period, shares[1] * period
+
     def loop_gain(self, n, band, volts, code=MID_CODE):
         up, down = self.currents(volts, code)
         return n * abs(self.slope(band, volts)) * (up + down) / 2 / self.c_int
@@ -251,27 +313,83 @@ def pick_trim(fit, volts):
     return min(range(CODES), key=lambda code: abs(fit.balance(volts, code) - fit.saff_offset))
 
 
-def run_loop(fit, n, band, volts, code, cycles):
-    """Errors e[k] and control voltages V[k], one per reference cycle, from the phase release.
+def window_cycle(fit, n, period, error):
+    """What the window does with fb's edge at this error after the reference (s).
+
+    Returns whether the cycle is flagged, the error that the PFD and the mux act on, and the shift
+    of every later ring edge. Inside the window that is the error and realign(error). A reference
+    ahead of the opening is taken as though it came at the opening, on the far shifts' line. A
+    reference after the close is not seen, and the ring's edge waits for the deadline, taken as the
+    window's lag, so later edges move by the lag and the DN runs to it.
+
+    A fit without window margins is judged on the specification's own window rows (a sixth of the
+    ring period either side); an error beyond that raises ValueError.
+    """
+    margins = fit.window_margins(n, period)
+    if margins is None:
+        if abs(error) < ROW_MARGIN * period:
+            return False, error, fit.realign(error)
+        raise ValueError(f"an error of {error * 1e12:.1f} ps needs the window's margins, which the fit "
+                         f"at {fit.corner} does not hold")
+    lead, lag = margins
+    if error >= lead:
+        return True, lead, fit.realign(lead)
+    if error < -lag:
+        return True, -lag, lag
+    return False, error, fit.realign(error)
+
+
+def run_window(fit, n, band, volts, code, cycles):
+    """Errors e[k], the errors that the window acted on, the flags and the control voltages V[k],
+    one per reference cycle, from the phase release.
 
     The release edge meets a ring that waits in its window, so the first error is the frequency
     error of N periods at the start voltage, less the replaced edge's zero, plus the release's
     kick. The kick is there because the waiting ring's nodes sit at their rails, where a running
-    ring's are still finishing their last swing.
+    ring's are still finishing their last swing. Each cycle then goes through window_cycle, with
+    one window a cycle, which holds while the error stays inside half a reference period.
     """
-    width = T_REF / n / 2
-    errors, voltages = [], []
+    errors, acted_errors, flags, voltages = [], [], [], []
     error = n * fit.period(band, volts) - T_REF - fit.zero + fit.kick
     for _ in range(cycles):
-        error = max(min(error, width), -width)
-        up, down = fit.currents(volts, code)
-        seen = error - fit.balance(volts, code)
-        charge = up * max(seen, 0) - down * max(-seen, 0)
+        flag, acted, shift = window_cycle(fit, n, fit.period(band, volts), error)
         errors.append(error)
+        acted_errors.append(acted)
+        flags.append(flag)
         voltages.append(volts)
-        volts += charge / fit.c_int
-        error = error + fit.realign(error) + n * fit.period(band, volts) - T_REF
-    return np.array(errors), np.array(voltages)
+        volts += fit.charge(acted, volts, code) / fit.c_int
+        error = error + shift + n * fit.period(band, volts) - T_REF
+    return np.array(errors), np.array(acted_errors), np.array(flags), np.array(voltages)
+
+
+def run_loop(fit, n, band, volts, code, cycles):
+    """Errors e[k] and control voltages V[k] of run_window."""
+    errors, _, _, voltages = run_window(fit, n, band, volts, code, cycles)
+    return errors, voltages
+
+
+def preset_band(fit, n):
+    """Band whose ring at the preset, mid window, runs nearest the target period, as the search's
+    pair step keeps it."""
+    middle = sum(fit.window) / 2
+    return min(fit.bands, key=lambda band: abs(n * fit.period(band, middle) / T_REF - 1))
+
+
+def preset_residual(fit, n, band):
+    """Period error of N ring periods at the preset against the reference period, as a share
+    (positive: the ring is slow)."""
+    return n * fit.period(band, sum(fit.window) / 2) / T_REF - 1
+
+
+def residual_worst(residuals):
+    """The residual of largest size over {N: (residual, band)}, as (residual, N, band)."""
+    if not residuals:
+        raise ValueError("no residual to pick from")
+    for n, (residual, _) in residuals.items():
+        if not math.isfinite(residual):
+            raise ValueError(f"N = {n}: the residual is not a number")
+    n = max(residuals, key=lambda ratio: abs(residuals[ratio][0]))
+    return residuals[n][0], n, residuals[n][1]
 
 
 def one_cycle_map(fit, n, band, volts, code=MID_CODE):

@@ -69,23 +69,15 @@ def preset_offset(corner_fit, n):
 
 
 def model_pullin(corner_fit, n, band, volts, code, cycles):
-    """The model's error at each reference edge before and after its clip, and the control
-    voltage before that edge's pump charge. The error before the clip is the one that run_loop
-    carries from cycle to cycle:
+    """The model's error at each reference edge, the error that its window acted on, and the
+    control voltage before that edge's pump charge, with one more after the last charge. The
+    error itself is carried from cycle to cycle (model.run_window):
 
-        e[k+1] = clip(e[k]) + realign(clip(e[k])) + N T(V[k+1]) - T_ref
+        e[k+1] = e[k] + shift(e[k]) + N T(V[k+1]) - T_ref
     """
-    clipped, voltages = model.run_loop(corner_fit, n, band, volts, code, cycles)
-    raw = [n * corner_fit.period(band, voltages[0]) - model.T_REF - corner_fit.zero + corner_fit.kick]
-    for index in range(1, cycles):
-        raw.append(clipped[index - 1] + corner_fit.realign(clipped[index - 1])
-                   + n * corner_fit.period(band, voltages[index]) - model.T_REF)
-
-    # the control voltage after the last cycle's charge
-    up, down = corner_fit.currents(voltages[-1], code)
-    seen = clipped[-1] - corner_fit.balance(voltages[-1], code)
-    after = voltages[-1] + (up * max(seen, 0) - down * max(-seen, 0)) / corner_fit.c_int
-    return np.array(raw), np.asarray(clipped), np.append(voltages, after)
+    raw, clipped, _, voltages = model.run_window(corner_fit, n, band, volts, code, cycles)
+    after = voltages[-1] + corner_fit.charge(clipped[-1], voltages[-1], code) / corner_fit.c_int
+    return raw, clipped, np.append(voltages, after)
 
 
 def window_shift(errors, frequency_errors):

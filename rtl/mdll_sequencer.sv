@@ -7,6 +7,8 @@ module mdll_sequencer (
     input  logic       enable,
     input  logic       restart,
     input  logic       late,
+    input  logic       outside,
+    input  logic [3:0] acquire_period,
     input  logic       count_done,
     input  logic [7:0] count,
     output logic       count_start,
@@ -15,13 +17,15 @@ module mdll_sequencer (
     output logic       pre,
     output logic       injen,
     output logic       hold,
+    output logic       acq,
     output logic       swap,
     output logic [3:0] band,
     output logic [4:0] trim,
     output logic       lock,
     output logic       lost,
     output logic       fail,
-    output logic [3:0] state
+    output logic [3:0] state,
+    output logic [6:0] handover
 );
 
     localparam logic [3:0] IDLE          = 4'd0;
@@ -45,8 +49,8 @@ module mdll_sequencer (
     localparam logic [6:0] TRACK_LAST   = 7'd63;
     localparam logic [6:0] VOTE_HALF    = 7'd8;
     localparam logic [6:0] TRACK_HALF   = 7'd32;
-    localparam logic [6:0] ACQUIRE_HOLD = 7'd4;
-    localparam logic [4:0] REPEAT_LAST  = 5'd19;
+    localparam logic [6:0] ACQUIRE_LAST = 7'd99;
+    localparam logic [5:0] CLEAN_RUN    = 6'd32;
     localparam logic [7:0] SHORT_TARGET = 8'd32;
     localparam logic [7:0] LONG_TARGET  = 8'd128;
     localparam logic [4:0] MID_CODE     = 5'd16;
@@ -71,10 +75,17 @@ module mdll_sequencer (
     logic [4:0] sar_bit;
     logic [4:0] code_straight;
     logic [6:0] votes;
+    logic [6:0] voted;
     logic       swap_q;
     logic       lock_q;
     logic       fail_q;
-    logic [4:0] releases;
+    logic [3:0] phase;
+    logic       burst_clean;
+    logic       last_clean;
+    logic       counted_q;
+    logic       last_flagged;
+    logic [5:0] clean_run;
+    logic [6:0] handover_q;
 
     function automatic logic [7:0] distance(input logic [7:0] value, input logic [7:0] target);
         return value >= target ? value - target : target - value;
@@ -91,18 +102,31 @@ module mdll_sequencer (
     function automatic logic in_range(input logic [4:0] code);
         return code >= LOW_LOCK && code <= HIGH_LOCK;
     endfunction
-
     // ------------------------------------------------------------------
     // Decisions
     // ------------------------------------------------------------------
     logic       window_right;
     logic       trimming;
+    logic       injecting;
+    logic       defined;
+    logic       counted;
+    logic       flagged;
+    logic       clean;
     logic [6:0] votes_now;
+    logic [6:0] voted_now;
+    logic       late_majority;
     logic       keep_bit;
     logic [4:0] sar_next;
     logic [4:0] code_middle;
     logic       trim_edge;
     logic       trim_finished;
+    logic       trim_unclean;
+    logic [3:0] burst_last;
+    logic       burst_end;
+    logic       burst_passed;
+    logic       hand_over;
+    logic       acquire_timeout;
+    logic       pullin_done;
     logic       pullin_timeout;
     logic       give_up;
     logic       fail_band;
@@ -111,34 +135,58 @@ module mdll_sequencer (
     logic       track_step;
     logic       track_end;
     logic       lose_lock;
+    logic       lose_window;
     logic       begin_search;
 
     always_comb begin
-        window_right   = count == SHORT_TARGET;
-        trimming       = state_q == TRIM_STRAIGHT || state_q == TRIM_SWAPPED;
-        votes_now      = votes + {6'd0, late};
-        keep_bit       = votes_now > VOTE_HALF;
-        sar_next       = keep_bit ? (sar_code | sar_bit) : sar_code;
-        code_middle    = 5'(({1'b0, code_straight} + {1'b0, sar_next} + 6'd1) >> 1);
-        trim_finished  = state_q == TRIM_SWAPPED && timer == VOTE_LAST && sar_bit == 5'd1;
-        trim_edge      = trim_finished && (at_edge(code_straight) || at_edge(sar_next) || !in_range(code_middle));
-        pullin_timeout = state_q == PULLIN && count_done && !(window_right && last_right) && windows == 2'd3;
+        window_right = count == SHORT_TARGET;
+        trimming     = state_q == TRIM_STRAIGHT || state_q == TRIM_SWAPPED;
+        injecting    = state_q == PULLIN || trimming || state_q == TRACK;
+        defined      = state_q <= ACQUIRE;
+        burst_last   = acquire_period - 4'd2;
 
-        track_step = state_q == TRACK && timer == TRACK_LAST && votes_now != TRACK_HALF;
-        if (votes_now > TRACK_HALF)
+        // cycles whose window runs, as the controls of this edge set them
+        counted = injecting || state_q == HELD || (state_q == ACQUIRE && phase < burst_last);
+        flagged = outside && counted_q;
+        clean   = clean_run >= CLEAN_RUN;
+
+        // flagged cycles are left out of the votes and of the majority
+        votes_now     = votes + {6'd0, late && !flagged};
+        voted_now     = voted + {6'd0, !flagged};
+        late_majority = {votes_now, 1'b0} > {1'b0, voted_now};
+        keep_bit      = late_majority;
+        sar_next      = keep_bit ? (sar_code | sar_bit) : sar_code;
+        code_middle   = 5'(({1'b0, code_straight} + {1'b0, sar_next} + 6'd1) >> 1);
+        trim_finished = state_q == TRIM_SWAPPED && timer == VOTE_LAST && sar_bit == 5'd1;
+        trim_edge     = trim_finished && (at_edge(code_straight) || at_edge(sar_next) || !in_range(code_middle));
+        trim_unclean  = trim_finished && !clean;
+
+        // acquisition hands over at a release after two clean bursts in a row
+        burst_end       = state_q == ACQUIRE && phase == burst_last;
+        burst_passed    = burst_clean && !flagged;
+        hand_over       = burst_end && burst_passed && last_clean;
+        acquire_timeout = state_q == ACQUIRE && timer >= ACQUIRE_LAST && !hand_over;
+
+        pullin_done    = window_right && last_right && clean;
+        pullin_timeout = state_q == PULLIN && count_done && !pullin_done && windows == 2'd3;
+
+        track_step = state_q == TRACK && timer == TRACK_LAST && {votes_now, 1'b0} != {1'b0, voted_now};
+        if (late_majority)
             track_next = trim_q + 5'd1;
         else
             track_next = trim_q - 5'd1;
-        track_end = track_step && at_edge(track_next);
-        lose_lock = state_q == TRACK && count_done && !window_right && !track_end;
+        track_end   = track_step && at_edge(track_next);
+        lose_lock   = state_q == TRACK && count_done && !window_right && !track_end;
+        lose_window = state_q == TRACK && flagged && last_flagged && !lose_lock && !track_end;
 
         // a trim out of range after the retry keeps the clock, an end band that counted outward stops it
-        give_up   = pullin_timeout || (trimming && count_done && !window_right) || trim_edge || track_end;
+        give_up   = acquire_timeout || pullin_timeout || (trimming && count_done && !window_right) || trim_edge
+                    || trim_unclean || track_end;
         fail_band = retried && give_up && end_outward;
         fail_trim = retried && (trim_edge || track_end) && !end_outward;
 
         begin_search = (state_q == BIAS && timer == BIAS_LAST) || (give_up && retried && !fail_band && !fail_trim)
-                       || lose_lock || (restart && state_q != IDLE);
+                       || lose_lock || (restart && state_q != IDLE) || !defined;
     end
 
     // ------------------------------------------------------------------
@@ -162,17 +210,32 @@ module mdll_sequencer (
             sar_bit       <= 5'd0;
             code_straight <= 5'd0;
             votes         <= 7'd0;
+            voted         <= 7'd0;
             swap_q        <= 1'b0;
             lock_q        <= 1'b0;
             fail_q        <= 1'b0;
-            releases      <= 5'd0;
+            phase         <= 4'd0;
+            burst_clean   <= 1'b0;
+            last_clean    <= 1'b0;
+            counted_q     <= 1'b0;
+            last_flagged  <= 1'b0;
+            clean_run     <= 6'd0;
+            handover_q    <= 7'd0;
             lost          <= 1'b0;
             count_start   <= 1'b0;
             count_long    <= 1'b0;
         end else begin
-            count_start <= 1'b0;
-            lost        <= 1'b0;
-            timer       <= timer + 7'd1;
+            count_start  <= 1'b0;
+            lost         <= 1'b0;
+            timer        <= timer + 7'd1;
+            counted_q    <= counted;
+            last_flagged <= flagged;
+
+            // flag-free run while injected
+            if (!injecting || flagged)
+                clean_run <= 6'd0;
+            else if (counted_q && !clean)
+                clean_run <= clean_run + 6'd1;
 
             case (state_q)
                 IDLE: begin
@@ -218,42 +281,50 @@ module mdll_sequencer (
                         end
                     end
 
+                // the last phase of a burst clears hold, so the next edge is the first release
                 RELEASE:
                     if (timer == RELEASE_LAST) begin
-                        state_q  <= ACQUIRE;
-                        timer    <= 7'd0;
-                        releases <= 5'd0;
+                        state_q     <= ACQUIRE;
+                        timer       <= 7'd0;
+                        phase       <= acquire_period - 4'd1;
+                        burst_clean <= 1'b1;
+                        last_clean  <= 1'b0;
+                        handover_q  <= 7'd0;
                     end
 
-                // Hold is set for one cycle in five, so the ring stops in its next window
-                // and the following edge releases it again. The phase error then never
-                // grows for more than three pumped cycles, far less than the reference's
-                // high half, and the window's saturated charge keeps its right sign.
-                ACQUIRE:
-                    if (timer == ACQUIRE_HOLD) begin
-                        timer    <= 7'd0;
-                        releases <= releases + 5'd1;
-                        if (releases == REPEAT_LAST) begin
-                            state_q     <= PULLIN;
-                            windows     <= 2'd0;
-                            last_right  <= 1'b0;
-                            count_long  <= 1'b0;
-                            count_start <= 1'b1;
-                        end
+                // phase counts edges from the last release; hold blocks the edge after the
+                // last pumped one, and the next edge releases the ring again
+                ACQUIRE: begin
+                    phase <= phase >= acquire_period - 4'd1 ? 4'd0 : phase + 4'd1;
+                    if (burst_end) begin
+                        burst_clean <= 1'b1;
+                        last_clean  <= burst_passed;
+                    end else if (flagged) begin
+                        burst_clean <= 1'b0;
                     end
+                    if (hand_over) begin
+                        state_q     <= PULLIN;
+                        handover_q  <= timer + 7'd1;
+                        windows     <= 2'd0;
+                        last_right  <= 1'b0;
+                        count_long  <= 1'b0;
+                        count_start <= 1'b1;
+                    end
+                end
 
                 PULLIN:
                     if (count_done) begin
                         count_start <= 1'b1;
                         windows     <= windows + 2'd1;
                         last_right  <= window_right;
-                        if (window_right && last_right) begin
+                        if (pullin_done) begin
                             state_q  <= TRIM_STRAIGHT;
                             timer    <= 7'd0;
                             sar_code <= 5'd0;
                             sar_bit  <= MID_CODE;
                             trim_q   <= MID_CODE;
                             votes    <= 7'd0;
+                            voted    <= 7'd0;
                         end
                     end
 
@@ -261,11 +332,14 @@ module mdll_sequencer (
                 TRIM_STRAIGHT, TRIM_SWAPPED: begin
                     if (count_done)
                         count_start <= 1'b1;
-                    if (timer > SETTLE_LAST)
+                    if (timer > SETTLE_LAST) begin
                         votes <= votes_now;
+                        voted <= voted_now;
+                    end
                     if (timer == VOTE_LAST) begin
                         timer    <= 7'd0;
                         votes    <= 7'd0;
+                        voted    <= 7'd0;
                         sar_code <= sar_next;
                         sar_bit  <= sar_bit >> 1;
                         trim_q   <= sar_next | (sar_bit >> 1);
@@ -292,9 +366,11 @@ module mdll_sequencer (
                     if (count_done)
                         count_start <= 1'b1;
                     votes <= votes_now;
+                    voted <= voted_now;
                     if (timer == TRACK_LAST) begin
                         timer  <= 7'd0;
                         votes  <= 7'd0;
+                        voted  <= 7'd0;
                         swap_q <= ~swap_q;
                         if (track_step)
                             trim_q <= track_next;
@@ -306,8 +382,21 @@ module mdll_sequencer (
             endcase
 
             // ------------------------------------------------------------------
-            // Retry, failure and restart
+            // Loss of the window, retry, failure and restart
             // ------------------------------------------------------------------
+            // The ring is held at the next fall and released on the edge after, on the
+            // same band and code with VCTRL where tracking left it.
+            if (lose_window) begin
+                state_q     <= ACQUIRE;
+                timer       <= 7'd0;
+                phase       <= burst_last;
+                burst_clean <= 1'b0;
+                last_clean  <= 1'b0;
+                lock_q      <= 1'b0;
+                swap_q      <= 1'b0;
+                count_start <= 1'b0;
+            end
+
             if (give_up) begin
                 lock_q <= 1'b0;
                 swap_q <= 1'b0;
@@ -328,7 +417,7 @@ module mdll_sequencer (
                 end
             end
 
-            if (lose_lock || track_end)
+            if (lose_lock || lose_window || track_end)
                 lost <= 1'b1;
 
             if (begin_search) begin
@@ -362,23 +451,25 @@ module mdll_sequencer (
     // Controls
     // ------------------------------------------------------------------
     logic running;
-    logic acquiring;
     logic waiting;
+    logic releasing;
 
     always_comb begin
-        running   = state_q == PULLIN || trimming || state_q == TRACK || state_q == HELD;
-        acquiring = state_q == ACQUIRE && timer != ACQUIRE_HOLD;
-        waiting   = (state_q == RELEASE && timer > PRESET_LAST) || state_q == ACQUIRE;
-        en    = state_q != IDLE;
-        pre   = !(running || waiting);
-        injen = running || waiting;
-        hold  = !(running || acquiring);
-        swap  = swap_q;
-        band  = band_q;
-        trim  = trim_q;
-        lock  = lock_q;
-        fail  = fail_q;
-        state = state_q;
+        running   = injecting || state_q == HELD || (state_q == ACQUIRE && phase != burst_last);
+        releasing = state_q == RELEASE && timer > PRESET_LAST;
+        waiting   = releasing || state_q == ACQUIRE;
+        en       = state_q != IDLE;
+        pre      = !(running || waiting);
+        injen    = running || waiting;
+        hold     = !running;
+        acq      = releasing || state_q == ACQUIRE;
+        swap     = swap_q;
+        band     = band_q;
+        trim     = trim_q;
+        lock     = lock_q && state_q == TRACK;
+        fail     = fail_q;
+        state    = state_q;
+        handover = handover_q;
     end
 
 endmodule

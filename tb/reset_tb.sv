@@ -11,6 +11,7 @@ module reset_tb;
     logic       rst_n;
     logic       divout = 1'bx;
     logic       sign   = 1'bx;
+    logic       oow    = 1'bx;
     logic [3:0] addr   = 4'bx;
     logic [7:0] wdata  = 8'bx;
     logic       we     = 1'bx;
@@ -19,6 +20,7 @@ module reset_tb;
     logic       pre;
     logic       injen;
     logic       hold;
+    logic       acq;
     logic       swap;
     logic [3:0] band;
     logic [4:0] trim;
@@ -27,6 +29,7 @@ module reset_tb;
     int         unknown = 0;
     int         wrong   = 0;
     int         samples = 0;
+    int         illegal = 0;
     int         seed    = 7;
 
     mdll_logic dut (
@@ -34,6 +37,7 @@ module reset_tb;
         .rst_n  (rst_n),
         .divout (divout),
         .sign   (sign),
+        .oow    (oow),
         .addr   (addr),
         .wdata  (wdata),
         .we     (we),
@@ -42,6 +46,7 @@ module reset_tb;
         .pre    (pre),
         .injen  (injen),
         .hold   (hold),
+        .acq    (acq),
         .swap   (swap),
         .band   (band),
         .trim   (trim),
@@ -59,18 +64,20 @@ module reset_tb;
     end
 
     always @(negedge refck) begin
-        if (running)
+        if (running) begin
             #300 sign = $urandom(seed) % 2;
+            oow = $urandom(seed) % 8 == 0;
+        end
     end
 
     // ------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------
     task automatic check_known(input string label);
-        logic [35:0] outputs;
-        outputs = {rdata, en, pre, injen, hold, swap, band, trim, ndiv};
+        logic [36:0] outputs;
+        outputs = {rdata, en, pre, injen, hold, acq, swap, band, trim, ndiv};
         samples++;
-        for (int i = 0; i < 36; i++) begin
+        for (int i = 0; i < 37; i++) begin
             if ($isunknown(outputs[i])) begin
                 unknown++;
                 if (unknown <= 10)
@@ -80,9 +87,9 @@ module reset_tb;
     endtask
 
     task automatic check_reset_values(input string label);
-        logic [26:0] expected;
-        expected = {1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 4'd0, 5'd16, 5'd16, 8'd0};
-        if ({en, pre, injen, hold, swap, band, trim, ndiv, rdata} !== expected) begin
+        logic [27:0] expected;
+        expected = {1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 4'd0, 5'd16, 5'd16, 8'd0};
+        if ({en, pre, injen, hold, acq, swap, band, trim, ndiv, rdata} !== expected) begin
             wrong++;
             $display("reset values wrong %s at %0t", label, $time);
         end
@@ -93,6 +100,25 @@ module reset_tb;
             @(posedge refck);
             #1000;
             check_known(label);
+        end
+    endtask
+
+    // an upset state with lock set must never show lock, and must return to the search
+    task automatic illegal_state(input logic [3:0] value);
+        @(negedge refck);
+        dut.sequencer.state_q = value;
+        dut.sequencer.lock_q  = 1'b1;
+        #1;
+        if (dut.lock !== 1'b0) begin
+            illegal++;
+            $display("illegal state %0d shows lock at %0t", value, $time);
+        end
+        @(posedge refck);
+        #1;
+        if (dut.sequencer.state_q !== 4'd2 || dut.lock !== 1'b0 || dut.sequencer.lock_q !== 1'b0) begin
+            illegal++;
+            $display("illegal state %0d left state %0d, lock %b at %0t", value, dut.sequencer.state_q,
+                     dut.lock, $time);
         end
     endtask
 
@@ -133,6 +159,12 @@ module reset_tb;
         addr = 4'd8;
         cycles_known(1500, "while running");
 
+        // every undefined state, each from a running sequence
+        for (int value = 12; value < 16; value++) begin
+            illegal_state(4'(value));
+            cycles_known(20, "after an illegal state");
+        end
+
         // reset again mid-cycle
         #1300 rst_n = 1'b0;
         #1;
@@ -146,6 +178,7 @@ module reset_tb;
         $display("reset_samples = %0d", samples);
         $display("reset_value_errors = %0d", wrong);
         $display("unknown_outputs = %0d", unknown);
+        $display("illegal_state_errors = %0d", illegal);
         $finish;
     end
 

@@ -7,13 +7,13 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from mdll import cycle, logic, model
 
-FITS = Path(__file__).resolve().parent.parent / "fits"
+ROOT = Path(__file__).resolve().parent.parent
+FITS = ROOT / os.environ.get("MDLL_FITS", "fits")
 PERIOD_FS = 4_000_000
 HALF_FS = PERIOD_FS // 2
 SIGN_FS = 200_000
@@ -22,16 +22,19 @@ FLIP_EVERY = 5
 PULSE_FS = 1_000_000
 PS = 1e-12
 
-CONTROL, RATIO, BAND_OVERRIDE, STATUS, COUNT = 0, 1, 2, 5, 9
+CONTROL, RATIO, BAND_OVERRIDE, STATUS, COUNT, FLAGS, HANDOVER = 0, 1, 2, 5, 9, 11, 12
 SEARCH = 2
 RELEASE = 4
+PULLIN = 5
+TRIM_STRAIGHT = 6
 TRIM_SWAPPED = 7
+TRACK = 8
 FAIL = 9
 HELD = 10
 ACQUIRE = 11
-ACQUIRE_PERIOD = 5
-ACQUIRE_RELEASES = 20
-PUMPED = 3
+ACQUIRE_PERIOD = 3
+ACQUIRE_LAST = 100
+CLEAN_RUN = 32
 VOTE_LAST = 47
 LOCK_LIMIT = 1500
 TRACK_RUN = 768
@@ -39,6 +42,9 @@ HELD_RUN = 1000
 FAIL_WAIT = 700
 DRIFT_LIMIT = 8000
 ERROR_LIMIT = 1.5 * PS
+STEP_FS = 1_000_000
+STOP_CYCLES = 5
+LOSS_LIMIT = 20
 
 
 # ------------------------------------------------------------------
@@ -92,7 +98,7 @@ class Bench:
         self.drifting = False
         self.loop = cycle.Loop(self.fit, case.n)
         # a far start runs the search on the fit's ring and is moved off frequency at the release
-        self.search_scale = 1.0 if case.kind == "far" else case.scale
+        self.search_scale = 1.0 if case.kind in ("far", "cut") else case.scale
         self.loop.scale = self.search_scale
         self.cycle = 0
         self.enabled = 0
@@ -108,12 +114,24 @@ class Bench:
         self.release_bands = []
         self.last_state = 0
         self.swapped = None
+
+        # acquisition and window flags, one entry a cycle
         self.acquisitions = []
-        self.acquiring = False
-        self.since_release = None
-        self.slip = 0.0
-        self.acquire_worst = 0.0
-        self.acquire_over = []
+        self.bursts = []
+        self.handovers = []
+        self.handover_errors = []
+        self.flags = []
+        self.masking = case.kind == "cut"
+        self.early_passes = []
+        self.was_locked = False
+        self.last_hold = 1
+        self.losses = 0
+
+        # reference clock, with the bench's gap and step taken at the next fall
+        self.gap = 0
+        self.delay_fs = 0
+        self.low_fs = HALF_FS
+        self.taken = (0, 0)
 
     def check(self, name, ok, detail=""):
         self.checks.append({"name": name, "ok": bool(ok), "detail": detail})
@@ -127,7 +145,21 @@ class Bench:
         return int(value)
 
     def controls(self):
-        return {name: self.read_port(name) for name in ("band", "trim", "swap", "injen", "hold", "pre", "en")}
+        return {name: self.read_port(name) for name in ("band", "trim", "swap", "injen", "hold", "pre", "en", "acq")}
+
+    async def clock(self):
+        """refck, whose low half grows by a reference stop or a late step set by the case."""
+        refck = self.dut.refck
+        refck.value = 0
+        await Timer(HALF_FS, "fs")
+        while True:
+            refck.value = 1
+            await Timer(HALF_FS, "fs")
+            self.taken = (self.gap, self.delay_fs)
+            self.low_fs = HALF_FS + self.gap * PERIOD_FS + self.delay_fs
+            self.gap, self.delay_fs = 0, 0
+            refck.value = 0
+            await Timer(self.low_fs, "fs")
 
     # ------------------------------------------------------------------
     # Analog side, one call of the model a cycle
@@ -144,51 +176,58 @@ class Bench:
                 self.fit.pump_offset -= self.case.drift * self.fit.trim_step
             self.loop.n = self.read_port("ndiv")
             self.watch_trim()
-            self.watch_acquire(controls["hold"])
-            reference = get_sim_time("fs") + HALF_FS
+            reference = get_sim_time("fs") + self.low_fs
+            gap, delay = self.taken
+            self.taken = (0, 0)
             await Timer(1, "fs")
-            waiting = self.loop.mode == "waiting"
+            edges = []
             try:
-                edges, sign = self.loop.step(**controls)
+                if gap:
+                    edges += self.loop.missing(gap, controls["band"], controls["trim"])
+                if delay:
+                    self.loop.late_reference(delay * 1e-15)
+                cycle_edges, sign = self.loop.step(**controls)
             except ValueError as error:
                 self.refusals.append(f"cycle {self.cycle}: {error}")
-                edges = []
-            if self.loop.mode == "injected" and edges:
-                self.errors[self.cycle] = edges[0]
-                self.bound_error(waiting, controls["band"], edges[0])
+                cycle_edges = []
+            edges += cycle_edges
+            flag = self.watch_acquire(controls)
+            if self.loop.mode == "injected" and cycle_edges:
+                self.errors[self.cycle] = cycle_edges[0]
             # every fifth sign inverted: a vote of 16 still decides, a single sample does not
             if self.case.sign == "noisy" and self.cycle % FLIP_EVERY == 0:
                 sign = 1 - sign
-            cocotb.start_soon(self.apply(reference, edges, sign))
+            self.flags.append(flag)
+            cocotb.start_soon(self.apply(reference, edges, sign, flag))
             self.cycle += 1
 
-    def watch_acquire(self, hold):
-        """Hold on each cycle of an acquisition, one list an acquisition."""
+    def watch_acquire(self, controls):
+        """The flag that the logic gets for this cycle. Records each acquisition's controls, the
+        flags of its bursts and each hand-over, the release with acq low that ends it."""
+        flag = self.loop.flag
         acquiring = int(self.dut.sequencer.state_q.value) == ACQUIRE
-        if acquiring and not self.acquiring:
-            self.acquisitions.append([])
+        release = self.last_hold and not controls["hold"]
+        self.last_hold = controls["hold"]
         if acquiring:
-            self.acquisitions[-1].append(hold)
-        self.acquiring = acquiring
-
-    def bound_error(self, released, band, error):
-        """During an acquisition the error on the k-th cycle after a release stays within k times
-        the ring's frequency error at the release, plus the release's kick and the zero."""
-        if released:
-            self.since_release = 0
-            self.slip = abs(self.loop.n * self.loop.period(band) - model.T_REF)
-            return
-        if self.since_release is None:
-            return
-        self.since_release += 1
-        if not self.acquiring:
-            self.since_release = None
-            return
-        bound = self.since_release * self.slip + abs(self.fit.kick) + abs(self.fit.zero) + 1 * PS
-        self.acquire_worst = max(self.acquire_worst, abs(error) / bound)
-        if abs(error) > bound:
-            self.acquire_over.append(f"cycle {self.cycle - self.enabled}: {error / PS:.1f} ps, "
-                                     f"bound {bound / PS:.1f} ps")
+            if not self.acquisitions or self.acquisitions[-1]["ended"]:
+                self.acquisitions.append({"controls": [], "ended": False, "start": self.cycle})
+                self.bursts = []
+            self.acquisitions[-1]["controls"].append((controls["hold"], controls["acq"]))
+            if self.masking:
+                flag = 0
+            if release:
+                self.bursts.append([])
+            elif not controls["hold"] and self.bursts:
+                self.bursts[-1].append(flag)
+        elif self.acquisitions and not self.acquisitions[-1]["ended"]:
+            acquisition = self.acquisitions[-1]
+            acquisition["ended"] = True
+            self.masking = False
+            if release and not controls["acq"]:
+                acquisition["handover"] = self.cycle
+                self.handovers.append((self.cycle - acquisition["start"], [list(burst) for burst in self.bursts]))
+                self.handover_errors.append(self.loop.error)
+        return flag
 
     def watch_trim(self):
         """The swapped code as the sequencer decides it on the coming edge."""
@@ -197,8 +236,8 @@ class Bench:
                 and int(sequencer.sar_bit.value) == 1:
             self.swapped = int(sequencer.sar_next.value)
 
-    async def apply(self, reference, edges, sign):
-        events = []
+    async def apply(self, reference, edges, sign, flag):
+        events = [(reference + SIGN_FS, "oow", flag)]
         for edge in edges:
             rise = reference + round(edge / 1e-15)
             events += [(rise, "divout", 1), (rise + PULSE_FS, "divout", 0)]
@@ -228,6 +267,19 @@ class Bench:
         dut.we.value = 0
         dut.addr.value = STATUS
 
+    async def read_flags(self):
+        """The flag register and the flags that the logic has sampled before the read's edge."""
+        dut = self.dut
+        await FallingEdge(dut.refck)
+        dut.addr.value = FLAGS
+        await RisingEdge(dut.refck)
+        await ReadOnly()
+        value = int(dut.rdata.value)
+        total = sum(self.flags[:-2])
+        await FallingEdge(dut.refck)
+        dut.addr.value = STATUS
+        return value, total
+
     async def read(self, address):
         dut = self.dut
         await FallingEdge(dut.refck)
@@ -248,10 +300,11 @@ class Bench:
         dut.rst_n.value = 0
         dut.divout.value = 0
         dut.sign.value = 0
+        dut.oow.value = 0
         dut.we.value = 0
         dut.addr.value = STATUS
         dut.wdata.value = 0
-        Clock(dut.refck, PERIOD_FS, unit="fs").start(start_high=False)
+        cocotb.start_soon(self.clock())
         cocotb.start_soon(self.drive())
         for _ in range(4):
             await RisingEdge(dut.refck)
@@ -271,15 +324,27 @@ class Bench:
             await RisingEdge(dut.refck)
             await ReadOnly()
             self.status = self.read_port("rdata")
-            self.ever_locked |= bool(self.status & 1)
             state = self.state()
             if state == RELEASE and self.last_state != RELEASE:
                 self.releases += 1
                 self.release_bands.append(int(self.dut.sequencer.band_q.value))
-                if self.case.kind == "far":
+                if self.case.kind == "far" and self.case.ring_band >= 0:
+                    middle = sum(self.fit.window) / 2
+                    band = self.release_bands[-1]
+                    self.loop.scale = self.fit.period(self.case.ring_band, middle) / self.fit.period(band, middle)
+                elif self.case.kind == "far":
                     self.loop.scale = self.case.scale
             self.searches += state == SEARCH and self.last_state != SEARCH
+            # the logic has seen the flags up to the last cycle's
+            seen = self.flags[-CLEAN_RUN - 1:-1]
+            if state == TRIM_STRAIGHT and self.last_state == PULLIN and (len(seen) < CLEAN_RUN or any(seen)):
+                self.early_passes.append(f"pull-in passed at cycle {self.cycle - self.enabled}")
+            if self.status & 1 and not self.was_locked and (len(seen) < CLEAN_RUN or any(seen)):
+                self.early_passes.append(f"lock at cycle {self.cycle - self.enabled}")
+            self.losses += state == ACQUIRE and self.last_state == TRACK
+            self.was_locked = bool(self.status & 1)
             self.last_state = state
+            self.ever_locked |= bool(self.status & 1)
             if until and until(self):
                 return self.cycle
         return None
@@ -313,6 +378,17 @@ class Bench:
         dut = self.dut
         band, trim = int(dut.band.value), int(dut.trim.value)
         straight = int(dut.sequencer.code_straight.value)
+        if self.case.kind in ("lock", "far"):
+            self.check("hands over on the first attempt", self.releases == 1 and len(self.handovers) == 1,
+                       f"{self.releases} releases, hand-overs after {[cycles for cycles, _ in self.handovers]} cycles")
+        register = await self.read(HANDOVER)
+        self.check("hand-over register", self.handovers and register == self.handovers[-1][0],
+                   f"register {register}, bench {[cycles for cycles, _ in self.handovers]}")
+        counted, total = await self.read_flags()
+        again, later = await self.read_flags()
+        self.check("flag count since the last read", counted == min(total, 255) and again == later - total,
+                   f"reads {counted} and {again}, bench {min(total, 255)} and {later - total}")
+        self.figures["flags_before_lock"] = counted
         self.figures.update(band=band, trim=trim, straight=straight, swapped=self.swapped)
         self.check("ratio on the divider", int(dut.ndiv.value) == self.loop.n, f"ndiv {int(dut.ndiv.value)}")
         bands = expected_bands(self.fit, self.loop.n, self.search_scale)
@@ -352,20 +428,37 @@ class Bench:
         await self.case_lock()
 
     def check_acquisitions(self):
-        """Hold for exactly one cycle in five through every acquisition, and the phase error
-        bounded after each of its releases."""
+        """acq high and hold on every third cycle through each acquisition, the hand-over at the
+        first release after two clean bursts, pull-in and lock only after 32 flag-free cycles."""
+        self.check("pull-in and lock after 32 flag-free cycles", not self.early_passes,
+                   "; ".join(self.early_passes[:3]))
         if not self.acquisitions:
             return
-        schedule = ([0] * (ACQUIRE_PERIOD - 1) + [1]) * ACQUIRE_RELEASES
-        wrong = [index for index, holds in enumerate(self.acquisitions) if holds != schedule]
-        self.check("hold one cycle in five while acquiring", not wrong,
-                   f"acquisitions {wrong} of {len(self.acquisitions)}: "
-                   + "; ".join(f"{sum(self.acquisitions[index])} holds in {len(self.acquisitions[index])} cycles"
-                               for index in wrong[:2]))
-        self.check("an acquisition after every release", len(self.acquisitions) == self.releases,
-                   f"{len(self.acquisitions)} acquisitions, {self.releases} releases")
-        self.figures["acquire_error_share"] = round(self.acquire_worst, 3)
-        self.check("error within its bound while acquiring", not self.acquire_over, "; ".join(self.acquire_over[:3]))
+        wrong = []
+        for index, acquisition in enumerate(self.acquisitions):
+            holds = [hold for hold, _ in acquisition["controls"]]
+            if not all(acq for _, acq in acquisition["controls"]):
+                wrong.append(f"acquisition {index}: acq low")
+            first = holds.index(1) if 1 in holds else len(holds)
+            late = [k for k in range(first, len(holds)) if holds[k] != ((k - first) % ACQUIRE_PERIOD == 0)]
+            if first >= ACQUIRE_PERIOD or late:
+                wrong.append(f"acquisition {index}: holds at {[k for k, hold in enumerate(holds) if hold][:6]}")
+            if "handover" not in acquisition and acquisition["ended"] and len(holds) != ACQUIRE_LAST:
+                wrong.append(f"acquisition {index}: ended after {len(holds)} cycles without a hand-over")
+        self.check("acquisition schedule", not wrong, "; ".join(wrong[:3]))
+        self.check("an acquisition after every release and loss",
+                   len(self.acquisitions) == self.releases + self.losses,
+                   f"{len(self.acquisitions)} acquisitions, {self.releases} releases, {self.losses} losses")
+
+        early = []
+        for cycles, bursts in self.handovers:
+            clean = [bool(burst) and not any(burst) for burst in bursts]
+            pairs = [k for k in range(1, len(clean)) if clean[k - 1] and clean[k]]
+            if not pairs or pairs[0] != len(bursts) - 1:
+                early.append(f"hand-over after {cycles} cycles, burst flags {bursts[-3:]}")
+        self.check("hand-over after two clean bursts", not early, "; ".join(early[:2]))
+        self.figures["handover_cycles"] = [cycles for cycles, _ in self.handovers]
+        self.figures["handover_error_ps"] = [round(error / PS, 1) for error in self.handover_errors]
 
     async def case_count(self):
         dut = self.dut
@@ -479,6 +572,49 @@ class Bench:
         self.check("loss of lock flagged at the range end", self.lost(), f"status {self.status:#04x}")
         self.check("one retry", self.releases == releases + 1, f"{self.releases - releases} releases")
         await self.held(searches)
+
+    async def case_cut(self):
+        """The first acquisition gets no flag, so it hands over after two bursts wherever the
+        error is. Pull-in must wait for 32 flag-free cycles, and lock comes only from there."""
+        at = await self.run(LOCK_LIMIT + 800, until=Bench.locked)
+        first = self.handovers[0][0] if self.handovers else None
+        self.check("hand-over cut short", first == 2 * ACQUIRE_PERIOD, f"first hand-over after {first} cycles")
+        error = self.handover_errors[0] if self.handover_errors else 0.0
+        lead, lag = self.fit.window_margins(self.loop.n, self.loop.period(int(self.dut.band.value)))
+        self.check("cut outside the window", not -lag <= error < lead, f"error {error / PS:.1f} ps at the hand-over")
+        self.figures["lock_cycles"] = at and at - self.enabled
+        self.figures["releases"] = self.releases
+        if at is not None:
+            await self.hold_lock()
+
+    async def case_upset(self):
+        """A 1 ns late reference step or a 5-cycle reference stop while tracking: lock drops within
+        a few cycles, the ring is re-acquired on its band with no search, and lock returns."""
+        if not await self.lock():
+            return
+        await self.run(200)
+        band, searches, releases = int(self.dut.band.value), self.searches, self.releases
+        if self.case.disturb == "step":
+            self.delay_fs = STEP_FS
+        else:
+            self.gap = STOP_CYCLES
+        start = self.cycle
+        at = await self.run(LOSS_LIMIT, until=lambda bench: not bench.locked())
+        self.figures["loss_cycles"] = at and at - start
+        if not self.check("lock dropped", at is not None, f"status {self.status:#04x}, state {self.state()}"):
+            return
+        await self.run(2)
+        self.check("back to acquisition", self.state() in (ACQUIRE, PULLIN) and self.lost(),
+                   f"state {self.state()}, status {self.status:#04x}")
+        again = await self.run(LOCK_LIMIT, until=Bench.locked)
+        self.figures["relock_cycles"] = again and again - start
+        self.check("locks again", again is not None, f"state {self.state()}")
+        await self.write(STATUS, 0x02)
+        self.check("same band, no search, no preset", int(self.dut.band.value) == band and self.searches == searches
+                   and self.releases == releases, f"band {int(self.dut.band.value)} against {band}, "
+                   f"{self.searches - searches} searches, {self.releases - releases} releases")
+        if again is not None:
+            await self.hold_lock()
 
     async def case_ratio(self):
         if not await self.lock():

@@ -191,3 +191,12 @@ def test_release_kick_needs_the_release_edge_and_n_rises():
     time, waves = release_waves(254.3 * PS, count=12)
     with pytest.raises(MeasurementError, match="fb rises"):
         bench.release_kick(time, waves, 0.35, 250 * PS, 0.0)
+
+
+def test_window_margins_go_into_the_fit_in_seconds():
+    corner_fit = model.Fit(corner="tt", window=(0.2, 0.5), bands={})
+    bench.take_margins(corner_fit, 12, 0.25, 0.4)
+    bench.take_margins(corner_fit, 20, 0.2, 0.5)
+    assert corner_fit.extra["window_lead_n12_s"] == pytest.approx(0.25 * 4e-9 / 12, rel=1e-12)
+    assert corner_fit.extra["window_lag_n20_s"] == pytest.approx(0.5 * 200e-12, rel=1e-12)
+    assert corner_fit.window_margins(12, 4e-9 / 12) == (pytest.approx(0.25 * 4e-9 / 12), pytest.approx(0.4 * 4e-9 / 12))

@@ -14,6 +14,9 @@ from mdll import cycle, model  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
 T_REF = model.T_REF
+# window lead and lag at N = 12 and 20, 60 ps and 100 ps at N = 16 on a 250 ps ring
+MARGINS = {"window_lead_n12_s": 60 * PS * 4 / 3, "window_lead_n20_s": 60 * PS * 0.8,
+           "window_lag_n12_s": 100 * PS * 4 / 3, "window_lag_n20_s": 100 * PS * 0.8}
 
 
 def flat_fit(period, offset=0.0, volts_gain=0.0):
@@ -21,7 +24,7 @@ def flat_fit(period, offset=0.0, volts_gain=0.0):
     volts = [0.2, 0.35, 0.5]
     periods = [period * (1 - volts_gain * (v - 0.35)) for v in volts]
     return model.Fit(corner="tt", window=(0.2, 0.5), bands={0: (volts, periods)}, icp=28e-6, c_int=400e-15,
-                     t_on=19e-12, saff_offset=offset, trim_step=-0.9e-12, beta=1.2)
+                     t_on=19e-12, saff_offset=offset, trim_step=-0.9e-12, beta=1.2, extra=dict(MARGINS))
 
 
 def free_edges(loop, cycles):
@@ -37,13 +40,17 @@ def count(times, start, cycles):
     return int(np.sum((times > start * T_REF) & (times <= (start + cycles) * T_REF)))
 
 
-def released(fit, n, error):
+def released(fit, n, error, acq=0):
     """A loop just past its release whose next error is the given one."""
     loop = cycle.Loop(fit, n)
-    loop.step(band=0, trim=16, swap=0, injen=1, hold=1, pre=0)
-    loop.step(band=0, trim=16, swap=0, injen=1, hold=0, pre=0)
+    loop.step(band=0, trim=16, swap=0, injen=1, hold=1, pre=0, acq=acq)
+    loop.step(band=0, trim=16, swap=0, injen=1, hold=0, pre=0, acq=acq)
     loop.error = error
     return loop
+
+
+def injected(loop, cycles, band=0, code=16):
+    return [loop.step(band=band, trim=code, swap=0, injen=1, hold=0, pre=0) for _ in range(cycles)]
 
 
 # ------------------------------------------------------------------
@@ -138,8 +145,11 @@ def test_flip_stays_when_swap_changes(flop_ps):
 def test_injected_steps_follow_run_loop(name, band):
     fit = model.load_fit(CASES / name)
     n, code = 16, 21
-    expected, _ = model.run_loop(fit, n, band, 0.35, code, 40)
-    loop = released(fit, n, n * fit.period(band, 0.35) - T_REF - fit.zero)
+    # 1% slow, outside the window for the first cycles
+    volts = fit.volts_for(band, 1.01 * T_REF / n)
+    expected, _ = model.run_loop(fit, n, band, volts, code, 40)
+    loop = released(fit, n, n * fit.period(band, volts) - T_REF - fit.zero)
+    loop.volts = volts
     errors = [loop.step(band=band, trim=code, swap=0, injen=1, hold=0, pre=0)[0][0] for _ in range(40)]
     assert np.allclose(errors, expected, rtol=0, atol=1e-18)
     assert abs(errors[-1]) < 0.1 * abs(errors[0])
@@ -163,12 +173,163 @@ def test_cycle_model_takes_the_far_shift_as_run_loop_does():
     assert second - line == pytest.approx(3 * PS, rel=1e-6)
 
 
-def test_window_clamps_the_error():
-    fit = model.load_fit(CASES / "fit_tt.json")
-    loop = released(fit, 16, 400 * PS)
-    edges, sign = loop.step(band=8, trim=16, swap=0, injen=1, hold=0, pre=0)
-    assert edges[0] == pytest.approx(T_REF / 16 / 2)
-    assert sign == 1
+@pytest.mark.parametrize("error_ps, flag, acted_ps", [(59, 0, 59), (61, 1, 60), (400, 1, 60), (-99, 0, -99),
+                                                     (-101, 1, -100), (-400, 1, -100)])
+def test_window_flags_and_acts_at_its_edges(error_ps, flag, acted_ps):
+    n = 16
+    fit = flat_fit(T_REF / n)
+    fit.beta = 1.0
+    loop = released(fit, n, error_ps * PS)
+    start = loop.volts
+    (edges, sign), = injected(loop, 1)
+    up, down = fit.currents(start, 16)
+    seen = acted_ps * PS - fit.balance(start, 16)
+    assert edges == [pytest.approx(error_ps * PS, abs=1e-18)]
+    assert loop.flag == flag
+    assert sign == int(acted_ps > 0)
+    assert (loop.volts - start) * fit.c_int == pytest.approx(up * max(seen, 0) - down * max(-seen, 0), rel=1e-9)
+    # early: moved from the opening; late: the edge waits for the deadline's 100 ps
+    shift = {60: -60, -100: 100}.get(acted_ps, -acted_ps)
+    assert loop.error == pytest.approx((error_ps + shift) * PS, abs=1e-18)
+
+
+def test_error_beyond_the_window_is_not_clipped():
+    n = 16
+    fit = flat_fit(1.04 * T_REF / n)
+    fit.beta = 1.0
+    loop = released(fit, n, 300 * PS)
+    loop.frozen = True
+    errors = [edges[0] for edges, _ in injected(loop, 3)]
+    # each cycle adds the ring's 160 ps and takes back the window's opening, 0.24 of 260 ps
+    assert np.diff(errors) / PS == pytest.approx([97.6, 97.6], abs=1e-6)
+    assert loop.flag == 1
+
+
+def test_slow_ring_slips_a_cycle_and_the_count_loses_an_edge():
+    n = 16
+    fit = flat_fit(1.04 * T_REF / n)
+    fit.beta = 1.0
+    loop = released(fit, n, 1900 * PS)
+    loop.frozen = True
+    cycles = injected(loop, 4)
+    counts = [len(edges) for edges, _ in cycles]
+    # 97.6 ps later each cycle, until the window opens after the reference's fall and waits a cycle
+    assert counts == [1, 1, 0, 1]
+    assert cycles[1][0][0] == pytest.approx(1997.6 * PS, abs=1e-18)
+    assert cycles[3][0][0] == pytest.approx(2095.2 * PS - T_REF, abs=1e-18)
+    # the window then closes at its deadline ahead of the next reference edge
+    assert loop.flag == 1
+
+
+def test_fast_ring_gains_a_cycle_with_two_windows():
+    n = 16
+    fit = flat_fit(0.8 * T_REF / n)
+    fit.beta = 1.0
+    loop = released(fit, n, -1700 * PS)
+    loop.frozen = True
+    counts = [len(edges) for edges, _ in injected(loop, 3)]
+    assert 2 in counts and sum(counts) == 4
+
+
+def test_missing_reference_edges_pump_down_and_flag():
+    n = 16
+    fit = flat_fit(T_REF / n, volts_gain=0.8)
+    loop = released(fit, n, 0.0)
+    injected(loop, 2)
+    start = loop.volts
+    edges = loop.missing(5, 0, 16)
+    assert len(edges) == 5 and loop.flag == 1
+    assert all(-5 * T_REF <= edge < 0 for edge in edges)
+    assert loop.volts < start
+    # each missing edge holds the ring for the 100 ps lag
+    assert loop.error > 400 * PS
+
+
+def test_reference_step_moves_fb_earlier_against_it():
+    n = 16
+    fit = flat_fit(T_REF / n)
+    fit.beta = 1.0
+    loop = released(fit, n, 0.0)
+    loop.late_reference(1e-9)
+    (edges, _), = injected(loop, 1)
+    assert edges[0] == pytest.approx(-1e-9, abs=1e-18)
+    assert loop.flag == 1
+
+
+# ------------------------------------------------------------------
+# Acquisition
+# ------------------------------------------------------------------
+
+def acquire(loop, cycles, period=3):
+    """The acquisition's schedule from a waiting ring: release, pumped cycles, one held cycle."""
+    steps = []
+    for k in range(cycles):
+        hold = int(k % period == period - 1)
+        edges, _ = loop.step(band=0, trim=16, swap=0, injen=1, hold=hold, pre=0, acq=1)
+        steps.append((edges, loop.flag, loop.volts))
+    return steps
+
+
+@pytest.mark.parametrize("share", [1.05, 0.95])
+def test_acquisition_accumulates_and_pumps_the_error(share):
+    n = 16
+    fit = flat_fit(share * T_REF / n, volts_gain=0.8)
+    loop = cycle.Loop(fit, n)
+    loop.step(band=0, trim=16, swap=0, injen=1, hold=1, pre=0, acq=1)
+    start = loop.volts
+    period = 4
+    steps = acquire(loop, 4, period)
+    assert steps[0][0] == [0.0]
+    slip = n * fit.period(0, start) - T_REF
+    first = steps[1][0][0]
+    assert first == pytest.approx(slip, rel=1e-9)
+    charge = fit.charge(first, start, 16)
+    assert (steps[1][2] - start) * fit.c_int == pytest.approx(charge, rel=1e-9)
+    # the second pumped cycle carries the first error on, at the pumped voltage's period
+    second = steps[2][0][0]
+    assert second == pytest.approx(first + n * fit.period(0, steps[1][2]) - T_REF, rel=1e-9)
+    assert (first > 0) == (charge > 0) == (share > 1)
+    assert steps[1][1] == steps[2][1] == 1
+    assert steps[3][0] == [] and loop.mode == "waiting"
+
+
+def test_acquisition_charge_follows_the_measured_points():
+    n = 16
+    fit = flat_fit(T_REF / n)
+    fit.extra["acq_points"] = [[-1e-9, -20e-15], [0.0, 1e-15], [1e-9, 30e-15]]
+    assert fit.acquire_charge(0.5e-9, 0.35, 16) == pytest.approx(15.5e-15, rel=1e-9)
+    assert fit.acquire_charge(-0.5e-9, 0.35, 16) == pytest.approx(-9.5e-15, rel=1e-9)
+    assert fit.acquire_charge(2e-9, 0.35, 16) == pytest.approx(59e-15, rel=1e-9)
+    fit.extra["acq_points"] = [[0.0, 1e-15]]
+    with pytest.raises(ValueError):
+        fit.acquire_charge(0.5e-9, 0.35, 16)
+
+
+def test_acquisition_flag_reads_the_window_on_fb():
+    n = 16
+    for error_ps, flag in ((59, 0), (61, 1), (-99, 0), (-101, 1)):
+        loop = released(flat_fit(T_REF / n), n, error_ps * PS, acq=1)
+        loop.step(band=0, trim=16, swap=0, injen=1, hold=0, pre=0, acq=1)
+        assert loop.flag == flag
+
+
+def test_release_with_acq_low_hands_over_to_injection():
+    n = 16
+    loop = cycle.Loop(flat_fit(1.01 * T_REF / n), n)
+    loop.step(band=0, trim=16, swap=0, injen=1, hold=1, pre=0, acq=1)
+    acquire(loop, 3)
+    edges, _ = loop.step(band=0, trim=16, swap=0, injen=1, hold=0, pre=0, acq=0)
+    assert edges == [0.0] and loop.mode == "injected"
+
+
+def test_fit_without_margins_fails_plainly():
+    fit = flat_fit(T_REF / 16)
+    fit.extra = {}
+    with pytest.raises(ValueError, match="window margins"):
+        cycle.Loop(fit, 16)
+    fit.extra = dict(MARGINS, window_lag_n20_s=float("nan"))
+    with pytest.raises(ValueError):
+        cycle.Loop(fit, 16)
 
 
 def test_frozen_loop_keeps_its_error():

@@ -14,9 +14,9 @@ from mdll import bench, logic, model  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-# bias 25, search 4 x (32 + 10), pair 2 x (128 + 10), release 8, acquisition 5 x 20, pull-in 2 x (32 + 10),
-# trim 2 x 5 x 48, and 2 cycles of register write and status read
-COLD_START = 25 + 4 * 42 + 2 * 138 + 8 + 5 * 20 + 2 * 42 + 2 * 5 * 48 + 2
+# bias 25, search 4 x (32 + 10), pair 2 x (128 + 10), release 8, acquisition of two flag-free bursts of 3,
+# pull-in 2 x (32 + 10), trim 2 x 5 x 48, and 2 cycles of register write and status read
+COLD_START = 25 + 4 * 42 + 2 * 138 + 8 + 2 * 3 + 2 * 42 + 2 * 5 * 48 + 2
 
 
 def result(checks, figures, name="cold_tt_n16"):
@@ -79,18 +79,18 @@ def test_every_ratio_and_its_worst():
     figures = logic.ratio_lock_figures(cycles)
     assert figures["lock_us_n13"] == pytest.approx(5.6, rel=1e-12)
     assert figures["lock_us_n12"] == pytest.approx(4.172, rel=1e-12)
-    # lock_us keeps to the rated ratios 12, 16 and 20
-    assert figures["lock_us"] == pytest.approx(4.4, rel=1e-12)
+    # lock_us covers every ratio, and the rated ones alone only when asked
+    assert figures["lock_us"] == pytest.approx(5.6, rel=1e-12)
     assert figures["lock_us_ratio_max"] == pytest.approx(5.6, rel=1e-12)
+    assert logic.ratio_lock_figures(cycles, rated=(12, 16, 20))["lock_us"] == pytest.approx(4.4, rel=1e-12)
 
 
 def test_ratio_that_did_not_lock_leaves_out_its_worst():
     cycles = {n: 1043 for n in model.RATIOS if n != 15}
     figures = logic.ratio_lock_figures(cycles)
     assert "lock_us_n15" not in figures and "lock_us_ratio_max" not in figures
-    assert figures["lock_us"] == pytest.approx(4.172, rel=1e-12)
-    del cycles[16]
-    assert "lock_us" not in logic.ratio_lock_figures(cycles)
+    assert "lock_us" not in figures
+    assert figures["lock_us_n16"] == pytest.approx(4.172, rel=1e-12)
 
 
 @pytest.mark.parametrize("cycles", [{11: 1043}, {12: -5}, {12: 10.5}, {12: "1043"}])
@@ -121,6 +121,18 @@ def test_every_ratio_takes_the_logic_band_and_code(monkeypatch, capsys):
     bandwidths = [figures[f"bw_mhz_n{n}"] for n in model.RATIOS]
     assert figures["bw_ratio_min_mhz"] == pytest.approx(min(bandwidths), rel=1e-3)
     assert figures["bw_ratio_max_mhz"] == pytest.approx(max(bandwidths), rel=1e-3)
+
+
+def test_every_ratio_prints_the_worst_residual_on_the_logic_band(monkeypatch, capsys):
+    fit = model.load_fit(CASES / "fit_tt.json")
+    locked = {n: (1043, model.pick_band(fit, n), 20) for n in model.RATIOS}
+    # N = 13 ends on a band two steps slower than its own
+    locked[13] = (1043, locked[13][1] + 2, 20)
+    _, figures, _ = every_ratio_output(monkeypatch, capsys, locked, {})
+    expected = 13 * fit.period(locked[13][1], 0.35) / model.T_REF - 1
+    assert expected > 0.1
+    assert figures["residual_worst_pct"] == pytest.approx(100 * expected, rel=1e-3)
+    assert (figures["residual_worst_n"], figures["residual_worst_band"]) == (13, locked[13][1])
 
 
 def test_every_ratio_without_lock_takes_the_model_band(monkeypatch, capsys):
@@ -166,12 +178,16 @@ def test_cold_start_on_the_given_fit(capsys):
     fit = model.load_fit(CASES / "fit_tt.json")
     bench.every_ratio(fit, (12, 16, 20))
     figures = figures_from(capsys.readouterr().out)
+    # two bursts at the least, and at most the 100 cycles of acquisition
     for n in (12, 16, 20):
-        assert figures[f"lock_us_n{n}"] == pytest.approx(COLD_START * 4e-3, abs=1e-3)
+        assert COLD_START * 4e-3 - 1e-6 <= figures[f"lock_us_n{n}"] <= (COLD_START + 94) * 4e-3 + 1e-6
         assert figures[f"band_n{n}"] == model.pick_band(fit, n)
-    assert figures["lock_us"] == pytest.approx(4.572, abs=1e-3)
-    assert figures["lock_us_ratio_max"] == pytest.approx(4.572, abs=1e-3)
+    assert min(figures[f"lock_us_n{n}"] for n in (12, 16, 20)) == pytest.approx(COLD_START * 4e-3, abs=1e-6)
+    # lock_us needs all nine ratios, the worst of the three asked for is printed
+    assert "lock_us" not in figures
+    assert figures["lock_us_ratio_max"] == max(figures[f"lock_us_n{n}"] for n in (12, 16, 20))
     assert figures["cpu_lock_s"] > 0
+    assert figures["residual_worst_n"] in (12, 16, 20)
 
 
 def test_trim_at_its_edge_gives_no_lock_time(capsys):

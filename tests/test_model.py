@@ -2,12 +2,14 @@
 # test_model.py  model equations on cases with known answers
 # ------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from mdll import model
 
+CASES = Path(__file__).resolve().parent / "cases"
 
 def linear_fit(gain_ps_per_v=-200.0, centre_ps=250.0, icp=20e-6, c_int=200e-15):
     volts = [0.2, 0.35, 0.5]
@@ -326,3 +328,70 @@ def test_moved_zero_carries_the_far_points():
     # the far points keep their distance from the near line, 20 ps further along
     after = [fit.realign(-delay) - fit.beta * (delay - fit.zero) for delay in (-50e-12, -40e-12, -32.5e-12)]
     assert after == [pytest.approx(value) for value in before]
+
+
+# ------------------------------------------------------------------
+# Search residual and window margins
+# ------------------------------------------------------------------
+
+def test_preset_residual_sign_and_size():
+    fit = model.load_fit(CASES / "fit_tt.json")
+    period = fit.period(8, 0.35)
+    assert model.preset_residual(fit, 16, 8) == pytest.approx(16 * period / model.T_REF - 1, rel=1e-12)
+    slow = model.Fit(corner="tt", window=(0.2, 0.5), bands={0: ([0.2, 0.35, 0.5], [275e-12, 262.5e-12, 250e-12])})
+    assert model.preset_residual(slow, 16, 0) == pytest.approx(0.05, rel=1e-9)
+    assert model.preset_band(fit, 16) == min(fit.bands, key=lambda band: abs(16 * fit.period(band, 0.35) / 4e-9 - 1))
+
+
+@pytest.mark.parametrize("order", [(12, 13, 14), (14, 12, 13), (13, 14, 12)])
+def test_worst_residual_by_size_in_every_order(order):
+    values = {12: (0.02, 9), 13: (-0.05, 15), 14: (0.04, 7)}
+    residuals = {n: values[n] for n in order}
+    assert model.residual_worst(residuals) == (-0.05, 13, 15)
+
+
+@pytest.mark.parametrize("residuals", [{}, {12: (float("nan"), 3)}])
+def test_worst_residual_needs_numbers(residuals):
+    with pytest.raises(ValueError):
+        model.residual_worst(residuals)
+
+
+def margin_fit(**extra):
+    fit = model.Fit(corner="tt", window=(0.2, 0.5), bands={0: ([0.2, 0.35, 0.5], [260e-12, 250e-12, 240e-12])})
+    fit.extra = {"window_lead_n12_s": 90e-12, "window_lead_n20_s": 40e-12, "window_lag_n12_s": 120e-12,
+                 "window_lag_n20_s": 100e-12} | extra
+    return fit
+
+
+def test_window_margins_are_shares_of_the_ring_period():
+    fit = margin_fit()
+    # shares 0.27 and 0.2 of the lead, 0.36 and 0.5 of the lag at N = 12 and 20
+    lead, lag = fit.window_margins(12, 300e-12)
+    assert (lead, lag) == (pytest.approx(81e-12, rel=1e-9), pytest.approx(108e-12, rel=1e-9))
+    lead, lag = fit.window_margins(16, 250e-12)
+    assert (lead, lag) == (pytest.approx(0.235 * 250e-12, rel=1e-9), pytest.approx(0.43 * 250e-12, rel=1e-9))
+    # held beyond the two ratios
+    assert fit.window_margins(30, 200e-12) == fit.window_margins(20, 200e-12)
+
+
+def test_window_margins_missing_or_garbled():
+    fit = margin_fit()
+    del fit.extra["window_lag_n20_s"]
+    assert fit.window_margins(16, 250e-12) is None
+    with pytest.raises(ValueError, match="window's margins"):
+        model.window_cycle(fit, 16, 250e-12, 60e-12)
+    # a small error is inside the specification's own window rows
+    assert model.window_cycle(fit, 16, 250e-12, 30e-12)[0] is False
+    with pytest.raises(ValueError):
+        margin_fit(window_lead_n12_s=-1e-12).window_margins(16, 250e-12)
+
+
+@pytest.mark.parametrize("error, flag, acted", [(80e-12, True, 58.75e-12), (50e-12, False, 50e-12),
+                                                (-120e-12, True, -107.5e-12), (-100e-12, False, -100e-12)])
+def test_window_cycle_on_both_sides(error, flag, acted):
+    fit = margin_fit()
+    fit.beta = 1.0
+    got_flag, got_acted, shift = model.window_cycle(fit, 16, 250e-12, error)
+    assert got_flag is flag and got_acted == pytest.approx(acted, rel=1e-9)
+    # the deadline holds the ring by the lag, the rest follows the reference
+    assert shift == pytest.approx(107.5e-12 if acted < -107e-12 else -acted, rel=1e-9)

@@ -17,13 +17,16 @@ VDD = 0.7
 
 
 def line_fit():
-    """One band whose period falls 500 ps/V through 250 ps at 0.325 V, a clean replacement and
-    a balanced 20 uA pump on 640 fF."""
+    """One band whose period falls 500 ps/V through 250 ps at 0.325 V, a clean replacement,
+    a balanced 20 uA pump on 640 fF, and a window from 0.24 of the ring period ahead of fb to 0.44
+    after it."""
     volts = [0.2, 0.5]
     periods = [250 * PS + 500 * PS * (0.325 - v) for v in volts]
     return model.Fit(corner="tt", window=(0.2, 0.5), bands={0: (volts, periods)}, icp=20e-6,
                      mismatch=0.0, t_on=20 * PS, c_int=640e-15, beta=1.0, zero=0.0,
-                     extra={"lock_band": 0, "lock_vctrl_v": 0.325})
+                     extra={"lock_band": 0, "lock_vctrl_v": 0.325, "window_lead_n12_s": 0.24 * T_REF / 12,
+                            "window_lead_n20_s": 0.24 * T_REF / 20, "window_lag_n12_s": 0.44 * T_REF / 12,
+                            "window_lag_n20_s": 0.44 * T_REF / 20})
 
 
 # ------------------------------------------------------------------
@@ -64,16 +67,17 @@ def test_preset_offset_picks_the_nearest_band():
     assert offset == pytest.approx(4000 / 17 / 237.5 - 1, rel=1e-6)
 
 
-def test_model_clips_and_pumps_the_right_amount():
+def test_model_acts_at_the_window_opening_and_keeps_the_error():
     corner_fit = line_fit()
     start = pullin.start_volts(corner_fit, 0, -0.05)
     raw, clipped, volts = pullin.model_pullin(corner_fit, 16, 0, start, 16, 3)
     first = 16 * 250 * PS / 0.95 - T_REF
-    step = 20e-6 * 125 * PS / 640e-15
+    lead = 0.24 * 250 * PS / 0.95
+    step = 20e-6 * lead / 640e-15
     assert raw[0] == pytest.approx(first, abs=0.01 * PS)
-    assert clipped[0] == pytest.approx(125 * PS, abs=0.01 * PS)
+    assert clipped[0] == pytest.approx(lead, abs=0.01 * PS)
     assert volts[1] - volts[0] == pytest.approx(step, rel=1e-6)
-    assert raw[1] == pytest.approx(first - 16 * 500 * PS * step, abs=0.01 * PS)
+    assert raw[1] == pytest.approx(first - lead + first - 16 * 500 * PS * step, abs=0.01 * PS)
     assert volts.size == 4
 
 
@@ -107,9 +111,10 @@ def test_model_follows_the_far_shifts():
     corner_fit.far_shifts = [(-25 * PS, -20 * PS), (-12.5 * PS, -10 * PS)]
     start = pullin.start_volts(corner_fit, 0, -0.05)
     raw, clipped, volts = pullin.model_pullin(corner_fit, 16, 0, start, 16, 2)
-    # a reference 125 ps early, carried on the far decks' last segment: -20 - 10/12.5 * 100 ps
+    # the reference taken at the window's opening, carried on the far decks' last segment
+    lead = 0.24 * 250 * PS / 0.95
     slip = pullin.frequency_error(corner_fit, 0, volts[1])
-    assert raw[1] == pytest.approx(125 * PS - 100 * PS + slip, abs=0.01 * PS)
+    assert raw[1] == pytest.approx(raw[0] - 20 * PS - 0.8 * (lead - 25 * PS) + slip, abs=0.01 * PS)
 
 
 def test_model_window_is_half_a_ring_period():
