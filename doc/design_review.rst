@@ -326,3 +326,52 @@ sign-off run is the one named in the README.
        stronger tuning device (design failures 1.40).
      - ring_top.band0_top_ghz at ss with wire = 2 (own row at least 5.3 GHz): 5.62 GHz (signoff
        sim by hand); fmin 2.79 GHz at ff over 0.25 to 0.45 V (ring bench by hand).
+
+4. Review of the self-calibrated loop
+=====================================
+
+The loop calibrated itself and locked at every corner, but the way from the band search's residual
+to lock rested on a model that clipped the error. A fourth review gave six cases (D1 to D6). The
+table gives the cases whose fix lies in the logic and its model, with the test or run that covers
+each. Figures are model figures from the runs named, RTL in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 32 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - The lock-time row was met on a model that clipped the error at half a ring period and gave
+       one divout edge every cycle, so acquisition always converged and every count read 32.
+     - The model carries acquisition with the hardware's equations (the error accumulated from
+       each release, the PFD's charge for it, the flag of the window on fb) and, once injected,
+       the window on fb without a clip, with every divout edge at its own time. Lock time is the
+       worst of N = 12 to 20 at each corner, acquisition included (design failures 1.L1).
+     - blocks.lock_us at every ratio. Figures: 4.268, 4.352 and 4.280 us at tt, ss and ff, every
+       start handed over on its first attempt, worst residual +3.86%, +4.68% and -16.47%
+       (python3 -m mdll.bench ratios on tests/cases/window_fits at 93f69ee, the committed fits with
+       the window margins of the sign-off run of 42e305e and the acquisition's charge from the DC
+       currents). The transistor acquisition run against the model is not part of these runs.
+   * - D3
+     - Lock and loss of lock were judged on divout counts, which read 32 for any walk under 2 ns,
+       and nothing re-released the ring while tracking.
+     - The out-of-window flag is captured on refck's fall beside the sign. Pull-in ends and lock is
+       declared only after 32 flag-free cycles, two flagged cycles in a row while tracking return
+       to acquisition on the same band, and trim and tracking votes skip flagged cycles (design
+       failures 1.L2).
+     - Logic bench cases acquire_cut_short, reference_step and reference_stop, and the check on
+       every case that pull-in and lock follow 32 flag-free cycles. Figures: the cut acquisition
+       handed over 398.7 ps outside the window and pull-in waited, the 1 ns step and the 5-cycle
+       stop dropped lock after 4 cycles and locked again on band 8 after 581 (logic bench by hand
+       on 93f69ee). The transistor run with one reference edge moved by 1 ns is not part of these
+       runs.
+   * - D5
+     - States 12 to 15 fell into an empty branch with lock left set.
+     - A state outside the defined ones returns to the search with lock cleared, and the lock bit
+       is the lock flag while tracking (design failures 1.L3).
+     - The reset test forces each of the states 12 to 15 with the lock flag set and counts every
+       lock shown and every state that does not return to the search (illegal_state_errors, 0 on
+       93f69ee).

@@ -1259,3 +1259,47 @@ pump_balance_move_5ghz = +2.31 ps against the limit of 2 ps (-0.56 ps in the sig
 42e305e). The balance at 5.0 GHz runs from -3.04 ps at 0.25 V through -1.53 ps at 0.35 V to +0.79
 ps at 0.45 V, against -0.10, +0.40 and -0.16 ps at wire = 1, so the move comes
 from the low end of the control window as at 4.0 GHz (section 1.55). No circuit was changed.
+
+1.L1 Lock time on a model that clipped the error
+------------------------------------------------
+
+The lock time was judged on a model that clipped the phase error at half a ring period, pumped at
+the clip and gave one divout edge every cycle. Acquisition therefore always converged and every
+count window read 32, so the lock time was the sum of fixed state lengths (1143 cycles, 4.57 us),
+while the transistor runs of the pull-in document showed the error growing outside the window.
+
+The acquire state now follows the hardware's schedule. acq is high from the release on, the ring
+is re-released every M cycles (3 by default, one pumped cycle a burst), and acquisition hands over
+at a release once the window flag stayed low on every pumped cycle of two bursts in a row. The
+model carries the same equations: the error accumulates from each release, each pumped cycle adds
+the PFD's charge for it, and the flag reads the window that runs on fb, with its lead and lag taken
+from the retime bench into the fit. Once injected the error is no longer clipped, and every divout
+edge lies at its own time. On the committed fits with the window margins of the sign-off run of
+42e305e added by hand, every cold start from N = 12 to 20 at tt, ss and ff handed over on its first
+attempt, after 6 to 45 cycles, and locked within 4.196 to 4.352 us (model, RTL in Icarus, the
+acquisition's charge from the pump's DC currents because no fit holds the charge bench's points
+with acq high yet).
+
+1.L2 Lock and loss of lock on counts alone
+------------------------------------------
+
+The count windows open and close on refck's fall, so a phase walk under half a reference period
+still reads 32, and pull-in and lock could pass with the reference outside the window. While
+tracking nothing re-released the ring, so a reference that stopped or stepped left lock standing.
+
+The out-of-window flag (oow) is captured on refck's fall beside the sign. Pull-in ends and lock is
+declared only after 32 flag-free cycles in a row, a trim that ends with a flagged cycle among its
+last 32 gives up the attempt, and trim and tracking votes leave flagged cycles out. While tracking
+two flagged cycles in a row drop lock and return to acquisition on the same band, with no preset
+and no search. In the logic bench a 1 ns late reference step and a 5-cycle reference stop dropped
+lock after 4 cycles and regained it on the same band 581 cycles later, and an acquisition that
+handed over 398.7 ps outside the window did not pass pull-in until the window had pulled the ring
+in (model, RTL in Icarus, logic bench by hand on 93f69ee).
+
+1.L3 Undefined sequencer states
+-------------------------------
+
+States 12 to 15 fell into an empty default branch and stayed there, with the lock flag left as it
+was. Any undefined state now starts the search on the next edge with lock cleared, and the lock bit
+reads the lock flag only while tracking. The reset test forces each undefined state with the lock
+flag set and counts every error.

@@ -58,6 +58,10 @@ circuits/mdll.spice.
      - 1
      - in
      - sense flop output, captured on refck's falling edge
+   * - oow
+     - 1
+     - in
+     - out-of-window flag of the cycle just past, captured on refck's falling edge beside the sign
    * - addr, wdata, we
      - 4, 8, 1
      - in
@@ -82,6 +86,11 @@ circuits/mdll.spice.
      - 1
      - out
      - ring and divider hold, released on the first refck rise after it falls
+   * - acq
+     - 1
+     - out
+     - acquisition mode: the multiplexer takes only the release edge, and the PFD compares the
+       reference with fb over the whole reference cycle
    * - swap
      - 1
      - out
@@ -104,11 +113,11 @@ circuits/mdll.spice.
 
 A write of 1 to the enable bit starts the sequence, and a write of 0 returns the logic to idle
 from any state. The states and their controls are given below. The state number is readable in
-the STATE register.
+the STATE register, and states 12 to 15 are not used.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 16 8 8 8 8 46
+   :widths: 6 14 6 8 8 8 8 42
 
    * - State
      - Name
@@ -116,6 +125,7 @@ the STATE register.
      - pre
      - injen
      - hold
+     - acq
      - Action
    * - 0
      - idle
@@ -123,6 +133,7 @@ the STATE register.
      - 1
      - 0
      - 1
+     - 0
      - waits for enable
    * - 1
      - bias
@@ -130,6 +141,7 @@ the STATE register.
      - 1
      - 0
      - 1
+     - 0
      - 25 cycles for the bias to start
    * - 2
      - search
@@ -137,6 +149,7 @@ the STATE register.
      - 1
      - 0
      - 1
+     - 0
      - four trial bands, MSB first, counted over 32 cycles
    * - 3
      - pair
@@ -144,6 +157,7 @@ the STATE register.
      - 1
      - 0
      - 1
+     - 0
      - the result and its neighbour counted over 128 cycles
    * - 4
      - release
@@ -151,26 +165,30 @@ the STATE register.
      - 1, then 0
      - 0, then 1
      - 1
+     - 0, then 1
      - 4 cycles of preset, then 4 cycles with injection on while the ring waits
    * - 11
      - acquire
      - 1
      - 0
      - 1
-     - 1 in 5
-     - 20 re-releases, each after 3 pumped cycles and 1 held cycle
+     - 1 in M
+     - 1
+     - the ring re-released every M cycles with the PFD over the whole cycle, until two clean bursts or 100 cycles
    * - 5
      - pull-in
      - 1
      - 0
      - 1
      - 0
-     - 32-cycle count windows until two in a row read 32
+     - 0
+     - 32-cycle count windows until two in a row read 32 after 32 flag-free cycles
    * - 6
      - trim straight
      - 1
      - 0
      - 1
+     - 0
      - 0
      - 5-bit approximation with swap low
    * - 7
@@ -179,12 +197,14 @@ the STATE register.
      - 0
      - 1
      - 0
+     - 0
      - 5-bit approximation with swap high
    * - 8
      - track
      - 1
      - 0
      - 1
+     - 0
      - 0
      - locked, one code step per 64-cycle vote
    * - 9
@@ -193,16 +213,16 @@ the STATE register.
      - 1
      - 0
      - 1
-     - calibration failure with an end band counting outward, held until enable is cleared or N
-       is written
+     - 0
+     - calibration failure with an end band counting outward, held until enable is cleared or N is written
    * - 10
      - held
      - 1
      - 0
      - 1
      - 0
-     - calibration failure of the trim, with band, code and clock held until enable is cleared or N
-       is written
+     - 0
+     - calibration failure of the trim, with band, code and clock held until enable is cleared or N is written
 
 3.1 Band search
 ---------------
@@ -222,46 +242,61 @@ is at or above the target frequency and a higher band is slower. The result and 
 neighbour (its faster one at band 15) are then counted over 128 cycles, and the band whose count
 lies nearer 128 is kept. A tie keeps the search result.
 
-3.2 Phase release and pull-in
------------------------------
+3.2 Phase release and acquisition
+----------------------------------
 
-The release state first presets VCTRL with injection off and then turns injection on with hold
-still set, so the ring runs to its next window and waits there. Hold is cleared on refck's fall
-after 8 cycles, and the next reference edge releases ring and divider together.
+The release state first presets VCTRL with injection off and then turns injection and acq on with
+hold still set, so the ring runs to its next window and waits there. Hold is cleared on refck's
+fall after 8 cycles, and the next reference edge releases ring and divider together. This edge
+starts the acquire state.
 
-The acquire state follows the release. The ring runs injected with the pump on, and hold is set
-again for exactly one cycle in five. The timing from each release edge is given below.
+While acq is high the multiplexer takes no reference edge except the one that ends a hold, the
+PFD compares the reference with fb over the whole reference cycle, and the window keeps running on
+fb for the flag alone. The ring therefore runs free from each release, and its phase error grows
+by the frequency error of N periods each cycle. Hold is set again after M - 2 pumped cycles, so
+the ring stops in its next window, and the edge after hold clears releases it again. M is the
+ACQUIRE register's period, 3 at reset, which leaves one pumped cycle a burst whose error is the
+frequency error of N periods. The timing from each release edge r is given below, with every
+control changed on refck's fall.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 80
+   :widths: 22 78
 
-   * - Cycle
+   * - Edge
      - Action
-   * - 0
-     - release edge, no charge
-   * - 1 to 3
-     - pumped, at the window's saturated charge when the reference lies outside it
-   * - 4
-     - hold set (rises on refck's fall 3.5 cycles after the release edge), the ring waits in its
-       next window and the PFD's window stays shut, so no charge
-   * - 5
-     - hold cleared one period later, and this edge is the next release
+   * - r
+     - release, no charge
+   * - r + 1 to r + M - 2
+     - pumped, with a charge in proportion to the error, and the flag captured
+   * - r + M - 1
+     - blocked, because hold rose on the fall before it, so the ring waits in its window
+   * - r + M
+     - hold cleared on the fall before it, so this edge is the next release
 
-The cold start releases a few per cent off frequency, up to about 8% on the fits and an estimated
-13.7% at ff with N = 12. Without the re-release the phase error grows by the ring's frequency error
-every cycle, VCTRL overshoots the lock point and a reference that walks past its own high half
-gives a DN of the wrong sign (design failures 1.83). The re-release bounds the error to the growth
-of three cycles, well inside the reference's high half, so the saturated charge keeps its sign.
-After 20 re-releases (100 cycles) the state hands over to pull-in, with hold cleared and the count
-window started exactly as the release state did before, so the last re-release is pull-in's own
-release. The acquire state is numbered 11, after the states that were already readable in the
-STATE register.
+The flag (oow) is high when the window closed at its deadline with no reference edge, or when the
+reference was already high as its gate opened. It is captured on refck's fall beside the sign.
+Acquisition hands over at a release once the flag stayed low on every pumped cycle of two bursts
+in a row. acq is then cleared on the same fall as hold, so injection runs from that release edge
+on, and pull-in starts its first count window. With M = 3 the earliest hand-over is 6 cycles after
+the first release. An acquisition that has not handed over within 100 cycles ends the attempt
+(section 3.6).
 
-Pull-in is judged by 32-cycle count windows. Two windows in a row that read 32 end it. A fourth
-window without that gives up the attempt.
+3.3 Pull-in and lock
+--------------------
 
-3.3 Offset trim
+Pull-in is judged by 32-cycle count windows and by the flag. It ends when two windows in a row read
+32 and the last 32 injected cycles were all flag-free. A count window edge lies on refck's fall,
+so a ring whose phase walks by less than half a reference period still counts 32, and the flag
+is what shows that the reference lies outside the window. A fourth window without the end
+condition gives up the attempt.
+
+Lock is declared at the end of the swapped trim pass when the trim meets the range rule of
+section 3.5 and the last 32 cycles were again flag-free. A trim that ends with a flagged cycle
+among the last 32 gives up the attempt. The lock bit of STATUS is the lock flag while tracking,
+and reads 0 in every other state.
+
+3.4 Offset trim
 ---------------
 
 The sign is captured once a cycle, on refck's falling edge, in a single flop. The swap in force
@@ -270,33 +305,44 @@ in both swap states. A late majority calls for a higher code, which raises the u
 moves the pump's balance earlier.
 
 Each of the five bits, MSB first, sets its trial code, waits 32 cycles for the loop to settle and
-then counts 16 signs. More than 8 late signs keep the bit. The approximation runs once with swap
-low and once with swap high, and the midpoint of the two codes, rounded up, is kept. This takes 240
-cycles for each pass.
+then takes the signs of 16 cycles. A flagged cycle's sign is left out, and the bit is kept when
+more than half of the signs taken are late. The approximation runs once with swap low and once
+with swap high, and the midpoint of the two codes, rounded up, is kept. This takes 240 cycles for
+each pass.
 
-3.4 Lock, tracking and loss of lock
+3.5 Lock, tracking and loss of lock
 -----------------------------------
 
-Lock is declared when the swapped pass ends with neither pass's code at 0 or 31 and their
-midpoint within codes 2 to 29, so that tracking starts at least two codes inside the trim's range.
-In tracking the count windows go on. Every 64 cycles the code moves one step up when more than 32
-of the signs were late, one step down when fewer were, and stays when exactly 32 were, and swap is
-toggled.
+The lock rule needs neither pass's code at 0 or 31 and their midpoint within codes 2 to 29, so
+that tracking starts at least two codes inside the trim's range. In tracking the count windows go
+on. Every 64 cycles the code moves one step up when more than half of the signs taken were late,
+one step down when fewer were, and stays on a tie, and swap is toggled. Flagged cycles are left
+out of the vote as in the trim.
 
-Loss of lock is flagged in two ways. A count window that reads other than 32 restarts the search.
-A tracking step onto code 0 or 31 ends the attempt instead (section 3.5) and never starts a new
-search, because the balance has left the trim's range and a new search would find the same band
-and code again. The loss flag stays set until it is cleared through the STATUS register.
+Loss of lock is flagged in three ways, and the loss flag stays set until it is cleared through the
+STATUS register.
 
-3.5 Retry and calibration failure
+- Two flagged cycles in a row drop lock and return to the acquire state on the same band and code,
+  with VCTRL where tracking left it. Hold is set on the next fall and the edge after it is the
+  first release, so there is no preset and no search.
+- A count window that reads other than 32 restarts the search.
+- A tracking step onto code 0 or 31 ends the attempt instead (section 3.6) and never starts a new
+  search, because the balance has left the trim's range and a new search would find the same band
+  and code again.
+
+A state outside the defined ones, from an upset or a runt refck edge, returns to the search on the
+next edge with lock cleared.
+
+3.6 Retry and calibration failure
 ---------------------------------
 
-An attempt ends without lock on a pull-in time-out, a count other than 32 during the trim, a trim
-that does not meet the lock rule of section 3.4, or a tracking step onto code 0 or 31. The first
-such attempt is retried once from the release with the other band of the final pair. The retry
-stays spent through a search restarted by loss of lock, and is given back only by the enable, a
-ratio write, or a search that follows a failed retry. A second attempt that ends is handled as
-given below, where an end band is band 0 counting below 128 or band 15 counting above 128 over the
+An attempt ends without lock on an acquisition without hand-over within 100 cycles, a pull-in
+time-out, a count other than 32 during the trim, a trim that does not meet the lock rule or ends
+with a flagged cycle among its last 32, or a tracking step onto code 0 or 31. The first such
+attempt is retried once from the release with the other band of the final pair. The retry stays
+spent through a search restarted by loss of lock, and is given back only by the enable, a ratio
+write, or a search that follows a failed retry. A second attempt that ends is handled as given
+below, where an end band is band 0 counting below 128 or band 15 counting above 128 over the
 pair's 128 cycles.
 
 .. list-table::
@@ -313,7 +359,7 @@ pair's 128 cycles.
      - held (10)
      - band and code held (the midpoint, or the code at the range end), injection on, so the clock
        runs on at the target frequency
-   * - pull-in time-out or count other than 32
+   * - acquisition or pull-in time-out, count other than 32, or a flagged trim
      - search (2)
      - the search starts again
 
@@ -324,8 +370,6 @@ state asserts lock, and both raise the calibration failure bit.
 =========
 
 The steps of a cold start take the reference cycles given below, counted from the enable write.
-The testbench measured lock 1143 cycles (4.57 us) after enable in every cold case (model, RTL in
-Icarus, on the committed fits).
 
 .. list-table::
    :header-rows: 1
@@ -347,8 +391,8 @@ Icarus, on the committed fits).
      - 8
      - preset 4, wait 4
    * - Acquisition
-     - 100
-     - 20 re-releases of 5 cycles
+     - 6 to 100
+     - two clean bursts of 3 at the least
    * - Pull-in and lock detection
      - 84
      - 2 windows of 32 plus 10, at least
@@ -356,11 +400,13 @@ Icarus, on the committed fits).
      - 480
      - 2 passes of 5 bits of 48 cycles
    * - Total to lock
-     - 1143
-     - from the bench, including the register write
+     - 1049 to 1143
+     - including the register write
 
-The retry repeats the release, acquisition, pull-in and trim (672 cycles), so a calibration that
-fails at the trim after its retry flags the failure 1815 cycles after enable.
+A retry after an acquisition time-out adds 108 cycles to the first attempt, and a retry after a
+failed trim repeats the release, acquisition, pull-in and trim (578 to 672 cycles). The balance
+cases of section 7 flag the calibration failure 1657 and 1660 cycles after enable. Section 8 gives
+the lock time of every ratio at every corner.
 
 5. Register map
 ===============
@@ -411,10 +457,10 @@ with we high, and rdata gives the addressed register one cycle later. Unused add
      - swap driven in place of the sequencer's, and removed from the sign
    * - 5
      - STATUS
-     - 0 lock, 1 loss of lock, 2 calibration failure
+     - 0 lock, 1 loss of lock, 2 calibration failure, 3 acq
      - read, bit 1 write 1 to clear
      - 0x00
-     - loss of lock is held until cleared
+     - loss of lock is held until cleared, acq is the output as driven
    * - 6
      - BAND
      - 3:0
@@ -439,42 +485,78 @@ with we high, and rdata gives the addressed register one cycle later. Unused add
      - read
      - 0x00
      - last completed divout count
+   * - 10
+     - ACQUIRE
+     - 3:0 M
+     - read, write
+     - 0x03
+     - re-release period in cycles, M - 2 of them pumped. Values outside 3 to 15 are ignored.
+   * - 11
+     - FLAGS
+     - 7:0
+     - read, cleared by the read
+     - 0x00
+     - cycles whose captured oow was high since the last read of this register, held at 255
+   * - 12
+     - HANDOVER
+     - 6:0
+     - read
+     - 0x00
+     - cycles from the first release of the last acquisition to its hand-over release, 0 until
+       it hands over
 
 6. Clocks and crossings
 =======================
 
 refck clocks everything except the edge counter, which divout clocks at the ring frequency over N.
-That is about 0.9 GHz at ff with N = 12, and more for the accepted ratios below 12. The two clocks are asynchronous. Three signals cross between
-them. The window enters the divout domain through the two-flop synchroniser. The counter's clear
-is an asynchronous reset from a refck flop and is released only while the window is shut. The
-count returns to refck when it is static. The outputs, the sign flop and the window flop are
-clocked on refck's fall, so paths between them and the rising-edge logic have half a cycle (2 ns).
-The sign needs an input delay against refck's fall.
+That is about 0.9 GHz at ff with N = 12, and more for the accepted ratios below 12. The two clocks
+are asynchronous. Three signals cross between them. The window enters the divout domain through
+the two-flop synchroniser. The counter's clear is an asynchronous reset from a refck flop and is
+released only while the window is shut. The count returns to refck when it is static. The
+outputs, the sign flop, the flag flop and the window flop are clocked on refck's fall, so paths
+between them and the rising-edge logic have half a cycle (2 ns). The sign and oow need an input
+delay against refck's fall.
 
 7. Testbench
 ============
 
 The cocotb bench in tb/test_logic.py runs the RTL in Icarus against the reference-cycle model of
-mdll/cycle.py. The model's flop turns at the fit's flip plus the flop's own offset with swap low
-and at the flip less that offset with swap high, so the midpoint of the two passes lands on the
-flip. At each refck fall it reads the controls, steps the model, and drives divout's
-edges at the model's times in the next cycle and the sign 200 ps after the reference edge. The
-model's fits are fits/tt.json, ss.json and ff.json, which `make fits` writes from the blocks bench
-at each corner (schematic). The made-up fits in tests/cases serve the model's own tests. The bench reads the status through the register port and a few
+mdll/cycle.py, and drives refck itself so that a case can stop the reference or move its edge. At
+each refck fall it reads the controls, steps the model, and drives divout's edges at the model's
+times in the next cycle, and the sign and oow 200 ps after the reference edge.
+
+The model carries the acquisition with the hardware's equations. From a release the error
+accumulates as e_j = e_(j-1) + N T(V_j) - T_ref, starting from the frequency error of N periods
+less the replaced edge's zero plus the release's kick. Each pumped cycle adds the PFD's charge for
+e_j over the integrating capacitor. That charge comes from the charge bench's points with acq
+high (the fit's acq_points) when the fit holds them, and otherwise from the pump's DC currents
+and the PFD's on-time as in the balance equation. The flag is set when the reference lies outside
+the window that runs on fb, whose lead and lag come from the retime bench at N = 12 and 20 as
+shares of the ring period (the fit's window_lead_n12_s, window_lag_n12_s and the same at N = 20,
+in seconds). A fit without them fails at once. Once injected, a reference ahead of the window is
+taken at its opening, on the far shifts' line, and a reference after the close leaves the edge to
+wait for the deadline, with the DN running to it. The error is never clipped, and every divout
+edge lies at its own time, so a window that opens after the reference's fall slips into the next
+cycle and a count window can read 31 or 33.
+
+The model's flop turns at the fit's flip plus the flop's own offset with swap low and at the
+flip less that offset with swap high, so the midpoint of the two passes lands on the flip. The
+fits are fits/tt.json, ss.json and ff.json, which `make fits` writes from the blocks bench at each
+corner (schematic), or those of the folder that MDLL_FITS names. The made-up fits in tests/cases
+serve the model's own tests. The bench reads the status through the register port and a few
 sequencer and counter registers directly. The reset test, tb/reset_tb.sv, is a plain Icarus
-testbench that holds reset with every input unknown, runs the sequence, resets again mid-cycle and
-counts every output bit that is X or Z.
+testbench that holds reset with every input unknown, runs the sequence, forces each of the states
+12 to 15 with the lock flag set, resets again mid-cycle and counts every output bit that is X or
+Z.
 
 The bench runs with::
 
     python3 -m mdll.logic            # every case and the reset test
-    python3 -m mdll.logic cold_tt_n16 ring_stops
+    python3 -m mdll.logic cold_tt_n16 reference_step
 
-Each case runs in its own simulator process, two at a time unless MDLL_JOBS gives another number. The command prints each case, then
-failures, unknown_outputs and the CPU time, and exits non-zero when a simulation cannot run. The
-whole bench took 110 CPU-seconds in the last run here.
-
-The cases and their checks are listed below.
+Each case runs in its own simulator process, two at a time unless MDLL_JOBS gives another number.
+The command prints each case, then failures, unknown_outputs and the CPU time, and exits non-zero
+when a simulation cannot run. The cases and their checks are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -483,16 +565,29 @@ The cases and their checks are listed below.
    * - Case
      - Checks
    * - cold_{tt,ss,ff}_n{12,16,20}
-     - lock within 1500 cycles, the band nearest the target, both trim codes and their midpoint
-       exactly as the fit gives them, the midpoint's balance within one code of the flip, then 768
-       cycles of tracking with lock held, the code within two steps and the replaced edge within
-       1.5 ps of the flip
+     - lock within 1500 cycles with a hand-over on the first attempt, the band nearest the target,
+       both trim codes and their midpoint exactly as the fit gives them, the midpoint's balance
+       within one code of the flip, the HANDOVER and FLAGS registers against the bench's own
+       count, then 768 cycles of tracking with lock held, the code within two steps and the
+       replaced edge within 1.5 ps of the flip
+   * - cold_tt_n18, cold_tt_n19, cold_ss_n19, cold_ff_n13, cold_ff_n18
+     - as above, at the fits' worst residuals of each sign that the rated ratios do not cover
+   * - band_14_ff_n12, band_14_ff_n13
+     - as above, with the ring running as band 14 from the release while the search ends on band 15
+   * - far_slow_ss, far_fast_ff
+     - as above at N = 12, with the ring moved 8% slow (ss) and 8% fast (ff) from the release on
+   * - acquire_cut_short
+     - ff at N = 12 with the flag held low through the first acquisition, so it hands over after
+       two bursts outside the window, and pull-in must wait for 32 flag-free cycles
+   * - reference_step, reference_stop
+     - after lock at tt, N = 16, the reference edge moves 1 ns late, or stops for 5 cycles: lock
+       dropped within 20 cycles, back to acquisition with the loss flag set, lock again on the
+       same band with no search and no preset, then tracking as in the cold cases
    * - count_fast_5, count_slow_5, count_fast_20, count_slow_20
      - band forced, ring set 5% or 20% off, every 32-cycle and 128-cycle count at the floor or
        ceiling of its exact value, and the COUNT register
    * - end_band_0, end_band_15
-     - as the cold cases, with the target in band 0 (N = 30) and band 15 (N = 8, ring 4% fast),
-       both counting outward at mid window
+     - as the cold cases, with the target in band 0 (N = 30) and band 15 (N = 8, ring 4% fast)
    * - no_band_fast, no_band_slow
      - target beyond band 0 (ss, N = 31) and beyond band 15 (ff, N = 8): failure flagged after a
        retry with the other band, injection off, and lock never asserted
@@ -523,65 +618,187 @@ The cases and their checks are listed below.
      - 200 cycles after lock at tt the balance drifts one code every 256 cycles: loss of lock
        flagged at the range end, one retry, failure flagged, then the held state as above with no
        further search
-   * - far_slow_ss, far_fast_ff
-     - as the cold cases at N = 12, with the ring moved 8% slow (ss) and 8% fast (ff) from the
-       release on, after a search on the fit's own ring: lock within 1500 cycles (6 us)
-   * - every case with a release
-     - an acquisition after every release, hold high on exactly the fifth cycle of each of its 20
-       periods, and on the k-th cycle after each re-release an error within k times the ring's
-       frequency error at that release, plus the fit's kick and zero and 1 ps
-   * - reset
-     - no unknown output bit in reset, after it and while running, and the reset values
+   * - every case
+     - acq high and hold on every M-th cycle through each acquisition, an acquisition after every
+       release and every loss of the window, each hand-over at the first release after two clean
+       bursts, and pull-in and lock only after 32 flag-free cycles
+   * - reset, illegal_state
+     - no unknown output bit in reset, after it and while running, the reset values, and each of
+       the states 12 to 15 with the lock flag set shows no lock and returns to the search
 
-In the last run here (logic bench by hand with MDLL_JOBS=1, model, RTL in Icarus, on the committed
-fits), all 31 cases passed, the reset test found no unknown output, and the whole bench took 182
-CPU-seconds. The worst error during acquisition was 0.99 of its bound (held_1pct_off, far_slow_ss).
-The model clips the error at half a ring period, so the bound is not yet tested against a growing
-error.
+7.1 Results
+-----------
 
-The ss fit puts the pump's balance 11.3 ps late of the flip at code 16, with a step of 0.78 ps a
-code, so the balance crosses the flip at code 30.4. In cold_ss_n12, cold_ss_n16 and cold_ss_n20
-both trim passes end at code 30, outside the lock range of 2 to 29, the retry with the other band
-ends there too, and the logic flags the calibration failure at cycle 1815 and holds code 30 with
-the clock running (state 10), without asserting lock. flop_offset_minus adds a flop offset of -2.3
-ps to the same fit, the straight pass ends at code 31, and the case ends held at code 29. The
-model's trim step is the DC step of the up current, and the PFD and pump deck gives a larger one
-(design failures 1.33). In end_band_15 the tt fit's band 15 is no slower than about 2.08 GHz at the
-window's low end with the ring 4% fast, so N = 8 at 2.0 GHz is out of reach, and the logic retries
-with band 14 and flags the calibration failure in state 9 without asserting lock. The case was
-sized on a made-up fit, and N = 8 lies outside the rated 12 to 20.
+The following table gives the cases whose acquisition is longest and those that disturb the
+loop, from the logic bench by hand on 93f69ee with MDLL_FITS=tests/cases/window_fits (model, RTL in
+Icarus). Those fits are the committed fits with the window margins of the sign-off run of 42e305e
+(retime bench, schematic) added by hand, and the acquisition's charge is that of the DC currents,
+because no fit holds acq_points yet. All 42 cases passed, the reset test found no unknown output
+and no illegal state error, and the bench took 113 CPU-seconds (53 s of wall time with two
+simulators).
 
-The cases that pass include the new ones of the range end. balance_off_15 and balance_off_14 flag
-the failure at cycle 1815 after one search and one retry and hold codes 31 and 30, and
-drift_past_end flags loss of lock at the range end, retries once and flags the failure 4056 cycles
-after its drift starts, holding code 31 on band 7. held_1pct_off flags loss of lock 825 cycles
-after the ring is held, when tracking steps onto code 31, and the retry with the other band locks
-once VCTRL is free. The rules give no detection time, and a faster detector in the logic would
-shorten it. The fits have no noise, so the majority votes are exercised only by the inverted
-signs of sign_noisy and sign_near_capture. In the model one divout edge comes every cycle while
-injection is on, so pull-in never times out there, and the count path to loss of lock and to the
-retry is exercised only by ring_stops.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Case
+     - Residual (%)
+     - Hand-over (cycles)
+     - First injected error (ps)
+     - Lock (cycles)
+   * - cold_ff_n12
+     - -16.5
+     - 27
+     - -56.2
+     - 1070
+   * - band_14_ff_n12
+     - -20.3
+     - 30
+     - -54.1
+     - 1073
+   * - cold_ff_n13
+     - -9.5
+     - 21
+     - -54.1
+     - 1064
+   * - cold_ss_n19
+     - +4.7
+     - 45
+     - +30.2
+     - 1088
+   * - cold_ss_n16
+     - -4.5
+     - 15
+     - -69.6
+     - 1058
+   * - cold_tt_n19
+     - +3.9
+     - 24
+     - +31.2
+     - 1067
+   * - acquire_cut_short
+     - -16.5
+     - 6
+     - -398.7
+     - 1091
+
+In acquire_cut_short the hand-over came at the first possible release with the error far outside
+the window, the flag then held pull-in off until the window's saturated charge had brought the
+ring in, and lock followed 32 flag-free cycles later on the first attempt. In reference_step and
+reference_stop lock dropped 4 cycles after the disturbance, acquisition handed over after 13
+cycles on band 8, and lock returned 581 cycles after the disturbance, most of it the two trim
+passes. held_1pct_off flags loss of lock 948 cycles after the ring is held, and locks again after
+a second acquisition once VCTRL is free. In the model a stopped ring gives no
+window and no flag, so ring_stops hands over after two bursts and fails on its counts.
+
+The fits have no noise, so the majority votes are exercised only by the inverted signs of
+sign_noisy and sign_near_capture. On the committed fits, which hold no window margins yet, every
+case fails at its first cycle until `make fits` writes them.
 
 8. Lock time
 ============
 
 The blocks bench runs the cold-start cases at every N from 12 to 20 on the fit it has just made at
 its corner, through the same cocotb runner (``logic.cold_starts``), and prints each ratio's lock
-time as ``lock_us_nN``. ``lock_us`` is the worst of N = 12, 16 and 20, the ratios the
-specification's row was first judged at, and ``lock_us_ratio_max`` the worst of all nine. A ratio
-that does not lock, or that locks and then fails one of its case's checks, is printed as an error
-and leaves out each worst figure that covers it. The band and trim code that each cold start ends on
-also set the model's lock point, bandwidth and DJ at that ratio (Loop at every ratio, section 1).
-The start-up steps have fixed lengths, so the figure changes only when a step needs a retry.
-``python3 -m mdll.logic --lock-time FIT.json`` runs N = 12, 16 and 20 by hand. On the committed fits
-of the present circuits, with the bare ring's curve of Loop at every ratio (section 2), it was 4.57
-us (1143 cycles) at every ratio from 12 to 20 at tt, ss and ff with the acquire state, against 4.17
-us before it (model, RTL in Icarus).
+time as ``lock_us_nN``. ``lock_us``, the figure of the specification's lock-time row, is the worst
+of the nine ratios, and ``lock_us_ratio_max`` repeats it. A ratio that does not lock, or that
+locks and then fails one of its case's checks, is printed as an error and leaves out both worst
+figures. A cold start that retries after a failed trim would take 1627 to 1721 cycles (6.5 to
+6.9 us), so every cold start must hand over on its first attempt, which the cold cases check. The band and
+trim code that each cold start ends on also set the model's lock point, bandwidth and DJ at that
+ratio (Loop at every ratio, section 1). The bench then prints the residual of the band search at
+each ratio, the period error of N ring periods at the preset on the band that the cold start ends
+on (positive is a slow ring), and the largest as ``residual_worst_pct`` with its N and band.
 
-The loop bench takes its band and trim code from one such cold start on its corner's fit, through
-``logic.calibrate(fit, n)`` (``python3 -m mdll.logic --calibrate FIT.json N`` by hand). Its results
-are given in the following table. A calibration failure, a start that does not lock and a lock
-dropped while tracking raise LockError, and a simulation that cannot run raises BenchError.
+The following table gives the lock time at each ratio from ``python3 -m mdll.bench ratios`` on
+tests/cases/window_fits at 93f69ee (model, RTL in Icarus, the acquisition's charge from the DC
+currents), with the residual beside it. Every start handed over on its first attempt. These runs
+use the committed fits' bands, not the blocks bench's interior points of Loop at every ratio
+(section 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - N
+     - tt (us)
+     - tt residual (%)
+     - ss (us)
+     - ss residual (%)
+     - ff (us)
+     - ff residual (%)
+   * - 12
+     - 4.196
+     - -0.61
+     - 4.196
+     - -3.58
+     - 4.280
+     - -16.46
+   * - 13
+     - 4.196
+     - +1.41
+     - 4.208
+     - -4.00
+     - 4.256
+     - -9.50
+   * - 14
+     - 4.220
+     - +2.71
+     - 4.256
+     - +3.38
+     - 4.196
+     - -2.54
+   * - 15
+     - 4.232
+     - +2.98
+     - 4.196
+     - +1.01
+     - 4.196
+     - -0.35
+   * - 16
+     - 4.196
+     - +0.54
+     - 4.232
+     - -4.51
+     - 4.196
+     - -0.71
+   * - 17
+     - 4.196
+     - +0.63
+     - 4.220
+     - +1.45
+     - 4.208
+     - +2.02
+   * - 18
+     - 4.196
+     - -1.60
+     - 4.196
+     - -0.83
+     - 4.220
+     - +2.13
+   * - 19
+     - 4.268
+     - +3.86
+     - 4.352
+     - +4.68
+     - 4.220
+     - +1.80
+   * - 20
+     - 4.196
+     - +0.24
+     - 4.196
+     - -0.43
+     - 4.196
+     - +0.75
+
+The worst lock time is 4.352 us (ss, N = 19), where the residual of +4.68% on band 3 takes 45
+cycles to hand over. The worst residual is -16.47% at ff, N = 12, on band 15, which hands over after
+27 cycles. The lock time meets the specification's 6 us at every ratio and corner on this model.
+The loop bench takes its band and trim code from one cold start on its corner's fit, through
+``logic.calibrate(fit, n)`` (``python3 -m mdll.logic --calibrate FIT.json N`` by hand), after it
+has measured the window margins on the same fit. Its results are given in the following table. A
+calibration failure, a start that does not lock and a lock dropped while tracking raise LockError,
+and a simulation that cannot run raises BenchError.
 
 .. list-table::
    :header-rows: 1
