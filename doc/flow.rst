@@ -110,16 +110,16 @@ A 5% derate applies to every delay (set_timing_derate, early 0.95 and late 1.05)
      - 1000 ps
      - fastest divider output is the top band at ff with N = 12, times 1.1, which is 0.90 GHz
        (1110 ps) on the ff fit, rounded down for margin
-   * - sign
+   * - sign, oow
      - refck fall
      - 2000 to 2500 ps
-     - the sense flop's decision comes up to 500 ps after refck's rise and holds until the next
-       rise, and it is sampled on refck's fall
+     - the sense flop's decision and the window flag come up to 500 ps after refck's rise and hold
+       until the next rise, and both are sampled on refck's fall
    * - addr, wdata, we
      - refck rise
      - 0 to 1600 ps
      - register port driven from refck
-   * - en, pre, injen, hold, swap, band, trim, ndiv
+   * - en, pre, injen, hold, acq, swap, band, trim, ndiv
      - refck rise
      - 0 to 1000 ps
      - launched on refck's fall and settled 1000 ps ahead of the next rise
@@ -138,15 +138,14 @@ is shut, and the count is read back when it is static. Inputs have a 20 ps trans
 a 2 fF load.
 
 The bus inputs' minimum delay of 0 ps lies below the clock tree's insertion delay, so the hold
-repair adds about 110 delay buffers on those paths.
+repair adds delay buffers on those paths (160 repair buffers in all in the run of section 4).
 
 4. Results
 ==========
 
-The figures below come from one run of flow/run.sh on this revision, with one thread
-(NUM_CORES=1) and the default work folder. The run took 14 minutes and 726 CPU seconds, of which
-the detailed router took 420. The sequencer's held failure state added no flip-flop, and the
-revision before it gave setup slack of 0.510 and 0.751 ns with the same hold slack.
+The figures below come from one run of flow/run.sh on 93f69ee, the revision that added the
+acquisition's ports and registers, with the default two threads and SIGNOFF_DIR=build/flow-logic.
+The run took 7 minutes and 422 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -156,15 +155,13 @@ revision before it gave setup slack of 0.510 and 0.751 ns with the same hold sla
      - slow
      - fast
    * - Worst setup slack
-     - 0.559 ns
+     - 0.563 ns
      - 0.777 ns
    * - Worst hold slack
-     - 0.045 ns
-     - 0.023 ns
+     - 0.044 ns
+     - 0.022 ns
 
-The worst setup path is the edge counter's increment in the divout domain at the slow corner. The
-worst hold path is the reset pipe's second stage at the fast corner. The other results are given
-below.
+The other results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -175,17 +172,17 @@ below.
    * - Detailed-route violations
      - 0
    * - Cell area, less fill and tap cells
-     - 162.65 um2
+     - 208.45 um2
    * - Cells, less fill and tap cells
-     - 1360
+     - 1745
    * - Flip-flops
-     - 155
+     - 197
    * - Core area
-     - 460.7 um2
+     - 607.7 um2
    * - Die area
-     - 659.2 um2
+     - 830.2 um2
    * - CPU time
-     - 726 s
+     - 422 s
 
 5. Planted fault
 ================

@@ -90,7 +90,7 @@ CASES = [Case(f"cold_{corner}_n{n}", corner, n) for corner in ("tt", "ss", "ff")
     Case("cold_ss_n19", "ss", 19),
     Case("cold_ff_n13", "ff", 13),
     Case("cold_ff_n18", "ff", 18),
-    # the ff search ends on band 15 at N = 12 and 13; the ring runs as band 14 from the release
+    # the ff search ends on band 15 at N = 12 and 13, and the ring runs as band 14 from the release
     Case("band_14_ff_n12", "ff", 12, kind="far", ring_band=14),
     Case("band_14_ff_n13", "ff", 13, kind="far", ring_band=14),
     Case("acquire_cut_short", "ff", 12, kind="cut"),

@@ -292,8 +292,8 @@ module mdll_sequencer (
                         handover_q  <= 7'd0;
                     end
 
-                // phase counts edges from the last release; hold blocks the edge after the
-                // last pumped one, and the next edge releases the ring again
+                // phase counts edges from the last release. Hold blocks the edge after the
+                // last pumped one, and the next edge releases the ring again.
                 ACQUIRE: begin
                     phase <= phase >= acquire_period - 4'd1 ? 4'd0 : phase + 4'd1;
                     if (burst_end) begin
