@@ -59,6 +59,7 @@ class Case:
     disturb: str = ""         # held, stopped, step or stop, after lock
     sign: str = "settled"     # settled, near the capture edge, or noisy
     ring_band: int = -1       # band whose ring runs from the release on in the far cases
+    period: int = 3           # acquisition's re-release period, written before enable when not 3
 
 
 CASES = [Case(f"cold_{corner}_n{n}", corner, n) for corner in ("tt", "ss", "ff") for n in (12, 16, 20)] + [
@@ -94,6 +95,7 @@ CASES = [Case(f"cold_{corner}_n{n}", corner, n) for corner in ("tt", "ss", "ff")
     Case("band_14_ff_n12", "ff", 12, kind="far", ring_band=14),
     Case("band_14_ff_n13", "ff", 13, kind="far", ring_band=14),
     Case("acquire_cut_short", "ff", 12, kind="cut"),
+    Case("acquire_period_4", "ff", 12, period=4),
     Case("reference_step", "tt", 16, kind="upset", disturb="step"),
     Case("reference_stop", "tt", 16, kind="upset", disturb="stop"),
 ]

@@ -22,7 +22,7 @@ FLIP_EVERY = 5
 PULSE_FS = 1_000_000
 PS = 1e-12
 
-CONTROL, RATIO, BAND_OVERRIDE, STATUS, COUNT, FLAGS, HANDOVER = 0, 1, 2, 5, 9, 11, 12
+CONTROL, RATIO, BAND_OVERRIDE, STATUS, COUNT, ACQUIRE_REGISTER, FLAGS, HANDOVER = 0, 1, 2, 5, 9, 10, 11, 12
 SEARCH = 2
 RELEASE = 4
 PULLIN = 5
@@ -32,7 +32,6 @@ TRACK = 8
 FAIL = 9
 HELD = 10
 ACQUIRE = 11
-ACQUIRE_PERIOD = 3
 ACQUIRE_LAST = 100
 CLEAN_RUN = 32
 VOTE_LAST = 47
@@ -314,6 +313,14 @@ class Bench:
         await self.write(RATIO, self.case.n)
         if self.case.band >= 0:
             await self.write(BAND_OVERRIDE, 0x80 | self.case.band)
+        if self.case.period != 3:
+            # a period of 2 leaves no pumped cycle and must be ignored
+            await self.write(ACQUIRE_REGISTER, 2)
+            kept = await self.read(ACQUIRE_REGISTER)
+            await self.write(ACQUIRE_REGISTER, self.case.period)
+            period = await self.read(ACQUIRE_REGISTER)
+            self.check("re-release period written, 2 ignored", (kept, period) == (3, self.case.period),
+                       f"register {kept}, then {period}")
         await self.write(CONTROL, 1)
         self.enabled = self.cycle
 
@@ -440,8 +447,8 @@ class Bench:
             if not all(acq for _, acq in acquisition["controls"]):
                 wrong.append(f"acquisition {index}: acq low")
             first = holds.index(1) if 1 in holds else len(holds)
-            late = [k for k in range(first, len(holds)) if holds[k] != ((k - first) % ACQUIRE_PERIOD == 0)]
-            if first >= ACQUIRE_PERIOD or late:
+            late = [k for k in range(first, len(holds)) if holds[k] != ((k - first) % self.case.period == 0)]
+            if first >= self.case.period or late:
                 wrong.append(f"acquisition {index}: holds at {[k for k, hold in enumerate(holds) if hold][:6]}")
             if "handover" not in acquisition and acquisition["ended"] and len(holds) != ACQUIRE_LAST:
                 wrong.append(f"acquisition {index}: ended after {len(holds)} cycles without a hand-over")
@@ -578,7 +585,7 @@ class Bench:
         error is. Pull-in must wait for 32 flag-free cycles, and lock comes only from there."""
         at = await self.run(LOCK_LIMIT + 800, until=Bench.locked)
         first = self.handovers[0][0] if self.handovers else None
-        self.check("hand-over cut short", first == 2 * ACQUIRE_PERIOD, f"first hand-over after {first} cycles")
+        self.check("hand-over cut short", first == 2 * self.case.period, f"first hand-over after {first} cycles")
         error = self.handover_errors[0] if self.handover_errors else 0.0
         lead, lag = self.fit.window_margins(self.loop.n, self.loop.period(int(self.dut.band.value)))
         self.check("cut outside the window", not -lag <= error < lead, f"error {error / PS:.1f} ps at the hand-over")

@@ -200,3 +200,20 @@ def test_window_margins_go_into_the_fit_in_seconds():
     assert corner_fit.extra["window_lead_n12_s"] == pytest.approx(0.25 * 4e-9 / 12, rel=1e-12)
     assert corner_fit.extra["window_lag_n20_s"] == pytest.approx(0.5 * 200e-12, rel=1e-12)
     assert corner_fit.window_margins(12, 4e-9 / 12) == (pytest.approx(0.25 * 4e-9 / 12), pytest.approx(0.4 * 4e-9 / 12))
+
+
+def test_loop_bench_measures_the_margins_at_both_ratios(monkeypatch):
+    corner_fit = model.load_fit(Path(__file__).resolve().parent / "cases" / "fit_tt.json")
+    corner_fit.extra = {}
+    asked = []
+
+    def margins(band, volts, n):
+        asked.append((band, n))
+        return 0.4, {12: 0.25, 20: 0.2}[n], {12: 0.4, 20: 0.5}[n], 3
+
+    monkeypatch.setattr(bench, "retime_margins", margins)
+    monkeypatch.setattr(bench.fit, "parallel", lambda job, items: [job(item) for item in items])
+    bench.window_margins(corner_fit)
+    assert sorted(n for _, n in asked) == [12, 20]
+    assert corner_fit.extra["window_lead_n20_s"] == pytest.approx(0.2 * 200e-12, rel=1e-12)
+    assert corner_fit.extra["window_lag_n12_s"] == pytest.approx(0.4 * 4e-9 / 12, rel=1e-12)
