@@ -576,6 +576,9 @@ when a simulation cannot run. The cases and their checks are listed below.
      - as above, with the ring running as band 14 from the release while the search ends on band 15
    * - far_slow_ss, far_fast_ff
      - as above at N = 12, with the ring moved 8% slow (ss) and 8% fast (ff) from the release on
+   * - acquire_period_4
+     - cold start at ff, N = 12, with M = 4 written to the ACQUIRE register after a write of 2 that
+       must be ignored, so each burst has two pumped cycles
    * - acquire_cut_short
      - ff at N = 12 with the flag held low through the first acquisition, so it hands over after
        two bursts outside the window, and pull-in must wait for 32 flag-free cycles
@@ -630,11 +633,11 @@ when a simulation cannot run. The cases and their checks are listed below.
 -----------
 
 The following table gives the cases whose acquisition is longest and those that disturb the
-loop, from the logic bench by hand on 93f69ee with MDLL_FITS=tests/cases/window_fits (model, RTL in
+loop, from the logic bench by hand on c04ffa2 with MDLL_FITS=tests/cases/window_fits (model, RTL in
 Icarus). Those fits are the committed fits with the window margins of the sign-off run of 42e305e
 (retime bench, schematic) added by hand, and the acquisition's charge is that of the DC currents,
 because no fit holds acq_points yet. All 42 cases passed, the reset test found no unknown output
-and no illegal state error, and the bench took 113 CPU-seconds (53 s of wall time with two
+and no illegal state error, and the bench took 130 CPU-seconds (55 s of wall time with two
 simulators).
 
 .. list-table::
@@ -676,6 +679,11 @@ simulators).
      - 24
      - +31.2
      - 1067
+   * - acquire_period_4
+     - -16.5
+     - 20
+     - -1.6
+     - 1063
    * - acquire_cut_short
      - -16.5
      - 6
