@@ -828,3 +828,13 @@ and a simulation that cannot run raises BenchError.
      - the case's other failed checks (codes or band other than the model's, replaced edge), as text
    * - cpu_s
      - CPU time of the run
+
+9. Planted fault
+================
+
+tests/faults/window_flag_ignored_while_tracking.patch writes the list of cycles whose window flag
+counts state by state and leaves out tracking. Once lock is declared no flagged cycle is seen, so
+lock stands while the reference lies outside the window. On a copy of 83663c2 with the patch
+applied, the logic bench by hand (MDLL_FITS=tests/cases/window_fits, model, RTL in Icarus) failed
+reference_step and reference_stop on the check that lock drops within 20 cycles, with lock still
+asserted in state 8, and the reset test passed. The fault therefore fails the logic_bench row.
