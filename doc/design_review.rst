@@ -350,11 +350,10 @@ each. Figures are model figures from the runs named, RTL in Icarus.
        each release, the PFD's charge for it, the flag of the window on fb) and, once injected,
        the window on fb without a clip, with every divout edge at its own time. Lock time is the
        worst of N = 12 to 20 at each corner, acquisition included (design failures 1.L1).
-     - blocks.lock_us at every ratio. Figures: 4.268, 4.352 and 4.280 us at tt, ss and ff, every
-       start handed over on its first attempt, worst residual +3.86%, +4.68% and -16.47%
-       (python3 -m mdll.bench ratios on tests/cases/window_fits at 93f69ee, the committed fits with
-       the window margins of the sign-off run of 42e305e and the acquisition's charge from the DC
-       currents). The transistor acquisition run against the model is not part of these runs.
+     - blocks.lock_us at every ratio. Figures: 4.220, 4.256 and 4.256 us at tt, ss and ff, every
+       start handed over on its first attempt, worst residual -3.47%, -4.69% and -17.95% (blocks
+       bench by hand at each corner on 1b09c6b, the acquisition's charge from the DC currents). The
+       transistor acquisition run against the model is not part of these runs.
    * - D3
      - Lock and loss of lock were judged on divout counts, which read 32 for any walk under 2 ns,
        and nothing re-released the ring while tracking.

@@ -1274,11 +1274,10 @@ at a release once the window flag stayed low on every pumped cycle of two bursts
 model carries the same equations: the error accumulates from each release, each pumped cycle adds
 the PFD's charge for it, and the flag reads the window that runs on fb, with its lead and lag taken
 from the retime bench into the fit. Once injected the error is no longer clipped, and every divout
-edge lies at its own time. On the committed fits with the window margins of the sign-off run of
-42e305e added by hand, every cold start from N = 12 to 20 at tt, ss and ff handed over on its first
-attempt, after 6 to 45 cycles, and locked within 4.196 to 4.352 us (model, RTL in Icarus, the
-acquisition's charge from the pump's DC currents because no fit holds the charge bench's points
-with acq high yet).
+edge lies at its own time. In the blocks bench at tt, ss and ff (by hand on 1b09c6b) every cold
+start from N = 12 to 20 handed over on its first attempt, and lock_us was 4.220, 4.256 and 4.256 us
+(model, RTL in Icarus, the acquisition's charge from the pump's DC currents because no fit holds
+the charge bench's points with acq high yet).
 
 1.L2 Lock and loss of lock on counts alone
 ------------------------------------------

@@ -712,21 +712,21 @@ time as ``lock_us_nN``. ``lock_us``, the figure of the specification's lock-time
 of the nine ratios, and ``lock_us_ratio_max`` repeats it. A ratio that does not lock, or that
 locks and then fails one of its case's checks, is printed as an error and leaves out both worst
 figures. A cold start that retries after a failed trim would take 1627 to 1721 cycles (6.5 to
-6.9 us), so every cold start must hand over on its first attempt, which the cold cases check. The band and
-trim code that each cold start ends on also set the model's lock point, bandwidth and DJ at that
-ratio (Loop at every ratio, section 1). The bench then prints the residual of the band search at
+6.9 us), so every cold start must hand over on its first attempt, which the cold cases check. The
+band and trim code that each cold start ends on also set the model's lock point, bandwidth and DJ
+at that ratio (Loop at every ratio, section 1). The bench then prints the residual of the band search at
 each ratio, the period error of N ring periods at the preset on the band that the cold start ends
 on (positive is a slow ring), and the largest as ``residual_worst_pct`` with its N and band.
 
-The following table gives the lock time at each ratio from ``python3 -m mdll.bench ratios`` on
-tests/cases/window_fits at 93f69ee (model, RTL in Icarus, the acquisition's charge from the DC
-currents), with the residual beside it. Every start handed over on its first attempt. These runs
-use the committed fits' bands, not the blocks bench's interior points of Loop at every ratio
-(section 2).
+The following table gives the lock time at each ratio from the blocks bench at each corner
+(``signoff sim signoff/mdll.toml blocks --corner CORNER`` by hand on 1b09c6b, model on that bench's
+own fit, RTL in Icarus, the acquisition's charge from the DC currents), with the residual and the
+band that the cold start ends on beside it. Every start handed over on its first attempt, since a
+retry would have added at least 108 cycles.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 15 15 15 15 15 15
+   :widths: 6 12 18 12 18 12 18
 
    * - N
      - tt (us)
@@ -737,71 +737,77 @@ use the committed fits' bands, not the blocks bench's interior points of Loop at
      - ff residual (%)
    * - 12
      - 4.196
-     - -0.61
-     - 4.196
-     - -3.58
-     - 4.280
-     - -16.46
+     - -2.49 (band 12)
+     - 4.208
+     - +2.00 (band 8)
+     - 4.256
+     - -17.95 (band 15)
    * - 13
      - 4.196
-     - +1.41
+     - -0.51 (band 11)
      - 4.208
-     - -4.00
-     - 4.256
-     - -9.50
+     - +1.71 (band 7)
+     - 4.244
+     - -11.12 (band 15)
    * - 14
+     - 4.196
+     - +0.76 (band 10)
+     - 4.196
+     - +0.67 (band 6)
      - 4.220
-     - +2.71
-     - 4.256
-     - +3.38
-     - 4.196
-     - -2.54
+     - -4.28 (band 15)
    * - 15
-     - 4.232
-     - +2.98
      - 4.196
-     - +1.01
+     - +1.03 (band 9)
      - 4.196
-     - -0.35
+     - -1.64 (band 5)
+     - 4.196
+     - -2.12 (band 14)
    * - 16
      - 4.196
-     - +0.54
+     - +0.54 (band 8)
      - 4.232
-     - -4.51
+     - -4.69 (band 4)
      - 4.196
-     - -0.71
+     - -0.71 (band 13)
    * - 17
      - 4.196
-     - +0.63
-     - 4.220
-     - +1.45
+     - -1.27 (band 7)
      - 4.208
-     - +2.02
+     - +1.26 (band 4)
+     - 4.196
+     - +0.20 (band 12)
    * - 18
-     - 4.196
-     - -1.60
-     - 4.196
-     - -0.83
      - 4.220
-     - +2.13
+     - -3.47 (band 6)
+     - 4.208
+     - -3.43 (band 3)
+     - 4.196
+     - +0.31 (band 11)
    * - 19
-     - 4.268
-     - +3.86
-     - 4.352
-     - +4.68
      - 4.220
-     - +1.80
+     - +1.90 (band 6)
+     - 4.256
+     - +1.93 (band 3)
+     - 4.196
+     - -0.01 (band 10)
    * - 20
      - 4.196
-     - +0.24
+     - -1.66 (band 5)
+     - 4.208
+     - -3.04 (band 2)
      - 4.196
-     - -0.43
-     - 4.196
-     - +0.75
+     - -1.04 (band 9)
 
-The worst lock time is 4.352 us (ss, N = 19), where the residual of +4.68% on band 3 takes 45
-cycles to hand over. The worst residual is -16.47% at ff, N = 12, on band 15, which hands over after
-27 cycles. The lock time meets the specification's 6 us at every ratio and corner on this model.
+lock_us is 4.220, 4.256 and 4.256 us at tt, ss and ff, against the specification's 6 us. The
+worst residual is -3.47% at tt (N = 18, band 6), -4.69% at ss (N = 16, band 4) and -17.95% at ff
+(N = 12, band 15). The same cold starts on the committed fits with the window margins added by
+hand (``python3 -m mdll.bench ratios`` on tests/cases/window_fits at 93f69ee) gave 4.268, 4.352
+and 4.280 us, the longest at ss with N = 19, where a residual of +4.68% on band 3 took 45 cycles to
+hand over. The bench's own fits differ from the committed ones in the interior points of each band
+(Loop at every ratio, section 2), which moves the residuals by up to 2.0 points at tt, 5.7 at ss
+and 1.8 at ff.
+
 The loop bench takes its band and trim code from one cold start on its corner's fit, through
 ``logic.calibrate(fit, n)`` (``python3 -m mdll.logic --calibrate FIT.json N`` by hand), after it
 has measured the window margins on the same fit. Its results are given in the following table. A
