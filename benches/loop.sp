@@ -5,12 +5,13 @@ olive-mdll closed loop on transistors from the phase release
 * Injection starts at tinj, once the divider has run from its cold
 * start. hold is set from the start, so the ring runs to its first
 * window after tinj and waits there. The logic clears hold on refck's
-* fall and the next reference edge releases ring and divider together.
+* fall four cycles after injen rises, so the ring waits about 16 ns,
+* and the next reference edge releases ring and divider together.
 * The whole run keeps one step, tmax, and the in-situ ring runs that the
 * model is fitted on take the same step, since the period's error at a
 * given step is what the comparison must cancel. At 5 ps the periods came
 * out up to 1.4 ps off, unevenly, as the edges beat against the steps.
-.param band=6 code=16 ndiv=16 vc0=0.35 inj=1 tref=0.5n tinj=2.5n trel=6.6n tstop=30n tmax=2.5p
+.param band=6 code=16 ndiv=16 vc0=0.35 inj=1 tref=0.5n tinj=2.6n trel=18.6n tstop=30n tmax=2.5p
 .param release=1 tpower=0 clamp=0
 .option method=trap
 * At ff the pump's switch nodes float between windows, and the solver

@@ -151,14 +151,17 @@ def bare_fit(pump, pfd, rings):
 # ------------------------------------------------------------------
 # Top-level deck
 # ------------------------------------------------------------------
-# The run starts with hold set and the reference's first rise at REF_START. Injection starts at
-# INJECT, after the divider has left its cold state, so the ring waits in its next window.
-# hold clears on refck's fall at RELEASE, and the rise after it (cycle 0) releases ring and
-# divider. The loop run and the in-situ ring runs take one step of STEP.
+# The run starts with hold set and the reference's first rise at REF_START. Injection starts on
+# refck's fall at INJECT, after the divider has left its cold state, so the ring waits in its
+# next window. hold clears on the fall HOLD_CYCLES later, as the sequencer's release state does,
+# and the rise after it (cycle 0) releases ring and divider. The ring thus waits about 16 ns,
+# which is what the dynamic nodes must survive. The loop run and the in-situ ring runs take one
+# step of STEP.
 REF_START = 0.5e-9
-INJECT = 2.5e-9
-RELEASE = 6.6e-9
-FIRST_EDGE = 8.5e-9
+HOLD_CYCLES = 4
+INJECT = 2.6e-9
+RELEASE = INJECT + HOLD_CYCLES * model.T_REF
+FIRST_EDGE = REF_START + (HOLD_CYCLES + 1) * model.T_REF
 STEP = 2.5e-12
 
 

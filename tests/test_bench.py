@@ -13,9 +13,10 @@ from mdll.edges import MeasurementError  # noqa: E402
 
 PS = 1e-12
 T_REF = 4e-9
+RELEASE_EDGE = bench.FIRST_EDGE + 40 * PS
 
 
-def table(delays, start=8.54e-9, cycles=4):
+def table(delays, start=RELEASE_EDGE, cycles=4):
     refck = start + np.arange(-2, cycles + 1) * T_REF
     refg = np.array([edge + delays[index] for index, edge in enumerate(refck[2:]) if delays[index] is not None])
     return {"refck": refck, "refg": refg}
@@ -30,7 +31,7 @@ def test_gate_delay_comes_from_the_release_edge():
 
 def test_edges_before_the_release_are_ignored():
     refck, _, delay = bench.reference_cycles(table([30 * PS, 42 * PS, 42 * PS, 42 * PS, 42 * PS]), 4)
-    assert refck[0] == pytest.approx(8.54e-9)
+    assert refck[0] == pytest.approx(RELEASE_EDGE)
     assert delay == pytest.approx(30 * PS, rel=1e-6, abs=0)
 
 
@@ -57,11 +58,11 @@ def test_too_few_reference_edges():
 def sign_waves(pins, stop=None):
     """refck rising every 4 ns from 0.54 ns, and a sign pin that takes pins[k] 1 ns after the
     reference edge k after the release and holds it to the next."""
-    time = np.arange(0, stop or (8.54e-9 + (len(pins) - 0.4) * T_REF), 1 * PS)
+    time = np.arange(0, stop or (RELEASE_EDGE + (len(pins) - 0.4) * T_REF), 1 * PS)
     refck = np.where(((time - 0.54e-9) % T_REF) < T_REF / 2, 0.7, 0.0)
     sign = np.zeros_like(time)
     for index, pin in enumerate(pins):
-        sign[time > 8.54e-9 + index * T_REF + 1e-9] = 0.7 * pin
+        sign[time > RELEASE_EDGE + index * T_REF + 1e-9] = 0.7 * pin
     return time, sign, refck
 
 
@@ -73,7 +74,7 @@ def test_flop_sign_taken_on_the_fall_after_each_reference_edge():
 
 
 def test_flop_sign_without_a_fall_fails():
-    time, sign, refck = sign_waves([1, 0, 1], stop=8.54e-9 + 2 * T_REF + 1e-9)
+    time, sign, refck = sign_waves([1, 0, 1], stop=RELEASE_EDGE + 2 * T_REF + 1e-9)
     with pytest.raises(MeasurementError, match="refck fall"):
         bench.flop_signs(time, sign, refck, 0.35, 3)
 
@@ -159,9 +160,9 @@ def test_five_gigahertz_names():
 def release_waves(first, period=250 * PS, gate=47 * PS, count=20):
     """refck rising every 4 ns from 0.5443 ns, refg passing the release edge after the gate's delay,
     and fb rising first after refg and then every period."""
-    time = np.arange(0, 12.9e-9, 0.1 * PS)
+    time = np.arange(0, bench.FIRST_EDGE + 4.4e-9, 0.1 * PS)
     refck = np.where(((time - 0.5443e-9) % T_REF) < T_REF / 2, 0.7, 0.0)
-    release = 8.5443e-9 + gate
+    release = bench.FIRST_EDGE + 44.3 * PS + gate
     refg = np.where((time > release) & (time < release + 100 * PS), 0.7, 0.0)
     rises = release + first + period * np.arange(count)
     fb = np.zeros_like(time)

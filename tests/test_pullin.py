@@ -172,13 +172,13 @@ def square(time, rises, width):
 
 
 def waves(errors, gated, volts, up, cycles=4, drop_window=None):
-    """Release at refck's rise after 8.5 ns; fb at the reference edge plus errors[k], sel from
+    """Release at refck's rise just after FIRST_EDGE; fb at the reference edge plus errors[k], sel from
     125 ps before fb to 60 ps after it, refg 42 ps after refck and gated[k] later (none when
     gated[k] is None), vctrl stepping to
     volts[k + 1] 100 ps after the edge, up high for up[k] after the window opens."""
     step = 0.5 * PS
     time = np.arange(0, fit.FIRST_EDGE + (cycles + 0.6) * T_REF, step)
-    refck_rises = 0.54e-9 + np.arange(0, cycles + 3) * T_REF
+    refck_rises = fit.FIRST_EDGE + 40 * PS + np.arange(-2, cycles + 1) * T_REF
     refck = square(time, refck_rises, T_REF / 2)
     release = refck_rises[2]
     edges = release + 42 * PS + np.arange(cycles + 1) * T_REF
