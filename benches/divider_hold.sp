@@ -1,4 +1,7 @@
 divider count across a stopped clock
+* ------------------------------------------------------------------
+* divider_hold.sp  divider count across a stopped clock
+* ------------------------------------------------------------------
 .param fclk=4g
 .param ndiv=16
 .param skip=66 phase=0 tmax=5p
@@ -53,6 +56,7 @@ cw_out out 0 {1f*wire*cfactor}
 * ------------------------------------------------------------------
 * The out rises on both sides of the stop must lie N clocks apart once
 * the skipped periods are taken off, and so must the two rises after.
+* Only the count is judged, so the step may reach 5 ps.
 .tran 1p {tstop} 0 {tmax} uic
 .control
 run

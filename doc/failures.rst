@@ -1259,3 +1259,28 @@ pump_balance_move_5ghz = +2.31 ps against the limit of 2 ps (-0.56 ps in the sig
 42e305e). The balance at 5.0 GHz runs from -3.04 ps at 0.25 V through -1.53 ps at 0.35 V to +0.79
 ps at 0.45 V, against -0.10, +0.40 and -0.16 ps at wire = 1, so the move comes
 from the low end of the control window as at 4.0 GHz (section 1.55). No circuit was changed.
+
+
+1.K1 Release after the logic's own wait
+---------------------------------------
+
+The sequencer raises injen on refck's fall after the fourth preset cycle and clears hold on the
+fall four cycles later, so the ring waits in its window for about 16 ns before the release edge.
+The release and loop decks waited about 4 ns (injen at 2.5 ns, hold cleared at 6.6 ns, release
+edge at 8.5 ns). They now raise injen at 2.6 ns and clear hold at 18.6 ns, and the release edge is
+the reference rise at 20.5 ns. The release check, the release kick, the loop bench and the pull-in
+runs all take these times from one place, and each release deck runs 12 ns longer.
+
+With that wait on the unchanged circuits (release check by hand on 2f6cace with the committed
+fits, schematic), the first window at ss (band 4, 0.312 V) opened 200.1 ps before the reference
+edge and shut 15.7 ps before it, so release_bracketed read 0. At the fast-hot-low crossing (ff
+devices, 0.665 V, 125 °C, band 11 at 0.338 V, the in-situ lock point found there by hand) it opened
+188.4 ps early and shut 7.0 ps early. tt and ff still bracketed the edge (lead 58.6 and 63.6 ps,
+lag 98.1 and 86.5 ps).
+
+While the ring waits, ph2 is low. The third stage of every TSPC flop in the divider's first cell
+and in the retimer then floats, and so do the first and second stages of any later divider cell
+whose clock stopped high. A new deck, ``benches/divider_hold.sp``, stops the divider's clock low
+for 16.5 ns at a chosen point of the count and checks that the count goes on exactly. At
+fast-hot-low the unchanged divider lost its count in 5 of 7 stops at N = 12, 16 and 20, with an
+output rise during the stop each time.
