@@ -39,8 +39,9 @@ Each block is judged on its own bench, with the figures that bench must print fo
 work. The ring runs first at the ends of the pump's matched window within the control range (0.20
 to 0.50 V), as the blocks bench does, and the divider and retimer then run at the points that the
 ring's figures give. The pump matched from 0.10 V to 0.55 V or more in every run, so the ring ran
-at 0.20 and 0.50 V throughout. The lock-point benches (ring, mux and flop, release) and the loop bench are no
-block benches and were not run at the crossings. The table lists the benches.
+at 0.20 and 0.50 V throughout. The lock-point benches (ring, mux and flop, release) and the loop
+bench are no block benches and were not run at the crossings, except the release at fast-hot-low
+(section 3.6). The table lists the benches.
 
 =======  =====================================  ===================================================  =========================================
 Block    Bench                                  Works when                                           Rows
@@ -177,6 +178,29 @@ outbuf rise, 20 to 80%               ps    12.6   9.8        6.9           10.9 
 outbuf duty distortion               %     -0.80  -0.25      -0.12         -0.70      0.25        0.19
 outbuf power                         uW    72.0   69.4       70.5          64.2       93.1        83.6
 ===================================  ====  =====  =========  ============  =========  ==========  =====
+
+3.6 Release at fast-hot-low
+---------------------------
+
+Fast-hot-low leaks most, so the release check was run there by hand with the logic's own wait
+(hold cleared four reference cycles after injection starts, about 16 ns in the window). The lock
+point was found on the top-level deck with injection off: band 11 ran 260.13, 249.24 and 240.21 ps
+at 0.31, 0.34 and 0.37 V, which puts N = 16 periods on 4 ns at 0.338 V. The table gives the first
+window after the release against the reference edge it must hold, on the unchanged circuits
+(2f6cace) and with the keepers of design failures sections 1.K2 and 1.K3 (b42d270), schematic.
+
+============  ====  ==========  ============
+Figure        Unit  Unchanged   With keepers
+============  ====  ==========  ============
+lead          ps    188.4       60.8
+lag           ps    −7.0        94.0
+bracketed           0           1
+============  ====  ==========  ============
+
+On the unchanged circuits the window shut before the reference edge because the divider lost its
+count during the wait. The divider's hold deck (``benches/divider_hold.sp``, clock stopped low for
+16.5 ns) kept the count in 15 of 15 stops at N = 12, 16 and 20 with the keepers, against 2 of 7
+without them.
 
 4. Rows
 =======

@@ -326,3 +326,36 @@ sign-off run is the one named in the README.
        stronger tuning device (design failures 1.40).
      - ring_top.band0_top_ghz at ss with wire = 2 (own row at least 5.3 GHz): 5.62 GHz (signoff
        sim by hand); fmin 2.79 GHz at ff over 0.25 to 0.45 V (ring bench by hand).
+
+4. Review of the self-calibrated loop
+=====================================
+
+The loop calibrated itself and locked at tt, ss and ff at the logic's own band and code. A fourth
+review reran the sign-off and read the start-up path from the search to lock, and gave six cases
+(D1 to D6). The table gives the cases mended so far, with the fix and the runs that cover them.
+Figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 32 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - D4
+     - The logic holds the ring in its window for about 16 ns before the phase release, while
+       the release and loop decks waited about 4 ns. With ph2 low the TSPC nodes of the divider
+       and the retimer hold their state on charge alone, and at ss the divider's count leaked
+       away, so the first window shut before the reference edge.
+     - Every deck that releases the ring raises injen and clears hold on refck's falls four
+       cycles apart, as the sequencer does, and releases at 20.5 ns. Every node that a stopped
+       clock leaves floating has a 1-fin keeper that conducts only while no clocked stage drives
+       it, in all four divider cells and on the retimer's q1b and q2 (design failures 1.K1 to
+       1.K3).
+     - Release check with the logic's wait (blocks bench's release, by hand on b42d270 with the
+       committed fits): lead and lag 58.6/98.1, 51.2/114.1 and 63.7/86.5 ps at tt, ss and ff,
+       and 60.8/94.0 ps at the fast-hot-low crossing, where the unchanged circuits missed at ss
+       and fast-hot-low. ``benches/divider_hold.sp`` at fast-hot-low: 15 of 15 stops of 16.5 ns
+       at N = 12, 16 and 20 keep the count, against 2 of 7 before. The acquisition's re-releases
+       hold the ring for about 4 ns and were not run on transistors.

@@ -1278,9 +1278,75 @@ devices, 0.665 V, 125 °C, band 11 at 0.338 V, the in-situ lock point found ther
 188.4 ps early and shut 7.0 ps early. tt and ff still bracketed the edge (lead 58.6 and 63.6 ps,
 lag 98.1 and 86.5 ps).
 
-While the ring waits, ph2 is low. The third stage of every TSPC flop in the divider's first cell
-and in the retimer then floats, and so do the first and second stages of any later divider cell
-whose clock stopped high. A new deck, ``benches/divider_hold.sp``, stops the divider's clock low
-for 16.5 ns at a chosen point of the count and checks that the count goes on exactly. At
-fast-hot-low the unchanged divider lost its count in 5 of 7 stops at N = 12, 16 and 20, with an
-output rise during the stop each time.
+While the ring waits, ph2 is low. The third stage of every TSPC flop whose clock stopped low then
+floats (the divider's first cell, the retimer's two flops and any later divider cell whose clock
+stopped low), and in a later cell whose clock stopped high the first and second stages float. A new
+deck, ``benches/divider_hold.sp``, stops the divider's clock low for 16.5 ns at a chosen point of
+the count and checks that the count goes on exactly. At fast-hot-low the unchanged divider lost its
+count in 5 of 7 stops at N = 12, 16 and 20, with an output rise during the stop each time.
+
+1.K2 Keepers on every floating node
+-----------------------------------
+
+Every node that a stopped clock leaves floating was given a keeper, in each of the four divider
+cells and in the retimer's two flops (e06952f). A keeper conducts only while no clocked stage
+drives its node. The third stage's keeper is cut off by the clock or by the precharged second
+stage, the second stage's keeper by the clock and by the first stage while that discharges it,
+and the first stage's keeper by the clock. Because none fights a driver, every keeper device has
+1 fin. At ff, 0.665 V and 125 °C a 1-fin stack carries 9.1 µA (nmos) or 6.7 µA (pmos) with its node
+0.1 V off the rail, against 11 nA or 22 nA of leakage from an off 2-fin device (operating point by
+hand). Each kept node's complement comes from a 1-fin inverter of its own, except q in the divider
+(qb) and q1b in the retimer (flop 2's first stage, transparent while ph2 is low). The divider
+cell grew from 30 to 60 devices.
+
+At fast-hot-low the divider deck kept the count through 15 of 15 stops (N = 12, 16 and 20, each at
+four or five points of the count). At the committed lock points the release check bracketed the
+edge at every corner, but the first error after the release grew by 8 ps at tt (release kick 10.1
+against 1.9 ps) and by 6 ps at ff, and the window's lead at N = 20 at ss fell from 0.191 to 0.182
+of the ring period. The retimer's two pmos keepers put two gates on ph2, and the ring ran 0.51 ps
+(tt), 0.67 ps (ss) and 0.42 ps (ff) longer in situ at the committed lock points. At the lock point
+found again in situ the release at tt and ss matched the unchanged circuits (lead and lag 58.8/98.0
+and 51.2/113.9 ps, kick 1.8 and 5.2 ps), so only the fits moved. The q1b and q2 keepers also load
+the path that opens the window.
+
+1.K3 Retimer keepers for the low state only
+-------------------------------------------
+
+The ring only ever waits with its window open, so en is high and q1b and q2 are both low for the
+whole wait. Each is now held low by one 1-fin nmos stack gated by en and by its own flop's second
+stage, which is off whenever the third stage pulls high, so the keeper never fights a driver
+(b42d270). Nothing new loads ph2 and there is no inverter for q2, and the divider keeps the keepers
+of section 1.K2. The ring, the window and the release at tt and ff came out as on the unchanged
+circuits, and the window's lead at N = 20 at ss fell by 0.002 of the ring period.
+
+The table gives the figures of the blocks bench's parts, run by hand one corner at a time with
+the committed fits and their lock points (schematic). The divider ran at 1.1 times the ring's top
+frequency from the same fits (9.82, 7.15 and 13.05 GHz). The columns "before" are 2f6cace, with the
+logic's wait on the unchanged circuits, and "after" are b42d270, where the divider is that of
+e06952f.
+
+======================  ======  ======  ======  ======  ======  ======  ======
+Figure                  Unit    tt      tt      ss      ss      ff      ff
+                                before  after   before  after   before  after
+======================  ======  ======  ======  ======  ======  ======  ======
+release lead            ps      58.6    58.6    200.1   51.2    63.6    63.7
+release lag             ps      98.1    98.1    -15.7   114.1   86.5    86.5
+release bracketed               1       1       0       1       1       1
+release kick            ps      1.95    1.91    -143.7  5.33    1.52    1.50
+divider counts exactly          1       1       1       1       1       1
+divider settling        clocks  0.400   0.442   0.415   0.455   0.391   0.434
+window lead, N = 12     T       0.261   0.261   0.242   0.242   0.282   0.282
+window lag, N = 12      T       0.382   0.382   0.450   0.450   0.332   0.332
+window lead, N = 20     T       0.225   0.225   0.191   0.189   0.250   0.250
+window lag, N = 20      T       0.494   0.494   0.549   0.549   0.434   0.434
+CPU, release deck       s       72.6    121.1   81.8    106.7   74.5    99.8
+CPU, divider at N = 20  s       19.1    43.6    26.0    57.0    19.2    38.1
+CPU, retimer at N = 12  s       95.2    178.3   110.3   137.9   94.7    148.4
+======================  ======  ======  ======  ======  ======  ======  ======
+
+The divider counted N = 12 and 20 exactly at every corner, and its settling after the clock edge
+(the same at both ratios) grew by about 0.04 clocks against the bench's limit of half a clock. The
+window's margins moved by 0.002 of the ring period at most. The machine was shared, and nearly the
+same release deck took 98 s at tt on e06952f and 121 s on b42d270, so the CPU times are good to
+about 20%. The divider's own decks take about twice as long and the top-level decks about a third
+longer.
