@@ -7,10 +7,10 @@
 *
 * While the ring waits in its window (about 16 ns at the release) clk
 * stops low in the first cell and at either level in the others, and
-* the floating nodes lost the count within 8 ns at ss. Every node that
-* a stopped clock leaves floating therefore has a keeper that conducts
-* only while no clocked stage drives the node, so it never fights a
-* driver and one fin is enough. At ff, 0.665 V and 125 C a 1-fin
+* at ss the floating nodes lost the count. Every node that a stopped
+* clock leaves floating therefore has a keeper that conducts only
+* while no clocked stage drives the node, so it never fights a driver
+* and one fin is enough. At ff, 0.665 V and 125 C a 1-fin
 * keeper stack gives 9.1 uA (nmos) or 6.7 uA (pmos) with its node 0.1 V
 * off the rail, against 11 nA (nmos) or 22 nA (pmos) of leakage from
 * a 2-fin device.

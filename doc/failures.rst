@@ -1299,15 +1299,16 @@ hand). Each kept node's complement comes from a 1-fin inverter of its own, excep
 (qb) and q1b in the retimer (flop 2's first stage, transparent while ph2 is low). The divider
 cell grew from 30 to 60 devices.
 
-At fast-hot-low the divider deck kept the count through 15 of 15 stops (N = 12, 16 and 20, each at
-four or five points of the count). At the committed lock points the release check bracketed the
-edge at every corner, but the first error after the release grew by 8 ps at tt (release kick 10.1
+At fast-hot-low the divider deck kept the count through 15 of 15 stops (N = 12, 16 and 20, at three
+to six points of the count each). At the committed lock points the release check bracketed the edge
+at every corner, but the first error after the release grew by 8 ps at tt (release kick 10.1
 against 1.9 ps) and by 6 ps at ff, and the window's lead at N = 20 at ss fell from 0.191 to 0.182
-of the ring period. The retimer's two pmos keepers put two gates on ph2, and the ring ran 0.51 ps
-(tt), 0.67 ps (ss) and 0.42 ps (ff) longer in situ at the committed lock points. At the lock point
-found again in situ the release at tt and ss matched the unchanged circuits (lead and lag 58.8/98.0
-and 51.2/113.9 ps, kick 1.8 and 5.2 ps), so only the fits moved. The q1b and q2 keepers also load
-the path that opens the window.
+of the ring period. The retimer's two pmos keepers put two gates on ph2, and in situ the ring ran
+250.51 ps (tt), 250.67 ps (ss) and 250.42 ps (ff) at the committed lock points, where the fits put
+250.0 ps. At the lock points found again in situ (0.3539 V at tt, 0.3142 V at ss) the release gave
+lead and lag 58.8/98.0 and 51.2/113.9 ps and kicks of 1.8 and 5.2 ps, as the unchanged circuits at
+tt and the sign-off run at ss (51/114 ps after a 4 ns wait), so only the lock point had moved. The
+q1b and q2 keepers also load the path that opens the window.
 
 1.K3 Retimer keepers for the low state only
 -------------------------------------------
