@@ -153,10 +153,10 @@ def bare_fit(pump, pfd, rings):
 # ------------------------------------------------------------------
 # The run starts with hold set and the reference's first rise at REF_START. Injection starts on
 # refck's fall at INJECT, after the divider has left its cold state, so the ring waits in its
-# next window. hold clears on the fall HOLD_CYCLES later, as the sequencer's release state does,
-# and the rise after it (cycle 0) releases ring and divider. The ring thus waits about 16 ns,
-# which is what the dynamic nodes must survive. The loop run and the in-situ ring runs take one
-# step of STEP.
+# next window. hold clears on the fall HOLD_CYCLES later, as in the sequencer's release state,
+# and the rise after it (cycle 0) releases ring and divider. The ring thus waits about 16 ns as
+# on the chip, since a shorter wait hides the leakage of the divider's and retimer's dynamic
+# nodes. The loop run and the in-situ ring runs take one step of STEP.
 REF_START = 0.5e-9
 HOLD_CYCLES = 4
 INJECT = 2.6e-9
