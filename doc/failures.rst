@@ -1316,8 +1316,8 @@ q1b and q2 keepers also load the path that opens the window.
 The ring only ever waits with its window open, so en is high and q1b and q2 are both low for the
 whole wait. Each is now held low by one 1-fin nmos stack gated by en and by its own flop's second
 stage, which is off whenever the third stage pulls high, so the keeper never fights a driver
-(b42d270). Nothing new loads ph2 and there is no inverter for q2, and the divider keeps the keepers
-of section 1.K2. The ring, the window and the release at tt and ff came out as on the unchanged
+(b42d270). Nothing new loads ph2, q2 needs no inverter, and the divider keeps its keepers from
+section 1.K2. The ring, the window and the release at tt and ff came out as on the unchanged
 circuits, and the window's lead at N = 20 at ss fell by 0.002 of the ring period.
 
 The table gives the figures of the blocks bench's parts, run by hand one corner at a time with
