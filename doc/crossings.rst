@@ -187,7 +187,8 @@ Fast-hot-low leaks most, so the release check was run there by hand with the log
 point was found on the top-level deck with injection off: band 11 ran 260.13, 249.24 and 240.21 ps
 at 0.31, 0.34 and 0.37 V, which puts N = 16 periods on 4 ns at 0.338 V. The table gives the first
 window after the release against the reference edge it must hold, on the unchanged circuits
-(2f6cace) and with the keepers of design failures sections 1.K2 and 1.K3 (b42d270), schematic.
+(2f6cace) and with the keepers of design failures sections 1.K2 and 1.K4 (c2a8947), schematic.
+An earlier keeper revision (b42d270) gave the same figures.
 
 ============  ====  ==========  ============
 Figure        Unit  Unchanged   With keepers

@@ -352,10 +352,12 @@ Figures are schematic.
        cycles apart, as the sequencer does, and releases at 20.5 ns. Every node that a stopped
        clock leaves floating has a 1-fin keeper that conducts only while no clocked stage drives
        it, in all four divider cells and on the retimer's q1b and q2 (design failures 1.K1 to
-       1.K3).
-     - Release check with the logic's wait (blocks bench's release, by hand on b42d270 with the
-       committed fits): lead and lag 58.6/98.1, 51.2/114.1 and 63.7/86.5 ps at tt, ss and ff,
-       and 60.8/94.0 ps at the fast-hot-low crossing, where the unchanged circuits missed at ss
-       and fast-hot-low. ``benches/divider_hold.sp`` at fast-hot-low: 15 of 15 stops of 16.5 ns
-       at N = 12, 16 and 20 keep the count, against 2 of 7 before. The acquisition's re-releases
-       hold the ring for about 4 ns and were not run on transistors.
+       1.K4).
+     - Release check with the logic's wait (the blocks bench's release, by hand on c2a8947 with
+       the committed fits): lead and lag 58.6/98.1, 51.1/114.1 and 63.6/86.5 ps at tt, ss and
+       ff, and 60.8/94.0 ps at the fast-hot-low crossing, where the unchanged circuits missed at
+       ss and fast-hot-low. ``benches/divider_hold.sp`` at fast-hot-low: 15 of 15 stops of 16.5
+       ns at N = 12, 16 and 20 keep the count, against 2 of 7 before. Loop bench at ss on
+       b42d270 with the logic's wait: 34 locked closing cycles, DJ 0.70 ps, model agreement
+       11.0%. The acquisition's re-releases hold the ring for about 4 ns and were not run on
+       transistors.

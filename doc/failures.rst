@@ -1314,40 +1314,56 @@ q1b and q2 keepers also load the path that opens the window.
 -------------------------------------------
 
 The ring only ever waits with its window open, so en is high and q1b and q2 are both low for the
-whole wait. Each is now held low by one 1-fin nmos stack gated by en and by its own flop's second
+whole wait. Each was then held low by one 1-fin nmos stack gated by en and by its own flop's second
 stage, which is off whenever the third stage pulls high, so the keeper never fights a driver
-(b42d270). Nothing new loads ph2, q2 needs no inverter, and the divider keeps its keepers from
+(b42d270). Nothing new loaded ph2, q2 needed no inverter, and the divider kept its keepers from
 section 1.K2. The ring, the window and the release at tt and ff came out as on the unchanged
-circuits, and the window's lead at N = 20 at ss fell by 0.002 of the ring period.
+circuits. At ss the release gave lead and lag 51.2/114.1 ps and the window's lead at N = 20 fell
+from 0.191 to 0.189 of the ring period.
 
-The table gives the figures of the blocks bench's parts, run by hand one corner at a time with
-the committed fits and their lock points (schematic). The divider ran at 1.1 times the ring's top
+The loop bench at ss on this revision (by hand, one run with two workers, schematic) released after
+the logic's wait and held 34 locked closing cycles, with DJ 0.70 ps, spur −45.9 dBc, model
+agreement 11.0% and start offset 0.38 ps, against 34, 0.75 ps, −45.7 dBc and 11.4% in the sign-off
+run of 42e305e. It took 2136 CPU-s, of which the loop deck took 1116 s.
+
+1.K4 Retimer keepers gated by the flops alone
+---------------------------------------------
+
+en also opens the reference gate and the window, so a keeper gated by it ties the flops' state to
+anything else that comes to drive en. The two keepers are now gated by nodes of the flops alone
+(c2a8947). q1b's keeper takes b1, which is q1b's complement while ph2 is low, and q2's keeper takes
+a 1-fin inverter of its own. The window's lead at N = 20 at ss came out 0.190 of the ring period.
+The release bracketed the reference edge at every corner and at fast-hot-low (lead and lag
+60.8/94.0 ps, section 3.6 of the crossings document), and the other figures came out as on the
+unchanged circuits.
+
+The table gives the figures of the blocks bench's parts, run by hand one corner at a time with the
+committed fits and their lock points (schematic). The divider ran at 1.1 times the ring's top
 frequency from the same fits (9.82, 7.15 and 13.05 GHz). The columns "before" are 2f6cace, with the
-logic's wait on the unchanged circuits, and "after" are b42d270, where the divider is that of
-e06952f.
+logic's wait on the unchanged circuits, and "after" are c2a8947, whose divider is that of e06952f.
 
 ======================  ======  ======  ======  ======  ======  ======  ======
 Figure                  Unit    tt      tt      ss      ss      ff      ff
                                 before  after   before  after   before  after
 ======================  ======  ======  ======  ======  ======  ======  ======
-release lead            ps      58.6    58.6    200.1   51.2    63.6    63.7
-release lag             ps      98.1    98.1    -15.7   114.1   86.5    86.5
+release lead            ps      58.6    58.6    200.1   51.1    63.6    63.6
+release lag             ps      98.1    98.1    −15.7   114.1   86.5    86.5
 release bracketed               1       1       0       1       1       1
-release kick            ps      1.95    1.91    -143.7  5.33    1.52    1.50
+release kick            ps      1.95    1.96    −143.7  5.39    1.52    1.52
 divider counts exactly          1       1       1       1       1       1
 divider settling        clocks  0.400   0.442   0.415   0.455   0.391   0.434
 window lead, N = 12     T       0.261   0.261   0.242   0.242   0.282   0.282
 window lag, N = 12      T       0.382   0.382   0.450   0.450   0.332   0.332
-window lead, N = 20     T       0.225   0.225   0.191   0.189   0.250   0.250
+window lead, N = 20     T       0.225   0.225   0.191   0.190   0.250   0.250
 window lag, N = 20      T       0.494   0.494   0.549   0.549   0.434   0.434
-CPU, release deck       s       72.6    121.1   81.8    106.7   74.5    99.8
+CPU, release deck       s       72.6    86.4    81.8    93.0    74.5    84.5
 CPU, divider at N = 20  s       19.1    43.6    26.0    57.0    19.2    38.1
-CPU, retimer at N = 12  s       95.2    178.3   110.3   137.9   94.7    148.4
+CPU, retimer at N = 12  s       95.2    111.1   110.3   129.3   94.7    123.3
 ======================  ======  ======  ======  ======  ======  ======  ======
 
 The divider counted N = 12 and 20 exactly at every corner, and its settling after the clock edge
 (the same at both ratios) grew by about 0.04 clocks against the bench's limit of half a clock. The
-window's margins moved by 0.002 of the ring period at most. The machine was shared, and nearly the
-same release deck took 98 s at tt on e06952f and 121 s on b42d270, so the CPU times are good to
-about 20%. The divider's own decks take about twice as long and the top-level decks about a third
-longer.
+window's margins moved by 0.001 of the ring period at most. The machine was shared, and the same
+release deck at tt took 98 s on e06952f and 121 s on b42d270, whose retimers differ by a few
+devices, so the CPU times are good to about 20%. The divider's own decks take about twice as long,
+and the top-level decks about 15% longer.
