@@ -42,10 +42,10 @@ Na8 q1b ph2 a3x vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pd
 Na9 a3x a2 vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 
 * The ring only ever waits with its window open, so q1b and q2 are
-* both low then and float with ph2 low. Each is held low through its
-* own complement and its own flop's second stage, which is off whenever
-* stage 3 pulls high, so the keeper never fights a driver. b1 is q1b's
-* complement while ph2 is low.
+* both low then and float with ph2 low. Each is held low by an nmos
+* stack gated by its complement and by the second stage of its flop,
+* which is off whenever stage 3 pulls high, so the keeper never fights
+* a driver. b1 is q1b's complement while ph2 is low.
 Nak1  q1b   b1    ak1x  vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: 9.1 uA against 22 nA of leakage from Na7 (ff, 0.665 V, 125 C)
 Nak2  ak1x  a2    vss   vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ as Nak1
 Cw_ak1x ak1x vss {0.15f*wire*cfactor}
@@ -63,7 +63,7 @@ Nb7 q2 b2 vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej
 Nb8 q2 ph2 b3x vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 Nb9 b3x b2 vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 
-* q2 is kept low as q1b, through an inverter of its own
+* q2 is kept low in the same way, its complement from a separate inverter
 Nbk1  q2b   q2    vdd   vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: inverter for the keeper alone
 Nbk2  q2b   q2    vss   vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ as Nbk1
 Nbk3  q2    q2b   bk1x  vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ as Nak1, against Nb7
