@@ -201,7 +201,9 @@ bracketed           0           1
 On the unchanged circuits the window shut before the reference edge because the divider lost its
 count during the wait. The divider's hold deck (``benches/divider_hold.sp``, clock stopped low for
 16.5 ns) kept the count in 15 of 15 stops at N = 12, 16 and 20 with the keepers, against 2 of 7
-without them.
+without them. With the keepers the divider bench at 10.15 GHz, 1.1 times the ring's top there,
+counted N = 12 and 20 exactly and settled in 0.432 clocks, against 0.390 in the crossings run
+(c2a8947, by hand).
 
 4. Rows
 =======
