@@ -330,10 +330,11 @@ sign-off run is the one named in the README.
 4. Review of the self-calibrated loop
 =====================================
 
-The loop calibrated itself and locked at every corner, but the way from the band search's residual
-to lock rested on a model that clipped the error. A fourth review gave six cases (D1 to D6). The
-table gives the cases whose fix lies in the logic and its model, with the test or run that covers
-each. Figures are model figures from the runs named, RTL in Icarus.
+The loop calibrated itself and locked at tt, ss and ff at the logic's own band and code, but the
+way from the band search's residual to lock rested on a model that clipped the error. A fourth
+review reran the sign-off, read the start-up path from the search to lock, and gave six cases (D1
+to D6). The table gives each case with its fix and the test or run that covers it, and each figure
+names its run and says whether it is model or schematic.
 
 .. list-table::
    :header-rows: 1
@@ -367,6 +368,24 @@ each. Figures are model figures from the runs named, RTL in Icarus.
        stop dropped lock after 4 cycles and locked again on band 8 after 581 (logic bench by hand
        on 93f69ee). The transistor run with one reference edge moved by 1 ns is not part of these
        runs.
+   * - D4
+     - The logic holds the ring in its window for about 16 ns before the phase release, while
+       the release and loop decks waited about 4 ns. With ph2 low the TSPC nodes of the divider
+       and the retimer hold their state on charge alone, and at ss the divider's count leaked
+       away, so the first window shut before the reference edge.
+     - Every deck that releases the ring raises injen and clears hold on refck's falls four
+       cycles apart, as the sequencer does, and releases at 20.5 ns. Every node that a stopped
+       clock leaves floating has a 1-fin keeper that conducts only while no clocked stage drives
+       it, in all four divider cells and on the retimer's q1b and q2 (design failures 1.K1 to
+       1.K4).
+     - Release check with the logic's wait (the blocks bench's release, by hand on c2a8947 with
+       the committed fits): lead and lag 58.6/98.1, 51.1/114.1 and 63.6/86.5 ps at tt, ss and
+       ff, and 60.8/94.0 ps at the fast-hot-low crossing, where the unchanged circuits missed at
+       ss and fast-hot-low. ``benches/divider_hold.sp`` at fast-hot-low: 15 of 15 stops of 16.5
+       ns at N = 12, 16 and 20 keep the count, against 2 of 7 before. Loop bench at ss on
+       b42d270 with the logic's wait: 34 locked closing cycles, DJ 0.70 ps, model agreement
+       11.0%. The acquisition's re-releases hold the ring for about 4 ns and were not run on
+       transistors.
    * - D5
      - States 12 to 15 fell into an empty branch with lock left set.
      - A state outside the defined ones returns to the search with lock cleared, and the lock bit

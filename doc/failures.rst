@@ -1302,3 +1302,110 @@ States 12 to 15 fell into an empty default branch and stayed there, with the loc
 was. Any undefined state now starts the search on the next edge with lock cleared, and the lock bit
 reads the lock flag only while tracking. The reset test forces each undefined state with the lock
 flag set and counts every error.
+
+1.K1 Release after the logic's own wait
+---------------------------------------
+
+The sequencer raises injen on refck's fall after the fourth preset cycle and clears hold on the
+fall four cycles later, so the ring waits in its window for about 16 ns before the release edge.
+The release and loop decks waited about 4 ns (injen at 2.5 ns, hold cleared at 6.6 ns, release
+edge at 8.5 ns). They now raise injen at 2.6 ns and clear hold at 18.6 ns, and the release edge is
+the reference rise at 20.5 ns. The release check, the release kick, the loop bench and the pull-in
+runs all take these times from one place, and each release deck runs 12 ns longer.
+
+With that wait on the unchanged circuits (release check by hand on 2f6cace with the committed
+fits, schematic), the first window at ss (band 4, 0.312 V) opened 200.1 ps before the reference
+edge and shut 15.7 ps before it, so release_bracketed read 0. At the fast-hot-low crossing (ff
+devices, 0.665 V, 125 °C, band 11 at 0.338 V, the in-situ lock point found there by hand) it opened
+188.4 ps early and shut 7.0 ps early. tt and ff still bracketed the edge (lead 58.6 and 63.6 ps,
+lag 98.1 and 86.5 ps).
+
+While the ring waits, ph2 is low. The third stage of every TSPC flop whose clock stopped low then
+floats (the divider's first cell, the retimer's two flops and any later divider cell whose clock
+stopped low), and in a later cell whose clock stopped high the first and second stages float. A new
+deck, ``benches/divider_hold.sp``, stops the divider's clock low for 16.5 ns at a chosen point of
+the count and checks that the count goes on exactly. At fast-hot-low the unchanged divider lost its
+count in 5 of 7 stops at N = 12, 16 and 20, with an output rise during the stop each time.
+
+1.K2 Keepers on every floating node
+-----------------------------------
+
+Every node that a stopped clock leaves floating was given a keeper, in each of the four divider
+cells and in the retimer's two flops (e06952f). A keeper conducts only while no clocked stage
+drives its node. The third stage's keeper is cut off by the clock or by the precharged second
+stage, the second stage's keeper by the clock and by the first stage while that discharges it,
+and the first stage's keeper by the clock. Because none fights a driver, every keeper device has
+1 fin. At ff, 0.665 V and 125 °C a 1-fin stack carries 9.1 µA (nmos) or 6.7 µA (pmos) with its node
+0.1 V off the rail, against 11 nA or 22 nA of leakage from an off 2-fin device (operating point by
+hand). Each kept node's complement comes from a 1-fin inverter of its own, except q in the divider
+(qb) and q1b in the retimer (flop 2's first stage, transparent while ph2 is low). The divider
+cell grew from 30 to 60 devices.
+
+At fast-hot-low the divider deck kept the count through 15 of 15 stops (N = 12, 16 and 20, at three
+to six points of the count each). At the committed lock points the release check bracketed the edge
+at every corner, but the first error after the release grew by 8 ps at tt (release kick 10.1
+against 1.9 ps) and by 6 ps at ff, and the window's lead at N = 20 at ss fell from 0.191 to 0.182
+of the ring period. The retimer's two pmos keepers put two gates on ph2, and in situ the ring ran
+250.51 ps (tt), 250.67 ps (ss) and 250.42 ps (ff) at the committed lock points, where the fits put
+250.0 ps. At the lock points found again in situ (0.3539 V at tt, 0.3142 V at ss) the release gave
+lead and lag 58.8/98.0 and 51.2/113.9 ps and kicks of 1.8 and 5.2 ps, as the unchanged circuits at
+tt and the sign-off run at ss (51/114 ps after a 4 ns wait), so only the lock point had moved. The
+q1b and q2 keepers also load the path that opens the window.
+
+1.K3 Retimer keepers for the low state only
+-------------------------------------------
+
+The ring only ever waits with its window open, so en is high and q1b and q2 are both low for the
+whole wait. Each was then held low by one 1-fin nmos stack gated by en and by its own flop's second
+stage, which is off whenever the third stage pulls high, so the keeper never fights a driver
+(b42d270). Nothing new loaded ph2, q2 needed no inverter, and the divider kept its keepers from
+section 1.K2. The ring, the window and the release at tt and ff came out as on the unchanged
+circuits. At ss the release gave lead and lag 51.2/114.1 ps and the window's lead at N = 20 fell
+from 0.191 to 0.189 of the ring period.
+
+The loop bench at ss on this revision (by hand, one run with two workers, schematic) released after
+the logic's wait and held 34 locked closing cycles, with DJ 0.70 ps, spur −45.9 dBc, model
+agreement 11.0% and start offset 0.38 ps, against 34, 0.75 ps, −45.7 dBc and 11.4% in the sign-off
+run of 42e305e. It took 2136 CPU-s, of which the loop deck took 1116 s.
+
+1.K4 Retimer keepers gated by the flops alone
+---------------------------------------------
+
+en also opens the reference gate and the window, so a keeper gated by it ties the flops' state to
+anything else that comes to drive en. The two keepers are now gated by nodes of the flops alone
+(c2a8947). q1b's keeper takes b1, which is q1b's complement while ph2 is low, and q2's keeper takes
+a 1-fin inverter of its own. The window's lead at N = 20 at ss came out 0.190 of the ring period.
+The release bracketed the reference edge at every corner and at fast-hot-low (lead and lag
+60.8/94.0 ps, section 3.6 of the crossings document), and the other figures came out as on the
+unchanged circuits.
+
+The table gives the figures of the blocks bench's parts, run by hand one corner at a time with the
+committed fits and their lock points (schematic). The divider ran at 1.1 times the ring's top
+frequency from the same fits (9.82, 7.15 and 13.05 GHz). The columns "before" are 2f6cace, with the
+logic's wait on the unchanged circuits, and "after" are c2a8947, whose divider is that of e06952f.
+
+======================  ======  ======  ======  ======  ======  ======  ======
+Figure                  Unit    tt      tt      ss      ss      ff      ff
+                                before  after   before  after   before  after
+======================  ======  ======  ======  ======  ======  ======  ======
+release lead            ps      58.6    58.6    200.1   51.1    63.6    63.6
+release lag             ps      98.1    98.1    −15.7   114.1   86.5    86.5
+release bracketed               1       1       0       1       1       1
+release kick            ps      1.95    1.96    −143.7  5.39    1.52    1.52
+divider counts exactly          1       1       1       1       1       1
+divider settling        clocks  0.400   0.442   0.415   0.455   0.391   0.434
+window lead, N = 12     T       0.261   0.261   0.242   0.242   0.282   0.282
+window lag, N = 12      T       0.382   0.382   0.450   0.450   0.332   0.332
+window lead, N = 20     T       0.225   0.225   0.191   0.190   0.250   0.250
+window lag, N = 20      T       0.494   0.494   0.549   0.549   0.434   0.434
+CPU, release deck       s       72.6    86.4    81.8    93.0    74.5    84.5
+CPU, divider at N = 20  s       19.1    43.6    26.0    57.0    19.2    38.1
+CPU, retimer at N = 12  s       95.2    111.1   110.3   129.3   94.7    123.3
+======================  ======  ======  ======  ======  ======  ======  ======
+
+The divider counted N = 12 and 20 exactly at every corner, and its settling after the clock edge
+(the same at both ratios) grew by about 0.04 clocks against the bench's limit of half a clock. The
+window's margins moved by 0.001 of the ring period at most. The machine was shared, and the same
+release deck at tt took 98 s on e06952f and 121 s on b42d270, whose retimers differ by a few
+devices, so the CPU times are good to about 20%. The divider's own decks take about twice as long,
+and the top-level decks about 15% longer.
