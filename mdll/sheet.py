@@ -361,9 +361,12 @@ def sequence_steps(rtl_folder):
     rtl_folder = Path(rtl_folder)
     sequencer = read_localparams(rtl_folder / "mdll_sequencer.sv")
     counter = read_localparams(rtl_folder / "mdll_counter.sv")
-    wanted = {"BIAS_LAST", "PRESET_LAST", "RELEASE_LAST", "VOTE_LAST", "TRACK_LAST", "TOP_BAND", "MID_CODE"}
+    registers = read_localparams(rtl_folder / "mdll_regs.sv")
+    wanted = {"BIAS_LAST", "PRESET_LAST", "RELEASE_LAST", "ACQUIRE_LAST", "VOTE_LAST", "TRACK_LAST", "TOP_BAND",
+              "MID_CODE"}
     missing = sorted(wanted - set(sequencer)) + sorted({"SETTLE_LAST", "DRAIN_LAST", "SHORT_LAST",
                                                          "LONG_LAST"} - set(counter))
+    missing += sorted({"PERIOD_RESET"} - set(registers))
     if missing:
         raise SheetError(f"{rtl_folder}: constants not found: {', '.join(missing)}")
 
@@ -375,11 +378,14 @@ def sequence_steps(rtl_folder):
     vote = sequencer["VOTE_LAST"][0] + 1
     preset = sequencer["PRESET_LAST"][0] + 1
     release = sequencer["RELEASE_LAST"][0] + 1
+    period = registers["PERIOD_RESET"][0]
+    acquire_most = sequencer["ACQUIRE_LAST"][0] + 1
     return [
         ("bias start-up", sequencer["BIAS_LAST"][0] + 1, "fixed"),
         ("band search", band_bits * (short + overhead), f"{band_bits} windows of {short} plus {overhead}"),
         ("neighbour count", 2 * (long + overhead), f"2 windows of {long} plus {overhead}"),
         ("phase release", release, f"preset {preset}, wait {release - preset}"),
+        ("acquisition", 2 * period, f"at least 2 bursts of {period}, at most {acquire_most}"),
         ("pull-in and lock detection", 2 * (short + overhead), f"at least 2 windows of {short} plus {overhead}"),
         ("offset trim", 2 * trim_bits * vote, f"2 passes of {trim_bits} bits of {vote}"),
     ], sequencer["TRACK_LAST"][0] + 1
@@ -551,8 +557,9 @@ def timing_section(run, corners, rtl_folder):
     total = sum(cycles for _, cycles, _ in steps)
     lines += paragraph(
         "The sequence steps take the reference cycles below, from the constants of the sequencer and",
-        f"the counter at {F_REF_MHZ} MHz. They do not depend on N or corner, except that pull-in runs",
-        "more count windows when the first two disagree.")
+        f"the counter at {F_REF_MHZ} MHz. They do not depend on N or corner, except that acquisition",
+        "hands over after as many bursts as the start needs and pull-in runs more count windows when",
+        "the first two disagree.")
     rows = [[step, cycles, f"{cycles * cycle_us:.3f}", make_up] for step, cycles, make_up in steps]
     rows.append(["total to lock", total, f"{total * cycle_us:.3f}", "at least, from the enable write"])
     rows.append(["tracking step", track, f"{track * cycle_us:.3f}", "one code a step after lock"])

@@ -126,8 +126,8 @@ def test_sequence_steps():
     steps, track = sheet.sequence_steps(CASES / "sheet_rtl")
     cycles = {name: count for name, count, _ in steps}
     assert cycles == {"bias start-up": 10, "band search": 69, "neighbour count": 142, "phase release": 6,
-                      "pull-in and lock detection": 46, "offset trim": 200}
-    assert sum(cycles.values()) == 473 and track == 32
+                      "acquisition": 8, "pull-in and lock detection": 46, "offset trim": 200}
+    assert sum(cycles.values()) == 481 and track == 32
 
 
 # ------------------------------------------------------------------
