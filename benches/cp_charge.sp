@@ -2,9 +2,10 @@ PFD and pump: balance against vctrl and trim code
 * ------------------------------------------------------------------
 * cp_charge.sp  PFD and pump balance, trim step and current rise
 * ------------------------------------------------------------------
-.param vc=0.35 code=16 lone=0 dt=10p tring=250p
+.param vc=0.35 code=16 lone=0 dt=10p tring=250p acq=0 err=0
 .param ja=7.29e-16 jp=5.4e-8
 .csparam dt={dt}
+.csparam acq={acq}
 * Gear, not trap: under trap the current into vout alternated by 4 uA from
 * step to step for 70 ps after each switch edge, and window charges 4 ps
 * apart gave slopes from 14 to 27 uA at one corner.
@@ -30,6 +31,11 @@ vdd vdd 0 {vdd}
 * run keeps refg alone in the first window and fb alone in the second,
 * each 500 ps wide. Each input comes from an ideal 20 ps edge through two
 * kit inverters; the pulses of one input add in series.
+*
+* With acq set, selr stays high as in acquisition, sel keeps its windows
+* for fb, and after the settling window the only edges are fb at 4.35 ns
+* and refg err ps ahead of it (err > 0 for a slow ring), refg high for
+* 2 ns as the reference is.
 .subckt bench_driver in out vdd vss fins=1
 .param ja=7.29e-16 jp=5.4e-8
 Nfirst_p mid in vdd vdd pmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
@@ -39,13 +45,16 @@ Nlast_n out mid vss vss nmos_lvt nfin={fins} l=20n asej={fins*ja} adej={fins*ja}
 .ends
 
 vsel  sel_src  0   pulse(0 {vdd} {0.35n-tring/5} 20p 20p {tring/2-20p+375p*lone} 2n)
+vselr selr_src 0   pulse({vdd*acq} {vdd} {0.35n-tring/5} 20p 20p {tring/2-20p+375p*lone} 2n)
 vref0 refg_src ref1 pulse(0 {vdd} 0.35n 20p 20p 480p 10n)
-vref1 ref1     ref2 pulse(0 {vdd*(1-lone)} 2.35n 20p 20p 480p 10n)
-vref2 ref2     0   pulse(0 {vdd*(1-lone)} {4.35n+dt} 20p 20p {480p-dt} 10n)
+vref1 ref1     ref2 pulse(0 {vdd*(1-lone)*(1-acq)} 2.35n 20p 20p 480p 10n)
+vref2 ref2     ref3 pulse(0 {vdd*(1-lone)*(1-acq)} {4.35n+dt} 20p 20p {480p-dt} 10n)
+vref3 ref3     0   pulse(0 {vdd*acq} {4.35n-err*1p} 20p 20p 1.98n 10n)
 vfb0  fb_src   fb1 pulse(0 {vdd*(1-lone)} 0.35n 20p 20p {tring/2-20p} 10n)
-vfb1  fb1      fb2 pulse(0 {vdd} 2.35n 20p 20p {tring/2-20p} 10n)
+vfb1  fb1      fb2 pulse(0 {vdd*(1-acq)} 2.35n 20p 20p {tring/2-20p} 10n)
 vfb2  fb2      0   pulse(0 {vdd*(1-lone)} 4.35n 20p 20p {tring/2-20p} 10n)
 xsel_drv  sel_src  sel  vdd 0 bench_driver fins=3
+xselr_drv selr_src selr vdd 0 bench_driver fins=3
 xrefg_drv refg_src refg vdd 0 bench_driver fins=1
 xfb_drv   fb_src   fb   vdd 0 bench_driver fins=1
 
@@ -62,6 +71,7 @@ vt4 t4 0 {vdd*floor(code/16)}
 Cw_refg refg 0 {1f*wire*cfactor}
 Cw_fb   fb   0 {1f*wire*cfactor}
 Cw_sel  sel  0 {1f*wire*cfactor}
+Cw_selr selr 0 {1f*wire*cfactor}
 Cw_up   up   0 {1f*wire*cfactor}
 Cw_upb  upb  0 {1f*wire*cfactor}
 Cw_dn   dn   0 {1f*wire*cfactor}
@@ -75,13 +85,19 @@ Cw_vbp  vbp  0 {1f*wire*cfactor}
 * ------------------------------------------------------------------
 * The bias block, on the held vctrl, sinks the pump's reference as in
 * the IP. vout holds vctrl, and the current into it is the pump's output.
-xpfd  refg fb sel up upb dn dnb vdd 0 pfd
+xpfd  refg fb sel selr up upb dn dnb vdd 0 pfd
 xcp   up upb dn dnb t0 t1 t2 t3 t4 icp 0 vctrl vdd 0 cp
 xbias vctrl vdd vbn vbp icp vdd 0 bias
 
 * ------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------
+* With acq set the deck runs one point an error of 50 to 1300 ps either
+* way, each from its operating point, and stops. The charge into vctrl
+* (fC, positive raises it) is summed from 0.1 ns before the first edge
+* to 1.6 ns after the second, and point k prints cp_acq_err_ps_k,
+* cp_acq_q_fc_k and both on-times.
+*
 * Charge counts positive out of vctrl, so a later refg raises it. Each
 * measured window is summed from 0.1 ns before it opens for 1.6 ns, which
 * takes in the pump's tail. Runs 0 to 4 hold code 16 at 0.25 to 0.45 V,
@@ -93,6 +109,36 @@ xbias vctrl vdd vbn vbp icp vdd 0 bias
 * positive into vctrl.
 .control
 set num_threads=1
+if acq > 0
+  let k = 0
+  foreach e -1300 -1000 -700 -400 -200 -100 -50 50 100 200 400 700 1000 1300
+    alterparam err = $e
+    reset
+    let ev = $e
+    let first = 4.25e-9 - 1e-12*ev
+    let last = 4.35e-9
+    if ev < 0
+      let first = 4.25e-9
+      let last = 4.35e-9 - 1e-12*ev
+    end
+    let to = last + 1.6e-9
+    tran 0.5p 7.5n 0 2p
+    meas tran q_acq integ i(vout) from=$&first to=$&to
+    let half = 0.5*v(vdd)[0]
+    meas tran t_up trig v(up) val=$&half rise=1 td=2.5n targ v(up) val=$&half fall=1 td=2.5n
+    meas tran t_dn trig v(dn) val=$&half rise=1 td=2.5n targ v(dn) val=$&half fall=1 td=2.5n
+    let q_fc = 1e15*q_acq
+    let up_ps = 1e12*t_up
+    let dn_ps = 1e12*t_dn
+    echo "cp_acq_err_ps_$&k = $&ev"
+    echo "cp_acq_q_fc_$&k = $&q_fc"
+    echo "cp_acq_on_up_ps_$&k = $&up_ps"
+    echo "cp_acq_on_dn_ps_$&k = $&dn_ps"
+    let k = k + 1
+    destroy all
+  end
+  quit
+end
 let run = 0
 foreach volts 0.25 0.30 0.35 0.40 0.45
   alterparam vc = $volts

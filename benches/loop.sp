@@ -23,7 +23,13 @@ vdd vdd 0 {vdd}
 * ------------------------------------------------------------------
 * Reference, 250 MHz through 50 ohm and a pad
 * ------------------------------------------------------------------
-vref src 0 pulse(0 {vdd} {tref} 50p 50p 1.95n 4n)
+* vmove moves the rise of reference edge kmove after the release by
+* dmove (negative for early), a pulse in series between the moved edge
+* and its place, so the level stays whole across both ramps.
+.param kmove=1000 dmove=0
+vref src s1 pulse(0 {vdd} {tref} 50p 50p 1.95n 4n)
+vmove s1 0 pulse(0 {vdd*(dmove<0 ? 1 : -1)*(abs(dmove)>0 ? 1 : 0)}
++ {tref+4n*(ceil((trel-tref)/4n)+kmove)+min(dmove,0)} 50p 50p {max(abs(dmove)-50p, 1p)} 1000n)
 rsrc src refin {50*rfactor}
 cpad refin 0 {20f*cfactor}
 
@@ -48,6 +54,7 @@ ven en 0 {vdd}
 vinj injen 0 pwl(0 {vdd*inj*(1-release)} {tinj} {vdd*inj*(1-release)} {tinj+20p} {vdd*inj})
 vhold hold 0 pwl(0 {vdd*release} {trel} {vdd*release} {trel+20p} 0)
 vpre pre 0 0
+vacq acq 0 0
 vswap swap 0 0
 
 * ------------------------------------------------------------------
@@ -61,7 +68,7 @@ rclamp vctrl vclamp {1/(clamp+1e-12)}
 * ------------------------------------------------------------------
 * IP and its loads
 * ------------------------------------------------------------------
-xdut refin ckout p0 p1 p2 p3 p4 b0 b1 b2 b3 t0 t1 t2 t3 t4 en injen hold pre swap sign divout refck vctrl vdd 0 mdll
+xdut refin ckout p0 p1 p2 p3 p4 b0 b1 b2 b3 t0 t1 t2 t3 t4 en injen hold acq pre swap sign oow divout refck vctrl vdd 0 mdll
 csw ckout 0 {20f*cfactor}
 xsg sign sgo vdd 0 loadgate
 .subckt loadgate a y vdd vss
@@ -87,7 +94,7 @@ Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3
 
 .control
 run
-wrdata loop.txt v(refck) v(xdut.refg) v(xdut.ph3) v(ckout) v(vctrl) v(xdut.sel) v(sign) v(xdut.ph2) v(divout) v(hold)
+wrdata loop.txt v(refck) v(xdut.refg) v(xdut.ph3) v(ckout) v(vctrl) v(xdut.sel) v(sign) v(xdut.ph2) v(divout) v(hold) v(oow)
 quit
 .endc
 .end

@@ -98,7 +98,7 @@ vt3  t3    0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt4  t4    0 {vdd*floor(code/16)}
 vpre pre   0 0
 vcp  cpout 0 {vc}
-xpfd refg ph3 selp up upb dn dnb vdd 0 pfd
+xpfd refg ph3 selp selp up upb dn dnb vdd 0 pfd
 xcp  up upb dn dnb t0 t1 t2 t3 t4 icp pre cpout vdd 0 cp
 
 * refg and fb into the mux and the flop, fb into the replica stage

@@ -48,7 +48,7 @@ xfb_drv   fb_src   fb   vdd 0 bench_driver fins=1
 * ------------------------------------------------------------------
 * The bias block sinks the pump's reference as in the IP. pre is held
 * high for the first 0.8 ns so vctrl starts at the preset level.
-xpfd refg fb sel up upb dn dnb vdd 0 pfd
+xpfd refg fb sel sel up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb 0 0 0 0 vdd icp pre vctrl vdd 0 cp
 xbias vctrl vdd vbn vbp icp vdd 0 bias
 Cw_vbn vbn 0 {1f*wire*cfactor}

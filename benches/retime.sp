@@ -6,6 +6,7 @@ vctl vctrl 0 {vc}
 ven en 0 {vdd}
 vinj injen 0 {vdd}
 vhold hold 0 0
+vacq acq 0 0
 vb0 b0 0 {vdd*(band-2*floor(band/2))}
 vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
@@ -20,7 +21,7 @@ vicp icp 0 0.35
 xbias vctrl en vbn vbp icp vdd 0 bias
 xring rgb refg sel selb ph1 ph2 ph3 fbr fbr2 vbn vbp b0 b1 b2 b3 vdd 0 ring
 xdiv ph2 p0 p1 p2 p3 p4 divout vdd 0 divider
-xretime divout injen hold ph1 ph2 fbr fbr2 ref sel selb selp rgb vbn vbp vdd 0 retime
+xretime divout injen hold acq ph1 ph2 fbr fbr2 ref sel selb selp selr rgb oow vbn vbp vdd 0 retime
 
 * reference taken from ph2's fall through one gate, so that after the
 * gate and the reference stage refg lands a few ps after fb
@@ -33,7 +34,8 @@ xl3b ph3 l3b vdd 0 loadgate
 xlra refg lra vdd 0 loadgate
 xlrb refg lrb vdd 0 loadgate
 xlsa selp lsa vdd 0 loadgate
-xlsb selp lsb vdd 0 loadgate
+xlsb selr lsb vdd 0 loadgate
+xlo oow lo vdd 0 loadgate
 cw1 ph1 0 {1f*wire*cfactor}
 cw2 ph2 0 {1f*wire*cfactor}
 cw3 ph3 0 {1f*wire*cfactor}
@@ -41,6 +43,8 @@ cwr fbr 0 {1f*wire*cfactor}
 cwf fbr2 0 {1f*wire*cfactor}
 cwb rgb 0 {1f*wire*cfactor}
 cws sel 0 {1f*wire*cfactor}
+cwsr selr 0 {1f*wire*cfactor}
+cwo oow 0 {1f*wire*cfactor}
 cwsb selb 0 {1f*wire*cfactor}
 cwg refg 0 {1f*wire*cfactor}
 cwd divout 0 {1f*wire*cfactor}

@@ -19,6 +19,7 @@ vctl vctrl 0 {vc}
 ven  en    0 {vdd}
 vinj injen 0 {vdd*inj}
 vhold hold 0 0
+vacq acq   0 0
 vcp  cpout 0 {vc}
 vpre pre   0 0
 vsw  swap  0 {vdd*swapv}
@@ -52,7 +53,7 @@ xr2  refb   ref  vdd 0 loadgate
 xbias   vctrl en vbn vbp icp vdd 0 bias
 xring   rgb refg sel selb ph1 ph2 ph3 fbr fbr2 vbn vbp b0 b1 b2 b3 vdd 0 ring
 xdiv    ph2 p0 p1 p2 p3 p4 divout vdd 0 divider
-xretime divout injen hold ph1 ph2 fbr fbr2 ref sel selb selp rgb vbn vbp vdd 0 retime
+xretime divout injen hold acq ph1 ph2 fbr fbr2 ref sel selb selp selr rgb oow vbn vbp vdd 0 retime
 xsaff   refg ph3 selp swap q qb vdd 0 saff
 
 * ------------------------------------------------------------------
@@ -61,7 +62,7 @@ xsaff   refg ph3 selp swap q qb vdd 0 saff
 * PFD and pump on the bias's pump reference. The pump's output is held
 * at vctrl by vcp, whose current gives the pump's charge in each window.
 * outbuf's input loads ph1, logic inputs load q and divout.
-xpfdb refg ph3 selp up upb dn dnb vdd 0 pfd
+xpfdb refg ph3 selp selr up upb dn dnb vdd 0 pfd
 xcp   up upb dn dnb t0 t1 t2 t3 t4 icp pre cpout vdd 0 cp
 xlo  ph1    lo  vdd 0 loadgate
 xlq  q      lq  vdd 0 loadgate
@@ -73,6 +74,8 @@ Cw_icp    icp    0 {1f*wire*cfactor}
 Cw_ref    ref    0 {1f*wire*cfactor}
 Cw_refg   refg   0 {1f*wire*cfactor}
 Cw_sel    sel    0 {1f*wire*cfactor}
+Cw_selr   selr   0 {1f*wire*cfactor}
+Cw_oow    oow    0 {1f*wire*cfactor}
 Cw_selb   selb   0 {1f*wire*cfactor}
 Cw_ph1    ph1    0 {1f*wire*cfactor}
 Cw_ph2    ph2    0 {1f*wire*cfactor}

@@ -1,7 +1,10 @@
 * ------------------------------------------------------------------
 * pfd.spice  level-gated phase-frequency detector
 * ------------------------------------------------------------------
-.subckt pfd refg fb sel up upb dn dnb vdd vss
+* sel gates fb and selr gates refg and times the reset's window term.
+* They are one window in injected operation. In acquisition selr stays
+* open for the reference cycle, so the reset follows both states alone.
+.subckt pfd refg fb sel selr up upb dn dnb vdd vss
 .param ja=7.29e-16 jp=5.4e-8
 
 * ------------------------------------------------------------------
@@ -12,12 +15,12 @@
 * 2 fins: refg load held down, the 8-fin nmos being most of it
 Ngate1_up_p clkb_up refg vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 * 2 fins: matches the refg device
-Ngate2_up_p clkb_up sel vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Ngate2_up_p clkb_up selr vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 * 8 fins: refg's slow edge turns this device's threshold into up-side
 * delay, 1.4 ps of balance a sigma at 2 fins and 0.6 ps at 8
 Ngate1_up_n clkb_up refg clkb_up_s vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 * 2 fins: sel has settled before the edge
-Ngate2_up_n clkb_up_s sel vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Ngate2_up_n clkb_up_s selr vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 * 8 fins: sharp clock edge from a slow 2-fin gate output
 Nclk_up_p clk_up clkb_up vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 * 8 fins: same edge rate falling
@@ -151,10 +154,11 @@ Noutb_dn_n dnb pass_dn vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} pse
 * ------------------------------------------------------------------
 * The reset follows both states, or either state once the window has
 * closed, so a lone edge ends one reset delay after the close and a pair
-* of edges is never cut short by it. rstpb = not maj(set_up, set_dn, selb).
+* of edges is never cut short by it. rstpb = not maj(set_up, set_dn, selb),
+* with selb from selr.
 * 1 fin: static window level
-Nselb_p selb sel vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-Nselb_n selb sel vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nselb_p selb selr vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nselb_n selb selr vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 * 2 fins: majority gate, both states
 Nmaj1_p rstpb set_up maj_p1 vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 Nmaj2_p maj_p1 set_dn vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}

@@ -14,8 +14,15 @@
 * deadline returns once ph2 has answered that edge. selp, the window of
 * the PFD and the flop, stays low until then, so the pump sees neither
 * the wait nor the release.
+*
+* With acq set the mux window opens only while the ring waits, so the
+* release still starts the ring and no other reference edge reaches the
+* mux. The reference gate stays open, and the PFD's reference half (selr)
+* opens on the first reference fall after the release and shuts when hold
+* is set, both while the reference is low. Its fb half keeps one window a
+* divided cycle, en and fbr, which opens only after fb has fallen.
 
-.subckt retime d injen hold ph1 ph2 fbr fbr2 ref sel selb selp rgb vbn vbp vdd vss
+.subckt retime d injen hold acq ph1 ph2 fbr fbr2 ref sel selb selp selr rgb oow vbn vbp vdd vss
 .param ja=7.29e-16 jp=5.4e-8
 
 * ------------------------------------------------------------------
@@ -96,12 +103,12 @@ Nk6 lx2  waitb vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp}
 * ------------------------------------------------------------------
 * sel = en and (fbr or late), with selb
 * ------------------------------------------------------------------
-Nd1 sx   en   vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: into one inverter
+Nd1 sx   enm  vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: into one inverter
 Nd2 sx   fbr  dx  vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}   $ 8 fins: series pair
 Nd3 dx   late vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 Nd4 sx   fbr  ex  vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ 6 fins: stacked under en
 Nd5 sx   late ex  vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-Nd6 ex   en   vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+Nd6 ex   enm  vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 Nd7 win  sx   vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: drives the selb buffer
 Nd8 win  sx   vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
 * selb switches one inverter ahead of sel, so the mux paths overlap
@@ -112,27 +119,150 @@ Nd11 sel selb vdd vdd pmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11*
 Nd12 sel selb vss vss nmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11*jp} pdej={11*jp}
 
 * ------------------------------------------------------------------
-* selp = sel and not wait
+* Acquisition controls
 * ------------------------------------------------------------------
-Nf1 selpb win   vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: into one inverter
-Nf2 selpb waitb vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nf3 selpb win   fx  vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}   $ 3 fins: stacked
-Nf4 fx    waitb vss vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
-Nf5 selp  selpb vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ 6 fins: PFD and flop gates
-Nf6 selp  selpb vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+* selen = not (acq and not wait), the mux window's enable
+Nm1 selen acq   vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: static
+Nm2 selen waitb vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nm3 selen acq   m1x vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: stacked
+Nm4 m1x   waitb vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+
+* enm = en and selen, en of the mux window. en leads fbr by about T/3,
+* so the two gates here do not move the window's edges.
+Nm5 enmb  en    vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: light load on en
+Nm6 enmb  selen vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nm7 enmb  en    m2x vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: stacked
+Nm8 m2x   selen vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nm9 enm   enmb  vdd vdd pmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}   $ 3 fins: sx's en devices
+Nm10 enm  enmb  vss vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
+
+* eng = en or acq, the reference gate's enable
+No1 o1x   en    vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: stacked
+No2 engb  acq   o1x vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+No3 engb  en    vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: light load on en
+No4 engb  acq   vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+No5 eng   engb  vdd vdd pmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}   $ 3 fins: the gate's en devices
+No6 eng   engb  vss vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
+
+* refb and refd, the reference for the flag and the PFD's acquisition
+* gate, so that refck carries one 1-fin inverter more than before
+Nr1 refb  ref   vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: light load on refck
+Nr2 refb  ref   vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nr21 refd refb  vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: four flag inputs
+Nr22 refd refb  vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+
+* acqg = acq and not wait and (not ref or acqg), set and cleared only
+* while the reference is low, so the PFD never sees its gate open on a
+* reference that is high
+Nr3 acqgb acq   vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: latch
+Nr4 acqgb waitb vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nr5 r1x   refb  vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nr6 acqgb acqg  r1x vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nr7 acqgb acq   r2x vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: stack of three
+Nr8 r2x   waitb r3x vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nr9 r3x   refb  vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nr10 r3x  acqg  vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nr11 acqg acqgb vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nr12 acqg acqgb vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+
+* aeb = not (acqg and en and fbr), the fb window of acquisition
+Nr13 aeb  acqg  vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: light load on fbr
+Nr14 aeb  en    vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nr15 aeb  fbr   vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nr16 aeb  fbr   r4x vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nr17 r4x  en    r5x vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nr18 r5x  acqg  vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nr19 ae   aeb   vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Nr20 ae   aeb   vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 
 * ------------------------------------------------------------------
-* rgb = not (ref and en and not hold)
+* selp = not wait and (sel or ae), selr = selp or acqg
+* ------------------------------------------------------------------
+* With acq low, ae stays low and the gate's delay from win is that of
+* the former nand.
+Nf1 selpb win   fy  vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: into one inverter
+Nf7 fy    ae    vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: static, in series with win
+Nf2 selpb waitb vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nf3 selpb win   fx  vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}   $ 3 fins: stacked
+Nf8 selpb ae    fx  vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
+Nf4 fx    waitb vss vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
+Nf5 selp  selpb vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ 6 fins: PFD fb half and flop gates
+Nf6 selp  selpb vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+Nf9 selr  selpb vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: PFD reference half and reset
+Nf10 selr acqgb vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Nf11 selr selpb fz  vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ 6 fins: stacked
+Nf12 fz   acqgb vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+
+* ------------------------------------------------------------------
+* Out-of-window flag
+* ------------------------------------------------------------------
+* armed is en as it stood when the reference last fell, so it is low for
+* a reference that was already high as the gate opened. The flop takes
+* not (ref and armed) as selp shuts (sel, or ae in acquisition),
+* which also flags a reference still low at the deadline. It holds until
+* the next window, past refck's fall, where the logic samples it.
+Ns1 s1x    en     vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: latch, light load on en
+Ns2 armedb refd   s1x vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns3 armedb refb   s2x vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns4 s2x    en     vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns5 armed  armedb vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns6 armed  armedb vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns7 s3x    armed  vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns8 armedb refb   s3x vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns9 armedb refd   s4x vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns10 s4x   armed  vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+
+* miss = not (ref and armed)
+Ns11 miss  refd   vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns12 miss  armed  vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns13 miss  refd   s5x vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Ns14 s5x   armed  vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+
+* flop clock from selp, two small inverters
+Ns15 fckb  selp   vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: light load on selp
+Ns16 fckb  selp   vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns17 fck   fckb   vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: four clock inputs
+Ns18 fck   fckb   vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+
+* master, open while selp is high. wait clears it, so the flag is low
+* from the release's first cycle until a window has shut.
+Ns19 s7x   miss   vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: static flop
+Ns20 fmb   fckb   s7x vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns21 fmb   fck    s8x vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns22 s8x   miss   vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns23 s15x  fmb    vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: stacked
+Ns24 fm    wait   s15x vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Ns25 fm    fmb    vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns26 fm    wait   vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns27 s9x   fm     vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns28 fmb   fck    s9x vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns29 fmb   fckb   s10x vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns30 s10x  fm     vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+
+* slave, open while selp is low, held through oow
+Ns31 s11x  fm     vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns32 fsb   fck    s11x vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns33 fsb   fckb   s12x vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns34 s12x  fm     vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns35 oow   fsb    vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: wire to the logic
+Ns36 oow   fsb    vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+Ns37 s13x  oow    vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns38 fsb   fckb   s13x vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns39 fsb   fck    s14x vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+Ns40 s14x  oow    vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
+
+* ------------------------------------------------------------------
+* rgb = not (ref and eng and not hold)
 * ------------------------------------------------------------------
 * ph1 reaches the window gate through one small inverter, so its load
 * does not depend on the window's state.
 Np1 ph1n ph1  vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: light load on the ring
 Nn1 ph1n ph1  vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Ne1 rgb  en    vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: releases only
+Ne1 rgb  eng   vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: releases only
 Ne2 rgb  ref   vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 Ne3 rgb  holdb vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 Ne6 rgb  ref   e1x vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ ref next to the output, it sets the edge
-Ne9 e1x  en    e3x vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ three high, three times the pmos
+Ne9 e1x  eng   e3x vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ three high, three times the pmos
 Ne10 e3x holdb vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
 
 * ------------------------------------------------------------------
@@ -189,4 +319,47 @@ Cw_e1x    e1x    vss {0.15f*wire*cfactor}
 Cw_e3x    e3x    vss {0.15f*wire*cfactor}
 Cw_selpb  selpb  vss {0.15f*wire*cfactor}
 Cw_fx     fx     vss {0.15f*wire*cfactor}
+Cw_selen  selen  vss {0.15f*wire*cfactor}
+Cw_m1x    m1x    vss {0.15f*wire*cfactor}
+Cw_o1x    o1x    vss {0.15f*wire*cfactor}
+Cw_engb   engb   vss {0.15f*wire*cfactor}
+Cw_eng    eng    vss {0.15f*wire*cfactor}
+Cw_refb   refb   vss {0.15f*wire*cfactor}
+Cw_refd   refd   vss {0.15f*wire*cfactor}
+Cw_acqgb  acqgb  vss {0.15f*wire*cfactor}
+Cw_acqg   acqg   vss {0.15f*wire*cfactor}
+Cw_r1x    r1x    vss {0.15f*wire*cfactor}
+Cw_r2x    r2x    vss {0.15f*wire*cfactor}
+Cw_r3x    r3x    vss {0.15f*wire*cfactor}
+Cw_aeb    aeb    vss {0.15f*wire*cfactor}
+Cw_r4x    r4x    vss {0.15f*wire*cfactor}
+Cw_r5x    r5x    vss {0.15f*wire*cfactor}
+Cw_ae     ae     vss {0.15f*wire*cfactor}
+Cw_fy     fy     vss {0.15f*wire*cfactor}
+Cw_fz     fz     vss {0.15f*wire*cfactor}
+Cw_s1x    s1x    vss {0.15f*wire*cfactor}
+Cw_armedb armedb vss {0.15f*wire*cfactor}
+Cw_s2x    s2x    vss {0.15f*wire*cfactor}
+Cw_armed  armed  vss {0.15f*wire*cfactor}
+Cw_s3x    s3x    vss {0.15f*wire*cfactor}
+Cw_s4x    s4x    vss {0.15f*wire*cfactor}
+Cw_miss   miss   vss {0.15f*wire*cfactor}
+Cw_s5x    s5x    vss {0.15f*wire*cfactor}
+Cw_fck    fck    vss {0.15f*wire*cfactor}
+Cw_enmb   enmb   vss {0.15f*wire*cfactor}
+Cw_enm    enm    vss {0.15f*wire*cfactor}
+Cw_m2x    m2x    vss {0.15f*wire*cfactor}
+Cw_s15x   s15x   vss {0.15f*wire*cfactor}
+Cw_fckb   fckb   vss {0.15f*wire*cfactor}
+Cw_s7x    s7x    vss {0.15f*wire*cfactor}
+Cw_fmb    fmb    vss {0.15f*wire*cfactor}
+Cw_s8x    s8x    vss {0.15f*wire*cfactor}
+Cw_fm     fm     vss {0.15f*wire*cfactor}
+Cw_s9x    s9x    vss {0.15f*wire*cfactor}
+Cw_s10x   s10x   vss {0.15f*wire*cfactor}
+Cw_s11x   s11x   vss {0.15f*wire*cfactor}
+Cw_fsb    fsb    vss {0.15f*wire*cfactor}
+Cw_s12x   s12x   vss {0.15f*wire*cfactor}
+Cw_s13x   s13x   vss {0.15f*wire*cfactor}
+Cw_s14x   s14x   vss {0.15f*wire*cfactor}
 .ends retime

@@ -16,7 +16,7 @@ import time
 
 import numpy as np
 
-from mdll import edges, fit, model, noise, rmf, spice
+from mdll import acquire, edges, fit, model, noise, pump, rmf, spice
 
 BENCHES = spice.ROOT / "benches"
 N_RATED = fit.N_RATED
@@ -139,9 +139,17 @@ def blocks():
             return retime_margins(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
         if kind == "release":
             return release_check(corner_fit, n, volts)
+        if kind == "acq":
+            return acq_charges(n)
+        if kind == "flag":
+            return acquire.flag_run(band, volts, model.MID_CODE, n * acquire.MOVE)
         return divider_check(1.1 * fmax, n)
 
-    later = [("release", band), ("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20), ("delta", band)]
+    # the long on-times at the control window's ends and at lock, and the flag on a reference
+    # edge moved 1 ns early (-1) and late (+1) from the lock point
+    ends = dict(zip(("low", "lock", "high"), (corner_fit.window[0], volts, corner_fit.window[1])))
+    later = [("release", band), ("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20), ("delta", band),
+             *[("acq", where) for where in ends.values()], ("flag", -1), ("flag", 1)]
     for (kind, n), result in zip(later, fit.parallel(second, later)):
         if kind == "release":
             for key, value in result.items():
@@ -149,6 +157,13 @@ def blocks():
             corner_fit.kick = result["release_kick_ps"] * 1e-12
         elif kind == "delta":
             say("ring_refg_delta_ps", result * 1e12)
+        elif kind == "acq":
+            where = next(name for name, at in ends.items() if at == n)
+            acq_report(where, n, *result)
+            if where == "lock":
+                corner_fit.extra["acq_points"] = result[0]
+        elif kind == "flag":
+            flag_report("early" if n < 0 else "late", result)
         elif kind == "retime":
             after_fall, lead, lag, windows = result
             say(f"retime_open_after_fall_n{n}", after_fall)
@@ -180,6 +195,27 @@ def blocks():
     else:
         every_ratio(corner_fit)
     spent(started, before)
+
+
+def acq_charges(volts):
+    return pump.acq_charges(volts)
+
+
+def acq_report(where, volts, points, on_up, on_dn):
+    """The charge of every long on-time at one control voltage, and its line."""
+    print(f"  acquisition charge at {where} ({volts:.4f} V)")
+    print("  error_ps  charge_fc  up_ps  dn_ps")
+    for (error, charge), up, down in zip(points, on_up, on_dn):
+        print(f"  {error * 1e12:8.0f}  {charge * 1e15:9.3f}  {up:5.0f}  {down:5.0f}")
+    for key, value in pump.acq_figures(points).items():
+        say(f"acq_{key.replace('_', '_' + where + '_', 1)}" if key != "right_sign" else f"acq_sign_{where}", value)
+
+
+def flag_report(tag, flags):
+    """oow at refck's fall after each edge from the release on, with the moved edge's own."""
+    print(f"  oow with edge {acquire.MOVED_EDGE} {tag}: {' '.join(str(flag) for flag in flags)}")
+    say(f"flag_{tag}_before", int(flags[:acquire.MOVED_EDGE].sum()))
+    say(f"flag_{tag}_moved", int(flags[acquire.MOVED_EDGE]))
 
 
 def one_block(job, pump):
@@ -555,6 +591,14 @@ def loop():
         print(f"  {index:5d}  {errors[index - 1] * 1e12:8.3f}  {signs[index - 1]:4d}  {expected[index - 1]:10d}{mark}")
     say("sign_differs", len(differ))
     print(f"sign differs from the model's in closing cycles: {', '.join(map(str, differ)) or 'none'}")
+
+    # the out-of-window flag where the logic takes it, in the release's first cycle and over the
+    # closing cycles
+    flags = flop_signs(waves[0], waves[1][10], waves[1][0], vdd / 2, CYCLES)
+    flagged = [index for index in range(CYCLES) if flags[index]]
+    say("flag_release", int(flags[0]))
+    say("flag_closing", int(flags[settling + 1:].sum()))
+    print(f"flagged cycles: {', '.join(map(str, flagged)) or 'none'}")
 
     # the first cycle's ring periods against the in-situ fit at the same control voltage
     rises = table["fb"][table["fb"] > refg[0]][:N_RATED]

@@ -57,7 +57,7 @@ COPIES = {
                   "ph2 ph3 vbn vbp b0 b1 b2 b3 vdd vss"),
     "mm_refstage": ("ring", REFERENCE_STAGE + ("xkq", "xbq", "Cw_vq", "Cw_qd"),
                     "rgb refg vbn vbp b0 b1 b2 b3 vdd vss"),
-    "mm_refgate": ("retime", REFERENCE_GATE + ("Cw_e1x", "Cw_e3x"), "rgb en ref holdb vdd vss"),
+    "mm_refgate": ("retime", REFERENCE_GATE + ("Cw_e1x", "Cw_e3x"), "rgb eng ref holdb vdd vss"),
 }
 
 

@@ -28,8 +28,8 @@ LOCK_BAND = 3e-12
 OWN_EDGE = 5e-12
 
 # loop.sp's wrdata columns, with the PFD's window and outputs added after them
-COLUMNS = {"refck": 0, "refg": 1, "fb": 2, "vctrl": 4, "sel": 5, "selp": 10, "up": 11, "dn": 12}
-WRDATA_END = "v(divout) v(hold)\n"
+COLUMNS = {"refck": 0, "refg": 1, "fb": 2, "vctrl": 4, "sel": 5, "selp": 11, "up": 12, "dn": 13}
+WRDATA_END = "v(hold) v(oow)\n"
 WRDATA_MORE = " v(xdut.selp) v(xdut.up) v(xdut.dn)"
 
 
@@ -152,7 +152,7 @@ def verdict(moves, count_transistor, count_model, tolerance=COUNT_TOLERANCE):
 def deck_text(body=None):
     body = (bench.BENCHES / "loop.sp").read_text() if body is None else body
     if body.count(WRDATA_END) != 1:
-        raise MeasurementError("loop.sp's wrdata line does not end with v(divout) v(hold)")
+        raise MeasurementError("loop.sp's wrdata line does not end with v(hold) v(oow)")
     return body.replace(WRDATA_END, WRDATA_END[:-1] + WRDATA_MORE + "\n")
 
 

@@ -17,6 +17,7 @@ TRIM_CODES = (12, 20)
 LONE_OPENS = (0.3e-9, 2.3e-9)
 PLATEAU = (250e-12, 350e-12)
 SETTLED = 0.95
+ACQ_ERRORS_PS = (-1300, -1000, -700, -400, -200, -100, -50, 50, 100, 200, 400, 700, 1000, 1300)
 
 
 def _number(values, name):
@@ -268,3 +269,44 @@ def on_time_ps(name="cp_on_time"):
     if not (on_up > 0 and on_dn > 0):
         raise edges.MeasurementError(f"on-times {on_up:g} and {on_dn:g} ps")
     return min(on_up, on_dn)
+
+
+# ------------------------------------------------------------------
+# Long on-times of acquisition
+# ------------------------------------------------------------------
+
+def acq_points_from_values(values):
+    """(error s, charge into vctrl C) of every acquisition point, and the on-times (ps).
+
+    The error is fb's rise less refg's, positive for a slow ring, and a positive charge raises
+    vctrl. Every error of ACQ_ERRORS_PS must be there, in order.
+    """
+    errors = _indexed(values, "cp_acq_err_ps")
+    charges = _indexed(values, "cp_acq_q_fc")
+    on_up, on_dn = _indexed(values, "cp_acq_on_up_ps"), _indexed(values, "cp_acq_on_dn_ps")
+    if list(errors) != list(ACQ_ERRORS_PS) or not charges.size == on_up.size == on_dn.size == errors.size:
+        raise edges.MeasurementError(f"acquisition points at {list(errors)} ps, {list(ACQ_ERRORS_PS)} expected")
+    return [[float(error) * 1e-12, float(charge) * 1e-15] for error, charge in zip(errors, charges)], on_up, on_dn
+
+
+def acq_figures(points):
+    """Slope (uA) of the charge against the error by least squares, the worst departure from that
+    line as a share of the charge at the largest error, and whether every point has its error's
+    sign."""
+    errors, charges = (np.array(column) for column in zip(*points))
+    slope, offset = np.polyfit(errors, charges, 1)
+    if not slope > 0:
+        raise edges.MeasurementError(f"acquisition charge falls with the error (slope {slope * 1e6:.3f} uA)")
+    worst = np.max(np.abs(charges - slope * errors - offset)) / (slope * np.max(np.abs(errors)))
+    return {"slope_ua": float(slope * 1e6), "offset_fc": float(offset * 1e15), "worst_pct": float(100 * worst),
+            "right_sign": int(np.all(np.sign(charges) == np.sign(errors)))}
+
+
+def acq_charges(volts, name=None):
+    """The PFD and pump in acquisition at one control voltage, at the current corner."""
+    name = name or f"cp_acq_{volts * 1000:.0f}mv"
+    values, text, _ = spice.run(name, (BENCHES / "cp_charge.sp").read_text(), {"acq": 1, "vc": f"{volts:.5f}"})
+    bad = spice.failed_measures(text)
+    if bad:
+        raise edges.MeasurementError(f"{name}: failed measures {', '.join(bad)}")
+    return acq_points_from_values(values)

@@ -197,7 +197,7 @@ def waves(errors, gated, volts, up, cycles=4, drop_window=None):
         start = fb_rises[k + 1] - 125 * PS
         up_wave[(time >= start) & (time < start + up[k])] = VDD
     zeros = np.zeros_like(time)
-    columns = [refck, refg, fb, zeros, vctrl, sel, zeros, zeros, zeros, zeros, sel, up_wave, zeros]
+    columns = [refck, refg, fb, zeros, vctrl, sel, zeros, zeros, zeros, zeros, zeros, sel, up_wave, zeros]
     return time, columns
 
 
@@ -246,7 +246,7 @@ def test_short_run_and_missing_columns_fail():
 
 def test_deck_writes_the_pfd_waves():
     text = pullin.deck_text()
-    assert "v(hold) v(xdut.selp) v(xdut.up) v(xdut.dn)\n" in text
+    assert "v(hold) v(oow) v(xdut.selp) v(xdut.up) v(xdut.dn)\n" in text
     with pytest.raises(MeasurementError, match="wrdata"):
         pullin.deck_text("wrdata loop.txt v(refck)\n")
 

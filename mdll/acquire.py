@@ -1,0 +1,287 @@
+# ------------------------------------------------------------------
+# acquire.py  acquisition and the out-of-window flag on transistors
+# ------------------------------------------------------------------
+"""python3 -m mdll.acquire BAND VOLTS N [M] [CODE]
+python3 -m mdll.acquire flag
+
+The first form runs the acquisition deck at the current corner from the given band and control
+voltage under the logic's schedule with re-release period M, hands over once the flag stayed
+low on the pumped cycles of two bursts in a row, and prints every pumped cycle and the first
+injected ones. The second form runs the loop deck from the release at the lock point of the
+corner's fit with one reference edge moved 1 ns early and one 1 ns late, and prints the flag.
+"""
+
+import sys
+import time
+
+import numpy as np
+
+from mdll import edges, fit, model, rmf, spice
+
+BENCHES = spice.ROOT / "benches"
+T_REF = model.T_REF
+REF_START = 0.5e-9
+LOGIC_DELAY = 0.1e-9
+RAMP = 20e-12
+PRESET = 4
+WAIT = 4
+M_DEFAULT = 3
+CONFIRM_BURSTS = 2
+INJECTED = 4
+ACQUIRE_CYCLES = 100
+MOVE = 1e-9
+MOVED_EDGE = 3
+FLAG_CYCLES = 7
+
+
+# ------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------
+
+def edge_time(k):
+    """Rise of reference edge k of the source, edge 0 being its first."""
+    return REF_START + k * T_REF
+
+
+def fall_time(k):
+    """Where the logic's outputs change after edge k, on refck's fall."""
+    return edge_time(k) + T_REF / 2 + LOGIC_DELAY
+
+
+def first_release():
+    return PRESET + WAIT
+
+
+def schedule(m, bursts, handover=None):
+    """Logic outputs for a run of the given number of bursts.
+
+    handover is the burst after whose hold acq clears, so that the next release is injected.
+    Returns the injen, hold and acq steps as (time, level) lists, the release edges and the
+    pumped edges of each burst.
+    """
+    if m < 3:
+        raise ValueError(f"re-release period {m} leaves no pumped cycle")
+    injen = [(fall_time(PRESET - 1), 1)]
+    hold = [(fall_time(first_release() - 1), 0)]
+    acq = [(fall_time(PRESET - 1), 1)]
+    releases, pumped = [first_release()], []
+    for burst in range(bursts):
+        if handover is not None and burst > handover:
+            break
+        start = releases[-1]
+        pumped.append(list(range(start + 1, start + m - 1)))
+        hold += [(fall_time(start + m - 2), 1), (fall_time(start + m - 1), 0)]
+        if handover is not None and burst == handover:
+            acq.append((fall_time(start + m - 1), 0))
+        releases.append(start + m)
+    return injen, hold, acq, releases, pumped
+
+
+def pwl(steps, vdd, initial):
+    points = [f"0 {initial * vdd:g}"]
+    level = initial
+    for when, new in steps:
+        points.append(f"{when:.6g} {level * vdd:g} {when + RAMP:.6g} {new * vdd:g}")
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(injen, hold, acq, vdd):
+    """The acquisition deck with the schedule's sources in place of the first release's."""
+    lines = []
+    for line in (BENCHES / "acquire.sp").read_text().split("\n"):
+        name = line.split()[0].lower() if line.split() else ""
+        if name == "vinj":
+            line = f"vinj injen 0 {pwl(injen, vdd, 0)}"
+        elif name == "vhold":
+            line = f"vhold hold 0 {pwl(hold, vdd, 1)}"
+        elif name == "vacq":
+            line = f"vacq acq 0 {pwl(acq, vdd, 0)}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------
+# Cycles
+# ------------------------------------------------------------------
+
+def pulse_widths(time, wave, half, start, stop):
+    """Widths of the pulses of wave that rise in (start, stop)."""
+    rises = rmf.passes(time, wave, half)
+    falls = rmf.passes(time, wave, half, rising=False)
+    widths = []
+    for rise in rises[(rises > start) & (rises < stop)]:
+        after = falls[falls > rise]
+        widths.append(float(after[0] - rise) if after.size else np.nan)
+    return widths
+
+
+def cycles(time, waves, vdd, first, count):
+    """Per reference edge from edge first on: refck's rise, the refg it let through, the fb rise
+    inside the PFD's fb window (selp), the error fb less refg, the on-times of up and down, and
+    vctrl and oow at refck's fall."""
+    refck, refg, fb, control, sel, flag, up, down, _, _, _, selp = waves
+    half = vdd / 2
+    rises = rmf.passes(time, refck, half)
+    rises = rises[rises > edge_time(first) - 0.2e-9]
+    falls = rmf.passes(time, refck, half, rising=False)
+    refg_rises = rmf.passes(time, refg, half)
+    fb_rises = rmf.passes(time, fb, half)
+    rows = []
+    for index, edge in enumerate(rises[:count]):
+        after = falls[falls > edge]
+        if not after.size:
+            break
+        sample = after[0]
+        gate = refg_rises[(refg_rises > edge) & (refg_rises < edge + T_REF / 2)]
+        near = fb_rises[np.abs(fb_rises - edge) < T_REF / 2]
+        windowed = [t for t in near if np.interp(t, time, selp) > half]
+        reference = gate[0] if gate.size else np.nan
+        fb_edge = windowed[0] if windowed else (near[np.argmin(np.abs(near - reference))]
+                                               if near.size and gate.size else np.nan)
+        span = (edge - T_REF / 2, edge + T_REF / 2)
+        rows.append({"edge": first + index, "refck": edge, "refg": reference, "fb": fb_edge,
+                     "error": fb_edge - reference, "fb_windowed": bool(windowed),
+                     "on_up": pulse_widths(time, up, half, *span), "on_dn": pulse_widths(time, down, half, *span),
+                     "vctrl": float(np.interp(sample, time, control)),
+                     "oow": int(np.interp(sample, time, flag) > half),
+                     "sel": int(np.interp(reference, time, sel) > half) if gate.size else 0})
+    return rows
+
+
+def handover_burst(rows, pumped):
+    """The burst whose hold clearing also clears acq, by the logic's rule, or None."""
+    flags = {row["edge"]: row["oow"] for row in rows}
+    clean = []
+    for burst, edges_of_burst in enumerate(pumped):
+        if any(edge not in flags for edge in edges_of_burst):
+            break
+        clean.append(all(flags[edge] == 0 for edge in edges_of_burst))
+        if len(clean) >= CONFIRM_BURSTS and all(clean[-CONFIRM_BURSTS:]):
+            return burst
+    return None
+
+
+def run(band, volts, n, m=M_DEFAULT, code=model.MID_CODE, bursts=None, handover=None, name="acquire", step=None):
+    vdd = spice.current_corner()["vdd"]
+    if bursts is None:
+        bursts = (ACQUIRE_CYCLES + m - 1) // m
+    injen, hold, acq, releases, pumped = schedule(m, bursts, handover)
+    last = releases[-1] + (INJECTED + 1 if handover is not None else m)
+    stop = fall_time(last) + 0.1e-9
+    step = step or fit.STEP
+    params = {"band": band, "code": code, "ndiv": n, "vc0": f"{volts:.6f}", "tref": f"{REF_START:g}",
+              "tstop": f"{stop:.6g}", "tmax": f"{step:.4g}"}
+    _, _, folder = spice.run(name, deck(injen, hold, acq, vdd), params)
+    time_axis, waves = edges.read_wrdata(folder / "acquire.txt")
+    rows = cycles(time_axis, waves, vdd, first_release(), last - first_release() + 1)
+    return rows, releases, pumped
+
+
+def say(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def acquisition(band, volts, n, m=M_DEFAULT, code=model.MID_CODE, tag=""):
+    """Acquisition by the logic's rule: a first run finds the hand-over, a second hands over
+    there and runs the injected cycles after it. Prints each pumped and injected cycle."""
+    started = time.process_time()
+    rows, releases, pumped = run(band, volts, n, m, code, name=f"acquire{tag}_search")
+    burst = handover_burst(rows, pumped)
+    if burst is None:
+        print_rows(rows, {e for p in pumped for e in p}, set())
+        raise edges.MeasurementError(f"no hand-over within {ACQUIRE_CYCLES} cycles")
+    rows, releases, pumped = run(band, volts, n, m, code, bursts=burst + 2, handover=burst,
+                                 name=f"acquire{tag}_handover")
+    injected_from = releases[-1]
+    pumped_edges = {e for p in pumped[:burst + 1] for e in p}
+    injected = {injected_from + k for k in range(1, INJECTED + 1)}
+    print_rows(rows, pumped_edges, injected)
+    pumped_rows = [row for row in rows if row["edge"] in pumped_edges]
+    right_way = [np.sign(later["vctrl"] - earlier["vctrl"]) == -np.sign(earlier["error"]) for earlier, later
+                 in zip([rows_before(rows, row) for row in pumped_rows], pumped_rows)]
+    first = next(row for row in rows if row["edge"] == injected_from + 1)
+    say(f"acquire{tag}_m", m)
+    say(f"acquire{tag}_handover_cycle", injected_from - first_release())
+    say(f"acquire{tag}_pumped_right_way", int(all(right_way)))
+    say(f"acquire{tag}_first_injected_error_ps", first["error"] * 1e12)
+    say(f"acquire{tag}_first_injected_in_window", first["sel"])
+    say(f"acquire{tag}_worst_error_ps", max(abs(row["error"]) for row in pumped_rows) * 1e12)
+    return rows
+
+
+def rows_before(rows, row):
+    """The cycle before row, whose vctrl at refck's fall is where row's pumping starts."""
+    return next(earlier for earlier in rows if earlier["edge"] == row["edge"] - 1)
+
+
+def print_rows(rows, pumped, injected):
+    print(f"{'edge':>5} {'kind':>8} {'error ps':>9} {'vctrl V':>8} {'up ps':>14} {'dn ps':>14} {'oow':>4}")
+    for row in rows:
+        kind = "pumped" if row["edge"] in pumped else "injected" if row["edge"] in injected else ""
+        up = " ".join(f"{w * 1e12:.0f}" for w in row["on_up"])
+        down = " ".join(f"{w * 1e12:.0f}" for w in row["on_dn"])
+        print(f"{row['edge'] - first_release():>5} {kind:>8} {row['error'] * 1e12:9.1f} {row['vctrl']:8.4f} "
+              f"{up:>14} {down:>14} {row['oow']:>4}", flush=True)
+
+
+# ------------------------------------------------------------------
+# Flag on a moved reference edge
+# ------------------------------------------------------------------
+
+def flag_run(band, volts, code, move, n=fit.N_RATED):
+    """The loop deck from the release at the lock point with reference edge MOVED_EDGE after the
+    release moved by move. Returns oow at refck's fall after each edge from the release on."""
+    stop = fit.FIRST_EDGE + (FLAG_CYCLES + 1) * T_REF
+    params = fit.release_deck(band, volts, stop, code, n) | {"kmove": MOVED_EDGE, "dmove": f"{move:.4g}"}
+    tag = "early" if move < 0 else "late"
+    _, _, folder = spice.run(f"flag_{tag}", (BENCHES / "loop.sp").read_text(), params)
+    time_axis, waves = edges.read_wrdata(folder / "loop.txt")
+    return flags_at_falls(time_axis, waves[0], waves[-1], spice.current_corner()["vdd"] / 2, FLAG_CYCLES + 1)
+
+
+def flags_at_falls(time_axis, refck, flag, half, count):
+    """oow where the logic takes it, on refck's fall after each of the first count edges from
+    the release on."""
+    rises = rmf.passes(time_axis, refck, half)
+    rises = rises[rises > fit.FIRST_EDGE - 0.2e-9][:count]
+    if rises.size < count:
+        raise edges.MeasurementError(f"{rises.size} reference edges after the release, {count} needed")
+    falls = rmf.passes(time_axis, refck, half, rising=False)
+    taken = []
+    for edge in rises:
+        after = falls[(falls > edge) & (falls < edge + T_REF)]
+        if not after.size:
+            raise edges.MeasurementError(f"no refck fall after the reference edge at {edge * 1e9:.3f} ns")
+        taken.append(int(np.interp(after[0], time_axis, flag) > half))
+    return np.array(taken)
+
+
+def flag_figures(band, volts, code, n=fit.N_RATED):
+    """The flag in both moved-edge runs: on the moved edge, before it and after it."""
+    figures = {}
+    for move, tag in ((-MOVE, "early"), (MOVE, "late")):
+        flags = flag_run(band, volts, code, move, n)
+        figures[f"flag_{tag}_before"] = int(flags[:MOVED_EDGE].sum())
+        figures[f"flag_{tag}_moved"] = int(flags[MOVED_EDGE])
+        figures[f"flag_{tag}_after"] = int(flags[MOVED_EDGE + 1:].sum())
+        figures[f"flag_{tag}_cycles"] = "".join(str(flag) for flag in flags)
+    return figures
+
+
+def main():
+    if sys.argv[1:2] == ["flag"]:
+        corner = spice.current_corner()["name"]
+        corner_fit = model.load_fit(spice.ROOT / "fits" / f"{corner}.json")
+        band, volts = corner_fit.extra["lock_band"], corner_fit.extra["lock_vctrl_v"]
+        for key, value in flag_figures(band, volts, model.MID_CODE).items():
+            print(f"{key} = {value}", flush=True)
+        return
+    band, volts, n = int(sys.argv[1]), float(sys.argv[2]), int(sys.argv[3])
+    m = int(sys.argv[4]) if len(sys.argv) > 4 else M_DEFAULT
+    code = int(sys.argv[5]) if len(sys.argv) > 5 else model.MID_CODE
+    acquisition(band, volts, n, m, code)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,136 @@
+# ------------------------------------------------------------------
+# test_acquire.py  acquisition schedule, hand-over rule and long on-times
+# ------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from mdll import acquire, pump
+from mdll.edges import MeasurementError
+
+
+# ------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------
+
+def test_schedule_holds_one_cycle_in_three():
+    injen, hold, acq, releases, pumped = acquire.schedule(3, 3)
+    assert releases == [8, 11, 14, 17]
+    assert pumped == [[9], [12], [15]]
+    assert injen == [(acquire.fall_time(3), 1)]
+    assert acq == [(acquire.fall_time(3), 1)]
+    # hold set on the fall after the pumped cycle, cleared one fall later
+    assert hold == [(acquire.fall_time(7), 0), (acquire.fall_time(9), 1), (acquire.fall_time(10), 0),
+                    (acquire.fall_time(12), 1), (acquire.fall_time(13), 0),
+                    (acquire.fall_time(15), 1), (acquire.fall_time(16), 0)]
+
+
+def test_schedule_hands_over_with_a_hold_clearing():
+    _, hold, acq, releases, pumped = acquire.schedule(4, 6, handover=1)
+    assert releases == [8, 12, 16]
+    assert pumped == [[9, 10], [13, 14]]
+    assert acq[-1] == (acquire.fall_time(15), 0)
+    assert hold[-1] == (acquire.fall_time(15), 0)
+
+
+def test_schedule_needs_a_pumped_cycle():
+    with pytest.raises(ValueError):
+        acquire.schedule(2, 3)
+
+
+def test_pwl_steps_from_the_initial_level():
+    text = acquire.pwl([(1e-9, 1), (2e-9, 0)], 0.7, 0)
+    assert text == "pwl(0 0 1e-09 0 1.02e-09 0.7 2e-09 0.7 2.02e-09 0)"
+
+
+def test_deck_replaces_the_first_release():
+    _, hold, acq, _, _ = acquire.schedule(3, 1)
+    text = acquire.deck([(1e-9, 1)], hold, acq, 0.7)
+    assert "vinj injen 0 pwl(0 0 1e-09 0 1.02e-09 0.7)" in text
+    assert text.count("vhold hold 0 pwl(0 0.7 ") == 1
+    assert "vacq acq 0 pwl(0 0 " in text
+
+
+# ------------------------------------------------------------------
+# Hand-over rule
+# ------------------------------------------------------------------
+
+def rows_with(flags):
+    return [{"edge": edge, "oow": flag} for edge, flag in flags.items()]
+
+
+def test_handover_after_two_clean_bursts():
+    pumped = [[9], [12], [15], [18]]
+    rows = rows_with({9: 1, 12: 0, 15: 0, 18: 0})
+    assert acquire.handover_burst(rows, pumped) == 2
+
+
+def test_one_flag_restarts_the_count():
+    pumped = [[9, 10], [13, 14], [17, 18]]
+    rows = rows_with({9: 0, 10: 0, 13: 0, 14: 1, 17: 0, 18: 0})
+    assert acquire.handover_burst(rows, pumped) is None
+
+
+def test_no_handover_on_missing_cycles():
+    assert acquire.handover_burst(rows_with({9: 0}), [[9], [12]]) is None
+
+
+# ------------------------------------------------------------------
+# Long on-times
+# ------------------------------------------------------------------
+
+def acq_values(current=20e-6, offset=0.0):
+    values = {}
+    for index, error in enumerate(pump.ACQ_ERRORS_PS):
+        values[f"cp_acq_err_ps_{index}"] = float(error)
+        values[f"cp_acq_q_fc_{index}"] = (current * error * 1e-12 + offset) * 1e15
+        values[f"cp_acq_on_up_ps_{index}"] = 50.0 + max(error, 0)
+        values[f"cp_acq_on_dn_ps_{index}"] = 50.0 - min(error, 0)
+    return values
+
+
+def test_points_are_seconds_and_coulombs():
+    points, on_up, on_dn = pump.acq_points_from_values(acq_values())
+    assert points[0] == pytest.approx([-1.3e-9, -26e-15])
+    assert points[-1] == pytest.approx([1.3e-9, 26e-15])
+    assert on_up[-1] == pytest.approx(1350)
+    assert on_dn[0] == pytest.approx(1350)
+
+
+def test_points_need_every_error():
+    values = acq_values()
+    del values["cp_acq_q_fc_3"]
+    with pytest.raises(MeasurementError):
+        pump.acq_points_from_values(values)
+    values = acq_values()
+    values["cp_acq_err_ps_0"] = -1200.0
+    with pytest.raises(MeasurementError, match="expected"):
+        pump.acq_points_from_values(values)
+
+
+def test_line_through_the_points():
+    points, _, _ = pump.acq_points_from_values(acq_values(offset=0.1e-15))
+    figures = pump.acq_figures(points)
+    assert figures["slope_ua"] == pytest.approx(20.0)
+    assert figures["offset_fc"] == pytest.approx(0.1)
+    assert figures["worst_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["right_sign"] == 1
+
+
+def test_wrong_sign_near_zero_is_seen():
+    points, _, _ = pump.acq_points_from_values(acq_values(offset=2e-15))
+    assert pump.acq_figures(points)["right_sign"] == 0
+
+
+def test_falling_charge_fails():
+    points, _, _ = pump.acq_points_from_values(acq_values(current=-20e-6))
+    with pytest.raises(MeasurementError, match="falls"):
+        pump.acq_figures(points)
+
+
+def test_flags_at_falls():
+    time = np.linspace(0, 20e-9, 20001)
+    refck = (np.mod(time - 0.5e-9, 4e-9) < 2e-9).astype(float) * 0.7
+    flag = np.where((time > 14e-9) & (time < 16e-9), 0.7, 0.0)
+    taken = acquire.flags_at_falls(time, refck, flag, 0.35, 2)
+    # edges after the release at 8.5 and 12.5 ns, falls at 10.5 and 14.5 ns
+    assert list(taken) == [0, 1]
