@@ -11,7 +11,7 @@ LABEL  ?= the sign-off run in $(RUN)
 FLOW_RUN  ?= build/flow
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: test pytest signoff pending blocks loop fits tuning crossings pullin sheet budget layout-plot wires wires-table clean
+.PHONY: test pytest signoff pending blocks loop acquire fits tuning crossings pullin sheet budget layout-plot wires wires-table clean
 
 test: pytest signoff pending
 
@@ -34,6 +34,9 @@ blocks:
 
 loop:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m mdll.bench loop
+
+acquire:
+	MDLL_CORNER=$(CORNER) $(PYTHON) -m mdll.acquire bench
 
 # model fits for the logic bench, one blocks bench run a corner
 fits:

@@ -33,9 +33,12 @@ t0 to t4    input      charge-pump imbalance trim code, 16 at mid range
 en          input      bias enable
 injen       input      reference injection enable
 hold        input      holds the ring in its next window, and so the divider, for the release
+acq         input      acquisition, the mux takes only the release edge and the PFD compares
+                       the reference with fb over the whole reference cycle
 pre         input      presets VCTRL to the middle of the control window
 swap        input      swaps the sense flop's inputs
 sign        output     sense flop's decision on the residual phase error
+oow         output     out-of-window flag of the cycle just past, valid at refck's fall
 divout      output     ring clock divided by N, to the logic's edge counter
 refck       output     full-swing reference clock, clocks the logic
 vctrl       analog     control voltage on the integrating capacitor

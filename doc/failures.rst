@@ -1259,3 +1259,53 @@ pump_balance_move_5ghz = +2.31 ps against the limit of 2 ps (-0.56 ps in the sig
 42e305e). The balance at 5.0 GHz runs from -3.04 ps at 0.25 V through -1.53 ps at 0.35 V to +0.79
 ps at 0.45 V, against -0.10, +0.40 and -0.16 ps at wire = 1, so the move comes
 from the low end of the control window as at 4.0 GHz (section 1.55). No circuit was changed.
+
+1.A1 Acquisition detector, where the PFD sees one fb edge
+---------------------------------------------------------
+
+In acquisition the PFD must take a reference edge anywhere in the reference cycle but only the
+fb rise of the divided cycle, while fb rises every ring period. The PFD's single window was split
+into two inputs. sel still gates fb and is selp, and the new selr gates refg and sets the reset's
+window term. In injected operation both carry the same window, one gate apart. In acquisition
+selr stays high from the first reference fall after a release until hold is set again, so the
+reset follows both states as in a plain PFD, and fb's window is en and fbr. These choices were
+made on paper and not simulated:
+
+* en alone as fb's window. en rises on ph2's rise while ph3 is still high, so the gate could open
+  on a high fb and set the down state. fbr rises only after ph3 has fallen.
+* wait alone as the end of selr's wait. wait clears on ph2's answer to the release edge while the
+  reference is still high, so selr would open on a high reference and give up to a reference
+  cycle of UP. A latch (acqg) opens selr only while the reference is low.
+* The flag flop clocked on en's fall in acquisition. The flag's own latch falls with en, so the
+  sample would race it. The flop is clocked by selp, and the latch holds while the reference is
+  high.
+
+The first netlist gated the mux window with a device in series with en at the foot of sx, took
+the flag's clock from selb and hung the flag's four reference inputs on ref. The retime bench at
+tt (N = 12, band 12, 0.346 V, schematic, by hand with the blocks bench's retime_margins, against
+cd8d38e) moved the window: lead 0.2607 to 0.2578 and lag 0.3822 to 0.3968 of the ring period,
+mostly from
+refck's added load, which the bench drives through one 2-fin gate. The mux window now takes a
+gated copy of en (enm) ahead of sx, whose own devices are those of before, the flag's reference
+comes through its own inverter (refb, refd), and the flop is clocked by selp. The same runs on
+0979454 gave lead 0.2601 and lag 0.3865 at N = 12 and lead 0.2234 and lag 0.4966 at N = 20 (band 5,
+0.352 V), against 0.2607, 0.3822, 0.2252 and 0.4941 before the change. The later close comes
+from the one 1-fin inverter on refck in this bench. The charge bench at tt on 0979454 was within
+0.01 ps of cd8d38e's balance at every control voltage (-0.807 against -0.804 ps at 0.35 V), with
+on-times of 53.0 and 52.2 ps as before.
+
+1.A2 Acquisition deck stopped at ff with a 50-step ring period
+--------------------------------------------------------------
+
+The acquisition deck at ff (band 15, 0.35 V, N = 12) stopped with "timestep too small" at the
+pad node refin near a reference rise, at 8.47 ns with a 6.67 ps maximum step (50 steps of the
+333 ps target period) and at 84.6 ns with 5 ps. Gear at 6.67 ps stopped at 0.22 ns. The same
+deck at tt with 5 ps and at ff with the loop deck's 2.5 ps ran. The pad's RC (50 ohm and 20 fF,
+1 ps) is stiff against such steps. The acquisition deck takes the loop deck's 2.5 ps step.
+
+1.A3 Charge bench's acquisition points stopped at their end
+-----------------------------------------------------------
+
+With a stop time computed per point, the point with fb 1300 ps ahead ended with "timestep too
+small" at exactly its stop (7.28 and 7.35 ns) at tt, with its figures already printed. A stop of
+7.5 ns ran, so every point now runs to 7.5 ns.

@@ -182,36 +182,23 @@ def say(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def acquisition(band, volts, n, m=M_DEFAULT, code=model.MID_CODE, tag=""):
-    """Acquisition by the logic's rule: a first run finds the hand-over, a second hands over
-    there and runs the injected cycles after it. Prints each pumped and injected cycle."""
-    started = time.process_time()
-    rows, releases, pumped = run(band, volts, n, m, code, name=f"acquire{tag}_search")
+def acquisition(band, volts, n, m=M_DEFAULT, code=model.MID_CODE):
+    """Acquisition by the logic's rule by hand: a first run finds the hand-over, a second hands
+    over there and runs the injected cycles after it."""
+    rows, releases, pumped = run(band, volts, n, m, code, name="acquire_search")
     burst = handover_burst(rows, pumped)
     if burst is None:
-        print_rows(rows, {e for p in pumped for e in p}, set())
+        print_rows(rows, {edge for burst in pumped for edge in burst}, set())
         raise edges.MeasurementError(f"no hand-over within {ACQUIRE_CYCLES} cycles")
-    rows, releases, pumped = run(band, volts, n, m, code, bursts=burst + 2, handover=burst,
-                                 name=f"acquire{tag}_handover")
-    injected_from = releases[-1]
-    pumped_edges = {e for p in pumped[:burst + 1] for e in p}
-    injected = {injected_from + k for k in range(1, INJECTED + 1)}
-    print_rows(rows, pumped_edges, injected)
-    pumped_rows = [row for row in rows if row["edge"] in pumped_edges]
-    right_way = [np.sign(later["vctrl"] - earlier["vctrl"]) == -np.sign(earlier["error"]) for earlier, later
-                 in zip([rows_before(rows, row) for row in pumped_rows], pumped_rows)]
-    first = next(row for row in rows if row["edge"] == injected_from + 1)
-    say(f"acquire{tag}_m", m)
-    say(f"acquire{tag}_handover_cycle", injected_from - first_release())
-    say(f"acquire{tag}_pumped_right_way", int(all(right_way)))
-    say(f"acquire{tag}_first_injected_error_ps", first["error"] * 1e12)
-    say(f"acquire{tag}_first_injected_in_window", first["sel"])
-    say(f"acquire{tag}_worst_error_ps", max(abs(row["error"]) for row in pumped_rows) * 1e12)
-    return rows
+    rows, releases, pumped = run(band, volts, n, m, code, bursts=burst + 2, handover=burst, name="acquire_handover")
+    say("acquire_m", m)
+    for key, value in judge(rows, releases, pumped).items():
+        say(f"acquire_{key}", value)
 
 
 def rows_before(rows, row):
-    """The cycle before row, whose vctrl at refck's fall is where row's pumping starts."""
+    """The cycle before row, whose vctrl at refck's fall is where row's pumping starts. A positive
+    error (a slow ring) must raise vctrl."""
     return next(earlier for earlier in rows if earlier["edge"] == row["edge"] - 1)
 
 
@@ -221,7 +208,8 @@ def print_rows(rows, pumped, injected):
         kind = "pumped" if row["edge"] in pumped else "injected" if row["edge"] in injected else ""
         up = " ".join(f"{w * 1e12:.0f}" for w in row["on_up"])
         down = " ".join(f"{w * 1e12:.0f}" for w in row["on_dn"])
-        print(f"{row['edge'] - first_release():>5} {kind:>8} {row['error'] * 1e12:9.1f} {row['vctrl']:8.4f} "
+        error = f"{row['error'] * 1e12:9.1f}" if kind else f"{'-':>9}"
+        print(f"{row['edge'] - first_release():>5} {kind:>8} {error} {row['vctrl']:8.4f} "
               f"{up:>14} {down:>14} {row['oow']:>4}", flush=True)
 
 
@@ -269,7 +257,92 @@ def flag_figures(band, volts, code, n=fit.N_RATED):
     return figures
 
 
+# ------------------------------------------------------------------
+# Command bench
+# ------------------------------------------------------------------
+
+def worst_start(corner_fit, ratios=model.RATIOS):
+    """The ratio whose band, as the logic's search leaves it, runs furthest off at the preset.
+    Returns (n, band, residual as a share of the reference period) and the preset."""
+    from mdll import logic
+    preset = sum(corner_fit.window) / 2
+    worst = None
+    for n in ratios:
+        band = logic.calibrate(corner_fit, n)["band"]
+        residual = n * corner_fit.period(band, preset) / T_REF - 1
+        print(f"  N = {n:2d}  band {band:2d}  residual {100 * residual:+6.2f}%", flush=True)
+        if worst is None or abs(residual) > abs(worst[2]):
+            worst = (n, band, residual)
+    return worst, preset
+
+
+def predicted_burst(corner_fit, band, volts, n, m=M_DEFAULT, code=model.MID_CODE):
+    """The burst after which the logic hands over, on the model's linear map with the flag's
+    bounds in acquisition (fb less the reference between -T/4 and 2T/3), or None.
+
+    The late bound is the window's close after fb plus the flag's gates: at ff, N = 12, a 333 ps
+    period, 84 ps left the flag low and 122 ps raised it."""
+    clean = 0
+    for burst in range(ACQUIRE_CYCLES // m):
+        period = corner_fit.period(band, volts)
+        errors = [k * (n * period - T_REF) for k in range(1, m - 1)]
+        inside = all(-period / 4 < error < 2 * period / 3 for error in errors)
+        clean = clean + 1 if inside else 0
+        if clean >= CONFIRM_BURSTS:
+            return burst
+        up, down = corner_fit.currents(volts, code)
+        volts += sum((up if error > 0 else down) * error for error in errors) / corner_fit.c_int
+    return None
+
+
+def bench():
+    """Acquisition on transistors from the corner's worst residual, handed over by the logic's
+    rule, with the hand-over placed where the model puts it and moved when the flags disagree."""
+    started = time.process_time()
+    corner = spice.current_corner()["name"]
+    corner_fit = model.load_fit(spice.ROOT / "fits" / f"{corner}.json")
+    (n, band, residual), preset = worst_start(corner_fit)
+    say("acquire_n", n)
+    say("acquire_band", band)
+    say("acquire_residual_pct", 100 * residual)
+    burst = predicted_burst(corner_fit, band, preset, n)
+    if burst is None:
+        raise edges.MeasurementError("the model does not hand over within the acquisition time")
+    for attempt in range(3):
+        rows, releases, pumped = run(band, preset, n, bursts=burst + 2, handover=burst, name=f"acquire_{attempt}")
+        found = handover_burst(rows, pumped[:burst + 1])
+        if found == burst:
+            break
+        print(f"hand-over placed after burst {burst}, the flags give {found}", flush=True)
+        burst = found if found is not None else burst + 3
+    else:
+        raise edges.MeasurementError("the flags and the placed hand-over never agreed")
+    figures = judge(rows, releases, pumped)
+    for key, value in figures.items():
+        say(f"acquire_{key}", value)
+    say("acquire_cpu_s", time.process_time() - started)
+
+
+def judge(rows, releases, pumped):
+    """Figures of a run that handed over at its last release."""
+    injected_from = releases[-1]
+    pumped_edges = {edge for burst in pumped for edge in burst}
+    print_rows(rows, pumped_edges, {injected_from + k for k in range(1, INJECTED + 1)})
+    pumped_rows = [row for row in rows if row["edge"] in pumped_edges]
+    right_way = [np.sign(row["vctrl"] - rows_before(rows, row)["vctrl"]) == np.sign(row["error"])
+                 for row in pumped_rows]
+    first = next(row for row in rows if row["edge"] == injected_from + 1)
+    injected = [row for row in rows if injected_from < row["edge"] <= injected_from + INJECTED]
+    return {"handover_cycle": injected_from - first_release(), "pumped_right_way": int(all(right_way)),
+            "worst_error_ps": max(abs(row["error"]) for row in pumped_rows) * 1e12,
+            "first_injected_error_ps": first["error"] * 1e12, "first_injected_in_window": first["sel"],
+            "injected_flags": sum(row["oow"] for row in injected)}
+
+
 def main():
+    if sys.argv[1:2] == ["bench"]:
+        bench()
+        return
     if sys.argv[1:2] == ["flag"]:
         corner = spice.current_corner()["name"]
         corner_fit = model.load_fit(spice.ROOT / "fits" / f"{corner}.json")

@@ -159,9 +159,10 @@ def blocks():
             say("ring_refg_delta_ps", result * 1e12)
         elif kind == "acq":
             where = next(name for name, at in ends.items() if at == n)
-            acq_report(where, n, *result)
+            line = acq_report(where, n, *result)
             if where == "lock":
                 corner_fit.extra["acq_points"] = result[0]
+                say("acq_slope_share", line["slope_ua"] / ((results["cp"]["cp_iup_ua"] + results["cp"]["cp_idn_ua"]) / 2))
         elif kind == "flag":
             flag_report("early" if n < 0 else "late", result)
         elif kind == "retime":
@@ -207,8 +208,10 @@ def acq_report(where, volts, points, on_up, on_dn):
     print("  error_ps  charge_fc  up_ps  dn_ps")
     for (error, charge), up, down in zip(points, on_up, on_dn):
         print(f"  {error * 1e12:8.0f}  {charge * 1e15:9.3f}  {up:5.0f}  {down:5.0f}")
-    for key, value in pump.acq_figures(points).items():
+    line = pump.acq_figures(points)
+    for key, value in line.items():
         say(f"acq_{key.replace('_', '_' + where + '_', 1)}" if key != "right_sign" else f"acq_sign_{where}", value)
+    return line
 
 
 def flag_report(tag, flags):
