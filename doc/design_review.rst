@@ -326,3 +326,44 @@ sign-off run is the one named in the README.
        stronger tuning device (design failures 1.40).
      - ring_top.band0_top_ghz at ss with wire = 2 (own row at least 5.3 GHz): 5.62 GHz (signoff
        sim by hand); fmin 2.79 GHz at ff over 0.25 to 0.45 V (ring bench by hand).
+
+4. Review of the self-calibrated loop
+=====================================
+
+The fourth review found that acquisition from the search's residual could pump the wrong way at
+ff, N = 12, and that nothing told the logic whether the reference fell inside the window. The
+table gives the acquisition row (D2) and the flag's part of D3 with their runs. Figures are
+schematic. Runs by hand used the functions of the benches named, at the lock point and codes of
+the committed fits, on 0979454.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 32 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - D2
+     - The search leaves the slowest band at ff, N = 12, 19.7% fast at the 0.35 V preset (band 15,
+       278.45 ps). Outside the window the PFD's charge saturates, and by the third pumped cycle the
+       error nears the point where the reference gate opens on a high reference and the pump
+       turns the wrong way.
+     - An acquisition input (acq). While it is high the mux window opens only while the ring
+       waits, so only the release edge reaches the mux, and the PFD's reference half (selr) stays
+       open from the first reference fall after a release until hold is set. Its fb half keeps one
+       window a divided cycle, and its reset follows both states. The ring is re-released every
+       M = 3 cycles, so each burst pumps one cycle whose error is one cycle's frequency error
+       (design failures 1.A1).
+     - Charge bench in acquisition (blocks bench, own rows acq_charge_sign_low, _lock, _high,
+       acq_charge_line and acq_charge_current) and the acquire bench (own rows acquire_right_way,
+       acquire_handover and acquire_first_injected). ACQ_FIGURES
+   * - D3
+     - Lock and loss of lock were judged on counts that cannot see a loop outside its window.
+     - An out-of-window flag (oow) from the retimer, high for a cycle whose window shut while the
+       reference was low, or whose reference was already high as its gate opened, held to refck's
+       fall. The wait of a hold clears it, so it is low in the release's first cycle.
+     - Loop deck from the release at the lock point with reference edge 3 moved 1 ns early and 1
+       ns late (blocks bench, own rows flag_early_edge, flag_late_edge, flag_before_early_edge and
+       flag_before_late_edge), and the closed-loop run's closing cycles (loop bench, own rows
+       flag_loop_release and flag_loop_closing). FLAG_FIGURES

@@ -11,8 +11,8 @@ injected ones. The second form runs the loop deck from the release at the lock p
 corner's fit with one reference edge moved 1 ns early and one 1 ns late, and prints the flag.
 """
 
+import os
 import sys
-import time
 
 import numpy as np
 
@@ -298,7 +298,7 @@ def predicted_burst(corner_fit, band, volts, n, m=M_DEFAULT, code=model.MID_CODE
 def bench():
     """Acquisition on transistors from the corner's worst residual, handed over by the logic's
     rule, with the hand-over placed where the model puts it and moved when the flags disagree."""
-    started = time.process_time()
+    before = os.times()
     corner = spice.current_corner()["name"]
     corner_fit = model.load_fit(spice.ROOT / "fits" / f"{corner}.json")
     (n, band, residual), preset = worst_start(corner_fit)
@@ -320,7 +320,8 @@ def bench():
     figures = judge(rows, releases, pumped)
     for key, value in figures.items():
         say(f"acquire_{key}", value)
-    say("acquire_cpu_s", time.process_time() - started)
+    after = os.times()
+    say("acquire_cpu_s", after.children_user - before.children_user + after.children_system - before.children_system)
 
 
 def judge(rows, releases, pumped):
