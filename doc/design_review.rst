@@ -333,8 +333,8 @@ sign-off run is the one named in the README.
 The fourth review found that acquisition from the search's residual could pump the wrong way at
 ff, N = 12, and that nothing told the logic whether the reference fell inside the window. The
 table gives the acquisition row (D2) and the flag's part of D3 with their runs. Figures are
-schematic. Runs by hand used the functions of the benches named, at the lock point and codes of
-the committed fits, on 0979454.
+schematic. Runs by hand used the functions of the benches named on the circuits of 0979454,
+at the lock points and codes of the committed fits.
 
 .. list-table::
    :header-rows: 1
@@ -357,7 +357,16 @@ the committed fits, on 0979454.
        (design failures 1.A1).
      - Charge bench in acquisition (blocks bench, own rows acq_charge_sign_low, _lock, _high,
        acq_charge_line and acq_charge_current) and the acquire bench (own rows acquire_right_way,
-       acquire_handover and acquire_first_injected). ACQ_FIGURES
+       acquire_handover and acquire_first_injected). Figures: every charge point of 50 to 1300 ps
+       either way had its error's sign at 0.20 V, at lock and at 0.50 V at tt, ss and ff; at
+       lock the slope was 20.15, 25.25 and 18.58 uA, 0.96, 0.97 and 0.95 of the pump's DC
+       current, and the worst departure from the line 2.3, 1.7 and 2.8% (charge bench by hand).
+       At ff, N = 12, band 15, 0.35 V, the pumped errors ran from -712 to -57 ps, each moving
+       VCTRL down, the flag cleared at -84 ps, and injection started at cycle 24 with a first
+       error of -38.6 ps inside the window (acquisition deck by hand, section 4.1). The acquire
+       bench by hand handed over at cycle 9 at tt (N = 19, band 6, +3.86%, first injected error
+       +29.7 ps) and at ss (N = 19, band 3, +4.68%, +26.9 ps), every pumped cycle the right
+       way. ACQ_FF
    * - D3
      - Lock and loss of lock were judged on counts that cannot see a loop outside its window.
      - An out-of-window flag (oow) from the retimer, high for a cycle whose window shut while the
@@ -366,4 +375,45 @@ the committed fits, on 0979454.
      - Loop deck from the release at the lock point with reference edge 3 moved 1 ns early and 1
        ns late (blocks bench, own rows flag_early_edge, flag_late_edge, flag_before_early_edge and
        flag_before_late_edge), and the closed-loop run's closing cycles (loop bench, own rows
-       flag_loop_release and flag_loop_closing). FLAG_FIGURES
+       flag_loop_release and flag_loop_closing). Figures: at tt, ss and ff the flag fired on the
+       moved edge in both runs and was low in every cycle before it, the release's first
+       included. It was low again from the cycle after the early edge. After the late edge the
+       deadline's lone DN left the ring slow, the next references came before their gate
+       opened, and the flag stayed high for 3 cycles at tt and ff and to the run's end, 4
+       cycles, at ss (loop deck by hand at the committed fits' lock points, code 16). LOOP_TT
+
+4.1 Acquisition at the worst residual
+-------------------------------------
+
+The worst residual of the committed fits is at ff, N = 12, where the search keeps band 15 and the
+ring runs 19.7% fast at the 0.35 V preset. The acquisition deck ran from there with the logic's
+schedule as PWL sources on refck's falls: 4 preset cycles, injen and acq set, hold cleared 4
+cycles later (cycle 0), then a hold on the fall after each pumped cycle with M = 3, and acq
+cleared with the hold's clearing once the flag had stayed low on the pumped cycles of two bursts.
+The deck took the loop deck's 2.5 ps step (design failures 1.A2) and 746 CPU-s. The table gives
+each pumped and injected cycle, with the error as fb's rise less refg's, VCTRL at refck's fall
+and the flag where the logic samples it.
+
+=====  ========  ========  =======  ======  ======  ===
+Cycle  Kind      Error     VCTRL    UP on   DN on   oow
+                 (ps)      (V)      (ps)    (ps)
+=====  ========  ========  =======  ======  ======  ===
+1      pumped    -711.6    0.3288   38      752     1
+4      pumped    -515.2    0.3138   39      555     1
+7      pumped    -365.9    0.3031   39      406     1
+10     pumped    -255.8    0.2955   39      295     1
+13     pumped    -177.1    0.2902   39      217     1
+16     pumped    -121.7    0.2864   39      162     1
+19     pumped    -83.7     0.2837   39      123     0
+22     pumped    -56.9     0.2818   39      96      0
+25     injected  -38.6     0.2804   39      77      0
+26     injected  -23.0     0.2796   39      62      0
+27     injected  -15.3     0.2790   39      54      0
+28     injected  -9.9      0.2786   39      49      0
+=====  ========  ========  =======  ======  ======  ===
+
+Every pumped cycle moved VCTRL down, the way of its error. With M = 3 each pumped error is one
+cycle's frequency error, at most 712 ps against a third of the reference period (1333 ps). With
+M = 4 the second pumped cycle of the first burst would carry about 1420 ps, so M = 3 was kept.
+Acquisition handed over at the release of cycle 24, and the first injected error lay inside the
+window.

@@ -73,6 +73,11 @@ The typical closed loop alone (about 50 CPU-minutes, on four workers):
 
     python3 -m pip install -r requirements.txt && make loop CORNER=tt
 
+Acquisition alone, from the corner's worst residual through hand-over to four injected cycles
+(7 to 25 CPU-minutes, one or two transistor decks):
+
+    make acquire CORNER=ff
+
 Longer runs outside CI are make targets: `make fits` (the blocks bench at each corner, writing the
 model fits that the logic and mismatch benches read), `make tuning` (7 control voltages a band at
 each corner for the tuning plot), `make crossings` (each block's own bench at the crossings of
