@@ -1,14 +1,14 @@
 # ------------------------------------------------------------------
 # acquire.py  acquisition and the out-of-window flag on transistors
 # ------------------------------------------------------------------
-"""python3 -m mdll.acquire BAND VOLTS N [M] [CODE]
+"""python3 -m mdll.acquire bench
+python3 -m mdll.acquire BAND VOLTS N [M] [CODE]
 python3 -m mdll.acquire flag
 
-The first form runs the acquisition deck at the current corner from the given band and control
-voltage under the logic's schedule with re-release period M, hands over once the flag stayed
-low on the pumped cycles of two bursts in a row, and prints every pumped cycle and the first
-injected ones. The second form runs the loop deck from the release at the lock point of the
-corner's fit with one reference edge moved 1 ns early and one 1 ns late, and prints the flag.
+bench runs acquisition on transistors from the corner's worst residual over N = 12 to 20, with the
+band that the logic's search keeps and the preset, and hands over by the logic's rule. The second
+form does the same from a given start by hand. flag runs the loop deck from the release at the
+lock point of the corner's fit with one reference edge moved 1 ns early and one 1 ns late.
 """
 
 import os
@@ -253,7 +253,7 @@ def flag_figures(band, volts, code, n=fit.N_RATED):
         figures[f"flag_{tag}_before"] = int(flags[:MOVED_EDGE].sum())
         figures[f"flag_{tag}_moved"] = int(flags[MOVED_EDGE])
         figures[f"flag_{tag}_after"] = int(flags[MOVED_EDGE + 1:].sum())
-        figures[f"flag_{tag}_cycles"] = "".join(str(flag) for flag in flags)
+        print(f"  oow with edge {MOVED_EDGE} {tag}: {' '.join(str(flag) for flag in flags)}", flush=True)
     return figures
 
 

@@ -198,6 +198,7 @@ def blocks():
     spent(started, before)
 
 
+# blocks() keeps its pump figures in a local named pump, which hides the module there
 def acq_charges(volts):
     return pump.acq_charges(volts)
 
