@@ -380,7 +380,10 @@ at the lock points and codes of the committed fits.
        included. It was low again from the cycle after the early edge. After the late edge the
        deadline's lone DN left the ring slow, the next references came before their gate
        opened, and the flag stayed high for 3 cycles at tt and ff and to the run's end, 4
-       cycles, at ss (loop deck by hand at the committed fits' lock points, code 16). LOOP_TT
+       cycles, at ss (loop deck by hand at the committed fits' lock points, code 16). The loop
+       bench at tt on 304cd52 (band 8, code 16) flagged none of its 48 cycles (flag_release 0,
+       flag_closing 0), with 36 locked cycles, DJ 0.47 ps, spur -53.3 dBc and the model within
+       5.2%; ss and ff were not run.
 
 4.1 Acquisition at the worst residual
 -------------------------------------

@@ -1292,7 +1292,12 @@ comes through its own inverter (refb, refd), and the flop is clocked by selp. Th
 0.352 V), against 0.2607, 0.3822, 0.2252 and 0.4941 before the change. The later close comes
 from the one 1-fin inverter on refck in this bench. The charge bench at tt on 0979454 was within
 0.01 ps of cd8d38e's balance at every control voltage (-0.807 against -0.804 ps at 0.35 V), with
-on-times of 53.0 and 52.2 ps as before.
+on-times of 53.0 and 52.2 ps as before. At ff the retime bench moved the lead by -0.2 ps and the
+lag by +1.3 ps at N = 12 (0.2817 and 0.3362 against 0.2823 and 0.3323) and by -0.2 and +0.9 ps at
+N = 20 (0.2486 and 0.4378 against 0.2495 and 0.4335). The ring, mux and flop bench at tt's lock
+point (band 8, 0.3528 V) gave beta 1.2188 against 1.2195, the replaced edge's zero -0.480 against
+-0.466 ps and the flip -0.056 against +0.011 ps, inside its 0.2 ps bracket, so the flip-to-zero
+gap moved from -0.548 to -0.488 codes.
 
 1.A2 Acquisition deck stopped at ff with a 50-step ring period
 --------------------------------------------------------------
