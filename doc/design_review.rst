@@ -366,7 +366,9 @@ at the lock points and codes of the committed fits.
        error of -38.6 ps inside the window (acquisition deck by hand, section 4.1). The acquire
        bench by hand handed over at cycle 9 at tt (N = 19, band 6, +3.86%, first injected error
        +29.7 ps) and at ss (N = 19, band 3, +4.68%, +26.9 ps), every pumped cycle the right
-       way. ACQ_FF
+       way, and at ff repeated the hand run (cycle 24, -38.6 ps). It took 450, 945 and 1381
+       CPU-s at tt, ss and ff, the last two with a second deck because the model placed the
+       hand-over one or two bursts later than the flags.
    * - D3
      - Lock and loss of lock were judged on counts that cannot see a loop outside its window.
      - An out-of-window flag (oow) from the retimer, high for a cycle whose window shut while the
