@@ -103,12 +103,18 @@ Nk6 lx2  waitb vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp}
 * ------------------------------------------------------------------
 * sel = en and (fbr or late), with selb
 * ------------------------------------------------------------------
-Nd1 sx   enm  vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: into one inverter
+* selen sits at the foot of the stack below en, static through a
+* window. en and selen take twice the fins of the former en device, so
+* the pair passes the same current. A gated copy of en ahead of sx
+* opened the window 8 ps late at ss, N = 20, where en comes close to fbr.
+Nd1 sx   en   vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: into one inverter
+Nd13 sx  selen vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: static in a window
 Nd2 sx   fbr  dx  vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}   $ 8 fins: series pair
 Nd3 dx   late vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 Nd4 sx   fbr  ex  vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ 6 fins: stacked under en
 Nd5 sx   late ex  vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-Nd6 ex   enm  vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+Nd6 ex   en   ey  vss nmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}   $ 12 fins: in series with selen
+Nd14 ey  selen vss vss nmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
 Nd7 win  sx   vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: drives the selb buffer
 Nd8 win  sx   vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
 * selb switches one inverter ahead of sel, so the mux paths overlap
@@ -126,15 +132,6 @@ Nm1 selen acq   vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp
 Nm2 selen waitb vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 Nm3 selen acq   m1x vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: stacked
 Nm4 m1x   waitb vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-
-* enm = en and selen, en of the mux window. en leads fbr by about T/3,
-* so the two gates here do not move the window's edges.
-Nm5 enmb  en    vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}   $ 1 fin: light load on en
-Nm6 enmb  selen vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
-Nm7 enmb  en    m2x vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: stacked
-Nm8 m2x   selen vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-Nm9 enm   enmb  vdd vdd pmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}   $ 3 fins: sx's en devices
-Nm10 enm  enmb  vss vss nmos_lvt nfin=3 l=20n asej={3*ja} adej={3*ja} psej={4*jp} pdej={4*jp}
 
 * eng = en or acq, the reference gate's enable
 No1 o1x   en    vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: stacked
@@ -346,9 +343,7 @@ Cw_s4x    s4x    vss {0.15f*wire*cfactor}
 Cw_miss   miss   vss {0.15f*wire*cfactor}
 Cw_s5x    s5x    vss {0.15f*wire*cfactor}
 Cw_fck    fck    vss {0.15f*wire*cfactor}
-Cw_enmb   enmb   vss {0.15f*wire*cfactor}
-Cw_enm    enm    vss {0.15f*wire*cfactor}
-Cw_m2x    m2x    vss {0.15f*wire*cfactor}
+Cw_ey     ey     vss {0.15f*wire*cfactor}
 Cw_s15x   s15x   vss {0.15f*wire*cfactor}
 Cw_fckb   fckb   vss {0.15f*wire*cfactor}
 Cw_s7x    s7x    vss {0.15f*wire*cfactor}

@@ -1297,7 +1297,7 @@ lag by +1.3 ps at N = 12 (0.2817 and 0.3362 against 0.2823 and 0.3323) and by -0
 N = 20 (0.2486 and 0.4378 against 0.2495 and 0.4335). The ring, mux and flop bench at tt's lock
 point (band 8, 0.3528 V) gave beta 1.2188 against 1.2195, the replaced edge's zero -0.480 against
 -0.466 ps and the flip -0.056 against +0.011 ps, inside its 0.2 ps bracket, so the flip-to-zero
-gap moved from -0.548 to -0.488 codes.
+gap moved from -0.548 to -0.488 codes. This gated copy of en was replaced afterwards (section 1.A4).
 
 1.A2 Acquisition deck stopped at ff with a 50-step ring period
 --------------------------------------------------------------
@@ -1314,3 +1314,31 @@ deck at tt with 5 ps and at ff with the loop deck's 2.5 ps ran. The pad's RC (50
 With a stop time computed per point, the point with fb 1300 ps ahead ended with "timestep too
 small" at exactly its stop (7.28 and 7.35 ns) at tt, with its figures already printed. A stop of
 7.5 ns ran, so every point now runs to 7.5 ns.
+
+1.A4 Gated en opened the window late at ss, N = 20
+--------------------------------------------------
+
+The blocks bench at ss on the circuits of 0979454 (schematic, by hand) gave
+retime_lead_n20 = 0.150 of the ring period against the specification's 0.167, where the retime
+bench on cd8d38e at the same band and control voltage (band 2, 0.345 V) gives 0.1912. At ss en reaches sx close to fbr's
+rise, so the two gates of the gated copy (enm) delayed the window's opening. en now drives sx
+directly again, and selen sits below it at the foot of the stack, each with 12 fins against the
+former 6, with a 2-fin pmos on sx. The retime bench on this netlist gave the figures below,
+beside those of cd8d38e at the same bands and control voltages.
+
+======  ==  ====  =========  ===========  ==========  ===========  ==========
+Corner  N   Band  VCTRL (V)  Lead, this   Lag, this   Lead,        Lag,
+                             netlist      netlist     cd8d38e      cd8d38e
+======  ==  ====  =========  ===========  ==========  ===========  ==========
+tt      12  12    0.346      0.2587       0.3876      0.2607       0.3822
+tt      20  5     0.352      0.2218       0.4985      0.2252       0.4941
+ss      12  7     0.317      0.2391       0.4560      0.2417       0.4499
+ss      20  2     0.345      0.1853       0.5529      0.1912       0.5493
+ff      12  15    0.258      0.2806       0.3370      0.2823       0.3323
+ff      20  9     0.354      0.2472       0.4391      0.2495       0.4335
+======  ==  ====  =========  ===========  ==========  ===========  ==========
+
+The lead is 0.5 to 1.2 ps shorter than before at every point, from the larger devices on ex and
+the pmos on sx, and the lag 0.7 to 2.0 ps longer, mostly from the added inverter on refck, which this
+bench drives through one 2-fin gate. Every lead keeps at least 0.185 of the ring period against
+0.167.
