@@ -334,7 +334,10 @@ The fourth review found that acquisition from the search's residual could pump t
 ff, N = 12, and that nothing told the logic whether the reference fell inside the window. The
 table gives the acquisition row (D2) and the flag's part of D3 with their runs. Figures are
 schematic. Runs by hand used the functions of the benches named on the circuits of 0979454,
-at the lock points and codes of the committed fits.
+at the lock points and codes of the committed fits. 20cc86d then moved the mux window's gate
+(design failures 1.A4), and on it the acquisition at ff and the flag runs at tt were repeated:
+the acquisition's errors and VCTRL agreed to 0.1 ps and 0.1 mV, and after the late edge the flag
+stayed high to the run's end, one cycle longer than before.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +398,8 @@ ring runs 19.7% fast at the 0.35 V preset. The acquisition deck ran from there w
 schedule as PWL sources on refck's falls: 4 preset cycles, injen and acq set, hold cleared 4
 cycles later (cycle 0), then a hold on the fall after each pumped cycle with M = 3, and acq
 cleared with the hold's clearing once the flag had stayed low on the pumped cycles of two bursts.
-The deck took the loop deck's 2.5 ps step (design failures 1.A2) and 746 CPU-s. The table gives
+The deck took the loop deck's 2.5 ps step (design failures 1.A2) and 746 CPU-s on 0979454 (611
+CPU-s on 20cc86d, with the same figures). The table gives
 each pumped and injected cycle, with the error as fb's rise less refg's, VCTRL at refck's fall
 and the flag where the logic samples it.
 

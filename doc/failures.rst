@@ -1320,15 +1320,15 @@ small" at exactly its stop (7.28 and 7.35 ns) at tt, with its figures already pr
 
 The blocks bench at ss on the circuits of 0979454 (schematic, by hand) gave
 retime_lead_n20 = 0.150 of the ring period against the specification's 0.167, where the retime
-bench on cd8d38e at the same band and control voltage (band 2, 0.345 V) gives 0.1912. At ss en reaches sx close to fbr's
-rise, so the two gates of the gated copy (enm) delayed the window's opening. en now drives sx
-directly again, and selen sits below it at the foot of the stack, each with 12 fins against the
-former 6, with a 2-fin pmos on sx. The retime bench on this netlist gave the figures below,
-beside those of cd8d38e at the same bands and control voltages.
+bench on cd8d38e at the same band and control voltage (band 2, 0.345 V) gives 0.1912. At ss en
+reaches sx close to fbr's rise, so the two gates of the gated copy (enm) delayed the window's
+opening. en now drives sx directly again, and selen sits below it at the foot of the stack, each
+with 12 fins against the former 6, with a 2-fin pmos on sx. The retime bench on 20cc86d gave the
+figures below, beside those of cd8d38e at the same bands and control voltages.
 
 ======  ==  ====  =========  ===========  ==========  ===========  ==========
-Corner  N   Band  VCTRL (V)  Lead, this   Lag, this   Lead,        Lag,
-                             netlist      netlist     cd8d38e      cd8d38e
+Corner  N   Band  VCTRL (V)  Lead,        Lag,        Lead,        Lag,
+                             20cc86d      20cc86d     cd8d38e      cd8d38e
 ======  ==  ====  =========  ===========  ==========  ===========  ==========
 tt      12  12    0.346      0.2587       0.3876      0.2607       0.3822
 tt      20  5     0.352      0.2218       0.4985      0.2252       0.4941
