@@ -1341,4 +1341,6 @@ ff      20  9     0.354      0.2472       0.4391      0.2495       0.4335
 The lead is 0.5 to 1.2 ps shorter than before at every point, from the larger devices on ex and
 the pmos on sx, and the lag 0.7 to 2.0 ps longer, mostly from the added inverter on refck, which this
 bench drives through one 2-fin gate. Every lead keeps at least 0.185 of the ring period against
-0.167.
+0.167. The ring, mux and flop bench at tt's lock point (band 8, 0.3528 V) on 20cc86d gave beta
+1.2195, the replaced edge's zero -0.486 ps, the flip -0.058 ps and the flip-to-zero gap -0.492
+codes, against 1.2195, -0.466 ps, +0.011 ps and -0.548 codes on cd8d38e.
