@@ -101,7 +101,7 @@ Nk5 late fbr2  lx2 vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp}
 Nk6 lx2  waitb vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 
 * ------------------------------------------------------------------
-* sel = en and (fbr or late), with selb
+* sel = en and selen and (fbr or late), with selb
 * ------------------------------------------------------------------
 * selen sits at the foot of the stack below en, static through a
 * window. en and selen take twice the fins of the former en device, so
