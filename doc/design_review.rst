@@ -336,6 +336,12 @@ review reran the sign-off, read the start-up path from the search to lock, and g
 to D6). The table gives each case with its fix and the test or run that covers it, and each figure
 names its run and says whether it is model or schematic.
 
+Runs by hand used the functions of the benches named on the circuits of 0979454,
+at the lock points and codes of the committed fits. 20cc86d then moved the mux window's gate
+(design failures 1.103), and on it the acquisition at ff and the flag runs at tt were repeated:
+the acquisition's errors and VCTRL agreed to 0.1 ps and 0.1 mV, and after the late edge the flag
+stayed high to the run's end, one cycle longer than before.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 33 32 30
@@ -350,24 +356,103 @@ names its run and says whether it is model or schematic.
      - The model carries acquisition with the hardware's equations (the error accumulated from
        each release, the PFD's charge for it, the flag of the window on fb) and, once injected,
        the window on fb without a clip, with every divout edge at its own time. Lock time is the
-       worst of N = 12 to 20 at each corner, acquisition included (design failures 1.L1).
+       worst of N = 12 to 20 at each corner, acquisition included (design failures 1.93).
      - blocks.lock_us at every ratio. Figures: 4.220, 4.256 and 4.256 us at tt, ss and ff, every
        start handed over on its first attempt, worst residual -3.47%, -4.69% and -17.95% (blocks
        bench by hand at each corner on 1b09c6b, the acquisition's charge from the DC currents). The
        transistor acquisition run against the model is not part of these runs.
-   * - D3
+   * - D2
+     - The search leaves the slowest band at ff, N = 12, 19.7% fast at the 0.35 V preset (band 15,
+       278.45 ps). Outside the window the PFD's charge saturates, and by the third pumped cycle the
+       error nears the point where the reference gate opens on a high reference and the pump
+       turns the wrong way.
+     - An acquisition input (acq). While it is high the mux window opens only while the ring
+       waits, so only the release edge reaches the mux, and the PFD's reference half (selr) stays
+       open from the first reference fall after a release until hold is set. Its fb half keeps one
+       window a divided cycle, and its reset follows both states. The ring is re-released every
+       M = 3 cycles, so each burst pumps one cycle whose error is one cycle's frequency error
+       (design failures 1.100).
+     - Charge bench in acquisition (blocks bench, own rows acq_charge_sign_low, _lock, _high,
+       acq_charge_line and acq_charge_current) and the acquire bench (own rows acquire_right_way,
+       acquire_handover and acquire_first_injected). Figures: every charge point of 50 to 1300 ps
+       either way had its error's sign at 0.20 V, at lock and at 0.50 V at tt, ss and ff; at
+       lock the slope was 20.15, 25.25 and 18.58 uA, 0.96, 0.97 and 0.95 of the pump's DC
+       current, and the worst departure from the line 2.3, 1.7 and 2.8% (charge bench by hand).
+       At ff, N = 12, band 15, 0.35 V, the pumped errors ran from -712 to -57 ps, each moving
+       VCTRL down, the flag cleared at -84 ps, and injection started at cycle 24 with a first
+       error of -38.6 ps inside the window (acquisition deck by hand, section 4.1). The acquire
+       bench by hand handed over at cycle 9 at tt (N = 19, band 6, +3.86%, first injected error
+       +29.7 ps) and at ss (N = 19, band 3, +4.68%, +26.9 ps), every pumped cycle the right
+       way, and at ff repeated the hand run (cycle 24, -38.6 ps). It took 450, 945 and 1381
+       CPU-s at tt, ss and ff, the last two with a second deck because the model placed the
+       hand-over one or two bursts later than the flags.
+   * - D3 (logic)
      - Lock and loss of lock were judged on divout counts, which read 32 for any walk under 2 ns,
        and nothing re-released the ring while tracking.
      - The out-of-window flag is captured on refck's fall beside the sign. Pull-in ends and lock is
        declared only after 32 flag-free cycles, two flagged cycles in a row while tracking return
        to acquisition on the same band, and trim and tracking votes skip flagged cycles (design
-       failures 1.L2).
+       failures 1.94).
      - Logic bench cases acquire_cut_short, reference_step and reference_stop, and the check on
        every case that pull-in and lock follow 32 flag-free cycles. Figures: the cut acquisition
        handed over 398.7 ps outside the window and pull-in waited, the 1 ns step and the 5-cycle
        stop dropped lock after 4 cycles and locked again on band 8 after 581 (logic bench by hand
        on 93f69ee). The transistor run with one reference edge moved by 1 ns is not part of these
        runs.
+   * - D3 (flag)
+     - Lock and loss of lock were judged on counts that cannot see a loop outside its window.
+     - An out-of-window flag (oow) from the retimer, high for a cycle whose window shut while the
+       reference was low, or whose reference was already high as its gate opened, held to refck's
+       fall. The wait of a hold clears it, so it is low in the release's first cycle.
+     - Loop deck from the release at the lock point with reference edge 3 moved 1 ns early and 1
+       ns late (blocks bench, own rows flag_early_edge, flag_late_edge, flag_before_early_edge and
+       flag_before_late_edge), and the closed-loop run's closing cycles (loop bench, own rows
+       flag_loop_release and flag_loop_closing). Figures: at tt, ss and ff the flag fired on the
+       moved edge in both runs and was low in every cycle before it, the release's first
+       included. It was low again from the cycle after the early edge. After the late edge the
+       deadline's lone DN left the ring slow, the next references came before their gate
+       opened, and the flag stayed high for 3 cycles at tt and ff and to the run's end, 4
+       cycles, at ss (loop deck by hand at the committed fits' lock points, code 16). The loop
+       bench at tt on 304cd52 (band 8, code 16) flagged none of its 48 cycles (flag_release 0,
+       flag_closing 0), with 36 locked cycles, DJ 0.47 ps, spur -53.3 dBc and the model within
+       5.2%; ss and ff were not run.
+
+4.1 Acquisition at the worst residual
+-------------------------------------
+
+The worst residual of the committed fits is at ff, N = 12, where the search keeps band 15 and the
+ring runs 19.7% fast at the 0.35 V preset. The acquisition deck ran from there with the logic's
+schedule as PWL sources on refck's falls: 4 preset cycles, injen and acq set, hold cleared 4
+cycles later (cycle 0), then a hold on the fall after each pumped cycle with M = 3, and acq
+cleared with the hold's clearing once the flag had stayed low on the pumped cycles of two bursts.
+The deck took the loop deck's 2.5 ps step (design failures 1.101) and 746 CPU-s on 0979454 (611
+CPU-s on 20cc86d, with the same figures). The table gives
+each pumped and injected cycle, with the error as fb's rise less refg's, VCTRL at refck's fall
+and the flag where the logic samples it.
+
+=====  ========  ========  =======  ======  ======  ===
+Cycle  Kind      Error     VCTRL    UP on   DN on   oow
+                 (ps)      (V)      (ps)    (ps)
+=====  ========  ========  =======  ======  ======  ===
+1      pumped    -711.6    0.3288   38      752     1
+4      pumped    -515.2    0.3138   39      555     1
+7      pumped    -365.9    0.3031   39      406     1
+10     pumped    -255.8    0.2955   39      295     1
+13     pumped    -177.1    0.2902   39      217     1
+16     pumped    -121.7    0.2864   39      162     1
+19     pumped    -83.7     0.2837   39      123     0
+22     pumped    -56.9     0.2818   39      96      0
+25     injected  -38.6     0.2804   39      77      0
+26     injected  -23.0     0.2796   39      62      0
+27     injected  -15.3     0.2790   39      54      0
+28     injected  -9.9      0.2786   39      49      0
+=====  ========  ========  =======  ======  ======  ===
+
+Every pumped cycle moved VCTRL down, the way of its error. With M = 3 each pumped error is one
+cycle's frequency error, at most 712 ps against a third of the reference period (1333 ps). With
+M = 4 the second pumped cycle of the first burst would carry about 1420 ps, so M = 3 was kept.
+Acquisition handed over at the release of cycle 24, and the first injected error lay inside the
+window.
    * - D4
      - The logic holds the ring in its window for about 16 ns before the phase release, while
        the release and loop decks waited about 4 ns. With ph2 low the TSPC nodes of the divider
@@ -376,8 +461,8 @@ names its run and says whether it is model or schematic.
      - Every deck that releases the ring raises injen and clears hold on refck's falls four
        cycles apart, as the sequencer does, and releases at 20.5 ns. Every node that a stopped
        clock leaves floating has a 1-fin keeper that conducts only while no clocked stage drives
-       it, in all four divider cells and on the retimer's q1b and q2 (design failures 1.K1 to
-       1.K4).
+       it, in all four divider cells and on the retimer's q1b and q2 (design failures 1.96 to
+       1.99).
      - Release check with the logic's wait (the blocks bench's release, by hand on c2a8947 with
        the committed fits): lead and lag 58.6/98.1, 51.1/114.1 and 63.6/86.5 ps at tt, ss and
        ff, and 60.8/94.0 ps at the fast-hot-low crossing, where the unchanged circuits missed at
@@ -389,7 +474,7 @@ names its run and says whether it is model or schematic.
    * - D5
      - States 12 to 15 fell into an empty branch with lock left set.
      - A state outside the defined ones returns to the search with lock cleared, and the lock bit
-       is the lock flag while tracking (design failures 1.L3).
+       is the lock flag while tracking (design failures 1.95).
      - The reset test forces each of the states 12 to 15 with the lock flag set and counts every
        lock shown and every state that does not return to the search (illegal_state_errors, 0 on
        93f69ee).

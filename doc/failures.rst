@@ -1260,7 +1260,7 @@ pump_balance_move_5ghz = +2.31 ps against the limit of 2 ps (-0.56 ps in the sig
 ps at 0.45 V, against -0.10, +0.40 and -0.16 ps at wire = 1, so the move comes
 from the low end of the control window as at 4.0 GHz (section 1.55). No circuit was changed.
 
-1.L1 Lock time on a model that clipped the error
+1.93 Lock time on a model that clipped the error
 ------------------------------------------------
 
 The lock time was judged on a model that clipped the phase error at half a ring period, pumped at
@@ -1279,7 +1279,7 @@ start from N = 12 to 20 handed over on its first attempt, and lock_us was 4.220,
 (model, RTL in Icarus, the acquisition's charge from the pump's DC currents because no fit holds
 the charge bench's points with acq high yet).
 
-1.L2 Lock and loss of lock on counts alone
+1.94 Lock and loss of lock on counts alone
 ------------------------------------------
 
 The count windows open and close on refck's fall, so a phase walk under half a reference period
@@ -1295,7 +1295,7 @@ lock after 4 cycles and regained it on the same band 581 cycles later, and an ac
 handed over 398.7 ps outside the window did not pass pull-in until the window had pulled the ring
 in (model, RTL in Icarus, logic bench by hand on 93f69ee).
 
-1.L3 Undefined sequencer states
+1.95 Undefined sequencer states
 -------------------------------
 
 States 12 to 15 fell into an empty default branch and stayed there, with the lock flag left as it
@@ -1303,7 +1303,7 @@ was. Any undefined state now starts the search on the next edge with lock cleare
 reads the lock flag only while tracking. The reset test forces each undefined state with the lock
 flag set and counts every error.
 
-1.K1 Release after the logic's own wait
+1.96 Release after the logic's own wait
 ---------------------------------------
 
 The sequencer raises injen on refck's fall after the fourth preset cycle and clears hold on the
@@ -1327,7 +1327,7 @@ deck, ``benches/divider_hold.sp``, stops the divider's clock low for 16.5 ns at 
 the count and checks that the count goes on exactly. At fast-hot-low the unchanged divider lost its
 count in 5 of 7 stops at N = 12, 16 and 20, with an output rise during the stop each time.
 
-1.K2 Keepers on every floating node
+1.97 Keepers on every floating node
 -----------------------------------
 
 Every node that a stopped clock leaves floating was given a keeper, in each of the four divider
@@ -1352,14 +1352,14 @@ lead and lag 58.8/98.0 and 51.2/113.9 ps and kicks of 1.8 and 5.2 ps, as the unc
 tt and the sign-off run at ss (51/114 ps after a 4 ns wait), so only the lock point had moved. The
 q1b and q2 keepers also load the path that opens the window.
 
-1.K3 Retimer keepers for the low state only
+1.98 Retimer keepers for the low state only
 -------------------------------------------
 
 The ring only ever waits with its window open, so en is high and q1b and q2 are both low for the
 whole wait. Each was then held low by one 1-fin nmos stack gated by en and by its own flop's second
 stage, which is off whenever the third stage pulls high, so the keeper never fights a driver
 (b42d270). Nothing new loaded ph2, q2 needed no inverter, and the divider kept its keepers from
-section 1.K2. The ring, the window and the release at tt and ff came out as on the unchanged
+section 1.97. The ring, the window and the release at tt and ff came out as on the unchanged
 circuits. At ss the release gave lead and lag 51.2/114.1 ps and the window's lead at N = 20 fell
 from 0.191 to 0.189 of the ring period.
 
@@ -1368,7 +1368,7 @@ the logic's wait and held 34 locked closing cycles, with DJ 0.70 ps, spur −45.
 agreement 11.0% and start offset 0.38 ps, against 34, 0.75 ps, −45.7 dBc and 11.4% in the sign-off
 run of 42e305e. It took 2136 CPU-s, of which the loop deck took 1116 s.
 
-1.K4 Retimer keepers gated by the flops alone
+1.99 Retimer keepers gated by the flops alone
 ---------------------------------------------
 
 en also opens the reference gate and the window, so a keeper gated by it ties the flops' state to
@@ -1409,3 +1409,88 @@ window's margins moved by 0.001 of the ring period at most. The machine was shar
 release deck at tt took 98 s on e06952f and 121 s on b42d270, whose retimers differ by a few
 devices, so the CPU times are good to about 20%. The divider's own decks take about twice as long,
 and the top-level decks about 15% longer.
+
+1.100 Acquisition detector, where the PFD sees one fb edge
+----------------------------------------------------------
+
+In acquisition the PFD must take a reference edge anywhere in the reference cycle but only the
+fb rise of the divided cycle, while fb rises every ring period. The PFD's single window was split
+into two inputs. sel still gates fb and is selp, and the new selr gates refg and sets the reset's
+window term. In injected operation both carry the same window, one gate apart. In acquisition
+selr stays high from the first reference fall after a release until hold is set again, so the
+reset follows both states as in a plain PFD, and fb's window is en and fbr. These choices were
+made on paper and not simulated:
+
+* en alone as fb's window. en rises on ph2's rise while ph3 is still high, so the gate could open
+  on a high fb and set the down state. fbr rises only after ph3 has fallen.
+* wait alone as the end of selr's wait. wait clears on ph2's answer to the release edge while the
+  reference is still high, so selr would open on a high reference and give up to a reference
+  cycle of UP. A latch (acqg) opens selr only while the reference is low.
+* The flag flop clocked on en's fall in acquisition. The flag's own latch falls with en, so the
+  sample would race it. The flop is clocked by selp, and the latch holds while the reference is
+  high.
+
+The first netlist gated the mux window with a device in series with en at the foot of sx, took
+the flag's clock from selb and hung the flag's four reference inputs on ref. The retime bench at
+tt (N = 12, band 12, 0.346 V, schematic, by hand with the blocks bench's retime_margins, against
+cd8d38e) moved the window: lead 0.2607 to 0.2578 and lag 0.3822 to 0.3968 of the ring period,
+mostly from
+refck's added load, which the bench drives through one 2-fin gate. The mux window now takes a
+gated copy of en (enm) ahead of sx, whose own devices are those of before, the flag's reference
+comes through its own inverter (refb, refd), and the flop is clocked by selp. The same runs on
+0979454 gave lead 0.2601 and lag 0.3865 at N = 12 and lead 0.2234 and lag 0.4966 at N = 20 (band 5,
+0.352 V), against 0.2607, 0.3822, 0.2252 and 0.4941 before the change. The later close comes
+from the one 1-fin inverter on refck in this bench. The charge bench at tt on 0979454 was within
+0.01 ps of cd8d38e's balance at every control voltage (-0.807 against -0.804 ps at 0.35 V), with
+on-times of 53.0 and 52.2 ps as before. At ff the retime bench moved the lead by -0.2 ps and the
+lag by +1.3 ps at N = 12 (0.2817 and 0.3362 against 0.2823 and 0.3323) and by -0.2 and +0.9 ps at
+N = 20 (0.2486 and 0.4378 against 0.2495 and 0.4335). The ring, mux and flop bench at tt's lock
+point (band 8, 0.3528 V) gave beta 1.2188 against 1.2195, the replaced edge's zero -0.480 against
+-0.466 ps and the flip -0.056 against +0.011 ps, inside its 0.2 ps bracket, so the flip-to-zero
+gap moved from -0.548 to -0.488 codes. This gated copy of en was replaced afterwards (section 1.103).
+
+1.101 Acquisition deck stopped at ff with a 50-step ring period
+---------------------------------------------------------------
+
+The acquisition deck at ff (band 15, 0.35 V, N = 12) stopped with "timestep too small" at the
+pad node refin near a reference rise, at 8.47 ns with a 6.67 ps maximum step (50 steps of the
+333 ps target period) and at 84.6 ns with 5 ps. Gear at 6.67 ps stopped at 0.22 ns. The same
+deck at tt with 5 ps and at ff with the loop deck's 2.5 ps ran. The pad's RC (50 ohm and 20 fF,
+1 ps) is stiff against such steps. The acquisition deck takes the loop deck's 2.5 ps step.
+
+1.102 Charge bench's acquisition points stopped at their end
+------------------------------------------------------------
+
+With a stop time computed per point, the point with fb 1300 ps ahead ended with "timestep too
+small" at exactly its stop (7.28 and 7.35 ns) at tt, with its figures already printed. A stop of
+7.5 ns ran, so every point now runs to 7.5 ns.
+
+1.103 Gated en opened the window late at ss, N = 20
+---------------------------------------------------
+
+The blocks bench at ss on the circuits of 0979454 (schematic, by hand) gave
+retime_lead_n20 = 0.150 of the ring period against the specification's 0.167, where the retime
+bench on cd8d38e at the same band and control voltage (band 2, 0.345 V) gives 0.1912. At ss en
+reaches sx close to fbr's rise, so the two gates of the gated copy (enm) delayed the window's
+opening. en now drives sx directly again, and selen sits below it at the foot of the stack, each
+with 12 fins against the former 6, with a 2-fin pmos on sx. The retime bench on 20cc86d gave the
+figures below, beside those of cd8d38e at the same bands and control voltages.
+
+======  ==  ====  =========  ===========  ==========  ===========  ==========
+Corner  N   Band  VCTRL (V)  Lead,        Lag,        Lead,        Lag,
+                             20cc86d      20cc86d     cd8d38e      cd8d38e
+======  ==  ====  =========  ===========  ==========  ===========  ==========
+tt      12  12    0.346      0.2587       0.3876      0.2607       0.3822
+tt      20  5     0.352      0.2218       0.4985      0.2252       0.4941
+ss      12  7     0.317      0.2391       0.4560      0.2417       0.4499
+ss      20  2     0.345      0.1853       0.5529      0.1912       0.5493
+ff      12  15    0.258      0.2806       0.3370      0.2823       0.3323
+ff      20  9     0.354      0.2472       0.4391      0.2495       0.4335
+======  ==  ====  =========  ===========  ==========  ===========  ==========
+
+The lead is 0.5 to 1.2 ps shorter than before at every point, from the larger devices on ex and
+the pmos on sx, and the lag 0.7 to 2.0 ps longer, mostly from the added inverter on refck, which this
+bench drives through one 2-fin gate. Every lead keeps at least 0.185 of the ring period against
+0.167. The ring, mux and flop bench at tt's lock point (band 8, 0.3528 V) on 20cc86d gave beta
+1.2195, the replaced edge's zero -0.486 ps, the flip -0.058 ps and the flip-to-zero gap -0.492
+codes, against 1.2195, -0.466 ps, +0.011 ps and -0.548 codes on cd8d38e.
