@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from mdll import acquire, pump
+from mdll import acquire, fit, pump
 from mdll.edges import MeasurementError
 
 
@@ -128,9 +128,10 @@ def test_falling_charge_fails():
 
 
 def test_flags_at_falls():
-    time = np.linspace(0, 20e-9, 20001)
-    refck = (np.mod(time - 0.5e-9, 4e-9) < 2e-9).astype(float) * 0.7
-    flag = np.where((time > 14e-9) & (time < 16e-9), 0.7, 0.0)
+    release = fit.FIRST_EDGE
+    time = np.linspace(0, release + 12e-9, 40001)
+    refck = (np.mod(time - release, 4e-9) < 2e-9).astype(float) * 0.7
+    flag = np.where((time > release + 5.5e-9) & (time < release + 7.5e-9), 0.7, 0.0)
     taken = acquire.flags_at_falls(time, refck, flag, 0.35, 2)
-    # edges after the release at 8.5 and 12.5 ns, falls at 10.5 and 14.5 ns
+    # edges at the release and 4 ns later, falls 2 and 6 ns after the release
     assert list(taken) == [0, 1]
