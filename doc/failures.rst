@@ -1494,3 +1494,19 @@ bench drives through one 2-fin gate. Every lead keeps at least 0.185 of the ring
 0.167. The ring, mux and flop bench at tt's lock point (band 8, 0.3528 V) on 20cc86d gave beta
 1.2195, the replaced edge's zero -0.486 ps, the flip -0.058 ps and the flip-to-zero gap -0.492
 codes, against 1.2195, -0.466 ps, +0.011 ps and -0.548 codes on cd8d38e.
+
+1.104 Tracking walked the code with the flop's own offset
+--------------------------------------------------------
+
+On the fits written by 'make fits' on the merged acquisition circuits (schematic), the logic bench
+failed one case, flop_offset_plus (tt, N = 16, a flop offset of 2.5 ps): the replaced edge lay
+1.62 ps from the flip against the bench's 1.5 ps. Tracking stepped the code after every 64-cycle
+window, and with swap toggled each window the flop's own offset made the straight and swapped
+windows vote opposite ways, so the code alternated between 15 and 16 and the edge between 0.75
+and 1.62 ps from the flip. A step now needs the window and the one before it, one straight and one
+swapped, to agree. A steady drift still steps once a window after the first pair. With that change
+every case of the logic bench passed (model, RTL in Icarus, logic bench by hand on the merged
+tree with the new fits): flop_offset_plus 0.75 ps, held_1pct_off lost lock after 948 cycles and
+drift_past_end raised the failure after 4115 cycles. A first version that also needed two fresh
+windows after every step tracked at half the rate, and held_1pct_off did not lose lock within its
+1200 cycles.

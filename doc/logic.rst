@@ -315,9 +315,11 @@ each pass.
 
 The lock rule needs neither pass's code at 0 or 31 and their midpoint within codes 2 to 29, so
 that tracking starts at least two codes inside the trim's range. In tracking the count windows go
-on. Every 64 cycles the code moves one step up when more than half of the signs taken were late,
-one step down when fewer were, and stays on a tie, and swap is toggled. Flagged cycles are left
-out of the vote as in the trim.
+on. Each 64-cycle window takes the majority of its signs and toggles swap. The code moves one step
+up when this window and the one before it, taken with the flop's inputs the other way round, both
+found more than half of the signs late, one step down when both found fewer, and stays otherwise,
+so the flop's own offset cannot walk the code up and down between a straight and a swapped window.
+Flagged cycles are left out of the vote as in the trim.
 
 Loss of lock is flagged in three ways, and the loss flag stays set until it is cleared through the
 STATUS register.

@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from mdll import edges, fit, model, rmf, spice
+from mdll import cycle, edges, fit, model, rmf, spice
 
 BENCHES = spice.ROOT / "benches"
 T_REF = model.T_REF
@@ -202,15 +202,22 @@ def rows_before(rows, row):
     return next(earlier for earlier in rows if earlier["edge"] == row["edge"] - 1)
 
 
-def print_rows(rows, pumped, injected):
-    print(f"{'edge':>5} {'kind':>8} {'error ps':>9} {'vctrl V':>8} {'up ps':>14} {'dn ps':>14} {'oow':>4}")
+def print_rows(rows, pumped, injected, predicted=None):
+    """The transistors' cycles, with the model's error, VCTRL and flag beside each pumped one."""
+    predicted = predicted or {}
+    print(f"{'edge':>5} {'kind':>8} {'error ps':>9} {'vctrl V':>8} {'up ps':>14} {'dn ps':>14} {'oow':>4}"
+          f" {'model ps':>9} {'model V':>8} {'model oow':>9}")
     for row in rows:
         kind = "pumped" if row["edge"] in pumped else "injected" if row["edge"] in injected else ""
         up = " ".join(f"{w * 1e12:.0f}" for w in row["on_up"])
         down = " ".join(f"{w * 1e12:.0f}" for w in row["on_dn"])
         error = f"{row['error'] * 1e12:9.1f}" if kind else f"{'-':>9}"
-        print(f"{row['edge'] - first_release():>5} {kind:>8} {error} {row['vctrl']:8.4f} "
-              f"{up:>14} {down:>14} {row['oow']:>4}", flush=True)
+        line = (f"{row['edge'] - first_release():>5} {kind:>8} {error} {row['vctrl']:8.4f} "
+                f"{up:>14} {down:>14} {row['oow']:>4}")
+        if row["edge"] in predicted:
+            other = predicted[row["edge"]]
+            line += f" {other['error'] * 1e12:9.1f} {other['vctrl']:8.4f} {other['oow']:>9}"
+        print(line, flush=True)
 
 
 # ------------------------------------------------------------------
@@ -276,23 +283,25 @@ def worst_start(corner_fit, ratios=model.RATIOS):
     return worst, preset
 
 
-def predicted_burst(corner_fit, band, volts, n, m=M_DEFAULT, code=model.MID_CODE):
-    """The burst after which the logic hands over, on the model's linear map with the flag's
-    bounds in acquisition (fb less the reference between -T/4 and 2T/3), or None.
-
-    The late bound is the window's close after fb plus the flag's gates: at ff, N = 12, a 333 ps
-    period, 84 ps left the flag low and 122 ps raised it."""
-    clean = 0
-    for burst in range(ACQUIRE_CYCLES // m):
-        period = corner_fit.period(band, volts)
-        errors = [k * (n * period - T_REF) for k in range(1, m - 1)]
-        inside = all(-period / 4 < error < 2 * period / 3 for error in errors)
-        clean = clean + 1 if inside else 0
-        if clean >= CONFIRM_BURSTS:
-            return burst
-        up, down = corner_fit.currents(volts, code)
-        volts += sum((up if error > 0 else down) * error for error in errors) / corner_fit.c_int
-    return None
+def model_rows(corner_fit, band, volts, n, m=M_DEFAULT, code=model.MID_CODE, bursts=None):
+    """The cycle model of the logic bench stepped through the same schedule from the same start.
+    Returns rows of edge, error and flag for the pumped cycles, as cycles() gives them, and the
+    pumped edges of each burst."""
+    if bursts is None:
+        bursts = (ACQUIRE_CYCLES + m - 1) // m
+    _, _, _, releases, pumped = schedule(m, bursts)
+    pumped_edges = {edge for burst in pumped for edge in burst}
+    loop = cycle.Loop(corner_fit, n)
+    loop.volts = volts
+    loop.mode = "waiting"
+    rows = []
+    for edge in range(first_release(), releases[-1]):
+        start = max(release for release in releases if release <= edge)
+        hold = edge == start + m - 1
+        divided, _ = loop.step(band, code, 0, injen=1, hold=hold, pre=0, acq=1)
+        if edge in pumped_edges:
+            rows.append({"edge": edge, "error": divided[0], "vctrl": loop.volts, "oow": loop.flag})
+    return rows, pumped
 
 
 def bench():
@@ -305,9 +314,12 @@ def bench():
     say("acquire_n", n)
     say("acquire_band", band)
     say("acquire_residual_pct", 100 * residual)
-    burst = predicted_burst(corner_fit, band, preset, n)
+    predicted, model_pumped = model_rows(corner_fit, band, preset, n)
+    burst = handover_burst(predicted, model_pumped)
     if burst is None:
         raise edges.MeasurementError("the model does not hand over within the acquisition time")
+    model_cycle = (burst + 1) * M_DEFAULT
+    say("acquire_model_handover_cycle", model_cycle)
     for attempt in range(3):
         rows, releases, pumped = run(band, preset, n, bursts=burst + 2, handover=burst, name=f"acquire_{attempt}")
         found = handover_burst(rows, pumped[:burst + 1])
@@ -317,18 +329,20 @@ def bench():
         burst = found if found is not None else burst + 3
     else:
         raise edges.MeasurementError("the flags and the placed hand-over never agreed")
-    figures = judge(rows, releases, pumped)
+    figures = judge(rows, releases, pumped, {row["edge"]: row for row in predicted})
+    figures["model_gap_cycles"] = model_cycle - figures["handover_cycle"]
     for key, value in figures.items():
         say(f"acquire_{key}", value)
     after = os.times()
     say("acquire_cpu_s", after.children_user - before.children_user + after.children_system - before.children_system)
 
 
-def judge(rows, releases, pumped):
-    """Figures of a run that handed over at its last release."""
+def judge(rows, releases, pumped, predicted=None):
+    """Figures of a run that handed over at its last release. predicted holds the model's pumped
+    cycles by edge, printed beside the transistors'."""
     injected_from = releases[-1]
     pumped_edges = {edge for burst in pumped for edge in burst}
-    print_rows(rows, pumped_edges, {injected_from + k for k in range(1, INJECTED + 1)})
+    print_rows(rows, pumped_edges, {injected_from + k for k in range(1, INJECTED + 1)}, predicted or {})
     pumped_rows = [row for row in rows if row["edge"] in pumped_edges]
     right_way = [np.sign(row["vctrl"] - rows_before(rows, row)["vctrl"]) == np.sign(row["error"])
                  for row in pumped_rows]

@@ -86,6 +86,8 @@ module mdll_sequencer (
     logic       last_flagged;
     logic [5:0] clean_run;
     logic [6:0] handover_q;
+    logic       track_decided;
+    logic       track_late;
 
     function automatic logic [7:0] distance(input logic [7:0] value, input logic [7:0] target);
         return value >= target ? value - target : target - value;
@@ -132,6 +134,7 @@ module mdll_sequencer (
     logic       fail_band;
     logic       fail_trim;
     logic [4:0] track_next;
+    logic       track_decided_now;
     logic       track_step;
     logic       track_end;
     logic       lose_lock;
@@ -170,7 +173,11 @@ module mdll_sequencer (
         pullin_done    = window_right && last_right && clean;
         pullin_timeout = state_q == PULLIN && count_done && !pullin_done && windows == 2'd3;
 
-        track_step = state_q == TRACK && timer == TRACK_LAST && {votes_now, 1'b0} != {1'b0, voted_now};
+        // a step needs a straight and a swapped window that agree, so the flop's own offset
+        // does not walk the code up and down between them
+        track_decided_now = {votes_now, 1'b0} != {1'b0, voted_now};
+        track_step = state_q == TRACK && timer == TRACK_LAST && track_decided_now && track_decided
+                     && track_late == late_majority;
         if (late_majority)
             track_next = trim_q + 5'd1;
         else
@@ -221,6 +228,8 @@ module mdll_sequencer (
             last_flagged  <= 1'b0;
             clean_run     <= 6'd0;
             handover_q    <= 7'd0;
+            track_decided <= 1'b0;
+            track_late    <= 1'b0;
             lost          <= 1'b0;
             count_start   <= 1'b0;
             count_long    <= 1'b0;
@@ -352,26 +361,29 @@ module mdll_sequencer (
                                 code_straight <= sar_next;
                                 swap_q        <= 1'b1;
                             end else begin
-                                state_q <= TRACK;
-                                trim_q  <= code_middle;
-                                swap_q  <= 1'b0;
-                                lock_q  <= 1'b1;
+                                state_q       <= TRACK;
+                                trim_q        <= code_middle;
+                                swap_q        <= 1'b0;
+                                lock_q        <= 1'b1;
+                                track_decided <= 1'b0;
                             end
                         end
                     end
                 end
 
-                // one code step a window, the flop swapped on alternate windows
+                // one code step for two agreeing windows, the flop swapped on alternate windows
                 TRACK: begin
                     if (count_done)
                         count_start <= 1'b1;
                     votes <= votes_now;
                     voted <= voted_now;
                     if (timer == TRACK_LAST) begin
-                        timer  <= 7'd0;
-                        votes  <= 7'd0;
-                        voted  <= 7'd0;
-                        swap_q <= ~swap_q;
+                        timer         <= 7'd0;
+                        votes         <= 7'd0;
+                        voted         <= 7'd0;
+                        swap_q        <= ~swap_q;
+                        track_decided <= track_decided_now;
+                        track_late    <= late_majority;
                         if (track_step)
                             trim_q <= track_next;
                     end

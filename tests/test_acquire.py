@@ -1,11 +1,15 @@
 # ------------------------------------------------------------------
 # test_acquire.py  acquisition schedule, hand-over rule and long on-times
 # ------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from mdll import acquire, fit, pump
+from mdll import acquire, fit, model, pump
 from mdll.edges import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
 
 
 # ------------------------------------------------------------------
@@ -135,3 +139,24 @@ def test_flags_at_falls():
     taken = acquire.flags_at_falls(time, refck, flag, 0.35, 2)
     # edges at the release and 4 ns later, falls 2 and 6 ns after the release
     assert list(taken) == [0, 1]
+
+
+def test_model_rows_follow_the_schedule():
+    corner_fit = model.load_fit(CASES / "window_fits" / "ff.json")
+    rows, pumped = acquire.model_rows(corner_fit, 15, 0.35, 12)
+    first = 12 * corner_fit.period(15, 0.35) - model.T_REF - corner_fit.zero + corner_fit.kick
+    assert [row["edge"] for row in rows[:3]] == [9, 12, 15] and pumped[0] == [9]
+    assert rows[0]["error"] == pytest.approx(first, abs=1e-15)
+    # a fast ring pumps down and the error shrinks burst by burst
+    assert rows[0]["vctrl"] < 0.35 and rows[0]["oow"] == 1
+    assert all(abs(later["error"]) < abs(earlier["error"]) for earlier, later in zip(rows[:8], rows[1:9]))
+    burst = acquire.handover_burst(rows, pumped)
+    assert burst is not None and rows[burst]["oow"] == 0 and rows[burst - 1]["oow"] == 0 and rows[burst - 2]["oow"] == 1
+
+
+def test_model_rows_on_time_hand_over_after_two_bursts():
+    corner_fit = model.load_fit(CASES / "window_fits" / "tt.json")
+    band = corner_fit.extra["lock_band"]
+    volts = corner_fit.volts_for(band, model.T_REF / 16)
+    rows, pumped = acquire.model_rows(corner_fit, band, volts, 16)
+    assert acquire.handover_burst(rows, pumped) == 1
