@@ -359,8 +359,13 @@ stayed high to the run's end, one cycle longer than before.
        worst of N = 12 to 20 at each corner, acquisition included (design failures 1.93).
      - blocks.lock_us at every ratio. Figures: 4.220, 4.256 and 4.256 us at tt, ss and ff, every
        start handed over on its first attempt, worst residual -3.47%, -4.69% and -17.95% (blocks
-       bench by hand at each corner on 1b09c6b, the acquisition's charge from the DC currents). The
-       transistor acquisition run against the model is not part of these runs.
+       bench by hand at each corner on 1b09c6b, the acquisition's charge from the DC currents).
+       With the charge bench's points in the fits ('make fits' on the merged acquisition circuits,
+       3303e10's fits) lock_us is 4.220, 4.256 and 4.268 us and the worst residual -3.47%, -4.70%
+       and -17.96%. From the acquire bench's starts the model hands over at cycle 24, 45 and 30 at
+       tt, ss and ff where the transistors hand over at 9, 9 and 24, because the model's flag
+       takes the window's lead for an early reference and the hardware's takes the reference
+       gate's opening (own row acquire_model_handover, on signoff/pending).
    * - D2
      - The search leaves the slowest band at ff, N = 12, 19.7% fast at the 0.35 V preset (band 15,
        278.45 ps). Outside the window the PFD's charge saturates, and by the third pumped cycle the

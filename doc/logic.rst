@@ -810,6 +810,13 @@ hand over. The bench's own fits differ from the committed ones in the interior p
 (Loop at every ratio, section 2), which moves the residuals by up to 2.0 points at tt, 5.7 at ss
 and 1.8 at ff.
 
+The fits written by 'make fits' on the merged acquisition circuits carry the charge bench's points
+with acq high (slope 0.96, 0.97 and 0.95 of the pump's DC current at tt, ss and ff), and on them
+the blocks bench gave lock_us of 4.220, 4.256 and 4.268 us (model). The model's flag takes the
+select window's lead as the bound for an early reference, while the retimer's flag stays low until
+the reference gate opens, so the model hands over later than the transistors from a slow start
+(cycle 24 against 9 at tt, N = 19) and these lock times are longer than the hardware's.
+
 The loop bench takes its band and trim code from one cold start on its corner's fit, through
 ``logic.calibrate(fit, n)`` (``python3 -m mdll.logic --calibrate FIT.json N`` by hand), after it
 has measured the window margins on the same fit. Its results are given in the following table. A
