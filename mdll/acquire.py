@@ -291,14 +291,13 @@ def model_rows(corner_fit, band, volts, n, m=M_DEFAULT, code=model.MID_CODE, bur
         bursts = (ACQUIRE_CYCLES + m - 1) // m
     _, _, _, releases, pumped = schedule(m, bursts)
     pumped_edges = {edge for burst in pumped for edge in burst}
+    blocked = {release - 1 for release in releases[1:]}
     loop = cycle.Loop(corner_fit, n)
     loop.volts = volts
     loop.mode = "waiting"
     rows = []
     for edge in range(first_release(), releases[-1]):
-        start = max(release for release in releases if release <= edge)
-        hold = edge == start + m - 1
-        divided, _ = loop.step(band, code, 0, injen=1, hold=hold, pre=0, acq=1)
+        divided, _ = loop.step(band, code, 0, injen=1, hold=edge in blocked, pre=0, acq=1)
         if edge in pumped_edges:
             rows.append({"edge": edge, "error": divided[0], "vctrl": loop.volts, "oow": loop.flag})
     return rows, pumped
