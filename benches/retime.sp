@@ -1,12 +1,12 @@
 select window margins on the ring with its own edge as reference
-.param band=8 vc=0.35 ndiv=16 tstop=20n
+.param band=8 vc=0.35 ndiv=16 tstop=20n acq=0
 .option method=trap
 vdd vdd 0 {vdd}
 vctl vctrl 0 {vc}
 ven en 0 {vdd}
 vinj injen 0 {vdd}
 vhold hold 0 0
-vacq acq 0 0
+vacq acq 0 {acq*vdd}
 vb0 b0 0 {vdd*(band-2*floor(band/2))}
 vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
@@ -58,7 +58,7 @@ Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3
 .tran 1p {tstop} uic
 .control
 run
-wrdata retime.txt v(ph3) v(sel) v(refg) v(ph1)
+wrdata retime.txt v(ph3) v(sel) v(refg) v(ph1) v(selp) v(ref) v(xretime.armed) v(xretime.refd) v(xretime.miss)
 quit
 .endc
 .end

@@ -14,16 +14,14 @@ vrgb rgb 0 {vdd-refv}
 xbias vctrl en vbn vbp icp vdd 0 bias
 vicp icp 0 0.35
 xring rgb refg sel selb ph1 ph2 ph3 fbr fbr2 vbn vbp b0 b1 b2 b3 vdd 0 ring
-* next-stage loads, lumped as one inverter of the summed fins per node:
-* outbuf and the reference gate on ph1; divider, retimer flops and
-* window gates on ph2; PFD and the flop's switched input on ph3 and
-* refg, and the gate's latch on refg; the window gates on fbr and fbr2
-xl1 ph1  l1 vdd 0 loadinv fins=4
-xl2 ph2  l2 vdd 0 loadinv fins=14
-xl3 ph3  l3 vdd 0 loadinv fins=15
-xlg refg lg vdd 0 loadinv fins=19
-xlr fbr  lr vdd 0 loadinv fins=6
-xls fbr2 ls vdd 0 loadinv fins=2
+* next-stage loads, lumped as one inverter of half the gate fins (and
+* the flop's switch diffusion) that the macro hangs on each node
+xl1 ph1  l1 vdd 0 loadinv fins=4    $ outbuf 4, retimer 4
+xl2 ph2  l2 vdd 0 loadinv fins=12   $ divider 4, retimer 19
+xl3 ph3  l3 vdd 0 loadinv fins=11   $ PFD 10, flop switches 12
+xlg refg lg vdd 0 loadinv fins=11   $ PFD 10, flop switches 12
+xlr fbr  lr vdd 0 loadinv fins=8    $ retimer 16
+xls fbr2 ls vdd 0 loadinv fins=3    $ retimer 6
 cw1 ph1 0 {1f*wire*cfactor}
 cw2 ph2 0 {1f*wire*cfactor}
 cw3 ph3 0 {1f*wire*cfactor}

@@ -45,7 +45,7 @@ def retime_margins(band, volts, n):
     tstop = 4 * n * period + 3e-9
     _, _, folder = spice.run(f"retime_n{n}", body, {"band": band, "vc": f"{volts:.5f}", "ndiv": n,
                                                      "tstop": f"{tstop:.5g}"})
-    time, (fb, sel, refg, ph1) = edges.read_wrdata(folder / "retime.txt")
+    time, (fb, sel, refg, ph1, *_) = edges.read_wrdata(folder / "retime.txt")
     half = spice.current_corner()["vdd"] / 2
     opens = edges.crossings(time, sel, half, rising=True)
     closes = edges.crossings(time, sel, half, rising=False)
@@ -67,6 +67,60 @@ def retime_margins(band, volts, n):
     return after_fall, lead, lag, len(margins)
 
 
+def flag_margins(band, volts, n):
+    """The flag's bounds in acquisition as errors (fb less refg), shares of the ring period.
+
+    A reference is flagged early when refd rises before the gate's enable has reached armed, and
+    late when miss has not fallen by the time selp shuts. The retime bench's reference comes just
+    after fb, so armed rises from en while the reference is low, and the bounds are taken from
+    edges around it: the lead is fb - armed + (refd - refg) and the lag is selp's fall - fb +
+    (refg - miss's fall), each as the median over the run's windows.
+    """
+    body = (BENCHES / "retime.sp").read_text()
+    period = 1 / (model.F_REF * n)
+    tstop = 4 * n * period + 3e-9
+    _, _, folder = spice.run(f"retime_acq_n{n}", body, {"band": band, "vc": f"{volts:.5f}", "ndiv": n,
+                                                         "tstop": f"{tstop:.5g}", "acq": 1})
+    time, (fb, _, refg, _, window, _, armed, refd, miss) = edges.read_wrdata(folder / "retime.txt")
+    half = spice.current_corner()["vdd"] / 2
+
+    def rises(wave):
+        return edges.crossings(time, wave, half, rising=True)
+
+    fb_rise, refg_rise, armed_rise, refd_rise = rises(fb), rises(refg), rises(armed), rises(refd)
+    opens = rises(window)
+    closes = edges.crossings(time, window, half, rising=False)
+    miss_fall = edges.crossings(time, miss, half, rising=False)
+    ring_period = float(np.median(np.diff(fb_rise)))
+    bounds = []
+    for start in opens[opens > 2e-9]:
+        stop = closes[closes > start]
+        inside = fb_rise[(fb_rise > start) & (fb_rise < (stop[0] if stop.size else start))]
+        if not stop.size or inside.size != 1:
+            raise edges.MeasurementError(f"retime N={n}, acq: window at {start * 1e9:.3f} ns does not hold one fb rise")
+        edge = inside[0]
+        armed_before = armed_rise[(armed_rise < edge) & (armed_rise > edge - ring_period)]
+        refg_after = refg_rise[refg_rise > edge - 0.2 * ring_period]
+        if not armed_before.size or not refg_after.size:
+            raise edges.MeasurementError(f"retime N={n}, acq: no armed rise or reference around fb at {edge * 1e9:.3f} ns")
+        reference = refg_after[0]
+        refd_near = refd_rise[np.abs(refd_rise - reference) < 0.5 * ring_period]
+        miss_near = miss_fall[np.abs(miss_fall - reference) < 0.5 * ring_period]
+        if not refd_near.size or not miss_near.size:
+            raise edges.MeasurementError(f"retime N={n}, acq: no refd rise or miss fall by the reference at {reference * 1e9:.3f} ns")
+        bounds.append((edge - armed_before[-1] + refd_near[0] - reference, stop[0] - edge + reference - miss_near[0]))
+    if not bounds:
+        raise edges.MeasurementError(f"retime N={n}, acq: no window")
+    lead, lag = (float(np.median([bound[k] for bound in bounds])) / ring_period for k in range(2))
+    return lead, lag, len(bounds)
+
+
+def take_flag_margins(corner_fit, n, lead, lag):
+    """The flag's bounds in acquisition at ratio n, shares of the lock period, into the fit in s."""
+    corner_fit.extra[f"flag_lead_n{n}_s"] = lead * model.T_REF / n
+    corner_fit.extra[f"flag_lag_n{n}_s"] = lag * model.T_REF / n
+
+
 def take_margins(corner_fit, n, lead, lag):
     """The window's lead and lag at ratio n, shares of the lock period, into the fit's extra in s."""
     corner_fit.extra[f"window_lead_n{n}_s"] = lead * model.T_REF / n
@@ -74,13 +128,19 @@ def take_margins(corner_fit, n, lead, lag):
 
 
 def window_margins(corner_fit):
-    """Retime margins at both ends of the ratio range into the fit, for the logic's model."""
-    def one(n):
+    """Retime margins and the flag's bounds at both ends of the ratio range into the fit, for the
+    logic's model."""
+    def one(job):
+        measure, n = job
         chosen = model.pick_band(corner_fit, n)
-        return retime_margins(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
+        return measure(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
 
-    for n, (_, lead, lag, _) in zip(model.MARGIN_RATIOS, fit.parallel(one, model.MARGIN_RATIOS)):
-        take_margins(corner_fit, n, lead, lag)
+    jobs = [(measure, n) for measure in (retime_margins, flag_margins) for n in model.MARGIN_RATIOS]
+    for (measure, n), result in zip(jobs, fit.parallel(one, jobs)):
+        if measure is retime_margins:
+            take_margins(corner_fit, n, result[1], result[2])
+        else:
+            take_flag_margins(corner_fit, n, result[0], result[1])
 
 
 SIMPLE_BLOCKS = {
@@ -150,9 +210,10 @@ def blocks():
         if kind == "delta":
             vdd = spice.current_corner()["vdd"]
             return fit.ring_period((n, volts), vdd)[0] - fit.ring_period((n, volts))[0]
-        if kind == "retime":
+        if kind in ("retime", "flag_bounds"):
             chosen = model.pick_band(corner_fit, n)
-            return retime_margins(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
+            measure = retime_margins if kind == "retime" else flag_margins
+            return measure(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
         if kind == "release":
             return release_check(corner_fit, n, volts)
         if kind == "acq":
@@ -164,7 +225,8 @@ def blocks():
     # the long on-times at the control window's ends and at lock, and the flag on a reference
     # edge moved 1 ns early (-1) and late (+1) from the lock point
     ends = dict(zip(("low", "lock", "high"), (corner_fit.window[0], volts, corner_fit.window[1])))
-    later = [("release", band), ("retime", 12), ("retime", 20), ("divider", 12), ("divider", 20), ("delta", band),
+    later = [("release", band), ("retime", 12), ("retime", 20), ("flag_bounds", 12), ("flag_bounds", 20),
+             ("divider", 12), ("divider", 20), ("delta", band),
              *[("acq", where) for where in ends.values()], ("flag", -1), ("flag", 1)]
     for (kind, n), result in zip(later, fit.parallel(second, later)):
         if kind == "release":
@@ -187,6 +249,11 @@ def blocks():
             say(f"retime_lead_n{n}", lead)
             say(f"retime_lag_n{n}", lag)
             take_margins(corner_fit, n, lead, lag)
+        elif kind == "flag_bounds":
+            lead, lag, windows = result
+            say(f"flag_lead_n{n}", lead)
+            say(f"flag_lag_n{n}", lag)
+            take_flag_margins(corner_fit, n, lead, lag)
         else:
             values, works = result
             say(f"divider_ratio_n{n}", values["div_period_ratio"])
@@ -200,18 +267,16 @@ def blocks():
             say(key, value)
         print(noise.NOTE, flush=True)
 
-    # the fit file for the logic bench, when asked for
+    # cold start, bandwidth and jitter at every ratio, the logic against the model on this fit
+    # with the bare ring's curve inside the window, scaled onto the in-situ ring; the fit file
+    # for the logic and acquire benches, when asked for, is this one
+    ratios = fit.ratio_fit(corner_fit, bare, band) if corner_fit.trim_step else corner_fit
     target = os.environ.get("MDLL_FIT_OUT")
     if target:
         corner = spice.current_corner()["name"]
-        model.save_fit(corner_fit, target, f"written by 'make fits' from the blocks bench at {corner} (schematic)")
-
-    # cold start, bandwidth and jitter at every ratio, the logic against the model on this fit
-    # with the bare ring's curve inside the window
-    if corner_fit.trim_step:
-        every_ratio(fit.ratio_fit(corner_fit, bare, band))
-    else:
-        every_ratio(corner_fit)
+        model.save_fit(ratios, target, f"written by 'make fits' from the blocks bench at {corner} (schematic), "
+                                       "every band scaled onto the in-situ ring at the lock band")
+    every_ratio(ratios)
     spent(started, before)
 
 

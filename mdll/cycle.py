@@ -14,8 +14,8 @@ periods taking the frequency error less the replaced edge's zero plus the releas
 
 After a release with acq high the multiplexer stays shut and the error accumulates from the
 release edge, e_j = e_(j-1) + N T(V_j) - T_ref. On each pumped cycle the PFD, whose window and
-gate are held open, gives Fit.acquire_charge(e_j), and the flag reads whether the reference lies
-outside the window that runs on fb (Fit.window_margins). Hold set again stops the ring in its next
+gate are held open, gives Fit.acquire_charge(e_j), and the flag reads whether the reference came
+before the gate's own enable opened or after the PFD's fb window shut (Fit.flag_margins). Hold set again stops the ring in its next
 window, and no charge comes while it waits.
 
 After a release with acq low the loop is injected. Each window is judged by model.window_cycle
@@ -41,9 +41,9 @@ HALF = T_REF / 2
 
 class Loop:
     def __init__(self, fit, n):
-        if fit.window_margins(n, T_REF / n) is None:
-            raise ValueError(f"the fit at {fit.corner} holds no window margins (extra window_lead_n12_s and the "
-                             "like), which the acquisition's flag needs")
+        if fit.window_margins(n, T_REF / n) is None or fit.flag_margins(n, T_REF / n) is None:
+            raise ValueError(f"the fit at {fit.corner} holds no window or flag margins (extra window_lead_n12_s, "
+                             "flag_lead_n12_s and the like), which the model's windows and flag need")
         self.fit = fit
         self.n = n
         self.volts = sum(fit.window) / 2
@@ -142,7 +142,7 @@ class Loop:
         """A pumped cycle: the PFD pairs fb's edge with this reference edge wherever it lies."""
         fit = self.fit
         error = self.next_edge
-        lead, lag = fit.window_margins(self.n, self.period(band))
+        lead, lag = fit.flag_margins(self.n, self.period(band))
         self.flag = int(not -lag <= error < lead)
         self.charge(fit.acquire_charge(error, self.volts, trim))
         self.sign = self.flop(error, swap)

@@ -213,12 +213,20 @@ class Fit:
         The retime bench gives them at the lock point of N = 12 and 20. They are taken as shares of
         that lock period, straight between the two ratios and held beyond them, times the period.
         """
-        names = [f"window_{side}_n{ratio}_s" for side in ("lead", "lag") for ratio in MARGIN_RATIOS]
+        return self.margins("window", n, period)
+
+    def flag_margins(self, n, period):
+        """Where the flag's bounds lie in acquisition (s), as window_margins: the reference gate's
+        opening ahead of fb's rise and the PFD window's shutting after it, or None."""
+        return self.margins("flag", n, period)
+
+    def margins(self, kind, n, period):
+        names = [f"{kind}_{side}_n{ratio}_s" for side in ("lead", "lag") for ratio in MARGIN_RATIOS]
         if not all(name in self.extra for name in names):
             return None
         values = [float(self.extra[name]) for name in names]
         if not all(math.isfinite(value) and value > 0 for value in values):
-            raise ValueError(f"window margins {dict(zip(names, values))} must be positive numbers")
+            raise ValueError(f"{kind} margins {dict(zip(names, values))} must be positive numbers")
         low, high = MARGIN_RATIOS
         position = min(max((n - low) / (high - low), 0.0), 1.0)
         shares = []

@@ -212,9 +212,16 @@ def test_loop_bench_measures_the_margins_at_both_ratios(monkeypatch):
         asked.append((band, n))
         return 0.4, {12: 0.25, 20: 0.2}[n], {12: 0.4, 20: 0.5}[n], 3
 
+    def flags(band, volts, n):
+        asked.append((band, -n))
+        return {12: 0.3, 20: 0.27}[n], {12: 0.45, 20: 0.42}[n], 3
+
     monkeypatch.setattr(bench, "retime_margins", margins)
+    monkeypatch.setattr(bench, "flag_margins", flags)
     monkeypatch.setattr(bench.fit, "parallel", lambda job, items: [job(item) for item in items])
     bench.window_margins(corner_fit)
-    assert sorted(n for _, n in asked) == [12, 20]
+    assert sorted(n for _, n in asked) == [-20, -12, 12, 20]
+    assert corner_fit.extra["flag_lead_n20_s"] == pytest.approx(0.27 * 200e-12, rel=1e-12)
+    assert corner_fit.flag_margins(12, 4e-9 / 12) == (pytest.approx(0.3 * 4e-9 / 12), pytest.approx(0.45 * 4e-9 / 12))
     assert corner_fit.extra["window_lead_n20_s"] == pytest.approx(0.2 * 200e-12, rel=1e-12)
     assert corner_fit.extra["window_lag_n12_s"] == pytest.approx(0.4 * 4e-9 / 12, rel=1e-12)

@@ -16,7 +16,9 @@ PS = 1e-12
 T_REF = model.T_REF
 # window lead and lag at N = 12 and 20, 60 ps and 100 ps at N = 16 on a 250 ps ring
 MARGINS = {"window_lead_n12_s": 60 * PS * 4 / 3, "window_lead_n20_s": 60 * PS * 0.8,
-           "window_lag_n12_s": 100 * PS * 4 / 3, "window_lag_n20_s": 100 * PS * 0.8}
+           "window_lag_n12_s": 100 * PS * 4 / 3, "window_lag_n20_s": 100 * PS * 0.8,
+           "flag_lead_n12_s": 60 * PS * 4 / 3, "flag_lead_n20_s": 60 * PS * 0.8,
+           "flag_lag_n12_s": 100 * PS * 4 / 3, "flag_lag_n20_s": 100 * PS * 0.8}
 
 
 def flat_fit(period, offset=0.0, volts_gain=0.0):
@@ -305,10 +307,21 @@ def test_acquisition_charge_follows_the_measured_points():
         fit.acquire_charge(0.5e-9, 0.35, 16)
 
 
-def test_acquisition_flag_reads_the_window_on_fb():
+def test_acquisition_flag_reads_the_flag_bounds_on_fb():
     n = 16
     for error_ps, flag in ((59, 0), (61, 1), (-99, 0), (-101, 1)):
         loop = released(flat_fit(T_REF / n), n, error_ps * PS, acq=1)
+        loop.step(band=0, trim=16, swap=0, injen=1, hold=0, pre=0, acq=1)
+        assert loop.flag == flag
+
+
+def test_acquisition_flag_ignores_the_select_window():
+    n = 16
+    fit = flat_fit(T_REF / n)
+    fit.extra.update({"flag_lead_n12_s": 80 * PS * 4 / 3, "flag_lead_n20_s": 80 * PS * 0.8,
+                      "flag_lag_n12_s": 70 * PS * 4 / 3, "flag_lag_n20_s": 70 * PS * 0.8})
+    for error_ps, flag in ((79, 0), (81, 1), (-69, 0), (-71, 1)):
+        loop = released(fit, n, error_ps * PS, acq=1)
         loop.step(band=0, trim=16, swap=0, injen=1, hold=0, pre=0, acq=1)
         assert loop.flag == flag
 
@@ -325,7 +338,10 @@ def test_release_with_acq_low_hands_over_to_injection():
 def test_fit_without_margins_fails_plainly():
     fit = flat_fit(T_REF / 16)
     fit.extra = {}
-    with pytest.raises(ValueError, match="window margins"):
+    with pytest.raises(ValueError, match="flag margins"):
+        cycle.Loop(fit, 16)
+    fit.extra = {key: value for key, value in MARGINS.items() if not key.startswith("flag")}
+    with pytest.raises(ValueError, match="flag margins"):
         cycle.Loop(fit, 16)
     fit.extra = dict(MARGINS, window_lag_n20_s=float("nan"))
     with pytest.raises(ValueError):
