@@ -1510,3 +1510,52 @@ tree with the new fits): flop_offset_plus 0.75 ps, held_1pct_off lost lock after
 drift_past_end raised the failure after 4115 cycles. A first version that also needed two fresh
 windows after every step tracked at half the rate, and held_1pct_off did not lose lock within its
 1200 cycles.
+
+1.105 Ring bench loaded more heavily than the macro
+---------------------------------------------------
+
+In the acquire bench of the CI run of 3303e10 (schematic) band 6 at tt ran 213.75 ps at 0.35 V
+where the fit gave 218.66 ps, and band 3 at ss ran 214.22 ps where the fit gave 220.38 ps, so the
+model started 2.3 and 2.8% slower than the transistors. The ring bench lumps each phase's load as
+one inverter, and its fin counts dated from an earlier macro: 28 gate fins on ph2 against the
+macro's 23 (divider 4, retimer 19), 30 on ph3 and 38 on refg against 22 (PFD 10 and the flop's
+12 fins of switch diffusion), 12 on fbr against 16 and 4 on fbr2 against 6. The loads now follow
+the netlists' counts, in the ring, ring-top, ISF and noise decks. By hand with the new loads on
+c03f715's circuits at tt, band 6 at 0.35 V ran 214.85 ps and band 8 at 0.3495 V 252.66 ps against 251.6 ps in situ; at
+ss band 3 at 0.35 V ran 215.84 ps and band 4 at the lock point 251.67 ps against 250.00 ps in
+situ (ring bench, schematic). The 0.4 to 0.7% left is taken up by the scale onto the in-situ ring
+at the lock band.
+
+That scale was applied only inside the blocks bench's figures at every ratio (the ratio fit). The
+fit file kept the bare bands, so the logic bench and the acquire bench ran on a ring that the
+blocks bench's own residuals did not describe (worst start +3.86% at tt, N = 19 in the acquire
+bench against -3.47% at N = 18 in the blocks bench). The fit file is now the ratio fit, every band
+scaled onto the in-situ ring and the bands that reach N = 12 to 20 with points at 0.275, 0.35 and
+0.425 V.
+
+1.107 Trim bits decided before the loop had settled near the window's top
+------------------------------------------------------------------------
+
+On the fits of 1.105 the logic bench failed far_slow_ss (ss, N = 12, the ring 8% slower from the
+release than the search saw): the trim at lock was 16 where the flip at the final control voltage
+asks for 17, 1.42 codes from the flip against the bench's one code. The search now ends on band 8,
+which must run at 0.485 V, near the top of the control window. The ring's slope there is 83 ps/V
+against 327 ps/V at the lock point, and the loop gain falls from 0.19 to 0.036 a cycle, so 32
+cycles of settling after each trial code are 1.1 time constants and the last bits were voted while
+the error still moved (model, logic bench by hand with the control voltage printed each cycle).
+Each bit now settles for 48 cycles, which passed the case at code 17 and adds 160 cycles to every
+lock (cold_ss_n16 locked after 1218 cycles against 1058).
+The logic bench read the swapped code at the old last vote, so it now takes that constant from
+the RTL.
+
+1.108 A count that ended as a new one started
+---------------------------------------------
+
+With the longer trim of 1.107 the logic bench failed ratio_change: after the ratio moved from 16 to
+20, the search ended on band 8 (the lock band at N = 16) instead of band 5, acquisition pumped one
+way for its whole 100 cycles (the model's VCTRL reached 0.59 V), the retry failed alike, and a new
+search locked too late. The ratio was written while a tracking count was in its last cycle. The
+counter raised done for that window on the edge where it took the search's start, and the
+sequencer took that count, made on the injected ring, as the search's first trial. The counter
+now drops done when a start comes, and the sequencer ignores a done that comes with its own start.
+Every case of the logic bench then passed (logic bench by hand on the fits of 1.105, model).

@@ -304,10 +304,12 @@ for that cycle is removed by an XOR ahead of the flop, so the captured bit reads
 in both swap states. A late majority calls for a higher code, which raises the up current and
 moves the pump's balance earlier.
 
-Each of the five bits, MSB first, sets its trial code, waits 32 cycles for the loop to settle and
-then takes the signs of 16 cycles. A flagged cycle's sign is left out, and the bit is kept when
+Each of the five bits, MSB first, sets its trial code, waits 48 cycles for the loop to settle and
+then takes the signs of 16 cycles. The wait covers the slowest settling the loop shows, near the
+top of the control window at ss, where the ring's slope and with it the loop gain fall to a fifth
+of their value at the lock point. A flagged cycle's sign is left out, and the bit is kept when
 more than half of the signs taken are late. The approximation runs once with swap low and once
-with swap high, and the midpoint of the two codes, rounded up, is kept. This takes 240 cycles for
+with swap high, and the midpoint of the two codes, rounded up, is kept. This takes 320 cycles for
 each pass.
 
 3.5 Lock, tracking and loss of lock

@@ -72,6 +72,7 @@ module mdll_counter (
             endcase
 
             if (start) begin
+                done          <= 1'b0;
                 phase         <= SETTLE;
                 timer         <= 7'd0;
                 open_last     <= long_window ? LONG_LAST : SHORT_LAST;

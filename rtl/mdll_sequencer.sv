@@ -44,8 +44,8 @@ module mdll_sequencer (
     localparam logic [6:0] BIAS_LAST    = 7'd24;
     localparam logic [6:0] PRESET_LAST  = 7'd3;
     localparam logic [6:0] RELEASE_LAST = 7'd7;
-    localparam logic [6:0] SETTLE_LAST  = 7'd31;
-    localparam logic [6:0] VOTE_LAST    = 7'd47;
+    localparam logic [6:0] SETTLE_LAST  = 7'd47;
+    localparam logic [6:0] VOTE_LAST    = 7'd63;
     localparam logic [6:0] TRACK_LAST   = 7'd63;
     localparam logic [6:0] VOTE_HALF    = 7'd8;
     localparam logic [6:0] TRACK_HALF   = 7'd32;
@@ -140,6 +140,7 @@ module mdll_sequencer (
     logic       lose_lock;
     logic       lose_window;
     logic       begin_search;
+    logic       window_done;
 
     always_comb begin
         window_right = count == SHORT_TARGET;
@@ -147,6 +148,9 @@ module mdll_sequencer (
         injecting    = state_q == PULLIN || trimming || state_q == TRACK;
         defined      = state_q <= ACQUIRE;
         burst_last   = acquire_period - 4'd2;
+
+        // a count that ends as a new one starts belongs to the window it replaced
+        window_done = count_done && !count_start;
 
         // cycles whose window runs, as the controls of this edge set them
         counted = injecting || state_q == HELD || (state_q == ACQUIRE && phase < burst_last);
@@ -171,7 +175,7 @@ module mdll_sequencer (
         acquire_timeout = state_q == ACQUIRE && timer >= ACQUIRE_LAST && !hand_over;
 
         pullin_done    = window_right && last_right && clean;
-        pullin_timeout = state_q == PULLIN && count_done && !pullin_done && windows == 2'd3;
+        pullin_timeout = state_q == PULLIN && window_done && !pullin_done && windows == 2'd3;
 
         // a step needs a straight and a swapped window that agree, so the flop's own offset
         // does not walk the code up and down between them
@@ -183,11 +187,11 @@ module mdll_sequencer (
         else
             track_next = trim_q - 5'd1;
         track_end   = track_step && at_edge(track_next);
-        lose_lock   = state_q == TRACK && count_done && !window_right && !track_end;
+        lose_lock   = state_q == TRACK && window_done && !window_right && !track_end;
         lose_window = state_q == TRACK && flagged && last_flagged && !lose_lock && !track_end;
 
         // a trim out of range after the retry keeps the clock, an end band that counted outward stops it
-        give_up   = acquire_timeout || pullin_timeout || (trimming && count_done && !window_right) || trim_edge
+        give_up   = acquire_timeout || pullin_timeout || (trimming && window_done && !window_right) || trim_edge
                     || trim_unclean || track_end;
         fail_band = retried && give_up && end_outward;
         fail_trim = retried && (trim_edge || track_end) && !end_outward;
@@ -256,7 +260,7 @@ module mdll_sequencer (
                 // MSB first, a count at or above the target keeps the trial bit
                 // because a higher band is slower
                 SEARCH:
-                    if (count_done) begin
+                    if (window_done) begin
                         count_start <= 1'b1;
                         if (search_bit == 4'd1) begin
                             state_q     <= PAIR;
@@ -272,7 +276,7 @@ module mdll_sequencer (
 
                 // the search result and its slower neighbour, or its faster one at band 15
                 PAIR:
-                    if (count_done) begin
+                    if (window_done) begin
                         if (!pair_second) begin
                             pair_second <= 1'b1;
                             first_count <= count;
@@ -322,7 +326,7 @@ module mdll_sequencer (
                 end
 
                 PULLIN:
-                    if (count_done) begin
+                    if (window_done) begin
                         count_start <= 1'b1;
                         windows     <= windows + 2'd1;
                         last_right  <= window_right;
@@ -337,9 +341,9 @@ module mdll_sequencer (
                         end
                     end
 
-                // each bit settles for 32 cycles, then 16 signs vote
+                // each bit settles for 48 cycles, then 16 signs vote
                 TRIM_STRAIGHT, TRIM_SWAPPED: begin
-                    if (count_done)
+                    if (window_done)
                         count_start <= 1'b1;
                     if (timer > SETTLE_LAST) begin
                         votes <= votes_now;
@@ -373,7 +377,7 @@ module mdll_sequencer (
 
                 // one code step for two agreeing windows, the flop swapped on alternate windows
                 TRACK: begin
-                    if (count_done)
+                    if (window_done)
                         count_start <= 1'b1;
                     votes <= votes_now;
                     voted <= voted_now;

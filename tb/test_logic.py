@@ -10,7 +10,7 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from mdll import cycle, logic, model
+from mdll import cycle, logic, model, sheet
 
 ROOT = Path(__file__).resolve().parent.parent
 FITS = ROOT / os.environ.get("MDLL_FITS", "fits")
@@ -34,7 +34,7 @@ HELD = 10
 ACQUIRE = 11
 ACQUIRE_LAST = 100
 CLEAN_RUN = 32
-VOTE_LAST = 47
+VOTE_LAST = sheet.read_localparams(ROOT / "rtl" / "mdll_sequencer.sv")["VOTE_LAST"][0]
 LOCK_LIMIT = 1500
 TRACK_RUN = 768
 HELD_RUN = 1000

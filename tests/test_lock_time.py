@@ -15,8 +15,8 @@ from mdll import bench, logic, model  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 # bias 25, search 4 x (32 + 10), pair 2 x (128 + 10), release 8, acquisition of two flag-free bursts of 3,
-# pull-in 2 x (32 + 10), trim 2 x 5 x 48, and 2 cycles of register write and status read
-COLD_START = 25 + 4 * 42 + 2 * 138 + 8 + 2 * 3 + 2 * 42 + 2 * 5 * 48 + 2
+# pull-in 2 x (32 + 10), trim 2 x 5 x 64, and 2 cycles of register write and status read
+COLD_START = 25 + 4 * 42 + 2 * 138 + 8 + 2 * 3 + 2 * 42 + 2 * 5 * 64 + 2
 
 
 def result(checks, figures, name="cold_tt_n16"):
