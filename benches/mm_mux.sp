@@ -70,8 +70,8 @@ xqst  rgb refg vbn vbp b0 b1 b2 b3 vdd 0 mm_refstage
 * fallen; selb leads sel by one inverter, as in the retimer
 vwin  pwin 0 pulse(0 {vdd*win} {t0+per-lead} 20p 20p {width} 1)
 xdwin pwin win vdd mm_driver
-xselb win  selb vdd mm_inv fn=6 fp=6
-xsel  selb sel  vdd mm_inv fn=10 fp=10
+xselb win  selb vdd mm_inv fn=12 fp=12
+xsel  selb sel  vdd mm_inv fn=14 fp=14
 
 * ------------------------------------------------------------------
 * Mux stage and its loads

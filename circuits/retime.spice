@@ -81,8 +81,11 @@ Cw_bk1x bk1x vss {0.15f*wire*cfactor}
 * ------------------------------------------------------------------
 * en = q1 and not q2
 * ------------------------------------------------------------------
-Nc1 c1x q1b vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}    $ series pair, twice the nmos
-Nc2 en q2 c1x vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* en's rise sets the window's opening at ss, N = 20, with the wire
+* loads doubled. q1b's device sits next to en, so c1x is already
+* charged through q2's when q1b falls.
+Nc1 en q1b c1x vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}    $ 8 fins: series pair into 28 fins of en loads
+Nc2 c1x q2 vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}     $ as Nc1, static through the opening
 Nc3 en q1b vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 Nc4 en q2 vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 
@@ -121,25 +124,26 @@ Nk6 lx2  waitb vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp}
 * sel = en and selen and (fbr or late), with selb
 * ------------------------------------------------------------------
 * selen sits at the foot of the stack below en, static through a
-* window. en and selen take twice the fins of the former en device, so
-* the pair passes the same current. A gated copy of en ahead of sx
-* opened the window 8 ps late at ss, N = 20, where en comes close to fbr.
+* window. A gated copy of en ahead of sx opened the window 8 ps late at
+* ss, N = 20, where en comes close to fbr. With the wire loads doubled
+* the opening chain from fbr to sel took 53 ps at ss, N = 20, so every
+* stage of it is sized for that edge.
 Nd1 sx   en   vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: into one inverter
 Nd13 sx  selen vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}   $ 2 fins: static in a window
 Nd2 sx   fbr  dx  vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}   $ 8 fins: series pair
 Nd3 dx   late vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
-Nd4 sx   fbr  ex  vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ 6 fins: stacked under en
-Nd5 sx   late ex  vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-Nd6 ex   en   ey  vss nmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}   $ 12 fins: in series with selen
-Nd14 ey  selen vss vss nmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
-Nd7 win  sx   vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}   $ 4 fins: drives the selb buffer
-Nd8 win  sx   vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+Nd4 sx   fbr  ex  vss nmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11*jp} pdej={11*jp}   $ 10 fins: fbr's slow ramp into a stack of three
+Nd5 sx   late ex  vss nmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11*jp} pdej={11*jp}
+Nd6 ex   en   ey  vss nmos_lvt nfin=16 l=20n asej={16*ja} adej={16*ja} psej={17*jp} pdej={17*jp}   $ 16 fins: in series, no more load on en
+Nd14 ey  selen vss vss nmos_lvt nfin=24 l=20n asej={24*ja} adej={24*ja} psej={25*jp} pdej={25*jp}   $ 24 fins: static, so size costs no time
+Nd7 win  sx   vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}   $ 8 fins: drives the selb buffer
+Nd8 win  sx   vss vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 * selb switches one inverter ahead of sel, so the mux paths overlap
 * briefly at both window edges instead of leaving mb undriven.
-Nd9 selb win  vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}   $ 6 fins: mux gates and the sel inverter
-Nd10 selb win vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-Nd11 sel selb vdd vdd pmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11*jp} pdej={11*jp}   $ 10 fins: mux, PFD, flop and gate inputs
-Nd12 sel selb vss vss nmos_lvt nfin=10 l=20n asej={10*ja} adej={10*ja} psej={11*jp} pdej={11*jp}
+Nd9 selb win  vdd vdd pmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}   $ 12 fins: mux gates, the sel inverter and 2 fF at wire = 2
+Nd10 selb win vss vss nmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
+Nd11 sel selb vdd vdd pmos_lvt nfin=14 l=20n asej={14*ja} adej={14*ja} psej={15*jp} pdej={15*jp}   $ 14 fins: mux, PFD, flop and gate inputs
+Nd12 sel selb vss vss nmos_lvt nfin=14 l=20n asej={14*ja} adej={14*ja} psej={15*jp} pdej={15*jp}
 
 * ------------------------------------------------------------------
 * Acquisition controls

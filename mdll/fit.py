@@ -70,14 +70,15 @@ def matched_window(pump):
 # Bare ring
 # ------------------------------------------------------------------
 
-def ring_period(point, refv=0):
+def ring_period(point, refv=0, at=None, tag=""):
+    """Period, power and pump reference current of the bare ring; at moves the run's conditions."""
     band, volts = point
     slowest = 0.65 * 7.1e9 / (1 + 0.16 * band)
     guess = 1 / slowest
     body = (BENCHES / "ring.sp").read_text()
-    values, text, _ = spice.run(f"ring_b{band}_v{volts:.3f}_r{refv:g}", body,
+    values, text, _ = spice.run(f"ring_b{band}_v{volts:.3f}_r{refv:g}{tag}", body,
                                 {"band": band, "vc": volts, "refv": refv, "tstop": f"{11 * guess + 0.6e-9:.4g}",
-                                 "tmax": f"{min(guess / 60, 3e-12):.3g}"})
+                                 "tmax": f"{min(guess / 60, 3e-12):.3g}"} | (at or {}))
     frequency, power, icp = spice.require(values, ["fosc_ghz", "ring_power_uw", "icp_ua"], text, "ring")
     return 1 / (frequency * 1e9), power, abs(icp) * 1e-6
 
