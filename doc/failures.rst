@@ -1510,3 +1510,52 @@ tree with the new fits): flop_offset_plus 0.75 ps, held_1pct_off lost lock after
 drift_past_end raised the failure after 4115 cycles. A first version that also needed two fresh
 windows after every step tracked at half the rate, and held_1pct_off did not lose lock within its
 1200 cycles.
+
+1.L1 Window's lead taken off 5.0 GHz with the wire loads doubled
+-----------------------------------------------------------------
+
+The retime deck at ss, N = 20, at the band and control voltage that the committed fit gives (band
+2, 0.345 V) ran its ring at 187.5 ps with wire = 1 and at 215.4 ps with wire = 2 (c03f715,
+schematic, by hand with the blocks bench's retime_margins). With wire = 2 its lead of 0.1706 of
+the ring period was therefore taken at 4.64 GHz, while the wire study's blocks bench picks its band
+on its own fit at wire = 2, where the ring runs at the target, and gave 0.150 on c42fa40 (section
+1.91). With the fit's periods scaled by the slow-down of 1.149, the same deck moves to band 1 at
+0.401 V, where its ring ran at 187.3 ps and the lead was 0.1404. The window bench at wire = 2
+takes its point in that way, scaling the fit by the bare ring's slow-down measured at the fit's
+own point.
+
+1.L2 Select window's opening chain with the wire loads doubled
+--------------------------------------------------------------
+
+At band 1, 0.401 V (ss, N = 20, wire = 2, c03f715) the retime deck gave the times below after
+fb's fall. en rose only 2 ps ahead of fbr, through a series pair of 4-fin devices into 24 fins of
+gates, and the chain from fbr to sel took 52.7 ps of a 187 ps ring period. Every stage of that
+chain was then sized for the opening edge. Each variant ran on the retime deck with its inner nodes
+written and two divided cycles in place of four (by hand, schematic), whose lead matched
+retime_margins to 0.0001 at band 2.
+
+The table gives the times from fb's fall in ps, and the lead as a share of the ring period.
+
+=======  ==============================================================  =====  =====  =====  ======
+Variant  Change against c03f715                                          en     sx     sel    Lead
+=======  ==============================================================  =====  =====  =====  ======
+none                                                                     19.9   40.8   74.5   0.1404
+A        en's pair 6 fins with q1b next to en, Nd4 and Nd5 8, win 6,     12.7   38.0   66.5   0.1832
+         selb 10
+B        as A, en's pair 8, Nd4 and Nd5 10, Nd6 16, Nd14 24              12.0   35.4   63.1   0.2011
+C        as B, win 8, selb 12, sel 14                                    12.0   36.0   60.9   0.2126
+=======  ==============================================================  =====  =====  =====  ======
+
+Variant C was kept (b5c1851). With q1b's device next to en, c1x is charged through q2's device
+before the window, so en's rise starts with q1b's fall. The window now opens 13.6 ps earlier at
+this point, and still opens 0.30 of the ring period after fb's fall at ss. The mismatch bench's
+mux deck carries the new selb and sel inverters, and the mismatch bench was not rerun.
+
+Through ``signoff sim`` at ss on b5c1851 the window bench gave a lead of 0.2141 of the ring period
+with wire = 2, at band 1 and 0.3815 V after a bare-ring slow-down of 1.135, and 0.2303 with wire =
+1 (schematic). The retime deck at the committed fits' own points gave every lead 0.014 to 0.046 of
+the ring period longer than on c03f715 at tt, ss and ff, and moved every lag by 0.010 or less (the
+wire-load study, section 7). The release at each committed fit's lock point (by hand with the
+blocks bench's release_check, wire = 1, b5c1851) bracketed the reference edge with lead and lag
+63.5/98.6 ps at tt, 59.0/114.1 ps at ss and 67.1/87.2 ps at ff, and a release kick of 2.26, 5.33
+and 1.60 ps.

@@ -61,7 +61,47 @@ read no run.
 
 .. include:: wires_tables.rst
 
-7. Summary
+7. Select window
+================
+
+The study's blocks bench at ss gave the select window's lead at N = 20 as 0.150 of the ring period
+with wire = 2 (c42fa40), against the specification's 0.167. The opening chain of the retimer, from
+fbr through en's gate to sel, was then sized for the opening edge (design failures, section 1.L2),
+and the window bench (``python3 -m mdll.window``) holds the lead at ss with wire = 2 as its own
+row. That bench takes the committed fit at ss, scales its periods by the bare ring's slow-down at
+the run's conditions, and runs the retime deck where the scaled fit gives 5.0 GHz.
+
+The window bench gave the figures below through ``signoff sim`` at ss on b5c1851 (schematic).
+
+======  ===========  ====  =========  ======  ======  ========
+Wire    Slow-down    Band  VCTRL (V)  Lead    Lag     CPU (s)
+======  ===========  ====  =========  ======  ======  ========
+1       1            2     0.345      0.2303  0.5629  153
+2       1.135        1     0.3815     0.2141  0.5827  158
+======  ===========  ====  =========  ======  ======  ========
+
+The retime deck at the committed fits' own bands and control voltages gave the margins below, by
+hand with the blocks bench's retime_margins, before (c03f715) and after (b5c1851) the change
+(schematic). With wire = 2 the ring runs about 15% slower at the same band and control voltage,
+so the two rows at ss with wire = 2 are taken that far below their target frequencies.
+
+======  ==  ====  ====  =========  ===========  ==========  ===========  ==========
+Corner  N   Wire  Band  VCTRL (V)  Lead,        Lag,        Lead,        Lag,
+                                   c03f715      c03f715     b5c1851      b5c1851
+======  ==  ====  ====  =========  ===========  ==========  ===========  ==========
+tt      12  1     12    0.346      0.2586       0.3876      0.2784       0.3877
+tt      20  1     5     0.352      0.2217       0.4985      0.2500       0.5027
+ss      12  1     7     0.317      0.2390       0.4560      0.2680       0.4544
+ss      20  1     2     0.345      0.1842       0.5529      0.2303       0.5629
+ss      12  2     7     0.317      0.2262       0.4830      0.2625       0.4736
+ss      20  2     2     0.345      0.1706       0.5714      0.2268       0.5669
+ff      12  1     15    0.258      0.2806       0.3370      0.2947       0.3382
+ff      20  1     9     0.354      0.2471       0.4391      0.2672       0.4410
+======  ==  ====  ====  =========  ===========  ==========  ===========  ==========
+
+The blocks bench at wire = 2 and the window bench at tt and ff were not run after the change.
+
+8. Summary
 ==========
 
 At ff the PFD and pump balance over the control window (pump_balance_move) fails with wire = 2,
@@ -69,8 +109,9 @@ at -3.95 ps against the limit of 2 ps (-0.74 ps at wire = 1), and at ss it gives
 ps). The earlier study gave the same figures, so the balance at the low end of the window is
 unchanged (design failures, section 1.55). The same charge decks with fb and the window at 5.0 GHz
 now fail at ff as well, at +2.31 ps (-0.56 ps at wire = 1, design failures, section 1.92). The
-select window's lead on fb at N = 20 fails at ss, at 0.150 of the ring period against 0.167
-(0.191 at wire = 1, design failures, section 1.91), and loses 0.014 at ff (0.250 to 0.235).
+select window's lead on fb at N = 20 failed at ss in that run, at 0.150 of the ring period against
+0.167 (0.191 at wire = 1, design failures, section 1.91), and lost 0.014 at ff (0.250 to 0.235).
+After the retimer's change the window bench gives 0.2141 at ss with wire = 2 (section 7).
 
 The ring slows at the top of band 0, so the highest frequency falls from 6.50 to 5.69 GHz at ss
 and from 11.86 to 10.76 GHz at ff, and the lowest falls from 1.52 to 1.44 GHz at ss and from 2.68
@@ -98,6 +139,6 @@ the far realignment (schematic, against the sign-off run of f104512). At ss it g
 ps and model_agreement 40.0%, and at ff deterministic jitter 1.63 ps and a spur of -46.2 dBc.
 Those figures were not rerun on the present model, so they stand as figures of that earlier model.
 
-In order, the margins that moved most are pump_balance_move at ff (fails), the window lead at N =
-20 at ss (fails), pump_balance_move_5ghz at ff (fails), the bandwidth at every ratio at ff, the
-balance move at ss and range_high at ss.
+In order, the margins that moved most in the study's runs are pump_balance_move at ff (fails),
+the window lead at N = 20 at ss (failed, mended in section 7), pump_balance_move_5ghz at ff
+(fails), the bandwidth at every ratio at ff, the balance move at ss and range_high at ss.

@@ -3,11 +3,9 @@
 # ------------------------------------------------------------------
 """python3 -m mdll.window
 
-Runs the retime deck at N = 20 at the corner that signoff sets (tt by hand, $MDLL_AT moves it by
-hand) and prints the window's margins as 'name = value'. The band and control voltage come from
-the corner's committed fit, whose ring periods are first scaled by the bare ring's slow-down from
-the corner's own conditions to the run's, so the ring runs near 5.0 GHz with the wire loads
-doubled as well. Any failed simulation or measurement ends it with a non-zero exit.
+The retime deck at N = 20, at the band and control voltage where the ring runs at 5.0 GHz under the
+run's conditions. The corner's committed fit is kept at its own conditions, so its periods are
+scaled by the bare ring's slow-down first. Prints 'name = value' and exits non-zero on any failure.
 """
 
 import copy
