@@ -67,18 +67,23 @@ read no run.
 The study's blocks bench at ss gave the select window's lead at N = 20 as 0.150 of the ring period
 with wire = 2 (c42fa40), against the specification's 0.167. The opening chain of the retimer, from
 fbr through en's gate to sel, was then sized for the opening edge (design failures, section 1.L2),
-and the window bench (``python3 -m mdll.window``) holds the lead at ss with wire = 2 as its own
-row. That bench takes the committed fit at ss, scales its periods by the bare ring's slow-down at
+and the window bench (``python3 -m mdll.window``) holds the lead at ss with wire = 2 in its own
+row, window_lead_n20_wires. That bench takes the committed fit at ss, scales its periods by the bare ring's slow-down at
 the run's conditions, and runs the retime deck where the scaled fit gives 5.0 GHz.
 
-The window bench gave the figures below through ``signoff sim`` at ss on b5c1851 (schematic).
+The window bench gave the figures below through ``signoff sim`` on b5c1851, and by hand with
+``python3 -m mdll.window`` on c03f715, ahead of the change (schematic). CPU is the sum of the
+decks' own times as the bench prints them, of which the retime deck takes 144 to 154 s.
 
-======  ===========  ====  =========  ======  ======  ========
-Wire    Slow-down    Band  VCTRL (V)  Lead    Lag     CPU (s)
-======  ===========  ====  =========  ======  ======  ========
-1       1            2     0.345      0.2303  0.5629  153
-2       1.135        1     0.3815     0.2141  0.5827  158
-======  ===========  ====  =========  ======  ======  ========
+========  ======  ====  ===========  ====  =========  ======  ======  ========
+Revision  Corner  Wire  Slow-down    Band  VCTRL (V)  Lead    Lag     CPU (s)
+========  ======  ====  ===========  ====  =========  ======  ======  ========
+c03f715   ss      2     1.135        1     0.3815     0.1438  0.5891  163
+b5c1851   ss      2     1.135        1     0.3815     0.2141  0.5827  157
+b5c1851   ss      1     1            2     0.345      0.2303  0.5629  151
+b5c1851   tt      2     1.092        4     0.3505     0.2398  0.5262  152
+b5c1851   ff      2     1.060        8     0.3507     0.2602  0.4657  156
+========  ======  ====  ===========  ====  =========  ======  ======  ========
 
 The retime deck at the committed fits' own bands and control voltages gave the margins below, by
 hand with the blocks bench's retime_margins, before (c03f715) and after (b5c1851) the change
@@ -99,7 +104,7 @@ ff      12  1     15    0.258      0.2806       0.3370      0.2947       0.3382
 ff      20  1     9     0.354      0.2471       0.4391      0.2672       0.4410
 ======  ==  ====  ====  =========  ===========  ==========  ===========  ==========
 
-The blocks bench at wire = 2 and the window bench at tt and ff were not run after the change.
+The blocks and loop benches were not rerun with wire = 2 after the change.
 
 8. Summary
 ==========

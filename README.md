@@ -79,7 +79,7 @@ Acquisition alone, from the corner's worst residual through hand-over to four in
     make acquire CORNER=ff
 
 Longer runs outside CI are make targets: `make fits` (the blocks bench at each corner, writing the
-model fits that the logic and mismatch benches read), `make tuning` (7 control voltages a band at
+model fits that the logic, mismatch and window benches read), `make tuning` (7 control voltages a band at
 each corner for the tuning plot), `make crossings` (each block's own bench at the crossings of
 the specification's ranges, doc/crossings.rst), `make pullin` (ten cycles from 5% slow and 5% fast
 on transistors against the model at each corner, doc/pullin.rst), `make wires` (the blocks and
