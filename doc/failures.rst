@@ -1523,8 +1523,8 @@ on its own fit at wire = 2, where the ring runs at the target, and gave 0.150 on
 0.401 V, where its ring ran at 187.3 ps and the lead was 0.1404. The window bench at wire = 2
 takes its point in that way, scaling the fit by the bare ring's slow-down measured at the fit's
 own point. The bare ring slows by 1.135 there, a little less than the deck's ring, so the bench's
-point (band 1, 0.3815 V) runs about 1% below 5.0 GHz in the deck, which lengthens the lead by
-about 0.003 of the ring period.
+point (band 1, 0.3815 V) runs about 1% below 5.0 GHz in the deck. Scaled from the opening
+chain's delay, that lengthens the lead by about 0.003 of the ring period (an estimate, not run).
 
 1.L2 Select window's opening chain with the wire loads doubled
 --------------------------------------------------------------
@@ -1550,16 +1550,20 @@ C        as B, win 8, selb 12, sel 14                                    12.0   
 
 Variant C was kept (b5c1851). With q1b's device next to en, c1x is charged through q2's device
 before the window, so en's rise starts with q1b's fall. The window now opens 13.6 ps earlier at
-this point, and still opens 0.30 of the ring period after fb's fall at ss. The mismatch bench's
+this point, and still opens at least 0.22 of the ring period after fb's fall (ff, N = 12). The mismatch bench's
 mux deck carries the new selb and sel inverters, and the mismatch bench was not rerun.
 
 Through ``signoff sim`` at ss on b5c1851 the window bench gave a lead of 0.2141 of the ring period
 with wire = 2, at band 1 and 0.3815 V after a bare-ring slow-down of 1.135, against 0.1438 on
 c03f715 by hand at the same point, and 0.2303 with wire = 1 (schematic). With wire = 2 it gave
-0.2398 at tt and 0.2602 at ff. The retime deck at the committed fits' own points gave every lead 0.014 to 0.046 of
-the ring period longer than on c03f715 at tt, ss and ff, and moved every lag by 0.010 or less (the
-wire-load study, section 7). The release at each committed fit's lock point (by hand with the
+0.2398 at tt and 0.2602 at ff. The retime deck at the committed fits' own points gave every lead
+0.014 to 0.056 of the ring period longer than on c03f715 at tt, ss and ff, and moved every lag by
+0.010 or less (the wire-load study, section 7). The release at each committed fit's lock point (by hand with the
 blocks bench's release_check, wire = 1, b5c1851) bracketed the reference edge with lead and lag
 63.5/98.6 ps at tt, 59.0/114.1 ps at ss and 67.1/87.2 ps at ff, and a release kick of 2.26, 5.33
 and 1.60 ps. At tt c03f715 gave 58.0/98.4 ps and a kick of 2.04 ps, so the earlier opening moves
-the kick that the blocks bench passes to the model by 0.22 ps.
+the kick that the blocks bench passes to the model by 0.22 ps. The flag runs of the blocks bench
+(acquire.flag_run by hand, same points) fired on the edge moved 1 ns early and late and stayed low
+before it at every corner. After the late edge the flag stayed high to the run's end at tt and ss
+and for 3 cycles at ff, and c03f715 at tt did the same. The ring, mux and flop bench, the mismatch
+bench and the loop bench were not rerun.
