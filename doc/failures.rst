@@ -1565,5 +1565,8 @@ and 1.60 ps. At tt c03f715 gave 58.0/98.4 ps and a kick of 2.04 ps, so the earli
 the kick that the blocks bench passes to the model by 0.22 ps. The flag runs of the blocks bench
 (acquire.flag_run by hand, same points) fired on the edge moved 1 ns early and late and stayed low
 before it at every corner. After the late edge the flag stayed high to the run's end at tt and ss
-and for 3 cycles at ff, and c03f715 at tt did the same. The ring, mux and flop bench, the mismatch
-bench and the loop bench were not rerun.
+and for 3 cycles at ff, and c03f715 at tt did the same. The ring, mux and flop bench at tt's lock point
+(band 8, 0.3528 V, by hand with ``python3 -m mdll.rmf``) gave beta 1.2192, the replaced edge's zero
+-0.477 ps, the flip -0.065 ps and a flip-to-zero gap of -0.686 codes of 0.6 ps, against 1.2193,
+-0.485 ps, -0.062 ps and -0.705 codes on c03f715, while its window's lead grew from 61.3 to 67.1
+ps. The mismatch bench and the loop bench were not rerun.
