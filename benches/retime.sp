@@ -58,7 +58,7 @@ Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3
 .tran 1p {tstop} uic
 .control
 run
-wrdata retime.txt v(ph3) v(sel) v(refg) v(ph1) v(selp) v(ref) v(xretime.armed) v(xretime.refd) v(xretime.miss) v(xretime.en)
+wrdata retime.txt v(ph3) v(sel) v(refg) v(ph1) v(selp) v(ref) v(xretime.armed) v(xretime.refd) v(xretime.miss)
 quit
 .endc
 .end

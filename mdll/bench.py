@@ -71,27 +71,30 @@ def flag_margins(band, volts, n):
     """The flag's bounds in acquisition as errors (fb less refg), shares of the ring period.
 
     A reference is flagged early when refd rises before the enable has reached armed, and late
-    when refd rises after armed has followed the enable's fall, or when miss has not fallen by the
-    time selp shuts. The retime bench's reference comes just after fb, so armed rises from en while
-    the reference is low, and its fall is taken as en's fall plus that same latch delay. Each bound
-    is the median over the run's windows.
+    when miss has not fallen by the time selp shuts. The retime bench's reference comes just after
+    fb, so armed rises from en while the reference is low. Each bound is the median over the run's
+    windows:
+
+        lead = fb - armed + (refd - refg)
+        lag  = selp's fall - fb + (refg - miss's fall)
+
+    The lag leaves out the setup of the flag's master, which this bench cannot show.
     """
     body = (BENCHES / "retime.sp").read_text()
     period = 1 / (model.F_REF * n)
     tstop = 4 * n * period + 3e-9
     _, _, folder = spice.run(f"retime_acq_n{n}", body, {"band": band, "vc": f"{volts:.5f}", "ndiv": n,
                                                          "tstop": f"{tstop:.5g}", "acq": 1})
-    time, (fb, _, refg, _, window, _, armed, refd, miss, enable) = edges.read_wrdata(folder / "retime.txt")
+    time, (fb, _, refg, _, window, _, armed, refd, miss) = edges.read_wrdata(folder / "retime.txt")
     half = spice.current_corner()["vdd"] / 2
 
     def rises(wave):
         return edges.crossings(time, wave, half, rising=True)
 
-    def falls(wave):
-        return edges.crossings(time, wave, half, rising=False)
-
-    fb_rise, refg_rise, armed_rise, refd_rise, enable_rise = rises(fb), rises(refg), rises(armed), rises(refd), rises(enable)
-    opens, closes, miss_fall, enable_fall = rises(window), falls(window), falls(miss), falls(enable)
+    fb_rise, refg_rise, armed_rise, refd_rise = rises(fb), rises(refg), rises(armed), rises(refd)
+    opens = rises(window)
+    closes = edges.crossings(time, window, half, rising=False)
+    miss_fall = edges.crossings(time, miss, half, rising=False)
     ring_period = float(np.median(np.diff(fb_rise)))
     bounds = []
     for start in opens[opens > 2e-9]:
@@ -101,21 +104,15 @@ def flag_margins(band, volts, n):
             raise edges.MeasurementError(f"retime N={n}, acq: window at {start * 1e9:.3f} ns does not hold one fb rise")
         edge = inside[0]
         armed_before = armed_rise[(armed_rise < edge) & (armed_rise > edge - ring_period)]
-        enable_before = enable_rise[(enable_rise < edge) & (enable_rise > edge - ring_period)]
-        enable_after = enable_fall[enable_fall > edge]
         refg_after = refg_rise[refg_rise > edge - 0.2 * ring_period]
-        if not armed_before.size or not enable_before.size or not enable_after.size or not refg_after.size:
-            raise edges.MeasurementError(f"retime N={n}, acq: no armed, en or reference edge around fb at {edge * 1e9:.3f} ns")
+        if not armed_before.size or not refg_after.size:
+            raise edges.MeasurementError(f"retime N={n}, acq: no armed rise or reference around fb at {edge * 1e9:.3f} ns")
         reference = refg_after[0]
         refd_near = refd_rise[np.abs(refd_rise - reference) < 0.5 * ring_period]
         miss_near = miss_fall[np.abs(miss_fall - reference) < 0.5 * ring_period]
         if not refd_near.size or not miss_near.size:
             raise edges.MeasurementError(f"retime N={n}, acq: no refd rise or miss fall by the reference at {reference * 1e9:.3f} ns")
-        latch = armed_before[-1] - enable_before[-1]
-        lead = edge - armed_before[-1] + refd_near[0] - reference
-        shut = stop[0] - edge + reference - miss_near[0]
-        disarmed = enable_after[0] + latch - edge + reference - refd_near[0]
-        bounds.append((lead, min(shut, disarmed)))
+        bounds.append((edge - armed_before[-1] + refd_near[0] - reference, stop[0] - edge + reference - miss_near[0]))
     if not bounds:
         raise edges.MeasurementError(f"retime N={n}, acq: no window")
     lead, lag = (float(np.median([bound[k] for bound in bounds])) / ring_period for k in range(2))
