@@ -3,8 +3,8 @@ olive-mdll acquisition and out-of-window flag on transistors
 * acquire.sp  whole loop under the logic's hold and acq schedule
 * ------------------------------------------------------------------
 * injen, hold and acq are the logic's outputs, changed on refck's fall.
-* The lines vinj, vhold and vacq below give the first release alone and
-* are replaced by the schedule of the run.
+* The lines vinj, vholds, vacqs, vstrobe and vrelease below give the
+* first release alone and are replaced by the schedule of the run.
 .param band=15 code=16 ndiv=12 vc0=0.35 tref=0.5n tstop=40n tmax=5p
 .option method=trap
 * as the loop deck, 1 GOhm on every node for the pump's switch nodes
@@ -38,8 +38,41 @@ vp3 p3 0 {vdd*(floor(ndiv/8)-2*floor(ndiv/16))}
 vp4 p4 0 {vdd*floor(ndiv/16)}
 ven en 0 {vdd}
 vinj injen 0 pwl(0 0 16.5n 0 16.52n {vdd})
-vhold hold 0 pwl(0 {vdd} 32.5n {vdd} 32.52n 0)
-vacq acq 0 0
+vholds holds 0 pwl(0 {vdd} 32.5n {vdd} 32.52n 0)
+vacqs acqs 0 0
+vstrobe strobe 0 0
+vrelease release 0 0
+
+* ------------------------------------------------------------------
+* Hand-over, as the logic's rule
+* ------------------------------------------------------------------
+* holds and acqs are the schedule without a hand-over. oow is taken
+* after refck's fall of each pumped cycle (strobe), and once two bursts
+* in a row were clean, the hand-over flop sets just ahead of the next
+* hold's clearing (release), which clears acq and ends the holds. done
+* rises on the sixth refck rise after that, and the run stops there.
+aadc [oow strobe release holds acqs refck] [oowd strobed released holdsd acqsd refckd] adc
+ainside oowd inside inverter
+aclean inside strobed null null clean cleanb flop
+aolder clean strobed null null older olderb flop
+aready [clean older] ready and2
+anext [ready handed] handnext or2
+ahand handnext released null null handed handedb flop
+ahold [holdsd handedb] holdd and2
+aacq [acqsd handedb] acqd and2
+ad1 handed refckd null null d1 d1b flop
+ad2 d1 refckd null null d2 d2b flop
+ad3 d2 refckd null null d3 d3b flop
+ad4 d3 refckd null null d4 d4b flop
+ad5 d4 refckd null null d5 d5b flop
+ad6 d5 refckd null null d6 d6b flop
+adac [holdd acqd d6] [hold acq done] dac
+.model adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
+.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2e-11 t_fall=2e-11)
+.model flop d_dff(clk_delay=1e-11 set_delay=1e-11 reset_delay=1e-11 rise_delay=1e-11 fall_delay=1e-11 ic=0)
+.model and2 d_and(rise_delay=1e-11 fall_delay=1e-11)
+.model or2 d_or(rise_delay=1e-11 fall_delay=1e-11)
+.model inverter d_inverter(rise_delay=1e-11 fall_delay=1e-11)
 vpre pre 0 0
 vswap swap 0 0
 
@@ -67,6 +100,7 @@ Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3
 .tran 1p {tstop} 0 {tmax}
 
 .control
+stop when v(done) > 0.3
 run
 wrdata acquire.txt v(refck) v(xdut.refg) v(xdut.ph3) v(vctrl) v(xdut.sel) v(oow) v(xdut.up) v(xdut.dn) v(hold) v(acq) v(xdut.selr) v(xdut.selp)
 quit

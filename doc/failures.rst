@@ -1533,6 +1533,34 @@ bench against -3.47% at N = 18 in the blocks bench). The fit file is now the rat
 scaled onto the in-situ ring and the bands that reach N = 12 to 20 with points at 0.275, 0.35 and
 0.425 V.
 
+1.106 The model's flag in acquisition took the select window's edges
+--------------------------------------------------------------------
+
+The cycle model flagged a pumped cycle whose reference lay outside the select window on fb, and
+from the acquire bench's starts it handed over at cycle 24, 45 and 30 at tt, ss and ff where the
+transistors handed over at 9, 9 and 24 (sign-off run of 3303e10). The retimer's flag does not
+read sel. A latch holds en as the reference rises (armed), and the flag's flop takes miss = not
+(refd and armed) as the PFD's window (selp) shuts. The acquire deck at tt, N = 19, band 6, 0.35 V,
+run by hand on c03f715 with en, armed and miss probed, showed en rising 113 ps ahead of fb, but
+in the first pumped cycle refd rose 4 ps after en and armed stayed low, so an error of 63.3 ps was
+flagged while 49.4 ps in the next burst was not.
+
+The retime bench now also runs with acq high and gives the flag's bounds as errors (fb less refg):
+the lead is fb - armed + (refd - refg), and the lag is selp's fall - fb + (refg - miss's fall),
+each the median over the run's windows as a share of the ring period. At tt, N = 19 the lead was
+0.277 of the ring period, 59.3 ps, between the two transistor cycles. The fits carry both bounds at
+N = 12 and 20, and the model's pumped cycles use them. A first version of the lag that subtracted
+the master's delay could not be read at ss, where the master did not follow miss within the
+bench's window, and a version bounded by en's fall gave the same lag as selp's fall.
+
+On the fits of 1.105 the model's errors and control voltages then followed the acquire bench at
+ss, N = 16, band 4 to within 8 ps and 1.1 mV a pumped cycle (-182.2 against -174.3 ps in the
+first, -106.4 against -107.8 ps in the fourth), but the transistors' flag stayed high to an error
+of -91.0 ps and was low at -76.7 ps, where the model's lag is 106 ps. The probed run shows why: at
+-91 ps miss fell 32 ps before selp shut, and the flop's 1-fin master, which had taken 38 ps to
+follow fck's rise, did not follow miss's fall before fck fell. The lag leaves out that setup, so
+at ss the model hands over two bursts early (cycle 15 against 21).
+
 1.107 Trim bits decided before the loop had settled near the window's top
 ------------------------------------------------------------------------
 

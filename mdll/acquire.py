@@ -6,7 +6,8 @@ python3 -m mdll.acquire BAND VOLTS N [M] [CODE]
 python3 -m mdll.acquire flag
 
 bench runs acquisition on transistors from the corner's worst residual over N = 12 to 20, with the
-band that the logic's search keeps and the preset, and hands over by the logic's rule. The second
+band that the logic's search keeps and the preset. The deck's own flops hand over by the logic's
+rule on the transistors' flags, and the run stops four injected cycles later. The second
 form does the same from a given start by hand. flag runs the loop deck from the release at the
 lock point of the corner's fit with one reference edge moved 1 ns early and one 1 ns late.
 """
@@ -29,6 +30,7 @@ M_DEFAULT = 3
 CONFIRM_BURSTS = 2
 INJECTED = 4
 ACQUIRE_CYCLES = 100
+CLEAR_LEAD = 10e-12
 MOVE = 1e-9
 MOVED_EDGE = 3
 FLAG_CYCLES = 7
@@ -86,17 +88,31 @@ def pwl(steps, vdd, initial):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(injen, hold, acq, vdd):
-    """The acquisition deck with the schedule's sources in place of the first release's."""
+def pulses(times, vdd, width=0.5e-9):
+    """A train of pulses rising at the given times."""
+    steps = []
+    for when in times:
+        steps += [(when, 1), (when + width, 0)]
+    return pwl(steps, vdd, 0) if steps else "0"
+
+
+def deck(injen, hold, acq, vdd, strobes=(), releases=()):
+    """The acquisition deck with the schedule's sources in place of the first release's. strobes
+    are the times where the deck's hand-over takes oow, releases those just ahead of each hold's
+    clearing where it may clear acq; with none the schedule runs as given."""
     lines = []
     for line in (BENCHES / "acquire.sp").read_text().split("\n"):
         name = line.split()[0].lower() if line.split() else ""
         if name == "vinj":
             line = f"vinj injen 0 {pwl(injen, vdd, 0)}"
-        elif name == "vhold":
-            line = f"vhold hold 0 {pwl(hold, vdd, 1)}"
-        elif name == "vacq":
-            line = f"vacq acq 0 {pwl(acq, vdd, 0)}"
+        elif name == "vholds":
+            line = f"vholds holds 0 {pwl(hold, vdd, 1)}"
+        elif name == "vacqs":
+            line = f"vacqs acqs 0 {pwl(acq, vdd, 0)}"
+        elif name == "vstrobe":
+            line = f"vstrobe strobe 0 {pulses(strobes, vdd)}"
+        elif name == "vrelease":
+            line = f"vrelease release 0 {pulses(releases, vdd)}"
         lines.append(line)
     return "\n".join(lines)
 
@@ -178,13 +194,51 @@ def run(band, volts, n, m=M_DEFAULT, code=model.MID_CODE, bursts=None, handover=
     return rows, releases, pumped
 
 
+def run_closed(band, volts, n, code=model.MID_CODE, name="acquire", step=None):
+    """Acquisition that hands over inside the deck by the logic's rule, from the transistors' own
+    flags, with one pumped cycle a burst (M = 3), and stops four injected cycles later.
+
+    Returns the rows from the first release, the releases up to the injected one and the pumped
+    edges of each burst up to the hand-over.
+    """
+    m = M_DEFAULT
+    vdd = spice.current_corner()["vdd"]
+    injen, hold, acq, releases, pumped = schedule(m, (ACQUIRE_CYCLES + m - 1) // m)
+    strobes = [fall_time(edge) for burst in pumped for edge in burst]
+    clearings = [fall_time(release - 1) - CLEAR_LEAD for release in releases[1:]]
+    stop = fall_time(releases[-1] + INJECTED + 1) + 0.1e-9
+    params = {"band": band, "code": code, "ndiv": n, "vc0": f"{volts:.6f}", "tref": f"{REF_START:g}",
+              "tstop": f"{stop:.6g}", "tmax": f"{step or fit.STEP:.4g}"}
+    _, _, folder = spice.run(name, deck(injen, hold, acq, vdd, strobes, clearings), params)
+    time_axis, waves = edges.read_wrdata(folder / "acquire.txt")
+    acq_falls = rmf.passes(time_axis, waves[9], vdd / 2, rising=False)
+    burst = next((index for index, release in enumerate(releases[1:])
+                  if acq_falls.size and abs(acq_falls[0] - fall_time(release - 1)) < 0.2e-9), None)
+    if burst is None:
+        raise edges.MeasurementError(f"no hand-over within {ACQUIRE_CYCLES} cycles")
+    releases, pumped = releases[:burst + 2], pumped[:burst + 1]
+    count = releases[-1] + INJECTED + 1 - first_release() + 1
+    rows = cycles(time_axis, waves, vdd, first_release(), count)
+    # the flags as cycles() reads them must give the deck's own hand-over
+    found = handover_burst(rows, pumped)
+    if found != burst:
+        raise edges.MeasurementError(f"the deck handed over after burst {burst}, its flags at refck's fall give {found}")
+    return rows, releases, pumped
+
+
 def say(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
 def acquisition(band, volts, n, m=M_DEFAULT, code=model.MID_CODE):
-    """Acquisition by the logic's rule by hand: a first run finds the hand-over, a second hands
-    over there and runs the injected cycles after it."""
+    """Acquisition by the logic's rule by hand. With M = 3 the deck hands over itself; with a
+    longer period a first run finds the hand-over and a second hands over there."""
+    if m == M_DEFAULT:
+        rows, releases, pumped = run_closed(band, volts, n, code)
+        say("acquire_m", m)
+        for key, value in judge(rows, releases, pumped).items():
+            say(f"acquire_{key}", value)
+        return
     rows, releases, pumped = run(band, volts, n, m, code, name="acquire_search")
     burst = handover_burst(rows, pumped)
     if burst is None:
@@ -304,8 +358,8 @@ def model_rows(corner_fit, band, volts, n, m=M_DEFAULT, code=model.MID_CODE, bur
 
 
 def bench():
-    """Acquisition on transistors from the corner's worst residual, handed over by the logic's
-    rule, with the hand-over placed where the model puts it and moved when the flags disagree."""
+    """Acquisition on transistors from the corner's worst residual, handed over in the deck by the
+    logic's rule, with the cycle model's figures from the same start beside them."""
     before = os.times()
     corner = spice.current_corner()["name"]
     corner_fit = model.load_fit(spice.ROOT / "fits" / f"{corner}.json")
@@ -314,26 +368,18 @@ def bench():
     say("acquire_band", band)
     say("acquire_residual_pct", 100 * residual)
     predicted, model_pumped = model_rows(corner_fit, band, preset, n)
-    burst = handover_burst(predicted, model_pumped)
-    if burst is None:
-        raise edges.MeasurementError("the model does not hand over within the acquisition time")
-    model_cycle = (burst + 1) * M_DEFAULT
-    say("acquire_model_handover_cycle", model_cycle)
-    for attempt in range(3):
-        rows, releases, pumped = run(band, preset, n, bursts=burst + 2, handover=burst, name=f"acquire_{attempt}")
-        found = handover_burst(rows, pumped[:burst + 1])
-        if found == burst:
-            break
-        print(f"hand-over placed after burst {burst}, the flags give {found}", flush=True)
-        burst = found if found is not None else burst + 3
-    else:
-        raise edges.MeasurementError("the flags and the placed hand-over never agreed")
+    model_burst = handover_burst(predicted, model_pumped)
+    rows, releases, pumped = run_closed(band, preset, n)
     figures = judge(rows, releases, pumped, {row["edge"]: row for row in predicted})
-    figures["model_gap_cycles"] = model_cycle - figures["handover_cycle"]
     for key, value in figures.items():
         say(f"acquire_{key}", value)
     after = os.times()
     say("acquire_cpu_s", after.children_user - before.children_user + after.children_system - before.children_system)
+    if model_burst is None:
+        raise edges.MeasurementError("the model does not hand over within the acquisition time")
+    model_cycle = (model_burst + 1) * M_DEFAULT
+    say("acquire_model_handover_cycle", model_cycle)
+    say("acquire_model_gap_cycles", model_cycle - figures["handover_cycle"])
 
 
 def judge(rows, releases, pumped, predicted=None):

@@ -50,8 +50,16 @@ def test_deck_replaces_the_first_release():
     _, hold, acq, _, _ = acquire.schedule(3, 1)
     text = acquire.deck([(1e-9, 1)], hold, acq, 0.7)
     assert "vinj injen 0 pwl(0 0 1e-09 0 1.02e-09 0.7)" in text
-    assert text.count("vhold hold 0 pwl(0 0.7 ") == 1
-    assert "vacq acq 0 pwl(0 0 " in text
+    assert text.count("vholds holds 0 pwl(0 0.7 ") == 1
+    assert "vacqs acqs 0 pwl(0 0 " in text
+    assert "vstrobe strobe 0 0" in text and "vrelease release 0 0" in text
+
+
+def test_deck_takes_the_hand_over_strobes():
+    _, hold, acq, _, _ = acquire.schedule(3, 2)
+    text = acquire.deck([(1e-9, 1)], hold, acq, 0.7, strobes=[5e-9], releases=[7e-9])
+    assert "vstrobe strobe 0 pwl(0 0 5e-09 0 5.02e-09 0.7 5.5e-09 0.7 5.52e-09 0)" in text
+    assert "vrelease release 0 pwl(0 0 7e-09 0 7.02e-09 0.7 7.5e-09 0.7 7.52e-09 0)" in text
 
 
 # ------------------------------------------------------------------
