@@ -422,6 +422,41 @@ stayed high to the run's end, one cycle longer than before.
        flag_closing 0), with 36 locked cycles, DJ 0.47 ps, spur -53.3 dBc and the model within
        5.2%; ss and ff were not run.
 
+   * - D4
+     - The logic holds the ring in its window for about 16 ns before the phase release, while
+       the release and loop decks waited about 4 ns. With ph2 low the TSPC nodes of the divider
+       and the retimer hold their state on charge alone, and at ss the divider's count leaked
+       away, so the first window shut before the reference edge.
+     - Every deck that releases the ring raises injen and clears hold on refck's falls four
+       cycles apart, as the sequencer does, and releases at 20.5 ns. Every node that a stopped
+       clock leaves floating has a 1-fin keeper that conducts only while no clocked stage drives
+       it, in all four divider cells and on the retimer's q1b and q2 (design failures 1.96 to
+       1.99).
+     - Release check with the logic's wait (the blocks bench's release, by hand on c2a8947 with
+       the committed fits): lead and lag 58.6/98.1, 51.1/114.1 and 63.6/86.5 ps at tt, ss and
+       ff, and 60.8/94.0 ps at the fast-hot-low crossing, where the unchanged circuits missed at
+       ss and fast-hot-low. ``benches/divider_hold.sp`` at fast-hot-low: 15 of 15 stops of 16.5
+       ns at N = 12, 16 and 20 keep the count, against 2 of 7 before. Loop bench at ss on
+       b42d270 with the logic's wait: 34 locked closing cycles, DJ 0.70 ps, model agreement
+       11.0%. The acquisition's re-releases hold the ring for about 4 ns and were not run on
+       transistors.
+   * - D5
+     - States 12 to 15 fell into an empty branch with lock left set.
+     - A state outside the defined ones returns to the search with lock cleared, and the lock bit
+       is the lock flag while tracking (design failures 1.95).
+     - The reset test forces each of the states 12 to 15 with the lock flag set and counts every
+       lock shown and every state that does not return to the search (illegal_state_errors, 0 on
+       93f69ee).
+   * - D6
+     - Lock-time and cold-start figures of different runs and fits stood side by side (4.17 and
+       4.57 us, and cold-start offsets from older fits).
+     - Each figure names its run. README's table, the acquisition document and the logic
+       document's lock times come from the sign-off run of 483a8af and from 'make fits' on the
+       same circuits, which wrote the committed fits. The datasheet's start-up table reads the
+       RTL's constants and includes acquisition.
+     - ``make sheet RUN=build/signoff/mdll`` on the sign-off run of 483a8af. Figures: lock_us
+       4.860, 4.884 and 4.896 us at tt, ss and ff in both (model).
+
 4.1 Acquisition at the worst residual
 -------------------------------------
 
@@ -458,28 +493,48 @@ cycle's frequency error, at most 712 ps against a third of the reference period 
 M = 4 the second pumped cycle of the first burst would carry about 1420 ps, so M = 3 was kept.
 Acquisition handed over at the release of cycle 24, and the first injected error lay inside the
 window.
+
+The deck of this section predates the hand-over inside the acquire deck and the fits of
+483a8af; section 4.2 gives the same start from the sign-off run.
+
+4.2 The sign-off run of 483a8af
+-------------------------------
+
+The sign-off run of 483a8af (``.ci/run`` on a clean clone, schematic unless marked model) gave the
+figures below for the six cases. Its verdict was SIGNOFF OPEN, with only acquire_model_handover
+failing, which stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Case
+     - Figures
+   * - D1
+     - lock_us 4.860, 4.884 and 4.896 us at tt, ss and ff, the worst of N = 12 to 20, every start
+       handed over on its first attempt (model). The worst residual of the search is -3.73%,
+       -4.71% and -17.84% (tt N = 18 band 6, ss N = 16 band 4, ff N = 12 band 15). The model's
+       hand-over is 12, 15 and 21 cycles against the transistors' 18, 21 and 24: its pumped errors
+       follow the transistors' within 4 ps at tt and ss, but its flag clears 20 to 30 ps early on a
+       late reference (design failures 1.106).
+   * - D2
+     - acquire bench: every pumped cycle the right way at every corner, hand-over after 18, 21 and
+       24 cycles, the first injected error -32.0, -53.2 and -38.7 ps inside the window, 642, 629
+       and 892 CPU-s. The charge points' slope is 0.96, 0.97 and 0.95 of the pump's DC current
+       (blocks bench).
+   * - D3
+     - Logic bench: all 42 cases pass; reference_step and reference_stop drop lock 4 cycles after
+       the disturbance, hand over after 10 cycles on band 8 and lock again 738 cycles after it
+       (model, RTL in Icarus, 135 CPU-s by hand on the same fits). The flag fired on the moved edge
+       early and late at every corner and was low before it; flag_loop_release and
+       flag_loop_closing are 0 at every corner.
    * - D4
-     - The logic holds the ring in its window for about 16 ns before the phase release, while
-       the release and loop decks waited about 4 ns. With ph2 low the TSPC nodes of the divider
-       and the retimer hold their state on charge alone, and at ss the divider's count leaked
-       away, so the first window shut before the reference edge.
-     - Every deck that releases the ring raises injen and clears hold on refck's falls four
-       cycles apart, as the sequencer does, and releases at 20.5 ns. Every node that a stopped
-       clock leaves floating has a 1-fin keeper that conducts only while no clocked stage drives
-       it, in all four divider cells and on the retimer's q1b and q2 (design failures 1.96 to
-       1.99).
-     - Release check with the logic's wait (the blocks bench's release, by hand on c2a8947 with
-       the committed fits): lead and lag 58.6/98.1, 51.1/114.1 and 63.6/86.5 ps at tt, ss and
-       ff, and 60.8/94.0 ps at the fast-hot-low crossing, where the unchanged circuits missed at
-       ss and fast-hot-low. ``benches/divider_hold.sp`` at fast-hot-low: 15 of 15 stops of 16.5
-       ns at N = 12, 16 and 20 keep the count, against 2 of 7 before. Loop bench at ss on
-       b42d270 with the logic's wait: 34 locked closing cycles, DJ 0.70 ps, model agreement
-       11.0%. The acquisition's re-releases hold the ring for about 4 ns and were not run on
-       transistors.
+     - phase_release holds at every corner with the logic's wait; release lead and lag 63.6/98.6,
+       58.7/114.2 and 67.2/87.2 ps at tt, ss and ff ('make fits' on the same circuits). The loop
+       bench locked 35, 34 and 36 closing cycles, DJ 0.46, 0.89 and 0.49 ps, spur -52.5, -44.1 and
+       -51.9 dBc, model agreement 4.7, 11.5 and 12.9%.
    * - D5
-     - States 12 to 15 fell into an empty branch with lock left set.
-     - A state outside the defined ones returns to the search with lock cleared, and the lock bit
-       is the lock flag while tracking (design failures 1.95).
-     - The reset test forces each of the states 12 to 15 with the lock flag set and counts every
-       lock shown and every state that does not return to the search (illegal_state_errors, 0 on
-       93f69ee).
+     - The reset test found no unknown output and no illegal-state error (logic_reset 0).
+   * - D6
+     - The figures of README, doc/logic.rst, doc/ratios.rst and doc/pullin.rst name this run or
+       'make fits' on the same circuits.

@@ -123,7 +123,7 @@ residual charge of PFD and pump together for coincident edges also changes with 
 +0.20 fC at 0.25 V to -0.26 fC at 0.50 V at ss. Both stay open on the pending list.
 
 1.12 Replaced edge moved the ring by twice its delay
----------------------------------------------------
+----------------------------------------------------
 
 The ring, mux and flop deck restarted from one saved state (tt, band 6, 0.36 V, schematic, three
 to four decks a point, by hand) moved every later ring edge by beta = 2.57 ps for each ps of
@@ -251,7 +251,7 @@ window showed why: after the window closes, the pump's cascode sources keep drai
 about 2 ns, 217 aC at ss, about 11 ps of pump current. The sum now runs over a whole reference cycle.
 
 1.26 Pump balance of the first window after a cold start
--------------------------------------------------------
+--------------------------------------------------------
 
 With the whole cycle summed, the loop still settled 2.5 to 3.5 ps from the model's balance at tt and
 ss (loop bench by hand, codes 13, 14 and 7). Three-window decks by hand at tt showed that the first
@@ -937,7 +937,7 @@ later periods against 4.33 ps with 8 fins. The tail of ph3's rise is not set by 
 the variant was dropped.
 
 1.54 Output buffer bench's stand-in drive at ss with the wire loads doubled
-----------------------------------------------------------------------------
+---------------------------------------------------------------------------
 
 The first blocks bench of the wire-load study at ss with wire = 2 stopped at the output buffer
 bench, whose deck failed on the measure of the input's 80% crossing. The bench drives the buffer
@@ -950,7 +950,7 @@ power read as before (35.27 ps delay at tt, wire = 1, as in the sign-off run of 
 circuit was changed.
 
 1.55 PFD and pump balance over the control window with the wire loads doubled
-------------------------------------------------------------------------------
+-----------------------------------------------------------------------------
 
 With every wire load doubled (wire = 2), the blocks bench's charge decks gave a balance move of
 -3.95 ps at ff against the specification's limit of 2 ps (pump_balance_move, code 16, 0.25 to 0.45
@@ -976,7 +976,7 @@ us (the blocks bench there stopped before its lock time). The runs are the wire-
 study, section 2 (schematic and model). Nothing was changed.
 
 1.59 Pull-in from 5% off on transistors
-----------------------------------------
+---------------------------------------
 
 ``make pullin`` ran the whole loop deck (schematic, 2.5 ps step) for ten reference cycles from the
 phase release at the control voltage where each fit's ring runs 5% slow and 5% fast, at the fit's
@@ -1496,7 +1496,7 @@ bench drives through one 2-fin gate. Every lead keeps at least 0.185 of the ring
 codes, against 1.2195, -0.466 ps, +0.011 ps and -0.548 codes on cd8d38e.
 
 1.104 Tracking walked the code with the flop's own offset
---------------------------------------------------------
+---------------------------------------------------------
 
 On the fits written by 'make fits' on the merged acquisition circuits (schematic), the logic bench
 failed one case, flop_offset_plus (tt, N = 16, a flop offset of 2.5 ps): the replaced edge lay
@@ -1562,7 +1562,7 @@ follow fck's rise, did not follow miss's fall before fck fell. The lag leaves ou
 at ss the model hands over two bursts early (cycle 15 against 21).
 
 1.107 Trim bits decided before the loop had settled near the window's top
-------------------------------------------------------------------------
+-------------------------------------------------------------------------
 
 On the fits of 1.105 the logic bench failed far_slow_ss (ss, N = 12, the ring 8% slower from the
 release than the search saw): the trim at lock was 16 where the flip at the final control voltage
@@ -1604,7 +1604,7 @@ point (band 1, 0.3815 V) runs about 1% below 5.0 GHz in the deck. Scaled from th
 chain's delay, that lengthens the lead by about 0.003 of the ring period (an estimate, not run).
 
 1.110 Select window's opening chain with the wire loads doubled
---------------------------------------------------------------
+---------------------------------------------------------------
 
 At band 1, 0.401 V (ss, N = 20, wire = 2, c03f715) the retime deck gave the times below after
 fb's fall. en rose only 2 ps ahead of fbr, through a series pair of 4-fin devices into 24 fins of

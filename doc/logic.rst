@@ -401,15 +401,15 @@ The steps of a cold start take the reference cycles given below, counted from th
      - 84
      - 2 windows of 32 plus 10, at least
    * - Offset trim
-     - 480
-     - 2 passes of 5 bits of 48 cycles
+     - 640
+     - 2 passes of 5 bits of 64 cycles
    * - Total to lock
-     - 1049 to 1143
+     - 1209 to 1303
      - including the register write
 
 A retry after an acquisition time-out adds 108 cycles to the first attempt, and a retry after a
-failed trim repeats the release, acquisition, pull-in and trim (578 to 672 cycles). The balance
-cases of section 7 flag the calibration failure 1657 and 1660 cycles after enable. Section 8 gives
+failed trim repeats the release, acquisition, pull-in and trim (738 to 832 cycles). The balance
+cases of section 7 flag the calibration failure 1965 cycles after enable. Section 8 gives
 the lock time of every ratio at every corner.
 
 5. Register map
@@ -637,12 +637,9 @@ when a simulation cannot run. The cases and their checks are listed below.
 -----------
 
 The following table gives the cases whose acquisition is longest and those that disturb the
-loop, from the logic bench by hand on c04ffa2 with MDLL_FITS=tests/cases/window_fits (model, RTL in
-Icarus). Those fits are the committed fits with the window margins of the sign-off run of 42e305e
-(retime bench, schematic) added by hand, and the acquisition's charge is that of the DC currents,
-because no fit holds acq_points yet. All 42 cases passed, the reset test found no unknown output
-and no illegal state error, and the bench took 130 CPU-seconds (55 s of wall time with two
-simulators).
+loop, from the logic bench by hand on the committed fits of 483a8af (model, RTL in Icarus). All 42
+cases passed, the reset test found no unknown output and no illegal state error, and the bench
+took 135 CPU-seconds (33 s of wall time with three simulators).
 
 .. list-table::
    :header-rows: 1
@@ -654,58 +651,57 @@ simulators).
      - First injected error (ps)
      - Lock (cycles)
    * - cold_ff_n12
-     - -16.5
-     - 27
-     - -56.2
-     - 1070
-   * - band_14_ff_n12
-     - -20.3
-     - 30
-     - -54.1
-     - 1073
-   * - cold_ff_n13
-     - -9.5
+     - -17.8
      - 21
-     - -54.1
-     - 1064
+     - -60.2
+     - 1224
+   * - band_14_ff_n12
+     - -21.6
+     - 27
+     - -70.4
+     - 1230
+   * - cold_ff_n13
+     - -11.0
+     - 18
+     - -37.7
+     - 1221
    * - cold_ss_n19
-     - +4.7
-     - 45
-     - +30.2
-     - 1088
+     - +1.7
+     - 18
+     - +29.8
+     - 1221
    * - cold_ss_n16
-     - -4.5
+     - -4.7
      - 15
-     - -69.6
-     - 1058
+     - -72.7
+     - 1218
    * - cold_tt_n19
-     - +3.9
-     - 24
-     - +31.2
-     - 1067
+     - +1.6
+     - 9
+     - +32.3
+     - 1212
    * - acquire_period_4
-     - -16.5
-     - 20
-     - -1.6
-     - 1063
+     - -17.8
+     - 16
+     - -2.3
+     - 1219
    * - acquire_cut_short
-     - -16.5
+     - -17.8
      - 6
-     - -398.7
-     - 1091
+     - -345.1
+     - 1209
 
 In acquire_cut_short the hand-over came at the first possible release with the error far outside
 the window, the flag then held pull-in off until the window's saturated charge had brought the
 ring in, and lock followed 32 flag-free cycles later on the first attempt. In reference_step and
-reference_stop lock dropped 4 cycles after the disturbance, acquisition handed over after 13
-cycles on band 8, and lock returned 581 cycles after the disturbance, most of it the two trim
+reference_stop lock dropped 4 cycles after the disturbance, acquisition handed over after 10
+cycles on band 8, and lock returned 738 cycles after the disturbance, most of it the two trim
 passes. held_1pct_off flags loss of lock 948 cycles after the ring is held, and locks again after
 a second acquisition once VCTRL is free. In the model a stopped ring gives no
 window and no flag, so ring_stops hands over after two bursts and fails on its counts.
 
 The fits have no noise, so the majority votes are exercised only by the inverted signs of
-sign_noisy and sign_near_capture. On the committed fits, which hold no window margins yet, every
-case fails at its first cycle until `make fits` writes them.
+sign_noisy and sign_near_capture.
 
 8. Lock time
 ============
@@ -715,18 +711,18 @@ its corner, through the same cocotb runner (``logic.cold_starts``), and prints e
 time as ``lock_us_nN``. ``lock_us``, the figure of the specification's lock-time row, is the worst
 of the nine ratios, and ``lock_us_ratio_max`` repeats it. A ratio that does not lock, or that
 locks and then fails one of its case's checks, is printed as an error and leaves out both worst
-figures. A cold start that retries after a failed trim would take 1627 to 1721 cycles (6.5 to
-6.9 us), so every cold start must hand over on its first attempt, which the cold cases check. The
+figures. A cold start that retries after a failed trim would take 1947 to 2041 cycles (7.8 to
+8.2 us), so every cold start must hand over on its first attempt, which the cold cases check. The
 band and trim code that each cold start ends on also set the model's lock point, bandwidth and DJ
 at that ratio (Loop at every ratio, section 1). The bench then prints the residual of the band search at
 each ratio, the period error of N ring periods at the preset on the band that the cold start ends
 on (positive is a slow ring), and the largest as ``residual_worst_pct`` with its N and band.
 
-The following table gives the lock time at each ratio from the blocks bench at each corner
-(``signoff sim signoff/mdll.toml blocks --corner CORNER`` by hand on 1b09c6b, model on that bench's
-own fit, RTL in Icarus, the acquisition's charge from the DC currents), with the residual and the
-band that the cold start ends on beside it. Every start handed over on its first attempt, since a
-retry would have added at least 108 cycles.
+The following table gives the lock time at each ratio from the blocks bench of 'make fits' at each
+corner on 483a8af (model on that bench's own fit, every band scaled onto the in-situ ring, the
+acquisition's charge from the charge bench's points and its flag from the retime bench's bounds,
+RTL in Icarus), with the residual and the band that the cold start ends on beside it. Every start
+handed over on its first attempt.
 
 .. list-table::
    :header-rows: 1
@@ -740,84 +736,74 @@ retry would have added at least 108 cycles.
      - ff (us)
      - ff residual (%)
    * - 12
-     - 4.196
-     - -2.49 (band 12)
-     - 4.208
-     - +2.00 (band 8)
-     - 4.256
-     - -17.95 (band 15)
+     - 4.836
+     - -2.16 (band 12)
+     - 4.836
+     - +2.58 (band 8)
+     - 4.896
+     - -17.84 (band 15)
    * - 13
-     - 4.196
-     - -0.51 (band 11)
-     - 4.208
-     - +1.71 (band 7)
-     - 4.244
-     - -11.12 (band 15)
+     - 4.836
+     - -0.24 (band 11)
+     - 4.836
+     - +2.17 (band 7)
+     - 4.884
+     - -11.00 (band 15)
    * - 14
-     - 4.196
-     - +0.76 (band 10)
-     - 4.196
-     - +0.67 (band 6)
-     - 4.220
-     - -4.28 (band 15)
+     - 4.836
+     - +0.96 (band 10)
+     - 4.836
+     - +0.98 (band 6)
+     - 4.860
+     - -4.15 (band 15)
    * - 15
-     - 4.196
-     - +1.03 (band 9)
-     - 4.196
-     - -1.64 (band 5)
-     - 4.196
-     - -2.12 (band 14)
+     - 4.836
+     - +1.13 (band 9)
+     - 4.836
+     - -1.48 (band 5)
+     - 4.848
+     - +2.70 (band 15)
    * - 16
-     - 4.196
+     - 4.836
      - +0.54 (band 8)
-     - 4.232
-     - -4.69 (band 4)
-     - 4.196
+     - 4.872
+     - -4.71 (band 4)
+     - 4.836
      - -0.71 (band 13)
    * - 17
-     - 4.196
-     - -1.27 (band 7)
-     - 4.208
-     - +1.26 (band 4)
-     - 4.196
-     - +0.20 (band 12)
+     - 4.836
+     - -1.41 (band 7)
+     - 4.836
+     - +1.25 (band 4)
+     - 4.836
+     - +0.13 (band 12)
    * - 18
-     - 4.220
-     - -3.47 (band 6)
-     - 4.208
-     - -3.43 (band 3)
-     - 4.196
-     - +0.31 (band 11)
+     - 4.860
+     - -3.73 (band 6)
+     - 4.872
+     - -3.62 (band 3)
+     - 4.836
+     - +0.16 (band 11)
    * - 19
-     - 4.220
-     - +1.90 (band 6)
-     - 4.256
-     - +1.93 (band 3)
-     - 4.196
-     - -0.01 (band 10)
+     - 4.848
+     - +1.62 (band 6)
+     - 4.884
+     - +1.73 (band 3)
+     - 4.836
+     - -0.25 (band 10)
    * - 20
-     - 4.196
-     - -1.66 (band 5)
-     - 4.208
-     - -3.04 (band 2)
-     - 4.196
-     - -1.04 (band 9)
+     - 4.836
+     - -2.07 (band 5)
+     - 4.872
+     - -3.39 (band 2)
+     - 4.836
+     - -1.43 (band 9)
 
-lock_us is 4.220, 4.256 and 4.256 us at tt, ss and ff, against the specification's 6 us. The
-worst residual is -3.47% at tt (N = 18, band 6), -4.69% at ss (N = 16, band 4) and -17.95% at ff
-(N = 12, band 15). The same cold starts on the committed fits with the window margins added by
-hand (``python3 -m mdll.bench ratios`` on tests/cases/window_fits at 93f69ee) gave 4.268, 4.352
-and 4.280 us, the longest at ss with N = 19, where a residual of +4.68% on band 3 took 45 cycles to
-hand over. The bench's own fits differ from the committed ones in the interior points of each band
-(Loop at every ratio, section 2), which moves the residuals by up to 2.0 points at tt, 5.7 at ss
-and 1.8 at ff.
-
-The fits written by 'make fits' on the merged acquisition circuits carry the charge bench's points
-with acq high (slope 0.96, 0.97 and 0.95 of the pump's DC current at tt, ss and ff), and on them
-the blocks bench gave lock_us of 4.220, 4.256 and 4.268 us (model). The model's flag takes the
-select window's lead as the bound for an early reference, while the retimer's flag stays low until
-the reference gate opens, so the model hands over later than the transistors from a slow start
-(cycle 24 against 9 at tt, N = 19) and these lock times are longer than the hardware's.
+lock_us is 4.860, 4.884 and 4.896 us at tt, ss and ff, against the specification's 6 us. The worst
+residual is -3.73% at tt (N = 18, band 6), -4.71% at ss (N = 16, band 4) and -17.84% at ff (N =
+12, band 15). Against the fits of 3303e10 (4.220, 4.256 and 4.268 us) the lock time grew by the
+160 cycles of the longer trim settling (design failures, section 1.107), and the acquisition's
+hand-over moved with the flag's bounds (section 1.106).
 
 The loop bench takes its band and trim code from one cold start on its corner's fit, through
 ``logic.calibrate(fit, n)`` (``python3 -m mdll.logic --calibrate FIT.json N`` by hand), after it

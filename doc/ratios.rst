@@ -38,9 +38,9 @@ the same steps on a fit file.
 
 The model's loop runs 400 reference cycles from the lock voltage at the ratio's band and code, and
 must settle to within 0.01 ps a cycle. It settles where the pump balances, so the replaced edge's
-error e is the settled error less the replaced edge's zero, and the DJ is β |e|. This is the
-mismatch bench's figure without its ripple term (Mismatch, section 4). It holds the trim's residual
-(the code's balance less the flop's flip), the flip itself and the zero.
+error e is the settled error less the replaced edge's zero, and the DJ is β times the size of e.
+This is the mismatch bench's figure without its ripple term (Mismatch, section 4). It holds the
+trim's residual (the code's balance less the flop's flip), the flip itself and the zero.
 
 It leaves out the following:
 
@@ -70,31 +70,29 @@ every ratio alone, and the fit file and the N = 16 figures keep the window's end
 3. Results
 ==========
 
-The figures below come from the committed fits/tt.json, ss.json and ff.json, which the blocks bench
-wrote on the present circuits (schematic). The bare ring was run by hand at each corner at the
-window's ends on the lock band and at 0.275, 0.35 and 0.425 V on every band in reach, as the blocks
-bench runs it (``fit.ratio_fit``). The cold starts and the model then ran as ``bench.every_ratio``
-runs them. The bare periods at 0.35 V agree within 0.01 ps with the tuning sweeps at the same
-corners (make tuning, schematic). The lock band's in-situ period came out 2.35%, 2.62% and 2.07%
-shorter than the bare ring's at tt, ss and ff (scales 0.9765, 0.9738 and 0.9793). The figures are
-model figures on those block figures, and no blocks bench ran on this revision.
+The figures below come from the blocks bench of 'make fits' at each corner on 483a8af (schematic
+block figures, model at every ratio), which wrote the committed fits. The bare ring ran at the
+window's ends on every band and at 0.275, 0.35 and 0.425 V on every band in reach, and the cold
+starts and the model ran as ``bench.every_ratio`` runs them, on the bands scaled onto the in-situ
+ring at the lock band.
 
-Every ratio locked at every corner, 1043 reference cycles (4.17 us) from the enable write, and
-every figure lies inside its row. The least bandwidth is 5.98 MHz (ss, N = 19), the greatest 18.89
-MHz (ff, N = 14) and the largest DJ 1.85 ps (tt). The following table gives the figures at tt.
+Every ratio locked at every corner, in 4.836 to 4.896 us from the enable write, and every
+figure lies inside its row. The least bandwidth is 6.06 MHz (ss, N = 19), the greatest
+18.73 MHz (ff, N = 14) and the largest DJ 1.00 ps (ff). The following table gives the
+figures at tt.
 
 ==  ====  ====  =========  =====  ========  =======  =========
 N   Band  Code  VCTRL (V)  G      BW (MHz)  DJ (ps)  Lock (us)
 ==  ====  ====  =========  =====  ========  =======  =========
-12  13    17    0.3633     0.239  10.85     1.85     4.17
-13  11    17    0.3453     0.261  12.02     1.85     4.17
-14  10    17    0.3518     0.244  11.11     1.85     4.17
-15  9     17    0.3532     0.241  10.95     1.85     4.17
-16  8     17    0.3506     0.240  10.92     1.85     4.17
-17  7     17    0.3416     0.267  12.34     1.85     4.17
-18  6     17    0.3303     0.274  12.74     1.85     4.17
-19  6     17    0.3582     0.227  10.25     1.85     4.17
-20  5     17    0.3389     0.255  11.74     1.85     4.17
+12  12    16    0.3394     0.274  12.72     0.58     4.836
+13  11    16    0.3488     0.248  11.35     0.58     4.836
+14  10    16    0.3551     0.239  10.85     0.58     4.836
+15  9     16    0.3561     0.236  10.72     0.58     4.836
+16  8     16    0.3529     0.243  11.10     0.58     4.836
+17  7     16    0.3427     0.255  11.72     0.58     4.836
+18  6     16    0.3310     0.271  12.55     0.58     4.860
+19  6     16    0.3591     0.224  10.08     0.58     4.848
+20  5     16    0.3390     0.253  11.60     0.58     4.836
 ==  ====  ====  =========  =====  ========  =======  =========
 
 The following table gives the figures at ss.
@@ -102,15 +100,15 @@ The following table gives the figures at ss.
 ==  ====  ====  =========  =====  ========  =======  =========
 N   Band  Code  VCTRL (V)  G      BW (MHz)  DJ (ps)  Lock (us)
 ==  ====  ====  =========  =====  ========  =======  =========
-12  8     17    0.3671     0.160  6.92      0.57     4.17
-13  7     17    0.3647     0.160  6.94      0.57     4.17
-14  6     17    0.3557     0.165  7.19      0.57     4.17
-15  5     17    0.3364     0.187  8.22      0.57     4.17
-16  4     17    0.3120     0.190  8.39      0.57     4.17
-17  4     17    0.3611     0.156  6.76      0.57     4.17
-18  3     17    0.3203     0.183  8.06      0.57     4.17
-19  3     17    0.3688     0.140  5.98      0.57     4.17
-20  2     17    0.3215     0.169  7.35      0.57     4.17
+12  8     17    0.3721     0.155  6.72      0.94     4.836
+13  7     17    0.3686     0.157  6.80      0.94     4.836
+14  6     17    0.3583     0.164  7.10      0.94     4.836
+15  5     17    0.3376     0.185  8.16      0.94     4.836
+16  4     17    0.3118     0.190  8.37      0.94     4.872
+17  4     17    0.3607     0.158  6.85      0.94     4.836
+18  3     17    0.3187     0.184  8.08      0.94     4.872
+19  3     17    0.3666     0.141  6.06      0.94     4.884
+20  2     17    0.3182     0.169  7.37      0.94     4.872
 ==  ====  ====  =========  =====  ========  =======  =========
 
 The following table gives the figures at ff.
@@ -118,21 +116,21 @@ The following table gives the figures at ff.
 ==  ====  ====  =========  =====  ========  =======  =========
 N   Band  Code  VCTRL (V)  G      BW (MHz)  DJ (ps)  Lock (us)
 ==  ====  ====  =========  =====  ========  =======  =========
-12  15    14    0.2758     0.243  11.08     0.90     4.17
-13  15    14    0.3083     0.371  18.45     0.90     4.17
-14  15    14    0.3332     0.378  18.89     0.90     4.17
-15  15    14    0.3590     0.318  15.21     0.90     4.17
-16  13    14    0.3463     0.337  16.37     0.90     4.17
-17  12    14    0.3507     0.330  15.93     0.90     4.17
-18  11    14    0.3502     0.318  15.23     0.90     4.17
-19  10    14    0.3489     0.320  15.31     0.90     4.17
-20  9     14    0.3448     0.334  16.16     0.90     4.17
+12  15    14    0.2781     0.256  11.74     1.00     4.896
+13  15    14    0.3098     0.374  18.64     1.00     4.884
+14  15    14    0.3347     0.376  18.73     1.00     4.860
+15  15    14    0.3608     0.316  15.12     1.00     4.848
+16  13    14    0.3474     0.341  16.60     1.00     4.836
+17  12    14    0.3506     0.319  15.30     1.00     4.836
+18  11    14    0.3508     0.316  15.13     1.00     4.836
+19  10    14    0.3491     0.319  15.28     1.00     4.836
+20  9     14    0.3444     0.336  16.27     1.00     4.836
 ==  ====  ====  =========  =====  ========  =======  =========
 
 The DJ is the same at every ratio of a corner, because every cold start ended on the same code
 (section 2). The bandwidth follows the ring's slope at the band and voltage where each ratio locks.
 At ff N = 13 and 14 lock on band 15 at 0.31 and 0.33 V, where its period falls fastest, and come
-within 1.2 MHz of the row's 20 MHz.
+within 1.4 MHz of the row's 20 MHz.
 
 On the fit's straight lines between the window's ends alone, the same cold starts ended on other
 bands at 19 of the 27 points, the lock voltage on the same band moved by up to 78 mV (ss, N = 15)

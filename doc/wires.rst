@@ -127,6 +127,9 @@ and one band at tt in the loop bench (band 8 to 7, 0.353 V). At ff the logic's c
 ends on band 12 at N = 16, which is the lock point of that fit, and every ratio from 12 to 20
 locks in 4.17 us, as at ss and as the loop bench's calibration at tt (model). The lock time at ff
 with wire = 2, missing in the earlier study (design failures, section 1.56), is therefore 4.17 us.
+These lock times come from the model before acquisition and the longer trim settling, in the
+wire-study run of c42fa40. At wire = 1 the sign-off run of 483a8af gives 4.86 to 4.90 us (model),
+and the study has not been rerun at wire = 2 on that revision.
 
 On band 3 at ss the realignment factor falls from 1.26 to 0.97 and the one-cycle map moves from
 -0.45 to -0.14, so both gain margin, while the flip-to-zero gap grows from -0.55 to -0.70 codes.
