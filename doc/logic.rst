@@ -534,10 +534,12 @@ accumulates as e_j = e_(j-1) + N T(V_j) - T_ref, starting from the frequency err
 less the replaced edge's zero plus the release's kick. Each pumped cycle adds the PFD's charge for
 e_j over the integrating capacitor. That charge comes from the charge bench's points with acq
 high (the fit's acq_points) when the fit holds them, and otherwise from the pump's DC currents
-and the PFD's on-time as in the balance equation. The flag is set when the reference lies outside
-the window that runs on fb, whose lead and lag come from the retime bench at N = 12 and 20 as
-shares of the ring period (the fit's window_lead_n12_s, window_lag_n12_s and the same at N = 20,
-in seconds). A fit without them fails at once. Once injected, a reference ahead of the window is
+and the PFD's on-time as in the balance equation. In a pumped cycle the flag is set when the
+error lies outside the flag's own bounds, which the retime bench gives with acq high at N = 12 and
+20 as shares of the ring period (the fit's flag_lead_n12_s, flag_lag_n12_s and the same at N = 20,
+in seconds; doc/pullin.rst, section 1). Once injected, the flag follows the window on fb, whose
+lead and lag come from the same bench with acq low (window_lead_n12_s and the like). A fit
+without either fails at once. Once injected, a reference ahead of the window is
 taken at its opening, on the far shifts' line, and a reference after the close leaves the edge to
 wait for the deadline, with the DN running to it. The error is never clipped, and every divout
 edge lies at its own time, so a window that opens after the reference's fall slips into the next
@@ -803,13 +805,13 @@ lock_us is 4.860, 4.884 and 4.896 us at tt, ss and ff, against the specification
 residual is -3.73% at tt (N = 18, band 6), -4.71% at ss (N = 16, band 4) and -17.84% at ff (N =
 12, band 15). Against the fits of 3303e10 (4.220, 4.256 and 4.268 us) the lock time grew by the
 160 cycles of the longer trim settling (design failures, section 1.107), and the acquisition's
-hand-over moved with the flag's bounds (section 1.106).
+hand-over moved with the flag's bounds (design failures, section 1.106).
 
 The loop bench takes its band and trim code from one cold start on its corner's fit, through
 ``logic.calibrate(fit, n)`` (``python3 -m mdll.logic --calibrate FIT.json N`` by hand), after it
-has measured the window margins on the same fit. Its results are given in the following table. A
-calibration failure, a start that does not lock and a lock dropped while tracking raise LockError,
-and a simulation that cannot run raises BenchError.
+has measured the window margins and the flag's bounds on the same fit. Its results are given in the
+following table. A calibration failure, a start that does not lock and a lock dropped while
+tracking raise LockError, and a simulation that cannot run raises BenchError.
 
 .. list-table::
    :header-rows: 1
