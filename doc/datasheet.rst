@@ -66,6 +66,9 @@ Address  Name           Fields                                         Access   
 7        TRIM           4:0 code                                       read         0x10   code on the trim outputs
 8        STATE          3:0 state                                      read         0x00   sequencer state
 9        COUNT          7:0 count                                      read         0x00   last completed divout count
+10       ACQUIRE        3:0 M                                          read, write  0x03   re-release period of acquisition, M - 2 cycles pumped. Values outside 3 to 15 are ignored.
+11       FLAGS          7:0 count                                      read, clear  0x00   cycles with oow high since the last read, held at 255
+12       HANDOVER       6:0 cycles                                     read         0x00   cycles from the first release of the last acquisition to its hand-over, 0 until it hands over
 =======  =============  =============================================  ===========  =====  ======================================
 
 .. include:: datasheet_tables.rst
