@@ -38,31 +38,46 @@ def say(name, value, digits=4):
 # Blocks
 # ------------------------------------------------------------------
 
+def retime_run(name, band, volts, n, acq=0):
+    """The retime deck over four divided cycles at the band and control voltage. Returns the time
+    axis, the written waves and the half-supply level."""
+    body = (BENCHES / "retime.sp").read_text()
+    tstop = 4 * n / (model.F_REF * n) + 3e-9
+    params = {"band": band, "vc": f"{volts:.5f}", "ndiv": n, "tstop": f"{tstop:.5g}"}
+    _, _, folder = spice.run(name, body, params | ({"acq": acq} if acq else {}))
+    time, waves = edges.read_wrdata(folder / "retime.txt")
+    return time, waves, spice.current_corner()["vdd"] / 2
+
+
+def windows(opens, closes, fb_rise, label):
+    """(opening, shutting, fb rise inside) of each window after the cold start's own, which opens
+    before the divider runs. A window that does not hold exactly one fb rise ends the run."""
+    spans = []
+    for start in opens[opens > 2e-9]:
+        stop = closes[closes > start]
+        inside = fb_rise[(fb_rise > start) & (fb_rise < (stop[0] if stop.size else start))]
+        if not stop.size or inside.size != 1:
+            raise edges.MeasurementError(f"{label}: window at {start * 1e9:.3f} ns does not hold one fb rise")
+        spans.append((start, stop[0], inside[0]))
+    if not spans:
+        raise edges.MeasurementError(f"{label}: no window")
+    return spans
+
+
 def retime_margins(band, volts, n):
     """Open and close margins of sel from the fb edges around it, as shares of the ring period."""
-    body = (BENCHES / "retime.sp").read_text()
-    period = 1 / (model.F_REF * n)
-    tstop = 4 * n * period + 3e-9
-    _, _, folder = spice.run(f"retime_n{n}", body, {"band": band, "vc": f"{volts:.5f}", "ndiv": n,
-                                                     "tstop": f"{tstop:.5g}"})
-    time, (fb, sel, refg, ph1, *_) = edges.read_wrdata(folder / "retime.txt")
-    half = spice.current_corner()["vdd"] / 2
-    opens = edges.crossings(time, sel, half, rising=True)
-    closes = edges.crossings(time, sel, half, rising=False)
+    time, (fb, sel, *_), half = retime_run(f"retime_n{n}", band, volts, n)
     fb_rise = edges.crossings(time, fb, half, rising=True)
     fb_fall = edges.crossings(time, fb, half, rising=False)
     ring_period = float(np.median(np.diff(fb_rise)))
+    label = f"retime N={n}"
     margins = []
-    # the cold start opens a window of its own before the divider runs
-    for start in opens[opens > 2e-9]:
-        stop = closes[closes > start]
+    for start, stop, edge in windows(edges.crossings(time, sel, half, rising=True),
+                                     edges.crossings(time, sel, half, rising=False), fb_rise, label):
         before = fb_fall[fb_fall < start]
-        inside = fb_rise[(fb_rise > start) & (fb_rise < (stop[0] if stop.size else start))]
-        if not stop.size or not before.size or inside.size != 1:
-            raise edges.MeasurementError(f"retime N={n}: window at {start * 1e9:.3f} ns does not hold one fb rise")
-        margins.append((start - before[-1], inside[0] - start, stop[0] - inside[0]))
-    if not margins:
-        raise edges.MeasurementError(f"retime N={n}: no window")
+        if not before.size:
+            raise edges.MeasurementError(f"{label}: window at {start * 1e9:.3f} ns opens before any fb fall")
+        margins.append((start - before[-1], edge - start, stop - edge))
     after_fall, lead, lag = (min(m[k] for m in margins) / ring_period for k in range(3))
     return after_fall, lead, lag, len(margins)
 
@@ -80,41 +95,27 @@ def flag_margins(band, volts, n):
 
     The lag leaves out the setup of the flag's master, which this bench cannot show.
     """
-    body = (BENCHES / "retime.sp").read_text()
-    period = 1 / (model.F_REF * n)
-    tstop = 4 * n * period + 3e-9
-    _, _, folder = spice.run(f"retime_acq_n{n}", body, {"band": band, "vc": f"{volts:.5f}", "ndiv": n,
-                                                         "tstop": f"{tstop:.5g}", "acq": 1})
-    time, (fb, _, refg, _, window, _, armed, refd, miss) = edges.read_wrdata(folder / "retime.txt")
-    half = spice.current_corner()["vdd"] / 2
+    time, (fb, _, refg, _, window, _, armed, refd, miss), half = retime_run(f"retime_acq_n{n}", band, volts, n, acq=1)
 
     def rises(wave):
         return edges.crossings(time, wave, half, rising=True)
 
     fb_rise, refg_rise, armed_rise, refd_rise = rises(fb), rises(refg), rises(armed), rises(refd)
-    opens = rises(window)
-    closes = edges.crossings(time, window, half, rising=False)
     miss_fall = edges.crossings(time, miss, half, rising=False)
     ring_period = float(np.median(np.diff(fb_rise)))
+    label = f"retime N={n}, acq"
     bounds = []
-    for start in opens[opens > 2e-9]:
-        stop = closes[closes > start]
-        inside = fb_rise[(fb_rise > start) & (fb_rise < (stop[0] if stop.size else start))]
-        if not stop.size or inside.size != 1:
-            raise edges.MeasurementError(f"retime N={n}, acq: window at {start * 1e9:.3f} ns does not hold one fb rise")
-        edge = inside[0]
+    for _, stop, edge in windows(rises(window), edges.crossings(time, window, half, rising=False), fb_rise, label):
         armed_before = armed_rise[(armed_rise < edge) & (armed_rise > edge - ring_period)]
         refg_after = refg_rise[refg_rise > edge - 0.2 * ring_period]
         if not armed_before.size or not refg_after.size:
-            raise edges.MeasurementError(f"retime N={n}, acq: no armed rise or reference around fb at {edge * 1e9:.3f} ns")
+            raise edges.MeasurementError(f"{label}: no armed rise or reference around fb at {edge * 1e9:.3f} ns")
         reference = refg_after[0]
         refd_near = refd_rise[np.abs(refd_rise - reference) < 0.5 * ring_period]
         miss_near = miss_fall[np.abs(miss_fall - reference) < 0.5 * ring_period]
         if not refd_near.size or not miss_near.size:
-            raise edges.MeasurementError(f"retime N={n}, acq: no refd rise or miss fall by the reference at {reference * 1e9:.3f} ns")
-        bounds.append((edge - armed_before[-1] + refd_near[0] - reference, stop[0] - edge + reference - miss_near[0]))
-    if not bounds:
-        raise edges.MeasurementError(f"retime N={n}, acq: no window")
+            raise edges.MeasurementError(f"{label}: no refd rise or miss fall by the reference at {reference * 1e9:.3f} ns")
+        bounds.append((edge - armed_before[-1] + refd_near[0] - reference, stop - edge + reference - miss_near[0]))
     lead, lag = (float(np.median([bound[k] for bound in bounds])) / ring_period for k in range(2))
     return lead, lag, len(bounds)
 
@@ -131,16 +132,17 @@ def take_margins(corner_fit, n, lead, lag):
     corner_fit.extra[f"window_lag_n{n}_s"] = lag * model.T_REF / n
 
 
+def at_ratio_lock(corner_fit, measure, n):
+    """A retime measurement at the band and control voltage where ratio n locks on the fit."""
+    chosen = model.pick_band(corner_fit, n)
+    return measure(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
+
+
 def window_margins(corner_fit):
     """Retime margins and the flag's bounds at both ends of the ratio range into the fit, for the
     logic's model."""
-    def one(job):
-        measure, n = job
-        chosen = model.pick_band(corner_fit, n)
-        return measure(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
-
     jobs = [(measure, n) for measure in (retime_margins, flag_margins) for n in model.MARGIN_RATIOS]
-    for (measure, n), result in zip(jobs, fit.parallel(one, jobs)):
+    for (measure, n), result in zip(jobs, fit.parallel(lambda job: at_ratio_lock(corner_fit, *job), jobs)):
         if measure is retime_margins:
             take_margins(corner_fit, n, result[1], result[2])
         else:
@@ -215,9 +217,7 @@ def blocks():
             vdd = spice.current_corner()["vdd"]
             return fit.ring_period((n, volts), vdd)[0] - fit.ring_period((n, volts))[0]
         if kind in ("retime", "flag_bounds"):
-            chosen = model.pick_band(corner_fit, n)
-            measure = retime_margins if kind == "retime" else flag_margins
-            return measure(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
+            return at_ratio_lock(corner_fit, retime_margins if kind == "retime" else flag_margins, n)
         if kind == "release":
             return release_check(corner_fit, n, volts)
         if kind == "acq":
