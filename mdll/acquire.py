@@ -178,6 +178,11 @@ def handover_burst(rows, pumped):
     return None
 
 
+def deck_params(band, volts, n, code, stop, step=None):
+    return {"band": band, "code": code, "ndiv": n, "vc0": f"{volts:.6f}", "tref": f"{REF_START:g}",
+            "tstop": f"{stop:.6g}", "tmax": f"{step or fit.STEP:.4g}"}
+
+
 def run(band, volts, n, m=M_DEFAULT, code=model.MID_CODE, bursts=None, handover=None, name="acquire", step=None):
     vdd = spice.current_corner()["vdd"]
     if bursts is None:
@@ -185,10 +190,7 @@ def run(band, volts, n, m=M_DEFAULT, code=model.MID_CODE, bursts=None, handover=
     injen, hold, acq, releases, pumped = schedule(m, bursts, handover)
     last = releases[-1] + (INJECTED + 1 if handover is not None else m)
     stop = fall_time(last) + 0.1e-9
-    step = step or fit.STEP
-    params = {"band": band, "code": code, "ndiv": n, "vc0": f"{volts:.6f}", "tref": f"{REF_START:g}",
-              "tstop": f"{stop:.6g}", "tmax": f"{step:.4g}"}
-    _, _, folder = spice.run(name, deck(injen, hold, acq, vdd), params)
+    _, _, folder = spice.run(name, deck(injen, hold, acq, vdd), deck_params(band, volts, n, code, stop, step))
     time_axis, waves = edges.read_wrdata(folder / "acquire.txt")
     rows = cycles(time_axis, waves, vdd, first_release(), last - first_release() + 1)
     return rows, releases, pumped
@@ -207,9 +209,8 @@ def run_closed(band, volts, n, code=model.MID_CODE, name="acquire", step=None):
     strobes = [fall_time(edge) for burst in pumped for edge in burst]
     clearings = [fall_time(release - 1) - CLEAR_LEAD for release in releases[1:]]
     stop = fall_time(releases[-1] + INJECTED + 1) + 0.1e-9
-    params = {"band": band, "code": code, "ndiv": n, "vc0": f"{volts:.6f}", "tref": f"{REF_START:g}",
-              "tstop": f"{stop:.6g}", "tmax": f"{step or fit.STEP:.4g}"}
-    _, _, folder = spice.run(name, deck(injen, hold, acq, vdd, strobes, clearings), params)
+    _, _, folder = spice.run(name, deck(injen, hold, acq, vdd, strobes, clearings),
+                             deck_params(band, volts, n, code, stop, step))
     time_axis, waves = edges.read_wrdata(folder / "acquire.txt")
     acq_falls = rmf.passes(time_axis, waves[9], vdd / 2, rising=False)
     burst = next((index for index, release in enumerate(releases[1:])
