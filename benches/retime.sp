@@ -1,5 +1,7 @@
 select window margins on the ring with its own edge as reference
-.param band=8 vc=0.35 ndiv=16 tstop=20n acq=0
+* tmax caps the step. Without it the step fell back to the 1 ps print
+* step, at twice the CPU of a 2 ps cap for the same margins.
+.param band=8 vc=0.35 ndiv=16 tstop=20n acq=0 tmax=2p
 .option method=trap
 vdd vdd 0 {vdd}
 vctl vctrl 0 {vc}
@@ -55,7 +57,7 @@ Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3
 .ends
 
 .ic v(ph1)=0 v(ph2)={vdd} v(ph3)=0
-.tran 1p {tstop} uic
+.tran 1p {tstop} 0 {tmax} uic
 .control
 run
 wrdata retime.txt v(ph3) v(sel) v(refg) v(ph1) v(selp) v(ref) v(xretime.armed) v(xretime.refd) v(xretime.miss)
