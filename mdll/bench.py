@@ -28,6 +28,11 @@ FLOOR_CYCLES = 4
 FLOOR_START = 4e-9
 NICE_BESIDE_LOOP = 5
 LOOP_JOBS = 2 * fit.JOBS
+LATE_POINTS = 12
+LATE_SPAN = 0.35
+LATE_BEYOND = 0.03
+LATE_HIGH = 1e-9
+LATE_READ = 0.5
 
 
 def say(name, value, digits=4):
@@ -70,33 +75,30 @@ def retime_margins(band, volts, n):
 def flag_margins(band, volts, n):
     """The flag's bounds in acquisition as errors (fb less refg), shares of the ring period.
 
-    A reference is flagged early when refd rises before the enable has reached armed, and late
-    when miss has not fallen by the time selp shuts. The retime bench's reference comes just after
-    fb, so armed rises from en while the reference is low. Each bound is the median over the run's
-    windows:
-
-        lead = fb - armed + (refd - refg)
-        lag  = selp's fall - fb + (refg - miss's fall)
-
-    The lag leaves out the setup of the flag's master, which this bench cannot show.
+    A reference is flagged early when refd rises before the enable has reached armed. The retime
+    bench's reference comes just after fb, so armed rises from en while the reference is low, and
+    the lead is the median over the run's windows of fb - armed + (refd - refg). The late bound is
+    where the flag flips on a reference swept later against fb (flag_lag), which holds the setup
+    of the flag's master. The sweep starts from selp's fall - fb + (refg - miss's fall), the bound
+    without that setup.
     """
     body = (BENCHES / "retime.sp").read_text()
     period = 1 / (model.F_REF * n)
     tstop = 4 * n * period + 3e-9
     _, _, folder = spice.run(f"retime_acq_n{n}", body, {"band": band, "vc": f"{volts:.5f}", "ndiv": n,
                                                          "tstop": f"{tstop:.5g}", "acq": 1})
-    time, (fb, _, refg, _, window, _, armed, refd, miss) = edges.read_wrdata(folder / "retime.txt")
+    time, (fb, _, refg, _, window, ref, armed, refd, miss) = edges.read_wrdata(folder / "retime.txt")
     half = spice.current_corner()["vdd"] / 2
 
     def rises(wave):
         return edges.crossings(time, wave, half, rising=True)
 
-    fb_rise, refg_rise, armed_rise, refd_rise = rises(fb), rises(refg), rises(armed), rises(refd)
+    fb_rise, refg_rise, armed_rise, refd_rise, ref_rise = rises(fb), rises(refg), rises(armed), rises(refd), rises(ref)
     opens = rises(window)
     closes = edges.crossings(time, window, half, rising=False)
     miss_fall = edges.crossings(time, miss, half, rising=False)
     ring_period = float(np.median(np.diff(fb_rise)))
-    bounds = []
+    bounds, centres, chains = [], [], []
     for start in opens[opens > 2e-9]:
         stop = closes[closes > start]
         inside = fb_rise[(fb_rise > start) & (fb_rise < (stop[0] if stop.size else start))]
@@ -110,13 +112,71 @@ def flag_margins(band, volts, n):
         reference = refg_after[0]
         refd_near = refd_rise[np.abs(refd_rise - reference) < 0.5 * ring_period]
         miss_near = miss_fall[np.abs(miss_fall - reference) < 0.5 * ring_period]
-        if not refd_near.size or not miss_near.size:
+        ref_before = ref_rise[(ref_rise <= reference) & (ref_rise > reference - 0.5 * ring_period)]
+        if not refd_near.size or not miss_near.size or not ref_before.size:
             raise edges.MeasurementError(f"retime N={n}, acq: no refd rise or miss fall by the reference at {reference * 1e9:.3f} ns")
         bounds.append((edge - armed_before[-1] + refd_near[0] - reference, stop[0] - edge + reference - miss_near[0]))
+        centres.append(edge)
+        chains.append(reference - ref_before[-1])
     if not bounds:
         raise edges.MeasurementError(f"retime N={n}, acq: no window")
-    lead, lag = (float(np.median([bound[k] for bound in bounds])) / ring_period for k in range(2))
-    return lead, lag, len(bounds)
+    lead, unset = (float(np.median([bound[k] for bound in bounds])) for k in range(2))
+    divided = float(np.median(np.diff(centres))) if len(centres) > 1 else n * ring_period
+    lag = flag_lag(band, volts, n, centres[0], divided, ring_period, unset, float(np.median(chains)))
+    return lead / ring_period, lag / ring_period, len(bounds)
+
+
+def sweep_delays(unset, ring_period, count=LATE_POINTS, span=LATE_SPAN):
+    """Reference delays after fb for the late sweep (s), from just past the bound without the
+    master's setup inwards by span ring periods."""
+    return unset + LATE_BEYOND * ring_period - np.linspace(0, span * ring_period, count)
+
+
+def flag_threshold(errors, flags):
+    """The late bound from swept windows: the mean of the latest error with the flag low and the
+    earliest with it high, as a positive delay (s). The flag must change once along the sweep."""
+    order = np.argsort(errors)[::-1]
+    errors, flags = np.asarray(errors, dtype=float)[order], np.asarray(flags, dtype=int)[order]
+    changes = np.flatnonzero(np.diff(flags))
+    if flags[0] != 0 or flags[-1] != 1 or changes.size != 1:
+        raise edges.MeasurementError(f"flag sweep: flags {flags.tolist()} at errors "
+                                     f"{[round(e * 1e12, 1) for e in errors]} ps do not change once from low to high")
+    return -(errors[changes[0]] + errors[changes[0] + 1]) / 2
+
+
+def flag_lag(band, volts, n, first_fb, divided, ring_period, unset, chain):
+    """The flag's late bound (s) on the retime bench with one reference edge a divided cycle,
+    each later against fb than the one before. first_fb and divided place fb's rises, as the
+    acquisition run of the same deck gave them, and chain is the delay from ref to refg."""
+    vdd = spice.current_corner()["vdd"]
+    delays = sweep_delays(unset, ring_period)[::-1]
+    fb_times = first_fb + divided * np.arange(1, delays.size + 1)
+    steps = []
+    for fb_time, delay in zip(fb_times, delays):
+        # the source is inverted by its gate, so the reference rises as the source falls
+        when = fb_time + delay - chain - acquire.RAMP / 2
+        steps += [(when, 0), (when + LATE_HIGH, 1)]
+    lines = [f"vsweep refs 0 {acquire.pwl(steps, vdd, 1)}" if line.startswith("vsweep ") else line
+             for line in (BENCHES / "flag_late.sp").read_text().split("\n")]
+    tstop = fb_times[-1] + 0.5 * divided
+    _, _, folder = spice.run(f"flag_late_n{n}", "\n".join(lines),
+                             {"band": band, "vc": f"{volts:.5f}", "ndiv": n, "tstop": f"{tstop:.5g}"})
+    time, (fb, refg, window, flag, *_) = edges.read_wrdata(folder / "flag_late.txt")
+    half = vdd / 2
+    fb_rise = edges.crossings(time, fb, half, rising=True)
+    refg_rise = edges.crossings(time, refg, half, rising=True)
+    closes = edges.crossings(time, window, half, rising=False)
+    errors, flags = [], []
+    for fb_time in fb_times:
+        edge = fb_rise[np.argmin(np.abs(fb_rise - fb_time))]
+        reference = refg_rise[(refg_rise > edge - 0.2 * ring_period) & (refg_rise < edge + 0.5 * divided)]
+        stop = closes[closes > edge]
+        if abs(edge - fb_time) > 0.25 * ring_period or not reference.size or not stop.size:
+            raise edges.MeasurementError(f"flag sweep N={n}: no fb, reference or shutting near {fb_time * 1e9:.3f} ns")
+        errors.append(edge - reference[0])
+        flags.append(int(np.interp(stop[0] + LATE_READ * ring_period, time, flag) > half))
+        print(f"  flag sweep N={n}  error {errors[-1] * 1e12:7.1f} ps  flag {flags[-1]}", flush=True)
+    return flag_threshold(errors, flags)
 
 
 def take_flag_margins(corner_fit, n, lead, lag):

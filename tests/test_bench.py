@@ -225,3 +225,30 @@ def test_loop_bench_measures_the_margins_at_both_ratios(monkeypatch):
     assert corner_fit.flag_margins(12, 4e-9 / 12) == (pytest.approx(0.3 * 4e-9 / 12), pytest.approx(0.45 * 4e-9 / 12))
     assert corner_fit.extra["window_lead_n20_s"] == pytest.approx(0.2 * 200e-12, rel=1e-12)
     assert corner_fit.extra["window_lag_n12_s"] == pytest.approx(0.4 * 4e-9 / 12, rel=1e-12)
+
+
+# ------------------------------------------------------------------
+# Flag's late sweep
+# ------------------------------------------------------------------
+
+def test_late_bound_lies_between_the_last_low_and_first_high_flag():
+    errors = [-40 * PS, -50 * PS, -60 * PS, -70 * PS, -80 * PS]
+    assert bench.flag_threshold(errors, [0, 0, 0, 1, 1]) == pytest.approx(65 * PS)
+
+
+def test_late_bound_does_not_depend_on_the_sweep_order():
+    errors = [-80 * PS, -40 * PS, -70 * PS, -50 * PS, -60 * PS]
+    assert bench.flag_threshold(errors, [1, 0, 1, 0, 0]) == pytest.approx(65 * PS)
+
+
+@pytest.mark.parametrize("flags", [[0, 0, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1], [1, 1, 0, 0]])
+def test_sweep_without_one_clean_change_fails(flags):
+    with pytest.raises(MeasurementError):
+        bench.flag_threshold([-40 * PS, -50 * PS, -60 * PS, -70 * PS], flags)
+
+
+def test_sweep_starts_past_the_bound_without_setup():
+    delays = bench.sweep_delays(100 * PS, 200 * PS)
+    assert delays.size == bench.LATE_POINTS
+    assert delays.max() == pytest.approx(100 * PS + bench.LATE_BEYOND * 200 * PS)
+    assert delays.min() == pytest.approx(delays.max() - bench.LATE_SPAN * 200 * PS)
