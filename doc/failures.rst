@@ -1647,3 +1647,51 @@ and for 3 cycles at ff, and c03f715 at tt did the same. The ring, mux and flop b
 -0.477 ps, the flip -0.065 ps and a flip-to-zero gap of -0.686 codes of 0.6 ps, against 1.2193,
 -0.485 ps, -0.062 ps and -0.705 codes on c03f715, while its window's lead grew from 61.3 to 67.1
 ps. The mismatch bench and the loop bench were not rerun.
+
+1.F1 The flag's late bound in acquisition left out the flag master's setup
+--------------------------------------------------------------------------
+
+The late bound of 1.106 is the error at which miss falls just as selp shuts. The flag's flop has a
+1-fin master (Ns19 to Ns30 in the retimer) that must follow miss's fall before fck falls, so the
+transistors' flag fired on references 20 to 30 ps further in than that bound, and the model handed
+over two bursts early at tt and ss. The retime bench could not show the setup, because its
+reference comes right after fb.
+
+The late bound is now read from a second deck of the retime bench in acquisition, whose reference
+comes from a source of its own through the same gate, one edge a divided cycle. The first deck
+gives fb's rises and the delay from ref to refg. The source then places 12 edges, each later
+against fb than the one before, over 0.35 of the ring period, starting 0.03 of it past the bound
+without setup. The bound is the mean of the latest error with the flag low and the earliest with
+it high, so it is known to half a step (5.3 ps at N = 12, 3.2 ps at N = 20). A sweep whose flag
+does not change exactly once from low to high fails the bench.
+
+The following table gives the late bound at the committed fits' points, by hand on 39cab07
+(schematic, one deck pair a point), against 'make fits' on 483a8af. The setup is the difference.
+The leads of the first deck matched the fits within 0.006 of the ring period. A first run at tt
+with 10 edges over 0.25 of the ring period gave 103.2 and 56.7 ps, within its step.
+
+======  ==  ====  ===============  ===============  =====  =====
+Corner  N   Band  Lag before       Lag after        Setup  CPU
+                  (share / ps)     (share / ps)     (ps)   (s)
+======  ==  ====  ===============  ===============  =====  =====
+tt      12  12    0.385 / 128.5    0.292 / 97.4     31.1   595
+tt      20  5     0.424 / 84.9     0.276 / 55.2     29.7   589
+ss      12  8     0.421 / 140.2    0.290 / 96.7     43.5   619
+ss      20  2     0.472 / 94.5     0.305 / 61.0     33.5   608
+ff      12  15    0.361 / 120.3    0.298 / 99.4     20.9   593
+ff      20  9     0.392 / 78.4     0.309 / 61.9     16.5   599
+======  ==  ====  ===============  ===============  =====  =====
+
+With these lags put by hand into copies of the committed fits, the model from the acquire bench's
+starts flags the same pumped cycles as the transistors and hands over at cycle 18, 21 and 24 at
+tt, ss and ff, where the transistors handed over in the sign-off run of 483a8af (gap 0 at every
+corner against -6, -6 and -3). Its late bound at the start is 59.9 ps at tt (N = 18, band 6),
+70.9 ps at ss (N = 16, band 4) and 81.7 ps at ff (N = 12, band 15), against a transistor flag that
+was high at -71.6, -91.3 and -121 ps and low at -55.3, -76.4 and -84 ps. The circuit did not
+change, so the acquire bench was not rerun. The committed fits still carry the old lags until
+'make fits' runs again, and the blocks bench's two flag-bound jobs now take about 600 s of CPU
+each instead of about 170 s.
+
+A larger master to shorten the setup was not tried. The setup only flags a late reference that
+the window would still have taken, which delays the hand-over by at most a burst, and the model
+now carries it.

@@ -55,8 +55,9 @@ ff      20  0.340         0.392        0.269           0.437
 The flag's lead is longer than the window's at every point but ss, N = 20, so an early reference
 that the flag lets pass may still rise before sel opens. The multiplexer then takes it as sel
 opens, since it is already high, and the injected cycles pull it in. The flag's lag is at most the
-window's, so a late reference is flagged before the window's deadline. The row
-acquire_first_injected checks that the first injected reference edge falls inside sel.
+window's, so a late reference is flagged before the window's deadline. The lags in the table leave
+out the setup of the flag flop's master, which section 5 gives. The row acquire_first_injected
+checks that the first injected reference edge falls inside sel.
 
 2. Run
 ======
@@ -123,14 +124,31 @@ flag from the bounds of section 1. Its pumped errors follow the transistors' wit
 tt and ss, and within 21 ps at ff, where the first error agrees to 0.3 ps and the ring's slope
 between the fit's points sets the rest. VCTRL agrees within 1 mV at tt and ss and 2 mV at ff.
 
-The hand-over does not agree. The transistors' flag stays high to -71.6 ps at tt and -91.3 ps at
-ss and is low at -55.3 and -76.4 ps, while the model's late bound is 87 and 106 ps there, so the
-model hands over two bursts early at tt and ss and one at ff (own row acquire_model_handover, on
-signoff/pending). A probed run at ss shows why. At an error of -91 ps miss fell 32 ps before selp
-shut, but the flag flop's master, with 1-fin devices, had not followed it when fck fell, and the
-retime bench's reference comes too soon after fb for its bounds to show that setup (design
-failures, section 1.106). Since the model hands over earlier than the hardware, the lock time that
-it gives is the shorter of the two by 12 to 24 ns, under 0.5% of the lock time.
+The hand-over does not agree on the committed fits. The transistors' flag stays high to -71.6 ps
+at tt and -91.3 ps at ss and is low at -55.3 and -76.4 ps, while the model's late bound is 87 and
+106 ps there, so the model hands over two bursts early at tt and ss and one at ff (own row
+acquire_model_handover, on signoff/pending). The flag flop's master, with 1-fin devices, must
+follow miss's fall before fck falls, and the lag of section 1 leaves that setup out (design
+failures, section 1.106).
+
+The retime bench now reads the late bound from a reference swept later against fb, so the bound
+holds the setup (design failures, section 1.F1). The following table gives the model's hand-over
+(model) with the swept lags, read by hand on 39cab07 (schematic), put into copies of the committed
+fits, against the transistors in the sign-off run of 483a8af. The late bound is the model's at
+the acquire bench's start.
+
+======  ==  ====  ==========  ============  ============  ============
+Corner  N   Band  Late bound  Hand-over     Hand-over     Hand-over
+                  (ps)        model before  model after   transistors
+                              (cycles)      (cycles)      (cycles)
+======  ==  ====  ==========  ============  ============  ============
+tt      18  6     59.9        12            18            18
+ss      16  4     70.9        15            21            21
+ff      12  15    81.7        21            24            24
+======  ==  ====  ==========  ============  ============  ============
+
+The fits still carry the lags of section 1 until 'make fits' runs again, and the acquire bench's
+figures then need a new sign-off run.
 
 6. Pull-in without acquisition
 ==============================
