@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
-# bench.py  command benches blocks and loop
+# bench.py  command benches blocks, loop and balance
 # ------------------------------------------------------------------
-"""python3 -m mdll.bench blocks|loop
+"""python3 -m mdll.bench blocks|loop|balance
 python3 -m mdll.bench ratios FIT.json
 
 Each bench runs its own simulations at the corner that signoff sets (tt by hand) and prints its
@@ -644,6 +644,34 @@ def loop():
     spent(started, before)
 
 
+# ------------------------------------------------------------------
+# Balance
+# ------------------------------------------------------------------
+
+def balance_figures(charge, tag=""):
+    """The balance bench's names for one charge run: balance_0v25_ps ... and balance_move_ps,
+    with tag after the head (balance_move_5ghz_ps)."""
+    names = {f"balance{tag}_0v{round(volts * 100):02d}_ps": f"cp_balance_0v{round(volts * 100):02d}_ps"
+             for volts in pump.BALANCE_VOLTS}
+    names |= {f"balance_move{tag}_ps": "cp_balance_move_ps", f"charge_slope{tag}_ua": "cp_charge_slope_ua",
+              f"on_min{tag}_ps": "pfd_on_min_ps"}
+    missing = [old for old in names.values() if old not in charge]
+    if missing:
+        raise edges.MeasurementError(f"charge run lacks {', '.join(missing)}")
+    return {new: charge[old] for new, old in names.items()}
+
+
+def balance():
+    """The blocks bench's charge decks alone, at 4.0 and 5.0 GHz, for rows at one corner and
+    condition."""
+    started, before = time.time(), os.times()
+    dc = pump.dc_figures("cp_for_balance")
+    for tag, period in (("", None), ("_5ghz", 200e-12)):
+        for name, value in balance_figures(pump.charge_figures(dc, period), tag).items():
+            say(name, value)
+    spent(started, before)
+
+
 def ratios(path):
     """every_ratio on a fit file, as the blocks bench runs it on its own fit."""
     started, before = time.time(), os.times()
@@ -653,7 +681,7 @@ def ratios(path):
 
 
 def main():
-    benches = {"blocks": blocks, "loop": loop}
+    benches = {"blocks": blocks, "loop": loop, "balance": balance}
     if sys.argv[1:2] == ["ratios"] and len(sys.argv) == 3:
         benches["ratios"] = lambda: ratios(sys.argv[2])
     elif len(sys.argv) != 2 or sys.argv[1] not in benches:

@@ -218,3 +218,29 @@ def test_loop_bench_measures_the_margins_at_both_ratios(monkeypatch):
     assert sorted(n for _, n in asked) == [12, 20]
     assert corner_fit.extra["window_lead_n20_s"] == pytest.approx(0.2 * 200e-12, rel=1e-12)
     assert corner_fit.extra["window_lag_n12_s"] == pytest.approx(0.4 * 4e-9 / 12, rel=1e-12)
+
+
+# ------------------------------------------------------------------
+# Balance bench
+# ------------------------------------------------------------------
+
+def charge_run(balances, move):
+    figures = {f"cp_balance_0v{round(volts * 100):02d}_ps": value for volts, value in zip(bench.pump.BALANCE_VOLTS, balances)}
+    return figures | {"cp_balance_move_ps": move, "cp_charge_slope_ua": 18.5, "pfd_on_min_ps": 42.0,
+                      "cp_trim_step_ps": 0.9}
+
+
+def test_balance_bench_names_differ_from_the_blocks_bench():
+    figures = bench.balance_figures(charge_run([-1.0, -0.5, 0.0, 0.5, 1.5], 1.5), "_5ghz")
+    assert figures["balance_move_5ghz_ps"] == 1.5
+    assert figures["balance_5ghz_0v25_ps"] == -1.0
+    assert figures["charge_slope_5ghz_ua"] == 18.5
+    assert not any(name.startswith("cp_") for name in figures)
+    assert len(figures) == len(bench.pump.BALANCE_VOLTS) + 3
+
+
+def test_balance_bench_needs_every_point():
+    run = charge_run([-1.0, -0.5, 0.0, 0.5, 1.5], 1.5)
+    del run["cp_balance_0v40_ps"]
+    with pytest.raises(MeasurementError, match="cp_balance_0v40_ps"):
+        bench.balance_figures(run)
