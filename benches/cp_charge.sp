@@ -139,11 +139,14 @@ if acq > 0
   end
   quit
 end
+* The window charges take a 0.5 ps step at most. At 2 ps the switch edges
+* got a few points each, and with the wire loads doubled at ff the balance
+* at 0.25 V read -5.1 ps where 1, 0.5 and 0.25 ps gave -2.6, -2.4 and -2.5.
 let run = 0
 foreach volts 0.25 0.30 0.35 0.40 0.45
   alterparam vc = $volts
   reset
-  tran 0.5p 6.2n 0 2p
+  tran 0.5p 6.2n 0 0.5p
   meas tran q_together integ i(vout) from=2.2n to=3.8n
   meas tran q_late integ i(vout) from=4.2n to=5.8n
   let k = 2*run
@@ -173,7 +176,7 @@ alterparam vc = 0.35
 foreach trim 12 20
   alterparam code = $trim
   reset
-  tran 0.5p 6.2n 0 2p
+  tran 0.5p 6.2n 0 0.5p
   meas tran q_together integ i(vout) from=2.2n to=3.8n
   meas tran q_late integ i(vout) from=4.2n to=5.8n
   let k = 2*run

@@ -62,23 +62,26 @@ Nstb_up_p stateb_up set_up vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja}
 Nstb_up_n stateb_up set_up vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 
 * outputs, one inverter pair against a pass gate and inverter
-* 4 fins: pre-driver, sized with the pass gate for equal crossing times
-Ndrv_up_p drive_up set_up vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* The output stages are twice their first size, so the pump's switch gates
+* keep their edges with the wire loads doubled. At the first size the
+* balance moved 1.8 ps over the control window at ff with wire = 2.
+* 8 fins: pre-driver, sized with the pass gate for equal crossing times
+Ndrv_up_p drive_up set_up vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
+* 8 fins: same
+Ndrv_up_n drive_up set_up vss vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
+* 14 fins: the pmos switch it drives is on, so at its largest, while up
+* rises; the extra fins even up against dn
+Nout_up_p up drive_up vdd vdd pmos_lvt nfin=14 l=20n asej={14*ja} adej={14*ja} psej={15*jp} pdej={15*jp}
+* 12 fins: pump switch gate and 1 to 2 fF of wire in about 5 ps
+Nout_up_n up drive_up vss vss nmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
+* 4 fins: pass-gate delay equal to the pre-driver
+Npass_up_n pass_up vdd set_up vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
 * 4 fins: same
-Ndrv_up_n drive_up set_up vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 7 fins: the pmos switch it drives is on, so at its largest, while up
-* rises; the extra fin evens up against dn
-Nout_up_p up drive_up vdd vdd pmos_lvt nfin=7 l=20n asej={7*ja} adej={7*ja} psej={8*jp} pdej={8*jp}
-* 6 fins: pump switch gate and 1 fF wire in about 5 ps
-Nout_up_n up drive_up vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-* 2 fins: pass-gate delay equal to the pre-driver
-Npass_up_n pass_up vdd set_up vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-* 2 fins: same
-Npass_up_p pass_up vss set_up vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-* 6 fins: equal load to up
-Noutb_up_p upb pass_up vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-* 6 fins: same
-Noutb_up_n upb pass_up vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+Npass_up_p pass_up vss set_up vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* 12 fins: equal load to up
+Noutb_up_p upb pass_up vdd vdd pmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
+* 12 fins: same
+Noutb_up_n upb pass_up vss vss nmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
 
 * ------------------------------------------------------------------
 * Down half (fb)
@@ -131,23 +134,23 @@ Nstb_dn_p stateb_dn set_dn vdd vdd pmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja}
 Nstb_dn_n stateb_dn set_dn vss vss nmos_lvt nfin=1 l=20n asej={1*ja} adej={1*ja} psej={2*jp} pdej={2*jp}
 
 * outputs
-* 4 fins: as the up half
-Ndrv_dn_p drive_dn set_dn vdd vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 4 fins: as the up half
-Ndrv_dn_n drive_dn set_dn vss vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
-* 6 fins: pump switch gate and 1 fF wire, as up
-Nout_dn_p dn drive_dn vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-* 7 fins: mirror of the up pull-up, for the nmos switch that is on while
+* 8 fins: as the up half
+Ndrv_dn_p drive_dn set_dn vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
+* 8 fins: as the up half
+Ndrv_dn_n drive_dn set_dn vss vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
+* 12 fins: pump switch gate and wire, as up
+Nout_dn_p dn drive_dn vdd vdd pmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
+* 14 fins: mirror of the up pull-up, for the nmos switch that is on while
 * dn falls
-Nout_dn_n dn drive_dn vss vss nmos_lvt nfin=7 l=20n asej={7*ja} adej={7*ja} psej={8*jp} pdej={8*jp}
-* 2 fins: as the up half
-Npass_dn_n pass_dn vdd set_dn vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-* 2 fins: as the up half
-Npass_dn_p pass_dn vss set_dn vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
-* 6 fins: equal load to dn
-Noutb_dn_p dnb pass_dn vdd vdd pmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
-* 6 fins: same
-Noutb_dn_n dnb pass_dn vss vss nmos_lvt nfin=6 l=20n asej={6*ja} adej={6*ja} psej={7*jp} pdej={7*jp}
+Nout_dn_n dn drive_dn vss vss nmos_lvt nfin=14 l=20n asej={14*ja} adej={14*ja} psej={15*jp} pdej={15*jp}
+* 4 fins: as the up half
+Npass_dn_n pass_dn vdd set_dn vss nmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* 4 fins: as the up half
+Npass_dn_p pass_dn vss set_dn vdd pmos_lvt nfin=4 l=20n asej={4*ja} adej={4*ja} psej={5*jp} pdej={5*jp}
+* 12 fins: equal load to dn
+Noutb_dn_p dnb pass_dn vdd vdd pmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
+* 12 fins: same
+Noutb_dn_n dnb pass_dn vss vss nmos_lvt nfin=12 l=20n asej={12*ja} adej={12*ja} psej={13*jp} pdej={13*jp}
 
 * ------------------------------------------------------------------
 * Reset

@@ -17,6 +17,7 @@ TRIM_CODES = (12, 20)
 LONE_OPENS = (0.3e-9, 2.3e-9)
 PLATEAU = (250e-12, 350e-12)
 SETTLED = 0.95
+SLOPE_SPAN = (0.5, 1.5)
 ACQ_ERRORS_PS = (-1300, -1000, -700, -400, -200, -100, -50, 50, 100, 200, 400, 700, 1000, 1300)
 
 
@@ -213,6 +214,12 @@ def charge_from_values(values, time, waves, dc):
     if not (on_up > 0 and on_dn > 0):
         raise edges.MeasurementError(f"on-times {on_up:g} and {on_dn:g} ps")
     balance, slopes = balances(charges, dt_ps)
+    # A late refg that misses its window leaves the down pulse running to the close, which reads
+    # as a slope many times the pump current and a balance near zero.
+    stray = np.nonzero((slopes < SLOPE_SPAN[0] * dc["cp_idn_ua"]) | (slopes > SLOPE_SPAN[1] * dc["cp_idn_ua"]))[0]
+    if stray.size:
+        raise edges.MeasurementError(f"charge slope of run {stray[0]} is {slopes[stray[0]]:.1f} uA against a down "
+                                     f"current of {dc['cp_idn_ua']:.1f} uA")
     figures = {"pfd_on_up_ps": on_up, "pfd_on_dn_ps": on_dn, "pfd_on_min_ps": min(on_up, on_dn),
                "pfd_end_after_fb_ps": _number(values, "pfd_end_after_fb_ps")}
     for volts, value in zip(BALANCE_VOLTS, balance):

@@ -180,6 +180,15 @@ def test_trim_acting_backwards_fails():
         pump.charge_from_values(values, time, [current, up, down], {"cp_lsb_pct": 1.5, "cp_idn_ua": 20.0})
 
 
+def test_late_refg_outside_its_window_fails():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    current, up, down = lone_waves(time, 80e-12, 10e-12)
+    values = charge_values([1.0, 0.5, 0.0, -0.5, -1.5, -2.4, 2.4])
+    values["cp_charge_ac_3"] += 4000.0
+    with pytest.raises(MeasurementError, match="slope of run 1"):
+        pump.charge_from_values(values, time, [current, up, down], {"cp_lsb_pct": 1.5, "cp_idn_ua": 20.0})
+
+
 def test_missing_charge_or_pulse_fails():
     time = np.arange(0, 4e-9, 0.5e-12)
     current, up, down = lone_waves(time, 80e-12, 10e-12)
