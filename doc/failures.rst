@@ -1510,3 +1510,155 @@ tree with the new fits): flop_offset_plus 0.75 ps, held_1pct_off lost lock after
 drift_past_end raised the failure after 4115 cycles. A first version that also needed two fresh
 windows after every step tracked at half the rate, and held_1pct_off did not lose lock within its
 1200 cycles.
+
+1.W1 PFD and pump balance with the wire loads doubled, search at a 2 ps step
+------------------------------------------------------------------------------
+
+The charge decks of the blocks bench were rerun at ff on c03f715 (schematic, by hand with
+MDLL_AT=wire=2 and wire=1, circuits unchanged since the wire-study runs of c42fa40). The balances
+at code 16 are given below in ps, with the move taken from the value at 0.35 V.
+
+=========  ====  ======  ======  ======  ======  ======  ======  ===========
+Window     wire  0.25 V  0.30 V  0.35 V  0.40 V  0.45 V  Move    Slope (uA)
+=========  ====  ======  ======  ======  ======  ======  ======  ===========
+4.0 GHz    1     +0.52   +0.50   +0.86   +0.44   +0.12   -0.74   22.2
+4.0 GHz    2     -5.10   -2.80   -1.15   -0.27   +0.82   -3.95   18.8
+5.0 GHz    1     -0.10   +0.39   +0.40   +0.11   -0.17   -0.57   23.2
+5.0 GHz    2     -3.14   -3.03   -1.48   -0.03   +0.80   +2.27   16.7
+=========  ====  ======  ======  ======  ======  ======  ======  ===========
+
+Setting groups of wire loads back to wire = 1 in the 4.0 GHz deck at ff, at the deck's step of
+that time (2 ps at most), gave the balances at 0.25, 0.35 and 0.45 V below. The pump's own loads
+did not matter, and the move seemed to follow the PFD's total delay from its input edges to the
+end of its pulse, which grew by about 14 ps with wire = 2.
+
+===============================================  ======  ======  ======
+Loads at wire = 1, the rest at wire = 2          0.25 V  0.35 V  0.45 V
+===============================================  ======  ======  ======
+the pump's own                                   -5.04   -1.09   +0.88
+the PFD's own                                    -4.12   -1.38   +1.04
+the bench's nets between blocks                  -3.02   -0.80   -0.81
+the PFD's own and the bench's nets               +0.44   +0.79   +0.07
+===============================================  ======  ======  ======
+
+The slope at 0.25 V, taken from the window with refg 10 ps late, fell to 15.0 uA against 20.9 uA
+with the bench's window closing 50 ps later, and the balances then read -0.93, +0.14 and -0.37 ps.
+This pointed at the window's close inside the late pulse's reset, and the variants of 1.W2 to 1.W5
+aimed at it. Each was measured on the charge decks alone at ff with wire = 2 on c03f715 with the
+change applied (schematic), on the 2 ps step, and none was kept.
+
+1.W2 PFD output stages doubled, on the 2 ps step
+------------------------------------------------
+
+Every output stage of the PFD was doubled: the up and dn inverters to 14 and 12 fins, the upb and
+dnb inverters to 12, the pre-drivers to 8 and the pass gates to 4. The move was -2.78 ps at 4.0
+GHz (-4.61 ps at 0.25 V, -1.84 ps at 0.35 V) and -1.34 ps at 5.0 GHz. The on-time grew from 43.6
+to 47.6 ps.
+
+1.W3 Wider up switches beside the doubled outputs, on the 2 ps step
+-------------------------------------------------------------------
+
+On top of 1.W2 the up steering switches went from 16 to 24 fins, for more overdrive at the low
+end. The up current settled in 21.5 ps against 23.4 ps, and the move was -2.75 ps at 4.0 GHz and
+-1.51 ps at 5.0 GHz.
+
+1.W4 Stronger state keeper, on the 2 ps step
+--------------------------------------------
+
+The PFD's state keepers went from 2 to 8 fins, so that each state held firmly once the window's
+close turns its set path off. The move was -3.80 ps at 4.0 GHz and +2.52 ps at 5.0 GHz.
+
+1.W5 Shorter reset delay, on the 2 ps step
+------------------------------------------
+
+The reset delay's resistor went from 1 to 0.5 kohm, to end the pulse earlier. The on-time fell
+only from 43.6 to 43.0 ps, since the gates of the reset loop set most of it, and the move was
+-2.94 ps at 4.0 GHz and -3.21 ps at 5.0 GHz.
+
+1.W6 Window charges on too coarse a step
+----------------------------------------
+
+The charge deck ran its balance and trim windows with a step of 2 ps at most, so each switch edge
+of the pump got a few points while the current into vctrl swung by 10 to 60 uA within it. The
+balances at ff with wire = 2 (4.0 GHz deck by hand on c03f715, schematic) were tested against
+the step.
+
+============  ======  ======  ======  ====================
+Step at most  0.25 V  0.35 V  0.45 V  Slope at 0.25 V (uA)
+============  ======  ======  ======  ====================
+2 ps          -5.10   -1.15   +0.82   15.0
+1 ps          -2.61   -0.73   +0.11   20.1
+0.5 ps        -2.42   -0.65   -0.05   20.5
+0.25 ps       -2.45   -0.65   -0.06   20.5
+============  ======  ======  ======  ====================
+
+Most of the move, the slope's fall at 0.25 V and the window's effect in 1.W1 were this error. The
+balance and trim windows now take 0.5 ps at most. The lone run and the acquisition points keep
+2 ps. With the finer step the move at ff with wire = 2 was -1.76 ps at 4.0 GHz and -1.82 ps at 5.0
+GHz on the circuits of c03f715, inside the limit by less than 0.25 ps. The step also moves the
+figures at wire = 1, where the move at ff reads -1.35 and -1.11 ps at 4.0 and 5.0 GHz against
+-0.74 and -0.57 ps on the 2 ps step (by hand on c03f715). The charge deck's CPU time at ff grew
+from about 51 to 185 s for each ring period.
+
+1.W7 PFD output stages doubled, on the 0.5 ps step
+--------------------------------------------------
+
+The variant of 1.W2 was measured again with the 0.5 ps step, and it is kept. Every output stage
+of the PFD is twice its former size (up and dn inverters 14 and 12 fins, upb and dnb inverters 12,
+pre-drivers 8, pass gates 4), so the pump's switch gates keep their edges with the wire loads
+doubled. The balance moves of the charge decks (schematic, by hand on c03f715 with the change
+applied, 0.5 ps step) are given below, beside those of the former stages on the same step.
+
+======  ====  =======  ===============  ===============  =====================  ================
+Corner  wire  Window   Move, former     Move, doubled    Balance at 0.35 V,     Pulse end after
+                       stages (ps)      stages (ps)      doubled stages (ps)    fb, doubled (ps)
+======  ====  =======  ===============  ===============  =====================  ================
+tt      1     4.0 GHz  -0.98            -0.30            -2.60                  100.2
+tt      1     5.0 GHz  -1.07            -0.44            -2.62                  97.3
+ss      1     4.0 GHz  -0.66            -0.20            -4.19                  129.8
+ss      1     5.0 GHz  -0.87            -0.34            -4.20                  124.8
+ff      1     4.0 GHz  -1.35            -0.48            -1.21                  75.9
+ff      1     5.0 GHz  -1.11            -0.81            -1.11                  75.9
+tt      2     4.0 GHz  not run          -0.71            -2.54                  108.6
+tt      2     5.0 GHz  not run          -0.90            -2.74                  103.7
+ss      2     4.0 GHz  -1.48            -0.60            -3.85                  139.5
+ss      2     5.0 GHz  no figure        no figure        no figure              137.4
+ff      2     4.0 GHz  -1.76            -0.71            -1.38                  82.9
+ff      2     5.0 GHz  -1.82            -0.78            -1.39                  82.4
+======  ====  =======  ===============  ===============  =====================  ================
+
+The model's trim step stays within 4% of the measured one at every point above (3.8% at tt, 4.0
+GHz, wire = 1), and the pump's current reaches at least 97% of its plateau within the on-time. The
+pump's DC figures do not involve the PFD and are unchanged: the matched window runs from 0.10 to
+0.60 V at tt and ff and to 0.5625 V at ss, with up and down within 0.27%. The acquisition points
+at 0.35 V (14 errors of 50 to 1300 ps, 2 ps step, by hand) all have the error's sign, with a slope
+of 0.960, 0.973 and 0.953 of the mean DC current at tt, ss and ff and a worst departure from the
+line of 2.34, 1.60 and 2.80%.
+
+The balance at 0.35 V moves by about -1.3 ps at tt, -2.3 to -2.5 ps at ss and -0.7 ps at ff, which
+the trim takes up (about two codes at ss, where the mismatch bench last left 8.13 codes of margin),
+and the on-time grows by 4 to 5 ps, so the pulse ends about 5 ps later after fb's rise, 129.8 ps at
+ss and 4.0 GHz against fb's fall at 125 ps. No row judges that time. The mismatch, loop and acquire
+benches were not rerun with the doubled stages.
+
+1.W8 Only the last output inverters doubled, on the 0.5 ps step
+---------------------------------------------------------------
+
+To keep the state nodes' load, only the up, upb, dn and dnb inverters were doubled and the
+pre-drivers and pass gates kept 4 and 2 fins. At ff with wire = 2 the move was -1.36 ps at 4.0
+GHz, against -0.71 ps with every stage doubled, and at ss with wire = 2 the 5.0 GHz deck failed as
+in 1.W9. Not kept.
+
+1.W9 Late refg outside the 5.0 GHz window at ss with the wire loads doubled
+---------------------------------------------------------------------------
+
+At ss with wire = 2 the 5.0 GHz charge deck's window with refg 10 ps late gave 4.38 fC at 0.25 V
+with the former stages and 4.63 fC with the doubled ones (0.5 ps step, by hand on c03f715,
+schematic), against 0.36 fC at 4.0 GHz. The late refg sets its state after the bench's window has
+closed, 60 ps after fb's rise, so the down pulse runs on until the close's own reset. The slope
+then read 430 to 450 uA, and the balances came out near zero, so the balance move at 5.0 GHz passed
+on a figure that measures nothing. The wire-study figure at ss (-0.12 ps on c42fa40, 2 ps step) was
+most likely such a figure. The charge bench now fails when a slope lies outside half to one and a
+half times the pump's DC down current. The retimer's window closes later than the bench's at the
+slow corners (0.55 of the ring period after fb at ss and N = 20, in the retime bench), so the
+bench's window is the harsher of the two, but the deck keeps its timing. Not mended.

@@ -64,13 +64,26 @@ read no run.
 7. Summary
 ==========
 
-At ff the PFD and pump balance over the control window (pump_balance_move) fails with wire = 2,
-at -3.95 ps against the limit of 2 ps (-0.74 ps at wire = 1), and at ss it gives -1.60 ps (-0.50
-ps). The earlier study gave the same figures, so the balance at the low end of the window is
-unchanged (design failures, section 1.55). The same charge decks with fb and the window at 5.0 GHz
-now fail at ff as well, at +2.31 ps (-0.56 ps at wire = 1, design failures, section 1.92). The
-select window's lead on fb at N = 20 fails at ss, at 0.150 of the ring period against 0.167
-(0.191 at wire = 1, design failures, section 1.91), and loses 0.014 at ff (0.250 to 0.235).
+At ff the PFD and pump balance over the control window (pump_balance_move) failed with wire = 2,
+at -3.95 ps against the limit of 2 ps, and the same charge decks at 5.0 GHz gave +2.27 ps (by hand
+on c03f715, schematic, design failures, section 1.W1). Most of that move came from the charge
+deck's 2 ps step. On a 0.5 ps step the former PFD gave -1.76 and -1.82 ps (design failures,
+section 1.W6), and with the PFD's output stages now doubled the moves are well inside the limit.
+The balance bench runs the blocks bench's charge decks alone and judges both moves at ff with
+wire = 2 in rows of its own (pump_balance_move_wires and pump_balance_move_5ghz_wires). Its runs
+by signoff sim at ff on bb5c9bd (schematic) gave the figures below, in 350 and 369 CPU seconds.
+
+=========  ======================  ======================
+wire       Move at 4.0 GHz (ps)    Move at 5.0 GHz (ps)
+=========  ======================  ======================
+1          -0.48                   -0.81
+2          -0.71                   -0.78
+=========  ======================  ======================
+
+At ss with wire = 2 the 5.0 GHz deck's late refg misses the bench's window, so that balance has no
+figure and the charge bench stops there (design failures, section 1.W9). The select window's lead
+on fb at N = 20 fails at ss, at 0.150 of the ring period against 0.167 (0.191 at wire = 1, design
+failures, section 1.91), and loses 0.014 at ff (0.250 to 0.235).
 
 The ring slows at the top of band 0, so the highest frequency falls from 6.50 to 5.69 GHz at ss
 and from 11.86 to 10.76 GHz at ff, and the lowest falls from 1.52 to 1.44 GHz at ss and from 2.68
@@ -98,6 +111,6 @@ the far realignment (schematic, against the sign-off run of f104512). At ss it g
 ps and model_agreement 40.0%, and at ff deterministic jitter 1.63 ps and a spur of -46.2 dBc.
 Those figures were not rerun on the present model, so they stand as figures of that earlier model.
 
-In order, the margins that moved most are pump_balance_move at ff (fails), the window lead at N =
-20 at ss (fails), pump_balance_move_5ghz at ff (fails), the bandwidth at every ratio at ff, the
-balance move at ss and range_high at ss.
+In order, the margins that moved most in the wire-study runs of c42fa40 are pump_balance_move at
+ff (since mended), the window lead at N = 20 at ss (fails), pump_balance_move_5ghz at ff (since
+mended), the bandwidth at every ratio at ff, the balance move at ss and range_high at ss.
