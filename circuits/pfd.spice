@@ -19,8 +19,10 @@ Ngate2_up_p clkb_up selr vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} p
 * 8 fins: refg's slow edge turns this device's threshold into up-side
 * delay, 1.4 ps of balance a sigma at 2 fins and 0.6 ps at 8
 Ngate1_up_n clkb_up refg clkb_up_s vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
-* 2 fins: sel has settled before the edge
-Ngate2_up_n clkb_up_s selr vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 8 fins: sized with the refg device, so that a reference edge 10 ps after
+* fb still sets the state before the 5.0 GHz window closes at ss with the
+* wire loads doubled (at 2 fins it missed it)
+Ngate2_up_n clkb_up_s selr vss vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 * 8 fins: sharp clock edge from a slow 2-fin gate output
 Nclk_up_p clk_up clkb_up vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 * 8 fins: same edge rate falling
@@ -94,8 +96,8 @@ Ngate1_dn_p clkb_dn fb vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} pse
 Ngate2_dn_p clkb_dn sel vdd vdd pmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
 * 8 fins: matching against fb's slow edge, as the up half
 Ngate1_dn_n clkb_dn fb clkb_dn_s vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
-* 2 fins: sel has settled before the edge
-Ngate2_dn_n clkb_dn_s sel vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3*jp}
+* 8 fins: as the up half
+Ngate2_dn_n clkb_dn_s sel vss vss nmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 * 8 fins: as the up half
 Nclk_dn_p clk_dn clkb_dn vdd vdd pmos_lvt nfin=8 l=20n asej={8*ja} adej={8*ja} psej={9*jp} pdej={9*jp}
 * 8 fins: as the up half
