@@ -1661,4 +1661,42 @@ on a figure that measures nothing. The wire-study figure at ss (-0.12 ps on c42f
 most likely such a figure. The charge bench now fails when a slope lies outside half to one and a
 half times the pump's DC down current. The retimer's window closes later than the bench's at the
 slow corners (0.55 of the ring period after fb at ss and N = 20, in the retime bench), so the
-bench's window is the harsher of the two, but the deck keeps its timing. Not mended.
+bench's window is the harsher of the two, but the deck keeps its timing. Mended in 1.W10.
+
+1.W10 Wider window device in the PFD's input gates
+--------------------------------------------------
+
+The device at the foot of each input gate's stack, switched by selr in the up half and by sel in
+the down half, went from 2 to 8 fins, the size of the refg and fb devices above it, on top of the
+doubled output stages of 1.W7. The input gate then pulls its clock node down faster, so a
+reference edge 10 ps after fb sets its state before the 5.0 GHz window closes at ss with wire =
+2, and the pulse also ends earlier after fb's rise. Both changes are kept. The charge decks
+(schematic, by hand on 9ca70aa, 0.5 ps step) gave the figures below.
+
+======  ====  =======  ===========  ===================  ==============  =================
+Corner  wire  Window   Move (ps)    Balance at 0.35 V    Model's trim    Pulse end after
+                                    (ps)                 step error (%)  fb (ps)
+======  ====  =======  ===========  ===================  ==============  =================
+tt      1     4.0 GHz  -0.44        -2.55                +4.4            94.2
+tt      1     5.0 GHz  -0.36        -2.61                +3.3            93.1
+ss      1     4.0 GHz  -0.12        -4.08                +0.8            124.6
+ss      1     5.0 GHz  -0.25        -4.24                +1.1            119.5
+ff      1     4.0 GHz  -0.59        -1.18                +2.9            71.0
+ff      1     5.0 GHz  -0.45        -1.21                +2.9            71.0
+tt      2     4.0 GHz  -0.59        -2.49                +3.3            103.1
+tt      2     5.0 GHz  -0.75        -2.58                +3.1            99.2
+ss      2     4.0 GHz  -0.49        -3.88                +1.1            132.4
+ss      2     5.0 GHz  -0.62        -4.08                +2.2            128.1
+ff      2     4.0 GHz  -0.81        -1.36                +2.1            77.3
+ff      2     5.0 GHz  -0.67        -1.45                +1.8            77.3
+======  ====  =======  ===========  ===================  ==============  =================
+
+The model's trim step stays within 4.5% of the measured one, and the pump's current reaches at
+least 97% of its plateau within the on-time at every point. At wire = 1 and 4.0 GHz the pulse ends
+94.2, 124.6 and 71.0 ps after fb's rise at tt, ss and ff, against 94.5, 124.0 and 71.0 ps with the
+former PFD on the same step. The balance at 0.35 V lies 0.7 to 2.2 ps below the former PFD's, which
+the trim takes up. The acquisition points at 0.35 V (14 errors of 50 to 1300 ps, 2 ps step, by hand
+on 9ca70aa at wire = 1) all have the error's sign, with a slope of 0.960, 0.973 and 0.952 of the
+mean DC current at tt, ss and ff and a worst departure from the line of 2.35, 1.58 and 2.85%. The
+mismatch, loop and acquire benches were not rerun with the changed PFD, and the top level's selp
+and selr nets each carry 6 more fins of gate than before.

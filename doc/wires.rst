@@ -64,26 +64,29 @@ read no run.
 7. Summary
 ==========
 
-At ff the PFD and pump balance over the control window (pump_balance_move) failed with wire = 2,
-at -3.95 ps against the limit of 2 ps, and the same charge decks at 5.0 GHz gave +2.27 ps (by hand
-on c03f715, schematic, design failures, section 1.W1). Most of that move came from the charge
-deck's 2 ps step. On a 0.5 ps step the former PFD gave -1.76 and -1.82 ps (design failures,
-section 1.W6), and with the PFD's output stages now doubled the moves are well inside the limit.
-The balance bench runs the blocks bench's charge decks alone and judges both moves at ff with
-wire = 2 in rows of its own (pump_balance_move_wires and pump_balance_move_5ghz_wires). Its runs
-by signoff sim at ff on bb5c9bd (schematic) gave the figures below, in 350 and 369 CPU seconds.
+At ff the PFD and pump balance over the control window (pump_balance_move) failed with wire = 2, at
+-3.95 ps against the limit of 2 ps, and the same charge decks at 5.0 GHz gave +2.27 ps (by hand on
+c03f715, schematic, design failures, section 1.W1). Most of that move came from the charge deck's 2
+ps step. On a 0.5 ps step the former PFD gave -1.76 and -1.82 ps (design failures, section 1.W6).
+The PFD's output stages are now doubled and its input gates pull down faster, and on the charge
+decks by hand the moves stay within 0.82 ps at tt, ss and ff with either wire setting (schematic,
+design failures, sections 1.W7 and 1.W10). The balance bench runs the blocks bench's charge decks
+alone and judges both moves at ff with wire = 2 in rows of its own (pump_balance_move_wires and
+pump_balance_move_5ghz_wires). Its runs by signoff sim at ff on 9ca70aa (schematic) gave the
+figures below, in 353 and 359 CPU seconds at wire = 1 and 2.
 
 =========  ======================  ======================
 wire       Move at 4.0 GHz (ps)    Move at 5.0 GHz (ps)
 =========  ======================  ======================
-1          -0.48                   -0.81
-2          -0.71                   -0.78
+1          -0.59                   -0.45
+2          -0.81                   -0.67
 =========  ======================  ======================
 
-At ss with wire = 2 the 5.0 GHz deck's late refg misses the bench's window, so that balance has no
-figure and the charge bench stops there (design failures, section 1.W9). The select window's lead
-on fb at N = 20 fails at ss, at 0.150 of the ring period against 0.167 (0.191 at wire = 1, design
-failures, section 1.91), and loses 0.014 at ff (0.250 to 0.235).
+At ss with wire = 2 the 5.0 GHz deck's refg 10 ps late had missed the bench's window with the
+former PFD, so its balance measured nothing. The wire-study figure there (-0.12 ps) was such a
+figure, and with the present PFD the move is -0.62 ps (design failures, sections 1.W9 and 1.W10).
+The select window's lead on fb at N = 20 fails at ss, at 0.150 of the ring period against 0.167
+(0.191 at wire = 1, design failures, section 1.91), and loses 0.014 at ff (0.250 to 0.235).
 
 The ring slows at the top of band 0, so the highest frequency falls from 6.50 to 5.69 GHz at ss
 and from 11.86 to 10.76 GHz at ff, and the lowest falls from 1.52 to 1.44 GHz at ss and from 2.68
