@@ -132,7 +132,7 @@ follow miss's fall before fck falls, and the lag of section 1 leaves that setup 
 failures, section 1.106).
 
 The retime bench now reads the late bound from a reference swept later against fb, so the bound
-holds the setup (design failures, section 1.F1). The following table gives the model's hand-over
+holds the setup (design failures, section 1.111). The following table gives the model's hand-over
 (model) with the swept lags, read by hand on 39cab07 (schematic), put into copies of the committed
 fits, against the transistors in the sign-off run of 483a8af. The late bound is the model's at
 the acquire bench's start.

@@ -109,14 +109,30 @@ The blocks and loop benches were not rerun with wire = 2 after the change.
 8. Summary
 ==========
 
-At ff the PFD and pump balance over the control window (pump_balance_move) fails with wire = 2,
-at -3.95 ps against the limit of 2 ps (-0.74 ps at wire = 1), and at ss it gives -1.60 ps (-0.50
-ps). The earlier study gave the same figures, so the balance at the low end of the window is
-unchanged (design failures, section 1.55). The same charge decks with fb and the window at 5.0 GHz
-now fail at ff as well, at +2.31 ps (-0.56 ps at wire = 1, design failures, section 1.92). The
-select window's lead on fb at N = 20 failed at ss in that run, at 0.150 of the ring period against
-0.167 (0.191 at wire = 1, design failures, section 1.91), and lost 0.014 at ff (0.250 to 0.235).
-After the retimer's change the window bench gives 0.2141 at ss with wire = 2 (section 7).
+At ff the PFD and pump balance over the control window (pump_balance_move) failed with wire = 2, at
+-3.95 ps against the limit of 2 ps, and the same charge decks at 5.0 GHz gave +2.27 ps (by hand on
+c03f715, schematic, design failures, section 1.112). Most of that move came from the charge deck's 2
+ps step. On a 0.5 ps step the former PFD gave -1.76 and -1.82 ps (design failures, section 1.117).
+The PFD's output stages are now doubled and its input gates pull down faster, and on the charge
+decks by hand the moves stay within 0.82 ps at tt, ss and ff with either wire setting (schematic,
+design failures, sections 1.118 and 1.121). The balance bench runs the blocks bench's charge decks
+alone and judges both moves at ff with wire = 2 in rows of its own (pump_balance_move_wires and
+pump_balance_move_5ghz_wires). Its runs by signoff sim at ff on 9ca70aa (schematic) gave the
+figures below, in 353 and 359 CPU seconds at wire = 1 and 2.
+
+=========  ======================  ======================
+wire       Move at 4.0 GHz (ps)    Move at 5.0 GHz (ps)
+=========  ======================  ======================
+1          -0.59                   -0.45
+2          -0.81                   -0.67
+=========  ======================  ======================
+
+At ss with wire = 2 the 5.0 GHz deck's refg 10 ps late had missed the bench's window with the
+former PFD, so its balance measured nothing. The wire-study figure there (-0.12 ps) was such a
+figure, and with the present PFD the move is -0.62 ps (design failures, sections 1.120 and 1.121).
+The select window's lead on fb at N = 20 failed at ss in that run, at 0.150 of the ring period
+against 0.167 (0.191 at wire = 1, design failures, section 1.91), and lost 0.014 at ff (0.250 to
+0.235). After the retimer's change the window bench gives 0.2141 at ss with wire = 2 (section 7).
 
 The ring slows at the top of band 0, so the highest frequency falls from 6.50 to 5.69 GHz at ss
 and from 11.86 to 10.76 GHz at ff, and the lowest falls from 1.52 to 1.44 GHz at ss and from 2.68
@@ -147,6 +163,6 @@ the far realignment (schematic, against the sign-off run of f104512). At ss it g
 ps and model_agreement 40.0%, and at ff deterministic jitter 1.63 ps and a spur of -46.2 dBc.
 Those figures were not rerun on the present model, so they stand as figures of that earlier model.
 
-In order, the margins that moved most in the study's runs are pump_balance_move at ff (fails),
-the window lead at N = 20 at ss (failed, mended in section 7), pump_balance_move_5ghz at ff
-(fails), the bandwidth at every ratio at ff, the balance move at ss and range_high at ss.
+In order, the margins that moved most in the wire-study runs of c42fa40 are pump_balance_move at
+ff (since mended), the window lead at N = 20 at ss (since mended, section 7), pump_balance_move_5ghz at ff (since
+mended), the bandwidth at every ratio at ff, the balance move at ss and range_high at ss.

@@ -252,3 +252,29 @@ def test_sweep_starts_past_the_bound_without_setup():
     assert delays.size == bench.LATE_POINTS
     assert delays.max() == pytest.approx(100 * PS + bench.LATE_BEYOND * 200 * PS)
     assert delays.min() == pytest.approx(delays.max() - bench.LATE_SPAN * 200 * PS)
+
+
+# ------------------------------------------------------------------
+# Balance bench
+# ------------------------------------------------------------------
+
+def charge_run(balances, move):
+    figures = {f"cp_balance_0v{round(volts * 100):02d}_ps": value for volts, value in zip(bench.pump.BALANCE_VOLTS, balances)}
+    return figures | {"cp_balance_move_ps": move, "cp_charge_slope_ua": 18.5, "pfd_on_min_ps": 42.0,
+                      "cp_trim_step_ps": 0.9}
+
+
+def test_balance_bench_names_differ_from_the_blocks_bench():
+    figures = bench.balance_figures(charge_run([-1.0, -0.5, 0.0, 0.5, 1.5], 1.5), "_5ghz")
+    assert figures["balance_move_5ghz_ps"] == 1.5
+    assert figures["balance_5ghz_0v25_ps"] == -1.0
+    assert figures["charge_slope_5ghz_ua"] == 18.5
+    assert not any(name.startswith("cp_") for name in figures)
+    assert len(figures) == len(bench.pump.BALANCE_VOLTS) + 3
+
+
+def test_balance_bench_needs_every_point():
+    run = charge_run([-1.0, -0.5, 0.0, 0.5, 1.5], 1.5)
+    del run["cp_balance_0v40_ps"]
+    with pytest.raises(MeasurementError, match="cp_balance_0v40_ps"):
+        bench.balance_figures(run)
