@@ -5,10 +5,22 @@
 
 Under signoff the header and the netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. By hand
 they are made here from the locked corner table and circuits/*.spice, in the same form.
+
+Under signoff, benches of one run share the decks they have in common. The blocks and loop benches
+of a corner run the same ring, retime, charge and ring-mux-flop decks, and each deck's text differs
+only in the folder its header and cells come from. A deck is keyed by the SHA-256 of its expanded
+text (every include that is not the kit's read in, comment lines left out, the kit's files by path,
+size and time, and ngspice's own file and start-up lines). The first bench to reach a key runs the
+deck and keeps its outputs; a bench that reaches the same key waits for that run and takes its
+outputs. The store lies in the run's own spec folder, which signoff empties before every run, so
+no output outlives its run.
 """
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import threading
 import sys
@@ -154,12 +166,82 @@ def compose(body, at=None):
     return header + netlist + levels() + "\n" + body
 
 
+INCLUDE = re.compile(r"(?i)^\s*\.inc(?:lude)?\s+(\S+)")
+
+
+def _expanded(text, digest, depth=0):
+    """Feed the deck with its includes read in (comment lines left out) into the digest."""
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    for line in text.split("\n"):
+        match = INCLUDE.match(line)
+        if match and depth < 8:
+            path = Path(match[1].strip("'\""))
+            if str(path).startswith(kit):
+                stat = path.stat()
+                digest.update(f"kit {path} {stat.st_size} {stat.st_mtime_ns}\n".encode())
+            else:
+                _expanded(path.read_text(), digest, depth + 1)
+        elif depth == 0 or not line.lstrip().startswith("*"):
+            digest.update(line.encode() + b"\n")
+
+
+def deck_key(deck, environment):
+    """SHA-256 of the expanded deck, ngspice's file and its start-up lines."""
+    digest = hashlib.sha256()
+    binary = Path(shutil.which("ngspice", path=environment.get("PATH")) or "ngspice")
+    stat = binary.stat()
+    digest.update(f"ngspice {binary} {stat.st_size} {stat.st_mtime_ns}\n".encode())
+    init = Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    digest.update(init.read_bytes() if init.exists() else b"no .spiceinit\n")
+    _expanded(deck, digest)
+    return digest.hexdigest()
+
+
+def shared_store():
+    """The folder where benches of one sign-off run share their decks, or None by hand (signoff
+    alone sets $SIGNOFF_NETLIST)."""
+    if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        return None
+    store = Path(os.environ["SIGNOFF_DIR"]).resolve().parents[1] / "shared_decks"
+    store.mkdir(parents=True, exist_ok=True)
+    return store
+
+
 def run(name, body, at=None, timeout=3600):
-    """Run one deck in its own folder. Returns (figures, log text, folder). Fails on any error."""
+    """Run one deck in its own folder. Returns (figures, log text, folder). Fails on any error.
+
+    Under signoff a deck that another bench of the run has run already is taken from its outputs.
+    """
     folder = run_folder(name)
     lines = body.split("\n")
     deck = lines[0] + "\n" + compose("\n".join(lines[1:]), at)
     (folder / "deck.sp").write_text(deck)
+    store = shared_store()
+    if store is None:
+        return _run_here(name, folder, timeout)
+    key = deck_key(deck, _environment(folder))
+    kept = store / key
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "done").exists():
+            for item in kept.iterdir():
+                if item.name not in ("done", "deck.sp", ".spiceinit", "source"):
+                    shutil.copy2(item, folder / item.name)
+            print(f"cpu_{re.sub(r'[^A-Za-z0-9_]', '_', name)}_s = 0.0", flush=True)
+            print(f"  {name}: same deck as {(kept / 'source').read_text().strip()}, outputs taken from that run",
+                  flush=True)
+            text = (folder / "run.log").read_text()
+            return figures(text), text, folder
+        result = _run_here(name, folder, timeout)
+        if kept.exists():
+            shutil.rmtree(kept)
+        shutil.copytree(folder, kept)
+        (kept / "source").write_text(str(folder) + "\n")
+        (kept / "done").write_text("")
+        return result
+
+
+def _run_here(name, folder, timeout):
     # the CPU time is this ngspice's own: os.times() would also count decks that end meanwhile
     # stdout and stderr go to files of their own, since ngspice's notes on stderr would land
     # in the middle of an echoed line
