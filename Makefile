@@ -106,34 +106,40 @@ layout-plot:
 # ------------------------------------------------------------------
 # Wire-load study
 # ------------------------------------------------------------------
-# Blocks and loop benches at each corner with every wire load doubled, by hand with MDLL_AT,
-# because with one worker a bench the loop bench runs close to signoff's 60-minute time-out and
-# the blocks bench to its 40. Each run keeps signoff's folder layout. A bench that fails leaves
-# its log and the others still run; the target then fails.
+# Blocks, loop and acquire benches at each corner and the mismatch bench at tt and ss with every
+# wire load doubled, by hand with MDLL_AT, all at once with one worker each. The blocks and loop
+# benches of a corner share their common decks through the study's own store, which is emptied
+# first. Each run keeps signoff's folder layout. A bench that fails leaves its log and the others
+# still run; the target then fails.
 
 WIRES_CORNERS ?= tt ss ff
+WIRES_MISMATCH_CORNERS ?= tt ss
 WIRES_JOBS    ?= 1
 WIRES_BASE    ?= $(RUN)
 WIRES_BASE_LABEL  ?= the sign-off run in $(WIRES_BASE)
 WIRES_STUDY_LABEL ?= the wire-study run in build/wires
 WIRES_OPTIONS ?=
+WIRES_RUNS = $(foreach c,$(WIRES_CORNERS),blocks_$(c) loop_$(c) acquire_$(c)) \
+             $(foreach c,$(WIRES_MISMATCH_CORNERS),mismatch_$(c))
 
 wires:
+	rm -rf build/wires && mkdir -p build/wires/shared_decks
 	status=0; \
-	for bench in loop blocks; do \
-	  for corner in $(WIRES_CORNERS); do \
-	    folder=build/wires/$${bench}_$$corner/spec/$$bench/$${corner}_wire_2.0; \
-	    rm -rf build/wires/$${bench}_$$corner && mkdir -p $$folder; \
-	    MDLL_CORNER=$$corner MDLL_AT=wire=2 MDLL_JOBS=$(WIRES_JOBS) SIGNOFF_DIR=$$folder \
-	      $(PYTHON) -m mdll.bench $$bench > $$folder/command.log 2>&1 || status=1; \
-	  done; \
+	for run in $(WIRES_RUNS); do \
+	  bench=$${run%_*}; corner=$${run##*_}; \
+	  case $$bench in acquire) module="mdll.acquire bench";; mismatch) module=mdll.mismatch;; *) module="mdll.bench $$bench";; esac; \
+	  folder=build/wires/$$run/spec/$$bench/$${corner}_wire_2.0; mkdir -p $$folder; \
+	  ( MDLL_CORNER=$$corner MDLL_AT=wire=2 MDLL_JOBS=$(WIRES_JOBS) SIGNOFF_DIR=$$folder \
+	    MDLL_SHARED_DECKS=$(CURDIR)/build/wires/shared_decks \
+	    $(PYTHON) -m $$module > $$folder/command.log 2>&1 ) & \
 	done; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
 	exit $$status
 
 # margin tables of doc/wires.rst from the base run and the study's folders; WIRES_OPTIONS names
 # the runs that were not made or stopped early (--no-run, --partial, --no-figure)
 wires-table:
-	$(PYTHON) -m mdll.wires --base $(WIRES_BASE) --study $(dir $(wildcard build/wires/blocks_*/spec build/wires/loop_*/spec)) \
+	$(PYTHON) -m mdll.wires --base $(WIRES_BASE) --study $(dir $(wildcard build/wires/*_*/spec)) \
 	    --base-label "$(WIRES_BASE_LABEL)" --study-label "$(WIRES_STUDY_LABEL)" --first-section 3 $(WIRES_OPTIONS)
 
 clean:

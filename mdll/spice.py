@@ -13,7 +13,7 @@ text (every include that is not the kit's read in, comment lines left out, the k
 size and time, and ngspice's own file and start-up lines). The first bench to reach a key runs the
 deck and keeps its outputs; a bench that reaches the same key waits for that run and takes its
 outputs. The store lies in the run's own spec folder, which signoff empties before every run, so
-no output outlives its run.
+no output outlives its run. A study by hand names its own store in $MDLL_SHARED_DECKS.
 """
 
 import fcntl
@@ -198,11 +198,15 @@ def deck_key(deck, environment):
 
 
 def shared_store():
-    """The folder where benches of one sign-off run share their decks, or None by hand (signoff
-    alone sets $SIGNOFF_NETLIST)."""
-    if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+    """The folder where the benches of one run share their decks: the sign-off run's spec folder
+    (signoff alone sets $SIGNOFF_HEADER), or $MDLL_SHARED_DECKS for a study by hand, which the
+    study empties first. None otherwise."""
+    if os.environ.get("MDLL_SHARED_DECKS"):
+        store = Path(os.environ["MDLL_SHARED_DECKS"])
+    elif "SIGNOFF_DIR" in os.environ and "SIGNOFF_HEADER" in os.environ:
+        store = Path(os.environ["SIGNOFF_DIR"]).resolve().parents[1] / "shared_decks"
+    else:
         return None
-    store = Path(os.environ["SIGNOFF_DIR"]).resolve().parents[1] / "shared_decks"
     store.mkdir(parents=True, exist_ok=True)
     return store
 

@@ -89,7 +89,7 @@ def test_second_bench_takes_the_first_ones_outputs(tmp_path, monkeypatch):
     for bench in ("blocks", "loop"):
         folder = bench_folder(tmp_path, bench)
         monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-        monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+        monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
         results.append(spice.run("ring", deck(folder)))
     assert len(ran) == 1 and ran[0].parent.parent.name == "blocks"
     figures, text, folder = results[1]
@@ -109,7 +109,7 @@ def test_a_failed_run_is_not_kept(tmp_path, monkeypatch):
     for bench in ("blocks", "loop"):
         folder = bench_folder(tmp_path, bench)
         monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-        monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+        monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
         with pytest.raises(spice.SimulationError):
             spice.run("ring", deck(folder))
     assert len(ran) == 2
@@ -117,7 +117,11 @@ def test_a_failed_run_is_not_kept(tmp_path, monkeypatch):
 
 def test_runs_by_hand_share_nothing(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("MDLL_SHARED_DECKS", raising=False)
     assert spice.shared_store() is None
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "fits" / "tt"))
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert spice.shared_store() is None
+    monkeypatch.setenv("MDLL_SHARED_DECKS", str(tmp_path / "study"))
+    assert spice.shared_store() == tmp_path / "study"
