@@ -107,31 +107,36 @@ layout-plot:
 # Wire-load study
 # ------------------------------------------------------------------
 # Blocks, loop and acquire benches at each corner and the mismatch bench at tt and ss with every
-# wire load doubled, by hand with MDLL_AT, all at once with one worker each. The blocks and loop
-# benches of a corner share their common decks through the study's own store, which is emptied
-# first. Each run keeps signoff's folder layout. A bench that fails leaves its log and the others
-# still run; the target then fails.
+# wire load doubled, by hand with MDLL_AT. The blocks bench writes the corner's fit at wire = 2,
+# and the acquire and mismatch benches of that corner start from it once it is written, as the
+# logic's search and calibration would run on the slowed ring. The blocks and loop benches of a
+# corner share their common decks through the study's own store, which is emptied first. Each run
+# keeps signoff's folder layout. A bench that fails leaves its log and the others still run; the
+# target then fails.
 
 WIRES_CORNERS ?= tt ss ff
 WIRES_MISMATCH_CORNERS ?= tt ss
-WIRES_JOBS    ?= 1
+WIRES_JOBS    ?= 2
 WIRES_BASE    ?= $(RUN)
 WIRES_BASE_LABEL  ?= the sign-off run in $(WIRES_BASE)
 WIRES_STUDY_LABEL ?= the wire-study run in build/wires
 WIRES_OPTIONS ?=
-WIRES_RUNS = $(foreach c,$(WIRES_CORNERS),blocks_$(c) loop_$(c) acquire_$(c)) \
-             $(foreach c,$(WIRES_MISMATCH_CORNERS),mismatch_$(c))
+WIRES_RUN = MDLL_CORNER=$$corner MDLL_AT=wire=2 MDLL_JOBS=$(WIRES_JOBS) \
+	MDLL_SHARED_DECKS=$(CURDIR)/build/wires/shared_decks
 
 wires:
-	rm -rf build/wires && mkdir -p build/wires/shared_decks
+	rm -rf build/wires && mkdir -p build/wires/shared_decks build/wires/fits
 	status=0; \
-	for run in $(WIRES_RUNS); do \
-	  bench=$${run%_*}; corner=$${run##*_}; \
-	  case $$bench in acquire) module="mdll.acquire bench";; mismatch) module=mdll.mismatch;; *) module="mdll.bench $$bench";; esac; \
-	  folder=build/wires/$$run/spec/$$bench/$${corner}_wire_2.0; mkdir -p $$folder; \
-	  ( MDLL_CORNER=$$corner MDLL_AT=wire=2 MDLL_JOBS=$(WIRES_JOBS) SIGNOFF_DIR=$$folder \
-	    MDLL_SHARED_DECKS=$(CURDIR)/build/wires/shared_decks \
-	    $(PYTHON) -m $$module > $$folder/command.log 2>&1 ) & \
+	study() { bench=$$1; corner=$$2; shift 2; fit=$(CURDIR)/build/wires/fits/$$corner.json; \
+	  folder=build/wires/$${bench}_$$corner/spec/$$bench/$${corner}_wire_2.0; mkdir -p $$folder; \
+	  case $$bench in blocks) own=MDLL_FIT_OUT=$$fit;; acquire|mismatch) own=MDLL_FIT=$$fit;; *) own=;; esac; \
+	  env $(WIRES_RUN) SIGNOFF_DIR=$$folder $$own $(PYTHON) -m "$$@" > $$folder/command.log 2>&1; }; \
+	for corner in $(WIRES_CORNERS); do \
+	  study loop $$corner mdll.bench loop & \
+	  ( study blocks $$corner mdll.bench blocks || exit 1; \
+	    study acquire $$corner mdll.acquire bench & acquire=$$!; \
+	    case " $(WIRES_MISMATCH_CORNERS) " in *" $$corner "*) study mismatch $$corner mdll.mismatch || exit 1;; esac; \
+	    wait $$acquire ) & \
 	done; \
 	for job in $$(jobs -p); do wait $$job || status=1; done; \
 	exit $$status

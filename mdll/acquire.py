@@ -14,6 +14,7 @@ lock point of the corner's fit with one reference edge moved 1 ns early and one 
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -358,12 +359,17 @@ def model_rows(corner_fit, band, volts, n, m=M_DEFAULT, code=model.MID_CODE, bur
     return rows, pumped
 
 
+def corner_fit_file():
+    """The corner's committed fit, or $MDLL_FIT (a study's own fit, such as the wire study's)."""
+    corner = spice.current_corner()["name"]
+    return Path(os.environ.get("MDLL_FIT", spice.ROOT / "fits" / f"{corner}.json"))
+
+
 def bench():
     """Acquisition on transistors from the corner's worst residual, handed over in the deck by the
     logic's rule, with the cycle model's figures from the same start beside them."""
     before = os.times()
-    corner = spice.current_corner()["name"]
-    corner_fit = model.load_fit(spice.ROOT / "fits" / f"{corner}.json")
+    corner_fit = model.load_fit(corner_fit_file())
     (n, band, residual), preset = worst_start(corner_fit)
     say("acquire_n", n)
     say("acquire_band", band)
@@ -405,8 +411,7 @@ def main():
         bench()
         return
     if sys.argv[1:2] == ["flag"]:
-        corner = spice.current_corner()["name"]
-        corner_fit = model.load_fit(spice.ROOT / "fits" / f"{corner}.json")
+        corner_fit = model.load_fit(corner_fit_file())
         band, volts = corner_fit.extra["lock_band"], corner_fit.extra["lock_vctrl_v"]
         for key, value in flag_figures(band, volts, model.MID_CODE).items():
             print(f"{key} = {value}", flush=True)
