@@ -38,12 +38,18 @@ loop:
 acquire:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m mdll.acquire bench
 
-# model fits for the logic bench, one blocks bench run a corner
+# model fits for the logic and acquire benches, one blocks bench run a corner, and the loop
+# run's parameters from the loop bench's own fit, which the loop bench starts from ahead of its fit
 fits:
 	mkdir -p fits build
 	for corner in tt ss ff; do \
-	  MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner \
+	  rm -rf build/fits/$$corner; \
+	  MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner/blocks \
+	    MDLL_SHARED_DECKS=$(CURDIR)/build/fits/$$corner/shared_decks \
 	    $(PYTHON) -m mdll.bench blocks > build/fits-$$corner.log || exit 1; \
+	  MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner/loop \
+	    MDLL_SHARED_DECKS=$(CURDIR)/build/fits/$$corner/shared_decks \
+	    $(PYTHON) -m mdll.bench loop-start > build/fits-loop-$$corner.log || exit 1; \
 	done
 
 # ring sweep for the datasheet's tuning curves, 7 control voltages in each of 16 bands

@@ -10,9 +10,11 @@ runs the blocks bench's cold starts and model figures at every ratio on a fit fi
 """
 
 import copy
+import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -552,12 +554,10 @@ def release_window(time, waves, half):
             "release_bracketed": inside}
 
 
-def transistor_loop(band, code, start_volts):
-    """One run from the release to the last reference edge. Returns the waves and the power."""
-    closing = FIRST_EDGE + (CYCLES - CLOSING - 1) * model.T_REF
-    stop = FIRST_EDGE + CYCLES * model.T_REF + 0.3e-9
-    params = fit.release_deck(band, start_volts, stop, code) | {"tpower": f"{closing:.6g}"}
-    values, text, folder = spice.run("loop", (BENCHES / "loop.sp").read_text(), params)
+def transistor_loop(params, name="loop"):
+    """One run from the release to the last reference edge (loop_deck's parameters). Returns the
+    waves and the power."""
+    values, text, folder = spice.run(name, (BENCHES / "loop.sp").read_text(), params)
     (idd,) = spice.require(values, ["loop_idd"], text, "loop")
     return edges.read_wrdata(folder / "loop.txt"), -idd
 
@@ -643,11 +643,9 @@ def calibrate(corner_fit):
     return int(reached["band"]), int(reached["code"])
 
 
-def loop():
-    started, before = time.time(), os.times()
-    # This bench's decks lead the sign-off's wall time, so it takes twice the other benches'
-    # workers, and they give way to it.
-    fit.JOBS = LOOP_JOBS
+def loop_inputs():
+    """The loop bench's fit, lock point and calibration. Returns the fit, band, code, lock and
+    start voltages and the lock figures."""
     pump = fit.pump_figures()
     rings = fit.ring_points(pump)
     results = dict(zip(["pfd"] + rings, fit.parallel(lambda job: one_block(job, pump), ["pfd"] + rings)))
@@ -660,8 +658,6 @@ def loop():
     locked_volts, figures = lock_figures(corner_fit, bare, band, results["pfd"])
     if not figures["rmf_done"]:
         raise edges.MeasurementError("no lock-point figures for the loop's model")
-    for key, value in figures.items():
-        say(key, value)
     window_margins(corner_fit)
     calibrated, code = calibrate(corner_fit)
     if calibrated != band:
@@ -673,8 +669,57 @@ def loop():
         calibrated, code = calibrate(corner_fit)
         if calibrated != band:
             raise edges.MeasurementError(f"calibration moves between bands {band} and {calibrated}")
-    fit_volts = figures["rmf_vctrl_v"]
     start = model.offset_volts(corner_fit, band, locked_volts, STEP_ERROR)
+    return corner_fit, band, code, locked_volts, start, figures, pump
+
+
+def loop_deck(band, code, start_volts):
+    """Parameters of the loop run from the release to the last reference edge."""
+    closing = FIRST_EDGE + (CYCLES - CLOSING - 1) * model.T_REF
+    stop = FIRST_EDGE + CYCLES * model.T_REF + 0.3e-9
+    return fit.release_deck(band, start_volts, stop, code) | {"tpower": f"{closing:.6g}"}
+
+
+def loop_ahead():
+    """The loop run's parameters that 'make fits' kept with the committed fit, or None."""
+    path = spice.ROOT / "fits" / f"{spice.current_corner()['name']}.json"
+    try:
+        return model.load_fit(path).extra.get("loop_deck")
+    except (OSError, ValueError) as error:
+        print(f"no loop run ahead of the fit: {error}", flush=True)
+        return None
+
+
+def loop_start():
+    """'make fits': the loop bench's fit, lock point and calibration at the corner, whose loop
+    run parameters go into the fit file that the blocks bench wrote ($MDLL_FIT_OUT)."""
+    fit.JOBS = LOOP_JOBS
+    corner_fit, band, code, _, start, _, _ = loop_inputs()
+    target = os.environ["MDLL_FIT_OUT"]
+    with open(target) as handle:
+        note = json.load(handle)["note"]
+    written = model.load_fit(target)
+    written.extra["loop_deck"] = {key: str(value) for key, value in loop_deck(band, code, start).items()}
+    model.save_fit(written, target, note)
+    for key, value in written.extra["loop_deck"].items():
+        print(f"  loop deck {key} = {value}")
+
+
+def loop():
+    started, before = time.time(), os.times()
+    # This bench's decks lead the sign-off's wall time, so it takes twice the other benches'
+    # workers, and they give way to it.
+    fit.JOBS = LOOP_JOBS
+
+    # The loop run is started at once on the parameters that 'make fits' found for this corner,
+    # beside the fit that sets them here. It is kept only if the fit gives the same parameters.
+    ahead = loop_ahead()
+    early = ThreadPoolExecutor(1)
+    guess = early.submit(transistor_loop, ahead) if ahead else None
+    corner_fit, band, code, locked_volts, start, figures, pump = loop_inputs()
+    for key, value in figures.items():
+        say(key, value)
+    fit_volts = figures["rmf_vctrl_v"]
     gain = corner_fit.loop_gain(N_RATED, band, locked_volts)
     up, down = corner_fit.currents(fit_volts, model.MID_CODE)
     say("band", band)
@@ -694,11 +739,21 @@ def loop():
     say("code_model", model.pick_trim(corner_fit, locked_volts))
     say("code", code)
     say("one_cycle_map", model.one_cycle_map(corner_fit, N_RATED, band, locked_volts, code))
+    params = {key: str(value) for key, value in loop_deck(band, code, start).items()}
+    taken = guess is not None and params == ahead
+    say("loop_run_ahead", int(taken))
+    if guess is not None and not taken:
+        # both runs write the folder loop, so the one ahead must end first
+        print(f"loop run ahead of the fit on {ahead} differs from {params}, so it is run again", flush=True)
+        try:
+            guess.result()
+        except (spice.SimulationError, edges.MeasurementError) as error:
+            print(f"loop run ahead of the fit failed: {error}", flush=True)
 
     # the loop run, with the free ring's step floor and the release's kick at lock beside it
     def run(kind):
         if kind == "loop":
-            return transistor_loop(band, code, start)
+            return guess.result() if taken else transistor_loop(params)
         if kind == "release":
             return release_run(band, locked_volts)
         return step_floor(band, locked_volts)
@@ -810,7 +865,7 @@ def ratios(path):
 
 
 def main():
-    benches = {"blocks": blocks, "loop": loop, "balance": balance}
+    benches = {"blocks": blocks, "loop": loop, "balance": balance, "loop-start": loop_start}
     if sys.argv[1:2] == ["ratios"] and len(sys.argv) == 3:
         benches["ratios"] = lambda: ratios(sys.argv[2])
     elif len(sys.argv) != 2 or sys.argv[1] not in benches:

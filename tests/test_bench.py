@@ -278,3 +278,16 @@ def test_balance_bench_needs_every_point():
     del run["cp_balance_0v40_ps"]
     with pytest.raises(MeasurementError, match="cp_balance_0v40_ps"):
         bench.balance_figures(run)
+
+
+# ------------------------------------------------------------------
+# Loop run ahead of the fit
+# ------------------------------------------------------------------
+
+def test_loop_parameters_keep_their_text_through_the_fit_file(tmp_path):
+    corner_fit = model.load_fit(Path(__file__).resolve().parent.parent / "fits" / "tt.json")
+    params = {key: str(value) for key, value in bench.loop_deck(8, 16, 0.3412345678).items()}
+    corner_fit.extra["loop_deck"] = params
+    model.save_fit(corner_fit, tmp_path / "tt.json", "test")
+    assert model.load_fit(tmp_path / "tt.json").extra["loop_deck"] == params
+    assert params["vc0"] == "0.341235" and params["code"] == "16"
