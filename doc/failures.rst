@@ -1885,3 +1885,40 @@ on 9ca70aa at wire = 1) all have the error's sign, with a slope of 0.960, 0.973 
 mean DC current at tt, ss and ff and a worst departure from the line of 2.35, 1.58 and 2.85%. The
 mismatch, loop and acquire benches were not rerun with the changed PFD, and the top level's selp
 and selr nets each carry 6 more fins of gate than before.
+
+1.122 Output buffer's chain deck without an operating point at ff
+-----------------------------------------------------------------
+
+The failure of 1.71 came from the trip search. The chain deck bisected the source's DC value with
+20 cold operating points, each with the stand-in driver and the buffer's four inverters free. At
+ff two of them, 3.8 and 9.5 mV above the trip at 0.3465 V, did not converge (gmin stepping,
+source stepping and the transient operating point all failed, NaN on every node). A failed point
+left no gap, so the bisection took the wrong branch and ended 3.7 mV off the trip, and the deck
+failed on the error lines. The chain deck alone was then run by hand at the corner named
+(schematic, on d0326da with each change). Three variants were tried.
+
+- Two DC sweeps (1 mV, then 1 uV) bracketed the trip before the servo, since a sweep starts each
+  point from the last one's solution. The trip converged at ff and ss, and then the .noise
+  operating points of stages 3 and 4 failed at ff. Those have the stages ahead of the held node
+  free at their trip.
+- The DC iteration limit (itl1) at 1000 as well. ff converged, and ss failed in stage 2's .noise
+  operating point, where it had converged with the default limit. A shunt conductance (gshunt) of
+  1e-15 and 1e-12 S passed and failed at random in the same way.
+- Every other node held during each stage's .noise. All operating points converged at tt, ss and
+  ff. The stages' spectra agreed within 6e-5 with runs that held only the nodes ahead of the
+  stage, so the held nodes behind it change nothing. With its input alone held, the last stage
+  had read 1.64 against 1.00 nV/rtHz at 10 MHz at ff, the noise of the free stages ahead leaking
+  through the 1 mohm hold.
+
+The deck now finds the trip levels from the output back. Each stage's input is swept in 1 mV
+steps with every other node held, and the level that puts its output at its own level is
+interpolated. No operating point sees more than one free stage, and the servo is gone. Each node's
+offset from its level, with the others held, is printed and must stay under 5 mV. The output
+buffer's and the reference receiver's decks then converged at tt, ss and ff, at ss with -40 °C
+and 0.665 V, at ff with 125 °C at 0.735 and 0.665 V, at tt with -40 °C and at wire = 2 at the
+three corners, with every node within 0.27 mV of its level, in 0.6 to 1.7 CPU-s a deck. The white
+jitter per output edge is 117.9 fs at tt and 246.4 fs at ss as before (blocks bench of the sign-off
+run of 483a8af, noise log at ss), and 59.5 fs at ff, which gives the buffer a share of 0.013 ps
+there. The receiver's 55.5 fs at tt is unchanged. The noise log at ff was completed with this deck
+alone by ``python3 -m mdll.budget buffer``, since the buffer's share does not pass through the
+loop.

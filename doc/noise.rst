@@ -118,19 +118,24 @@ current builds up during the pulse, and its cascode nodes drain into vctrl for a
 Both blocks are chains of inverters, and each deck is the block's own bench with its loads and
 source impedance (the 50 ohm source and pad for the receiver, the weak ring-like driver for the
 buffer). The bench's transient runs first and gives the crossing time and the slope of every
-node on the edge that makes the output's rising edge. A servo in series with the source then
-holds the output at mid-supply in the operating point. A bisection on the source's DC value did
-not serve alone, because operating points within microvolts of the trip of the buffer's five
-inverters failed to converge, so it only brings the servo close. The servo reaches the source
-through an inductor of 1 TH, which leaves a loop gain under 1e-8 at 1 kHz, the lowest frequency
-of the noise runs.
+node on the edge that makes the output's rising edge.
 
-Each stage's own noise is then referred to its input with .noise, with that input held at its
-trip-point level through 1 mohm. Referring a later stage back to the chain's input instead would
-put it about 1e-12 under the first stage's noise, below the precision of the output. The
-receiver's first stage is not held, so the 50 ohm source's and the pad's noise stay in its share.
-The buffer's input node belongs to the ring, whose noise is already counted, so its first stage
-is held.
+The trip levels are then found from the output back. Each node ahead of the output has a holder,
+a source behind 1 Tohm that is brought down to 1 mohm to hold the node. Each stage's input is
+swept in 1 mV steps with every other node held, and the level that puts the stage's output at its
+own level (mid-supply for the output) is interpolated between two points of the sweep. The
+source is swept last, for the first node's level. No operating point thus sees more than one free
+stage. A whole chain free within millivolts of its trip has a gain of 1e6 or more, and such
+operating points failed to converge at ff (design failures, section 1.122). Each node's offset
+from its level with the other nodes held is printed, and an offset over 5 mV fails the deck.
+
+Each stage's own noise is then referred to its input with .noise, with that input and every other
+node ahead of the output held at their levels through 1 mohm. Referring a later stage back to the
+chain's input instead would put it about 1e-12 under the first stage's noise, below the precision
+of the output. With the earlier stages free at their trip, their noise leaked through the hold
+into the stage under test. The receiver's first stage is not held, so the 50 ohm source's and the
+pad's noise stay in its share. The buffer's input node belongs to the ring, whose noise is
+already counted, so its first stage is held.
 
 A slow noise voltage at a stage's input moves its threshold, and the edge moves by that voltage
 over the slope at the input. White noise is averaged over the stage's delay (input crossing to
@@ -186,14 +191,16 @@ referred to the stage's input.
      - 6.5
      - 55.9
    * - Buffer 4 (n3 to ckout)
-     - 1.50
-     - 14
+     - 1.28
+     - 13
      - 7.8
      - 76.3
 
 This gives 55.5 fs of white jitter per reference edge (rj_reference_edge_white_fs) and 118 fs per
 output edge (rj_outbuf_edge_white_fs). The first stage of each chain dominates, since it sees the
-slowest edge. The decks took 1.7 and 2.5 CPU-s.
+slowest edge. The decks took 1.7 and 2.5 CPU-s. Buffer 4's row comes from the buffer's chain deck
+alone at tt with every other node held (1.0 CPU-s). With only its input held it read 1.50 and 14
+nV/rtHz, the leak of the stages ahead, and the per-edge figures were the same.
 
 4. Per-period jitter
 ====================
@@ -393,5 +400,5 @@ and over three sub-bands, for the reference's error as for the ring, period and 
 replacement with no loop gain must pass the reference's variance whole. The chain arithmetic is
 checked on synthetic waves with known crossings and slopes and on stage spectra with a known per-edge
 variance, where twice the noise power must give twice the variance and twice the slope a quarter.
-The chain deck's text is checked for the servo, the holders and the spectra. Missing, duplicated,
+The chain deck's text is checked for the order of the sweeps, the holders and the spectra. Missing, duplicated,
 garbled and truncated noise tables, chain logs and stage spectra must fail.

@@ -3,11 +3,13 @@
 # ------------------------------------------------------------------
 """python3 -m mdll.budget tables RUN [--noise CORNER=LOG ...] [--label TEXT]
 python3 -m mdll.budget noise RUN
+python3 -m mdll.budget buffer LOG
 
 RUN is a sign-off run's folder, with the blocks, loop and mismatch benches under spec/.
 'tables' writes doc/budget_tables.rst. 'noise' runs the random-jitter decks at the corner that
 MDLL_CORNER names, at the lock point that the run's loop bench found there, and prints the figures
-in the form that --noise reads.
+in the form that --noise reads. 'buffer' takes a noise log whose output buffer deck failed, runs
+that deck again at MDLL_CORNER and prints the log with the buffer's share and the total.
 """
 
 import argparse
@@ -449,10 +451,36 @@ def noise_run(run):
     if failed:
         raise BudgetError(f"no rj_ps: the {', '.join(failed)} chain deck failed")
 
+def buffer_again(path):
+    """The noise log at path with its failed output buffer deck run again alone. The buffer's
+    edges reach the output without the loop, so its share needs no other deck, and the total is
+    the root-sum-square of the shares, as the estimate makes it."""
+    from mdll import noise
+
+    text = log_text(path)
+    figures = read_noise_log(text, str(path))
+    if figures["failed"] != ["outbuf"]:
+        raise BudgetError(f"{path}: the output buffer's deck alone must have failed, "
+                          f"the log names {', '.join(figures['failed']) or 'no failed deck'}")
+    lines = [line for line in text.rstrip("\n").split("\n") if line.split()[:1] != ["failed_chain"]]
+    if lines[-1] != noise.NOTE:
+        raise BudgetError(f"{path}: the log does not end with the estimate's note")
+    for line in lines[:-1]:
+        print(line, flush=True)
+    print("# the output buffer's chain deck run again alone, rj_ps the root-sum-square of the shares", flush=True)
+    chain = noise.run_chain("outbuf")
+    buffer = noise.buffer_share(chain) * 1e12
+    shares = [figures[key] for key, _, _ in RJ_SHARES if key != "rj_outbuf_ps"] + [buffer]
+    print(f"rj_outbuf_ps = {buffer:.4g}")
+    print(f"rj_outbuf_edge_white_fs = {math.sqrt(chain['white']) * 1e15:.4g}")
+    print(f"rj_ps = {rss(shares):.4g}")
+    print(lines[-1])
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m mdll.budget")
-    parser.add_argument("action", choices=["tables", "noise"])
-    parser.add_argument("run")
+    parser.add_argument("action", choices=["tables", "noise", "buffer"])
+    parser.add_argument("run", help="the sign-off run's folder, or the noise log for 'buffer'")
     parser.add_argument("--noise", action="append", default=[], metavar="CORNER=LOG")
     parser.add_argument("--label", default=None)
     parser.add_argument("--output", default=str(OUTPUT))
@@ -460,6 +488,9 @@ def main():
     try:
         if arguments.action == "noise":
             noise_run(arguments.run)
+            return 0
+        if arguments.action == "buffer":
+            buffer_again(arguments.run)
             return 0
         logs = {}
         for item in arguments.noise:

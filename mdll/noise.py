@@ -44,7 +44,6 @@ CHAINS = {
                "with_input": False},
 }
 TRIP_TOLERANCE = 5e-3
-SERVO_GAIN = 1.0
 
 NOTE = ("rj_ps is a model estimate, not a simulated jitter. It joins the ring's ISF from charge "
         "kicks in one transient with device noise from .noise at points of the cycle and at the "
@@ -176,21 +175,26 @@ def read_bias_table(text):
 
 
 def read_chain_log(text, nodes):
-    """The chain deck's trip point (V at the source), its output's offset from mid-supply (V) and
-    the held level of every node ahead of the output."""
-    trip, offset = _single(text, "chain_trip", 2)
-    if abs(offset) > TRIP_TOLERANCE:
-        raise NoiseTableError(f"the output sits {offset * 1e3:.1f} mV from mid-supply at the trip point")
-    bias = {}
-    for number, fields in _rows(text, "chain_bias", 2):
-        if fields[0] not in nodes[:-1]:
-            raise NoiseTableError(f"line {number}: unknown node {fields[0]!r}")
-        if fields[0] in bias:
-            raise NoiseTableError(f"line {number}: node {fields[0]} given twice")
-        bias[fields[0]] = _number(fields[1], number)
-    if set(bias) != set(nodes[:-1]):
-        raise NoiseTableError(f"bias missing for {sorted(set(nodes[:-1]) - set(bias))}")
-    return {"trip": trip, "offset": offset, "bias": bias}
+    """The chain deck's trip point (V at the source), the held level of every node ahead of the
+    output and each node's offset from its level when it alone is free (V). The output's level
+    is mid-supply, and its offset is also given as offset."""
+    trip, = _single(text, "chain_trip", 1)
+    found = {}
+    for prefix, wanted in (("chain_bias", nodes[:-1]), ("chain_offset", nodes)):
+        values = found[prefix] = {}
+        for number, fields in _rows(text, prefix, 2):
+            if fields[0] not in wanted:
+                raise NoiseTableError(f"line {number}: unknown node {fields[0]!r}")
+            if fields[0] in values:
+                raise NoiseTableError(f"line {number}: node {fields[0]} given twice")
+            values[fields[0]] = _number(fields[1], number)
+        if set(values) != set(wanted):
+            raise NoiseTableError(f"{prefix} missing for {sorted(set(wanted) - set(values))}")
+    offsets = found["chain_offset"]
+    for node in nodes:
+        if abs(offsets[node]) > TRIP_TOLERANCE:
+            raise NoiseTableError(f"{node} sits {offsets[node] * 1e3:.1f} mV from its level at the trip point")
+    return {"trip": trip, "offset": offsets[nodes[-1]], "bias": found["chain_bias"], "offsets": offsets}
 
 
 def read_chain_spectra(folder, stages):
@@ -368,16 +372,20 @@ def chain_deck(bench, source, nodes, with_input):
     """The block's own bench with .noise of every stage at the trip point, after the bench's
     transient.
 
-    The source gets a DC value and an ac input beside its pulse, and a servo in series that
-    holds the output at mid-supply in the operating point. A bisection alone on a five-inverter
-    chain failed to converge near the trip, so it only brings the servo within a microvolt.
-    The servo's path runs through an inductor of 1 TH, which leaves under 1e-8 of loop gain at
-    1 kHz, and it is off for the transient.
+    The source gets a DC value and an ac input beside its pulse, and every node ahead of the
+    output a holder, a source behind 1 Tohm that is brought down to 1 mohm to hold the node. The
+    trip levels are found from the output back: each stage's input is swept with every other
+    node held, and the level that puts the stage's output at its own level (mid-supply for the
+    output) is read between two points of the sweep. The source is swept last, for the first
+    node's level. No operating point therefore sees more than one free stage. A whole chain free
+    within millivolts of its trip has a gain of 1e6 or more, and such points failed to converge.
 
-    Each stage's own noise, referred to its input, comes from .noise with that input held at
-    its trip-point level. Referred back to the chain's input, a later stage's noise sits 1e-12
-    under the first stage's, below the precision of the output. The first stage of a chain with
-    its own input (the pad) is not held, so the source's noise stays in.
+    Each stage's own noise, referred to its input, comes from .noise with that input and every
+    other node ahead of the output held at their levels. Referred back to the chain's input, a
+    later stage's noise sits 1e-12 under the first stage's, below the precision of the output.
+    The first stage of a chain with its own input (the pad) is not held, so the source's noise
+    stays in. Before each .noise an operating point with the same holders gives the free node's
+    offset from its level.
     """
     lines = bench.rstrip().split("\n")
     if any(line.strip().lower().startswith(".control") for line in lines):
@@ -387,33 +395,54 @@ def chain_deck(bench, source, nodes, with_input):
         raise ValueError(f"{len(found)} lines define {source}, 1 expected")
     fields = lines[found[0]].split()
     positive = fields[1]
-    lines[found[0]] = " ".join([fields[0], f"{positive}_drive", fields[2], "dc 0 ac 1"] + fields[3:])
+    lines[found[0]] = " ".join(fields[:3] + ["dc 0 ac 1"] + fields[3:])
     if lines[-1].strip().lower() != ".end":
         raise ValueError("the bench does not end with .end")
-    output = nodes[-1]
+    last = len(nodes) - 1
     holders = "\n".join(f"vhold{index} hold{index} 0 dc 0 ac 1\nrhold{index} {node} hold{index} 1e12 noisy=0"
                          for index, node in enumerate(nodes[:-1]))
-    biases = "\n".join(f"alter vhold{index} dc = v({node})\nlet level = v({node})\n"
-                        f"echo \"chain_bias {node} $&level\"" for index, node in enumerate(nodes[:-1]))
-    spectra = []
-    for stage in range(1, len(nodes)):
-        held = not (stage == 1 and with_input)
-        reference = f"vhold{stage - 1}" if held else source
-        block = [f"noise v({nodes[stage]}) {reference} dec 5 1e3 1e11", "setplot previous",
-                 f"wrdata chain_stage{stage}.txt inoise_spectrum", "destroy all"]
-        if held:
-            block = [f"alter rhold{stage - 1} = 1e-3"] + block + [f"alter rhold{stage - 1} = 1e12"]
-        spectra += block
-    spectra = "\n".join(spectra)
+
+    def hold(indices, ohms):
+        return [f"alter rhold{index} = {ohms}" for index in indices]
+
+    def crossing(swept, node, level, name):
+        # the sweep's points on the first point's side come first, so their count indexes the
+        # point past the crossing
+        return [f"let error = v({node}) - {level}",
+                "let past = mean((error * error[0]) gt 0) * length(error)",
+                f"let found = v({swept})[past - 1] - error[past - 1] * (v({swept})[past] - v({swept})[past - 1])"
+                " / (error[past] - error[past - 1])",
+                f'set {name} = "$&found"', "destroy all"]
+
+    search = [f"alter {source} dc = 0", "op", "let supply = v(vdd)", "let level = 0.5 * v(vdd)",
+              'set supply = "$&supply"', f'set level{last} = "$&level"', "destroy all"]
+    for stage in range(last, 0, -1):
+        held = [stage - 1, *range(stage + 1, last)]
+        search += hold(held, "1e-3") + [f"dc vhold{stage - 1} 0 $supply 1m"]
+        search += crossing(f"hold{stage - 1}", nodes[stage], f"$level{stage}", f"level{stage - 1}")
+        search += hold(held, "1e12") + [f"alter vhold{stage - 1} dc = $level{stage - 1}"]
+    search += hold(range(1, last), "1e-3") + [f"dc {source} 0 $supply 1m"]
+    search += crossing(positive, nodes[0], "$level0", "trip") + hold(range(1, last), "1e12")
+    search += [f"alter {source} dc = $trip", 'echo "chain_trip $trip"'] + [f'echo "chain_bias {node} $level{index}"'
+                                                 for index, node in enumerate(nodes[:-1])]
+
+    def offset(index, held):
+        return hold(held, "1e-3") + ["op", f"let offset = v({nodes[index]}) - $level{index}",
+                                     f'echo "chain_offset {nodes[index]} $&offset"', "destroy all"]
+
+    spectra = offset(0, range(1, last)) + hold(range(1, last), "1e12")
+    for stage in range(1, last + 1):
+        reference = source if stage == 1 and with_input else f"vhold{stage - 1}"
+        held = [index for index in range(last) if index != stage and (index != 0 or reference != source)]
+        spectra += offset(stage, held)
+        spectra += [f"noise v({nodes[stage]}) {reference} dec 5 1e3 1e11", "setplot previous",
+                    f"wrdata chain_stage{stage}.txt inoise_spectrum", "destroy all"]
+        spectra += hold(held, "1e12")
+    search, spectra = "\n".join(search), "\n".join(spectra)
     probe = f"""
 * ------------------------------------------------------------------
-* Trip-point servo, stage holders and spectra (probes)
+* Stage holders, trip levels and spectra (probes)
 * ------------------------------------------------------------------
-eservo     {positive} {positive}_drive servo_out 0 1
-eservo_mid servo_mid 0 vdd 0 0.5
-eservo_amp servo_amp 0 {output} servo_mid 0
-lservo     servo_amp servo_out 1e12
-rservo     servo_out 0 1 noisy=0
 {holders}
 
 * KLU breaks .noise, so this deck takes the default sparse solver.
@@ -423,43 +452,8 @@ run
 wrdata chain.txt {" ".join(f"v({node})" for node in nodes)}
 destroy all
 
-* coarse trip by bisection, then the servo for the last microvolt
-alter {source} dc = 0
-op
-let gap = v({output}) - 0.5 * v(vdd)
-let supply = v(vdd)
-set low_gap = "$&gap"
-set supply = "$&supply"
-destroy all
-let lo = 0
-let hi = $supply
-let rising = 1
-if $low_gap > 0
-  let rising = -1
-end
-repeat 20
-  let mid = (lo + hi) / 2
-  alter {source} dc = mid
-  op
-  let gap = v({output}) - 0.5 * v(vdd)
-  set gap = "$&gap"
-  destroy all
-  if rising * $gap > 0
-    let hi = mid
-  else
-    let lo = mid
-  end
-end
-let mid = (lo + hi) / 2
-alter {source} dc = mid
-let servo = -{SERVO_GAIN:g} * rising
-alter @eservo_amp[gain] = servo
-op
-let gap = v({output}) - 0.5 * v(vdd)
-let trip = v({positive})
-echo "chain_trip $&trip $&gap"
-{biases}
-destroy all
+* trip levels from the output back
+{search}
 
 * stage spectra
 {spectra}
@@ -528,6 +522,13 @@ def sequence_psd(frequencies, chain, rate):
     the white variance spread evenly up to half the rate."""
     frequencies = np.asarray(frequencies, dtype=float)
     return chain["flicker"] / frequencies + 2 * chain["white"] / rate
+
+
+def buffer_share(chain, n=N_RATED):
+    """rms of the output buffer's edge jitter over the band (s). The buffer's edges reach the output
+    without the loop, so this share needs the chain deck alone."""
+    frequencies = np.geomspace(BAND[0], BAND[1], 2001)
+    return integrate(frequencies, sequence_psd(frequencies, chain, n * model.F_REF))
 
 
 # ------------------------------------------------------------------
@@ -704,9 +705,8 @@ def estimate(fit, band, volts, isf, stage, bias, chains, n=N_RATED):
     icp = (up + down) / 2
     pump = pump_sequence(frequencies, pump_white, pump_flicker, fit.t_on, icp)
 
-    # reference edges through the loop, buffer edges straight to the output
+    # reference edges through the loop, buffer edges straight to the output (buffer_share)
     reference = sequence_psd(frequencies, chains["refrx"], model.F_REF)
-    outbuf = sequence_psd(frequencies, chains["outbuf"], n * model.F_REF)
 
     gain = fit.loop_gain(n, band, volts)
     beta = fit.beta
@@ -718,7 +718,7 @@ def estimate(fit, band, volts, isf, stage, bias, chains, n=N_RATED):
     bias_rms = integrate(frequencies, 2 * psd["period"] * (1 - share))
     pump_rms = integrate(frequencies, 2 * psd["pump"])
     reference_rms = integrate(frequencies, 2 * psd["reference"])
-    outbuf_rms = integrate(frequencies, outbuf)
+    outbuf_rms = buffer_share(chains["outbuf"], n)
     total = math.sqrt(ring_white ** 2 + ring_flicker ** 2 + bias_rms ** 2 + pump_rms ** 2
                       + reference_rms ** 2 + outbuf_rms ** 2)
 

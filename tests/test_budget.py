@@ -228,3 +228,34 @@ def test_noise_log_that_is_not_consistent_fails():
         budget.read_noise_log(NOISE_LOG.replace("failed_chain outbuf\n", ""))
     with pytest.raises(budget.BudgetError, match="no figure for rj_pump_ps"):
         budget.read_noise_log(NOISE_LOG.replace("rj_pump_ps = 0.12\n", ""))
+
+
+def test_buffer_run_again_completes_the_log(tmp_path, monkeypatch, capsys):
+    from mdll import noise
+
+    log = tmp_path / "noise.log"
+    log.write_text(NOISE_LOG + noise.NOTE + "\n")
+    chain = {"white": (60e-15) ** 2, "flicker": 0.0}
+    monkeypatch.setattr(noise, "run_chain", lambda name: chain)
+    budget.buffer_again(log)
+    text = capsys.readouterr().out
+    assert "failed_chain" not in text and text.rstrip().endswith(noise.NOTE)
+    figures = budget.read_noise_log(text)
+    # white edge jitter spread evenly to half of 16 times 250 MHz, 10 kHz to 100 MHz of it
+    buffer = 60e-3 * np.sqrt(2 * (100e6 - 10e3) / (N * 250e6))
+    assert figures["rj_outbuf_ps"] == pytest.approx(buffer, rel=2e-3)
+    assert budget.read_log(text, ("rj_outbuf_edge_white_fs",))["rj_outbuf_edge_white_fs"] == pytest.approx(60)
+    assert figures["rj_ps"] == pytest.approx(np.sqrt(0.517 ** 2 + buffer ** 2), rel=2e-3)
+    budget.rj_rows({"ff": figures})
+
+
+def test_buffer_run_again_needs_the_buffer_alone_failed(tmp_path):
+    from mdll import noise
+
+    log = tmp_path / "noise.log"
+    log.write_text(NOISE_LOG.replace("rj_reference_ps = 0.05\n", "") + "failed_chain refrx\n" + noise.NOTE + "\n")
+    with pytest.raises(budget.BudgetError, match="alone must have failed"):
+        budget.buffer_again(log)
+    log.write_text(NOISE_LOG)
+    with pytest.raises(budget.BudgetError, match="note"):
+        budget.buffer_again(log)

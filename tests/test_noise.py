@@ -238,19 +238,23 @@ CHAIN = ("in", "xrx.mid", "refck")
 
 def test_chain_log_reads():
     log = noise.read_chain_log(chain_log(), CHAIN)
-    assert log["trip"] == near(0.337398)
-    assert log["offset"] == near(-2.72326e-07)
-    assert log["bias"] == {"in": near(0.337398), "xrx.mid": near(0.336913)}
+    assert log["trip"] == near(0.337404)
+    assert log["offset"] == near(3.69109e-05)
+    assert log["bias"] == {"in": near(0.337404), "xrx.mid": near(0.336912)}
+    assert log["offsets"]["xrx.mid"] == near(-0.000156292)
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("chain_trip 0.337398 -2.72326E-07", "chain_trip 0.337398 -0.0072", "7.2 mV from mid-supply"),
-    ("chain_trip 0.337398 -2.72326E-07\n", "", "0 chain_trip lines"),
-    ("chain_trip 0.337398 -2.72326E-07", "chain_trip 0.337398", "1 fields, 2 expected"),
-    ("chain_bias xrx.mid 0.336913\n", "", "bias missing"),
-    ("chain_bias xrx.mid 0.336913", "chain_bias refck 0.336913", "unknown node 'refck'"),
-    ("chain_bias xrx.mid 0.336913", "chain_bias in 0.336913", "given twice"),
-    ("chain_bias xrx.mid 0.336913", "chain_bias xrx.mid O.336913", "not a number"),
+    ("chain_offset refck 3.69109E-05", "chain_offset refck -0.0072", "refck sits -7.2 mV from its level"),
+    ("chain_offset xrx.mid -0.000156292", "chain_offset xrx.mid 0.0051", "xrx.mid sits 5.1 mV"),
+    ("chain_offset in 1.22925E-10\n", "", "chain_offset missing for \\['in'\\]"),
+    ("chain_offset refck 3.69109E-05", "chain_offset ckout 3.69109E-05", "unknown node 'ckout'"),
+    ("chain_trip 0.337404\n", "", "0 chain_trip lines"),
+    ("chain_trip 0.337404", "chain_trip 0.337404 -2.7E-07", "2 fields, 1 expected"),
+    ("chain_bias xrx.mid 0.336912\n", "", "chain_bias missing"),
+    ("chain_bias xrx.mid 0.336912", "chain_bias refck 0.336912", "unknown node 'refck'"),
+    ("chain_bias xrx.mid 0.336912", "chain_bias in 0.336912", "given twice"),
+    ("chain_bias xrx.mid 0.336912", "chain_bias xrx.mid O.336912", "not a number"),
 ])
 def test_garbled_chain_log_fails(old, new, words):
     text = chain_log()
@@ -295,23 +299,40 @@ def test_missing_stage_spectrum_fails(tmp_path):
 def test_chain_deck_holds_each_stage_input():
     bench = "title\nvsrc src 0 pulse(0 1 1p 1p 1p 1n 2n)\nR1 src in 50\n.tran 1p 1n\n.end\n"
     deck = noise.chain_deck(bench, "vsrc", ("in", "x.mid", "out"), True)
-    assert "vsrc src_drive 0 dc 0 ac 1 pulse(0 1 1p 1p 1p 1n 2n)" in deck
-    assert "eservo     src src_drive servo_out 0 1" in deck
+    assert "vsrc src 0 dc 0 ac 1 pulse(0 1 1p 1p 1p 1n 2n)" in deck
     assert "wrdata chain.txt v(in) v(x.mid) v(out)" in deck
-    assert "let gap = v(out) - 0.5 * v(vdd)" in deck
     assert "rhold1 x.mid hold1 1e12 noisy=0" in deck and "rhold2" not in deck
     # the first stage keeps the source's noise, the second has its input held
-    assert "noise v(x.mid) vsrc dec 5 1e3 1e11" in deck
-    assert "alter rhold1 = 1e-3\nnoise v(out) vhold1 dec 5 1e3 1e11" in deck
+    assert ('alter rhold1 = 1e12\nop\nlet offset = v(x.mid) - $level1\necho "chain_offset x.mid $&offset"\n'
+            "destroy all\nnoise v(x.mid) vsrc dec 5 1e3 1e11") in deck
+    assert "alter rhold0 = 1e-3\nalter rhold1 = 1e-3\nop\n" in deck
+    assert "noise v(out) vhold1 dec 5 1e3 1e11" in deck
     assert "wrdata chain_stage2.txt inoise_spectrum" in deck
     held = noise.chain_deck(bench, "vsrc", ("in", "x.mid", "out"), False)
-    assert "alter rhold0 = 1e-3\nnoise v(x.mid) vhold0 dec 5 1e3 1e11" in held
+    assert "alter rhold0 = 1e-3\nop\nlet offset = v(x.mid) - $level1" in held
     assert ".option sparse" in deck
     assert deck.rstrip().endswith(".end") and deck.count(".end\n") == 1
     with pytest.raises(ValueError, match="2 lines define vsrc"):
         noise.chain_deck(bench.replace("R1 src in 50", "vsrc a 0 1"), "vsrc", ("in", "out"), True)
     with pytest.raises(ValueError, match="does not end"):
         noise.chain_deck(bench.replace(".end", ""), "vsrc", ("in", "out"), True)
+
+
+def test_chain_deck_finds_levels_from_the_output_back():
+    bench = "title\nvsrc src 0 pulse(0 1 1p 1p 1p 1n 2n)\n.tran 1p 1n\n.end\n"
+    deck = noise.chain_deck(bench, "vsrc", ("a", "b", "c", "d"), False)
+    order = [line.split()[1] for line in deck.split("\n") if line.startswith("dc ")]
+    assert order == ["vhold2", "vhold1", "vhold0", "vsrc"]
+    # while b's input is swept every other node ahead of the output is held
+    assert ("alter rhold1 = 1e12\nalter vhold1 dc = $level1\nalter rhold0 = 1e-3\nalter rhold2 = 1e-3\n"
+            "dc vhold0 0 $supply 1m") in deck
+    assert "let error = v(b) - $level1" in deck and 'set level0 = "$&found"' in deck
+    assert "let error = v(d) - $level3" in deck and 'set level3 = "$&level"' in deck
+    assert "let found = v(src)[past - 1]" in deck and 'echo "chain_trip $trip"' in deck
+    for node, index in (("a", 0), ("b", 1), ("c", 2)):
+        assert f'echo "chain_bias {node} $level{index}"' in deck
+    for node in "abcd":
+        assert f'echo "chain_offset {node} $&offset"' in deck
 
 
 def ramp_chain(times, slopes, vdd=0.7):
