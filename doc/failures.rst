@@ -1922,3 +1922,38 @@ run of 483a8af, noise log at ss), and 59.5 fs at ff, which gives the buffer a sh
 there. The receiver's 55.5 fs at tt is unchanged. The noise log at ff was completed with this deck
 alone by ``python3 -m mdll.budget buffer``, since the buffer's share does not pass through the
 loop.
+
+1.123 Mux data devices against the worst seed's zero
+----------------------------------------------------
+
+The worst seed's mux zero at ss is 2.98 ps (seed 2) against the architecture's share of 1.3 ps
+(mismatch bench, mux decks, sign-off run of 483a8af). It follows mostly the threshold difference
+of the two data devices, Nma1 on ph3 and Nma3 on refg, at about 0.13 ps per mV. Three variants of
+the mux's input devices were tried in a copy of the ring, each on the mismatch bench's mux deck
+alone at ss over the nominal cells and seeds 1 to 8, with the ring's top at band 0 from the
+ring_top bench at ss (schematic, by hand on d0326da, one process). A seed draws the same
+normalized shifts whatever the fin count, so the variants compare seed by seed. None was kept,
+since every fit of the present circuits would have to be written again.
+
+The table gives the figures, the zeros, spread and delay in ps and band 0's top in GHz. The spread
+is the rms of each seed's zero less the nominal one. The mux delay is ph1's fall after fb through
+the ring side with nominal cells (mm_ring_ph1_ps).
+
+========================  ============  ==========  ======  =======================  =========  ==========  ===========
+Variant                   Nominal zero  Worst seed  Spread  1.78 spread and nominal  Mux delay  Band 0 top  At wire = 2
+========================  ============  ==========  ======  =======================  =========  ==========  ===========
+As drawn, 10 fins         +0.64         +2.98 (s2)  1.18    2.73                     50.4       6.56        5.73
+Nma1 and Nma3 at 20 fins  +0.07         +1.75 (s2)  0.88    1.64                     43.6       6.51        5.71
+Nma1 and Nma3 at 30 fins  -0.48         -1.16 (s5)  0.79    1.89                     40.7       6.37        5.61
+All six nmos at 30 fins   -2.15         -2.90 (s5)  0.86    3.67                     34.5       5.95        5.29
+========================  ============  ==========  ======  =======================  =========  ==========  ===========
+
+With the two data devices at 30 fins the worst of the 8 seeds comes to 1.16 ps, within the share,
+and band 0's top at wire = 2 keeps 0.31 GHz over the 5.3 GHz of its sign-off row (0.43 GHz as
+drawn). By
+the architecture's rule of 1.78 sigma plus the systematic part, none of the variants meets 1.3 ps,
+because widening the data devices also moves the nominal zero. ph3 and refg each carry 20 more
+fins of gate, and the ring side of the mux is 9.7 ps faster, so the ring's period at the lock
+point, its fits and the window's timing all change. Widening the select and foot devices as well
+put the nominal zero at -2.15 ps and band 0's top at wire = 2 under 5.3 GHz. The mux decks took 33
+to 40 CPU-s a variant, with 2.7 CPU-s for each ring_top run.
