@@ -91,9 +91,12 @@ sheet:
 	$(PYTHON) -m mdll.sheet $(RUN) --label "$(LABEL)"
 	$(PYTHON) -m mdll.plots $(RUN) --label "$(LABEL)"
 
-# jitter budget tables from a sign-off run's folder and the noise decks' logs at ss and ff
+# jitter budget tables from a sign-off run's folder and the noise decks' logs at ss and ff;
+# BUDGET_STUDY names a wire-load study's folder (build/wires) to compare at wire = 2
+BUDGET_STUDY ?=
 budget:
-	$(PYTHON) -m mdll.budget tables $(RUN) --noise ss=doc/budget_noise_ss.log --noise ff=doc/budget_noise_ff.log --label "$(LABEL)"
+	$(PYTHON) -m mdll.budget tables $(RUN) --noise ss=doc/budget_noise_ss.log --noise ff=doc/budget_noise_ff.log \
+	    $(if $(BUDGET_STUDY),--wire2 $(BUDGET_STUDY)) --label "$(LABEL)"
 
 # routed layout for the datasheet from a flow/run.sh folder, with the LEF files the flow read
 layout-plot:

@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------
 # budget.py  jitter budget tables from a sign-off run
 # ------------------------------------------------------------------
-"""python3 -m mdll.budget tables RUN [--noise CORNER=LOG ...] [--label TEXT]
+"""python3 -m mdll.budget tables RUN [--noise CORNER=LOG ...] [--wire2 STUDY] [--label TEXT]
 python3 -m mdll.budget noise RUN
 python3 -m mdll.budget buffer LOG
 
 RUN is a sign-off run's folder, with the blocks, loop and mismatch benches under spec/.
-'tables' writes doc/budget_tables.rst. 'noise' runs the random-jitter decks at the corner that
+'tables' writes doc/budget_tables.rst. STUDY is the wire-load study's folder (build/wires), whose
+loop bench at the worst corner is compared with the run's. 'noise' runs the random-jitter decks at the corner that
 MDLL_CORNER names, at the lock point that the run's loop bench found there, and prints the figures
 in the form that --noise reads. 'buffer' takes a noise log whose output buffer deck failed, runs
 that deck again at MDLL_CORNER and prints the log with the buffer's share and the total.
@@ -185,7 +186,9 @@ def dj_shares(blocks, loop, mismatch, waves, k_t):
     """Every DJ share at one corner (ps) with the figures it came from.
 
     The trim, flop and mux shares are offsets of the replaced edge, which the model's DJ takes beta
-    times, so the linear sum applies the loop bench's beta to them.
+    times, so the linear sum applies the loop bench's beta to them. The closed loop's period into
+    the last output edge before the reference edge departs from the mean period by a share that
+    no block figure holds, so it is added as it stands.
     """
     flop_seed, flop = worst_seed(mismatch, "flip_ps")
     mux_seed, mux = worst_seed(mismatch, "zero_ps")
@@ -201,10 +204,12 @@ def dj_shares(blocks, loop, mismatch, waves, k_t):
         "ripple": max(ripple_loop, ripple_model),
         "settling": settling_residue(waves["table"]) * 1e12,
         "asymmetry": 2 * abs(blocks["ring_refg_delta_ps"]),
+        "last": abs(profile(waves["table"])[-1]) * 1e12,
         "beta": loop["beta"],
     }
     offsets = shares["trim"] + shares["flop"] + shares["mux"]
-    shares["sum"] = loop["beta"] * offsets + shares["ripple"] + shares["settling"] + shares["asymmetry"]
+    shares["sum"] = (loop["beta"] * offsets + shares["ripple"] + shares["settling"] + shares["asymmetry"]
+                     + shares["last"])
     return shares
 
 
@@ -234,28 +239,48 @@ def log_text(path):
     return path.read_text()
 
 
-def gather(run, noise_logs=None):
-    """Figures by corner from the run's spec folder, and the random-jitter figures by corner from the
-    blocks bench at tt and the noise logs given."""
+def loop_figures(folder, corner):
+    """The loop bench's figures, its in-situ slope (s/V) and its closing-cycle waves from one loop
+    folder."""
+    path = Path(folder) / "command.log"
+    text = log_text(path)
+    loop = read_log(text, LOOP_NAMES, str(path))
+    k_t = slope(insitu_points(text, str(path)))
+    vdd = spice.corner_table()[corner]["vdd"]
+    waves = loop_waves(Path(folder) / "loop", loop["gate_delay_ps"] * 1e-12, vdd, loop["dj_ps"])
+    return loop, k_t, waves
+
+
+def study_folder(study, bench, corner):
+    """A bench's folder in the wire-load study, which keeps signoff's layout under one folder a
+    bench and corner."""
+    return Path(study) / f"{bench}_{corner}" / "spec" / bench / f"{corner}_wire_2.0"
+
+
+def gather(run, noise_logs=None, study=None):
+    """Figures by corner from the run's spec folder, the random-jitter figures by corner from the
+    blocks bench at tt and the noise logs given, and the comparison at the worst DJ corner, with
+    the wire-load study's loop bench there when a study is given."""
     run = Path(run) / "spec"
     result = {"dj": {}, "totals": {}, "rj": {}}
+    sources = {}
     for corner in LOOP_CORNERS:
-        loop_path = run / "loop" / corner / "command.log"
-        text = log_text(loop_path)
-        loop = read_log(text, LOOP_NAMES, str(loop_path))
-        k_t = slope(insitu_points(text, str(loop_path)))
-        vdd = spice.corner_table()[corner]["vdd"]
-        waves = loop_waves(run / "loop" / corner / "loop", loop["gate_delay_ps"] * 1e-12, vdd, loop["dj_ps"])
+        loop, k_t, waves = loop_figures(run / "loop" / corner, corner)
         mismatch = None
         if corner in DJ_CORNERS:
             blocks_path = run / "blocks" / corner / "command.log"
             blocks = read_log(log_text(blocks_path), BLOCK_NAMES, str(blocks_path))
             mismatch_path = run / "mismatch" / corner / "command.log"
             mismatch = read_log(log_text(mismatch_path), MISMATCH_NAMES, str(mismatch_path))
+            sources[corner] = (blocks, mismatch)
             result["dj"][corner] = dj_shares(blocks, loop, mismatch, waves, k_t) | {
                 "mismatch_band": mismatch["band"], "mismatch_vctrl": mismatch["vctrl_v"],
                 "loop_band": loop["band"], "loop_vctrl": loop["vctrl_lock_v"]}
         result["totals"][corner] = dj_totals(loop, mismatch, waves)
+    worst = max(result["dj"], key=lambda corner: result["dj"][corner]["sum"])
+    result["compare"] = {"corner": worst, "wire": {1: comparison(result["dj"][worst], result["totals"][worst])}}
+    if study is not None:
+        result["compare"]["wire"][2] = study_comparison(study, worst, *sources[worst])
     blocks_path = run / "blocks" / "tt" / "command.log"
     result["rj"]["tt"] = read_log(log_text(blocks_path), RJ_NAMES, str(blocks_path))
     for corner, path in (noise_logs or {}).items():
@@ -263,6 +288,31 @@ def gather(run, noise_logs=None):
             raise BudgetError(f"random jitter at {corner} given twice")
         result["rj"][corner] = read_noise_log(log_text(path), str(path))
     return result
+
+
+def comparison(shares, totals):
+    """The budget's linear sum against the closed loop's DJ and the model's at one corner (ps)."""
+    return {"last": shares["last"], "sum": shares["sum"], "loop": totals["loop"],
+            "model_worst": totals.get("model_worst"), "combined": totals.get("combined")}
+
+
+def study_comparison(study, corner, blocks, mismatch):
+    """The comparison at wire = 2 from the study's loop bench. The study's blocks and mismatch
+    benches give their shares where it ran them at the corner, else those of the run stand, and
+    the result names which."""
+    loop, k_t, waves = loop_figures(study_folder(study, "loop", corner), corner)
+    own = []
+    blocks_path = study_folder(study, "blocks", corner) / "command.log"
+    if blocks_path.is_file():
+        blocks = read_log(log_text(blocks_path), BLOCK_NAMES, str(blocks_path))
+        own.append("blocks")
+    mismatch_path = study_folder(study, "mismatch", corner) / "command.log"
+    study_mismatch = None
+    if mismatch_path.is_file():
+        mismatch = study_mismatch = read_log(log_text(mismatch_path), MISMATCH_NAMES, str(mismatch_path))
+        own.append("mismatch")
+    shares = dj_shares(blocks, loop, mismatch, waves, k_t)
+    return comparison(shares, dj_totals(loop, study_mismatch, waves)) | {"own": own}
 
 
 def read_noise_log(text, name="log"):
@@ -322,6 +372,7 @@ def dj_rows(dj):
          "loop bench, loop run", "schematic"],
         ["Half-cycle asymmetry, twice ring_refg_delta_ps", *cells("asymmetry"), ps(BUDGET_DJ["asymmetry"], 1),
          "blocks bench, ring decks", "schematic"],
+        ["Last period before the reference edge", *cells("last"), "none", "loop bench, loop run", "schematic"],
         ["Linear sum, replaced-edge offsets times beta", *cells("sum"), ps(BUDGET_DJ_TOTAL, 1), "this table",
          "schematic and model"],
     ]
@@ -342,6 +393,39 @@ def totals_rows(totals):
         ["DJ after trim, worst of 8 seeds", *cells("model_worst"), "mismatch bench", "model"],
         ["Closed loop plus the worst seed's increase", *cells("combined"), "loop and mismatch benches", "schematic and model"],
     ]
+
+
+def compare_rows(compare):
+    wires = sorted(compare["wire"])
+    def cells(key):
+        return [ps(compare["wire"][w][key]) if compare["wire"][w][key] is not None else "not run" for w in wires]
+    return wires, [
+        ["Last period before the reference edge", *cells("last"), "loop bench, loop run", "schematic"],
+        ["Linear sum of the shares", *cells("sum"), "section 3's table", "schematic and model"],
+        ["DJ of the closed loop, nominal cells", *cells("loop"), "loop bench, loop run", "schematic"],
+        ["DJ after trim, worst of 8 seeds", *cells("model_worst"), "mismatch bench", "model"],
+        ["Closed loop plus the worst seed's increase", *cells("combined"), "loop and mismatch benches",
+         "schematic and model"],
+        ["Architecture's total", *[ps(BUDGET_DJ_TOTAL, 1)] * len(wires), "", ""],
+    ]
+
+
+def compare_text(compare):
+    corner = compare["corner"]
+    text = (f"The table compares the linear sum of section 3 with the DJ of the closed loop and of the model at "
+            f"{corner}, the corner with the largest sum, in ps.")
+    if 2 not in compare["wire"]:
+        return text + " The wire-load study was not given, so the table holds wire = 1 alone."
+    own = compare["wire"][2]["own"]
+    kept = [name for name in ("blocks", "mismatch") if name not in own]
+    text += (" At wire = 2 the last period, the closed loop's ripple and settling and beta come from the wire-load "
+             "study's loop bench")
+    if own:
+        text += f", and the {' and '.join(own)} figures from the study's own {' and '.join(own)} bench" + \
+            ("es" if len(own) > 1 else "")
+    if kept:
+        text += f", while the {' and '.join(kept)} figures are those at wire = 1"
+    return text + "."
 
 
 def rj_rows(rj):
@@ -367,6 +451,7 @@ def rj_rows(rj):
 def render(result, label):
     corners, dj = dj_rows(result["dj"])
     rj_corners, rj = rj_rows(result["rj"])
+    wires, compare = compare_rows(result["compare"])
     where = lambda kind: ", ".join(f"band {int(result['dj'][c][kind + '_band'])} at "
                                    f"{result['dj'][c][kind + '_vctrl']:.4f} V at {c}" for c in corners)
     wrap = lambda text: textwrap.fill(text, width=100)
@@ -389,6 +474,10 @@ def render(result, label):
              "period less the mean period averaged over the 16 closing cycles."),
         "",
         table(["Figure", *LOOP_CORNERS, "Bench and run", "Kind"], totals_rows(result["totals"])),
+        "",
+        wrap(compare_text(result["compare"])),
+        "",
+        table(["Figure", *[f"wire = {w}" for w in wires], "Bench and run", "Kind"], compare),
         "",
         "5. Random-jitter shares",
         "=======================",
@@ -482,6 +571,7 @@ def main():
     parser.add_argument("action", choices=["tables", "noise", "buffer"])
     parser.add_argument("run", help="the sign-off run's folder, or the noise log for 'buffer'")
     parser.add_argument("--noise", action="append", default=[], metavar="CORNER=LOG")
+    parser.add_argument("--wire2", default=None, metavar="STUDY")
     parser.add_argument("--label", default=None)
     parser.add_argument("--output", default=str(OUTPUT))
     arguments = parser.parse_args()
@@ -498,7 +588,7 @@ def main():
             if corner not in LOOP_CORNERS or not path:
                 raise BudgetError(f"--noise {item!r}: CORNER=LOG expected")
             logs[corner] = path
-        result = gather(arguments.run, logs)
+        result = gather(arguments.run, logs, arguments.wire2)
         Path(arguments.output).write_text(render(result, arguments.label or f"the run in {arguments.run}"))
     except (BudgetError, edges.MeasurementError, spice.SimulationError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)

@@ -174,12 +174,15 @@ def test_dj_shares_sum_known_answer():
     shares = budget.dj_shares({"cp_trim_step_ps": 1.0, "ring_refg_delta_ps": -0.05}, {"beta": 1.25},
                               mismatch, waves, -540e-12)
     settling = 0.8 * (0.5 ** 4 - 0.5 ** 19)
+    # position 15 is 0.5 ps short of T, and the mean period is long by the decay over 16 positions
+    last = 0.5 + np.mean([0.8 * 0.5 ** cycle for cycle in range(4, 20)]) / N
+    assert shares["last"] == pytest.approx(last, rel=1e-4)
     assert shares["trim"] == pytest.approx(0.5)
     assert (shares["flop"], shares["flop_seed"]) == (0.6, 3)
     assert (shares["mux"], shares["mux_seed"]) == (2.0, 2)
     assert shares["ripple"] == pytest.approx(0.01)
     assert shares["asymmetry"] == pytest.approx(0.1)
-    assert shares["sum"] == pytest.approx(1.25 * 3.1 + 0.01 + settling + 0.1, rel=1e-4)
+    assert shares["sum"] == pytest.approx(1.25 * 3.1 + 0.01 + settling + 0.1 + last, rel=1e-4)
 
 
 def test_rj_shares_that_do_not_make_the_total_fail():
@@ -259,3 +262,103 @@ def test_buffer_run_again_needs_the_buffer_alone_failed(tmp_path):
     log.write_text(NOISE_LOG)
     with pytest.raises(budget.BudgetError, match="note"):
         budget.buffer_again(log)
+
+
+# ------------------------------------------------------------------
+# Run folders and the wire-load study
+# ------------------------------------------------------------------
+
+LOOP_LOG = (Path(__file__).resolve().parent / "cases" / "budget_loop_log.txt").read_text()
+
+
+def write_loop_folder(folder, corner, last):
+    """A loop bench folder whose closing cycles end on a period last ps off T."""
+    out = edge_train(cycles=17, lead=0, last=last)
+    # each reference edge 5 ps ahead of the output edge that ends a cycle, so none is cut
+    refck = out[::N][1:] - 5e-12
+    write_loop(folder / "loop", out, refck, budget.spice.corner_table()[corner]["vdd"])
+    table = budget.closing_table(out[out < refck[-1] + 0.1 * T])
+    dj = np.max(table.max(axis=1) - table.min(axis=1)) / PS
+    (folder / "command.log").write_text(LOOP_LOG.replace("dj_ps = DJ", f"dj_ps = {dj:.6f}"))
+
+
+def write_mismatch(folder, zero, dj):
+    figures = seeds({3: 0.6}, {2: zero}, {8: 0.01}) | {
+        "nominal_residual_ps": -0.15, "nominal_dj_ps": 0.3, "nominal_ripple_dj_ps": 0.002, "nominal_flip_ps": 0.1,
+        "nominal_zero_ps": 0.5, "dj_ps": dj, "beta": 1.2, "band": 4, "vctrl_v": 0.312}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text("".join(f"{key} = {value:g}\n" for key, value in figures.items()))
+
+
+def write_blocks(folder, step):
+    folder.mkdir(parents=True, exist_ok=True)
+    rj = {"rj_ps": 0.7104, "rj_ring_white_ps": 0.5312, "rj_ring_flicker_ps": 0.04222, "rj_bias_ps": 0.4339,
+          "rj_pump_ps": 0.1688, "rj_reference_ps": 0.05668, "rj_outbuf_ps": 0.02643}
+    figures = {"cp_trim_step_ps": step, "ring_refg_delta_ps": -0.05} | rj
+    (folder / "command.log").write_text("".join(f"{key} = {value:g}\n" for key, value in figures.items()))
+
+
+def fake_run(root):
+    spec = root / "spec"
+    for corner, last in (("tt", -0.3), ("ss", -0.6), ("ff", -0.2)):
+        write_loop_folder(spec / "loop" / corner, corner, last)
+    for corner, step, zero in (("tt", 1.0, 2.0), ("ss", 1.2, 2.5)):
+        write_blocks(spec / "blocks" / corner, step)
+        write_mismatch(spec / "mismatch" / corner, zero, 2.8)
+    return root
+
+
+def test_run_gives_the_last_period_and_the_comparison_at_the_worst_corner(tmp_path):
+    result = budget.gather(fake_run(tmp_path / "run"))
+    dj = result["dj"]
+    assert dj["ss"]["last"] == pytest.approx(0.6, abs=2e-3)
+    assert dj["tt"]["last"] == pytest.approx(0.3, abs=2e-3)
+    compare = result["compare"]
+    assert compare["corner"] == "ss" and sorted(compare["wire"]) == [1]
+    wire = compare["wire"][1]
+    assert wire["sum"] == pytest.approx(dj["ss"]["sum"])
+    assert wire["loop"] == pytest.approx(1.6, abs=2e-3)
+    assert wire["model_worst"] == 2.8
+    assert wire["combined"] == pytest.approx(1.6 + 2.8 - 0.3, abs=2e-3)
+    text = budget.render(result, "a test run")
+    assert "The wire-load study was not given" in budget.compare_text(result["compare"])
+    assert "Last period before the reference edge           0.30        0.60        none" in text
+
+
+def test_wire_study_loop_alone_keeps_the_run_blocks_and_mismatch(tmp_path):
+    run = fake_run(tmp_path / "run")
+    study = tmp_path / "wires"
+    write_loop_folder(budget.study_folder(study, "loop", "ss"), "ss", -0.9)
+    result = budget.gather(run, study=study)
+    one, two = result["compare"]["wire"][1], result["compare"]["wire"][2]
+    assert two["own"] == []
+    assert two["last"] == pytest.approx(0.9, abs=2e-3)
+    assert two["sum"] - one["sum"] == pytest.approx(0.3, abs=4e-3)
+    assert two["loop"] == pytest.approx(1.9, abs=2e-3)
+    assert two["model_worst"] is None and two["combined"] is None
+    text = budget.render(result, "a test run")
+    assert "while the blocks and mismatch figures are those at wire = 1" in budget.compare_text(result["compare"])
+    assert "DJ after trim, worst of 8 seeds             2.80      not run" in text
+
+
+def test_wire_study_blocks_and_mismatch_are_taken_where_it_ran_them(tmp_path):
+    run = fake_run(tmp_path / "run")
+    study = tmp_path / "wires"
+    write_loop_folder(budget.study_folder(study, "loop", "ss"), "ss", -0.6)
+    write_blocks(budget.study_folder(study, "blocks", "ss"), 1.6)
+    write_mismatch(budget.study_folder(study, "mismatch", "ss"), 3.0, 3.1)
+    result = budget.gather(run, study=study)
+    one, two = result["compare"]["wire"][1], result["compare"]["wire"][2]
+    assert two["own"] == ["blocks", "mismatch"]
+    # half the trim step grows by 0.2 ps and the mux zero by 0.5 ps, both times beta
+    assert two["sum"] - one["sum"] == pytest.approx(1.2 * 0.7, abs=4e-3)
+    assert two["model_worst"] == 3.1
+    assert "from the study's own blocks and mismatch benches" in budget.compare_text(result["compare"])
+    assert "wire = 2" in budget.render(result, "a test run")
+
+
+def test_wire_study_without_its_loop_bench_fails(tmp_path):
+    run = fake_run(tmp_path / "run")
+    write_mismatch(budget.study_folder(tmp_path / "wires", "mismatch", "ss"), 3.0, 3.1)
+    with pytest.raises(budget.BudgetError, match="no such file"):
+        budget.gather(run, study=tmp_path / "wires")
