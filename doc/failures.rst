@@ -1885,3 +1885,75 @@ on 9ca70aa at wire = 1) all have the error's sign, with a slope of 0.960, 0.973 
 mean DC current at tt, ss and ff and a worst departure from the line of 2.35, 1.58 and 2.85%. The
 mismatch, loop and acquire benches were not rerun with the changed PFD, and the top level's selp
 and selr nets each carry 6 more fins of gate than before.
+
+1.122 Output buffer's chain deck without an operating point at ff
+-----------------------------------------------------------------
+
+The failure of 1.71 came from the trip search. The chain deck bisected the source's DC value with
+20 cold operating points, each with the stand-in driver and the buffer's four inverters free. At
+ff two of them, 3.8 and 9.5 mV above the trip at 0.3465 V, did not converge (gmin stepping,
+source stepping and the transient operating point all failed, NaN on every node). A failed point
+left no gap, so the bisection took the wrong branch and ended 3.7 mV off the trip, and the deck
+failed on the error lines. The chain deck alone was then run by hand at the corner named
+(schematic, on d0326da with each change). Three variants were tried.
+
+- Two DC sweeps (1 mV, then 1 uV) bracketed the trip before the servo, since a sweep starts each
+  point from the last one's solution. The trip converged at ff and ss, and then the .noise
+  operating points of stages 3 and 4 failed at ff. Those have the stages ahead of the held node
+  free at their trip.
+- The DC iteration limit (itl1) at 1000 as well. ff converged, and ss failed in stage 2's .noise
+  operating point, where it had converged with the default limit. A shunt conductance (gshunt) of
+  1e-15 and 1e-12 S passed and failed at random in the same way.
+- Every other node held during each stage's .noise. All operating points converged at tt, ss and
+  ff. The stages' spectra agreed within 6e-5 with runs that held only the nodes ahead of the
+  stage, so the held nodes behind it change nothing. With its input alone held, the last stage
+  had read 1.64 against 1.00 nV/rtHz at 10 MHz at ff, the noise of the free stages ahead leaking
+  through the 1 mohm hold.
+
+The deck now finds the trip levels from the output back. Each stage's input is swept in 1 mV
+steps with every other node held, and the level that puts its output at its own level is
+interpolated. No operating point sees more than one free stage, and the servo is gone. Each node's
+offset from its level, with the others held, is printed and must stay under 5 mV. The output
+buffer's and the reference receiver's decks then converged at tt, ss and ff, at ss with -40 °C
+and 0.665 V, at ff with 125 °C at 0.735 and 0.665 V, at tt with -40 °C and at wire = 2 at the
+three corners, with every node within 0.27 mV of its level, in 0.6 to 1.7 CPU-s a deck. The white
+jitter per output edge is 117.9 fs at tt and 246.4 fs at ss as before (blocks bench of the sign-off
+run of 483a8af, noise log at ss), and 59.5 fs at ff, which gives the buffer a share of 0.013 ps
+there. The receiver's 55.5 fs at tt is unchanged. The noise log at ff was completed with this deck
+alone by ``python3 -m mdll.budget buffer``, since the buffer's share does not pass through the
+loop.
+
+1.123 Mux data devices against the worst seed's zero
+----------------------------------------------------
+
+The worst seed's mux zero at ss is 2.98 ps (seed 2) against the architecture's share of 1.3 ps
+(mismatch bench, mux decks, sign-off run of 483a8af). It follows mostly the threshold difference
+of the two data devices, Nma1 on ph3 and Nma3 on refg, at about 0.13 ps per mV. Three variants of
+the mux's input devices were tried in a copy of the ring, each on the mismatch bench's mux deck
+alone at ss over the nominal cells and seeds 1 to 8, with the ring's top at band 0 from the
+ring_top bench at ss (schematic, by hand on d0326da, one process). A seed draws the same
+normalized shifts whatever the fin count, so the variants compare seed by seed. None was kept,
+since every fit of the present circuits would have to be written again.
+
+The table gives the figures, the zeros, spread and delay in ps and band 0's top in GHz. The spread
+is the rms of each seed's zero less the nominal one. The mux delay is ph1's fall after fb through
+the ring side with nominal cells (mm_ring_ph1_ps).
+
+========================  ============  ==========  ======  =======================  =========  ==========  ===========
+Variant                   Nominal zero  Worst seed  Spread  1.78 spread and nominal  Mux delay  Band 0 top  At wire = 2
+========================  ============  ==========  ======  =======================  =========  ==========  ===========
+As drawn, 10 fins         +0.64         +2.98 (s2)  1.18    2.73                     50.4       6.56        5.73
+Nma1 and Nma3 at 20 fins  +0.07         +1.75 (s2)  0.88    1.64                     43.6       6.51        5.71
+Nma1 and Nma3 at 30 fins  -0.48         -1.16 (s5)  0.79    1.89                     40.7       6.37        5.61
+All six nmos at 30 fins   -2.15         -2.90 (s5)  0.86    3.67                     34.5       5.95        5.29
+========================  ============  ==========  ======  =======================  =========  ==========  ===========
+
+With the two data devices at 30 fins the worst of the 8 seeds comes to 1.16 ps, within the share,
+and band 0's top at wire = 2 keeps 0.31 GHz over the 5.3 GHz of its sign-off row (0.43 GHz as
+drawn). By
+the architecture's rule of 1.78 sigma plus the systematic part, none of the variants meets 1.3 ps,
+because widening the data devices also moves the nominal zero. ph3 and refg each carry 20 more
+fins of gate, and the ring side of the mux is 9.7 ps faster, so the ring's period at the lock
+point, its fits and the window's timing all change. Widening the select and foot devices as well
+put the nominal zero at -2.15 ps and band 0's top at wire = 2 under 5.3 GHz. The mux decks took 33
+to 40 CPU-s a variant, with 2.7 CPU-s for each ring_top run.
