@@ -4,7 +4,9 @@ flag's late bound in acquisition, the reference moved later each window
 * ------------------------------------------------------------------
 * vsweep is replaced by the run's edges, one a divided cycle, each a
 * little later against fb than the one before.
-.param band=8 vc=0.35 ndiv=16 tstop=20n acq=1
+* tmax caps the step as in the retime deck, so the free ring runs at the
+* period that the retime deck's acquisition run gave the sweep.
+.param band=8 vc=0.35 ndiv=16 tstop=20n acq=1 tmax=2p
 .option method=trap
 vdd vdd 0 {vdd}
 vctl vctrl 0 {vc}
@@ -63,7 +65,7 @@ Nn y a vss vss nmos_lvt nfin=2 l=20n asej={2*ja} adej={2*ja} psej={3*jp} pdej={3
 .ends
 
 .ic v(ph1)=0 v(ph2)={vdd} v(ph3)=0
-.tran 1p {tstop} uic
+.tran 1p {tstop} 0 {tmax} uic
 .control
 run
 wrdata flag_late.txt v(ph3) v(refg) v(selp) v(oow) v(xretime.miss) v(xretime.fm) v(xretime.fck)

@@ -169,15 +169,18 @@ def flag_lag(band, volts, n, first_fb, divided, ring_period, unset, chain):
     fb_rise = edges.crossings(time, fb, half, rising=True)
     refg_rise = edges.crossings(time, refg, half, rising=True)
     closes = edges.crossings(time, window, half, rising=False)
+    # each swept edge is paired with the window nearest its intended fb, since the free ring
+    # drifts from the acquisition run's period over the twelve divided cycles
+    spans = windows(edges.crossings(time, window, half, rising=True), closes, fb_rise, f"flag sweep N={n}")
+    centres = np.array([edge for _, _, edge in spans])
     errors, flags = [], []
     for fb_time in fb_times:
-        edge = fb_rise[np.argmin(np.abs(fb_rise - fb_time))]
+        _, stop, edge = spans[int(np.argmin(np.abs(centres - fb_time)))]
         reference = refg_rise[(refg_rise > edge - 0.2 * ring_period) & (refg_rise < edge + 0.5 * divided)]
-        stop = closes[closes > edge]
-        if abs(edge - fb_time) > 0.25 * ring_period or not reference.size or not stop.size:
-            raise edges.MeasurementError(f"flag sweep N={n}: no fb, reference or shutting near {fb_time * 1e9:.3f} ns")
+        if abs(edge - fb_time) > 0.5 * divided or not reference.size:
+            raise edges.MeasurementError(f"flag sweep N={n}: no window or reference near {fb_time * 1e9:.3f} ns")
         errors.append(edge - reference[0])
-        flags.append(int(np.interp(stop[0] + LATE_READ * ring_period, time, flag) > half))
+        flags.append(int(np.interp(stop + LATE_READ * ring_period, time, flag) > half))
         print(f"  flag sweep N={n}  error {errors[-1] * 1e12:7.1f} ps  flag {flags[-1]}", flush=True)
     return flag_threshold(errors, flags)
 
