@@ -684,8 +684,12 @@ def loop_deck(band, code, start_volts):
 
 
 def loop_ahead():
-    """The loop run's parameters that 'make fits' kept with the committed fit, or None."""
-    path = spice.ROOT / "fits" / f"{spice.current_corner()['name']}.json"
+    """The loop run's parameters that 'make fits' kept with the committed fit, or None. A corner
+    with moved conditions (wire = 2 and the like) has none."""
+    corner = spice.current_corner()
+    if corner != spice.corner_table()[corner["name"]]:
+        return None
+    path = spice.ROOT / "fits" / f"{corner['name']}.json"
     try:
         return model.load_fit(path).extra.get("loop_deck")
     except (OSError, ValueError) as error:

@@ -291,3 +291,11 @@ def test_loop_parameters_keep_their_text_through_the_fit_file(tmp_path):
     model.save_fit(corner_fit, tmp_path / "tt.json", "test")
     assert model.load_fit(tmp_path / "tt.json").extra["loop_deck"] == params
     assert params["vc0"] == "0.341235" and params["code"] == "16"
+
+
+def test_no_loop_run_ahead_with_moved_conditions(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("MDLL_CORNER", "ss")
+    monkeypatch.setenv("MDLL_AT", "wire=2")
+    assert bench.loop_ahead() is None
