@@ -30,6 +30,7 @@ FLOOR_CYCLES = 4
 FLOOR_START = 4e-9
 NICE_BESIDE_LOOP = 5
 LOOP_JOBS = 2 * fit.JOBS
+BLOCKS_JOBS = fit.JOBS + 1
 LATE_POINTS = 12
 LATE_SPAN = 0.35
 LATE_BEYOND = 0.03
@@ -234,8 +235,10 @@ def divider_check(fclk, n):
 def blocks():
     started, before = time.time(), os.times()
     # The loop bench's one long transient sets the sign-off's wall time, so this bench and its
-    # decks give way to it on a loaded machine.
+    # decks give way to it on a loaded machine. The extra worker takes the cores that free up
+    # near the run's end.
     os.nice(NICE_BESIDE_LOOP)
+    fit.JOBS = BLOCKS_JOBS
 
     # the pump first, since its matched window sets where the rings run; the longest runs lead
     pump = fit.pump_figures()
