@@ -1950,10 +1950,37 @@ All six nmos at 30 fins   -2.15         -2.90 (s5)  0.86    3.67                
 
 With the two data devices at 30 fins the worst of the 8 seeds comes to 1.16 ps, within the share,
 and band 0's top at wire = 2 keeps 0.31 GHz over the 5.3 GHz of its sign-off row (0.43 GHz as
-drawn). By
-the architecture's rule of 1.78 sigma plus the systematic part, none of the variants meets 1.3 ps,
+drawn). By the architecture's rule of 1.78 sigma plus the systematic part, none of the variants meets 1.3 ps,
 because widening the data devices also moves the nominal zero. ph3 and refg each carry 20 more
 fins of gate, and the ring side of the mux is 9.7 ps faster, so the ring's period at the lock
 point, its fits and the window's timing all change. Widening the select and foot devices as well
 put the nominal zero at -2.15 ps and band 0's top at wire = 2 under 5.3 GHz. The mux decks took 33
 to 40 CPU-s a variant, with 2.7 CPU-s for each ring_top run.
+
+1.124 Flag sweep lost its windows after the retime deck's step was capped
+-------------------------------------------------------------------------
+
+The flag's late sweep places its twelve reference edges on fb times predicted from the retime
+deck's acquisition run. Once that deck ran with a 2 ps step cap and the sweep deck did not, the
+free ring of the sweep ran at a slightly different period, and at N = 20 the ninth edge was more
+than a quarter of a ring period from its predicted fb, so 'make fits' on 7f910e2's parent stopped
+at tt and ss ("no fb, reference or shutting near 39.603 ns", blocks bench by hand, schematic).
+The sweep deck now takes the same 2 ps cap, and each swept edge is paired with the window nearest
+its intended fb rather than with the nearest ring edge. The sweep then ran at every corner, with
+the flag changing once along it, and took 220 to 254 CPU-s a deck.
+
+1.125 Tracking stepped twice on one settling transient
+------------------------------------------------------
+
+With the doubled PFD output stages the pump's offset grew from 1.88 to 4.08 ps at ss and the trim
+step from 1.23 to 1.44 ps (fits of 'make fits' on 7f910e2). The logic bench's far_slow_ss case
+(ring 8% slow at ss, N = 12) locks near the top of the control window, where the loop gain is
+lowest. Its trim ended 0.74 codes from the flip, and tracking then walked from 18 to 20 and back,
+so the replaced edge came 1.78 ps from the flip against the case's 1.5 ps. A step was taken when
+the window after a step agreed with the one before it, and the loop was still settling through
+that window. Each step now needs two whole windows at the new code, so tracking steps at most
+once every 128 cycles. far_slow_ss then tracked to 19 and stayed within 1.05 ps. The held_1pct_off
+case, whose code walks to the range end with VCTRL frozen, lost lock after 1524 cycles instead of
+820, so its bound was raised from 1200 to 2400 cycles, 16 steps at the new rate. The logic bench
+passed every case on the new fits (by hand, model), and the planted fault that ignores flags
+while tracking still failed the reference step case.

@@ -386,7 +386,9 @@ module mdll_sequencer (
                         votes         <= 7'd0;
                         voted         <= 7'd0;
                         swap_q        <= ~swap_q;
-                        track_decided <= track_decided_now;
+                        // after a step two whole windows at the new code must agree again,
+                        // since the loop is still settling through the first one
+                        track_decided <= track_decided_now && !track_step;
                         track_late    <= late_majority;
                         if (track_step)
                             trim_q <= track_next;

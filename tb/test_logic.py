@@ -507,9 +507,11 @@ class Bench:
         await self.run(200)
         start = self.cycle
         if self.case.disturb == "held":
+            # tracking steps once every two windows, so walking the code from mid-range to an
+            # end takes up to 16 steps of 128 cycles
             self.loop.frozen = True
             self.loop.scale *= 1.01
-            limit = 1200
+            limit = 2400
         else:
             self.loop.stopped = True
             limit = 100
