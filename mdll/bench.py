@@ -32,6 +32,7 @@ NICE_BESIDE_LOOP = 5
 LOOP_JOBS = 2 * fit.JOBS
 BLOCKS_JOBS = fit.JOBS + 1
 LATE_POINTS = 12
+LATE_TRIES = 3
 LATE_SPAN = 0.35
 LATE_BEYOND = 0.03
 LATE_HIGH = 1e-9
@@ -151,9 +152,25 @@ def flag_threshold(errors, flags):
 def flag_lag(band, volts, n, first_fb, divided, ring_period, unset, chain):
     """The flag's late bound (s) on the retime bench with one reference edge a divided cycle,
     each later against fb than the one before. first_fb and divided place fb's rises, as the
-    acquisition run of the same deck gave them, and chain is the delay from ref to refg."""
+    acquisition run of the same deck gave them, and chain is the delay from ref to refg. A sweep
+    whose flags do not change is followed by one a span earlier (all high) or later (all low)."""
+    errors, flags, shift = [], [], 0.0
+    for attempt in range(LATE_TRIES):
+        delays = sweep_delays(unset, ring_period)[::-1] - shift
+        name = f"flag_late_n{n}" + (f"_{attempt}" if attempt else "")
+        more_errors, more_flags = flag_sweep(band, volts, n, first_fb, divided, ring_period, delays, chain, name)
+        errors += more_errors
+        flags += more_flags
+        if 0 < sum(more_flags) < len(more_flags):
+            break
+        shift += (1 if more_flags[0] else -1) * LATE_SPAN * ring_period
+    return flag_threshold(errors, flags)
+
+
+def flag_sweep(band, volts, n, first_fb, divided, ring_period, delays, chain, name):
+    """One sweep deck with a reference edge delays after fb in successive divided cycles: the
+    measured errors and the flag after each window."""
     vdd = spice.current_corner()["vdd"]
-    delays = sweep_delays(unset, ring_period)[::-1]
     fb_times = first_fb + divided * np.arange(1, delays.size + 1)
     steps = []
     for fb_time, delay in zip(fb_times, delays):
@@ -163,7 +180,7 @@ def flag_lag(band, volts, n, first_fb, divided, ring_period, unset, chain):
     lines = [f"vsweep refs 0 {acquire.pwl(steps, vdd, 1)}" if line.startswith("vsweep ") else line
              for line in (BENCHES / "flag_late.sp").read_text().split("\n")]
     tstop = fb_times[-1] + 0.5 * divided
-    _, _, folder = spice.run(f"flag_late_n{n}", "\n".join(lines),
+    _, _, folder = spice.run(name, "\n".join(lines),
                              {"band": band, "vc": f"{volts:.5f}", "ndiv": n, "tstop": f"{tstop:.5g}"})
     time, (fb, refg, window, flag, *_) = edges.read_wrdata(folder / "flag_late.txt")
     half = vdd / 2
@@ -183,7 +200,7 @@ def flag_lag(band, volts, n, first_fb, divided, ring_period, unset, chain):
         errors.append(edge - reference[0])
         flags.append(int(np.interp(stop + LATE_READ * ring_period, time, flag) > half))
         print(f"  flag sweep N={n}  error {errors[-1] * 1e12:7.1f} ps  flag {flags[-1]}", flush=True)
-    return flag_threshold(errors, flags)
+    return errors, flags
 
 
 def take_flag_margins(corner_fit, n, lead, lag):

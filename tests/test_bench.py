@@ -299,3 +299,25 @@ def test_no_loop_run_ahead_with_moved_conditions(monkeypatch):
     monkeypatch.setenv("MDLL_CORNER", "ss")
     monkeypatch.setenv("MDLL_AT", "wire=2")
     assert bench.loop_ahead() is None
+
+
+def test_sweep_moves_earlier_when_every_flag_is_high(monkeypatch):
+    period = 200 * PS
+    calls = []
+
+    def sweep(band, volts, n, first_fb, divided, ring_period, delays, chain, name):
+        calls.append((name, float(delays.min())))
+        errors = [-delay for delay in delays]
+        return errors, [int(delay > 50 * PS) for delay in delays]
+
+    monkeypatch.setattr(bench, "flag_sweep", sweep)
+    bound = bench.flag_lag(8, 0.35, 20, 0.0, 5e-9, period, 120 * PS, 0.0)
+    assert [name for name, _ in calls] == ["flag_late_n20", "flag_late_n20_1"]
+    assert calls[1][1] == pytest.approx(calls[0][1] - bench.LATE_SPAN * period)
+    assert 45 * PS < bound < 55 * PS
+
+
+def test_sweep_gives_up_after_its_tries(monkeypatch):
+    monkeypatch.setattr(bench, "flag_sweep", lambda *args: ([-d for d in args[6]], [1] * len(args[6])))
+    with pytest.raises(MeasurementError):
+        bench.flag_lag(8, 0.35, 20, 0.0, 5e-9, 200 * PS, 120 * PS, 0.0)
