@@ -110,7 +110,7 @@ def flag_margins(band, volts, n):
     miss_fall = edges.crossings(time, miss, half, rising=False)
     ring_period = float(np.median(np.diff(fb_rise)))
     label = f"retime N={n}, acq"
-    bounds, centres, chains = [], [], []
+    bounds, centres, chains, owns = [], [], [], []
     for _, stop, edge in windows(rises(window), edges.crossings(time, window, half, rising=False), fb_rise, label):
         armed_before = armed_rise[(armed_rise < edge) & (armed_rise > edge - ring_period)]
         refg_after = refg_rise[refg_rise > edge - 0.2 * ring_period]
@@ -125,9 +125,11 @@ def flag_margins(band, volts, n):
         bounds.append((edge - armed_before[-1] + refd_near[0] - reference, stop - edge + reference - miss_near[0]))
         centres.append(edge)
         chains.append(reference - ref_before[-1])
+        owns.append(reference - edge)
     lead, unset = (float(np.median([bound[k] for bound in bounds])) for k in range(2))
     divided = float(np.median(np.diff(centres))) if len(centres) > 1 else n * ring_period
-    lag = flag_lag(band, volts, n, centres[0], divided, ring_period, unset, float(np.median(chains)))
+    lag = flag_lag(band, volts, n, centres[0], divided, ring_period, unset, float(np.median(chains)),
+                   float(np.median(owns)))
     return lead / ring_period, lag / ring_period, len(bounds)
 
 
@@ -149,16 +151,18 @@ def flag_threshold(errors, flags):
     return -(errors[changes[0]] + errors[changes[0] + 1]) / 2
 
 
-def flag_lag(band, volts, n, first_fb, divided, ring_period, unset, chain):
+def flag_lag(band, volts, n, first_fb, divided, ring_period, unset, chain, clean):
     """The flag's late bound (s) on the retime bench with one reference edge a divided cycle,
     each later against fb than the one before. first_fb and divided place fb's rises, as the
-    acquisition run of the same deck gave them, and chain is the delay from ref to refg. A sweep
-    whose flags do not change is followed by one a span earlier (all high) or later (all low)."""
+    acquisition run of the same deck gave them, chain is the delay from ref to refg, and clean is
+    that run's own reference delay after fb, which leaves the flag low. A sweep whose flags do
+    not change is followed by one a span earlier (all high) or later (all low)."""
     errors, flags, shift = [], [], 0.0
     for attempt in range(LATE_TRIES):
         delays = sweep_delays(unset, ring_period)[::-1] - shift
         name = f"flag_late_n{n}" + (f"_{attempt}" if attempt else "")
-        more_errors, more_flags = flag_sweep(band, volts, n, first_fb, divided, ring_period, delays, chain, name)
+        more_errors, more_flags = flag_sweep(band, volts, n, first_fb, divided, ring_period, delays, chain, clean,
+                                             name)
         errors += more_errors
         flags += more_flags
         if 0 < sum(more_flags) < len(more_flags):
@@ -167,10 +171,15 @@ def flag_lag(band, volts, n, first_fb, divided, ring_period, unset, chain):
     return flag_threshold(errors, flags)
 
 
-def flag_sweep(band, volts, n, first_fb, divided, ring_period, delays, chain, name):
+def flag_sweep(band, volts, n, first_fb, divided, ring_period, delays, chain, clean, name):
     """One sweep deck with a reference edge delays after fb in successive divided cycles: the
-    measured errors and the flag after each window."""
+    measured errors and the flag after each window.
+
+    The flag keeps a late reference flagged that it would not have flagged from low, so a first
+    reference at clean clears the flag that the cold start's window left, and each swept edge then
+    meets the flag as a clean cycle leaves it until the sweep's own edges set it."""
     vdd = spice.current_corner()["vdd"]
+    delays = np.concatenate(([clean], delays))
     fb_times = first_fb + divided * np.arange(1, delays.size + 1)
     steps = []
     for fb_time, delay in zip(fb_times, delays):
@@ -200,7 +209,9 @@ def flag_sweep(band, volts, n, first_fb, divided, ring_period, delays, chain, na
         errors.append(edge - reference[0])
         flags.append(int(np.interp(stop + LATE_READ * ring_period, time, flag) > half))
         print(f"  flag sweep N={n}  error {errors[-1] * 1e12:7.1f} ps  flag {flags[-1]}", flush=True)
-    return errors, flags
+    if flags[0]:
+        raise edges.MeasurementError(f"flag sweep N={n}: the clean reference at {errors[0] * 1e12:.1f} ps left the flag high")
+    return errors[1:], flags[1:]
 
 
 def take_flag_margins(corner_fit, n, lead, lag):

@@ -125,7 +125,8 @@ def levels():
 # ------------------------------------------------------------------
 
 def run_folder(name):
-    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / current_corner()["name"]))
+    # absolute, since a deck runs in its own folder and includes files of its bench's folder
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / current_corner()["name"])).resolve()
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder

@@ -305,13 +305,13 @@ def test_sweep_moves_earlier_when_every_flag_is_high(monkeypatch):
     period = 200 * PS
     calls = []
 
-    def sweep(band, volts, n, first_fb, divided, ring_period, delays, chain, name):
+    def sweep(band, volts, n, first_fb, divided, ring_period, delays, chain, clean, name):
         calls.append((name, float(delays.min())))
         errors = [-delay for delay in delays]
         return errors, [int(delay > 50 * PS) for delay in delays]
 
     monkeypatch.setattr(bench, "flag_sweep", sweep)
-    bound = bench.flag_lag(8, 0.35, 20, 0.0, 5e-9, period, 120 * PS, 0.0)
+    bound = bench.flag_lag(8, 0.35, 20, 0.0, 5e-9, period, 120 * PS, 0.0, 5 * PS)
     assert [name for name, _ in calls] == ["flag_late_n20", "flag_late_n20_1"]
     assert calls[1][1] == pytest.approx(calls[0][1] - bench.LATE_SPAN * period)
     assert 45 * PS < bound < 55 * PS
@@ -320,4 +320,4 @@ def test_sweep_moves_earlier_when_every_flag_is_high(monkeypatch):
 def test_sweep_gives_up_after_its_tries(monkeypatch):
     monkeypatch.setattr(bench, "flag_sweep", lambda *args: ([-d for d in args[6]], [1] * len(args[6])))
     with pytest.raises(MeasurementError):
-        bench.flag_lag(8, 0.35, 20, 0.0, 5e-9, 200 * PS, 120 * PS, 0.0)
+        bench.flag_lag(8, 0.35, 20, 0.0, 5e-9, 200 * PS, 120 * PS, 0.0, 5 * PS)
