@@ -110,7 +110,7 @@ def flag_margins(band, volts, n):
     miss_fall = edges.crossings(time, miss, half, rising=False)
     ring_period = float(np.median(np.diff(fb_rise)))
     label = f"retime N={n}, acq"
-    bounds, centres, chains, owns = [], [], [], []
+    bounds, centres, chains = [], [], []
     for _, stop, edge in windows(rises(window), edges.crossings(time, window, half, rising=False), fb_rise, label):
         armed_before = armed_rise[(armed_rise < edge) & (armed_rise > edge - ring_period)]
         refg_after = refg_rise[refg_rise > edge - 0.2 * ring_period]
@@ -125,11 +125,9 @@ def flag_margins(band, volts, n):
         bounds.append((edge - armed_before[-1] + refd_near[0] - reference, stop - edge + reference - miss_near[0]))
         centres.append(edge)
         chains.append(reference - ref_before[-1])
-        owns.append(reference - edge)
     lead, unset = (float(np.median([bound[k] for bound in bounds])) for k in range(2))
     divided = float(np.median(np.diff(centres))) if len(centres) > 1 else n * ring_period
-    lag = flag_lag(band, volts, n, centres[0], divided, ring_period, unset, float(np.median(chains)),
-                   float(np.median(owns)))
+    lag = flag_lag(band, volts, n, centres[0], divided, ring_period, unset, float(np.median(chains)), -lead / 2)
     return lead / ring_period, lag / ring_period, len(bounds)
 
 
@@ -155,8 +153,8 @@ def flag_lag(band, volts, n, first_fb, divided, ring_period, unset, chain, clean
     """The flag's late bound (s) on the retime bench with one reference edge a divided cycle,
     each later against fb than the one before. first_fb and divided place fb's rises, as the
     acquisition run of the same deck gave them, chain is the delay from ref to refg, and clean is
-    that run's own reference delay after fb, which leaves the flag low. A sweep whose flags do
-    not change is followed by one a span earlier (all high) or later (all low)."""
+    a delay after fb that leaves the flag low, half the early bound ahead of fb. A sweep whose
+    flags do not change is followed by one a span earlier (all high) or later (all low)."""
     errors, flags, shift = [], [], 0.0
     for attempt in range(LATE_TRIES):
         delays = sweep_delays(unset, ring_period)[::-1] - shift
