@@ -141,10 +141,14 @@ wires:
 	for job in $$(jobs -p); do wait $$job || status=1; done; \
 	exit $$status
 
-# margin tables of doc/wires.rst from the base run and the study's folders; WIRES_OPTIONS names
-# the runs that were not made or stopped early (--no-run, --partial, --no-figure)
+# margin tables of doc/wires.rst from the base run and the study's folders of the four benches.
+# WIRES_OPTIONS names the runs that were not made or stopped early (--no-run, --partial,
+# --no-figure), and a bench without a folder fails the target unless it is named there.
+WIRES_FOLDERS = $(foreach corner,$(WIRES_CORNERS),$(foreach bench,blocks loop acquire,build/wires/$(bench)_$(corner))) \
+	$(foreach corner,$(WIRES_MISMATCH_CORNERS),build/wires/mismatch_$(corner))
+
 wires-table:
-	$(PYTHON) -m mdll.wires --base $(WIRES_BASE) --study $(dir $(wildcard build/wires/*_*/spec)) \
+	$(PYTHON) -m mdll.wires --base $(WIRES_BASE) --study $(wildcard $(WIRES_FOLDERS)) \
 	    --base-label "$(WIRES_BASE_LABEL)" --study-label "$(WIRES_STUDY_LABEL)" --first-section 3 $(WIRES_OPTIONS)
 
 clean:

@@ -12,20 +12,39 @@ from mdll.sheet import SheetError
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "doc" / "wires_tables.rst"
-BENCHES = ("blocks", "loop")
+BENCHES = ("blocks", "loop", "acquire", "mismatch")
 CORNERS = ("tt", "ss", "ff")
 
-# headline figures first, in this order; the other rows of the two benches follow
-LEADING = ["blocks.fmin_ghz", "blocks.fmax_ghz", "blocks.overlap_pct", "blocks.beta", "blocks.one_cycle_map",
-           "blocks.rmf_gap_codes", "loop.dj_ps", "loop.spur_dbc", "loop.subharmonic_dbc", "loop.subharmonic_fref",
-           "blocks.bw_mhz", "blocks.lock_us", "loop.power_mw", "blocks.band_4ghz", "blocks.vctrl_4ghz_v",
-           "loop.band", "loop.vctrl_lock_v", "blocks.rmf_period_ps", "loop.rmf_period_ps", "loop.beta",
-           "loop.one_cycle_map", "loop.rmf_gap_codes"]
+# the mismatch bench draws its seeds at tt and ss alone, as its rows do
+BENCH_CORNERS = {"mismatch": ("tt", "ss")}
 
-# figures without a row, shown for the lock point and the spectrum
+# The acquire and mismatch benches print no wall time, so the figure each prints last marks its end.
+END_LINES = {"blocks": "bench_wall_s", "loop": "bench_wall_s", "acquire": "acquire_model_gap_cycles",
+             "mismatch": "dj_ps"}
+
+# The study's figures, in this order, which each corner's table must hold where the bench runs.
+# The lock point, the starts and the other rows of the benches follow in a second table.
+STUDY = ["blocks.fmin_ghz", "blocks.fmax_ghz", "blocks.overlap_pct", "blocks.beta", "blocks.one_cycle_map",
+         "blocks.rmf_gap_codes", "blocks.retime_lead_n12", "blocks.retime_lead_n20", "blocks.retime_lag_n12",
+         "blocks.retime_lag_n20", "blocks.cp_balance_move_ps", "blocks.cp_balance_move_5ghz_ps", "loop.dj_ps",
+         "loop.spur_dbc", "loop.subharmonic_dbc", "loop.subharmonic_fref", "blocks.bw_mhz", "blocks.bw_ratio_min_mhz",
+         "blocks.bw_ratio_max_mhz", "blocks.residual_worst_pct", "acquire.acquire_handover_cycle",
+         "acquire.acquire_model_gap_cycles", "acquire.acquire_pumped_right_way",
+         "acquire.acquire_first_injected_in_window", "blocks.lock_us", "blocks.lock_us_ratio_max", "loop.power_mw",
+         "mismatch.trim_margin_lsb", "mismatch.dj_ps"]
+LEADING = STUDY + [
+    "blocks.band_4ghz", "blocks.vctrl_4ghz_v", "loop.band", "loop.vctrl_lock_v", "blocks.rmf_period_ps",
+    "loop.rmf_period_ps", "loop.beta", "loop.one_cycle_map", "loop.rmf_gap_codes", "acquire.acquire_n",
+    "acquire.acquire_band", "acquire.acquire_residual_pct", "acquire.acquire_worst_error_ps",
+    "acquire.acquire_first_injected_error_ps", "acquire.acquire_injected_flags",
+    "acquire.acquire_model_handover_cycle", "mismatch.band", "mismatch.vctrl_v", "mismatch.worst_margin_seed",
+    "mismatch.worst_dj_seed"]
+
+# figures without a row, shown for the lock point, the spectrum and the starts
 PLAIN = {
     "loop.subharmonic_dbc": ("dBc", "largest subharmonic of the edge-time spectrum"),
     "loop.subharmonic_fref": ("", "offset of that subharmonic, share of the reference frequency"),
+    "blocks.lock_us_ratio_max": ("us", "longest cold start to lock over N = 12 to 20 (model)"),
     "blocks.band_4ghz": ("", "lock band, blocks bench"),
     "blocks.vctrl_4ghz_v": ("V", "control voltage at lock, blocks bench"),
     "loop.band": ("", "lock band, loop bench"),
@@ -34,14 +53,35 @@ PLAIN = {
     "loop.beta": ("", "realignment factor, loop bench's own run"),
     "loop.one_cycle_map": ("", "one-cycle map, loop bench's own run"),
     "loop.rmf_gap_codes": ("", "flop's flip less the replaced period's zero in trim codes, loop bench's own run"),
+    "acquire.acquire_n": ("", "ratio of the worst residual, the acquire bench's start on its fit (model)"),
+    "acquire.acquire_band": ("", "band that the search keeps at that ratio (model)"),
+    "acquire.acquire_residual_pct": ("%", "residual of that band at the preset (model)"),
+    "acquire.acquire_worst_error_ps": ("ps", "largest error of a pumped cycle"),
+    "acquire.acquire_first_injected_error_ps": ("ps", "error of the first injected cycle"),
+    "acquire.acquire_injected_flags": ("", "flagged cycles among the first four injected cycles"),
+    "acquire.acquire_model_handover_cycle": ("", "cycle model's hand-over cycle from the same start (model)"),
+    "mismatch.band": ("", "band of the seeds' runs, from the bench's fit (model)"),
+    "mismatch.vctrl_v": ("V", "control voltage of the seeds' runs, from the bench's fit (model)"),
+    "mismatch.worst_margin_seed": ("", "seed with the least trim margin"),
+    "mismatch.worst_dj_seed": ("", "seed with the largest deterministic jitter"),
 }
 
-END_LINE = "bench_wall_s"
+# Figures the fit or the model makes beyond the datasheet's model rows. The search's residual is
+# the fit's period at the preset on the band that the logic's search keeps.
+MODEL_FIGURES = sheet.MODEL_FIGURES | {"blocks.residual_worst_pct", "acquire.acquire_n", "acquire.acquire_band",
+                                       "acquire.acquire_residual_pct", "acquire.acquire_model_handover_cycle"}
+
 NO_RUN = "no run"
 NOT_REACHED = "not reached"
 NO_FIGURE = "no figure"
+NO_LIMIT = "none"
+NOT_RATED = "not rated"
 WIRE_LINE = re.compile(r"^\s*\.param\s+wire\s*=\s*(\S+)\s*$", re.I | re.M)
 CORNER_FOLDER = re.compile(r"^(tt|ss|ff)(?:_.*)?$")
+
+
+def bench_corners(bench):
+    return BENCH_CORNERS.get(bench, CORNERS)
 
 
 # ------------------------------------------------------------------
@@ -102,9 +142,10 @@ class Side:
         if key not in self.logs:
             raise SheetError(f"{self.label}: no {bench} log at {corner}")
         log = self.logs[key]
-        if log.get(END_LINE) is None and key not in self.partial:
-            raise SheetError(f"{log.path}: no {END_LINE} line, so the bench did not run to its end")
-        if log.get(END_LINE) is not None and key in self.partial:
+        end = END_LINES[bench]
+        if log.get(end) is None and key not in self.partial:
+            raise SheetError(f"{log.path}: no {end} line, so the bench did not run to its end")
+        if log.get(end) is not None and key in self.partial:
             raise SheetError(f"{log.path}: the bench ran to its end, so it is no partial run")
         return log
 
@@ -137,13 +178,14 @@ class Line:
     name: str
     unit: str
     about: str
+    limit: str
     row: sheet.Row | None
     base: float | str
     study: float | str
 
     @property
     def kind(self):
-        return "model" if self.figure in sheet.MODEL_FIGURES else "schematic"
+        return "model" if self.figure in MODEL_FIGURES else sheet.KIND_BY_BENCH[self.figure.split(".")[0]]
 
     def margins(self):
         if self.row is None or isinstance(self.base, str) or isinstance(self.study, str):
@@ -167,26 +209,53 @@ def select_rows(rows, benches):
     return [row for row in rows if row.bench in benches and not row.stretch and not row.at]
 
 
-def ordered_figures(rows, benches):
-    figures = [figure for figure in LEADING if figure.split(".")[0] in benches]
-    figures += [row.figure for row in rows if row.figure not in figures]
-    return list(dict.fromkeys(figures))
+def ordered_figures(rows, benches, figures=STUDY):
+    order = list(figures) + [figure for figure in LEADING if figure not in figures] + [row.figure for row in rows]
+    return [figure for figure in dict.fromkeys(order) if figure.split(".")[0] in benches]
 
 
-def compare(base, study, rows, corner, benches, absent=()):
-    """Lines of one corner. A bench in absent gives no figures there; any other gap fails."""
+def entries(figure, rows, corner, figures=STUDY):
+    """(row, name, unit, description, limit) of each line a figure gives at the corner. A figure of
+    the study that no row rates there comes with no limit, described as its rows elsewhere."""
+    rated = [row for row in rows if row.figure == figure and corner in row.corners]
+    if rated:
+        return [(row, row.name, row.unit, row.about, row.limit_text()) for row in rated]
+    if figure in PLAIN:
+        return [(None, figure, *PLAIN[figure], NO_LIMIT)]
+    elsewhere = [row for row in rows if row.figure == figure]
+    if figure in figures and elsewhere:
+        return [(None, figure, elsewhere[0].unit, elsewhere[0].about, f"{NOT_RATED} at {corner}")]
+    return []
+
+
+def present_benches(benches, corner):
+    return [bench for bench in benches if corner in bench_corners(bench)]
+
+
+def uncovered(rows, corner, benches, figures=STUDY):
+    """Figures of the study that neither a row nor a description puts in the corner's table."""
+    present = present_benches(benches, corner)
+    return [figure for figure in figures
+            if figure.split(".")[0] in present and not entries(figure, rows, corner, figures)]
+
+
+def compare(base, study, rows, corner, benches, absent=(), figures=STUDY):
+    """Lines of one corner. A bench in absent gives no figures there; any other gap fails, and so
+    does a figure of the study that the table would leave out."""
+    present = present_benches(benches, corner)
+    stray = [row.name for row in rows if row.bench in benches and row.bench not in present and corner in row.corners]
+    if stray:
+        raise SheetError(f"{corner}: rows {', '.join(stray)} are rated where their bench does not run")
+    missing = uncovered(rows, corner, benches, figures)
+    if missing:
+        raise SheetError(f"{corner}: no row and no description for {', '.join(missing)}")
     lines = []
-    for figure in ordered_figures(rows, benches):
+    for figure in ordered_figures(rows, present, figures):
         bench = figure.split(".")[0]
-        rated = [row for row in rows if row.figure == figure and corner in row.corners]
-        if figure in PLAIN:
-            entries = [(None, figure.split(".")[1], *PLAIN[figure])]
-        else:
-            entries = [(row, row.name, row.unit, row.about) for row in rated]
-        for row, name, unit, about in entries:
+        for row, name, unit, about, limit in entries(figure, rows, corner, figures):
             base_value = NO_RUN if (bench, corner, "base") in absent else base.figure(figure, corner)
             study_value = NO_RUN if (bench, corner, "study") in absent else study.figure(figure, corner)
-            lines.append(Line(figure, name, unit, about, row, base_value, study_value))
+            lines.append(Line(figure, name, unit, about, limit, row, base_value, study_value))
     return lines
 
 
@@ -208,7 +277,7 @@ def corner_table(lines):
     table = []
     for line in lines:
         margins = line.margins() or (None, None)
-        table.append([line.name, line.unit, line.row.limit_text() if line.row else "none",
+        table.append([line.name, line.unit, line.limit,
                       cell(line.base), cell(line.study), signed(margins[0]), signed(margins[1]),
                       signed(line.move()), line.kind, line.about])
     return sheet.simple_table(header, table)
@@ -227,8 +296,12 @@ def moves_table(by_corner, count):
     return sheet.simple_table(header, table)
 
 
-def tables(base, study, rows, corners, benches, first_section, absent=(), count=10):
-    keys = [(bench, corner) for bench in benches for corner in corners]
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def tables(base, study, rows, corners, benches, first_section, absent=(), count=10, figures=STUDY):
+    keys = [(bench, corner) for corner in corners for bench in present_benches(benches, corner)]
     base_wire = base.wire([key for key in keys if (*key, "base") not in absent])
     study_wire = study.wire([key for key in keys if (*key, "study") not in absent])
     lines = [f".. Generated by mdll/wires.py from {base.label} and {study.label}. Do not edit.", ""]
@@ -236,14 +309,20 @@ def tables(base, study, rows, corners, benches, first_section, absent=(), count=
     by_corner = {}
     number = first_section
     for corner in corners:
-        by_corner[corner] = compare(base, study, rows, corner, benches, absent)
+        by_corner[corner] = compare(base, study, rows, corner, benches, absent, figures)
         lines += sheet.section(f"{number}. Margins at {corner}")
+        present = present_benches(benches, corner)
         lines += sheet.paragraph(
-            f"The table gives each figure of the {' and '.join(benches)} benches at {corner}.",
+            f"The tables give each figure of the {listed(present)} benches at {corner}.",
             f"Base is {base.label} at wire = {base_wire:g}, and study is {study.label} at wire = {study_wire:g}.",
             "A margin is the distance to the limit, positive inside it, and the move is the study's margin",
-            "less the base's, so a negative move is margin lost.")
-        lines += corner_table(by_corner[corner]) + [""]
+            "less the base's, so a negative move is margin lost. A figure without a row at this corner has",
+            "no margin. Kind says whether the figure comes from the schematic or from the model.")
+        lines += sheet.paragraph("The first table holds the figures that the study follows.")
+        lines += corner_table([line for line in by_corner[corner] if line.figure in figures]) + [""]
+        lines += sheet.paragraph("The second table holds the lock point, the starts of the acquire and mismatch",
+                                 "benches and the other rows of the benches.")
+        lines += corner_table([line for line in by_corner[corner] if line.figure not in figures]) + [""]
         number += 1
     lines += sheet.section(f"{number}. Largest margin moves")
     lines += sheet.paragraph(
@@ -262,8 +341,9 @@ def parse_runs(items, option):
     runs = set()
     for item in items:
         match = re.fullmatch(r"(base|study):(\w+)/(\w+)", item)
-        if not match or match[2] not in BENCHES or match[3] not in CORNERS:
-            raise SheetError(f"{option} {item!r}: give side:bench/corner, for example study:loop/ss")
+        if not match or match[2] not in BENCHES or match[3] not in bench_corners(match[2]):
+            raise SheetError(f"{option} {item!r}: give side:bench/corner of a bench run at that corner, for "
+                             "example study:loop/ss")
         runs.add((match[2], match[3], match[1]))
     return runs
 
@@ -273,8 +353,9 @@ def parse_figures(items):
     figures = set()
     for item in items:
         match = re.fullmatch(r"(base|study):(\w+)/(\w+)/(\w+)", item)
-        if not match or match[2] not in BENCHES or match[3] not in CORNERS:
-            raise SheetError(f"--no-figure {item!r}: give side:bench/corner/figure, for example study:blocks/ff/lock_us")
+        if not match or match[2] not in BENCHES or match[3] not in bench_corners(match[2]):
+            raise SheetError(f"--no-figure {item!r}: give side:bench/corner/figure of a bench run at that corner, "
+                             "for example study:blocks/ff/lock_us")
         figures.add(((match[2], match[3], match[4]), match[1]))
     return figures
 
