@@ -84,8 +84,9 @@ Longer runs outside CI are make targets: `make fits` (the blocks bench at each c
 model fits that the logic, mismatch and window benches read), `make tuning` (7 control voltages a band at
 each corner for the tuning plot), `make crossings` (each block's own bench at the crossings of
 the specification's ranges, doc/crossings.rst), `make pullin` (the earlier start without acquisition, ten injected
-cycles from 5% slow and 5% fast at each corner, doc/pullin.rst section 6), `make wires` (the blocks and
-loop benches at each corner with the wire loads doubled, doc/wires.rst), `make sheet RUN=folder`
+cycles from 5% slow and 5% fast at each corner, doc/pullin.rst section 6), `make wires` (the blocks,
+loop and acquire benches at each corner and the mismatch bench at tt and ss with the wire loads
+doubled, whose margin tables `make wires-table` writes, doc/wires.rst), `make sheet RUN=folder`
 (datasheet tables and plots from a sign-off run), `make budget RUN=folder` (the jitter budget's
 tables from a sign-off run) and `make layout-plot` (the logic's routed layout from a flow run).
 
