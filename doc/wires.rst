@@ -76,7 +76,8 @@ with ``--no-run`` and its figures read no run. A run that stopped before its end
 comes from the schematic or from the model. The first table of each corner holds the figures that
 the study follows, and the tool fails if one of them has neither a row nor a description. A
 figure that no row rates at that corner (the power at ss and ff, the mismatch bench's DJ at ss) is
-given with no limit and no margin.
+given with no limit and no margin. Section 6 ranks the margins that moved most and lists every
+row outside its limit in either run, pass or fail rows included.
 
 Earlier runs of the study are cited elsewhere by revision: those of e7e4739, those of c42fa40
 (blocks bench at ss and ff, loop bench at tt) and those of 38ec37f (loop bench at ss and ff). They
@@ -197,4 +198,5 @@ The mismatch bench leaves the worst seed <margin> codes inside the trim range at
 at ss, and its worst DJ after trim is <DJ> ps at tt and <DJ> ps at ss (model, with each seed's
 block figures from the schematic).
 
-In order, the margins that moved most are <rows of section 6>.
+In order, the margins that moved most are <rows of section 6>. The rows outside their limit in
+either run are <rows of section 6, or none>.

@@ -300,6 +300,19 @@ def listed(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
+def misses_table(by_corner):
+    """Rows outside their limit on either side, pass or fail rows included."""
+    header = ["Row", "Corner", "Limit", "Base", "Study", "Base margin", "Study margin"]
+    table = []
+    for corner, lines in by_corner.items():
+        for line in lines:
+            margins = line.margins()
+            if margins is not None and min(margins) < 0:
+                table.append([line.name, corner, line.limit, cell(line.base), cell(line.study),
+                              signed(margins[0]), signed(margins[1])])
+    return sheet.simple_table(header, table) if table else []
+
+
 def tables(base, study, rows, corners, benches, first_section, absent=(), count=10, figures=STUDY):
     keys = [(bench, corner) for corner in corners for bench in present_benches(benches, corner)]
     base_wire = base.wire([key for key in keys if (*key, "base") not in absent])
@@ -329,6 +342,13 @@ def tables(base, study, rows, corners, benches, first_section, absent=(), count=
         f"The table ranks the {count} rows whose margin moved most against its base value, over the",
         "corners above. Rows whose base margin is zero (pass or fail figures) are left out of the ranking.")
     lines += moves_table(by_corner, count) + [""]
+    misses = misses_table(by_corner)
+    if misses:
+        lines += sheet.paragraph("The table lists every row that lies outside its limit in either run, at",
+                                 "the corners above.")
+        lines += misses + [""]
+    else:
+        lines += sheet.paragraph("No row lies outside its limit in either run at the corners above.")
     return "\n".join(lines).rstrip() + "\n"
 
 

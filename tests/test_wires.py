@@ -304,3 +304,27 @@ def test_runs_named_at_corners_their_bench_skips():
         wires.parse_runs(["study:mismatch/ff"], "--no-run")
     with pytest.raises(sheet.SheetError, match="of a bench run at that corner"):
         wires.parse_figures(["base:mismatch/ff/dj_ps"])
+
+
+def test_rows_outside_their_limit_listed(tmp_path):
+    base, study = sides(tmp_path)
+    text = wires.tables(base, study, rows(), ["tt"], ("blocks", "loop"), 1, figures=FIGURES[:3])
+    assert "No row lies outside its limit in either run" in " ".join(text.split())
+    misses = first_column(tables(base, study).split("every row that lies outside its limit")[1])
+    assert misses == ["acquire_model_handover"]
+
+    log = tmp_path / "study" / "spec" / "acquire" / "tt_wire_2.0" / "command.log"
+    log.write_text(log.read_text().replace("acquire_pumped_right_way = 1", "acquire_pumped_right_way = 0"))
+    config = tmp_path / "rows.toml"
+    config.write_text((CASES / "wires_own.toml").read_text() + """
+[[spec]]
+name   = "acquire_right_way"
+figure = "acquire.acquire_pumped_right_way"
+min    = 1
+about  = "every pumped cycle the right way"
+""")
+    own = wires.select_rows(sheet.read_rows(config)[1], wires.BENCHES)
+    text = wires.tables(base, wires.Side([tmp_path / "study"], "study run"), own, ["tt"], wires.BENCHES, 1,
+                        figures=FIGURES)
+    misses = first_column(text.split("every row that lies outside its limit")[1])
+    assert misses == ["acquire_model_handover", "acquire_right_way"]
