@@ -201,7 +201,7 @@ def flag_sweep(band, volts, n, first_fb, divided, ring_period, delays, chain, cl
     errors, flags = [], []
     for fb_time in fb_times:
         _, stop, edge = spans[int(np.argmin(np.abs(centres - fb_time)))]
-        reference = refg_rise[(refg_rise > edge - 0.2 * ring_period) & (refg_rise < edge + 0.5 * divided)]
+        reference = refg_rise[(refg_rise > edge - 0.5 * ring_period) & (refg_rise < edge + 0.5 * divided)]
         if abs(edge - fb_time) > 0.5 * divided or not reference.size:
             raise edges.MeasurementError(f"flag sweep N={n}: no window or reference near {fb_time * 1e9:.3f} ns")
         errors.append(edge - reference[0])
