@@ -251,8 +251,17 @@ SIMPLE_BLOCKS = {
 
 
 def divider_check(fclk, n):
+    """The divider's figures at ratio n and clock fclk, and whether it counts there. A divider
+    whose output never rises gives no figures and does not count."""
     wanted = ["div_period_ratio", "div_high_clk", "div_low_clk", "div_settle_clk", "div_power_uw"]
-    values = fit.block("divider", wanted, {"fclk": f"{fclk:.5g}", "ndiv": n}, tag=f"_n{n}")
+    try:
+        values = fit.block("divider", wanted, {"fclk": f"{fclk:.5g}", "ndiv": n}, tag=f"_n{n}")
+    except spice.SimulationError as error:
+        text = (spice.run_folder(f"divider_n{n}") / "run.log").read_text()
+        if "tr1" not in spice.failed_measures(text):
+            raise
+        print(f"divider at N = {n} and {fclk / 1e9:.4g} GHz: its output never rose ({error})", flush=True)
+        return {}, False
     works = (abs(values["div_period_ratio"] - n) < 0.01 and values["div_high_clk"] >= 0.99
              and values["div_low_clk"] >= 0.99 and values["div_settle_clk"] < 0.5)
     return values, works
@@ -354,8 +363,9 @@ def blocks():
             take_flag_margins(corner_fit, n, lead, lag)
         else:
             values, works = result
-            say(f"divider_ratio_n{n}", values["div_period_ratio"])
-            say(f"divider_settle_clk_n{n}", values["div_settle_clk"])
+            if values:
+                say(f"divider_ratio_n{n}", values["div_period_ratio"])
+                say(f"divider_settle_clk_n{n}", values["div_settle_clk"])
             say(f"divider_works_n{n}", int(works))
     say("divider_fclk_ghz", 1.1 * fmax / 1e9)
 

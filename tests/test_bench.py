@@ -321,3 +321,18 @@ def test_sweep_gives_up_after_its_tries(monkeypatch):
     monkeypatch.setattr(bench, "flag_sweep", lambda *args: ([-d for d in args[6]], [1] * len(args[6])))
     with pytest.raises(MeasurementError):
         bench.flag_lag(8, 0.35, 20, 0.0, 5e-9, 200 * PS, 120 * PS, 0.0, 5 * PS)
+
+
+def test_divider_without_output_does_not_count(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "divider_n12").mkdir()
+    (tmp_path / "divider_n12" / "run.log").write_text(" meas tran tr1 when v(out)=3.3e-01 rise=1 td=2.5e-09 failed!\n")
+
+    def no_output(*args, **kwargs):
+        raise bench.spice.SimulationError("divider_n12: ngspice failed")
+
+    monkeypatch.setattr(bench.fit, "block", no_output)
+    assert bench.divider_check(6.4e9, 12) == ({}, False)
+    (tmp_path / "divider_n12" / "run.log").write_text("Error: singular matrix\n")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.divider_check(6.4e9, 12)
