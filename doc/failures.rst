@@ -1984,3 +1984,140 @@ case, whose code walks to the range end with VCTRL frozen, lost lock after 1524 
 820, so its bound was raised from 1200 to 2400 cycles, 16 steps at the new rate. The logic bench
 passed every case on the new fits (by hand, model), and the planted fault that ignores flags
 while tracking still failed the reference step case.
+
+1.126 Flag sweep began with the flag the cold start left high
+-------------------------------------------------------------
+
+In the wire-load study at ss (wire = 2, blocks bench by hand on 7f910e2, schematic) the flag's
+late sweep at N = 20 read the flag high at every point, from 55.3 to 167.6 ps late. A second deck
+a span earlier read it high at 12.2 ps early, low from 1.5 ps early to 60.1 ps late and high from
+70.2 ps late, so the sweep stopped. The cold start's own window has no reference and leaves the
+flag high, and the flag keeps a late reference flagged that it would not have flagged from low. The
+first sweep's edges therefore all met a flag that was already high. A sweep now opens with a
+clean reference half the early bound ahead of fb, which must leave the flag low, and is followed by
+one a span earlier or later (up to three decks) when its flags do not change. At ff, N = 12 half
+the early bound is 0.21 of a ring period, so the clean reference is looked for up to half a ring
+period ahead of fb.
+
+The fits were written again with the clean reference (make fits by hand, schematic, the blocks
+bench's decks taken from its first run except the sweeps). The late bounds moved by at most one
+point of the sweep (7 to 10 ps): at N = 12 and 20, 0.2919 and 0.2769 of the ring period became
+0.2925 and 0.2907 at tt, 0.2923 and 0.3049 became 0.2964 and 0.2737 at ss, and 0.3133 and 0.3110
+became 0.3078 and 0.3166 at ff. The cycle model then hands over at 18, 24 and 24 cycles at tt, ss
+and ff, against 18, 21 and 24 on the first sweep (model). The acquire bench by hand on 6832874
+(schematic, the transistors do not depend on the fit's flag bounds) handed over at 15, 21 and 24,
+so the gap is +3, +3 and 0 cycles against the row's 2. At tt the pumped cycle at 70.8 ps late
+(N = 18) stayed unflagged on transistors, where the model's bound at that ratio is 0.2916 of the
+ring period, about 65 ps; at ss the cycle at 74.9 ps late (N = 16) stayed unflagged against about
+71 ps. The model takes the bound as a share of the ring period interpolated between N = 12 and 20
+at each ratio's lock point, while acquisition runs at the preset's control voltage on a ring up
+to 4.7% fast, and the sweep's points lie 7 to 10 ps apart. This is the fourth attempt at the row
+acquire_model_handover, which stays open.
+
+1.127 Divider too slow with the wire loads doubled
+--------------------------------------------------
+
+In the wire-load study the blocks bench's divider deck failed divider_top_n12 and divider_top_n20
+at tt, where the settling after the clock edge came to 0.539 of a clock at 8.9285 GHz, 1.1 times
+the ring's top with wire = 2. The divider deck was then run alone by hand on 7b2144c (schematic)
+at each corner's clock, and it failed with wire = 2 at ff as well. At ss with wire = 2 it measured
+nothing, because out never rose after the deck's settling time. The table gives the settling and
+the shorter of the two high pulses at N = 12 and 20, both in clocks. Both ratios were counted
+exactly wherever out ran.
+
+======  ====  ===========  ========  ==========
+Corner  Wire  Clock (GHz)  Settling  High pulse
+======  ====  ===========  ========  ==========
+tt      1     10.051       0.452     1.017
+tt      2     8.9285       0.539     0.995
+ss      1     7.3029       0.465     1.010
+ss      2     6.3735       no out    no out
+ff      1     13.38        0.445     1.022
+ff      2     12.112       0.523     1.024
+======  ====  ===========  ========  ==========
+
+The settling is that of out's fall. At tt and 8.9285 GHz out reached 10% of the supply 44.9 ps
+after the clock with wire = 1 and 60.4 ps after it with wire = 2. The clock buffer took 3.5 ps of
+the increase (14.1 to 17.6 ps to clk2) and the first cell's output stage the other 12 ps (clk2 to
+out settled, 30.8 to 42.8 ps, with out's fall from 90% to 10% growing from 25.7 to 36.1 ps). That
+stage pulls out down through a 3-fin series pair, and the wire between the divider and the retimer
+on out doubles from 1 to 2 fF.
+
+The rise hid a second loss in the end-of-cycle flop. Its first stage (end1) rises through three
+2-fin pmos in series once modin, which comes back from the next cell, has risen. With wire = 2
+modinb fell 42 ps before the clock rose instead of 53 ps, and end1 had reached only 0.48 V of 0.7 V
+when the clock rose, so end2 fell in 11.6 ps instead of 6.8 ps and out rose 3.8 ps later. That
+late rise is what kept the high pulse near a full clock at tt. At ss with wire = 2 the second
+cell's end1 peaked at 0.32 V, its end-of-cycle flop never fired and the count stopped.
+
+1.128 Output pull-down and end-of-cycle first stage widened
+-----------------------------------------------------------
+
+In every divider cell the output pull-down pair (Nnb3c, Nnb3d) was widened from 3 to 5 fins, the
+three pmos of end1's stage (Npb1c, Npb1q, Npb1m) from 2 to 4 fins and the modin inverter from 1 to
+2 fins. end1 then came within 0.03 V of the supply by the clock's rise at tt and ss with wire = 2,
+and the settling fell below 0.44 of a clock everywhere. The fall now led the rise, since the rise
+still passes through end2, and the high pulse fell under the bench's 0.99 of a clock at tt, ss and
+ff with wire = 1 (0.978, 0.982 and 0.976) and at ff with wire = 2 (0.989). The figures are in the
+table of section 1.129.
+
+1.129 Rise path balanced against the wider pull-down
+----------------------------------------------------
+
+Two variants on top of section 1.128 were tried. The second took the pull-down pair back to 4 fins.
+The third kept it at 5 fins and made the rise faster, with end2's discharge pair (Nnb2d, Nnb2c) at
+9 fins instead of 7 and the output pull-up (Npb3) at 14 fins instead of 10. The divider deck was
+run alone by hand on 7b2144c with each variant's sizes (schematic), and the third variant's cells
+are not on this revision. The table gives the settling and the shorter high pulse of N = 12 and 20,
+in clocks, at each corner's clock of section 1.127. Every variant counted both ratios exactly at
+every corner and wire setting.
+
+======  ====  ==========  ==========  ==========  ==========  ==========  ==========
+Corner  Wire  Settling,   High,       Settling,   High,       Settling,   High,
+              variant 1   variant 1   variant 2   variant 2   variant 3   variant 3
+======  ====  ==========  ==========  ==========  ==========  ==========  ==========
+tt      1     0.360       0.978       0.396       0.999       0.374       1.001
+tt      2     0.418       0.992       0.465       1.018       0.431       1.017
+ss      1     0.369       0.982       0.406       1.004       0.383       1.006
+ss      2     0.432       0.996       0.481       1.023       0.445       1.023
+ff      1     0.356       0.976       0.391       0.997       0.370       0.998
+ff      2     0.407       0.989       0.452       1.015       0.421       1.014
+======  ====  ==========  ==========  ==========  ==========  ==========  ==========
+
+The third variant is the one to take, since it settles 0.036 of a clock sooner than the second at ss with
+wire = 2 for the same pulse margin. At tt with wire = 2 it reaches clk2 in 18.0 ps, 0.4 ps later
+than before, and its output stage settles 30.2 ps after clk2 against 42.8 ps. end1 is at 0.70 V
+when the clock rises. With the deck's cedge at 4 fF, which slows the clock edges to those of the
+ring stage, the third variant still settled in 0.474 of a clock at tt and 0.489 at ss, both with
+wire = 2 at N = 20, with high pulses of 1.018 and 1.024.
+
+The divider's clock input is unchanged at 2 fins each side, so ph2 sees no new load. Each cell's
+clock grows from 28 to 34 fins, the first cell's on the divider's own buffer and each later cell's
+on the cell before it. The divider grows from 458 to 538 fins in the same 250 devices. The divider
+deck's power at N = 12 rose from 55.7 to 60.1 uW at tt, from 36.4 to 39.2 uW at ss and from 87.0 to
+94.2 uW at ff, all with wire = 1 at 1.1 times the top, and at tt, 4.0 GHz and N = 16 from 23.3 to
+25.0 uW. At ff, 0.665 V and 125 °C the widest off devices leak 137 nA (Npb3, against the 9.1 uA of
+modout's nmos keeper) and 45 nA (Nnb2d, against the 6.7 uA of end2's pmos keeper) with their node
+0.1 V off the rail (operating point by hand). The hold deck (``benches/divider_hold.sp``, ff
+devices at 0.665 V and 125 °C, 4.0 GHz) kept the count across the stopped clock at six points:
+N = 12 at phases 0 and 7, N = 16 at 3 and 11 and N = 20 at 5 and 14. The ring, retimer and loop
+benches were not run on the new cells. The cells are not yet on this revision, because the fits
+and every bench that holds the divider (blocks, loop, acquire and mismatch, at wire = 1 and 2) must
+run again with them. Until then the divider rows fail at wire = 2 (wire-divider on the pending
+list).
+
+1.130 Deterministic jitter rose with the doubled PFD output stages
+------------------------------------------------------------------
+
+In the sign-off run of ef88658, the first on the doubled PFD output stages (design failures 1.118
+and 1.121), the closed loop's DJ came to 1.89, 1.13 and 2.04 ps at tt, ss and ff against 0.46,
+0.89 and 0.49 ps in the sign-off run of 483a8af (loop bench, schematic). The rows are still met
+against 6 ps, and the spur went from -52.5, -44.1 and -51.9 to -46.3, -42.7 and -44.5 dBc. Most of
+the DJ is the period into the first output edge after the reference edge, 1.42, -0.90 and 1.56 ps
+long against the mean (jitter budget, section 4), while the phase error at the run's end fell
+(0.69, 1.85 and 0.50 ps against 1.76, 1.29 and 1.99 ps). On the same loop bench the pump's offset
+grew from 0.73, 1.88 and -0.91 ps to 2.46, 4.08 and 1.13 ps, and the trim codes from 16, 17 and 14
+to 18, 18 and 17. The flop's flip and the replaced period's zero moved by less than 0.25 ps at
+every corner (flip -0.065, -0.123 and -0.050 ps, zero -1.48, -0.13 and -1.52 ps). No run yet
+separates the PFD's change from the trim's new codes, so the cause is open. It is not mended.
+

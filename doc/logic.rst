@@ -321,7 +321,10 @@ on. Each 64-cycle window takes the majority of its signs and toggles swap. The c
 up when this window and the one before it, taken with the flop's inputs the other way round, both
 found more than half of the signs late, one step down when both found fewer, and stays otherwise,
 so the flop's own offset cannot walk the code up and down between a straight and a swapped window.
-Flagged cycles are left out of the vote as in the trim.
+After a step two whole windows at the new code must agree again, because the loop is still
+settling through the first one where its gain is lowest, near the top of the control window. So
+tracking steps at most once every 128 cycles (design failures 1.125). Flagged cycles are left out
+of the vote as in the trim.
 
 Loss of lock is flagged in three ways, and the loss flag stays set until it is cleared through the
 STATUS register.

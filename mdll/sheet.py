@@ -30,7 +30,8 @@ MODEL_FIGURES = {"blocks.bw_mhz", "blocks.lock_us", "blocks.rj_ps", "blocks.bw_r
                  "blocks.bw_ratio_max_mhz", "blocks.dj_ratio_max_ps", "blocks.lock_us_ratio_max",
                  "acquire.acquire_model_gap_cycles"}
 KIND_BY_BENCH = {"blocks": "schematic", "loop": "schematic", "ring_top": "schematic", "mismatch": "model", "logic": "RTL",
-                 "flow": "routed", "acquire": "schematic", "window": "schematic"}
+                 "flow": "routed", "acquire": "schematic", "window": "schematic",
+                 "balance": "schematic"}
 
 # The counter's start and done each pass one register between sequencer and counter, which
 # no constant names, so a count window takes its open cycles plus settle, drain and these two.

@@ -35,33 +35,36 @@ reasons.
 | Highest frequency, fmax (GHz) | at least 5.0 | 9.14 | 6.64 | 12.16 | schematic, blocks bench (ring) |
 | Least band overlap (%) | at least 10 | 71.1 | 55.7 | 79.3 | schematic, blocks bench (ring) |
 | Loop bandwidth (MHz) | 4 to 20 | 11.1 | 8.3 | 17.0 | model on the loop bench fit |
-| Locked closing cycles | at least 16 | 35 | 34 | 36 | schematic, loop bench |
-| Deterministic jitter (ps) | at most 6 | 0.46 | 0.89 | 0.49 | schematic, loop bench, 2.5 ps step |
-| Reference spur (dBc) | at most -32 | -52.5 | -44.1 | -51.9 | schematic, loop bench |
+| Locked closing cycles | at least 16 | 37 | 31 | 40 | schematic, loop bench |
+| Deterministic jitter (ps) | at most 6 | 1.89 | 1.13 | 2.04 | schematic, loop bench, 2.5 ps step |
+| Reference spur (dBc) | at most -32 | -46.3 | -42.7 | -44.5 | schematic, loop bench |
 | Power with buffer (mW) | at most 8 (tt) | 0.52 | | | schematic, loop bench |
-| Model against transistors (%) | at most 20 | 4.7 | 11.5 | 12.9 | model and loop bench |
+| Model against transistors (%) | at most 20 | 4.8 | 11.7 | 12.4 | model and loop bench |
 | Random jitter, 10 kHz to 100 MHz (ps rms) | at most 4 (tt) | 0.71 | | | model estimate from the ring's impulse sensitivity and .noise |
-| Lock time (us) | at most 6 | 4.86 | 4.88 | 4.90 | model, the logic's RTL against the blocks bench fit, worst of N = 12 to 20 |
-| Trim margin, worst of 8 seeds (LSB) | at least 1 (tt) | 8.97 | 11.51 | | schematic decks per seed, trim from the model, mismatch bench |
-| Deterministic jitter, worst seed (ps) | at most 6 (tt) | 2.17 | 3.63 | | model on each seed's measured offsets, mismatch bench |
-| Logic setup and hold slack (ns) | at least 0 | 0.563, 0.023 | | | routed, stock OpenROAD flow, worst of its slow and fast corners |
+| Lock time (us) | at most 6 | 4.88 | 4.91 | 4.91 | model, the logic's RTL against the blocks bench fit, worst of N = 12 to 20 |
+| Trim margin, worst of 8 seeds (LSB) | at least 1 (tt) | 9.45 | 12.04 | | schematic decks per seed, trim from the model, mismatch bench |
+| Deterministic jitter, worst seed (ps) | at most 6 (tt) | 2.96 | 3.01 | | model on each seed's measured offsets, mismatch bench |
+| Logic setup and hold slack (ns) | at least 0 | 0.561, 0.023 | | | routed, stock OpenROAD flow, worst of its slow and fast corners |
 
-The acquisition from each corner's worst residual of the band search (-3.73% at tt, N = 18;
--4.71% at ss, N = 16; -17.84% at ff, N = 12) handed over to injection after 18, 21 and 24
+The acquisition from each corner's worst residual of the band search (-3.72% at tt, N = 18;
+-4.70% at ss, N = 16; -17.84% at ff, N = 12) handed over to injection after 15, 21 and 24
 reference cycles on transistors, every pumped cycle moving VCTRL the right way and the first
-injected edge inside the window (acquire bench, `doc/pullin.rst`). The cycle model hands over one
-or two bursts earlier than the transistors, which stays on `signoff/pending`.
+injected edge inside the window (acquire bench, `doc/pullin.rst`). The cycle model hands over at
+18, 24 and 24 cycles, one burst late at tt and ss, which stays on `signoff/pending`.
 
-The figures are from the sign-off run of 483a8af on a clean clone (`.ci/run` on 8 cores, 56.2
-minutes), whose verdict was SIGNOFF OPEN: every row of the specification passed, all five planted
-faults were caught, and the one own row that failed, acquire_model_handover, is on `signoff/pending`.
-The loop benches lock where the logic's own calibration ends: band 8 at 0.353 V at tt, band 4 at
-0.312 V at ss and band 13 at 0.347 V at ff, each with the code that the logic reaches. The model
-carries the release's kick and the realignment of an early reference, each measured at the lock
-point, so the first edge after the release lies within 0.20, 0.42 and 1.09 ps of the model's. The
-DJ figures are read at a 2.5 ps step, 100 steps a ring period. Beyond the specification, the loop
-bandwidth lies within 6.1 to 18.7 MHz and the model's DJ at most 1.0 ps at every ratio from 12 to
-20 at every corner (model). The doubled-wire study's misses (`doc/wires.rst`) stand on
+The figures are from the sign-off run of ef88658 on a clean clone (`.ci/run` on 8 cores, 56.5
+minutes), whose verdict was SIGNOFF OPEN: 63 of the 64 items passed, all five planted faults were
+caught, and the one own row that failed, acquire_model_handover, is on `signoff/pending`. The run
+took longer than the 45 minutes aimed at, which is also on the pending list. The loop benches lock
+where the logic's own calibration ends: band 8 at 0.353 V at tt, band 4 at 0.312 V at ss and band
+13 at 0.347 V at ff, with codes 18, 18 and 17. The model carries the release's kick and the
+realignment of an early reference, each measured at the lock point, so the first edge after the
+release lies within 0.20, 0.42 and 1.08 ps of the model's. The DJ figures are read at a 2.5 ps
+step, 100 steps a ring period. They come mostly from the period into the first output edge after
+the reference edge (1.42, -0.90 and 1.56 ps), and at tt and ff they are about four times those of
+the run before the PFD's output stages were doubled (design failures 1.130). Beyond the specification, the
+loop bandwidth lies within 6.1 to 19.5 MHz and the model's DJ at most 1.34 ps at every ratio from
+12 to 20 at every corner (model). The doubled-wire study's misses (`doc/wires.rst`) stand on
 `signoff/pending`.
 
 ## Set-up
