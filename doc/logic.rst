@@ -642,9 +642,9 @@ when a simulation cannot run. The cases and their checks are listed below.
 -----------
 
 The following table gives the cases whose acquisition is longest and those that disturb the
-loop, from the logic bench by hand on the committed fits of 483a8af (model, RTL in Icarus). All 42
-cases passed, the reset test found no unknown output and no illegal state error, and the bench
-took 135 CPU-seconds (33 s of wall time with three simulators).
+loop, from the logic bench in the sign-off run of ef88658 (model on the committed fits, RTL in
+Icarus). All 42 cases passed, the reset test found no unknown output and no illegal state error,
+and the bench took 88.7 CPU-seconds (48.0 s of wall time).
 
 .. list-table::
    :header-rows: 1
@@ -657,43 +657,43 @@ took 135 CPU-seconds (33 s of wall time with three simulators).
      - Lock (cycles)
    * - cold_ff_n12
      - -17.8
-     - 21
-     - -60.2
-     - 1224
+     - 24
+     - -44.5
+     - 1227
    * - band_14_ff_n12
      - -21.6
-     - 27
-     - -70.4
-     - 1230
+     - 30
+     - -57.7
+     - 1233
    * - cold_ff_n13
      - -11.0
      - 18
-     - -37.7
+     - -37.9
      - 1221
    * - cold_ss_n19
      - +1.7
      - 18
-     - +29.8
+     - +30.7
      - 1221
    * - cold_ss_n16
      - -4.7
-     - 15
-     - -72.7
-     - 1218
+     - 24
+     - -39.1
+     - 1227
    * - cold_tt_n19
      - +1.6
      - 9
-     - +32.3
+     - +32.8
      - 1212
    * - acquire_period_4
      - -17.8
      - 16
-     - -2.3
+     - -2.0
      - 1219
    * - acquire_cut_short
      - -17.8
      - 6
-     - -345.1
+     - -347.0
      - 1209
 
 In acquire_cut_short the hand-over came at the first possible release with the error far outside
@@ -701,7 +701,7 @@ the window, the flag then held pull-in off until the window's saturated charge h
 ring in, and lock followed 32 flag-free cycles later on the first attempt. In reference_step and
 reference_stop lock dropped 4 cycles after the disturbance, acquisition handed over after 10
 cycles on band 8, and lock returned 738 cycles after the disturbance, most of it the two trim
-passes. held_1pct_off flags loss of lock 948 cycles after the ring is held, and locks again after
+passes. held_1pct_off flags loss of lock 1524 cycles after the ring is held, and locks again after
 a second acquisition once VCTRL is free. In the model a stopped ring gives no
 window and no flag, so ring_stops hands over after two bursts and fails on its counts.
 
@@ -723,8 +723,8 @@ at that ratio (Loop at every ratio, section 1). The bench then prints the residu
 each ratio, the period error of N ring periods at the preset on the band that the cold start ends
 on (positive is a slow ring), and the largest as ``residual_worst_pct`` with its N and band.
 
-The following table gives the lock time at each ratio from the blocks bench of 'make fits' at each
-corner on 483a8af (model on that bench's own fit, every band scaled onto the in-situ ring, the
+The following table gives the lock time at each ratio from the blocks bench at each corner in the
+sign-off run of ef88658 (model on that bench's own fit, every band scaled onto the in-situ ring, the
 acquisition's charge from the charge bench's points and its flag from the retime bench's bounds,
 RTL in Icarus), with the residual and the band that the cold start ends on beside it. Every start
 handed over on its first attempt.
@@ -742,65 +742,65 @@ handed over on its first attempt.
      - ff residual (%)
    * - 12
      - 4.836
-     - -2.16 (band 12)
+     - -2.15 (band 12)
      - 4.836
-     - +2.58 (band 8)
-     - 4.896
+     - +2.59 (band 8)
+     - 4.908
      - -17.84 (band 15)
    * - 13
      - 4.836
-     - -0.24 (band 11)
+     - -0.23 (band 11)
      - 4.836
-     - +2.17 (band 7)
+     - +2.18 (band 7)
      - 4.884
-     - -11.00 (band 15)
+     - -10.99 (band 15)
    * - 14
      - 4.836
-     - +0.96 (band 10)
+     - +0.97 (band 10)
      - 4.836
-     - +0.98 (band 6)
+     - +0.99 (band 6)
      - 4.860
-     - -4.15 (band 15)
+     - -4.14 (band 15)
    * - 15
      - 4.836
-     - +1.13 (band 9)
+     - +1.14 (band 9)
      - 4.836
-     - -1.48 (band 5)
+     - -1.47 (band 5)
      - 4.848
      - +2.70 (band 15)
    * - 16
      - 4.836
-     - +0.54 (band 8)
-     - 4.872
-     - -4.71 (band 4)
+     - +0.55 (band 8)
+     - 4.908
+     - -4.70 (band 4)
      - 4.836
-     - -0.71 (band 13)
+     - -0.70 (band 13)
    * - 17
      - 4.836
      - -1.41 (band 7)
      - 4.836
-     - +1.25 (band 4)
+     - +1.26 (band 4)
      - 4.836
      - +0.13 (band 12)
    * - 18
-     - 4.860
-     - -3.73 (band 6)
-     - 4.872
+     - 4.884
+     - -3.72 (band 6)
+     - 4.896
      - -3.62 (band 3)
      - 4.836
-     - +0.16 (band 11)
+     - +0.17 (band 11)
    * - 19
      - 4.848
      - +1.62 (band 6)
      - 4.884
-     - +1.73 (band 3)
+     - +1.74 (band 3)
      - 4.836
-     - -0.25 (band 10)
+     - -0.24 (band 10)
    * - 20
-     - 4.836
-     - -2.07 (band 5)
-     - 4.872
-     - -3.39 (band 2)
+     - 4.860
+     - -2.06 (band 5)
+     - 4.908
+     - -3.38 (band 2)
      - 4.836
      - -1.43 (band 9)
 

@@ -38,40 +38,41 @@ two bursts in a row, acq clears on the same fall as hold, and injection runs fro
 Pull-in then needs two count windows of 32 and 32 flag-free cycles (doc/logic.rst, section 3.3).
 
 The retime bench gives the flag's bounds in acquisition as errors, as shares of the ring period at
-the lock point of N = 12 and 20 (section 5 gives how they are read). The following table gives
-them from 'make fits' on 483a8af (schematic), beside the select window's own lead and lag.
+the lock point of N = 12 and 20. The early bound comes from the latch and the flop's inputs
+(section 5), and the late bound from a reference swept later against fb, one edge a divided cycle,
+after a first reference that leaves the flag low. The following table gives them from 'make fits'
+on ef88658 (schematic), beside the select window's own lead and lag.
 
 ======  ==  ============  ===========  ==============  =============
 Corner  N   Flag's lead   Flag's lag   Window's lead   Window's lag
 ======  ==  ============  ===========  ==============  =============
-tt      12  0.379         0.385        0.279           0.385
-tt      20  0.280         0.424        0.252           0.498
-ss      12  0.331         0.421        0.269           0.452
-ss      20  0.191         0.472        0.233           0.557
-ff      12  0.419         0.361        0.295           0.337
-ff      20  0.340         0.392        0.269           0.437
+tt      12  0.379         0.293        0.279           0.386
+tt      20  0.281         0.291        0.251           0.498
+ss      12  0.331         0.296        0.268           0.452
+ss      20  0.191         0.274        0.232           0.558
+ff      12  0.419         0.308        0.295           0.338
+ff      20  0.340         0.317        0.267           0.438
 ======  ==  ============  ===========  ==============  =============
 
 The flag's lead is longer than the window's at every point but ss, N = 20, so an early reference
 that the flag lets pass may still rise before sel opens. The multiplexer then takes it as sel
-opens, since it is already high, and the injected cycles pull it in. The flag's lag is at most the
-window's, so a late reference is flagged before the window's deadline. The lags in the table leave
-out the setup of the flag flop's master, which section 5 gives. The row acquire_first_injected
-checks that the first injected reference edge falls inside sel.
+opens, since it is already high, and the injected cycles pull it in. The flag's lag is shorter
+than the window's, so a late reference is flagged before the window's deadline. The row
+acquire_first_injected checks that the first injected reference edge falls inside sel.
 
 2. Run
 ======
 
 The acquire bench (``python3 -m mdll.acquire bench``, ``make acquire CORNER=...``, and a command
-bench of the sign-off at tt, ss and ff) starts from the corner's worst residual. It runs the
-logic's band search on the corner's fit for every N from 12 to 20 and keeps the ratio whose band
-runs furthest from N times the reference at the 0.35 V preset. It then runs the whole loop deck
-(benches/acquire.sp, every block on transistors, at the loop deck's 2.5 ps step, design failures 1.101) at that ratio and band
-with trim code 16. The logic's schedule of injen, hold and acq comes from the deck's sources, with
-the same preset and wait as the logic (4 and 4 cycles). The hand-over is made inside the deck by
-the logic's rule: XSPICE flops take oow after refck's fall of each pumped cycle and, after two
-clean bursts in a row, clear acq and end the holds on the next hold's clearing. The run stops on
-the fifth refck rise after the hand-over, so each corner takes one deck.
+bench of the sign-off at tt, ss and ff) starts from the corner's worst residual. It runs the logic's
+band search on the corner's fit for every N from 12 to 20 and keeps the ratio whose band runs
+furthest from N times the reference at the 0.35 V preset. It then runs the whole loop deck
+(benches/acquire.sp, every block on transistors, at the loop deck's 2.5 ps step, design failures
+1.101) at that ratio and band with trim code 16. The logic's schedule of injen, hold and acq comes
+from the deck's sources, with the same preset and wait as the logic (4 and 4 cycles). The hand-over
+is made inside the deck by the logic's rule: XSPICE flops take oow after refck's fall of each pumped
+cycle and, after two clean bursts in a row, clear acq and end the holds on the next hold's clearing.
+The run stops on the fifth refck rise after the hand-over, so each corner takes one deck.
 
 For each cycle from the first release the bench prints the error (fb's rise inside the PFD's fb
 window less refg's rise), VCTRL at refck's fall, the PFD's on-times and oow, and beside each pumped
@@ -96,7 +97,7 @@ start_residual             worst residual of the search at the preset (%)       
 4. Results
 ==========
 
-The following table gives the acquire bench at each corner in the sign-off run of 483a8af
+The following table gives the acquire bench at each corner in the sign-off run of ef88658
 (schematic, the model beside it on the committed fits). Every pumped cycle moved VCTRL the way of
 its error, no injected cycle was flagged, and the first injected reference edge fell inside sel at
 every corner.
@@ -106,49 +107,33 @@ Corner  N   Band  Residual  Worst error  Hand-over    Hand-over  First      CPU
                   (%)       (ps)         (cycles)     model      injected   (s)
                                                       (cycles)   (ps)
 ======  ==  ====  ========  ===========  ===========  =========  =========  =====
-tt      18  6     -3.73     -150.7       18           12         -32.0      642
-ss      16  4     -4.71     -175.0       21           15         -53.2      629
-ff      12  15    -17.84    -711.1       24           21         -38.7      892
+tt      18  6     -3.72     -150.4       15           18         -42.0      791
+ss      16  4     -4.70     -174.7       21           24         -51.5      721
+ff      12  15    -17.84    -711.0       24           24         -37.9      929
 ======  ==  ====  ========  ===========  ===========  =========  =========  =====
 
-At ff the pumped errors ran -711, -515, -366, -256, -177, -121, -84 and -57 ps, each about 0.7
+At ff the pumped errors ran -711, -516, -368, -258, -178, -123, -84 and -57 ps, each about 0.7
 of the one before, and VCTRL fell from 0.350 to 0.282 V. With M = 4 the second pumped cycle of the
-first burst would carry about 1420 ps, past a third of the reference period, so M = 3 is kept. The flag cleared at -84 ps at ff, -76 ps at ss and -55 ps at tt.
+first burst would carry about 1420 ps, past a third of the reference period, so M = 3 is kept. The
+flag cleared at -84 ps at ff, -75 ps at ss and -71 ps at tt.
 
 5. The model against the transistors
 ====================================
 
 The model steps the same schedule from the same start on the corner's fit: the ring's period at
 the preset from the band's points scaled onto the in-situ ring, the charge from acq_points, and the
-flag from the bounds of section 1. Its pumped errors follow the transistors' within 4 ps a cycle at
-tt and ss, and within 21 ps at ff, where the first error agrees to 0.3 ps and the ring's slope
+flag from the bounds of section 1. Its pumped errors follow the transistors' within 5 ps a cycle at
+tt, 8 ps at ss and 21 ps at ff, where the first error agrees to 0.5 ps and the ring's slope
 between the fit's points sets the rest. VCTRL agrees within 1 mV at tt and ss and 2 mV at ff.
 
-The hand-over does not agree on the committed fits. The transistors' flag stays high to -71.6 ps
-at tt and -91.3 ps at ss and is low at -55.3 and -76.4 ps, while the model's late bound is 87 and
-106 ps there, so the model hands over two bursts early at tt and ss and one at ff (own row
-acquire_model_handover, on signoff/pending). The flag flop's master, with 1-fin devices, must
-follow miss's fall before fck falls, and the lag of section 1 leaves that setup out (design
-failures, section 1.106).
-
-The retime bench now reads the late bound from a reference swept later against fb, so the bound
-holds the setup (design failures, section 1.111). The following table gives the model's hand-over
-(model) with the swept lags, read by hand on 39cab07 (schematic), put into copies of the committed
-fits, against the transistors in the sign-off run of 483a8af. The late bound is the model's at
-the acquire bench's start.
-
-======  ==  ====  ==========  ============  ============  ============
-Corner  N   Band  Late bound  Hand-over     Hand-over     Hand-over
-                  (ps)        model before  model after   transistors
-                              (cycles)      (cycles)      (cycles)
-======  ==  ====  ==========  ============  ============  ============
-tt      18  6     59.9        12            18            18
-ss      16  4     70.9        15            21            21
-ff      12  15    81.7        21            24            24
-======  ==  ====  ==========  ============  ============  ============
-
-The fits still carry the lags of section 1 until 'make fits' runs again, and the acquire bench's
-figures then need a new sign-off run.
+The hand-over agrees at ff and comes one burst late at tt and ss (own row acquire_model_handover,
+on signoff/pending). On transistors the pumped cycle 70.8 ps late at tt (N = 18) and the one 74.9
+ps late at ss (N = 16) were not flagged, while the model flags 68.1 and 72.1 ps there. Its late
+bound at those ratios is a share of the ring period interpolated between the lock points of N = 12
+and 20, about 65 and 71 ps, and the sweep's points lie 7 to 10 ps apart. The flag's early bound is
+the latch's: a reference is flagged early when refd rises before the enable has reached armed,
+which the retime bench reads as fb - armed + (refd - refg) with its own reference just after fb.
+Four ways of reading the bounds have been tried (design failures 1.106, 1.111 and 1.126).
 
 6. Pull-in without acquisition
 ==============================

@@ -70,29 +70,28 @@ every ratio alone, and the fit file and the N = 16 figures keep the window's end
 3. Results
 ==========
 
-The figures below come from the blocks bench of 'make fits' at each corner on 483a8af (schematic
-block figures, model at every ratio), which wrote the committed fits. The bare ring ran at the
-window's ends on every band and at 0.275, 0.35 and 0.425 V on every band in reach, and the cold
-starts and the model ran as ``bench.every_ratio`` runs them, on the bands scaled onto the in-situ
-ring at the lock band.
+The figures below come from the blocks bench at each corner in the sign-off run of ef88658
+(schematic block figures, model at every ratio). Its decks are those of 'make fits', which wrote
+the committed fits. The bare ring ran at the window's ends on every band and at 0.275, 0.35 and
+0.425 V on every band in reach, and the cold starts and the model ran as ``bench.every_ratio``
+runs them, on the bands scaled onto the in-situ ring at the lock band.
 
-Every ratio locked at every corner, in 4.836 to 4.896 us from the enable write, and every
-figure lies inside its row. The least bandwidth is 6.06 MHz (ss, N = 19), the greatest
-18.73 MHz (ff, N = 14) and the largest DJ 1.00 ps (ff). The following table gives the
-figures at tt.
+Every ratio locked at every corner, in 4.836 to 4.908 us from the enable write, and every figure
+lies inside its row. The least bandwidth is 6.12 MHz (ss, N = 19), the greatest 19.46 MHz (ff,
+N = 14) and the largest DJ 1.34 ps (ss). The following table gives the figures at tt.
 
 ==  ====  ====  =========  =====  ========  =======  =========
 N   Band  Code  VCTRL (V)  G      BW (MHz)  DJ (ps)  Lock (us)
 ==  ====  ====  =========  =====  ========  =======  =========
-12  12    16    0.3394     0.274  12.72     0.58     4.836
-13  11    16    0.3488     0.248  11.35     0.58     4.836
-14  10    16    0.3551     0.239  10.85     0.58     4.836
-15  9     16    0.3561     0.236  10.72     0.58     4.836
-16  8     16    0.3529     0.243  11.10     0.58     4.836
-17  7     16    0.3427     0.255  11.72     0.58     4.836
-18  6     16    0.3310     0.271  12.55     0.58     4.860
-19  6     16    0.3591     0.224  10.08     0.58     4.848
-20  5     16    0.3390     0.253  11.60     0.58     4.836
+12  12    18    0.3395     0.279  13.00     1.28     4.836
+13  11    18    0.3490     0.253  11.58     1.28     4.836
+14  10    18    0.3553     0.243  11.09     1.28     4.836
+15  9     18    0.3562     0.241  10.95     1.28     4.836
+16  8     18    0.3530     0.248  11.34     1.28     4.836
+17  7     18    0.3428     0.260  11.97     1.28     4.836
+18  6     18    0.3311     0.276  12.83     1.28     4.884
+19  6     18    0.3592     0.228  10.30     1.28     4.848
+20  5     18    0.3391     0.258  11.85     1.28     4.860
 ==  ====  ====  =========  =====  ========  =======  =========
 
 The following table gives the figures at ss.
@@ -100,15 +99,15 @@ The following table gives the figures at ss.
 ==  ====  ====  =========  =====  ========  =======  =========
 N   Band  Code  VCTRL (V)  G      BW (MHz)  DJ (ps)  Lock (us)
 ==  ====  ====  =========  =====  ========  =======  =========
-12  8     17    0.3721     0.155  6.72      0.94     4.836
-13  7     17    0.3686     0.157  6.80      0.94     4.836
-14  6     17    0.3583     0.164  7.10      0.94     4.836
-15  5     17    0.3376     0.185  8.16      0.94     4.836
-16  4     17    0.3118     0.190  8.37      0.94     4.872
-17  4     17    0.3607     0.158  6.85      0.94     4.836
-18  3     17    0.3187     0.184  8.08      0.94     4.872
-19  3     17    0.3666     0.141  6.06      0.94     4.884
-20  2     17    0.3182     0.169  7.37      0.94     4.872
+12  8     18    0.3721     0.157  6.79      1.34     4.836
+13  7     18    0.3686     0.159  6.87      1.34     4.836
+14  6     18    0.3583     0.165  7.18      1.34     4.836
+15  5     18    0.3376     0.187  8.25      1.34     4.836
+16  4     18    0.3118     0.192  8.46      1.34     4.908
+17  4     18    0.3607     0.160  6.92      1.34     4.836
+18  3     18    0.3187     0.186  8.17      1.34     4.896
+19  3     18    0.3666     0.143  6.12      1.34     4.884
+20  2     18    0.3182     0.171  7.45      1.34     4.908
 ==  ====  ====  =========  =====  ========  =======  =========
 
 The following table gives the figures at ff.
@@ -116,21 +115,21 @@ The following table gives the figures at ff.
 ==  ====  ====  =========  =====  ========  =======  =========
 N   Band  Code  VCTRL (V)  G      BW (MHz)  DJ (ps)  Lock (us)
 ==  ====  ====  =========  =====  ========  =======  =========
-12  15    14    0.2781     0.256  11.74     1.00     4.896
-13  15    14    0.3098     0.374  18.64     1.00     4.884
-14  15    14    0.3347     0.376  18.73     1.00     4.860
-15  15    14    0.3608     0.316  15.12     1.00     4.848
-16  13    14    0.3474     0.341  16.60     1.00     4.836
-17  12    14    0.3506     0.319  15.30     1.00     4.836
-18  11    14    0.3508     0.316  15.13     1.00     4.836
-19  10    14    0.3491     0.319  15.28     1.00     4.836
-20  9     14    0.3444     0.336  16.27     1.00     4.836
+12  15    17    0.2782     0.264  12.18     1.31     4.908
+13  15    17    0.3099     0.386  19.37     1.31     4.884
+14  15    17    0.3347     0.387  19.46     1.31     4.860
+15  15    17    0.3608     0.326  15.68     1.31     4.848
+16  13    17    0.3475     0.351  17.22     1.31     4.836
+17  12    17    0.3507     0.329  15.86     1.31     4.836
+18  11    17    0.3508     0.326  15.69     1.31     4.836
+19  10    17    0.3491     0.328  15.84     1.31     4.836
+20  9     17    0.3444     0.346  16.87     1.31     4.836
 ==  ====  ====  =========  =====  ========  =======  =========
 
 The DJ is the same at every ratio of a corner, because every cold start ended on the same code
 (section 2). The bandwidth follows the ring's slope at the band and voltage where each ratio locks.
 At ff N = 13 and 14 lock on band 15 at 0.31 and 0.33 V, where its period falls fastest, and come
-within 1.4 MHz of the row's 20 MHz.
+within 0.6 MHz of the row's 20 MHz.
 
 On the fit's straight lines between the window's ends alone, the same cold starts ended on other
 bands at 19 of the 27 points, the lock voltage on the same band moved by up to 78 mV (ss, N = 15)
