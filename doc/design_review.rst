@@ -102,8 +102,11 @@ gives each failing case, its severity, the fix and the test or run that covers i
      - The loop bench reruns every block bench, so CI runs long.
      - minor
      - The loop bench reruns only the search bands, pump and PFD, and prints the CPU time of
-       every deck.
-     - loop bench cpu_* figures
+       every deck. Under signoff the blocks and loop benches of a corner share the decks they
+       have in common, keyed by the expanded deck's SHA-256, and the loop run starts at once on
+       the parameters that 'make fits' kept, kept only when the bench's own fit gives the same.
+     - loop bench cpu_* figures and loop_run_ahead (1 at every corner in the sign-off run of
+       ef88658, whose CI still took 56.5 minutes, on signoff/pending)
    * - 12
      - The flop's sign settles slowly near zero error and can be captured on the logic's own
        clock edge.
@@ -129,8 +132,8 @@ gives each failing case, its severity, the fix and the test or run that covers i
        stays asserted with about 40 ps of deterministic jitter.
      - row
      - Loss of lock also when tracking reaches the end of the trim range.
-     - logic bench case held_1pct_off: loss of lock flagged 825 cycles after the ring is held
-       (RTL against the tt fit, logic bench by hand)
+     - logic bench case held_1pct_off: loss of lock flagged 1524 cycles after the ring is held
+       (RTL against the tt fit, sign-off run of ef88658, model)
 
 2. Review of the first loop
 ===========================
@@ -538,3 +541,46 @@ failing, which stands on signoff/pending.
    * - D6
      - The figures of README, doc/logic.rst, doc/ratios.rst and doc/pullin.rst name this run or
        'make fits' on the same circuits.
+
+4.3 The sign-off run of ef88658
+-------------------------------
+
+The sign-off run of ef88658 (``.ci/run`` on a clean clone, 56.5 minutes, schematic unless marked
+model) carries the flag's late bound from a swept reference, the doubled PFD output stages, the
+tracking rule of design failures 1.125 and fits written again on these circuits. Its verdict was
+SIGNOFF OPEN, with 63 of 64 items passed, all five planted faults caught, and only
+acquire_model_handover failing, which stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Case
+     - Figures
+   * - D1
+     - lock_us 4.884, 4.908 and 4.908 us at tt, ss and ff, the worst of N = 12 to 20, every start
+       handed over on its first attempt (model). The worst residual of the search is -3.72%,
+       -4.70% and -17.84% (tt N = 18 band 6, ss N = 16 band 4, ff N = 12 band 15). The model's
+       hand-over is 18, 24 and 24 cycles against the transistors' 15, 21 and 24, one burst late at
+       tt and ss (design failures 1.126).
+   * - D2
+     - acquire bench: every pumped cycle the right way at every corner, hand-over after 15, 21 and
+       24 cycles, the first injected error -42.0, -51.5 and -37.9 ps inside the window, 791, 721
+       and 929 CPU-s. The charge points' slope is 0.96, 0.97 and 0.95 of the pump's DC current
+       (blocks bench).
+   * - D3
+     - Logic bench: all 42 cases pass; reference_step and reference_stop drop lock 4 cycles after
+       the disturbance, hand over after 10 cycles on band 8 and lock again 738 cycles after it
+       (model, RTL in Icarus, 88.7 CPU-s). The flag fired on the moved edge early and late at every
+       corner and was low before it; flag_loop_release and flag_loop_closing are 0 at every corner.
+   * - D4
+     - phase_release holds at every corner with the logic's wait; release lead and lag 63.6/98.8,
+       58.7/114.4 and 67.2/87.4 ps at tt, ss and ff. The loop bench locked 37, 31 and 40 closing
+       cycles, DJ 1.89, 1.13 and 2.04 ps, spur -46.3, -42.7 and -44.5 dBc, model agreement 4.8,
+       11.7 and 12.4% (design failures 1.130 on the DJ).
+   * - D5
+     - The reset test found no unknown output and no illegal-state error (logic_reset 0).
+   * - D6
+     - The figures of README, doc/logic.rst, doc/ratios.rst and doc/pullin.rst name this run or
+       'make fits' on the same circuits.
+
