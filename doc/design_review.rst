@@ -60,10 +60,10 @@ gives each failing case, its severity, the fix and the test or run that covers i
      - Typical span at least 2.0 to 7.2 GHz, corner factors from the loaded ring bench, divider
        to 1.1 times the ring's top frequency at each corner.
      - blocks bench fmin_ghz and fmax_ghz at every corner; divider bench at the top frequency;
-       wire-load study at wire = 2 by hand on e7e4739 (schematic, wires section 2): fmax 7.95,
-       5.69 and 10.76 GHz and fmin 1.90, 1.44 and 2.58 GHz at tt, ss and ff, and band 0 at ss
-       5.62 GHz in the own row range_high_wires. The study's pump balance at ff (-3.95 ps) misses
-       its row and is on the pending list
+       wire-load study at wire = 2 by hand on ef88658 (schematic, doc/wires.rst): fmax 8.12,
+       5.79 and 11.01 GHz and fmin 1.91, 1.45 and 2.60 GHz at tt, ss and ff, and band 0 at ss
+       5.73 GHz in the own row range_high_wires (sign-off run of ef88658). The divider does not
+       count at 1.1 times those tops with wire = 2, which stands on the pending list
    * - 6
      - Logic clocked by refck alone cannot count divout near its own rate.
      - blocks
