@@ -11,7 +11,9 @@ sense flop: flip straight and swapped
 .param span=12 tol=0.2 fbdelay=52.5 refdelay=50.2
 .param swapv=0 tref=1 lead=70p width=150p stepmax=1p
 .param ja=7.29e-16 jp=5.4e-8
-.csparam tstop={t0+per+fbdelay*1p+160p}
+* q is read 150 ps after fb's own rise, which can come tens of ps after
+* fbdelay's estimate with the wire loads doubled
+.csparam tstop={t0+per+fbdelay*1p+250p}
 .csparam tfbn={t0+per}
 .csparam span={span}
 .csparam tol={tol}
