@@ -43,24 +43,30 @@ and calibration would run on the slowed ring. The loop bench measures its own fi
 conditions, as it does in the sign-off. The blocks and loop benches of a corner share the decks
 they have in common.
 
-The base figures come from <base run> (wire = 1). The study's figures come from the runs of
-<study revision> listed below.
+The base figures come from the sign-off run of ef88658 (wire = 1, a clean clone's ``.ci/run``).
+The study's figures come from runs by hand on the same circuits and benches, listed below. The
+blocks and loop benches at ss stopped at first on the flag's late sweep, which began with the flag
+the cold start had left high (design failures 1.126), and the blocks bench at ss then stopped on a
+divider deck with no output. Both benches were mended (the divider that never rises now counts as
+a divider that does not count) and every bench of the study was run again. Each rerun took the
+decks of the earlier passes from the study's store, so the CPU times that the benches printed are
+not their own and are not given.
 
-========  ======  ==========  ==========  =============================================================
-Bench     Corner  CPU (s)     Wall (s)    Result
-========  ======  ==========  ==========  =============================================================
-blocks    tt      <cpu>       <wall>      <result>
-blocks    ss      <cpu>       <wall>      <result>
-blocks    ff      <cpu>       <wall>      <result>
-loop      tt      <cpu>       <wall>      <result>
-loop      ss      <cpu>       <wall>      <result>
-loop      ff      <cpu>       <wall>      <result>
-acquire   tt      <cpu>       <wall>      <result>
-acquire   ss      <cpu>       <wall>      <result>
-acquire   ff      <cpu>       <wall>      <result>
-mismatch  tt      <cpu>       <wall>      <result>
-mismatch  ss      <cpu>       <wall>      <result>
-========  ======  ==========  ==========  =============================================================
+========  ======  ===================================================================================
+Bench     Corner  Result
+========  ======  ===================================================================================
+blocks    tt      ran to its end; the divider does not count at 1.1 times the top (8.12 GHz)
+blocks    ss      ran to its end; the divider's output never rose at 1.1 times the top (5.79 GHz)
+blocks    ff      ran to its end; the divider does not count at 1.1 times the top (11.01 GHz)
+loop      tt      ran to its end
+loop      ss      ran to its end
+loop      ff      ran to its end
+acquire   tt      ran to its end
+acquire   ss      ran to its end; its reading of the first four pumped errors took the wrong fb edge
+acquire   ff      ran to its end
+mismatch  tt      ran to its end
+mismatch  ss      ran to its end after the flop deck's stop time was lengthened
+========  ======  ===================================================================================
 
 The mismatch bench was not run at ff, where it has no row. The logic and flow benches were not run
 at wire = 2. The logic is synthesized and routed from rtl/ alone and no capacitor of circuits/
@@ -162,41 +168,49 @@ The present study's blocks bench measures both moves at every corner with wire =
 9. Summary
 ==========
 
-The figures below are those of sections 3 to 5, from <base run> at wire = 1 and the study's runs
-of <study revision> at wire = 2.
+The figures below are those of sections 3 to 5, from the sign-off run of ef88658 at wire = 1 and
+the wire-study run of ef88658 at wire = 2.
 
-The highest frequency moves from <fmax, wire = 1> to <fmax, wire = 2> GHz at ss, the slowest
-corner, against the specification's 5.0 GHz. The lowest frequency moves from <fmin, wire = 1> to
-<fmin, wire = 2> GHz at ff, against its 3.0 GHz, and the least band overlap moves by <overlap
-move> points (schematic).
+The highest frequency moves from 6.64 to 5.79 GHz at ss, the slowest corner, against the
+specification's 5.0 GHz. The lowest frequency moves from 2.71 to 2.60 GHz at ff, against its
+3.0 GHz, and the least band overlap grows by 1.0 to 2.5 points (schematic).
 
-The lock band and control voltage move from <band, VCTRL at wire = 1> to <band, VCTRL at wire =
-2> at <corner>. The realignment factor moves from <beta, wire = 1> to <beta, wire = 2> at
-<corner>, the one-cycle map from <map, wire = 1> to <map, wire = 2>, and the flip-to-zero gap from
-<gap, wire = 1> to <gap, wire = 2> codes (schematic).
+The lock band moves down by one at every corner with the same control voltage within 13 mV: band
+8 to 7 at tt, 4 to 3 at ss (0.312 to 0.325 V) and 13 to 12 at ff. The realignment factor moves
+from 1.258 to 1.102 at ss and by at most 0.02 elsewhere, the one-cycle map at ss from -0.446 to
+-0.270, and the flip-to-zero gap by at most 0.06 codes (schematic).
 
-The select window's least lead is <lead> of the ring period at <corner> and N = <N>, and its least
-lag <lag> at <corner> and N = <N>, against the specification's 0.167 (schematic). The pump's
-balance moves by at most <move> ps at 4.0 GHz and <move> ps at 5.0 GHz over the control window,
-at <corner>, against its 2 ps (schematic).
+The select window's least lead is 0.215 of the ring period at ss and N = 20 (0.232 at wire = 1),
+and its least lag 0.356 at ff and N = 12 (0.338), against the specification's 0.167 (schematic).
+The pump's balance moves by at most 0.81 ps at 4.0 GHz and 0.75 ps at 5.0 GHz over the control
+window, at ff and tt, against its 2 ps (schematic).
 
-In the closed loop at 4.0 GHz and N = 16 the deterministic jitter is <DJ, wire = 2> ps at worst
-(<DJ, wire = 1> ps at wire = 1), the 250 MHz spur <spur, wire = 2> dBc (<spur, wire = 1> dBc) and
-the largest subharmonic <subharmonic, wire = 2> dBc at <offset> of the reference frequency
-(schematic). The power at tt is <power, wire = 2> mW against <power, wire = 1> mW (schematic).
+In the closed loop at 4.0 GHz and N = 16 the deterministic jitter is 1.02 ps at worst (tt, against
+2.04 ps at ff with wire = 1), the 250 MHz spur at worst -51.1 dBc (ss, against -42.7 dBc) and the
+largest subharmonic -75.5 dBc at 1/16 of the reference frequency (ss, schematic). The model
+agreement at ss grows from 11.7 to 19.7% against the specification's 20%, the closest margin of
+the study. The power at tt is 0.533 mW against 0.524 mW (schematic).
 
-The loop bandwidth at N = 16 moves from <bandwidth, wire = 1> to <bandwidth, wire = 2> MHz at
-<corner>, and over N = 12 to 20 it lies within <least> to <greatest> MHz (model).
+The loop bandwidth at N = 16 moves from 8.27 to 7.29 MHz at ss and by at most 0.44 MHz elsewhere,
+and over N = 12 to 20 it lies within 5.27 to 19.89 MHz (model).
 
-The worst residual of the band search at the preset is <residual> % at <corner> (model). From it
-the acquire bench hands over at cycle <hand-over> at <corner> against <hand-over, wire = 1> at
-wire = 1 (schematic), and the cycle model's hand-over lies <gap> cycles from the transistors'
-(model). The lock time is <lock time> us at worst over N = 12 to 20, against the specification's
-6 us (model).
+The worst residual of the band search at the preset is -14.14% at ff (model). From it the acquire
+bench hands over at cycle 21 at ff against 24 at wire = 1 (schematic), and the cycle model's
+hand-over lies 0 cycles from the transistors' there, 3 at tt and 6 at ss (model). At ss the
+bench's error reading took the ring edge after the reference for the first four pumped cycles,
++47 to +96 ps where the model has -164 to -111 ps and the PFD's down pulse was 149 ps longer than
+its up pulse, so acquire_right_way reads 0 there though VCTRL fell on every pumped cycle as the
+down pulses demand. The lock time is 4.96 us at worst over N = 12 to 20 (ss), against the
+specification's 6 us (model).
 
-The mismatch bench leaves the worst seed <margin> codes inside the trim range at tt and <margin>
-at ss, and its worst DJ after trim is <DJ> ps at tt and <DJ> ps at ss (model, with each seed's
-block figures from the schematic).
+The mismatch bench leaves the worst seed 10.38 codes inside the trim range at tt and 12.25 at ss,
+and its worst DJ after trim is 3.02 ps at tt and 2.03 ps at ss (model, with each seed's block
+figures from the schematic).
 
-In order, the margins that moved most are <rows of section 6>. The rows outside their limit in
-either run are <rows of section 6, or none>.
+In order, the margins that moved most are the realignment factor at ss (its margin to 1.3 grew),
+the reference spur at every corner (margin grew), the model agreement at ss (lost 8.0 points), the
+greatest bandwidth over the ratios at ff (0.11 MHz left to 20 MHz), the one-cycle map at ss and
+the highest frequency at ss (0.79 GHz left). The rows outside their limit in either run are the
+divider's two rows at every corner with wire = 2 (design failures 1.127, mended by hand in 1.128
+and 1.129 but not on this revision), acquire_model_handover at tt and ss in both runs, and
+acquire_right_way at ss with wire = 2 from the bench's reading.
