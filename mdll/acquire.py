@@ -144,6 +144,7 @@ def cycles(time, waves, vdd, first, count):
     falls = rmf.passes(time, refck, half, rising=False)
     refg_rises = rmf.passes(time, refg, half)
     fb_rises = rmf.passes(time, fb, half)
+    opens = rmf.passes(time, selp, half)
     rows = []
     for index, edge in enumerate(rises[:count]):
         after = falls[falls > edge]
@@ -153,9 +154,16 @@ def cycles(time, waves, vdd, first, count):
         gate = refg_rises[(refg_rises > edge) & (refg_rises < edge + T_REF / 2)]
         near = fb_rises[np.abs(fb_rises - edge) < T_REF / 2]
         windowed = [t for t in near if np.interp(t, time, selp) > half]
+        opening = opens[np.abs(opens - edge) < T_REF / 2]
         reference = gate[0] if gate.size else np.nan
-        fb_edge = windowed[0] if windowed else (near[np.argmin(np.abs(near - reference))]
-                                               if near.size and gate.size else np.nan)
+        # with the wire loads doubled selp can open just after fb's rise, so fb is then the rise
+        # nearest the window's opening
+        if windowed:
+            fb_edge = windowed[0]
+        elif near.size and opening.size:
+            fb_edge = near[np.argmin(np.abs(near - opening[0]))]
+        else:
+            fb_edge = near[np.argmin(np.abs(near - reference))] if near.size and gate.size else np.nan
         span = (edge - T_REF / 2, edge + T_REF / 2)
         rows.append({"edge": first + index, "refck": edge, "refg": reference, "fb": fb_edge,
                      "error": fb_edge - reference, "fb_windowed": bool(windowed),

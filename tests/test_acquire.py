@@ -168,3 +168,23 @@ def test_model_rows_on_time_hand_over_after_two_bursts():
     volts = corner_fit.volts_for(band, model.T_REF / 16)
     rows, pumped = acquire.model_rows(corner_fit, band, volts, 16)
     assert acquire.handover_burst(rows, pumped) == 1
+
+
+def pulses(time, starts, width):
+    return sum(((time >= start) & (time < start + width)).astype(float) for start in starts) * 0.7
+
+
+def test_error_takes_the_fb_rise_nearest_a_late_opening_window():
+    first = acquire.first_release()
+    edge = acquire.edge_time(first)
+    time = np.linspace(edge - 1e-9, edge + 3e-9, 400001)
+    ps = 1e-12
+    refck = pulses(time, [edge], 2e-9)
+    refg = pulses(time, [edge + 300 * ps], 1e-9)
+    ring = [edge + 300 * ps + offset * ps for offset in (-357, -155, 47, 249)]
+    fb = pulses(time, ring, 100 * ps)
+    selp = pulses(time, [ring[1] + 3 * ps], 100 * ps)
+    zeros = np.zeros_like(time)
+    waves = [refck, refg, fb, zeros + 0.35, zeros, zeros, zeros, zeros, zeros, zeros, zeros, selp]
+    (row,) = acquire.cycles(time, waves, 0.7, first, 1)
+    assert row["error"] == pytest.approx(-155 * ps, abs=0.5 * ps)
