@@ -2121,3 +2121,17 @@ to 18, 18 and 17. The flop's flip and the replaced period's zero moved by less t
 every corner (flip -0.065, -0.123 and -0.050 ps, zero -1.48, -0.13 and -1.52 ps). No run yet
 separates the PFD's change from the trim's new codes, so the cause is open. It is not mended.
 
+1.131 Acquire bench read the wrong fb edge where selp opened after fb
+---------------------------------------------------------------------
+
+In the wire-load study at ss (wire = 2, N = 19, band 1, by hand on ef88658, schematic) the acquire
+bench printed the first four pumped errors as +47.4, +65.0, +81.2 and +95.9 ps, where the cycle
+model had -164.3 to -110.6 ps, the PFD's down pulse ran 149 ps longer than its up pulse and VCTRL
+fell on every pumped cycle, so acquire_right_way read 0. In those cycles selp opened 2.6 ps after
+fb's rise, and the bench, which takes fb as the rise inside selp, fell back to the rise nearest
+the reference, one ring period late. It now takes the fb rise nearest selp's opening when none lies
+inside selp. Read again from the same waves, those errors are -155.2, -138.6, -123.3 and -109.3 ps
+and every pumped cycle moves VCTRL the right way. The sign-off run's acquire waves at tt, ss and ff
+and the study's at tt and ff give the same errors as before. Whether selp may open after fb in
+acquisition at ss with the wire loads doubled was not looked at further.
+

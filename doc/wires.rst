@@ -62,7 +62,7 @@ loop      tt      ran to its end
 loop      ss      ran to its end
 loop      ff      ran to its end
 acquire   tt      ran to its end
-acquire   ss      ran to its end; its reading of the first four pumped errors took the wrong fb edge
+acquire   ss      ran to its end, read again after the bench's reading of fb was mended
 acquire   ff      ran to its end
 mismatch  tt      ran to its end
 mismatch  ss      ran to its end after the flop deck's stop time was lengthened
@@ -196,12 +196,13 @@ and over N = 12 to 20 it lies within 5.27 to 19.89 MHz (model).
 
 The worst residual of the band search at the preset is -14.14% at ff (model). From it the acquire
 bench hands over at cycle 21 at ff against 24 at wire = 1 (schematic), and the cycle model's
-hand-over lies 0 cycles from the transistors' there, 3 at tt and 6 at ss (model). At ss the
-bench's error reading took the ring edge after the reference for the first four pumped cycles,
-+47 to +96 ps where the model has -164 to -111 ps and the PFD's down pulse was 149 ps longer than
-its up pulse, so acquire_right_way reads 0 there though VCTRL fell on every pumped cycle as the
-down pulses demand. The lock time is 4.96 us at worst over N = 12 to 20 (ss), against the
-specification's 6 us (model).
+hand-over lies 0 cycles from the transistors' there, 3 at tt and 6 at ss (model). At ss (N = 19,
+band 1) selp opened 2.6 ps after fb's rise in the first pumped cycles, so the bench's reading,
+which looked for fb inside selp, first took the ring edge after the reference (+47 to +96 ps where
+the model has -164 to -111 ps). The reading now takes the fb rise nearest the window's opening
+when none lies inside it, which changes no figure of the sign-off run, and gives -155 to -109 ps
+there, every pumped cycle the right way. The lock time is 4.96 us at worst over N = 12 to 20
+(ss), against the specification's 6 us (model).
 
 The mismatch bench leaves the worst seed 10.38 codes inside the trim range at tt and 12.25 at ss,
 and its worst DJ after trim is 3.02 ps at tt and 2.03 ps at ss (model, with each seed's block
@@ -212,5 +213,4 @@ the reference spur at every corner (margin grew), the model agreement at ss (los
 greatest bandwidth over the ratios at ff (0.11 MHz left to 20 MHz), the one-cycle map at ss and
 the highest frequency at ss (0.79 GHz left). The rows outside their limit in either run are the
 divider's two rows at every corner with wire = 2 (design failures 1.127, mended by hand in 1.128
-and 1.129 but not on this revision), acquire_model_handover at tt and ss in both runs, and
-acquire_right_way at ss with wire = 2 from the bench's reading.
+and 1.129 but not on this revision) and acquire_model_handover at tt and ss in both runs.
