@@ -1963,7 +1963,7 @@ to 40 CPU-s a variant, with 2.7 CPU-s for each ring_top run.
 The flag's late sweep places its twelve reference edges on fb times predicted from the retime
 deck's acquisition run. Once that deck ran with a 2 ps step cap and the sweep deck did not, the
 free ring of the sweep ran at a slightly different period, and at N = 20 the ninth edge was more
-than a quarter of a ring period from its predicted fb, so 'make fits' on 7f910e2's parent stopped
+than a quarter of a ring period from its predicted fb, so 'make fits' by hand on d0326da stopped
 at tt and ss ("no fb, reference or shutting near 39.603 ns", blocks bench by hand, schematic).
 The sweep deck now takes the same 2 ps cap, and each swept edge is paired with the window nearest
 its intended fb rather than with the nearest ring edge. The sweep then ran at every corner, with
@@ -1988,7 +1988,7 @@ while tracking still failed the reference step case.
 1.126 Flag sweep began with the flag the cold start left high
 -------------------------------------------------------------
 
-In the wire-load study at ss (wire = 2, blocks bench by hand on 7f910e2, schematic) the flag's
+In the wire-load study at ss (wire = 2, blocks bench by hand on 64e1b7d, schematic) the flag's
 late sweep at N = 20 read the flag high at every point, from 55.3 to 167.6 ps late. A second deck
 a span earlier read it high at 12.2 ps early, low from 1.5 ps early to 60.1 ps late and high from
 70.2 ps late, so the sweep stopped. The cold start's own window has no reference and leaves the
@@ -2004,7 +2004,7 @@ bench's decks taken from its first run except the sweeps). The late bounds moved
 point of the sweep (7 to 10 ps): at N = 12 and 20, 0.2919 and 0.2769 of the ring period became
 0.2925 and 0.2907 at tt, 0.2923 and 0.3049 became 0.2964 and 0.2737 at ss, and 0.3133 and 0.3110
 became 0.3078 and 0.3166 at ff. The cycle model then hands over at 18, 24 and 24 cycles at tt, ss
-and ff, against 18, 21 and 24 on the first sweep (model). The acquire bench by hand on 6832874
+and ff, against 18, 21 and 24 on the first sweep (model). The acquire bench by hand on 23aaa6d
 (schematic, the transistors do not depend on the fit's flag bounds) handed over at 15, 21 and 24,
 so the gap is +3, +3 and 0 cycles against the row's 2. At tt the pumped cycle at 70.8 ps late
 (N = 18) stayed unflagged on transistors, where the model's bound at that ratio is 0.2916 of the

@@ -44,7 +44,11 @@ conditions, as it does in the sign-off. The blocks and loop benches of a corner 
 they have in common.
 
 The base figures come from the sign-off run of ef88658 (wire = 1, a clean clone's ``.ci/run``).
-The study's figures come from runs by hand on the same circuits and benches, listed below. The
+The study's figures come from runs by hand on the circuits of ef88658, listed below. The benches
+of the last runs are those of 2085b6d (blocks, loop and acquire at tt and ff, loop at ss),
+ef88658 (blocks at ss), 64f198c (mismatch at tt), 66d41f9 (mismatch at ss, with the flop deck's
+longer stop time) and a50ce78 (acquire at ss), which differ from ef88658's only where the study
+found them wanting. The
 blocks and loop benches at ss stopped at first on the flag's late sweep, which began with the flag
 the cold start had left high (design failures 1.126), and the blocks bench at ss then stopped on a
 divider deck with no output. Both benches were mended (the divider that never rises now counts as
