@@ -31,11 +31,15 @@ window's ends and at lock (acq_points in the fits), and the model takes it from 
 The out-of-window flag (oow) tells the logic whether the reference would fall inside the injection
 window. A latch holds the reference gate's enable (en) as the reference rises (armed), and the
 flag's flop takes miss = not (refd and armed) as the PFD's window (selp) shuts. The flag is thus
-high for a reference that rose before en had reached armed, and for one that had not pulled miss
-low by the time selp shut. The wait of each hold clears the flop, so the release's first cycle is
-never flagged. Acquisition hands over at a release once the flag stayed low on the pumped cycles of
-two bursts in a row, acq clears on the same fall as hold, and injection runs from that release on.
-Pull-in then needs two count windows of 32 and 32 flag-free cycles (doc/logic.rst, section 3.3).
+high for a reference that rose before en had reached armed, and for one that had not pulled miss low
+by the time selp shut. The wait of each hold clears the flop. At ff the first release after the
+release state's wait, started from a supply ramp, fails: sel is already open when injen rises, the
+release's first window comes one ring period late, and that cycle is flagged, so the hand-over waits
+one burst more. The loop and acquire benches start from a set operating point, where sel is still
+shut when injen rises, and do not run this start. Acquisition hands over at a release once the flag
+stayed low on the pumped cycles of two bursts in a row, acq clears on the same fall as hold, and
+injection runs from that release on. Pull-in then needs two count windows of 32 and 32 flag-free
+cycles (doc/logic.rst, section 3.3).
 
 The retime bench gives the flag's bounds in acquisition as errors, as shares of the ring period at
 the lock point of N = 12 and 20. The early bound comes from the latch and the flop's inputs
