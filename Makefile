@@ -38,19 +38,20 @@ loop:
 acquire:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m mdll.acquire bench
 
-# model fits for the logic and acquire benches, one blocks bench run a corner, and the loop
-# run's parameters from the loop bench's own fit, which the loop bench starts from ahead of its fit
+# model fits for the logic, loop and acquire benches, one blocks bench run a corner, the three
+# corners at once, and the loop run's parameters from the logic's calibration on each fit
 fits:
 	mkdir -p fits build
+	status=0; \
 	for corner in tt ss ff; do \
-	  rm -rf build/fits/$$corner; \
-	  MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner/blocks \
-	    MDLL_SHARED_DECKS=$(CURDIR)/build/fits/$$corner/shared_decks \
-	    $(PYTHON) -m mdll.bench blocks > build/fits-$$corner.log || exit 1; \
-	  MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner/loop \
-	    MDLL_SHARED_DECKS=$(CURDIR)/build/fits/$$corner/shared_decks \
-	    $(PYTHON) -m mdll.bench loop-start > build/fits-loop-$$corner.log || exit 1; \
-	done
+	  ( rm -rf build/fits/$$corner; \
+	    MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner/blocks \
+	      $(PYTHON) -m mdll.bench blocks > build/fits-$$corner.log || exit 1; \
+	    MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner/loop \
+	      $(PYTHON) -m mdll.bench loop-start > build/fits-loop-$$corner.log ) & \
+	done; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	exit $$status
 
 # ring sweep for the datasheet's tuning curves, 7 control voltages in each of 16 bands
 tuning:
@@ -116,12 +117,12 @@ layout-plot:
 # Wire-load study
 # ------------------------------------------------------------------
 # Blocks, loop and acquire benches at each corner and the mismatch bench at tt and ss with every
-# wire load doubled, by hand with MDLL_AT. The blocks bench writes the corner's fit at wire = 2,
-# and the acquire and mismatch benches of that corner start from it once it is written, as the
-# logic's search and calibration would run on the slowed ring. The blocks and loop benches of a
-# corner share their common decks through the study's own store, which is emptied first. Each run
-# keeps signoff's folder layout. A bench that fails leaves its log and the others still run; the
-# target then fails.
+# wire load doubled, by hand with MDLL_AT. The blocks bench writes the corner's fit at wire = 2 and
+# the logic's calibration on it writes the loop run's parameters into it, as 'make fits' does; the
+# loop, acquire and mismatch benches of that corner then run on that fit, as the logic's search and
+# calibration would run on the slowed ring. Every bench runs its own decks. Each run keeps
+# signoff's folder layout. A bench that fails leaves its log and the others still run; the target
+# then fails.
 
 WIRES_CORNERS ?= tt ss ff
 WIRES_MISMATCH_CORNERS ?= tt ss
@@ -130,22 +131,22 @@ WIRES_BASE    ?= $(RUN)
 WIRES_BASE_LABEL  ?= the sign-off run in $(WIRES_BASE)
 WIRES_STUDY_LABEL ?= the wire-study run in build/wires
 WIRES_OPTIONS ?=
-WIRES_RUN = MDLL_CORNER=$$corner MDLL_AT=wire=2 MDLL_JOBS=$(WIRES_JOBS) \
-	MDLL_SHARED_DECKS=$(CURDIR)/build/wires/shared_decks
+WIRES_RUN = MDLL_CORNER=$$corner MDLL_AT=wire=2 MDLL_JOBS=$(WIRES_JOBS)
 
 wires:
-	rm -rf build/wires && mkdir -p build/wires/shared_decks build/wires/fits
+	rm -rf build/wires && mkdir -p build/wires/fits
 	status=0; \
 	study() { bench=$$1; corner=$$2; shift 2; fit=$(CURDIR)/build/wires/fits/$$corner.json; \
 	  folder=build/wires/$${bench}_$$corner/spec/$$bench/$${corner}_wire_2.0; mkdir -p $$folder; \
-	  case $$bench in blocks) own=MDLL_FIT_OUT=$$fit;; acquire|mismatch) own=MDLL_FIT=$$fit;; *) own=;; esac; \
+	  case $$bench in blocks|start) own=MDLL_FIT_OUT=$$fit;; *) own=MDLL_FIT=$$fit;; esac; \
 	  env $(WIRES_RUN) SIGNOFF_DIR=$$folder $$own $(PYTHON) -m "$$@" > $$folder/command.log 2>&1; }; \
 	for corner in $(WIRES_CORNERS); do \
-	  study loop $$corner mdll.bench loop & \
 	  ( study blocks $$corner mdll.bench blocks || exit 1; \
+	    study start $$corner mdll.bench loop-start || exit 1; \
+	    study loop $$corner mdll.bench loop & loop=$$!; \
 	    study acquire $$corner mdll.acquire bench & acquire=$$!; \
 	    case " $(WIRES_MISMATCH_CORNERS) " in *" $$corner "*) study mismatch $$corner mdll.mismatch || exit 1;; esac; \
-	    wait $$acquire ) & \
+	    wait $$loop && wait $$acquire ) & \
 	done; \
 	for job in $$(jobs -p); do wait $$job || status=1; done; \
 	exit $$status

@@ -2,10 +2,12 @@ PFD and pump: balance against vctrl and trim code
 * ------------------------------------------------------------------
 * cp_charge.sp  PFD and pump balance, trim step and current rise
 * ------------------------------------------------------------------
-.param vc=0.35 code=16 lone=0 dt=10p tring=250p acq=0 err=0
+.param vc=0.35 code=16 lone=0 dt=10p tring=250p acq=0 err=0 ontime=0 acqends=0
 .param ja=7.29e-16 jp=5.4e-8
 .csparam dt={dt}
 .csparam acq={acq}
+.csparam ontime={ontime}
+.csparam acqends={acqends}
 * Gear, not trap: under trap the current into vout alternated by 4 uA from
 * step to step for 70 ps after each switch edge, and window charges 4 ps
 * apart gave slopes from 14 to 27 uA at one corner.
@@ -93,7 +95,8 @@ xbias vctrl vdd vbn vbp icp vdd 0 bias
 * Measurements
 * ------------------------------------------------------------------
 * With acq set the deck runs one point an error of 50 to 1300 ps either
-* way, each from its operating point, and stops. The charge into vctrl
+* way, each from its operating point, and stops; with acqends set as
+* well it runs six of them, for the sign at the control window's ends. The charge into vctrl
 * (fC, positive raises it) is summed from 0.1 ns before the first edge
 * to 1.6 ns after the second, and point k prints cp_acq_err_ps_k,
 * cp_acq_q_fc_k and both on-times.
@@ -111,7 +114,11 @@ xbias vctrl vdd vbn vbp icp vdd 0 bias
 set num_threads=1
 if acq > 0
   let k = 0
-  foreach e -1300 -1000 -700 -400 -200 -100 -50 50 100 200 400 700 1000 1300
+  set errors = ( -1300 -1000 -700 -400 -200 -100 -50 50 100 200 400 700 1000 1300 )
+  if acqends > 0
+    set errors = ( -1300 -400 -50 50 400 1300 )
+  end
+  foreach e $errors
     alterparam err = $e
     reset
     let ev = $e
@@ -137,6 +144,21 @@ if acq > 0
     let k = k + 1
     destroy all
   end
+  quit
+end
+* With ontime set the deck runs run 2 alone (code 16 at 0.35 V), prints
+* the two on-times as the full deck does, and stops.
+if ontime > 0
+  alterparam vc = 0.35
+  reset
+  tran 0.5p 6.2n 0 0.5p
+  let half = 0.5*v(vdd)[0]
+  meas tran t_on_up trig v(up) val=$&half rise=1 td=2.2n targ v(up) val=$&half fall=1 td=2.2n
+  meas tran t_on_dn trig v(dn) val=$&half rise=1 td=2.2n targ v(dn) val=$&half fall=1 td=2.2n
+  let on_up = 1e12*t_on_up
+  let on_dn = 1e12*t_on_dn
+  echo "pfd_on_up_ps = $&on_up"
+  echo "pfd_on_dn_ps = $&on_dn"
   quit
 end
 * The window charges take a 0.5 ps step at most. At 2 ps the switch edges

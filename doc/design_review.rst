@@ -584,3 +584,66 @@ acquire_model_handover failing, which stands on signoff/pending.
      - The figures of README, doc/logic.rst, doc/ratios.rst and doc/pullin.rst name this run or
        'make fits' on the same circuits.
 
+
+5. Review of acquisition and the doubled PFD stages
+===================================================
+
+A fifth review reran the sign-off of 74c51fb from a clean clone and read every loop run's edges.
+It gave seven cases (E1 to E7). The first three cases taken up are the sign-off's own: no deck
+shared between benches (E3), jitter read at 200 steps a ring period (E4) and the sign-off's CPU
+(E7). The calibration on the replaced edge's own zero (E1, E2) and cases E5 and E6 are not taken
+up yet, and each stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 32 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - E1
+     - The trim calibrates the flop's flip, which sits 1.3 to 1.8 codes from the ring's own zero
+       at tt and ff, so the loop's DJ follows the code that the flip sets.
+     - Not mended (calibration-zero on signoff/pending).
+     - None yet.
+   * - E2
+     - The trim's last step rounds one way, and tracking walks between two codes at the flip.
+     - Not mended (trim-rounding on signoff/pending).
+     - None yet.
+   * - E3
+     - Since b5acfcb a deck whose text matched another bench's was copied from that bench's
+       outputs, so the loop bench's lock-point figures were the blocks bench's own.
+     - The store is gone: every bench runs each of its decks itself. The loop bench no longer
+       repeats the characterisation. It runs the loop, the step floor and the pump's DC deck on the
+       corner's committed fit, at the band, code and start that 'make fits' wrote beside it, and
+       the blocks bench compares its own fit with the committed one (own row committed_fit).
+       Design failures 1.132.
+     - @@E3
+   * - E4
+     - Jitter was read at 100 steps a ring period.
+     - The loop run, the release run, the step floor and the in-situ runs that place the lock
+       point take 1.25 ps, 200 steps a ring period at 4.0 GHz, and the fits were written again at
+       that step (design failures 1.133). The short in-lock run at both steps that replaces the
+       step floor is not built (loop-step-check on signoff/pending).
+     - @@E4
+   * - E5
+     - At ff, N = 12 to 14, the band search calls band 15 outward on every start, and a later trim
+       or tracking end goes to the failure state with the clock stopped.
+     - Not mended (end-band-call on signoff/pending).
+     - None yet.
+   * - E6
+     - The hand-over bound is wider than the injected window, and the acquire bench never starts
+       from the slow side.
+     - Not mended (handover-bound on signoff/pending).
+     - None yet.
+   * - E7
+     - The sign-off took 313 CPU-minutes with the store; without it and at 200 steps a cycle it
+       would take about 500.
+     - Each bench runs only what its figures need: the loop bench as under E3, the flag's
+       moved-edge runs stop after the moved edge's cycle, the acquisition charge at the control
+       window's ends runs 6 errors where only the sign is judged, and the mismatch bench reads
+       the PFD's on-time from one run of the charge deck. The flag's bounds still come from the
+       swept decks of the whole ring, and the sign-off stays above 16,000 CPU-s (signoff-cpu on
+       signoff/pending).
+     - @@E7

@@ -2135,3 +2135,42 @@ and every pumped cycle moves VCTRL the right way. The sign-off run's acquire wav
 and the study's at tt and ff give the same errors as before. Whether selp may open after fb in
 acquisition at ss with the wire loads doubled was not looked at further.
 
+
+1.132 Sign-off ran past its time limits on a slower machine
+-----------------------------------------------------------
+
+The clean-clone CI of d9f96f4 (8 cores, empty HOME) ended SIGNOFF FAIL after 100.8 minutes: the
+loop bench's 48-cycle transient at tt stopped on the deck runner's own limit of 3600 s of wall
+time, and the blocks benches had not finished after signoff's 60 minutes, most of which they spent
+waiting for decks that the loop bench of the same corner was running for both through the shared
+store (design review, section 5, case E3). The release deck at tt took 256.7 CPU-s in that run, 174
+CPU-s alone on the idle machine and 129 to 149 CPU-s in the run of ef88658, so the machine was
+slower and its CPU times grow with its load. Causes: a limit in seconds in the runner, and benches
+that waited on each other's decks. Fixes: the store is gone and every bench runs each of its own
+decks; neither the deck runner nor the logic bench has a limit in seconds, and only signoff's bench
+time-out (90 minutes for blocks, 100 for loop) ends a bench; the loop bench runs only its own three
+decks (the loop, the step floor and the pump's DC deck) on the committed fit and the band, code and
+start that 'make fits' wrote into it, where it ran the whole characterisation and the window sweeps
+again before. The blocks bench now compares its own fit with the committed one (own row
+committed_fit), so a fit that no longer matches the circuits fails there. The mismatch bench reads
+the PFD's on-time from the charge deck's run at 0.35 V alone: 44.7 CPU-s at tt against 391 CPU-s
+for the whole deck, with the same 57.393 ps (by hand, schematic).
+
+1.133 Ring period off by 0.07% at 100 steps a ring period
+---------------------------------------------------------
+
+The loop run and the in-situ ring runs took 2.5 ps steps, 100 a ring period at 4.0 GHz, where 200
+is the rule for jitter (design review, section 5, case E4). With injection off at the committed tt
+lock point (band 8, 0.35285 V, loop deck, by hand, schematic) the ring's period over the last 16
+periods was 250.014 ps at 2.5 ps and 249.832 ps at 1.25 ps, 0.18 ps a period or 2.9 ps over a
+reference cycle, so the lock point itself moves with the step. The release deck at the same point
+gave a release kick of +2.04 ps at 2.5 ps (the committed tt fit of fff4915) and -0.41 ps at
+1.25 ps (by hand), and a loop run at 2.5 ps then started 2.3 ps off a model that carried the kick
+read at 1.25 ps, against the 2 ps of the own row loop_start. The loop deck over 36.8 ns took 351
+CPU-s at 2.5 ps and 624 CPU-s at 1.25 ps (1.78 times; nearly every step is the step cap) and 361
+CPU-s with KLU in place of the default sparse solver, so KLU was not taken. Fix: the loop run, the
+release run, the step floor and the in-situ runs that place the lock point take 1.25 ps, and the
+fits were written again at that step. Acquisition and the flag's runs, judged in whole ring
+periods, keep 2.5 ps. The loop run is 40 reference cycles (24 settling and 16 closing) against 48
+before; at 48 cycles the loop locked after 11, 17 and 8 cycles at tt, ss and ff (sign-off run of
+ef88658), so 16 closing cycles stay locked.

@@ -71,9 +71,10 @@ The acquire bench (``python3 -m mdll.acquire bench``, ``make acquire CORNER=...`
 bench of the sign-off at tt, ss and ff) starts from the corner's worst residual. It runs the logic's
 band search on the corner's fit for every N from 12 to 20 and keeps the ratio whose band runs
 furthest from N times the reference at the 0.35 V preset. It then runs the whole loop deck
-(benches/acquire.sp, every block on transistors, at the loop deck's 2.5 ps step, design failures
-1.101) at that ratio and band with trim code 16. The logic's schedule of injen, hold and acq comes
-from the deck's sources, with the same preset and wait as the logic (4 and 4 cycles). The hand-over
+(benches/acquire.sp, every block on transistors, at a 2.5 ps step, 100 steps a ring period, kept
+for acquisition, which is judged in whole ring periods; design failures 1.101 and 1.133) at that
+ratio and band with trim code 16. The logic's schedule of injen, hold and acq comes from the deck's
+sources, with the same preset and wait as the logic (4 and 4 cycles). The hand-over
 is made inside the deck by the logic's rule: XSPICE flops take oow after refck's fall of each pumped
 cycle and, after two clean bursts in a row, clear acq and end the holds on the next hold's clearing.
 The run stops on the fifth refck rise after the hand-over, so each corner takes one deck.

@@ -189,7 +189,7 @@ def handover_burst(rows, pumped):
 
 def deck_params(band, volts, n, code, stop, step=None):
     return {"band": band, "code": code, "ndiv": n, "vc0": f"{volts:.6f}", "tref": f"{REF_START:g}",
-            "tstop": f"{stop:.6g}", "tmax": f"{step or fit.STEP:.4g}"}
+            "tstop": f"{stop:.6g}", "tmax": f"{step or fit.ACQUISITION_STEP:.4g}"}
 
 
 def run(band, volts, n, m=M_DEFAULT, code=model.MID_CODE, bursts=None, handover=None, name="acquire", step=None):
@@ -288,15 +288,17 @@ def print_rows(rows, pumped, injected, predicted=None):
 # Flag on a moved reference edge
 # ------------------------------------------------------------------
 
-def flag_run(band, volts, code, move, n=fit.N_RATED):
+def flag_run(band, volts, code, move, n=fit.N_RATED, cycles=FLAG_CYCLES):
     """The loop deck from the release at the lock point with reference edge MOVED_EDGE after the
-    release moved by move. Returns oow at refck's fall after each edge from the release on."""
-    stop = fit.FIRST_EDGE + (FLAG_CYCLES + 1) * T_REF
-    params = fit.release_deck(band, volts, stop, code, n) | {"kmove": MOVED_EDGE, "dmove": f"{move:.4g}"}
+    release moved by move, to the last of cycles reference cycles after the release edge. Returns
+    oow at refck's fall after each edge from the release on."""
+    stop = fit.FIRST_EDGE + (cycles + 1) * T_REF
+    params = fit.release_deck(band, volts, stop, code, n, fit.ACQUISITION_STEP) | {"kmove": MOVED_EDGE,
+                                                                                  "dmove": f"{move:.4g}"}
     tag = "early" if move < 0 else "late"
     _, _, folder = spice.run(f"flag_{tag}", (BENCHES / "loop.sp").read_text(), params)
     time_axis, waves = edges.read_wrdata(folder / "loop.txt")
-    return flags_at_falls(time_axis, waves[0], waves[-1], spice.current_corner()["vdd"] / 2, FLAG_CYCLES + 1)
+    return flags_at_falls(time_axis, waves[0], waves[-1], spice.current_corner()["vdd"] / 2, cycles + 1)
 
 
 def flags_at_falls(time_axis, refck, flag, half, count):

@@ -14,7 +14,7 @@ import json
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -24,12 +24,12 @@ BENCHES = spice.ROOT / "benches"
 N_RATED = fit.N_RATED
 FIRST_EDGE = fit.FIRST_EDGE
 STEP_ERROR = 20e-12
-CYCLES = 48
+CYCLES = 40
 CLOSING = 16
 FLOOR_CYCLES = 4
 FLOOR_START = 4e-9
 NICE_BESIDE_LOOP = 5
-LOOP_JOBS = 2 * fit.JOBS
+LOOP_JOBS = 3
 BLOCKS_JOBS = fit.JOBS + 1
 LATE_POINTS = 12
 LATE_TRIES = 3
@@ -230,17 +230,6 @@ def at_ratio_lock(corner_fit, measure, n):
     return measure(chosen, corner_fit.volts_for(chosen, model.T_REF / n), n)
 
 
-def window_margins(corner_fit):
-    """Retime margins and the flag's bounds at both ends of the ratio range into the fit, for the
-    logic's model."""
-    jobs = [(measure, n) for measure in (retime_margins, flag_margins) for n in model.MARGIN_RATIOS]
-    for (measure, n), result in zip(jobs, fit.parallel(lambda job: at_ratio_lock(corner_fit, *job), jobs)):
-        if measure is retime_margins:
-            take_margins(corner_fit, n, result[1], result[2])
-        else:
-            take_flag_margins(corner_fit, n, result[0], result[1])
-
-
 SIMPLE_BLOCKS = {
     "saff": ["saff_offset_ps", "saff_halfdiff_ps", "saff_decisions_right", "saff_decisions",
              "saff_delay_ps", "saff_tau_ps", "saff_decision_ps", "saff_resolve_log10_ps", "saff_power_uw"],
@@ -324,9 +313,11 @@ def blocks():
         if kind == "release":
             return release_check(corner_fit, n, volts)
         if kind == "acq":
-            return acq_charges(n)
+            return acq_charges(n, ends=n != volts)
         if kind == "flag":
-            return acquire.flag_run(band, volts, model.MID_CODE, n * acquire.MOVE)
+            # the rows read the flag up to the moved edge's own cycle, so the run stops there
+            return acquire.flag_run(band, volts, model.MID_CODE, n * acquire.MOVE,
+                                    cycles=acquire.MOVED_EDGE)
         return divider_check(1.1 * fmax, n)
 
     # the long on-times at the control window's ends and at lock, and the flag on a reference
@@ -379,6 +370,8 @@ def blocks():
     # with the bare ring's curve inside the window, scaled onto the in-situ ring; the fit file
     # for the logic and acquire benches, when asked for, is this one
     ratios = fit.ratio_fit(corner_fit, bare, band) if corner_fit.trim_step else corner_fit
+    for key, value in against_committed(ratios).items():
+        say(key, value)
     target = os.environ.get("MDLL_FIT_OUT")
     if target:
         corner = spice.current_corner()["name"]
@@ -388,9 +381,46 @@ def blocks():
     spent(started, before)
 
 
+# The logic, acquire, mismatch and window benches run on the corner's committed fit, and the loop
+# bench on the fit that 'make fits' writes beside it from the committed one (with the lock point
+# moved where the logic's calibration ends on another band, which this comparison does not see).
+# This bench's own fit must give the committed lock point and lock-point figures: the same band,
+# the control voltage within COMMITTED_VOLTS, the replaced edge's zero, the flop's flip and the
+# pump's offset within COMMITTED_CODES of a trim step, and beta within COMMITTED_BETA.
+COMMITTED_VOLTS = 1e-3
+COMMITTED_CODES = 0.1
+COMMITTED_BETA = 0.01
+
+
+def against_committed(own):
+    """Gaps between the bench's own fit and the corner's committed fit, and committed_fit_current,
+    1 when every gap is inside its bound. A corner with moved conditions has no committed fit, and
+    the figures are left out."""
+    corner = spice.current_corner()
+    if corner != spice.corner_table()[corner["name"]]:
+        print("no committed fit for moved conditions, so the fit is not compared", flush=True)
+        return {}
+    committed = model.load_fit(spice.ROOT / "fits" / f"{corner['name']}.json")
+    step = abs(own.trim_step) if own.trim_step else float("nan")
+    gaps = {
+        "committed_band_gap": abs(own.extra.get("lock_band", -1) - committed.extra.get("lock_band", -2)),
+        "committed_vctrl_gap_mv": 1e3 * abs(own.extra.get("lock_vctrl_v", np.nan)
+                                           - committed.extra.get("lock_vctrl_v", np.nan)),
+        "committed_zero_gap_codes": abs(own.zero - committed.zero) / step,
+        "committed_flip_gap_codes": abs(own.saff_offset - committed.saff_offset) / step,
+        "committed_pump_gap_codes": abs(own.pump_offset - committed.pump_offset) / step,
+        "committed_beta_gap": abs(own.beta - committed.beta),
+    }
+    bounds = {"committed_band_gap": 0, "committed_vctrl_gap_mv": 1e3 * COMMITTED_VOLTS,
+              "committed_zero_gap_codes": COMMITTED_CODES, "committed_flip_gap_codes": COMMITTED_CODES,
+              "committed_pump_gap_codes": COMMITTED_CODES, "committed_beta_gap": COMMITTED_BETA}
+    current = all(np.isfinite(gaps[key]) and gaps[key] <= bound for key, bound in bounds.items())
+    return gaps | {"committed_fit_current": int(current)}
+
+
 # blocks() keeps its pump figures in a local named pump, which hides the module there
-def acq_charges(volts):
-    return pump.acq_charges(volts)
+def acq_charges(volts, ends=False):
+    return pump.acq_charges(volts, ends=ends)
 
 
 def acq_report(where, volts, points, on_up, on_dn):
@@ -685,36 +715,6 @@ def calibrate(corner_fit):
     return int(reached["band"]), int(reached["code"])
 
 
-def loop_inputs():
-    """The loop bench's fit, lock point and calibration. Returns the fit, band, code, lock and
-    start voltages and the lock figures."""
-    pump = fit.pump_figures()
-    rings = fit.ring_points(pump)
-    results = dict(zip(["pfd"] + rings, fit.parallel(lambda job: one_block(job, pump), ["pfd"] + rings)))
-    bare = fit.bare_fit(pump, results["pfd"], {point: results[point] for point in rings})
-
-    # lock point and calibration on the fit measured there; a band that the logic ends on
-    # elsewhere gets its own lock point, and must then hold
-    corner_fit = copy.deepcopy(bare)
-    band = model.pick_band(bare, N_RATED)
-    locked_volts, figures = lock_figures(corner_fit, bare, band, results["pfd"])
-    if not figures["rmf_done"]:
-        raise edges.MeasurementError("no lock-point figures for the loop's model")
-    window_margins(corner_fit)
-    calibrated, code = calibrate(corner_fit)
-    if calibrated != band:
-        print(f"calibration ends on band {calibrated}, the lock point was found on band {band}", flush=True)
-        band = calibrated
-        locked_volts, figures = lock_figures(corner_fit, bare, band, results["pfd"])
-        if not figures["rmf_done"]:
-            raise edges.MeasurementError("no lock-point figures for the loop's model")
-        calibrated, code = calibrate(corner_fit)
-        if calibrated != band:
-            raise edges.MeasurementError(f"calibration moves between bands {band} and {calibrated}")
-    start = model.offset_volts(corner_fit, band, locked_volts, STEP_ERROR)
-    return corner_fit, band, code, locked_volts, start, figures, pump
-
-
 def loop_deck(band, code, start_volts):
     """Parameters of the loop run from the release to the last reference edge."""
     closing = FIRST_EDGE + (CYCLES - CLOSING - 1) * model.T_REF
@@ -722,91 +722,124 @@ def loop_deck(band, code, start_volts):
     return fit.release_deck(band, start_volts, stop, code) | {"tpower": f"{closing:.6g}"}
 
 
-def loop_ahead():
-    """The loop run's parameters that 'make fits' kept with the committed fit, or None. A corner
-    with moved conditions (wire = 2 and the like) has none."""
+def loop_fit_file(path):
+    """The loop bench's fit beside a corner fit: fits/tt_loop.json beside fits/tt.json."""
+    return path.with_name(f"{path.stem}_loop.json")
+
+
+def loop_fit():
+    """The fit that the loop bench's model runs on, with the loop run's parameters, which 'make
+    fits' writes beside the corner's committed fit (or beside $MDLL_FIT, a study's own fit). A
+    corner with moved conditions needs a study's fit, since the committed one is for the corner's
+    own."""
     corner = spice.current_corner()
-    if corner != spice.corner_table()[corner["name"]]:
-        return None
-    path = spice.ROOT / "fits" / f"{corner['name']}.json"
-    try:
-        return model.load_fit(path).extra.get("loop_deck")
-    except (OSError, ValueError) as error:
-        print(f"no loop run ahead of the fit: {error}", flush=True)
-        return None
+    if "MDLL_FIT" not in os.environ and corner != spice.corner_table()[corner["name"]]:
+        raise ValueError("the committed fit is for the corner's own conditions: name a fit for these in $MDLL_FIT")
+    path = loop_fit_file(acquire.corner_fit_file())
+    corner_fit = model.load_fit(path)
+    if corner_fit.corner != corner["name"]:
+        raise ValueError(f"{path} is a {corner_fit.corner} fit, the corner is {corner['name']}")
+    params = corner_fit.extra.get("loop_deck")
+    if not params:
+        raise ValueError(f"{path} holds no loop run parameters ('make fits' writes them)")
+    if float(params["tmax"]) != fit.STEP or int(params["band"]) != corner_fit.extra.get("lock_band"):
+        raise ValueError(f"{path}: the loop run's step {params['tmax']} and band {params['band']} are not the "
+                         f"bench's {fit.STEP:g} and the fit's lock band {corner_fit.extra.get('lock_band')}")
+    return corner_fit, path, params
+
+
+def move_lock(written, band):
+    """The fit with its lock point moved to another band: the pump's and charge bench's figures,
+    the bare ring at that band, the in-situ lock point, the ring, mux and flop bench and the
+    release there, as the blocks bench runs them at its own lock band."""
+    pump_dc = fit.pump_figures()
+    charge = fit.pfd_figures(pump_dc)
+    points = fit.ring_points(pump_dc, bands=[band])
+    bare = fit.bare_fit(pump_dc, charge, dict(zip(points, fit.parallel(fit.ring_period, points))))
+    moved = copy.deepcopy(written)
+    volts, figures = lock_figures(moved, bare, band, charge)
+    if not figures["rmf_done"]:
+        raise edges.MeasurementError(f"no lock-point figures on band {band}")
+    moved.kick = release_check(moved, band, volts)["release_kick_ps"] * 1e-12
+    for key, value in figures.items():
+        say(key, value)
+    say("release_kick_ps", moved.kick * 1e12)
+    return moved
 
 
 def loop_start():
-    """'make fits': the loop bench's fit, lock point and calibration at the corner, whose loop
-    run parameters go into the fit file that the blocks bench wrote ($MDLL_FIT_OUT)."""
+    """'make fits': the logic's calibration at N = 16 on the fit that the blocks bench wrote
+    ($MDLL_FIT_OUT), and the loop bench's fit beside it (loop_fit_file) with the loop run's
+    parameters: the band and code that the logic ends on, and a start STEP_ERROR off the lock point
+    on that band. Where the logic ends on another band than the blocks bench's lock point, the
+    lock point and its figures are measured again on that band, and the calibration on the moved
+    fit must end there."""
     fit.JOBS = LOOP_JOBS
-    corner_fit, band, code, _, start, _, _ = loop_inputs()
-    target = os.environ["MDLL_FIT_OUT"]
+    target = Path(os.environ["MDLL_FIT_OUT"])
     with open(target) as handle:
         note = json.load(handle)["note"]
     written = model.load_fit(target)
+    band, code = calibrate(written)
+    if band != written.extra["lock_band"]:
+        print(f"calibration ends on band {band}, the blocks bench's lock point is on band "
+              f"{written.extra['lock_band']}, so the lock point is measured again on band {band}", flush=True)
+        note += (f"; for the loop bench, 'make fits' moved the lock point from band {written.extra['lock_band']} "
+                 f"to band {band}, where the logic's calibration ends, and measured it there")
+        written = move_lock(written, band)
+        again, code = calibrate(written)
+        if again != band:
+            raise edges.MeasurementError(f"calibration moves between bands {band} and {again}")
+    start = model.offset_volts(written, band, written.extra["lock_vctrl_v"], STEP_ERROR)
     written.extra["loop_deck"] = {key: str(value) for key, value in loop_deck(band, code, start).items()}
-    model.save_fit(written, target, note)
+    model.save_fit(written, loop_fit_file(target), f"{note}; the loop run's parameters from the logic's calibration "
+                                                   "on this fit (loop-start)")
     for key, value in written.extra["loop_deck"].items():
         print(f"  loop deck {key} = {value}")
 
 
 def loop():
+    """The closed loop on transistors at the corner, from the release with a STEP_ERROR start, at
+    the band and code that the logic's calibration reached on the corner's fit. The model beside it
+    runs on the same fit, whose release kick the blocks bench's release run at the lock point gave,
+    at the loop run's step."""
     started, before = time.time(), os.times()
-    # This bench's decks lead the sign-off's wall time, so it takes twice the other benches'
-    # workers, and they give way to it.
+    # the loop run is the longest deck of the sign-off, so every deck of this bench starts at once
     fit.JOBS = LOOP_JOBS
-
-    # The loop run is started at once on the parameters that 'make fits' found for this corner,
-    # beside the fit that sets them here. It is kept only if the fit gives the same parameters.
-    ahead = loop_ahead()
-    early = ThreadPoolExecutor(1)
-    guess = early.submit(transistor_loop, ahead) if ahead else None
-    corner_fit, band, code, locked_volts, start, figures, pump = loop_inputs()
-    for key, value in figures.items():
-        say(key, value)
-    fit_volts = figures["rmf_vctrl_v"]
+    corner_fit, path, params = loop_fit()
+    band, code, start = int(params["band"]), int(params["code"]), float(params["vc0"])
+    locked_volts = corner_fit.extra["lock_vctrl_v"]
+    print(f"# model and loop run parameters from {path}", flush=True)
+    # the fit's in-situ points of the lock band, which the blocks bench ran at this step
+    xs, ys = corner_fit.bands[band]
+    print("  insitu_vctrl_v  insitu_period_ps")
+    for volts, period in zip(xs, ys):
+        if not any(np.isclose(volts, known) for known in (*corner_fit.window, *fit.INTERIOR)):
+            print(f"  {volts:14.5f}  {period * 1e12:16.3f}")
     gain = corner_fit.loop_gain(N_RATED, band, locked_volts)
-    up, down = corner_fit.currents(fit_volts, model.MID_CODE)
     say("band", band)
     say("vctrl_lock_v", locked_volts)
-    low, high = fit.matched_window(pump)
-    say("vctrl_window_margin_v", min(locked_volts - low, high - locked_volts))
     say("vctrl_start_v", start)
     say("loop_gain", gain)
     say("beta", corner_fit.beta)
     say("zero_ps", corner_fit.zero * 1e12)
     say("flip_ps", -corner_fit.saff_offset * 1e12)
-    say("pump_balance_ps", figures["rmf_balance_ps"])
     say("pump_offset_ps", corner_fit.pump_offset * 1e12)
-    say("pump_slope_share", figures["rmf_charge_slope_ua"] * 1e-6 / ((up + down) / 2))
     say("trim_step_ps", corner_fit.trim_step * 1e12)
-    say("code_calibrated", code)
     say("code_model", model.pick_trim(corner_fit, locked_volts))
     say("code", code)
     say("one_cycle_map", model.one_cycle_map(corner_fit, N_RATED, band, locked_volts, code))
-    params = {key: str(value) for key, value in loop_deck(band, code, start).items()}
-    taken = guess is not None and params == ahead
-    say("loop_run_ahead", int(taken))
-    if guess is not None and not taken:
-        # both runs write the folder loop, so the one ahead must end first
-        print(f"loop run ahead of the fit on {ahead} differs from {params}, so it is run again", flush=True)
-        try:
-            guess.result()
-        except (spice.SimulationError, edges.MeasurementError) as error:
-            print(f"loop run ahead of the fit failed: {error}", flush=True)
 
-    # the loop run, with the free ring's step floor and the release's kick at lock beside it
+    # the loop run, with the free ring's step floor and the pump's matched window beside it
     def run(kind):
         if kind == "loop":
-            return guess.result() if taken else transistor_loop(params)
-        if kind == "release":
-            return release_run(band, locked_volts)
+            return transistor_loop(params)
+        if kind == "pump":
+            return fit.matched_window(fit.pump_figures())
         return step_floor(band, locked_volts)
 
-    (waves, current), floor, release = fit.parallel(run, ["loop", "floor", "release"])
+    (waves, current), floor, (low, high) = fit.parallel(run, ["loop", "floor", "pump"])
+    say("vctrl_window_margin_v", min(locked_volts - low, high - locked_volts))
     vdd = spice.current_corner()["vdd"]
-    corner_fit.kick = release_kick(*release, vdd / 2, corner_fit.period(band, locked_volts), corner_fit.zero)
     say("kick_ps", corner_fit.kick * 1e12)
     say("power_mw", current * vdd * 1e3)
     table = loop_table(waves, vdd)

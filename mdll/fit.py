@@ -157,18 +157,23 @@ def bare_fit(pump, pfd, rings):
 # next window. hold clears on the fall HOLD_CYCLES later, as in the sequencer's release state,
 # and the rise after it (cycle 0) releases ring and divider. The ring thus waits about 16 ns as
 # on the chip, since a shorter wait hides the leakage of the divider's and retimer's dynamic
-# nodes. The loop run and the in-situ ring runs take one step of STEP.
+# nodes. The loop run, the release run and the in-situ ring runs that place the lock point take
+# one step of STEP, 200 steps a ring period at 4.0 GHz, the rule for jitter: at tt the in-situ
+# ring's period at the lock point came out 250.014 ps at 2.5 ps and 249.832 ps at 1.25 ps, 2.9 ps
+# over 16 periods. Acquisition and the flag's runs are judged in whole ring periods and take
+# ACQUISITION_STEP, 100 steps a ring period.
 REF_START = 0.5e-9
 HOLD_CYCLES = 4
 INJECT = 2.6e-9
 RELEASE = INJECT + HOLD_CYCLES * model.T_REF
 FIRST_EDGE = REF_START + (HOLD_CYCLES + 1) * model.T_REF
-STEP = 2.5e-12
+STEP = 1.25e-12
+ACQUISITION_STEP = 2.5e-12
 
 
-def release_deck(band, volts, stop, code=model.MID_CODE, n=N_RATED):
+def release_deck(band, volts, stop, code=model.MID_CODE, n=N_RATED, step=STEP):
     return {"band": band, "code": code, "ndiv": n, "vc0": f"{volts:.6f}", "tref": f"{REF_START:g}",
-            "tinj": f"{INJECT:g}", "trel": f"{RELEASE:g}", "tstop": f"{stop:.6g}", "tmax": f"{STEP:g}",
+            "tinj": f"{INJECT:g}", "trel": f"{RELEASE:g}", "tstop": f"{stop:.6g}", "tmax": f"{step:g}",
             "release": 1}
 
 

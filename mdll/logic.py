@@ -20,7 +20,6 @@ import os
 import re
 import resource
 import shutil
-import signal
 import subprocess
 import sys
 import tempfile
@@ -34,8 +33,8 @@ from mdll import model
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 JOBS = int(os.environ.get("MDLL_JOBS", "2"))
-# Cases end on cycle counts; this only stops a simulator that hangs.
-CASE_SECONDS = 600
+# Cases end on cycle counts. No case has a limit in seconds: signoff's bench time-out ends a
+# simulator that hangs.
 TOP = "mdll_logic"
 LOCK_RATIOS = model.RATIOS
 RATIO_LOW, RATIO_HIGH = 8, 31
@@ -157,14 +156,8 @@ def run_case(case, folder, fit=None):
         environment["MDLL_FIT"] = str(fit)
     with open(log, "w") as handle:
         process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
-                                   start_new_session=True, env=environment)
-        try:
-            returncode = process.wait(timeout=CASE_SECONDS)
-        except subprocess.TimeoutExpired as error:
-            # the simulator is a grandchild, so end the whole session
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise BenchError(f"case {case.name} ran past {CASE_SECONDS} s") from error
+                                   env=environment)
+        returncode = process.wait()
     if not result.exists():
         tail = log.read_text(errors="replace").splitlines()[-15:]
         raise BenchError(f"case {case.name} left no result (exit {returncode}):\n" + "\n".join(tail))
@@ -204,10 +197,10 @@ def run_cases(cases, folder, fit=None):
 def reset_test(folder):
     image = folder / "reset.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tb" / "reset_tb.sv"),
-                               *map(str, RTL)], capture_output=True, text=True, timeout=CASE_SECONDS)
+                               *map(str, RTL)], capture_output=True, text=True)
     if compiled.returncode:
         raise BenchError(f"reset test does not compile:\n{compiled.stderr}")
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=CASE_SECONDS)
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     figures = dict(re.findall(r"^(\w+) = (\d+)$", ran.stdout, re.M))
     wanted = ("reset_samples", "reset_value_errors", "unknown_outputs", "illegal_state_errors")
     if ran.returncode or any(name not in figures for name in wanted):

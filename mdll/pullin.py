@@ -153,7 +153,7 @@ def transistor_run(band, code, volts, cycles, name, waves_from=None):
     last charge has reached vctrl. With waves_from, the waves of an earlier run in that folder
     are read instead, and its deck must be exactly the one that this run would write."""
     stop = fit.FIRST_EDGE + (cycles + 0.6) * model.T_REF
-    params = fit.release_deck(band, volts, stop, code)
+    params = fit.release_deck(band, volts, stop, code, step=fit.ACQUISITION_STEP)
     if waves_from is None:
         _, _, folder = spice.run(name, deck_text(), params)
         return edges.read_wrdata(folder / "loop.txt")

@@ -19,6 +19,8 @@ PLATEAU = (250e-12, 350e-12)
 SETTLED = 0.95
 SLOPE_SPAN = (0.5, 1.5)
 ACQ_ERRORS_PS = (-1300, -1000, -700, -400, -200, -100, -50, 50, 100, 200, 400, 700, 1000, 1300)
+# At the control window's ends only the charge's sign is judged, so the deck runs fewer errors there.
+ACQ_ENDS_PS = (-1300, -400, -50, 50, 400, 1300)
 
 
 def _number(values, name):
@@ -267,8 +269,9 @@ def charge_figures(dc=None, ring_period=None):
 
 
 def on_time_ps(name="cp_on_time"):
-    """The PFD's minimum on-time (ps) from the charge deck, with no check on the trim's direction."""
-    values, text, _ = spice.run(name, (BENCHES / "cp_charge.sp").read_text())
+    """The PFD's minimum on-time (ps) from the charge deck's run at code 16 and 0.35 V alone, with no
+    check on the trim's direction."""
+    values, text, _ = spice.run(name, (BENCHES / "cp_charge.sp").read_text(), {"ontime": 1})
     bad = [measure for measure in spice.failed_measures(text) if measure.startswith("pfd_on")]
     if bad:
         raise edges.MeasurementError(f"cp_charge: failed measures {', '.join(bad)}")
@@ -282,17 +285,17 @@ def on_time_ps(name="cp_on_time"):
 # Long on-times of acquisition
 # ------------------------------------------------------------------
 
-def acq_points_from_values(values):
+def acq_points_from_values(values, expected=ACQ_ERRORS_PS):
     """(error s, charge into vctrl C) of every acquisition point, and the on-times (ps).
 
     The error is fb's rise less refg's, positive for a slow ring, and a positive charge raises
-    vctrl. Every error of ACQ_ERRORS_PS must be there, in order.
+    vctrl. Every expected error must be there, in order.
     """
     errors = _indexed(values, "cp_acq_err_ps")
     charges = _indexed(values, "cp_acq_q_fc")
     on_up, on_dn = _indexed(values, "cp_acq_on_up_ps"), _indexed(values, "cp_acq_on_dn_ps")
-    if list(errors) != list(ACQ_ERRORS_PS) or not charges.size == on_up.size == on_dn.size == errors.size:
-        raise edges.MeasurementError(f"acquisition points at {list(errors)} ps, {list(ACQ_ERRORS_PS)} expected")
+    if list(errors) != list(expected) or not charges.size == on_up.size == on_dn.size == errors.size:
+        raise edges.MeasurementError(f"acquisition points at {list(errors)} ps, {list(expected)} expected")
     return [[float(error) * 1e-12, float(charge) * 1e-15] for error, charge in zip(errors, charges)], on_up, on_dn
 
 
@@ -309,11 +312,13 @@ def acq_figures(points):
             "right_sign": int(np.all(np.sign(charges) == np.sign(errors)))}
 
 
-def acq_charges(volts, name=None):
-    """The PFD and pump in acquisition at one control voltage, at the current corner."""
+def acq_charges(volts, name=None, ends=False):
+    """The PFD and pump in acquisition at one control voltage, at the current corner, at every
+    error of ACQ_ERRORS_PS, or of ACQ_ENDS_PS with ends set."""
     name = name or f"cp_acq_{volts * 1000:.0f}mv"
-    values, text, _ = spice.run(name, (BENCHES / "cp_charge.sp").read_text(), {"acq": 1, "vc": f"{volts:.5f}"})
+    values, text, _ = spice.run(name, (BENCHES / "cp_charge.sp").read_text(),
+                                {"acq": 1, "acqends": int(ends), "vc": f"{volts:.5f}"})
     bad = spice.failed_measures(text)
     if bad:
         raise edges.MeasurementError(f"{name}: failed measures {', '.join(bad)}")
-    return acq_points_from_values(values)
+    return acq_points_from_values(values, ACQ_ENDS_PS if ends else ACQ_ERRORS_PS)

@@ -6,23 +6,14 @@
 Under signoff the header and the netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. By hand
 they are made here from the locked corner table and circuits/*.spice, in the same form.
 
-Under signoff, benches of one run share the decks they have in common. The blocks and loop benches
-of a corner run the same ring, retime, charge and ring-mux-flop decks, and each deck's text differs
-only in the folder its header and cells come from. A deck is keyed by the SHA-256 of its expanded
-text (every include that is not the kit's read in, comment lines left out, the kit's files by path,
-size and time, and ngspice's own file and start-up lines). The first bench to reach a key runs the
-deck and keeps its outputs; a bench that reaches the same key waits for that run and takes its
-outputs. The store lies in the run's own spec folder, which signoff empties before every run, so
-no output outlives its run. A study by hand names its own store in $MDLL_SHARED_DECKS.
+Every bench runs each of its decks itself, in a folder of its own, and prints the deck's CPU time.
+No deck's outputs are kept for another bench or another run. A run has no limit in seconds: the
+decks' own stop times bound it, and signoff's bench time-out ends a bench that runs past them.
 """
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
-import threading
 import sys
 import tomllib
 from pathlib import Path
@@ -167,86 +158,16 @@ def compose(body, at=None):
     return header + netlist + levels() + "\n" + body
 
 
-INCLUDE = re.compile(r"(?i)^\s*\.inc(?:lude)?\s+(\S+)")
-
-
-def _expanded(text, digest, depth=0):
-    """Feed the deck with its includes read in (comment lines left out) into the digest."""
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-    for line in text.split("\n"):
-        match = INCLUDE.match(line)
-        if match and depth < 8:
-            path = Path(match[1].strip("'\""))
-            if str(path).startswith(kit):
-                stat = path.stat()
-                digest.update(f"kit {path} {stat.st_size} {stat.st_mtime_ns}\n".encode())
-            else:
-                _expanded(path.read_text(), digest, depth + 1)
-        elif depth == 0 or not line.lstrip().startswith("*"):
-            digest.update(line.encode() + b"\n")
-
-
-def deck_key(deck, environment):
-    """SHA-256 of the expanded deck, ngspice's file and its start-up lines."""
-    digest = hashlib.sha256()
-    binary = Path(shutil.which("ngspice", path=environment.get("PATH")) or "ngspice")
-    stat = binary.stat()
-    digest.update(f"ngspice {binary} {stat.st_size} {stat.st_mtime_ns}\n".encode())
-    init = Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit"
-    digest.update(init.read_bytes() if init.exists() else b"no .spiceinit\n")
-    _expanded(deck, digest)
-    return digest.hexdigest()
-
-
-def shared_store():
-    """The folder where the benches of one run share their decks: the sign-off run's spec folder
-    (signoff alone sets $SIGNOFF_HEADER), or $MDLL_SHARED_DECKS for a study by hand, which the
-    study empties first. None otherwise."""
-    if os.environ.get("MDLL_SHARED_DECKS"):
-        store = Path(os.environ["MDLL_SHARED_DECKS"])
-    elif "SIGNOFF_DIR" in os.environ and "SIGNOFF_HEADER" in os.environ:
-        store = Path(os.environ["SIGNOFF_DIR"]).resolve().parents[1] / "shared_decks"
-    else:
-        return None
-    store.mkdir(parents=True, exist_ok=True)
-    return store
-
-
-def run(name, body, at=None, timeout=3600):
-    """Run one deck in its own folder. Returns (figures, log text, folder). Fails on any error.
-
-    Under signoff a deck that another bench of the run has run already is taken from its outputs.
-    """
+def run(name, body, at=None):
+    """Run one deck in its own folder. Returns (figures, log text, folder). Fails on any error."""
     folder = run_folder(name)
     lines = body.split("\n")
     deck = lines[0] + "\n" + compose("\n".join(lines[1:]), at)
     (folder / "deck.sp").write_text(deck)
-    store = shared_store()
-    if store is None:
-        return _run_here(name, folder, timeout)
-    key = deck_key(deck, _environment(folder))
-    kept = store / key
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (kept / "done").exists():
-            for item in kept.iterdir():
-                if item.name not in ("done", "deck.sp", ".spiceinit", "source"):
-                    shutil.copy2(item, folder / item.name)
-            print(f"cpu_{re.sub(r'[^A-Za-z0-9_]', '_', name)}_s = 0.0", flush=True)
-            print(f"  {name}: same deck as {(kept / 'source').read_text().strip()}, outputs taken from that run",
-                  flush=True)
-            text = (folder / "run.log").read_text()
-            return figures(text), text, folder
-        result = _run_here(name, folder, timeout)
-        if kept.exists():
-            shutil.rmtree(kept)
-        shutil.copytree(folder, kept)
-        (kept / "source").write_text(str(folder) + "\n")
-        (kept / "done").write_text("")
-        return result
+    return _run_here(name, folder)
 
 
-def _run_here(name, folder, timeout):
+def _run_here(name, folder):
     # the CPU time is this ngspice's own: os.times() would also count decks that end meanwhile
     # stdout and stderr go to files of their own, since ngspice's notes on stderr would land
     # in the middle of an echoed line
@@ -254,16 +175,8 @@ def _run_here(name, folder, timeout):
     with open(log, "w") as handle, open(notes, "w") as note_handle:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=_environment(folder),
                                    stdout=handle, stderr=note_handle)
-        killed = []
-        timer = threading.Timer(timeout, lambda: (killed.append(True), process.kill()))
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
+        _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    if killed:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s")
     text = log.read_text() + notes.read_text()
     log.write_text(text)
     notes.unlink()

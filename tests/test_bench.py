@@ -203,30 +203,6 @@ def test_window_margins_go_into_the_fit_in_seconds():
     assert corner_fit.window_margins(12, 4e-9 / 12) == (pytest.approx(0.25 * 4e-9 / 12), pytest.approx(0.4 * 4e-9 / 12))
 
 
-def test_loop_bench_measures_the_margins_at_both_ratios(monkeypatch):
-    corner_fit = model.load_fit(Path(__file__).resolve().parent / "cases" / "fit_tt.json")
-    corner_fit.extra = {}
-    asked = []
-
-    def margins(band, volts, n):
-        asked.append((band, n))
-        return 0.4, {12: 0.25, 20: 0.2}[n], {12: 0.4, 20: 0.5}[n], 3
-
-    def flags(band, volts, n):
-        asked.append((band, -n))
-        return {12: 0.3, 20: 0.27}[n], {12: 0.45, 20: 0.42}[n], 3
-
-    monkeypatch.setattr(bench, "retime_margins", margins)
-    monkeypatch.setattr(bench, "flag_margins", flags)
-    monkeypatch.setattr(bench.fit, "parallel", lambda job, items: [job(item) for item in items])
-    bench.window_margins(corner_fit)
-    assert sorted(n for _, n in asked) == [-20, -12, 12, 20]
-    assert corner_fit.extra["flag_lead_n20_s"] == pytest.approx(0.27 * 200e-12, rel=1e-12)
-    assert corner_fit.flag_margins(12, 4e-9 / 12) == (pytest.approx(0.3 * 4e-9 / 12), pytest.approx(0.45 * 4e-9 / 12))
-    assert corner_fit.extra["window_lead_n20_s"] == pytest.approx(0.2 * 200e-12, rel=1e-12)
-    assert corner_fit.extra["window_lag_n12_s"] == pytest.approx(0.4 * 4e-9 / 12, rel=1e-12)
-
-
 # ------------------------------------------------------------------
 # Flag's late sweep
 # ------------------------------------------------------------------
@@ -293,12 +269,50 @@ def test_loop_parameters_keep_their_text_through_the_fit_file(tmp_path):
     assert params["vc0"] == "0.341235" and params["code"] == "16"
 
 
-def test_no_loop_run_ahead_with_moved_conditions(monkeypatch):
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS"):
+def test_loop_bench_needs_a_study_fit_with_moved_conditions(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS", "MDLL_FIT"):
         monkeypatch.delenv(name, raising=False)
     monkeypatch.setenv("MDLL_CORNER", "ss")
     monkeypatch.setenv("MDLL_AT", "wire=2")
-    assert bench.loop_ahead() is None
+    with pytest.raises(ValueError, match="MDLL_FIT"):
+        bench.loop_fit()
+
+
+def test_loop_bench_takes_its_run_from_the_committed_fit(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS", "MDLL_FIT", "MDLL_AT"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("MDLL_CORNER", "tt")
+    corner_fit, path, params = bench.loop_fit()
+    assert path.name == "tt_loop.json"
+    assert int(params["band"]) == corner_fit.extra["lock_band"]
+    assert float(params["tmax"]) == bench.fit.STEP
+
+
+def test_loop_bench_refuses_a_fit_without_loop_parameters(monkeypatch, tmp_path):
+    corner_fit = model.load_fit(Path(__file__).resolve().parent.parent / "fits" / "tt_loop.json")
+    corner_fit.extra.pop("loop_deck")
+    model.save_fit(corner_fit, tmp_path / "tt_loop.json", "test")
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS", "MDLL_AT"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("MDLL_CORNER", "tt")
+    monkeypatch.setenv("MDLL_FIT", str(tmp_path / "tt.json"))
+    with pytest.raises(ValueError, match="no loop run parameters"):
+        bench.loop_fit()
+
+
+def test_own_fit_against_the_committed_one(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS", "MDLL_AT"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("MDLL_CORNER", "tt")
+    own = model.load_fit(Path(__file__).resolve().parent.parent / "fits" / "tt.json")
+    assert bench.against_committed(own)["committed_fit_current"] == 1
+    own.zero += 0.2 * abs(own.trim_step)
+    figures = bench.against_committed(own)
+    assert figures["committed_zero_gap_codes"] == pytest.approx(0.2)
+    assert figures["committed_fit_current"] == 0
+    own = model.load_fit(Path(__file__).resolve().parent.parent / "fits" / "tt.json")
+    own.extra["lock_vctrl_v"] += 2e-3
+    assert bench.against_committed(own)["committed_fit_current"] == 0
 
 
 def test_sweep_moves_earlier_when_every_flag_is_high(monkeypatch):

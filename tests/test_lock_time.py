@@ -227,7 +227,7 @@ def test_case_checks_the_fit_corner():
 @pytest.mark.parametrize("name", ["garbled_fit.json", "missing_fit.json"])
 def test_bad_fit_file_fails(name):
     ran = subprocess.run([sys.executable, "-m", "mdll.logic", "--lock-time", str(CASES / name)], cwd=ROOT,
-                         capture_output=True, text=True, timeout=120)
+                         capture_output=True, text=True)
     assert ran.returncode == 1
     assert "lock_us" not in ran.stdout
     assert "Error: no lock time" in ran.stderr
@@ -236,7 +236,7 @@ def test_bad_fit_file_fails(name):
 @pytest.mark.parametrize("name", ["garbled_fit.json", "missing_fit.json"])
 def test_bad_fit_file_gives_no_ratio_figures(name):
     ran = subprocess.run([sys.executable, "-m", "mdll.bench", "ratios", str(CASES / name)], cwd=ROOT,
-                         capture_output=True, text=True, timeout=120)
+                         capture_output=True, text=True)
     assert ran.returncode == 1
     assert not figures_from(ran.stdout)
     assert "Error:" in ran.stderr
