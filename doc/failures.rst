@@ -2148,13 +2148,17 @@ CPU-s alone on the idle machine and 129 to 149 CPU-s in the run of ef88658, so t
 slower and its CPU times grow with its load. Causes: a limit in seconds in the runner, and benches
 that waited on each other's decks. Fixes: the store is gone and every bench runs each of its own
 decks; neither the deck runner nor the logic bench has a limit in seconds, and only signoff's bench
-time-out (90 minutes for blocks, 100 for loop) ends a bench; the loop bench runs only its own three
-decks (the loop, the step floor and the pump's DC deck) on the committed fit and the band, code and
-start that 'make fits' wrote into it, where it ran the whole characterisation and the window sweeps
-again before. The blocks bench now compares its own fit with the committed one (own row
-committed_fit), so a fit that no longer matches the circuits fails there. The mismatch bench reads
-the PFD's on-time from the charge deck's run at 0.35 V alone: 44.7 CPU-s at tt against 391 CPU-s
-for the whole deck, with the same 57.393 ps (by hand, schematic).
+time-out (120 minutes for blocks and loop) ends a bench; the loop bench runs only its own three
+decks (the loop, the step floor and the pump's DC deck) on the loop fit and the band, code and
+start that 'make fits' wrote beside the committed fit, where it ran the whole characterisation and
+the window sweeps again before. The blocks bench now compares its own fit with the committed one
+(own row committed_fit), so a fit that no longer matches the circuits fails there. In the sign-off
+it takes the flag's bounds in acquisition from the committed fit, and only 'make fits' sweeps them.
+The mismatch bench reads the PFD's on-time from the charge deck's run at 0.35 V alone: 44.7 CPU-s
+at tt against 391 CPU-s for the whole deck, with the same 57.393 ps (by hand, schematic). A first
+clean-clone CI of this change, with the sweeps in the blocks bench, was stopped after 32 minutes:
+the blocks benches had printed about 1450 CPU-s each of about 6500, at a pace that would have
+passed their time-out.
 
 1.133 Ring period off by 0.07% at 100 steps a ring period
 ---------------------------------------------------------

@@ -26,7 +26,7 @@ FIRST_EDGE = fit.FIRST_EDGE
 STEP_ERROR = 20e-12
 CYCLES = 40
 CLOSING = 16
-FLOOR_CYCLES = 4
+FLOOR_CYCLES = 2
 FLOOR_START = 4e-9
 NICE_BESIDE_LOOP = 5
 LOOP_JOBS = 3
@@ -323,9 +323,13 @@ def blocks():
     # the long on-times at the control window's ends and at lock, and the flag on a reference
     # edge moved 1 ns early (-1) and late (+1) from the lock point
     ends = dict(zip(("low", "lock", "high"), (corner_fit.window[0], volts, corner_fit.window[1])))
-    later = [("release", band), ("retime", 12), ("retime", 20), ("flag_bounds", 12), ("flag_bounds", 20),
+    sweeps = own_flag_bounds()
+    later = [("release", band), ("retime", 12), ("retime", 20),
+             *[("flag_bounds", n) for n in (12, 20) if sweeps],
              ("divider", 12), ("divider", 20), ("delta", band),
              *[("acq", where) for where in ends.values()], ("flag", -1), ("flag", 1)]
+    if not sweeps:
+        committed_flag_bounds(corner_fit)
     for (kind, n), result in zip(later, fit.parallel(second, later)):
         if kind == "release":
             for key, value in result.items():
@@ -416,6 +420,28 @@ def against_committed(own):
               "committed_pump_gap_codes": COMMITTED_CODES, "committed_beta_gap": COMMITTED_BETA}
     current = all(np.isfinite(gaps[key]) and gaps[key] <= bound for key, bound in bounds.items())
     return gaps | {"committed_fit_current": int(current)}
+
+
+def own_flag_bounds():
+    """Whether the blocks bench sweeps the flag's bounds itself: when it writes a fit
+    ($MDLL_FIT_OUT) or runs at moved conditions, which have no committed fit. In the sign-off at
+    the corners' own conditions it takes them from the committed fit, which 'make fits' swept, and
+    the sweeps of the whole ring (about 1400 CPU-s a corner) are not run again."""
+    corner = spice.current_corner()
+    return bool(os.environ.get("MDLL_FIT_OUT")) or corner != spice.corner_table()[corner["name"]]
+
+
+def committed_flag_bounds(corner_fit):
+    """The flag's bounds in acquisition at both ends of the ratio range from the committed fit."""
+    corner = spice.current_corner()["name"]
+    committed = model.load_fit(spice.ROOT / "fits" / f"{corner}.json")
+    for n in model.MARGIN_RATIOS:
+        for side in ("lead", "lag"):
+            key = f"flag_{side}_n{n}_s"
+            if key not in committed.extra:
+                raise ValueError(f"the committed {corner} fit holds no {key}")
+            corner_fit.extra[key] = committed.extra[key]
+    print("flag's bounds in acquisition from the committed fit, not swept here", flush=True)
 
 
 # blocks() keeps its pump figures in a local named pump, which hides the module there

@@ -350,3 +350,19 @@ def test_divider_without_output_does_not_count(tmp_path, monkeypatch):
     (tmp_path / "divider_n12" / "run.log").write_text("Error: singular matrix\n")
     with pytest.raises(bench.spice.SimulationError):
         bench.divider_check(6.4e9, 12)
+
+
+def test_sign_off_takes_the_flag_bounds_from_the_committed_fit(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS", "MDLL_AT", "MDLL_FIT_OUT"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("MDLL_CORNER", "tt")
+    assert not bench.own_flag_bounds()
+    corner_fit = model.Fit(corner="tt", window=(0.2, 0.5), bands={})
+    bench.committed_flag_bounds(corner_fit)
+    committed = model.load_fit(Path(__file__).resolve().parent.parent / "fits" / "tt.json")
+    assert corner_fit.flag_margins(16, 250e-12) == committed.flag_margins(16, 250e-12)
+    monkeypatch.setenv("MDLL_FIT_OUT", "fits/tt.json")
+    assert bench.own_flag_bounds()
+    monkeypatch.delenv("MDLL_FIT_OUT")
+    monkeypatch.setenv("MDLL_AT", "wire=2")
+    assert bench.own_flag_bounds()
