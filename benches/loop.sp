@@ -10,8 +10,10 @@ olive-mdll closed loop on transistors from the phase release
 * The whole run keeps one step, tmax, and the in-situ ring runs that the
 * model is fitted on take the same step, since the period's error at a
 * given step is what the comparison must cancel. At 5 ps the periods came
-* out up to 1.4 ps off, unevenly, as the edges beat against the steps.
-.param band=6 code=16 ndiv=16 vc0=0.35 inj=1 tref=0.5n tinj=2.6n trel=18.6n tstop=30n tmax=2.5p
+* out up to 1.4 ps off, unevenly, as the edges beat against the steps, and
+* at 2.5 ps the in-situ period at the tt lock point was 0.18 ps longer
+* than at 1.25 ps, 200 steps a ring period, which the benches now pass.
+.param band=6 code=16 ndiv=16 vc0=0.35 inj=1 tref=0.5n tinj=2.6n trel=18.6n tstop=30n tmax=1.25p
 .param release=1 tpower=0 clamp=0
 .option method=trap
 * At ff the pump's switch nodes float between windows, and the solver

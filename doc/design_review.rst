@@ -588,7 +588,7 @@ acquire_model_handover failing, which stands on signoff/pending.
 5. Review of acquisition and the doubled PFD stages
 ===================================================
 
-A fifth review reran the sign-off of 74c51fb from a clean clone and read every loop run's edges.
+A fifth review reran the sign-off from a clean clone and read every loop run's edges.
 It gave seven cases (E1 to E7). The first three cases taken up are the sign-off's own: no deck
 shared between benches (E3), jitter read at 200 steps a ring period (E4) and the sign-off's CPU
 (E7). The calibration on the replaced edge's own zero (E1, E2) and cases E5 and E6 are not taken
@@ -619,14 +619,19 @@ up yet, and each stands on signoff/pending.
        corner's committed fit, at the band, code and start that 'make fits' wrote beside it, and
        the blocks bench compares its own fit with the committed one (own row committed_fit).
        Design failures 1.132.
-     - @@E3
+     - Clean-clone CI of 9c86d6b (schematic): every deck's CPU printed by its own bench, none
+       copied; the blocks bench's own fit gave the committed lock point at tt, ss and ff
+       (committed_fit 1), and the loop bench's model on the loop fit started within 0.50, 0.45 and
+       0.81 ps of the transistors' first edge (loop_start).
    * - E4
      - Jitter was read at 100 steps a ring period.
      - The loop run, the release run, the step floor and the in-situ runs that place the lock
        point take 1.25 ps, 200 steps a ring period at 4.0 GHz, and the fits were written again at
        that step (design failures 1.133). The short in-lock run at both steps that replaces the
        step floor is not built (loop-step-check on signoff/pending).
-     - @@E4
+     - Same run: DJ 1.49, 3.05 and 1.50 ps and spur -50.1, -38.5 and -47.4 dBc at tt, ss and ff at
+       1.25 ps, the free ring's step floor 0.012, 0.046 and 0.010 ps. At ss the loop on band 5
+       holds 13 locked closing cycles of its 40 (lock_every_corner on signoff/pending).
    * - E5
      - At ff, N = 12 to 14, the band search calls band 15 outward on every start, and a later trim
        or tracking end goes to the failure state with the clock stopped.
@@ -644,6 +649,9 @@ up yet, and each stands on signoff/pending.
        moved-edge runs stop after the moved edge's cycle, the acquisition charge at the control
        window's ends runs 6 errors where only the sign is judged, and the mismatch bench reads
        the PFD's on-time from one run of the charge deck. The flag's bounds still come from the
-       swept decks of the whole ring, and the sign-off stays above 16,000 CPU-s (signoff-cpu on
+       swept decks of the whole ring, which 'make fits' runs; the sign-off's blocks bench takes
+       them from the committed fit. The sign-off stays above 16,000 CPU-s (signoff-cpu on
        signoff/pending).
-     - @@E7
+     - Same run: the benches' decks printed about 35,300 CPU-s (blocks 15,873, loop 11,645,
+       acquire 4,833, mismatch 2,121, flow 910, balance 857, logic 253, window 239), and the spec
+       checks took 4875 s on 8 cores.

@@ -2177,4 +2177,11 @@ release run, the step floor and the in-situ runs that place the lock point take 
 fits were written again at that step. Acquisition and the flag's runs, judged in whole ring
 periods, keep 2.5 ps. The loop run is 40 reference cycles (24 settling and 16 closing) against 48
 before; at 48 cycles the loop locked after 11, 17 and 8 cycles at tt, ss and ff (sign-off run of
-ef88658), so 16 closing cycles stay locked.
+ef88658), so 16 closing cycles were expected to stay locked. In the sign-off run of 9c86d6b
+(clean clone, schematic) they did at tt and ff (29 and 33), but at ss the logic's calibration on
+the fits written at 1.25 ps ends on band 5 at 0.402 V, where it ended on band 4 at 0.312 V before,
+so 'make fits' measured the loop fit's lock point again on band 5. There the loop gain is 0.117,
+and from a 27.0 ps start the error came under 3 ps only at cycle 28 and ended at 2.15 ps, which
+left 13 locked closing cycles against 16 and a DJ of 3.05 ps that still carries the settling. The
+cut to 40 cycles is the cause of the miss; it is not mended yet (lock_every_corner on the pending
+list). At tt and ff the DJ at 1.25 ps is 1.49 and 1.50 ps, against 1.89 and 2.04 ps at 2.5 ps.

@@ -23,49 +23,51 @@ sign of the residual phase error so that a 5-bit imbalance trim in the charge pu
 ## Results
 
 The table gives the specification's rows with their figures at each corner, all from schematic
-benches unless marked model. The loop figures come from the transistor run of 48 reference cycles
-that starts at the phase release with about 20 ps of error, at the band and trim code that the
-logic's calibration (the RTL against the model) reaches on the fit that the loop bench measures
-at the in-situ lock point, held for the whole run. Rows not met are on `signoff/pending` with their
-reasons.
+benches unless marked model. The loop figures come from the transistor run of 40 reference cycles
+at a 1.25 ps step (200 steps a ring period at 4.0 GHz) that starts at the phase release with about
+20 ps of error, at the band and trim code that the logic's calibration (the RTL against the model)
+reaches on the corner's fit, held for the whole run. 'make fits' writes that fit from the blocks
+bench and the loop run's band, code and start beside it (fits/*_loop.json); the sign-off's blocks
+bench checks that its own fit still gives the committed lock point. Rows not met are on
+`signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Lowest frequency, fmin (GHz) | at most 3.0 | 2.00 | 1.53 | 2.71 | schematic, blocks bench (ring) |
 | Highest frequency, fmax (GHz) | at least 5.0 | 9.14 | 6.64 | 12.16 | schematic, blocks bench (ring) |
 | Least band overlap (%) | at least 10 | 71.1 | 55.7 | 79.3 | schematic, blocks bench (ring) |
-| Loop bandwidth (MHz) | 4 to 20 | 11.1 | 8.3 | 17.0 | model on the loop bench fit |
-| Locked closing cycles | at least 16 | 37 | 31 | 40 | schematic, loop bench |
-| Deterministic jitter (ps) | at most 6 | 1.89 | 1.13 | 2.04 | schematic, loop bench, 2.5 ps step |
-| Reference spur (dBc) | at most -32 | -46.3 | -42.7 | -44.5 | schematic, loop bench |
+| Loop bandwidth (MHz) | 4 to 20 | 11.1 | 8.3 | 17.0 | model on the blocks bench fit |
+| Locked closing cycles | at least 16 | 29 | 13 (not met) | 33 | schematic, loop bench, 40 cycles |
+| Deterministic jitter (ps) | at most 6 | 1.49 | 3.05 | 1.50 | schematic, loop bench, 1.25 ps step |
+| Reference spur (dBc) | at most -32 | -50.1 | -38.5 | -47.4 | schematic, loop bench |
 | Power with buffer (mW) | at most 8 (tt) | 0.52 | | | schematic, loop bench |
-| Model against transistors (%) | at most 20 | 4.8 | 11.7 | 12.4 | model and loop bench |
+| Model against transistors (%) | at most 20 | 5.7 | 9.1 | 10.5 | model and loop bench |
 | Random jitter, 10 kHz to 100 MHz (ps rms) | at most 4 (tt) | 0.71 | | | model estimate from the ring's impulse sensitivity and .noise |
-| Lock time (us) | at most 6 | 4.88 | 4.91 | 4.91 | model, the logic's RTL against the blocks bench fit, worst of N = 12 to 20 |
-| Trim margin, worst of 8 seeds (LSB) | at least 1 (tt) | 9.45 | 12.04 | | schematic decks per seed, trim from the model, mismatch bench |
-| Deterministic jitter, worst seed (ps) | at most 6 (tt) | 2.96 | 3.01 | | model on each seed's measured offsets, mismatch bench |
+| Lock time (us) | at most 6 | 4.88 | 4.93 | 4.91 | model, the logic's RTL against the blocks bench fit, worst of N = 12 to 20 |
+| Trim margin, worst of 8 seeds (LSB) | at least 1 (tt) | 9.42 | 12.04 | | schematic decks per seed, trim from the model, mismatch bench |
+| Deterministic jitter, worst seed (ps) | at most 6 (tt) | 2.90 | 3.02 | | model on each seed's measured offsets, mismatch bench |
 | Logic setup and hold slack (ns) | at least 0 | 0.561, 0.023 | | | routed, stock OpenROAD flow, worst of its slow and fast corners |
 
-The acquisition from each corner's worst residual of the band search (-3.72% at tt, N = 18;
--4.70% at ss, N = 16; -17.84% at ff, N = 12) handed over to injection after 15, 21 and 24
-reference cycles on transistors, every pumped cycle moving VCTRL the right way and the first
+The acquisition from each corner's worst residual of the band search (-3.79% at tt, N = 18;
++5.03% at ss, N = 16, the slow side; -17.88% at ff, N = 12) handed over to injection after 15, 33
+and 24 reference cycles on transistors, every pumped cycle moving VCTRL the right way and the first
 injected edge inside the window (acquire bench, `doc/pullin.rst`). The cycle model hands over at
-18, 24 and 24 cycles, one burst late at tt and ss, which stays on `signoff/pending`.
+18, 30 and 24 cycles, one burst late at tt and one early at ss, which stays on `signoff/pending`.
 
-The figures are from the sign-off run of ef88658 on a clean clone (`.ci/run` on 8 cores, 56.5
-minutes), whose verdict was SIGNOFF OPEN: 63 of the 64 items passed, all five planted faults were
-caught, and the one own row that failed, acquire_model_handover, is on `signoff/pending`. The run
-took longer than the 45 minutes aimed at, which is also on the pending list. The loop benches lock
-where the logic's own calibration ends: band 8 at 0.353 V at tt, band 4 at 0.312 V at ss and band
-13 at 0.347 V at ff, with codes 18, 18 and 17. The model carries the release's kick and the
-realignment of an early reference, each measured at the lock point, so the first edge after the
-release lies within 0.20, 0.42 and 1.08 ps of the model's. The DJ figures are read at a 2.5 ps
-step, 100 steps a ring period. They come mostly from the period into the first output edge after
-the reference edge (1.42, -0.90 and 1.56 ps), and at tt and ff they are about four times those of
-the run before the PFD's output stages were doubled (design failures 1.130). Beyond the specification, the
-loop bandwidth lies within 6.1 to 19.5 MHz and the model's DJ at most 1.34 ps at every ratio from
-12 to 20 at every corner (model). The doubled-wire study's misses (`doc/wires.rst`) stand on
-`signoff/pending`.
+The figures are from the sign-off run of 9c86d6b on a clean clone (`.ci/run` on 8 cores), whose
+spec checks took 4875 s and ended with 63 of 65 items passed: acquire_model_handover and
+lock_every_corner at ss failed, and both stand on `signoff/pending`. Every bench ran its own decks,
+whose printed CPU came to about 35,300 CPU-s (blocks 15,873, loop 11,645, acquire 4,833, mismatch
+2,121, flow 910, balance 857, logic 253, window 239), more than twice the 16,000 aimed at, which
+is also on the pending list. The loop benches lock where the logic's own calibration ends on the
+fits written at 1.25 ps: band 8 at 0.353 V at tt, band 5 at 0.402 V at ss and band 13 at 0.347 V
+at ff, with codes 18, 18 and 17. At ss the logic now ends on band 5, where the loop gain is 0.117,
+and the run of 40 cycles comes under 3 ps of error only at cycle 28, so it holds 13 locked closing
+cycles against 16 and its DJ (3.05 ps) still carries the settling. The first edge after the
+release lies within 0.50, 0.45 and 0.81 ps of the model's. At 1.25 ps the DJ at tt and ff is 1.49
+and 1.50 ps, against 1.89 and 2.04 ps at 2.5 ps in the run of ef88658. Beyond the specification,
+the model's loop bandwidth and DJ at every ratio from 12 to 20 are in `doc/ratios.rst` (run of
+ef88658, model). The doubled-wire study's misses (`doc/wires.rst`) stand on `signoff/pending`.
 
 ## Set-up
 
@@ -74,7 +76,8 @@ Python 3 with numpy, matplotlib and cocotb, yosys and OpenROAD with the stock fl
 `$FLOW_HOME`, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
-The typical closed loop alone (about 50 CPU-minutes, on four workers):
+The typical closed loop alone, on the committed loop fit (the loop run is about 50 CPU-minutes on
+one core, beside the step floor and the pump's DC deck):
 
     python3 -m pip install -r requirements.txt && make loop CORNER=tt
 
@@ -83,8 +86,10 @@ in one transistor deck that hands over by the logic's rule on its own flags:
 
     make acquire CORNER=ff
 
-Longer runs outside CI are make targets: `make fits` (the blocks bench at each corner, writing the
-model fits that the logic, mismatch and window benches read), `make tuning` (7 control voltages a band at
+Longer runs outside CI are make targets: `make fits` (the blocks bench at each corner, the three
+corners at once, writing the model fits that the logic, acquire, mismatch and window benches read,
+and beside each the loop bench's fit with the loop run's band, code and start from the logic's
+calibration), `make tuning` (7 control voltages a band at
 each corner for the tuning plot), `make crossings` (each block's own bench at the crossings of
 the specification's ranges, doc/crossings.rst), `make pullin` (the earlier start without acquisition, ten injected
 cycles from 5% slow and 5% fast at each corner, doc/pullin.rst section 6), `make wires` (the blocks,
@@ -107,7 +112,7 @@ The tests and the whole sign-off, as CI runs them:
 | tb/ | cocotb bench and Icarus reset test of the logic |
 | flow/ | the logic through the stock OpenROAD flow, its configuration and constraints |
 | mdll/ | model, edge measurements, deck runner and the command benches |
-| fits/ | model fits from the blocks bench at each corner (make fits) and tuning sweeps (make tuning) |
+| fits/ | model fits from the blocks bench at each corner and the loop bench's fits beside them (make fits), and tuning sweeps (make tuning) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review, design failures, logic, flow, mismatch, noise estimate, jitter budget, loop at every ratio, wire study, crossings, acquisition and pull-in |
