@@ -396,15 +396,26 @@ COMMITTED_CODES = 0.1
 COMMITTED_BETA = 0.01
 
 
+def moved_conditions():
+    """Whether the corner's conditions are moved from its own (wire = 2 and the like), which no
+    committed fit is for."""
+    corner = spice.current_corner()
+    return corner != spice.corner_table()[corner["name"]]
+
+
+def committed_fit():
+    """The corner's committed fit, fits/<corner>.json."""
+    return model.load_fit(spice.ROOT / "fits" / f"{spice.current_corner()['name']}.json")
+
+
 def against_committed(own):
     """Gaps between the bench's own fit and the corner's committed fit, and committed_fit_current,
     1 when every gap is inside its bound. A corner with moved conditions has no committed fit, and
     the figures are left out."""
-    corner = spice.current_corner()
-    if corner != spice.corner_table()[corner["name"]]:
+    if moved_conditions():
         print("no committed fit for moved conditions, so the fit is not compared", flush=True)
         return {}
-    committed = model.load_fit(spice.ROOT / "fits" / f"{corner['name']}.json")
+    committed = committed_fit()
     step = abs(own.trim_step) if own.trim_step else float("nan")
     gaps = {
         "committed_band_gap": abs(own.extra.get("lock_band", -1) - committed.extra.get("lock_band", -2)),
@@ -427,19 +438,17 @@ def own_flag_bounds():
     ($MDLL_FIT_OUT) or runs at moved conditions, which have no committed fit. In the sign-off at
     the corners' own conditions it takes them from the committed fit, which 'make fits' swept, and
     the sweeps of the whole ring (about 1400 CPU-s a corner) are not run again."""
-    corner = spice.current_corner()
-    return bool(os.environ.get("MDLL_FIT_OUT")) or corner != spice.corner_table()[corner["name"]]
+    return bool(os.environ.get("MDLL_FIT_OUT")) or moved_conditions()
 
 
 def committed_flag_bounds(corner_fit):
     """The flag's bounds in acquisition at both ends of the ratio range from the committed fit."""
-    corner = spice.current_corner()["name"]
-    committed = model.load_fit(spice.ROOT / "fits" / f"{corner}.json")
+    committed = committed_fit()
     for n in model.MARGIN_RATIOS:
         for side in ("lead", "lag"):
             key = f"flag_{side}_n{n}_s"
             if key not in committed.extra:
-                raise ValueError(f"the committed {corner} fit holds no {key}")
+                raise ValueError(f"the committed {committed.corner} fit holds no {key}")
             corner_fit.extra[key] = committed.extra[key]
     print("flag's bounds in acquisition from the committed fit, not swept here", flush=True)
 
@@ -759,7 +768,7 @@ def loop_fit():
     corner with moved conditions needs a study's fit, since the committed one is for the corner's
     own."""
     corner = spice.current_corner()
-    if "MDLL_FIT" not in os.environ and corner != spice.corner_table()[corner["name"]]:
+    if "MDLL_FIT" not in os.environ and moved_conditions():
         raise ValueError("the committed fit is for the corner's own conditions: name a fit for these in $MDLL_FIT")
     path = loop_fit_file(acquire.corner_fit_file())
     corner_fit = model.load_fit(path)
@@ -826,7 +835,7 @@ def loop_start():
 def loop():
     """The closed loop on transistors at the corner, from the release with a STEP_ERROR start, at
     the band and code that the logic's calibration reached on the corner's fit. The model beside it
-    runs on the same fit, whose release kick the blocks bench's release run at the lock point gave,
+    runs on the same fit, whose release kick the release run at its lock point in 'make fits' gave,
     at the loop run's step."""
     started, before = time.time(), os.times()
     # the loop run is the longest deck of the sign-off, so every deck of this bench starts at once
@@ -835,7 +844,7 @@ def loop():
     band, code, start = int(params["band"]), int(params["code"]), float(params["vc0"])
     locked_volts = corner_fit.extra["lock_vctrl_v"]
     print(f"# model and loop run parameters from {path}", flush=True)
-    # the fit's in-situ points of the lock band, which the blocks bench ran at this step
+    # the fit's in-situ points of the lock band, which 'make fits' ran at this step
     xs, ys = corner_fit.bands[band]
     print("  insitu_vctrl_v  insitu_period_ps")
     for volts, period in zip(xs, ys):
