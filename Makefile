@@ -11,7 +11,7 @@ LABEL  ?= the sign-off run in $(RUN)
 FLOW_RUN  ?= build/flow
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: test pytest signoff pending blocks loop acquire fits tuning crossings pullin sheet budget layout-plot wires wires-table clean
+.PHONY: test pytest signoff pending blocks loop acquire fits loop-fits tuning crossings pullin sheet budget layout-plot wires wires-table clean
 
 test: pytest signoff pending
 
@@ -47,6 +47,19 @@ fits:
 	  ( rm -rf build/fits/$$corner; \
 	    MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner/blocks \
 	      $(PYTHON) -m mdll.bench blocks > build/fits-$$corner.log || exit 1; \
+	    MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner/loop \
+	      $(PYTHON) -m mdll.bench loop-start > build/fits-loop-$$corner.log ) & \
+	done; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	exit $$status
+
+# the loop run's parameters alone, from the logic's calibration on each committed fit, the three
+# corners at once
+loop-fits:
+	mkdir -p build
+	status=0; \
+	for corner in tt ss ff; do \
+	  ( rm -rf build/fits/$$corner/loop; \
 	    MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner/loop \
 	      $(PYTHON) -m mdll.bench loop-start > build/fits-loop-$$corner.log ) & \
 	done; \

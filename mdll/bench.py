@@ -24,7 +24,7 @@ BENCHES = spice.ROOT / "benches"
 N_RATED = fit.N_RATED
 FIRST_EDGE = fit.FIRST_EDGE
 STEP_ERROR = 20e-12
-CYCLES = 40
+CYCLES = 48
 CLOSING = 16
 FLOOR_CYCLES = 2
 FLOOR_START = 4e-9
@@ -295,7 +295,6 @@ def blocks():
     say("band_4ghz", band)
     say("vctrl_4ghz_v", volts)
     say("loop_gain", gain)
-    say("bw_mhz", model.bandwidth(gain) / 1e6)
     for key, value in figures.items():
         say(key, value)
     if figures["rmf_done"]:
@@ -381,7 +380,11 @@ def blocks():
         corner = spice.current_corner()["name"]
         model.save_fit(ratios, target, f"written by 'make fits' from the blocks bench at {corner} (schematic), "
                                        "every band scaled onto the in-situ ring at the lock band")
-    every_ratio(ratios)
+    # the bandwidth row at N = 16 where the loop runs: the band, code and control voltage that the
+    # logic's cold start ends on, which may be another band than the lock point above
+    points = every_ratio(ratios)
+    if N_RATED in points:
+        say("bw_mhz", points[N_RATED]["bw_mhz"])
     spent(started, before)
 
 
@@ -524,13 +527,13 @@ def every_ratio(fit, ratios=model.RATIOS):
     """Cold start through the logic at every ratio, 12 to 20 by default, then the model's lock
     point, bandwidth and DJ at the band and code that the logic ends on. A ratio that does not
     lock takes the model's own band and code. Each worst figure is left out when a ratio has none.
-    A simulation that fails ends the bench."""
+    A simulation that fails ends the bench. Returns the model's figures by ratio."""
     from mdll import logic
 
     if not fit.trim_step:
         print("lock time and ratio figures not measured: the fit has no pump balance from the ring, mux and "
               "flop bench", file=sys.stderr, flush=True)
-        return
+        return {}
     try:
         locked, misses, cpu = logic.cold_starts(fit, ratios)
     except logic.LockError as error:
@@ -586,6 +589,7 @@ def every_ratio(fit, ratios=model.RATIOS):
         for name, (value, n) in model.ratio_worst(points).items():
             say(name, value)
             say(f"{name}_n", n)
+    return points
 
 
 # ------------------------------------------------------------------
@@ -855,6 +859,7 @@ def loop():
     say("vctrl_lock_v", locked_volts)
     say("vctrl_start_v", start)
     say("loop_gain", gain)
+    say("bw_mhz", model.bandwidth(gain) / 1e6)
     say("beta", corner_fit.beta)
     say("zero_ps", corner_fit.zero * 1e12)
     say("flip_ps", -corner_fit.saff_offset * 1e12)
