@@ -629,9 +629,9 @@ up yet, and each stands on signoff/pending.
        point take 1.25 ps, 200 steps a ring period at 4.0 GHz, and the fits were written again at
        that step (design failures 1.133). The short in-lock run at both steps that replaces the
        step floor is not built (loop-step-check on signoff/pending).
-     - Same run: DJ 1.49, 3.05 and 1.50 ps and spur -50.1, -38.5 and -47.4 dBc at tt, ss and ff at
-       1.25 ps, the free ring's step floor 0.012, 0.046 and 0.010 ps. At ss the loop on band 5
-       holds 13 locked closing cycles of its 40 (lock_every_corner on signoff/pending).
+     - Clean-clone CI of 5910bb4 (schematic), loop runs of 48 cycles at 1.25 ps: DJ 1.49, 2.09
+       and 1.50 ps, spur -49.9, -40.2 and -47.3 dBc and 37, 21 and 41 locked closing cycles at tt,
+       ss and ff; the free ring's step floor 0.012, 0.046 and 0.010 ps.
    * - E5
      - At ff, N = 12 to 14, the band search calls band 15 outward on every start, and a later trim
        or tracking end goes to the failure state with the clock stopped.
@@ -652,6 +652,6 @@ up yet, and each stands on signoff/pending.
        swept decks of the whole ring, which 'make fits' runs; the sign-off's blocks bench takes
        them from the committed fit. The sign-off stays above 16,000 CPU-s (signoff-cpu on
        signoff/pending).
-     - Same run: the benches' decks printed about 35,300 CPU-s (blocks 15,873, loop 11,645,
-       acquire 4,833, mismatch 2,121, flow 910, balance 857, logic 253, window 239), and the spec
-       checks took 4875 s on 8 cores.
+     - Clean-clone CI of 5910bb4: the benches' decks printed about 21,900 CPU-s (blocks 8,976,
+       loop 7,846, acquire 2,805, mismatch 1,147, balance 455, flow 440, logic 115, window 112),
+       and the spec checks took 2880 s on 8 cores.

@@ -2175,13 +2175,16 @@ CPU-s at 2.5 ps and 624 CPU-s at 1.25 ps (1.78 times; nearly every step is the s
 CPU-s with KLU in place of the default sparse solver, so KLU was not taken. Fix: the loop run, the
 release run, the step floor and the in-situ runs that place the lock point take 1.25 ps, and the
 fits were written again at that step. Acquisition and the flag's runs, judged in whole ring
-periods, keep 2.5 ps. The loop run is 40 reference cycles (24 settling and 16 closing) against 48
-before; at 48 cycles the loop locked after 11, 17 and 8 cycles at tt, ss and ff (sign-off run of
-ef88658), so 16 closing cycles were expected to stay locked. In the sign-off run of 9c86d6b
-(clean clone, schematic) they did at tt and ff (29 and 33), but at ss the logic's calibration on
-the fits written at 1.25 ps ends on band 5 at 0.402 V, where it ended on band 4 at 0.312 V before,
-so 'make fits' measured the loop fit's lock point again on band 5. There the loop gain is 0.117,
-and from a 27.0 ps start the error came under 3 ps only at cycle 28 and ended at 2.15 ps, which
-left 13 locked closing cycles against 16 and a DJ of 3.05 ps that still carries the settling. The
-cut to 40 cycles is the cause of the miss; it is not mended yet (lock_every_corner on the pending
-list). At tt and ff the DJ at 1.25 ps is 1.49 and 1.50 ps, against 1.89 and 2.04 ps at 2.5 ps.
+periods, keep 2.5 ps. With the new fits the logic's calibration at ss ends on band 5 at 0.402 V,
+where it ended on band 4 at 0.312 V, so 'make fits' measured the loop fit's lock point again on
+band 5; the loop gain there is 0.117. A loop run cut from 48 to 40 reference cycles with this
+change then held 13 locked closing cycles against 16 at ss (sign-off run of 9c86d6b, clean clone,
+schematic), since the error came under 3 ps only at cycle 28, and the blocks bench still read the
+loop_bandwidth row at the model's own band (band 4 at ss, 8.30 MHz, model), where the loop no
+longer runs. Fix: the loop run is 48 reference cycles again, as the requirements set ('make
+loop-fits' wrote the loop fits' stop and power window), and the row is read at N = 16 where the
+logic's cold start ends. In the sign-off run of 5910bb4 (clean clone, schematic) the loop held 37,
+21 and 41 locked closing cycles at tt, ss and ff, with DJ 1.49, 2.09 and 1.50 ps; at tt and ff
+that is against 1.89 and 2.04 ps at 2.5 ps (sign-off run of ef88658). The bandwidth there read
+11.39, 5.42 and 17.28 MHz (model on the blocks bench's fit); the loop bench's fit, in situ on band
+5, gives 4.95 MHz at ss.

@@ -10,8 +10,10 @@ also gives them at every integer N from 12 to 20, together with the lock time, f
 has just made at its corner. Each ratio first runs the logic's cold start (the RTL in Icarus against
 the model, ``logic.cold_starts``), and the band and trim code that the cold start ends on set the
 model's lock point at that ratio. A ratio that does not lock takes the band of ``model.pick_band``
-and the code of ``model.pick_trim`` instead, and the bench's table marks it model. The bench prints
-the following figures for each ratio N.
+and the code of ``model.pick_trim`` instead, and the bench's table marks it model. The
+specification's loop_bandwidth row reads ``bw_mhz_n16`` (printed again as ``bw_mhz``), the
+bandwidth where the logic's calibration at N = 16 ends, which is where the loop bench's run
+starts. The bench prints the following figures for each ratio N.
 
 =====================  ==========================================================================
 Figure                 Meaning
