@@ -39,22 +39,21 @@ acquire:
 	MDLL_CORNER=$(CORNER) $(PYTHON) -m mdll.acquire bench
 
 # model fits for the logic, loop and acquire benches, one blocks bench run a corner, the three
-# corners at once, and the loop run's parameters from the logic's calibration on each fit
+# corners at once, then the loop fits beside them
 fits:
 	mkdir -p fits build
 	status=0; \
 	for corner in tt ss ff; do \
 	  ( rm -rf build/fits/$$corner; \
 	    MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner/blocks \
-	      $(PYTHON) -m mdll.bench blocks > build/fits-$$corner.log || exit 1; \
-	    MDLL_CORNER=$$corner MDLL_FIT_OUT=fits/$$corner.json SIGNOFF_DIR=build/fits/$$corner/loop \
-	      $(PYTHON) -m mdll.bench loop-start > build/fits-loop-$$corner.log ) & \
+	      $(PYTHON) -m mdll.bench blocks > build/fits-$$corner.log ) & \
 	done; \
 	for job in $$(jobs -p); do wait $$job || status=1; done; \
 	exit $$status
+	$(MAKE) loop-fits
 
-# the loop run's parameters alone, from the logic's calibration on each committed fit, the three
-# corners at once
+# the loop run's parameters from the logic's calibration on each corner's fit, the three corners
+# at once
 loop-fits:
 	mkdir -p build
 	status=0; \
